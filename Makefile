@@ -1,0 +1,70 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  Makefile               spurguard-txclock builds, benches and sign-off
+# ════════════════════════════════════════════════════════════════════════════
+
+PYTHON  ?= .venv/bin/python
+SPICE   := $(PYTHON) benches/spicerun.py
+BUILD   := build
+CORNER  ?= tt
+
+BENCHES := ring bias dac div window bbpd refrx outbuf
+
+.PHONY: all setup test loop signoff pending benches $(BENCHES) cosim behavioural \
+        dr1 stepcompare tuning clean
+
+all: test
+
+# ── Set-up ────────────────────────────────────────────────────────────────
+
+setup: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ── Tests ─────────────────────────────────────────────────────────────────
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# ── Closed loop ───────────────────────────────────────────────────────────
+
+loop: setup
+	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --rundir $(BUILD)/loop/$(CORNER) \
+	    --plot doc/plots/lock_transient.png
+
+dr1: setup
+	$(PYTHON) benches/loop/hold.py --corner $(CORNER) --rundir $(BUILD)/dr1/$(CORNER)
+
+stepcompare: setup
+	$(PYTHON) benches/loop/loop.py --corner tt --rundir $(BUILD)/step1p --maxstep 1p
+	$(PYTHON) benches/loop/loop.py --corner tt --rundir $(BUILD)/step2p5 --maxstep 2.5p
+
+# ── Block benches (tt unless CORNER is set) ───────────────────────────────
+
+benches: $(BENCHES)
+
+$(BENCHES): setup
+	$(SPICE) benches/$@/$@.sp $(BUILD)/bench/$@/$(CORNER) $(CORNER)
+
+tuning: setup
+	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \
+	    --plot doc/plots/tuning_curves.png
+
+cosim: setup
+	sh benches/cosim/cosim.sh $(BUILD)/bench/cosim $(CORNER)
+
+behavioural: setup
+	$(PYTHON) benches/behavioural/run_loop.py $(BUILD)/behavioural
+
+# ── Sign-off ──────────────────────────────────────────────────────────────
+
+signoff: setup
+	signoff run signoff/txclock.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

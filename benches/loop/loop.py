@@ -1,0 +1,512 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  loop.py                closed-loop lock run on transistors
+# ════════════════════════════════════════════════════════════════════════════
+"""Lock run of the whole transistor loop with the filter's RTL in d_cosim.
+
+loop.py [--corner tt] [--mode 4.0] [--rundir DIR] [--maxstep 1p] [--plot PNG]
+
+Under signoff the corner, models and cells come from $SIGNOFF_*.  The run
+times the free-running ring of the same deck, presets the fine code from
+that, starts tracking with the reference edge 0.2 UI after the ring's, and
+goes on until 40 locked cycles are seen, at most 80 cycles.
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spicerun                                   # noqa: E402
+from model import measure                         # noqa: E402
+
+# ── Settings ──────────────────────────────────────────────────────────────
+
+F_REF      = 250e6
+MODES      = {"3.5": (0, 14), "4.0": (1, 16), "4.5": (2, 18)}
+BAND_START = {"3.5": 40, "4.0": 27, "4.5": 17}
+BAND_C0    = 63.0          # fixed ring load in band steps, tt ring bench
+KI         = 128           # 0.5 LSB per cycle, 8 fraction bits
+CODE_A     = 512
+CODE_B     = 640
+T_INJ      = 17e-9         # injection enabled, after the filter has loaded its preset
+PHASE_UI   = 0.2           # reference edge after the ring's at the first window
+HOLD       = 40
+MAX_CYCLES = 80
+CHUNK      = 5
+IVERILOG   = "/usr/local/bin/iverilog"
+
+BITS_F = [f"f{k}" for k in range(9, -1, -1)]
+BITS_B = [f"b{k}" for k in range(6, -1, -1)]
+
+DECK = """txclock closed loop
+.include corner.spice
+.include cells.spice
+.include levels.spice
+.param tref={t_ref} tdel={t_del} tinj={t_inj} ttrack={t_track} trst={t_rst}
+
+* supplies: the IP on vdd, logic boundary and serializer loads on vdl
+vdd    vdd    0  {{vdd}}
+vdl    vdl    0  {{vdd}}
+
+* reference, 200 ohm source with 20 ps edges
+vref   refsrc 0  pulse(0 {{vdd}} {{tdel}} 20p 20p {{tref/2-20p}} {{tref}})
+rref   refsrc refin 200
+
+* control pins through 1 kohm
+ven    ens    0  {{vdd}}
+vinj   injs   0  pwl(0 0 {{tinj}} 0 {{tinj+20p}} {inj_high})
+vhold  holds  0  0
+vpdrst pdrs   0  pwl(0 {{vdd}} 2n {{vdd}} 2.02n 0)
+vds1   ds1s   0  {ds1}
+vds0   ds0s   0  {ds0}
+ren    ens    en      1k
+rinj   injs   inj_en  1k
+rhold  holds  hold    1k
+rpdrst pdrs   pdrst   1k
+rds1   ds1s   divsel1 1k
+rds0   ds0s   divsel0 1k
+
+* core
+Xcore refin en inj_en hold pdrst {fbits} {bbits} divsel1 divsel0
++     ckp ckn ref q noedge fdiv vdd 0 txc_core
+
+* serializer clock inputs
+Xlp    ckp vdl 0 ckpl INVx8_ASAP7_75t_R
+Xln    ckn vdl 0 cknl INVx8_ASAP7_75t_R
+Cckp   ckp 0 {{wire*10f}}
+Cckn   ckn 0 {{wire*10f}}
+
+* logic pins: reset and track from the bench
+* the filter resets on a falling rst_n, so it falls after time zero
+vrstn  rstn_a  0 pwl(0 {{vdd}} 50p {{vdd}} 70p 0 {{trst}} 0 {{trst+20p}} {{vdd}})
+vtrack track_a 0 {track_pwl}
+
+* filter RTL through d_cosim
+abrin  [ref rstn_a track_a q noedge] [refd rstd trackd earlyd noedged] abridge
+.model abridge adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p
+adut   [refd rstd trackd earlyd noedged] [{fdig} {bdig}] track
+.model track d_cosim simulation="ivlng" delay=10p
++ sim_args=["./track_top.vvp" "+preset={preset}" "+ki={ki}" "+band={band}"]
+abrout [{fdig} {bdig}] [{fana} {bana}] dbridge
+.model dbridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1f
++ t_rise=10p t_fall=10p
+
+* kit buffers at the logic boundary
+{buffers}
+
+.ic v(xcore.p0)=0 v(xcore.p1)={{vdd}} v(xcore.p2)=0 v(xcore.p3)={{vdd}}
+.options method=trap
+.end
+"""
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+# ── Deck ──────────────────────────────────────────────────────────────────
+
+def deck_text(mode, band, preset, t_del, t_track, inj=True):
+    divsel, _ = MODES[mode]
+    fdig = " ".join(f"{b}d" for b in BITS_F)
+    bdig = " ".join(f"{b}d" for b in BITS_B)
+    fana = " ".join(f"{b}a" for b in BITS_F)
+    bana = " ".join(f"{b}a" for b in BITS_B)
+    buffers = []
+    for bit in BITS_F + BITS_B:
+        buffers.append(f"Xbuf{bit} {bit}a vdl 0 {bit} BUFx2_ASAP7_75t_R")
+        buffers.append(f"Cw{bit} {bit} 0 {{wire*1f}}")
+    if t_track is None:
+        track_pwl = "0"
+    else:
+        track_pwl = f"pwl(0 0 {t_track:.6e} 0 {t_track + 20e-12:.6e} {{vdd}})"
+    return DECK.format(
+        t_ref=f"{1 / F_REF:.6e}", t_del=f"{t_del:.6e}", t_inj=f"{T_INJ:.6e}",
+        t_track=f"{(t_track or 0):.6e}", t_rst=f"{t_del + 1e-9:.6e}",
+        inj_high="{vdd}" if inj else "0",
+        ds1="{vdd}" if divsel & 2 else "0", ds0="{vdd}" if divsel & 1 else "0",
+        fbits=" ".join(BITS_F), bbits=" ".join(BITS_B),
+        fdig=fdig, bdig=bdig, fana=fana, bana=bana,
+        preset=preset, ki=KI, band=band, track_pwl=track_pwl,
+        buffers="\n".join(buffers))
+
+
+def compile_rtl(rundir):
+    vvp = rundir / "track_top.vvp"
+    cmd = [IVERILOG, "-g2012", "-Wall", "-Wno-timescale", "-s", "track_top",
+           "-o", str(vvp), str(ROOT / "benches/loop/track_top.sv"),
+           str(ROOT / "ip/rtl/txc_filter.sv")]
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    if proc.returncode != 0 or not vvp.exists():
+        raise LoopError(f"iverilog failed:\n{proc.stdout}{proc.stderr}")
+
+
+def count_devices(rundir, deck):
+    """Transistors of the flattened deck, an m-array counted once."""
+    text = "\n".join((rundir / name).read_text() for name in ("cells.spice",))
+    for line in (rundir / "levels.spice").read_text().splitlines():
+        if line.lower().startswith(".include"):
+            text += "\n" + Path(line.split(None, 1)[1].strip()).read_text()
+    subckts, current = {}, None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        low = line.lower()
+        if low.startswith(".subckt"):
+            current = line.split()[1].lower()
+            subckts[current] = []
+        elif low.startswith(".ends"):
+            current = None
+        elif current and line and line[0] in "NnXx":
+            subckts[current].append(line)
+
+    def count(name, seen=()):
+        if name in seen:
+            raise LoopError(f"recursive subcircuit {name}")
+        total = 0
+        for line in subckts.get(name, []):
+            if line[0] in "Nn":
+                total += 1
+            else:
+                words = [w for w in line.split() if "=" not in w]
+                total += count(words[-1].lower(), seen + (name,))
+        return total
+
+    total = 0
+    for raw in deck.splitlines():
+        line = raw.strip()
+        if line[:1] in ("N", "n"):
+            total += 1
+        elif line[:1] in ("X", "x"):
+            words = [w for w in line.split() if "=" not in w]
+            total += count(words[-1].lower())
+    return total
+
+
+# ── ngspice in pipe mode ──────────────────────────────────────────────────
+
+FATAL = re.compile(r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted|"
+                   r"fatal|can't find|cannot open|no such")
+
+
+class Spice:
+    """One ngspice process driven line by line, so that a run can pause."""
+
+    def __init__(self, deck_path, rundir, log):
+        self.log = open(log, "w")
+        self.proc = subprocess.Popen(
+            ["ngspice", "-p", deck_path.name], cwd=rundir, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.cmd("echo started")
+
+    def cmd(self, line):
+        self.proc.stdin.write(f"{line}\necho @@end@@\n")
+        self.proc.stdin.flush()
+        out = []
+        while True:
+            text = self.proc.stdout.readline()
+            if not text:
+                self.log.write("".join(out))
+                raise LoopError(f"ngspice ended during '{line}'")
+            if text.strip() == "@@end@@":
+                break
+            out.append(text)
+        out = "".join(out)
+        self.log.write(out)
+        self.log.flush()
+        bad = FATAL.search(out)
+        if bad:
+            raise LoopError(f"ngspice: '{bad.group(0).strip()}' during '{line}'")
+        return out
+
+    def value(self, expr):
+        out = self.cmd(f"print {expr}")
+        match = re.search(r"=\s*([-+0-9.eE]+)", out)
+        if not match:
+            raise LoopError(f"no value for {expr}")
+        return float(match.group(1))
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.wait(timeout=60)
+        finally:
+            self.log.close()
+        if self.proc.returncode not in (0, None):
+            raise LoopError(f"ngspice exit {self.proc.returncode}")
+
+
+SAVED = ["ref", "ckp", "fdiv", "q", "noedge", "xcore.p0", "xcore.p4", "xcore.j",
+         "xcore.w", "xcore.tc"] + BITS_F
+
+
+def simulate(rundir, name, deck, t_stop, maxstep, until=None):
+    """Run a deck to t_stop; with until(waves) -> bool, pause every chunk."""
+    path = rundir / f"{name}.sp"
+    path.write_text(deck)
+    sim = Spice(path, rundir, rundir / f"{name}.log")
+    vectors = " ".join(f"v({v})" for v in SAVED) + " vdd#branch"
+    sim.cmd("set wr_singlescale")
+    sim.cmd("set wr_vecnames")
+    sim.cmd("option numdgt=9")
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    wall = time.monotonic()
+    stops = list(until[0]) if until else []
+    if stops:
+        sim.cmd(f"stop when time > {stops[0]:.6e}")
+    sim.cmd(f"tran 0.5p {t_stop:.6e} 0 {maxstep}")
+    waves = rundir / f"{name}.txt"
+    done = False
+    for index in range(len(stops) + 1):
+        end = sim.value("time[length(time)-1]")
+        sim.cmd(f"wrdata {waves.name} {vectors}")
+        if end >= t_stop * (1 - 1e-6):
+            done = True
+            break
+        if until and until[1](waves):
+            break
+        sim.cmd("delete all")
+        if index + 1 < len(stops):
+            sim.cmd(f"stop when time > {stops[index + 1]:.6e}")
+        sim.cmd("resume")
+    points = sim.value("length(time)")
+    end = sim.value("time[length(time)-1]")
+    sim.close()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    return waves, {"t_end": end, "points": points, "cpu": cpu,
+                   "wall": time.monotonic() - wall, "complete": done}
+
+
+# ── Figures ───────────────────────────────────────────────────────────────
+
+def load(waves):
+    t, cols = measure.read_waveforms(waves, SAVED + ["vdd#branch"])
+    return t, cols
+
+
+def level(vdd):
+    return 0.5 * vdd
+
+
+def ring_frequency(waves, vdd, t_from, periods=20):
+    t, cols = load(waves)
+    edges = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
+    edges = edges[edges > t_from]
+    if len(edges) < periods + 1:
+        raise LoopError(f"{waves.name}: {len(edges)} ring edges after {t_from:.3g} s")
+    return periods / (edges[periods] - edges[0])
+
+
+def first_window_edge(waves, vdd, t_after):
+    """Rising edge of A in the first window that opens after t_after."""
+    t, cols = load(waves)
+    opens = measure.crossings(t, cols["xcore.p0"], level(vdd), "rise")
+    for t_open in opens[opens > t_after]:
+        if np.interp(t_open, t, cols["xcore.tc"]) > level(vdd):
+            rises = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
+            later = rises[rises > t_open]
+            if len(later):
+                return later[0]
+    raise LoopError(f"{waves.name}: no window after {t_after:.3g} s")
+
+
+def fine_codes(t, cols, times, vdd):
+    codes = []
+    for when in times:
+        code = 0
+        for bit in BITS_F:
+            code = 2 * code + (np.interp(when, t, cols[bit]) > level(vdd))
+        codes.append(code)
+    return np.array(codes, dtype=float)
+
+
+def lock_state(waves, vdd, n_div, t_start):
+    t, cols = load(waves)
+    j_rise = measure.crossings(t, cols["xcore.j"], level(vdd), "rise")
+    j_rise = j_rise[j_rise > t_start - 0.5 / F_REF]
+    a_rise = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
+    if len(j_rise) < 3:
+        return None
+    errors = measure.cycle_errors(a_rise, j_rise, n_div)
+    # code in force during each cycle, read half a reference period in
+    codes = fine_codes(t, cols, j_rise[:-1] + 0.5 / F_REF, vdd)
+    lock = measure.lock_figures(errors.err, errors.counts, codes, n_div,
+                                hold=min(HOLD, len(codes)), times=j_rise[:-1],
+                                start=t_start)
+    return t, cols, j_rise, errors, codes, lock
+
+
+def enough(vdd, n_div, t_start):
+    def check(waves):
+        state = lock_state(waves, vdd, n_div, t_start)
+        return state is not None and state[5].locked_cycles >= HOLD
+    return check
+
+
+# ── Run ───────────────────────────────────────────────────────────────────
+
+def run(corner, mode, rundir, maxstep, plot=None):
+    divsel, n_div = MODES[mode]
+    f_target = n_div * F_REF
+    rundir = spicerun.prepare(rundir, corner)
+    compile_rtl(rundir)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spicerun.corner_table()[corner]["vdd"])
+    cpu = 0.0
+    notes = []
+
+    # free-running ring, band by the load model, fine code from two codes
+    band = BAND_START[mode]
+    for attempt in range(3):
+        waves, stats = simulate(rundir, f"free_a{attempt}",
+                                deck_text(mode, band, CODE_A, 1e-9, None, inj=False),
+                                7.5e-9, maxstep)
+        cpu += stats["cpu"]
+        f_a = ring_frequency(waves, vdd, 2e-9)
+        wanted = round((BAND_C0 + band) * f_a / f_target - BAND_C0)
+        wanted = min(127, max(0, wanted))
+        notes.append(f"band {band}: {f_a / 1e9:.4f} GHz at code {CODE_A}")
+        if abs(wanted - band) <= 1:
+            break
+        band = wanted
+    waves, stats = simulate(rundir, "free_b",
+                            deck_text(mode, band, CODE_B, 1e-9, None, inj=False),
+                            7.5e-9, maxstep)
+    cpu += stats["cpu"]
+    f_b = ring_frequency(waves, vdd, 2e-9)
+    gain = (f_b - f_a) / (CODE_B - CODE_A)
+    if gain <= 0:
+        raise LoopError(f"fine gain {gain:.3g} Hz per code is not positive")
+    preset = int(round(CODE_A + (f_target - f_a) / gain))
+    if not 8 <= preset <= 1015:
+        raise LoopError(f"preset {preset} outside the fine range at band {band}")
+
+    # the same deck at the preset, injection off, to place the reference
+    waves, stats = simulate(rundir, "free_c",
+                            deck_text(mode, band, preset, 1e-9, None, inj=False),
+                            T_INJ + 6e-9, maxstep)
+    cpu += stats["cpu"]
+    f_c = ring_frequency(waves, vdd, 2e-9)
+    t_a = first_window_edge(waves, vdd, T_INJ + 0.1e-9)
+    t_start = t_a + PHASE_UI / f_target
+    t_ref = 1 / F_REF
+    t_del = (t_start - 0.3e-9) % t_ref + 0.3e-9
+    t_track = t_start + 1e-9
+
+    # closed loop
+    stops = [t_start + (HOLD + k) * t_ref + 0.6e-9
+             for k in range(0, MAX_CYCLES - HOLD + 1, CHUNK)]
+    t_stop = t_start + MAX_CYCLES * t_ref + 0.6e-9
+    deck = deck_text(mode, band, preset, t_del, t_track, inj=True)
+    waves, stats = simulate(rundir, "lock", deck, t_stop, maxstep,
+                            until=(stops[:-1], enough(vdd, n_div, t_start)))
+    cpu_lock = stats["cpu"]
+    cpu += cpu_lock
+    state = lock_state(waves, vdd, n_div, t_start)
+    if state is None:
+        raise LoopError("no injected windows in the lock run")
+    t, cols, j_rise, errors, codes, lock = state
+    cycles = len(codes)
+
+    # held window: the last HOLD cycles
+    held_from = j_rise[-HOLD - 1] if len(j_rise) > HOLD else j_rise[0]
+    held_to = j_rise[-1]
+    ck_rise = measure.crossings(t, cols["ckp"], level(vdd), "rise")
+    ck_held = ck_rise[(ck_rise >= held_from) & (ck_rise < held_to)]
+    ck_held = ck_held[:n_div * (len(ck_held) // n_div)]
+    spur = measure.spur_dbc(ck_held, F_REF, f_target)
+    fdiv_rise = measure.crossings(t, cols["fdiv"], level(vdd), "rise")
+    fdiv_counts = np.histogram(fdiv_rise, bins=j_rise)[0]
+    final_mean = float(np.mean(codes[-HOLD:]))
+
+    sim_time = stats["t_end"]
+    figures = {
+        "lock_ns":           (lock.time * 1e9) if lock.time is not None else 1e6,
+        "locked_cycles":     lock.locked_cycles,
+        "spur_dbc":          spur.worst,
+        "power_mw":          power_mw(t, cols, vdd, held_from, held_to),
+        "preset_error_lsb":  preset - final_mean,
+        "preset_code":       preset,
+        "band_code":         band,
+        "cycles_run":        cycles,
+        "devices":           count_devices(rundir, deck),
+        "mean_step_ps":      sim_time / stats["points"] * 1e12,
+        "cpu_s_per_100ns":   cpu_lock / (sim_time * 1e7),
+        "cpu_minutes":       cpu / 60,
+        "free_run_ghz":      f_c / 1e9,
+        "fine_gain_ppm":     gain / f_target * 1e6,
+        "worst_held_error_ps": (lock.worst_error or 0.0) * 1e12,
+        "fdiv_missing":      int(np.sum(fdiv_counts[-HOLD:] != 1)),
+    }
+    table = rundir / "cycles.csv"
+    with open(table, "w") as handle:
+        handle.write("cycle,time_ns,error_ps,count,fine,locked\n")
+        for k in range(cycles):
+            handle.write(f"{k},{(j_rise[k] - t_start) * 1e9:.4f},"
+                         f"{errors.err[k] * 1e12:.3f},{errors.counts[k]},"
+                         f"{int(codes[k])},{int(lock.locked[k])}\n")
+    if plot:
+        plot_lock(table, plot, corner, mode)
+    return figures, notes
+
+
+def power_mw(t, cols, vdd, t_from, t_to):
+    """Mean power drawn from the IP's supply over the held window."""
+    inside = (t >= t_from) & (t <= t_to)
+    if inside.sum() < 10:
+        raise LoopError("too few points in the held window for power")
+    current = -np.trapezoid(cols["vdd#branch"][inside], t[inside]) / (t_to - t_from)
+    return current * vdd * 1e3
+
+
+def plot_lock(table, png, corner, mode):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = np.genfromtxt(table, delimiter=",", names=True)
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.plot(data["cycle"], data["error_ps"], ".-")
+    top.axhline(5, color="grey", lw=0.5)
+    top.axhline(-5, color="grey", lw=0.5)
+    top.set_ylabel("edge error (ps)")
+    top.set_title(f"lock transient, {corner}, {mode} GHz mode (schematic)")
+    bottom.step(data["cycle"], data["fine"], where="post")
+    bottom.set_ylabel("fine code")
+    bottom.set_xlabel("reference cycle after tracking starts")
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--mode", default="4.0", choices=sorted(MODES))
+    parser.add_argument("--rundir")
+    parser.add_argument("--maxstep", default="1p")
+    parser.add_argument("--plot")
+    args = parser.parse_args()
+    rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
+                  or ROOT / "build" / "loop" / args.corner)
+    try:
+        figures, notes = run(args.corner, args.mode, rundir, args.maxstep, args.plot)
+    except (LoopError, spicerun.SpiceError, measure.MeasureError) as exc:
+        print(f"loop: {exc}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"* {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,144 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  spicerun.py            ngspice run folders for the benches
+# ════════════════════════════════════════════════════════════════════════════
+"""Run folders for ngspice decks, under signoff or from make.
+
+Under signoff a command bench finds its corner header and its cells in
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST.  From make the same two files are
+written here from the corner table and the sources, so that a deck reads
+them by the same names either way.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_CDL = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.cdl"
+KIT_CELLS = ("INVx8_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+LIMITS = ROOT / "signoff" / "txclock.limits.toml"
+
+# fatal lines in an ngspice log; an ASAP7 run can abort and still exit 0
+FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|doAnalyses: TRAN|timestep too small|"
+                   r"simulation\(s\) aborted|cannot open|not found")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner_table():
+    with open(LIMITS, "rb") as handle:
+        data = tomllib.load(handle)
+    return {c["name"]: c for c in data["corner"]}
+
+
+def header_text(corner):
+    table = corner_table()
+    if corner not in table:
+        raise SpiceError(f"unknown corner {corner!r}")
+    c = table[corner]
+    lines = [f"* {corner}",
+             f".include {PDK_ROOT}/asap7/models/ngspice/{MODELS[c['process']]}",
+             ".option seed=1",
+             f".temp {c['temp']}",
+             f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def kit_cell_text(names=KIT_CELLS):
+    """Kit cells from the kit's CDL, as the OSDI model wants them."""
+    text = KIT_CDL.read_text()
+    out = []
+    for name in names:
+        match = re.search(rf"(?ims)^\.SUBCKT {name} .*?^\.ENDS", text)
+        if not match:
+            raise SpiceError(f"{name} is not in {KIT_CDL}")
+        for line in match.group(0).splitlines():
+            if re.match(r"(?i)^M", line):
+                line = "N" + re.sub(r"(?i)\s+w=\S+", "", line)
+            out.append(line)
+        out.append("")
+    return "\n".join(out)
+
+
+def leaf_sources():
+    """Leaf cells; SPICERUN_CELLS (comma-separated names) narrows the list."""
+    wanted = os.environ.get("SPICERUN_CELLS")
+    paths = sorted(p for p in (ROOT / "ip" / "spice").glob("txc_*.sp")
+                   if p.stem not in ("txc_ring", "txc_core"))
+    if wanted:
+        names = set(wanted.split(","))
+        paths = [p for p in paths if p.stem in names]
+    return paths
+
+
+def prepare(rundir, corner=None):
+    """Write .spiceinit, corner.spice and cells.spice into rundir."""
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    osdi = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+    (rundir / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        (rundir / "corner.spice").write_text(Path(header).read_text())
+        (rundir / "cells.spice").write_text(Path(netlist).read_text())
+    else:
+        (rundir / "corner.spice").write_text(header_text(corner or "tt"))
+        cells = [p.read_text() for p in leaf_sources()]
+        cells.append(kit_cell_text())
+        (rundir / "cells.spice").write_text("\n".join(cells))
+    levels = [ROOT / "ip" / "spice" / f"{name}.sp" for name in ("txc_ring", "txc_core")]
+    (rundir / "levels.spice").write_text(
+        "".join(f".include {p}\n" for p in levels if p.exists()))
+    return rundir
+
+
+def run(deck, rundir, timeout=3600):
+    """Run one deck in rundir; return the log, raise on any failure."""
+    rundir = Path(rundir)
+    log = rundir / (Path(deck).stem + ".log")
+    try:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{deck}: ngspice timed out after {timeout} s") from exc
+    log.write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exit {proc.returncode}, see {log}")
+    bad = FATAL.search(proc.stdout)
+    if bad:
+        raise SpiceError(f"{deck}: '{bad.group(0).strip()}' in {log}")
+    return proc.stdout
+
+
+def measures(log):
+    """name = value lines of a log, as floats; a failed measure is an error."""
+    values = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log):
+        values[match.group(1).lower()] = float(match.group(2))
+    if re.search(r"(?i)measure.*failed|out of interval", log):
+        raise SpiceError("a .meas failed")
+    return values
+
+
+if __name__ == "__main__":
+    # spicerun.py DECK RUNDIR [CORNER]
+    deck, rundir = Path(sys.argv[1]).resolve(), Path(sys.argv[2])
+    corner = sys.argv[3] if len(sys.argv) > 3 else "tt"
+    prepare(rundir, corner)
+    try:
+        out = run(deck, rundir)
+    except SpiceError as exc:
+        sys.exit(f"spicerun: {exc}")
+    for name, value in measures(out).items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,33 @@
+* ════════════════════════════════════════════════════════════════════════════
+*  txc_core.sp            transmit clock multiplier, analog core
+* ════════════════════════════════════════════════════════════════════════════
+.subckt txc_core refin en inj_en hold pdrst f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ b6 b5 b4 b3 b2 b1 b0 divsel1 divsel0 ckp ckn ref q noedge fdiv vdd vss
+
+* reference and bias
+Xrx    refin ref vdd vss                                   txc_refrx
+Xbias  en vbn vbp vdd vss                                  txc_bias
+Xdac   f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 vbp vdd vss           txc_finedac
+
+* ring
+Xring  p0 p1 p2 p3 p4 w j b6 b5 b4 b3 b2 b1 b0 vbn vbp vdd vss  txc_ring
+
+* divider, window and detector
+Xdiv   p2 divsel1 divsel0 hold tc fdiv vdd vss             txc_div
+Xwin   tc p0 p4 ref inj_en hold w j vbn vbp vdd vss        txc_window
+Xpd    p4 j w pdrst q noedge vdd vss                       txc_bbpd
+
+* output
+Xob    p1 p2 ckp ckn vdd vss                               txc_outbuf
+
+* routing between blocks
+Cref   ref    vss {wire*1f}
+Cvbn   vbn    vss {wire*1f}
+Cvbp   vbp    vss {wire*1f}
+Ctc    tc     vss {wire*1f}
+Cfdiv  fdiv   vss {wire*1f}
+Cw     w      vss {wire*1f}
+Cj     j      vss {wire*1f}
+Cq     q      vss {wire*1f}
+Cne    noedge vss {wire*1f}
+.ends txc_core

@@ -1,0 +1,59 @@
+* ════════════════════════════════════════════════════════════════════════════
+*  txc_finedac.sp         10-bit R-2R fine current DAC
+* ════════════════════════════════════════════════════════════════════════════
+* The ladder's legs swing between the rails and its output sits on the bias's
+* vbp diode, so the current drawn from vbp is (vbp - vth)/R with
+* vth = vdd*(1023 - code)/1024.  It rises with the code and scales as vdd/R,
+* like the bias core.
+.subckt txc_finedac f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 iout vdd vss
+
+* leg drivers, inverting
+Np9  l9  f9  vdd  vdd  pmos_rvt l=20n nfin=2        $ 2 fins: about 2 kohm, 2 % of a leg
+Nn9  l9  f9  vss  vss  nmos_rvt l=20n nfin=2
+Np8  l8  f8  vdd  vdd  pmos_rvt l=20n nfin=2
+Nn8  l8  f8  vss  vss  nmos_rvt l=20n nfin=2
+Np7  l7  f7  vdd  vdd  pmos_rvt l=20n nfin=1        $ lower bits weigh less, one fin
+Nn7  l7  f7  vss  vss  nmos_rvt l=20n nfin=1
+Np6  l6  f6  vdd  vdd  pmos_rvt l=20n nfin=1
+Nn6  l6  f6  vss  vss  nmos_rvt l=20n nfin=1
+Np5  l5  f5  vdd  vdd  pmos_rvt l=20n nfin=1
+Nn5  l5  f5  vss  vss  nmos_rvt l=20n nfin=1
+Np4  l4  f4  vdd  vdd  pmos_rvt l=20n nfin=1
+Nn4  l4  f4  vss  vss  nmos_rvt l=20n nfin=1
+Np3  l3  f3  vdd  vdd  pmos_rvt l=20n nfin=1
+Nn3  l3  f3  vss  vss  nmos_rvt l=20n nfin=1
+Np2  l2  f2  vdd  vdd  pmos_rvt l=20n nfin=1
+Nn2  l2  f2  vss  vss  nmos_rvt l=20n nfin=1
+Np1  l1  f1  vdd  vdd  pmos_rvt l=20n nfin=1
+Nn1  l1  f1  vss  vss  nmos_rvt l=20n nfin=1
+Np0  l0  f0  vdd  vdd  pmos_rvt l=20n nfin=1
+Nn0  l0  f0  vss  vss  nmos_rvt l=20n nfin=1
+
+* ladder, R = 50 kohm for a 14 uA span
+Rl9  l9  n9   {rscale*100k}
+Rl8  l8  n8   {rscale*100k}
+Rl7  l7  n7   {rscale*100k}
+Rl6  l6  n6   {rscale*100k}
+Rl5  l5  n5   {rscale*100k}
+Rl4  l4  n4   {rscale*100k}
+Rl3  l3  n3   {rscale*100k}
+Rl2  l2  n2   {rscale*100k}
+Rl1  l1  n1   {rscale*100k}
+Rl0  l0  n0   {rscale*100k}
+Rs9  n9  n8   {rscale*50k}
+Rs8  n8  n7   {rscale*50k}
+Rs7  n7  n6   {rscale*50k}
+Rs6  n6  n5   {rscale*50k}
+Rs5  n5  n4   {rscale*50k}
+Rs4  n4  n3   {rscale*50k}
+Rs3  n3  n2   {rscale*50k}
+Rs2  n2  n1   {rscale*50k}
+Rs1  n1  n0   {rscale*50k}
+Rt   n0  vdd  {rscale*100k}                          $ termination to vdd, as a leg at code 0
+Ro   n9  iout {rscale*1k}                            $ output strap
+
+* local wiring
+Cn9  n9  vss  {wire*0.15f}
+Cl9  l9  vss  {wire*0.15f}
+Cl8  l8  vss  {wire*0.15f}
+.ends txc_finedac
