@@ -95,6 +95,10 @@ def prepare(rundir, corner=None):
         (rundir / "corner.spice").write_text(header_text(corner or "tt"))
         cells = [p.read_text() for p in leaf_sources()]
         cells.append(kit_cell_text())
+        # stand-ins while a block is designed, never under signoff
+        extra = os.environ.get("SPICERUN_EXTRA")
+        if extra:
+            cells += [Path(p).read_text() for p in extra.split(",")]
         (rundir / "cells.spice").write_text("\n".join(cells))
     levels = [ROOT / "ip" / "spice" / f"{name}.sp" for name in ("txc_ring", "txc_core")]
     (rundir / "levels.spice").write_text(

@@ -66,18 +66,20 @@ rref   refsrc refin 200
 ven    ens    0  {{vdd}}
 vinj   injs   0  pwl(0 0 {{tinj}} 0 {{tinj+20p}} {inj_high})
 vhold  holds  0  0
+vdivh  divhs  0  pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
 vpdrst pdrs   0  pwl(0 {{vdd}} 2n {{vdd}} 2.02n 0)
 vds1   ds1s   0  {ds1}
 vds0   ds0s   0  {ds0}
 ren    ens    en      1k
 rinj   injs   inj_en  1k
 rhold  holds  hold    1k
+rdivh  divhs  divhold 1k
 rpdrst pdrs   pdrst   1k
 rds1   ds1s   divsel1 1k
 rds0   ds0s   divsel0 1k
 
 * core
-Xcore refin en inj_en hold pdrst {fbits} {bbits} divsel1 divsel0
+Xcore refin en divhold inj_en hold pdrst {fbits} {bbits} divsel1 divsel0
 +     ckp ckn ref q noedge fdiv vdd 0 txc_core
 
 * serializer clock inputs

@@ -1,7 +1,7 @@
 * ════════════════════════════════════════════════════════════════════════════
 *  txc_core.sp            transmit clock multiplier, analog core
 * ════════════════════════════════════════════════════════════════════════════
-.subckt txc_core refin en inj_en hold pdrst f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
+.subckt txc_core refin en divhold inj_en hold pdrst f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + b6 b5 b4 b3 b2 b1 b0 divsel1 divsel0 ckp ckn ref q noedge fdiv vdd vss
 
 * reference and bias
@@ -13,12 +13,20 @@ Xdac   f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 vbp vdd vss           txc_finedac
 Xring  p0 p1 p2 p3 p4 w j b6 b5 b4 b3 b2 b1 b0 vbn vbp vdd vss  txc_ring
 
 * divider, window and detector
-Xdiv   p2 divsel1 divsel0 hold tc fdiv vdd vss             txc_div
+Xdiv   p2 divsel1 divsel0 divhold tc fdiv vdd vss          txc_div
 Xwin   tc p0 p4 ref inj_en hold w j vbn vbp vdd vss        txc_window
 Xpd    p4 j w pdrst q noedge vdd vss                       txc_bbpd
 
 * output
 Xob    p1 p2 ckp ckn vdd vss                               txc_outbuf
+
+* dummy gates, so that every ring node carries about eight fins beyond its stage
+Ndn0   vss    p0  vss vss nmos_rvt l=20n nfin=2                 $ p0 has the window's five
+Ndp0   vdd    p0  vdd vdd pmos_rvt l=20n nfin=1
+Ndn1   vss    p1  vss vss nmos_rvt l=20n nfin=2                 $ p1 has the buffer's four
+Ndp1   vdd    p1  vdd vdd pmos_rvt l=20n nfin=2
+Ndn3   vss    p3  vss vss nmos_rvt l=20n nfin=4                 $ nothing reads p3
+Ndp3   vdd    p3  vdd vdd pmos_rvt l=20n nfin=4
 
 * routing between blocks
 Cref   ref    vss {wire*1f}
