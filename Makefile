@@ -35,7 +35,7 @@ loop: setup
 	    --plot doc/plots/lock_transient.png
 
 dr1: setup
-	$(PYTHON) benches/loop/hold.py --corner $(CORNER) --rundir $(BUILD)/dr1/$(CORNER)
+	$(PYTHON) benches/loop/loop.py --hold --corner $(CORNER) --rundir $(BUILD)/dr1/$(CORNER) --maxstep 2.5p
 
 stepcompare: setup
 	$(PYTHON) benches/loop/loop.py --corner tt --rundir $(BUILD)/step1p --maxstep 1p

@@ -39,6 +39,9 @@ KI         = 128           # 0.5 LSB per cycle, 8 fraction bits
 CODE_A     = 512
 CODE_B     = 640
 T_INJ      = 17e-9         # injection enabled, after the filter has loaded its preset
+T_SETTLE   = 6.5e-9        # bias and ring settled to 0.01 % in frequency
+T_FREE     = 12e-9         # free run: settle, then 20 ring periods
+REF_TO_J   = 45e-12        # reference source to J's rising edge, tt
 PHASE_UI   = 0.2           # reference edge after the ring's at the first window
 HOLD       = 40
 MAX_CYCLES = 80
@@ -266,7 +269,8 @@ def simulate(rundir, name, deck, t_stop, maxstep, until=None):
     stops = list(until[0]) if until else []
     if stops:
         sim.cmd(f"stop when time > {stops[0]:.6e}")
-    sim.cmd(f"tran 0.5p {t_stop:.6e} 0 {maxstep}")
+    # uic: the TSPC divider has no DC operating point to find
+    sim.cmd(f"tran 0.5p {t_stop:.6e} 0 {maxstep} uic")
     waves = rundir / f"{name}.txt"
     done = False
     for index in range(len(stops) + 1):
@@ -357,58 +361,92 @@ def enough(vdd, n_div, t_start):
 
 # ── Run ───────────────────────────────────────────────────────────────────
 
-def run(corner, mode, rundir, maxstep, plot=None):
-    divsel, n_div = MODES[mode]
-    f_target = n_div * F_REF
-    rundir = spicerun.prepare(rundir, corner)
-    compile_rtl(rundir)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spicerun.corner_table()[corner]["vdd"])
-    cpu = 0.0
-    notes = []
+class Context(dict):
+    __getattr__ = dict.__getitem__
 
-    # free-running ring, band by the load model, fine code from two codes
+
+def calibrate(corner, mode, rundir, maxstep):
+    """Band and fine preset from free runs of the deck itself."""
+    divsel, n_div = MODES[mode]
+    ctx = Context(mode=mode, n_div=n_div, f_target=n_div * F_REF, maxstep=maxstep,
+                  cpu=0.0, notes=[])
+    ctx["rundir"] = rundir = spicerun.prepare(rundir, corner)
+    compile_rtl(rundir)
+    ctx["vdd"] = vdd = float(os.environ.get("SIGNOFF_VDD")
+                             or spicerun.corner_table()[corner]["vdd"])
+    f_target = ctx.f_target
+
+    # the period is close to linear in the band code: the first step uses the
+    # tt load model, later steps the secant through the bands already timed
     band = BAND_START[mode]
+    timed = {}
     for attempt in range(3):
         waves, stats = simulate(rundir, f"free_a{attempt}",
                                 deck_text(mode, band, CODE_A, 1e-9, None, inj=False),
-                                7.5e-9, maxstep)
-        cpu += stats["cpu"]
-        f_a = ring_frequency(waves, vdd, 2e-9)
-        wanted = round((BAND_C0 + band) * f_a / f_target - BAND_C0)
-        wanted = min(127, max(0, wanted))
-        notes.append(f"band {band}: {f_a / 1e9:.4f} GHz at code {CODE_A}")
-        if abs(wanted - band) <= 1:
+                                T_FREE, maxstep)
+        ctx["cpu"] += stats["cpu"]
+        f_a = ring_frequency(waves, vdd, T_SETTLE)
+        timed[band] = 1 / f_a
+        ctx.notes.append(f"band {band}: {f_a / 1e9:.4f} GHz at code {CODE_A}")
+        if len(timed) == 1:
+            slope = (1 / f_a) / (BAND_C0 + band)
+        else:
+            (b0, p0), (b1, p1) = sorted(timed.items())[:2]
+            slope = (p1 - p0) / (b1 - b0) if b1 != b0 else slope
+        wanted = min(127, max(0, round(band + (1 / f_target - 1 / f_a) / slope)))
+        if abs(wanted - band) <= 1 or wanted in timed:
             break
         band = wanted
     waves, stats = simulate(rundir, "free_b",
                             deck_text(mode, band, CODE_B, 1e-9, None, inj=False),
-                            7.5e-9, maxstep)
-    cpu += stats["cpu"]
-    f_b = ring_frequency(waves, vdd, 2e-9)
+                            T_FREE, maxstep)
+    ctx["cpu"] += stats["cpu"]
+    f_b = ring_frequency(waves, vdd, T_SETTLE)
     gain = (f_b - f_a) / (CODE_B - CODE_A)
     if gain <= 0:
         raise LoopError(f"fine gain {gain:.3g} Hz per code is not positive")
     preset = int(round(CODE_A + (f_target - f_a) / gain))
     if not 8 <= preset <= 1015:
         raise LoopError(f"preset {preset} outside the fine range at band {band}")
+    ctx.update(band=band, gain=gain, preset=preset)
+    return ctx
 
-    # the same deck at the preset, injection off, to place the reference
-    waves, stats = simulate(rundir, "free_c",
-                            deck_text(mode, band, preset, 1e-9, None, inj=False),
-                            T_INJ + 6e-9, maxstep)
-    cpu += stats["cpu"]
-    f_c = ring_frequency(waves, vdd, 2e-9)
-    t_a = first_window_edge(waves, vdd, T_INJ + 0.1e-9)
-    t_start = t_a + PHASE_UI / f_target
+
+def place(ctx, name, code, phase_ui, refine=False):
+    """Free run at the code, injection off; the reference edge that puts J
+    phase_ui after A's free-running edge in the first window.  With refine,
+    the code is first corrected by the frequency of this longer run."""
+    for attempt in range(2 if refine else 1):
+        waves, stats = simulate(ctx.rundir, f"{name}{attempt}",
+                                deck_text(ctx.mode, ctx.band, code, 1e-9, None, inj=False),
+                                T_INJ + 6e-9, ctx.maxstep)
+        ctx["cpu"] += stats["cpu"]
+        f_free = ring_frequency(waves, ctx.vdd, T_SETTLE)
+        better = int(round(code + (ctx.f_target - f_free) / ctx.gain))
+        if not refine or abs(better - code) <= 1:
+            break
+        ctx.notes.append(f"preset {code} refined to {better}: {f_free / 1e9:.5f} GHz")
+        code = better
+    t_a = first_window_edge(waves, ctx.vdd, T_INJ + 0.1e-9)
+    t_start = t_a + phase_ui / ctx.f_target
+    t_del = (t_start - REF_TO_J - 0.3e-9) % (1 / F_REF) + 0.3e-9
+    return f_free, t_start, t_del, code
+
+
+def run(corner, mode, rundir, maxstep, plot=None):
+    ctx = calibrate(corner, mode, rundir, maxstep)
+    rundir, vdd, n_div, f_target = ctx.rundir, ctx.vdd, ctx.n_div, ctx.f_target
+    band, preset, gain, notes = ctx.band, ctx.preset, ctx.gain, ctx.notes
+    f_c, t_start, t_del, preset = place(ctx, "free_c", preset, PHASE_UI, refine=True)
     t_ref = 1 / F_REF
-    t_del = (t_start - 0.3e-9) % t_ref + 0.3e-9
     t_track = t_start + 1e-9
+    cpu = ctx.cpu
 
     # closed loop
     stops = [t_start + (HOLD + k) * t_ref + 0.6e-9
              for k in range(0, MAX_CYCLES - HOLD + 1, CHUNK)]
     t_stop = t_start + MAX_CYCLES * t_ref + 0.6e-9
-    deck = deck_text(mode, band, preset, t_del, t_track, inj=True)
+    deck = deck_text(ctx.mode, band, preset, t_del, t_track, inj=True)
     waves, stats = simulate(rundir, "lock", deck, t_stop, maxstep,
                             until=(stops[:-1], enough(vdd, n_div, t_start)))
     cpu_lock = stats["cpu"]
@@ -461,6 +499,44 @@ def run(corner, mode, rundir, maxstep, plot=None):
     return figures, notes
 
 
+def run_hold(corner, mode, rundir, maxstep, cycles=10, step_pct=-1.0):
+    """Started in lock with the fine code moved by step_pct of frequency."""
+    ctx = calibrate(corner, mode, rundir, maxstep)
+    moved = int(round(ctx.preset + step_pct / 100 * ctx.f_target / ctx.gain))
+    _, t_start, t_del, _ = place(ctx, "free_h", moved, 0.0)
+    deck = deck_text(ctx.mode, ctx.band, moved, t_del, t_start + 1e-9, inj=True)
+    t_stop = t_start + cycles / F_REF + 0.6e-9
+    waves, stats = simulate(ctx.rundir, "hold", deck, t_stop, maxstep)
+    t, cols = load(waves)
+    vdd, n_div = ctx.vdd, ctx.n_div
+    j_rise = measure.crossings(t, cols["xcore.j"], level(vdd), "rise")
+    j_rise = j_rise[j_rise > t_start - 0.5 / F_REF]
+    a_rise = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
+    errors = measure.cycle_errors(a_rise, j_rise, n_div)
+    settled = j_rise[:-1] + 1e-9
+    noedge = np.interp(settled, t, cols["noedge"]) > level(vdd)
+    late = np.interp(settled, t, cols["q"]) < level(vdd)
+    codes = fine_codes(t, cols, j_rise[:-1] + 0.5 / F_REF, vdd)
+    table = ctx.rundir / "hold.csv"
+    with open(table, "w") as handle:
+        handle.write("cycle,error_ps,count,noedge,late,fine\n")
+        for k in range(len(codes)):
+            handle.write(f"{k},{errors.err[k] * 1e12:.3f},{errors.counts[k]},"
+                         f"{int(noedge[k])},{int(late[k])},{int(codes[k])}\n")
+    figures = {
+        "hold_cycles":        len(codes),
+        "hold_code_moved":    moved - ctx.preset,
+        "hold_slips":         int(np.sum(errors.counts != n_div)),
+        "hold_missed":        int(np.sum(noedge)),
+        "hold_late_decisions": int(np.sum(late)),
+        "hold_peak_error_ps": float(np.max(np.abs(errors.err))) * 1e12,
+        "hold_code_first":    int(codes[0]),
+        "hold_code_last":     int(codes[-1]),
+        "cpu_minutes":        (ctx.cpu + stats["cpu"]) / 60,
+    }
+    return figures, ctx.notes
+
+
 def power_mw(t, cols, vdd, t_from, t_to):
     """Mean power drawn from the IP's supply over the held window."""
     inside = (t >= t_from) & (t <= t_to)
@@ -495,11 +571,16 @@ def main():
     parser.add_argument("--rundir")
     parser.add_argument("--maxstep", default="1p")
     parser.add_argument("--plot")
+    parser.add_argument("--hold", action="store_true",
+                        help="10 cycles started in lock with the fine code moved by -1 %%")
     args = parser.parse_args()
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "loop" / args.corner)
     try:
-        figures, notes = run(args.corner, args.mode, rundir, args.maxstep, args.plot)
+        if args.hold:
+            figures, notes = run_hold(args.corner, args.mode, rundir, args.maxstep)
+        else:
+            figures, notes = run(args.corner, args.mode, rundir, args.maxstep, args.plot)
     except (LoopError, spicerun.SpiceError, measure.MeasureError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1

@@ -57,9 +57,9 @@ foreach b $bandlist
     alterparam band=$b
     alterparam code=$c
     reset
-    tran 1p 8n uic
-    meas tran ta when v(p4)=0.35 rise=4
-    meas tran tb when v(p4)=0.35 rise=12
+    tran 1p 11n uic
+    meas tran ta when v(p4)=0.35 rise=1 td=6n
+    meas tran tb when v(p4)=0.35 rise=9 td=6n
     let fghz = 8/(tb-ta)/1e9
     echo "f_b{$b}_c{$c}_ghz = $&fghz"
   end

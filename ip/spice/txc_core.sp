@@ -20,13 +20,16 @@ Xpd    p4 j w pdrst q noedge vdd vss                       txc_bbpd
 * output
 Xob    p1 p2 ckp ckn vdd vss                               txc_outbuf
 
-* dummy gates, so that every ring node carries about eight fins beyond its stage
-Ndn0   vss    p0  vss vss nmos_rvt l=20n nfin=2                 $ p0 has the window's five
-Ndp0   vdd    p0  vdd vdd pmos_rvt l=20n nfin=1
-Ndn1   vss    p1  vss vss nmos_rvt l=20n nfin=2                 $ p1 has the buffer's four
-Ndp1   vdd    p1  vdd vdd pmos_rvt l=20n nfin=2
-Ndn3   vss    p3  vss vss nmos_rvt l=20n nfin=4                 $ nothing reads p3
-Ndp3   vdd    p3  vdd vdd pmos_rvt l=20n nfin=4
+* dummy inverters, so that every ring node carries about eight fins beyond its stage
+Ndn0   x0     p0  vss vss nmos_rvt l=20n nfin=2                 $ p0 has the window's five
+Ndp0   x0     p0  vdd vdd pmos_rvt l=20n nfin=1
+Ndn1   x1     p1  vss vss nmos_rvt l=20n nfin=2                 $ p1 has the buffer's four
+Ndp1   x1     p1  vdd vdd pmos_rvt l=20n nfin=2
+Ndn3   x3     p3  vss vss nmos_rvt l=20n nfin=4                 $ nothing reads p3
+Ndp3   x3     p3  vdd vdd pmos_rvt l=20n nfin=4
+Cx0    x0     vss {wire*0.15f}
+Cx1    x1     vss {wire*0.15f}
+Cx3    x3     vss {wire*0.15f}
 
 * routing between blocks
 Cref   ref    vss {wire*1f}

@@ -4,23 +4,22 @@
 .subckt txc_window tc tap_open tap_close ref inj_en hold w j vbn vbp vdd vss
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Open on the rising tap_open edge while tc is high
+*  Arm while tc is high, open on the rising tap_open edge
 * ────────────────────────────────────────────────────────────────────────────
-Nop  od        tap_open  vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum, tap load
-Non  od        tap_open  os        vss       nmos_rvt l=20n nfin=1             $ minimum, tap load
-Nos  os        vbn       vss       vss       nmos_rvt l=40n nfin=1             $ starved, with Cpulse, for an open pulse of about 0.2 UI
-Cpulse od        vss  {cscale*0.25f}
+* tc rises while tap_open is still high in the cycle before the window, so
+* the arm is delayed by the long nmos stack until that tap has fallen.
+Nab  tcb       tc        vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
+Nac  tcb       inj_en    vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
+Nad  tcb       tc        a1        vss       nmos_rvt l=40n nfin=1             $ long, delays the arm past the earlier tap_open pulse
+Nae  a1        inj_en    vss       vss       nmos_rvt l=40n nfin=1             $ as above
+Nra  ready     tcb       vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
+Nrb  ready     tcb       vss       vss       nmos_rvt l=20n nfin=1             $ minimum
 
-* The open pulse must end before the earliest tc of the cycle before can
-* rise (0.25 UI after that tap_open edge). The static inputs sit at the top of
-* the stack and Nsq holds sn while the tap is low, so an early tc cannot pull
-* sn down by charge sharing.
-Nsp  sn        od        vdd       vdd       pmos_rvt l=20n nfin=2             $ ends the open pulse
-Nsq  sn        tap_open  vdd       vdd       pmos_rvt l=20n nfin=1             $ holds sn high while the tap is low
-Ns1  sn        tc        s1        vss       nmos_lvt l=20n nfin=4             $ lvt and wide because four in series at 0.7 V open the window too late
-Ns2  s1        inj_en    s2        vss       nmos_lvt l=20n nfin=4             $ as above
-Ns3  s2        od        s3        vss       nmos_lvt l=20n nfin=4             $ as above
-Ns4  s3        tap_open  vss       vss       nmos_lvt l=20n nfin=2             $ at the bottom for full gate drive, 5 fins on the tap in all
+* sn is precharged while tc is low and floats high for about 0.4 UI before the
+* open. tap_open sits at the top of the stack so that s1 is already low.
+Nsa  sn        ready     vdd       vdd       pmos_rvt l=20n nfin=1             $ precharge
+Nsb  sn        tap_open  s1        vss       nmos_lvt l=20n nfin=5             $ lvt, the open edge starts low on the slow tap edge
+Nsc  s1        ready     vss       vss       nmos_lvt l=20n nfin=4             $ as above
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Window latch
@@ -56,8 +55,8 @@ Npf  p2        j         vss       vss       nmos_rvt l=20n nfin=1             $
 Nja  j         pend      vdd       vdd       pmos_rvt l=20n nfin=6             $ the injected edge, sized for the j load
 Njb  j3        wq        vdd       vdd       pmos_rvt l=20n nfin=3             $ close path, two in series so w falls first
 Njc  j         hold      j3        vdd       pmos_rvt l=20n nfin=3             $ as above
-Njd  j         pend      j4        vss       nmos_lvt l=20n nfin=4             $ lvt, the j net carries about 26 fins of gate
-Nje  j4        wq        vss       vss       nmos_lvt l=20n nfin=4             $ as above
+Njd  j         pend      j4        vss       nmos_lvt l=20n nfin=6             $ lvt, the j net carries about 26 fins of gate
+Nje  j4        wq        vss       vss       nmos_lvt l=20n nfin=6             $ as above
 Njf  j4        hold      vss       vss       nmos_rvt l=20n nfin=2             $ as above
 
 * ────────────────────────────────────────────────────────────────────────────
@@ -78,12 +77,11 @@ Ncj  cln       n2        c4        vss       nmos_rvt l=20n nfin=1             $
 Nck  c4        vbn       vss       vss       nmos_rvt l=40n nfin=1             $ starved, as above
 
 * local wiring
-Cod    od        vss  {wire*0.15f}
-Cos    os        vss  {wire*0.15f}
+Ctcb   tcb       vss  {wire*0.15f}
+Ca1    a1        vss  {wire*0.15f}
+Crd    ready     vss  {wire*0.15f}
 Csn    sn        vss  {wire*0.15f}
 Cs1    s1        vss  {wire*0.15f}
-Cs2    s2        vss  {wire*0.15f}
-Cs3    s3        vss  {wire*0.15f}
 Cwq    wq        vss  {wire*0.15f}
 Cwqb   wqb       vss  {wire*0.15f}
 Cw1    w1        vss  {wire*0.15f}
