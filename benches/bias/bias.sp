@@ -84,7 +84,7 @@ meas tran ppp_d     pp  v(vbp) from=72n to=100n
 let vbn_mv        = 1e3*vbn_final
 let vbp_mv        = 1e3*vbp_final
 let core_ua       = 1e6*i0
-let dac_ua        = 1e6*idac
+let dac_ua        = -1e6*idac
 let ring_ghz      = 40/(fb - fa)/1e9
 let ripple_vbn_mv = 1e3*ppn
 let ripple_vbp_mv = 1e3*ppp

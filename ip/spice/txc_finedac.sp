@@ -7,18 +7,19 @@
 * like the bias core.
 .subckt txc_finedac f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 iout vdd vss
 
-* leg drivers, inverting
-Np9  l9  f9  vdd  vdd  pmos_rvt l=20n nfin=2        $ 2 fins: about 2 kohm, 2 % of a leg
-Nn9  l9  f9  vss  vss  nmos_rvt l=20n nfin=2
-Np8  l8  f8  vdd  vdd  pmos_rvt l=20n nfin=2
-Nn8  l8  f8  vss  vss  nmos_rvt l=20n nfin=2
-Np7  l7  f7  vdd  vdd  pmos_rvt l=20n nfin=1        $ lower bits weigh less, one fin
-Nn7  l7  f7  vss  vss  nmos_rvt l=20n nfin=1
-Np6  l6  f6  vdd  vdd  pmos_rvt l=20n nfin=1
-Nn6  l6  f6  vss  vss  nmos_rvt l=20n nfin=1
-Np5  l5  f5  vdd  vdd  pmos_rvt l=20n nfin=1
-Nn5  l5  f5  vss  vss  nmos_rvt l=20n nfin=1
-Np4  l4  f4  vdd  vdd  pmos_rvt l=20n nfin=1
+* leg drivers, inverting, widths binary down to bit 5 so that each leg's
+* driver resistance is the same share of its weight
+Np9  l9  f9  vdd  vdd  pmos_rvt l=20n nfin=2 m=16   $ 32 fins: bit 9 sets the mid-scale carry, DNL 0.1 LSB
+Nn9  l9  f9  vss  vss  nmos_rvt l=20n nfin=2 m=16
+Np8  l8  f8  vdd  vdd  pmos_rvt l=20n nfin=2 m=8    $ half of bit 9
+Nn8  l8  f8  vss  vss  nmos_rvt l=20n nfin=2 m=8
+Np7  l7  f7  vdd  vdd  pmos_rvt l=20n nfin=2 m=4    $ half of bit 8
+Nn7  l7  f7  vss  vss  nmos_rvt l=20n nfin=2 m=4
+Np6  l6  f6  vdd  vdd  pmos_rvt l=20n nfin=2 m=2    $ half of bit 7
+Nn6  l6  f6  vss  vss  nmos_rvt l=20n nfin=2 m=2
+Np5  l5  f5  vdd  vdd  pmos_rvt l=20n nfin=2        $ half of bit 6
+Nn5  l5  f5  vss  vss  nmos_rvt l=20n nfin=2
+Np4  l4  f4  vdd  vdd  pmos_rvt l=20n nfin=1        $ low bits, one fin is within 0.1 LSB
 Nn4  l4  f4  vss  vss  nmos_rvt l=20n nfin=1
 Np3  l3  f3  vdd  vdd  pmos_rvt l=20n nfin=1
 Nn3  l3  f3  vss  vss  nmos_rvt l=20n nfin=1
@@ -49,7 +50,7 @@ Rs4  n4  n3   {rscale*50k}
 Rs3  n3  n2   {rscale*50k}
 Rs2  n2  n1   {rscale*50k}
 Rs1  n1  n0   {rscale*50k}
-Rt   n0  vdd  {rscale*100k}                          $ termination to vdd, as a leg at code 0
+Rt   n0  vdd  {rscale*100k}                          $ termination, one more leg held high
 Ro   n9  iout {rscale*1k}                            $ output strap
 
 * local wiring
