@@ -7,9 +7,9 @@ SPICE   := $(PYTHON) benches/spicerun.py
 BUILD   := build
 CORNER  ?= tt
 
-BENCHES := ring bias dac div window bbpd refrx outbuf
+BENCHES := ring bias dac div window bbpd refrx outbuf duty
 
-.PHONY: all setup test loop signoff pending benches $(BENCHES) cosim behavioural \
+.PHONY: all setup test loop signoff pending benches $(BENCHES) injection cosim behavioural \
         dr1 stepcompare tuning clean
 
 all: test
@@ -35,7 +35,7 @@ loop: setup
 	    --plot doc/plots/lock_transient.png
 
 dr1: setup
-	$(PYTHON) benches/loop/loop.py --hold --corner $(CORNER) --rundir $(BUILD)/dr1/$(CORNER) --maxstep 2.5p
+	$(PYTHON) benches/loop/loop.py --hold --corner $(CORNER) --rundir $(BUILD)/dr1/$(CORNER)
 
 stepcompare: setup
 	$(PYTHON) benches/loop/loop.py --corner tt --rundir $(BUILD)/step1p --maxstep 1p
@@ -51,6 +51,9 @@ $(BENCHES): setup
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \
 	    --plot doc/plots/tuning_curves.png
+
+injection: setup
+	$(PYTHON) benches/injection/run.py --corner $(CORNER) --rundir $(BUILD)/injection/$(CORNER)
 
 cosim: setup
 	sh benches/cosim/cosim.sh $(BUILD)/bench/cosim $(CORNER)

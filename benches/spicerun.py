@@ -1,13 +1,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  spicerun.py            ngspice run folders for the benches
 # ════════════════════════════════════════════════════════════════════════════
-"""Run folders for ngspice decks, under signoff or from make.
-
-Under signoff a command bench finds its corner header and its cells in
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST.  From make the same two files are
-written here from the corner table and the sources, so that a deck reads
-them by the same names either way.
-"""
+"""spicerun.py DECK RUNDIR [CORNER]"""
 
 import os
 import re
@@ -109,6 +103,7 @@ def prepare(rundir, corner=None):
 def run(deck, rundir, timeout=3600):
     """Run one deck in rundir; return the log, raise on any failure."""
     rundir = Path(rundir)
+    deck = Path(deck).resolve()
     log = rundir / (Path(deck).stem + ".log")
     try:
         proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir,

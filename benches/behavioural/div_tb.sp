@@ -4,7 +4,7 @@ beh_div division and tc timing testbench
 * ════════════════════════════════════════════════════════════════════════════
 .include corner.spice
 .include cells.spice
-.include /work/main/benches/behavioural/div.sp
+.include div.sp
 
 .param ndiv   = 16
 .param tck    = 250p

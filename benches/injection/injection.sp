@@ -14,7 +14,7 @@ core injection transfer, one window at a set reference offset
 * With inject=0 the ring runs free and the deck times the window edge and the
 * receiver. run.py then sets inject=1 with the free-running edge time (tafree)
 * and ring period (ui), and moves tdel to place the reference. Band 23 at
-* code 371 gives 4.00 GHz at tt with every load of the core in place.
+* code 371 puts the ring within 1 % of 4.0 GHz at tt with every core load.
 .param band=23
 .param code=371
 .param inject=0

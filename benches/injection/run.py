@@ -3,8 +3,6 @@
 # ════════════════════════════════════════════════════════════════════════════
 """run.py [--corner tt] [--rundir DIR] [--jobs 2] [--reuse]
 
-Times the free-running core once with injection.sp, then runs one injected
-window per reference offset and prints the transfer table and capture range.
 With --reuse the table is rebuilt from the logs already in the run folders.
 """
 

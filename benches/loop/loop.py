@@ -1,15 +1,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  loop.py                closed-loop lock run on transistors
 # ════════════════════════════════════════════════════════════════════════════
-"""Lock run of the whole transistor loop with the filter's RTL in d_cosim.
-
-loop.py [--corner tt] [--mode 4.0] [--rundir DIR] [--maxstep 1p] [--plot PNG]
-
-Under signoff the corner, models and cells come from $SIGNOFF_*.  The run
-times the free-running ring of the same deck, presets the fine code from
-that, starts tracking with the reference edge 0.2 UI after the ring's, and
-goes on until 40 locked cycles are seen, at most 80 cycles.
-"""
+"""loop.py [--corner tt] [--mode 4.0] [--rundir DIR] [--maxstep 2.5p] [--plot PNG] [--hold]"""
 
 import argparse
 import os
@@ -33,7 +25,7 @@ from model import measure                         # noqa: E402
 
 F_REF      = 250e6
 MODES      = {"3.5": (0, 14), "4.0": (1, 16), "4.5": (2, 18)}
-BAND_START = {"3.5": 40, "4.0": 27, "4.5": 17}
+BAND_START = {"3.5": 38, "4.0": 25, "4.5": 15}
 BAND_C0    = 63.0          # fixed ring load in band steps, tt ring bench
 KI         = 128           # 0.5 LSB per cycle, 8 fraction bits
 CODE_A     = 512
@@ -110,7 +102,8 @@ abrout [{fdig} {bdig}] [{fana} {bana}] dbridge
 {buffers}
 
 .ic v(xcore.p0)=0 v(xcore.p1)={{vdd}} v(xcore.p2)=0 v(xcore.p3)={{vdd}}
-.options method=trap
+* gear: trap stalled with a time step too small at ff with 2.5 ps steps
+.options method=gear
 .end
 """
 
@@ -156,6 +149,17 @@ def compile_rtl(rundir):
         raise LoopError(f"iverilog failed:\n{proc.stdout}{proc.stderr}")
 
 
+def joined(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
 def count_devices(rundir, deck):
     """Transistors of the flattened deck, an m-array counted once."""
     text = "\n".join((rundir / name).read_text() for name in ("cells.spice",))
@@ -163,7 +167,7 @@ def count_devices(rundir, deck):
         if line.lower().startswith(".include"):
             text += "\n" + Path(line.split(None, 1)[1].strip()).read_text()
     subckts, current = {}, None
-    for raw in text.splitlines():
+    for raw in joined(text):
         line = raw.split("$")[0].strip()
         low = line.lower()
         if low.startswith(".subckt"):
@@ -187,8 +191,8 @@ def count_devices(rundir, deck):
         return total
 
     total = 0
-    for raw in deck.splitlines():
-        line = raw.strip()
+    for raw in joined(deck):
+        line = raw.split("$")[0].strip()
         if line[:1] in ("N", "n"):
             total += 1
         elif line[:1] in ("X", "x"):
@@ -304,11 +308,13 @@ def level(vdd):
     return 0.5 * vdd
 
 
-def ring_frequency(waves, vdd, t_from, periods=20):
+def ring_frequency(waves, vdd, t_from, periods=20, least=8):
+    """Mean frequency of A over up to `periods` whole periods after t_from."""
     t, cols = load(waves)
     edges = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
     edges = edges[edges > t_from]
-    if len(edges) < periods + 1:
+    periods = min(periods, len(edges) - 1)
+    if periods < least:
         raise LoopError(f"{waves.name}: {len(edges)} ring edges after {t_from:.3g} s")
     return periods / (edges[periods] - edges[0])
 
@@ -380,23 +386,27 @@ def calibrate(corner, mode, rundir, maxstep):
     # tt load model, later steps the secant through the bands already timed
     band = BAND_START[mode]
     timed = {}
-    for attempt in range(3):
+    for attempt in range(4):
         waves, stats = simulate(rundir, f"free_a{attempt}",
                                 deck_text(mode, band, CODE_A, 1e-9, None, inj=False),
                                 T_FREE, maxstep)
         ctx["cpu"] += stats["cpu"]
-        f_a = ring_frequency(waves, vdd, T_SETTLE)
-        timed[band] = 1 / f_a
-        ctx.notes.append(f"band {band}: {f_a / 1e9:.4f} GHz at code {CODE_A}")
+        timed[band] = ring_frequency(waves, vdd, T_SETTLE)
+        ctx.notes.append(f"band {band}: {timed[band] / 1e9:.4f} GHz at code {CODE_A}")
         if len(timed) == 1:
-            slope = (1 / f_a) / (BAND_C0 + band)
+            slope = (1 / timed[band]) / (BAND_C0 + band)
         else:
-            (b0, p0), (b1, p1) = sorted(timed.items())[:2]
-            slope = (p1 - p0) / (b1 - b0) if b1 != b0 else slope
-        wanted = min(127, max(0, round(band + (1 / f_target - 1 / f_a) / slope)))
+            (b0, f0), (b1, f1) = list(timed.items())[-2:]
+            if b1 != b0 and f1 != f0:
+                slope = (1 / f1 - 1 / f0) / (b1 - b0)
+        wanted = min(127, max(0, round(band + (1 / f_target - 1 / timed[band]) / slope)))
         if abs(wanted - band) <= 1 or wanted in timed:
             break
         band = wanted
+
+    # the bank's low bits are uneven, so the nearest band timed is taken
+    band = min(timed, key=lambda b: abs(timed[b] - f_target))
+    f_a = timed[band]
     waves, stats = simulate(rundir, "free_b",
                             deck_text(mode, band, CODE_B, 1e-9, None, inj=False),
                             T_FREE, maxstep)
@@ -407,7 +417,9 @@ def calibrate(corner, mode, rundir, maxstep):
         raise LoopError(f"fine gain {gain:.3g} Hz per code is not positive")
     preset = int(round(CODE_A + (f_target - f_a) / gain))
     if not 8 <= preset <= 1015:
-        raise LoopError(f"preset {preset} outside the fine range at band {band}")
+        raise LoopError(f"preset {preset} outside the fine range at band {band}: "
+                        f"{f_a / 1e9:.4f} GHz at code {CODE_A}, "
+                        f"{gain / f_target * 1e6:.1f} ppm per code")
     ctx.update(band=band, gain=gain, preset=preset)
     return ctx
 
@@ -569,7 +581,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--mode", default="4.0", choices=sorted(MODES))
     parser.add_argument("--rundir")
-    parser.add_argument("--maxstep", default="1p")
+    parser.add_argument("--maxstep", default="2.5p",
+                        help="largest time step; 2.5p against 1p is compared by make stepcompare")
     parser.add_argument("--plot")
     parser.add_argument("--hold", action="store_true",
                         help="10 cycles started in lock with the fine code moved by -1 %%")

@@ -1,11 +1,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  tuning.py              ring tuning curves over band and fine code
 # ════════════════════════════════════════════════════════════════════════════
-"""tuning.py [--corner tt] [--rundir DIR] [--plot PNG] [--jobs 4]
-
-Runs benches/ring/ring.sp once per band in parallel and plots frequency
-against band at fine codes 0, 512 and 1023.
-"""
+"""tuning.py [--corner tt] [--rundir DIR] [--plot PNG] [--jobs 4]"""
 
 import argparse
 import re
