@@ -26,6 +26,7 @@ from model import measure                         # noqa: E402
 F_REF      = 250e6
 MODES      = {"3.5": (0, 14), "4.0": (1, 16), "4.5": (2, 18)}
 BAND_START = {"3.5": 38, "4.0": 25, "4.5": 15}
+BAND_SHIFT = {"tt": 0, "ss": -25, "ff": 54}   # from the free runs at each corner
 BAND_C0    = 63.0          # fixed ring load in band steps, tt ring bench
 KI         = 128           # 0.5 LSB per cycle, 8 fraction bits
 CODE_A     = 512
@@ -102,8 +103,7 @@ abrout [{fdig} {bdig}] [{fana} {bana}] dbridge
 {buffers}
 
 .ic v(xcore.p0)=0 v(xcore.p1)={{vdd}} v(xcore.p2)=0 v(xcore.p3)={{vdd}}
-* gear: trap stalled with a time step too small at ff with 2.5 ps steps
-.options method=gear
+.options method=trap
 .end
 """
 
@@ -232,6 +232,8 @@ class Spice:
         out = "".join(out)
         self.log.write(out)
         self.log.flush()
+        if re.search(r"(?i)timestep too small", out):
+            raise LoopError(f"ngspice: time step too small during '{line}'")
         bad = FATAL.search(out)
         if bad:
             raise LoopError(f"ngspice: '{bad.group(0).strip()}' during '{line}'")
@@ -243,6 +245,11 @@ class Spice:
         if not match:
             raise LoopError(f"no value for {expr}")
         return float(match.group(1))
+
+    def kill(self):
+        self.proc.kill()
+        self.proc.wait()
+        self.log.close()
 
     def close(self):
         try:
@@ -259,39 +266,59 @@ SAVED = ["ref", "ckp", "fdiv", "q", "noedge", "xcore.p0", "xcore.p4", "xcore.j",
          "xcore.w", "xcore.tc"] + BITS_F
 
 
-def simulate(rundir, name, deck, t_stop, maxstep, until=None):
-    """Run a deck to t_stop; with until(waves) -> bool, pause every chunk."""
+def simulate(rundir, name, deck, t_stop, maxstep, until=None, retries=4):
+    """Run a deck to t_stop; with until(waves) -> bool, pause every chunk.
+
+    ngspice can stop with a time step too small where a breakpoint falls next
+    to an XSPICE event (seen at ff with 2.5 ps steps); the same deck with a
+    largest step 10 % smaller runs through, so the run is retried that way.
+    """
+    step = float(maxstep.rstrip("p")) * 1e-12 if maxstep.endswith("p") else float(maxstep)
+    for attempt in range(retries + 1):
+        try:
+            return simulate_once(rundir, name, deck, t_stop, f"{step * 1e12:.4g}p", until)
+        except LoopError as exc:
+            if "too small" not in str(exc) or attempt == retries:
+                raise
+            step *= 0.9
+
+
+def simulate_once(rundir, name, deck, t_stop, maxstep, until):
     path = rundir / f"{name}.sp"
     path.write_text(deck)
     sim = Spice(path, rundir, rundir / f"{name}.log")
     vectors = " ".join(f"v({v})" for v in SAVED) + " vdd#branch"
-    sim.cmd("set wr_singlescale")
-    sim.cmd("set wr_vecnames")
-    sim.cmd("option numdgt=9")
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    wall = time.monotonic()
-    stops = list(until[0]) if until else []
-    if stops:
-        sim.cmd(f"stop when time > {stops[0]:.6e}")
-    # uic: the TSPC divider has no DC operating point to find
-    sim.cmd(f"tran 0.5p {t_stop:.6e} 0 {maxstep} uic")
-    waves = rundir / f"{name}.txt"
-    done = False
-    for index in range(len(stops) + 1):
+    try:
+        sim.cmd("set wr_singlescale")
+        sim.cmd("set wr_vecnames")
+        sim.cmd("option numdgt=9")
+        start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        wall = time.monotonic()
+        stops = list(until[0]) if until else []
+        if stops:
+            sim.cmd(f"stop when time > {stops[0]:.6e}")
+        # uic: the TSPC divider has no DC operating point to find
+        sim.cmd(f"tran 0.5p {t_stop:.6e} 0 {maxstep} uic")
+        waves = rundir / f"{name}.txt"
+        done = False
+        for index in range(len(stops) + 1):
+            end = sim.value("time[length(time)-1]")
+            sim.cmd(f"wrdata {waves.name} {vectors}")
+            if end >= t_stop * (1 - 1e-6):
+                done = True
+                break
+            if until and until[1](waves):
+                break
+            sim.cmd("delete all")
+            if index + 1 < len(stops):
+                sim.cmd(f"stop when time > {stops[index + 1]:.6e}")
+            sim.cmd("resume")
+        points = sim.value("length(time)")
         end = sim.value("time[length(time)-1]")
-        sim.cmd(f"wrdata {waves.name} {vectors}")
-        if end >= t_stop * (1 - 1e-6):
-            done = True
-            break
-        if until and until[1](waves):
-            break
-        sim.cmd("delete all")
-        if index + 1 < len(stops):
-            sim.cmd(f"stop when time > {stops[index + 1]:.6e}")
-        sim.cmd("resume")
-    points = sim.value("length(time)")
-    end = sim.value("time[length(time)-1]")
-    sim.close()
+        sim.close()
+    except BaseException:
+        sim.kill()
+        raise
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     return waves, {"t_end": end, "points": points, "cpu": cpu,
                    "wall": time.monotonic() - wall, "complete": done}
@@ -384,7 +411,7 @@ def calibrate(corner, mode, rundir, maxstep):
 
     # the period is close to linear in the band code: the first step uses the
     # tt load model, later steps the secant through the bands already timed
-    band = BAND_START[mode]
+    band = min(127, max(0, BAND_START[mode] + BAND_SHIFT.get(corner, 0)))
     timed = {}
     for attempt in range(4):
         waves, stats = simulate(rundir, f"free_a{attempt}",
@@ -568,7 +595,8 @@ def plot_lock(table, png, corner, mode):
     top.axhline(5, color="grey", lw=0.5)
     top.axhline(-5, color="grey", lw=0.5)
     top.set_ylabel("edge error (ps)")
-    top.set_title(f"lock transient, {corner}, {mode} GHz mode (schematic)")
+    top.set_title(f"lock transient, {corner}, {mode} GHz mode (schematic, benches/loop/loop.py)",
+                  fontsize=9)
     bottom.step(data["cycle"], data["fine"], where="post")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("reference cycle after tracking starts")
