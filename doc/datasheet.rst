@@ -170,7 +170,7 @@ The block benches run at tt with ``make NAME`` (deck ``benches/NAME/NAME.sp``). 
      - ≤ 1 ns
    * - window
      - capture range of the reference edge about A
-     - WINDOW_RANGE
+     - −0.30 to +0.35 UI; at −0.30 the output edge follows the reference 74 ps late instead of about 40 ps
      - −0.3 to +0.3 UI
    * - injection
      - reference edges that make J rise (whole core, ``benches/injection/run.py``)
@@ -196,7 +196,92 @@ The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop`` 
 
 The run first times the deck free-running at code 512, steps the band toward 4.0 GHz until the next step would be one code or less (at most four runs), keeps the band nearest 4.0 GHz, and times code 640 there for the gain. A longer free run at the preset code places the reference, and corrects the preset once if it is off by more than one code. Tracking then starts with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The run pauses every five cycles after the fortieth and stops once 40 locked cycles are seen, at most 80.
 
-LOOP_TABLE
+The table gives the lock run at tt (``make loop``, run folder ``build/loop/tt``) and the two records taken with it. The per-cycle table of the run is ``cycles.csv`` in its folder, and ``doc/plots/lock_transient.png`` plots it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure (tt, 4.0 GHz mode)
+     - Value
+     - Limit or budget
+   * - Band chosen; fine preset from the free runs
+     - 25; 655
+     -
+   * - Free-running frequency at the preset
+     - 4.00003 GHz
+     -
+   * - Fine gain
+     - 105 ppm per code
+     - about 100 ppm
+   * - Lock time from tracking start (lock_ns)
+     - 80 ns
+     - ≤ 120 ns
+   * - Locked cycles held (locked_cycles)
+     - 40
+     - ≥ 40
+   * - Cycles run
+     - 60
+     - ≤ 80
+   * - Preset error, start code minus final mean
+     - −9.4 LSB
+     -
+   * - Limit cycle of the fine code in hold
+     - 664 / 665
+     - ±2 LSB
+   * - Worst A-to-J error in the held cycles
+     - −3.6 ps
+     - ±5 ps
+   * - Reference spur from ckp over the 40 held cycles
+     - −37.8 dBc
+     - ≤ −35 dBc (stretch −41)
+   * - Power of the core, held window
+     - 0.32 mW
+     - ≤ 10 mW (4 mW budget)
+   * - Transistors in the deck (m-arrays once), of which kit buffers and loads 72
+     - 360
+     - 250
+   * - Mean time step, largest step 2.5 ps
+     - 2.48 ps
+     - 1.5 ps planned
+   * - CPU per 100 ns simulated, one thread, on a loaded machine
+     - 499 s
+     - 
+   * - CPU of the whole bench (free runs and lock run)
+     - 24.9 min
+     - 20 min for the lock run
+
+The deck has 360 transistors against the 250 of the plan, mostly from the divider (86) and the kit buffers at the logic boundary (68). The lock run itself took about 20 minutes of CPU on a machine running seven other simulations, at the edge of its budget and under the 30 minutes at which the specification's two-run form takes over.
+
+The preset misses the final code by about 9 LSB, although the free run at the preset meets 4.0 GHz within 0.1 LSB. The injected cycles therefore differ from free-running ones, as ``make injection`` also shows (A comes 16 to 18 ps later there), and the cause is not found yet. The loop removes the error in about 16 cycles.
+
+The DR-1 run (``make dr1``, ``loop.py --hold``) starts in lock at tt with the fine code moved by −1 % (−95 codes), so the ring is about 40 ps late every reference cycle, and runs 10 cycles. It fails: the first two windows take the reference, but the injected edge follows the reference about 50 ps late, because the reference arrives between J's fall and W's rise and the edge waits for W. By the third window the reference rises only 15 ps after p0, before J has fallen, the window's pending latch sees a reference that is already high and never sets, J stays high, and W then pulls p0 low by itself in every window without a decision. The loop is lost. The fix needs the reference taken on its rising edge only and a close that follows an early injected edge, and it is open (``signoff/pending``).
+
+The time step was compared once at tt (``make stepcompare``: ``loop.py --maxstep 1p`` against ``--maxstep 2.5p``, trapezoidal integration both). The table gives the two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Mean step
+     - Spur
+     - Lock
+     - Preset error
+     - CPU per 100 ns
+   * - 1 ps
+     - 1.00 ps
+     - −37.97 dBc
+     - 72 ns
+     - −8.5 LSB
+     - 1157 s
+   * - 2.5 ps
+     - 2.48 ps
+     - −37.78 dBc
+     - 80 ns
+     - −9.4 LSB
+     - 499 s
+
+The spur moves by 0.2 dB and the lock time by two reference cycles, so the bench uses 2.5 ps. At ff and 2.5 ps ngspice can stop with a time step too small where a breakpoint falls beside a d_cosim event; the bench then repeats that simulation with a largest step 10 % smaller, up to four times.
 
 6 Integral filter
 -----------------

@@ -23,7 +23,7 @@ The plan was reviewed before design work by reading it against the specification
      - A plain NAND injection replaced only early ring edges, so a ring 1 % slow in lock lost the reference from the window and slipped a reference period.
      - serious
      - Two-sided edge replacement, out = NOT((A OR W) AND J), J answering only the rising reference edge. The window opens on p0's rising edge, so J falls only once A is low.
-     - DR1_COVER
+     - ``make dr1`` (``benches/loop/loop.py --hold``): 10 cycles on transistors at tt, started in lock with the fine code moved by −1 % (−95 codes). Recorded: it fails. The third window opens after the reference has risen, the window's level-sensitive pending latch never sets, and W makes the edges without decisions; the loop is lost (datasheet section 5). The fix is open and listed. The model runs, the start-phase sweep and the cocotb steps are not built yet.
    * - DR-2
      - Loss of lock on 64 equal decisions fired on every 1 % step.
      - serious
@@ -33,7 +33,7 @@ The plan was reviewed before design work by reading it against the specification
      - One transistor per DAC bit left the mid-scale carry non-monotonic under mismatch.
      - serious
      - The weights are set by an R-2R ladder of ideal resistors between the rails, whose output sits on the bias's vbp diode; the switches only choose the rail of each leg.
-     - DAC_COVER The 16-seed DNL run is not built yet (mismatch runs come with the blocks bench).
+     - ``make dac`` prints the DNL at the four major carries, at most 0.1 LSB at tt without mismatch. The 16-seed DNL run is not built yet (mismatch runs come with the blocks bench).
    * - DR-4
      - The detector's input offset under mismatch exceeded its budget.
      - serious
@@ -58,7 +58,7 @@ The plan was reviewed before design work by reading it against the specification
      - The transistor lock run did not fit its CPU budget and lock was undefined.
      - moderate
      - A waveform lock criterion; the deck's CPU time per simulated nanosecond measured first.
-     - DR8_COVER
+     - The loop bench prints its transistor count (360), mean step (2.48 ps) and CPU per 100 ns (499 s at tt); the spur at 1 ps and 2.5 ps largest step was compared once at tt (−37.97 and −37.78 dBc, datasheet section 5).
    * - DR-9
      - The duty budget left out the ring's mismatch.
      - serious
@@ -73,12 +73,12 @@ The plan was reviewed before design work by reading it against the specification
      - A preset from a block bench was too far off for 40 held cycles in the run.
      - serious
      - The lock run times the same deck free-running, presets the fine code from two codes, and runs until 40 locked cycles, at most 80.
-     - DR11_COVER
+     - The loop bench times the same deck free-running, presets from it and prints the preset error (−9.4 LSB at tt), lock time (80 ns) and locked cycles (40).
    * - DR-12
      - A missing reference edge stalled the ring.
      - moderate
      - J rises at the earlier of the reference edge and W falling; the window closes a starved delay after A's rising edge, not on a later tap.
-     - DR12_COVER
+     - ``make window`` runs window, injection stage and detector in the whole core at tt with the reference at −0.35 and +0.35 UI and absent, and ``make injection`` sweeps the reference over ±0.45 UI. The model cases and the 10-cycle transistor run with the reference stopped are not built yet.
    * - DR-13
      - The phase-step comparison could not catch a wrong model.
      - moderate

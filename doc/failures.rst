@@ -105,8 +105,8 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - A reference edge already high at the window's opening is never taken, and w then makes an edge on its own (``make dr1``)
      - The pending latch follows the reference's level, and the injection stage's w device pulls p0 low when j stays high.
      - Open: the reference must be taken on its rising edge only.
-   * - The armed window delays p0's opening rise by about 16 ps (``benches/injection/run.py``)
-     - The window's tap device conducts into its armed stack in that cycle only.
+   * - A comes 16 to 18 ps later in injected cycles than free-running (``benches/injection/run.py``)
+     - Not found: the armed window's load on p0 was measured at 0.2 ps in ``benches/window/window.sp``.
      - Open.
 
 4 Receiver, output buffer and benches
