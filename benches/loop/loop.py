@@ -594,7 +594,7 @@ def plot_lock(table, png, corner, mode):
     top.plot(data["cycle"], data["error_ps"], ".-")
     top.axhline(5, color="grey", lw=0.5)
     top.axhline(-5, color="grey", lw=0.5)
-    top.set_ylabel("edge error (ps)")
+    top.set_ylabel("J minus A edge (ps)")
     top.set_title(f"lock transient, {corner}, {mode} GHz mode (schematic, benches/loop/loop.py)",
                   fontsize=9)
     bottom.step(data["cycle"], data["fine"], where="post")
