@@ -32,7 +32,7 @@ test: setup
 
 loop: setup
 	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --rundir $(BUILD)/loop/$(CORNER) \
-	    --plot doc/plots/lock_transient.png
+	    --plot $(if $(filter tt,$(CORNER)),doc/plots/lock_transient.png,$(BUILD)/loop/$(CORNER)/lock_transient.png)
 
 dr1: setup
 	$(PYTHON) benches/loop/loop.py --hold --corner $(CORNER) --rundir $(BUILD)/dr1/$(CORNER)

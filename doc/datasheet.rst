@@ -251,6 +251,8 @@ The table gives the lock run at tt (``make loop``, run folder ``build/loop/tt``)
      - 24.9 min
      - 20 min for the lock run
 
+At ff the same bench (``make loop CORNER=ff``) chooses band 79, locks in 72 ns, holds 42 cycles with a spur of −37.3 dBc and draws 0.47 mW; its largest step falls to 1.8 ps after stalled steps, and its lock run takes about 30 CPU minutes. At ss band 0 runs at 3.71 GHz at mid code and the fine range cannot reach 4.0 GHz, so the bench stops before its lock run.
+
 The deck has 360 transistors against the 250 of the plan, mostly from the divider (86) and the kit buffers at the logic boundary (68). The lock run itself took about 20 minutes of CPU on a machine running seven other simulations, at the edge of its budget and under the 30 minutes at which the specification's two-run form takes over.
 
 The preset misses the final code by about 9 LSB, although the free run at the preset meets 4.0 GHz within 0.1 LSB. The injected cycles therefore differ from free-running ones, as ``make injection`` also shows (A comes 16 to 18 ps later there), and the cause is not found yet. The loop removes the error in about 16 cycles.

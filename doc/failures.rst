@@ -19,7 +19,7 @@ Each failure met while designing is kept here with its cause and its fix. All we
      - Fix
    * - Fine span ±0.9 % against ±5 % planned (``benches/ring/ring.sp``)
      - Starving devices at 8:1 to the bias diode carried more than the 4-fin switches could pass, so the bias current hardly set the edge.
-     - Starving ratio 2:1, switches of 8 fins, core current raised to 60 µA and the DAC's ladder set to R = 50 kΩ. The span is now −5.6 % / +4.9 % at band 32.
+     - Starving ratio 2:1, switches of 8 fins, core current raised to 60 µA and the DAC's ladder set to R = 50 kΩ. The span is now −6.1 % / +5.1 % at band 32 (``make tuning``).
    * - Fine span still ±1.2 % after the first change
      - A current-starved stage follows its current only in part (about 0.4 to 0.6 for these devices), because charge on the inner nodes and the switch resistance share the edge.
      - The DAC span was sized against the measured sensitivity, not against the current ratio.

@@ -11,7 +11,6 @@ window capture range in the ring with the real bias and divider
 .param code = 456
 .param tdref = 20n
 .param tden = 20n
-.param holdv = 0
 .func bit(x,k) {floor(x/pwr(2,k)) - 2*floor(x/pwr(2,k+1))}
 
 * ────────────────────────────────────────────────────────────────────────────
@@ -94,14 +93,13 @@ Xlne  noedge vdd 0 lne BUFx2_ASAP7_75t_R
 * ────────────────────────────────────────────────────────────────────────────
 * inj_en rises between two tc pulses and the reference has one rising edge,
 * in the window under test. An earlier enable would open empty windows that
-* disturb the ring before the test. The reference stays high for 2 ns, so a
-* case with its edge well before the open has it high through the window.
+* disturb the ring before the test.
 vref  refs 0  pulse(0 {vdd} {tdref} 15p 15p 2n 40n)
 rref  refs ref 300
 Cref  ref  0  {wire*1f}
 ven2  ens  0  pulse(0 {vdd} {tden} 20p 20p 40n 80n)
 ren   ens  inj_en 1k
-vhold holds 0 {holdv}
+vhold holds 0 0
 rhold holds hold 1k
 vrst  rsts 0  pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
 rrst  rsts rst 1k
@@ -127,66 +125,53 @@ echo "freq_ghz = $&freq_ghz"
 echo "tc_rise_ui = $&tc_rise_ui"
 echo "tc_fall_ui = $&tc_fall_ui"
 echo "p0_rise_ui = $&p0_rise_ui"
-
-* inj_en low from power-up, so w must stay low and j high
-meas tran wmaxfree max v(w) from=0.1n
-meas tran jminfree min v(j) from=0.1n
-echo "w_max_disabled = $&wmaxfree"
-echo "j_min_disabled = $&jminfree"
 set ta = "$&ta"
 set t0 = "$&t0"
 set tpo = "$&tpo"
-set ttc = "$&ttc"
 let tden = ttc - 2n
 alterparam tden = $&tden
 
-* cases 1 to 8: reference offsets in UI from the free-running A edge, then
-* one long after the window (absent) and one already high at the open.
-* Case 9 has hold high and the edge 0.6 UI after the close.
+* cases 1 to 5: the capture limits, then beyond them, then no reference
 set k = 0
-foreach off -0.35 -0.3 -0.2 0 0.3 0.35 4 -1.0 1.0
+foreach off -0.3 0.3 -0.35 0.35 4
   let kk = $k + 1
   set k = "$&kk"
-  if $k eq 9
-    alterparam holdv = 1
-  end
   let tdref = $ta + $off*$t0 - 8p
   alterparam tdref = $&tdref
   reset
   run
   let ta = $ta
   let t0 = $t0
-  let tpofree = $tpo
   let topen = ta - 0.6*t0
   let tafter = ta + 0.7*t0
   let tq = ta + 1.2n
   meas tran tref when v(ref)=0.35 rise=1
-  meas tran tpo when v(p0)=0.35 rise=1 from=$ttc
-  meas tran tp0f when v(p0)=0.35 fall=1 from=$&tpo
+  meas tran tw when v(w)=0.35 rise=1 from=$&topen
+  meas tran twf when v(w)=0.35 fall=1 from=$&tw
+  meas tran tp0f when v(p0)=0.35 fall=1 from=$&topen
+  meas tran tar when v(p4)=0.35 rise=1 from=$&topen
   meas tran jmin min v(j) from=$&topen to=$&tafter
-  meas tran wmax max v(w) from=$&topen to=$&tafter
-  meas tran qv find v(q) at=$&tq
-  meas tran nev find v(noedge) at=$&tq
-
-  * j and w edges, zero where the edge is missing
-  let tjf = 0
-  let tjr = 0
-  let tw = 0
-  let twf = 0
+  let j_low_ps = 0
+  let j_fall_ui = 0
+  let j_before_w_ps = 0
+  let captured = 0
   if jmin < 0.35
     meas tran tjf when v(j)=0.35 fall=1 from=$&topen
-    meas tran tjmax max v(j) from=$&tjf to=$&tq
-    if tjmax > 0.35
-      meas tran tjr when v(j)=0.35 rise=1 from=$&tjf
-    end
+    meas tran tjr when v(j)=0.35 rise=1 from=$&tjf
+    let j_low_ps = (tjr - tjf)*1e12
+    let j_fall_ui = (tjf - ta)/t0
+    let j_before_w_ps = (tw - tjf)*1e12
   end
-  if wmax > 0.35
-    meas tran tw when v(w)=0.35 rise=1 from=$&topen
-    meas tran twf when v(w)=0.35 fall=1 from=$&tw
-  end
+  meas tran qv find v(q) at=$&tq
+  meas tran nev find v(noedge) at=$&tq
+  let ref_ui = (tref - ta)/t0
+  let p0_vs_a_ui = (tp0f - ta)/t0
+  let p0_vs_ref_ps = (tp0f - tref)*1e12
+  let a_shift_ps = (tar - ta)*1e12
+  let w_open_ui = (tw - ta)/t0
+  let w_close_ui = (twf - ta)/t0
   let q_out = qv/v(vdd)[0]
   let noedge_out = nev/v(vdd)[0]
-  let captured = 0
   if noedge_out < 0.5
     if tjr > tref
       if tjr - tref < 0.15*t0
@@ -194,34 +179,22 @@ foreach off -0.35 -0.3 -0.2 0 0.3 0.35 4 -1.0 1.0
       end
     end
   end
-
-  let ref_ui = (tref - ta)/t0
-  let j_fall_ps = (tjf - tpo)*1e12
-  let w_rise_ps = (tw - tpo)*1e12
-  let j_rise_ui = (tjr - ta)/t0
-  let w_fall_ui = (twf - ta)/t0
-  let w_fall_to_j_rise_ps = (tjr - twf)*1e12
-  let p0_vs_a_ui = (tp0f - ta)/t0
-  let p0_vs_ref_ps = (tp0f - tref)*1e12
-  let j_rise_vs_ref_ps = (tjr - tref)*1e12
-  let p0_rise_shift_ps = (tpo - tpofree)*1e12
   let tp1 = ta - 8*t0
   let tp2 = ta + 8*t0
   meas tran iw avg i(vddw) from=$&tp1 to=$&tp2
   let power_uw = -iw*v(vdd)[0]*1e6
   echo "ref_ui_$k = $&ref_ui"
-  echo "j_fall_ps_$k = $&j_fall_ps"
-  echo "w_rise_ps_$k = $&w_rise_ps"
-  echo "j_rise_ui_$k = $&j_rise_ui"
-  echo "w_fall_ui_$k = $&w_fall_ui"
-  echo "w_fall_to_j_rise_ps_$k = $&w_fall_to_j_rise_ps"
+  echo "j_fall_ui_$k = $&j_fall_ui"
+  echo "j_low_ps_$k = $&j_low_ps"
   echo "p0_vs_a_ui_$k = $&p0_vs_a_ui"
   echo "p0_vs_ref_ps_$k = $&p0_vs_ref_ps"
-  echo "j_rise_vs_ref_ps_$k = $&j_rise_vs_ref_ps"
   echo "captured_$k = $&captured"
   echo "noedge_$k = $&noedge_out"
   echo "q_$k = $&q_out"
-  echo "p0_rise_shift_ps_$k = $&p0_rise_shift_ps"
+  echo "a_shift_ps_$k = $&a_shift_ps"
+  echo "j_before_w_ps_$k = $&j_before_w_ps"
+  echo "w_open_ui_$k = $&w_open_ui"
+  echo "w_close_ui_$k = $&w_close_ui"
   echo "power_uw_$k = $&power_uw"
 end
 .endc

@@ -25,13 +25,14 @@ The table below gives the figures measured so far. Each names the run that made 
 | Reference spur, 40 held cycles | −37.8 dBc | ≤ −35 dBc (stretch −41) | `make loop`, tt | schematic |
 | Supply power of the core, held window | 0.32 mW | ≤ 10 mW | `make loop`, tt | schematic |
 | Preset error, start code minus final mean | −9.4 LSB | | `make loop`, tt | schematic |
+| Lock, held cycles and spur at ff | 72 ns, 42, −37.3 dBc | as above | `make loop CORNER=ff` | schematic |
 | Ring frequency, band 0 to 127 at fine 512 | 5.71 to 1.87 GHz | 3.5 to 4.5 GHz covered | `make tuning`, tt | schematic |
 | Fine span about mid code, band 32 | −6.1 % / +5.1 % | ≥ ±3 % | `make tuning`, tt | schematic |
 | Detector correction delta | +0.42 ps | abs ≤ 1 ps | `make bbpd`, tt | schematic |
 | Fine DAC DNL at the major carries, no mismatch | ≤ 0.1 LSB | ≤ 1 LSB at 3σ | `make dac`, tt | schematic |
 | Output duty, bands 40, 27 and 17 | 49.6 to 50.6 % | 50 ±5 % under mismatch | `make duty`, tt | schematic |
 
-At ss the bands do not reach 4.0 GHz (band 0 runs at 3.71 GHz at mid code), so the loop does not lock there, and the rows of the other corners stay in `signoff/pending`. `doc/datasheet.rst` has the block figures, `doc/plots/` the tuning curves and the lock transient.
+At ss the bands do not reach 4.0 GHz (band 0 runs at 3.71 GHz at mid code), so the loop does not lock there, and the rows that hold at every corner stay in `signoff/pending`. `doc/datasheet.rst` has the block figures, `doc/plots/` the tuning curves and the lock transient.
 
 ## Tools
 
