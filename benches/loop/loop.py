@@ -507,6 +507,7 @@ def run(corner, mode, rundir, maxstep, plot=None):
     fdiv_counts = np.histogram(fdiv_rise, bins=j_rise)[0]
     final_mean = float(np.mean(codes[-HOLD:]))
 
+    # a run that never locks reports a lock time beyond any limit
     sim_time = stats["t_end"]
     figures = {
         "lock_ns":           (lock.time * 1e9) if lock.time is not None else 1e6,
