@@ -259,7 +259,7 @@ The preset misses the final code by about 9 LSB, although the free run at the pr
 
 The DR-1 run (``make dr1``, ``loop.py --hold``) starts in lock at tt with the fine code moved by −1 % (−95 codes), so the ring is about 40 ps late every reference cycle, and runs 10 cycles. It fails: the first two windows take the reference, but the injected edge follows the reference about 50 ps late, because the reference arrives between J's fall and W's rise and the edge waits for W. By the third window the reference rises only 15 ps after p0, before J has fallen, the window's pending latch sees a reference that is already high and never sets, J stays high, and W then pulls p0 low by itself in every window without a decision. The loop is lost. The fix needs the reference taken on its rising edge only and a close that follows an early injected edge, and it is open (``signoff/pending``).
 
-The time step was compared once at tt (``make stepcompare``: ``loop.py --maxstep 1p`` against ``--maxstep 2.5p``, trapezoidal integration both). The table gives the two runs.
+The time step was compared once at tt with ``loop.py --maxstep 1p`` against ``loop.py --maxstep 2.5p``, the two commands of ``make stepcompare``, both with trapezoidal integration. The table gives the two runs.
 
 .. list-table::
    :header-rows: 1
