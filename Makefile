@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac div window bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) injection cosim behavioural \
-        dr1 stepcompare tuning clean
+        step-up refgap stepcompare tuning clean
 
 all: test
 
@@ -34,12 +34,16 @@ loop: setup
 	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --rundir $(BUILD)/loop/$(CORNER) \
 	    --plot $(if $(filter tt,$(CORNER)),doc/plots/lock_transient.png,$(BUILD)/loop/$(CORNER)/lock_transient.png)
 
-dr1: setup
-	$(PYTHON) benches/loop/loop.py --hold --corner $(CORNER) --rundir $(BUILD)/dr1/$(CORNER)
+step-up: setup
+	$(PYTHON) benches/loop/loop.py --no-lock --step 1 --corner $(CORNER) --rundir $(BUILD)/step-up/$(CORNER)
+
+refgap: setup
+	$(PYTHON) benches/loop/loop.py --no-lock --step 0 --step-cycles 10 --gap 3 \
+	    --corner $(CORNER) --rundir $(BUILD)/refgap/$(CORNER)
 
 stepcompare: setup
-	$(PYTHON) benches/loop/loop.py --corner tt --rundir $(BUILD)/step1p --maxstep 1p
-	$(PYTHON) benches/loop/loop.py --corner tt --rundir $(BUILD)/step2p5 --maxstep 2.5p
+	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/step1p --maxstep 1p
+	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/step2p5 --maxstep 2.5p
 
 # ── Block benches (tt unless CORNER is set) ───────────────────────────────
 

@@ -1,15 +1,16 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  loop.py                closed-loop lock run on transistors
 # ════════════════════════════════════════════════════════════════════════════
-"""loop.py [--corner tt] [--mode 4.0] [--rundir DIR] [--maxstep 2.5p] [--plot PNG] [--hold]"""
+"""loop.py [--corner tt] [--mode 4.0] [--rundir DIR] [--maxstep 2.5p] [--plot PNG]
+           [--step -1] [--step-cycles 20] [--no-lock] [--no-step] [--gap K]"""
 
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -55,7 +56,7 @@ vdd    vdd    0  {{vdd}}
 vdl    vdl    0  {{vdd}}
 
 * reference, 200 ohm source with 20 ps edges
-vref   refsrc 0  pulse(0 {{vdd}} {{tdel}} 20p 20p {{tref/2-20p}} {{tref}})
+vref   refsrc 0  {ref_source}
 rref   refsrc refin 200
 
 * control pins through 1 kohm
@@ -95,12 +96,15 @@ abrin  [ref rstn_a track_a q noedge] [refd rstd trackd earlyd noedged] abridge
 adut   [refd rstd trackd earlyd noedged] [{fdig} {bdig}] track
 .model track d_cosim simulation="ivlng" delay=10p
 + sim_args=["./track_top.vvp" "+preset={preset}" "+ki={ki}" "+band={band}"]
-abrout [{fdig} {bdig}] [{fana} {bana}] dbridge
+abrout [{fdig}] [{fana}] dbridge
 .model dbridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1f
 + t_rise=10p t_fall=10p
 
 * kit buffers at the logic boundary
 {buffers}
+
+* band bits, static during a run
+{bands}
 
 .ic v(xcore.p0)=0 v(xcore.p1)={{vdd}} v(xcore.p2)=0 v(xcore.p3)={{vdd}}
 .options method=trap
@@ -114,29 +118,50 @@ class LoopError(RuntimeError):
 
 # ── Deck ──────────────────────────────────────────────────────────────────
 
-def deck_text(mode, band, preset, t_del, t_track, inj=True):
+def reference_source(t_del, gap=None, cycles=120):
+    """Pulse source, or a PWL of the same edges with pulse `gap` left out."""
+    if gap is None:
+        return "pulse(0 {vdd} {tdel} 20p 20p {tref/2-20p} {tref})"
+    t_ref, edge = 1 / F_REF, 20e-12
+    points = ["0 0"]
+    for k in range(cycles):
+        if k == gap:
+            continue
+        rise = t_del + k * t_ref
+        fall = rise + t_ref / 2
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}",
+                   f"{fall:.6e} {{vdd}}", f"{fall + edge:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None):
     divsel, _ = MODES[mode]
     fdig = " ".join(f"{b}d" for b in BITS_F)
     bdig = " ".join(f"{b}d" for b in BITS_B)
     fana = " ".join(f"{b}a" for b in BITS_F)
-    bana = " ".join(f"{b}a" for b in BITS_B)
     buffers = []
-    for bit in BITS_F + BITS_B:
+    for bit in BITS_F:
         buffers.append(f"Xbuf{bit} {bit}a vdl 0 {bit} BUFx2_ASAP7_75t_R")
         buffers.append(f"Cw{bit} {bit} 0 {{wire*1f}}")
+    bands = []
+    for bit in BITS_B:
+        high = (band >> int(bit[1:])) & 1
+        bands.append(f"v{bit} {bit}s 0 {'{vdd}' if high else '0'}")
+        bands.append(f"r{bit} {bit}s {bit} 1k")
     if t_track is None:
         track_pwl = "0"
     else:
         track_pwl = f"pwl(0 0 {t_track:.6e} 0 {t_track + 20e-12:.6e} {{vdd}})"
     return DECK.format(
+        ref_source=reference_source(t_del, gap),
         t_ref=f"{1 / F_REF:.6e}", t_del=f"{t_del:.6e}", t_inj=f"{T_INJ:.6e}",
         t_track=f"{(t_track or 0):.6e}", t_rst=f"{t_del + 1e-9:.6e}",
         inj_high="{vdd}" if inj else "0",
         ds1="{vdd}" if divsel & 2 else "0", ds0="{vdd}" if divsel & 1 else "0",
         fbits=" ".join(BITS_F), bbits=" ".join(BITS_B),
-        fdig=fdig, bdig=bdig, fana=fana, bana=bana,
+        fdig=fdig, bdig=bdig, fana=fana,
         preset=preset, ki=KI, band=band, track_pwl=track_pwl,
-        buffers="\n".join(buffers))
+        buffers="\n".join(buffers), bands="\n".join(bands))
 
 
 def compile_rtl(rundir):
@@ -246,6 +271,11 @@ class Spice:
             raise LoopError(f"no value for {expr}")
         return float(match.group(1))
 
+    def cpu_seconds(self):
+        """User and system time of this ngspice process so far."""
+        fields = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def kill(self):
         self.proc.kill()
         self.proc.wait()
@@ -292,7 +322,6 @@ def simulate_once(rundir, name, deck, t_stop, maxstep, until):
         sim.cmd("set wr_singlescale")
         sim.cmd("set wr_vecnames")
         sim.cmd("option numdgt=9")
-        start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         wall = time.monotonic()
         stops = list(until[0]) if until else []
         if stops:
@@ -315,11 +344,11 @@ def simulate_once(rundir, name, deck, t_stop, maxstep, until):
             sim.cmd("resume")
         points = sim.value("length(time)")
         end = sim.value("time[length(time)-1]")
+        cpu = sim.cpu_seconds()
         sim.close()
     except BaseException:
         sim.kill()
         raise
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     return waves, {"t_end": end, "points": points, "cpu": cpu,
                    "wall": time.monotonic() - wall, "complete": done}
 
@@ -454,14 +483,17 @@ def calibrate(corner, mode, rundir, maxstep):
 def place(ctx, name, code, phase_ui, refine=False):
     """Free run at the code, injection off; the reference edge that puts J
     phase_ui after A's free-running edge in the first window.  With refine,
-    the code is first corrected by the frequency of this longer run."""
+    the code is first corrected by the frequency of this longer run.  Also
+    returns the fractional code at which the free run meets the target."""
+    cpu = 0.0
     for attempt in range(2 if refine else 1):
         waves, stats = simulate(ctx.rundir, f"{name}{attempt}",
                                 deck_text(ctx.mode, ctx.band, code, 1e-9, None, inj=False),
                                 T_INJ + 6e-9, ctx.maxstep)
-        ctx["cpu"] += stats["cpu"]
+        cpu += stats["cpu"]
         f_free = ring_frequency(waves, ctx.vdd, T_SETTLE)
-        better = int(round(code + (ctx.f_target - f_free) / ctx.gain))
+        exact = code + (ctx.f_target - f_free) / ctx.gain
+        better = int(round(exact))
         if not refine or abs(better - code) <= 1:
             break
         ctx.notes.append(f"preset {code} refined to {better}: {f_free / 1e9:.5f} GHz")
@@ -469,27 +501,25 @@ def place(ctx, name, code, phase_ui, refine=False):
     t_a = first_window_edge(waves, ctx.vdd, T_INJ + 0.1e-9)
     t_start = t_a + phase_ui / ctx.f_target
     t_del = (t_start - REF_TO_J - 0.3e-9) % (1 / F_REF) + 0.3e-9
-    return f_free, t_start, t_del, code
+    return Context(f_free=f_free, t_start=t_start, t_del=t_del, code=code,
+                   exact=exact, cpu=cpu)
 
 
-def run(corner, mode, rundir, maxstep, plot=None):
-    ctx = calibrate(corner, mode, rundir, maxstep)
+def lock_run(ctx, corner, plot=None):
+    """Preset from the free runs, reference PHASE_UI off, until HOLD locked
+    cycles are seen or MAX_CYCLES have run."""
     rundir, vdd, n_div, f_target = ctx.rundir, ctx.vdd, ctx.n_div, ctx.f_target
-    band, preset, gain, notes = ctx.band, ctx.preset, ctx.gain, ctx.notes
-    f_c, t_start, t_del, preset = place(ctx, "free_c", preset, PHASE_UI, refine=True)
+    band, gain = ctx.band, ctx.gain
+    start = place(ctx, "free_c", ctx.preset, PHASE_UI, refine=True)
+    t_start, preset = start.t_start, start.code
     t_ref = 1 / F_REF
-    t_track = t_start + 1e-9
-    cpu = ctx.cpu
 
-    # closed loop
     stops = [t_start + (HOLD + k) * t_ref + 0.6e-9
              for k in range(0, MAX_CYCLES - HOLD + 1, CHUNK)]
     t_stop = t_start + MAX_CYCLES * t_ref + 0.6e-9
-    deck = deck_text(ctx.mode, band, preset, t_del, t_track, inj=True)
-    waves, stats = simulate(rundir, "lock", deck, t_stop, maxstep,
+    deck = deck_text(ctx.mode, band, preset, start.t_del, t_start + 1e-9, inj=True)
+    waves, stats = simulate(rundir, "lock", deck, t_stop, ctx.maxstep,
                             until=(stops[:-1], enough(vdd, n_div, t_start)))
-    cpu_lock = stats["cpu"]
-    cpu += cpu_lock
     state = lock_state(waves, vdd, n_div, t_start)
     if state is None:
         raise LoopError("no injected windows in the lock run")
@@ -507,6 +537,10 @@ def run(corner, mode, rundir, maxstep, plot=None):
     fdiv_counts = np.histogram(fdiv_rise, bins=j_rise)[0]
     final_mean = float(np.mean(codes[-HOLD:]))
 
+    # the settled code's offset from the injection-off code is the
+    # correction the loop makes in each reference cycle
+    delta = (final_mean - start.exact) * gain / f_target * t_ref
+
     # a run that never locks reports a lock time beyond any limit
     sim_time = stats["t_end"]
     figures = {
@@ -514,15 +548,17 @@ def run(corner, mode, rundir, maxstep, plot=None):
         "locked_cycles":     lock.locked_cycles,
         "spur_dbc":          spur.worst,
         "power_mw":          power_mw(t, cols, vdd, held_from, held_to),
+        "delta_closed_ps":   delta * 1e12,
         "preset_error_lsb":  preset - final_mean,
         "preset_code":       preset,
+        "free_code":         start.exact,
         "band_code":         band,
         "cycles_run":        cycles,
         "devices":           count_devices(rundir, deck),
         "mean_step_ps":      sim_time / stats["points"] * 1e12,
-        "cpu_s_per_100ns":   cpu_lock / (sim_time * 1e7),
-        "cpu_minutes":       cpu / 60,
-        "free_run_ghz":      f_c / 1e9,
+        "cpu_s_per_100ns":   stats["cpu"] / (sim_time * 1e7),
+        "lock_cpu_minutes":  (start.cpu + stats["cpu"]) / 60,
+        "free_run_ghz":      start.f_free / 1e9,
         "fine_gain_ppm":     gain / f_target * 1e6,
         "worst_held_error_ps": (lock.worst_error or 0.0) * 1e12,
         "fdiv_missing":      int(np.sum(fdiv_counts[-HOLD:] != 1)),
@@ -535,45 +571,99 @@ def run(corner, mode, rundir, maxstep, plot=None):
                          f"{errors.err[k] * 1e12:.3f},{errors.counts[k]},"
                          f"{int(codes[k])},{int(lock.locked[k])}\n")
     if plot:
-        plot_lock(table, plot, corner, mode)
-    return figures, notes
+        plot_lock(table, plot, corner, ctx.mode)
+    return figures
 
 
-def run_hold(corner, mode, rundir, maxstep, cycles=10, step_pct=-1.0):
-    """Started in lock with the fine code moved by step_pct of frequency."""
-    ctx = calibrate(corner, mode, rundir, maxstep)
+def step_run(ctx, step_pct=-1.0, cycles=20, gap=None, prefix="step"):
+    """Started in lock, the reference on the free-running edge, with the fine
+    code moved by step_pct of frequency; with gap, reference pulse `gap`
+    after the start is left out."""
     moved = int(round(ctx.preset + step_pct / 100 * ctx.f_target / ctx.gain))
-    _, t_start, t_del, _ = place(ctx, "free_h", moved, 0.0)
-    deck = deck_text(ctx.mode, ctx.band, moved, t_del, t_start + 1e-9, inj=True)
+    start = place(ctx, f"free_{prefix}", moved, 0.0)
+    t_start, vdd, n_div = start.t_start, ctx.vdd, ctx.n_div
+    first = None
+    if gap is not None:
+        first = int((t_start - start.t_del) * F_REF + 0.5) + gap
+    deck = deck_text(ctx.mode, ctx.band, moved, start.t_del, t_start + 1e-9,
+                     inj=True, gap=first)
     t_stop = t_start + cycles / F_REF + 0.6e-9
-    waves, stats = simulate(ctx.rundir, "hold", deck, t_stop, maxstep)
+    waves, stats = simulate(ctx.rundir, prefix, deck, t_stop, ctx.maxstep)
     t, cols = load(waves)
-    vdd, n_div = ctx.vdd, ctx.n_div
-    j_rise = measure.crossings(t, cols["xcore.j"], level(vdd), "rise")
-    j_rise = j_rise[j_rise > t_start - 0.5 / F_REF]
-    a_rise = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
-    errors = measure.cycle_errors(a_rise, j_rise, n_div)
-    settled = j_rise[:-1] + 1e-9
-    noedge = np.interp(settled, t, cols["noedge"]) > level(vdd)
-    late = np.interp(settled, t, cols["q"]) < level(vdd)
-    codes = fine_codes(t, cols, j_rise[:-1] + 0.5 / F_REF, vdd)
-    table = ctx.rundir / "hold.csv"
+    rows = step_cycles(t, cols, vdd, n_div, t_start, cycles)
+    table = ctx.rundir / f"{prefix}.csv"
     with open(table, "w") as handle:
-        handle.write("cycle,error_ps,count,noedge,late,fine\n")
-        for k in range(len(codes)):
-            handle.write(f"{k},{errors.err[k] * 1e12:.3f},{errors.counts[k]},"
-                         f"{int(noedge[k])},{int(late[k])},{int(codes[k])}\n")
-    figures = {
-        "hold_cycles":        len(codes),
-        "hold_code_moved":    moved - ctx.preset,
-        "hold_slips":         int(np.sum(errors.counts != n_div)),
-        "hold_missed":        int(np.sum(noedge)),
-        "hold_late_decisions": int(np.sum(late)),
-        "hold_peak_error_ps": float(np.max(np.abs(errors.err))) * 1e12,
-        "hold_code_first":    int(codes[0]),
-        "hold_code_last":     int(codes[-1]),
-        "cpu_minutes":        (ctx.cpu + stats["cpu"]) / 60,
+        handle.write("cycle,count,window,noedge,late,error_ps,fine\n")
+        for k, row in enumerate(rows):
+            handle.write(f"{k},{row['count']},{int(row['window'])},{int(row['noedge'])},"
+                         f"{int(row['late'])},{row['error'] * 1e12:.3f},{row['fine']}\n")
+    counts = np.array([row["count"] for row in rows])
+    missed = [not row["window"] or row["noedge"] for row in rows]
+    windowed = [row["error"] for row in rows if row["window"]]
+    codes = [row["fine"] for row in rows]
+    slips = np.flatnonzero(counts != n_div)
+    return {
+        f"{prefix}_cycles":        len(rows),
+        f"{prefix}_code_moved":    moved - ctx.preset,
+        f"{prefix}_slips":         len(slips),
+        f"{prefix}_first_slip":    int(slips[0]) if len(slips) else -1,
+        f"{prefix}_missed":        int(np.sum(missed)),
+        f"{prefix}_late_decisions": int(sum(row["late"] for row in rows if row["window"])),
+        f"{prefix}_peak_error_ps": (float(np.max(np.abs(windowed))) * 1e12
+                                    if windowed else 1e6),
+        f"{prefix}_code_first":    int(codes[0]),
+        f"{prefix}_code_last":     int(codes[-1]),
+        f"{prefix}_cpu_minutes":   (start.cpu + stats["cpu"]) / 60,
     }
+
+
+def step_cycles(t, cols, vdd, n_div, t_start, cycles):
+    """Per reference cycle: ring edges counted, whether a window closed with J
+    rising inside it, noedge and the decision after it, J less A, fine code.
+
+    Cycles are bounded by the reference's own rising edges, so a cycle in
+    which J never rose still counts as a cycle with no window."""
+    ref_rise = measure.crossings(t, cols["ref"], level(vdd), "rise")
+    ref_rise = ref_rise[ref_rise > t_start - 0.5 / F_REF][:cycles + 1]
+    if len(ref_rise) < cycles + 1:
+        raise LoopError(f"{len(ref_rise)} reference edges for {cycles} cycles")
+    a_rise = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
+    j_rise = measure.crossings(t, cols["xcore.j"], level(vdd), "rise")
+    counts = measure.cycle_errors(a_rise, ref_rise, n_div).counts
+    codes = fine_codes(t, cols, ref_rise[:-1] + 0.5 / F_REF, vdd)
+    rows = []
+    for k in range(cycles):
+        inside = j_rise[(j_rise >= ref_rise[k]) & (j_rise < ref_rise[k + 1])]
+        row = {"count": int(counts[k]), "window": len(inside) > 0, "noedge": False,
+               "late": False, "error": 0.0, "fine": int(codes[k])}
+        if len(inside):
+            t_j = inside[0]
+            after = t_j + 1e-9
+            row["noedge"] = bool(np.interp(after, t, cols["noedge"]) > level(vdd))
+            row["late"] = bool(np.interp(after, t, cols["q"]) < level(vdd))
+            row["error"] = float(t_j - a_rise[np.argmin(np.abs(a_rise - t_j))])
+        rows.append(row)
+    return rows
+
+
+def run(corner, mode, rundir, maxstep, plot=None, step_pct=-1.0, step_cycles=20,
+        lock=True, gap=None):
+    """The shared free runs, then the lock run and the step run side by side."""
+    ctx = calibrate(corner, mode, rundir, maxstep)
+    jobs = []
+    with ThreadPoolExecutor(2) as pool:
+        if lock:
+            jobs.append(pool.submit(lock_run, ctx, corner, plot))
+        if step_pct is not None:
+            prefix = "gap" if gap is not None else "step"
+            jobs.append(pool.submit(step_run, ctx, step_pct, step_cycles, gap, prefix))
+        figures = {}
+        for job in jobs:
+            figures.update(job.result())
+    figures["calibration_cpu_minutes"] = ctx.cpu / 60
+    figures["cpu_minutes"] = ctx.cpu / 60 + sum(
+        value for name, value in figures.items()
+        if name.endswith("cpu_minutes") and name not in ("cpu_minutes", "calibration_cpu_minutes"))
     return figures, ctx.notes
 
 
@@ -613,16 +703,21 @@ def main():
     parser.add_argument("--maxstep", default="2.5p",
                         help="largest time step; 2.5p against 1p is compared by make stepcompare")
     parser.add_argument("--plot")
-    parser.add_argument("--hold", action="store_true",
-                        help="10 cycles started in lock with the fine code moved by -1 %%")
+    parser.add_argument("--step", type=float, default=-1.0,
+                        help="fine step of the run beside the lock run, in %% of frequency")
+    parser.add_argument("--step-cycles", type=int, default=20)
+    parser.add_argument("--no-lock", action="store_true", help="the step run alone")
+    parser.add_argument("--no-step", action="store_true", help="the lock run alone")
+    parser.add_argument("--gap", type=int,
+                        help="leave out the reference pulse this many cycles after the start "
+                             "of the step run")
     args = parser.parse_args()
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "loop" / args.corner)
     try:
-        if args.hold:
-            figures, notes = run_hold(args.corner, args.mode, rundir, args.maxstep)
-        else:
-            figures, notes = run(args.corner, args.mode, rundir, args.maxstep, args.plot)
+        figures, notes = run(args.corner, args.mode, rundir, args.maxstep, args.plot,
+                             None if args.no_step else args.step, args.step_cycles,
+                             lock=not args.no_lock, gap=args.gap)
     except (LoopError, spicerun.SpiceError, measure.MeasureError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
