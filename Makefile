@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac div window bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) injection cosim behavioural \
-        step-up refgap stepcompare tuning clean
+        step-up refgap stepcompare tuning crossings clean
 
 all: test
 
@@ -51,6 +51,10 @@ benches: $(BENCHES)
 
 $(BENCHES): setup
 	$(SPICE) benches/$@/$@.sp $(BUILD)/bench/$@/$(CORNER) $(CORNER)
+
+# the blocks bench at the four crossings, outside CI
+crossings: setup
+	$(PYTHON) benches/crossings/crossings.py --benches blocks --table doc/crossings.rst
 
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \
