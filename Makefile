@@ -7,9 +7,9 @@ SPICE   := $(PYTHON) benches/spicerun.py
 BUILD   := build
 CORNER  ?= tt
 
-BENCHES := ring bias dac div window bbpd refrx outbuf duty
+BENCHES := ring bias dac window bbpd refrx outbuf duty
 
-.PHONY: all setup test loop signoff pending benches $(BENCHES) injection cosim behavioural \
+.PHONY: all setup test loop signoff pending benches $(BENCHES) div injection cosim behavioural \
         dr1 stepcompare tuning clean
 
 all: test
@@ -43,10 +43,15 @@ stepcompare: setup
 
 # ── Block benches (tt unless CORNER is set) ───────────────────────────────
 
-benches: $(BENCHES)
+benches: $(BENCHES) div
 
 $(BENCHES): setup
 	$(SPICE) benches/$@/$@.sp $(BUILD)/bench/$@/$(CORNER) $(CORNER)
+
+# TEMP and VDD override the corner's, for the crossings
+div: setup
+	$(PYTHON) benches/div/div.py --corner $(CORNER) --rundir $(BUILD)/bench/div/$(CORNER)$(if $(TEMP),_t$(TEMP))$(if $(VDD),_v$(VDD)) \
+	    $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \

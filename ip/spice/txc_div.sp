@@ -8,6 +8,9 @@
 * ────────────────────────────────────────────────────────────────────────────
 * Hold discharges pb on the next high ck, so q parks high and the counter
 * clock parks low. The restart is therefore timed by ck, not by hold.
+* The ck phase an early injection cuts is always the one in which q falls.
+* Nnq3 keeps pulling q down once c2 has started to rise, so a fall that the
+* short phase only starts still completes after ck has fallen.
 Npa1  pa1  q     vdd  vdd  pmos_rvt l=20n nfin=1   $ single fin keeps the ck tap at 4 fins
 Npa2  pa   ck    pa1  vdd  pmos_rvt l=20n nfin=1   $ ck tap load
 Nna   pa   q     vss  vss  nmos_rvt l=20n nfin=1   $ minimum
@@ -18,6 +21,7 @@ Nnb2  pb1  ck    vss  vss  nmos_rvt l=20n nfin=1   $ ck tap load
 Npq   q    pb    vdd  vdd  pmos_rvt l=20n nfin=2   $ drives the clock inverter
 Nnq1  q    pb    q1   vss  nmos_rvt l=20n nfin=2   $ as the pmos
 Nnq2  q1   ck    vss  vss  nmos_rvt l=20n nfin=1   $ ck tap load
+Nnq3  q1   c2    vss  vss  nmos_rvt l=20n nfin=1   $ finishes a fall that a cut ck phase started
 
 * counter clock
 Npc   c2   q     vdd  vdd  pmos_rvt l=20n nfin=3   $ 20 fins of flop clock gates
@@ -26,23 +30,25 @@ Nnc   c2   q     vss  vss  nmos_rvt l=20n nfin=3   $ as the pmos
 * ────────────────────────────────────────────────────────────────────────────
 *  Counter, five TSPC stages on c2
 * ────────────────────────────────────────────────────────────────────────────
-* Stage 0 loads NOT(fdiv & (o2 | divsel0 | divsel1) & (o4 | sel9b)), which
-* closes a loop of 7, 8 or 9 states. Stages 1 to 4 shift and invert. From
-* any state other than the restart state, divsel 2 and 3 can also fall into
-* a 3-state loop, so hold must be asserted once after power-up.
+* Stage 0 loads NOT(fdiv & G), with G = o2 & sel9b | (o4 | o1) & (divsel0 |
+* divsel1). Stages 1 to 4 shift and invert. The loop closes in 7, 8 or 9
+* states, and every other state runs into it, so a lost count cannot leave
+* the counter in a wrong loop.
 Np0c  a0p  c2    vdd  vdd  pmos_rvt l=20n nfin=1   $ minimum, as every counter device
 Np0n  a0   fdiv  a0p  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Np0x  a0x  o2    a0p  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Np0y  a0y  divsel0 a0x vdd pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Np0z  a0   divsel1 a0y vdd pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Np0u  a0u  o4    a0p  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Np0v  a0   sel9b a0u  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Np0y  a0x  sel9b a0p  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Np0u  a0y  o4    a0x  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Np0v  a0   o1    a0y  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Np0w  a0z  divsel0 a0x vdd pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Np0z  a0   divsel1 a0z vdd pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Nn0n  a0   fdiv  a0s  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Nn0x  a0s  o2    a0t  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Nn0y  a0s  divsel0 a0t vss nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Nn0z  a0s  divsel1 a0t vss nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Nn0u  a0t  o4    vss  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Nn0v  a0t  sel9b vss  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Nn0y  a0t  sel9b vss  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Nn0u  a0s  o4    a0u  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Nn0v  a0s  o1    a0u  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Nn0w  a0u  divsel0 vss vss nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Nn0z  a0u  divsel1 vss vss nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Np0b  b0   c2    vdd  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Nn0b  b0   a0    b0s  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Nn0f  b0s  c2    vss  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
@@ -108,15 +114,20 @@ Nns9  sel9b divsel1 vss vss nmos_rvt l=20n nfin=1  $ static, minimum
 Npfd  fdiv o3    vdd  vdd  pmos_rvt l=20n nfin=2   $ drives the port load
 Nnfd  fdiv o3    vss  vss  nmos_rvt l=20n nfin=2   $ as the pmos
 
-* tc = NOR(c2, o1, o2, o4), c2 last in the stack because it sets the edge
-Nptc1 tc1  o4    vdd  vdd  pmos_rvt l=20n nfin=2   $ four in series to drive an INVx1 load
-Nptc2 tc2  o2    tc1  vdd  pmos_rvt l=20n nfin=2   $ as above
-Nptc3 tc3  o1    tc2  vdd  pmos_rvt l=20n nfin=2   $ as above
-Nptc4 tc   c2    tc3  vdd  pmos_rvt l=20n nfin=2   $ as above
-Nntc  tc   c2    vss  vss  nmos_rvt l=20n nfin=2   $ sets the falling edge
-Nntd  tc   o1    vss  vss  nmos_rvt l=20n nfin=1   $ decode only, not on the edge
-Nnte  tc   o2    vss  vss  nmos_rvt l=20n nfin=1   $ as above
-Nntf  tc   o4    vss  vss  nmos_rvt l=20n nfin=1   $ as above
+* tc = q & NOR(o1, o2, o4). The decode settles a whole c2 cycle ahead, so
+* tc rises one NAND and one inverter after q and misses the c2 load.
+Npd1  d1   o1    vdd  vdd  pmos_rvt l=20n nfin=1   $ static decode, minimum
+Npd2  d2   o2    d1   vdd  pmos_rvt l=20n nfin=1   $ as above
+Npd3  dec  o4    d2   vdd  pmos_rvt l=20n nfin=1   $ as above
+Nnd1  dec  o1    vss  vss  nmos_rvt l=20n nfin=1   $ as above
+Nnd2  dec  o2    vss  vss  nmos_rvt l=20n nfin=1   $ as above
+Nnd3  dec  o4    vss  vss  nmos_rvt l=20n nfin=1   $ as above
+Nptq  tcb  q     vdd  vdd  pmos_rvt l=20n nfin=1   $ tc's fall is not timed
+Nptd  tcb  dec   vdd  vdd  pmos_rvt l=20n nfin=1   $ as above
+Nntq  tcb  q     tcs  vss  nmos_rvt l=20n nfin=2   $ tc's rise, kept light on q
+Nntd  tcs  dec   vss  vss  nmos_rvt l=20n nfin=2   $ as above
+Nptc  tc   tcb   vdd  vdd  pmos_rvt l=20n nfin=3   $ settles tc 0.1 UI before A falls at ss
+Nntc  tc   tcb   vss  vss  nmos_rvt l=20n nfin=2   $ fall not timed
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Local wiring
@@ -142,4 +153,6 @@ Cwb4  b4   vss  {wire*0.15f}
 Cwo4  o4   vss  {wire*0.15f}
 Cwhb  holdb vss {wire*0.15f}
 Cws9  sel9b vss {wire*0.15f}
+Cwdc  dec  vss  {wire*0.15f}
+Cwtb  tcb  vss  {wire*0.15f}
 .ends txc_div
