@@ -10,7 +10,9 @@
 * clock parks low. The restart is therefore timed by ck, not by hold.
 * The ck phase an early injection cuts is always the one in which q falls.
 * Nnq3 keeps pulling q down once c2 has started to rise, so a fall that the
-* short phase only starts still completes after ck has fallen.
+* short phase only starts still completes after ck has fallen. The q pull-down
+* is slvt because rvt left q at 0.39 V, above the c2 trip, after a 0.11 UI
+* phase at ss.
 Npa1  pa1  q     vdd  vdd  pmos_rvt l=20n nfin=1   $ single fin keeps the ck tap at 4 fins
 Npa2  pa   ck    pa1  vdd  pmos_rvt l=20n nfin=1   $ ck tap load
 Nna   pa   q     vss  vss  nmos_rvt l=20n nfin=1   $ minimum
@@ -19,8 +21,8 @@ Nnb1  pb   pa    pb1  vss  nmos_rvt l=20n nfin=1   $ minimum
 Nnbh  pb   hold  pb1  vss  nmos_rvt l=20n nfin=1   $ restart, minimum
 Nnb2  pb1  ck    vss  vss  nmos_rvt l=20n nfin=1   $ ck tap load
 Npq   q    pb    vdd  vdd  pmos_rvt l=20n nfin=2   $ drives the clock inverter
-Nnq1  q    pb    q1   vss  nmos_rvt l=20n nfin=2   $ as the pmos
-Nnq2  q1   ck    vss  vss  nmos_rvt l=20n nfin=1   $ ck tap load
+Nnq1  q    pb    q1   vss  nmos_slvt l=20n nfin=2  $ slvt, as Nnq2
+Nnq2  q1   ck    vss  vss  nmos_slvt l=20n nfin=1  $ ck tap load; slvt conducts early in a cut phase at no extra ck load
 Nnq3  q1   c2    vss  vss  nmos_rvt l=20n nfin=1   $ finishes a fall that a cut ck phase started
 
 * counter clock
