@@ -219,7 +219,8 @@ def lock_run(rundir, corner, temp, vdd, mode, restart):
 def report(corner, results):
     goal = FMAX_GOAL[corner]
     lines = []
-    worst = {"fmax": np.inf, "phase_ui": 0.0, "settle": np.inf}
+    worst = {"fmax": np.inf, "phase_ui": 0.0, "phase_ps": 0.0, "setup": np.inf,
+             "delay": 0.0}
     for mode, (fm, lk) in results.items():
         tag = f"n{MODES[mode][1]}"
         ui = lk["ui"]
@@ -236,18 +237,22 @@ def report(corner, results):
             f"tc_delay_ps_{tag} = {timing.delay * 1e12:.2f}",
             f"tc_delay_ui_{tag} = {timing.delay / ui:.3f}",
             f"tc_high_ui_{tag} = {timing.high / ui:.3f}",
-            f"tc_to_a_ui_{tag} = {timing.settle_to_a / ui:.3f}",
+            f"tc_setup_ui_{tag} = {timing.settle_to_a / ui:.3f}",
             f"power_uw_{tag} = {lk['power'] * 1e6:.2f}",
         ]
         worst["fmax"] = min(worst["fmax"], fm["f_max"])
-        worst["phase_ui"] = max(worst["phase_ui"], phase_ui)
-        worst["settle"] = min(worst["settle"], timing.settle_to_a / ui)
+        if phase_ui > worst["phase_ui"]:
+            worst["phase_ui"], worst["phase_ps"] = phase_ui, lk["phase"]
+        worst["setup"] = min(worst["setup"], timing.settle_to_a / ui)
+        worst["delay"] = max(worst["delay"], timing.delay / ui)
     lines += [
         f"fmax_ghz = {worst['fmax'] / 1e9:.3f}",
         f"fmax_goal_ghz = {goal / 1e9:.3f}",
+        f"min_phase_ps = {worst['phase_ps'] * 1e12:.2f}",
         f"min_phase_ui = {worst['phase_ui']:.3f}",
         f"margin_ui = {CUT_GOAL - worst['phase_ui']:.3f}",
-        f"tc_to_a_ui = {worst['settle']:.3f}",
+        f"tc_delay_ui = {worst['delay']:.3f}",
+        f"tc_setup_ui = {worst['setup']:.3f}",
     ]
     return lines
 
