@@ -241,8 +241,8 @@ def report(corner, results):
             f"power_uw_{tag} = {lk['power'] * 1e6:.2f}",
         ]
         worst["fmax"] = min(worst["fmax"], fm["f_max"])
-        if phase_ui > worst["phase_ui"]:
-            worst["phase_ui"], worst["phase_ps"] = phase_ui, lk["phase"]
+        worst["phase_ui"] = max(worst["phase_ui"], phase_ui)
+        worst["phase_ps"] = max(worst["phase_ps"], lk["phase"])
         worst["setup"] = min(worst["setup"], timing.settle_to_a / ui)
         worst["delay"] = max(worst["delay"], timing.delay / ui)
     lines += [
