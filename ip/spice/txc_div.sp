@@ -35,15 +35,18 @@ Nnc   c2   q     vss  vss  nmos_rvt l=20n nfin=3   $ as the pmos
 * Stage 0 loads NOT(fdiv & G), with G = o2 & sel9b | (o4 | o1) & (divsel0 |
 * divsel1). Stages 1 to 4 shift and invert. The loop closes in 7, 8 or 9
 * states, and every other state runs into it, so a lost count cannot leave
-* the counter in a wrong loop.
-Np0c  a0p  c2    vdd  vdd  pmos_rvt l=20n nfin=1   $ minimum, as every counter device
-Np0n  a0   fdiv  a0p  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Np0x  a0x  o2    a0p  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Np0y  a0x  sel9b a0p  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+* the counter in a wrong loop. Np0c sits next to a0 because with the clock
+* device at vdd the pull-up network shared its charge with a0 when fdiv fell
+* in a high c2 phase. At ff a0 then rose to 0.35 V, b0 leaked away in the
+* 4.5 GHz mode, and the counter divided by 16 instead of 18.
+Np0c  a0   c2    a0p  vdd  pmos_rvt l=20n nfin=1   $ minimum, as every counter device
+Np0n  a0p  fdiv  vdd  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Np0x  a0x  o2    vdd  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Np0y  a0x  sel9b vdd  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Np0u  a0y  o4    a0x  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Np0v  a0   o1    a0y  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Np0v  a0p  o1    a0y  vdd  pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Np0w  a0z  divsel0 a0x vdd pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
-Np0z  a0   divsel1 a0z vdd pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
+Np0z  a0p  divsel1 a0z vdd pmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Nn0n  a0   fdiv  a0s  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Nn0x  a0s  o2    a0t  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
 Nn0y  a0t  sel9b vss  vss  nmos_rvt l=20n nfin=1   $ minimum, c2 domain runs at half rate
