@@ -28,11 +28,11 @@ Cd2   d2    vss   {wire*0.15f}
 
 * outputs
 Nm3   vbp   vbr   vss   vss   nmos_rvt l=40n nfin=2 m=6   $ I0 into the pmos diode
-Npd   vbp   vbp   vdd   vdd   pmos_rvt l=40n nfin=2 m=6   $ ring pmos reference, 1:2 to a stage
+Npd   vbp   vbp   vdd   vdd   pmos_rvt l=40n nfin=2 m=12  $ ring pmos reference, wide for a low overdrive, which keeps the stage arrays nearer saturation
 Nm2   vbr   vg    vdd   vdd   pmos_rvt l=40n nfin=2 m=12  $ copy of I0
 Nrd   vbr   vbr   vss   vss   nmos_rvt l=40n nfin=2 m=6   $ I0 diode
-Nm4   vbn   vbp   vdd   vdd   pmos_rvt l=40n nfin=2 m=6   $ copies the vbp total
-Nnd   vbn   vbn   vss   vss   nmos_rvt l=40n nfin=2 m=6   $ ring nmos reference, 1:2 to a stage
+Nm4   vbn   vbp   vdd   vdd   pmos_rvt l=40n nfin=2 m=12  $ copies the vbp total
+Nnd   vbn   vbn   vss   vss   nmos_rvt l=40n nfin=2 m=12  $ ring nmos reference, as the pmos
 Cvbr  vbr   vss   {wire*0.15f}
 
 * enable and start-up
@@ -41,7 +41,7 @@ Npeb  enb   en    vdd   vdd   pmos_rvt l=20n nfin=1
 Noff1 vbn   enb   vss   vss   nmos_rvt l=20n nfin=1       $ off state: vbn low
 Noff2 vbp   en    vdd   vdd   pmos_rvt l=20n nfin=1       $ off state: vbp high
 Noff3 vg    en    vdd   vdd   pmos_rvt l=20n nfin=1       $ off state: core off
-Nsup  st    vbr   vss   vss   nmos_rvt l=20n nfin=2       $ sense of I0, low threshold wins
+Nsup  st    vbr   vss   vss   nmos_rvt l=20n nfin=2 m=8   $ sense of I0, 16 fins so st falls once I0 flows and the kick lets go
 Nsdn  st    enb   vdd   vdd   pmos_rvt l=40n nfin=1       $ weak pull-up, st high while vbr is low
 Nkick vg    st    kk    vss   nmos_rvt l=40n nfin=1       $ pulls vg down until I0 flows
 Nken  kk    en    vss   vss   nmos_rvt l=20n nfin=1

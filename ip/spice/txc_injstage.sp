@@ -4,16 +4,16 @@
 .subckt txc_injstage a w j out vbn vbp vdd vss
 
 * starving, as txc_stage
-Nps  xp   vbp  vdd  vdd  pmos_rvt l=40n nfin=2 m=12   $ same starving device as txc_stage so the five stages match
-Nns  xn   vbn  vss  vss  nmos_rvt l=40n nfin=2 m=12   $ as the pmos
+Nps  xp   vbp  vdd  vdd  pmos_rvt l=40n nfin=2 m=400  $ four times the stage's array, since it works in triode behind the series window device
+Nns  xn   vbn  vss  vss  nmos_rvt l=40n nfin=2 m=320  $ as the pmos
 
 * pull-up
-Npa  out  a    y    vdd  pmos_rvt l=20n nfin=2 m=5    $ ring input, two fins more than txc_stage, which makes up for the series device
+Npa  out  a    y    vdd  pmos_lvt l=20n nfin=2 m=20   $ ring input, lvt as the stage's switch, 8 fins more for the series device
 Npw  y    w    xp   vdd  pmos_rvt l=20n nfin=16       $ wide so the series window device adds little to the delay from a
 Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=1        $ only holds out high while j is low, never makes an edge
 
 * pull-down
-Nna  out  a    x    vss  nmos_rvt l=20n nfin=2 m=5    $ ring input as the pmos, arrayed so the detector can copy one unit
+Nna  out  a    x    vss  nmos_rvt l=20n nfin=2 m=32   $ ring input, rvt in 2-fin units so the detector can copy one unit, 64 fins for the series device
 Nnw  out  w    x    vss  nmos_rvt l=20n nfin=2        $ carries the injected edge while w is high, small to spare the output node
 Nnj  x    j    xn   vss  nmos_rvt l=20n nfin=16       $ wide so the series gate adds little to the delay from a
 
