@@ -30,27 +30,27 @@ Nn1  l1  f1  vss  vss  nmos_rvt l=20n nfin=1
 Np0  l0  f0  vdd  vdd  pmos_rvt l=20n nfin=1
 Nn0  l0  f0  vss  vss  nmos_rvt l=20n nfin=1
 
-* ladder, R = 70 kohm for a span of about 5 % at tt
-Rl9  l9  n9   {rscale*140k}
-Rl8  l8  n8   {rscale*140k}
-Rl7  l7  n7   {rscale*140k}
-Rl6  l6  n6   {rscale*140k}
-Rl5  l5  n5   {rscale*140k}
-Rl4  l4  n4   {rscale*140k}
-Rl3  l3  n3   {rscale*140k}
-Rl2  l2  n2   {rscale*140k}
-Rl1  l1  n1   {rscale*140k}
-Rl0  l0  n0   {rscale*140k}
-Rs9  n9  n8   {rscale*70k}
-Rs8  n8  n7   {rscale*70k}
-Rs7  n7  n6   {rscale*70k}
-Rs6  n6  n5   {rscale*70k}
-Rs5  n5  n4   {rscale*70k}
-Rs4  n4  n3   {rscale*70k}
-Rs3  n3  n2   {rscale*70k}
-Rs2  n2  n1   {rscale*70k}
-Rs1  n1  n0   {rscale*70k}
-Rt   n0  vdd  {rscale*140k}                          $ termination, one more leg held high
+* ladder, R = 56 kohm, so the smaller side of the span is 4 % or more at every corner
+Rl9  l9  n9   {rscale*112k}
+Rl8  l8  n8   {rscale*112k}
+Rl7  l7  n7   {rscale*112k}
+Rl6  l6  n6   {rscale*112k}
+Rl5  l5  n5   {rscale*112k}
+Rl4  l4  n4   {rscale*112k}
+Rl3  l3  n3   {rscale*112k}
+Rl2  l2  n2   {rscale*112k}
+Rl1  l1  n1   {rscale*112k}
+Rl0  l0  n0   {rscale*112k}
+Rs9  n9  n8   {rscale*56k}
+Rs8  n8  n7   {rscale*56k}
+Rs7  n7  n6   {rscale*56k}
+Rs6  n6  n5   {rscale*56k}
+Rs5  n5  n4   {rscale*56k}
+Rs4  n4  n3   {rscale*56k}
+Rs3  n3  n2   {rscale*56k}
+Rs2  n2  n1   {rscale*56k}
+Rs1  n1  n0   {rscale*56k}
+Rt   n0  vdd  {rscale*112k}                          $ termination, one more leg held high
 Ro   n9  iout {rscale*1k}                            $ output strap
 
 * local wiring
