@@ -47,9 +47,8 @@ Bi0    i0mon  0  v={v(xbias.s)/(rscale*3.9k)}
 
 .control
 op
-let in_ua = i(von)*1e6
-let ip_ua = -i(vop)*1e6
-let isup_ua = -i(vdd)*1e6
+let in_ua = -i(von)*1e6
+let ip_ua = i(vop)*1e6
 let i0_ua = v(i0mon)*1e6
 print v(vbn) v(vbp) in_ua ip_ua i0_ua
 echo "vbn_v = $&v(vbn)"
