@@ -30,27 +30,27 @@ Nn1  l1  f1  vss  vss  nmos_rvt l=20n nfin=1
 Np0  l0  f0  vdd  vdd  pmos_rvt l=20n nfin=1
 Nn0  l0  f0  vss  vss  nmos_rvt l=20n nfin=1
 
-* ladder, R = 50 kohm for a 14 uA span
-Rl9  l9  n9   {rscale*100k}
-Rl8  l8  n8   {rscale*100k}
-Rl7  l7  n7   {rscale*100k}
-Rl6  l6  n6   {rscale*100k}
-Rl5  l5  n5   {rscale*100k}
-Rl4  l4  n4   {rscale*100k}
-Rl3  l3  n3   {rscale*100k}
-Rl2  l2  n2   {rscale*100k}
-Rl1  l1  n1   {rscale*100k}
-Rl0  l0  n0   {rscale*100k}
-Rs9  n9  n8   {rscale*50k}
-Rs8  n8  n7   {rscale*50k}
-Rs7  n7  n6   {rscale*50k}
-Rs6  n6  n5   {rscale*50k}
-Rs5  n5  n4   {rscale*50k}
-Rs4  n4  n3   {rscale*50k}
-Rs3  n3  n2   {rscale*50k}
-Rs2  n2  n1   {rscale*50k}
-Rs1  n1  n0   {rscale*50k}
-Rt   n0  vdd  {rscale*100k}                          $ termination, one more leg held high
+* ladder, R = 56 kohm, so the smaller side of the span is 4 % or more at every corner
+Rl9  l9  n9   {rscale*112k}
+Rl8  l8  n8   {rscale*112k}
+Rl7  l7  n7   {rscale*112k}
+Rl6  l6  n6   {rscale*112k}
+Rl5  l5  n5   {rscale*112k}
+Rl4  l4  n4   {rscale*112k}
+Rl3  l3  n3   {rscale*112k}
+Rl2  l2  n2   {rscale*112k}
+Rl1  l1  n1   {rscale*112k}
+Rl0  l0  n0   {rscale*112k}
+Rs9  n9  n8   {rscale*56k}
+Rs8  n8  n7   {rscale*56k}
+Rs7  n7  n6   {rscale*56k}
+Rs6  n6  n5   {rscale*56k}
+Rs5  n5  n4   {rscale*56k}
+Rs4  n4  n3   {rscale*56k}
+Rs3  n3  n2   {rscale*56k}
+Rs2  n2  n1   {rscale*56k}
+Rs1  n1  n0   {rscale*56k}
+Rt   n0  vdd  {rscale*112k}                          $ termination, one more leg held high
 Ro   n9  iout {rscale*1k}                            $ output strap
 
 * local wiring
