@@ -26,9 +26,9 @@ from model import measure                         # noqa: E402
 
 F_REF      = 250e6
 MODES      = {"3.5": (0, 14), "4.0": (1, 16), "4.5": (2, 18)}
-BAND_START = {"3.5": 38, "4.0": 25, "4.5": 15}
-BAND_SHIFT = {"tt": 0, "ss": -25, "ff": 54}   # from the free runs at each corner
-BAND_C0    = 63.0          # fixed ring load in band steps, tt ring bench
+BAND_START = {"3.5": 44, "4.0": 34, "4.5": 27}
+BAND_SHIFT = {"tt": 0, "ss": -20, "ff": 37}   # from the ring bench at each corner
+BAND_C0    = 33.5          # fixed ring load in band steps, tt ring bench
 KI         = 128           # 0.5 LSB per cycle, 8 fraction bits
 CODE_A     = 512
 CODE_B     = 640
