@@ -1,201 +1,238 @@
-window capture range in the ring with the real bias and divider
+window sweep of the reference edge about A in the core
 * ════════════════════════════════════════════════════════════════════════════
-*  window.sp              window capture range in the core
+*  window.sp              window capture sweep in the core
 * ════════════════════════════════════════════════════════════════════════════
 .include corner.spice
 .include cells.spice
 .include levels.spice
 .options method=trap
 
-.param band = 25
-.param code = 456
-.param tdref = 20n
-.param tden = 20n
+* ────────────────────────────────────────────────────────────────────────────
+*  Run settings
+* ────────────────────────────────────────────────────────────────────────────
+* window.py sets the band, code and mode, the free-running time and the stop
+* time, and rewrites the offset list of the foreach line below.
+.param band=25
+.param code=512
+.param ds1=0
+.param ds0=1
+.param nmode=16
+.param ftarget=4e9
+.param tfree=8n
+.param tstop=120n
+.param maxstep=2p
+
+.csparam nmode={nmode}
+.csparam ftarget={ftarget}
+.csparam tfree={tfree}
+.csparam tstop={tstop}
+.csparam maxstep={maxstep}
+
 .func bit(x,k) {floor(x/pwr(2,k)) - 2*floor(x/pwr(2,k+1))}
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Supply, bias and fine DAC
+*  Supply, reference and control pins
 * ────────────────────────────────────────────────────────────────────────────
-vdd   vdd  0  {vdd}
-vddw  vddw 0  {vdd}
-ven   en   0  pwl(0 0 0.1n {vdd})
-Xbias en vbn vbp vdd 0 txc_bias
-Xdac  f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 vbp vdd 0 txc_finedac
-Cvbn  vbn  0  {wire*1f}
-Cvbp  vbp  0  {wire*1f}
+* The reference is a square wave from the start, so that the receiver's
+* self-bias sits where it does in operation, and the control section moves
+* its phase while the run is paused. inj_en starts far in the future.
+vdd    vdd    0  {vdd}
 
+vref   refsrc 0  pulse(0 {vdd} 0 20p 20p {0.5*nmode/ftarget-20p} {nmode/ftarget})
+rref   refsrc refin 200
+
+ven    ens    0  {vdd}
+vinj   injs   0  pulse(0 {vdd} 1u 20p 20p 10u 20u)
+vhold  holds  0  0
+vdivh  divhs  0  pwl(0 {vdd} 1n {vdd} 1.02n 0)
+vpdrst pdrs   0  pwl(0 {vdd} 2n {vdd} 2.02n 0)
+vds1   ds1s   0  {ds1*vdd}
+vds0   ds0s   0  {ds0*vdd}
+ren    ens    en      1k
+rinj   injs   inj_en  1k
+rhold  holds  hold    1k
+rdivh  divhs  divhold 1k
+rpdrst pdrs   pdrst   1k
+rds1   ds1s   divsel1 1k
+rds0   ds0s   divsel0 1k
+
+* ────────────────────────────────────────────────────────────────────────────
+*  Fine code and band, static through 1 kohm
+* ────────────────────────────────────────────────────────────────────────────
 .subckt bitdrv out vdd vss val=0
-vs  in  vss {val*vdd}
-rs  in  out 1k
-.ends
-Xf9 f9 vdd 0 bitdrv val={bit(code,9)}
-Xf8 f8 vdd 0 bitdrv val={bit(code,8)}
-Xf7 f7 vdd 0 bitdrv val={bit(code,7)}
-Xf6 f6 vdd 0 bitdrv val={bit(code,6)}
-Xf5 f5 vdd 0 bitdrv val={bit(code,5)}
-Xf4 f4 vdd 0 bitdrv val={bit(code,4)}
-Xf3 f3 vdd 0 bitdrv val={bit(code,3)}
-Xf2 f2 vdd 0 bitdrv val={bit(code,2)}
-Xf1 f1 vdd 0 bitdrv val={bit(code,1)}
-Xf0 f0 vdd 0 bitdrv val={bit(code,0)}
-Xg6 b6 vdd 0 bitdrv val={bit(band,6)}
-Xg5 b5 vdd 0 bitdrv val={bit(band,5)}
-Xg4 b4 vdd 0 bitdrv val={bit(band,4)}
-Xg3 b3 vdd 0 bitdrv val={bit(band,3)}
-Xg2 b2 vdd 0 bitdrv val={bit(band,2)}
-Xg1 b1 vdd 0 bitdrv val={bit(band,1)}
-Xg0 b0 vdd 0 bitdrv val={bit(band,0)}
+vs     in     vss  {val*vdd}
+rs     in     out  1k
+.ends bitdrv
+
+Xf9    f9  vdd 0  bitdrv val={bit(code,9)}
+Xf8    f8  vdd 0  bitdrv val={bit(code,8)}
+Xf7    f7  vdd 0  bitdrv val={bit(code,7)}
+Xf6    f6  vdd 0  bitdrv val={bit(code,6)}
+Xf5    f5  vdd 0  bitdrv val={bit(code,5)}
+Xf4    f4  vdd 0  bitdrv val={bit(code,4)}
+Xf3    f3  vdd 0  bitdrv val={bit(code,3)}
+Xf2    f2  vdd 0  bitdrv val={bit(code,2)}
+Xf1    f1  vdd 0  bitdrv val={bit(code,1)}
+Xf0    f0  vdd 0  bitdrv val={bit(code,0)}
+Xb6    b6  vdd 0  bitdrv val={bit(band,6)}
+Xb5    b5  vdd 0  bitdrv val={bit(band,5)}
+Xb4    b4  vdd 0  bitdrv val={bit(band,4)}
+Xb3    b3  vdd 0  bitdrv val={bit(band,3)}
+Xb2    b2  vdd 0  bitdrv val={bit(band,2)}
+Xb1    b1  vdd 0  bitdrv val={bit(band,1)}
+Xb0    b0  vdd 0  bitdrv val={bit(band,0)}
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Ring with its tap loads, as in txc_core
+*  Core and its loads
 * ────────────────────────────────────────────────────────────────────────────
-Xring p0 p1 p2 p3 p4 w j b6 b5 b4 b3 b2 b1 b0 vbn vbp vdd 0 txc_ring
-Xob   p1 p2 ckp ckn vdd 0 txc_outbuf
-Xlp   ckp vdd 0 lp INVx8_ASAP7_75t_R
-Xln   ckn vdd 0 ln INVx8_ASAP7_75t_R
-Cckp  ckp 0 {wire*10f}
-Cckn  ckn 0 {wire*10f}
-Ndn0  x0  p0  0   0   nmos_rvt l=20n nfin=2
-Ndp0  x0  p0  vdd vdd pmos_rvt l=20n nfin=1
-Ndn1  x1  p1  0   0   nmos_rvt l=20n nfin=2
-Ndp1  x1  p1  vdd vdd pmos_rvt l=20n nfin=2
-Ndn3  x3  p3  0   0   nmos_rvt l=20n nfin=4
-Ndp3  x3  p3  vdd vdd pmos_rvt l=20n nfin=4
-Cx0   x0  0   {wire*0.15f}
-Cx1   x1  0   {wire*0.15f}
-Cx3   x3  0   {wire*0.15f}
+Xcore  refin en divhold inj_en hold pdrst f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++      b6 b5 b4 b3 b2 b1 b0 divsel1 divsel0 ckp ckn ref q noedge fdiv vdd 0 txc_core
+
+Xlp    ckp    vdd 0 ckpl  INVx8_ASAP7_75t_R
+Xln    ckn    vdd 0 cknl  INVx8_ASAP7_75t_R
+Cckp   ckp    0  {wire*10f}
+Cckn   ckn    0  {wire*10f}
+Xlr    ref    vdd 0 refl  BUFx2_ASAP7_75t_R
+Xlq    q      vdd 0 ql    BUFx2_ASAP7_75t_R
+Xle    noedge vdd 0 nel   BUFx2_ASAP7_75t_R
+Xlf    fdiv   vdd 0 fdivl BUFx2_ASAP7_75t_R
+
+.ic v(xcore.p0)=0 v(xcore.p1)={vdd} v(xcore.p2)=0 v(xcore.p3)={vdd}
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Divider, window and detector
+*  Free run, then one window per reference period
 * ────────────────────────────────────────────────────────────────────────────
-* The window and detector sit on their own supply so that their power can be
-* read apart from the ring.
-vs1   s1   0  0
-vs0   s0   0  {vdd}
-rs1   s1   divsel1 1k
-rs0   s0   divsel0 1k
-vdh   dhs  0  pwl(0 {vdd} 1n {vdd} 1.02n 0)
-rdh   dhs  divhold 1k
-Xdiv  p2 divsel1 divsel0 divhold tc fdiv vdd 0 txc_div
-Xwin  tc p0 p4 ref inj_en hold w j vbn vbp vddw 0 txc_window
-Xpd   p4 j w rst q noedge vddw 0 txc_bbpd
-Ctc   tc      0  {wire*1f}
-Cfd   fdiv    0  {wire*1f}
-Cw    w       0  {wire*1f}
-Cj    j       0  {wire*1f}
-Cq    q       0  {wire*1f}
-Cne   noedge  0  {wire*1f}
-Xlq   q      vdd 0 lq  BUFx2_ASAP7_75t_R
-Xlne  noedge vdd 0 lne BUFx2_ASAP7_75t_R
-
-* ────────────────────────────────────────────────────────────────────────────
-*  Stimuli
-* ────────────────────────────────────────────────────────────────────────────
-* inj_en rises between two tc pulses and the reference has one rising edge,
-* in the window under test. An earlier enable would open empty windows that
-* disturb the ring before the test.
-vref  refs 0  pulse(0 {vdd} {tdref} 15p 15p 2n 40n)
-rref  refs ref 300
-Cref  ref  0  {wire*1f}
-ven2  ens  0  pulse(0 {vdd} {tden} 20p 20p 40n 80n)
-ren   ens  inj_en 1k
-vhold holds 0 0
-rhold holds hold 1k
-vrst  rsts 0  pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
-rrst  rsts rst 1k
-
-.ic v(p0)=0 v(p1)={vdd} v(p2)=0 v(p3)={vdd}
-.tran 0.5p 7.2n 0 1p uic
-
+* Each injection sets the ring's phase, so the next window's A edge lies one
+* measured period P after the injected edge on out. The reference for each
+* offset is placed from that prediction while the run is paused, and the
+* offset actually met is measured afterwards from the waveforms.
 .control
-* free-running run, finds the window cycle
-run
-meas tran ttc when v(tc)=0.35 rise=1 from=4n
-meas tran tpo when v(p0)=0.35 rise=1 from=$&ttc
-meas tran ta when v(p4)=0.35 rise=1 from=$&tpo
-meas tran tp4a when v(p4)=0.35 rise=4 from=2.5n
-meas tran tp4b when v(p4)=0.35 rise=8 from=2.5n
-meas tran ttcf when v(tc)=0.35 fall=1 from=$&ttc
-let t0 = (tp4b - tp4a)/4
-let freq_ghz = 1e-9/t0
-let tc_rise_ui = (ttc - ta)/t0
-let tc_fall_ui = (ttcf - ta)/t0
-let p0_rise_ui = (tpo - ta)/t0
-echo "freq_ghz = $&freq_ghz"
-echo "tc_rise_ui = $&tc_rise_ui"
-echo "tc_fall_ui = $&tc_fall_ui"
-echo "p0_rise_ui = $&p0_rise_ui"
-set ta = "$&ta"
-set t0 = "$&t0"
-set tpo = "$&tpo"
-let tden = ttc - 2n
-alterparam tden = $&tden
+save vdd xcore.p0 xcore.p4 xcore.tc xcore.j xcore.w xcore.timely ref q noedge
 
-* cases 1 to 5: the capture limits, then beyond them, then no reference
-set k = 0
-foreach off -0.3 0.3 -0.35 0.35 4
-  let kk = $k + 1
-  set k = "$&kk"
-  let tdref = $ta + $off*$t0 - 8p
-  alterparam tdref = $&tdref
-  reset
-  run
-  let ta = $ta
-  let t0 = $t0
-  let topen = ta - 0.6*t0
-  let tafter = ta + 0.7*t0
-  let tq = ta + 1.2n
-  meas tran tref when v(ref)=0.35 rise=1
-  meas tran tw when v(w)=0.35 rise=1 from=$&topen
-  meas tran twf when v(w)=0.35 fall=1 from=$&tw
-  meas tran tp0f when v(p0)=0.35 fall=1 from=$&topen
-  meas tran tar when v(p4)=0.35 rise=1 from=$&topen
-  meas tran jmin min v(j) from=$&topen to=$&tafter
-  let j_low_ps = 0
-  let j_fall_ui = 0
-  let j_before_w_ps = 0
-  let captured = 0
-  if jmin < 0.35
-    meas tran tjf when v(j)=0.35 fall=1 from=$&topen
-    meas tran tjr when v(j)=0.35 rise=1 from=$&tjf
-    let j_low_ps = (tjr - tjf)*1e12
-    let j_fall_ui = (tjf - ta)/t0
-    let j_before_w_ps = (tw - tjf)*1e12
+* uic because the TSPC divider has no DC operating point
+stop when time = $&tfree
+tran 0.5p $&tstop 0 $&maxstep uic
+let vd = v(vdd)[0]
+let vmid = 0.5*vd
+set vmid = "$&vmid"
+
+* free period over eight A periods and the frequency check
+meas tran tl when v(xcore.p4)=$vmid rise=LAST
+let tback = tl - 8.5/ftarget
+meas tran te when v(xcore.p4)=$vmid rise=1 from=$&tback
+let t0 = (tl - te)/8
+let free_ghz = 1e-9/t0
+echo "free_ghz = $&free_ghz"
+echo "free_ui_ps = $&t0"
+
+* the window A edge after a tc rise: first A rise after the first A fall
+let ttc = -1
+let tpf = -1
+meas tran ttc when v(xcore.tc)=$vmid rise=LAST
+let tback = ttc - t0
+let tca = -1
+meas tran tca when v(xcore.tc)=$vmid rise=LAST to=$&tback
+if tca < 0
+  echo "bench_error = 4"
+  quit
+end
+
+* the divider's own ratio, so that a miscount shows and the windows still
+* line up
+let ndiv = floor((ttc - tca)/t0 + 0.5)
+echo "divide_ratio = $&ndiv"
+meas tran taf when v(xcore.p4)=$vmid fall=1 from=$&tca
+meas tran tar when v(xcore.p4)=$vmid rise=1 from=$&taf
+let phi = tar - tca
+meas tran tpf when v(xcore.p0)=$vmid fall=1 from=$&tar
+if tpf < 0
+  echo "bench_error = 1"
+  quit
+end
+let dfree = tpf - tar
+echo "tc_to_a_ps = $&phi"
+echo "a_to_out_free_ps = $&dfree"
+
+* enable 3 UI after the last tc rise (tc is high for at most 2 UI) and
+* predict the window of the next tc
+let tnow = tfree
+let ten = ttc + 3*t0
+let tnext = ttc + ndiv*t0
+if ten < tnow + 20p
+  let ten = ten + ndiv*t0
+  let tnext = tnext + ndiv*t0
+end
+alter @vinj[pulse] = [ 0 $&vd $&ten 20p 20p 10u 20u ]
+let pred = tnext + phi
+let period = ndiv*t0 - dfree
+let per = ndiv*t0
+let pw = 0.5*per - 20p
+let rxd = 20p
+let tout = 0
+let lastjf = 0
+let k = 0
+
+foreach off 0 0 -0.05 -0.5 0.05 0.5 9
+  * one period back, so that ref keeps its square wave and its phase
+  if $off > 5
+    let td = 1u
+  else
+    let td = pred + $off*t0 - rxd
   end
-  meas tran qv find v(q) at=$&tq
-  meas tran nev find v(noedge) at=$&tq
-  let ref_ui = (tref - ta)/t0
-  let p0_vs_a_ui = (tp0f - ta)/t0
-  let p0_vs_ref_ps = (tp0f - tref)*1e12
-  let a_shift_ps = (tar - ta)*1e12
-  let w_open_ui = (tw - ta)/t0
-  let w_close_ui = (twf - ta)/t0
-  let q_out = qv/v(vdd)[0]
-  let noedge_out = nev/v(vdd)[0]
-  if noedge_out < 0.5
-    if tjr > tref
-      if tjr - tref < 0.15*t0
-        let captured = 1
-      end
+  let tdp = td - per
+  alter @vref[pulse] = [ 0 $&vd $&tdp 20p 20p $&pw $&per ]
+  let tstp = pred + 1.6*t0
+  let tnow = time[length(time)-1]
+  if tstp < tnow + 10p
+    echo "bench_error = 3"
+    break
+  end
+  stop when time = $&tstp
+  resume
+
+  * the window just run; a missed window leaves the last j fall unchanged,
+  * and an error stops the sweep but still writes the waveforms
+  let tjf = -1
+  let ta = -1
+  let tof = -1
+  meas tran tjf when v(xcore.j)=$vmid fall=LAST
+  meas tran ta when v(xcore.p4)=$vmid rise=1 from=$&tjf
+  meas tran tof when v(xcore.p0)=$vmid fall=1 from=$&tjf
+  if tof < tjf
+    echo "bench_error = 2"
+    break
+  end
+  if $off < 5
+    let tr = -1
+    let tfrom = td - 1p
+    meas tran tr when v(ref)=$vmid rise=1 from=$&tfrom
+    if tr > 0
+      let rxd = tr - td
     end
   end
-  let tp1 = ta - 8*t0
-  let tp2 = ta + 8*t0
-  meas tran iw avg i(vddw) from=$&tp1 to=$&tp2
-  let power_uw = -iw*v(vdd)[0]*1e6
-  echo "ref_ui_$k = $&ref_ui"
-  echo "j_fall_ui_$k = $&j_fall_ui"
-  echo "j_low_ps_$k = $&j_low_ps"
-  echo "p0_vs_a_ui_$k = $&p0_vs_a_ui"
-  echo "p0_vs_ref_ps_$k = $&p0_vs_ref_ps"
-  echo "captured_$k = $&captured"
-  echo "noedge_$k = $&noedge_out"
-  echo "q_$k = $&q_out"
-  echo "a_shift_ps_$k = $&a_shift_ps"
-  echo "j_before_w_ps_$k = $&j_before_w_ps"
-  echo "w_open_ui_$k = $&w_open_ui"
-  echo "w_close_ui_$k = $&w_close_ui"
-  echo "power_uw_$k = $&power_uw"
+  let missed = 0
+  if tjf < 0
+    let missed = 1
+  end
+  if tjf = lastjf
+    let missed = 1
+  end
+  if missed = 1
+    echo "missed_$&k = 1"
+    let tout = tout + ndiv*t0
+  else
+    if k > 0
+      let period = ta - tout
+    end
+    let tout = tof
+  end
+  let lastjf = tjf
+  let pred = tout + period
+  echo "cycle_$&k = $off $&tjf $&ta $&tof $&td $&rxd $&period"
+  let k = k + 1
 end
+
+wrdata window_waves.txt v(xcore.p0) v(xcore.p4) v(xcore.tc) v(xcore.j) v(xcore.w) v(xcore.timely) v(ref) v(q) v(noedge)
+echo "cycles_run = $&k"
 .endc
 .end

@@ -1,7 +1,7 @@
 * ════════════════════════════════════════════════════════════════════════════
 *  txc_bbpd.sp            bang-bang detector sampling A on j
 * ════════════════════════════════════════════════════════════════════════════
-.subckt txc_bbpd a j w rst q noedge vdd vss
+.subckt txc_bbpd a j timely rst q noedge vdd vss
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Sense amplifier, clocked by j
@@ -34,11 +34,11 @@ Npk2  qb     q    vdd  vdd  pmos_rvt l=20n nfin=1     $ keeper
 Nk2   qb     q    vss  vss  nmos_rvt l=40n nfin=1     $ keeper, as above
 
 * ────────────────────────────────────────────────────────────────────────────
-*  noedge, single-phase flip-flop sampling w on the rising j
+*  noedge, single-phase flip-flop sampling timely on the rising j
 * ────────────────────────────────────────────────────────────────────────────
-Npw1  e1     w    vdd  vdd  pmos_rvt l=20n nfin=1     $ minimum
+Npw1  e1     timely vdd  vdd  pmos_rvt l=20n nfin=1     $ minimum
 Npw2  ex     j    e1   vdd  pmos_rvt l=20n nfin=1     $ minimum
-Nw1   ex     w    vss  vss  nmos_rvt l=20n nfin=1     $ minimum
+Nw1   ex     timely vss  vss  nmos_rvt l=20n nfin=1     $ minimum
 Nrx   ex     rst  vss  vss  nmos_rvt l=20n nfin=1     $ reset, clears noedge through ey while j is high
 Npy1  ey     j    vdd  vdd  pmos_rvt l=20n nfin=1     $ minimum
 Npy2  ey     ex   vdd  vdd  pmos_rvt l=20n nfin=1     $ makes ey static while j is high, so that a reset holds

@@ -14,8 +14,8 @@ Xring  p0 p1 p2 p3 p4 w j b6 b5 b4 b3 b2 b1 b0 vbn vbp vdd vss  txc_ring
 
 * divider, window and detector
 Xdiv   p2 divsel1 divsel0 divhold tc fdiv vdd vss          txc_div
-Xwin   tc p0 p4 ref inj_en hold w j vbn vbp vdd vss        txc_window
-Xpd    p4 j w pdrst q noedge vdd vss                       txc_bbpd
+Xwin   tc p0 p4 p2 ref inj_en hold w j timely vbn vbp vdd vss  txc_window
+Xpd    p4 j timely pdrst q noedge vdd vss                  txc_bbpd
 
 * output
 Xob    p1 p2 ckp ckn vdd vss                               txc_outbuf
@@ -39,6 +39,7 @@ Ctc    tc     vss {wire*1f}
 Cfdiv  fdiv   vss {wire*1f}
 Cw     w      vss {wire*1f}
 Cj     j      vss {wire*1f}
+Ctly   timely vss {wire*1f}
 Cq     q      vss {wire*1f}
 Cne    noedge vss {wire*1f}
 .ends txc_core

@@ -9,12 +9,12 @@ Nns  xn   vbn  vss  vss  nmos_rvt l=40n nfin=2 m=12   $ as the pmos
 
 * pull-up
 Npa  out  a    y    vdd  pmos_rvt l=20n nfin=2 m=5    $ ring input, two fins more than txc_stage, which makes up for the series device
-Npw  y    w    xp   vdd  pmos_rvt l=20n nfin=16       $ wide so the series window device adds little to the delay from a
-Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=1        $ only holds out high while j is low, never makes an edge
+Npw  y    w    xp   vdd  pmos_rvt l=20n nfin=8        $ series window device, wide enough that the starving sets the edge
+Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=2        $ finishes the rise of out once w is high, never makes an edge
 
 * pull-down
 Nna  out  a    x    vss  nmos_rvt l=20n nfin=2 m=5    $ ring input as the pmos, arrayed so the detector can copy one unit
-Nnw  out  w    x    vss  nmos_rvt l=20n nfin=2        $ carries the injected edge while w is high, small to spare the output node
+Nnw  out  w    x    vss  nmos_rvt l=20n nfin=8        $ the early injected edge, near the a array so that both sides match
 Nnj  x    j    xn   vss  nmos_rvt l=20n nfin=16       $ wide so the series gate adds little to the delay from a
 
 * local wiring

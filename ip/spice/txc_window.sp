@@ -1,102 +1,130 @@
 * ════════════════════════════════════════════════════════════════════════════
 *  txc_window.sp          injection window and reference gate
 * ════════════════════════════════════════════════════════════════════════════
-.subckt txc_window tc tap_open tap_close ref inj_en hold w j vbn vbp vdd vss
+.subckt txc_window tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Arm while tc is high, open on the rising tap_open edge
+*  Arm, once for each rising tc
 * ────────────────────────────────────────────────────────────────────────────
-* tc rises while tap_open is still high in the cycle before the window, so
-* the arm is delayed by the long nmos stack until that tap has fallen.
-Nab  tcb       tc        vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
-Nac  tcb       inj_en    vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
-Nad  tcb       tc        a1        vss       nmos_rvt l=40n nfin=1             $ long, delays the arm past the earlier tap_open pulse
-Nae  a1        inj_en    vss       vss       nmos_rvt l=40n nfin=1             $ as above
-Nra  ready     tcb       vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
-Nrb  ready     tcb       vss       vss       nmos_rvt l=20n nfin=1             $ minimum
+Nta  tcb    tc     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Ntb  tcb    inj_en vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Ntc  tcb    tc     t1     vss  nmos_rvt l=20n nfin=2   $ minimum for two in series
+Ntd  t1     inj_en vss    vss  nmos_rvt l=20n nfin=2   $ as above
 
-* sn is precharged while tc is low and floats high for about 0.4 UI before the
-* open. tap_open sits at the top of the stack so that s1 is already low.
-Nsa  sn        ready     vdd       vdd       pmos_rvt l=20n nfin=1             $ precharge
-Nsb  sn        tap_open  s1        vss       nmos_lvt l=20n nfin=5             $ lvt, the open edge starts low on the slow tap edge
-Nsc  s1        ready     vss       vss       nmos_lvt l=20n nfin=4             $ as above
+* used is set by the open and cleared while tc is low
+Nua  u1     tcb    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nub  used   jo     u1     vdd  pmos_rvt l=20n nfin=1   $ next to used, so that arming shares no charge into it
+Nuc  used   tcb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 
-* ────────────────────────────────────────────────────────────────────────────
-*  Window latch
-* ────────────────────────────────────────────────────────────────────────────
-Nwa  wq        sn        vdd       vdd       pmos_rvt l=20n nfin=2             $ open path, wider
-Nwb  wq        wqb       vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
-Nwc  wq        sn        w1        vss       nmos_rvt l=20n nfin=1             $ minimum
-Nwd  w1        wqb       vss       vss       nmos_rvt l=20n nfin=1             $ minimum
-Nwe  wqb       wq        vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
-Nwf  wqb       cln       vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
-Nwg  wqb       wq        w2        vss       nmos_rvt l=20n nfin=1             $ minimum
-Nwh  w2        cln       w3        vss       nmos_rvt l=20n nfin=1             $ minimum
-Nwi  w3        inj_en    vss       vss       nmos_rvt l=20n nfin=1             $ minimum
-Nwj  wqb       inj_en    vdd       vdd       pmos_rvt l=20n nfin=1             $ inj_en low clears the window, also at power-up
-
-* w is taken one gate after wq so that j falls first
-Nwp  w         wqb       vdd       vdd       pmos_rvt l=20n nfin=2             $ drives the injection stage w gates
-Nwn  w         wqb       vss       vss       nmos_rvt l=20n nfin=2             $ drives the injection stage w gates
+* armed while p2 is low ahead of the window's a fall
+Nxa  x1     tcb    vdd    vdd  pmos_rvt l=20n nfin=3   $ three in series
+Nxb  x2     used   x1     vdd  pmos_rvt l=20n nfin=3   $ as above
+Nxc  arm    p2     x2     vdd  pmos_rvt l=20n nfin=3   $ as above, tap load
+Nxd  arm    tcb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nxe  arm    used   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nxf  arm    p2     vss    vss  nmos_rvt l=20n nfin=1   $ minimum, tap load
+Nya  armb   arm    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nyb  armb   arm    vss    vss  nmos_rvt l=20n nfin=2   $ drives the two open stacks
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Pending latch, j low from open until ref rises
+*  Open as a falls
 * ────────────────────────────────────────────────────────────────────────────
-* ref overrides the set, so an edge that arrives while sn is still low is
-* taken at once rather than at the end of the open pulse.
-Npa  p1        ref       vdd       vdd       pmos_rvt l=20n nfin=3             $ open path, two in series
-Npb  pend      sn        p1        vdd       pmos_rvt l=20n nfin=3             $ as above
-Npc  pend      j         p1        vdd       pmos_rvt l=20n nfin=2             $ as above
-Npd  pend      ref       vss       vss       nmos_rvt l=20n nfin=2             $ clears pend fast on ref
-Npe  pend      sn        p2        vss       nmos_rvt l=20n nfin=1             $ keeps pend low once j is high
-Npf  p2        j         vss       vss       nmos_rvt l=20n nfin=1             $ as above
-
-* j also returns high when the window closes, unless hold is high
-Nja  j         pend      vdd       vdd       pmos_rvt l=20n nfin=6             $ the injected edge, sized for the j load
-Njb  j3        wq        vdd       vdd       pmos_rvt l=20n nfin=3             $ close path, two in series so w falls first
-Njc  j         hold      j3        vdd       pmos_rvt l=20n nfin=3             $ as above
-Njd  j         pend      j4        vss       nmos_lvt l=20n nfin=6             $ lvt, the j net carries about 26 fins of gate
-Nje  j4        wq        vss       vss       nmos_lvt l=20n nfin=6             $ as above
-Njf  j4        hold      vss       vss       nmos_rvt l=20n nfin=2             $ as above
+* armb is settled before a falls, so a alone times the open, one gate
+* ahead of j.
+Noa  o1     a      vdd    vdd  pmos_lvt l=20n nfin=4   $ a load, lvt so that j falls soon after a
+Nob  op     armb   o1     vdd  pmos_lvt l=20n nfin=4   $ as above
+Nka  op     jo     vdd    vdd  pmos_rvt l=40n nfin=1   $ keeper, weaker than the open and the close
+Nkb  op     jo     vss    vss  nmos_rvt l=40n nfin=1   $ as above
+Nqa  jo     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nqb  jo     op     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nqc  jo     inj_en vdd    vdd  pmos_rvt l=20n nfin=2   $ inj_en low closes the window, also at power-up
+Nja  j      op     vdd    vdd  pmos_rvt l=20n nfin=6   $ the injected edge, about 26 fins on j
+Njb  j      op     vss    vss  nmos_lvt l=20n nfin=6   $ as above, lvt so that j falls before w rises
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Close, about 0.4 UI after the rising tap_close edge
+*  Close on the rising reference edge
 * ────────────────────────────────────────────────────────────────────────────
-* Only the edges that time the close are starved. The chain is gated by w, so
-* it runs once per window and rests otherwise.
-Nca  n1        tap_close vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum, tap load
-Ncb  n1        w         vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
-Ncc  n1        tap_close c1        vss       nmos_rvt l=20n nfin=1             $ minimum, tap load
-Ncd  c1        w         c2        vss       nmos_rvt l=20n nfin=1             $ minimum
-Nce  c2        vbn       vss       vss       nmos_rvt l=40n nfin=1             $ starved, sets a third of the close delay
-Ncf  c3        vbp       vdd       vdd       pmos_rvt l=40n nfin=2             $ starved, as above
-Ncg  n2        n1        c3        vdd       pmos_rvt l=20n nfin=1             $ minimum
-Nch  n2        n1        vss       vss       nmos_rvt l=20n nfin=1             $ minimum
-Nci  cln       n2        vdd       vdd       pmos_rvt l=20n nfin=1             $ minimum
-Ncj  cln       n2        c4        vss       nmos_rvt l=20n nfin=1             $ minimum
-Nck  c4        vbn       vss       vss       nmos_rvt l=40n nfin=1             $ starved, as above
+* ra arms only while the window is open and ref is low, so a reference that
+* is already high at the open, or a falling edge, never closes the window.
+Nra  r1     jo     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nrb  ra     ref    r1     vdd  pmos_rvt l=20n nfin=1   $ next to ra, so that a high ref shares no charge into it
+Nrc  ra     jo     vss    vss  nmos_rvt l=20n nfin=1   $ disarm once closed
+Nrd  op     ref    c1     vss  nmos_lvt l=20n nfin=4   $ close, lvt to follow the reference closely
+Nre  c1     ra     vss    vss  nmos_lvt l=20n nfin=4   $ as above
+Nrf  op     fire   vss    vss  nmos_rvt l=20n nfin=2   $ close on the time-out
+
+* ────────────────────────────────────────────────────────────────────────────
+*  W, set once out has risen, cleared as a rises
+* ────────────────────────────────────────────────────────────────────────────
+* wen is set beside op and floats high until a rises, so that a reference
+* taken before out has risen is still injected as w rises.
+Nea  e1     a      vdd    vdd  pmos_rvt l=20n nfin=2   $ a load, as the open
+Neb  wen    armb   e1     vdd  pmos_rvt l=20n nfin=2   $ as above
+Nec  wen    a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
+Nwa  wb     out    w1     vss  nmos_lvt l=20n nfin=3   $ out load, lvt so that w follows out closely
+Nwb  w1     wen    vss    vss  nmos_lvt l=20n nfin=3   $ as above
+Nwc  wb     wen    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nwd  wb     timely vdd    vdd  pmos_rvt l=20n nfin=1   $ closes w when a never rises
+Nwe  wb     inj_en vdd    vdd  pmos_rvt l=20n nfin=1   $ inj_en low clears w
+
+* a in the w driver closes w within a gate of a rising
+Nwp  w2     a      vdd    vdd  pmos_rvt l=20n nfin=4   $ a load
+Nwq  w      wb     w2     vdd  pmos_rvt l=20n nfin=4   $ drives about 16 fins of w gates
+Nwn  w      wb     vss    vss  nmos_rvt l=20n nfin=2   $ as above
+Nwo  w      a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
+
+* ────────────────────────────────────────────────────────────────────────────
+*  Time-out, starved from the ring bias
+* ────────────────────────────────────────────────────────────────────────────
+* The ring and the divider stand still while j waits, so the time-out is a
+* starved discharge of tm. It starts as a rises in an open window, or, three
+* times slower, as j rises while w is still high, which frees a ring that
+* stopped with w high.
+Nma  m1     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ recharge once closed
+Nmb  tm     w      m1     vdd  pmos_rvt l=20n nfin=1   $ as above
+Nmc  tm     a      m2     vss  nmos_rvt l=20n nfin=1   $ a load, minimum
+Nmd  m2     op     m3     vss  nmos_rvt l=20n nfin=1   $ minimum
+Nme  m3     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ starved, sets the time-out
+Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
+Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
+Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=1   $ starved, two in series
+Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ as above
+Ctm  tm     vss    {cscale*0.6f}
+
+* hold keeps j low until the reference edge
+Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nfb  fire   tm     f1     vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nfc  fire   tm     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nfd  fire   hold   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nga  timely fire   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 
 * local wiring
-Ctcb   tcb       vss  {wire*0.15f}
-Ca1    a1        vss  {wire*0.15f}
-Crd    ready     vss  {wire*0.15f}
-Csn    sn        vss  {wire*0.15f}
-Cs1    s1        vss  {wire*0.15f}
-Cwq    wq        vss  {wire*0.15f}
-Cwqb   wqb       vss  {wire*0.15f}
-Cw1    w1        vss  {wire*0.15f}
-Cw2    w2        vss  {wire*0.15f}
-Cw3    w3        vss  {wire*0.15f}
-Cpd    pend      vss  {wire*0.15f}
-Cp1    p1        vss  {wire*0.15f}
-Cp2    p2        vss  {wire*0.15f}
-Cj3    j3        vss  {wire*0.15f}
-Cj4    j4        vss  {wire*0.15f}
-Cn1    n1        vss  {wire*0.15f}
-Cn2    n2        vss  {wire*0.15f}
-Ccl    cln       vss  {wire*0.15f}
-Cc1    c1        vss  {wire*0.15f}
-Cc2    c2        vss  {wire*0.15f}
-Cc3    c3        vss  {wire*0.15f}
-Cc4    c4        vss  {wire*0.15f}
+Ctcb    tcb    vss  {wire*0.15f}
+Ct1     t1     vss  {wire*0.15f}
+Cu1     u1     vss  {wire*0.15f}
+Cused   used   vss  {wire*0.15f}
+Cx1     x1     vss  {wire*0.15f}
+Cx2     x2     vss  {wire*0.15f}
+Carm    arm    vss  {wire*0.15f}
+Carmb   armb   vss  {wire*0.15f}
+Co1     o1     vss  {wire*0.15f}
+Cop     op     vss  {wire*0.15f}
+Cjo     jo     vss  {wire*0.15f}
+Cr1     r1     vss  {wire*0.15f}
+Cra     ra     vss  {wire*0.15f}
+Cc1     c1     vss  {wire*0.15f}
+Ce1     e1     vss  {wire*0.15f}
+Cwen    wen    vss  {wire*0.15f}
+Cwb     wb     vss  {wire*0.15f}
+Cw1     w1     vss  {wire*0.15f}
+Cw2     w2     vss  {wire*0.15f}
+Cm1     m1     vss  {wire*0.15f}
+Cm2     m2     vss  {wire*0.15f}
+Cm3     m3     vss  {wire*0.15f}
+Cm4     m4     vss  {wire*0.15f}
+Cm5     m5     vss  {wire*0.15f}
+Cm6     m6     vss  {wire*0.15f}
+Cf1     f1     vss  {wire*0.15f}
+Cfire   fire   vss  {wire*0.15f}
 .ends txc_window

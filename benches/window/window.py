@@ -1,0 +1,207 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  window.py              window capture sweep in two modes
+# ════════════════════════════════════════════════════════════════════════════
+"""window.py [--corner tt] [--rundir DIR] [--modes 3.5,4.5] [--jobs 2]"""
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "window"))
+
+import capture                                    # noqa: E402
+import spicerun                                   # noqa: E402
+
+MODES = {"3.5": (0, 0, 14, 3.5e9), "4.0": (0, 1, 16, 4.0e9), "4.5": (1, 0, 18, 4.5e9)}
+BAND_START = {"3.5": 38, "4.0": 25, "4.5": 15}
+BAND_SHIFT = {"tt": 0, "ss": -25, "ff": 54}
+BAND_C0 = 55.0               # fixed ring load in band steps, core at tt
+FREQ_TOL = 0.03              # band accepted within this share of the mode
+CODE = 512
+
+# two windows at zero to settle the prediction, the sweep, then no reference
+# and one more window to read the one after it
+OFFSETS = [0.0, 0.0] + [round(-0.5 + 0.05 * k, 2) for k in range(21)]
+ABSENT = 9
+FINE = [round(-0.03 + 0.005 * k, 3) for k in range(13) if k != 6]
+
+
+def set_params(deck, **values):
+    for name, value in values.items():
+        deck, count = re.subn(rf"(?m)^\.param {name}=\S+", f".param {name}={value}", deck)
+        if count != 1:
+            raise spicerun.SpiceError(f"no .param {name} in the deck")
+    return deck
+
+
+def free_time(mode):
+    """Free run up to the enable: start-up and two tc periods, since the
+    deck times the windows from the last two tc rises."""
+    _, _, n_div, f_mode = MODES[mode]
+    return 1.5e-9 + 2.5 * n_div / f_mode
+
+
+def sweep_deck(mode, band, offsets, free_only=False):
+    ds1, ds0, n_div, f_mode = MODES[mode]
+    deck = (ROOT / "benches" / "window" / "window.sp").read_text()
+    cycles = 0 if free_only else len(offsets)
+    t_stop = free_time(mode) + (cycles + 2) * n_div / f_mode
+    deck = set_params(deck, band=band, code=CODE, ds1=ds1, ds0=ds0, nmode=n_div,
+                      ftarget=f"{f_mode:.4g}", tfree=f"{free_time(mode):.4e}",
+                      tstop=f"{t_stop:.4e}")
+    words = " ".join(f"{x:g}" for x in offsets) if not free_only else str(ABSENT)
+    deck, count = re.subn(r"(?m)^foreach off .*$", f"foreach off {words}", deck)
+    if count != 1:
+        raise spicerun.SpiceError("no foreach line in the deck")
+    if free_only:
+        deck = deck.replace("\nforeach off", "\nquit\nforeach off", 1)
+    return deck
+
+
+def simulate(deck, folder, corner):
+    folder = spicerun.prepare(folder, corner)
+    path = folder / "window.sp"
+    path.write_text(deck)
+    log = spicerun.run(path, folder)
+    values = {}
+    for match in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log):
+        values[match.group(1)] = float(match.group(2))
+    if "bench_error" in values:
+        raise spicerun.SpiceError(f"{folder}: bench error {values['bench_error']:g}")
+    if "free_ghz" not in values:
+        raise spicerun.SpiceError(f"{folder}: no free-running frequency")
+    return values, log
+
+
+def pick_band(mode, corner, rundir, notes):
+    """Free runs toward the mode's frequency, at most four."""
+    f_mode = MODES[mode][3]
+    band = min(127, max(0, BAND_START[mode] + BAND_SHIFT.get(corner, 0)))
+    timed = {}
+    for _ in range(4):
+        values, _ = simulate(sweep_deck(mode, band, [], free_only=True),
+                             rundir / f"band{band}", corner)
+        timed[band] = values["free_ghz"] * 1e9
+        notes.append(f"{mode} GHz mode: band {band} runs at {timed[band] / 1e9:.4f} GHz")
+        if abs(timed[band] / f_mode - 1) <= FREQ_TOL:
+            break
+        wanted = round((BAND_C0 + band) * timed[band] / f_mode - BAND_C0)
+        wanted = min(127, max(0, wanted))
+        if wanted in timed:
+            break
+        band = wanted
+    return min(timed, key=lambda b: abs(timed[b] / f_mode - 1))
+
+
+def sweep_mode(mode, corner, rundir, offsets):
+    notes = []
+    folder = rundir / f"mode{mode}"
+    band = pick_band(mode, corner, folder, notes)
+    values, _ = simulate(sweep_deck(mode, band, offsets), folder / "sweep", corner)
+    vdd = float(spicerun.corner_table()[corner]["vdd"])
+    ui = values["free_ui_ps"]
+    free_period = values["divide_ratio"] * ui
+    t_enable = free_time(mode)
+    waves = capture.load_waves(folder / "sweep" / "window_waves.txt")
+    rows = capture.window_rows(waves, vdd, ui, values["a_to_out_free_ps"], t_enable, free_period)
+    delay = capture.mark_captured(rows)
+    low, high = capture.capture_range(rows)
+    shortest, longest = capture.timeout_ui(rows)
+    width, _ = capture.narrowest_pulse(waves["t"], waves["out"], vdd, t_enable)
+    figures = {
+        "free_ghz": values["free_ghz"],
+        "band": band,
+        "divide_ratio": values["divide_ratio"],
+        "capture_lo_ui": low,
+        "capture_hi_ui": high,
+        "timeout_ui": shortest,
+        "timeout_max_ui": longest,
+        "windows_per_ref": capture.windows_per_period(waves, vdd, t_enable),
+        "min_pulse_ps": width * 1e12,
+        "runts": capture.runts(waves["t"], waves["out"], vdd, t_enable),
+        "longest_gap_ui": capture.longest_gap(waves["t"], waves["out"], vdd, t_enable) / ui,
+        "g_slope": capture.g_slope(rows),
+        "ref_to_edge_ps": delay,
+    }
+    try:
+        edge, spread = capture.balance(rows, "edge_ui")
+        step, _ = capture.balance(rows, "step_ps")
+        figures["delta_edge_ps"] = edge * ui * 1e12
+        figures["delta_step_ps"] = step
+        figures["delta_bound_ps"] = spread * ui * 1e12
+    except capture.CaptureError as exc:
+        notes.append(f"{mode} GHz mode: no delta ({exc})")
+
+    table = folder / "injection_transfer.csv"
+    with open(table, "w") as handle:
+        handle.write("x_ui,edge_ui,step_ps,delay_ps,close_ui,captured,q,noedge\n")
+        for row in sorted(rows, key=lambda r: (r["x_ui"] is None, r["x_ui"] or 0)):
+            handle.write(",".join(csv_cells(row)) + "\n")
+    return figures, rows, notes
+
+
+def csv_cells(row):
+    def cell(value, form):
+        return "" if value is None else format(value, form)
+    return [cell(row["x_ui"], ".4f"), cell(row["edge_ui"], ".4f"), cell(row["step_ps"], ".2f"),
+            cell(row["delay_ps"], ".2f"), cell(row["close_ui"], ".4f"),
+            str(row["captured"]), str(row["q"]), str(row["noedge"])]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--rundir", default=str(ROOT / "build" / "window"))
+    parser.add_argument("--modes", default="3.5,4.5")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--fine", action="store_true",
+                        help="add 0.005 UI steps about zero for the balance point")
+    args = parser.parse_args()
+    rundir = Path(args.rundir)
+    modes = args.modes.split(",")
+    for mode in modes:
+        if mode not in MODES:
+            sys.exit(f"window.py: unknown mode {mode}")
+
+    offsets = OFFSETS + (FINE if args.fine else []) + [ABSENT, 0.0]
+    try:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(lambda m: sweep_mode(m, args.corner, rundir, offsets), modes))
+    except (spicerun.SpiceError, capture.CaptureError) as exc:
+        sys.exit(f"window.py: {exc}")
+
+    for mode, (figures, rows, notes) in zip(modes, results):
+        for note in notes:
+            print(note)
+        print(f"{'x':>7} {'edge':>7} {'step':>7} {'delay':>7} {'close':>6} {'capt':>4}"
+              f" {'q':>2} {'noedge':>6}")
+        print(f"{'(UI)':>7} {'(UI)':>7} {'(ps)':>7} {'(ps)':>7} {'(UI)':>6}")
+        for row in sorted(rows, key=lambda r: (r["x_ui"] is None, r["x_ui"] or 0)):
+            x = "   none" if row["x_ui"] is None else f"{row['x_ui']:+7.3f}"
+            d = "      -" if row["delay_ps"] is None else f"{row['delay_ps']:7.2f}"
+            e = "      -" if row["step_ps"] is None else f"{row['step_ps']:+7.2f}"
+            print(f"{x} {row['edge_ui']:+7.3f} {e} {d} {row['close_ui']:6.3f} {row['captured']:4d}"
+                  f" {row['q']:2d} {row['noedge']:6d}")
+        tag = mode.replace(".", "p")
+        for name, value in figures.items():
+            print(f"{name}_{tag} = {value:.4g}")
+
+    # worst of the modes
+    every = [figures for figures, _, _ in results]
+    print(f"capture_lo_ui = {max(f['capture_lo_ui'] for f in every):.4g}")
+    print(f"capture_hi_ui = {min(f['capture_hi_ui'] for f in every):.4g}")
+    print(f"timeout_ui = {min(f['timeout_ui'] for f in every):.4g}")
+    print(f"timeout_max_ui = {max(f['timeout_max_ui'] for f in every):.4g}")
+    print(f"windows_per_ref = {capture.worst_count([f['windows_per_ref'] for f in every])}")
+    print(f"min_pulse_ps = {min(f['min_pulse_ps'] for f in every):.4g}")
+    print(f"runts = {sum(f['runts'] for f in every)}")
+    print(f"g_slope = {min(f['g_slope'] for f in every):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
