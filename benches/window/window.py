@@ -27,7 +27,8 @@ CODE = 512
 # and one more window to read the one after it
 OFFSETS = [0.0, 0.0] + [round(-0.5 + 0.05 * k, 2) for k in range(21)]
 ABSENT = 9
-FINE = [round(-0.03 + 0.005 * k, 3) for k in range(13) if k != 6]
+# fine steps about the point where j rises with A, coded as 100 + step
+FINE = [round(100 - 0.02 + 0.005 * k, 3) for k in range(9)]
 
 
 def set_params(deck, **values):
@@ -49,7 +50,8 @@ def sweep_deck(mode, band, offsets, free_only=False):
     ds1, ds0, n_div, f_mode = MODES[mode]
     deck = (ROOT / "benches" / "window" / "window.sp").read_text()
     cycles = 0 if free_only else len(offsets)
-    t_stop = free_time(mode) + (cycles + 2) * n_div / f_mode
+    # generous, since the deck ends with its last window whatever the ratio
+    t_stop = free_time(mode) + (cycles + 3) * 1.3 * n_div / f_mode
     deck = set_params(deck, band=band, code=CODE, ds1=ds1, ds0=ds0, nmode=n_div,
                       ftarget=f"{f_mode:.4g}", tfree=f"{free_time(mode):.4e}",
                       tstop=f"{t_stop:.4e}")
@@ -102,10 +104,17 @@ def sweep_mode(mode, corner, rundir, offsets):
     folder = rundir / f"mode{mode}"
     band = pick_band(mode, corner, folder, notes)
     values, _ = simulate(sweep_deck(mode, band, offsets), folder / "sweep", corner)
+    figures, rows = evaluate(mode, corner, folder, values, notes)
+    figures["band"] = band
+    return figures, rows, notes
+
+
+def evaluate(mode, corner, folder, values, notes):
+    """Figures and the transfer table from a finished sweep in folder."""
     vdd = float(spicerun.corner_table()[corner]["vdd"])
     ui = values["free_ui_ps"]
     free_period = values["divide_ratio"] * ui
-    t_enable = free_time(mode)
+    t_enable = values["enable_time"]
     waves = capture.load_waves(folder / "sweep" / "window_waves.txt")
     rows = capture.window_rows(waves, vdd, ui, values["a_to_out_free_ps"], t_enable, free_period)
     delay = capture.mark_captured(rows)
@@ -114,7 +123,6 @@ def sweep_mode(mode, corner, rundir, offsets):
     width, _ = capture.narrowest_pulse(waves["t"], waves["out"], vdd, t_enable)
     figures = {
         "free_ghz": values["free_ghz"],
-        "band": band,
         "divide_ratio": values["divide_ratio"],
         "capture_lo_ui": low,
         "capture_hi_ui": high,
@@ -141,7 +149,7 @@ def sweep_mode(mode, corner, rundir, offsets):
         handle.write("x_ui,edge_ui,step_ps,delay_ps,close_ui,captured,q,noedge\n")
         for row in sorted(rows, key=lambda r: (r["x_ui"] is None, r["x_ui"] or 0)):
             handle.write(",".join(csv_cells(row)) + "\n")
-    return figures, rows, notes
+    return figures, rows
 
 
 def csv_cells(row):

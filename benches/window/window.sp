@@ -163,6 +163,7 @@ if ten < tnow + 20p
   let tnext = tnext + ndiv*t0
 end
 alter @vinj[pulse] = [ 0 $&vd $&ten 20p 20p 10u 20u ]
+echo "enable_time = $&ten"
 let pred = tnext + phi
 let period = ndiv*t0 - dfree
 let per = ndiv*t0
@@ -171,13 +172,27 @@ let rxd = 20p
 let tout = 0
 let lastjf = 0
 let k = 0
+let xc = 0
 
+* An offset above 50 is a fine step about xc, the offset at which j rises
+* with A (measured in the first window), near where q turns over. 9 marks
+* a window with no reference edge.
 foreach off 0 0 -0.05 -0.5 0.05 0.5 9
+  let offv = $off
+  let absent = 0
+  if offv > 50
+    let offv = xc + offv - 100
+  else
+    if offv > 5
+      let absent = 1
+    end
+  end
+
   * one period back, so that ref keeps its square wave and its phase
-  if $off > 5
+  if absent = 1
     let td = 1u
   else
-    let td = pred + $off*t0 - rxd
+    let td = pred + offv*t0 - rxd
   end
   let tdp = td - per
   alter @vref[pulse] = [ 0 $&vd $&tdp 20p 20p $&pw $&per ]
@@ -187,7 +202,10 @@ foreach off 0 0 -0.05 -0.5 0.05 0.5 9
     echo "bench_error = 3"
     break
   end
-  stop when time = $&tstp
+  * a stop on equal time can be stepped over after the alter, so the old
+  * stop is deleted and the new one waits for the first step past tstp
+  delete all
+  stop when time > $&tstp
   resume
 
   * the window just run; a missed window leaves the last j fall unchanged,
@@ -202,12 +220,19 @@ foreach off 0 0 -0.05 -0.5 0.05 0.5 9
     echo "bench_error = 2"
     break
   end
-  if $off < 5
+  if absent = 0
     let tr = -1
     let tfrom = td - 1p
     meas tran tr when v(ref)=$vmid rise=1 from=$&tfrom
     if tr > 0
       let rxd = tr - td
+    end
+  end
+  if k = 0
+    let tjr = -1
+    meas tran tjr when v(xcore.j)=$vmid rise=1 from=$&tjf
+    if tjr > tr
+      let xc = (tr - tjr)/t0
     end
   end
   let missed = 0

@@ -10,7 +10,7 @@ Nns  xn   vbn  vss  vss  nmos_rvt l=40n nfin=2 m=12   $ as the pmos
 * pull-up
 Npa  out  a    y    vdd  pmos_rvt l=20n nfin=2 m=5    $ ring input, two fins more than txc_stage, which makes up for the series device
 Npw  y    w    xp   vdd  pmos_rvt l=20n nfin=8        $ series window device, wide enough that the starving sets the edge
-Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=2        $ finishes the rise of out once w is high, never makes an edge
+Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=4        $ as strong as the a and w pair, so w rising on a rising out does not cut it to a runt
 
 * pull-down
 Nna  out  a    x    vss  nmos_rvt l=20n nfin=2 m=5    $ ring input as the pmos, arrayed so the detector can copy one unit

@@ -44,32 +44,36 @@ Njb  j      op     vss    vss  nmos_lvt l=20n nfin=6   $ as above, lvt so that j
 * ────────────────────────────────────────────────────────────────────────────
 *  Close on the rising reference edge
 * ────────────────────────────────────────────────────────────────────────────
-* ra arms only while the window is open and ref is low, so a reference that
-* is already high at the open, or a falling edge, never closes the window.
-Nra  r1     jo     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nrb  ra     ref    r1     vdd  pmos_rvt l=20n nfin=1   $ next to ra, so that a high ref shares no charge into it
+* ra is charged from op itself while ref is low, so it arms as the window
+* opens. A reference that is already high at the open, or a falling edge,
+* never closes the window.
+Nrb  ra     ref    op     vdd  pmos_rvt l=20n nfin=2   $ arms within a few ps of the open
 Nrc  ra     jo     vss    vss  nmos_rvt l=20n nfin=1   $ disarm once closed
 Nrd  op     ref    c1     vss  nmos_lvt l=20n nfin=4   $ close, lvt to follow the reference closely
 Nre  c1     ra     vss    vss  nmos_lvt l=20n nfin=4   $ as above
 Nrf  op     fire   vss    vss  nmos_rvt l=20n nfin=2   $ close on the time-out
 
 * ────────────────────────────────────────────────────────────────────────────
-*  W, set once out has risen, cleared as a rises
+*  W, set as the window opens, cleared as a rises
 * ────────────────────────────────────────────────────────────────────────────
-* wen is set beside op and floats high until a rises, so that a reference
-* taken before out has risen is still injected as w rises.
+* w is set from the open while j is low, or from out once it has risen if
+* the reference closed the window first. wen is set beside op and floats
+* high until a rises, so that a reference taken before out has risen is
+* still injected as w rises.
 Nea  e1     a      vdd    vdd  pmos_rvt l=20n nfin=2   $ a load, as the open
 Neb  wen    armb   e1     vdd  pmos_rvt l=20n nfin=2   $ as above
 Nec  wen    a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
+Ned  wen    fire   vss    vss  nmos_rvt l=20n nfin=1   $ the time-out ends w for this window, so a stopped ring restarts
 Nwa  wb     out    w1     vss  nmos_lvt l=20n nfin=3   $ out load, lvt so that w follows out closely
 Nwb  w1     wen    vss    vss  nmos_lvt l=20n nfin=3   $ as above
+Nwf  wb     op     w1     vss  nmos_lvt l=20n nfin=3   $ sets w as the window opens, while j low holds out rising
 Nwc  wb     wen    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nwd  wb     timely vdd    vdd  pmos_rvt l=20n nfin=1   $ closes w when a never rises
 Nwe  wb     inj_en vdd    vdd  pmos_rvt l=20n nfin=1   $ inj_en low clears w
 
 * a in the w driver closes w within a gate of a rising
-Nwp  w2     a      vdd    vdd  pmos_rvt l=20n nfin=4   $ a load
-Nwq  w      wb     w2     vdd  pmos_rvt l=20n nfin=4   $ drives about 16 fins of w gates
+Nwp  w2     a      vdd    vdd  pmos_lvt l=20n nfin=4   $ a load, lvt so that w rises soon after out
+Nwq  w      wb     w2     vdd  pmos_lvt l=20n nfin=6   $ drives about 18 fins of w gates
 Nwn  w      wb     vss    vss  nmos_rvt l=20n nfin=2   $ as above
 Nwo  w      a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 
@@ -111,7 +115,6 @@ Carmb   armb   vss  {wire*0.15f}
 Co1     o1     vss  {wire*0.15f}
 Cop     op     vss  {wire*0.15f}
 Cjo     jo     vss  {wire*0.15f}
-Cr1     r1     vss  {wire*0.15f}
 Cra     ra     vss  {wire*0.15f}
 Cc1     c1     vss  {wire*0.15f}
 Ce1     e1     vss  {wire*0.15f}
