@@ -7,9 +7,9 @@ SPICE   := $(PYTHON) benches/spicerun.py
 BUILD   := build
 CORNER  ?= tt
 
-BENCHES := ring bias dac div window bbpd refrx outbuf duty
+BENCHES := ring bias dac div bbpd refrx outbuf duty
 
-.PHONY: all setup test loop signoff pending benches $(BENCHES) injection cosim behavioural \
+.PHONY: all setup test loop signoff pending benches $(BENCHES) window injection cosim behavioural \
         dr1 stepcompare tuning clean
 
 all: test
@@ -43,7 +43,7 @@ stepcompare: setup
 
 # ── Block benches (tt unless CORNER is set) ───────────────────────────────
 
-benches: $(BENCHES)
+benches: $(BENCHES) window
 
 $(BENCHES): setup
 	$(SPICE) benches/$@/$@.sp $(BUILD)/bench/$@/$(CORNER) $(CORNER)
@@ -51,6 +51,9 @@ $(BENCHES): setup
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \
 	    --plot doc/plots/tuning_curves.png
+
+window: setup
+	$(PYTHON) benches/window/window.py --corner $(CORNER) --rundir $(BUILD)/window/$(CORNER)
 
 injection: setup
 	$(PYTHON) benches/injection/run.py --corner $(CORNER) --rundir $(BUILD)/injection/$(CORNER)

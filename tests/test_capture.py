@@ -39,13 +39,16 @@ def pulse_train(t, rises, falls, start=0):
 
 
 # ── Synthetic window sweep ────────────────────────────────────────────────
-# A window model with a known answer: W is up 0.37 UI before A rises, the
-# time-out fires 0.32 UI after A, the stage adds DELAY from J, and q turns
-# over at THETA. A rises where the free ring puts it.
+# A window model with a known answer: the window opens 0.49 UI and W is up
+# 0.37 UI before A rises, the time-out fires 0.32 UI after A, J follows the
+# reference by REF_TO_J, the stage adds DELAY from J, and q turns over at
+# THETA. A rises where the free ring puts it.
 
 W_UP = -0.37
+OPEN = -0.49
 TIME_OUT = 0.32
 DELAY = 12e-12
+REF_TO_J = 5e-12
 FREE_DELAY = 20e-12
 THETA = 0.012
 T_ENABLE = 2e-9
@@ -62,19 +65,22 @@ def window_model(offsets):
         a_rise.append(t_a)
         tc_rise.append(t_a - 1.1 * UI)
         tc_fall.append(t_a + 0.9 * UI)
-        j_fall.append(t_a - 0.45 * UI)
-        if x is None or x > TIME_OUT:
+        j_fall.append(t_a + OPEN * UI)
+        if x is None or x > TIME_OUT or x < OPEN:
             close = t_a + TIME_OUT * UI
+            edge = close + DELAY
             ne_up.append(close + 0.1 * UI)
             ne_down.append(close + 3 * UI)
         else:
-            close = t_a + max(x, W_UP) * UI
+            # an early reference closes the window at once and waits for W
+            close = t_a + x * UI + REF_TO_J
+            edge = t_a + max(x, W_UP) * UI + REF_TO_J + DELAY
         if x is not None:
             ref_rise.append(t_a + x * UI)
             ref_fall.append(t_a + x * UI + 6 * UI)
         j_rise.append(close)
-        out_fall.append(close + DELAY)
-        out_rise.append(close + DELAY + 0.5 * UI)
+        out_fall.append(edge)
+        out_rise.append(edge + 0.5 * UI)
         if x is not None and x > THETA:
             q_up.append(close + 0.2 * UI)
             q_down.append(close + 3 * UI)
@@ -120,7 +126,7 @@ def test_capture_range_known(sweep_rows):
 
 def test_delay_from_reference(sweep_rows):
     _, rows = sweep_rows
-    assert capture.centre_delay(rows) == pytest.approx(DELAY * 1e12, abs=0.2)
+    assert capture.centre_delay(rows) == pytest.approx((REF_TO_J + DELAY) * 1e12, abs=0.2)
 
 
 def test_timeout_shortest_and_longest(sweep_rows):
@@ -130,9 +136,29 @@ def test_timeout_shortest_and_longest(sweep_rows):
     assert longest == pytest.approx(TIME_OUT, abs=2e-3)
 
 
+def test_no_stall_in_model(sweep_rows):
+    _, rows = sweep_rows
+    assert capture.stalls(rows) == 0
+
+
+def test_stall_counted():
+    rows = [{"open_to_a_ui": 0.45}, {"open_to_a_ui": 1.4}, {"open_to_a_ui": 0.5}]
+    assert capture.stalls(rows) == 1
+    assert capture.stalls(rows[::-1]) == 1
+
+
+def test_late_reference_sooner_after_j_is_captured():
+    base = {"x_ui": 0.0, "noedge": 0, "delay_ps": 40.0, "ref_to_j_ps": 17.0, "j_to_out_ps": 23.0}
+    rows = [dict(base, x_ui=x) for x in (-0.05, 0.0, 0.05)]
+    rows.append(dict(base, x_ui=0.25, delay_ps=32.0, j_to_out_ps=15.0))
+    rows.append(dict(base, x_ui=-0.3, delay_ps=48.0, j_to_out_ps=31.0))
+    capture.mark_captured(rows)
+    assert [r["captured"] for r in rows] == [1, 1, 1, 1, 0]
+
+
 def test_timeout_picks_both_ends():
-    rows = [{"x_ui": None, "close_ui": 0.6}, {"x_ui": 0.5, "close_ui": 0.3},
-            {"x_ui": 0.1, "close_ui": 0.1}]
+    rows = [{"timed_out": 1, "close_ui": 0.6}, {"timed_out": 1, "close_ui": 0.3},
+            {"timed_out": 0, "close_ui": 0.1}]
     assert capture.timeout_ui(rows) == (0.3, 0.6)
     assert capture.timeout_ui(rows[::-1]) == (0.3, 0.6)
 
@@ -154,7 +180,7 @@ def test_balance_point(sweep_rows):
     _, rows = sweep_rows
     edge, spread = capture.balance(rows, "edge_ui")
     # q turns over between 0 and 0.05 UI, where the edges lie at x + offset
-    offset = (DELAY - FREE_DELAY) / UI
+    offset = (REF_TO_J + DELAY - FREE_DELAY) / UI
     assert edge == pytest.approx(0.025 + offset, abs=1e-3)
     assert spread == pytest.approx(0.025, abs=1e-3)
 
@@ -169,8 +195,8 @@ def test_balance_needs_one_turn():
 def test_step_is_phase_corrected(sweep_rows):
     _, rows = sweep_rows
     # injected at W up to -0.37 UI, then following the 0.05 UI steps
-    steps = [r["step_ps"] for r in rows[1:12]]
-    expected = [0.0, 0.0, 0.02 * UI * 1e12] + [0.05 * UI * 1e12] * 8
+    steps = [r["step_ps"] for r in rows[2:12]]
+    expected = [0.0, 0.02 * UI * 1e12] + [0.05 * UI * 1e12] * 8
     assert steps == pytest.approx(expected, abs=0.2)
     assert rows[0]["step_ps"] is None
 
@@ -178,7 +204,9 @@ def test_step_is_phase_corrected(sweep_rows):
 def test_noedge_only_on_time_out(sweep_rows):
     _, rows = sweep_rows
     for row in rows:
-        assert row["noedge"] == int(row["x_ui"] is None or row["x_ui"] > TIME_OUT)
+        late = row["x_ui"] is None or row["x_ui"] > TIME_OUT or row["x_ui"] < OPEN
+        assert row["noedge"] == int(late)
+        assert row["timed_out"] == int(late)
 
 
 def test_centre_not_captured_fails(sweep_rows):

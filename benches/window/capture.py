@@ -7,9 +7,11 @@ transfer g.  Every function raises CaptureError on data it cannot judge."""
 
 import numpy as np
 
-# the output edge follows the reference when its delay from the reference is
-# within this of the delay near zero offset
+# a window captures its reference when J rises from the reference with the
+# delay seen near zero offset, and out falls no later after J than there
 CAPTURE_TOL_PS = 5.0
+# A rising later than this after the open means the ring stood still
+STALL_UI = 0.75
 # offsets about zero over which the slope of g is fitted
 SLOPE_SPAN_UI = 0.1
 
@@ -99,6 +101,10 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, free_period):
             "edge_ui": (t_out - t_a - free_delay) / ui,
             "step_ps": step,
             "delay_ps": (t_out - t_ref) * 1e12 if t_ref is not None else None,
+            "ref_to_j_ps": (t_close - t_ref) * 1e12 if t_ref is not None else None,
+            "j_to_out_ps": (t_out - t_close) * 1e12,
+            "open_to_a_ui": (t_a - t_open) / ui,
+            "timed_out": int(t_ref is None or not t_open < t_ref < t_close),
             "j_low_ui": (t_close - t_open) / ui,
             "close_ui": (t_close - t_a) / ui,
             "q": int(value_at(waves, "q", t_read) > mid),
@@ -111,8 +117,8 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, free_period):
 
 # ── Figures ───────────────────────────────────────────────────────────────
 
-def centre_delay(rows):
-    near = [r["delay_ps"] for r in rows
+def centre_delay(rows, key="delay_ps"):
+    near = [r[key] for r in rows
             if r["x_ui"] is not None and abs(r["x_ui"]) <= SLOPE_SPAN_UI and not r["noedge"]]
     if not near:
         raise CaptureError(f"no window with a reference within {SLOPE_SPAN_UI} UI of A")
@@ -120,11 +126,21 @@ def centre_delay(rows):
 
 
 def mark_captured(rows, tol_ps=CAPTURE_TOL_PS):
-    delay = centre_delay(rows)
+    """A late reference is injected a little sooner after J, since A has
+    been high for longer, so only a longer J to out delay (waiting for W)
+    counts against the capture."""
+    to_j = centre_delay(rows, "ref_to_j_ps")
+    to_out = centre_delay(rows, "j_to_out_ps")
     for row in rows:
         row["captured"] = int(row["x_ui"] is not None and not row["noedge"]
-                              and abs(row["delay_ps"] - delay) <= tol_ps)
-    return delay
+                              and abs(row["ref_to_j_ps"] - to_j) <= tol_ps
+                              and row["j_to_out_ps"] - to_out <= tol_ps)
+    return centre_delay(rows)
+
+
+def stalls(rows, limit=STALL_UI):
+    """Windows in which A rose more than limit after the open."""
+    return sum(1 for r in rows if r["open_to_a_ui"] > limit)
 
 
 def capture_range(rows):
@@ -147,9 +163,8 @@ def capture_range(rows):
 
 def timeout_ui(rows):
     """Shortest and longest J rise after A's rise among the windows that
-    closed before any reference edge came."""
-    closed = [r["close_ui"] for r in rows
-              if r["x_ui"] is None or r["close_ui"] < r["x_ui"]]
+    no reference edge closed."""
+    closed = [r["close_ui"] for r in rows if r["timed_out"]]
     if not closed:
         raise CaptureError("no window closed on the time-out")
     return float(min(closed)), float(max(closed))

@@ -1,7 +1,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  window.py              window capture sweep in two modes
 # ════════════════════════════════════════════════════════════════════════════
-"""window.py [--corner tt] [--rundir DIR] [--modes 3.5,4.5] [--jobs 2]"""
+"""window.py [--corner tt] [--rundir DIR] [--modes 3.5,4.5] [--jobs 2] [--fine]"""
 
 import argparse
 import re
@@ -131,6 +131,7 @@ def evaluate(mode, corner, folder, values, notes):
         "windows_per_ref": capture.windows_per_period(waves, vdd, t_enable),
         "min_pulse_ps": width * 1e12,
         "runts": capture.runts(waves["t"], waves["out"], vdd, t_enable),
+        "stalls": capture.stalls(rows),
         "longest_gap_ui": capture.longest_gap(waves["t"], waves["out"], vdd, t_enable) / ui,
         "g_slope": capture.g_slope(rows),
         "ref_to_edge_ps": delay,
@@ -207,6 +208,7 @@ def main():
     print(f"windows_per_ref = {capture.worst_count([f['windows_per_ref'] for f in every])}")
     print(f"min_pulse_ps = {min(f['min_pulse_ps'] for f in every):.4g}")
     print(f"runts = {sum(f['runts'] for f in every)}")
+    print(f"stalls = {sum(f['stalls'] for f in every)}")
     print(f"g_slope = {min(f['g_slope'] for f in every):.4g}")
     return 0
 

@@ -36,8 +36,8 @@ Nk2   qb     q    vss  vss  nmos_rvt l=40n nfin=1     $ keeper, as above
 * ────────────────────────────────────────────────────────────────────────────
 *  noedge, single-phase flip-flop sampling timely on the rising j
 * ────────────────────────────────────────────────────────────────────────────
-Npw1  e1     timely vdd  vdd  pmos_rvt l=20n nfin=1     $ minimum
-Npw2  ex     j    e1   vdd  pmos_rvt l=20n nfin=1     $ minimum
+Npw1  e1     timely vdd  vdd  pmos_rvt l=20n nfin=2     $ timely falls shortly before j rises
+Npw2  ex     j    e1   vdd  pmos_rvt l=20n nfin=2     $ as above
 Nw1   ex     timely vss  vss  nmos_rvt l=20n nfin=1     $ minimum
 Nrx   ex     rst  vss  vss  nmos_rvt l=20n nfin=1     $ reset, clears noedge through ey while j is high
 Npy1  ey     j    vdd  vdd  pmos_rvt l=20n nfin=1     $ minimum

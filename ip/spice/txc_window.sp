@@ -51,7 +51,7 @@ Nrb  ra     ref    op     vdd  pmos_rvt l=20n nfin=2   $ arms within a few ps of
 Nrc  ra     jo     vss    vss  nmos_rvt l=20n nfin=1   $ disarm once closed
 Nrd  op     ref    c1     vss  nmos_lvt l=20n nfin=4   $ close, lvt to follow the reference closely
 Nre  c1     ra     vss    vss  nmos_lvt l=20n nfin=4   $ as above
-Nrf  op     fire   vss    vss  nmos_rvt l=20n nfin=2   $ close on the time-out
+Nrf  op     late   vss    vss  nmos_rvt l=20n nfin=2   $ close on the time-out, two gates after timely falls
 
 * ────────────────────────────────────────────────────────────────────────────
 *  W, set as the window opens, cleared as a rises
@@ -103,6 +103,11 @@ Nfd  fire   hold   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nga  timely fire   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 
+* The time-out closes the window from late, so that timely is low for two
+* gate delays before j rises and the detector's noedge flop can take it.
+Nha  late   timely vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nhb  late   timely vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+
 * local wiring
 Ctcb    tcb    vss  {wire*0.15f}
 Ct1     t1     vss  {wire*0.15f}
@@ -130,4 +135,5 @@ Cm5     m5     vss  {wire*0.15f}
 Cm6     m6     vss  {wire*0.15f}
 Cf1     f1     vss  {wire*0.15f}
 Cfire   fire   vss  {wire*0.15f}
+Clate   late   vss  {wire*0.15f}
 .ends txc_window
