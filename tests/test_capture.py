@@ -57,12 +57,12 @@ T_ENABLE = 2e-9
 def window_model(offsets):
     starts = [T_ENABLE + (k + 1) * PERIOD for k in range(len(offsets))]
     t = np.arange(0.0, starts[-1] + 3 * UI, STEP)
-    a_rise, a_fall, out_fall, out_rise = [], [], [], []
+    out_fall, out_rise = [], []
     j_fall, j_rise, ref_rise, ref_fall = [], [], [], []
     tc_rise, tc_fall, q_up, q_down, ne_up, ne_down = [], [], [], [], [], []
+    a_rise = list(np.arange(T_ENABLE - 2 * UI, t[-1] - UI, UI))
+    a_fall = [x - 0.5 * UI for x in a_rise]
     for t_a, x in zip(starts, offsets):
-        a_fall.append(t_a - 0.5 * UI)
-        a_rise.append(t_a)
         tc_rise.append(t_a - 1.1 * UI)
         tc_fall.append(t_a + 0.9 * UI)
         j_fall.append(t_a + OPEN * UI)
@@ -104,7 +104,7 @@ SWEEP = [round(-0.5 + 0.05 * k, 2) for k in range(21)] + [None]
 @pytest.fixture(scope="module")
 def sweep_rows():
     waves = window_model(SWEEP)
-    rows = capture.window_rows(waves, VDD, UI, FREE_DELAY, T_ENABLE, PERIOD)
+    rows = capture.window_rows(waves, VDD, UI, FREE_DELAY, T_ENABLE, N_DIV)
     capture.mark_captured(rows)
     return waves, rows
 
@@ -158,7 +158,8 @@ def test_late_reference_sooner_after_j_is_captured():
 
 def test_timeout_picks_both_ends():
     rows = [{"timed_out": 1, "close_ui": 0.6}, {"timed_out": 1, "close_ui": 0.3},
-            {"timed_out": 0, "close_ui": 0.1}]
+            {"timed_out": 0, "close_ui": 0.1},
+            {"timed_out": 1, "close_ui": -1.3, "open_to_a_ui": 1.45}]
     assert capture.timeout_ui(rows) == (0.3, 0.6)
     assert capture.timeout_ui(rows[::-1]) == (0.3, 0.6)
 
@@ -221,7 +222,7 @@ def test_no_windows_fails():
     waves = window_model([0.0])
     waves["j"] = np.full_like(waves["t"], VDD)
     with pytest.raises(CaptureError):
-        capture.window_rows(waves, VDD, UI, FREE_DELAY, T_ENABLE, PERIOD)
+        capture.window_rows(waves, VDD, UI, FREE_DELAY, T_ENABLE, N_DIV)
 
 
 # ── Windows per reference period ──────────────────────────────────────────

@@ -65,12 +65,12 @@ def value_at(waves, name, t):
 
 # ── Per-window rows ───────────────────────────────────────────────────────
 
-def window_rows(waves, vdd, ui, free_delay, t_enable, free_period):
+def window_rows(waves, vdd, ui, free_delay, t_enable, n_div):
     """One row per window: offset of the reference from A's free edge, the
     output edge and the decision.  A is never forced, so its rising edge in
     the window is the free-running edge.  step_ps is the time from the last
-    window's output edge less free_period, the phase that this window
-    corrected."""
+    window's output edge less n_div periods of A between the two windows,
+    the phase that this window corrected."""
     mid = 0.5 * vdd
     t = waves["t"]
     j_fall = crossings(t, waves["j"], mid, "fall")
@@ -92,8 +92,14 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, free_period):
         near = ref_rise[np.abs(ref_rise - t_a) < 0.75 * ui]
         t_ref = float(near[0]) if len(near) else None
         step = None
-        if last_out is not None and abs(t_out - last_out - free_period) < 0.5 * ui:
-            step = (t_out - last_out - free_period) * 1e12
+        if last_out is not None:
+            # the prescaler loads alternate edges, so periods come in pairs
+            idle = a_rise[(a_rise > last_out + 2 * ui) & (a_rise < t_open - ui)]
+            pairs = (len(idle) - 1) // 2
+            if pairs >= 2:
+                free_period = n_div * float(idle[2 * pairs] - idle[0]) / (2 * pairs)
+                if abs(t_out - last_out - free_period) < 0.5 * ui:
+                    step = (t_out - last_out - free_period) * 1e12
         last_out = t_out
         rows.append({
             "t_a": t_a,
@@ -163,8 +169,10 @@ def capture_range(rows):
 
 def timeout_ui(rows):
     """Shortest and longest J rise after A's rise among the windows that
-    no reference edge closed."""
-    closed = [r["close_ui"] for r in rows if r["timed_out"]]
+    no reference edge closed, leaving out those in which the ring stood
+    still."""
+    closed = [r["close_ui"] for r in rows
+              if r["timed_out"] and r.get("open_to_a_ui", 0.0) <= STALL_UI]
     if not closed:
         raise CaptureError("no window closed on the time-out")
     return float(min(closed)), float(max(closed))

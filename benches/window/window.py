@@ -113,10 +113,10 @@ def evaluate(mode, corner, folder, values, notes):
     """Figures and the transfer table from a finished sweep in folder."""
     vdd = float(spicerun.corner_table()[corner]["vdd"])
     ui = values["free_ui_ps"]
-    free_period = values["divide_ratio"] * ui
     t_enable = values["enable_time"]
     waves = capture.load_waves(folder / "sweep" / "window_waves.txt")
-    rows = capture.window_rows(waves, vdd, ui, values["a_to_out_free_ps"], t_enable, free_period)
+    rows = capture.window_rows(waves, vdd, ui, values["a_to_out_free_ps"], t_enable,
+                               values["divide_ratio"])
     delay = capture.mark_captured(rows)
     low, high = capture.capture_range(rows)
     shortest, longest = capture.timeout_ui(rows)

@@ -117,9 +117,11 @@ let vmid = 0.5*vd
 set vmid = "$&vmid"
 
 * free period over eight A periods and the frequency check
-meas tran tl when v(xcore.p4)=$vmid rise=LAST
-let tback = tl - 8.5/ftarget
+* counted edges rather than a span, so that a ring far from ftarget reads
+* right; eight periods, since the prescaler loads alternate edges
+let tback = tfree - 4.5n
 meas tran te when v(xcore.p4)=$vmid rise=1 from=$&tback
+meas tran tl when v(xcore.p4)=$vmid rise=9 from=$&tback
 let t0 = (tl - te)/8
 let free_ghz = 1e-9/t0
 echo "free_ghz = $&free_ghz"
