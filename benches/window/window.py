@@ -68,7 +68,14 @@ def simulate(deck, folder, corner):
     folder = spicerun.prepare(folder, corner)
     path = folder / "window.sp"
     path.write_text(deck)
-    log = spicerun.run(path, folder)
+    try:
+        log = spicerun.run(path, folder)
+    except spicerun.SpiceError as exc:
+        # a stalled time step is retried once with a shorter largest step
+        if "TRAN" not in str(exc):
+            raise
+        path.write_text(set_params(deck, maxstep="1.3p"))
+        log = spicerun.run(path, folder)
     values = {}
     for match in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log):
         values[match.group(1)] = float(match.group(2))
