@@ -7,9 +7,9 @@ SPICE   := $(PYTHON) benches/spicerun.py
 BUILD   := build
 CORNER  ?= tt
 
-BENCHES := ring bias dac window bbpd refrx outbuf duty
+BENCHES := ring bias dac bbpd refrx outbuf duty
 
-.PHONY: all setup test loop signoff pending benches $(BENCHES) div injection cosim behavioural \
+.PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
         step-up refgap stepcompare tuning crossings clean
 
 all: test
@@ -47,7 +47,7 @@ stepcompare: setup
 
 # ── Block benches (tt unless CORNER is set) ───────────────────────────────
 
-benches: $(BENCHES) div
+benches: $(BENCHES) div window
 
 $(BENCHES): setup
 	$(SPICE) benches/$@/$@.sp $(BUILD)/bench/$@/$(CORNER) $(CORNER)
@@ -64,6 +64,9 @@ crossings: setup
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \
 	    --plot doc/plots/tuning_curves.png
+
+window: setup
+	$(PYTHON) benches/window/window.py --corner $(CORNER) --rundir $(BUILD)/window/$(CORNER)
 
 injection: setup
 	$(PYTHON) benches/injection/run.py --corner $(CORNER) --rundir $(BUILD)/injection/$(CORNER)

@@ -10,11 +10,11 @@ Nns  xn   vbn  vss  vss  nmos_rvt l=40n nfin=2 m=320  $ as the pmos
 * pull-up
 Npa  out  a    y    vdd  pmos_lvt l=20n nfin=2 m=20   $ ring input, lvt as the stage's switch, 8 fins more for the series device
 Npw  y    w    xp   vdd  pmos_rvt l=20n nfin=16       $ wide so the series window device adds little to the delay from a
-Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=1        $ only holds out high while j is low, never makes an edge
+Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=4        $ strong enough that w rising on a rising out does not cut it to a runt
 
 * pull-down
 Nna  out  a    x    vss  nmos_rvt l=20n nfin=2 m=32   $ ring input, rvt in 2-fin units so the detector can copy one unit, 64 fins for the series device
-Nnw  out  w    x    vss  nmos_rvt l=20n nfin=2        $ carries the injected edge while w is high, small to spare the output node
+Nnw  out  w    x    vss  nmos_rvt l=20n nfin=8        $ the early injected edge
 Nnj  x    j    xn   vss  nmos_rvt l=20n nfin=16       $ wide so the series gate adds little to the delay from a
 
 * local wiring
