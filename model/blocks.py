@@ -1,0 +1,295 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  blocks.py              block figures and the model's parameter table
+# ════════════════════════════════════════════════════════════════════════════
+"""Frequencies are in hertz, times in seconds, shares in percent.
+
+The parameter table (params.json in the blocks run folder) is one JSON
+object, written by write_params and read back by read_params:
+
+    format        "txclock-params 1"
+    corner        corner name
+    f_ref_hz      reference frequency
+    ring          list of {"band", "code", "f_hz"}, every point measured
+    bands         bands measured at codes 0, 512 and 1023
+    carry_band    band of the 4.0 GHz mode, with codes on both sides of
+                  every major carry (127/128, 255/256, 511/512, 767/768)
+    detector      {"theta_s", "delta_s", "delta_sigma_s", "delta_each_s"}
+    injection     {"g_table": [[offset_ui, g], ...], "g_slope",
+                   "capture_lo_ui", "capture_hi_ui"}
+    dac_dnl_lsb   {"127", "255", "511", "767", "worst"}, worst over the seeds
+
+A part that was not run is written as null; asking read_params for it, like
+a missing key or a value of the wrong type, raises ParamsError.
+"""
+
+import json
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+FORMAT  = "txclock-params 1"
+CARRIES = (127, 255, 511, 767)
+FULL    = 1023
+
+
+class BlocksError(ValueError):
+    pass
+
+
+class ParamsError(ValueError):
+    pass
+
+
+class Worst(NamedTuple):
+    value: float
+    key: object
+
+
+class Stats(NamedTuple):
+    minimum: float
+    maximum: float
+    mean: float
+    sigma: float
+
+
+# ── Frequency of a step ───────────────────────────────────────────────────
+
+def step_frequency(edges, start, stop, periods=2, skip=2):
+    """Mean frequency over the last whole periods of one step.
+
+    edges are rising crossing times.  The first `skip` edges after start
+    are dropped (the period that holds the code change and one more), and
+    the last `periods` periods before stop are timed; periods must be even
+    because the divider's prescaler loads alternate ring periods unequally.
+    """
+    if periods < 2 or periods % 2:
+        raise BlocksError(f"periods must be even and at least 2, not {periods}")
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > start) & (edges <= stop)][skip:]
+    if len(inside) < periods + 1:
+        raise BlocksError(f"{len(inside)} usable edges from {start:.4g} to {stop:.4g} s, "
+                          f"{periods + 1} needed")
+    timed = inside[-(periods + 1):]
+    return periods / (timed[-1] - timed[0])
+
+
+# ── Bands ─────────────────────────────────────────────────────────────────
+
+def _finite(value, what):
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise BlocksError(f"{what} must be a positive frequency, not {value!r}")
+    return value
+
+
+def bands_in_use(ranges, low=3.5e9, high=4.5e9):
+    """Bands whose fine range [f(b,0), f(b,1023)] touches [low, high]."""
+    used = []
+    for band, (f_low, f_high) in sorted(ranges.items()):
+        f_low = _finite(f_low, f"f({band}, 0)")
+        f_high = _finite(f_high, f"f({band}, {FULL})")
+        if f_high <= f_low:
+            raise BlocksError(f"band {band}: f(1023) {f_high:.6g} not above f(0) {f_low:.6g}")
+        if f_high >= low and f_low <= high:
+            used.append(band)
+    if not used:
+        raise BlocksError(f"no band reaches {low / 1e9:.3g} to {high / 1e9:.3g} GHz")
+    return used
+
+
+def band_overlap_pct(ranges, low=3.5e9, high=4.5e9):
+    """Least overlap of adjacent bands in use, as a share of the smaller range.
+
+    ranges is {band: (f(b,0), f(b,1023))}.  A gap between two bands gives a
+    negative overlap.  key is the lower band of the worst pair.
+    """
+    used = bands_in_use(ranges, low, high)
+    missing = sorted(set(range(used[0], used[-1] + 1)) - set(ranges))
+    if missing:
+        raise BlocksError(f"bands {missing} inside the range in use were not measured")
+    if len(used) < 2:
+        raise BlocksError(f"only band {used[0]} is in use, no adjacent pair")
+    worst = None
+    for band in range(used[0], used[-1]):
+        (a_low, a_high), (b_low, b_high) = ranges[band], ranges[band + 1]
+        common = min(a_high, b_high) - max(a_low, b_low)
+        share = 100.0 * common / min(a_high - a_low, b_high - b_low)
+        if worst is None or share < worst.value:
+            worst = Worst(share, band)
+    return worst
+
+
+def fine_span_pct(points):
+    """Smaller side of the fine span about mid code, at the worst band.
+
+    points is {band: (f(b,0), f(b,512), f(b,1023))}.
+    """
+    if not points:
+        raise BlocksError("no bands for the fine span")
+    worst = None
+    for band, (f_zero, f_mid, f_full) in sorted(points.items()):
+        f_zero = _finite(f_zero, f"f({band}, 0)")
+        f_mid = _finite(f_mid, f"f({band}, 512)")
+        f_full = _finite(f_full, f"f({band}, {FULL})")
+        side = 100.0 * min(f_full / f_mid - 1.0, 1.0 - f_zero / f_mid)
+        if worst is None or side < worst.value:
+            worst = Worst(side, band)
+    return worst
+
+
+# ── DAC ───────────────────────────────────────────────────────────────────
+
+def dnl_lsb(values, carries=CARRIES):
+    """DNL in LSB at each carry c/c+1 from a quantity at each code.
+
+    values is {code: value}, holding 0, 1023 and both sides of each carry.
+    The LSB is the end-point step, (v(1023) - v(0))/1023, and must be
+    positive.
+    """
+    needed = {0, FULL} | {c for c in carries} | {c + 1 for c in carries}
+    missing = sorted(needed - set(values))
+    if missing:
+        raise BlocksError(f"codes {missing} are missing")
+    data = {code: float(v) for code, v in values.items()}
+    if not all(math.isfinite(v) for v in data.values()):
+        raise BlocksError("a value is not finite")
+    lsb = (data[FULL] - data[0]) / FULL
+    if not lsb > 0:
+        raise BlocksError(f"end-point LSB {lsb:.4g} is not positive")
+    return {c: (data[c + 1] - data[c]) / lsb - 1.0 for c in carries}
+
+
+def worst_magnitude(values):
+    """The entry of largest magnitude, sign kept; key is its index or key."""
+    items = list(values.items()) if isinstance(values, dict) else list(enumerate(values))
+    if not items:
+        raise BlocksError("no values")
+    for key, value in items:
+        if not math.isfinite(float(value)):
+            raise BlocksError(f"value {key} is not finite")
+    key, value = max(items, key=lambda item: abs(float(item[1])))
+    return Worst(float(value), key)
+
+
+# ── Statistics over seeds ─────────────────────────────────────────────────
+
+def seed_stats(values, least=2):
+    """Minimum, maximum, mean and sample sigma over the seeds."""
+    data = np.asarray(values, dtype=float)
+    if data.ndim != 1 or len(data) < least:
+        raise BlocksError(f"{len(np.atleast_1d(data))} values, at least {least} needed")
+    if not np.all(np.isfinite(data)):
+        raise BlocksError("a value is not finite")
+    return Stats(float(data.min()), float(data.max()), float(data.mean()),
+                 float(data.std(ddof=1)))
+
+
+def duty_stats(duties, least=2):
+    """Duty over seeds in percent; every value must lie inside 0 to 100."""
+    data = np.asarray(duties, dtype=float)
+    if np.any((data <= 0) | (data >= 100)):
+        raise BlocksError("a duty lies outside 0 to 100 %")
+    return seed_stats(data, least)
+
+
+def delta_s(theta, d_j, d_a):
+    """Per-cycle correction at lock, delta = theta + d_J - d_A."""
+    return float(theta) + float(d_j) - float(d_a)
+
+
+# ── Parameter table ───────────────────────────────────────────────────────
+
+SECTIONS = {
+    "detector":  {"theta_s": float, "delta_s": float, "delta_sigma_s": float,
+                  "delta_each_s": list},
+    "injection": {"g_table": list, "g_slope": float, "capture_lo_ui": float,
+                  "capture_hi_ui": float},
+}
+
+
+def write_params(path, table):
+    check_params(table, required=())
+    Path(path).write_text(json.dumps(table, indent=1) + "\n")
+
+
+def read_params(path, required=("ring", "detector", "injection", "dac_dnl_lsb")):
+    """The table at path, checked; every part in required must be present."""
+    path = Path(path)
+    try:
+        table = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParamsError(f"{path}: no such file") from None
+    except json.JSONDecodeError as exc:
+        raise ParamsError(f"{path}: not JSON ({exc.msg}, line {exc.lineno})") from None
+    check_params(table, required, str(path))
+    return table
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{where}: {value!r} is not a finite number")
+    return value
+
+
+def check_params(table, required=(), where="table"):
+    if not isinstance(table, dict):
+        raise ParamsError(f"{where}: not an object")
+    if table.get("format") != FORMAT:
+        raise ParamsError(f"{where}: format is {table.get('format')!r}, not {FORMAT!r}")
+    for key in ("corner", "f_ref_hz", "ring", "bands", "carry_band", "detector",
+                "injection", "dac_dnl_lsb"):
+        if key not in table:
+            raise ParamsError(f"{where}: no {key!r}")
+    if not isinstance(table["corner"], str):
+        raise ParamsError(f"{where}: corner is not a name")
+    _number(table["f_ref_hz"], f"{where}: f_ref_hz")
+    for key in required:
+        if table[key] is None:
+            raise ParamsError(f"{where}: {key!r} was not measured")
+
+    if table["ring"] is not None:
+        if not isinstance(table["ring"], list) or not table["ring"]:
+            raise ParamsError(f"{where}: ring is not a list of points")
+        for number, point in enumerate(table["ring"]):
+            if not isinstance(point, dict) or set(point) != {"band", "code", "f_hz"}:
+                raise ParamsError(f"{where}: ring point {number} is garbled")
+            for key in point:
+                _number(point[key], f"{where}: ring point {number} {key}")
+            if not (0 <= point["band"] <= 127 and 0 <= point["code"] <= FULL
+                    and point["f_hz"] > 0):
+                raise ParamsError(f"{where}: ring point {number} is out of range")
+        if not isinstance(table["bands"], list):
+            raise ParamsError(f"{where}: bands is not a list")
+        _number(table["carry_band"], f"{where}: carry_band")
+
+    for name, fields in SECTIONS.items():
+        section = table[name]
+        if section is None:
+            continue
+        if not isinstance(section, dict):
+            raise ParamsError(f"{where}: {name} is not an object")
+        for key, kind in fields.items():
+            if key not in section:
+                raise ParamsError(f"{where}: {name} has no {key!r}")
+            if kind is float:
+                _number(section[key], f"{where}: {name}.{key}")
+            elif not isinstance(section[key], list) or not section[key]:
+                raise ParamsError(f"{where}: {name}.{key} is not a list")
+    injection = table["injection"]
+    if injection is not None:
+        for number, row in enumerate(injection["g_table"]):
+            if not isinstance(row, list) or len(row) != 2:
+                raise ParamsError(f"{where}: g_table row {number} is not [offset_ui, g]")
+            for value in row:
+                _number(value, f"{where}: g_table row {number}")
+
+    dnl = table["dac_dnl_lsb"]
+    if dnl is not None:
+        if not isinstance(dnl, dict):
+            raise ParamsError(f"{where}: dac_dnl_lsb is not an object")
+        for key in [str(c) for c in CARRIES] + ["worst"]:
+            if key not in dnl:
+                raise ParamsError(f"{where}: dac_dnl_lsb has no {key!r}")
+            _number(dnl[key], f"{where}: dac_dnl_lsb.{key}")

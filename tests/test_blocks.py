@@ -1,0 +1,238 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  test_blocks.py         known answers for the block figures
+# ════════════════════════════════════════════════════════════════════════════
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocks                          # noqa: E402
+from model.blocks import BlocksError, ParamsError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "blocks"
+GHZ = 1e9
+
+
+# ── Step frequency ────────────────────────────────────────────────────────
+
+def test_step_frequency_uses_last_periods_of_the_step():
+    # 4 GHz until 10 ns, then 5 GHz; the step from 10 to 14 ns reads 5 GHz
+    slow = np.arange(0, 10e-9, 250e-12)
+    fast = 10e-9 + 60e-12 + np.arange(0, 4e-9, 200e-12)
+    edges = np.concatenate([slow, fast])
+    assert blocks.step_frequency(edges, 10e-9, 14e-9, 4) == pytest.approx(5 * GHZ)
+    assert blocks.step_frequency(edges, 0, 10e-9, 2) == pytest.approx(4 * GHZ)
+
+
+def test_step_frequency_averages_alternate_periods():
+    periods = np.tile([240e-12, 260e-12], 10)
+    edges = np.concatenate([[0], np.cumsum(periods)])
+    assert blocks.step_frequency(edges, 0, 1, 2) == pytest.approx(4 * GHZ)
+
+
+def test_step_frequency_too_few_edges_fails():
+    edges = np.arange(0, 1e-9, 250e-12)
+    with pytest.raises(BlocksError, match="usable edges"):
+        blocks.step_frequency(edges, 0, 1e-9, 4)
+
+
+def test_step_frequency_odd_periods_fail():
+    with pytest.raises(BlocksError, match="even"):
+        blocks.step_frequency(np.arange(20) * 1e-10, 0, 1, 3)
+
+
+# ── Band overlap and fine span ────────────────────────────────────────────
+
+def ranges_from(lows, ratio=1.10, first=0):
+    return {first + k: (low * GHZ, low * ratio * GHZ) for k, low in enumerate(lows)}
+
+
+def test_overlap_known_answer():
+    # 3.8-4.18 and 3.6-3.96 overlap by 0.16 over the smaller range 0.36
+    ranges = {0: (3.8 * GHZ, 4.18 * GHZ), 1: (3.6 * GHZ, 3.96 * GHZ)}
+    worst = blocks.band_overlap_pct(ranges)
+    assert worst.value == pytest.approx(100 * 0.16 / 0.36)
+    assert worst.key == 0
+
+
+def test_overlap_gap_is_negative():
+    ranges = {0: (4.0 * GHZ, 4.4 * GHZ), 1: (3.6 * GHZ, 3.9 * GHZ)}
+    assert blocks.band_overlap_pct(ranges).value == pytest.approx(-100 * 0.1 / 0.3)
+
+
+@pytest.mark.parametrize("weak", [0, 3])
+def test_overlap_picks_the_worst_pair_in_either_order(weak):
+    # 0.4 GHz ranges 0.2 GHz apart overlap by 50 %, the weak pair by 20 %
+    ranges, low = {}, 4.3
+    for band in range(5):
+        ranges[band] = (low * GHZ, (low + 0.4) * GHZ)
+        low -= 0.32 if band == weak else 0.2
+    worst = blocks.band_overlap_pct(ranges)
+    assert worst.key == weak
+    assert worst.value == pytest.approx(20.0)
+
+
+def test_overlap_ignores_bands_out_of_use():
+    # band 0 lies above 4.5 GHz and band 3 below 3.5 GHz, both with gaps
+    ranges = {0: (5.5 * GHZ, 6.0 * GHZ), 1: (4.2 * GHZ, 4.6 * GHZ),
+              2: (3.9 * GHZ, 4.3 * GHZ), 3: (2.0 * GHZ, 2.2 * GHZ)}
+    assert blocks.bands_in_use(ranges) == [1, 2]
+    assert blocks.band_overlap_pct(ranges).value == pytest.approx(100 * 0.1 / 0.4)
+
+
+def test_overlap_missing_band_fails():
+    ranges = ranges_from([4.3, 4.1, 3.9, 3.7])
+    del ranges[2]
+    with pytest.raises(BlocksError, match="not measured"):
+        blocks.band_overlap_pct(ranges)
+
+
+def test_overlap_swapped_codes_fail():
+    ranges = {0: (4.18 * GHZ, 3.8 * GHZ), 1: (3.6 * GHZ, 3.96 * GHZ)}
+    with pytest.raises(BlocksError, match="not above"):
+        blocks.band_overlap_pct(ranges)
+
+
+def test_overlap_no_band_in_use_fails():
+    with pytest.raises(BlocksError, match="no band"):
+        blocks.band_overlap_pct({0: (5.0 * GHZ, 5.5 * GHZ), 1: (4.6 * GHZ, 4.9 * GHZ)})
+
+
+def test_fine_span_known_answer():
+    # +5 % above mid and -6 % below: the smaller side is 5 %
+    worst = blocks.fine_span_pct({3: (3.76 * GHZ, 4.0 * GHZ, 4.2 * GHZ)})
+    assert worst.value == pytest.approx(5.0)
+    assert worst.key == 3
+    low = blocks.fine_span_pct({3: (3.84 * GHZ, 4.0 * GHZ, 4.4 * GHZ)})
+    assert low.value == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fine_span_worst_band_in_either_order(order):
+    wide = (3.6 * GHZ, 4.0 * GHZ, 4.4 * GHZ)
+    narrow = (3.88 * GHZ, 4.0 * GHZ, 4.16 * GHZ)
+    points = {1: wide, 2: narrow} if order == 1 else {1: narrow, 2: wide}
+    worst = blocks.fine_span_pct(points)
+    assert worst.value == pytest.approx(3.0)
+    assert worst.key == (2 if order == 1 else 1)
+
+
+def test_fine_span_bad_input_fails():
+    with pytest.raises(BlocksError):
+        blocks.fine_span_pct({})
+    with pytest.raises(BlocksError):
+        blocks.fine_span_pct({1: (3.6 * GHZ, float("nan"), 4.4 * GHZ)})
+
+
+# ── DNL ───────────────────────────────────────────────────────────────────
+
+def ideal(lsb=1.0, offset=10.0):
+    codes = [0, 1023] + [c for k in blocks.CARRIES for c in (k, k + 1)]
+    return {c: offset + lsb * c for c in codes}
+
+
+def test_dnl_ideal_is_zero():
+    assert all(v == pytest.approx(0, abs=1e-9) for v in blocks.dnl_lsb(ideal()).values())
+
+
+def test_dnl_known_answer_and_sign():
+    # LSB 2: a step of 3 at 511/512 is +0.5 LSB, a step of 1 at 767/768 is -0.5
+    values = ideal(lsb=2.0)
+    for code in values:
+        values[code] += (1.0 if code >= 512 else 0.0) - (1.0 if code >= 768 else 0.0)
+    dnl = blocks.dnl_lsb(values)
+    assert dnl[511] == pytest.approx(0.5)
+    assert dnl[767] == pytest.approx(-0.5)
+    assert dnl[127] == pytest.approx(0.0, abs=1e-9)
+    assert dnl[255] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dnl_falling_quantity_fails():
+    falling = {c: -v for c, v in ideal().items()}
+    with pytest.raises(BlocksError, match="not positive"):
+        blocks.dnl_lsb(falling)
+
+
+def test_dnl_missing_code_fails():
+    values = ideal()
+    del values[256]
+    with pytest.raises(BlocksError, match="256"):
+        blocks.dnl_lsb(values)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({1: 0.2, 2: -0.7, 3: 0.5}, (-0.7, 2)),
+    ({1: -0.2, 2: 0.7, 3: -0.5}, (0.7, 2)),
+    ([0.1, 0.3], (0.3, 1)),
+    ([0.3, 0.1], (0.3, 0)),
+])
+def test_worst_magnitude_keeps_sign(values, expected):
+    worst = blocks.worst_magnitude(values)
+    assert (worst.value, worst.key) == expected
+
+
+def test_worst_magnitude_bad_input_fails():
+    with pytest.raises(BlocksError):
+        blocks.worst_magnitude([])
+    with pytest.raises(BlocksError):
+        blocks.worst_magnitude([0.1, float("nan")])
+
+
+# ── Statistics over seeds ─────────────────────────────────────────────────
+
+def test_seed_stats_known_answer():
+    stats = blocks.seed_stats([49.0, 51.0, 50.0, 52.0])
+    assert stats.minimum == 49.0 and stats.maximum == 52.0
+    assert stats.mean == pytest.approx(50.5)
+    assert stats.sigma == pytest.approx(np.sqrt(5.0 / 3.0))
+
+
+def test_seed_stats_order_free():
+    assert blocks.seed_stats([3.0, 1.0, 2.0]) == blocks.seed_stats([1.0, 2.0, 3.0])
+
+
+def test_duty_outside_range_fails():
+    with pytest.raises(BlocksError):
+        blocks.duty_stats([50.0, 101.0])
+    with pytest.raises(BlocksError):
+        blocks.duty_stats([50.0])
+    with pytest.raises(BlocksError):
+        blocks.duty_stats([50.0, float("nan")])
+
+
+def test_delta_sign():
+    # theta 1 ps, J path 3 ps slower than A: delta = +4 ps
+    assert blocks.delta_s(1e-12, 20e-12, 17e-12) == pytest.approx(4e-12)
+    assert blocks.delta_s(1e-12, 17e-12, 20e-12) == pytest.approx(-2e-12)
+
+
+# ── Parameter table ───────────────────────────────────────────────────────
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    table = json.loads((CASES / "params.json").read_text())
+    blocks.write_params(path, table)
+    assert blocks.read_params(path) == table
+
+
+def test_params_missing_file_fails(tmp_path):
+    with pytest.raises(ParamsError, match="no such file"):
+        blocks.read_params(tmp_path / "params.json")
+
+
+@pytest.mark.parametrize("name", ["garbled.json", "missing_key.json", "bad_point.json",
+                                  "bad_g.json", "not_measured.json"])
+def test_params_garbled_fails(name):
+    with pytest.raises(ParamsError):
+        blocks.read_params(CASES / name)
+
+
+def test_params_part_not_run_reads_when_not_required():
+    table = blocks.read_params(CASES / "not_measured.json", required=("ring",))
+    assert table["injection"] is None
