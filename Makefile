@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac div window bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) injection cosim behavioural \
-        dr1 stepcompare tuning clean
+        dr1 stepcompare tuning blocks clean
 
 all: test
 
@@ -47,6 +47,10 @@ benches: $(BENCHES)
 
 $(BENCHES): setup
 	$(SPICE) benches/$@/$@.sp $(BUILD)/bench/$@/$(CORNER) $(CORNER)
+
+blocks: setup
+	$(PYTHON) benches/blocks/blocks.py --corner $(CORNER) --rundir $(BUILD)/blocks/$(CORNER) \
+	    $(if $(PARTS),--parts $(PARTS))
 
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \

@@ -16,7 +16,8 @@ object, written by write_params and read back by read_params:
     detector      {"theta_s", "delta_s", "delta_sigma_s", "delta_each_s"}
     injection     {"g_table": [[offset_ui, g], ...], "g_slope",
                    "capture_lo_ui", "capture_hi_ui"}
-    dac_dnl_lsb   {"127", "255", "511", "767", "worst"}, worst over the seeds
+    dac_dnl_lsb   {"127", "255", "511", "767"}, signed worst over the seeds,
+                  and "worst", the largest magnitude of the four
 
 A part that was not run is written as null; asking read_params for it, like
 a missing key or a value of the wrong type, raises ParamsError.
@@ -24,6 +25,7 @@ a missing key or a value of the wrong type, raises ParamsError.
 
 import json
 import math
+import re
 from pathlib import Path
 from typing import NamedTuple
 
@@ -197,6 +199,59 @@ def duty_stats(duties, least=2):
 def delta_s(theta, d_j, d_a):
     """Per-cycle correction at lock, delta = theta + d_J - d_A."""
     return float(theta) + float(d_j) - float(d_a)
+
+
+# ── Other benches' output ─────────────────────────────────────────────────
+
+def script_figures(text):
+    """name = number lines of a bench script's output; a name given twice fails."""
+    values = {}
+    for match in re.finditer(r"(?m)^([A-Za-z_]\w*) = (\S+)\s*$", text):
+        name, word = match.group(1).lower(), match.group(2)
+        try:
+            value = float(word)
+        except ValueError:
+            raise BlocksError(f"{name} = {word} is not a number") from None
+        if not math.isfinite(value):
+            raise BlocksError(f"{name} = {word}")
+        if name in values:
+            raise BlocksError(f"{name} printed twice")
+        values[name] = value
+    return values
+
+
+def read_transfer(path):
+    """[x_ui, edge_ui] rows of the window bench's injection transfer, by offset.
+
+    The row with no reference edge (empty x_ui) is left out.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise BlocksError(f"{path}: no such file") from None
+    header = lines[0].split(",") if lines else []
+    if "x_ui" not in header or "edge_ui" not in header:
+        raise BlocksError(f"{path}: no x_ui and edge_ui columns")
+    x, edge = header.index("x_ui"), header.index("edge_ui")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split(",")
+        if len(words) != len(header):
+            raise BlocksError(f"{path} line {number}: {len(words)} fields, "
+                              f"{len(header)} expected")
+        if words[x] == "":
+            continue
+        try:
+            row = [float(words[x]), float(words[edge])]
+        except ValueError:
+            raise BlocksError(f"{path} line {number}: not a number") from None
+        if not all(math.isfinite(v) for v in row):
+            raise BlocksError(f"{path} line {number}: not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BlocksError(f"{path}: {len(rows)} offsets, at least 2 needed")
+    return sorted(rows)
 
 
 # ── Parameter table ───────────────────────────────────────────────────────

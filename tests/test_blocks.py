@@ -236,3 +236,28 @@ def test_params_garbled_fails(name):
 def test_params_part_not_run_reads_when_not_required():
     table = blocks.read_params(CASES / "not_measured.json", required=("ring",))
     assert table["injection"] is None
+
+
+# ── Other benches' output ─────────────────────────────────────────────────
+
+def test_script_figures_known_answer():
+    values = blocks.script_figures((CASES / "script.out").read_text())
+    assert values == {"fmax_ghz_4p0": 6.1, "fmax_ghz": 5.83, "min_phase_ui": 0.12,
+                      "margin_ui": 0.03}
+
+
+@pytest.mark.parametrize("text", ["a = 1\na = 2\n", "a = nan\n", "a = 1.2.3\n"])
+def test_script_figures_garbled_fails(text):
+    with pytest.raises(BlocksError):
+        blocks.script_figures(text)
+
+
+def test_transfer_sorted_and_without_the_missing_edge():
+    rows = blocks.read_transfer(CASES / "transfer.csv")
+    assert rows == [[-0.2, -0.08], [0.0, 0.0], [0.1, 0.04]]
+
+
+@pytest.mark.parametrize("name", ["transfer_garbled.csv", "absent.csv", "script.out"])
+def test_transfer_garbled_fails(name):
+    with pytest.raises(BlocksError):
+        blocks.read_transfer(CASES / name)

@@ -13,8 +13,10 @@ import re
 import resource
 import subprocess
 import sys
+import itertools
+import queue
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -28,26 +30,34 @@ from model import blocks, measure, mismatch       # noqa: E402
 
 # ── Settings ──────────────────────────────────────────────────────────────
 
-PARTS      = ("ring", "duty", "dnl", "delta", "div", "window")
-F_REF      = 250e6
-F_MODE     = 4.0e9
-F_LOW      = 3.5e9
-F_HIGH     = 4.5e9
-SEEDS      = range(1, 17)
-JOBS       = 2
-MAXSTEP    = 2.5e-12       # 4 ps aborted at tt with a time step too small
-T_START    = 5e-9          # bias start-up and first period settled to 0.1 %
-COARSE     = (0, 16, 32, 48, 64, 96, 127)
-FIXED      = (32, 512)
-CARRY_CODES = (0, 127, 128, 255, 256, 511, 512, 767, 768, 1023)
-DUTY_BLOCKS = {"txc_stage", "txc_injstage", "txc_capbank", "txc_outbuf"}
-DNL_BLOCKS  = {"txc_bias", "txc_finedac"}
-PD_BLOCKS   = {"txc_bbpd", "txc_injstage"}
-G_TABLE    = "g_table.csv"
+PARTS         = ("ring", "duty", "dnl", "delta", "div", "window")
+DEFAULT_PARTS = ("ring", "duty", "dnl", "delta")
+F_REF         = 250e6
+F_MODE        = 4.0e9
+F_LOW         = 3.5e9
+F_HIGH        = 4.5e9
+SEEDS         = range(1, 17)
+JOBS          = 2
+RING          = 0                 # ranks of the waiting runs, lowest first
+SEEDED        = 1
+MAXSTEP       = 2.5e-12           # 4 ps aborted at tt with a time step too small
+T_START       = 5e-9              # bias start-up and first period settled to 0.1 %
+T_DUTY        = 2.5e-9            # period within 1 % of settled, enough for duty
+DUTY_PERIODS  = 2
+CARRY_PERIODS = 4
+GUESS_ERROR   = 0.015             # coarse pass's tuning guess against the scan
+EXTEND        = 3                 # bands added where the scan fell short
+COARSE        = (0, 16, 32, 48, 64, 96, 127)
+FIXED         = (32, 512)
+CARRY_CODES   = (0, 127, 128, 255, 256, 511, 512, 767, 768, 1023)
+DUTY_BLOCKS   = {"txc_stage", "txc_injstage", "txc_capbank", "txc_outbuf"}
+DNL_BLOCKS    = {"txc_bias", "txc_finedac"}
+PD_BLOCKS     = {"txc_bbpd", "txc_injstage"}
+G_TABLE       = "injection_transfer.csv"
 
-DIV_NAMES    = ("fmax_ghz", "min_phase_ui", "margin_ui")
-WINDOW_NAMES = ("capture_lo_ui", "capture_hi_ui", "timeout_ui", "windows_per_ref",
-                "min_pulse_ps", "g_slope")
+DIV_NAMES     = ("fmax_ghz", "min_phase_ui", "margin_ui")
+WINDOW_NAMES  = ("capture_lo_ui", "capture_hi_ui", "timeout_ui", "windows_per_ref",
+                 "min_pulse_ps", "g_slope")
 
 BITS_F = [f"f{k}" for k in range(9, -1, -1)]
 BITS_B = [f"b{k}" for k in range(6, -1, -1)]
@@ -150,13 +160,55 @@ def step_times(steps):
 
 # ── Runs ──────────────────────────────────────────────────────────────────
 
+class Workers:
+    """JOBS threads taking the waiting job of lowest rank first.
+
+    The ring's chain (coarse pass, scans, carries) is the longest path, so it
+    goes ahead of the seeded runs queued before it.
+    """
+
+    def __init__(self, count):
+        self.queue = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.closed = False
+        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(count)]
+        for thread in self.threads:
+            thread.start()
+
+    def submit(self, rank, function, *args):
+        future = Future()
+        self.queue.put((rank, next(self.order), future, function, args))
+        return future
+
+    def work(self):
+        while True:
+            _, _, future, function, args = self.queue.get()
+            if future is None:
+                return
+            if self.closed or not future.set_running_or_notify_cancel():
+                future.cancel()
+                continue
+            try:
+                future.set_result(function(*args))
+            except BaseException as exc:
+                future.set_exception(exc)
+
+    def shutdown(self):
+        """Drop the jobs not started, wait for the running ones."""
+        self.closed = True
+        for _ in self.threads:
+            self.queue.put((float("inf"), next(self.order), None, None, None))
+        for thread in self.threads:
+            thread.join()
+
+
 class Runner:
     """ngspice runs in their own folders, at most JOBS at once."""
 
     def __init__(self, rundir, corner):
         self.rundir = Path(rundir)
         self.corner = corner
-        self.pool = ThreadPoolExecutor(JOBS)
+        self.pool = Workers(JOBS)
         self.lock = threading.Lock()
         self.runs = 0
 
@@ -186,8 +238,8 @@ class Runner:
                 with self.lock:
                     self.runs += 1
 
-    def submit(self, function, *args):
-        return self.pool.submit(function, *args)
+    def submit(self, rank, function, *args):
+        return self.pool.submit(rank, function, *args)
 
 
 def vdd_of(corner):
@@ -252,24 +304,58 @@ def ring_coarse(runner):
 def scan_bands(guess):
     """Bands that may be in use, with one band of margin at each end."""
     wide = [b for b in range(128)
-            if guess.at(b, 1023) * 1.04 >= F_LOW and guess.at(b, 0) * 0.96 <= F_HIGH]
+            if guess.at(b, 1023) * (1 + GUESS_ERROR) >= F_LOW
+            and guess.at(b, 0) * (1 - GUESS_ERROR) <= F_HIGH]
     if not wide:
         raise BenchError("no band reaches the range in use by the coarse pass")
     return list(range(max(0, wide[0] - 1), min(127, wide[-1] + 1) + 1))
 
 
+def scan_short(points, scanned):
+    """Bands beyond the scan's ends that the bands in use call for."""
+    ranges = {b: (points[(b, 0)], points[(b, 1023)]) for b in scanned}
+    used = blocks.bands_in_use(ranges, F_LOW, F_HIGH)
+    more = []
+    if used[0] - 1 >= 0 and used[0] - 1 not in scanned:
+        more += range(max(0, scanned[0] - EXTEND), scanned[0])
+    if used[-1] + 1 <= 127 and used[-1] + 1 not in scanned:
+        more += range(scanned[-1] + 1, min(127, scanned[-1] + EXTEND) + 1)
+    return more
+
+
+def scan_steps(guess, bands):
+    """Codes 0, 512, 1023 of every band, in alternate order.
+
+    A band change then keeps its fine code and no step moves the DAC by more
+    than half its range, because a large DAC step leaves a slow tail (0.3 %
+    over 2 ns for 0 to 1023 at tt).
+    """
+    steps = []
+    for number, band in enumerate(bands):
+        codes = (0, 512, 1023) if number % 2 == 0 else (1023, 512, 0)
+        steps += [(band, code, step_length(guess.at(band, code), 2)) for code in codes]
+    return steps
+
+
+def split_scan(guess, bands):
+    """Bands cut into two runs of about equal simulated time."""
+    lengths = np.cumsum([sum(s[2] for s in scan_steps(guess, [b])) for b in bands])
+    cut = int(np.searchsorted(lengths, lengths[-1] / 2)) + 1
+    cut = min(max(cut, 1), len(bands) - 1)
+    return bands[:cut], bands[cut:]
+
+
 def ring_scan(runner, guess, bands, name):
-    steps = [(bands[0], 512, T_START)]
-    for band in bands:
-        for code in (0, 512, 1023):
-            steps.append((band, code, step_length(guess.at(band, code), 2)))
+    steps = scan_steps(guess, bands)
+    steps = [(bands[0], steps[0][1], T_START)] + steps
     return run_steps(runner, name, steps, [2] * len(steps))
 
 
 def ring_carries(runner, guess, band):
     steps = [(band, 0, T_START)]
-    steps += [(band, code, step_length(guess.at(band, code), 8)) for code in CARRY_CODES]
-    return run_steps(runner, "ring_carries", steps, [2] + [8] * len(CARRY_CODES))
+    steps += [(band, code, step_length(guess.at(band, code), CARRY_PERIODS))
+              for code in CARRY_CODES]
+    return run_steps(runner, "ring_carries", steps, [2] + [CARRY_PERIODS] * len(CARRY_CODES))
 
 
 def ring_figures(points, scanned):
@@ -292,8 +378,8 @@ def duty_seed(runner, seed, duty_bands, guess):
     core, library = mismatch.uniquify(library_text(folder), [CORE_LINE] + LOAD_LINES)
     library = mismatch.apply(library, seed, subckts=DUTY_BLOCKS)
     (folder / "mismatch.spice").write_text(library)
-    steps = [(duty_bands[0], 512, T_START)]
-    steps += [(b, 512, step_length(guess.at(b, 512), 4)) for b in duty_bands]
+    steps = [(duty_bands[0], 512, T_DUTY)]
+    steps += [(b, 512, step_length(guess.at(b, 512), DUTY_PERIODS)) for b in duty_bands]
     deck = core_deck(steps, ["ckp"], library=".include mismatch.spice",
                      core=core[0], loads=core[1:])
     runner.spice(folder, "duty.sp", deck)
@@ -302,9 +388,9 @@ def duty_seed(runner, seed, duty_bands, guess):
     for start, stop in step_times(steps)[1:]:
         rises = measure.crossings(t, cols["ckp"], 0.5 * vdd, "rise")
         rises = rises[(rises > start) & (rises <= stop)][2:]
-        if len(rises) < 5:
+        if len(rises) < DUTY_PERIODS + 1:
             raise BenchError(f"seed {seed}: {len(rises)} ckp edges in a duty step")
-        inside = (t >= rises[-5]) & (t <= rises[-1])
+        inside = (t >= rises[-DUTY_PERIODS - 1]) & (t <= rises[-1])
         duties.append(measure.duty_pct(t[inside], cols["ckp"][inside], 0.5 * vdd).mean)
     return duties
 
@@ -414,9 +500,16 @@ clj   outj 0  {{cscale*cnode+wire*1f}}
 .tran 0.5p 1.2n 0 1p
 
 .control
-* bisection on the A drive delay over +-20 ps, 10 halvings to 0.04 ps
-let lo_td = 0.6n - 20p
-let hi_td = 0.6n + 20p
+* A passes one stage more than j, about 22 ps at tt, so the bracket of +-20 ps
+* is centred where a and j cross together
+run
+meas tran ta0 when v(a)={half} rise=1
+meas tran tj0 when v(j)={half} rise=1
+let centre = 0.6n - (ta0 - tj0)
+
+* bisection on the A drive delay, 8 halvings to 0.16 ps
+let lo_td = centre - 20p
+let hi_td = centre + 20p
 set lo_td = "$&lo_td"
 set hi_td = "$&hi_td"
 foreach end $lo_td $hi_td
@@ -424,12 +517,11 @@ foreach end $lo_td $hi_td
   reset
   run
   meas tran qend find v(q) at=1.15n
-  let side = qend > {half}
-  echo end_side = $&side
+  echo end_q = $&qend
 end
 set skew_early = 0
 set skew_late = 0
-repeat 10
+repeat 8
   let mid = ($lo_td + $hi_td)/2
   set mid = "$&mid"
   alterparam tda = $mid
@@ -477,9 +569,10 @@ def delta_seed(runner, seed):
     (folder / "mismatch.spice").write_text(mismatch.apply(library, seed, subckts=PD_BLOCKS))
     deck = DETECTOR.format(pd=copies[0], ia=copies[1], ij=ij, half=f"{0.5 * vdd:.4g}")
     log = runner.spice(folder, "delta.sp", deck)
-    sides = [float(v) for v in re.findall(r"(?m)^end_side = ([-+0-9.eE]+)", log)]
-    if sides != [1.0, 0.0]:
-        raise BenchError(f"seed {seed}: the threshold is not inside +-20 ps (ends {sides})")
+    ends = [float(v) > 0.5 * vdd for v in re.findall(r"(?m)^end_q = ([-+0-9.eE]+)", log)]
+    if ends != [True, False]:
+        raise BenchError(f"seed {seed}: the threshold is not inside +-20 ps (q high at the "
+                         f"ends: {ends})")
     values = spicerun.measures(log)
     for name in ("da_ps", "dj_ps", "theta_ps"):
         if name not in values:
@@ -487,37 +580,58 @@ def delta_seed(runner, seed):
     return values["theta_ps"] * 1e-12, values["dj_ps"] * 1e-12, values["da_ps"] * 1e-12
 
 
-# ── Divider and window decks ──────────────────────────────────────────────
+# ── Divider and window benches ────────────────────────────────────────────
 
-def named_deck(runner, part, names):
-    folder = runner.folder(part)
-    deck = ROOT / "benches" / part / f"{part}.sp"
-    if not deck.exists():
-        raise BenchError(f"{part}: no deck {deck}")
-    values = spicerun.measures(runner.spice(folder, f"{part}.sp", deck.read_text()))
+SCRIPTS = {"div":    ["benches/div/div.py"],
+           "window": ["benches/window/window.py", "--jobs", "1"]}
+
+
+def bench_script(runner, part, names):
+    """Run another bench's script in its own folder and read its figures."""
+    folder = runner.rundir / part
+    folder.mkdir(parents=True, exist_ok=True)
+    script = ROOT / SCRIPTS[part][0]
+    if not script.exists():
+        raise BenchError(f"{part}: no script {script}")
+    command = [sys.executable, str(script), *SCRIPTS[part][1:],
+               "--corner", runner.corner, "--rundir", str(folder)]
+    # one ngspice at a time inside, so the script holds exactly one worker
+    proc = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (folder / f"{part}.out").write_text(proc.stdout)
+    with runner.lock:
+        runner.runs += 1
+    if proc.returncode != 0:
+        raise BenchError(f"{part}: {SCRIPTS[part][0]} exit {proc.returncode}, "
+                         f"see {folder / (part + '.out')}")
+    values = blocks.script_figures(proc.stdout)
     missing = [name for name in names if name not in values]
     if missing:
-        raise BenchError(f"{part}: {deck.relative_to(ROOT)} printed no {', '.join(missing)}")
+        raise BenchError(f"{part}: {SCRIPTS[part][0]} printed no {', '.join(missing)}")
     return folder, {name: values[name] for name in names}
 
 
 def g_table(folder):
-    path = folder / G_TABLE
-    if not path.exists():
-        raise BenchError(f"window: no {G_TABLE} in {folder}")
-    try:
-        rows = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
-    except ValueError as exc:
-        raise BenchError(f"window: {path} is garbled ({exc})") from None
-    if rows.shape[1] != 2 or len(rows) < 2 or not np.all(np.isfinite(rows)):
-        raise BenchError(f"window: {path} is not rows of offset_ui,g")
-    return rows.tolist()
+    """Injection transfer of the 4.0 GHz mode, else of the first mode swept."""
+    paths = sorted(folder.rglob(G_TABLE))
+    if not paths:
+        raise BenchError(f"window: no {G_TABLE} under {folder}")
+    path = next((p for p in paths if p.parent.name == "mode4.0"), paths[0])
+    return path, blocks.read_transfer(path)
 
 
 # ── Bench ─────────────────────────────────────────────────────────────────
 
 def run(corner, rundir, parts):
     runner = Runner(rundir, corner)
+    try:
+        return measure_parts(runner, corner, rundir, parts)
+    finally:
+        # a failed part stops the runs not yet started
+        runner.pool.shutdown()
+
+
+def measure_parts(runner, corner, rundir, parts):
     figures, notes = {}, []
     table = {"format": blocks.FORMAT, "corner": corner, "f_ref_hz": F_REF,
              "ring": None, "bands": [], "carry_band": -1, "detector": None,
@@ -526,15 +640,15 @@ def run(corner, rundir, parts):
 
     # independent of the ring: detector, DAC, divider, window
     if "ring" in parts or "duty" in parts:
-        jobs["coarse"] = runner.submit(ring_coarse, runner)
+        jobs["coarse"] = runner.submit(RING, ring_coarse, runner)
     if "dnl" in parts:
-        jobs["dnl"] = runner.submit(dnl_run, runner)
+        jobs["dnl"] = runner.submit(SEEDED, dnl_run, runner)
     if "delta" in parts:
-        jobs["delta"] = [runner.submit(delta_seed, runner, s) for s in SEEDS]
+        jobs["delta"] = [runner.submit(SEEDED, delta_seed, runner, s) for s in SEEDS]
     if "div" in parts:
-        jobs["div"] = runner.submit(named_deck, runner, "div", DIV_NAMES)
+        jobs["div"] = runner.submit(SEEDED, bench_script, runner, "div", DIV_NAMES)
     if "window" in parts:
-        jobs["window"] = runner.submit(named_deck, runner, "window", WINDOW_NAMES)
+        jobs["window"] = runner.submit(SEEDED, bench_script, runner, "window", WINDOW_NAMES)
 
     # ring: coarse pass, then the bands that may be in use, then the carries
     if "coarse" in jobs:
@@ -550,17 +664,26 @@ def run(corner, rundir, parts):
         duty_bands = [high_band, mode_band, low_band]
         if "ring" in parts:
             scanned = scan_bands(guess)
-            half = (len(scanned) + 1) // 2
-            jobs["scan"] = [runner.submit(ring_scan, runner, guess, scanned[:half], "ring_scan_a"),
-                            runner.submit(ring_scan, runner, guess, scanned[half:], "ring_scan_b")]
+            first, second = split_scan(guess, scanned)
+            jobs["scan"] = [runner.submit(RING, ring_scan, runner, guess, first, "ring_scan_a"),
+                            runner.submit(RING, ring_scan, runner, guess, second, "ring_scan_b")]
         if "duty" in parts:
-            jobs["duty"] = [runner.submit(duty_seed, runner, s, duty_bands, guess) for s in SEEDS]
+            jobs["duty"] = [runner.submit(SEEDED, duty_seed, runner, s, duty_bands, guess) for s in SEEDS]
         if "ring" in parts:
             for job in jobs["scan"]:
                 points.update(job.result())
+            for number in range(4):
+                more = scan_short(points, scanned)
+                if not more:
+                    break
+                notes.append(f"bands {more[0]} to {more[-1]} added to the scan")
+                points.update(runner.submit(RING, ring_scan, runner, guess, more,
+                                            f"ring_scan_{number + 1}").result())
+                scanned = sorted(set(scanned) | set(more))
             used, overlap, span = ring_figures(points, scanned)
             carry_band = min(used, key=lambda b: abs(points[(b, 512)] - F_MODE))
-            points.update(ring_carries(runner, guess, carry_band))
+            points.update(runner.submit(RING, ring_carries, runner, guess,
+                                        carry_band).result())
             figures["band_overlap_pct"] = overlap.value
             figures["band_overlap_band"] = overlap.key
             figures["fine_span_pct"] = span.value
@@ -576,6 +699,15 @@ def run(corner, rundir, parts):
                          bands=scanned, carry_band=carry_band)
             notes.append(f"bands {scanned[0]} to {scanned[-1]} timed, "
                          f"{used[0]} to {used[-1]} in use")
+            top, bottom = points[(0, 1023)], points[(127, 0)]
+            if top < F_HIGH:
+                notes.append(f"no band reaches {F_HIGH / 1e9:.2g} GHz (band 0 at fine 1023 runs "
+                             f"at {top / 1e9:.4g} GHz), so the overlap covers "
+                             f"{F_LOW / 1e9:.2g} to {top / 1e9:.4g} GHz only")
+            if bottom > F_LOW:
+                notes.append(f"no band reaches down to {F_LOW / 1e9:.2g} GHz (band 127 at fine 0 "
+                             f"runs at {bottom / 1e9:.4g} GHz), so the overlap covers "
+                             f"{bottom / 1e9:.4g} to {F_HIGH / 1e9:.2g} GHz only")
         if "duty" in parts:
             duties = [d for job in jobs["duty"] for d in job.result()]
             stats = blocks.duty_stats(duties)
@@ -592,8 +724,9 @@ def run(corner, rundir, parts):
             figures[f"dac_dnl_lsb_{code}"] = worst.value
             entry[str(code)] = worst.value
         worst = blocks.worst_magnitude({c: entry[str(c)] for c in blocks.CARRIES})
-        figures["dac_dnl_lsb"] = worst.value
-        entry["worst"] = worst.value
+        # the row judges the magnitude, so the sign stays in the carry figures
+        figures["dac_dnl_lsb"] = abs(worst.value)
+        entry["worst"] = abs(worst.value)
         table["dac_dnl_lsb"] = entry
 
     if "delta" in parts:
@@ -615,11 +748,12 @@ def run(corner, rundir, parts):
     if "window" in parts:
         folder, values = jobs["window"].result()
         figures.update({f"window_{k}": v for k, v in values.items()})
-        table["injection"] = {"g_table": g_table(folder), "g_slope": values["g_slope"],
+        path, rows = g_table(folder)
+        notes.append(f"injection transfer from {path.relative_to(folder)}")
+        table["injection"] = {"g_table": rows, "g_slope": values["g_slope"],
                               "capture_lo_ui": values["capture_lo_ui"],
                               "capture_hi_ui": values["capture_hi_ui"]}
 
-    runner.pool.shutdown()
     blocks.write_params(Path(rundir) / "params.json", table)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["spice_runs"] = runner.runs
@@ -631,7 +765,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--rundir")
-    parser.add_argument("--parts", default=",".join(PARTS))
+    parser.add_argument("--parts", default=",".join(DEFAULT_PARTS))
     args = parser.parse_args()
     parts = [p for p in args.parts.split(",") if p]
     unknown = sorted(set(parts) - set(PARTS))
