@@ -201,6 +201,25 @@ def delta_s(theta, d_j, d_a):
     return float(theta) + float(d_j) - float(d_a)
 
 
+# ── Waveform files ────────────────────────────────────────────────────────
+
+def drop_repeated_times(text):
+    """wrdata text with each run of rows of equal time cut to its last row.
+
+    After a breakpoint ngspice can take steps of 1e-21 s, which print as
+    equal times at 10 digits and would stop the crossing search.
+    """
+    lines = text.splitlines()
+    kept = []
+    for line in lines:
+        words = line.split()
+        if kept and words and kept[-1].split()[:1] == words[:1]:
+            kept[-1] = line
+        else:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 # ── Other benches' output ─────────────────────────────────────────────────
 
 def script_figures(text):

@@ -261,3 +261,15 @@ def test_transfer_sorted_and_without_the_missing_edge():
 def test_transfer_garbled_fails(name):
     with pytest.raises(BlocksError):
         blocks.read_transfer(CASES / name)
+
+
+# ── Waveform files ────────────────────────────────────────────────────────
+
+def test_repeated_times_keep_the_last_row():
+    text = "time v(a)\n1e-9 0.1\n2e-9 0.2\n2e-9 0.3\n2e-9 0.4\n3e-9 0.5\n"
+    assert blocks.drop_repeated_times(text) == "time v(a)\n1e-9 0.1\n2e-9 0.4\n3e-9 0.5\n"
+
+
+def test_distinct_times_unchanged():
+    text = "time v(a)\n1e-9 0.1\n2e-9 0.2\n"
+    assert blocks.drop_repeated_times(text) == text

@@ -1,7 +1,10 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  blocks.py              block figures at one corner, and the model table
 # ════════════════════════════════════════════════════════════════════════════
-"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta,div,window]
+"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta]
+
+The parts div and window, not run by default, call benches/div/div.py and
+benches/window/window.py in folders of the run folder.
 
 Mismatch is a 10 mV threshold sigma per transistor (delvtrand), drawn per
 instance from seeds 1 to 16, 10 mV/sqrt(m) for an instance with m.
@@ -246,6 +249,13 @@ def vdd_of(corner):
     return float(os.environ.get("SIGNOFF_VDD") or spicerun.corner_table()[corner]["vdd"])
 
 
+def read_waves(folder, names):
+    raw = folder / "waves.txt"
+    clean = folder / "waves_unique.txt"
+    clean.write_text(blocks.drop_repeated_times(raw.read_text()))
+    return measure.read_waveforms(clean, names)
+
+
 def library_text(folder):
     """Cells of the run folder and the levels it includes."""
     text = (folder / "cells.spice").read_text()
@@ -262,7 +272,7 @@ def run_steps(runner, name, steps, periods):
     folder = runner.folder(name)
     vdd = vdd_of(runner.corner)
     runner.spice(folder, "steps.sp", core_deck(steps, ["xcore.p4"]))
-    t, cols = measure.read_waveforms(folder / "waves.txt", ["xcore.p4"])
+    t, cols = read_waves(folder, ["xcore.p4"])
     edges = measure.crossings(t, cols["xcore.p4"], 0.5 * vdd, "rise")
     found = {}
     for (band, code, _), (start, stop), count in zip(steps, step_times(steps), periods):
@@ -383,15 +393,21 @@ def duty_seed(runner, seed, duty_bands, guess):
     deck = core_deck(steps, ["ckp"], library=".include mismatch.spice",
                      core=core[0], loads=core[1:])
     runner.spice(folder, "duty.sp", deck)
-    t, cols = measure.read_waveforms(folder / "waves.txt", ["ckp"])
+    t, cols = read_waves(folder, ["ckp"])
     duties = []
     for start, stop in step_times(steps)[1:]:
         rises = measure.crossings(t, cols["ckp"], 0.5 * vdd, "rise")
         rises = rises[(rises > start) & (rises <= stop)][2:]
         if len(rises) < DUTY_PERIODS + 1:
             raise BenchError(f"seed {seed}: {len(rises)} ckp edges in a duty step")
-        inside = (t >= rises[-DUTY_PERIODS - 1]) & (t <= rises[-1])
-        duties.append(measure.duty_pct(t[inside], cols["ckp"][inside], 0.5 * vdd).mean)
+        # a quarter period either side keeps the end crossings inside the slice
+        quarter = 0.25 * (rises[-1] - rises[-2])
+        inside = (t >= rises[-DUTY_PERIODS - 1] - quarter) & (t <= rises[-1] + quarter)
+        duty = measure.duty_pct(t[inside], cols["ckp"][inside], 0.5 * vdd)
+        if len(duty.each) != DUTY_PERIODS:
+            raise BenchError(f"seed {seed}: {len(duty.each)} ckp periods timed, "
+                             f"{DUTY_PERIODS} expected")
+        duties.append(duty.mean)
     return duties
 
 
