@@ -677,7 +677,12 @@ def measure_parts(runner, corner, rundir, parts):
         mode_band = min(range(128), key=lambda b: abs(guess.mid(b) - F_MODE))
         low_band = min(range(128), key=lambda b: abs(guess.mid(b) - F_LOW))
         high_band = min(range(128), key=lambda b: abs(guess.mid(b) - F_HIGH))
+        if mode_band in (high_band, low_band):
+            # a slow corner's fastest band can be nearest both 4.5 and 4.0 GHz
+            mode_band = (high_band + low_band) // 2
         duty_bands = [high_band, mode_band, low_band]
+        if len(set(duty_bands)) < 3:
+            raise BenchError(f"duty bands {duty_bands} are not three bands")
         if "ring" in parts:
             scanned = scan_bands(guess)
             first, second = split_scan(guess, scanned)
