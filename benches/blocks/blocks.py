@@ -305,7 +305,8 @@ class TuningGuess:
 
 
 def ring_coarse(runner):
-    points = [(127, 0), (0, 1023), FIXED] + [(b, 512) for b in COARSE if (b, 512) != FIXED]
+    # half-range code steps only, because a full-range step leaves a slow tail
+    points = [(0, 1023)] + [(b, 512) for b in COARSE] + [(127, 0)]
     guess = lambda b: 5.2e9 * 0.6 * 68 / (68 + b)      # slower than any corner
     steps = [(0, 512, T_START)] + [(b, c, step_length(guess(b), 2)) for b, c in points]
     return run_steps(runner, "ring_coarse", steps, [2] * len(steps))
@@ -712,15 +713,12 @@ def measure_parts(runner, corner, rundir, parts):
             figures["bands_in_use_low"] = used[0]
             figures["bands_in_use_high"] = used[-1]
             figures["carry_band"] = carry_band
-            carry = blocks.dnl_lsb({c: points[(carry_band, c)] for c in CARRY_CODES})
-            for code, value in carry.items():
-                figures[f"ring_dnl_lsb_{code}"] = value
             table.update(ring=[{"band": b, "code": c, "f_hz": f}
                                for (b, c), f in sorted(points.items())],
                          bands=scanned, carry_band=carry_band)
             notes.append(f"bands {scanned[0]} to {scanned[-1]} timed, "
                          f"{used[0]} to {used[-1]} in use")
-            top, bottom = points[(0, 1023)], points[(127, 0)]
+            top, bottom = coarse[(0, 1023)], coarse[(127, 0)]
             if top < F_HIGH:
                 notes.append(f"no band reaches {F_HIGH / 1e9:.2g} GHz (band 0 at fine 1023 runs "
                              f"at {top / 1e9:.4g} GHz), so the overlap covers "
