@@ -43,6 +43,7 @@ SEEDS         = range(1, 17)
 JOBS          = 2
 RING          = 0                 # ranks of the waiting runs, lowest first
 SEEDED        = 1
+SHUNT         = "rshunt=1e9"     # without it txc_bbpd has no operating point at -40 C
 MAXSTEP       = 2.5e-12           # 4 ps aborted at tt with a time step too small
 T_START       = 5e-9              # bias start-up and first period settled to 0.1 %
 T_DUTY        = 2.5e-9            # period within 1 % of settled, enough for duty
@@ -110,7 +111,7 @@ Cckp   ckp 0 {{wire*10f}}
 Cckn   ckn 0 {{wire*10f}}
 
 .ic v(xcore.p0)=0 v(xcore.p1)={{vdd}} v(xcore.p2)=0 v(xcore.p3)={{vdd}}
-.options method=trap
+.options method=trap {shunt}
 .save {saved}
 .control
 set wr_singlescale
@@ -151,7 +152,7 @@ def bit_sources(steps):
 def core_deck(steps, saved, library="", core=CORE_LINE, loads=LOAD_LINES,
               maxstep=MAXSTEP):
     t_stop = sum(step[2] for step in steps)
-    return CORE.format(library=library, bits=bit_sources(steps), core=core,
+    return CORE.format(shunt=SHUNT, library=library, bits=bit_sources(steps), core=core,
                        loads="\n".join(loads), saved=" ".join(f"v({s})" for s in saved),
                        t_stop=t_stop, maxstep=maxstep)
 
@@ -226,11 +227,9 @@ class Runner:
             path.write_text(text)
             try:
                 return spicerun.run(path, folder)
-            except spicerun.SpiceError as exc:
-                if "too small" not in str(exc).lower() and "TRAN" not in str(exc):
-                    raise
-                log = (folder / (path.stem + ".log")).read_text()
-                if "too small" not in log or attempt == retries:
+            except spicerun.SpiceError:
+                log = folder / (path.stem + ".log")
+                if not log.exists() or "too small" not in log.read_text() or attempt == retries:
                     raise
                 found = re.search(r"0 ([0-9.e+-]+) uic", text)
                 if not found:
@@ -425,7 +424,7 @@ ven   ens  0  {{vdd}}
 ren   ens  en 1k
 {bits}
 {copies}
-.options method=trap
+.options method=trap {shunt}
 .control
 foreach value {codes}
   alterparam code = $value
@@ -455,7 +454,7 @@ def dnl_run(runner):
     (folder / "dnl.spice").write_text("\n".join(texts))
     bits = "\n".join(f"v{b} {b}s 0 {{vdd*bit(code,{b[1:]})}}\nr{b} {b}s {b} 1k"
                      for b in BITS_F)
-    deck = DAC.format(bits=bits, copies="\n".join(copies),
+    deck = DAC.format(shunt=SHUNT, bits=bits, copies="\n".join(copies),
                       codes=" ".join(str(c) for c in CARRY_CODES), probes=" ".join(probes))
     log = runner.spice(folder, "dnl.sp", deck)
     values = re.findall(r"(?m)^i\(vm(\d+)\)\s*=\s*([-+0-9.eE]+)", log)
@@ -475,7 +474,7 @@ DETECTOR = """blocks: detector threshold and injection stage delays, one seed
 .include corner.spice
 .include cells.spice
 .include mismatch.spice
-.options method=trap
+.options method=trap {shunt}
 .param ibias = 20u
 .param cnode = 2.6f
 .param tda = 0.6n
@@ -584,7 +583,7 @@ def delta_seed(runner, seed):
     shared = copies[1].split()[-1]
     ij = f"xij a hi j outj vbn vbp vdd 0 {shared}"
     (folder / "mismatch.spice").write_text(mismatch.apply(library, seed, subckts=PD_BLOCKS))
-    deck = DETECTOR.format(pd=copies[0], ia=copies[1], ij=ij, half=f"{0.5 * vdd:.4g}")
+    deck = DETECTOR.format(shunt=SHUNT, pd=copies[0], ia=copies[1], ij=ij, half=f"{0.5 * vdd:.4g}")
     log = runner.spice(folder, "delta.sp", deck)
     ends = [float(v) > 0.5 * vdd for v in re.findall(r"(?m)^end_q = ([-+0-9.eE]+)", log)]
     if ends != [True, False]:
