@@ -43,7 +43,9 @@ SEEDS         = range(1, 17)
 JOBS          = 2
 RING          = 0                 # ranks of the waiting runs, lowest first
 SEEDED        = 1
-SHUNT         = "rshunt=1e9"     # without it txc_bbpd has no operating point at -40 C
+# without it txc_bbpd has no operating point at -40 C; the DAC's nA steps
+# must not see it (0.12 to 0.17 LSB at ss)
+SHUNT         = "rshunt=1e9"
 MAXSTEP       = 2.5e-12           # 4 ps aborted at tt with a time step too small
 T_START       = 5e-9              # bias start-up and first period settled to 0.1 %
 T_DUTY        = 2.5e-9            # period within 1 % of settled, enough for duty
@@ -111,7 +113,7 @@ Cckp   ckp 0 {{wire*10f}}
 Cckn   ckn 0 {{wire*10f}}
 
 .ic v(xcore.p0)=0 v(xcore.p1)={{vdd}} v(xcore.p2)=0 v(xcore.p3)={{vdd}}
-.options method=trap {shunt}
+.options method=trap
 .save {saved}
 .control
 set wr_singlescale
@@ -152,7 +154,7 @@ def bit_sources(steps):
 def core_deck(steps, saved, library="", core=CORE_LINE, loads=LOAD_LINES,
               maxstep=MAXSTEP):
     t_stop = sum(step[2] for step in steps)
-    return CORE.format(shunt=SHUNT, library=library, bits=bit_sources(steps), core=core,
+    return CORE.format(library=library, bits=bit_sources(steps), core=core,
                        loads="\n".join(loads), saved=" ".join(f"v({s})" for s in saved),
                        t_stop=t_stop, maxstep=maxstep)
 
@@ -424,7 +426,7 @@ ven   ens  0  {{vdd}}
 ren   ens  en 1k
 {bits}
 {copies}
-.options method=trap {shunt}
+.options method=trap
 .control
 foreach value {codes}
   alterparam code = $value
@@ -454,7 +456,7 @@ def dnl_run(runner):
     (folder / "dnl.spice").write_text("\n".join(texts))
     bits = "\n".join(f"v{b} {b}s 0 {{vdd*bit(code,{b[1:]})}}\nr{b} {b}s {b} 1k"
                      for b in BITS_F)
-    deck = DAC.format(shunt=SHUNT, bits=bits, copies="\n".join(copies),
+    deck = DAC.format(bits=bits, copies="\n".join(copies),
                       codes=" ".join(str(c) for c in CARRY_CODES), probes=" ".join(probes))
     log = runner.spice(folder, "dnl.sp", deck)
     values = re.findall(r"(?m)^i\(vm(\d+)\)\s*=\s*([-+0-9.eE]+)", log)
