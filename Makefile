@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        step-up refgap stepcompare tuning crossings clean
+        step-up refgap stepcompare tuning crossings blocks clean
 
 all: test
 
@@ -60,6 +60,10 @@ div: setup
 # the blocks bench at the four crossings, outside CI
 crossings: setup
 	$(PYTHON) benches/crossings/crossings.py --benches blocks --table doc/crossings.rst
+
+blocks: setup
+	$(PYTHON) benches/blocks/blocks.py --corner $(CORNER) --rundir $(BUILD)/blocks/$(CORNER) \
+	    $(if $(PARTS),--parts $(PARTS))
 
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \

@@ -1,0 +1,810 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  blocks.py              block figures at one corner, and the model table
+# ════════════════════════════════════════════════════════════════════════════
+"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta]
+
+The parts div and window, not run by default, call benches/div/div.py and
+benches/window/window.py in folders of the run folder.
+
+Mismatch is a 10 mV threshold sigma per transistor (delvtrand), drawn per
+instance from seeds 1 to 16, 10 mV/sqrt(m) for an instance with m.
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import itertools
+import queue
+import threading
+from concurrent.futures import Future
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spicerun                                   # noqa: E402
+from model import blocks, measure, mismatch       # noqa: E402
+
+# ── Settings ──────────────────────────────────────────────────────────────
+
+PARTS         = ("ring", "duty", "dnl", "delta", "div", "window")
+DEFAULT_PARTS = ("ring", "duty", "dnl", "delta")
+F_REF         = 250e6
+F_MODE        = 4.0e9
+F_LOW         = 3.5e9
+F_HIGH        = 4.5e9
+SEEDS         = range(1, 17)
+JOBS          = 2
+RING          = 0                 # ranks of the waiting runs, lowest first
+SEEDED        = 1
+# without it txc_bbpd has no operating point at -40 C; the DAC's nA steps
+# must not see it (0.12 to 0.17 LSB at ss)
+SHUNT         = "rshunt=1e9"
+MAXSTEP       = 2.5e-12           # 4 ps aborted at tt with a time step too small
+T_START       = 5e-9              # bias start-up and first period settled to 0.1 %
+T_DUTY        = 2.5e-9            # period within 1 % of settled, enough for duty
+DUTY_PERIODS  = 2
+CARRY_PERIODS = 4
+GUESS_ERROR   = 0.015             # coarse pass's tuning guess against the scan
+EXTEND        = 3                 # bands added where the scan fell short
+COARSE        = (0, 16, 32, 48, 64, 96, 127)
+FIXED         = (32, 512)
+CARRY_CODES   = (0, 127, 128, 255, 256, 511, 512, 767, 768, 1023)
+DUTY_BLOCKS   = {"txc_stage", "txc_injstage", "txc_capbank", "txc_outbuf"}
+DNL_BLOCKS    = {"txc_bias", "txc_finedac"}
+PD_BLOCKS     = {"txc_bbpd", "txc_injstage"}
+G_TABLE       = "injection_transfer.csv"
+
+DIV_NAMES     = ("fmax_ghz", "min_phase_ui", "margin_ui")
+WINDOW_NAMES  = ("capture_lo_ui", "capture_hi_ui", "timeout_ui", "windows_per_ref",
+                 "min_pulse_ps", "g_slope")
+
+BITS_F = [f"f{k}" for k in range(9, -1, -1)]
+BITS_B = [f"b{k}" for k in range(6, -1, -1)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ── Core deck ─────────────────────────────────────────────────────────────
+
+CORE = """blocks: txc_core with static control and stepped band and fine bits
+.include corner.spice
+.include cells.spice
+.include levels.spice
+{library}
+vdd    vdd    0  {{vdd}}
+
+* reference idle, 200 ohm source and its route
+vref   refsrc 0  0
+rref   refsrc refin 200
+Crefin refin  0  {{wire*1f}}
+
+* control pins through 1 kohm, injection off
+ven    ens    0  {{vdd}}
+vinj   injs   0  0
+vhold  holds  0  0
+vdivh  divhs  0  pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
+vpdrst pdrs   0  pwl(0 {{vdd}} 2n {{vdd}} 2.02n 0)
+vds1   ds1s   0  0
+vds0   ds0s   0  {{vdd}}
+ren    ens    en      1k
+rinj   injs   inj_en  1k
+rhold  holds  hold    1k
+rdivh  divhs  divhold 1k
+rpdrst pdrs   pdrst   1k
+rds1   ds1s   divsel1 1k
+rds0   ds0s   divsel0 1k
+
+* band and fine bits, 1 kohm PWL sources stepped during the run
+{bits}
+
+* core and the serializer clock inputs
+{core}
+{loads}
+Cckp   ckp 0 {{wire*10f}}
+Cckn   ckn 0 {{wire*10f}}
+
+.ic v(xcore.p0)=0 v(xcore.p1)={{vdd}} v(xcore.p2)=0 v(xcore.p3)={{vdd}}
+.options method=trap
+.save {saved}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+* uic: the TSPC divider has no DC operating point to find
+tran 0.5p {t_stop:.6e} 0 {maxstep:.4g} uic
+wrdata waves.txt {saved}
+.endc
+.end
+"""
+
+CORE_LINE = ("Xcore refin en divhold inj_en hold pdrst " + " ".join(BITS_F) + " "
+             + " ".join(BITS_B) + " divsel1 divsel0 ckp ckn ref q noedge fdiv vdd 0 txc_core")
+LOAD_LINES = ["Xlp ckp vdd 0 ckpl INVx8_ASAP7_75t_R",
+              "Xln ckn vdd 0 cknl INVx8_ASAP7_75t_R"]
+
+
+def bit_sources(steps):
+    """PWL sources for the band and fine bits; steps are (band, code, length)."""
+    lines = []
+    for name, width, index in [(b, 7, 0) for b in BITS_B] + [(f, 10, 1) for f in BITS_F]:
+        weight = int(name[1:])
+        points, t, previous = [], 0.0, None
+        for step in steps:
+            value = "{vdd}" if (step[index] >> weight) & 1 else "0"
+            if previous is None:
+                points.append(f"0 {value}")
+            elif value != previous:
+                points.append(f"{t:.6e} {previous} {t + 20e-12:.6e} {value}")
+            previous = value
+            t += step[2]
+        lines.append(f"v{name} {name}s 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}s {name} 1k")
+    return "\n".join(lines)
+
+
+def core_deck(steps, saved, library="", core=CORE_LINE, loads=LOAD_LINES,
+              maxstep=MAXSTEP):
+    t_stop = sum(step[2] for step in steps)
+    return CORE.format(library=library, bits=bit_sources(steps), core=core,
+                       loads="\n".join(loads), saved=" ".join(f"v({s})" for s in saved),
+                       t_stop=t_stop, maxstep=maxstep)
+
+
+def step_times(steps):
+    edges = np.cumsum([0.0] + [s[2] for s in steps])
+    return list(zip(edges[:-1], edges[1:]))
+
+
+# ── Runs ──────────────────────────────────────────────────────────────────
+
+class Workers:
+    """JOBS threads taking the waiting job of lowest rank first.
+
+    The ring's chain (coarse pass, scans, carries) is the longest path, so it
+    goes ahead of the seeded runs queued before it.
+    """
+
+    def __init__(self, count):
+        self.queue = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.closed = False
+        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(count)]
+        for thread in self.threads:
+            thread.start()
+
+    def submit(self, rank, function, *args):
+        future = Future()
+        self.queue.put((rank, next(self.order), future, function, args))
+        return future
+
+    def work(self):
+        while True:
+            _, _, future, function, args = self.queue.get()
+            if future is None:
+                return
+            if self.closed or not future.set_running_or_notify_cancel():
+                future.cancel()
+                continue
+            try:
+                future.set_result(function(*args))
+            except BaseException as exc:
+                future.set_exception(exc)
+
+    def shutdown(self):
+        """Drop the jobs not started, wait for the running ones."""
+        self.closed = True
+        for _ in self.threads:
+            self.queue.put((float("inf"), next(self.order), None, None, None))
+        for thread in self.threads:
+            thread.join()
+
+
+class Runner:
+    """ngspice runs in their own folders, at most JOBS at once."""
+
+    def __init__(self, rundir, corner):
+        self.rundir = Path(rundir)
+        self.corner = corner
+        self.pool = Workers(JOBS)
+        self.lock = threading.Lock()
+        self.runs = 0
+
+    def folder(self, name):
+        return spicerun.prepare(self.rundir / name, self.corner)
+
+    def spice(self, folder, deck_name, deck, retries=3):
+        """Run deck in folder; a time step too small retries with 10 % smaller steps."""
+        path = folder / deck_name
+        text = deck
+        for attempt in range(retries + 1):
+            path.write_text(text)
+            try:
+                return spicerun.run(path, folder)
+            except spicerun.SpiceError:
+                log = folder / (path.stem + ".log")
+                if not log.exists() or "too small" not in log.read_text() or attempt == retries:
+                    raise
+                found = re.search(r"0 ([0-9.e+-]+) uic", text)
+                if not found:
+                    raise
+                step = float(found.group(1))
+                text = text.replace(f"0 {step:.4g} uic", f"0 {0.9 * step:.4g} uic")
+            finally:
+                with self.lock:
+                    self.runs += 1
+
+    def submit(self, rank, function, *args):
+        return self.pool.submit(rank, function, *args)
+
+
+def vdd_of(corner):
+    return float(os.environ.get("SIGNOFF_VDD") or spicerun.corner_table()[corner]["vdd"])
+
+
+def read_waves(folder, names):
+    raw = folder / "waves.txt"
+    clean = folder / "waves_unique.txt"
+    clean.write_text(blocks.drop_repeated_times(raw.read_text()))
+    return measure.read_waveforms(clean, names)
+
+
+def library_text(folder):
+    """Cells of the run folder and the levels it includes."""
+    text = (folder / "cells.spice").read_text()
+    for line in (folder / "levels.spice").read_text().splitlines():
+        if line.lower().startswith(".include"):
+            text += "\n" + Path(line.split(None, 1)[1].strip()).read_text()
+    return text
+
+
+# ── Ring ──────────────────────────────────────────────────────────────────
+
+def run_steps(runner, name, steps, periods):
+    """Frequency at each (band, code, length) step of one core transient."""
+    folder = runner.folder(name)
+    vdd = vdd_of(runner.corner)
+    runner.spice(folder, "steps.sp", core_deck(steps, ["xcore.p4"]))
+    t, cols = read_waves(folder, ["xcore.p4"])
+    edges = measure.crossings(t, cols["xcore.p4"], 0.5 * vdd, "rise")
+    found = {}
+    for (band, code, _), (start, stop), count in zip(steps, step_times(steps), periods):
+        found[(band, code)] = blocks.step_frequency(edges, start, stop, count)
+    return found
+
+
+def step_length(f_guess, periods, margin=1.2):
+    # two edges dropped, the timed periods, and half a period of slack
+    return margin * (periods + 2.5) / f_guess
+
+
+class TuningGuess:
+    """Period linear in the band code, scaled by the fine code's share."""
+
+    def __init__(self, coarse):
+        bands = np.array([b for (b, c) in coarse if c == 512], dtype=float)
+        periods = np.array([1 / coarse[(b, 512)] for b in bands.astype(int)])
+        self.slope, self.offset = np.polyfit(bands, periods, 1)
+        self.down = coarse[(127, 0)] / self.mid(127)
+        self.up = coarse[(0, 1023)] / self.mid(0)
+
+    def mid(self, band):
+        return 1 / (self.offset + self.slope * band)
+
+    def at(self, band, code):
+        scale = 1 + (self.up - 1) * (code - 512) / 511 if code >= 512 else \
+            1 - (1 - self.down) * (512 - code) / 512
+        return self.mid(band) * scale
+
+
+def ring_coarse(runner):
+    # half-range code steps only, because a full-range step leaves a slow tail
+    points = [(0, 1023)] + [(b, 512) for b in COARSE] + [(127, 0)]
+    guess = lambda b: 5.2e9 * 0.6 * 68 / (68 + b)      # slower than any corner
+    steps = [(0, 512, T_START)] + [(b, c, step_length(guess(b), 2)) for b, c in points]
+    return run_steps(runner, "ring_coarse", steps, [2] * len(steps))
+
+
+def scan_bands(guess):
+    """Bands that may be in use, with one band of margin at each end."""
+    wide = [b for b in range(128)
+            if guess.at(b, 1023) * (1 + GUESS_ERROR) >= F_LOW
+            and guess.at(b, 0) * (1 - GUESS_ERROR) <= F_HIGH]
+    if not wide:
+        raise BenchError("no band reaches the range in use by the coarse pass")
+    return list(range(max(0, wide[0] - 1), min(127, wide[-1] + 1) + 1))
+
+
+def scan_short(points, scanned):
+    """Bands beyond the scan's ends that the bands in use call for."""
+    ranges = {b: (points[(b, 0)], points[(b, 1023)]) for b in scanned}
+    used = blocks.bands_in_use(ranges, F_LOW, F_HIGH)
+    more = []
+    if used[0] - 1 >= 0 and used[0] - 1 not in scanned:
+        more += range(max(0, scanned[0] - EXTEND), scanned[0])
+    if used[-1] + 1 <= 127 and used[-1] + 1 not in scanned:
+        more += range(scanned[-1] + 1, min(127, scanned[-1] + EXTEND) + 1)
+    return more
+
+
+def scan_steps(guess, bands):
+    """Codes 0, 512, 1023 of every band, in alternate order.
+
+    A band change then keeps its fine code and no step moves the DAC by more
+    than half its range, because a large DAC step leaves a slow tail (0.3 %
+    over 2 ns for 0 to 1023 at tt).
+    """
+    steps = []
+    for number, band in enumerate(bands):
+        codes = (0, 512, 1023) if number % 2 == 0 else (1023, 512, 0)
+        steps += [(band, code, step_length(guess.at(band, code), 2)) for code in codes]
+    return steps
+
+
+def split_scan(guess, bands):
+    """Bands cut into two runs of about equal simulated time."""
+    lengths = np.cumsum([sum(s[2] for s in scan_steps(guess, [b])) for b in bands])
+    cut = int(np.searchsorted(lengths, lengths[-1] / 2)) + 1
+    cut = min(max(cut, 1), len(bands) - 1)
+    return bands[:cut], bands[cut:]
+
+
+def ring_scan(runner, guess, bands, name):
+    steps = scan_steps(guess, bands)
+    steps = [(bands[0], steps[0][1], T_START)] + steps
+    return run_steps(runner, name, steps, [2] * len(steps))
+
+
+def ring_carries(runner, guess, band):
+    steps = [(band, 0, T_START)]
+    steps += [(band, code, step_length(guess.at(band, code), CARRY_PERIODS))
+              for code in CARRY_CODES]
+    return run_steps(runner, "ring_carries", steps, [2] + [CARRY_PERIODS] * len(CARRY_CODES))
+
+
+def ring_figures(points, scanned):
+    ranges = {b: (points[(b, 0)], points[(b, 1023)]) for b in scanned}
+    used = blocks.bands_in_use(ranges, F_LOW, F_HIGH)
+    for end in (used[0] - 1, used[-1] + 1):
+        if 0 <= end <= 127 and end not in scanned:
+            raise BenchError(f"bands in use reach the scan's end (band {end} not timed)")
+    overlap = blocks.band_overlap_pct(ranges, F_LOW, F_HIGH)
+    span = blocks.fine_span_pct({b: (points[(b, 0)], points[(b, 512)], points[(b, 1023)])
+                                 for b in used})
+    return used, overlap, span
+
+
+# ── Duty ──────────────────────────────────────────────────────────────────
+
+def duty_seed(runner, seed, duty_bands, guess):
+    folder = runner.folder(f"duty_s{seed:02d}")
+    vdd = vdd_of(runner.corner)
+    core, library = mismatch.uniquify(library_text(folder), [CORE_LINE] + LOAD_LINES)
+    library = mismatch.apply(library, seed, subckts=DUTY_BLOCKS)
+    (folder / "mismatch.spice").write_text(library)
+    steps = [(duty_bands[0], 512, T_DUTY)]
+    steps += [(b, 512, step_length(guess.at(b, 512), DUTY_PERIODS)) for b in duty_bands]
+    deck = core_deck(steps, ["ckp"], library=".include mismatch.spice",
+                     core=core[0], loads=core[1:])
+    runner.spice(folder, "duty.sp", deck)
+    t, cols = read_waves(folder, ["ckp"])
+    duties = []
+    for start, stop in step_times(steps)[1:]:
+        rises = measure.crossings(t, cols["ckp"], 0.5 * vdd, "rise")
+        rises = rises[(rises > start) & (rises <= stop)][2:]
+        if len(rises) < DUTY_PERIODS + 1:
+            raise BenchError(f"seed {seed}: {len(rises)} ckp edges in a duty step")
+        # a quarter period either side keeps the end crossings inside the slice
+        quarter = 0.25 * (rises[-1] - rises[-2])
+        inside = (t >= rises[-DUTY_PERIODS - 1] - quarter) & (t <= rises[-1] + quarter)
+        duty = measure.duty_pct(t[inside], cols["ckp"][inside], 0.5 * vdd)
+        if len(duty.each) != DUTY_PERIODS:
+            raise BenchError(f"seed {seed}: {len(duty.each)} ckp periods timed, "
+                             f"{DUTY_PERIODS} expected")
+        duties.append(duty.mean)
+    return duties
+
+
+# ── DAC ───────────────────────────────────────────────────────────────────
+
+DAC = """blocks: fine DAC current at the carries, one bias and DAC per seed
+.include corner.spice
+.include cells.spice
+.include dnl.spice
+.param code = 0
+.func bit(x,k) {{floor(x/pwr(2,k)) - 2*floor(x/pwr(2,k+1))}}
+vdd   vdd  0  {{vdd}}
+ven   ens  0  {{vdd}}
+ren   ens  en 1k
+{bits}
+{copies}
+.options method=trap
+.control
+foreach value {codes}
+  alterparam code = $value
+  reset
+  op
+  print {probes}
+end
+.endc
+.end
+"""
+
+
+def dnl_run(runner):
+    folder = runner.folder("dnl")
+    library = library_text(folder)
+    copies, texts, probes = [], [], []
+    for seed in SEEDS:
+        lines = [f"Xbias{seed} en vbn{seed} vbp{seed} vdd 0 txc_bias",
+                 "Xdac{0} {1} io{0} vdd 0 txc_finedac".format(seed, " ".join(BITS_F))]
+        renamed, text = mismatch.uniquify(library, lines)
+        texts.append(mismatch.apply(text, seed, subckts=DNL_BLOCKS))
+        # a zero-volt source is the current probe between DAC and bias
+        copies += renamed + [f"vm{seed} io{seed} vbp{seed} 0",
+                             f"Cvbp{seed} vbp{seed} 0 {{wire*1f}}",
+                             f"Cvbn{seed} vbn{seed} 0 {{wire*1f}}"]
+        probes.append(f"i(vm{seed})")
+    (folder / "dnl.spice").write_text("\n".join(texts))
+    bits = "\n".join(f"v{b} {b}s 0 {{vdd*bit(code,{b[1:]})}}\nr{b} {b}s {b} 1k"
+                     for b in BITS_F)
+    deck = DAC.format(bits=bits, copies="\n".join(copies),
+                      codes=" ".join(str(c) for c in CARRY_CODES), probes=" ".join(probes))
+    log = runner.spice(folder, "dnl.sp", deck)
+    values = re.findall(r"(?m)^i\(vm(\d+)\)\s*=\s*([-+0-9.eE]+)", log)
+    if len(values) != len(SEEDS) * len(CARRY_CODES):
+        raise BenchError(f"dnl: {len(values)} currents printed, "
+                         f"{len(SEEDS) * len(CARRY_CODES)} expected")
+    currents = {seed: {} for seed in SEEDS}
+    for index, (seed, value) in enumerate(values):
+        # the probe reads the current drawn from vbp into the DAC as negative
+        currents[int(seed)][CARRY_CODES[index // len(SEEDS)]] = -float(value)
+    return {seed: blocks.dnl_lsb(currents[seed]) for seed in SEEDS}
+
+
+# ── Detector ──────────────────────────────────────────────────────────────
+
+DETECTOR = """blocks: detector threshold and injection stage delays, one seed
+.include corner.spice
+.include cells.spice
+.include mismatch.spice
+.options method=trap {shunt}
+.param ibias = 20u
+.param cnode = 2.6f
+.param tda = 0.6n
+.param tdj = 0.6n
+
+* supplies and a stand-in bias
+vdd   vdd  0  {{vdd}}
+ibn   vdd  vbn {{ibias}}
+nbn   vbn  vbn  0    0    nmos_rvt l=40n nfin=2 m=2
+nmp   vbp  vbn  0    0    nmos_rvt l=40n nfin=2 m=2
+nbp   vbp  vbp  vdd  vdd  pmos_rvt l=40n nfin=2 m=2
+vhi   hi   0  {{vdd}}
+vlo   lo   0  0
+
+* A from a ring stage, j from a kit buffer
+vas   as   0 pulse({{vdd}} 0 {{tda}} 15p 15p 2n 4n)
+xba   as   vdd 0 ad BUFx2_ASAP7_75t_R
+xsa   ad   a  vbn vbp vdd 0 txc_stage
+ca    a    0  {{cscale*cnode+wire*1f}}
+vjs   js   0 pulse(0 {{vdd}} {{tdj}} 15p 15p 2n 4n)
+xbj   js   vdd 0 j BUFx2_ASAP7_75t_R
+cj    j    0  {{wire*1f}}
+
+* detector, and one injection stage copy for each input path
+vrst  rsts 0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.32n 0)
+rrst  rsts rst 1k
+{pd}
+cq    q       0  {{wire*1f}}
+cne   noedge  0  {{wire*1f}}
+xlq   q      vdd 0 lq  BUFx2_ASAP7_75t_R
+xln   noedge vdd 0 lne BUFx2_ASAP7_75t_R
+{ia}
+xla   outa nla vbn vbp vdd 0 txc_stage
+cla   outa 0  {{cscale*cnode+wire*1f}}
+{ij}
+xlj   outj nlj vbn vbp vdd 0 txc_stage
+clj   outj 0  {{cscale*cnode+wire*1f}}
+
+.tran 0.5p 1.2n 0 1p
+
+.control
+* A passes one stage more than j, about 22 ps at tt, so the bracket of +-20 ps
+* is centred where a and j cross together
+run
+meas tran ta0 when v(a)={half} rise=1
+meas tran tj0 when v(j)={half} rise=1
+let centre = 0.6n - (ta0 - tj0)
+
+* bisection on the A drive delay, 8 halvings to 0.16 ps
+let lo_td = centre - 20p
+let hi_td = centre + 20p
+set lo_td = "$&lo_td"
+set hi_td = "$&hi_td"
+foreach end $lo_td $hi_td
+  alterparam tda = $end
+  reset
+  run
+  meas tran qend find v(q) at=1.15n
+  echo end_q = $&qend
+end
+set skew_early = 0
+set skew_late = 0
+repeat 8
+  let mid = ($lo_td + $hi_td)/2
+  set mid = "$&mid"
+  alterparam tda = $mid
+  reset
+  run
+  meas tran tam when v(a)={half} rise=1
+  meas tran tjm when v(j)={half} rise=1
+  meas tran qend find v(q) at=1.15n
+  let skew = tjm - tam
+  if qend > {half}
+    set skew_early = "$&skew"
+    set lo_td = $mid
+  else
+    set skew_late = "$&skew"
+    set hi_td = $mid
+  end
+end
+let mid = ($lo_td + $hi_td)/2
+set mid = "$&mid"
+alterparam tda = $mid
+reset
+run
+meas tran ta when v(a)={half} rise=1
+meas tran tj when v(j)={half} rise=1
+meas tran tfa when v(outa)={half} fall=1 from=$&ta
+meas tran tfj when v(outj)={half} fall=1 from=$&tj
+let da_ps = (tfa - ta)*1e12
+let dj_ps = (tfj - tj)*1e12
+let theta_ps = ($skew_early + $skew_late)/2*1e12
+print da_ps dj_ps theta_ps
+.endc
+.end
+"""
+
+
+def delta_seed(runner, seed):
+    folder = runner.folder(f"delta_s{seed:02d}")
+    vdd = vdd_of(runner.corner)
+    lines = ["xpd a j hi rst q noedge vdd 0 txc_bbpd",
+             "xia a lo hi outa vbn vbp vdd 0 txc_injstage"]
+    copies, library = mismatch.uniquify(library_text(folder), lines)
+    # both paths are the same injection stage, so they share one draw
+    shared = copies[1].split()[-1]
+    ij = f"xij a hi j outj vbn vbp vdd 0 {shared}"
+    (folder / "mismatch.spice").write_text(mismatch.apply(library, seed, subckts=PD_BLOCKS))
+    deck = DETECTOR.format(shunt=SHUNT, pd=copies[0], ia=copies[1], ij=ij, half=f"{0.5 * vdd:.4g}")
+    log = runner.spice(folder, "delta.sp", deck)
+    ends = [float(v) > 0.5 * vdd for v in re.findall(r"(?m)^end_q = ([-+0-9.eE]+)", log)]
+    if ends != [True, False]:
+        raise BenchError(f"seed {seed}: the threshold is not inside +-20 ps (q high at the "
+                         f"ends: {ends})")
+    values = spicerun.measures(log)
+    for name in ("da_ps", "dj_ps", "theta_ps"):
+        if name not in values:
+            raise BenchError(f"seed {seed}: no {name} in {folder / 'delta.log'}")
+    return values["theta_ps"] * 1e-12, values["dj_ps"] * 1e-12, values["da_ps"] * 1e-12
+
+
+# ── Divider and window benches ────────────────────────────────────────────
+
+SCRIPTS = {"div":    ["benches/div/div.py"],
+           "window": ["benches/window/window.py", "--jobs", "1"]}
+
+
+def bench_script(runner, part, names):
+    """Run another bench's script in its own folder and read its figures."""
+    folder = runner.rundir / part
+    folder.mkdir(parents=True, exist_ok=True)
+    script = ROOT / SCRIPTS[part][0]
+    if not script.exists():
+        raise BenchError(f"{part}: no script {script}")
+    command = [sys.executable, str(script), *SCRIPTS[part][1:],
+               "--corner", runner.corner, "--rundir", str(folder)]
+    # one ngspice at a time inside, so the script holds exactly one worker
+    proc = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (folder / f"{part}.out").write_text(proc.stdout)
+    with runner.lock:
+        runner.runs += 1
+    if proc.returncode != 0:
+        raise BenchError(f"{part}: {SCRIPTS[part][0]} exit {proc.returncode}, "
+                         f"see {folder / (part + '.out')}")
+    values = blocks.script_figures(proc.stdout)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{part}: {SCRIPTS[part][0]} printed no {', '.join(missing)}")
+    return folder, {name: values[name] for name in names}
+
+
+def g_table(folder):
+    """Injection transfer of the 4.0 GHz mode, else of the first mode swept."""
+    paths = sorted(folder.rglob(G_TABLE))
+    if not paths:
+        raise BenchError(f"window: no {G_TABLE} under {folder}")
+    path = next((p for p in paths if p.parent.name == "mode4.0"), paths[0])
+    return path, blocks.read_transfer(path)
+
+
+# ── Bench ─────────────────────────────────────────────────────────────────
+
+def run(corner, rundir, parts):
+    runner = Runner(rundir, corner)
+    try:
+        return measure_parts(runner, corner, rundir, parts)
+    finally:
+        # a failed part stops the runs not yet started
+        runner.pool.shutdown()
+
+
+def measure_parts(runner, corner, rundir, parts):
+    figures, notes = {}, []
+    table = {"format": blocks.FORMAT, "corner": corner, "f_ref_hz": F_REF,
+             "ring": None, "bands": [], "carry_band": -1, "detector": None,
+             "injection": None, "dac_dnl_lsb": None}
+    jobs = {}
+
+    # independent of the ring: detector, DAC, divider, window
+    if "ring" in parts or "duty" in parts:
+        jobs["coarse"] = runner.submit(RING, ring_coarse, runner)
+    if "dnl" in parts:
+        jobs["dnl"] = runner.submit(SEEDED, dnl_run, runner)
+    if "delta" in parts:
+        jobs["delta"] = [runner.submit(SEEDED, delta_seed, runner, s) for s in SEEDS]
+    if "div" in parts:
+        jobs["div"] = runner.submit(SEEDED, bench_script, runner, "div", DIV_NAMES)
+    if "window" in parts:
+        jobs["window"] = runner.submit(SEEDED, bench_script, runner, "window", WINDOW_NAMES)
+
+    # ring: coarse pass, then the bands that may be in use, then the carries
+    if "coarse" in jobs:
+        coarse = jobs["coarse"].result()
+        guess = TuningGuess(coarse)
+        points = dict(coarse)
+        figures["ring_fmin_ghz"] = coarse[(127, 0)] / 1e9
+        figures["ring_fmax_ghz"] = coarse[(0, 1023)] / 1e9
+        figures["ring_b32_c512_ghz"] = coarse[FIXED] / 1e9
+        mode_band = min(range(128), key=lambda b: abs(guess.mid(b) - F_MODE))
+        low_band = min(range(128), key=lambda b: abs(guess.mid(b) - F_LOW))
+        high_band = min(range(128), key=lambda b: abs(guess.mid(b) - F_HIGH))
+        if mode_band in (high_band, low_band):
+            # a slow corner's fastest band can be nearest both 4.5 and 4.0 GHz
+            mode_band = (high_band + low_band) // 2
+        duty_bands = [high_band, mode_band, low_band]
+        if len(set(duty_bands)) < 3:
+            raise BenchError(f"duty bands {duty_bands} are not three bands")
+        if "ring" in parts:
+            scanned = scan_bands(guess)
+            first, second = split_scan(guess, scanned)
+            jobs["scan"] = [runner.submit(RING, ring_scan, runner, guess, first, "ring_scan_a"),
+                            runner.submit(RING, ring_scan, runner, guess, second, "ring_scan_b")]
+        if "duty" in parts:
+            jobs["duty"] = [runner.submit(SEEDED, duty_seed, runner, s, duty_bands, guess) for s in SEEDS]
+        if "ring" in parts:
+            for job in jobs["scan"]:
+                points.update(job.result())
+            for number in range(4):
+                more = scan_short(points, scanned)
+                if not more:
+                    break
+                notes.append(f"bands {more[0]} to {more[-1]} added to the scan")
+                points.update(runner.submit(RING, ring_scan, runner, guess, more,
+                                            f"ring_scan_{number + 1}").result())
+                scanned = sorted(set(scanned) | set(more))
+            used, overlap, span = ring_figures(points, scanned)
+            carry_band = min(used, key=lambda b: abs(points[(b, 512)] - F_MODE))
+            points.update(runner.submit(RING, ring_carries, runner, guess,
+                                        carry_band).result())
+            figures["band_overlap_pct"] = overlap.value
+            figures["band_overlap_band"] = overlap.key
+            figures["fine_span_pct"] = span.value
+            figures["fine_span_band"] = span.key
+            figures["bands_in_use_low"] = used[0]
+            figures["bands_in_use_high"] = used[-1]
+            figures["carry_band"] = carry_band
+            table.update(ring=[{"band": b, "code": c, "f_hz": f}
+                               for (b, c), f in sorted(points.items())],
+                         bands=scanned, carry_band=carry_band)
+            notes.append(f"bands {scanned[0]} to {scanned[-1]} timed, "
+                         f"{used[0]} to {used[-1]} in use")
+            top, bottom = coarse[(0, 1023)], coarse[(127, 0)]
+            if top < F_HIGH:
+                notes.append(f"no band reaches {F_HIGH / 1e9:.2g} GHz (band 0 at fine 1023 runs "
+                             f"at {top / 1e9:.4g} GHz), so the overlap covers "
+                             f"{F_LOW / 1e9:.2g} to {top / 1e9:.4g} GHz only")
+            if bottom > F_LOW:
+                notes.append(f"no band reaches down to {F_LOW / 1e9:.2g} GHz (band 127 at fine 0 "
+                             f"runs at {bottom / 1e9:.4g} GHz), so the overlap covers "
+                             f"{bottom / 1e9:.4g} to {F_HIGH / 1e9:.2g} GHz only")
+        if "duty" in parts:
+            duties = [d for job in jobs["duty"] for d in job.result()]
+            stats = blocks.duty_stats(duties)
+            figures["duty_min_pct"] = stats.minimum
+            figures["duty_max_pct"] = stats.maximum
+            figures["duty_sigma_pct"] = stats.sigma
+            notes.append(f"duty at bands {duty_bands}, seeds {SEEDS[0]} to {SEEDS[-1]}")
+
+    if "dnl" in parts:
+        dnl = jobs["dnl"].result()
+        entry = {}
+        for code in blocks.CARRIES:
+            worst = blocks.worst_magnitude({s: dnl[s][code] for s in SEEDS})
+            figures[f"dac_dnl_lsb_{code}"] = worst.value
+            entry[str(code)] = worst.value
+        worst = blocks.worst_magnitude({c: entry[str(c)] for c in blocks.CARRIES})
+        # the row judges the magnitude, so the sign stays in the carry figures
+        figures["dac_dnl_lsb"] = abs(worst.value)
+        entry["worst"] = abs(worst.value)
+        table["dac_dnl_lsb"] = entry
+
+    if "delta" in parts:
+        results = [job.result() for job in jobs["delta"]]
+        deltas = [blocks.delta_s(*r) for r in results]
+        stats = blocks.seed_stats(deltas)
+        figures["delta_min_ps"] = stats.minimum * 1e12
+        figures["delta_max_ps"] = stats.maximum * 1e12
+        figures["delta_sigma_ps"] = stats.sigma * 1e12
+        theta = float(np.mean([r[0] for r in results]))
+        figures["theta_mean_ps"] = theta * 1e12
+        table["detector"] = {"theta_s": theta, "delta_s": stats.mean,
+                             "delta_sigma_s": stats.sigma, "delta_each_s": deltas}
+
+    if "div" in parts:
+        _, values = jobs["div"].result()
+        figures.update({f"div_{k}": v for k, v in values.items()})
+
+    if "window" in parts:
+        folder, values = jobs["window"].result()
+        figures.update({f"window_{k}": v for k, v in values.items()})
+        path, rows = g_table(folder)
+        notes.append(f"injection transfer from {path.relative_to(folder)}")
+        table["injection"] = {"g_table": rows, "g_slope": values["g_slope"],
+                              "capture_lo_ui": values["capture_lo_ui"],
+                              "capture_hi_ui": values["capture_hi_ui"]}
+
+    blocks.write_params(Path(rundir) / "params.json", table)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["spice_runs"] = runner.runs
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
+    return figures, notes
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--rundir")
+    parser.add_argument("--parts", default=",".join(DEFAULT_PARTS))
+    args = parser.parse_args()
+    parts = [p for p in args.parts.split(",") if p]
+    unknown = sorted(set(parts) - set(PARTS))
+    if unknown:
+        parser.error(f"unknown parts {unknown}, choose from {','.join(PARTS)}")
+    rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
+                  or ROOT / "build" / "blocks" / args.corner)
+    try:
+        figures, notes = run(args.corner, rundir, parts)
+    except (BenchError, spicerun.SpiceError, measure.MeasureError, blocks.BlocksError,
+            blocks.ParamsError, mismatch.MismatchError, KeyError) as exc:
+        print(f"blocks: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"* {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
