@@ -1,10 +1,10 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  blocks.py              block figures at one corner, and the model table
 # ════════════════════════════════════════════════════════════════════════════
-"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta]
+"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta,div,window]
 
-The parts div and window, not run by default, call benches/div/div.py and
-benches/window/window.py in folders of the run folder.
+The parts div and window call benches/div/div.py and benches/window/window.py
+in folders of the run folder.
 
 Mismatch is a 10 mV threshold sigma per transistor (delvtrand), drawn per
 instance from seeds 1 to 16, 10 mV/sqrt(m) for an instance with m.
@@ -34,7 +34,7 @@ from model import blocks, measure, mismatch       # noqa: E402
 # ── Settings ──────────────────────────────────────────────────────────────
 
 PARTS         = ("ring", "duty", "dnl", "delta", "div", "window")
-DEFAULT_PARTS = ("ring", "duty", "dnl", "delta")
+DEFAULT_PARTS = PARTS
 F_REF         = 250e6
 F_MODE        = 4.0e9
 F_LOW         = 3.5e9
@@ -217,18 +217,27 @@ class Runner:
         self.pool = Workers(JOBS)
         self.lock = threading.Lock()
         self.runs = 0
+        self.step = MAXSTEP
 
     def folder(self, name):
         return spicerun.prepare(self.rundir / name, self.corner)
 
     def spice(self, folder, deck_name, deck, retries=3):
-        """Run deck in folder; a time step too small retries with 10 % smaller steps."""
+        """Run deck in folder; a time step too small retries with 10 % smaller steps.
+
+        The step that last worked is kept for the decks that follow, since at
+        ff nearly every ring deck needed the retry."""
         path = folder / deck_name
-        text = deck
+        text = deck.replace(f"0 {MAXSTEP:.4g} uic", f"0 {self.step:.4g} uic")
         for attempt in range(retries + 1):
             path.write_text(text)
             try:
-                return spicerun.run(path, folder)
+                log = spicerun.run(path, folder)
+                found = re.search(r"0 ([0-9.e+-]+) uic", text)
+                if found:
+                    with self.lock:
+                        self.step = min(self.step, float(found.group(1)))
+                return log
             except spicerun.SpiceError:
                 log = folder / (path.stem + ".log")
                 if not log.exists() or "too small" not in log.read_text() or attempt == retries:
