@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        step-up refgap stepcompare tuning crossings blocks clean
+        step-up refgap stepcompare tuning tuning-corners crossings blocks clean
 
 all: test
 
@@ -68,6 +68,14 @@ blocks: setup
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \
 	    --plot doc/plots/tuning_curves.png
+
+# tuning curves at tt, ss and ff in one plot
+tuning-corners: setup
+	for c in tt ss ff; do \
+	    $(PYTHON) benches/ring/tuning.py --corner $$c --bands 0,16,32,48,64,96,127 \
+	        --codes 0,1023 --rundir $(BUILD)/tuning/$$c || exit 1; done
+	$(PYTHON) benches/ring/plot_corners.py doc/plots/tuning_corners.png \
+	    $(BUILD)/tuning/tt/tuning.csv $(BUILD)/tuning/ss/tuning.csv $(BUILD)/tuning/ff/tuning.csv
 
 window: setup
 	$(PYTHON) benches/window/window.py --corner $(CORNER) --rundir $(BUILD)/window/$(CORNER)
