@@ -3,14 +3,16 @@
 # ════════════════════════════════════════════════════════════════════════════
 """crossings.py [--benches blocks] [--table doc/crossings.rst] [--only NAME]
 
-Runs each bench through `signoff sim` at the four crossings and writes the
-figures as a table. It is not a sign-off.
+Runs each bench through `signoff sim` at the four crossings, side by side,
+and writes the figures as a table. It is not a sign-off.
 """
 
 import argparse
 import re
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -64,13 +66,34 @@ def read_figures(text):
     return figures
 
 
+def tree_copy(folder):
+    """The project's tracked files, so that runs side by side keep their own
+    build folders; signoff empties a bench's folder at every run."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
+                           check=True).stdout.split()
+    for name in files:
+        target = folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+    (folder / ".venv").symlink_to(ROOT / ".venv")
+    return folder
+
+
 def run_one(bench, name, corner, settings):
+    tree = tree_copy(ROOT / "build" / "crossings" / bench / name / "tree")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     for setting in settings:
         command += ["--at", setting]
-    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / "build" / "signoff" / f"txclock.sim.{bench}" / "spec" / bench / where(corner, settings)
+    proc = subprocess.run(command, cwd=tree, capture_output=True, text=True)
+    folder = tree / "build" / "signoff" / f"txclock.sim.{bench}" / "spec" / bench / where(corner, settings)
     log = folder / "command.log"
+    if not log.exists():
+        # the tree holds this one run, so its only run folder is the one
+        found = list(folder.parent.glob("*/command.log"))
+        if len(found) == 1:
+            log = found[0]
     if not log.exists():
         raise CrossingError(f"{name}: no log at {log} (signoff exit {proc.returncode})\n"
                             f"{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
@@ -120,13 +143,16 @@ def main():
 
     results, runs, failed = {}, {}, []
     for bench in args.benches.split(","):
-        for name, corner, settings in CROSSINGS:
-            if args.only and name != args.only:
-                continue
+        chosen = [c for c in CROSSINGS if not args.only or c[0] == args.only]
+        for name, corner, settings in chosen:
             runs[name] = " ".join(["signoff sim", CONFIG, bench, "--corner", corner]
                                   + [f"--at {s}" for s in settings])
+        with ThreadPoolExecutor(len(chosen)) as pool:
+            jobs = {name: pool.submit(run_one, bench, name, corner, settings)
+                    for name, corner, settings in chosen}
+        for name, job in jobs.items():
             try:
-                results.setdefault(name, {}).update(run_one(bench, name, corner, settings))
+                results.setdefault(name, {}).update(job.result())
             except CrossingError as exc:
                 print(f"crossings: {exc}", file=sys.stderr)
                 failed.append(name)
