@@ -8,7 +8,7 @@ Design review
 1 Result
 --------
 
-The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``.
+The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ The plan was reviewed before design work by reading it against the specification
    * - DR-1
      - A plain NAND injection replaced only early ring edges, so a ring 1 % slow in lock lost the reference from the window and slipped a reference period.
      - serious
-     - Two-sided edge replacement, out = NOT((A OR W) AND J), J answering only the rising reference edge. The window opens on p0's rising edge, so J falls only once A is low.
-     - ``make dr1`` (``benches/loop/loop.py --hold``): 10 cycles on transistors at tt, started in lock with the fine code moved by −1 % (−95 codes). Recorded: it fails. The third window opens after the reference has risen, the window's level-sensitive pending latch never sets, and W makes the edges without decisions; the loop is lost (datasheet section 5). The fix is open and listed. The model runs, the start-phase sweep and the cocotb steps are not built yet.
+     - Two-sided edge replacement, out = NOT((A OR W) AND J), with J answering only the rising reference edge and the four-edge timing of DR-15.
+     - The loop bench's step run (``benches/loop/loop.py``, rows step_slips and step_missed): 20 cycles on transistors started in lock with the fine code moved by −1 %, beside the lock run at every corner. It holds at tt and ff with no slip and no missed injection; at ss the reference falls outside the early capture range at cycle 3 and the ring slips (listed in ``signoff/pending``). ``make step-up`` runs +1 % at tt. The model runs, the start-phase sweep and the cocotb steps are not built yet.
    * - DR-2
      - Loss of lock on 64 equal decisions fired on every 1 % step.
      - serious
@@ -33,12 +33,12 @@ The plan was reviewed before design work by reading it against the specification
      - One transistor per DAC bit left the mid-scale carry non-monotonic under mismatch.
      - serious
      - The weights are set by an R-2R ladder of ideal resistors between the rails, whose output sits on the bias's vbp diode; the switches only choose the rail of each leg.
-     - ``make dac`` prints the DNL at the four major carries, at most 0.1 LSB at tt without mismatch. The 16-seed DNL run is not built yet (mismatch runs come with the blocks bench).
+     - The dac bench (``benches/blocks/blocks.py --parts dnl``, row dac_dnl) prints the DNL at the four major carries over 16 mismatch seeds at every corner, and fault_circuit (a leg resistor written at the series value) must move it. The model's DNL case is not built yet.
    * - DR-4
      - The detector's input offset under mismatch exceeded its budget.
      - serious
      - Two-sided injection centres delta on zero; the detector samples through an m-array replica of the injection input.
-     - ``benches/bbpd/bbpd.sp`` prints theta, d_J − d_A and delta at tt (delta = +0.42 ps). The 16-seed runs at ss and ff are not built yet.
+     - The blocks bench prints the detector's delta under 16 seeds at every corner, and the loop bench prints the closed-loop delta (delta_closed_ps). The trim does not hold over corners (DR-17), which is listed in ``signoff/pending``.
    * - DR-5
      - A missing reference stopped the bus clock of a reference-domain register block.
      - serious
@@ -53,7 +53,7 @@ The plan was reviewed before design work by reading it against the specification
      - A plain inverter ring spread too far over corners.
      - serious
      - Bias current of 0.3·VDD over a resistor, so speed goes as 1/(R·C).
-     - ``benches/ring/ring.sp`` and ``benches/ring/tuning.py`` at tt. The corner and crossing runs are not built yet.
+     - The blocks bench at tt, ss and ff and ``make crossings`` at the four crossings print the ring's range in the core; the spread at a fixed code is in the datasheet.
    * - DR-8
      - The transistor lock run did not fit its CPU budget and lock was undefined.
      - moderate
@@ -63,7 +63,7 @@ The plan was reviewed before design work by reading it against the specification
      - The duty budget left out the ring's mismatch.
      - serious
      - Starving devices are m-arrays (m = 12).
-     - Not built yet: the 16-seed duty run belongs to the blocks bench. ``benches/duty/duty.sp`` gives the nominal duty at three bands.
+     - The blocks bench prints duty_min_pct and duty_max_pct over 16 seeds at three bands at every corner (rows duty_low and duty_high).
    * - DR-10
      - The gear shift after 8 equal decisions sustained a limit cycle.
      - serious
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reading it against the specification
      - A missing reference edge stalled the ring.
      - moderate
      - J rises at the earlier of the reference edge and W falling; the window closes a starved delay after A's rising edge, not on a later tap.
-     - ``make window`` runs window, injection stage and detector in the whole core at tt with the reference at −0.35 and +0.35 UI and absent, and ``make injection`` sweeps the reference over ±0.45 UI. The model cases and the 10-cycle transistor run with the reference stopped are not built yet.
+     - Replaced by DR-15 and DR-18: J rises at the rising reference edge or at a time-out starved from the ring's bias, and W falls with A or after the time-out. The window sweep prints the time-out in UI at every corner, and ``make refgap`` runs the loop with one reference edge removed.
    * - DR-13
      - The phase-step comparison could not catch a wrong model.
      - moderate
@@ -88,7 +88,42 @@ The plan was reviewed before design work by reading it against the specification
      - The detector's sigma left out the injection stage's own input.
      - moderate
      - Both A inputs are m-arrays; the detector samples through a replica of the injection input.
-     - Not built yet: the per-part mismatch runs belong to the blocks bench.
+     - The blocks bench's detector runs put mismatch on the detector and the injection stage's a array together (16 seeds at every corner).
+   * - DR-15
+     - The window lost a ring 1 % slow: J fell 0.28 UI and W 0.2 UI before A, a level-sensitive latch missed a reference already high, and W held out low after an early injection.
+     - serious
+     - The four-edge timing: the window is armed before A falls, J falls with A's fall, W rises with the open or once out has risen, W falls with A, and J rises on the rising reference edge only or at a time-out.
+     - The window sweep (``benches/window/window.py``, part of the blocks bench) from −0.5 to +0.5 UI in the 3.5 and 4.5 GHz modes at every corner, and the loop bench's −1 % step run at every corner. The early capture edge misses −0.35 UI (listed in ``signoff/pending``).
+   * - DR-16
+     - The bands did not reach 4.0 GHz at ss, because the switches and not the starving current set the fast end.
+     - serious
+     - Current-limited stages (32-fin lvt switches, starving arrays 100:12 and 80:12), a segmented bank of equal cells, and a bias start-up that releases once I0 flows.
+     - The blocks bench prints ring_fmin_ghz, ring_fmax_ghz, band_overlap_pct and fine_span_pct at every corner, and ``make crossings`` at the four crossings.
+   * - DR-17
+     - The loop's correction was nine times the detector bench's delta.
+     - serious
+     - The window sweep shows A 1.6 to 2.2 ps later in the armed cycle than the idle ring puts it, so the corrected phase exceeds the detector's delta. The detector's threshold moves with the corner, so the 0.33 fF trim holds only at tt. Not fixed yet.
+     - The loop bench prints delta_closed_ps at every corner and the blocks bench the detector's delta under 16 seeds; the spur row at every corner. Listed in ``signoff/pending``.
+   * - DR-18
+     - One missing reference edge could stop the ring.
+     - serious
+     - W rises only once out has risen or with the open, and the time-out clears W's enable, so a stopped ring restarts.
+     - The window sweep's absent case and its narrowest pulse and stall count at every corner; ``make refgap`` on transistors at tt.
+   * - DR-19
+     - The J time-out does not follow the ring.
+     - serious
+     - The time-out is a discharge through a device on the ring's vbn, started as A rises.
+     - The window sweep prints timeout_ui and timeout_max_ui in both extreme modes at every corner. The gates after the discharge do not follow the bias, so the spread over corners is still listed in ``signoff/pending``.
+   * - DR-20
+     - The divider's clock in lock was not covered.
+     - serious
+     - Every counter state runs into the counting loop, tc is q and a settled decode, and the prescaler's q pull-down is slvt, so a high phase cut to 0.07 UI still counts.
+     - The divider bench (``benches/div/div.py``, part of the blocks bench) with a chirp and cut phases in all three modes at every corner; the window sweep prints the windows per reference period.
+   * - DR-21
+     - The loop runs outgrew their CPU budget.
+     - serious
+     - Static band bits through 1 kΩ, a lock run that stops after 40 locked cycles, a 20-cycle step run beside it.
+     - The loop bench prints its device count and CPU minutes at every corner, and CI prints its time.
    * - R2-1
      - In lock, fdiv's counting edge has a fixed phase to the reference, so the synchronizer of the exact 256-count can sit on its sampling edge and read 255 or 257 with no slip.
      - serious

@@ -39,8 +39,29 @@ Each failure met while designing is kept here with its cause and its fix. All we
      - The TSPC divider's dynamic nodes have no DC solution.
      - The loop bench starts the transient from initial conditions (uic).
    * - Band steps uneven at low codes (``benches/loop/loop.py`` free runs: band 27 to 24 gave 1.4 %, 24 to 22 gave 3.5 %)
-     - The single-fin switches of the low bits keep a large part of their capacitor when off.
-     - Open: the band search and preset use measured frequencies, so the loop is unaffected; the bank's low bits need their switches resized against their off capacitance.
+     - An open bit adds its capacitor in series with its switched net, whose wire load does not scale with cscale, so one cell per bit cannot hold binary weights at every corner.
+     - Bits b6 to b3 are made of equal cells of eight steps (8, 4, 2 and 1 cells), each with its own switch, and b2 to b0 are single cells sized with their net's wire counted. Steps are 0.84 to 1.20 times the mean at tt, ss and ff (``benches/ring/tuning.py``).
+   * - Band 0 ran at 0.65 of tt at ss (3.71 against 5.71 GHz), so the 4.0 and 4.5 GHz modes were out of reach
+     - 8-fin rvt switches, weak at mid-swing at ss, set the fast edges, so transistor speed added to the spread of R·C.
+     - 32-fin lvt switches with starving arrays of 100:12 and 80:12; band 0 at full code is 6.57 GHz at ss and the speed spread at a fixed code is 2.58.
+   * - A bank of 127 equal cells ran band 0 at 3.27 GHz
+     - 127 open cells with their net loads put about 17 fF on every node.
+     - The segmented bank above, 18 switched nets a node.
+   * - I0 was 19 % high at tt and 35 % at ff
+     - The bias start-up's 2-fin sense device never pulled its node below the pull-up, so the kick kept sinking current from the error amplifier.
+     - A 16-fin sense device; I0 is within 1 % of 0.3·VDD/R at tt, ss and ff (``benches/ring/biasstart.sp``).
+   * - Band 127 ran 2.9 times faster at ff than at ss
+     - At 360 µA a 16-fin switch dropped about 0.25 V, leaving the starving device in triode.
+     - 32-fin switches and bias diodes of 12 units.
+   * - A copy of the window device in every stage slowed ss band 0 to 3.36 GHz
+     - The always-on rvt series device set the edge at ss again.
+     - Dropped. The injection stage's starving arrays are four times the stage's instead, and its delay from a still differs from txc_stage's by up to 16 ps over the bands (open, listed).
+   * - The ring bench read a band step of 4.4 times the mean
+     - It rounded the edge count from the first period, which is longer while the open bank's nets settle.
+     - The bench counts every rising edge after 3 ns.
+   * - Fine span −8.3 % / +7.2 % with the current-limited ring, then +3.4 % at ss with fast passives
+     - The frequency follows the starving current almost fully at tt, less at ss with small capacitors.
+     - Ladder R of 56 kΩ, so the smaller side is at least 4.1 % at every corner and crossing, and about ±6.5 % at tt.
    * - Fine DAC non-monotonic at its major carries, −10.6 LSB at 511/512 (``benches/dac/dac.sp``)
      - The leg drivers' resistance, a few kΩ against 100 kΩ legs, took the largest share from the upper bits, which carry the most current.
      - Leg drivers binary-scaled from bit 5 up (bit 9 has 32 fins); DNL at every major carry is now below 0.1 LSB at tt.
@@ -70,12 +91,21 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - No pair of counter bits marks one state per cycle in all three modes
      - The 7, 8 and 9-state loops share no two-bit decode.
      - tc decodes three bits, with a restart state chosen so that the first tc comes N edges after hold falls.
-   * - tc rises 0.52 UI after ck at ss and 6 GHz, over 0.5 UI (``benches/div/div.sp``)
-     - The four series pull-ups of the tc gate.
-     - Open: widen them.
+   * - tc rises 0.52 UI after ck at ss and 6 GHz, over 0.5 UI
+     - The four series pull-ups of the tc gate, with the counter clock in the stack.
+     - tc is q AND NOR(o1, o2, o4) from a decode settled a counter cycle ahead; it rises 0.24 UI after ck at ss in the 4.5 GHz mode (``benches/div/div.py``).
    * - In the 4.5 GHz mode the counter can enter a three-state loop from a random power-up state
      - The mode stage's feedback admits a short loop outside the counting states.
-     - hold is asserted once after power-up (divhold of ``txc_core``).
+     - The first stage decodes the next state so that all 32 states run into the counting loop; hold still restarts it once after power-up.
+   * - The divider bench stopped at its operating point
+     - The TSPC divider has no DC solution.
+     - The bench starts with uic, as the loop bench does.
+   * - A high ck phase cut to 0.11 UI lost a count at ss in the 4.5 GHz mode
+     - q stopped at 0.39 V when ck fell, above the trip of the counter clock's inverter.
+     - slvt q pull-down and a device on c2 that finishes the fall; it counts down to 0.07 UI.
+   * - ÷16 instead of ÷18 at ff
+     - Charge sharing in the first counter stage raised a stored low to 0.35 V.
+     - The clock device of that stage next to its output, as in the other four.
 
 3 Window, injection stage and detector
 --------------------------------------
@@ -102,12 +132,27 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - Early references not captured: j fell 0.23 UI after p0 rose (``benches/window/window.sp``)
      - A pulse generator, a four-high stack and a latch in the open path, and about 30 fins on j.
      - Open gate of tap and armed tc with a two-high stack and wider j pull-down; clean capture from about −0.27 UI. Open: the target is −0.35 UI.
-   * - A reference edge already high at the window's opening is never taken, and w then makes an edge on its own (``make dr1``)
-     - The pending latch follows the reference's level, and the injection stage's w device pulls p0 low when j stays high.
-     - Open: the reference must be taken on its rising edge only.
+   * - A reference edge already high at the window's opening is never taken, and w then makes an edge on its own
+     - The pending latch followed the reference's level, and the injection stage's w device pulled p0 low when j stayed high.
+     - The close is armed only while the window is open and ref is low, so only a rising edge closes it; the −1 % step run holds at tt and ff.
    * - A comes 16 to 18 ps later in injected cycles than free-running (``benches/injection/run.py``)
-     - Not found: the armed window's load on p0 was measured at 0.2 ps in ``benches/window/window.sp``.
-     - Open.
+     - On the rebuilt window the window sweep measures 1.6 to 2.2 ps in the armed cycle at every offset, from the window switching on out and A and from W cutting the a-and-w pull-up while j holds out.
+     - Open (DR-17): the closed-loop delta is −5.1, +2.4 and +6.4 ps at ss, tt and ff.
+   * - The window opened 51 ps after A fell and W rose 0.09 UI before A
+     - Four pmos in series in the open path, and W's enable two gates after the open.
+     - The arm is formed from tc, inj_en and the used flag before A falls, so the open and W's enable are two-device stacks timed by A.
+   * - The ring stopped in the 3.5 GHz mode with the reference at −0.4 UI
+     - W rose while out was still rising and cut it to a runt, and W and the time-out then alternated without restarting the ring.
+     - The injection stage's j pull-up is 4 fins and the time-out clears W's enable for the rest of the window.
+   * - noedge is never flagged after a time-out
+     - The noedge flop is transparent while j is high and follows timely, which recovers 50 ps after j rises.
+     - Open: a flag latched in the window until the next open.
+   * - Early capture ends at −0.25 to −0.30 UI against −0.35 UI
+     - J falls 27 ps after A falls, and an early reference's close fights the open stack, so j rises 39 ps after the reference instead of 17 ps (tt) and 68 ps at ss.
+     - Open: cut the open stack once op is high and strengthen the close; at ss this loses the −1 % step run at cycle 3.
+   * - The window sweep read a divide ratio of 16 in the 3.5 GHz mode and its receiver drifted 240 ps
+     - The free period was taken from a time span, and the AC-coupled receiver was held low through the free run.
+     - The sweep counts eight A edges and measures the divide ratio, and refin is a square wave from time zero whose phase alone is moved.
 
 4 Receiver, output buffer and benches
 -------------------------------------
@@ -137,3 +182,32 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - Timestep too small at the third reference fall with an XSPICE divider stand-in
      - The stand-in's digital events and the reference's breakpoints; not seen with the transistor divider.
      - The stand-in was used only while the divider was designed.
+
+5 Blocks bench and loop at the corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The detector's delta failed for 4 of 16 seeds with the threshold outside its ±20 ps bracket
+     - The bracket was centred on equal drive delays, but A passes one stage more than j, about 22 ps.
+     - A first run measures the a-to-j skew and the bracket is centred where a and j cross together.
+   * - The detector deck had no operating point at −40 °C (every node nan)
+     - Floating dynamic nodes of the sense amplifier at ff.
+     - A 1 GΩ shunt on every node of the detector deck only.
+   * - Duty read fewer than two rising crossings
+     - The sample slice started on the interpolated crossing and lost both end crossings.
+     - The slice reaches a quarter period past both ends and the number of periods timed is checked.
+   * - ngspice wrote rows with repeated times and the timing stopped
+     - Repeated rows after a rejected time step.
+     - Repeated time rows are dropped before timing.
+   * - A larger time step than 2.5 ps aborted the ring decks, and at ff nearly every deck retried
+     - Stalled steps on the receiver and control nodes.
+     - 2.5 ps stays; a deck that needed a shorter step passes it to the decks that follow.
+   * - At ss the loop settles with A 6.7 to 8.4 ps from J and never counts a locked cycle; at ff the spur is −32.1 dBc
+     - The closed-loop delta is −5.1 ps at ss and +6.4 ps at ff against +2.4 ps at tt: the detector's threshold and the injection stage's J-to-A skew do not track the corner.
+     - Open (DR-17, listed in ``signoff/pending``).

@@ -624,7 +624,11 @@ def step_cycles(t, cols, vdd, n_div, t_start, cycles):
     Cycles are bounded by the reference's own rising edges, so a cycle in
     which J never rose still counts as a cycle with no window."""
     ref_rise = measure.crossings(t, cols["ref"], level(vdd), "rise")
-    ref_rise = ref_rise[ref_rise > t_start - 0.5 / F_REF][:cycles + 1]
+    ref_rise = ref_rise[ref_rise > t_start - 0.5 / F_REF]
+    # a reference edge left out (the gap run) is put back on the grid, so
+    # that its cycle is judged on its own
+    missing = np.flatnonzero(np.diff(ref_rise) > 1.5 / F_REF)
+    ref_rise = np.insert(ref_rise, missing + 1, ref_rise[missing] + 1 / F_REF)[:cycles + 1]
     if len(ref_rise) < cycles + 1:
         raise LoopError(f"{len(ref_rise)} reference edges for {cycles} cycles")
     a_rise = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
