@@ -794,7 +794,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--rundir")
-    parser.add_argument("--parts", default=",".join(DEFAULT_PARTS))
+    # BLOCKS_PARTS narrows the parts where the command line is signoff's,
+    # as in the crossings runs
+    parser.add_argument("--parts", default=os.environ.get("BLOCKS_PARTS",
+                                                          ",".join(DEFAULT_PARTS)))
     args = parser.parse_args()
     parts = [p for p in args.parts.split(",") if p]
     unknown = sorted(set(parts) - set(PARTS))
