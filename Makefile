@@ -67,7 +67,7 @@ blocks: setup
 
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \
-	    --plot doc/plots/tuning_curves.png
+	    --plot $(BUILD)/tuning/$(CORNER)/tuning.png
 
 # tuning curves at tt, ss and ff in one plot
 tuning-corners: setup

@@ -400,7 +400,9 @@ def duty_seed(runner, seed, duty_bands, guess):
     library = mismatch.apply(library, seed, subckts=DUTY_BLOCKS)
     (folder / "mismatch.spice").write_text(library)
     steps = [(duty_bands[0], 512, T_DUTY)]
-    steps += [(b, 512, step_length(guess.at(b, 512), DUTY_PERIODS)) for b in duty_bands]
+    # the linear guess ran 22 % fast at band 12 at ss, so the steps get more room
+    steps += [(b, 512, step_length(guess.at(b, 512), DUTY_PERIODS, margin=1.6))
+              for b in duty_bands]
     deck = core_deck(steps, ["ckp"], library=".include mismatch.spice",
                      core=core[0], loads=core[1:])
     runner.spice(folder, "duty.sp", deck)

@@ -12,27 +12,29 @@ spurguard-txclock is the 4 GHz transmit clock multiplier of an 8 Gb/s half-rate 
                      └─► filter (SystemVerilog, reference clock)
 ```
 
-This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. It is at its first cut: every analog block is a transistor subcircuit and the loop locks on transistors at the typical corner. The z-domain model, the calibrations, the control logic around the filter, C bring-up and the corners follow.
+This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt and ff. The z-domain model, the calibrations, the control logic around the filter, C bring-up, the jitter estimate and the logic's layout flow follow.
 
 ## Results
 
-The table below gives the figures measured so far. Each names the run that made it and whether it comes from the schematic (transistors) or a model. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The table below gives the figures measured so far, from the schematic (transistors), at each corner. Every figure comes from the benches that sign-off runs: the blocks bench (`benches/blocks/blocks.py`, `make blocks CORNER=c`) and the loop bench (`benches/loop/loop.py`, `make loop CORNER=c`), run once at each corner on this revision. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Lock from tracking start, 0.2 UI phase error, 4.0 GHz mode | 80 ns | ≤ 120 ns | `make loop`, tt | schematic |
-| Locked reference cycles held | 40 | ≥ 40 | `make loop`, tt | schematic |
-| Reference spur, 40 held cycles | −37.8 dBc | ≤ −35 dBc (stretch −41) | `make loop`, tt | schematic |
-| Supply power of the core, held window | 0.32 mW | ≤ 10 mW | `make loop`, tt | schematic |
-| Preset error, start code minus final mean | −9.4 LSB | | `make loop`, tt | schematic |
-| Lock, held cycles and spur at ff | 72 ns, 42, −37.3 dBc | as above | `make loop CORNER=ff` | schematic |
-| Ring frequency, band 0 to 127 at fine 512 | 5.71 to 1.87 GHz | 3.5 to 4.5 GHz covered | `make tuning`, tt | schematic |
-| Fine span about mid code, band 32 | −6.1 % / +5.1 % | ≥ ±3 % | `make tuning`, tt | schematic |
-| Detector correction delta | +0.42 ps | abs ≤ 1 ps | `make bbpd`, tt | schematic |
-| Fine DAC DNL at the major carries, no mismatch | ≤ 0.1 LSB | ≤ 1 LSB at 3σ | `make dac`, tt | schematic |
-| Output duty, bands 40, 27 and 17 | 49.6 to 50.6 % | 50 ±5 % under mismatch | `make duty`, tt | schematic |
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Slowest band, fine 0 | @tt.ring_fmin_ghz@ GHz | @ss.ring_fmin_ghz@ GHz | @ff.ring_fmin_ghz@ GHz | ≤ 3.5 GHz | blocks |
+| Band 0, full fine code | @tt.ring_fmax_ghz@ GHz | @ss.ring_fmax_ghz@ GHz | @ff.ring_fmax_ghz@ GHz | ≥ 4.5 GHz | blocks |
+| Least adjacent band overlap, 3.5 to 4.5 GHz | @tt.band_overlap_pct@ % | @ss.band_overlap_pct@ % | @ff.band_overlap_pct@ % | ≥ 25 % | blocks |
+| Smaller fine span about mid | @tt.fine_span_pct@ % | @ss.fine_span_pct@ % | @ff.fine_span_pct@ % | ≥ 3 % | blocks |
+| Duty over 16 seeds at three bands | @tt.duty_min_pct@ to @tt.duty_max_pct@ % | @ss.duty_min_pct@ to @ss.duty_max_pct@ % | @ff.duty_min_pct@ to @ff.duty_max_pct@ % | 45 to 55 % | blocks |
+| Fine DAC DNL at the major carries, 16 seeds | @tt.dac_dnl_lsb@ LSB | @ss.dac_dnl_lsb@ LSB | @ff.dac_dnl_lsb@ LSB | ≤ 1 LSB | blocks, dac |
+| Lock from tracking start, 0.2 UI phase error | 40 ns | not locked | 80 ns | ≤ 120 ns | loop |
+| Locked cycles held | 40 | 0 | 40 | ≥ 40 | loop |
+| Reference spur | −40.0 dBc | −42.5 dBc (not locked) | −32.1 dBc | ≤ −35 dBc | loop |
+| Closed-loop delta | +2.42 ps | −5.06 ps | +6.38 ps | | loop |
+| −1 % step: slips, missed injections | 0, 0 | 14, 1 | 0, 0 | 0, 0 | loop |
+| Supply power of the core | 0.47 mW | 0.34 mW | 0.66 mW | ≤ 10 mW at tt | loop |
+| CPU minutes, loop and blocks benches | 24.5, @tt.cpu_minutes@ | 30.3, @ss.cpu_minutes@ | 31.4, @ff.cpu_minutes@ | | loop, blocks |
 
-At ss the bands do not reach 4.0 GHz (band 0 runs at 3.71 GHz at mid code), so the loop does not lock there, and the rows that hold at every corner stay in `signoff/pending`. `doc/datasheet.rst` has the block figures, `doc/plots/` the tuning curves and the lock transient.
+At ss the loop settles on a ±1 LSB limit cycle, but A lies 6.7 to 8.4 ps from J, outside the ±5 ps of a locked cycle, and at ff the closed-loop delta of 6.4 ps gives a −32.1 dBc spur: the detector's threshold and the injection stage's skew do not track the corner. `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
 
 ## Tools
 
@@ -44,10 +46,11 @@ On a fresh machine two commands do all the set-up and work:
 
 ```
 make loop     # the tt lock run of the whole transistor loop and its plot
+make blocks   # the blocks bench at tt
 make test     # the project's tests
 ```
 
-Both create `.venv` with the packages of `requirements.txt` first. `make signoff` runs the whole sign-off, and `make ring`, `make div`, `make window` and the other bench targets run one block bench at tt (`CORNER=ss` for another corner). `.ci/run` is what CI runs.
+Both create `.venv` with the packages of `requirements.txt` first. `make signoff` runs the whole sign-off, and `make ring`, `make div`, `make window` and the other bench targets run one block bench at tt (`CORNER=ss` for another corner). `make crossings`, `make tuning-corners`, `make step-up` and `make refgap` are the longer runs kept out of CI. `.ci/run` is what CI runs.
 
 ## Layout of the repository
 
@@ -56,7 +59,7 @@ Both create `.venv` with the packages of `requirements.txt` first. `make signoff
 | `ip/spice/` | one subcircuit a file: the leaf blocks, `txc_ring` and `txc_core` |
 | `ip/rtl/` | the integral filter |
 | `benches/` | ngspice decks of the blocks, the closed-loop bench, behavioural models |
-| `model/` | measurement code (edges, lock criterion, spur, duty) |
+| `model/` | measurement code (edges, lock criterion, spur, duty, divider, capture, mismatch, the model's parameter table) |
 | `tests/` | pytest cases, the filter's Icarus testbench, test inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures, plots |
