@@ -69,13 +69,14 @@ tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \
 	    --plot $(BUILD)/tuning/$(CORNER)/tuning.png
 
-# tuning curves at tt, ss and ff in one plot
+# tuning curves at tt, ss and ff in one plot, from the blocks bench's ring part
 tuning-corners: setup
 	for c in tt ss ff; do \
-	    $(PYTHON) benches/ring/tuning.py --corner $$c --bands 0,16,32,48,64,96,127 \
-	        --codes 0,1023 --rundir $(BUILD)/tuning/$$c || exit 1; done
+	    $(PYTHON) benches/blocks/blocks.py --parts ring --corner $$c \
+	        --rundir $(BUILD)/tuning-corners/$$c || exit 1; done
 	$(PYTHON) benches/ring/plot_corners.py doc/plots/tuning_corners.png \
-	    $(BUILD)/tuning/tt/tuning.csv $(BUILD)/tuning/ss/tuning.csv $(BUILD)/tuning/ff/tuning.csv
+	    $(BUILD)/tuning-corners/tt/params.json $(BUILD)/tuning-corners/ss/params.json \
+	    $(BUILD)/tuning-corners/ff/params.json
 
 window: setup
 	$(PYTHON) benches/window/window.py --corner $(CORNER) --rundir $(BUILD)/window/$(CORNER)

@@ -120,6 +120,15 @@ def run(deck, rundir, timeout=3600):
     return proc.stdout
 
 
+def set_params(deck, **values):
+    """Each .param line of the deck set to its new value; a missing one fails."""
+    for name, value in values.items():
+        deck, count = re.subn(rf"(?m)^\.param {name}=\S+", f".param {name}={value}", deck)
+        if count != 1:
+            raise SpiceError(f"no .param {name} in the deck")
+    return deck
+
+
 def measures(log):
     """name = value lines of a log, as floats; a failed measure is an error."""
     values = {}

@@ -1,5 +1,5 @@
 .. ════════════════════════════════════════════════════════════════════════════
-..  datasheet.rst          spurguard-txclock datasheet, first cut
+..  datasheet.rst          spurguard-txclock datasheet
 .. ════════════════════════════════════════════════════════════════════════════
 
 spurguard-txclock datasheet
@@ -10,9 +10,11 @@ spurguard-txclock datasheet
 
 spurguard-txclock multiplies a 250 MHz reference by 14, 16 or 18 and gives complementary 3.5, 4.0 or 4.5 GHz clocks to a half-rate 8 Gb/s serializer. A five-stage current-starved ring is injection-locked by edge replacement. Once every reference period the window opens around the ring's edge at node A (p4), and the injection stage, out = NOT((A OR W) AND J), makes the next edge from the reference instead of from A. A is never forced, so the bang-bang detector still sees the ring's free-running edge and compares it with J's rising edge. The integral filter moves the 10-bit fine DAC until the free-running ring meets the reference, and a 7-bit capacitor bank sets the band.
 
-The bias core forces 0.3·VDD across a resistor, so the ring current is proportional to VDD/R and the ring's speed to 1/(R·C). The fine DAC is an R-2R ladder between the rails whose output sits on the bias's vbp diode, so its current also scales as VDD/R and the fine span is a fixed share of the ring current.
+The bias core forces 0.3·VDD across a resistor, so the ring current is proportional to VDD/R. The ring's fast end is current-limited: each stage has 32-fin lvt switches and starving arrays of 100 (pmos) and 80 (nmos) units against bias diodes of 12, so about 0.1 V falls across a switch and the starving current sets the edge at every corner. The bank's capacitance sets the slow bands, and the ring's speed follows 1/(R·C). The fine DAC is an R-2R ladder between the rails whose output sits on the bias's vbp diode, so its current also scales as VDD/R and the fine span is a fixed share of the ring current.
 
-This is the first cut of the design. Every analog block is a transistor subcircuit, and the loop locks on transistors at tt with the filter's RTL in the loop. Figures are from the schematic at tt unless a row says otherwise. Every row of the specification that is not met yet stands in ``signoff/pending``.
+The window is armed before A falls, once for each rising tc. J falls with A's fall, W rises with the open or once out has risen, W falls with A's rise, and J rises on the rising reference edge or at a time-out starved from the ring's bias. A falling reference edge, or one already high at the open, does nothing.
+
+Every figure below names its run and comes from the schematic (transistors). Figures at tt, ss and ff are from the benches that sign-off runs (``signoff run signoff/txclock.toml``), run here one corner at a time with the command given. Every row of the specification that is not met yet stands in ``signoff/pending``.
 
 2 Blocks and ports
 ------------------
@@ -34,268 +36,384 @@ Every leaf block is one subcircuit under ``ip/spice``. ``txc_ring`` and ``txc_co
    * - txc_bias
      - en vbn vbp vdd vss
      - 21
-     - 0.3·VDD over Rset, error amplifier, start-up, enable
+     - 0.3·VDD over Rset, error amplifier, start-up released once I0 flows, enable
    * - txc_stage
      - in out vbn vbp vdd vss
      - 4
-     - current-starved inverter, starving devices m = 12 at l = 40 nm
+     - current-starved inverter, 32-fin lvt switches, starving arrays m = 100 and 80 at l = 40 nm
    * - txc_injstage
      - a w j out vbn vbp vdd vss
      - 8
-     - out = NOT((a OR w) AND j), starved as txc_stage
+     - out = NOT((a OR w) AND j), starving arrays four times the stage's
    * - txc_capbank
      - node b6..b0 vdd vss
      - 7
-     - binary bank, 60 aF unit, bottom-plate switches
+     - 0.3 fF step, b6 to b3 from equal cells of eight steps, b2 to b0 single cells
    * - txc_finedac
      - f9..f0 iout vdd vss
      - 20
-     - R-2R ladder, R = 50 kΩ, binary-scaled leg drivers
+     - R-2R ladder, R = 56 kΩ, binary-scaled leg drivers
    * - txc_div
      - ck divsel1 divsel0 hold tc fdiv vdd vss
-     - 86
-     - TSPC ÷2 prescaler, ÷7/8/9 TSPC counter, restart on hold
+     - 93
+     - TSPC ÷2 prescaler with slvt q pull-down, ÷7/8/9 TSPC counter whose every state runs into its loop, tc from q and a settled decode
    * - txc_window
-     - tc tap_open tap_close ref inj_en hold w j vbn vbp vdd vss
-     - 44
-     - W and J, open on p0 with tc, close a starved delay after A
+     - tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
+     - 60
+     - arm before A falls, open on A, close on the rising reference edge or a starved time-out, W from the open or out
    * - txc_bbpd
-     - a j w rst q noedge vdd vss
+     - a j timely rst q noedge vdd vss
      - 28
-     - sense-amplifier flip-flop on J through a replica of the a input, noedge flag
+     - sense-amplifier flip-flop on J through a copy of one unit of the a array, noedge from the time-out flag
    * - txc_outbuf
      - tap_p tap_n ckp ckn vdd vss
      - 16
      - inverters from p1 and p2, latch, drivers, cross-coupled pair
 
-The ports differ from the plan in three places. The fine DAC has no vbn port, because its weights come from the ladder between the rails and not from a mirrored reference. The window has vbn and vbp, because the window must close a fixed share of a UI after A's rising edge even when no reference edge comes, and every tap after p0 stands still while J is held low, so the close is timed by starved inverters that track the ring. The core brings the divider's hold out as its own pin, divhold, because the start-up sequencer releases the divider once at power-up while the window's hold serves the tracking restart.
+The ports differ from the plan in four places. The fine DAC has no vbn port, because its weights come from the ladder between the rails. The window has vbn and vbp, since its time-out is starved from the ring's bias, and it reads out (p0) and p2 besides A, to set W once out has risen and to arm before A falls. It gives ``timely``, low once its time-out has fired, which the detector samples in place of W for noedge. The core brings the divider's hold out as its own pin, divhold, because the start-up sequencer releases the divider once at power-up while the window's hold serves the tracking restart.
 
-Each ring node carries its stage's input, its band bank and 1 fF of route. Dummy inverters in ``txc_core`` bring p0, p1 and p3 close to the loads of p2 (divider and buffer) and p4 (window, detector and the injection stage's wider a input).
+Each ring node carries its stage's input, its band bank and 1 fF of route. Dummy inverters in ``txc_core`` bring p0, p1 and p3 close to the loads of p2 (divider and buffer) and p4 (window, detector and the injection stage's a input).
 
-3 Tuning
---------
+3 Tuning and coverage
+---------------------
 
-The ring bench (``make ring``, ``benches/ring/ring.sp``) runs the ring, bias and DAC with the band and code bits through 1 kΩ. ``make tuning`` sweeps nine bands at fine codes 0, 512 and 1023 and writes ``doc/plots/tuning_curves.png``. The table below is that run at tt.
+The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make blocks CORNER=c``) measures the ring inside ``txc_core`` with every tap load, the band and code bits stepped through 1 kΩ sources during one transient. A coarse pass times bands 0, 16, 32, 48, 64, 96 and 127, then every band that may lie within 3.5 to 4.5 GHz is timed at codes 0, 512 and 1023, and the band nearest 4.0 GHz is timed on both sides of every major carry for the model's table. The table gives the figures of the locked rows at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (blocks bench)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Slowest band, fine 0 (ring_fmin_ghz)
+     - @tt.ring_fmin_ghz@ GHz
+     - @ss.ring_fmin_ghz@ GHz
+     - @ff.ring_fmin_ghz@ GHz
+     - ≤ 3.5 GHz
+   * - Band 0, fine 1023 (ring_fmax_ghz)
+     - @tt.ring_fmax_ghz@ GHz
+     - @ss.ring_fmax_ghz@ GHz
+     - @ff.ring_fmax_ghz@ GHz
+     - ≥ 4.5 GHz (4.72 designed)
+   * - Bands in use, 3.5 to 4.5 GHz
+     - @tt.bands_in_use_low@ to @tt.bands_in_use_high@
+     - @ss.bands_in_use_low@ to @ss.bands_in_use_high@
+     - @ff.bands_in_use_low@ to @ff.bands_in_use_high@
+     -
+   * - Least overlap of adjacent bands in use (band_overlap_pct)
+     - @tt.band_overlap_pct@ %
+     - @ss.band_overlap_pct@ %
+     - @ff.band_overlap_pct@ %
+     - ≥ 25 % (50 % designed)
+   * - Smaller fine span about mid, worst band in use (fine_span_pct)
+     - @tt.fine_span_pct@ %
+     - @ss.fine_span_pct@ %
+     - @ff.fine_span_pct@ %
+     - ≥ 3 % (4 % designed)
+   * - Band 32 at fine 512
+     - @tt.ring_b32_c512_ghz@ GHz
+     - @ss.ring_b32_c512_ghz@ GHz
+     - @ff.ring_b32_c512_ghz@ GHz
+     -
+   * - Lowest and highest duty over 16 seeds at three bands (duty_min_pct, duty_max_pct)
+     - @tt.duty_min_pct@ to @tt.duty_max_pct@ %
+     - @ss.duty_min_pct@ to @ss.duty_max_pct@ %
+     - @ff.duty_min_pct@ to @ff.duty_max_pct@ %
+     - 45 to 55 %
+   * - Duty sigma over the seeds
+     - @tt.duty_sigma_pct@ %
+     - @ss.duty_sigma_pct@ %
+     - @ff.duty_sigma_pct@ %
+     - ≤ 0.8 %
+   * - Largest fine DAC DNL at the four major carries over 16 seeds (dac_dnl_lsb)
+     - @tt.dac_dnl_lsb@ LSB
+     - @ss.dac_dnl_lsb@ LSB
+     - @ff.dac_dnl_lsb@ LSB
+     - ≤ 1 LSB
+   * - Detector delta over 16 seeds, least and most
+     - @tt.delta_min_ps@ to @tt.delta_max_ps@ ps
+     - @ss.delta_min_ps@ to @ss.delta_max_ps@ ps
+     - @ff.delta_min_ps@ to @ff.delta_max_ps@ ps
+     - abs ≤ 1 ps nominal
+   * - Detector delta sigma
+     - @tt.delta_sigma_ps@ ps
+     - @ss.delta_sigma_ps@ ps
+     - @ff.delta_sigma_ps@ ps
+     - ≤ 0.8 ps
+   * - CPU of the bench, two workers (cpu_minutes)
+     - @tt.cpu_minutes@ min
+     - @ss.cpu_minutes@ min
+     - @ff.cpu_minutes@ min
+     - 15 min a corner wall time
+
+Mismatch is a 10 mV threshold sigma on every transistor, delvtrand drawn per instance from seeds 1 to 16, and 10 mV/√m for an instance with m. The ring bench (``benches/ring/tuning.py``) gave the coverage at the crossings below on the ring of this revision before the injection stage's J and W devices were resized (``tuning.py --corner c --at ... --bands 0,127 --codes 0,512,1023``). The table gives band 0 at full code, band 127 at code 0 and the coarse range at code 512, in GHz.
 
 .. list-table::
    :header-rows: 1
 
-   * - Band
-     - Fine 0 (GHz)
-     - Fine 512 (GHz)
-     - Fine 1023 (GHz)
-   * - 0
-     - 5.379
-     - 5.712
-     - 5.997
-   * - 16
-     - 4.333
-     - 4.608
-     - 4.842
-   * - 32
-     - 3.531
-     - 3.759
-     - 3.952
-   * - 64
-     - 2.565
-     - 2.733
-     - 2.876
-   * - 127
-     - 1.754
-     - 1.871
-     - 1.971
+   * - Corner or crossing
+     - Band 0, fine 1023
+     - Band 127, fine 0
+     - Coarse range
+     - Fine span −/+ (%)
+   * - tt
+     - 8.60
+     - 1.56
+     - 4.79
+     - −7.1 / +6.2
+   * - ss
+     - 6.57
+     - 0.97
+     - 5.77
+     - −6.9 / +5.7
+   * - ff
+     - 10.93
+     - 2.48
+     - 3.78
+     - −7.7 / +6.9
+   * - ss at −40 °C
+     - 6.72
+     - 0.99
+     - 5.88
+     - −5.6 / +5.2
+   * - ff at 105 °C and 0.665 V
+     - 9.50
+     - 2.25
+     - 3.73
+     - −6.3 / +5.4
+   * - ss, rscale = cscale = 0.8
+     - 7.62
+     - 1.68
+     - 4.10
+     - −5.1 / +4.1
+   * - ff, rscale = cscale = 1.2
+     - 8.41
+     - 1.31
+     - 5.34
+     - −8.9 / +8.4
 
-The coarse range is 3.05 at fine 512 against 3.8 planned, and the fine span at band 32 is −6.1 % and +5.1 % about mid code. The bank's low bits are uneven: their single-fin switches keep part of their capacitance when open. The band search of the loop bench therefore uses measured frequencies.
+Band 0 at full code is at least 6.57 GHz at the slowest corner or crossing (4.72 GHz budgeted) and band 127 at code 0 at most 2.48 GHz at the fastest (3.33 GHz budgeted). The speed spread at a fixed code over the corners and crossings is 2.58 (2.7 budgeted). Bank steps are 0.84 to 1.20 times the mean, the largest 2.8 %. The fine span at tt is wider than the ±5 % planned, because the ladder is sized so that ss with fast passives still reaches 4 %. ``make tuning-corners`` runs the blocks bench's ring part at tt, ss and ff and draws ``doc/plots/tuning_corners.png`` with ``benches/ring/plot_corners.py``. The committed plot was drawn by the same script from the ``params.json`` tables of the blocks bench runs in the first table of this section.
 
-4 Blocks at tt
---------------
+.. image:: plots/tuning_corners.png
 
-The block benches run at tt with ``make NAME`` (deck ``benches/NAME/NAME.sp``). The table gives their figures against the plan's budgets.
+4 Window capture
+----------------
+
+The window sweep (``benches/window/window.py``, run as the blocks bench's window part) runs the whole core in the 3.5 and 4.5 GHz modes. It picks the band nearest the mode from free runs, enables injection, and places one reference edge in each window from −0.5 to +0.5 UI in 0.05 UI steps about A's predicted free-running rise, then a window with no reference edge. A window captures when J rises from the reference with the centre delay within 5 ps and out falls no later after J than at the centre. The table gives the worst of the two modes at each corner (blocks bench runs of section 3).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 46 20 20
+   :widths: 40 15 15 15 15
 
-   * - Bench
-     - Figure
-     - Value
+   * - Figure
+     - tt
+     - ss
+     - ff
      - Budget
-   * - refrx
-     - 20-80 % rise / fall of ref, square input (ss: 9.5 / 7.2 ps)
-     - 6.4 / 5.2 ps
-     - ≤ 15 ps at ss
-   * - refrx
-     - duty of ref; power
-     - 50.04 %; 3.2 µW (49.5 µW with no input)
-     - ≤ 0.3 mW
-   * - bias
-     - en to vbn and vbp within 1 %
-     - 1.01 / 1.09 ns
-     - ≤ 1 µs
-   * - bias
-     - core current; power with the DAC's current
-     - 63.9 µA; 177 µW
-     - ≤ 0.2 mW
-   * - bias
-     - 250 MHz ripple on vbn / vbp with the DAC's two lowest bits toggling
-     - 0.032 / 0.047 mV
+   * - Capture range (capture_lo_ui to capture_hi_ui)
+     - @tt.window_capture_lo_ui@ to @tt.window_capture_hi_ui@ UI
+     - @ss.window_capture_lo_ui@ to @ss.window_capture_hi_ui@ UI
+     - @ff.window_capture_lo_ui@ to @ff.window_capture_hi_ui@ UI
+     - −0.35 to +0.3 UI
+   * - Shortest time-out after A (timeout_ui)
+     - @tt.window_timeout_ui@ UI
+     - @ss.window_timeout_ui@ UI
+     - @ff.window_timeout_ui@ UI
+     - 0.3 to 0.8 UI
+   * - Windows per reference period, farthest from one
+     - @tt.window_windows_per_ref@
+     - @ss.window_windows_per_ref@
+     - @ff.window_windows_per_ref@
+     - 1
+   * - Narrowest pulse on out (min_pulse_ps)
+     - @tt.window_min_pulse_ps@ ps
+     - @ss.window_min_pulse_ps@ ps
+     - @ff.window_min_pulse_ps@ ps
+     - no runt
+   * - Slope of the injected edge against the offset about zero (g_slope)
+     - @tt.window_g_slope@
+     - @ss.window_g_slope@
+     - @ff.window_g_slope@
      -
-   * - dac
-     - LSB; span as a share of the core current
-     - 12.95 nA; 20.7 %
-     -
-   * - dac
-     - DNL at 127/128, 255/256, 511/512, 767/768 (no mismatch)
-     - 0.02, 0.07, 0.09, 0.07 LSB
-     - ≤ 1 LSB at 3σ
-   * - div
-     - ck edges between tc edges, ck at 6 GHz, N = 14 / 16 / 18 (same at ss)
-     - 14 / 16 / 18
-     - toggles ≥ 6 GHz at ss
-   * - div
-     - tc rise / fall after ck at 6 GHz (ss rise 87 ps, 0.52 UI)
-     - 61 / 38 ps
-     - 0.05 to 0.5 UI
-   * - div
-     - power at 4 GHz
-     - 4.1 µW
-     - ≤ 0.8 mW
-   * - bbpd
-     - threshold theta; d_J − d_A; delta
-     - −0.57; +0.99; +0.42 ps
-     - abs(delta) ≤ 1 ps
-   * - bbpd
-     - resolve time
-     - 91 ps
-     - ≤ 1 ns
-   * - window
-     - capture range of the reference edge about A
-     - −0.30 to +0.35 UI; at −0.30 the output edge follows the reference 74 ps late instead of about 40 ps
-     - −0.3 to +0.3 UI
-   * - injection
-     - reference edges that make J rise (whole core, ``benches/injection/run.py``)
-     - −0.20 to +0.45 UI
-     - −0.3 to +0.3 UI
-   * - outbuf
-     - duty of ckp / ckn at 4.0 GHz, stand-in ring of txc_stage
-     - 50.66 / 49.39 %
-     - 50 ±2 %
-   * - outbuf
-     - power at 4.0 GHz
-     - 72.7 µW
-     - ≤ 0.2 mW
-   * - duty
-     - duty of ckp / ckn in the whole core at bands 40, 27 and 17 (3.29, 3.87, 4.23 GHz)
-     - 50.5–50.6 / 49.6 %
-     - 50 ±5 % under mismatch
 
-5 Closed loop
--------------
+At tt the 3.5 GHz sweep counted one stall (A rising more than 0.75 UI after the open) and one runt, the 4.5 GHz sweep two runts, and the longest time-out was 0.92 UI in the 4.5 GHz mode. Early references from −0.2 UI were injected but with a delay more than 5 ps from the centre's, which the capture rule does not count. noedge was not flagged after a time-out in any sweep, because the detector's noedge flip-flop is transparent while J is high and follows the time-out flag as it recovers. These are listed in ``signoff/pending``.
 
-The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop`` at tt) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine and band bits leave the logic through dac_bridges into kit BUFx2_ASAP7_75t_R cells, and each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
+5 Divider
+---------
 
-The run first times the deck free-running at code 512, steps the band toward 4.0 GHz until the next step would be one code or less (at most four runs), keeps the band nearest 4.0 GHz, and times code 640 there for the gain. A longer free run at the preset code places the reference, and corrects the preset once if it is off by more than one code. Tracking then starts with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The run pauses every five cycles after the fortieth and stops once 40 locked cycles are seen, at most 80.
-
-The table gives the lock run at tt (``make loop``, run folder ``build/loop/tt``) and the two records taken with it. The per-cycle table of the run is ``cycles.csv`` in its folder, and ``doc/plots/lock_transient.png`` plots it.
+The divider bench (``benches/div/div.py``, run as the blocks bench's div part) drives ``txc_div`` through 100 Ω with 25 ps edges, the next ring stage, a band-0 bank and the wire loads on its clock. In each mode a chirp rises 4 % a reference period from 0.9 times the corner's goal, and a second run at the mode frequency cuts the high phase after tc's launch edge to 0.21, 0.19 down to 0.05 UI, one cut a reference period, as an early injection does. The table gives the worst mode at each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 15 15 15 15
 
-   * - Figure (tt, 4.0 GHz mode)
-     - Value
-     - Limit or budget
-   * - Band chosen; fine preset from the free runs
-     - 25; 655
-     -
-   * - Free-running frequency at the preset
-     - 4.00003 GHz
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - Highest clock counted right in every mode (a lower bound: no miscount up to the chirp's top)
+     - @tt.div_fmax_ghz@ GHz
+     - @ss.div_fmax_ghz@ GHz
+     - @ff.div_fmax_ghz@ GHz
+     - ring's band 0 at full code
+   * - Shortest cut phase counted right
+     - @tt.div_min_phase_ui@ UI
+     - @ss.div_min_phase_ui@ UI
+     - @ff.div_min_phase_ui@ UI
+     - 0.15 UI
+   * - Margin, 0.15 UI less the shortest cut phase
+     - @tt.div_margin_ui@ UI
+     - @ss.div_margin_ui@ UI
+     - @ff.div_margin_ui@ UI
+     - > 0
+
+tc rises 0.24 UI after ck at ss in the 4.5 GHz mode (0.18 at tt, 0.14 at ff) and is settled at least 0.41 UI before A falls, against 0.1 UI. The counter restarts in exactly 14, 16 and 18 clock edges after hold falls at every corner.
+
+6 Closed loop at every corner
+-----------------------------
+
+The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop CORNER=c``) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine bits leave the logic through dac_bridges into kit BUFx2_ASAP7_75t_R cells, and the band bits, which never move during a run, come from static 1 kΩ sources. Each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
+
+The bench first times the deck free-running at code 512, steps the band toward 4.0 GHz (at most four runs), keeps the band nearest 4.0 GHz and times code 640 there for the gain. A longer free run at the preset code places the reference. The lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 20 cycles. The table gives both at each corner in the 4.0 GHz mode (``loop.py --corner c``, run folders ``/tmp/loop/c``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (loop bench)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Band; fine preset; free-running frequency at the preset
+     - 36; 560; 3.99996 GHz
+     - 17; 522; 4.00016 GHz
+     - 71; 493; 3.99975 GHz
      -
    * - Fine gain
-     - 105 ppm per code
-     - about 100 ppm
+     - 137.5 ppm per code
+     - 119.6 ppm per code
+     - 155.9 ppm per code
+     -
    * - Lock time from tracking start (lock_ns)
+     - 40 ns
+     - not locked
      - 80 ns
      - ≤ 120 ns
    * - Locked cycles held (locked_cycles)
      - 40
+     - 0
+     - 40
      - ≥ 40
    * - Cycles run
+     - 50
+     - 80
      - 60
      - ≤ 80
-   * - Preset error, start code minus final mean
-     - −9.4 LSB
-     -
-   * - Limit cycle of the fine code in hold
-     - 664 / 665
-     - ±2 LSB
-   * - Worst A-to-J error in the held cycles
-     - −3.6 ps
-     - ±5 ps
-   * - Reference spur from ckp over the 40 held cycles
-     - −37.8 dBc
+   * - Reference spur from ckp (spur_dbc)
+     - −40.0 dBc
+     - −42.5 dBc, not locked
+     - −32.1 dBc
      - ≤ −35 dBc (stretch −41)
+   * - Closed-loop delta, settled code less the injection-off code, times gain and T_ref (delta_closed_ps)
+     - +2.42 ps
+     - −5.06 ps
+     - +6.38 ps
+     - abs ≤ 3.9 ps for −35 dBc at 4.5 GHz
+   * - Preset error, start code less final mean
+     - −4.5 LSB
+     - +10.9 LSB
+     - −10.6 LSB
+     -
    * - Power of the core, held window
-     - 0.32 mW
-     - ≤ 10 mW (4 mW budget)
-   * - Transistors in the deck (m-arrays once), of which kit buffers and loads 72
-     - 360
-     - 250
-   * - Mean time step, largest step 2.5 ps
+     - 0.47 mW
+     - 0.34 mW
+     - 0.66 mW
+     - ≤ 10 mW at tt (4 mW budget)
+   * - −1 % step: slips, missed injections (step_slips, step_missed)
+     - 0, 0
+     - 14 from cycle 3, 1
+     - 0, 0
+     - 0, 0
+   * - −1 % step: peak J-to-A error; code first and last
+     - 47.3 ps; 487 to 499
+     - 247 ps; 438 to 432
+     - 48.9 ps; 429 to 441
+     -
+   * - Transistors in the deck (m-arrays once)
+     - 355
+     - 355
+     - 355
+     - 250 planned
+   * - Mean time step, largest 2.5 ps
      - 2.48 ps
-     - 1.5 ps planned
-   * - CPU per 100 ns simulated, one thread, on a loaded machine
-     - 499 s
-     - 
-   * - CPU of the whole bench (free runs and lock run)
-     - 24.9 min
-     - 20 min for the lock run
+     - 2.48 ps
+     - 2.23 ps
+     -
+   * - CPU: calibration, lock run, step run, whole bench
+     - 2.5, 14.7, 7.3, 24.5 min
+     - 2.3, 21.0, 7.0, 30.3 min
+     - 2.0, 19.9, 9.5, 31.4 min
+     - 30 min a corner on two processes
 
-At ff the same bench (``make loop CORNER=ff``) chooses band 79, locks in 72 ns, holds 42 cycles with a spur of −37.3 dBc and draws 0.47 mW; its largest step falls to 1.8 ps after stalled steps, and its lock run takes about 30 CPU minutes. At ss band 0 runs at 3.71 GHz at mid code and the fine range cannot reach 4.0 GHz, so the bench stops before its lock run.
+The loop locks and holds at tt and ff. At ss the filter settles on a limit cycle of ±1 LSB about code 511, but A lies 6.7 to 8.4 ps from J in every cycle, outside the ±5 ps of a locked cycle, so no cycle counts as locked. The closed-loop delta moves from −5.1 ps at ss to +6.4 ps at ff: the detector's threshold, trimmed by 0.33 fF at tt, and the injection stage's skew from J and from A do not track the corner, and at ff the resulting sawtooth gives a spur of −32.1 dBc. In the ss step run the ring is 0.16 UI late every cycle, the close of an early reference takes 68 ps from the reference to J, so the injected edge corrects little, and at cycle 3 the reference arrives 0.45 UI early, before the window has opened. The ring then slips. These rows stand in ``signoff/pending`` with the cause. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
 
-The deck has 360 transistors against the 250 of the plan, mostly from the divider (86) and the kit buffers at the logic boundary (68). The lock run itself took about 20 minutes of CPU on a machine running seven other simulations, at the edge of its budget and under the 30 minutes at which the specification's two-run form takes over.
+.. image:: plots/lock_transient.png
 
-The preset misses the final code by about 9 LSB, although the free run at the preset meets 4.0 GHz within 0.1 LSB. The injected cycles therefore differ from free-running ones, as ``make injection`` also shows (A comes 16 to 18 ps later there), and the cause is not found yet. The loop removes the error in about 16 cycles.
+Two more runs at tt start from the same free runs (``make step-up`` and ``make refgap``, run folders ``build/step-up/tt`` and ``build/refgap/tt``). With the fine code moved by +1 % (+73 codes) the ring is 0.16 UI early every cycle, and the loop holds for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.9 ps, the code moving from 633 to 625 and 12.1 CPU minutes. With the reference's fourth edge left out of a locked run, the window times out in that cycle, but the ring does not come back: every later cycle counts 15 edges, with J 206 ps after A, because each reference now arrives later than the window can take it and the time-out holds the ring once a cycle. noedge stays low, so the filter keeps deciding. This run is listed in ``signoff/pending``.
 
-The DR-1 run (``make dr1``, ``loop.py --hold``) starts in lock at tt with the fine code moved by −1 % (−95 codes), so the ring is about 40 ps late every reference cycle, and runs 10 cycles. It fails: the first two windows take the reference, but the injected edge follows the reference about 50 ps late, because the reference arrives between J's fall and W's rise and the edge waits for W. By the third window the reference rises only 15 ps after p0, before J has fallen, the window's pending latch sees a reference that is already high and never sets, J stays high, and W then pulls p0 low by itself in every window without a decision. The loop is lost. The fix needs the reference taken on its rising edge only and a close that follows an early injected edge, and it is open (``signoff/pending``).
+The time step was compared once on the first-cut deck at tt with ``loop.py --maxstep 1p`` against ``loop.py --maxstep 2.5p`` (``make stepcompare``): the spur moved by 0.2 dB (−37.97 against −37.78 dBc) and the lock time by two reference cycles, while CPU per 100 ns fell from 1157 to 499 s, so the bench keeps 2.5 ps. At ff ngspice can stop with a time step too small where a breakpoint falls beside a d_cosim event; the bench then repeats that simulation with a largest step 10 % smaller, up to four times.
 
-The time step was compared once at tt with ``loop.py --maxstep 1p`` against ``loop.py --maxstep 2.5p``, the two commands of ``make stepcompare``, both with trapezoidal integration. The table gives the two runs.
+7 Crossings
+-----------
+
+``make crossings`` runs the blocks bench's ring, DAC, divider and window parts through ``signoff sim`` at ss and −40 °C, at ff, 105 °C and 0.665 V, at ss with rscale = cscale = 0.8 and at ff with rscale = cscale = 1.2, each in its own copy of the tracked files, and writes ``doc/crossings.rst`` with ``benches/crossings/crossings.py``. It is not part of CI.
+
+.. include:: crossings.rst
+
+@CROSSNOTE@
+
+8 CPU time
+----------
+
+The table gives the CPU minutes of the two corner benches, each on at most two ngspice processes of one thread, on a machine running about eight simulations at once.
 
 .. list-table::
    :header-rows: 1
 
-   * - Largest step
-     - Mean step
-     - Spur
-     - Lock
-     - Preset error
-     - CPU per 100 ns
-   * - 1 ps
-     - 1.00 ps
-     - −37.97 dBc
-     - 72 ns
-     - −8.5 LSB
-     - 1157 s
-   * - 2.5 ps
-     - 2.48 ps
-     - −37.78 dBc
-     - 80 ns
-     - −9.4 LSB
-     - 499 s
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - loop (free runs, lock run and step run)
+     - 24.5
+     - 30.3
+     - 31.4
+     - 25 + 12 min wall
+   * - blocks (ring, duty, DAC, detector, divider, window)
+     - @tt.cpu_minutes@
+     - @ss.cpu_minutes@
+     - @ff.cpu_minutes@
+     - 15 min wall on 2 workers
 
-The spur moves by 0.2 dB and the lock time by two reference cycles, so the bench uses 2.5 ps. At ff and 2.5 ps ngspice can stop with a time step too small where a breakpoint falls beside a d_cosim event; the bench then repeats that simulation with a largest step 10 % smaller, up to four times.
+The blocks bench took @tt.wall@ at tt with the divider and window benches in it, over its 15 minutes. Its window part alone runs both modes' band searches and sweeps in one worker. CI prints its own time on its last line.
 
-6 Integral filter
+9 Integral filter
 -----------------
 
 ``txc_filter`` runs on the received reference. The detector's decision from the window at edge n is captured at edge n+1, and the accumulator and the fine code move at edge n+2. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. KI is in units of 1/256 LSB per cycle; the loop bench uses 128 (0.5 LSB). After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step. ``tests/rtl/tb_filter.sv`` checks the ramp, the gear and its hold-off, the latency, noedge, saturation and unknowns after reset (``make test``).
 
-7 Lock detection rule
----------------------
+10 Lock detection rule
+----------------------
 
 The lock detector is not built yet. When it is, it must not sample fdiv's Gray count with a flip-flop whose edge has a fixed phase to fdiv's counting edge, because in lock that phase is set by two clock trees and the divider delay and can rest on the sampling edge, which reads 255 or 257 with no slip. The count is sampled on the reference edge half a reference period away from fdiv's locked counting edge, and that path is constrained at both timing corners.
 
-8 Open items
-------------
+11 Open items
+-------------
 
-Every row of the specification that is not met or not built, the four faults and the parts not built yet are listed in ``signoff/pending``, which CI prints. The design failures met so far are in ``doc/failures.rst`` and the review findings in ``doc/design_review.rst``.
+Every row of the specification that is not met or not built, the faults not planted and the parts not built yet are listed in ``signoff/pending``, which CI prints. The design failures met so far are in ``doc/failures.rst`` and the review findings in ``doc/design_review.rst``.

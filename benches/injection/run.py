@@ -24,14 +24,6 @@ OFFSETS = [round(-0.45 + 0.05 * k, 2) for k in range(19)]
 CAPTURE_TOL_UI = 0.02
 
 
-def set_params(deck, **values):
-    for name, value in values.items():
-        deck, count = re.subn(rf"(?m)^\.param {name}=\S+", f".param {name}={value}", deck)
-        if count != 1:
-            raise spicerun.SpiceError(f"no .param {name} in the deck")
-    return deck
-
-
 def simulate(deck, folder, corner, reuse=False):
     if reuse:
         return spicerun.measures((Path(folder) / "injection.log").read_text())
@@ -64,7 +56,7 @@ def main():
         shift = ta + x * ui - free["ref_ns"] * 1e-9
         if tdel + shift < 0:
             raise spicerun.SpiceError(f"reference delay below zero at x = {x}")
-        text = set_params(deck, inject=1, tdel=f"{tdel + shift:.6e}",
+        text = spicerun.set_params(deck, inject=1, tdel=f"{tdel + shift:.6e}",
                           tafree=f"{ta:.6e}", ui=f"{ui:.6e}", tstop=f"{ta + 1.4e-9:.6e}")
         return simulate(text, rundir / f"x{x:+.2f}", args.corner, args.reuse)
 

@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spicerun                                   # noqa: E402
 from model import measure                         # noqa: E402
+from model.mismatch import joined                 # noqa: E402
 
 # ── Settings ──────────────────────────────────────────────────────────────
 
@@ -172,17 +173,6 @@ def compile_rtl(rundir):
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0 or not vvp.exists():
         raise LoopError(f"iverilog failed:\n{proc.stdout}{proc.stderr}")
-
-
-def joined(text):
-    """SPICE lines with their '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
 
 
 def count_devices(rundir, deck):

@@ -1,15 +1,14 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  plot_corners.py        ring tuning curves at three corners
 # ════════════════════════════════════════════════════════════════════════════
-"""plot_corners.py PNG TT_CSV SS_CSV FF_CSV
+"""plot_corners.py PNG TT_PARAMS SS_PARAMS FF_PARAMS
 
-Reads the tuning.csv files that tuning.py writes and draws fine codes 0 and
-1023 of each corner against the band code.
+Reads the params.json tables that the blocks bench writes and draws fine
+codes 0, 512 and 1023 of each corner against the band code.
 """
 
-import csv
+import json
 import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -17,15 +16,18 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt                   # noqa: E402
 
 COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
+STYLES = {0: ":", 512: "-", 1023: "--"}
 
 
 def read(path):
+    with open(path) as handle:
+        data = json.load(handle)
     table = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            table.setdefault(int(row["code"]), []).append((int(row["band"]), float(row["f_ghz"])))
-    if not table:
-        raise SystemExit(f"plot_corners.py: no rows in {path}")
+    for point in data.get("ring") or []:
+        table.setdefault(int(point["code"]), []).append((int(point["band"]),
+                                                         float(point["f_hz"]) / 1e9))
+    if 512 not in table:
+        raise SystemExit(f"plot_corners.py: no ring points at code 512 in {path}")
     return {code: sorted(points) for code, points in table.items()}
 
 
@@ -36,17 +38,18 @@ def main(argv):
     fig, axis = plt.subplots(figsize=(6, 4))
     for corner, path in paths.items():
         table = read(path)
-        low, high = min(table), max(table)
-        for code, style in ((low, "--"), (high, "-")):
+        for code, style in STYLES.items():
+            if code not in table:
+                continue
             bands, freqs = zip(*table[code])
-            axis.plot(bands, freqs, style, marker="o", markersize=3, color=COLOURS[corner],
+            axis.plot(bands, freqs, style, marker="o", markersize=2, color=COLOURS[corner],
                       label=f"{corner}, fine {code}")
     axis.axhspan(3.5, 4.5, color="0.9")
     axis.set_yscale("log")
     axis.set_xlabel("band code")
     axis.set_ylabel("ring frequency (GHz)")
-    axis.set_title("ring tuning in the core at three corners (schematic)")
-    axis.legend(fontsize=7)
+    axis.set_title("ring in the core at three corners (schematic, blocks bench)", fontsize=9)
+    axis.legend(fontsize=6, ncol=3)
     axis.grid(alpha=0.3, which="both")
     fig.tight_layout()
     fig.savefig(png, dpi=90)

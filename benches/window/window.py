@@ -31,14 +31,6 @@ ABSENT = 9
 FINE = [round(100 - 0.02 + 0.005 * k, 3) for k in range(9)]
 
 
-def set_params(deck, **values):
-    for name, value in values.items():
-        deck, count = re.subn(rf"(?m)^\.param {name}=\S+", f".param {name}={value}", deck)
-        if count != 1:
-            raise spicerun.SpiceError(f"no .param {name} in the deck")
-    return deck
-
-
 def free_time(mode):
     """Free run up to the enable: start-up and two tc periods, since the
     deck times the windows from the last two tc rises."""
@@ -52,7 +44,7 @@ def sweep_deck(mode, band, offsets, free_only=False):
     cycles = 0 if free_only else len(offsets)
     # generous, since the deck ends with its last window whatever the ratio
     t_stop = free_time(mode) + (cycles + 3) * 1.3 * n_div / f_mode
-    deck = set_params(deck, band=band, code=CODE, ds1=ds1, ds0=ds0, nmode=n_div,
+    deck = spicerun.set_params(deck, band=band, code=CODE, ds1=ds1, ds0=ds0, nmode=n_div,
                       ftarget=f"{f_mode:.4g}", tfree=f"{free_time(mode):.4e}",
                       tstop=f"{t_stop:.4e}")
     words = " ".join(f"{x:g}" for x in offsets) if not free_only else str(ABSENT)
@@ -74,7 +66,7 @@ def simulate(deck, folder, corner):
         # a stalled time step is retried once with a shorter largest step
         if "TRAN" not in str(exc):
             raise
-        path.write_text(set_params(deck, maxstep="1.3p"))
+        path.write_text(spicerun.set_params(deck, maxstep="1.3p"))
         log = spicerun.run(path, folder)
     values = {}
     for match in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log):
