@@ -371,11 +371,7 @@ The time step was compared once on the first-cut deck at tt with ``loop.py --max
 7 Crossings
 -----------
 
-``make crossings`` runs the blocks bench's ring, DAC, divider and window parts through ``signoff sim`` at ss and −40 °C, at ff, 105 °C and 0.665 V, at ss with rscale = cscale = 0.8 and at ff with rscale = cscale = 1.2, each in its own copy of the tracked files, and writes ``doc/crossings.rst`` with ``benches/crossings/crossings.py``. It is not part of CI.
-
-.. include:: crossings.rst
-
-@CROSSNOTE@
+``make crossings`` runs the blocks bench's ring, DAC, divider and window parts through ``signoff sim`` at ss and −40 °C, at ff, 105 °C and 0.665 V, at ss with rscale = cscale = 0.8 and at ff with rscale = cscale = 1.2, each in its own copy of the tracked files, and writes ``doc/crossings.rst`` with ``benches/crossings/crossings.py``. It is not part of CI. On this revision the run was stopped before it finished, to leave the machine to the corner runs, so ``doc/crossings.rst`` is not written yet and the run is listed in ``signoff/pending``. The ring's coverage at the four crossings, from the ring bench, is in the second table of section 3: every crossing covers 3.5 to 4.5 GHz with band 0 at 6.72 GHz or more and band 127 at 2.25 GHz or less.
 
 8 CPU time
 ----------
