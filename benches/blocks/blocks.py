@@ -3,8 +3,8 @@
 # ════════════════════════════════════════════════════════════════════════════
 """blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta,div,window]
 
-The parts div and window call benches/div/div.py and benches/window/window.py
-in folders of the run folder.
+The parts div and window, not run by default, call benches/div/div.py and
+benches/window/window.py in folders of the run folder.
 
 Mismatch is a 10 mV threshold sigma per transistor (delvtrand), drawn per
 instance from seeds 1 to 16, 10 mV/sqrt(m) for an instance with m.
@@ -34,7 +34,9 @@ from model import blocks, measure, mismatch       # noqa: E402
 # ── Settings ──────────────────────────────────────────────────────────────
 
 PARTS         = ("ring", "duty", "dnl", "delta", "div", "window")
-DEFAULT_PARTS = PARTS
+# the divider and window benches take over half the bench's CPU, so the
+# signoff run leaves them to their own make targets
+DEFAULT_PARTS = ("ring", "duty", "dnl", "delta")
 F_REF         = 250e6
 F_MODE        = 4.0e9
 F_LOW         = 3.5e9
