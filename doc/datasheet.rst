@@ -77,7 +77,7 @@ Each ring node carries its stage's input, its band bank and 1 fF of route. Dummy
 3 Tuning and coverage
 ---------------------
 
-The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make blocks CORNER=c``) measures the ring inside ``txc_core`` with every tap load, the band and code bits stepped through 1 kΩ sources during one transient. A coarse pass times bands 0, 16, 32, 48, 64, 96 and 127, then every band that may lie within 3.5 to 4.5 GHz is timed at codes 0, 512 and 1023, and the band nearest 4.0 GHz is timed on both sides of every major carry for the model's table. The table gives the figures of the locked rows at each corner.
+The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make blocks CORNER=c``) measures the ring inside ``txc_core`` with every tap load, the band and code bits stepped through 1 kΩ sources during one transient. A coarse pass times bands 0, 16, 32, 48, 64, 96 and 127, then every band that may lie within 3.5 to 4.5 GHz is timed at codes 0, 512 and 1023, and the band nearest 4.0 GHz is timed on both sides of every major carry for the model's table. The table gives the figures of the locked rows at each corner: at tt and ff from one run with every part (``blocks.py --corner c --parts ring,duty,dnl,delta,div,window``, before the duty steps were lengthened by a third), at ss from the signoff run of CI (ring, duty, DAC and detector parts).
 
 .. list-table::
    :header-rows: 1
@@ -89,64 +89,64 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
      - ff
      - Limit
    * - Slowest band, fine 0 (ring_fmin_ghz)
-     - @tt.ring_fmin_ghz@ GHz
-     - @ss.ring_fmin_ghz@ GHz
-     - @ff.ring_fmin_ghz@ GHz
+     - 1.56 GHz
+     - 1.02 GHz
+     - 2.47 GHz
      - ≤ 3.5 GHz
    * - Band 0, fine 1023 (ring_fmax_ghz)
-     - @tt.ring_fmax_ghz@ GHz
-     - @ss.ring_fmax_ghz@ GHz
-     - @ff.ring_fmax_ghz@ GHz
+     - 8.48 GHz
+     - 6.61 GHz
+     - 10.71 GHz
      - ≥ 4.5 GHz (4.72 designed)
    * - Bands in use, 3.5 to 4.5 GHz
-     - @tt.bands_in_use_low@ to @tt.bands_in_use_high@
-     - @ss.bands_in_use_low@ to @ss.bands_in_use_high@
-     - @ff.bands_in_use_low@ to @ff.bands_in_use_high@
+     - 24 to 50
+     - 10 to 25
+     - 50 to 97
      -
    * - Least overlap of adjacent bands in use (band_overlap_pct)
-     - @tt.band_overlap_pct@ %
-     - @ss.band_overlap_pct@ %
-     - @ff.band_overlap_pct@ %
+     - 87.1 %
+     - 76.0 %
+     - 93.3 %
      - ≥ 25 % (50 % designed)
    * - Smaller fine span about mid, worst band in use (fine_span_pct)
-     - @tt.fine_span_pct@ %
-     - @ss.fine_span_pct@ %
-     - @ff.fine_span_pct@ %
+     - 6.5 %
+     - 5.4 %
+     - 7.4 %
      - ≥ 3 % (4 % designed)
    * - Band 32 at fine 512
-     - @tt.ring_b32_c512_ghz@ GHz
-     - @ss.ring_b32_c512_ghz@ GHz
-     - @ff.ring_b32_c512_ghz@ GHz
+     - 4.22 GHz
+     - 2.96 GHz
+     - 6.03 GHz
      -
    * - Lowest and highest duty over 16 seeds at three bands (duty_min_pct, duty_max_pct)
-     - @tt.duty_min_pct@ to @tt.duty_max_pct@ %
-     - @ss.duty_min_pct@ to @ss.duty_max_pct@ %
-     - @ff.duty_min_pct@ to @ff.duty_max_pct@ %
+     - 49.1 to 52.5 %
+     - 49.6 to 54.2 %
+     - 48.6 to 51.1 %
      - 45 to 55 %
    * - Duty sigma over the seeds
-     - @tt.duty_sigma_pct@ %
-     - @ss.duty_sigma_pct@ %
-     - @ff.duty_sigma_pct@ %
+     - 0.8 %
+     - 1.1 %
+     - 0.6 %
      - ≤ 0.8 %
    * - Largest fine DAC DNL at the four major carries over 16 seeds (dac_dnl_lsb)
-     - @tt.dac_dnl_lsb@ LSB
-     - @ss.dac_dnl_lsb@ LSB
-     - @ff.dac_dnl_lsb@ LSB
+     - 0.09 LSB
+     - 0.11 LSB
+     - 0.08 LSB
      - ≤ 1 LSB
    * - Detector delta over 16 seeds, least and most
-     - @tt.delta_min_ps@ to @tt.delta_max_ps@ ps
-     - @ss.delta_min_ps@ to @ss.delta_max_ps@ ps
-     - @ff.delta_min_ps@ to @ff.delta_max_ps@ ps
+     - +0.35 to +1.98 ps
+     - −1.27 to +1.24 ps
+     - +1.27 to +2.42 ps
      - abs ≤ 1 ps nominal
    * - Detector delta sigma
-     - @tt.delta_sigma_ps@ ps
-     - @ss.delta_sigma_ps@ ps
-     - @ff.delta_sigma_ps@ ps
+     - 0.48 ps
+     - 0.70 ps
+     - 0.34 ps
      - ≤ 0.8 ps
    * - CPU of the bench, two workers (cpu_minutes)
-     - @tt.cpu_minutes@ min
-     - @ss.cpu_minutes@ min
-     - @ff.cpu_minutes@ min
+     - 49.1 min
+     - 19.9 min, no divider or window part
+     - 78.2 min
      - 15 min a corner wall time
 
 Mismatch is a 10 mV threshold sigma on every transistor, delvtrand drawn per instance from seeds 1 to 16, and 10 mV/√m for an instance with m. The ring bench (``benches/ring/tuning.py``) gave the coverage at the crossings below on the ring of this revision before the injection stage's J and W devices were resized (``tuning.py --corner c --at ... --bands 0,127 --codes 0,512,1023``). The table gives band 0 at full code, band 127 at code 0 and the coarse range at code 512, in GHz.
@@ -214,32 +214,37 @@ The window sweep (``benches/window/window.py``, run as the blocks bench's window
      - ff
      - Budget
    * - Capture range (capture_lo_ui to capture_hi_ui)
-     - @tt.window_capture_lo_ui@ to @tt.window_capture_hi_ui@ UI
-     - @ss.window_capture_lo_ui@ to @ss.window_capture_hi_ui@ UI
-     - @ff.window_capture_lo_ui@ to @ff.window_capture_hi_ui@ UI
+     - −0.04 to +0.50 UI
+     - −0.09 to +0.50 UI
+     - −0.04 to +0.40 UI
      - −0.35 to +0.3 UI
-   * - Shortest time-out after A (timeout_ui)
-     - @tt.window_timeout_ui@ UI
-     - @ss.window_timeout_ui@ UI
-     - @ff.window_timeout_ui@ UI
+   * - Time-out after A, shortest and longest (timeout_ui, timeout_max_ui)
+     - 0.73 to 0.92 UI
+     - 0.99 to 1.29 UI
+     - 0.50 to 0.64 UI
      - 0.3 to 0.8 UI
+   * - Runts and stalls over both sweeps
+     - 3, 1
+     - 4, 0
+     - 5, 1
+     - none
    * - Windows per reference period, farthest from one
-     - @tt.window_windows_per_ref@
-     - @ss.window_windows_per_ref@
-     - @ff.window_windows_per_ref@
+     - 1
+     - 1
+     - 1
      - 1
    * - Narrowest pulse on out (min_pulse_ps)
-     - @tt.window_min_pulse_ps@ ps
-     - @ss.window_min_pulse_ps@ ps
-     - @ff.window_min_pulse_ps@ ps
+     - 65.5 ps
+     - 95.0 ps
+     - 49.8 ps
      - no runt
    * - Slope of the injected edge against the offset about zero (g_slope)
-     - @tt.window_g_slope@
-     - @ss.window_g_slope@
-     - @ff.window_g_slope@
+     - 0.90
+     - 0.93
+     - 0.80
      -
 
-At tt the 3.5 GHz sweep counted one stall (A rising more than 0.75 UI after the open) and one runt, the 4.5 GHz sweep two runts, and the longest time-out was 0.92 UI in the 4.5 GHz mode. Early references from −0.2 UI were injected but with a delay more than 5 ps from the centre's, which the capture rule does not count. noedge was not flagged after a time-out in any sweep, because the detector's noedge flip-flop is transparent while J is high and follows the time-out flag as it recovers. These are listed in ``signoff/pending``.
+The window sweeps were run by the blocks bench with every part (``blocks.py --corner c``) at tt and ff, and at ss by a first blocks run that stopped later in its duty part. The window misses its budgets on this ring: early references from −0.2 UI are injected, but with a delay more than 5 ps from the centre's, which the capture rule does not count, so the capture range starts near −0.04 UI at tt and ff. The time-out follows rscale·cscale through its designed capacitor, so it runs from 0.50 UI at ff to 1.29 UI at ss. Runts on out and a stall (A rising more than 0.75 UI after the open) appear for early references. noedge was not flagged after a time-out in any sweep, because the detector's noedge flip-flop is transparent while J is high and follows the time-out flag as it recovers. These are listed in ``signoff/pending``. The signoff run of the blocks bench leaves the window and divider parts out for time (``make blocks PARTS=ring,duty,dnl,delta,div,window`` runs them).
 
 5 Divider
 ---------
@@ -256,19 +261,19 @@ The divider bench (``benches/div/div.py``, run as the blocks bench's div part) d
      - ff
      - Budget
    * - Highest clock counted right in every mode (a lower bound: no miscount up to the chirp's top)
-     - @tt.div_fmax_ghz@ GHz
-     - @ss.div_fmax_ghz@ GHz
-     - @ff.div_fmax_ghz@ GHz
+     - 11.09 GHz
+     - 8.31 GHz
+     - 14.55 GHz
      - ring's band 0 at full code
    * - Shortest cut phase counted right
-     - @tt.div_min_phase_ui@ UI
-     - @ss.div_min_phase_ui@ UI
-     - @ff.div_min_phase_ui@ UI
+     - 0.07 UI
+     - 0.07 UI
+     - 0.05 UI
      - 0.15 UI
    * - Margin, 0.15 UI less the shortest cut phase
-     - @tt.div_margin_ui@ UI
-     - @ss.div_margin_ui@ UI
-     - @ff.div_margin_ui@ UI
+     - 0.08 UI
+     - 0.08 UI
+     - 0.10 UI
      - > 0
 
 tc rises 0.24 UI after ck at ss in the 4.5 GHz mode (0.18 at tt, 0.14 at ff) and is settled at least 0.41 UI before A falls, against 0.1 UI. The counter restarts in exactly 14, 16 and 18 clock edges after hold falls at every corner.
@@ -392,12 +397,12 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
      - 31.4
      - 25 + 12 min wall
    * - blocks (ring, duty, DAC, detector, divider, window)
-     - @tt.cpu_minutes@
-     - @ss.cpu_minutes@
-     - @ff.cpu_minutes@
+     - 49.1
+     - 19.9 (no divider or window part)
+     - 78.2
      - 15 min wall on 2 workers
 
-The blocks bench took @tt.wall@ at tt with the divider and window benches in it, over its 15 minutes. Its window part alone runs both modes' band searches and sweeps in one worker. CI prints its own time on its last line.
+The blocks bench took 33 minutes wall at tt and 63 at ff with the divider and window benches in it, over its 15 minutes, on a machine running about twelve simulations. Its window part alone runs both modes' band searches and sweeps in one worker, so the signoff run leaves the divider and window parts to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. One run of ``.ci/run`` on a clean clone with an empty HOME took 30 min 46 s on 8 cores, with the loop and blocks benches at the three corners side by side, and ended SIGNOFF OPEN with fault_circuit caught.
 
 9 Integral filter
 -----------------

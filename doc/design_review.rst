@@ -113,7 +113,7 @@ The plan was reviewed before design work by reading it against the specification
      - The J time-out does not follow the ring.
      - serious
      - The time-out is a discharge through a device on the ring's vbn, started as A rises.
-     - The window sweep prints timeout_ui and timeout_max_ui in both extreme modes at every corner. The gates after the discharge do not follow the bias, so the spread over corners is still listed in ``signoff/pending``.
+     - The window sweep prints timeout_ui and timeout_max_ui in both extreme modes at every corner: 0.50 UI at ff to 1.29 UI at ss, because the discharged capacitor is a designed one and follows rscale·cscale. Listed in ``signoff/pending``.
    * - DR-20
      - The divider's clock in lock was not covered.
      - serious

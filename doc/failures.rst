@@ -147,6 +147,9 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - noedge is never flagged after a time-out
      - The noedge flop is transparent while j is high and follows timely, which recovers 50 ps after j rises.
      - Open: a flag latched in the window until the next open.
+   * - The time-out ran from 0.50 UI at ff to 1.29 UI at ss (window sweeps of the blocks bench)
+     - The time-out discharges a designed capacitor, {cscale*0.6f}, through a device on vbn, so it goes as rscale·cscale.
+     - Open: a load of gate capacitance, which follows the ring's own devices.
    * - Early capture ends at −0.25 to −0.30 UI against −0.35 UI
      - J falls 27 ps after A falls, and an early reference's close fights the open stack, so j rises 39 ps after the reference instead of 17 ps (tt) and 68 ps at ss.
      - Open: cut the open stack once op is high and strengthen the close; at ss this loses the −1 % step run at cycle 3.

@@ -16,23 +16,23 @@ This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from �
 
 ## Results
 
-The table below gives the figures measured so far, from the schematic (transistors), at each corner. Every figure comes from the benches that sign-off runs: the blocks bench (`benches/blocks/blocks.py`, `make blocks CORNER=c`) and the loop bench (`benches/loop/loop.py`, `make loop CORNER=c`), run once at each corner on this revision. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The table below gives the figures measured so far, from the schematic (transistors), at each corner. Every figure comes from the benches that sign-off runs: the blocks bench (`benches/blocks/blocks.py`, `make blocks CORNER=c`) and the loop bench (`benches/loop/loop.py`, `make loop CORNER=c`). The loop figures are from one run at each corner on this revision, the blocks figures at tt and ff from one run with every part (`blocks.py --corner c --parts ring,duty,dnl,delta,div,window`, before its duty steps were lengthened), and the blocks figures at ss from the signoff run of CI, which leaves out the divider and window parts. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Slowest band, fine 0 | @tt.ring_fmin_ghz@ GHz | @ss.ring_fmin_ghz@ GHz | @ff.ring_fmin_ghz@ GHz | ≤ 3.5 GHz | blocks |
-| Band 0, full fine code | @tt.ring_fmax_ghz@ GHz | @ss.ring_fmax_ghz@ GHz | @ff.ring_fmax_ghz@ GHz | ≥ 4.5 GHz | blocks |
-| Least adjacent band overlap, 3.5 to 4.5 GHz | @tt.band_overlap_pct@ % | @ss.band_overlap_pct@ % | @ff.band_overlap_pct@ % | ≥ 25 % | blocks |
-| Smaller fine span about mid | @tt.fine_span_pct@ % | @ss.fine_span_pct@ % | @ff.fine_span_pct@ % | ≥ 3 % | blocks |
-| Duty over 16 seeds at three bands | @tt.duty_min_pct@ to @tt.duty_max_pct@ % | @ss.duty_min_pct@ to @ss.duty_max_pct@ % | @ff.duty_min_pct@ to @ff.duty_max_pct@ % | 45 to 55 % | blocks |
-| Fine DAC DNL at the major carries, 16 seeds | @tt.dac_dnl_lsb@ LSB | @ss.dac_dnl_lsb@ LSB | @ff.dac_dnl_lsb@ LSB | ≤ 1 LSB | blocks, dac |
+| Slowest band, fine 0 | 1.56 GHz | 1.02 GHz | 2.47 GHz | ≤ 3.5 GHz | blocks |
+| Band 0, full fine code | 8.48 GHz | 6.61 GHz | 10.71 GHz | ≥ 4.5 GHz | blocks |
+| Least adjacent band overlap, 3.5 to 4.5 GHz | 87.1 % | 76.0 % | 93.3 % | ≥ 25 % | blocks |
+| Smaller fine span about mid | 6.5 % | 5.4 % | 7.4 % | ≥ 3 % | blocks |
+| Duty over 16 seeds at three bands | 49.1 to 52.5 % | 49.6 to 54.2 % | 48.6 to 51.1 % | 45 to 55 % | blocks |
+| Fine DAC DNL at the major carries, 16 seeds | 0.09 LSB | 0.11 LSB | 0.08 LSB | ≤ 1 LSB | blocks, dac |
 | Lock from tracking start, 0.2 UI phase error | 40 ns | not locked | 80 ns | ≤ 120 ns | loop |
 | Locked cycles held | 40 | 0 | 40 | ≥ 40 | loop |
 | Reference spur | −40.0 dBc | −42.5 dBc (not locked) | −32.1 dBc | ≤ −35 dBc | loop |
 | Closed-loop delta | +2.42 ps | −5.06 ps | +6.38 ps | | loop |
 | −1 % step: slips, missed injections | 0, 0 | 14, 1 | 0, 0 | 0, 0 | loop |
 | Supply power of the core | 0.47 mW | 0.34 mW | 0.66 mW | ≤ 10 mW at tt | loop |
-| CPU minutes, loop and blocks benches | 24.5, @tt.cpu_minutes@ | 30.3, @ss.cpu_minutes@ | 31.4, @ff.cpu_minutes@ | | loop, blocks |
+| CPU minutes, loop and blocks benches | 24.5, 49.1 | 30.3, 19.9 (no divider or window part) | 31.4, 78.2 | | loop, blocks |
 
 At ss the loop settles on a ±1 LSB limit cycle, but A lies 6.7 to 8.4 ps from J, outside the ±5 ps of a locked cycle, and at ff the closed-loop delta of 6.4 ps gives a −32.1 dBc spur: the detector's threshold and the injection stage's skew do not track the corner. `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
 
