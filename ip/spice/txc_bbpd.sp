@@ -34,20 +34,25 @@ Npk2  qb     q    vdd  vdd  pmos_rvt l=20n nfin=1     $ keeper
 Nk2   qb     q    vss  vss  nmos_rvt l=40n nfin=1     $ keeper, as above
 
 * ────────────────────────────────────────────────────────────────────────────
-*  noedge, single-phase flip-flop sampling timely on the rising j
+*  noedge, flag set by the time-out, cleared at the next open
 * ────────────────────────────────────────────────────────────────────────────
-Npw1  e1     timely vdd  vdd  pmos_rvt l=20n nfin=2     $ timely falls shortly before j rises
-Npw2  ex     j    e1   vdd  pmos_rvt l=20n nfin=2     $ as above
-Nw1   ex     timely vss  vss  nmos_rvt l=20n nfin=1     $ minimum
-Nrx   ex     rst  vss  vss  nmos_rvt l=20n nfin=1     $ reset, clears noedge through ey while j is high
-Npy1  ey     j    vdd  vdd  pmos_rvt l=20n nfin=1     $ minimum
-Npy2  ey     ex   vdd  vdd  pmos_rvt l=20n nfin=1     $ makes ey static while j is high, so that a reset holds
-Ny1   ey     ex   e2   vss  nmos_rvt l=20n nfin=1     $ minimum
-Ny2   e2     j    vss  vss  nmos_rvt l=20n nfin=1     $ minimum
-Npn1  noedge ey   vdd  vdd  pmos_rvt l=20n nfin=1     $ minimum
-Nn1   noedge j    e4   vss  nmos_rvt l=20n nfin=1     $ minimum
-Nn2   e4     ey   vss  vss  nmos_rvt l=20n nfin=1     $ minimum
-Nn3   noedge rst  vss  vss  nmos_rvt l=20n nfin=1     $ reset while j is low
+* timely falls only when the time-out fires, before j rises, and it recovers
+* about 50 ps after j rises. A flop on the rising j would race that recovery,
+* so the flag is a static latch set while timely is low and cleared while j
+* is low with timely high. It then holds from before the decision until the
+* next window opens.
+Npj   jb     j      vdd  vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nj1   jb     j      vss  vss  nmos_rvt l=20n nfin=1   $ minimum
+Npst  fl     timely vdd  vdd  pmos_rvt l=20n nfin=2   $ set, overrides the long keeper nmos
+Nc1   fl     jb     c2   vss  nmos_rvt l=20n nfin=2   $ clear as the window opens
+Nc2   c2     timely vss  vss  nmos_rvt l=20n nfin=2   $ off while the time-out sets the flag
+Nrx   fl     rst    vss  vss  nmos_rvt l=20n nfin=2   $ reset, over the keeper pmos
+Npf   flb    fl     vdd  vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nf1   flb    fl     vss  vss  nmos_rvt l=20n nfin=1   $ minimum
+Npk3  fl     flb    vdd  vdd  pmos_rvt l=40n nfin=1   $ keeper, long so that clear and reset win
+Nk3   fl     flb    vss  vss  nmos_rvt l=40n nfin=1   $ keeper, long so that the set device wins
+Npn1  noedge flb    vdd  vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nn1   noedge flb    vss  vss  nmos_rvt l=20n nfin=1   $ minimum
 
 * local wiring
 Ct    t      vss  {wire*0.15f}
@@ -56,9 +61,8 @@ Cd2   d2     vss  {wire*0.15f}
 Co1   o1     vss  {wire*0.15f}
 Co2   o2     vss  {wire*0.15f}
 Cqb   qb     vss  {wire*0.15f}
-Ce1   e1     vss  {wire*0.15f}
-Cex   ex     vss  {wire*0.15f}
-Cey   ey     vss  {wire*0.15f}
-Ce2   e2     vss  {wire*0.15f}
-Ce4   e4     vss  {wire*0.15f}
+Cjb   jb     vss  {wire*0.15f}
+Cfl   fl     vss  {wire*0.15f}
+Cc2   c2     vss  {wire*0.15f}
+Cflb  flb    vss  {wire*0.15f}
 .ends txc_bbpd
