@@ -18,7 +18,7 @@ import spicerun                                   # noqa: E402
 
 MODES = {"3.5": (0, 0, 14, 3.5e9), "4.0": (0, 1, 16, 4.0e9), "4.5": (1, 0, 18, 4.5e9)}
 BAND_START = {"3.5": 44, "4.0": 36, "4.5": 29}
-BAND_SHIFT = {"tt": 0, "ss": -17, "ff": 18}
+BAND_SHIFT = {"tt": 0, "ss": -17, "ff": 22}
 BAND_C0 = 33.0               # fixed ring load in band steps, core at tt
 FREQ_TOL = 0.03              # band accepted within this share of the mode
 CODE = 512

@@ -31,13 +31,16 @@ Nyb  armb   arm    vss    vss  nmos_rvt l=20n nfin=2   $ drives the two open sta
 * ────────────────────────────────────────────────────────────────────────────
 * armb is settled before a falls, so a alone times the open, one gate
 * ahead of j.
-Noa  o1     a      vdd    vdd  pmos_lvt l=20n nfin=4   $ a load, lvt so that j falls soon after a
-Nob  op     armb   o1     vdd  pmos_lvt l=20n nfin=4   $ as above
+Noa  o1     a      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that j falls soon after a, wide for the third device
+Nob  o2     armb   o1     vdd  pmos_lvt l=20n nfin=6   $ as above
+Noc  op     jx     o2     vdd  pmos_lvt l=20n nfin=6   $ lets go two gates after the open, so that an early reference does not fight it
 Nka  op     jo     vdd    vdd  pmos_rvt l=40n nfin=1   $ keeper, weaker than the open and the close
 Nkb  op     jo     vss    vss  nmos_rvt l=40n nfin=1   $ as above
 Nqa  jo     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nqb  jo     op     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nqc  jo     inj_en vdd    vdd  pmos_rvt l=20n nfin=2   $ inj_en low closes the window, also at power-up
+Nza  jx     jo     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nzb  jx     jo     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nja  j      op     vdd    vdd  pmos_rvt l=20n nfin=6   $ the injected edge, about 26 fins on j
 Njb  j      op     vss    vss  nmos_lvt l=20n nfin=6   $ as above, lvt so that j falls before w rises
 
@@ -83,7 +86,9 @@ Nwo  w      a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 * The ring and the divider stand still while j waits, so the time-out is a
 * starved discharge of tm. It starts as a rises in an open window, or, three
 * times slower, as j rises while w is still high, which frees a ring that
-* stopped with w high.
+* stopped with w high. The load on tm is gate capacitance, since a designed
+* capacitor would add cscale to the rscale of the bias current and spread
+* the time-out in UI over the corners.
 Nma  m1     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ recharge once closed
 Nmb  tm     w      m1     vdd  pmos_rvt l=20n nfin=1   $ as above
 Nmc  tm     a      m2     vss  nmos_rvt l=20n nfin=1   $ a load, minimum
@@ -93,7 +98,7 @@ Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=1   $ starved, two in series
 Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ as above
-Ctm  tm     vss    {cscale*0.6f}
+Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=3   $ gate load, not a designed capacitor, so the time-out follows the ring current and not cscale
 
 * hold keeps j low until the reference edge
 Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
@@ -118,6 +123,8 @@ Cx2     x2     vss  {wire*0.15f}
 Carm    arm    vss  {wire*0.15f}
 Carmb   armb   vss  {wire*0.15f}
 Co1     o1     vss  {wire*0.15f}
+Co2     o2     vss  {wire*0.15f}
+Cjx     jx     vss  {wire*0.15f}
 Cop     op     vss  {wire*0.15f}
 Cjo     jo     vss  {wire*0.15f}
 Cra     ra     vss  {wire*0.15f}
