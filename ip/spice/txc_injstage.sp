@@ -14,7 +14,7 @@ Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=4        $ strong enough that w ris
 
 * pull-down
 Nna  out  a    x    vss  nmos_rvt l=20n nfin=2 m=32   $ ring input, rvt in 2-fin units so the detector can copy one unit, 64 fins for the series device
-Nnw  out  w    x    vss  nmos_rvt l=20n nfin=8        $ the early injected edge
+Nnw  out  w    x    vss  nmos_rvt l=20n nfin=20       $ the early injected edge, near the a array behind the j device so that early and late references are injected alike
 Nnj  x    j    xn   vss  nmos_rvt l=20n nfin=16       $ wide so the series gate adds little to the delay from a
 
 * local wiring

@@ -75,8 +75,8 @@ Nwd  wb     timely vdd    vdd  pmos_rvt l=20n nfin=1   $ closes w when a never r
 Nwe  wb     inj_en vdd    vdd  pmos_rvt l=20n nfin=1   $ inj_en low clears w
 
 * a in the w driver closes w within a gate of a rising
-Nwp  w2     a      vdd    vdd  pmos_lvt l=20n nfin=4   $ a load, lvt so that w rises soon after out
-Nwq  w      wb     w2     vdd  pmos_lvt l=20n nfin=6   $ drives about 18 fins of w gates
+Nwp  w2     a      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that w rises soon after out
+Nwq  w      wb     w2     vdd  pmos_lvt l=20n nfin=10  $ drives about 40 fins of w gates
 Nwn  w      wb     vss    vss  nmos_rvt l=20n nfin=2   $ as above
 Nwo  w      a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 
@@ -98,7 +98,7 @@ Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=1   $ starved, two in series
 Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ as above
-Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=3   $ gate load, not a designed capacitor, so the time-out follows the ring current and not cscale
+Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=5   $ gate load, not a designed capacitor, so the time-out follows the ring current and not cscale
 
 * hold keeps j low until the reference edge
 Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
