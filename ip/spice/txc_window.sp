@@ -98,7 +98,7 @@ Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=1   $ starved, two in series
 Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ as above
-Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=5   $ gate load, not a designed capacitor, so the time-out follows the ring current and not cscale
+Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4   $ gate load, not a designed capacitor, so the time-out follows the ring current and not cscale
 
 * hold keeps j low until the reference edge
 Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
