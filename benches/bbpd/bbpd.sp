@@ -6,19 +6,16 @@ detector threshold and injection stage skew
 .include cells.spice
 .options method=trap
 
-.param ibias = 20u
-.param cnode = 2.6f
+.param cnode = 20f
+.csparam half = {vdd/2}
 .param tda = 1n
 .param tdj = 1n
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Supplies and stand-in bias
+*  Supplies and the ring's own bias, each node loaded as a ring node at 4 GHz
 * ────────────────────────────────────────────────────────────────────────────
 vdd   vdd  0  {vdd}
-ibn   vdd  vbn {ibias}
-nbn   vbn  vbn  0    0    nmos_rvt l=40n nfin=2 m=2
-nmp   vbp  vbn  0    0    nmos_rvt l=40n nfin=2 m=2
-nbp   vbp  vbp  vdd  vdd  pmos_rvt l=40n nfin=2 m=2
+xbias vdd vbn vbp vdd 0 txc_bias
 vhi   hi   0  {vdd}
 vlo   lo   0  0
 
@@ -73,18 +70,18 @@ repeat 24
   alterparam tda = $mid
   reset
   run
-  meas tran tam when v(a)=0.35 rise=1
-  meas tran tjm when v(j)=0.35 rise=1
+  meas tran tam when v(a)=$&half rise=1
+  meas tran tjm when v(j)=$&half rise=1
   meas tran qend find v(q) at=1.9n
   let skew = tjm - tam
-  if qend > 0.35
-    meas tran tq when v(q)=0.35 rise=1
+  if qend > $&half
+    meas tran tq when v(q)=$&half rise=1
     let tres = (tq - tjm)*1e12
     set skew_early = "$&skew"
     set tres_early = "$&tres"
     set lo_td = $mid
   else
-    meas tran to2 when v(xpd.o2)=0.35 fall=1
+    meas tran to2 when v(xpd.o2)=$&half fall=1
     let tres = (to2 - tjm)*1e12
     set skew_late = "$&skew"
     set tres_late = "$&tres"
@@ -102,12 +99,12 @@ set mid = "$&mid"
 alterparam tda = $mid
 reset
 run
-meas tran ta when v(a)=0.35 rise=1
-meas tran tj when v(j)=0.35 rise=1
+meas tran ta when v(a)=$&half rise=1
+meas tran tj when v(j)=$&half rise=1
 meas tran j_rise_ps trig v(j) val=0.14 rise=1 targ v(j) val=0.56 rise=1
 meas tran a_rise_ps trig v(a) val=0.14 rise=1 targ v(a) val=0.56 rise=1
-meas tran tfa when v(outa)=0.35 fall=1 from=$&ta
-meas tran tfj when v(outj)=0.35 fall=1 from=$&tj
+meas tran tfa when v(outa)=$&half fall=1 from=$&ta
+meas tran tfj when v(outj)=$&half fall=1 from=$&tj
 let da_ps = (tfa - ta)*1e12
 let dj_ps = (tfj - tj)*1e12
 let dj_minus_da_ps = dj_ps - da_ps

@@ -1,14 +1,17 @@
 * ════════════════════════════════════════════════════════════════════════════
-*  txc_bbpd.sp            bang-bang detector sampling A on j
+*  txc_bbpd.sp            bang-bang detector sampling A against mid-rail on j
 * ════════════════════════════════════════════════════════════════════════════
 .subckt txc_bbpd a j timely rst q noedge vdd vss
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Sense amplifier, clocked by j
 * ────────────────────────────────────────────────────────────────────────────
-Ntl   t      j    vss  vss  nmos_rvt l=20n nfin=4     $ tail, wide so that j alone times the decision
-Nia   d1     a    t    vss  nmos_rvt l=20n nfin=2     $ one unit of the injection stage a array, 2 fins on the tap
-Nir   d2     vdd  t    vss  nmos_rvt l=40n nfin=1     $ threshold side, weaker than the a side at full swing
+* The decision compares A with mid-rail at the rising j. A threshold set by
+* a device ratio moves with the threshold voltages against vdd/2, about 8 ps
+* of A between ss and ff; a ratio of ideal resistors does not move.
+Ntl   t      j    vss  vss  nmos_lvt l=20n nfin=8     $ tail, lvt and wide so that the decision follows j closely
+Nia   d1     a    t    vss  nmos_slvt l=20n nfin=2 m=2 $ A side, slvt for overdrive at mid-rail, a unit array so its offset is 7 mV
+Nir   d2     vm   t    vss  nmos_slvt l=20n nfin=2 m=2 $ mid-rail side, as the A side
 Nx1   o1     o2   d1   vss  nmos_rvt l=20n nfin=2     $ regeneration
 Nx2   o2     o1   d2   vss  nmos_rvt l=20n nfin=2     $ regeneration
 Npx1  o1     o2   vdd  vdd  pmos_rvt l=20n nfin=1     $ regeneration, restores the high side
@@ -16,9 +19,10 @@ Npx2  o2     o1   vdd  vdd  pmos_rvt l=20n nfin=1     $ regeneration, restores t
 Npr1  o1     j    vdd  vdd  pmos_rvt l=20n nfin=1     $ precharge while j is low
 Npr2  o2     j    vdd  vdd  pmos_rvt l=20n nfin=1     $ precharge while j is low
 
-* Ctrim sets the timing threshold theta so that it cancels the injection
-* stage skew d_J - d_A. Retrim it with benches/bbpd/bbpd.sp if either changes.
-Ctrim o2     vss  {cscale*0.33f}
+* mid-rail from two equal ideal resistors, held against the kickback
+Rmt   vdd    vm   {rscale*50k}                        $ 7 uA through the pair
+Rmb   vm     vss  {rscale*50k}                        $ as above
+Cvm   vm     vss  {cscale*4f}                         $ kickback of a few fC moves vm by under 1 mV
 
 * reset
 Nrs   o2     rst  vss  vss  nmos_rvt l=20n nfin=2     $ forces the late decision (q = 0) over the 1-fin pull-ups
