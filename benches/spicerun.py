@@ -73,6 +73,15 @@ def leaf_sources():
     return paths
 
 
+def print_figures(figures, notes=()):
+    """A bench's notes as '* ' lines, then one 'name = value' line for each
+    figure, the form that signoff reads."""
+    for note in notes:
+        print(f"* {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def prepare(rundir, corner=None):
     """Write .spiceinit, corner.spice and cells.spice into rundir."""
     rundir = Path(rundir)
@@ -148,5 +157,4 @@ if __name__ == "__main__":
         out = run(deck, rundir)
     except SpiceError as exc:
         sys.exit(f"spicerun: {exc}")
-    for name, value in measures(out).items():
-        print(f"{name} = {value:.6g}")
+    print_figures(measures(out))

@@ -146,13 +146,16 @@ Each failure met while designing is kept here with its cause and its fix. All we
      - The injection stage's j pull-up is 4 fins and the time-out clears W's enable for the rest of the window.
    * - noedge is never flagged after a time-out
      - The noedge flop is transparent while j is high and follows timely, which recovers 50 ps after j rises.
-     - Open: a flag latched in the window until the next open.
+     - noedge is a static latch in txc_bbpd, set while timely is low and cleared at the next open; in the window sweeps every window closed by the time-out reads 1 and every window closed by the reference 0.
    * - The time-out ran from 0.50 UI at ff to 1.29 UI at ss (window sweeps of the blocks bench)
      - The time-out discharges a designed capacitor, {cscale*0.6f}, through a device on vbn, so it goes as rscale·cscale.
-     - Open: a load of gate capacitance, which follows the ring's own devices.
+     - tm is loaded by gate capacitance (4 fins at 40 nm), so only the rscale of the bias current is left: 0.48 to 0.67 UI over the sweeps run at tt, ss and ff.
    * - Early capture ends at −0.25 to −0.30 UI against −0.35 UI
      - J falls 27 ps after A falls, and an early reference's close fights the open stack, so j rises 39 ps after the reference instead of 17 ps (tt) and 68 ps at ss.
-     - Open: cut the open stack once op is high and strengthen the close; at ss this loses the −1 % step run at cycle 3.
+     - A third device in the open stack, driven two gates after the open, lets go of op, so ref to j is 18.3 to 18.8 ps over the captured range; and the injection stage's w device is 20 fins, so early references are injected as fast as late ones. Capture now starts at −0.20 UI (tt), −0.26 (ss) and −0.16 (ff); see the next row.
+   * - A reference about 0.3 UI early stops the ring until the time-out (window sweeps at tt in both modes and at ff in the 3.5 GHz mode)
+     - The injected fall comes while out has been high for 55 to 66 ps, about two stage delays at 3.5 GHz. A starved stage's edge takes about two stage delays to swing, so the pulse dies before A, and W then holds out low until the slow time-out.
+     - Open: W must wait until the ring has taken out's rising edge, which bounds the early capture at about −0.3 UI, or the stages must pass a 0.15 UI pulse.
    * - The window sweep read a divide ratio of 16 in the 3.5 GHz mode and its receiver drifted 240 ps
      - The free period was taken from a time span, and the AC-coupled receiver was held low through the free run.
      - The sweep counts eight A edges and measures the divide ratio, and refin is a square wave from time zero whose phase alone is moved.

@@ -815,10 +815,7 @@ def main():
             blocks.ParamsError, mismatch.MismatchError, KeyError) as exc:
         print(f"blocks: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
-    for note in notes:
-        print(f"* {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spicerun.print_figures(figures, notes)
     return 0
 
 

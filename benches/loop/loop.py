@@ -715,10 +715,7 @@ def main():
     except (LoopError, spicerun.SpiceError, measure.MeasureError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
-    for note in notes:
-        print(f"* {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spicerun.print_figures(figures, notes)
     return 0
 
 
