@@ -490,17 +490,13 @@ DETECTOR = """blocks: detector threshold and injection stage delays, one seed
 .include cells.spice
 .include mismatch.spice
 .options method=trap {shunt}
-.param ibias = 20u
-.param cnode = 2.6f
+.param cnode = 20f
 .param tda = 0.6n
 .param tdj = 0.6n
 
-* supplies and a stand-in bias
+* supplies and the ring's own bias, each node loaded as a ring node at 4 GHz
 vdd   vdd  0  {{vdd}}
-ibn   vdd  vbn {{ibias}}
-nbn   vbn  vbn  0    0    nmos_rvt l=40n nfin=2 m=2
-nmp   vbp  vbn  0    0    nmos_rvt l=40n nfin=2 m=2
-nbp   vbp  vbp  vdd  vdd  pmos_rvt l=40n nfin=2 m=2
+xbias vdd vbn vbp vdd 0 txc_bias
 vhi   hi   0  {{vdd}}
 vlo   lo   0  0
 
