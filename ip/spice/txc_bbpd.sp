@@ -10,8 +10,8 @@
 * a device ratio moves with the threshold voltages against vdd/2, about 8 ps
 * of A between ss and ff; a ratio of ideal resistors does not move.
 Ntl   t      j    vss  vss  nmos_lvt l=20n nfin=8     $ tail, lvt and wide so that the decision follows j closely
-Nia   d1     a    t    vss  nmos_slvt l=20n nfin=2 m=2 $ A side, slvt for overdrive at mid-rail, a unit array so its offset is 7 mV
-Nir   d2     vm   t    vss  nmos_slvt l=20n nfin=2 m=2 $ mid-rail side, as the A side
+Nia   d1     a    t    vss  nmos_slvt l=20n nfin=2 m=4 $ A side, slvt for overdrive at mid-rail, a unit array so its offset is 5 mV
+Nir   d2     vm   t    vss  nmos_slvt l=20n nfin=2 m=4 $ mid-rail side, as the A side
 Nx1   o1     o2   d1   vss  nmos_rvt l=20n nfin=2     $ regeneration
 Nx2   o2     o1   d2   vss  nmos_rvt l=20n nfin=2     $ regeneration
 Npx1  o1     o2   vdd  vdd  pmos_rvt l=20n nfin=1     $ regeneration, restores the high side
@@ -20,8 +20,8 @@ Npr1  o1     j    vdd  vdd  pmos_rvt l=20n nfin=1     $ precharge while j is low
 Npr2  o2     j    vdd  vdd  pmos_rvt l=20n nfin=1     $ precharge while j is low
 
 * mid-rail from two equal ideal resistors, held against the kickback
-Rmt   vdd    vm   {rscale*50k}                        $ 7 uA through the pair
-Rmb   vm     vss  {rscale*50k}                        $ as above
+Rmt   vdd    vm   {rscale*52k}                        $ 7 uA through the pair; 0.48 of vdd, so that the loop settles with the stage's
+Rmb   vm     vss  {rscale*48k}                        $ skew from j and a near zero at every corner (loop bench)
 Cvm   vm     vss  {cscale*4f}                         $ kickback of a few fC moves vm by under 1 mV
 
 * reset

@@ -1,7 +1,7 @@
 * ════════════════════════════════════════════════════════════════════════════
 *  txc_window.sp          injection window and reference gate
 * ════════════════════════════════════════════════════════════════════════════
-.subckt txc_window tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
+.subckt txc_window tc a p2 ref inj_en hold w j timely vbn vbp vdd vss
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Arm, once for each rising tc
@@ -59,23 +59,23 @@ Nrf  op     late   vss    vss  nmos_rvt l=20n nfin=2   $ close on the time-out, 
 * ────────────────────────────────────────────────────────────────────────────
 *  W, set as the window opens, cleared as a rises
 * ────────────────────────────────────────────────────────────────────────────
-* w is set from the open while j is low, or from out once it has risen if
-* the reference closed the window first. wen is set beside op and floats
-* high until a rises, so that a reference taken before out has risen is
-* still injected as w rises.
+* w is set once p2 has risen, two stages after out rose, so that the
+* injected fall never cuts out's high phase below about 0.25 UI: a shorter
+* pulse dies in the starved stages and stops the ring with w high. wen is
+* set beside op and floats high until a rises, so that a reference taken
+* before w rises is injected as w rises.
 Nea  e1     a      vdd    vdd  pmos_rvt l=20n nfin=2   $ a load, as the open
 Neb  wen    armb   e1     vdd  pmos_rvt l=20n nfin=2   $ as above
 Nec  wen    a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 Ned  wen    fire   vss    vss  nmos_rvt l=20n nfin=1   $ the time-out ends w for this window, so a stopped ring restarts
-Nwa  wb     out    w1     vss  nmos_lvt l=20n nfin=3   $ out load, lvt so that w follows out closely
+Nwa  wb     p2     w1     vss  nmos_lvt l=20n nfin=3   $ p2 load, lvt so that w follows p2 closely
 Nwb  w1     wen    vss    vss  nmos_lvt l=20n nfin=3   $ as above
-Nwf  wb     op     w1     vss  nmos_lvt l=20n nfin=3   $ sets w as the window opens, while j low holds out rising
 Nwc  wb     wen    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nwd  wb     timely vdd    vdd  pmos_rvt l=20n nfin=1   $ closes w when a never rises
 Nwe  wb     inj_en vdd    vdd  pmos_rvt l=20n nfin=1   $ inj_en low clears w
 
 * a in the w driver closes w within a gate of a rising
-Nwp  w2     a      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that w rises soon after out
+Nwp  w2     a      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that w rises soon after p2
 Nwq  w      wb     w2     vdd  pmos_lvt l=20n nfin=10  $ drives about 40 fins of w gates
 Nwn  w      wb     vss    vss  nmos_rvt l=20n nfin=2   $ as above
 Nwo  w      a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
@@ -99,6 +99,11 @@ Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=1   $ starved, two in series
 Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ as above
 Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4   $ gate load, not a designed capacitor, so the time-out follows the ring current and not cscale
+* Once the time-out starts to fire, late pulls tm down while the window is
+* open, so fire, timely and late switch within a few gates of each other
+* and a reference just before the time-out is not flagged as missing.
+Nmk  tm     late   m7     vss  nmos_rvt l=20n nfin=1   $ regenerative, minimum
+Nml  m7     op     vss    vss  nmos_rvt l=20n nfin=1   $ released as the window closes, so tm recharges
 
 * hold keeps j low until the reference edge
 Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
@@ -140,6 +145,7 @@ Cm3     m3     vss  {wire*0.15f}
 Cm4     m4     vss  {wire*0.15f}
 Cm5     m5     vss  {wire*0.15f}
 Cm6     m6     vss  {wire*0.15f}
+Cm7     m7     vss  {wire*0.15f}
 Cf1     f1     vss  {wire*0.15f}
 Cfire   fire   vss  {wire*0.15f}
 Clate   late   vss  {wire*0.15f}
