@@ -622,6 +622,10 @@ def bench_script(runner, part, names):
         raise BenchError(f"{part}: no script {script}")
     command = [sys.executable, str(script), *SCRIPTS[part][1:],
                "--corner", runner.corner, "--rundir", str(folder)]
+    # BLOCKS_WINDOW_MODES narrows the window sweep's modes, as in the
+    # crossings runs, which sweep the mode with the time-out nearest its bound
+    if part == "window" and os.environ.get("BLOCKS_WINDOW_MODES"):
+        command += ["--modes", os.environ["BLOCKS_WINDOW_MODES"]]
     # one ngspice at a time inside, so the script holds exactly one worker
     proc = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True)

@@ -19,12 +19,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/txclock.toml"
 
-# name, corner, --at settings
+# name, corner, --at settings, window sweep mode: the time-out in UI is
+# longest in the 4.5 GHz mode with a slow bias current and shortest in the
+# 3.5 GHz mode with a fast one
 CROSSINGS = [
-    ("ss_cold",        "ss", ["temp=-40"]),
-    ("ff_hot_low",     "ff", ["temp=105", "vdd=0.665"]),
-    ("ss_fast_rc",     "ss", ["rscale=0.8", "cscale=0.8"]),
-    ("ff_slow_rc",     "ff", ["rscale=1.2", "cscale=1.2"]),
+    ("ss_cold",        "ss", ["temp=-40"],                  "4.5"),
+    ("ff_hot_low",     "ff", ["temp=105", "vdd=0.665"],     "3.5"),
+    ("ss_fast_rc",     "ss", ["rscale=0.8", "cscale=0.8"],  "3.5"),
+    ("ff_slow_rc",     "ff", ["rscale=1.2", "cscale=1.2"],  "4.5"),
 ]
 
 # figures of the table, in order, with the limit each is read against
@@ -82,12 +84,14 @@ def tree_copy(folder):
     return folder
 
 
-def run_one(bench, name, corner, settings, parts):
+def run_one(bench, name, corner, settings, parts, mode):
     tree = tree_copy(ROOT / "build" / "crossings" / bench / name / "tree")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     for setting in settings:
         command += ["--at", setting]
-    environment = dict(os.environ, BLOCKS_PARTS=parts) if parts else None
+    environment = dict(os.environ, BLOCKS_WINDOW_MODES=mode)
+    if parts:
+        environment["BLOCKS_PARTS"] = parts
     proc = subprocess.run(command, cwd=tree, capture_output=True, text=True, env=environment)
     folder = tree / "build" / "signoff" / f"txclock.sim.{bench}" / "spec" / bench / where(corner, settings)
     log = folder / "command.log"
@@ -114,7 +118,10 @@ def table(results, runs, parts):
         "",
         "The table gives the blocks bench's figures at the four crossings, "
         f"each from one `signoff sim` run named below with the parts {parts} "
-        "(schematic). A figure of a part not run reads not run.",
+        "(schematic). The window part sweeps one mode at each crossing, the one whose "
+        "time-out lies nearest its bound: "
+        + ", ".join(f"{name} {mode} GHz" for name, _, _, mode in CROSSINGS)
+        + ". A figure of a part not run reads not run.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -123,13 +130,13 @@ def table(results, runs, parts):
         "     - Unit",
         "     - Limit",
     ]
-    for name, _, _ in CROSSINGS:
+    for name, _, _, _ in CROSSINGS:
         lines.append(f"     - {name}")
     for figure, unit, limit in FIGURES:
         lines.append(f"   * - {figure}")
         lines.append(f"     - {unit}")
         lines.append(f"     - {limit}")
-        for name, _, _ in CROSSINGS:
+        for name, _, _, _ in CROSSINGS:
             value = results.get(name, {}).get(figure)
             lines.append(f"     - {'not run' if value is None else f'{value:.4g}'}")
     lines += ["", "Runs:", ""]
@@ -149,12 +156,12 @@ def main():
     results, runs, failed = {}, {}, []
     for bench in args.benches.split(","):
         chosen = [c for c in CROSSINGS if not args.only or c[0] == args.only]
-        for name, corner, settings in chosen:
-            runs[name] = " ".join(["signoff sim", CONFIG, bench, "--corner", corner]
-                                  + [f"--at {s}" for s in settings])
+        for name, corner, settings, mode in chosen:
+            runs[name] = " ".join([f"BLOCKS_WINDOW_MODES={mode} signoff sim", CONFIG, bench,
+                                   "--corner", corner] + [f"--at {s}" for s in settings])
         with ThreadPoolExecutor(len(chosen)) as pool:
-            jobs = {name: pool.submit(run_one, bench, name, corner, settings, args.parts)
-                    for name, corner, settings in chosen}
+            jobs = {name: pool.submit(run_one, bench, name, corner, settings, args.parts, mode)
+                    for name, corner, settings, mode in chosen}
         for name, job in jobs.items():
             try:
                 results.setdefault(name, {}).update(job.result())

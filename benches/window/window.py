@@ -4,6 +4,7 @@
 """window.py [--corner tt] [--rundir DIR] [--modes 3.5,4.5] [--jobs 2] [--fine]"""
 
 import argparse
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -110,7 +111,7 @@ def sweep_mode(mode, corner, rundir, offsets):
 
 def evaluate(mode, corner, folder, values, notes):
     """Figures and the transfer table from a finished sweep in folder."""
-    vdd = float(spicerun.corner_table()[corner]["vdd"])
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spicerun.corner_table()[corner]["vdd"])
     ui = values["free_ui_ps"]
     t_enable = values["enable_time"]
     waves = capture.load_waves(folder / "sweep" / "window_waves.txt")
