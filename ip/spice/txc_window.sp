@@ -54,7 +54,7 @@ Nrb  ra     ref    op     vdd  pmos_rvt l=20n nfin=2   $ arms within a few ps of
 Nrc  ra     jo     vss    vss  nmos_rvt l=20n nfin=1   $ disarm once closed
 Nrd  op     ref    c1     vss  nmos_lvt l=20n nfin=4   $ close, lvt to follow the reference closely
 Nre  c1     ra     vss    vss  nmos_lvt l=20n nfin=4   $ as above
-Nrf  op     late   vss    vss  nmos_rvt l=20n nfin=2   $ close on the time-out, two gates after timely falls
+Nrf  op     late   vss    vss  nmos_lvt l=20n nfin=6   $ close on the time-out, two gates after timely falls, lvt and wide against the twelve j-driver fins on op, so that j follows the flag within a few gates
 
 * ────────────────────────────────────────────────────────────────────────────
 *  W, set as the window opens, cleared as a rises
@@ -115,8 +115,8 @@ Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 
 * The time-out closes the window from late, so that timely is low for two
 * gate delays before j rises and the detector's noedge flop can take it.
-Nha  late   timely vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nhb  late   timely vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nha  late   timely vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the close and the regenerative device
+Nhb  late   timely vss    vss  nmos_rvt l=20n nfin=2   $ as above
 
 * local wiring
 Ctcb    tcb    vss  {wire*0.15f}
