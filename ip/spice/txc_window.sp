@@ -1,7 +1,7 @@
 * ════════════════════════════════════════════════════════════════════════════
 *  txc_window.sp          injection window and reference gate
 * ════════════════════════════════════════════════════════════════════════════
-.subckt txc_window tc a p2 ref inj_en hold w j timely vbn vbp vdd vss
+.subckt txc_window tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Arm, once for each rising tc
@@ -59,23 +59,23 @@ Nrf  op     late   vss    vss  nmos_lvt l=20n nfin=6   $ close on the time-out, 
 * ────────────────────────────────────────────────────────────────────────────
 *  W, set as the window opens, cleared as a rises
 * ────────────────────────────────────────────────────────────────────────────
-* w is set once p2 has risen, two stages after out rose, so that the
-* injected fall never cuts out's high phase below about 0.25 UI: a shorter
-* pulse dies in the starved stages and stops the ring with w high. wen is
-* set beside op and floats high until a rises, so that a reference taken
-* before w rises is injected as w rises.
+* w is set from the open while j is low, or from out once it has risen if
+* the reference closed the window first. wen is set beside op and floats
+* high until a rises, so that a reference taken before out has risen is
+* still injected as w rises.
 Nea  e1     a      vdd    vdd  pmos_rvt l=20n nfin=2   $ a load, as the open
 Neb  wen    armb   e1     vdd  pmos_rvt l=20n nfin=2   $ as above
 Nec  wen    a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 Ned  wen    fire   vss    vss  nmos_rvt l=20n nfin=1   $ the time-out ends w for this window, so a stopped ring restarts
-Nwa  wb     p2     w1     vss  nmos_lvt l=20n nfin=3   $ p2 load, lvt so that w follows p2 closely
+Nwa  wb     out    w1     vss  nmos_lvt l=20n nfin=3   $ out load, lvt so that w follows out closely
 Nwb  w1     wen    vss    vss  nmos_lvt l=20n nfin=3   $ as above
+Nwf  wb     op     w1     vss  nmos_lvt l=20n nfin=3   $ sets w as the window opens, while j low holds out rising
 Nwc  wb     wen    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nwd  wb     timely vdd    vdd  pmos_rvt l=20n nfin=1   $ closes w when a never rises
 Nwe  wb     inj_en vdd    vdd  pmos_rvt l=20n nfin=1   $ inj_en low clears w
 
 * a in the w driver closes w within a gate of a rising
-Nwp  w2     a      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that w rises soon after p2
+Nwp  w2     a      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that w rises soon after out
 Nwq  w      wb     w2     vdd  pmos_lvt l=20n nfin=10  $ drives about 40 fins of w gates
 Nwn  w      wb     vss    vss  nmos_rvt l=20n nfin=2   $ as above
 Nwo  w      a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
