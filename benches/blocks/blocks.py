@@ -49,7 +49,7 @@ SEEDED        = 1
 # must not see it (0.12 to 0.17 LSB at ss)
 SHUNT         = "rshunt=1e9"
 MAXSTEP       = 2.5e-12           # 4 ps aborted at tt with a time step too small
-T_START       = 5e-9              # bias start-up and first period settled to 0.1 %
+T_START       = 7e-9              # bias start-up and first period settled to 0.1 %; at ss and -40 C the ring starts 3.9 ns in
 T_DUTY        = 2.5e-9            # period within 1 % of settled, enough for duty
 DUTY_PERIODS  = 2
 CARRY_PERIODS = 4

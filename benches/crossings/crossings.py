@@ -107,9 +107,23 @@ def run_one(bench, name, corner, settings, parts, mode):
     keep = ROOT / "build" / "crossings" / bench / name
     keep.mkdir(parents=True, exist_ok=True)
     (keep / "command.log").write_text(text)
-    if proc.returncode != 0:
-        raise CrossingError(f"{name}: signoff sim exit {proc.returncode}, see {keep / 'command.log'}")
+    (keep / "signoff.out").write_text(proc.stdout + proc.stderr)
+    # signoff exits 1 when a row misses at the crossing; the bench's figures
+    # still stand, and the table reads them against their limits
+    if proc.returncode not in (0, 1):
+        raise CrossingError(f"{name}: signoff sim exit {proc.returncode}, see {keep / 'signoff.out'}")
     return read_figures(text)
+
+
+def kept(bench, name):
+    """Figures of a finished run kept from an earlier call, or None."""
+    log = ROOT / "build" / "crossings" / bench / name / "command.log"
+    if not log.exists():
+        return None
+    try:
+        return read_figures(log.read_text())
+    except CrossingError:
+        return None
 
 
 def table(results, runs, parts):
@@ -151,6 +165,8 @@ def main():
     parser.add_argument("--parts", default="ring,dnl,div,window",
                         help="parts of the blocks bench, the shortest bench of each block")
     parser.add_argument("--only")
+    parser.add_argument("--keep", action="store_true",
+                        help="reuse the figures of crossings whose kept log holds them")
     args = parser.parse_args()
 
     results, runs, failed = {}, {}, []
@@ -159,7 +175,13 @@ def main():
         for name, corner, settings, mode in chosen:
             runs[name] = " ".join([f"BLOCKS_WINDOW_MODES={mode} signoff sim", CONFIG, bench,
                                    "--corner", corner] + [f"--at {s}" for s in settings])
-        with ThreadPoolExecutor(len(chosen)) as pool:
+        if args.keep:
+            for name, *_ in chosen:
+                figures = kept(bench, name)
+                if figures:
+                    results.setdefault(name, {}).update(figures)
+            chosen = [c for c in chosen if c[0] not in results]
+        with ThreadPoolExecutor(max(1, len(chosen))) as pool:
             jobs = {name: pool.submit(run_one, bench, name, corner, settings, args.parts, mode)
                     for name, corner, settings, mode in chosen}
         for name, job in jobs.items():

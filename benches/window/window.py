@@ -85,8 +85,15 @@ def pick_band(mode, corner, rundir, notes):
     band = min(127, max(0, BAND_START[mode] + BAND_SHIFT.get(corner, 0)))
     timed = {}
     for _ in range(4):
-        values, _ = simulate(sweep_deck(mode, band, [], free_only=True),
-                             rundir / f"band{band}", corner)
+        try:
+            values, _ = simulate(sweep_deck(mode, band, [], free_only=True),
+                                 rundir / f"band{band}", corner)
+        except spicerun.SpiceError as exc:
+            # a band far too slow for the deck's timing gives no tc edge to
+            # time: move a third of the way toward band 0 and try again
+            notes.append(f"{mode} GHz mode: band {band} gave no frequency ({exc})")
+            band = band * 2 // 3
+            continue
         timed[band] = values["free_ghz"] * 1e9
         notes.append(f"{mode} GHz mode: band {band} runs at {timed[band] / 1e9:.4f} GHz")
         if abs(timed[band] / f_mode - 1) <= FREQ_TOL:
@@ -96,6 +103,8 @@ def pick_band(mode, corner, rundir, notes):
         if wanted in timed:
             break
         band = wanted
+    if not timed:
+        raise spicerun.SpiceError(f"{mode} GHz mode: no band gave a free-running frequency")
     return min(timed, key=lambda b: abs(timed[b] / f_mode - 1))
 
 
