@@ -59,18 +59,18 @@ Every leaf block is one subcircuit under ``ip/spice``. ``txc_ring`` and ``txc_co
      - TSPC ÷2 prescaler with slvt q pull-down, ÷7/8/9 TSPC counter whose every state runs into its loop, tc from q and a settled decode
    * - txc_window
      - tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
-     - 60
-     - arm before A falls, open on A, close on the rising reference edge or a starved time-out, W from the open or out
+     - 66
+     - arm before A falls, open on A, close on the rising reference edge or a starved, regenerative time-out, W from the open or out
    * - txc_bbpd
      - a j timely rst q noedge vdd vss
      - 28
-     - sense-amplifier flip-flop on J through a copy of one unit of the a array, noedge from the time-out flag
+     - sense-amplifier flip-flop on J comparing A with 0.48·VDD from two ideal resistors (slvt pair of four 2-fin units), noedge latched from the time-out flag until the next open
    * - txc_outbuf
      - tap_p tap_n ckp ckn vdd vss
      - 16
      - inverters from p1 and p2, latch, drivers, cross-coupled pair
 
-The ports differ from the plan in four places. The fine DAC has no vbn port, because its weights come from the ladder between the rails. The window has vbn and vbp, since its time-out is starved from the ring's bias, and it reads out (p0) and p2 besides A, to set W once out has risen and to arm before A falls. It gives ``timely``, low once its time-out has fired, which the detector samples in place of W for noedge. The core brings the divider's hold out as its own pin, divhold, because the start-up sequencer releases the divider once at power-up while the window's hold serves the tracking restart.
+The ports differ from the plan in four places. The fine DAC has no vbn port, because its weights come from the ladder between the rails. The window has vbn and vbp, since its time-out is starved from the ring's bias, and it reads out (p0) and p2 besides A, to set W once out has risen and to arm before A falls. It gives ``timely``, low once its time-out has fired, which sets the detector's noedge latch in place of W. The core brings the divider's hold out as its own pin, divhold, because the start-up sequencer releases the divider once at power-up while the window's hold serves the tracking restart.
 
 Each ring node carries its stage's input, its band bank and 1 fF of route. Dummy inverters in ``txc_core`` bring p0, p1 and p3 close to the loads of p2 (divider and buffer) and p4 (window, detector and the injection stage's a input).
 
@@ -202,49 +202,86 @@ Band 0 at full code is at least 6.57 GHz at the slowest corner or crossing (4.72
 4 Window capture
 ----------------
 
-The window sweep (``benches/window/window.py``, run as the blocks bench's window part) runs the whole core in the 3.5 and 4.5 GHz modes. It picks the band nearest the mode from free runs, enables injection, and places one reference edge in each window from −0.5 to +0.5 UI in 0.05 UI steps about A's predicted free-running rise, then a window with no reference edge. A window captures when J rises from the reference with the centre delay within 5 ps and out falls no later after J than at the centre. The table gives the worst of the two modes at each corner (blocks bench runs of section 3).
+The window sweep (``benches/window/window.py``, ``make window CORNER=c``, also the blocks bench's window part) runs the whole core in the 3.5 and 4.5 GHz modes. It picks the band nearest the mode from free runs, enables injection, and places one reference edge in each window from −0.5 to +0.5 UI in 0.05 UI steps about A's predicted free-running rise, then a window with no reference edge. A window captures when J rises from the reference with the centre delay within 5 ps and out falls no later after J than at the centre. The table gives each mode at each corner, from one run a corner on this revision (``window.py --corner c --jobs 1``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 28 12 12 12 12 12 12 10
 
    * - Figure
-     - tt
-     - ss
-     - ff
+     - tt 3.5
+     - tt 4.5
+     - ss 3.5
+     - ss 4.5
+     - ff 3.5
+     - ff 4.5
      - Budget
-   * - Capture range (capture_lo_ui to capture_hi_ui)
-     - −0.04 to +0.50 UI
-     - −0.09 to +0.50 UI
-     - −0.04 to +0.40 UI
-     - −0.35 to +0.3 UI
-   * - Time-out after A, shortest and longest (timeout_ui, timeout_max_ui)
-     - 0.73 to 0.92 UI
-     - 0.99 to 1.29 UI
-     - 0.50 to 0.64 UI
-     - 0.3 to 0.8 UI
-   * - Runts and stalls over both sweeps
-     - 3, 1
-     - 4, 0
-     - 5, 1
-     - none
-   * - Windows per reference period, farthest from one
+   * - Band; free-running frequency (GHz)
+     - 44; 3.534
+     - 27; 4.532
+     - 24; 3.411
+     - 12; 4.466
+     - 86; 3.527
+     - 58; 4.484
+     -
+   * - Capture range (UI)
+     - −0.21 to +0.30
+     - −0.30 to +0.40
+     - −0.17 to +0.30
+     - −0.26 to +0.40
+     - −0.16 to +0.35
+     - −0.20 to +0.45
+     - −0.35 to +0.30
+   * - Time-out after A (timeout_ui, UI)
+     - 0.449
+     - 0.588
+     - 0.457
+     - 0.612
+     - 0.468
+     - 0.597
+     - 0.3 to 0.8
+   * - Windows per reference period
      - 1
      - 1
      - 1
      - 1
-   * - Narrowest pulse on out (min_pulse_ps)
-     - 65.5 ps
-     - 95.0 ps
-     - 49.8 ps
+     - 1
+     - 1
+     - 1
+   * - Narrowest pulse on out (ps)
+     - 48.3
+     - 54.1
+     - 75.3
+     - 79.8
+     - 20.1
+     - 37.3
      - no runt
-   * - Slope of the injected edge against the offset about zero (g_slope)
-     - 0.90
+   * - Runts; stalls
+     - 1; 1
+     - 2; 0
+     - 2; 0
+     - 1; 0
+     - 2; 2
+     - 1; 1
+     - none
+   * - Slope of the injected edge against the offset (g_slope)
      - 0.93
-     - 0.80
+     - 0.94
+     - 0.96
+     - 0.98
+     - 0.88
+     - 0.92
+     -
+   * - Reference to injected edge at the centre (ps)
+     - 45.7
+     - 41.8
+     - 55.9
+     - 51.7
+     - 40.7
+     - 35.2
      -
 
-The window sweeps were run by the blocks bench with every part (``blocks.py --corner c``) at tt and ff, and at ss by a first blocks run that stopped later in its duty part. The window misses its budgets on this ring: early references from −0.2 UI are injected, but with a delay more than 5 ps from the centre's, which the capture rule does not count, so the capture range starts near −0.04 UI at tt and ff. The time-out follows rscale·cscale through its designed capacitor, so it runs from 0.50 UI at ff to 1.29 UI at ss. Runts on out and a stall (A rising more than 0.75 UI after the open) appear for early references. noedge was not flagged after a time-out in any sweep, because the detector's noedge flip-flop is transparent while J is high and follows the time-out flag as it recovers. These are listed in ``signoff/pending``. The signoff run of the blocks bench leaves the window and divider parts out for time (``make blocks PARTS=ring,duty,dnl,delta,div,window`` runs them).
+The late side and the time-out meet their budgets in both modes at every corner: references to +0.30 UI or later close the window and read noedge = 0, every window closed by the time-out reads noedge = 1, and the time-out lies between 0.45 and 0.61 UI. The early side misses −0.35 UI. A reference about 0.3 UI early leaves out high for 0.15 UI and about 14 ps, near two stage delays, and a starved stage needs about two stage delays to swing, so that pulse dies in the ring; the ring then stands until the time-out (a stall). At ff in the 3.5 GHz mode w, set at the open, also cuts a rising out to a 20 ps runt. Setting w once p2 has risen removed every runt and stall in sweeps at tt, ss and ff, but w then rose only 0.1 UI before A at ss, capture started at −0.04 UI, and the loop's −1 % step run slipped at ss (``doc/failures.rst``), so w is set at the open. Both are listed in ``signoff/pending``; the analysis and the three attempts made are in its row window_capture_early. The signoff run of the blocks bench leaves the window and divider parts out for time (``make blocks PARTS=ring,duty,dnl,delta,div,window`` runs them).
 
 5 Divider
 ---------
@@ -283,7 +320,7 @@ tc rises 0.24 UI after ck at ss in the 4.5 GHz mode (0.18 at tt, 0.14 at ff) and
 
 The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop CORNER=c``) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine bits leave the logic through dac_bridges into kit BUFx2_ASAP7_75t_R cells, and the band bits, which never move during a run, come from static 1 kΩ sources. Each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
 
-The bench first times the deck free-running at code 512, steps the band toward 4.0 GHz (at most four runs), keeps the band nearest 4.0 GHz and times code 640 there for the gain. A longer free run at the preset code places the reference. The lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 20 cycles. The table gives both at each corner in the 4.0 GHz mode (``loop.py --corner c``, run folders ``/tmp/loop/c``).
+The bench first times the deck free-running at code 512, steps the band toward 4.0 GHz (at most four runs), keeps the band nearest 4.0 GHz and times code 640 there for the gain. A longer free run at the preset code places the reference. The lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 20 cycles. The table gives both at each corner in the 4.0 GHz mode, from one ``signoff sim signoff/txclock.toml loop --corner c -j 2`` run a corner on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -295,81 +332,86 @@ The bench first times the deck free-running at code 512, steps the band toward 4
      - ff
      - Limit
    * - Band; fine preset; free-running frequency at the preset
-     - 36; 560; 3.99996 GHz
-     - 17; 522; 4.00016 GHz
-     - 71; 493; 3.99975 GHz
+     - 34; 409; 3.99988 GHz
+     - 17; 596; 3.99983 GHz
+     - 71; 535; 4.00002 GHz
      -
    * - Fine gain
-     - 137.5 ppm per code
-     - 119.6 ppm per code
-     - 155.9 ppm per code
+     - 140.1 ppm per code
+     - 118.4 ppm per code
+     - 154.1 ppm per code
      -
    * - Lock time from tracking start (lock_ns)
-     - 40 ns
-     - not locked
-     - 80 ns
+     - 16 ns
+     - 36 ns
+     - 48 ns
      - ≤ 120 ns
    * - Locked cycles held (locked_cycles)
-     - 40
-     - 0
-     - 40
+     - 41
+     - 41
+     - 43
      - ≥ 40
    * - Cycles run
+     - 45
      - 50
-     - 80
-     - 60
+     - 55
      - ≤ 80
+   * - Largest J-to-A error in the held cycles
+     - −4.86 ps
+     - −2.90 ps
+     - −4.22 ps
+     - ±5 ps
    * - Reference spur from ckp (spur_dbc)
-     - −40.0 dBc
-     - −42.5 dBc, not locked
-     - −32.1 dBc
+     - −52.6 dBc
+     - −48.5 dBc
+     - −36.6 dBc
      - ≤ −35 dBc (stretch −41)
    * - Closed-loop delta, settled code less the injection-off code, times gain and T_ref (delta_closed_ps)
-     - +2.42 ps
-     - −5.06 ps
-     - +6.38 ps
+     - +0.72 ps
+     - −2.77 ps
+     - +3.41 ps
      - abs ≤ 3.9 ps for −35 dBc at 4.5 GHz
    * - Preset error, start code less final mean
-     - −4.5 LSB
-     - +10.9 LSB
-     - −10.6 LSB
+     - −1.5 LSB
+     - +5.5 LSB
+     - −5.5 LSB
      -
    * - Power of the core, held window
      - 0.47 mW
-     - 0.34 mW
-     - 0.66 mW
+     - 0.35 mW
+     - 0.67 mW
      - ≤ 10 mW at tt (4 mW budget)
    * - −1 % step: slips, missed injections (step_slips, step_missed)
      - 0, 0
-     - 14 from cycle 3, 1
+     - 0, 0
      - 0, 0
      - 0, 0
    * - −1 % step: peak J-to-A error; code first and last
-     - 47.3 ps; 487 to 499
-     - 247 ps; 438 to 432
-     - 48.9 ps; 429 to 441
+     - 46.2 ps; 336 to 348
+     - 40.0 ps; 512 to 520
+     - 44.2 ps; 470 to 482
      -
    * - Transistors in the deck (m-arrays once)
-     - 355
-     - 355
-     - 355
+     - 361
+     - 361
+     - 361
      - 250 planned
    * - Mean time step, largest 2.5 ps
      - 2.48 ps
      - 2.48 ps
-     - 2.23 ps
+     - 2.01 ps
      -
    * - CPU: calibration, lock run, step run, whole bench
-     - 2.5, 14.7, 7.3, 24.5 min
-     - 2.3, 21.0, 7.0, 30.3 min
-     - 2.0, 19.9, 9.5, 31.4 min
+     - 1.9, 16.2, 8.3, 26.3 min
+     - 2.6, 15.4, 7.8, 25.9 min
+     - 2.3, 21.0, 11.0, 34.3 min
      - 30 min a corner on two processes
 
-The loop locks and holds at tt and ff. At ss the filter settles on a limit cycle of ±1 LSB about code 511, but A lies 6.7 to 8.4 ps from J in every cycle, outside the ±5 ps of a locked cycle, so no cycle counts as locked. The closed-loop delta moves from −5.1 ps at ss to +6.4 ps at ff: the detector's threshold, trimmed by 0.33 fF at tt, and the injection stage's skew from J and from A do not track the corner, and at ff the resulting sawtooth gives a spur of −32.1 dBc. In the ss step run the ring is 0.16 UI late every cycle, the close of an early reference takes 68 ps from the reference to J, so the injected edge corrects little, and at cycle 3 the reference arrives 0.45 UI early, before the window has opened. The ring then slips. These rows stand in ``signoff/pending`` with the cause. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
+The loop locks and holds 40 cycles or more at every corner, and the −1 % step run holds with no slip and no missed injection. The detector compares A with 0.48·VDD from two ideal resistors, so its threshold no longer follows the threshold voltages: the loop settles with A 1.9 to 2.7 ps after J on average at every corner, and the closed-loop delta is −2.8 to +3.4 ps. At ff the delta of +3.4 ps leaves the spur 1.6 dB inside −35 dBc; it misses the −41 dBc stretch there. The runs made on the way are in ``doc/failures.rst``: with the former threshold (a 1-fin 40 nm device on vdd and a 0.33 fF trim) the loop on this window settled with A 7.1 ps after J at ss, where no cycle counted as locked, and gave +6.0 ps and −32.2 dBc at ff; with the resistor divider at one half and a pair of two units it gave −2.5, +1.4 and +4.5 ps and −47.7, −44.8 and −35.2 dBc. At ff the CPU time is 34 minutes, over the 30 planned, since the time step falls to 2.0 ps. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
 
 .. image:: plots/lock_transient.png
 
-Two more runs at tt start from the same free runs (``make step-up`` and ``make refgap``, run folders ``build/step-up/tt`` and ``build/refgap/tt``). With the fine code moved by +1 % (+73 codes) the ring is 0.16 UI early every cycle, and the loop holds for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.9 ps, the code moving from 633 to 625 and 12.1 CPU minutes. With the reference's fourth edge left out of a locked run, the window times out in that cycle, but the ring does not come back: every later cycle counts 15 edges, with J 206 ps after A, because each reference now arrives later than the window can take it and the time-out holds the ring once a cycle. noedge stays low, so the filter keeps deciding. This run is listed in ``signoff/pending``.
+Two more runs at tt start from the same free runs (``make step-up`` and ``make refgap`` on this revision, run folders ``build/step-up/tt`` and ``build/refgap/tt``). With the fine code moved by +1 % (+71 codes) the ring is early every cycle, and the loop holds for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.8 ps, the code moving from 478 to 470 and 8.6 CPU minutes. With the reference's fourth edge left out of a locked run, the window times out in that cycle and flags noedge, but the ring does not come back: every later window also times out with noedge, the cycles count 15 and 16 edges in turn and J rises 130 ps after A. The time-out holds the ring for about half a UI, so the next reference comes about half a UI before A, before the window has opened, and is not taken; the same holds in every later cycle. The run is listed in ``signoff/pending``; the control logic's reference-loss detection (section 4 of the plan) is the recovery that follows.
 
 The time step was compared once on the first-cut deck at tt with ``loop.py --maxstep 1p`` against ``loop.py --maxstep 2.5p`` (``make stepcompare``): the spur moved by 0.2 dB (−37.97 against −37.78 dBc) and the lock time by two reference cycles, while CPU per 100 ns fell from 1157 to 499 s, so the bench keeps 2.5 ps. At ff ngspice can stop with a time step too small where a breakpoint falls beside a d_cosim event; the bench then repeats that simulation with a largest step 10 % smaller, up to four times.
 

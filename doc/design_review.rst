@@ -23,7 +23,7 @@ The plan was reviewed before design work by reading it against the specification
      - A plain NAND injection replaced only early ring edges, so a ring 1 % slow in lock lost the reference from the window and slipped a reference period.
      - serious
      - Two-sided edge replacement, out = NOT((A OR W) AND J), with J answering only the rising reference edge and the four-edge timing of DR-15.
-     - The loop bench's step run (``benches/loop/loop.py``, rows step_slips and step_missed): 20 cycles on transistors started in lock with the fine code moved by −1 %, beside the lock run at every corner. It holds at tt and ff with no slip and no missed injection; at ss the reference falls outside the early capture range at cycle 3 and the ring slips (listed in ``signoff/pending``). ``make step-up`` runs +1 % at tt. The model runs, the start-phase sweep and the cocotb steps are not built yet.
+     - The loop bench's step run (``benches/loop/loop.py``, rows step_slips and step_missed): 20 cycles on transistors started in lock with the fine code moved by −1 %, beside the lock run at every corner. It holds at tt, ss and ff with no slip and no missed injection (peak J-to-A error 46.2, 40.0 and 44.2 ps). ``make step-up`` runs +1 % at tt. The model runs, the start-phase sweep and the cocotb steps are not built yet.
    * - DR-2
      - Loss of lock on 64 equal decisions fired on every 1 % step.
      - serious
@@ -38,7 +38,7 @@ The plan was reviewed before design work by reading it against the specification
      - The detector's input offset under mismatch exceeded its budget.
      - serious
      - Two-sided injection centres delta on zero; the detector samples through an m-array replica of the injection input.
-     - The blocks bench prints the detector's delta under 16 seeds at every corner, and the loop bench prints the closed-loop delta (delta_closed_ps). The trim does not hold over corners (DR-17), which is listed in ``signoff/pending``.
+     - The blocks bench prints the detector's delta under 16 seeds at every corner, and the loop bench prints the closed-loop delta (delta_closed_ps). The 0.33 fF trim did not hold over corners (DR-17), so the detector now compares A with 0.48·VDD from ideal resistors; the closed-loop delta is −2.8, +0.7 and +3.4 ps at ss, tt and ff. The detector part's own delta and its sigma at ss miss their budgets and are listed in ``signoff/pending``.
    * - DR-5
      - A missing reference stopped the bus clock of a reference-domain register block.
      - serious
@@ -58,7 +58,7 @@ The plan was reviewed before design work by reading it against the specification
      - The transistor lock run did not fit its CPU budget and lock was undefined.
      - moderate
      - A waveform lock criterion; the deck's CPU time per simulated nanosecond measured first.
-     - The loop bench prints its transistor count (360), mean step (2.48 ps) and CPU per 100 ns (499 s at tt); the spur at 1 ps and 2.5 ps largest step was compared once at tt (−37.97 and −37.78 dBc, datasheet section 5).
+     - The loop bench prints its transistor count (361), mean step (2.48 ps at tt) and CPU per 100 ns; the spur at 1 ps and 2.5 ps largest step was compared once on the first-cut deck at tt (−37.97 and −37.78 dBc, datasheet section 6).
    * - DR-9
      - The duty budget left out the ring's mismatch.
      - serious
@@ -73,7 +73,7 @@ The plan was reviewed before design work by reading it against the specification
      - A preset from a block bench was too far off for 40 held cycles in the run.
      - serious
      - The lock run times the same deck free-running, presets the fine code from two codes, and runs until 40 locked cycles, at most 80.
-     - The loop bench times the same deck free-running, presets from it and prints the preset error (−9.4 LSB at tt), lock time (80 ns) and locked cycles (40).
+     - The loop bench times the same deck free-running, presets from it and prints the preset error (−1.5, +5.5 and −5.5 LSB at tt, ss and ff), lock time (16, 36 and 48 ns) and locked cycles (41, 41 and 43).
    * - DR-12
      - A missing reference edge stalled the ring.
      - moderate
@@ -93,7 +93,7 @@ The plan was reviewed before design work by reading it against the specification
      - The window lost a ring 1 % slow: J fell 0.28 UI and W 0.2 UI before A, a level-sensitive latch missed a reference already high, and W held out low after an early injection.
      - serious
      - The four-edge timing: the window is armed before A falls, J falls with A's fall, W rises with the open or once out has risen, W falls with A, and J rises on the rising reference edge only or at a time-out.
-     - The window sweep (``benches/window/window.py``, part of the blocks bench) from −0.5 to +0.5 UI in the 3.5 and 4.5 GHz modes at every corner, and the loop bench's −1 % step run at every corner. The early capture edge misses −0.35 UI (listed in ``signoff/pending``).
+     - The window sweep (``benches/window/window.py``, part of the blocks bench) from −0.5 to +0.5 UI in the 3.5 and 4.5 GHz modes at every corner, and the loop bench's −1 % step run at every corner. The early capture edge misses −0.35 UI (−0.21, −0.17 and −0.16 UI at tt, ss and ff), which the analysis and three attempts in ``signoff/pending`` show out of reach on five starved stages.
    * - DR-16
      - The bands did not reach 4.0 GHz at ss, because the switches and not the starving current set the fast end.
      - serious
@@ -102,18 +102,18 @@ The plan was reviewed before design work by reading it against the specification
    * - DR-17
      - The loop's correction was nine times the detector bench's delta.
      - serious
-     - The window sweep shows A 1.6 to 2.2 ps later in the armed cycle than the idle ring puts it, so the corrected phase exceeds the detector's delta. The detector's threshold moves with the corner, so the 0.33 fF trim holds only at tt. Not fixed yet.
-     - The loop bench prints delta_closed_ps at every corner and the blocks bench the detector's delta under 16 seeds; the spur row at every corner. Listed in ``signoff/pending``.
+     - The detector's threshold was a ratio of device strengths, which moves with the threshold voltages against vdd/2; at ss the loop settled with A 7.1 ps after J and at ff the delta was +6.0 ps. The detector now compares A with 0.48·VDD from two ideal resistors on a slvt pair, with no trim.
+     - The loop bench prints delta_closed_ps at every corner (−2.8, +0.7 and +3.4 ps at ss, tt and ff) and the spur row holds at every corner (−48.5, −52.6 and −36.6 dBc). The blocks bench's detector part under 16 seeds does not reproduce the closed loop and is listed in ``signoff/pending``.
    * - DR-18
      - One missing reference edge could stop the ring.
      - serious
      - W rises only once out has risen or with the open, and the time-out clears W's enable, so a stopped ring restarts.
-     - The window sweep's absent case and its narrowest pulse and stall count at every corner; ``make refgap`` on transistors at tt.
+     - The window sweep's absent case and its narrowest pulse and stall count at every corner; ``make refgap`` on transistors at tt, where the ring does not recover after a missing edge (each next reference comes before the open), listed in ``signoff/pending``.
    * - DR-19
      - The J time-out does not follow the ring.
      - serious
      - The time-out is a discharge through a device on the ring's vbn, started as A rises.
-     - The window sweep prints timeout_ui and timeout_max_ui in both extreme modes at every corner: 0.50 UI at ff to 1.29 UI at ss, because the discharged capacitor is a designed one and follows rscale·cscale. Listed in ``signoff/pending``.
+     - The window sweep prints timeout_ui and timeout_max_ui in both modes at every corner: 0.45 to 0.61 UI at tt, ss and ff, since the discharged node is now gate capacitance, which follows no cscale.
    * - DR-20
      - The divider's clock in lock was not covered.
      - serious

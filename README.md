@@ -12,7 +12,7 @@ spurguard-txclock is the 4 GHz transmit clock multiplier of an 8 Gb/s half-rate 
                      └─► filter (SystemVerilog, reference clock)
 ```
 
-This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt and ff. The z-domain model, the calibrations, the control logic around the filter, C bring-up, the jitter estimate and the logic's layout flow follow.
+This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt, ss and ff. The z-domain model, the calibrations, the control logic around the filter, C bring-up, the jitter estimate and the logic's layout flow follow.
 
 ## Results
 
@@ -26,15 +26,17 @@ The table below gives the figures measured so far, from the schematic (transisto
 | Smaller fine span about mid | 6.5 % | 5.4 % | 7.4 % | ≥ 3 % | blocks |
 | Duty over 16 seeds at three bands | 49.1 to 52.5 % | 49.6 to 54.2 % | 48.6 to 51.1 % | 45 to 55 % | blocks |
 | Fine DAC DNL at the major carries, 16 seeds | 0.09 LSB | 0.11 LSB | 0.08 LSB | ≤ 1 LSB | blocks, dac |
-| Lock from tracking start, 0.2 UI phase error | 40 ns | not locked | 80 ns | ≤ 120 ns | loop |
-| Locked cycles held | 40 | 0 | 40 | ≥ 40 | loop |
-| Reference spur | −40.0 dBc | −42.5 dBc (not locked) | −32.1 dBc | ≤ −35 dBc | loop |
-| Closed-loop delta | +2.42 ps | −5.06 ps | +6.38 ps | | loop |
-| −1 % step: slips, missed injections | 0, 0 | 14, 1 | 0, 0 | 0, 0 | loop |
-| Supply power of the core | 0.47 mW | 0.34 mW | 0.66 mW | ≤ 10 mW at tt | loop |
+| Lock from tracking start, 0.2 UI phase error | 16 ns | 36 ns | 48 ns | ≤ 120 ns | loop |
+| Locked cycles held | 41 | 41 | 43 | ≥ 40 | loop |
+| Reference spur | −52.6 dBc | −48.5 dBc | −36.6 dBc | ≤ −35 dBc | loop |
+| Closed-loop delta | +0.72 ps | −2.77 ps | +3.41 ps | | loop |
+| −1 % step: slips, missed injections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop |
+| Supply power of the core | 0.47 mW | 0.35 mW | 0.67 mW | ≤ 10 mW at tt | loop |
+| Window capture range, worse mode | −0.21 to +0.30 UI | −0.17 to +0.30 UI | −0.16 to +0.35 UI | −0.35 to +0.30 UI | window |
+| Window time-out after A, both modes | 0.45 to 0.59 UI | 0.46 to 0.61 UI | 0.47 to 0.60 UI | 0.3 to 0.8 UI | window |
 | CPU minutes, loop and blocks benches | 24.5, 49.1 | 30.3, 19.9 (no divider or window part) | 31.4, 78.2 | | loop, blocks |
 
-At ss the loop settles on a ±1 LSB limit cycle, but A lies 6.7 to 8.4 ps from J, outside the ±5 ps of a locked cycle, and at ff the closed-loop delta of 6.4 ps gives a −32.1 dBc spur: the detector's threshold and the injection stage's skew do not track the corner. `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
+The whole transistor loop locks, holds 40 cycles and meets the spur at every corner, and holds a −1 % frequency step with no slip; the detector compares A with 0.48·VDD from ideal resistors, so its threshold follows no threshold voltage. The window captures late references to +0.30 UI and its time-out stays within 0.3 to 0.8 UI, but its early side stops near −0.2 UI, short of −0.35 UI, and references earlier than that can stall the ring until the time-out (listed in `signoff/pending` with the analysis). `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
 
 ## Tools
 
