@@ -77,7 +77,7 @@ Each ring node carries its stage's input, its band bank and 1 fF of route. Dummy
 3 Tuning and coverage
 ---------------------
 
-The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make blocks CORNER=c``) measures the ring inside ``txc_core`` with every tap load, the band and code bits stepped through 1 kΩ sources during one transient. A coarse pass times bands 0, 16, 32, 48, 64, 96 and 127, then every band that may lie within 3.5 to 4.5 GHz is timed at codes 0, 512 and 1023, and the band nearest 4.0 GHz is timed on both sides of every major carry for the model's table. The table gives the figures of the locked rows at each corner: at tt and ff from one run with every part (``blocks.py --corner c --parts ring,duty,dnl,delta,div,window``, before the duty steps were lengthened by a third), at ss from the signoff run of CI (ring, duty, DAC and detector parts).
+The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make blocks CORNER=c``) measures the ring inside ``txc_core`` with every tap load, the band and code bits stepped through 1 kΩ sources during one transient. A coarse pass times bands 0, 16, 32, 48, 64, 96 and 127, then every band that may lie within 3.5 to 4.5 GHz is timed at codes 0, 512 and 1023, and the band nearest 4.0 GHz is timed on both sides of every major carry for the model's table. The table gives the figures of the locked rows at each corner from the signoff run of CI on this revision (``.ci/run`` on a clean clone of b31e875; ring, duty, DAC and detector parts).
 
 .. list-table::
    :header-rows: 1
@@ -91,22 +91,22 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
    * - Slowest band, fine 0 (ring_fmin_ghz)
      - 1.56 GHz
      - 1.02 GHz
-     - 2.47 GHz
+     - 2.46 GHz
      - ≤ 3.5 GHz
    * - Band 0, fine 1023 (ring_fmax_ghz)
-     - 8.48 GHz
-     - 6.61 GHz
-     - 10.71 GHz
+     - 8.36 GHz
+     - 6.55 GHz
+     - 10.55 GHz
      - ≥ 4.5 GHz (4.72 designed)
    * - Bands in use, 3.5 to 4.5 GHz
-     - 24 to 50
+     - 23 to 49
      - 10 to 25
-     - 50 to 97
+     - 50 to 96
      -
    * - Least overlap of adjacent bands in use (band_overlap_pct)
-     - 87.1 %
-     - 76.0 %
-     - 93.3 %
+     - 86.9 %
+     - 76.3 %
+     - 92.9 %
      - ≥ 25 % (50 % designed)
    * - Smaller fine span about mid, worst band in use (fine_span_pct)
      - 6.5 %
@@ -114,40 +114,42 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
      - 7.4 %
      - ≥ 3 % (4 % designed)
    * - Band 32 at fine 512
-     - 4.22 GHz
-     - 2.96 GHz
-     - 6.03 GHz
+     - 4.18 GHz
+     - 2.94 GHz
+     - 5.97 GHz
      -
    * - Lowest and highest duty over 16 seeds at three bands (duty_min_pct, duty_max_pct)
-     - 49.1 to 52.5 %
-     - 49.6 to 54.2 %
-     - 48.6 to 51.1 %
+     - 49.2 to 52.5 %
+     - 49.7 to 54.2 %
+     - 48.7 to 51.2 %
      - 45 to 55 %
    * - Duty sigma over the seeds
-     - 0.8 %
-     - 1.1 %
-     - 0.6 %
+     - 0.80 %
+     - 1.10 %
+     - 0.62 %
      - ≤ 0.8 %
    * - Largest fine DAC DNL at the four major carries over 16 seeds (dac_dnl_lsb)
      - 0.09 LSB
      - 0.11 LSB
      - 0.08 LSB
      - ≤ 1 LSB
-   * - Detector delta over 16 seeds, least and most
-     - +0.35 to +1.98 ps
-     - −1.27 to +1.24 ps
-     - +1.27 to +2.42 ps
+   * - Detector part's delta over 16 seeds, least and most
+     - −5.68 to −2.46 ps
+     - −8.23 to −3.18 ps
+     - −3.91 to −1.69 ps
      - abs ≤ 1 ps nominal
-   * - Detector delta sigma
-     - 0.48 ps
-     - 0.70 ps
-     - 0.34 ps
+   * - Detector part's delta sigma
+     - 0.80 ps
+     - 1.25 ps
+     - 0.55 ps
      - ≤ 0.8 ps
-   * - CPU of the bench, two workers (cpu_minutes)
-     - 49.1 min
-     - 19.9 min, no divider or window part
-     - 78.2 min
+   * - CPU of the bench, two workers (cpu_minutes); wall time in CI
+     - 29.4 min; 20.2 min
+     - 25.8 min; 18.2 min
+     - 38.5 min; 24.9 min
      - 15 min a corner wall time
+
+The detector part drives ``txc_bbpd`` and two copies of ``txc_injstage`` from one ring stage on the bias block's own currents, with 20 fF on each node, and bisects the delay between A and J for an even decision; delta is that threshold plus the two copies' J-to-out less A-to-out delays. Its delta does not reproduce the closed loop (section 6), where the ring's own nodes and the window's loads set the edges and delta is −2.8, +0.7 and +3.4 ps; its figures and the sigma at ss are listed in ``signoff/pending``.
 
 Mismatch is a 10 mV threshold sigma on every transistor, delvtrand drawn per instance from seeds 1 to 16, and 10 mV/√m for an instance with m. The ring bench (``benches/ring/tuning.py``) gave the coverage at the crossings below on the ring of this revision before the injection stage's J and W devices were resized (``tuning.py --corner c --at ... --bands 0,127 --codes 0,512,1023``). The table gives band 0 at full code, band 127 at code 0 and the coarse range at code 512, in GHz.
 
@@ -195,7 +197,7 @@ Mismatch is a 10 mV threshold sigma on every transistor, delvtrand drawn per ins
      - 5.34
      - −8.9 / +8.4
 
-Band 0 at full code is at least 6.57 GHz at the slowest corner or crossing (4.72 GHz budgeted) and band 127 at code 0 at most 2.48 GHz at the fastest (3.33 GHz budgeted). The speed spread at a fixed code over the corners and crossings is 2.58 (2.7 budgeted). Bank steps are 0.84 to 1.20 times the mean, the largest 2.8 %. The fine span at tt is wider than the ±5 % planned, because the ladder is sized so that ss with fast passives still reaches 4 %. ``make tuning-corners`` runs the blocks bench's ring part at tt, ss and ff and draws ``doc/plots/tuning_corners.png`` with ``benches/ring/plot_corners.py``. The committed plot was drawn by the same script from the ``params.json`` tables of the blocks bench runs in the first table of this section.
+Band 0 at full code is at least 6.57 GHz at the slowest corner or crossing (4.72 GHz budgeted) and band 127 at code 0 at most 2.48 GHz at the fastest (3.33 GHz budgeted). The speed spread at a fixed code over the corners and crossings is 2.58 (2.7 budgeted). Bank steps are 0.84 to 1.20 times the mean, the largest 2.8 %. The fine span at tt is wider than the ±5 % planned, because the ladder is sized so that ss with fast passives still reaches 4 %. ``make tuning-corners`` runs the blocks bench's ring part at tt, ss and ff and draws ``doc/plots/tuning_corners.png`` with ``benches/ring/plot_corners.py``. The committed plot was drawn by the same script from the ``params.json`` tables that the CI run of the first table of this section wrote (its blocks bench at tt, ss and ff).
 
 .. image:: plots/tuning_corners.png
 
@@ -418,12 +420,16 @@ The time step was compared once on the first-cut deck at tt with ``loop.py --max
 7 Crossings
 -----------
 
-``make crossings`` runs the blocks bench's ring, DAC, divider and window parts through ``signoff sim`` at ss and −40 °C, at ff, 105 °C and 0.665 V, at ss with rscale = cscale = 0.8 and at ff with rscale = cscale = 1.2, each in its own copy of the tracked files, and writes ``doc/crossings.rst`` with ``benches/crossings/crossings.py``. It is not part of CI. On this revision the run was stopped before it finished, to leave the machine to the corner runs, so ``doc/crossings.rst`` is not written yet and the run is listed in ``signoff/pending``. The ring's coverage at the four crossings, from the ring bench, is in the second table of section 3: every crossing covers 3.5 to 4.5 GHz with band 0 at 6.72 GHz or more and band 127 at 2.25 GHz or less.
+``make crossings`` runs the blocks bench's ring, DAC, divider and window parts through ``signoff sim`` at ss and −40 °C, at ff, 105 °C and 0.665 V, at ss with rscale = cscale = 0.8 and at ff with rscale = cscale = 1.2, each in its own copy of the tracked files, and writes ``doc/crossings.rst`` with ``benches/crossings/crossings.py``. The window part sweeps one mode at each crossing, the one whose time-out lies nearest a bound. It is not part of CI. The table in ``doc/crossings.rst`` comes from this revision's circuits: ff_hot_low and ss_fast_rc from the first call, which ran every part; ss_cold and ff_slow_rc from a second call each (``crossings.py --only NAME --parts ...``, then ``crossings.py --keep`` to write the table), because in the first call the DAC part found no operating point at ss and −40 °C (its deck has no shunt, which would hide the DAC's nA steps) and the window sweep at ff with rscale = cscale = 1.2 stopped with a bench error in the 4.5 GHz mode (a window's A edge was not found after an early reference). ss_cold was rerun with the ring, divider and window parts, ff_slow_rc with the ring, DAC and divider parts.
+
+At every crossing the bands cover 3.5 to 4.5 GHz (band 0 at full code 6.82 GHz or more, the slowest band 2.23 GHz or less), adjacent bands overlap by 79.5 % or more, the fine span is 4.1 % or more, the DAC's DNL is 0.16 LSB or less and the divider counts a phase cut to 0.09 UI or less. The window's time-out lies between 0.43 and 0.67 UI and its late side reaches +0.30 UI, except at ss with rscale = cscale = 0.8 in the 3.5 GHz mode, where it stops at +0.25 UI. Its early side stops at −0.21 to −0.27 UI, as at the corners. Both window cases and the two parts that did not run are listed in ``signoff/pending``.
+
+.. include:: crossings.rst
 
 8 CPU time
 ----------
 
-The table gives the CPU minutes of the two corner benches, each on at most two ngspice processes of one thread, on a machine running about eight simulations at once.
+The table gives the CPU minutes of the two corner benches, each on at most two ngspice processes of one thread: the loop from the runs of section 6, the blocks bench from the CI run of section 3, with its wall time in that run, where eight to twelve simulations ran at once.
 
 .. list-table::
    :header-rows: 1
@@ -434,17 +440,17 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
      - ff
      - Budget
    * - loop (free runs, lock run and step run)
-     - 24.5
-     - 30.3
-     - 31.4
-     - 25 + 12 min wall
-   * - blocks (ring, duty, DAC, detector, divider, window)
-     - 49.1
-     - 19.9 (no divider or window part)
-     - 78.2
+     - 26.3
+     - 25.9
+     - 34.3
+     - 30 min a corner
+   * - blocks (ring, duty, DAC, detector), CPU; wall
+     - 29.4; 20.2
+     - 25.8; 18.2
+     - 38.5; 24.9
      - 15 min wall on 2 workers
 
-The blocks bench took 33 minutes wall at tt and 63 at ff with the divider and window benches in it, over its 15 minutes, on a machine running about twelve simulations. Its window part alone runs both modes' band searches and sweeps in one worker, so the signoff run leaves the divider and window parts to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. One run of ``.ci/run`` on a clean clone with an empty HOME took 30 min 46 s on 8 cores, with the loop and blocks benches at the three corners side by side, and ended SIGNOFF OPEN with fault_circuit caught.
+The blocks bench takes 18 to 25 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. The signoff run of the blocks bench leaves the divider and window parts to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line: CI_TIME_PLACEHOLDER
 
 9 Integral filter
 -----------------

@@ -225,4 +225,13 @@ Each failure met while designing is kept here with its cause and its fix. All we
      - 2.5 ps stays; a deck that needed a shorter step passes it to the decks that follow.
    * - At ss the loop settles with A 6.7 to 8.4 ps from J and never counts a locked cycle; at ff the spur is −32.1 dBc
      - The closed-loop delta is −5.1 ps at ss and +6.4 ps at ff against +2.4 ps at tt: the detector's threshold and the injection stage's J-to-A skew do not track the corner.
-     - Open (DR-17, listed in ``signoff/pending``).
+     - The detector compares A with 0.48·VDD from ideal resistors (section 3 of this list); the loop now locks and holds at ss, tt and ff with the spur at −48.5, −52.6 and −36.6 dBc.
+   * - The blocks bench stopped at ss and −40 °C with two usable ring edges in its first 5 ns (``make crossings``)
+     - The ring starts 3.2 to 3.9 ns into the run there, since the bias starts slowly in the cold.
+     - The first step of each ring run lasts 7 ns.
+   * - The window sweep at ff with rscale = cscale = 1.2 found no frequency at its first band (``make crossings``)
+     - The band guess for ff ran below 2.5 GHz there, too slow for the deck's timing.
+     - A band that gives no frequency moves the search a third of the way toward band 0. The sweep itself then stopped with a bench error in the 4.5 GHz mode, which stays listed.
+   * - The DAC part found no operating point at ss and −40 °C (``make crossings``)
+     - As the detector deck at −40 °C, but the DAC deck carries no shunt, because a 1 Gohm shunt would move its nA steps.
+     - Open, listed in ``signoff/pending``; the crossing was rerun without the DAC part.

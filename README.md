@@ -16,15 +16,15 @@ This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from �
 
 ## Results
 
-The table below gives the figures measured so far, from the schematic (transistors), at each corner. Every figure comes from the benches that sign-off runs: the blocks bench (`benches/blocks/blocks.py`, `make blocks CORNER=c`) and the loop bench (`benches/loop/loop.py`, `make loop CORNER=c`). The loop figures are from one run at each corner on this revision, the blocks figures at tt and ff from one run with every part (`blocks.py --corner c --parts ring,duty,dnl,delta,div,window`, before its duty steps were lengthened), and the blocks figures at ss from the signoff run of CI, which leaves out the divider and window parts. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The table below gives the figures measured so far, from the schematic (transistors), at each corner. The blocks figures come from the signoff run of CI on this revision (`.ci/run` on a clean clone of b31e875: the blocks bench `benches/blocks/blocks.py` with its ring, duty, DAC and detector parts), the loop figures from one `signoff sim signoff/txclock.toml loop --corner c` run a corner (`benches/loop/loop.py`, `make loop CORNER=c`), and the window figures from one `benches/window/window.py --corner c` run a corner, all on this revision. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Slowest band, fine 0 | 1.56 GHz | 1.02 GHz | 2.47 GHz | ≤ 3.5 GHz | blocks |
-| Band 0, full fine code | 8.48 GHz | 6.61 GHz | 10.71 GHz | ≥ 4.5 GHz | blocks |
-| Least adjacent band overlap, 3.5 to 4.5 GHz | 87.1 % | 76.0 % | 93.3 % | ≥ 25 % | blocks |
+| Slowest band, fine 0 | 1.56 GHz | 1.02 GHz | 2.46 GHz | ≤ 3.5 GHz | blocks |
+| Band 0, full fine code | 8.36 GHz | 6.55 GHz | 10.55 GHz | ≥ 4.5 GHz | blocks |
+| Least adjacent band overlap, 3.5 to 4.5 GHz | 86.9 % | 76.3 % | 92.9 % | ≥ 25 % | blocks |
 | Smaller fine span about mid | 6.5 % | 5.4 % | 7.4 % | ≥ 3 % | blocks |
-| Duty over 16 seeds at three bands | 49.1 to 52.5 % | 49.6 to 54.2 % | 48.6 to 51.1 % | 45 to 55 % | blocks |
+| Duty over 16 seeds at three bands | 49.2 to 52.5 % | 49.7 to 54.2 % | 48.7 to 51.2 % | 45 to 55 % | blocks |
 | Fine DAC DNL at the major carries, 16 seeds | 0.09 LSB | 0.11 LSB | 0.08 LSB | ≤ 1 LSB | blocks, dac |
 | Lock from tracking start, 0.2 UI phase error | 16 ns | 36 ns | 48 ns | ≤ 120 ns | loop |
 | Locked cycles held | 41 | 41 | 43 | ≥ 40 | loop |
@@ -34,7 +34,7 @@ The table below gives the figures measured so far, from the schematic (transisto
 | Supply power of the core | 0.47 mW | 0.35 mW | 0.67 mW | ≤ 10 mW at tt | loop |
 | Window capture range, worse mode | −0.21 to +0.30 UI | −0.17 to +0.30 UI | −0.16 to +0.35 UI | −0.35 to +0.30 UI | window |
 | Window time-out after A, both modes | 0.45 to 0.59 UI | 0.46 to 0.61 UI | 0.47 to 0.60 UI | 0.3 to 0.8 UI | window |
-| CPU minutes, loop and blocks benches | 24.5, 49.1 | 30.3, 19.9 (no divider or window part) | 31.4, 78.2 | | loop, blocks |
+| CPU minutes, loop and blocks benches | 26.3, 29.4 | 25.9, 25.8 | 34.3, 38.5 | | loop, blocks |
 
 The whole transistor loop locks, holds 40 cycles and meets the spur at every corner, and holds a −1 % frequency step with no slip; the detector compares A with 0.48·VDD from ideal resistors, so its threshold follows no threshold voltage. The window captures late references to +0.30 UI and its time-out stays within 0.3 to 0.8 UI, but its early side stops near −0.2 UI, short of −0.35 UI, and references earlier than that can stall the ring until the time-out (listed in `signoff/pending` with the analysis). `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
 
