@@ -14,8 +14,8 @@ object, written by write_params and read back by read_params:
     carry_band    band of the 4.0 GHz mode, with codes on both sides of
                   every major carry (127/128, 255/256, 511/512, 767/768)
     detector      {"theta_s", "delta_s", "delta_sigma_s", "delta_each_s"}
-    injection     {"g_table": [[offset_ui, g], ...], "g_slope",
-                   "capture_lo_ui", "capture_hi_ui"}
+    injection     {"g_table": [[offset_ui, edge_ui], ...], "g_slope",
+                   "capture_lo_ui", "capture_hi_ui", "timeout_ui"}
     dac_dnl_lsb   {"127", "255", "511", "767"}, signed worst over the seeds,
                   and "worst", the largest magnitude of the four
 
@@ -279,7 +279,7 @@ SECTIONS = {
     "detector":  {"theta_s": float, "delta_s": float, "delta_sigma_s": float,
                   "delta_each_s": list},
     "injection": {"g_table": list, "g_slope": float, "capture_lo_ui": float,
-                  "capture_hi_ui": float},
+                  "capture_hi_ui": float, "timeout_ui": float},
 }
 
 

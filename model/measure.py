@@ -247,6 +247,17 @@ def settle(t, x, tol, final=None, start=None):
     return float(t[index] - (t[0] if start is None else start))
 
 
+def limit_cycle(codes):
+    """Centre and largest distance from it of a code sequence."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) < 2:
+        raise MeasureError("a limit cycle needs a 1-D sequence of at least two codes")
+    if not np.all(np.isfinite(codes)):
+        raise MeasureError("a code is not finite")
+    low, high = float(codes.min()), float(codes.max())
+    return 0.5 * (low + high), 0.5 * (high - low)
+
+
 def _final_run(flags):
     if not flags[-1]:
         return None

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasureError, crossings, cycle_errors, duty_pct,  # noqa: E402
-                           lock_figures, read_waveforms, settle, spur_dbc)
+                           limit_cycle, lock_figures, read_waveforms, settle,
+                           spur_dbc)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 F_REF = 250e6
@@ -253,6 +254,18 @@ def test_settle_both_directions():
     assert settle(t, [0, 5, 9, 11, 10, 10, 10, 10, 10, 10], 1.5) == 2.0
     assert settle(t, [20, 15, 11, 9, 10, 10, 10, 10, 10, 10], 1.5) == 2.0
     assert settle(t, [10] * 9 + [30], 1.5, final=10) is None
+
+
+def test_limit_cycle_known_answer():
+    assert limit_cycle([510, 512, 514, 512, 510]) == (512.0, 2.0)
+    assert limit_cycle([514, 510]) == limit_cycle([510, 514]) == (512.0, 2.0)
+    assert limit_cycle([500, 501, 500]) == (500.5, 0.5)
+
+
+def test_limit_cycle_bad_input():
+    for bad in ([], [3], [[1, 2], [3, 4]], [1, float("nan")]):
+        with pytest.raises(MeasureError):
+            limit_cycle(bad)
 
 
 # ── Waveform files ────────────────────────────────────────────────────────

@@ -1,10 +1,13 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  blocks.py              block figures at one corner, and the model table
 # ════════════════════════════════════════════════════════════════════════════
-"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta,div,window]
+"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta,inject,model,div,window]
 
-The parts div and window, not run by default, call benches/div/div.py and
-benches/window/window.py in folders of the run folder.
+The parts inject, div and window call benches/window/window.py (a short
+sweep in the 4.0 GHz mode for inject) and benches/div/div.py in folders of
+the run folder; div and window are not run by default.  The model part runs
+the z-domain model and the C bring-up on the table that the other parts
+wrote, so it needs ring, dnl, delta and inject (or window).
 
 Mismatch is a 10 mV threshold sigma per transistor (delvtrand), drawn per
 instance from seeds 1 to 16, 10 mV/sqrt(m) for an instance with m.
@@ -29,14 +32,17 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spicerun                                   # noqa: E402
-from model import blocks, measure, mismatch       # noqa: E402
+from model import blocks, measure, mismatch, runs, shim, zmodel   # noqa: E402
 
 # ── Settings ──────────────────────────────────────────────────────────────
 
-PARTS         = ("ring", "duty", "dnl", "delta", "div", "window")
-# the divider and window benches take over half the bench's CPU, so the
+PARTS         = ("ring", "duty", "dnl", "delta", "inject", "model", "div", "window")
+# the divider and full window benches take over half the bench's CPU, so the
 # signoff run leaves them to their own make targets
-DEFAULT_PARTS = ("ring", "duty", "dnl", "delta")
+DEFAULT_PARTS = ("ring", "duty", "dnl", "delta", "inject", "model")
+# the spur row bounds delta to 3.9 ps at 4.5 GHz; the closed loop that sets
+# it is the loop bench's, so the model runs here span that bound
+MODEL_DELTAS  = (-3.9e-12, 0.0, 3.9e-12)
 F_REF         = 250e6
 F_MODE        = 4.0e9
 F_LOW         = 3.5e9
@@ -66,6 +72,7 @@ G_TABLE       = "injection_transfer.csv"
 DIV_NAMES     = ("fmax_ghz", "min_phase_ui", "margin_ui")
 WINDOW_NAMES  = ("capture_lo_ui", "capture_hi_ui", "timeout_ui", "windows_per_ref",
                  "min_pulse_ps", "g_slope")
+INJECT_NAMES  = ("capture_lo_ui", "capture_hi_ui", "timeout_ui", "g_slope")
 
 BITS_F = [f"f{k}" for k in range(9, -1, -1)]
 BITS_B = [f"b{k}" for k in range(6, -1, -1)]
@@ -610,7 +617,9 @@ def delta_seed(runner, seed):
 # ── Divider and window benches ────────────────────────────────────────────
 
 SCRIPTS = {"div":    ["benches/div/div.py"],
-           "window": ["benches/window/window.py", "--jobs", "1"]}
+           "window": ["benches/window/window.py", "--jobs", "1"],
+           "inject": ["benches/window/window.py", "--jobs", "1", "--modes", "4.0",
+                      "--offsets", "short"]}
 
 
 def bench_script(runner, part, names):
@@ -651,6 +660,23 @@ def g_table(folder):
     return path, blocks.read_transfer(path)
 
 
+# ── Model ─────────────────────────────────────────────────────────────────
+
+def model_part(path, folder, notes):
+    """The model on the table just written: the C bring-up through the shim
+    in every mode, +-1 % steps after it, and the findings' runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    library = shim.build(folder)
+    driver = shim.Bringup(library)
+    params = zmodel.load_params(path, delta_s=0.0)
+    figures = runs.corner_figures(params, driver, MODEL_DELTAS, notes)
+    figures.update(runs.findings(params, driver, notes))
+    figures["model_phase_margin_deg"] = min(runs.phase_margin_deg(params, d) for d in runs.MODES)
+    notes.append("settle_us, limit_cycle_lsb and lock_us are model figures, worst over the "
+                 "three modes and delta of -3.9, 0 and +3.9 ps")
+    return figures
+
+
 # ── Bench ─────────────────────────────────────────────────────────────────
 
 def run(corner, rundir, parts):
@@ -680,6 +706,8 @@ def measure_parts(runner, corner, rundir, parts):
         jobs["div"] = runner.submit(SEEDED, bench_script, runner, "div", DIV_NAMES)
     if "window" in parts:
         jobs["window"] = runner.submit(SEEDED, bench_script, runner, "window", WINDOW_NAMES)
+    if "inject" in parts:
+        jobs["inject"] = runner.submit(SEEDED, bench_script, runner, "inject", INJECT_NAMES)
 
     # ring: coarse pass, then the bands that may be in use, then the carries
     if "coarse" in jobs:
@@ -778,16 +806,22 @@ def measure_parts(runner, corner, rundir, parts):
         _, values = jobs["div"].result()
         figures.update({f"div_{k}": v for k, v in values.items()})
 
-    if "window" in parts:
-        folder, values = jobs["window"].result()
-        figures.update({f"window_{k}": v for k, v in values.items()})
-        path, rows = g_table(folder)
-        notes.append(f"injection transfer from {path.relative_to(folder)}")
-        table["injection"] = {"g_table": rows, "g_slope": values["g_slope"],
-                              "capture_lo_ui": values["capture_lo_ui"],
-                              "capture_hi_ui": values["capture_hi_ui"]}
+    # the full sweep, where it ran, gives the table its transfer
+    for part in ("inject", "window"):
+        if part in parts:
+            folder, values = jobs[part].result()
+            figures.update({f"{part}_{k}": v for k, v in values.items()})
+            path, rows = g_table(folder)
+            notes.append(f"injection transfer from {part}/{path.relative_to(folder)}")
+            table["injection"] = {"g_table": rows, "g_slope": values["g_slope"],
+                                  "capture_lo_ui": values["capture_lo_ui"],
+                                  "capture_hi_ui": values["capture_hi_ui"],
+                                  "timeout_ui": values["timeout_ui"]}
 
-    blocks.write_params(Path(rundir) / "params.json", table)
+    path = Path(rundir) / "params.json"
+    blocks.write_params(path, table)
+    if "model" in parts:
+        figures.update(model_part(path, Path(rundir) / "model", notes))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["spice_runs"] = runner.runs
     figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
@@ -812,7 +846,8 @@ def main():
     try:
         figures, notes = run(args.corner, rundir, parts)
     except (BenchError, spicerun.SpiceError, measure.MeasureError, blocks.BlocksError,
-            blocks.ParamsError, mismatch.MismatchError, KeyError) as exc:
+            blocks.ParamsError, mismatch.MismatchError, zmodel.ModelError, runs.RunError,
+            shim.ShimError, KeyError) as exc:
         print(f"blocks: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     spicerun.print_figures(figures, notes)

@@ -1,7 +1,8 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  window.py              window capture sweep in two modes
 # ════════════════════════════════════════════════════════════════════════════
-"""window.py [--corner tt] [--rundir DIR] [--modes 3.5,4.5] [--jobs 2] [--fine]"""
+"""window.py [--corner tt] [--rundir DIR] [--modes 3.5,4.5] [--jobs 2] [--fine]
+          [--offsets full|short]"""
 
 import argparse
 import os
@@ -28,6 +29,9 @@ CODE = 512
 # and one more window to read the one after it
 OFFSETS = [0.0, 0.0] + [round(-0.5 + 0.05 * k, 2) for k in range(21)]
 ABSENT = 9
+# the model's transfer in the blocks bench: both capture edges and the
+# time-out, in half the windows
+SHORT = [0.0, 0.0] + [-0.3, -0.25, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2, 0.3, 0.35, 0.45]
 # fine steps about the point where j rises with A, coded as 100 + step
 FINE = [round(100 - 0.02 + 0.005 * k, 3) for k in range(9)]
 
@@ -178,6 +182,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--fine", action="store_true",
                         help="add 0.005 UI steps about zero for the balance point")
+    parser.add_argument("--offsets", choices=("full", "short"), default="full")
     args = parser.parse_args()
     rundir = Path(args.rundir)
     modes = args.modes.split(",")
@@ -185,7 +190,8 @@ def main():
         if mode not in MODES:
             sys.exit(f"window.py: unknown mode {mode}")
 
-    offsets = OFFSETS + (FINE if args.fine else []) + [ABSENT, 0.0]
+    offsets = (OFFSETS if args.offsets == "full" else SHORT) + (FINE if args.fine else []) \
+        + [ABSENT, 0.0]
     try:
         with ThreadPoolExecutor(args.jobs) as pool:
             results = list(pool.map(lambda m: sweep_mode(m, args.corner, rundir, offsets), modes))
