@@ -90,6 +90,28 @@ cosim: setup
 behavioural: setup
 	$(PYTHON) benches/behavioural/run_loop.py $(BUILD)/behavioural
 
+# ── Bring-up software ─────────────────────────────────────────────────────
+
+SW_CC      := gcc
+SW_CFLAGS  := -std=c99 -O2 -Wall -Wextra -Werror -fPIC
+SW_BUILD   := $(BUILD)/sw
+SW_HEADERS := sw/txc_regs.h sw/txc_bringup.h
+
+.PHONY: sw
+
+sw: $(SW_BUILD)/libtxcshim.so $(SW_BUILD)/bringup.o
+
+$(SW_BUILD)/bringup.o: sw/txc_bringup.c $(SW_HEADERS)
+	@mkdir -p $(@D)
+	$(SW_CC) $(SW_CFLAGS) -c $< -o $@
+
+$(SW_BUILD)/shim.o: sw/shim.c $(SW_HEADERS)
+	@mkdir -p $(@D)
+	$(SW_CC) $(SW_CFLAGS) -c $< -o $@
+
+$(SW_BUILD)/libtxcshim.so: $(SW_BUILD)/bringup.o $(SW_BUILD)/shim.o
+	$(SW_CC) -shared -o $@ $^
+
 # ── Sign-off ──────────────────────────────────────────────────────────────
 
 signoff: setup
