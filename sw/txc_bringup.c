@@ -47,11 +47,10 @@ static int32_t read_signed(struct session *session, unsigned index)
 
 /* ── Waits ─────────────────────────────────────────────────────────────── */
 
-/* A step is over once busy has been read high and then low, with one of
- * done_mask set when it is nonzero. Busy must be seen high first because
- * the read right after a CTRL write can still carry the idle status from
- * before the ref domain saw it, and a done bit can be left from an earlier
- * run. ref_lost ends the wait at once, and forces busy low. */
+/* A step ends once busy has been read high and then low, with a done bit
+ * set for a command. Busy must be seen high first because the read right
+ * after a CTRL write can still show the idle status, and a done bit can be
+ * left from an earlier run. */
 static enum wait_result wait_step(struct session *session, uint16_t done_mask, uint32_t bound)
 {
     uint32_t reads;

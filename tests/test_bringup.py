@@ -84,6 +84,7 @@ def library():
                             timeout=120)
     assert result.returncode == 0, f"make sw failed:\n{result.stdout}{result.stderr}"
     assert shim.LIBRARY.is_file()
+    assert (ROOT / "build" / "sw" / "bringup.o").is_file()
 
 
 def writes(accesses):
@@ -193,8 +194,9 @@ def test_ref_lost_in_tracking_is_not_lol():
     assert run.report["step"] == "track"
 
 
-def test_lol_in_tracking():
-    run = shim.run(ScriptedBus(track=[DONE, DONE, DONE | LOL]))
+@pytest.mark.parametrize("status", [DONE | LOL, DONE | LOL | LOCK])
+def test_lol_in_tracking(status):
+    run = shim.run(ScriptedBus(track=[DONE, DONE, status]))
 
     assert run.outcome == "lol"
     assert run.report["step"] == "track"
