@@ -69,8 +69,8 @@ static enum wait_result wait_step(struct session *session, uint16_t done_mask, u
     return WAIT_TIMEOUT;
 }
 
-/* A lol left over from an earlier loss of reference survives a soft reset,
- * so it is cleared before tracking and read back as low. */
+/* The bus side keeps a lol set by an earlier loss of reference until
+ * clear_lol, so it is cleared before tracking and read back as low. */
 static enum wait_result clear_lol(struct session *session)
 {
     uint32_t reads;
