@@ -9,6 +9,7 @@ raised again once it returns.
 """
 
 import ctypes
+import numbers
 import threading
 from pathlib import Path
 from typing import NamedTuple
@@ -85,8 +86,11 @@ def run(bus, divsel=1, library=LIBRARY):
             return STATUS_REF_LOST
         try:
             value = bus.read(index)
-            if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 0xFFFF:
-                raise ShimError(f"bus read of register {index} gave {value!r}, not a 16-bit integer")
+            if (isinstance(value, bool) or not isinstance(value, numbers.Integral)
+                    or not 0 <= value <= 0xFFFF):
+                raise ShimError(f"bus read of register {index} gave {value!r}, "
+                                "not a 16-bit integer")
+            value = int(value)
         except BaseException as error:
             failure.append(error)
             return STATUS_REF_LOST
