@@ -10,6 +10,7 @@ raised again once it returns.
 
 import ctypes
 import numbers
+import subprocess
 import threading
 from pathlib import Path
 from typing import NamedTuple
@@ -65,6 +66,25 @@ def load(library=LIBRARY):
         handle.txc_step_name.restype     = ctypes.c_char_p
         _libraries[path] = handle
     return _libraries[path]
+
+
+def build(folder):
+    """The library built from sw/ by the Makefile into folder; its path."""
+    folder = Path(folder).resolve()
+    proc = subprocess.run(["make", "-s", "-C", str(ROOT), "sw", f"BUILD={folder}"],
+                          capture_output=True, text=True)
+    library = folder / "sw" / "libtxcshim.so"
+    if proc.returncode != 0 or not library.is_file():
+        raise ShimError(f"make sw into {folder} failed:\n{proc.stdout}{proc.stderr}")
+    return library
+
+
+def driver(library=LIBRARY):
+    """driver(bus, divsel) -> (outcome, report), for the model's runs."""
+    def bringup(bus, divsel):
+        result = run(bus, divsel, library)
+        return result.outcome, result.report
+    return bringup
 
 
 def outcome_name(outcome, library=LIBRARY):

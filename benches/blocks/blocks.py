@@ -666,8 +666,7 @@ def model_part(path, folder, notes):
     """The model on the table just written: the C bring-up through the shim
     in every mode, +-1 % steps after it, and the findings' runs."""
     folder.mkdir(parents=True, exist_ok=True)
-    library = shim.build(folder)
-    driver = shim.Bringup(library)
+    driver = shim.driver(shim.build(folder))
     params = zmodel.load_params(path, delta_s=0.0)
     figures = runs.corner_figures(params, driver, MODEL_DELTAS, notes)
     figures.update(runs.findings(params, driver, notes))
