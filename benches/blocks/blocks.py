@@ -840,6 +840,9 @@ def main():
     unknown = sorted(set(parts) - set(PARTS))
     if unknown:
         parser.error(f"unknown parts {unknown}, choose from {','.join(PARTS)}")
+    if "model" in parts and (not {"ring", "dnl", "delta"} <= set(parts)
+                             or not {"inject", "window"} & set(parts)):
+        parser.error("the model part needs ring, dnl, delta and inject or window")
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "blocks" / args.corner)
     try:
