@@ -280,9 +280,10 @@ class Plant:
     (the free-running steps).
     """
 
-    def __init__(self, ring, injection, reference=None, start_phase=0.37):
+    def __init__(self, ring, injection, reference=None, start_phase=0.37, fdiv_delay=0.0):
         # reference edges are taken at J, where the detector sees them
         self.ring, self.injection = ring, injection
+        self.fdiv_delay = fdiv_delay
         self.reference = reference or Reference()
         self.start_phase = start_phase
         self.scale = 1.0
@@ -323,7 +324,7 @@ class Plant:
                 if edge > t_until:
                     break
                 out = edge
-            events.fdiv.append(out)
+            events.fdiv.append(out + self.fdiv_delay)
             self.armed = out + span
         self.time = t_until
         return events
