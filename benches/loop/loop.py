@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spicerun                                   # noqa: E402
-from model import measure                         # noqa: E402
+from model import compare, measure                # noqa: E402
 from model.mismatch import joined                 # noqa: E402
 
 # ── Settings ──────────────────────────────────────────────────────────────
@@ -553,6 +553,8 @@ def lock_run(ctx, corner, plot=None):
         "worst_held_error_ps": (lock.worst_error or 0.0) * 1e12,
         "fdiv_missing":      int(np.sum(fdiv_counts[-HOLD:] != 1)),
     }
+    ctx["lock_series"] = (errors.err[:cycles].copy(), codes.copy())
+    ctx["free_code"] = start.exact
     table = rundir / "cycles.csv"
     with open(table, "w") as handle:
         handle.write("cycle,time_ns,error_ps,count,fine,locked\n")
@@ -565,7 +567,7 @@ def lock_run(ctx, corner, plot=None):
     return figures
 
 
-def step_run(ctx, step_pct=-1.0, cycles=20, gap=None, prefix="step"):
+def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     """Started in lock, the reference on the free-running edge, with the fine
     code moved by step_pct of frequency; with gap, reference pulse `gap`
     after the start is left out."""
@@ -587,6 +589,10 @@ def step_run(ctx, step_pct=-1.0, cycles=20, gap=None, prefix="step"):
         for k, row in enumerate(rows):
             handle.write(f"{k},{row['count']},{int(row['window'])},{int(row['noedge'])},"
                          f"{int(row['late'])},{row['error'] * 1e12:.3f},{row['fine']}\n")
+    if prefix == "step":
+        ctx["step_series"] = ([row["error"] if row["window"] else np.nan for row in rows],
+                              [row["fine"] for row in rows])
+        ctx["step_code"] = moved - ctx.preset
     counts = np.array([row["count"] for row in rows])
     missed = [not row["window"] or row["noedge"] for row in rows]
     windowed = [row["error"] for row in rows if row["window"]]
@@ -640,7 +646,7 @@ def step_cycles(t, cols, vdd, n_div, t_start, cycles):
     return rows
 
 
-def run(corner, mode, rundir, maxstep, plot=None, step_pct=-1.0, step_cycles=20,
+def run(corner, mode, rundir, maxstep, plot=None, step_pct=-1.0, step_cycles=30,
         lock=True, gap=None):
     """The shared free runs, then the lock run and the step run side by side."""
     ctx = calibrate(corner, mode, rundir, maxstep)
@@ -654,11 +660,29 @@ def run(corner, mode, rundir, maxstep, plot=None, step_pct=-1.0, step_cycles=20,
         figures = {}
         for job in jobs:
             figures.update(job.result())
+    if "lock_series" in ctx and "step_series" in ctx:
+        figures.update(compare_model(ctx, figures))
     figures["calibration_cpu_minutes"] = ctx.cpu / 60
     figures["cpu_minutes"] = ctx.cpu / 60 + sum(
         value for name, value in figures.items()
         if name.endswith("cpu_minutes") and name not in ("cpu_minutes", "calibration_cpu_minutes"))
     return figures, ctx.notes
+
+
+def compare_model(ctx, figures):
+    """step_agree_pct and fstep_agree_pct from the model run beside both runs."""
+    loop = compare.LoopFigures(ctx.f_target, ctx.n_div, ctx.gain, ctx.free_code,
+                               figures["delta_closed_ps"] * 1e-12)
+    try:
+        result = compare.compare(loop, ctx.lock_series, ctx.step_series, ctx.step_code)
+    except compare.CompareError as exc:
+        ctx.notes.append(f"no model comparison: {exc}")
+        return {}
+    ctx.notes.append("step_agree_pct and fstep_agree_pct compare the model with the "
+                     "schematic; g from the lock and step runs' own windows")
+    return {"step_agree_pct": result["step_agree_pct"],
+            "fstep_agree_pct": result["fstep_agree_pct"],
+            "model_theta_ps": result["model_theta_ps"]}
 
 
 def power_mw(t, cols, vdd, t_from, t_to):
@@ -699,7 +723,8 @@ def main():
     parser.add_argument("--plot")
     parser.add_argument("--step", type=float, default=-1.0,
                         help="fine step of the run beside the lock run, in %% of frequency")
-    parser.add_argument("--step-cycles", type=int, default=20)
+    # long enough for the gear's 4*KI to show against the model's
+    parser.add_argument("--step-cycles", type=int, default=30)
     parser.add_argument("--no-lock", action="store_true", help="the step run alone")
     parser.add_argument("--no-step", action="store_true", help="the lock run alone")
     parser.add_argument("--gap", type=int,

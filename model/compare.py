@@ -1,0 +1,151 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  compare.py             model against the transistor loop runs
+# ════════════════════════════════════════════════════════════════════════════
+"""The model run beside the loop bench's lock and step runs.
+
+Each transistor run gives, per reference cycle k, the edge error x_k (J less
+A, positive for an early ring) and the fine code c_k in force during the
+cycle.  The model takes the loop bench's own figures: the fine gain and the
+injection-off code from its free runs, delta from its closed loop, and g at
+the offsets its runs visit (the first window of the lock run, the lock
+point, the late ring of the step run).  It starts from the run's own first
+code and edge error and runs as many cycles.
+"""
+
+from typing import NamedTuple
+
+import numpy as np
+
+from model import zmodel
+
+CAPTURE = (-0.35, 0.30)      # UI; every compared window was captured
+TIMEOUT = 0.5
+
+
+class CompareError(ValueError):
+    pass
+
+
+class LoopFigures(NamedTuple):
+    f_target: float          # N * f_ref
+    n_div: int
+    gain: float              # Hz per fine code, from the free runs
+    free_code: float         # code at which the free run meets f_target
+    delta: float             # closed-loop correction, seconds
+
+
+class LinearRing:
+    """F(c) about the free-running code, from the bench's two free runs."""
+
+    def __init__(self, loop):
+        self.loop = loop
+
+    def frequency(self, band, code):
+        return self.loop.f_target + (code - self.loop.free_code) * self.loop.gain
+
+
+def drift(loop, code):
+    """T_ref*(1 - N*f_ref/F(c)), the free-running edge's gain in a cycle."""
+    return (1 - loop.f_target / LinearRing(loop).frequency(0, code)) / zmodel.F_REF
+
+
+def _series(x, codes, what):
+    x = np.asarray(x, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if x.ndim != 1 or x.shape != codes.shape or len(x) < 3:
+        raise CompareError(f"{what}: edge errors and codes must be equal 1-D runs of 3 or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(codes))):
+        raise CompareError(f"{what}: a value is not finite")
+    return x, codes
+
+
+def transfer_points(loop, lock, step, held=40):
+    """(x, e) of g at three offsets, in seconds, from the two runs.
+
+    e_k = x_{k+1} - D(c_k): the error the injection left, since the ring
+    then drifts by D(c_k) until the next window.  theta is the mean edge
+    error over the held cycles, where the loop dithers about it.
+    """
+    x_lock, c_lock = _series(*lock, "lock run")
+    x_step, c_step = _series(*step, "step run")
+    e_lock = x_lock[1:] - np.array([drift(loop, c) for c in c_lock[:-1]])
+    e_step = x_step[1:] - np.array([drift(loop, c) for c in c_step[:-1]])
+    theta = float(np.mean(x_lock[-held:]))
+    points = [(float(x_lock[0]), float(e_lock[0])),
+              (theta, theta - loop.delta),
+              (float(np.mean(x_step[1:-1])), float(np.mean(e_step[1:])))]
+    xs = [p[0] for p in points]
+    if not xs[2] < xs[1] < xs[0]:
+        raise CompareError(f"offsets {[f'{x * 1e12:.1f} ps' for x in xs]} are not a late ring, "
+                           "the lock point and an early ring in order")
+    return points, theta
+
+
+def injection(loop, points, theta, strength=1.0):
+    ui = 1 / loop.f_target
+    rows = [(x / ui, (x - e) / ui) for x, e in points]
+    return zmodel.Injection(rows, CAPTURE[0], CAPTURE[1], TIMEOUT, theta / ui,
+                            loop.delta / ui, strength)
+
+
+def run_model(loop, inject, x0, code0, cycles, ki=128, latency=2):
+    """Edge error and code in force of each cycle, from x0 and code0."""
+    divsel = {n: d for d, n in zmodel.MODES.items()}[loop.n_div]
+    t_ref = 1 / zmodel.F_REF
+    start = 10 * t_ref
+    plant = zmodel.Plant(LinearRing(loop), inject, zmodel.Reference(start=start))
+    plant.armed, plant.time = start - x0, start - t_ref
+    loop_filter = zmodel.Filter(latency)
+    for _ in range(3):
+        loop_filter.clock(False, True, code0, ki, False, False)
+    xs, codes = [], []
+    for k in range(cycles):
+        code = loop_filter.fine
+        controls = {"en": True, "divhold": False, "inj_en": True, "hold": False,
+                    "divsel": divsel, "band": 0, "fine": code}
+        events = plant.advance(start + (k + 0.5) * t_ref, controls)
+        if len(events.windows) != 1:
+            raise CompareError(f"model cycle {k}: {len(events.windows)} windows")
+        window = events.windows[0]
+        xs.append(window.x if window.x is not None else np.nan)
+        codes.append(code)
+        loop_filter.clock(True, False, code0, ki, window.early, window.noedge)
+    return np.array(xs), np.array(codes, dtype=float)
+
+
+def agreement_pct(model, transistors, x_scale, code_scale):
+    """Worst per-cycle difference, edge error over x_scale and code over
+    code_scale, in percent."""
+    x_m, c_m = _series(*model, "model")
+    x_t, c_t = _series(*transistors, "transistors")
+    if len(x_m) != len(x_t):
+        raise CompareError(f"{len(x_m)} model cycles against {len(x_t)}")
+    if not x_scale > 0 or not code_scale > 0:
+        raise CompareError("the scales must be positive")
+    if np.any(np.isnan(x_m)):
+        return 1e3
+    worst = max(np.max(np.abs(x_m - x_t)) / x_scale, np.max(np.abs(c_m - c_t)) / code_scale)
+    return 100.0 * float(worst)
+
+
+def compare(loop, lock, step, code_step, ki=128, latency=2, strength=1.0):
+    """step_agree_pct and fstep_agree_pct, and the model's runs.
+
+    The phase step is the lock run's first edge error; its code difference
+    counts as the edge drift it makes in a cycle.  The frequency step is the
+    step run's code move; its edge difference counts against the drift that
+    move makes in a cycle.
+    """
+    points, theta = transfer_points(loop, lock, step)
+    inject = injection(loop, points, theta, strength)
+    x_lock, c_lock = _series(*lock, "lock run")
+    x_step, c_step = _series(*step, "step run")
+    lsb = abs(drift(loop, loop.free_code + 1) - drift(loop, loop.free_code))
+    model_lock = run_model(loop, inject, x_lock[0], int(c_lock[0]), len(x_lock), ki, latency)
+    model_step = run_model(loop, inject, x_step[0], int(c_step[0]), len(x_step), ki, latency)
+    phase = abs(x_lock[0])
+    step_pct = agreement_pct(model_lock, (x_lock, c_lock), phase, phase / lsb)
+    fstep_pct = agreement_pct(model_step, (x_step, c_step), abs(code_step) * lsb, abs(code_step))
+    return {"step_agree_pct": step_pct, "fstep_agree_pct": fstep_pct,
+            "model_theta_ps": theta * 1e12, "points": points,
+            "model_lock": model_lock, "model_step": model_step}
