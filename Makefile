@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        step-up refgap stepcompare tuning tuning-corners crossings blocks clean
+        step-up refgap stepcompare tuning tuning-corners crossings blocks rtl clean
 
 all: test
 
@@ -89,6 +89,15 @@ cosim: setup
 
 behavioural: setup
 	$(PYTHON) benches/behavioural/run_loop.py $(BUILD)/behavioural
+
+# ── Control logic RTL ─────────────────────────────────────────────────────
+
+IVERILOG    ?= iverilog
+RTL_SOURCES := $(sort $(wildcard ip/rtl/*.sv))
+
+rtl:
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s txc_ctrl -o $(BUILD)/rtl/txc_ctrl.vvp $(RTL_SOURCES)
 
 # ── Sign-off ──────────────────────────────────────────────────────────────
 
