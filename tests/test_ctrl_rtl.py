@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "rtl"
 SOURCES = sorted((ROOT / "ip" / "rtl").glob("*.sv"))
@@ -20,11 +22,11 @@ def icarus():
     return iverilog, vvp
 
 
-def compile_image(iverilog, top, sources):
+def compile_image(iverilog, top, sources, name=None, options=()):
     RUN_DIR.mkdir(parents=True, exist_ok=True)
-    image = RUN_DIR / f"{top}.vvp"
+    image = RUN_DIR / f"{name or top}.vvp"
     image.unlink(missing_ok=True)
-    result = subprocess.run([iverilog, *IVERILOG_FLAGS, "-s", top, "-o", str(image),
+    result = subprocess.run([iverilog, *IVERILOG_FLAGS, *options, "-s", top, "-o", str(image),
                              *map(str, sources)],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, f"iverilog failed:\n{result.stderr}"
@@ -45,14 +47,18 @@ def test_ctrl_top_compiles():
     compile_image(iverilog, "txc_ctrl", SOURCES)
 
 
-def test_ctrl_bench_passes():
+# pclk at 100 MHz and at f_ref/2
+@pytest.mark.parametrize("pclk_period_ps", [10000, 8000])
+def test_ctrl_bench_passes(pclk_period_ps):
     iverilog, vvp = icarus()
-    image = compile_image(iverilog, "tb_ctrl", [BENCH, *SOURCES])
+    name = f"tb_ctrl_{pclk_period_ps}"
+    image = compile_image(iverilog, "tb_ctrl", [BENCH, *SOURCES], name=name,
+                          options=[f"-Ptb_ctrl.PCLK_PERIOD={pclk_period_ps}"])
 
     result = subprocess.run([vvp, "-n", str(image)], cwd=RUN_DIR,
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
-    (RUN_DIR / "tb_ctrl.log").write_text(log)
+    (RUN_DIR / f"{name}.log").write_text(log)
 
     lines = log.splitlines()
     errors = [line for line in lines

@@ -7,7 +7,7 @@
 module tb_ctrl;
 
   localparam real REF_PERIOD  = 4000.0;
-  localparam real PCLK_PERIOD = 10000.0;
+  parameter  real PCLK_PERIOD = 10000.0;
 
   // Fine slope that moves fdiv by exactly 46 counts in 1024 cycles over 448
   // codes, so normalization reads a gain of exactly 92.
