@@ -255,6 +255,7 @@ module tb_ctrl;
     apb_read(GAIN, value);  gain       = int'($signed(value));
     apb_read(KI, value);    ki         = int'(value);
     apb_read(FINE, value);  preset     = int'(value);
+    $display("%s normalization: COUNT %0d GAIN %0d KI %0d FINE %0d", what, count_high, gain, ki, preset);
     expect_norm(what, count_high, gain, ki, preset);
   endtask
 
