@@ -47,8 +47,8 @@ def test_ctrl_top_compiles():
     compile_image(iverilog, "txc_ctrl", SOURCES)
 
 
-# pclk at 100 MHz and at f_ref/2
-@pytest.mark.parametrize("pclk_period_ps", [10000, 8000])
+# pclk at 100 MHz, at f_ref/2 and at the slowest allowed, f_ref/8
+@pytest.mark.parametrize("pclk_period_ps", [10000, 8000, 32000])
 def test_ctrl_bench_passes(pclk_period_ps):
     iverilog, vvp = icarus()
     name = f"tb_ctrl_{pclk_period_ps}"

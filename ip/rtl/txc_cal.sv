@@ -240,6 +240,7 @@ module txc_cal (
             if (timer == STARTUP_LAST) begin
               state   <= IDLE;
               divhold <= 1'b0;
+              code    <= preset_value;
             end else
               timer <= timer + 1'b1;
           end
@@ -312,6 +313,7 @@ module txc_cal (
                   state       <= IDLE;
                   measure     <= MEASURE_IDLE;
                   band        <= final_band;
+                  code        <= preset_value;
                   band_value  <= final_band;
                   count_value <= final_count;
                   band_fail   <= final_error > BAND_LIMIT;

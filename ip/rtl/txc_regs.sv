@@ -187,6 +187,7 @@ module txc_regs #(
   // is failed here, because the reference domain cannot report it.
   logic search_pending;
   logic norm_pending;
+  logic clear_pending;
   logic lol_lost;
   logic band_fail_lost;
   logic norm_fail_lost;
@@ -195,6 +196,7 @@ module txc_regs #(
                        || (cmd_dirty && cmd_queued[0]) || (cmd_in_flight && cmd_data[0]);
   assign norm_pending   = snap_normalizing || norm_write
                        || (cmd_dirty && cmd_queued[1]) || (cmd_in_flight && cmd_data[1]);
+  assign clear_pending  = (cmd_dirty && cmd_queued[2]) || (cmd_in_flight && cmd_data[2]);
 
   always_ff @(posedge pclk or negedge presetn)
     if (!presetn) begin
@@ -217,11 +219,13 @@ module txc_regs #(
 
   assign gain_extended = 16'($signed(snap_gain));
 
+  // lock and lol from the reference domain are hidden while a clear_lol is
+  // on its way, since they are stale until the snapshot shows it taken.
   assign status = {
     ref_lost,
     snap_slewing,
-    snap_lol || lol_lost || ref_lost,
-    snap_lock && !lol_lost && !ref_lost,
+    (snap_lol && !clear_pending) || lol_lost || ref_lost,
+    snap_lock && !clear_pending && !lol_lost && !ref_lost,
     snap_norm_fail || norm_fail_lost || (ref_lost && norm_pending),
     snap_norm_done,
     snap_band_fail || band_fail_lost || (ref_lost && search_pending),

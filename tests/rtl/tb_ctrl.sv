@@ -343,7 +343,6 @@ module tb_ctrl;
     expect_status("ref_lost after the reference starts", REF_LOST, 0);
     expect_status("lol before clear_lol", LOL, 1);
     apb_write(CMD, 16'h0004);
-    #50000;
     expect_status("lol after clear_lol", LOL, 0);
     expect_value("divsel", divsel, 3);
     expect_value("band follows BAND while off", band, 42);
@@ -412,19 +411,22 @@ module tb_ctrl;
     expect_value("nominal FINE", preset, 512);
     expect_value("fine output after normalization", fine, 512);
 
+    // One count of the low code moves the preset by 896 / GAIN codes, so the
+    // ranges below are the targets widened by that much.
+
     // Twice the gain with the target below code 64: KI at its floor
     set_plant(1.0, 0.0, 64.0, 2.0 * FINE_SLOPE, 30.0);
     normalize("steep", count_high, gain, ki, preset);
-    expect_range("steep GAIN", gain, 182, 186);
+    expect_range("steep GAIN", gain, 183, 185);
     expect_value("steep KI", ki, 77);
-    expect_range("steep FINE", preset, 28, 32);
+    expect_range("steep FINE", preset, 24, 36);
 
     // Half the gain with the target high: KI at its ceiling
     set_plant(1.0, 0.0, 64.0, 0.5 * FINE_SLOPE, 900.0);
     normalize("shallow", count_high, gain, ki, preset);
     expect_range("shallow GAIN", gain, 45, 47);
     expect_value("shallow KI", ki, 169);
-    expect_range("shallow FINE", preset, 895, 905);
+    expect_range("shallow FINE", preset, 878, 922);
 
     // No gain at all: KI and FINE kept
     set_plant(1.0, 0.0, 64.0, 0.0, 512.0);
@@ -475,6 +477,21 @@ module tb_ctrl;
     expect_value("lol after two missed injections", lol, 1);
     apb_write(CMD, 16'h0004);
 
+    // Reference stops in lock
+    #3000000;
+    expect_value("lock before the stop", lock, 1);
+    ref_run = 1'b0;
+    repeat (80) @(posedge pclk);
+    read_status(status);
+    expect_value("STATUS.lock with the reference stopped", int'(status[LOCK]), 0);
+    expect_value("STATUS.lol with the reference stopped", int'(status[LOL]), 1);
+    ref_run = 1'b1;
+    #500000;
+    expect_value("lol output after the reference returns", lol, 1);
+    expect_value("lock output after the reference returns", lock, 0);
+    apb_write(CMD, 16'h0004);
+    expect_status("lol after clear_lol in tracking", LOL, 0);
+
     // Tracking stopped keeps the filter's code as the preset
     apb_write(CTRL, 16'h0001);
     #100000;
@@ -495,7 +512,8 @@ module tb_ctrl;
     end
     cycles = pclk_edges - 2 - cycles;
     $display("pclk cycles from the stop to ref_lost: %0d", cycles);
-    expect_range("pclk cycles from the stop to ref_lost", cycles, 56, 72);
+    expect_range("pclk cycles from the stop to ref_lost", cycles,
+                 63 - int'(16.0 * REF_PERIOD / PCLK_PERIOD), 72);
     expect_value("busy after the stop", int'(status[BUSY]), 0);
     expect_value("band_fail after the stop", int'(status[BAND_FAIL]), 1);
     expect_value("lol after the stop", int'(status[LOL]), 1);
