@@ -499,6 +499,17 @@ module tb_ctrl;
     expect_value("lock after tracking", lock, 0);
     apb_read(FINE, value);
     expect_range("FINE after tracking", int'(value), 696, 704);
+
+    // A plant beyond the fine span drives the filter to its rail
+    target = 1100;
+    apb_write(CTRL, 16'h0007);
+    #3000000;
+    expect_value("fine at the rail", fine, 1023);
+    expect_value("lol output at the rail", lol, 1);
+    expect_value("lock output at the rail", lock, 0);
+    expect_status("lol at the rail", LOL, 1);
+    apb_write(CTRL, 16'h0001);
+    apb_write(CMD, 16'h0004);
     follow = 1'b0;
 
     // Reference stops during a band search
