@@ -116,13 +116,15 @@ def run_model(loop, inject, x0, code0, cycles, ki=128, latency=2):
 def agreement_pct(model, transistors, x_scale, code_scale):
     """Worst per-cycle difference, edge error over x_scale and code over
     code_scale, in percent."""
-    x_m, c_m = _series(*model, "model")
+    # a model window that missed its reference has no edge error
+    missed = np.isnan(np.asarray(model[0], dtype=float))
+    x_m, c_m = _series(np.where(missed, 0.0, model[0]), model[1], "model")
     x_t, c_t = _series(*transistors, "transistors")
     if len(x_m) != len(x_t):
         raise CompareError(f"{len(x_m)} model cycles against {len(x_t)}")
     if not x_scale > 0 or not code_scale > 0:
         raise CompareError("the scales must be positive")
-    if np.any(np.isnan(x_m)):
+    if np.any(missed):
         return 1e3
     worst = max(np.max(np.abs(x_m - x_t)) / x_scale, np.max(np.abs(c_m - c_t)) / code_scale)
     return 100.0 * float(worst)

@@ -1,0 +1,135 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  test_compare.py        model against transistor runs
+# ════════════════════════════════════════════════════════════════════════════
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import compare                    # noqa: E402
+from model.compare import CompareError       # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "compare"
+FIGURES = json.loads((CASES / "figures.json").read_text())
+
+
+def loop_of(corner):
+    f = FIGURES[corner]
+    return compare.LoopFigures(4e9, 16, f["fine_gain_ppm"] * 1e-6 * 4e9, f["free_code"],
+                               f["delta_closed_ps"] * 1e-12)
+
+
+def runs_of(corner):
+    lock = np.genfromtxt(CASES / f"lock_{corner}.csv", delimiter=",", names=True)
+    step = np.genfromtxt(CASES / f"step_{corner}.csv", delimiter=",", names=True)
+    return ((lock["error_ps"] * 1e-12, lock["fine"]), (step["error_ps"] * 1e-12, step["fine"]),
+            FIGURES[corner]["step_code_moved"])
+
+
+# ── Known answers ─────────────────────────────────────────────────────────
+
+def synthetic(corner="tt", **wrong):
+    """Transistor runs made by the model itself, then compared."""
+    loop = loop_of(corner)
+    lock, step, code_step = runs_of(corner)
+    points, theta = compare.transfer_points(loop, lock, step)
+    inject = compare.injection(loop, points, theta)
+    made_lock = compare.run_model(loop, inject, lock[0][0], int(lock[1][0]), 40)
+    made_step = compare.run_model(loop, inject, step[0][0], int(step[1][0]), 20)
+    return compare.compare(loop, made_lock, made_step, code_step, **wrong)
+
+
+def test_model_against_itself_agrees():
+    result = synthetic()
+    # g is taken afresh from the made runs, so a few per cent remain
+    assert result["step_agree_pct"] < 5.0
+    assert result["fstep_agree_pct"] < 5.0
+
+
+@pytest.mark.parametrize("wrong", [{"strength": 0.5}, {"strength": 2.0}])
+def test_wrong_injection_fails_both(wrong):
+    result = synthetic(**wrong)
+    assert result["step_agree_pct"] > 20
+    assert result["fstep_agree_pct"] > 20
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_transistor_runs_agree(corner):
+    lock, step, code_step = runs_of(corner)
+    result = compare.compare(loop_of(corner), lock, step, code_step)
+    assert result["step_agree_pct"] < 20
+    assert result["fstep_agree_pct"] < 20
+    # the filter is the RTL's, so every code of both runs is the transistors'
+    assert np.array_equal(result["model_lock"][1], lock[1])
+    assert np.array_equal(result["model_step"][1], step[1])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("wrong", [{"strength": 0.5}, {"strength": 2.0}])
+def test_transistor_runs_catch_wrong_injection(corner, wrong):
+    lock, step, code_step = runs_of(corner)
+    result = compare.compare(loop_of(corner), lock, step, code_step, **wrong)
+    assert max(result["step_agree_pct"], result["fstep_agree_pct"]) > 20
+
+
+# A 20-cycle step run leaves KI and the latency inside 20 %: the code moves
+# by 0.5 LSB a cycle for 16 cycles and the gear shows for 3, so 2*KI moves the
+# last codes by 8 to 12 of the 65 to 84 LSB step, and a latency of 1 or 4 by
+# 1 to 2.  These cases stay in as listed misses until the 30-cycle step runs
+# replace the recorded ones.
+@pytest.mark.xfail(reason="listed miss: 20-cycle step runs do not show KI or the latency "
+                          "at 20 %", strict=False)
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("wrong", [{"ki": 256}, {"ki": 64}, {"latency": 4}, {"latency": 1}])
+def test_transistor_runs_catch_wrong_filter(corner, wrong):
+    lock, step, code_step = runs_of(corner)
+    result = compare.compare(loop_of(corner), lock, step, code_step, **wrong)
+    assert max(result["step_agree_pct"], result["fstep_agree_pct"]) > 20
+
+
+def test_agreement_picks_the_worse_part_in_both_orders():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    c = np.array([10.0, 10.0, 11.0, 11.0])
+    # edge differs by 0.5 at one cycle, code by 2 at another
+    edge_worse = compare.agreement_pct((x + [0, 0.5, 0, 0], c), (x, c), 1.0, 10.0)
+    assert edge_worse == pytest.approx(50.0)
+    code_worse = compare.agreement_pct((x, c + [0, 0, 5, 0]), (x, c), 1.0, 10.0)
+    assert code_worse == pytest.approx(50.0)
+    both = compare.agreement_pct((x + [0, 0.2, 0, 0], c + [0, 0, 5, 0]), (x, c), 1.0, 10.0)
+    assert both == pytest.approx(50.0)
+    both = compare.agreement_pct((x + [0, 0.7, 0, 0], c + [0, 0, 5, 0]), (x, c), 1.0, 10.0)
+    assert both == pytest.approx(70.0)
+    # a factor of 2 in the scale shows
+    assert compare.agreement_pct((x + 0.5, c), (x, c), 2.0, 10.0) == pytest.approx(25.0)
+
+
+def test_missed_window_in_the_model_fails_the_figure():
+    x = np.array([0.0, np.nan, 2.0])
+    c = np.array([1.0, 1.0, 1.0])
+    assert compare.agreement_pct((x, c), (np.zeros(3), c), 1.0, 1.0) >= 1e3
+
+
+# ── Bad input ─────────────────────────────────────────────────────────────
+
+def test_bad_runs_fail():
+    good = (np.zeros(5), np.ones(5))
+    for bad in [(np.zeros(5), np.ones(4)), (np.zeros(2), np.ones(2)),
+                (np.array([0, 1, np.inf]), np.ones(3))]:
+        with pytest.raises(CompareError):
+            compare.agreement_pct(bad, good, 1.0, 1.0)
+    with pytest.raises(CompareError):
+        compare.agreement_pct(good, (np.zeros(6), np.ones(6)), 1.0, 1.0)
+    with pytest.raises(CompareError):
+        compare.agreement_pct(good, good, 0.0, 1.0)
+
+
+def test_offsets_out_of_order_fail():
+    lock, step, code_step = runs_of("tt")
+    with pytest.raises(CompareError):
+        compare.compare(loop_of("tt"), step, lock, code_step)
