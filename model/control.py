@@ -248,6 +248,7 @@ class Chip:
         self.lol_bus = False
         self.ref_edges = 0
         self.trace = []               # (time, fine, fdiv rises, noedge) while tracking
+        self.history = []             # (time, band, fine, state) at every edge
 
     # reference domain up to time t
     def run_until(self, t):
@@ -289,6 +290,8 @@ class Chip:
                 self.pending, self.acked = 0, False
         if ref.track:
             self.trace.append((edge, ref.filter.fine, total, self.window.noedge))
+        controls = ref.controls()
+        self.history.append((edge, controls["band"], controls["fine"], ref.state))
 
         if self.ref_edges % 16 == 15:
             self.last_move = edge

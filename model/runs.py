@@ -160,21 +160,23 @@ def findings(params, driver, notes, divsel=1):
     # worst measured DNL gap placed under the lock point
     chip = chip_for(params, divsel)
     run = bringup(chip, divsel, driver)
-    if run["lock_s"] is None:
-        raise RunError(f"bring-up in mode {zmodel.MODES[divsel]} ended {run['outcome']}")
-    rows = track(chip, FINAL)
-    centre, _ = measure.limit_cycle([r[1] for r in rows])
-    gapped = copy.deepcopy(params)
-    gapped.ring.place_gap(int(centre), params.dnl_worst)
-    chip = chip_for(gapped, divsel)
-    run = bringup(chip, divsel, driver)
-    if run["lock_s"] is None:
-        notes.append(f"model with the DNL gap at code {int(centre)}: bring-up ended {run['outcome']}")
-        figures["model_gap_limit_lsb"] = 1e3
-    else:
-        rows = track(chip, 2 * FINAL)
-        figures["model_gap_limit_lsb"] = measure.limit_cycle([r[1] for r in rows[-FINAL:]])[1]
     figures["model_gap_lsb"] = params.dnl_worst
+    figures["model_gap_limit_lsb"] = 1e3
+    if run["lock_s"] is None:
+        notes.append(f"model without a gap: bring-up ended {run['outcome']}, so no gap run")
+    else:
+        rows = track(chip, FINAL)
+        centre, _ = measure.limit_cycle([r[1] for r in rows])
+        gapped = copy.deepcopy(params)
+        gapped.ring.place_gap(int(centre), params.dnl_worst)
+        chip = chip_for(gapped, divsel)
+        run = bringup(chip, divsel, driver)
+        if run["lock_s"] is None:
+            notes.append(f"model with the DNL gap at code {int(centre)}: bring-up ended "
+                         f"{run['outcome']}")
+        else:
+            rows = track(chip, 2 * FINAL)
+            figures["model_gap_limit_lsb"] = measure.limit_cycle([r[1] for r in rows[-FINAL:]])[1]
 
     # start phase over one ring period
     worst, failed = 0.0, 0
