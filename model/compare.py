@@ -91,26 +91,12 @@ def injection(loop, points, theta, strength=1.0):
 def run_model(loop, inject, x0, code0, cycles, ki=128, latency=2):
     """Edge error and code in force of each cycle, from x0 and code0."""
     divsel = {n: d for d, n in zmodel.MODES.items()}[loop.n_div]
-    t_ref = 1 / zmodel.F_REF
-    start = 10 * t_ref
-    plant = zmodel.Plant(LinearRing(loop), inject, zmodel.Reference(start=start))
-    plant.armed, plant.time = start - x0, start - t_ref
-    loop_filter = zmodel.Filter(latency)
-    for _ in range(3):
-        loop_filter.clock(False, True, code0, ki, False, False)
-    xs, codes = [], []
-    for k in range(cycles):
-        code = loop_filter.fine
-        controls = {"en": True, "divhold": False, "inj_en": True, "hold": False,
-                    "divsel": divsel, "band": 0, "fine": code}
-        events = plant.advance(start + (k + 0.5) * t_ref, controls)
-        if len(events.windows) != 1:
-            raise CompareError(f"model cycle {k}: {len(events.windows)} windows")
-        window = events.windows[0]
-        xs.append(window.x if window.x is not None else np.nan)
-        codes.append(code)
-        loop_filter.clock(True, False, code0, ki, window.early, window.noedge)
-    return np.array(xs), np.array(codes, dtype=float)
+    try:
+        xs, codes, _ = zmodel.track(LinearRing(loop), 0, inject, divsel, x0, code0, cycles,
+                                    ki, latency)
+    except zmodel.ModelError as exc:
+        raise CompareError(str(exc)) from None
+    return xs, codes
 
 
 def agreement_pct(model, transistors, x_scale, code_scale):

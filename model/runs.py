@@ -200,3 +200,42 @@ def findings(params, driver, notes, divsel=1):
         wrong += run["outcome"] != "band_fail"
     figures["model_out_of_range_misses"] = wrong
     return figures
+
+
+# ── Gear sweep (DR-10) ────────────────────────────────────────────────────
+
+FRACTIONS = np.round(np.arange(0.0, 1.0, 0.05), 2)
+STARTS    = (-125, -12, -4, 4, 12, 125)
+KIS       = (77, 128, 169)
+
+
+def gear_sweep(params, divsel=1, cycles=1200, last=200):
+    """Half-range of the code after 1000 cycles and gear engagements after
+    the first reversal, worst over the lock point's fraction of an LSB, the
+    start offset and KI."""
+    ring = params.ring
+    f_target = zmodel.MODES[divsel] * zmodel.F_REF
+    band = min(range(128), key=lambda b: abs(ring.frequency(b, 512) - f_target))
+    lock = min(range(1, 1023), key=lambda c: abs(ring.frequency(band, c) - f_target))
+
+    def drift(code):
+        return (1 - f_target / ring.frequency(band, code)) / zmodel.F_REF
+
+    worst_range, worst_returns = 0.0, 0
+    for fraction in FRACTIONS:
+        delta = (1 - fraction) * drift(lock) + fraction * drift(lock + 1)
+        injection = params.injection(f_target, delta)
+        for ki in KIS:
+            for start in STARTS:
+                code0 = min(max(lock + start, 0), 1023)
+                _, codes, gears = zmodel.track(ring, band, injection, divsel,
+                                               injection.theta / f_target, code0, cycles, ki)
+                worst_range = max(worst_range, measure.limit_cycle(codes[-last:])[1])
+                moves = np.sign(np.diff(codes))
+                moves = moves[moves != 0]
+                turns = np.flatnonzero(moves[1:] != moves[:-1])
+                if len(turns):
+                    first = np.flatnonzero(np.diff(codes))[turns[0] + 1]
+                    engaged = np.flatnonzero(np.diff(gears[first:].astype(int)) == 1)
+                    worst_returns = max(worst_returns, len(engaged))
+    return {"model_gear_limit_lsb": worst_range, "model_gear_returns": worst_returns}

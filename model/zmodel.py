@@ -142,6 +142,7 @@ class Filter:
         self.reset()
 
     def reset(self):
+        self.gear = False
         self.tracking = False
         self.pipe = [(False, False)] * (self.latency - 1)
         self.run = self.quiet = self.rail_count = 0
@@ -172,6 +173,7 @@ class Filter:
         else:
             run_next = self.run + 1
         gear = run_next > self.RUN_LAST and self.quiet == 0
+        self.gear = gear and valid
         step = 4 * ki if gear else ki
 
         fine = self.fine
@@ -348,6 +350,35 @@ class Plant:
             return out, Window(ref, x * ui, x > injection.theta, False)
         late = edge + injection.timeout * ui
         return late, Window(late, None if x is None else x * ui, False, True)
+
+
+# ── Tracking alone ────────────────────────────────────────────────────────
+
+def track(ring, band, injection, divsel, x0, code0, cycles, ki=128, latency=2):
+    """The loop from the first window of tracking: edge error x0 there and
+    the filter loaded with code0.  Returns per cycle the window's edge error
+    (nan where it missed or slipped), the code in force and whether the gear
+    acted."""
+    t_ref = 1 / F_REF
+    start = 10 * t_ref
+    plant = Plant(ring, injection, Reference(start=start))
+    plant.armed, plant.time = start - x0, start - t_ref
+    loop_filter = Filter(latency)
+    for _ in range(3):
+        loop_filter.clock(False, True, code0, ki, False, False)
+    xs, codes, gears = [], [], []
+    for k in range(cycles):
+        code = loop_filter.fine
+        controls = {"en": True, "divhold": False, "inj_en": True, "hold": False,
+                    "divsel": divsel, "band": band, "fine": code}
+        events = plant.advance(start + (k + 0.5) * t_ref, controls)
+        # a slip leaves a cycle with no window or with two
+        window = events.windows[-1] if events.windows else Window(0.0, None, False, True)
+        xs.append(window.x if window.x is not None and len(events.windows) == 1 else math.nan)
+        codes.append(code)
+        loop_filter.clock(True, False, code0, ki, window.early, window.noedge)
+        gears.append(loop_filter.gear)
+    return np.array(xs), np.array(codes, dtype=float), np.array(gears)
 
 
 # ── Parameters ────────────────────────────────────────────────────────────
