@@ -452,17 +452,124 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
 
 The blocks bench takes 18 to 25 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. The signoff run of the blocks bench leaves the divider and window parts to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. One run of ``.ci/run`` on a clean clone of b31e875 with an empty HOME took 47 min 33 s on 8 cores, while two crossing runs shared the machine at the lowest priority, with the loop and blocks benches at the three corners side by side, and ended SIGNOFF OPEN with fault_circuit caught.
 
-9 Integral filter
------------------
+9 Control logic
+---------------
 
-``txc_filter`` runs on the received reference. The detector's decision from the window at edge n is captured at edge n+1, and the accumulator and the fine code move at edge n+2. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. KI is in units of 1/256 LSB per cycle; the loop bench uses 128 (0.5 LSB). After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step. ``tests/rtl/tb_filter.sv`` checks the ramp, the gear and its hold-off, the latency, noedge, saturation and unknowns after reset (``make test``).
+The control logic (``ip/rtl/txc_ctrl.sv`` and its blocks) runs in three clock domains. The registers, a supervisor and a watchdog run on the bus clock PCLK. The sequencer, the calibrations, the integral filter and the lock detector run on the received reference. A 12-bit counter of fdiv runs on fdiv itself. Its Gray code reaches the reference domain through a two-flop synchronizer for the calibration counts, and is also sampled on the falling reference edge for the lock rule, since in lock fdiv's counting edge has a fixed phase near the rising reference edge. Every flip-flop has an asynchronous reset, so every output is known as soon as PRESETn is low, with or without clocks.
 
-10 Lock detection rule
-----------------------
+The ports of ``txc_ctrl`` are listed below.
 
-The lock detector is not built yet. When it is, it must not sample fdiv's Gray count with a flip-flop whose edge has a fixed phase to fdiv's counting edge, because in lock that phase is set by two clock trees and the divider delay and can rest on the sampling edge, which reads 255 or 257 with no slip. The count is sampled on the reference edge half a reference period away from fdiv's locked counting edge, and that path is constrained at both timing corners.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 66
 
-11 Open items
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - pclk, presetn
+     - in
+     - 1
+     - APB clock and active-low reset of the whole block
+   * - psel, penable, pwrite, paddr, pwdata
+     - in
+     - 1, 1, 1, 4, 16
+     - APB3 request; paddr is the register index, 0x8 to 0xF answer pslverr
+   * - prdata, pready, pslverr
+     - out
+     - 16, 1, 1
+     - APB3 response, no wait states
+   * - ref_clk
+     - in
+     - 1
+     - received reference (ref of txc_core)
+   * - fdiv, early, noedge
+     - in
+     - 1
+     - divider output, detector decision (high for an early ring), window without a reference edge
+   * - en, divhold, inj_en, hold, pdrst
+     - out
+     - 1
+     - bias and ring enable, divider hold, injection enable, synchronous restart, detector reset
+   * - divsel, band, fine
+     - out
+     - 2, 7, 10
+     - mode, capacitor bank code, fine DAC code
+   * - lock, lol
+     - out
+     - 1
+     - lock and loss of lock in the reference domain
+
+The register block is an APB3 slave with 16-bit data. Its registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 8 74
+
+   * - Index
+     - Name
+     - Access
+     - Contents
+   * - 0x0
+     - CTRL
+     - RW
+     - [0] en, [1] inj_en, [2] track_en, [4:3] divsel (0, 1, 2 for 14, 16, 18), [5] soft_rst
+   * - 0x1
+     - CMD
+     - W1
+     - [0] band_search, [1] gain_norm, [2] clear_lol
+   * - 0x2
+     - STATUS
+     - R
+     - [0] busy, [1] band_done, [2] band_fail, [3] norm_done, [4] norm_fail, [5] lock, [6] lol, [7] slewing, [8] ref_lost
+   * - 0x3
+     - BAND
+     - RW
+     - [6:0] search result, or written to override; reset 64
+   * - 0x4
+     - FINE
+     - RW
+     - [9:0] live fine code when read, fine preset when written; reset 512
+   * - 0x5
+     - KI
+     - RW
+     - [9:0] integral gain in 1/256 LSB per cycle; reset 128
+   * - 0x6
+     - COUNT
+     - R
+     - last calibration count
+   * - 0x7
+     - GAIN
+     - R
+     - fdiv counts per 896 codes over 1024 reference cycles, from normalization
+
+CTRL bits cross into the reference domain through two-flop synchronizers. Writes of BAND, FINE and KI and the CMD pulses cross by toggle handshakes with a held data word, and the reference domain's status and values come back in one snapshot, so busy and the done and fail bits change together. Busy reads high from the CMD or enabling write until that step has finished.
+
+The sequence in the reference domain is as follows. Setting en enables the bias and, 250 reference cycles (1 µs) later, releases the divider. A count waits 8 cycles after a code change and counts fdiv's rising edges over a fixed number of reference cycles. Band search sets the fine code to 512, runs a binary search over the seven band bits with 64-cycle counts (a bit is kept when the count exceeds 64, since a higher band is slower), then counts the result and its two neighbours over 256 cycles and keeps the one nearest 256. band_fail is set when the winner is more than 7 counts from 256 (2.7 %), which leaves less than 1.2 % of a 4 % fine span. Gain normalization counts 1024 cycles at fine codes 64 and 960. Their difference is GAIN, nominally 92. Outside 23 to 368 norm_fail is set. Otherwise KI = 11776/GAIN, clamped to 77 to 169 (0.30 to 0.66 LSB per cycle), so that KI times the gain stays constant, and the fine preset is the code at which the two counts place 1024, rounded. Tracking starts when track_en and inj_en are both set: hold is asserted for one cycle, so that the window holds J low from the next terminal count until the following rising reference edge, the detector is reset and the filter loads the preset.
+
+The filter (``ip/rtl/txc_filter.sv``) is unchanged. The detector's decision from the window at edge n is captured at edge n+1, and the accumulator and the fine code move at edge n+2. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step.
+
+Lock is set at the end of a 256-cycle window in which fdiv's falling-edge count rose by exactly 256, no injection was missed and the fine code stayed within ±4 LSB of its value at the window's start. Before lock a window restarts at once on a missed injection or a code outside that range. After lock, a window whose count is not 256, two missed injections in one window, the filter's rail detect (32 cycles at code 0 or 1023) or ref_lost set lol, which is sticky until clear_lol and clears lock. Slewing follows the filter's run of more than 16 equal decisions and is not sticky.
+
+The watchdog keeps a count of reference cycles divided by 16 in Gray code, which crosses to PCLK through two flops. When it has not moved for 64 PCLK cycles, ref_lost is set, lol is set on the bus side, busy reads low and the running step's fail bit is set, so a missing reference is reported and never stalls the bus. Any PCLK above f_ref/8 sees the count move.
+
+``tests/rtl/tb_ctrl.sv`` checks the registers, reset values, start-up, band search, normalization with its clamps, tracking start, lock, each loss-of-lock rule and the reference stopped, at three bus clocks (``make test``). Yosys maps the logic with read_slang to 3235 generic cells, 704 of them flip-flops (``yosys -p "read_slang ip/rtl/*.sv --top txc_ctrl; synth -top txc_ctrl; stat"``).
+
+10 Bring-up software
+--------------------
+
+The bring-up (``sw/txc_bringup.c``, built by ``make sw`` with ``-std=c99 -O2 -Wall -Wextra -Werror``) uses the registers alone. It writes soft_rst high and low, sets en and the mode, and waits for busy to be seen high and then low. It then runs band search, reads BAND and COUNT and stops on band_fail, runs gain normalization, reads GAIN, KI and FINE and stops on norm_fail, clears lol, sets inj_en and track_en and waits for lock. Every wait is bounded by a count of STATUS reads, about four times the step at 20 ns a read: start-up 200, band search 1040, normalization 1660, lock 800. ref_lost ends any wait at once. The outcome is one of locked, ref_lost, band_fail, norm_fail, a time-out naming its step, or lol, with a report of the band, count, gain, KI, fine code and reads.
+
+``sw/shim.c`` binds the bus to two function pointers, and ``model/shim.py`` points them at a Python object through ctypes. The blocks bench builds the library in its run folder with ``make sw`` and runs the same C against the model of the logic and the loop (section 11) at its corner. ``tests/test_bringup.py`` runs it against a scripted bus for each outcome and checks that every wait stops at its bound.
+
+FILL-BRINGUP
+
+11 Model
+--------
+
+FILL-MODEL
+
+12 Open items
 -------------
 
 Every row of the specification that is not met or not built, the faults not planted and the parts not built yet are listed in ``signoff/pending``, which CI prints. The design failures met so far are in ``doc/failures.rst`` and the review findings in ``doc/design_review.rst``.

@@ -10,6 +10,7 @@ plant and logic, so runs share nothing.
 import copy
 
 import numpy as np
+from scipy import optimize
 
 from model import control, measure, zmodel
 
@@ -216,7 +217,12 @@ def gear_sweep(params, divsel=1, cycles=1200, last=200):
     ring = params.ring
     f_target = zmodel.MODES[divsel] * zmodel.F_REF
     band = min(range(128), key=lambda b: abs(ring.frequency(b, 512) - f_target))
-    lock = min(range(1, 1023), key=lambda c: abs(ring.frequency(band, c) - f_target))
+    # the code at which the free-running ring meets N*f_ref
+    exact = optimize.brentq(lambda c: np.interp(c, [np.floor(c), np.floor(c) + 1],
+                                                [ring.frequency(band, np.floor(c)),
+                                                 ring.frequency(band, np.floor(c) + 1)])
+                            - f_target, 0, 1022.999)
+    lock = int(exact)
 
     def drift(code):
         return (1 - f_target / ring.frequency(band, code)) / zmodel.F_REF

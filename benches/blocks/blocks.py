@@ -670,7 +670,11 @@ def model_part(path, folder, notes):
     params = zmodel.load_params(path, delta_s=0.0)
     figures = runs.corner_figures(params, driver, MODEL_DELTAS, notes)
     figures.update(runs.findings(params, driver, notes))
-    figures.update(runs.gear_sweep(params))
+    try:
+        figures.update(runs.gear_sweep(params))
+    except ValueError as exc:
+        notes.append(f"no gear sweep: the 4.0 GHz band's fine range misses 4 GHz ({exc})")
+        figures.update(model_gear_limit_lsb=1e3, model_gear_returns=1e3)
     figures["model_phase_margin_deg"] = min(runs.phase_margin_deg(params, d) for d in runs.MODES)
     notes.append("settle_us, limit_cycle_lsb and lock_us are model figures, worst over the "
                  "three modes and delta of -3.9, 0 and +3.9 ps")
