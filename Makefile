@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        step-up refgap stepcompare tuning tuning-corners crossings blocks rtl build clean
+        step-up refgap stepcompare tuning tuning-corners crossings blocks rtl build logic model-plot clean
 
 all: build test
 
@@ -123,6 +123,18 @@ RTL_SOURCES := $(sort $(wildcard ip/rtl/*.sv))
 rtl:
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s txc_ctrl -o $(BUILD)/rtl/txc_ctrl.vvp $(RTL_SOURCES)
+
+# ── Logic bench and model ─────────────────────────────────────────────────
+
+MODEL_PARAMS ?= tests/cases/model/params_tt.json
+
+logic: setup
+	$(PYTHON) benches/logic/logic.py --rundir $(BUILD)/logic
+
+# the model's bring-up from reset, plotted from a blocks bench's table
+model-plot: setup
+	$(PYTHON) benches/model/bringup_plot.py $(MODEL_PARAMS) doc/plots/model_bringup.png \
+	    --rundir $(BUILD)/model_plot
 
 # ── Sign-off ──────────────────────────────────────────────────────────────
 

@@ -40,28 +40,31 @@ The whole transistor loop locks, holds 40 cycles and meets the spur at every cor
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 at `/usr/local/bin/iverilog` (ngspice's d_cosim loads its libvvp), Python 3.11 and `signoff`. `signoff` is the project's sign-off command: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 at `/usr/local/bin/iverilog` (ngspice's d_cosim and cocotb both use it), gcc and make, Python 3.11 and `signoff`. The Python packages, cocotb among them, come from `requirements.txt`. `signoff` is the project's sign-off command: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
 On a fresh machine two commands do all the set-up and work:
 
 ```
+make          # builds the control logic, the C bring-up and its shim, then runs the tests
 make loop     # the tt lock run of the whole transistor loop and its plot
-make blocks   # the blocks bench at tt
+make blocks   # the blocks bench at tt, with the model and the C bring-up against it
+make logic    # the control logic's cocotb bench around the model
 make test     # the project's tests
 ```
 
-Both create `.venv` with the packages of `requirements.txt` first. `make signoff` runs the whole sign-off, and `make ring`, `make div`, `make window` and the other bench targets run one block bench at tt (`CORNER=ss` for another corner). `make crossings`, `make tuning-corners`, `make step-up` and `make refgap` are the longer runs kept out of CI. `.ci/run` is what CI runs.
+They create `.venv` with the packages of `requirements.txt` first. `make signoff` runs the whole sign-off, and `make ring`, `make div`, `make window` and the other bench targets run one block bench at tt (`CORNER=ss` for another corner). `make crossings`, `make tuning-corners`, `make step-up` and `make refgap` are the longer runs kept out of CI. `.ci/run` is what CI runs.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `ip/spice/` | one subcircuit a file: the leaf blocks, `txc_ring` and `txc_core` |
-| `ip/rtl/` | the integral filter |
-| `benches/` | ngspice decks of the blocks, the closed-loop bench, behavioural models |
-| `model/` | measurement code (edges, lock criterion, spur, duty, divider, capture, mismatch, the model's parameter table) |
-| `tests/` | pytest cases, the filter's Icarus testbench, test inputs in `tests/cases/` |
+| `ip/rtl/` | the control logic: registers, sequencer, calibrations, integral filter, lock detector |
+| `sw/` | C bring-up through the registers, and the shim that runs it against the model |
+| `benches/` | ngspice decks of the blocks, the closed-loop bench, the logic's cocotb bench, behavioural models |
+| `model/` | the z-domain model and the logic's cycle model, the comparison with the loop runs, measurement code (edges, lock criterion, spur, duty, divider, capture, mismatch, the model's parameter table) |
+| `tests/` | pytest cases, the logic's Icarus testbenches, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures, plots |
