@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        step-up refgap stepcompare tuning tuning-corners crossings blocks clean
+        step-up refgap stepcompare tuning tuning-corners crossings blocks rtl clean
 
 all: test
 
@@ -111,6 +111,15 @@ $(SW_BUILD)/shim.o: sw/shim.c $(SW_HEADERS)
 
 $(SW_BUILD)/libtxcshim.so: $(SW_BUILD)/bringup.o $(SW_BUILD)/shim.o
 	$(SW_CC) -shared -o $@ $^
+
+# ── Control logic RTL ─────────────────────────────────────────────────────
+
+IVERILOG    ?= iverilog
+RTL_SOURCES := $(sort $(wildcard ip/rtl/*.sv))
+
+rtl:
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s txc_ctrl -o $(BUILD)/rtl/txc_ctrl.vvp $(RTL_SOURCES)
 
 # ── Sign-off ──────────────────────────────────────────────────────────────
 
