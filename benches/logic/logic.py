@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+# ════════════════════════════════════════════════════════════════════════════
+#  logic.py               control logic RTL bench in Icarus
+# ════════════════════════════════════════════════════════════════════════════
+"""Prints one line per case, then failures and reset_unknowns.  Exits
+non-zero when the bench could not run: a failed build, a missing or
+unreadable results.xml, a missing case or a simulation past its time.
+"""
+
+import argparse
+import json
+import os
+import signal
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+
+MODULES   = ("reset_cases", "loop_cases")
+TOPLEVEL  = "txc_ctrl"
+WALL_S    = 170
+
+
+class BenchFailure(RuntimeError):
+    pass
+
+
+# ── Expected cases ────────────────────────────────────────────────────────
+
+def expected_cases():
+    corners = sorted(p.stem.split("_", 1)[1]
+                     for p in (ROOT / "tests" / "cases" / "model").glob("params_*.json"))
+    names = ["reset"]
+    names += [f"bringup/corner={c}/divsel={d}" for c in corners for d in (0, 1, 2)]
+    names += [f"steps/corner={c}/divsel={d}" for c in corners for d in (0, 1, 2)]
+    names += ["rail_step", "band_out_of_range"]
+    names += [f"ref_absent/pclk_ns={p}" for p in (10.0, 8.0)]
+    names += ["ref_stopped"]
+    names += [f"ref_moved/factor={f}" for f in (0.5, 2.0)]
+    names += [f"band_boundary/point={k}" for k in range(8)]
+    names += ["gear", "fdiv_phase"]
+    return names
+
+
+# ── Build and run ─────────────────────────────────────────────────────────
+
+def build(rundir):
+    from cocotb_tools.runner import get_runner
+    from model import shim
+
+    library = shim.build(rundir)
+    runner = get_runner("icarus")
+    sources = sorted((ROOT / "ip" / "rtl").glob("*.sv"))
+    if not sources:
+        raise BenchFailure("no RTL under ip/rtl")
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOPLEVEL, build_dir=rundir / "sim_build",
+                     timescale=("1ns", "1ps"), always=True,
+                     log_file=rundir / "build.log")
+    except (SystemExit, Exception) as error:
+        raise BenchFailure(f"RTL build failed ({error}); see {rundir / 'build.log'}")
+    return library
+
+
+def simulate(rundir, library, cases=None):
+    """The cocotb run in its own process group, killed past WALL_S."""
+    env = dict(os.environ)
+    env["LOGIC_RUNDIR"] = str(rundir)
+    env["LOGIC_SHIM"] = str(library)
+    if cases:
+        env["LOGIC_CASES"] = cases
+    command = [sys.executable, str(Path(__file__).resolve()), "--simulate", str(rundir)]
+    with open(rundir / "sim.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=log,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            process.wait(timeout=WALL_S)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise BenchFailure(f"the simulation ran past {WALL_S} s; see {rundir / 'sim.log'}")
+
+
+def simulate_here(rundir):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    path = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])
+    try:
+        runner.test(test_module=",".join(MODULES), hdl_toplevel=TOPLEVEL,
+                    hdl_toplevel_lang="verilog",
+                    build_dir=rundir / "sim_build", test_dir=rundir,
+                    results_xml=str(rundir / "results.xml"), timescale=("1ns", "1ps"),
+                    test_filter=os.environ.get("LOGIC_CASES"),
+                    extra_env={"PYTHONPATH": path,
+                               "LOGIC_RUNDIR": os.environ["LOGIC_RUNDIR"],
+                               "LOGIC_SHIM": os.environ["LOGIC_SHIM"]})
+    except SystemExit:
+        pass
+
+
+# ── Results ───────────────────────────────────────────────────────────────
+
+def read_results(path):
+    if not path.is_file():
+        raise BenchFailure(f"{path} is missing")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise BenchFailure(f"{path} is unreadable: {error}")
+    results = {}
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        failed = any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))
+        results[name] = not failed
+    return results
+
+
+def read_unknowns(path):
+    try:
+        table = json.loads(path.read_text())
+        return int(table["idle"]) + int(table["pclk"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchFailure(f"reset count in {path} unreadable: {error}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="control logic RTL bench")
+    parser.add_argument("--rundir", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
+    parser.add_argument("--cases", help="regular expression of the cases to run")
+    parser.add_argument("--simulate", type=Path, help=argparse.SUPPRESS)
+    args = parser.parse_args()
+    if args.simulate:
+        simulate_here(args.simulate.resolve())
+        return 0
+
+    rundir = args.rundir.resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    for stale in ("results.xml", "reset.json"):
+        (rundir / stale).unlink(missing_ok=True)
+    try:
+        library = build(rundir)
+        simulate(rundir, library, args.cases)
+        results = read_results(rundir / "results.xml")
+        missing = [] if args.cases else [n for n in expected_cases() if n not in results]
+        for name, passed in results.items():
+            print(f"{name:40s} {'pass' if passed else 'fail'}")
+        if missing:
+            raise BenchFailure(f"cases missing from results.xml: {', '.join(missing)}")
+        unknowns = read_unknowns(rundir / "reset.json")
+    except BenchFailure as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {sum(1 for passed in results.values() if not passed)}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
