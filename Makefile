@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        step-up refgap stepcompare tuning tuning-corners crossings blocks rtl clean
+        step-up refgap stepcompare tuning tuning-corners crossings blocks rtl logic clean
 
 all: test
 
@@ -120,6 +120,10 @@ RTL_SOURCES := $(sort $(wildcard ip/rtl/*.sv))
 rtl:
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s txc_ctrl -o $(BUILD)/rtl/txc_ctrl.vvp $(RTL_SOURCES)
+
+# RTL in Icarus under cocotb, with the loop closed around the model
+logic: setup
+	$(PYTHON) benches/logic/logic.py --rundir $(BUILD)/logic
 
 # ── Sign-off ──────────────────────────────────────────────────────────────
 

@@ -152,12 +152,16 @@ def main():
             print(f"{name:40s} {'pass' if passed else 'fail'}")
         if missing:
             raise BenchFailure(f"cases missing from results.xml: {', '.join(missing)}")
-        unknowns = read_unknowns(rundir / "reset.json")
+        # a run of chosen cases may leave the reset test out
+        unknowns = None
+        if not args.cases or "reset" in results:
+            unknowns = read_unknowns(rundir / "reset.json")
     except BenchFailure as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     print(f"failures = {sum(1 for passed in results.values() if not passed)}")
-    print(f"reset_unknowns = {unknowns}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
     return 0
 
 

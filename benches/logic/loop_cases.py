@@ -15,6 +15,7 @@ RAIL_STEPS  = 12           # 1 % steps, beyond the fine span at every corner
 RAIL_HOLD   = 400
 LOST_READS  = 60           # 64 pclk of watchdog and 16 reference cycles, as reads
 LOL_READS   = 400          # two lock windows at half the reference, as reads
+STARTUP_READS = 200        # the C's own bound on the start-up wait
 GEAR_QUIET  = 64
 TIMEOUT_US  = 400
 
@@ -22,7 +23,7 @@ TIMEOUT_US  = 400
 
 
 async def bring_up(dut, corner, divsel, name, f_ref=zmodel.F_REF, pclk_ns=10.0,
-                   absent=False, fdiv_delay=0.0, mask=STATUS_MASK):
+                   absent=False, fdiv_delay=0.0, mask=STATUS_MASK, with_polls=False):
     """The C bring-up recorded on the model and replayed on the RTL."""
     params = params_for(corner)
     run = record(params, divsel, name, f_ref=f_ref, pclk_hz=1e9 / pclk_ns,
@@ -34,6 +35,8 @@ async def bring_up(dut, corner, divsel, name, f_ref=zmodel.F_REF, pclk_ns=10.0,
     reads, status, polls = await replay(apb, run["accesses"], mask=mask)
     dut._log.info("%s: model %s, RTL status %#x, polls (model, RTL) %s",
                   name, run["outcome"], status, polls)
+    if with_polls:
+        return run, apb, loop, reads, status, polls
     return run, apb, loop, reads, status
 
 
@@ -84,12 +87,13 @@ async def rail_step(dut):
     """Steps of +1 % until lol, which must come from the code at a rail."""
     run, apb, loop, reads, status = await bring_up(dut, "tt", 1, "rail_step")
     check_locked(run, reads, status)
-    for _ in range(RAIL_STEPS):
+    for count in range(1, RAIL_STEPS + 1):
         loop.plant.scale *= 1.01
         await cycles(RAIL_HOLD)
         if loop.lol_fine is not None:
             break
     status = await apb.read(control.STATUS)
+    dut._log.info("rail_step: lol after %d steps of +1 %%, fine %s", count, loop.lol_fine)
     if not status & control.LOL or loop.lol_fine not in (0, 1023):
         raise BenchError(f"+{RAIL_STEPS} %: status {status:#x}, fine {loop.lol_fine} "
                          "when lol rose")
@@ -119,10 +123,12 @@ async def ref_absent(dut, pclk_ns):
     """The reference held low from reset; bring-up reports ref_lost."""
     # band_fail is left out of the comparison because the cycle model
     # reports it for a start-up cut short (see doc/notes/logic-failures.txt)
-    run, apb, loop, reads, status = await bring_up(
+    run, apb, loop, reads, status, polls = await bring_up(
         dut, "tt", 1, f"ref_absent_{1e3 / pclk_ns:.0f}M", pclk_ns=pclk_ns, absent=True,
-        mask=STATUS_MASK & ~control.BAND_FAIL)
+        mask=STATUS_MASK & ~control.BAND_FAIL, with_polls=True)
     check_lost(run, status)
+    if polls[-1][1] > STARTUP_READS:
+        raise BenchError(f"ref_lost after {polls[-1][1]} reads, past the C's {STARTUP_READS}")
     if status & (control.BAND_FAIL | control.NORM_FAIL):
         raise BenchError(f"a start-up cut short read a step failure: {status:#x}")
 
@@ -141,6 +147,7 @@ async def ref_stopped(dut):
     reference.change(reference.next + 1e-12, None)
     status, reads = await apb.poll(control.REF_LOST | control.LOL | control.LOCK,
                                    control.REF_LOST | control.LOL, LOST_READS)
+    dut._log.info("ref_stopped: ref_lost and lol on read %d after the stop", reads)
     await apb.write(control.CMD, control.CLEAR_LOL)
     status = await apb.read(control.STATUS)
     if not status & control.LOL or status & control.LOCK:
@@ -155,6 +162,7 @@ async def ref_moved(dut, factor):
     reference = loop.reference
     reference.change(reference.next + 1e-12, 1 / (factor * zmodel.F_REF))
     status, reads = await apb.poll(control.LOL | control.LOCK, control.LOL, LOL_READS)
+    dut._log.info("ref_x%g: lol on read %d after the change", factor, reads)
     for _ in range(8):
         status = await apb.read(control.STATUS)
         if status & control.REF_LOST:
