@@ -35,6 +35,12 @@ async def bring_up(dut, corner, divsel, name, f_ref=zmodel.F_REF, pclk_ns=10.0,
     reads, status, polls = await replay(apb, run["accesses"], mask=mask)
     dut._log.info("%s: model %s, RTL status %#x, polls (model, RTL) %s",
                   name, run["outcome"], status, polls)
+    report = run["report"]
+    dut._log.info("%s: BAND %s/%s COUNT %s/%s GAIN %s/%s KI %s/%s FINE %s/%s (model/RTL)", name,
+                  *[value for index, key in ((control.BAND, "band"), (control.COUNT, "count"),
+                                             (control.GAIN, "gain"), (control.KI, "ki"),
+                                             (control.FINE, "fine"))
+                    for value in (report[key], reads.get(index))])
     if with_polls:
         return run, apb, loop, reads, status, polls
     return run, apb, loop, reads, status
