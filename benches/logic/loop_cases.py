@@ -4,23 +4,22 @@
 
 import cocotb
 
-from harness import (STATUS_MASK, Apb, BenchError, Loop, absent_reference, compare_reads, corners,
-                     cycles, fine_span, launch, params_for, plant_for, record,
+from harness import (STATUS_MASK, BenchError, Loop, absent_reference, compare_reads,
+                     corners, cycles, fine_span, launch, params_for, plant_for, record,
                      reference_from_now, replay, start)
 from model import control, zmodel
 
-MODE_NAMES  = {0: "3.5G", 1: "4.0G", 2: "4.5G"}
-STEP_CYCLES = 1000         # reference cycles held after each 1 % step
-RAIL_STEPS  = 12           # 1 % steps, beyond the fine span at every corner
-RAIL_HOLD   = 400
-LOST_READS  = 60           # 64 pclk of watchdog and 16 reference cycles, as reads
-LOL_READS   = 400          # two lock windows at half the reference, as reads
+MODE_NAMES    = {0: "3.5G", 1: "4.0G", 2: "4.5G"}
+STEP_CYCLES   = 1000       # reference cycles held after each 1 % step
+RAIL_STEPS    = 12         # 1 % steps, beyond the fine span at every corner
+RAIL_HOLD     = 400
+LOST_READS    = 60         # 64 pclk of watchdog and 16 reference cycles, as reads
+LOL_READS     = 400        # two lock windows at half the reference, as reads
 STARTUP_READS = 200        # the C's own bound on the start-up wait
-GEAR_QUIET  = 64
-TIMEOUT_US  = 400
+GEAR_QUIET    = 64
+TIMEOUT_US    = 400
 
 # ── Shared steps ──────────────────────────────────────────────────────────
-
 
 async def bring_up(dut, corner, divsel, name, f_ref=zmodel.F_REF, pclk_ns=10.0,
                    absent=False, fdiv_delay=0.0, mask=STATUS_MASK, with_polls=False):
@@ -68,7 +67,7 @@ async def step(apb, loop, percent, label):
                          f"lol high for {loop.lol_edges - before} cycles")
 
 
-# ── Bring-up in every mode at every corner, and 1 % steps (DR-2) ────────────
+# ── Bring-up in every mode at every corner, and 1 % steps (DR-2) ──────────
 
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 @cocotb.parametrize(corner=corners(), divsel=[0, 1, 2])
@@ -260,7 +259,7 @@ async def gear(dut):
         raise BenchError("no 4*KI step at all, so the stream did not reach the gear")
 
 
-# ── fdiv phase across the reference edge in lock (R2-1) ──────────────────
+# ── fdiv phase across the reference edge in lock (R2-1) ───────────────────
 
 # fdiv lags its armed edge by 3 to 5 ns, which is -1 to +1 ns about the
 # following reference edge; the plant cannot place an edge before the call
