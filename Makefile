@@ -128,6 +128,7 @@ rtl:
 
 MODEL_PARAMS ?= tests/cases/model/params_tt.json
 
+# RTL in Icarus under cocotb, with the loop closed around the model
 logic: setup
 	$(PYTHON) benches/logic/logic.py --rundir $(BUILD)/logic
 
