@@ -17,6 +17,7 @@ EN, INJ_EN, TRACK_EN, SOFT_RST = 0x1, 0x2, 0x4, 0x20
 BAND_SEARCH, GAIN_NORM, CLEAR_LOL = 0x1, 0x2, 0x4
 BUSY, BAND_DONE, BAND_FAIL, NORM_DONE, NORM_FAIL = 0x1, 0x2, 0x4, 0x8, 0x10
 LOCK, LOL, SLEWING, REF_LOST = 0x20, 0x40, 0x80, 0x100
+STARTING = 0x100            # bus side's mark of a start-up under way, beside the commands
 
 # ── Settings ──────────────────────────────────────────────────────────────
 
@@ -337,7 +338,7 @@ class Chip:
                 self.pending = value & (BAND_SEARCH | GAIN_NORM)
         elif index in (CTRL, BAND, FINE, KI):
             if index == CTRL and value & EN and not self.ref.ctrl & EN:
-                self.pending = EN
+                self.pending = STARTING
             self.writes.append((due, index, value & 0xFFFF))
 
     def read(self, index):
