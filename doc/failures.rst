@@ -235,3 +235,46 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - The DAC part found no operating point at ss and −40 °C (``make crossings``)
      - As the detector deck at −40 °C, but the DAC deck carries no shunt, because a 1 Gohm shunt would move its nA steps.
      - Open, listed in ``signoff/pending``; the crossing was rerun without the DAC part.
+
+6 Control logic, bring-up and model
+-----------------------------------
+
+The failures below were met while building the control logic, its benches, the C bring-up and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first STATUS read that showed ref_lost still showed lol low, and a band search cut off by the stop read busy low with band_fail low for one bus cycle
+     - The sticky flags on PCLK are set one cycle after ref_lost.
+     - The STATUS terms for lol, lock, band_fail and norm_fail take ref_lost directly as well as the sticky flags.
+   * - A STATUS read right after clear_lol in tracking still showed lol
+     - The snapshot that carries the cleared flag arrives about 50 ns later at 100 MHz.
+     - The bus side hides the reference domain's lock and lol while a clear_lol is on its way, as it shows busy for a pending command.
+   * - FINE read 512 on the first read after start-up at a 250 MHz bus clock
+     - The fine output took the preset one cycle after the state changed to idle.
+     - The preset is loaded on the same edge as the state change, after start-up and after band search.
+   * - The bring-up could take a done bit left from an earlier run, or an idle read just after a CTRL write, as the end of a step
+     - The read right after a write can still show the old status.
+     - A step ends only once busy has been read high and then low, with its done or fail bit set.
+   * - The model's bring-up lost the ring at the synchronous restart, every later window timing out
+     - The restart placed the ring's edge at the reference plus the reference-to-J delay, 52 ps late, just outside the capture range, and each time-out then held the ring half a UI later (the refgap trap of section 3).
+     - The model takes every reference edge at J, where the detector sees it.
+   * - The model slipped on −1 % steps in the 4.0 and 4.5 GHz modes at tt
+     - A parameter table from before the window's last changes, whose transfer pulled a ring 0.17 UI late by only half.
+     - The tables come from the blocks bench on the current window, whose short injection sweep is part of every signoff run; the model then holds ±1 % steps at every corner with no slip.
+   * - The logic bench's ±1 % steps at ff set lol in every mode
+     - The same stale ff table, whose capture began at −0.04 UI, so a ring 1 % slow fell outside every window.
+     - The ff table was made again by the blocks bench on the current window.
+   * - With the reference absent from reset, the model of the logic read band_fail beside ref_lost
+     - Its bus side marked a start-up under way with the value of the band_search bit.
+     - The start-up has a mark of its own.
+   * - A model with 2·KI, KI/2 or a latency of 1 or 4 cycles stayed inside 20 % of the recorded 20-cycle step runs
+     - The code ramps at KI for 16 cycles and the gear shows for only 3, so 2·KI moves the last codes by 8 to 12 of a 65 to 84 LSB step, and the latency by 1 to 2.
+     - The step run lasts 30 cycles, so the gear's 4·KI runs for 13. The latency stays inside 20 % (listed in ``signoff/pending``).
+   * - cocotb's Icarus runner raised AttributeError when its test step ran in a second process
+     - cocotb 2.1 needs the language of the top level in that step.
+     - The test step names hdl_toplevel_lang = "verilog".
