@@ -567,7 +567,40 @@ FILL-BRINGUP
 11 Model
 --------
 
-FILL-MODEL
+The z-domain model (``model/zmodel.py``) advances one armed ring edge at a time, and the model of the logic (``model/control.py``) runs the registers, the sequencer, the calibrations, the filter and the lock detector of section 9 one reference cycle at a time around it. The equations are listed below, with e the output edge error, positive for an early ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Equation
+     - Meaning
+   * - e_f[n] = e[n−1] + T_ref·(1 − N·f_ref/F_b(c[n]))
+     - free-running edge before the window, carried as the time of each armed edge, so that the wrap at T_ref and slips follow from the timing
+   * - d[n] = sign(e_f[n] − θ) inside the capture range, none outside
+     - detector decision; outside the range noedge is flagged and the ring is held to the time-out
+   * - e[n] = g(e_f[n]), g(θ) = θ − δ
+     - injection transfer, its shape from the window sweep and its offset set by δ
+   * - acc[n+2] = acc[n+1] − K·d[n], c = ⌊acc⌋
+     - the filter of ``txc_filter.sv``, bit for bit, with its gear and its two cycles of latency
+
+F_b(c) is the blocks bench's table. The period at fine mid is interpolated linearly in the band between the bands timed at code 512, the fine span comes from the nearest band timed at codes 0 and 1023, and the shape between them from the carry band, timed on both sides of each major carry, so the DAC's steps are carried. The window's shape h(x) = x − edge(x) comes from the short injection sweep in the 4.0 GHz mode, over its captured offsets. Its offset is not taken from that sweep, since the sweep's stand-in does not reproduce the closed loop (DR-17): g(θ) = θ − δ pins the lock point where the ring drifts δ a cycle. θ is the detector part's mean threshold. The blocks bench does not run the closed loop, so its model runs take δ at −3.9, 0 and +3.9 ps, the bound that the spur row sets at 4.5 GHz, and report the worst. The loop bench runs the model with its own δ (section 6).
+
+The parameters that the blocks bench gives the model at each corner are listed below.
+
+FILL-PARAMS
+
+The blocks bench then builds the C bring-up and runs it against the model in every mode, with each δ, and steps the free-running frequency by +1 % and by −1 % once it has locked. settle_us is the time from a step until the fine code stays within ±2 LSB of the centre of its final limit cycle, limit_cycle_lsb the largest distance from that centre over the last 1000 cycles of a 2500-cycle run, and lock_us the time from the release of the soft reset to the status read that shows lock. All three are model figures, the worst over the modes and the δ values. The same run places the DAC's worst measured DNL under the lock point (DR-3), sweeps the ring's start phase over one period in eight steps, brings up with a 1 GHz reference, which no band reaches, sweeps the lock point's fraction of an LSB in 0.05 LSB steps with starts of ±4, ±12 and ±125 LSB and KI of 77, 128 and 169 (DR-10), and prints the phase margin of the loop linearized by the relay's describing function at the limit cycle's amplitude.
+
+FILL-MODELFIG
+
+The figure below is the model's bring-up from reset at tt in the 4.0 GHz mode, with the C bring-up through the shim (``make model-plot``, ``benches/model/bringup_plot.py`` on ``tests/cases/model/params_tt.json``). The band search's binary steps and its recount, the two normalization codes, the preset and the lock are visible.
+
+.. image:: plots/model_bringup.png
+
+The logic's testbench (``benches/logic/logic.py``, signoff bench ``logic``, ``make logic``) runs the RTL in Icarus under cocotb with its loops closed around the plant of the model, which answers the band and fine codes with fdiv edges, decisions and noedge. Its cases are listed below.
+
+FILL-LOGIC
 
 12 Open items
 -------------

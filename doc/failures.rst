@@ -274,7 +274,10 @@ The failures below were met while building the control logic, its benches, the C
      - The start-up has a mark of its own.
    * - A model with 2·KI, KI/2 or a latency of 1 or 4 cycles stayed inside 20 % of the recorded 20-cycle step runs
      - The code ramps at KI for 16 cycles and the gear shows for only 3, so 2·KI moves the last codes by 8 to 12 of a 65 to 84 LSB step, and the latency by 1 to 2.
-     - The step run lasts 30 cycles, so the gear's 4·KI runs for 13. The latency stays inside 20 % (listed in ``signoff/pending``).
+     - The step run lasts 30 cycles, so the gear's 4·KI runs for 13, and 2·KI then reads 45 % at tt. The latency stays inside 20 % (listed in ``signoff/pending``).
+   * - fstep_agree read 19.7 % at tt, with every code of the model equal to the transistors'
+     - The model's ring was a straight line through codes 512 and 640, 8 % low in gain 73 codes below the lock code where the step run works, and its late-side transfer was one mean point, while the transistors' correction changes with the offset.
+     - The model's ring runs through every free run of the bench at that band, and the late side of g is a line fitted to the step run's windows: 2.3 % at tt.
    * - cocotb's Icarus runner raised AttributeError when its test step ran in a second process
      - cocotb 2.1 needs the language of the top level in that step.
      - The test step names hdl_toplevel_lang = "verilog".

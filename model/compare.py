@@ -5,10 +5,10 @@
 
 Each transistor run gives, per reference cycle k, the edge error x_k (J less
 A, positive for an early ring) and the fine code c_k in force during the
-cycle.  The model takes the loop bench's own figures: the fine gain and the
-injection-off code from its free runs, delta from its closed loop, and g at
-the offsets its runs visit (the first window of the lock run, the lock
-point, the late ring of the step run).  It starts from the run's own first
+cycle.  The model takes the loop bench's own figures: the ring's frequency at the
+codes of its free runs (injection off, band fixed), delta from its closed
+loop, and g at the offsets its runs visit (the first window of the lock run,
+the lock point, and a line through the late ring of the step run).  It starts from the run's own first
 code and edge error and runs as many cycles.
 """
 
@@ -29,24 +29,36 @@ class CompareError(ValueError):
 class LoopFigures(NamedTuple):
     f_target: float          # N * f_ref
     n_div: int
-    gain: float              # Hz per fine code, from the free runs
-    free_code: float         # code at which the free run meets f_target
+    points: tuple            # (code, frequency) of the free runs at the band
     delta: float             # closed-loop correction, seconds
 
 
-class LinearRing:
-    """F(c) about the free-running code, from the bench's two free runs."""
+class FreeRing:
+    """F(c) through the free runs' points, straight beyond the end ones."""
 
     def __init__(self, loop):
-        self.loop = loop
+        points = sorted({int(c): float(f) for c, f in loop.points}.items())
+        if len(points) < 2:
+            raise CompareError("fewer than two free-running codes")
+        self.codes = np.array([p[0] for p in points], dtype=float)
+        self.f = np.array([p[1] for p in points])
+        if np.any(np.diff(self.f) <= 0) or not np.all(np.isfinite(self.f)):
+            raise CompareError("the free-running frequency does not rise with the code")
 
     def frequency(self, band, code):
-        return self.loop.f_target + (code - self.loop.free_code) * self.loop.gain
+        if code <= self.codes[0]:
+            i = 0
+        elif code >= self.codes[-1]:
+            i = len(self.codes) - 2
+        else:
+            return float(np.interp(code, self.codes, self.f))
+        slope = (self.f[i + 1] - self.f[i]) / (self.codes[i + 1] - self.codes[i])
+        return float(self.f[i] + slope * (code - self.codes[i]))
 
 
 def drift(loop, code):
     """T_ref*(1 - N*f_ref/F(c)), the free-running edge's gain in a cycle."""
-    return (1 - loop.f_target / LinearRing(loop).frequency(0, code)) / zmodel.F_REF
+    return (1 - loop.f_target / FreeRing(loop).frequency(0, code)) / zmodel.F_REF
 
 
 def _series(x, codes, what):
@@ -60,22 +72,29 @@ def _series(x, codes, what):
 
 
 def transfer_points(loop, lock, step, held=40):
-    """(x, e) of g at three offsets, in seconds, from the two runs.
+    """(x, e) points of g in seconds, from the two runs, by offset.
 
     e_k = x_{k+1} - D(c_k): the error the injection left, since the ring
     then drifts by D(c_k) until the next window.  theta is the mean edge
-    error over the held cycles, where the loop dithers about it.
+    error over the held cycles, where the loop dithers about it.  The late
+    side is a straight line fitted to every window of the step run after its
+    first, taken at the ends of their offsets.
     """
     x_lock, c_lock = _series(*lock, "lock run")
     x_step, c_step = _series(*step, "step run")
     e_lock = x_lock[1:] - np.array([drift(loop, c) for c in c_lock[:-1]])
     e_step = x_step[1:] - np.array([drift(loop, c) for c in c_step[:-1]])
     theta = float(np.mean(x_lock[-held:]))
-    points = [(float(x_lock[0]), float(e_lock[0])),
-              (theta, theta - loop.delta),
-              (float(np.mean(x_step[1:-1])), float(np.mean(e_step[1:])))]
+    late_x, late_e = x_step[1:-1], e_step[1:]
+    if np.ptp(late_x) > 0:
+        slope, offset = np.polyfit(late_x, late_e, 1)
+        ends = [late_x.min(), late_x.max()]
+        late = [(float(x), float(slope * x + offset)) for x in ends]
+    else:
+        late = [(float(late_x[0]), float(np.mean(late_e)))]
+    points = late + [(theta, theta - loop.delta), (float(x_lock[0]), float(e_lock[0]))]
     xs = [p[0] for p in points]
-    if not xs[2] < xs[1] < xs[0]:
+    if not all(a < b for a, b in zip(xs[:-1], xs[1:])):
         raise CompareError(f"offsets {[f'{x * 1e12:.1f} ps' for x in xs]} are not a late ring, "
                            "the lock point and an early ring in order")
     return points, theta
@@ -92,7 +111,7 @@ def run_model(loop, inject, x0, code0, cycles, ki=128, latency=2):
     """Edge error and code in force of each cycle, from x0 and code0."""
     divsel = {n: d for d, n in zmodel.MODES.items()}[loop.n_div]
     try:
-        xs, codes, _ = zmodel.track(LinearRing(loop), 0, inject, divsel, x0, code0, cycles,
+        xs, codes, _ = zmodel.track(FreeRing(loop), 0, inject, divsel, x0, code0, cycles,
                                     ki, latency)
     except zmodel.ModelError as exc:
         raise CompareError(str(exc)) from None
@@ -128,7 +147,7 @@ def compare(loop, lock, step, code_step, ki=128, latency=2, strength=1.0):
     inject = injection(loop, points, theta, strength)
     x_lock, c_lock = _series(*lock, "lock run")
     x_step, c_step = _series(*step, "step run")
-    lsb = abs(drift(loop, loop.free_code + 1) - drift(loop, loop.free_code))
+    lsb = abs(drift(loop, c_lock[-1] + 1) - drift(loop, c_lock[-1]))
     model_lock = run_model(loop, inject, x_lock[0], int(c_lock[0]), len(x_lock), ki, latency)
     model_step = run_model(loop, inject, x_step[0], int(c_step[0]), len(x_step), ki, latency)
     phase = abs(x_lock[0])

@@ -21,7 +21,7 @@ FIGURES = json.loads((CASES / "figures.json").read_text())
 
 def loop_of(corner):
     f = FIGURES[corner]
-    return compare.LoopFigures(4e9, 16, f["fine_gain_ppm"] * 1e-6 * 4e9, f["free_code"],
+    return compare.LoopFigures(4e9, 16, tuple(map(tuple, f["free_points"])),
                                f["delta_closed_ps"] * 1e-12)
 
 
@@ -41,7 +41,7 @@ def synthetic(corner="tt", **wrong):
     points, theta = compare.transfer_points(loop, lock, step)
     inject = compare.injection(loop, points, theta)
     made_lock = compare.run_model(loop, inject, lock[0][0], int(lock[1][0]), 40)
-    made_step = compare.run_model(loop, inject, step[0][0], int(step[1][0]), 20)
+    made_step = compare.run_model(loop, inject, step[0][0], int(step[1][0]), len(step[0]))
     return compare.compare(loop, made_lock, made_step, code_step, **wrong)
 
 
@@ -78,15 +78,23 @@ def test_transistor_runs_catch_wrong_injection(corner, wrong):
     assert max(result["step_agree_pct"], result["fstep_agree_pct"]) > 20
 
 
-# A 20-cycle step run leaves KI and the latency inside 20 %: the code moves
-# by 0.5 LSB a cycle for 16 cycles and the gear shows for 3, so 2*KI moves the
-# last codes by 8 to 12 of the 65 to 84 LSB step, and a latency of 1 or 4 by
-# 1 to 2.  These cases stay in as listed misses until the 30-cycle step runs
-# replace the recorded ones.
-@pytest.mark.xfail(reason="listed miss: 20-cycle step runs do not show KI or the latency "
-                          "at 20 %", strict=False)
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-@pytest.mark.parametrize("wrong", [{"ki": 256}, {"ki": 64}, {"latency": 4}, {"latency": 1}])
+@pytest.mark.parametrize("wrong", [{"ki": 256}, {"ki": 64}])
+def test_transistor_runs_catch_wrong_gain(wrong):
+    """The 30-cycle step run at tt: the gear runs for 13 cycles."""
+    lock, step, code_step = runs_of("tt")
+    result = compare.compare(loop_of("tt"), lock, step, code_step, **wrong)
+    assert result["fstep_agree_pct"] > 20
+
+
+# The recorded ss and ff step runs are 20 cycles long, so the gear shows for
+# 3 and 2*KI moves the last codes by 8 to 12 of a 65 to 84 LSB step.  A
+# latency of 1 or 4 cycles moves the codes by 1 to 2 LSB in any of these
+# runs.  These cases stay in as listed misses.
+@pytest.mark.xfail(reason="listed miss: the comparison does not show the latency, nor KI on "
+                          "a 20-cycle step run, at 20 %", strict=False)
+@pytest.mark.parametrize("corner, wrong", [("ss", {"ki": 256}), ("ff", {"ki": 256}),
+                                           ("ss", {"ki": 64}), ("ff", {"ki": 64})]
+                         + [(c, {"latency": n}) for c in ("tt", "ss", "ff") for n in (1, 4)])
 def test_transistor_runs_catch_wrong_filter(corner, wrong):
     lock, step, code_step = runs_of(corner)
     result = compare.compare(loop_of(corner), lock, step, code_step, **wrong)

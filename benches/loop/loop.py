@@ -466,7 +466,8 @@ def calibrate(corner, mode, rundir, maxstep):
         raise LoopError(f"preset {preset} outside the fine range at band {band}: "
                         f"{f_a / 1e9:.4f} GHz at code {CODE_A}, "
                         f"{gain / f_target * 1e6:.1f} ppm per code")
-    ctx.update(band=band, gain=gain, preset=preset)
+    ctx.update(band=band, gain=gain, preset=preset,
+               free_points=[(CODE_A, f_a), (CODE_B, f_b)])
     return ctx
 
 
@@ -482,6 +483,7 @@ def place(ctx, name, code, phase_ui, refine=False):
                                 T_INJ + 6e-9, ctx.maxstep)
         cpu += stats["cpu"]
         f_free = ring_frequency(waves, ctx.vdd, T_SETTLE)
+        ctx.free_points.append((code, f_free))
         exact = code + (ctx.f_target - f_free) / ctx.gain
         better = int(round(exact))
         if not refine or abs(better - code) <= 1:
@@ -554,7 +556,6 @@ def lock_run(ctx, corner, plot=None):
         "fdiv_missing":      int(np.sum(fdiv_counts[-HOLD:] != 1)),
     }
     ctx["lock_series"] = (errors.err[:cycles].copy(), codes.copy())
-    ctx["free_code"] = start.exact
     table = rundir / "cycles.csv"
     with open(table, "w") as handle:
         handle.write("cycle,time_ns,error_ps,count,fine,locked\n")
@@ -671,7 +672,7 @@ def run(corner, mode, rundir, maxstep, plot=None, step_pct=-1.0, step_cycles=30,
 
 def compare_model(ctx, figures):
     """step_agree_pct and fstep_agree_pct from the model run beside both runs."""
-    loop = compare.LoopFigures(ctx.f_target, ctx.n_div, ctx.gain, ctx.free_code,
+    loop = compare.LoopFigures(ctx.f_target, ctx.n_div, tuple(ctx.free_points),
                                figures["delta_closed_ps"] * 1e-12)
     try:
         result = compare.compare(loop, ctx.lock_series, ctx.step_series, ctx.step_code)
@@ -679,7 +680,8 @@ def compare_model(ctx, figures):
         ctx.notes.append(f"no model comparison: {exc}")
         return {}
     ctx.notes.append("step_agree_pct and fstep_agree_pct compare the model with the "
-                     "schematic; g from the lock and step runs' own windows")
+                     "schematic; the model's ring from the free runs, g from the lock and "
+                     "step runs' own windows")
     return {"step_agree_pct": result["step_agree_pct"],
             "fstep_agree_pct": result["fstep_agree_pct"],
             "model_theta_ps": result["model_theta_ps"]}
