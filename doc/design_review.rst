@@ -23,17 +23,17 @@ The plan was reviewed before design work by reading it against the specification
      - A plain NAND injection replaced only early ring edges, so a ring 1 % slow in lock lost the reference from the window and slipped a reference period.
      - serious
      - Two-sided edge replacement, out = NOT((A OR W) AND J), with J answering only the rising reference edge and the four-edge timing of DR-15.
-     - The loop bench's step run (``benches/loop/loop.py``, rows step_slips and step_missed): 20 cycles on transistors started in lock with the fine code moved by −1 %, beside the lock run at every corner. It holds at tt, ss and ff with no slip and no missed injection (peak J-to-A error 46.2, 40.0 and 44.2 ps). ``make step-up`` runs +1 % at tt. The model runs, the start-phase sweep and the cocotb steps are not built yet.
+     - The loop bench's step run (``benches/loop/loop.py``, rows step_slips and step_missed): 20 cycles on transistors started in lock with the fine code moved by −1 %, beside the lock run at every corner. It now runs 30 cycles and holds at tt, ss and ff with no slip and no missed injection. ``make step-up`` runs +1 % at tt. The blocks bench's model runs +1 % and −1 % steps after the C bring-up in every mode with three values of delta at every corner and prints their slips and missed injections (model_step_slips, model_step_missed), and sweeps the start phase over one ring period in eight steps (model_phase_failures). The logic bench steps ±1 % after lock in every mode with each corner's table.
    * - DR-2
      - Loss of lock on 64 equal decisions fired on every 1 % step.
      - serious
      - Loss of lock from a wrong count, two missed injections, a rail or a lost reference; long runs set the non-sticky ``slewing``.
-     - ``slewing`` and ``rail`` are built in ``ip/rtl/txc_filter.sv`` and checked by ``tests/rtl/tb_filter.sv``. The lock detector and its cocotb step cases are not built yet (the control logic follows the first loop).
+     - The lock detector (``ip/rtl/txc_lockdet.sv``) sets lol on a wrong count, two missed injections in one window, the rail or ref_lost, and ``tests/rtl/tb_ctrl.sv`` checks each. The logic bench (row logic_bench) steps ±1 % after lock in every mode with each corner's table, requiring lol clear, and ramps +1 % steps until lol, which must come with the fine code at a rail.
    * - DR-3
      - One transistor per DAC bit left the mid-scale carry non-monotonic under mismatch.
      - serious
      - The weights are set by an R-2R ladder of ideal resistors between the rails, whose output sits on the bias's vbp diode; the switches only choose the rail of each leg.
-     - The dac bench (``benches/blocks/blocks.py --parts dnl``, row dac_dnl) prints the DNL at the four major carries over 16 mismatch seeds at every corner, and fault_circuit (a leg resistor written at the series value) must move it. The model's DNL case is not built yet.
+     - The dac bench (``benches/blocks/blocks.py --parts dnl``, row dac_dnl) prints the DNL at the four major carries over 16 mismatch seeds at every corner, and fault_circuit (a leg resistor written at the series value) must move it. The blocks bench's model places the worst measured DNL under the lock point and prints the limit cycle (model_gap_limit_lsb).
    * - DR-4
      - The detector's input offset under mismatch exceeded its budget.
      - serious
@@ -43,12 +43,12 @@ The plan was reviewed before design work by reading it against the specification
      - A missing reference stopped the bus clock of a reference-domain register block.
      - serious
      - Registers, supervisor and watchdog on PCLK.
-     - Not built yet: the register block and watchdog follow the first loop.
+     - ``tests/rtl/tb_ctrl.sv`` stops the reference from reset, in lock and during a band search. The logic bench runs the reference absent from reset at PCLK of 100 and 125 MHz (f_ref/2), stopped after lock, and at half and twice its frequency, and requires ref_lost or lol in bounded bus time with every access completing. The C bring-up bounds every poll (``tests/test_bringup.py``).
    * - DR-6
      - 64-cycle band counts left up to 3.1 % residual.
      - moderate
      - Neighbours recounted over 256 cycles, ``band_fail`` below 1.2 % of span.
-     - Not built yet: band search is part of the control logic and the model.
+     - The logic bench sweeps the reference in 0.1 % steps across two band boundaries with the table of the smallest fine span, each followed by +1 % and −1 % steps with lol clear. A 1 GHz reference ends in band_fail in the logic bench and in the blocks bench's model (model_out_of_range_misses).
    * - DR-7
      - A plain inverter ring spread too far over corners.
      - serious
@@ -68,7 +68,7 @@ The plan was reviewed before design work by reading it against the specification
      - The gear shift after 8 equal decisions sustained a limit cycle.
      - serious
      - 4·KI only after 16 equal decisions, KI kept for at least 64 cycles after a reversal, KI from 0.3 to 0.66 LSB.
-     - ``tests/rtl/tb_filter.sv`` fails if 4·KI returns within 64 cycles of a reversal. The model sweep is not built yet.
+     - ``tests/rtl/tb_filter.sv`` and the logic bench's gear case fail if 4·KI returns within 64 cycles of a reversal. The blocks bench's model sweeps the lock point's fraction in 0.05 LSB steps with starts of ±4, ±12 and ±125 LSB and KI of 77, 128 and 169, and prints the worst half-range after 1000 cycles (model_gear_limit_lsb) and the gear engagements after the first reversal (model_gear_returns).
    * - DR-11
      - A preset from a block bench was too far off for 40 held cycles in the run.
      - serious
@@ -82,8 +82,8 @@ The plan was reviewed before design work by reading it against the specification
    * - DR-13
      - The phase-step comparison could not catch a wrong model.
      - moderate
-     - A −25 LSB code-step comparison as well (row fstep_agree).
-     - Not built yet: both comparisons need the z-domain model.
+     - A code-step comparison as well (row fstep_agree), on the loop bench's −1 % step run of 30 cycles.
+     - The loop bench runs the model beside its lock and step runs (rows step_agree and fstep_agree). ``tests/test_compare.py`` shows that a model with the injection's correction halved or doubled fails both at every corner and that 2·KI and KI/2 fail fstep_agree on a 30-cycle step run. A latency of 1 or 4 cycles stays within 6 %, listed in ``signoff/pending``.
    * - DR-14
      - The detector's sigma left out the injection stage's own input.
      - moderate
@@ -103,7 +103,7 @@ The plan was reviewed before design work by reading it against the specification
      - The loop's correction was nine times the detector bench's delta.
      - serious
      - The detector's threshold was a ratio of device strengths, which moves with the threshold voltages against vdd/2; at ss the loop settled with A 7.1 ps after J and at ff the delta was +6.0 ps. The detector now compares A with 0.48·VDD from two ideal resistors on a slvt pair, with no trim.
-     - The loop bench prints delta_closed_ps at every corner (−2.8, +0.7 and +3.4 ps at ss, tt and ff) and the spur row holds at every corner (−48.5, −52.6 and −36.6 dBc). The blocks bench's detector part under 16 seeds does not reproduce the closed loop and is listed in ``signoff/pending``.
+     - The loop bench prints delta_closed_ps at every corner (−2.8, +0.7 and +3.4 ps at ss, tt and ff), and its model comparison takes delta from it and the spur row holds at every corner (−48.5, −52.6 and −36.6 dBc). The blocks bench's detector part under 16 seeds does not reproduce the closed loop and is listed in ``signoff/pending``.
    * - DR-18
      - One missing reference edge could stop the ring.
      - serious
@@ -113,7 +113,7 @@ The plan was reviewed before design work by reading it against the specification
      - The J time-out does not follow the ring.
      - serious
      - The time-out is a discharge through a device on the ring's vbn, started as A rises.
-     - The window sweep prints timeout_ui and timeout_max_ui in both modes at every corner: 0.45 to 0.61 UI at tt, ss and ff, since the discharged node is now gate capacitance, which follows no cscale.
+     - The window sweep prints timeout_ui and timeout_max_ui in both modes at every corner: 0.45 to 0.61 UI at tt, ss and ff, since the discharged node is now gate capacitance, which follows no cscale. The blocks bench's short injection sweep gives the model its time-out at every corner, and the model's ±1 % steps run with it.
    * - DR-20
      - The divider's clock in lock was not covered.
      - serious
@@ -122,10 +122,10 @@ The plan was reviewed before design work by reading it against the specification
    * - DR-21
      - The loop runs outgrew their CPU budget.
      - serious
-     - Static band bits through 1 kΩ, a lock run that stops after 40 locked cycles, a 20-cycle step run beside it.
+     - Static band bits through 1 kΩ, a lock run that stops after 40 locked cycles, a step run beside it (30 cycles, so that the gear's gain shows against the model).
      - The loop bench prints its device count and CPU minutes at every corner, and CI prints its time.
    * - R2-1
      - In lock, fdiv's counting edge has a fixed phase to the reference, so the synchronizer of the exact 256-count can sit on its sampling edge and read 255 or 257 with no slip.
      - serious
      - The lock detector samples the count on the reference edge half a period away from fdiv's locked counting edge, and that path is constrained at both timing corners.
-     - Not built yet: the lock detector follows the first loop. The rule is part of its description in the datasheet.
+     - ``ip/rtl/txc_fcount.sv`` samples the count on the falling reference edge. The logic bench sweeps fdiv's phase from −1 to +1 ns about the reference edge in lock, 300 cycles a step, with no false lol; a synchronized count in its place fails the case at 0 ns. The constraint of that path at both timing corners waits for the logic's flow and stands in ``signoff/pending``.
