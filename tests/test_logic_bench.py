@@ -17,6 +17,28 @@ import logic                                    # noqa: E402
 from model import control                       # noqa: E402
 
 
+# ── Listed misses ─────────────────────────────────────────────────────────
+
+def test_misses_read_with_reasons(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# note\n\ngear   the reason\nreset  another one\n")
+    assert logic.read_misses(path, ["gear", "reset", "fdiv_phase"]) == \
+        {"gear": "the reason", "reset": "another one"}
+
+
+@pytest.mark.parametrize("text", ["gear\n", "nocase  a reason\n"])
+def test_misses_garbled_fail(tmp_path, text):
+    path = tmp_path / "misses.txt"
+    path.write_text(text)
+    with pytest.raises(logic.BenchFailure):
+        logic.read_misses(path, ["gear"])
+
+
+def test_committed_misses_name_real_cases():
+    misses = logic.read_misses(logic.HERE / "misses.txt", logic.expected_cases())
+    assert all(reason for reason in misses.values())
+
+
 # ── results.xml ───────────────────────────────────────────────────────────
 
 def test_results_pass_failure_and_error():

@@ -2,7 +2,9 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  logic.py               control logic RTL bench in Icarus
 # ════════════════════════════════════════════════════════════════════════════
-"""Prints one line per case, then failures and reset_unknowns.  Exits
+"""Prints one line per case, then failures, listed_misses and
+reset_unknowns.  A failing case named in misses.txt counts as a listed miss,
+not as a failure.  Exits
 non-zero when the bench could not run: a failed build, a missing or
 unreadable results.xml, a missing case or a simulation past its time.
 """
@@ -105,6 +107,22 @@ def simulate_here(rundir):
 
 # ── Results ───────────────────────────────────────────────────────────────
 
+def read_misses(path, names):
+    """{case: reason} of the listed misses; an unknown case or a line
+    without a reason fails."""
+    misses = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) < 2:
+            raise BenchFailure(f"{path} line {number}: no reason")
+        if words[0] not in names:
+            raise BenchFailure(f"{path} line {number}: no case {words[0]}")
+        misses[words[0]] = words[1].strip()
+    return misses
+
+
 def read_results(path):
     if not path.is_file():
         raise BenchFailure(f"{path} is missing")
@@ -148,8 +166,13 @@ def main():
         simulate(rundir, library, args.cases)
         results = read_results(rundir / "results.xml")
         missing = [] if args.cases else [n for n in expected_cases() if n not in results]
+        misses = read_misses(HERE / "misses.txt", expected_cases())
         for name, passed in results.items():
-            print(f"{name:40s} {'pass' if passed else 'fail'}")
+            if name in misses:
+                state = "pass, listed as a miss" if passed else "fail, listed miss"
+            else:
+                state = "pass" if passed else "fail"
+            print(f"{name:40s} {state}")
         if missing:
             raise BenchFailure(f"cases missing from results.xml: {', '.join(missing)}")
         # a run of chosen cases may leave the reset test out
@@ -159,7 +182,8 @@ def main():
     except BenchFailure as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
-    print(f"failures = {sum(1 for passed in results.values() if not passed)}")
+    print(f"failures = {sum(1 for n, passed in results.items() if not passed and n not in misses)}")
+    print(f"listed_misses = {sum(1 for n, passed in results.items() if not passed and n in misses)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     return 0
