@@ -87,11 +87,14 @@ def step_response(chip, step_pct, cycles=STEP_CYCLES):
     t = np.array([r[0] for r in rows])
     codes = np.array([r[1] for r in rows], dtype=float)
     centre, half = measure.limit_cycle(codes[-FINAL:])
-    settled = measure.settle(t, codes, SETTLE_TOL, final=centre, start=t_step)
-    return {"settle_s": settled, "limit_lsb": half,
-            "slips": int(sum(1 for r in rows if r[2] != 1)),
-            "missed": int(sum(1 for r in rows if r[3])),
-            "lol": bool(chip.ref.status & control.LOL)}
+    slips = int(sum(1 for r in rows if r[2] != 1))
+    missed = int(sum(1 for r in rows if r[3]))
+    lol = bool(chip.ref.status & control.LOL)
+    # a loop that lost its reference has not settled, whatever its code does
+    settled = None if slips or missed or lol else \
+        measure.settle(t, codes, SETTLE_TOL, final=centre, start=t_step)
+    return {"settle_s": settled, "limit_lsb": half, "slips": slips, "missed": missed,
+            "lol": lol}
 
 
 def corner_figures(params, driver, deltas, notes):
