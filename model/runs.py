@@ -114,9 +114,15 @@ def corner_figures(params, driver, deltas, notes):
             for step in (+1.0, -1.0):
                 result = step_response(chip, step)
                 settle = result["settle_s"]
-                settle_us = settle * 1e6 if settle is not None else 1e3
-                figures["settle_us"] = max(figures["settle_us"], settle_us)
-                figures["limit_cycle_lsb"] = max(figures["limit_cycle_lsb"], result["limit_lsb"])
+                if settle is None:
+                    figures["settle_us"] = 1e3
+                    notes.append(f"model {tag}: the {step:+.0f} % step never settled "
+                                 f"({result['slips']} slips, {result['missed']} missed)")
+                else:
+                    # the limit cycle is the one held after settling
+                    figures["settle_us"] = max(figures["settle_us"], settle * 1e6)
+                    figures["limit_cycle_lsb"] = max(figures["limit_cycle_lsb"],
+                                                     result["limit_lsb"])
                 figures["model_step_slips"] += result["slips"]
                 figures["model_step_missed"] += result["missed"]
                 if result["lol"]:
