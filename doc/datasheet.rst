@@ -600,7 +600,36 @@ The figure below is the model's bring-up from reset at tt in the 4.0 GHz mode, w
 
 The logic's testbench (``benches/logic/logic.py``, signoff bench ``logic``, ``make logic``) runs the RTL in Icarus under cocotb with its loops closed around the plant of the model, which answers the band and fine codes with fdiv edges, decisions and noedge. Its cases are listed below.
 
-FILL-LOGIC
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - What is run and required
+   * - reset
+     - PRESETn low with every clock idle, then with PCLK running; every output bit must be 0 or 1 (figure reset_unknowns)
+   * - bringup
+     - the C bring-up's register sequence, recorded against the model of the logic at each corner's table and mode, replayed on the RTL; the same outcome (locked), BAND within 1 and GAIN within 2 counts of the model's
+   * - steps
+     - +1 % and then −1 % in lock, 1000 cycles each, in every mode with each table; lol must stay clear (DR-2)
+   * - rail_step
+     - +1 % steps every 400 cycles until lol, which must come with the fine code at a rail (DR-2)
+   * - band_out_of_range
+     - a 1 GHz reference, which no band reaches; band_fail (DR-6)
+   * - ref_absent
+     - the reference held low from reset at a PCLK of 100 and 125 MHz; ref_lost within the C's bound and every access completes (DR-5)
+   * - ref_stopped, ref_moved
+     - the reference stopped after lock at a PCLK of 125 MHz (f_ref/2), or moved to half and to twice its frequency; ref_lost or lol in bounded time (DR-5)
+   * - band_boundary
+     - the reference swept in 0.1 % steps across two band boundaries with the table of the smallest fine span, eight points, each with +1 % and −1 % steps and lol clear (DR-6)
+   * - gear
+     - a scripted decision stream; no 4·KI step within 64 cycles of a reversal (DR-10)
+   * - fdiv_phase
+     - fdiv's phase swept from −1 to +1 ns about the reference edge in lock, 300 cycles a step; no false lol (R2-1)
+
+A failing case stays in the bench. Where its cause lies outside the logic it is named, with the reason, in ``benches/logic/misses.txt``, printed as a listed miss, counted apart from the failures and listed in ``signoff/pending``.
+
+FILL-LOGICRUN
 
 12 Open items
 -------------

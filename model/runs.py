@@ -99,7 +99,7 @@ def step_response(chip, step_pct, cycles=STEP_CYCLES):
 
 def corner_figures(params, driver, deltas, notes):
     """settle_us, limit_cycle_lsb and lock_us, worst over modes and deltas."""
-    figures = {"settle_us": 0.0, "limit_cycle_lsb": 0.0, "lock_us": 0.0,
+    figures = {"settle_us": 0.0, "limit_cycle_lsb": None, "lock_us": 0.0,
                "model_step_slips": 0, "model_step_missed": 0}
     for divsel in MODES:
         for delta in deltas:
@@ -107,8 +107,9 @@ def corner_figures(params, driver, deltas, notes):
             run = bringup(chip, divsel, driver)
             tag = f"mode {zmodel.MODES[divsel]}, delta {delta * 1e12:+.1f} ps"
             if run["lock_s"] is None:
+                # no lock, so no step to settle either
                 notes.append(f"model {tag}: bring-up ended {run['outcome']}")
-                figures["lock_us"] = max(figures["lock_us"], 1e3)
+                figures.update(lock_us=1e3, settle_us=1e3)
                 continue
             figures["lock_us"] = max(figures["lock_us"], run["lock_s"] * 1e6)
             for step in (+1.0, -1.0):
@@ -121,12 +122,15 @@ def corner_figures(params, driver, deltas, notes):
                 else:
                     # the limit cycle is the one held after settling
                     figures["settle_us"] = max(figures["settle_us"], settle * 1e6)
-                    figures["limit_cycle_lsb"] = max(figures["limit_cycle_lsb"],
+                    figures["limit_cycle_lsb"] = max(figures["limit_cycle_lsb"] or 0.0,
                                                      result["limit_lsb"])
                 figures["model_step_slips"] += result["slips"]
                 figures["model_step_missed"] += result["missed"]
                 if result["lol"]:
                     notes.append(f"model {tag}: lol set by the {step:+.0f} % step")
+    if figures["limit_cycle_lsb"] is None:
+        notes.append("model: no step settled, so no limit cycle was measured")
+        figures["limit_cycle_lsb"] = 1e3
     return figures
 
 
@@ -198,7 +202,7 @@ def findings(params, driver, notes, divsel=1):
             notes.append(f"model start phase {k}/{PHASES}: bring-up ended {run['outcome']}")
         else:
             worst = max(worst, run["lock_s"] * 1e6)
-    figures["model_phase_lock_us"] = worst
+    figures["model_phase_lock_us"] = 1e3 if failed else worst
     figures["model_phase_failures"] = failed
 
     # references outside the band range must end in band_fail

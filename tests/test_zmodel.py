@@ -258,3 +258,20 @@ def test_ki_and_preset_formulas():
     assert control.preset_for(1024 + 5, 92) == 64 - 49
     assert control.preset_for(1024 + 46, 92) == 0
     assert control.preset_for(1024, 92) == 64
+
+
+# ── Model runs ────────────────────────────────────────────────────────────
+
+def test_runs_without_lock_measure_nothing(params):
+    from model import runs
+
+    def no_lock(bus, divsel):
+        bus.read(control.STATUS)
+        return "norm_fail", {}
+
+    notes = []
+    figures = runs.corner_figures(params, no_lock, (0.0,), notes)
+    assert figures["lock_us"] >= 1e3
+    assert figures["settle_us"] >= 1e3
+    assert figures["limit_cycle_lsb"] >= 1e3
+    assert any("norm_fail" in note for note in notes)
