@@ -268,7 +268,10 @@ The failures below were met while building the control logic, its benches, the C
      - The tables come from the blocks bench on the current window, whose short injection sweep is part of every signoff run; the model then holds ±1 % steps at every corner with no slip.
    * - The logic bench's ±1 % steps at ff set lol in every mode
      - The same stale ff table, whose capture began at −0.04 UI, so a ring 1 % slow fell outside every window.
-     - The ff table was made again by the blocks bench on the current window.
+     - The ff table was made again by the blocks bench on the current window; with the outward sweep below the steps hold in the 4.0 and 4.5 GHz modes.
+   * - With fresh tables the model still lost a ring 1 % slow at tt and ff in the 4.0 and 4.5 GHz modes (settle_us 3.3 us at ff), and the logic bench's steps failed with them
+     - The short injection sweep read its early capture edge at −0.17 UI at tt and ff. It swept the early side inward from −0.3 UI: the first window timed out, which holds the ring half a UI, and the offsets of the next two windows landed elsewhere, so the windows at −0.25 and −0.2 UI were never made.
+     - The short sweep runs its early side outward from −0.05 UI and settles on two windows at zero before the late side. It then captures to −0.28 UI at tt, −0.30 at ss and −0.28 at ff, the last offset swept, and the model holds ±1 % steps in every mode at every corner. The full sweeps of section 3 ran from −0.5 UI upward in the same way, so their early capture edges are the sweep's, not the window's (listed in ``signoff/pending``).
    * - With the reference absent from reset, the model of the logic read band_fail beside ref_lost
      - Its bus side marked a start-up under way with the value of the band_search bit.
      - The start-up has a mark of its own.

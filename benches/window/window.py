@@ -33,7 +33,8 @@ ABSENT = 9
 # time-out, in fewer windows.  The early side runs outward, because a window
 # that times out shifts the ring by half a UI and the offsets of the next
 # two windows land elsewhere; two windows at zero then settle the prediction.
-SHORT = [0.0, 0.0] + [-0.05, -0.1, -0.14, -0.17, -0.2, -0.23, -0.26, -0.3] + [0.0, 0.0] \
+SHORT = [0.0, 0.0] + [-0.05, -0.1, -0.14, -0.17, -0.2, -0.23, -0.26, -0.3, -0.33, -0.36, -0.4] \
+    + [0.0, 0.0] \
     + [0.05, 0.1, 0.2, 0.3, 0.35, 0.45]
 # fine steps about the point where j rises with A, coded as 100 + step
 FINE = [round(100 - 0.02 + 0.005 * k, 3) for k in range(9)]
