@@ -562,7 +562,42 @@ The bring-up (``sw/txc_bringup.c``, built by ``make sw`` with ``-std=c99 -O2 -Wa
 
 ``sw/shim.c`` binds the bus to two function pointers, and ``model/shim.py`` points them at a Python object through ctypes. The blocks bench builds the library in its run folder with ``make sw`` and runs the same C against the model of the logic and the loop (section 11) at its corner. ``tests/test_bringup.py`` runs it against a scripted bus for each outcome and checks that every wait stops at its bound.
 
-FILL-BRINGUP
+The bring-up's steps take the same time at every corner and in every mode, since each is a fixed number of reference cycles, and only tracking to lock varies. The table below gives the model's times in the 4.0 GHz mode, from the release of the soft reset, with the C bring-up run through the shim (``benches/model/bringup_plot.py`` on the committed tables ``tests/cases/model/params_c.json``, which the blocks bench wrote on commit d78aefc). The slowest mode at any corner locked at 16.00 µs (ss, 3.5 GHz), against 20 µs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Step (model)
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - Start-up: bias enabled, divider released
+     - 1.08 µs
+     - 1.08 µs
+     - 1.08 µs
+     - 1.5 µs
+   * - Band search: 7 counts of 64 cycles, 3 of 256
+     - 5.26 µs
+     - 5.26 µs
+     - 5.26 µs
+     - 2.0 and 3.2 µs
+   * - Gain normalization: 2 counts of 1024 cycles
+     - 8.40 µs
+     - 8.40 µs
+     - 8.40 µs
+     - 8.3 µs
+   * - Restart, settling and the 256-cycle lock window
+     - 1.18 µs
+     - 1.16 µs
+     - 1.16 µs
+     - 1.2 µs
+   * - Lock from reset release
+     - 15.92 µs
+     - 15.90 µs
+     - 15.90 µs
+     - ≤ 20 µs
 
 11 Model
 --------

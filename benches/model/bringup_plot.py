@@ -5,7 +5,8 @@
 
 PARAMS is a parameter table written by the blocks bench.  The C bring-up
 runs against the model through the shim, and the band and fine codes that
-the logic drives are plotted from reset to lock and 2 us beyond.
+the logic drives are plotted from reset to lock and 2 us beyond.  The time
+at which each step of the bring-up ended is printed, from the first access.
 """
 
 import argparse
@@ -15,7 +16,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model import runs, shim, zmodel   # noqa: E402
+from model import control, runs, shim, zmodel   # noqa: E402
+
+
+def step_ends(accesses):
+    """(step, end time) from the recorded accesses: each step ends at the
+    write that starts the next one, tracking at the read that shows lock."""
+    marks = []
+    for op, index, value, when in accesses:
+        if op == "w" and index == control.CMD and value & control.BAND_SEARCH:
+            marks.append(("start-up", when))
+        elif op == "w" and index == control.CMD and value & control.GAIN_NORM:
+            marks.append(("band search", when))
+        elif op == "w" and index == control.CTRL and value & control.TRACK_EN:
+            marks.append(("gain normalization", when))
+        elif op == "r" and index == control.STATUS and value & control.LOCK:
+            marks.append(("tracking to lock", when))
+            break
+    return marks
 
 
 def main():
@@ -51,6 +69,10 @@ def main():
     bottom.set_xlabel("time from reset release (us)")
     fig.tight_layout()
     fig.savefig(args.png, dpi=80)
+    previous = start
+    for name, when in step_ends(run["accesses"]):
+        print(f"{name:20s} {(when - previous) * 1e6:6.2f} us")
+        previous = when
     print(f"lock_us = {run['lock_s'] * 1e6:.4g}")
     return 0
 
