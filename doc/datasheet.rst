@@ -623,11 +623,105 @@ F_b(c) is the blocks bench's table. The period at fine mid is interpolated linea
 
 The parameters that the blocks bench gives the model at each corner are listed below.
 
-FILL-PARAMS
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter (blocks bench part)
+     - tt
+     - ss
+     - ff
+   * - Bands timed in use; carry band (ring)
+     - 23 to 49; 35
+     - 10 to 25; 17
+     - 50 to 96; 71
+   * - Smaller fine span about mid (ring)
+     - 6.5 %
+     - 5.4 %
+     - 7.4 %
+   * - Worst DNL at a major carry, 16 seeds (dnl)
+     - 0.09 LSB
+     - 0.11 LSB
+     - 0.08 LSB
+   * - Detector threshold θ, mean of 16 seeds (delta)
+     - −3.8 ps
+     - −4.4 ps
+     - −3.2 ps
+   * - Capture range, 4.0 GHz mode (inject)
+     - −0.28 to +0.35 UI
+     - −0.30 to +0.35 UI
+     - −0.28 to +0.35 UI
+   * - Time-out after A (inject)
+     - 0.52 UI
+     - 0.53 UI
+     - 0.53 UI
+   * - Slope of the output edge against the reference (inject)
+     - 0.94
+     - 0.99
+     - 0.88
+
+These are from ``benches/blocks/blocks.py --corner c --parts ring,dnl,delta,inject,model`` on commit d78aefc, one run a corner, whose tables are committed as ``tests/cases/model/params_c.json`` for the logic bench. The early capture edge is the last offset that sweep made (−0.3 UI asked), so the window may capture further; the short sweep now goes on to −0.4 UI.
 
 The blocks bench then builds the C bring-up and runs it against the model in every mode, with each δ, and steps the free-running frequency by +1 % and by −1 % once it has locked. settle_us is the time from a step until the fine code stays within ±2 LSB of the centre of its final limit cycle, limit_cycle_lsb the largest distance from that centre over the last 1000 cycles of a 2500-cycle run, and lock_us the time from the release of the soft reset to the status read that shows lock. All three are model figures, the worst over the modes and the δ values. The same run places the DAC's worst measured DNL under the lock point (DR-3), sweeps the ring's start phase over one period in eight steps, brings up with a 1 GHz reference, which no band reaches, sweeps the lock point's fraction of an LSB in 0.05 LSB steps with starts of ±4, ±12 and ±125 LSB and KI of 77, 128 and 169 (DR-10), and prints the phase margin of the loop linearized by the relay's describing function at the limit cycle's amplitude.
 
-FILL-MODELFIG
+The model's figures from the same runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Settling after ±1 % steps, worst mode and delta (settle_us)
+     - 0.44 µs
+     - 0.44 µs
+     - 0.44 µs
+     - ≤ 2 µs
+   * - Limit cycle after settling (limit_cycle_lsb)
+     - 1.0 LSB
+     - 1.5 LSB
+     - 1.0 LSB
+     - ≤ 2 LSB
+   * - Lock from reset release through the C bring-up (lock_us)
+     - 15.96 µs
+     - 16.02 µs
+     - 15.94 µs
+     - ≤ 20 µs
+   * - Slips and missed injections in the ±1 % steps, every mode and delta
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
+   * - Limit cycle with the worst DNL under the lock point (DR-3)
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     -
+   * - Start phase over one ring period: worst lock, failures
+     - 15.92 µs, 0
+     - 15.98 µs, 0
+     - 15.90 µs, 0
+     -
+   * - 1 GHz reference: bring-ups not ending in band_fail
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Gear sweep (DR-10): worst half-range, gear engagements after the first reversal
+     - 2 LSB, 1
+     - 2 LSB, 1
+     - 2 LSB, 1
+     -
+   * - Phase margin of the linearized loop, worst mode
+     - 49°
+     - 52°
+     - 44°
+     -
+
+The gear sweep's worst case holds a half-range of 2 LSB, at the limit cycle row's bound, and engages the gear once after the first reversal when started 125 LSB above the lock point, where the loop has to slew again after its 64-cycle hold-off.
 
 The figure below is the model's bring-up from reset at tt in the 4.0 GHz mode, with the C bring-up through the shim (``make model-plot``, ``benches/model/bringup_plot.py`` on ``tests/cases/model/params_tt.json``). The band search's binary steps and its recount, the two normalization codes, the preset and the lock are visible.
 
