@@ -758,7 +758,7 @@ The logic's testbench (``benches/logic/logic.py``, signoff bench ``logic``, ``ma
 
 A failing case stays in the bench. Where its cause lies outside the logic it is named, with the reason, in ``benches/logic/misses.txt``, printed as a listed miss, counted apart from the failures and listed in ``signoff/pending``.
 
-On commit e4a085c (``make logic``) the bench ran its 36 cases in 63 s on one core: 34 passed, and the bring-up at ff in the 3.5 GHz mode and the step case that starts with it failed their replay check as listed misses. There the RTL's band search keeps band 86 where the model of the logic keeps 87, since their recounts differ by one count at a band boundary (258 and 256 against 256), so GAIN reads 145 against 142; both end locked. No output was unknown after reset (reset_unknowns = 0). A band search that keeps a bit on the wrong side of its count (``tests/faults/band_search_side.patch``, fault_logic) fails 25 cases.
+On commit e4a085c (``make logic``) the bench ran its 36 cases in 63 s on one core: 34 passed, and the bring-up at ff in the 3.5 GHz mode and the step case that starts with it failed their replay check as listed misses. There the RTL's band search keeps band 86 where the model of the logic keeps 87, since their recounts differ by one count at a band boundary (258 and 256 against 256), so GAIN reads 145 against 142; both end locked. No output was unknown after reset (reset_unknowns = 0). A band search that keeps a bit on the wrong side of its count (``tests/faults/band_search_side.patch``, fault_logic) failed 25 cases when it was applied to a copy of the bench's first revision; sign-off plants it again in every run.
 
 12 Open items
 -------------
