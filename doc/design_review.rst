@@ -103,7 +103,7 @@ The plan was reviewed before design work by reading it against the specification
      - The loop's correction was nine times the detector bench's delta.
      - serious
      - The detector's threshold was a ratio of device strengths, which moves with the threshold voltages against vdd/2; at ss the loop settled with A 7.1 ps after J and at ff the delta was +6.0 ps. The detector now compares A with 0.48·VDD from two ideal resistors on a slvt pair, with no trim.
-     - The loop bench prints delta_closed_ps at every corner (−2.8, +0.7 and +3.4 ps at ss, tt and ff), and its model comparison takes delta from it and the spur row holds at every corner (−48.5, −52.6 and −36.6 dBc). The blocks bench's detector part under 16 seeds does not reproduce the closed loop and is listed in ``signoff/pending``.
+     - The loop bench prints delta_closed_ps at every corner (−2.8, +0.7 and +3.4 ps at ss, tt and ff), and its model comparison takes delta from it; the blocks bench, which runs no closed loop, runs its model with delta at −3.9, 0 and +3.9 ps, the spur row's bound, and reports the worst and the spur row holds at every corner (−48.5, −52.6 and −36.6 dBc). The blocks bench's detector part under 16 seeds does not reproduce the closed loop and is listed in ``signoff/pending``.
    * - DR-18
      - One missing reference edge could stop the ring.
      - serious
