@@ -9,10 +9,10 @@ spurguard-txclock is the 4 GHz transmit clock multiplier of an 8 Gb/s half-rate 
                      │      │ fdiv     └──────────────────────┘
                      ├─► bbpd ◄── A, J        ▲ vbn, vbp           taps ─► outbuf ─► ckp, ckn
                      │    │ q, noedge        bias ◄── finedac ◄── fine[9:0]
-                     └─► filter (SystemVerilog, reference clock)
+                     └─► ctrl (SystemVerilog: registers, calibrations, filter, lock) ◄── APB
 ```
 
-This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt, ss and ff. The z-domain model, the calibrations, the control logic around the filter, C bring-up, the jitter estimate and the logic's layout flow follow.
+This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt, ss and ff. The control logic runs the start-up, a band search and a gain normalization by frequency counts, starts tracking with a synchronous restart, and detects lock and its loss, behind an APB3 register block with a watchdog on the bus clock. C bring-up code reaches it through the registers alone. A z-domain model of the loop, with a cycle model of the logic, takes its parameters from the block benches at each corner, runs the C bring-up through a shim and is compared with the transistor loop. The jitter estimate, the logic's layout flow and the doubled wire loads follow.
 
 ## Results
 
