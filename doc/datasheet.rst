@@ -322,7 +322,7 @@ tc rises 0.24 UI after ck at ss in the 4.5 GHz mode (0.18 at tt, 0.14 at ff) and
 
 The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop CORNER=c``) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine bits leave the logic through dac_bridges into kit BUFx2_ASAP7_75t_R cells, and the band bits, which never move during a run, come from static 1 kΩ sources. Each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
 
-The bench first times the deck free-running at code 512, steps the band toward 4.0 GHz (at most four runs), keeps the band nearest 4.0 GHz and times code 640 there for the gain. A longer free run at the preset code places the reference. The lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 20 cycles. The table gives both at each corner in the 4.0 GHz mode, from one ``signoff sim signoff/txclock.toml loop --corner c -j 2`` run a corner on this revision.
+The bench first times the deck free-running at code 512, steps the band toward 4.0 GHz (at most four runs), keeps the band nearest 4.0 GHz and times code 640 there for the gain. A longer free run at the preset code places the reference. The lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. The z-domain model then runs beside both runs (section 11). The table gives all of them at each corner in the 4.0 GHz mode, from the signoff run of CI on commit 5ce2302 (``.ci/run`` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -389,10 +389,20 @@ The bench first times the deck free-running at code 512, steps the band toward 4
      - 0, 0
      - 0, 0
    * - −1 % step: peak J-to-A error; code first and last
-     - 46.2 ps; 336 to 348
-     - 40.0 ps; 512 to 520
-     - 44.2 ps; 470 to 482
+     - 46.2 ps; 336 to 368
+     - 40.0 ps; 512 to 525
+     - 44.2 ps; 470 to 502
      -
+   * - Model against the lock run, a 0.2 UI phase step (step_agree_pct)
+     - 1.7 %
+     - 1.0 %
+     - 3.2 %
+     - ≤ 20 %
+   * - Model against the step run, a −1 % code step (fstep_agree_pct)
+     - 2.3 %
+     - 3.6 %
+     - 3.2 %
+     - ≤ 20 %
    * - Transistors in the deck (m-arrays once)
      - 361
      - 361
@@ -404,12 +414,14 @@ The bench first times the deck free-running at code 512, steps the band toward 4
      - 2.01 ps
      -
    * - CPU: calibration, lock run, step run, whole bench
-     - 1.9, 16.2, 8.3, 26.3 min
-     - 2.6, 15.4, 7.8, 25.9 min
-     - 2.3, 21.0, 11.0, 34.3 min
+     - 1.3, 15.1, 9.0, 25.4 min
+     - 1.8, 14.6, 8.7, 25.2 min
+     - 1.5, 18.6, 13.8, 33.9 min
      - 30 min a corner on two processes
 
-The loop locks and holds 40 cycles or more at every corner, and the −1 % step run holds with no slip and no missed injection. The detector compares A with 0.48·VDD from two ideal resistors, so its threshold no longer follows the threshold voltages: the loop settles with A 1.9 to 2.7 ps after J on average at every corner, and the closed-loop delta is −2.8 to +3.4 ps. At ff the delta of +3.4 ps leaves the spur 1.6 dB inside −35 dBc; it misses the −41 dBc stretch there. The runs made on the way are in ``doc/failures.rst``: with the former threshold (a 1-fin 40 nm device on vdd and a 0.33 fF trim) the loop on this window settled with A 7.1 ps after J at ss, where no cycle counted as locked, and gave +6.0 ps and −32.2 dBc at ff; with the resistor divider at one half and a pair of two units it gave −2.5, +1.4 and +4.5 ps and −47.7, −44.8 and −35.2 dBc. At ff the CPU time is 34 minutes, over the 30 planned, since the time step falls to 2.0 ps. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
+The loop locks and holds 40 cycles or more at every corner, and the −1 % step run holds with no slip and no missed injection. The detector compares A with 0.48·VDD from two ideal resistors, so its threshold no longer follows the threshold voltages: the loop settles with A 1.9 to 2.7 ps after J on average at every corner, and the closed-loop delta is −2.8 to +3.4 ps. At ff the delta of +3.4 ps leaves the spur 1.6 dB inside −35 dBc; it misses the −41 dBc stretch there. The runs made on the way are in ``doc/failures.rst``: with the former threshold (a 1-fin 40 nm device on vdd and a 0.33 fF trim) the loop on this window settled with A 7.1 ps after J at ss, where no cycle counted as locked, and gave +6.0 ps and −32.2 dBc at ff; with the resistor divider at one half and a pair of two units it gave −2.5, +1.4 and +4.5 ps and −47.7, −44.8 and −35.2 dBc. At ff the CPU time is 34 minutes, over the 30 planned, since the time step falls to 2.0 ps.
+
+The model beside each run takes only the bench's own measurements: the ring's frequency at the codes of its free runs, delta from the closed loop, and the injection transfer at the offsets its windows visit, the first window of the lock run, the lock point (the mean edge error over the held cycles) and a line through the step run's late windows. It starts from each run's first code and edge error. The agreement figures compare the per-cycle edge error and fine code, the phase step's as a share of the first edge error with a code difference counted as the edge drift it makes in a cycle, and the code step's as a share of the code step with an edge difference counted against the drift of that step. Every code of the model equals the transistors' in both runs at every corner, since the filter is the RTL's. A model whose injection removes half or twice the error fails both figures at every corner, and 2·KI or KI/2 fails fstep_agree on the 30-cycle step run at tt (45 and 23 %, ``tests/test_compare.py``). A latency of 1 or 4 cycles stays within 6 % and is listed in ``signoff/pending``. At ss the step run holds 29 late decisions and one early one, so its gear never engages. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
 
 .. image:: plots/lock_transient.png
 
