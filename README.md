@@ -16,27 +16,32 @@ This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from �
 
 ## Results
 
-The table below gives the figures measured so far, from the schematic (transistors), at each corner. The blocks figures come from the signoff run of CI on this revision (`.ci/run` on a clean clone of b31e875: the blocks bench `benches/blocks/blocks.py` with its ring, duty, DAC and detector parts), the loop figures from one `signoff sim signoff/txclock.toml loop --corner c` run a corner (`benches/loop/loop.py`, `make loop CORNER=c`), and the window figures from one `benches/window/window.py --corner c` run a corner, all on this revision. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The table below gives the figures measured so far at each corner, from the schematic (transistors), the model or the RTL as each row says. The blocks, loop and logic figures come from the signoff run of CI on commit 5ce2302 (`.ci/run` on a clean clone: `benches/blocks/blocks.py` with its ring, duty, DAC, detector, short injection sweep and model parts, `benches/loop/loop.py` and `benches/logic/logic.py`), and the full window figures from one `benches/window/window.py --corner c` run a corner on the window of this revision. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Slowest band, fine 0 | 1.56 GHz | 1.02 GHz | 2.46 GHz | ≤ 3.5 GHz | blocks |
-| Band 0, full fine code | 8.36 GHz | 6.55 GHz | 10.55 GHz | ≥ 4.5 GHz | blocks |
-| Least adjacent band overlap, 3.5 to 4.5 GHz | 86.9 % | 76.3 % | 92.9 % | ≥ 25 % | blocks |
-| Smaller fine span about mid | 6.5 % | 5.4 % | 7.4 % | ≥ 3 % | blocks |
-| Duty over 16 seeds at three bands | 49.2 to 52.5 % | 49.7 to 54.2 % | 48.7 to 51.2 % | 45 to 55 % | blocks |
-| Fine DAC DNL at the major carries, 16 seeds | 0.09 LSB | 0.11 LSB | 0.08 LSB | ≤ 1 LSB | blocks, dac |
-| Lock from tracking start, 0.2 UI phase error | 16 ns | 36 ns | 48 ns | ≤ 120 ns | loop |
-| Locked cycles held | 41 | 41 | 43 | ≥ 40 | loop |
-| Reference spur | −52.6 dBc | −48.5 dBc | −36.6 dBc | ≤ −35 dBc | loop |
-| Closed-loop delta | +0.72 ps | −2.77 ps | +3.41 ps | | loop |
-| −1 % step: slips, missed injections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop |
-| Supply power of the core | 0.47 mW | 0.35 mW | 0.67 mW | ≤ 10 mW at tt | loop |
-| Window capture range, worse mode | −0.21 to +0.30 UI | −0.17 to +0.30 UI | −0.16 to +0.35 UI | −0.35 to +0.30 UI | window |
-| Window time-out after A, both modes | 0.45 to 0.59 UI | 0.46 to 0.61 UI | 0.47 to 0.60 UI | 0.3 to 0.8 UI | window |
-| CPU minutes, loop and blocks benches | 26.3, 29.4 | 25.9, 25.8 | 34.3, 38.5 | | loop, blocks |
+| Slowest band, fine 0 | 1.56 GHz | 1.02 GHz | 2.46 GHz | ≤ 3.5 GHz | blocks, schematic |
+| Band 0, full fine code | 8.36 GHz | 6.55 GHz | 10.55 GHz | ≥ 4.5 GHz | blocks, schematic |
+| Least adjacent band overlap, 3.5 to 4.5 GHz | 86.9 % | 76.3 % | 92.9 % | ≥ 25 % | blocks, schematic |
+| Smaller fine span about mid | 6.5 % | 5.4 % | 7.4 % | ≥ 3 % | blocks, schematic |
+| Duty over 16 seeds at three bands | 49.2 to 52.5 % | 49.7 to 54.2 % | 48.7 to 51.2 % | 45 to 55 % | blocks, schematic |
+| Fine DAC DNL at the major carries, 16 seeds | 0.09 LSB | 0.11 LSB | 0.08 LSB | ≤ 1 LSB | blocks, dac, schematic |
+| Settling after ±1 % steps, worst mode | 0.44 µs | 0.44 µs | 0.44 µs | ≤ 2 µs | blocks, model |
+| Limit cycle after settling | 1.0 LSB | 1.5 LSB | 1.0 LSB | ≤ 2 LSB | blocks, model |
+| Lock from reset through the C bring-up, worst mode | 15.96 µs | 16.02 µs | 15.94 µs | ≤ 20 µs | blocks, model |
+| Lock from tracking start, 0.2 UI phase error | 16 ns | 36 ns | 48 ns | ≤ 120 ns | loop, schematic |
+| Locked cycles held | 41 | 41 | 43 | ≥ 40 | loop, schematic |
+| Reference spur | −52.6 dBc | −48.5 dBc | −36.6 dBc | ≤ −35 dBc | loop, schematic |
+| Closed-loop delta | +0.72 ps | −2.77 ps | +3.41 ps | | loop, schematic |
+| −1 % step: slips, missed injections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, schematic |
+| Model against transistors: phase step, code step | 1.7 %, 2.3 % | 1.0 %, 3.6 % | 3.2 %, 3.2 % | ≤ 20 % | loop, model and schematic |
+| Supply power of the core | 0.47 mW | 0.35 mW | 0.67 mW | ≤ 10 mW at tt | loop, schematic |
+| Logic bench: failures, listed misses; unknown outputs after reset | 0, 2; 0 | | | 0; 0 | logic, RTL |
+| Window capture range, 4.0 GHz mode, short sweep | −0.28 to +0.35 UI | −0.30 to +0.35 UI | −0.28 to +0.35 UI | −0.35 to +0.30 UI | blocks, schematic |
+| Window time-out after A, both modes | 0.45 to 0.59 UI | 0.46 to 0.61 UI | 0.47 to 0.60 UI | 0.3 to 0.8 UI | window, schematic |
+| CPU minutes, loop and blocks benches | 25.4, 31.5 | 25.2, 28.2 | 33.9, 43.7 | | loop, blocks |
 
-The whole transistor loop locks, holds 40 cycles and meets the spur at every corner, and holds a −1 % frequency step with no slip; the detector compares A with 0.48·VDD from ideal resistors, so its threshold follows no threshold voltage. The window captures late references to +0.30 UI and its time-out stays within 0.3 to 0.8 UI, but its early side stops near −0.2 UI, short of −0.35 UI, and references earlier than that can stall the ring until the time-out (listed in `signoff/pending` with the analysis). `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
+The whole transistor loop locks, holds 40 cycles and meets the spur at every corner, and holds a −1 % frequency step with no slip; the detector compares A with 0.48·VDD from ideal resistors, so its threshold follows no threshold voltage. The C bring-up locks the model from reset in 16 µs at every corner, and the model settles ±1 % steps in 0.44 µs and agrees with the transistor runs within 4 %. The window captures late references to +0.35 UI and early ones to about −0.3 UI in the 4.0 GHz mode, short of −0.35 UI, and earlier references can cut the ring's pulse or stall it until the time-out (listed in `signoff/pending`). `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
 
 ## Tools
 
