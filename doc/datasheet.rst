@@ -441,7 +441,7 @@ At every crossing the bands cover 3.5 to 4.5 GHz (band 0 at full code 6.82 GHz o
 8 CPU time
 ----------
 
-The table gives the CPU minutes of the two corner benches, each on at most two ngspice processes of one thread: the loop from the runs of section 6, the blocks bench from the CI run of section 3, with its wall time in that run, where eight to twelve simulations ran at once.
+The table gives the CPU minutes of the two corner benches, each on at most two ngspice processes of one thread, with their wall time, from the signoff run of CI on commit 5ce2302, where eight to twelve simulations ran at once.
 
 .. list-table::
    :header-rows: 1
@@ -451,18 +451,18 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
      - ss
      - ff
      - Budget
-   * - loop (free runs, lock run and step run)
-     - 26.3
-     - 25.9
-     - 34.3
-     - 30 min a corner
-   * - blocks (ring, duty, DAC, detector), CPU; wall
-     - 29.4; 20.2
-     - 25.8; 18.2
-     - 38.5; 24.9
+   * - loop (free runs, lock run and 30-cycle step run), CPU; wall
+     - 25.4; 22.9
+     - 25.2; 23.2
+     - 33.9; 41.8
+     - 30 min CPU a corner
+   * - blocks (ring, duty, DAC, detector, short injection sweep, model), CPU; wall
+     - 31.5; 23.5
+     - 28.2; 21.6
+     - 43.7; 30.4
      - 15 min wall on 2 workers
 
-The blocks bench takes 18 to 25 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. The signoff run of the blocks bench leaves the divider and window parts to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. One run of ``.ci/run`` on a clean clone of b31e875 with an empty HOME took 47 min 33 s on 8 cores, while two crossing runs shared the machine at the lowest priority, with the loop and blocks benches at the three corners side by side, and ended SIGNOFF OPEN with fault_circuit caught.
+The blocks bench takes 22 to 30 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 5ce2302 with an empty HOME took 74 min 21 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_circuit_model caught. The faults took 32 minutes of it, nearly all in fault_circuit_model, which reruns the blocks bench at the three corners; CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
 
 9 Control logic
 ---------------
