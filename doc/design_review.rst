@@ -28,7 +28,7 @@ The plan was reviewed before design work by reading it against the specification
      - Loss of lock on 64 equal decisions fired on every 1 % step.
      - serious
      - Loss of lock from a wrong count, two missed injections, a rail or a lost reference; long runs set the non-sticky ``slewing``.
-     - The lock detector (``ip/rtl/txc_lockdet.sv``) sets lol on a wrong count, two missed injections in one window, the rail or ref_lost, and ``tests/rtl/tb_ctrl.sv`` checks each. The logic bench (row logic_bench) steps ±1 % after lock in every mode with each corner's table, requiring lol clear, and ramps +1 % steps until lol, which must come with the fine code at a rail.
+     - The lock detector (``ip/rtl/txc_lockdet.sv``) sets lol on a wrong count, two missed injections in one window, the rail or ref_lost, and ``tests/rtl/tb_ctrl.sv`` checks each. The logic bench (row logic_bench) steps ±1 % after lock in every mode with each corner's table, requiring lol clear, and ramps +1 % steps until lol, which must come with the fine code at a rail. At ff in the 3.5 GHz mode the step case stops at its bring-up's replay check, a listed miss (``benches/logic/misses.txt``).
    * - DR-3
      - One transistor per DAC bit left the mid-scale carry non-monotonic under mismatch.
      - serious
