@@ -72,9 +72,8 @@ class RefDomain:
         self.fine_out = 512
         self.hold = self.pdrst = False
         self.track = self.load = False
-        self.lock_start = self.lock_fine = None
+        self.lock_fine = None
         self.lock_missed = 0
-        self.ref_count = 0
         self.status &= 0
 
     def controls(self):
@@ -133,12 +132,10 @@ class RefDomain:
     # one reference edge
     def clock(self, fdiv_total, fdiv_at_fall, early, noedge, commands):
         self.fdiv_total = fdiv_total
-        self.ref_count = (self.ref_count + 1) % 256
         enabled = bool(self.ctrl & EN)
         tracking = bool(self.ctrl & TRACK_EN) and bool(self.ctrl & INJ_EN)
         if CLEAR_LOL in commands:
             self.status &= ~(LOL | LOCK)
-            self.lock_start = None
 
         if not enabled:
             if self.state != "off":
@@ -179,7 +176,7 @@ class RefDomain:
                 self.timer += 1
                 if self.timer == 4:
                     self.state, self.load, self.track = "track", False, True
-                    self.lock_start, self.lock_fine, self.lock_missed = 0, None, 0
+                    self.lock_fine, self.lock_missed = None, 0
         elif self.state == "track":
             if not tracking:
                 self.state, self.track = "idle", False
