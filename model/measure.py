@@ -315,3 +315,46 @@ def spur_dbc(edge_times, f_ref, f_out):
     side = [abs(phasor((count + sign * cycles) / length)) for sign in (-1, 1)]
     lower, upper = (20.0 * np.log10(s / carrier) if s > 0 else -np.inf for s in side)
     return Spur(float(dbc), float(lower), float(upper), float(max(lower, upper)))
+
+
+# ── Per-cycle correction from the output periods ──────────────────────────
+
+def free_periods(edge_times, injections, n_div, t_ref, guard=1.5):
+    """delta = n_div * T_free - T_ref, with T_free the mean output period over
+    the free cycles.
+
+    A free period starts and ends more than `guard` output periods from
+    every injection time, so the injected period and its neighbours, over
+    which the correction spreads, are left out.  A positive delta is a ring
+    that runs slow between injections, each of which pulls it earlier.
+    """
+    edges = _increasing(edge_times, "edge times")
+    windows = _increasing(injections, "injection times")
+    if n_div < 1 or int(n_div) != n_div:
+        raise MeasureError(f"n_div must be a positive integer, not {n_div!r}")
+    if not (np.isfinite(t_ref) and t_ref > 0):
+        raise MeasureError(f"t_ref must be positive, not {t_ref!r}")
+    if len(windows) < 1:
+        raise MeasureError("need one injection time at least")
+    ui = t_ref / n_div
+    periods = np.diff(edges)
+    if len(periods) and (periods.max() > 1.5 * ui or periods.min() < 0.5 * ui):
+        raise MeasureError(f"output periods from {periods.min():.4g} to {periods.max():.4g} s "
+                           f"do not fit a ring of {n_div} periods per {t_ref:.4g} s")
+
+    def clear(times):
+        gaps = np.abs(times[:, None] - windows[None, :]).min(axis=1)
+        return gaps > guard * ui
+
+    keep = clear(edges[:-1]) & clear(edges[1:])
+    if keep.sum() < n_div:
+        raise MeasureError(f"{int(keep.sum())} free output periods, fewer than {n_div}")
+    t_free = float(np.mean(periods[keep]))
+    return n_div * t_free - t_ref
+
+
+def sawtooth_dbc(delta, f_out):
+    """Spur of a sawtooth of |delta| a reference cycle, 20*log10(f_out*|delta|)."""
+    if not (np.isfinite(delta) and np.isfinite(f_out) and f_out > 0):
+        raise MeasureError(f"delta {delta!r} and f_out {f_out!r} must be finite, f_out positive")
+    return 20.0 * np.log10(f_out * abs(delta)) if delta else -np.inf
