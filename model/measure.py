@@ -330,6 +330,8 @@ def free_periods(edge_times, injections, n_div, t_ref, guard=1.5):
     """
     edges = _increasing(edge_times, "edge times")
     windows = _increasing(injections, "injection times")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(windows))):
+        raise MeasureError("edge and injection times must be finite")
     if n_div < 1 or int(n_div) != n_div:
         raise MeasureError(f"n_div must be a positive integer, not {n_div!r}")
     if not (np.isfinite(t_ref) and t_ref > 0):

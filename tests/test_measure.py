@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasureError, crossings, cycle_errors, duty_pct,  # noqa: E402
-                           limit_cycle, lock_figures, read_waveforms, settle,
-                           spur_dbc)
+                           free_periods, limit_cycle, lock_figures, read_waveforms,
+                           sawtooth_dbc, settle, spur_dbc)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 F_REF = 250e6
@@ -323,3 +323,73 @@ def test_read_needs_names_and_single_scale(tmp_path):
     path.write_text(" time v(p4) time v(p2)\n 0 0 0 0\n")
     with pytest.raises(MeasureError, match="wr_singlescale"):
         read_waveforms(path, ["p4"])
+
+
+# ── Correction from the free periods ─────────────────────────────────────
+
+T_REF = 1 / F_REF
+
+
+def locked_edges(delta, cycles=6, start=1e-6, neighbours=0.0):
+    """Injected edge at each reference edge, free periods of (T_ref + delta)/N
+    after it; with neighbours, the periods either side of each injected edge
+    are moved by that much in opposite senses."""
+    free = (T_REF + delta) / N_DIV
+    edges = [start + k * T_REF + i * free for k in range(cycles) for i in range(N_DIV)]
+    edges = np.array(edges + [start + cycles * T_REF])
+    if neighbours:
+        for k in range(1, cycles):
+            at = k * N_DIV
+            edges[at + 1] += neighbours
+            edges[at - 1] -= neighbours
+    injections = start + np.arange(cycles + 1) * T_REF
+    return edges, injections
+
+
+@pytest.mark.parametrize("delta", [2e-12, -2e-12, 0.5e-12])
+def test_free_periods_known_delta_both_signs(delta):
+    edges, injections = locked_edges(delta)
+    assert free_periods(edges, injections, N_DIV, T_REF) == pytest.approx(delta, abs=1e-16)
+
+
+def test_free_periods_double_delta_reads_double():
+    one = free_periods(*locked_edges(1e-12), N_DIV, T_REF)
+    two = free_periods(*locked_edges(2e-12), N_DIV, T_REF)
+    assert two / one == pytest.approx(2.0, rel=1e-6)
+
+
+def test_free_periods_leave_out_the_neighbours_of_an_injection():
+    edges, injections = locked_edges(1e-12, neighbours=3e-12)
+    assert free_periods(edges, injections, N_DIV, T_REF) == pytest.approx(1e-12, abs=1e-16)
+
+
+def test_free_periods_garbled_input_fails():
+    edges, injections = locked_edges(1e-12)
+    with pytest.raises(MeasureError):
+        free_periods(edges[::-1], injections, N_DIV, T_REF)
+    with pytest.raises(MeasureError):
+        free_periods(np.append(edges, np.nan), injections, N_DIV, T_REF)
+    with pytest.raises(MeasureError):
+        free_periods(edges, [], N_DIV, T_REF)
+    with pytest.raises(MeasureError):
+        free_periods(edges, injections, N_DIV // 2, T_REF)
+    with pytest.raises(MeasureError):
+        free_periods(edges[:N_DIV + 1], injections[:2], N_DIV, T_REF)
+    with pytest.raises(MeasureError):
+        free_periods(edges, injections, N_DIV, -T_REF)
+
+
+def test_sawtooth_dbc_known_answer_and_factor_of_two():
+    assert sawtooth_dbc(1e-12, 4.5e9) == pytest.approx(-46.94, abs=0.01)
+    assert sawtooth_dbc(-2e-12, 4.5e9) - sawtooth_dbc(1e-12, 4.5e9) == pytest.approx(6.02, abs=0.01)
+    assert sawtooth_dbc(0.0, 4.5e9) == -np.inf
+    with pytest.raises(MeasureError):
+        sawtooth_dbc(float("nan"), 4.5e9)
+    with pytest.raises(MeasureError):
+        sawtooth_dbc(1e-12, 0.0)
+
+
+def test_sawtooth_dbc_agrees_with_the_fft_spur():
+    delta = 1.5e-12
+    spur = spur_dbc(sawtooth_edges(delta), F_REF, F_OUT)
+    assert sawtooth_dbc(delta, F_OUT) == pytest.approx(spur.dbc, abs=0.3)
