@@ -15,19 +15,17 @@ Xring  p0 p1 p2 p3 p4 w j b6 b5 b4 b3 b2 b1 b0 vbn vbp vdd vss  txc_ring
 * divider, window and detector
 Xdiv   p2 divsel1 divsel0 divhold tc fdiv vdd vss          txc_div
 Xwin   tc p0 p4 p2 ref inj_en hold w j timely vbn vbp vdd vss  txc_window
-Xpd    p4 j timely pdrst q noedge vdd vss                  txc_bbpd
+Xpd    p4 p0 j timely pdrst b6 b5 b4 b3 b2 b1 b0 q noedge vbn vbp vdd vss  txc_bbpd
 
 * output
 Xob    p1 p2 ckp ckn vdd vss                               txc_outbuf
 
-* dummy inverters, so that every ring node carries about eight fins beyond its stage
-Ndn0   x0     p0  vss vss nmos_rvt l=20n nfin=2                 $ p0 has the window's five
-Ndp0   x0     p0  vdd vdd pmos_rvt l=20n nfin=1
+* dummy inverters, so that every ring node carries about eight fins beyond its stage;
+* p0 has the window's three and the detector's six
 Ndn1   x1     p1  vss vss nmos_rvt l=20n nfin=2                 $ p1 has the buffer's four
 Ndp1   x1     p1  vdd vdd pmos_rvt l=20n nfin=2
 Ndn3   x3     p3  vss vss nmos_rvt l=20n nfin=4                 $ nothing reads p3
 Ndp3   x3     p3  vdd vdd pmos_rvt l=20n nfin=4
-Cx0    x0     vss {wire*0.15f}
 Cx1    x1     vss {wire*0.15f}
 Cx3    x3     vss {wire*0.15f}
 

@@ -4,6 +4,21 @@
 .subckt txc_window tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
 
 * ────────────────────────────────────────────────────────────────────────────
+*  Tap buffers
+* ────────────────────────────────────────────────────────────────────────────
+* Every window device that reads a or p2 reads it through a buffer, so each
+* tap carries one inverter input in every cycle and the armed cycle does not
+* move the ring's edges.
+Nba  ab     a      vdd    vdd  pmos_rvt l=20n nfin=2   $ a tap, the only load of the window on a
+Nbb  ab     a      vss    vss  nmos_rvt l=20n nfin=2   $ as the pmos
+Nbc  ad     ab     vdd    vdd  pmos_lvt l=20n nfin=4   $ drives 17 fins of window gates in a few ps
+Nbd  ad     ab     vss    vss  nmos_lvt l=20n nfin=4   $ as the pmos
+Nbe  p2b    p2     vdd    vdd  pmos_rvt l=20n nfin=1   $ p2 tap, minimum
+Nbf  p2b    p2     vss    vss  nmos_rvt l=20n nfin=1   $ as the pmos
+Nbg  p2d    p2b    vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the arm stack's 4 fins
+Nbh  p2d    p2b    vss    vss  nmos_rvt l=20n nfin=2   $ as the pmos
+
+* ────────────────────────────────────────────────────────────────────────────
 *  Arm, once for each rising tc
 * ────────────────────────────────────────────────────────────────────────────
 Nta  tcb    tc     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
@@ -19,10 +34,10 @@ Nuc  used   tcb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 * armed while p2 is low ahead of the window's a fall
 Nxa  x1     tcb    vdd    vdd  pmos_rvt l=20n nfin=3   $ three in series
 Nxb  x2     used   x1     vdd  pmos_rvt l=20n nfin=3   $ as above
-Nxc  arm    p2     x2     vdd  pmos_rvt l=20n nfin=3   $ as above, tap load
+Nxc  arm    p2d     x2     vdd  pmos_rvt l=20n nfin=3   $ as above, tap load
 Nxd  arm    tcb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nxe  arm    used   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Nxf  arm    p2     vss    vss  nmos_rvt l=20n nfin=1   $ minimum, tap load
+Nxf  arm    p2d     vss    vss  nmos_rvt l=20n nfin=1   $ minimum, tap load
 Nya  armb   arm    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nyb  armb   arm    vss    vss  nmos_rvt l=20n nfin=2   $ drives the two open stacks
 
@@ -31,7 +46,7 @@ Nyb  armb   arm    vss    vss  nmos_rvt l=20n nfin=2   $ drives the two open sta
 * ────────────────────────────────────────────────────────────────────────────
 * armb is settled before a falls, so a alone times the open, one gate
 * ahead of j.
-Noa  o1     a      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that j falls soon after a, wide for the third device
+Noa  o1     ad      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that j falls soon after a, wide for the third device
 Nob  o2     armb   o1     vdd  pmos_lvt l=20n nfin=6   $ as above
 Noc  op     jx     o2     vdd  pmos_lvt l=20n nfin=6   $ lets go two gates after the open, so that an early reference does not fight it
 Nka  op     jo     vdd    vdd  pmos_rvt l=40n nfin=1   $ keeper, weaker than the open and the close
@@ -63,9 +78,9 @@ Nrf  op     late   vss    vss  nmos_lvt l=20n nfin=6   $ close on the time-out, 
 * the reference closed the window first. wen is set beside op and floats
 * high until a rises, so that a reference taken before out has risen is
 * still injected as w rises.
-Nea  e1     a      vdd    vdd  pmos_rvt l=20n nfin=2   $ a load, as the open
+Nea  e1     ad      vdd    vdd  pmos_rvt l=20n nfin=2   $ a load, as the open
 Neb  wen    armb   e1     vdd  pmos_rvt l=20n nfin=2   $ as above
-Nec  wen    a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
+Nec  wen    ad      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 Ned  wen    fire   vss    vss  nmos_rvt l=20n nfin=1   $ the time-out ends w for this window, so a stopped ring restarts
 Nwa  wb     out    w1     vss  nmos_lvt l=20n nfin=3   $ out load, lvt so that w follows out closely
 Nwb  w1     wen    vss    vss  nmos_lvt l=20n nfin=3   $ as above
@@ -75,10 +90,10 @@ Nwd  wb     timely vdd    vdd  pmos_rvt l=20n nfin=1   $ closes w when a never r
 Nwe  wb     inj_en vdd    vdd  pmos_rvt l=20n nfin=1   $ inj_en low clears w
 
 * a in the w driver closes w within a gate of a rising
-Nwp  w2     a      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that w rises soon after out
+Nwp  w2     ad      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that w rises soon after out
 Nwq  w      wb     w2     vdd  pmos_lvt l=20n nfin=10  $ drives about 40 fins of w gates
 Nwn  w      wb     vss    vss  nmos_rvt l=20n nfin=2   $ as above
-Nwo  w      a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
+Nwo  w      ad      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Time-out, starved from the ring bias
@@ -91,7 +106,7 @@ Nwo  w      a      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 * the time-out in UI over the corners.
 Nma  m1     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ recharge once closed
 Nmb  tm     w      m1     vdd  pmos_rvt l=20n nfin=1   $ as above
-Nmc  tm     a      m2     vss  nmos_rvt l=20n nfin=1   $ a load, minimum
+Nmc  tm     ad      m2     vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 Nmd  m2     op     m3     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nme  m3     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ starved, sets the time-out
 Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
@@ -119,6 +134,10 @@ Nha  late   timely vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the close and th
 Nhb  late   timely vss    vss  nmos_rvt l=20n nfin=2   $ as above
 
 * local wiring
+Cab     ab     vss  {wire*0.15f}
+Cad     ad     vss  {wire*0.15f}
+Cp2b    p2b    vss  {wire*0.15f}
+Cp2d    p2d    vss  {wire*0.15f}
 Ctcb    tcb    vss  {wire*0.15f}
 Ct1     t1     vss  {wire*0.15f}
 Cu1     u1     vss  {wire*0.15f}
