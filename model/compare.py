@@ -5,11 +5,11 @@
 
 Each transistor run gives, per reference cycle k, the edge error x_k (J less
 A, positive for an early ring) and the fine code c_k in force during the
-cycle.  The model takes the loop bench's own figures: the ring's frequency at the
-codes of its free runs (injection off, band fixed), delta from its closed
-loop, and g at the offsets its runs visit (the first window of the lock run,
-the lock point, and a line through the late ring of the step run).  It starts from the run's own first
-code and edge error and runs as many cycles.
+cycle.  The model takes its parameters from block simulations that the loop
+bench runs at the same corner: the ring's frequency at the codes of its free
+runs (injection off, band fixed), and theta, delta, the injection transfer
+and the time-out from the injection-path bench.  Nothing of the compared
+runs enters it but their first code and edge error.
 """
 
 from typing import NamedTuple
@@ -19,18 +19,24 @@ import numpy as np
 from model import zmodel
 
 CAPTURE = (-0.35, 0.30)      # UI; every compared window was captured
-TIMEOUT = 0.5
 
 
 class CompareError(ValueError):
     pass
 
 
+class PathFigures(NamedTuple):
+    theta: float             # decision threshold in J less A, seconds
+    delta: float             # N * T_free - T_ref at the lock point, seconds
+    transfer: tuple          # (x, e) in UI: the error each window left against its own
+    timeout: float           # UI after A
+
+
 class LoopFigures(NamedTuple):
     f_target: float          # N * f_ref
     n_div: int
     points: tuple            # (code, frequency) of the free runs at the band
-    delta: float             # closed-loop correction, seconds
+    path: PathFigures
 
 
 class FreeRing:
@@ -71,40 +77,21 @@ def _series(x, codes, what):
     return x, codes
 
 
-def transfer_points(loop, lock, step, held=40):
-    """(x, e) points of g in seconds, from the two runs, by offset.
+def injection(loop, strength=1.0):
+    """The model's transfer from the injection-path bench.
 
-    e_k = x_{k+1} - D(c_k): the error the injection left, since the ring
-    then drifts by D(c_k) until the next window.  theta is the mean edge
-    error over the held cycles, where the loop dithers about it.  The late
-    side is a straight line fitted to every window of the step run after its
-    first, taken at the ends of their offsets.
-    """
-    x_lock, c_lock = _series(*lock, "lock run")
-    x_step, c_step = _series(*step, "step run")
-    e_lock = x_lock[1:] - np.array([drift(loop, c) for c in c_lock[:-1]])
-    e_step = x_step[1:] - np.array([drift(loop, c) for c in c_step[:-1]])
-    theta = float(np.mean(x_lock[-held:]))
-    late_x, late_e = x_step[1:-1], e_step[1:]
-    if np.ptp(late_x) > 0:
-        slope, offset = np.polyfit(late_x, late_e, 1)
-        ends = [late_x.min(), late_x.max()]
-        late = [(float(x), float(slope * x + offset)) for x in ends]
-    else:
-        late = [(float(late_x[0]), float(np.mean(late_e)))]
-    points = late + [(theta, theta - loop.delta), (float(x_lock[0]), float(e_lock[0]))]
-    xs = [p[0] for p in points]
-    if not all(a < b for a, b in zip(xs[:-1], xs[1:])):
-        raise CompareError(f"offsets {[f'{x * 1e12:.1f} ps' for x in xs]} are not a late ring, "
-                           "the lock point and an early ring in order")
-    return points, theta
-
-
-def injection(loop, points, theta, strength=1.0):
+    zmodel takes rows (x, x - e) and delta with the sign of the ring's drift,
+    T_ref - N * T_free, so the bench's delta enters negated."""
+    path = loop.path
+    if len(path.transfer) < 2:
+        raise CompareError("fewer than two transfer points from the injection-path bench")
     ui = 1 / loop.f_target
-    rows = [(x / ui, (x - e) / ui) for x, e in points]
-    return zmodel.Injection(rows, CAPTURE[0], CAPTURE[1], TIMEOUT, theta / ui,
-                            loop.delta / ui, strength)
+    rows = [(float(x), float(x) - float(e)) for x, e in path.transfer]
+    try:
+        return zmodel.Injection(rows, CAPTURE[0], CAPTURE[1], path.timeout, path.theta / ui,
+                                -path.delta / ui, strength)
+    except zmodel.ModelError as exc:
+        raise CompareError(str(exc)) from None
 
 
 def run_model(loop, inject, x0, code0, cycles, ki=128, latency=2):
@@ -143,8 +130,7 @@ def compare(loop, lock, step, code_step, ki=128, latency=2, strength=1.0):
     step run's code move; its edge difference counts against the drift that
     move makes in a cycle.
     """
-    points, theta = transfer_points(loop, lock, step)
-    inject = injection(loop, points, theta, strength)
+    inject = injection(loop, strength)
     x_lock, c_lock = _series(*lock, "lock run")
     x_step, c_step = _series(*step, "step run")
     lsb = abs(drift(loop, c_lock[-1] + 1) - drift(loop, c_lock[-1]))
@@ -154,5 +140,5 @@ def compare(loop, lock, step, code_step, ki=128, latency=2, strength=1.0):
     step_pct = agreement_pct(model_lock, (x_lock, c_lock), phase, phase / lsb)
     fstep_pct = agreement_pct(model_step, (x_step, c_step), abs(code_step) * lsb, abs(code_step))
     return {"step_agree_pct": step_pct, "fstep_agree_pct": fstep_pct,
-            "model_theta_ps": theta * 1e12, "points": points,
+            "model_theta_ps": loop.path.theta * 1e12,
             "model_lock": model_lock, "model_step": model_step}
