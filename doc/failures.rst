@@ -284,3 +284,31 @@ The failures below were met while building the control logic, its benches, the C
    * - cocotb's Icarus runner raised AttributeError when its test step ran in a second process
      - cocotb 2.1 needs the language of the top level in that step.
      - The test step names hdl_toplevel_lang = "verilog".
+
+7 Injection path and reference spur
+-----------------------------------
+
+The figures below come from the injection-path bench, ``benches/injpath/injpath.py --corner C --modes M --band B --code F``, which holds the fine code and steps the reference period by a ladder, one window a cycle. Its delta is N·T_free − T_ref at the lock point, so a ring that runs fast between windows reads negative.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The spur at ff in the 3.5 GHz mode was −30.9 dBc; the bench on the landed detector gave delta −8.8 ps at ff, band 86, against −1.1 ps at tt, band 34, and −2.1 ps at ss, band 17 (wide ladder)
+     - The detector compared A with 0.48·VDD when J rose, while the stage switches on A at a level and slew that follow the bank load. Its sense amplifier also sat on A and kicked it only in armed cycles, so A's period into the window was 4.7, 2.6 and 12.2 ps long at tt, ss and ff.
+     - The detector compares the injected output with a replica of the stage's A path under the same loads, in an arbiter opened only in the armed cycle. A carries the replica's input in every cycle.
+   * - The first replica detector gave delta −3.9 ps at tt
+     - A's period into the window was still 1.9 ps long: the window's devices on a and p2 switch only in armed cycles and load the taps differently then.
+     - The window reads a and p2 through inverter pairs, so each tap sees one gate load in every cycle: delta −1.2 ps at tt.
+   * - The replica's edge came about 1 ps after the stage's free edge
+     - Its stage 1 drove only its bank, and its copy of the window's w gate had its channel on.
+     - p1's loads were copied onto the replica's stage 1 and the w-gate copy is held high: delta −0.93 ps at tt (band 32) and −1.79 ps at ff in the 3.5 GHz mode (band 81).
+   * - The bench's first runs saw a reference edge before the reference source had one
+     - The receiver's self-bias drifted while the reference was idle until the first edge.
+     - The reference runs from the start, and each window's period is taken from J's own edges, so the receiver's delay drops out.
+   * - At ss in the 4.5 GHz mode the window missed a reference 0.22 UI early and timed out, and every later window with it
+     - The open, A's fall to J's fall, takes 53 to 56 ps there, so a reference that early comes before the window has armed its close.
+     - The bench's late far point is −0.1 UI. The window's early capture edge stays listed.

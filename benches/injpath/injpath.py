@@ -39,7 +39,7 @@ LADDERS = {
     "wide":   (-12, -9, -6, -4, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 4, 6, 9, 12),
     "narrow": (-6, -3, -1.5, -0.5, 0.5, 1.5, 3, 6),
 }
-FAR      = (-40, 0, 50, 0)
+FAR_UI   = (-0.1, 0, 0.2, 0)   # far offsets in UI of the mode
 CORE_PS  = 15              # ladder cycles whose error lies this near the lock point fit the fixed point
 
 BITS_F = [f"f{k}" for k in range(9, -1, -1)]
@@ -110,9 +110,11 @@ class InjPathError(RuntimeError):
 
 # ── Deck ──────────────────────────────────────────────────────────────────
 
-def schedule(ladder):
-    """Offsets of every cycle after the first edge: settle, ladder, far, missing."""
-    return [0.0] * SETTLE + list(ladder) + list(FAR) + [MISSING]
+def schedule(ladder, ui):
+    """Offsets in ps of every cycle after the first edge: settle, ladder, far,
+    missing."""
+    far = [round(x * ui * 1e12, 2) for x in FAR_UI]
+    return [0.0] * SETTLE + list(ladder) + far + [MISSING]
 
 
 def reference_edges(offsets):
@@ -286,7 +288,7 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     vdd = vdd or float(spicerun.corner_table()[corner]["vdd"])
     ui = T_REF / n_div
     folder = spicerun.prepare(Path(rundir), corner)
-    offsets = schedule(ladder)
+    offsets = schedule(ladder, ui)
     times, sent = reference_edges(offsets)
     deck = folder / "injpath.sp"
     deck.write_text(deck_text(mode, band, code, times, sent, maxstep))

@@ -9,8 +9,8 @@
 * Every window device that reads a or p2 reads it through a buffer, so each
 * tap carries one inverter input in every cycle and the armed cycle does not
 * move the ring's edges.
-Nba  ab     a      vdd    vdd  pmos_rvt l=20n nfin=2   $ a tap, the only load of the window on a
-Nbb  ab     a      vss    vss  nmos_rvt l=20n nfin=2   $ as the pmos
+Nba  ab     a      vdd    vdd  pmos_lvt l=20n nfin=2   $ a tap, the only load of the window on a, lvt so the open follows a closely
+Nbb  ab     a      vss    vss  nmos_lvt l=20n nfin=2   $ as the pmos
 Nbc  ad     ab     vdd    vdd  pmos_lvt l=20n nfin=4   $ drives 17 fins of window gates in a few ps
 Nbd  ad     ab     vss    vss  nmos_lvt l=20n nfin=4   $ as the pmos
 Nbe  p2b    p2     vdd    vdd  pmos_rvt l=20n nfin=1   $ p2 tap, minimum
