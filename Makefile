@@ -38,15 +38,17 @@ loop: setup
 	    --plot $(if $(filter tt,$(CORNER)),doc/plots/lock_transient.png,$(BUILD)/loop/$(CORNER)/lock_transient.png)
 
 step-up: setup
-	$(PYTHON) benches/loop/loop.py --no-lock --step 1 --corner $(CORNER) --rundir $(BUILD)/step-up/$(CORNER)
+	$(PYTHON) benches/loop/loop.py --modes 4.0 --no-lock --step 1 --corner $(CORNER) \
+	    --rundir $(BUILD)/step-up/$(CORNER)
 
 refgap: setup
-	$(PYTHON) benches/loop/loop.py --no-lock --step 0 --step-cycles 10 --gap 3 \
+	$(PYTHON) benches/loop/loop.py --modes 4.0 --no-lock --step 0 --step-cycles 10 --gap 3 \
 	    --corner $(CORNER) --rundir $(BUILD)/refgap/$(CORNER)
 
+# lock and spur runs in every mode at a largest step of 2.5 ps and of 5 ps
 stepcompare: setup
-	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/step1p --maxstep 1p
-	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/step2p5 --maxstep 2.5p
+	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/stepcompare/2p5 --maxstep 2.5p
+	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/stepcompare/5p --maxstep 5p
 
 # ── Block benches (tt unless CORNER is set) ───────────────────────────────
 

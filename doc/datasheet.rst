@@ -320,9 +320,13 @@ tc rises 0.24 UI after ck at ss in the 4.5 GHz mode (0.18 at tt, 0.14 at ff) and
 6 Closed loop at every corner
 -----------------------------
 
-The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop CORNER=c``) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine bits leave the logic through dac_bridges into kit BUFx2_ASAP7_75t_R cells, and the band bits, which never move during a run, come from static 1 kΩ sources. Each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
+The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop CORNER=c``) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine bits leave the logic through dac_bridges with 20 ps edges and reach the core through 1 kΩ, with 1 fF of wire on each pin, and the band bits, which never move during a run, come from static 1 kΩ sources. Each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
 
-The bench first times the deck free-running at code 512, steps the band toward 4.0 GHz (at most four runs), keeps the band nearest 4.0 GHz and times code 640 there for the gain. A longer free run at the preset code places the reference. The lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. The z-domain model then runs beside both runs (section 11). The table gives all of them at each corner in the 4.0 GHz mode, from the signoff run of CI on commit 5ce2302 (``.ci/run`` on a clean clone).
+Each mode is calibrated by its own free runs. The bench times the deck free-running at code 512, steps the band toward the mode's frequency (at most four runs), keeps the band nearest it and times code 640 there for the gain. In the 4.0 GHz mode a longer free run at the preset code places the reference, and the lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The lock run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. In the 3.5 and 4.5 GHz modes a spur run starts in lock, with the reference on A's free-running edge and the fine code at the mode's preset or at a code given with ``--start-codes``, and stops once 40 locked cycles are held, at most 50. The three calibrations run side by side and each mode's runs start when its calibration ends, with at most four ngspice processes at once. The z-domain model then runs beside the lock and step runs (section 11).
+
+Every locked run is judged over its last 40 cycles in two ways, with the mode in the figure's name (spur_dbc_3p5 for 3.5 GHz). spur_dbc_m is the spur from an FFT of the ckp edges. delta_ps_m is N·T_free − T_ref, where T_free is the mean of the ckp periods that begin and end more than 1.5 output periods from every rising edge of J, and delta_dbc_m is the spur of that sawtooth, 20·log10(f_out·|delta|). A positive delta is a ring that runs slow between injections. spur_dbc is the highest spur of the three modes and locked_cycles the least count held, while lock_ns is the 4.0 GHz lock run's. Each run prints its cycles and CPU minutes as it ends. A run that stops on a time step too small is not repeated, and the bench fails with the run's name and its largest step, which is 2.5 ps at tt and ss and 2 ps at ff.
+
+The table below gives the 4.0 GHz mode at each corner from the signoff run of CI on commit 5ce2302 (``.ci/run`` on a clean clone). The bench then ran that mode alone, drove the fine bits through kit buffers and took delta from the settled code's offset (delta_closed_ps, whose sign is the opposite of the periods' delta).
 
 .. list-table::
    :header-rows: 1
@@ -421,13 +425,106 @@ The bench first times the deck free-running at code 512, steps the band toward 4
 
 The loop locks and holds 40 cycles or more at every corner, and the −1 % step run holds with no slip and no missed injection. The detector compares A with 0.48·VDD from two ideal resistors, so its threshold no longer follows the threshold voltages: the loop settles with A 1.9 to 2.7 ps after J on average at every corner, and the closed-loop delta is −2.8 to +3.4 ps. At ff the delta of +3.4 ps leaves the spur 1.6 dB inside −35 dBc; it misses the −41 dBc stretch there. The runs made on the way are in ``doc/failures.rst``: with the former threshold (a 1-fin 40 nm device on vdd and a 0.33 fF trim) the loop on this window settled with A 7.1 ps after J at ss, where no cycle counted as locked, and gave +6.0 ps and −32.2 dBc at ff; with the resistor divider at one half and a pair of two units it gave −2.5, +1.4 and +4.5 ps and −47.7, −44.8 and −35.2 dBc. At ff the CPU time is 34 minutes, over the 30 planned, since the time step falls to 2.0 ps.
 
-The model beside each run takes only the bench's own measurements: the ring's frequency at the codes of its free runs, delta from the closed loop, and the injection transfer at the offsets its windows visit, the first window of the lock run, the lock point (the mean edge error over the held cycles) and a line through the step run's late windows. It starts from each run's first code and edge error. The agreement figures compare the per-cycle edge error and fine code, the phase step's as a share of the first edge error with a code difference counted as the edge drift it makes in a cycle, and the code step's as a share of the code step with an edge difference counted against the drift of that step. Every code of the model equals the transistors' in both runs at every corner, since the filter is the RTL's. A model whose injection removes half or twice the error fails both figures at every corner, and 2·KI or KI/2 fails fstep_agree on the 30-cycle step run at tt (45 and 23 %, ``tests/test_compare.py``). A latency of 1 or 4 cycles stays within 6 % and is listed in ``signoff/pending``. At ss the step run holds 29 late decisions and one early one, so its gear never engages. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
+The table below gives every mode from one run of the bench on this revision at each corner (``loop.py --corner c --rundir build/loop/c``). The 4.0 GHz rows are the lock run, which starts 0.2 UI off at its refined preset, and the other rows are the spur runs, which start in lock at the mode's preset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 13 13 13 13
+
+   * - Corner, mode (GHz)
+     - Band; start code
+     - Cycles run; locked cycles held
+     - Start code less the mean code held (LSB)
+     - Spur from an FFT of ckp, spur_dbc_m (dBc)
+     - Delta from the free periods, delta_ps_m (ps)
+     - Sawtooth spur of that delta, delta_dbc_m (dBc)
+     - CPU minutes, calibration and run
+   * - tt, 3.5
+     - 44; 443
+     - 50; 24
+     - −9.6
+     - −35.8
+     - −4.61
+     - −35.8
+     - 1.7, 19.2
+   * - tt, 4.0
+     - 34; 409
+     - 44; 40
+     - −1.5
+     - −52.8
+     - −0.58
+     - −52.7
+     - 1.8, 18.6
+   * - tt, 4.5
+     - 27; 463
+     - 40; 40
+     - −0.7
+     - −56.4
+     - +0.32
+     - −57.0
+     - 1.9, 16.6
+   * - ss, 3.5
+     - 24; 728
+     - 46; 40
+     - −3.5
+     - −37.8
+     - −3.66
+     - −37.8
+     - 1.5, 16.5
+   * - ss, 4.0
+     - 17; 596
+     - 50; 41
+     - +5.5
+     - −48.5
+     - −0.91
+     - −48.8
+     - 2.8, 18.7
+   * - ss, 4.5
+     - 12; 575
+     - 50; 26
+     - +7.8
+     - −64.5
+     - −0.10
+     - −66.7
+     - 2.9, 19.1
+   * - ff, 3.5
+     - 86; 462
+     - 50; 0
+     - −12.7
+     - −31.7
+     - −7.35
+     - −31.8
+     - 3.8, 24.9
+   * - ff, 4.0
+     - 71; 535
+     - 52; 40
+     - −5.5
+     - −36.5
+     - −3.68
+     - −36.7
+     - 2.6, 26.6
+   * - ff, 4.5
+     - 58; 535
+     - 42; 41
+     - −1.5
+     - −50.7
+     - −0.59
+     - −51.5
+     - 3.8, 22.2
+
+The same runs give lock_ns of 16.0, 36.0 and 48.0 ns at tt, ss and ff, and the −1 % step holds with no slip and no missed injection at every corner (12.9, 12.2 and 17.2 CPU minutes). The FFT and the sawtooth of the periods' delta agree within 0.3 dB wherever the spur is above −50 dBc. Below that the sawtooth is no longer the only term, and they differ by up to 2.2 dB (ss, 4.5 GHz, where delta is −0.1 ps). The free cycles run fast in every run but one, and at each corner they run faster the higher the band, from −0.6 ps at band 58 to −7.4 ps at band 86 at ff. The spur in the 3.5 GHz mode at ff is −31.7 dBc, which misses the specification's −35 dBc. At tt and ss the worst mode is also 3.5 GHz, at −35.8 and −37.8 dBc.
+
+Three spur runs start too far from the code at which the loop settles to hold 40 cycles in 50: the 3.5 GHz mode at tt (9.6 LSB) and ff (12.7 LSB), where the preset leaves out delta, and the 4.5 GHz mode at ss (7.8 LSB), where delta is −0.1 ps and the preset's straight line between codes 512 and 640 is off. They spend most of their cycles slewing, so locked_cycles reads 24 at tt, 26 at ss and 0 at ff. At ff the final cycle's code lies just over 2 LSB from the mean of the last 40 cycles, which still holds part of the slew. A start code that includes delta is meant to come from an injection-path bench and can be given with ``--start-codes``. The spur row at ff and the hold rows at every corner are listed in ``signoff/pending``.
+
+The bench took 72.6, 73.7 and 101.1 CPU minutes at tt, ss and ff (22.3, 26.5 and 31.9 minutes wall), with other simulations sharing the 8 cores, against 53 CPU minutes budgeted a corner. ngspice took 35 to 36 µs per device and time step at tt and ss and 40 µs at ff on the 321 transistors of the deck, against 25 to 34 µs measured before on 361, so the 40 devices of the kit buffers that the 1 kΩ sources replaced do not show as a saving in these runs. Every run went through with a largest step of 2.5 ps at tt and ss and 2 ps at ff.
+
+The model beside each run takes only the bench's own measurements: the ring's frequency at the codes of its free runs, delta from the lock run's periods (with its sign turned, since the model counts a ring that runs fast as positive), and the injection transfer at the offsets its windows visit, the first window of the lock run, the lock point (the mean edge error over the held cycles) and a line through the step run's late windows. It starts from each run's first code and edge error. The agreement figures compare the per-cycle edge error and fine code, the phase step's as a share of the first edge error with a code difference counted as the edge drift it makes in a cycle, and the code step's as a share of the code step with an edge difference counted against the drift of that step. Every code of the model equals the transistors' in both runs at every corner, since the filter is the RTL's. A model whose injection removes half or twice the error fails both figures at every corner, and 2·KI or KI/2 fails fstep_agree on the 30-cycle step run at tt (45 and 23 %, ``tests/test_compare.py``). A latency of 1 or 4 cycles stays within 6 % and is listed in ``signoff/pending``. At ss the step run holds 29 late decisions and one early one, so its gear never engages. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
 
 .. image:: plots/lock_transient.png
 
 Two more runs at tt start from the same free runs (``make step-up`` and ``make refgap`` on this revision, run folders ``build/step-up/tt`` and ``build/refgap/tt``). With the fine code moved by +1 % (+71 codes) the ring is early every cycle, and the loop holds for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.8 ps, the code moving from 478 to 470 and 8.6 CPU minutes. With the reference's fourth edge left out of a locked run, the window times out in that cycle and flags noedge, but the ring does not come back: every later window also times out with noedge, the cycles count 15 and 16 edges in turn and J rises 130 ps after A. The time-out holds the ring for about half a UI, so the next reference comes about half a UI before A, before the window has opened, and is not taken; the same holds in every later cycle. The run is listed in ``signoff/pending``. The lock detector of section 9 sets lol on the second missed injection in a window, so the loss is reported, but the ring does not recover by itself.
 
-The time step was compared once on the first-cut deck at tt with ``loop.py --maxstep 1p`` against ``loop.py --maxstep 2.5p`` (``make stepcompare``): the spur moved by 0.2 dB (−37.97 against −37.78 dBc) and the lock time by two reference cycles, while CPU per 100 ns fell from 1157 to 499 s, so the bench keeps 2.5 ps. At ff ngspice can stop with a time step too small where a breakpoint falls beside a d_cosim event; the bench then repeats that simulation with a largest step 10 % smaller, up to four times.
+The time step was compared once on the first-cut deck at tt with ``loop.py --maxstep 1p`` against ``loop.py --maxstep 2.5p``: the spur moved by 0.2 dB (−37.97 against −37.78 dBc) and the lock time by two reference cycles, while CPU per 100 ns fell from 1157 to 499 s, so the bench keeps 2.5 ps. ``make stepcompare`` now runs the lock and spur runs in every mode at tt with a largest step of 2.5 ps and of 5 ps and prints delta for each mode at both. It has not been run on this revision. At ff ngspice stopped with a time step too small at 2.5 ps, where a breakpoint fell beside a d_cosim event, so the largest step there is 2 ps.
 
 7 Crossings
 -----------
@@ -462,7 +559,7 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
      - 43.7; 30.4
      - 15 min wall on 2 workers
 
-The blocks bench takes 22 to 30 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 5ce2302 with an empty HOME took 74 min 21 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_circuit_model caught. The faults took 32 minutes of it, nearly all in fault_circuit_model, which reruns the blocks bench at the three corners; CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
+The blocks bench takes 22 to 30 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. With the spur in all three modes the loop bench took 72.6, 73.7 and 101.1 CPU minutes at tt, ss and ff in single runs on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 5ce2302 with an empty HOME took 74 min 21 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_circuit_model caught. The faults took 32 minutes of it, nearly all in fault_circuit_model, which reruns the blocks bench at the three corners; CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
 
 9 Control logic
 ---------------

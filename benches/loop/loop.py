@@ -1,16 +1,18 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  loop.py                closed-loop lock run on transistors
 # ════════════════════════════════════════════════════════════════════════════
-"""loop.py [--corner tt] [--mode 4.0] [--rundir DIR] [--maxstep 2.5p] [--plot PNG]
-           [--step -1] [--step-cycles 20] [--no-lock] [--no-step] [--gap K]"""
+"""loop.py [--corner tt] [--modes 3.5,4.0,4.5] [--rundir DIR] [--maxstep 2.5p]
+           [--plot PNG] [--step -1] [--step-cycles 30] [--no-lock] [--no-step]
+           [--gap K] [--start-codes 3.5=600,4.5=420] [--processes 4]"""
 
 import argparse
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +29,7 @@ from model.mismatch import joined                 # noqa: E402
 
 F_REF      = 250e6
 MODES      = {"3.5": (0, 14), "4.0": (1, 16), "4.5": (2, 18)}
+LOCK_MODE  = "4.0"         # lock and step runs; every other mode gets a spur run
 BAND_START = {"3.5": 44, "4.0": 34, "4.5": 27}
 BAND_SHIFT = {"tt": 0, "ss": -20, "ff": 37}   # from the ring bench at each corner
 BAND_C0    = 33.5          # fixed ring load in band steps, tt ring bench
@@ -38,10 +41,15 @@ T_SETTLE   = 6.5e-9        # bias and ring settled to 0.01 % in frequency
 T_FREE     = 12e-9         # free run: settle, then 20 ring periods
 REF_TO_J   = 45e-12        # reference source to J's rising edge, tt
 PHASE_UI   = 0.2           # reference edge after the ring's at the first window
-HOLD       = 40
-MAX_CYCLES = 80
-CHUNK      = 5
-IVERILOG   = "/usr/local/bin/iverilog"
+HOLD        = 40
+MAX_CYCLES  = 80
+SPUR_CYCLES = 50
+CHUNK       = 2
+PROCESSES   = 4
+IVERILOG    = "/usr/local/bin/iverilog"
+
+# ff stopped on a time step too small beside d_cosim events at 2.5 ps
+MAXSTEP = {"tt": "2.5p", "ss": "2.5p", "ff": "2p"}
 
 BITS_F = [f"f{k}" for k in range(9, -1, -1)]
 BITS_B = [f"b{k}" for k in range(6, -1, -1)]
@@ -52,7 +60,7 @@ DECK = """txclock closed loop
 .include levels.spice
 .param tref={t_ref} tdel={t_del} tinj={t_inj} ttrack={t_track} trst={t_rst}
 
-* supplies: the IP on vdd, logic boundary and serializer loads on vdl
+* supplies: the IP on vdd, serializer loads on vdl
 vdd    vdd    0  {{vdd}}
 vdl    vdl    0  {{vdd}}
 
@@ -99,10 +107,10 @@ adut   [refd rstd trackd earlyd noedged] [{fdig} {bdig}] track
 + sim_args=["./track_top.vvp" "+preset={preset}" "+ki={ki}" "+band={band}"]
 abrout [{fdig}] [{fana}] dbridge
 .model dbridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} input_load=1f
-+ t_rise=10p t_fall=10p
++ t_rise=20p t_fall=20p
 
-* kit buffers at the logic boundary
-{buffers}
+* fine bits through 1 kohm
+{fine}
 
 * band bits, static during a run
 {bands}
@@ -114,6 +122,10 @@ abrout [{fdig}] [{fana}] dbridge
 
 
 class LoopError(RuntimeError):
+    pass
+
+
+class Stopped(LoopError):
     pass
 
 
@@ -140,10 +152,10 @@ def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None):
     fdig = " ".join(f"{b}d" for b in BITS_F)
     bdig = " ".join(f"{b}d" for b in BITS_B)
     fana = " ".join(f"{b}a" for b in BITS_F)
-    buffers = []
+    fine = []
     for bit in BITS_F:
-        buffers.append(f"Xbuf{bit} {bit}a vdl 0 {bit} BUFx2_ASAP7_75t_R")
-        buffers.append(f"Cw{bit} {bit} 0 {{wire*1f}}")
+        fine.append(f"r{bit} {bit}a {bit} 1k")
+        fine.append(f"Cw{bit} {bit} 0 {{wire*1f}}")
     bands = []
     for bit in BITS_B:
         high = (band >> int(bit[1:])) & 1
@@ -162,7 +174,7 @@ def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None):
         fbits=" ".join(BITS_F), bbits=" ".join(BITS_B),
         fdig=fdig, bdig=bdig, fana=fana,
         preset=preset, ki=KI, band=band, track_pwl=track_pwl,
-        buffers="\n".join(buffers), bands="\n".join(bands))
+        fine="\n".join(fine), bands="\n".join(bands))
 
 
 def compile_rtl(rundir):
@@ -248,7 +260,7 @@ class Spice:
         self.log.write(out)
         self.log.flush()
         if re.search(r"(?i)timestep too small", out):
-            raise LoopError(f"ngspice: time step too small during '{line}'")
+            raise LoopError(f"ngspice stopped on a time step too small during '{line}'")
         bad = FATAL.search(out)
         if bad:
             raise LoopError(f"ngspice: '{bad.group(0).strip()}' during '{line}'")
@@ -286,21 +298,32 @@ SAVED = ["ref", "ckp", "fdiv", "q", "noedge", "xcore.p0", "xcore.p4", "xcore.j",
          "xcore.w", "xcore.tc"] + BITS_F
 
 
-def simulate(rundir, name, deck, t_stop, maxstep, until=None, retries=4):
-    """Run a deck to t_stop; with until(waves) -> bool, pause every chunk.
+# ngspice processes of the whole bench, and a flag that ends the other runs
+# once one has failed
+_slots = threading.BoundedSemaphore(PROCESSES)
+_failed = threading.Event()
+_printing = threading.Lock()
 
-    ngspice can stop with a time step too small where a breakpoint falls next
-    to an XSPICE event (seen at ff with 2.5 ps steps); the same deck with a
-    largest step 10 % smaller runs through, so the run is retried that way.
-    """
-    step = float(maxstep.rstrip("p")) * 1e-12 if maxstep.endswith("p") else float(maxstep)
-    for attempt in range(retries + 1):
+
+def progress(text):
+    with _printing:
+        print(f"* {text}", flush=True)
+
+
+def simulate(rundir, name, deck, t_stop, maxstep, until=None):
+    """Run a deck to t_stop; with until = (stops, check), pause at each stop
+    and end once check(waves) is true.  A failed run is never repeated."""
+    with _slots:
+        if _failed.is_set():
+            raise Stopped(f"{name}: not started, another run failed")
         try:
-            return simulate_once(rundir, name, deck, t_stop, f"{step * 1e12:.4g}p", until)
+            return simulate_once(rundir, name, deck, t_stop, maxstep, until)
         except LoopError as exc:
-            if "too small" not in str(exc) or attempt == retries:
-                raise
-            step *= 0.9
+            if "too small" in str(exc):
+                raise LoopError(f"{rundir.name}/{name}: {exc}, with the largest step at "
+                                f"{maxstep} (see {name}.log); give --maxstep a smaller "
+                                f"step") from None
+            raise
 
 
 def simulate_once(rundir, name, deck, t_stop, maxstep, until):
@@ -328,6 +351,8 @@ def simulate_once(rundir, name, deck, t_stop, maxstep, until):
                 break
             if until and until[1](waves):
                 break
+            if _failed.is_set():
+                raise Stopped(f"{name}: ended, another run failed")
             sim.cmd("delete all")
             if index + 1 < len(stops):
                 sim.cmd(f"stop when time > {stops[index + 1]:.6e}")
@@ -417,28 +442,41 @@ class Context(dict):
     __getattr__ = dict.__getitem__
 
 
+def tag(mode):
+    """Mode as it stands in a figure name, 3p5 for 3.5."""
+    return mode.replace(".", "p")
+
+
+def workspace(ctx, name):
+    folder = spicerun.prepare(ctx.rundir / name, ctx.corner)
+    compile_rtl(folder)
+    return folder
+
+
 def calibrate(corner, mode, rundir, maxstep):
     """Band and fine preset from free runs of the deck itself."""
     divsel, n_div = MODES[mode]
-    ctx = Context(mode=mode, n_div=n_div, f_target=n_div * F_REF, maxstep=maxstep,
-                  cpu=0.0, notes=[])
-    ctx["rundir"] = rundir = spicerun.prepare(rundir, corner)
-    compile_rtl(rundir)
+    ctx = Context(corner=corner, mode=mode, n_div=n_div, f_target=n_div * F_REF,
+                  maxstep=maxstep, rundir=Path(rundir), cpu=0.0, notes=[])
+    ctx["folder"] = folder = workspace(ctx, f"calibration_{tag(mode)}")
     ctx["vdd"] = vdd = float(os.environ.get("SIGNOFF_VDD")
                              or spicerun.corner_table()[corner]["vdd"])
     f_target = ctx.f_target
+    runs = 0
 
     # the period is close to linear in the band code: the first step uses the
     # tt load model, later steps the secant through the bands already timed
     band = min(127, max(0, BAND_START[mode] + BAND_SHIFT.get(corner, 0)))
     timed = {}
     for attempt in range(4):
-        waves, stats = simulate(rundir, f"free_a{attempt}",
+        waves, stats = simulate(folder, f"free_a{attempt}",
                                 deck_text(mode, band, CODE_A, 1e-9, None, inj=False),
                                 T_FREE, maxstep)
         ctx["cpu"] += stats["cpu"]
+        runs += 1
         timed[band] = ring_frequency(waves, vdd, T_SETTLE)
-        ctx.notes.append(f"band {band}: {timed[band] / 1e9:.4f} GHz at code {CODE_A}")
+        ctx.notes.append(f"{mode} GHz mode, band {band}: {timed[band] / 1e9:.4f} GHz "
+                         f"at code {CODE_A}")
         if len(timed) == 1:
             slope = (1 / timed[band]) / (BAND_C0 + band)
         else:
@@ -453,32 +491,34 @@ def calibrate(corner, mode, rundir, maxstep):
     # the bank's low bits are uneven, so the nearest band timed is taken
     band = min(timed, key=lambda b: abs(timed[b] - f_target))
     f_a = timed[band]
-    waves, stats = simulate(rundir, "free_b",
+    waves, stats = simulate(folder, "free_b",
                             deck_text(mode, band, CODE_B, 1e-9, None, inj=False),
                             T_FREE, maxstep)
     ctx["cpu"] += stats["cpu"]
+    runs += 1
     f_b = ring_frequency(waves, vdd, T_SETTLE)
     gain = (f_b - f_a) / (CODE_B - CODE_A)
     if gain <= 0:
-        raise LoopError(f"fine gain {gain:.3g} Hz per code is not positive")
+        raise LoopError(f"{mode} GHz mode: fine gain {gain:.3g} Hz per code is not positive")
     preset = int(round(CODE_A + (f_target - f_a) / gain))
     if not 8 <= preset <= 1015:
-        raise LoopError(f"preset {preset} outside the fine range at band {band}: "
-                        f"{f_a / 1e9:.4f} GHz at code {CODE_A}, "
+        raise LoopError(f"{mode} GHz mode: preset {preset} outside the fine range at band "
+                        f"{band}: {f_a / 1e9:.4f} GHz at code {CODE_A}, "
                         f"{gain / f_target * 1e6:.1f} ppm per code")
     ctx.update(band=band, gain=gain, preset=preset,
                free_points=[(CODE_A, f_a), (CODE_B, f_b)])
+    progress(f"run calibration_{tag(mode)}: {runs} free runs, {ctx.cpu / 60:.1f} CPU min")
     return ctx
 
 
-def place(ctx, name, code, phase_ui, refine=False):
+def place(ctx, folder, name, code, phase_ui, refine=False):
     """Free run at the code, injection off; the reference edge that puts J
     phase_ui after A's free-running edge in the first window.  With refine,
     the code is first corrected by the frequency of this longer run.  Also
     returns the fractional code at which the free run meets the target."""
     cpu = 0.0
     for attempt in range(2 if refine else 1):
-        waves, stats = simulate(ctx.rundir, f"{name}{attempt}",
+        waves, stats = simulate(folder, f"{name}{attempt}",
                                 deck_text(ctx.mode, ctx.band, code, 1e-9, None, inj=False),
                                 T_INJ + 6e-9, ctx.maxstep)
         cpu += stats["cpu"]
@@ -488,7 +528,8 @@ def place(ctx, name, code, phase_ui, refine=False):
         better = int(round(exact))
         if not refine or abs(better - code) <= 1:
             break
-        ctx.notes.append(f"preset {code} refined to {better}: {f_free / 1e9:.5f} GHz")
+        ctx.notes.append(f"{ctx.mode} GHz mode, preset {code} refined to {better}: "
+                         f"{f_free / 1e9:.5f} GHz")
         code = better
     t_a = first_window_edge(waves, ctx.vdd, T_INJ + 0.1e-9)
     t_start = t_a + phase_ui / ctx.f_target
@@ -497,74 +538,119 @@ def place(ctx, name, code, phase_ui, refine=False):
                    exact=exact, cpu=cpu)
 
 
-def lock_run(ctx, corner, plot=None):
-    """Preset from the free runs, reference PHASE_UI off, until HOLD locked
-    cycles are seen or MAX_CYCLES have run."""
-    rundir, vdd, n_div, f_target = ctx.rundir, ctx.vdd, ctx.n_div, ctx.f_target
-    band, gain = ctx.band, ctx.gain
-    start = place(ctx, "free_c", ctx.preset, PHASE_UI, refine=True)
-    t_start, preset = start.t_start, start.code
+def until_held(ctx, t_start, cycles):
+    """Pauses every CHUNK cycles from HOLD on, the end after `cycles`, and
+    the check that ends the run once HOLD locked cycles are held."""
     t_ref = 1 / F_REF
+    stops = [t_start + k * t_ref + 0.6e-9 for k in range(HOLD, cycles, CHUNK)]
+    return t_start + cycles * t_ref + 0.6e-9, (stops, enough(ctx.vdd, ctx.n_div, t_start))
 
-    stops = [t_start + (HOLD + k) * t_ref + 0.6e-9
-             for k in range(0, MAX_CYCLES - HOLD + 1, CHUNK)]
-    t_stop = t_start + MAX_CYCLES * t_ref + 0.6e-9
-    deck = deck_text(ctx.mode, band, preset, start.t_del, t_start + 1e-9, inj=True)
-    waves, stats = simulate(rundir, "lock", deck, t_stop, ctx.maxstep,
-                            until=(stops[:-1], enough(vdd, n_div, t_start)))
-    state = lock_state(waves, vdd, n_div, t_start)
+
+def judge(ctx, waves, t_start, table):
+    """Lock flags of a run, its spur from ckp and its delta from the free
+    output periods over the last HOLD cycles, and its per-cycle table."""
+    state = lock_state(waves, ctx.vdd, ctx.n_div, t_start)
     if state is None:
-        raise LoopError("no injected windows in the lock run")
+        raise LoopError(f"{waves.name}: no injected windows")
     t, cols, j_rise, errors, codes, lock = state
-    cycles = len(codes)
-
-    # held window: the last HOLD cycles
     held_from = j_rise[-HOLD - 1] if len(j_rise) > HOLD else j_rise[0]
     held_to = j_rise[-1]
-    ck_rise = measure.crossings(t, cols["ckp"], level(vdd), "rise")
+    ck_rise = measure.crossings(t, cols["ckp"], level(ctx.vdd), "rise")
     ck_held = ck_rise[(ck_rise >= held_from) & (ck_rise < held_to)]
-    ck_held = ck_held[:n_div * (len(ck_held) // n_div)]
-    spur = measure.spur_dbc(ck_held, F_REF, f_target)
-    fdiv_rise = measure.crossings(t, cols["fdiv"], level(vdd), "rise")
-    fdiv_counts = np.histogram(fdiv_rise, bins=j_rise)[0]
-    final_mean = float(np.mean(codes[-HOLD:]))
+    ck_held = ck_held[:ctx.n_div * (len(ck_held) // ctx.n_div)]
+    spur = measure.spur_dbc(ck_held, F_REF, ctx.f_target)
+    try:
+        delta = measure.free_periods(ck_held, j_rise, ctx.n_div, 1 / F_REF)
+    except measure.MeasureError as exc:
+        raise LoopError(f"{waves.name}: no delta over the held cycles, {exc}") from None
 
-    # the settled code's offset from the injection-off code is the
-    # correction the loop makes in each reference cycle
-    delta = (final_mean - start.exact) * gain / f_target * t_ref
-
-    # a run that never locks reports a lock time beyond any limit
-    sim_time = stats["t_end"]
-    figures = {
-        "lock_ns":           (lock.time * 1e9) if lock.time is not None else 1e6,
-        "locked_cycles":     lock.locked_cycles,
-        "spur_dbc":          spur.worst,
-        "power_mw":          power_mw(t, cols, vdd, held_from, held_to),
-        "delta_closed_ps":   delta * 1e12,
-        "preset_error_lsb":  preset - final_mean,
-        "preset_code":       preset,
-        "free_code":         start.exact,
-        "band_code":         band,
-        "cycles_run":        cycles,
-        "devices":           count_devices(rundir, deck),
-        "mean_step_ps":      sim_time / stats["points"] * 1e12,
-        "cpu_s_per_100ns":   stats["cpu"] / (sim_time * 1e7),
-        "lock_cpu_minutes":  (start.cpu + stats["cpu"]) / 60,
-        "free_run_ghz":      start.f_free / 1e9,
-        "fine_gain_ppm":     gain / f_target * 1e6,
-        "worst_held_error_ps": (lock.worst_error or 0.0) * 1e12,
-        "fdiv_missing":      int(np.sum(fdiv_counts[-HOLD:] != 1)),
-    }
-    ctx["lock_series"] = (errors.err[:cycles].copy(), codes.copy())
-    table = rundir / "cycles.csv"
     with open(table, "w") as handle:
         handle.write("cycle,time_ns,error_ps,count,fine,locked\n")
-        for k in range(cycles):
+        for k in range(len(codes)):
             handle.write(f"{k},{(j_rise[k] - t_start) * 1e9:.4f},"
                          f"{errors.err[k] * 1e12:.3f},{errors.counts[k]},"
                          f"{int(codes[k])},{int(lock.locked[k])}\n")
+    return Context(t=t, cols=cols, j_rise=j_rise, errors=errors, codes=codes, lock=lock,
+                   held_from=held_from, held_to=held_to, spur=spur, delta=delta)
+
+
+def held_figures(ctx, held):
+    mode = tag(ctx.mode)
+    return {
+        f"spur_dbc_{mode}":      held.spur.worst,
+        f"delta_ps_{mode}":      held.delta * 1e12,
+        f"delta_dbc_{mode}":     measure.sawtooth_dbc(held.delta, ctx.f_target),
+        f"band_{mode}":          ctx.band,
+        f"locked_cycles_{mode}": held.lock.locked_cycles,
+        f"cycles_run_{mode}":    len(held.codes),
+    }
+
+
+def lock_run(ctx, plot=None):
+    """Preset from the free runs, reference PHASE_UI off, until HOLD locked
+    cycles are seen or MAX_CYCLES have run."""
+    folder = workspace(ctx, "lock")
+    start = place(ctx, folder, "free", ctx.preset, PHASE_UI, refine=True)
+    t_start, preset = start.t_start, start.code
+
+    t_stop, until = until_held(ctx, t_start, MAX_CYCLES)
+    deck = deck_text(ctx.mode, ctx.band, preset, start.t_del, t_start + 1e-9, inj=True)
+    waves, stats = simulate(folder, "lock", deck, t_stop, ctx.maxstep, until=until)
+    table = folder / "cycles.csv"
+    held = judge(ctx, waves, t_start, table)
+    t, cols, j_rise, codes, lock = held.t, held.cols, held.j_rise, held.codes, held.lock
+    cycles = len(codes)
+    fdiv_rise = measure.crossings(t, cols["fdiv"], level(ctx.vdd), "rise")
+    fdiv_counts = np.histogram(fdiv_rise, bins=j_rise)[0]
+    final_mean = float(np.mean(codes[-HOLD:]))
+    cpu = (start.cpu + stats["cpu"]) / 60
+    progress(f"run lock: {cycles} cycles, {cpu:.1f} CPU min")
+
+    # a run that never locks reports a lock time beyond any limit
+    sim_time = stats["t_end"]
+    figures = {"lock_ns": (lock.time * 1e9) if lock.time is not None else 1e6}
+    figures.update(held_figures(ctx, held))
+    figures.update({
+        "power_mw":            power_mw(t, cols, ctx.vdd, held.held_from, held.held_to),
+        "preset_error_lsb":    preset - final_mean,
+        "preset_code":         preset,
+        "free_code":           start.exact,
+        "mean_step_ps":        sim_time / stats["points"] * 1e12,
+        "cpu_s_per_100ns":     stats["cpu"] / (sim_time * 1e7),
+        "free_run_ghz":        start.f_free / 1e9,
+        "fine_gain_ppm":       ctx.gain / ctx.f_target * 1e6,
+        "worst_held_error_ps": (lock.worst_error or 0.0) * 1e12,
+        "fdiv_missing":        int(np.sum(fdiv_counts[-HOLD:] != 1)),
+        "lock_cpu_minutes":    cpu,
+    })
+    ctx["lock_series"] = (held.errors.err[:cycles].copy(), codes.copy())
     if plot:
-        plot_lock(table, plot, corner, ctx.mode)
+        plot_lock(table, plot, ctx.corner, ctx.mode)
+    return figures
+
+
+def spur_run(ctx, code):
+    """Started in lock at the code, the reference on the free-running edge,
+    until HOLD locked cycles are held or SPUR_CYCLES have run."""
+    name = f"spur_{tag(ctx.mode)}"
+    folder = workspace(ctx, name)
+    start = place(ctx, folder, "free", code, 0.0)
+    t_start = start.t_start
+
+    t_stop, until = until_held(ctx, t_start, SPUR_CYCLES)
+    deck = deck_text(ctx.mode, ctx.band, code, start.t_del, t_start + 1e-9, inj=True)
+    waves, stats = simulate(folder, name, deck, t_stop, ctx.maxstep, until=until)
+    held = judge(ctx, waves, t_start, folder / f"{name}.csv")
+    cpu = (start.cpu + stats["cpu"]) / 60
+    progress(f"run {name}: {len(held.codes)} cycles, {cpu:.1f} CPU min")
+
+    mode = tag(ctx.mode)
+    figures = held_figures(ctx, held)
+    figures.update({
+        f"start_code_{mode}":       code,
+        f"start_error_lsb_{mode}":  code - float(np.mean(held.codes[-HOLD:])),
+        f"spur_cpu_minutes_{mode}": cpu,
+    })
     return figures
 
 
@@ -572,8 +658,9 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     """Started in lock, the reference on the free-running edge, with the fine
     code moved by step_pct of frequency; with gap, reference pulse `gap`
     after the start is left out."""
+    folder = workspace(ctx, prefix)
     moved = int(round(ctx.preset + step_pct / 100 * ctx.f_target / ctx.gain))
-    start = place(ctx, f"free_{prefix}", moved, 0.0)
+    start = place(ctx, folder, "free", moved, 0.0)
     t_start, vdd, n_div = start.t_start, ctx.vdd, ctx.n_div
     first = None
     if gap is not None:
@@ -581,15 +668,18 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     deck = deck_text(ctx.mode, ctx.band, moved, start.t_del, t_start + 1e-9,
                      inj=True, gap=first)
     t_stop = t_start + cycles / F_REF + 0.6e-9
-    waves, stats = simulate(ctx.rundir, prefix, deck, t_stop, ctx.maxstep)
+    waves, stats = simulate(folder, prefix, deck, t_stop, ctx.maxstep)
     t, cols = load(waves)
     rows = step_cycles(t, cols, vdd, n_div, t_start, cycles)
-    table = ctx.rundir / f"{prefix}.csv"
+    table = folder / f"{prefix}.csv"
     with open(table, "w") as handle:
         handle.write("cycle,count,window,noedge,late,error_ps,fine\n")
         for k, row in enumerate(rows):
             handle.write(f"{k},{row['count']},{int(row['window'])},{int(row['noedge'])},"
                          f"{int(row['late'])},{row['error'] * 1e12:.3f},{row['fine']}\n")
+    cpu = (start.cpu + stats["cpu"]) / 60
+    progress(f"run {prefix}: {len(rows)} cycles, {cpu:.1f} CPU min")
+
     if prefix == "step":
         ctx["step_series"] = ([row["error"] if row["window"] else np.nan for row in rows],
                               [row["fine"] for row in rows])
@@ -610,7 +700,7 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
                                     if windowed else 1e6),
         f"{prefix}_code_first":    int(codes[0]),
         f"{prefix}_code_last":     int(codes[-1]),
-        f"{prefix}_cpu_minutes":   (start.cpu + stats["cpu"]) / 60,
+        f"{prefix}_cpu_minutes":   cpu,
     }
 
 
@@ -647,33 +737,107 @@ def step_cycles(t, cols, vdd, n_div, t_start, cycles):
     return rows
 
 
-def run(corner, mode, rundir, maxstep, plot=None, step_pct=-1.0, step_cycles=30,
-        lock=True, gap=None):
-    """The shared free runs, then the lock run and the step run side by side."""
-    ctx = calibrate(corner, mode, rundir, maxstep)
-    jobs = []
-    with ThreadPoolExecutor(2) as pool:
+def guarded(task, *args):
+    """Run a task; a failure ends the other runs at their next pause."""
+    try:
+        return task(*args)
+    except BaseException:
+        _failed.set()
+        raise
+
+
+def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
+        step_cycles=30, lock=True, gap=None, start_codes=None, processes=PROCESSES):
+    """Free runs of every mode side by side; then the lock and step runs in
+    the 4.0 GHz mode and a spur run in every other mode, each as soon as its
+    mode is calibrated, with at most `processes` ngspice processes at once.
+    start_codes ({mode: code}) sets a spur run's start code in place of its
+    mode's preset."""
+    global _slots
+    _slots = threading.BoundedSemaphore(processes)
+    _failed.clear()
+    wall = time.monotonic()
+    spur_modes = [mode for mode in MODES if mode in modes and mode != LOCK_MODE]
+    start_codes = dict(start_codes or {})
+    for mode, code in start_codes.items():
+        if mode not in spur_modes:
+            raise LoopError(f"start code for the {mode} GHz mode, which has no spur run")
+        if not 0 <= code <= 1023:
+            raise LoopError(f"start code {code} for the {mode} GHz mode is not a fine code")
+
+    def follow(ctx):
+        if ctx.mode != LOCK_MODE:
+            return [(("spur", ctx.mode), spur_run, ctx, start_codes.get(ctx.mode, ctx.preset))]
+        runs = []
         if lock:
-            jobs.append(pool.submit(lock_run, ctx, corner, plot))
+            runs.append((("lock", ctx.mode), lock_run, ctx, plot))
         if step_pct is not None:
             prefix = "gap" if gap is not None else "step"
-            jobs.append(pool.submit(step_run, ctx, step_pct, step_cycles, gap, prefix))
-        figures = {}
-        for job in jobs:
-            figures.update(job.result())
-    if "lock_series" in ctx and "step_series" in ctx:
-        figures.update(compare_model(ctx, figures))
-    figures["calibration_cpu_minutes"] = ctx.cpu / 60
-    figures["cpu_minutes"] = ctx.cpu / 60 + sum(
-        value for name, value in figures.items()
-        if name.endswith("cpu_minutes") and name not in ("cpu_minutes", "calibration_cpu_minutes"))
-    return figures, ctx.notes
+            runs.append(((prefix, ctx.mode), step_run, ctx, step_pct, step_cycles, gap, prefix))
+        return runs
+
+    contexts, results, errors = {}, {}, []
+    with ThreadPoolExecutor(len(modes) + 3) as pool:
+        pending = {pool.submit(guarded, calibrate, corner, mode, rundir, maxstep):
+                   ("calibration", mode) for mode in MODES if mode in modes}
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                key = pending.pop(future)
+                try:
+                    result = future.result()
+                except Exception as exc:
+                    errors.append(exc)
+                    continue
+                if key[0] != "calibration":
+                    results[key] = result
+                    continue
+                contexts[key[1]] = result
+                for name, task, *args in follow(result):
+                    pending[pool.submit(guarded, task, *args)] = name
+    if errors:
+        raise next((exc for exc in errors if not isinstance(exc, Stopped)), errors[0])
+
+    # worst over the modes first, then each run's own figures
+    merged = {}
+    order = [("lock", LOCK_MODE)] + [("spur", mode) for mode in spur_modes]
+    order += [("step", LOCK_MODE), ("gap", LOCK_MODE)]
+    for key in order:
+        merged.update(results.get(key, {}))
+    figures = {}
+    if "lock_ns" in merged:
+        figures["lock_ns"] = merged.pop("lock_ns")
+    held = [value for name, value in merged.items() if name.startswith("locked_cycles_")]
+    spurs = [value for name, value in merged.items() if name.startswith("spur_dbc_")]
+    if spurs:
+        figures["locked_cycles"] = min(held)
+        figures["spur_dbc"] = max(spurs)
+    figures.update(merged)
+
+    lock_ctx = contexts.get(LOCK_MODE)
+    if lock_ctx and "lock_series" in lock_ctx and "step_series" in lock_ctx:
+        figures.update(compare_model(lock_ctx, figures))
+    first = contexts[next(mode for mode in MODES if mode in contexts)]
+    figures["devices"] = count_devices(
+        first.folder, deck_text(first.mode, first.band, first.preset, 1e-9, None))
+    for mode in MODES:
+        if mode in contexts:
+            figures[f"calibration_cpu_minutes_{tag(mode)}"] = contexts[mode].cpu / 60
+    figures["cpu_minutes"] = sum(value for name, value in figures.items()
+                                 if "cpu_minutes" in name)
+
+    notes = [f"largest time step {maxstep}, at most {processes} ngspice processes"]
+    notes += [note for mode in MODES if mode in contexts for note in contexts[mode].notes]
+    notes.append(f"bench wall time {(time.monotonic() - wall) / 60:.1f} min")
+    return figures, notes
 
 
 def compare_model(ctx, figures):
     """step_agree_pct and fstep_agree_pct from the model run beside both runs."""
+    # the model counts delta positive for a ring that runs fast between
+    # injections, the periods positive for one that runs slow
     loop = compare.LoopFigures(ctx.f_target, ctx.n_div, tuple(ctx.free_points),
-                               figures["delta_closed_ps"] * 1e-12)
+                               -figures[f"delta_ps_{tag(ctx.mode)}"] * 1e-12)
     try:
         result = compare.compare(loop, ctx.lock_series, ctx.step_series, ctx.step_code)
     except compare.CompareError as exc:
@@ -715,30 +879,60 @@ def plot_lock(table, png, corner, mode):
     fig.savefig(png, dpi=90)
 
 
+def codes_argument(text):
+    """3.5=600,4.5=420 as {"3.5": 600, "4.5": 420}."""
+    codes = {}
+    for item in filter(None, text.split(",")):
+        mode, _, code = item.partition("=")
+        if mode not in MODES or not code.strip().isdigit():
+            raise argparse.ArgumentTypeError(f"{item!r} is not MODE=CODE")
+        codes[mode] = int(code)
+    return codes
+
+
+def modes_argument(text):
+    modes = tuple(filter(None, text.split(",")))
+    unknown = [mode for mode in modes if mode not in MODES]
+    if unknown or not modes:
+        raise argparse.ArgumentTypeError(f"modes are {', '.join(MODES)}, not {text!r}")
+    return modes
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--mode", default="4.0", choices=sorted(MODES))
+    parser.add_argument("--modes", type=modes_argument, default=tuple(MODES),
+                        help=f"the {LOCK_MODE} GHz mode has the lock and step runs, "
+                             "every other mode a spur run")
     parser.add_argument("--rundir")
-    parser.add_argument("--maxstep", default="2.5p",
-                        help="largest time step; 2.5p against 1p is compared by make stepcompare")
+    parser.add_argument("--maxstep",
+                        help="largest time step (default by corner: "
+                             + ", ".join(f"{c} {s}" for c, s in MAXSTEP.items())
+                             + "); make stepcompare compares 5p with 2.5p")
     parser.add_argument("--plot")
     parser.add_argument("--step", type=float, default=-1.0,
                         help="fine step of the run beside the lock run, in %% of frequency")
     # long enough for the gear's 4*KI to show against the model's
     parser.add_argument("--step-cycles", type=int, default=30)
-    parser.add_argument("--no-lock", action="store_true", help="the step run alone")
-    parser.add_argument("--no-step", action="store_true", help="the lock run alone")
+    parser.add_argument("--no-lock", action="store_true", help="no lock run")
+    parser.add_argument("--no-step", action="store_true", help="no step run")
     parser.add_argument("--gap", type=int,
                         help="leave out the reference pulse this many cycles after the start "
                              "of the step run")
+    parser.add_argument("--start-codes", type=codes_argument, default={},
+                        help="fine code at which each spur run starts, as 3.5=600,4.5=420 "
+                             "(default the mode's preset from its free runs)")
+    parser.add_argument("--processes", type=int, default=PROCESSES,
+                        help="ngspice processes at once")
     args = parser.parse_args()
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "loop" / args.corner)
+    maxstep = args.maxstep or MAXSTEP.get(args.corner, MAXSTEP["ff"])
     try:
-        figures, notes = run(args.corner, args.mode, rundir, args.maxstep, args.plot,
+        figures, notes = run(args.corner, rundir, maxstep, args.modes, args.plot,
                              None if args.no_step else args.step, args.step_cycles,
-                             lock=not args.no_lock, gap=args.gap)
+                             lock=not args.no_lock, gap=args.gap,
+                             start_codes=args.start_codes, processes=args.processes)
     except (LoopError, spicerun.SpiceError, measure.MeasureError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1

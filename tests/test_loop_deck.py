@@ -1,0 +1,55 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  test_loop_deck.py      loop bench deck, arguments and figure names
+# ════════════════════════════════════════════════════════════════════════════
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop                                       # noqa: E402
+from model import measure                         # noqa: E402
+
+
+def test_fine_bits_reach_the_core_through_1k_with_their_wire():
+    deck = loop.deck_text("4.0", 34, 512, 1e-9, None)
+    lines = deck.splitlines()
+    assert "BUFx2" not in deck
+    for bit in loop.BITS_F:
+        assert f"r{bit} {bit}a {bit} 1k" in lines
+        assert f"Cw{bit} {bit} 0 {{wire*1f}}" in lines
+    assert "+ t_rise=20p t_fall=20p" in lines
+
+
+def test_start_codes_are_read_per_mode():
+    assert loop.codes_argument("3.5=600,4.5=420") == {"3.5": 600, "4.5": 420}
+    assert loop.codes_argument("") == {}
+    for text in ("3.6=600", "3.5=six", "3.5"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            loop.codes_argument(text)
+
+
+def test_start_code_without_a_spur_run_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="no spur run"):
+        loop.run("tt", tmp_path, "2.5p", start_codes={"4.0": 500})
+    with pytest.raises(loop.LoopError, match="not a fine code"):
+        loop.run("tt", tmp_path, "2.5p", start_codes={"3.5": 1024})
+
+
+def test_mode_figures_are_named_in_word_characters():
+    ctx = loop.Context(mode="3.5", f_target=3.5e9, band=44)
+    lock = measure.Lock(np.ones(42, bool), 2, 8e-9, 40, 1e-12)
+    held = loop.Context(spur=measure.Spur(-50.0, -50.0, -51.0, -50.0), delta=-1e-12,
+                        lock=lock, codes=np.full(42, 600.0))
+    figures = loop.held_figures(ctx, held)
+    assert all(re.fullmatch(r"\w+", name) for name in figures)
+    assert figures["delta_ps_3p5"] == pytest.approx(-1.0)
+    assert figures["delta_dbc_3p5"] == pytest.approx(20 * np.log10(3.5e9 * 1e-12))
+    assert figures["locked_cycles_3p5"] == 40
+    assert figures["cycles_run_3p5"] == 42

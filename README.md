@@ -41,7 +41,7 @@ The table below gives the figures measured so far at each corner, from the schem
 | Window time-out after A, both modes | 0.45 to 0.59 UI | 0.46 to 0.61 UI | 0.47 to 0.60 UI | 0.3 to 0.8 UI | window, schematic |
 | CPU minutes, loop and blocks benches | 25.4, 31.5 | 25.2, 28.2 | 33.9, 43.7 | | loop, blocks |
 
-The whole transistor loop locks, holds 40 cycles and meets the spur at every corner, and holds a −1 % frequency step with no slip; the detector compares A with 0.48·VDD from ideal resistors, so its threshold follows no threshold voltage. The C bring-up locks the model from reset in 16 µs at every corner, and the model settles ±1 % steps in 0.44 µs and agrees with the transistor runs within 4 %. The window captures late references to +0.35 UI and early ones to about −0.3 UI in the 4.0 GHz mode, short of −0.35 UI, and earlier references can cut the ring's pulse or stall it until the time-out (listed in `signoff/pending`). `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
+In the 4.0 GHz mode the whole transistor loop locks, holds 40 cycles and meets the spur at every corner, and holds a −1 % frequency step with no slip; the detector compares A with 0.48·VDD from ideal resistors, so its threshold follows no threshold voltage. The loop bench now judges the spur in all three modes. At ff the 3.5 GHz mode gives −31.7 dBc, since the ring there runs 7.4 ps fast in every reference cycle, and three spur runs started from the free-running preset do not hold 40 cycles in 50 (3.5 GHz at tt and ff, 4.5 GHz at ss). Both are in datasheet section 6 and listed in `signoff/pending`. The C bring-up locks the model from reset in 16 µs at every corner, and the model settles ±1 % steps in 0.44 µs and agrees with the transistor runs within 4 %. The window captures late references to +0.35 UI and early ones to about −0.3 UI in the 4.0 GHz mode, short of −0.35 UI, and earlier references can cut the ring's pulse or stall it until the time-out (listed in `signoff/pending`). `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
 
 ## Tools
 
@@ -53,7 +53,7 @@ On a fresh machine two commands do all the set-up and work:
 
 ```
 make          # builds the control logic, the C bring-up and its shim, then runs the tests
-make loop     # the tt lock run of the whole transistor loop and its plot
+make loop     # the tt runs of the whole transistor loop in its three modes, and the lock plot
 make blocks   # the blocks bench at tt, with the model and the C bring-up against it
 make logic    # the control logic's cocotb bench around the model
 make test     # the project's tests
