@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        step-up refgap stepcompare tuning tuning-corners crossings blocks rtl build logic model-plot clean
+        injpath step-up refgap stepcompare tuning tuning-corners crossings blocks rtl build logic model-plot clean
 
 all: build test
 
@@ -85,6 +85,11 @@ tuning-corners: setup
 
 window: setup
 	$(PYTHON) benches/window/window.py --corner $(CORNER) --rundir $(BUILD)/window/$(CORNER)
+
+# the injection-path bench in every mode, bands and presets from free runs
+injpath: setup
+	$(PYTHON) benches/injpath/injpath.py --corner $(CORNER) --rundir $(BUILD)/injpath/$(CORNER) \
+	    $(if $(MODES),--modes $(MODES)) $(if $(LADDER),--ladder $(LADDER))
 
 injection: setup
 	$(PYTHON) benches/injection/run.py --corner $(CORNER) --rundir $(BUILD)/injection/$(CORNER)

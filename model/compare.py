@@ -87,6 +87,8 @@ def injection(loop, strength=1.0):
         raise CompareError("fewer than two transfer points from the injection-path bench")
     ui = 1 / loop.f_target
     rows = [(float(x), float(x) - float(e)) for x, e in path.transfer]
+    if not np.all(np.isfinite(rows)) or not np.all(np.isfinite([path.theta, path.delta])):
+        raise CompareError("a figure of the injection-path bench is not finite")
     try:
         return zmodel.Injection(rows, CAPTURE[0], CAPTURE[1], path.timeout, path.theta / ui,
                                 -path.delta / ui, strength)

@@ -39,7 +39,10 @@ LADDERS = {
     "wide":   (-12, -9, -6, -4, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 4, 6, 9, 12),
     "narrow": (-6, -3, -1.5, -0.5, 0.5, 1.5, 3, 6),
 }
-FAR_UI   = (-0.1, 0, 0.2, 0)   # far offsets in UI of the mode
+# The 4.0 GHz mode's late point is the -1 % step run's 0.16 UI late ring,
+# which the comparison model needs; in the other modes -0.1 UI stays inside
+# the capture range at ss in the 4.5 GHz mode.
+FAR_UI   = {"3.5": (-0.1, 0, 0.2, 0), "4.0": (-0.17, 0, 0.2, 0), "4.5": (-0.1, 0, 0.2, 0)}
 CORE_PS  = 15              # ladder cycles whose error lies this near the lock point fit the fixed point
 
 BITS_F = [f"f{k}" for k in range(9, -1, -1)]
@@ -110,10 +113,11 @@ class InjPathError(RuntimeError):
 
 # ── Deck ──────────────────────────────────────────────────────────────────
 
-def schedule(ladder, ui):
+def schedule(ladder, mode):
     """Offsets in ps of every cycle after the first edge: settle, ladder, far,
     missing."""
-    far = [round(x * ui * 1e12, 2) for x in FAR_UI]
+    ui = 1 / (MODES[mode][1] * F_REF)
+    far = [round(x * ui * 1e12, 2) for x in FAR_UI[mode]]
     return [0.0] * SETTLE + list(ladder) + far + [MISSING]
 
 
@@ -140,14 +144,16 @@ def reference_pwl(times, sent):
     return "pwl(" + " ".join(points) + ")"
 
 
-def saved_vectors():
+def saved_vectors(folder):
     """The saved nodes, with the detector's replica output where it has one."""
-    cells = "\n".join(p.read_text() for p in spicerun.leaf_sources())
-    block = cells.split(".subckt txc_bbpd", 1)[-1].split(".ends", 1)[0]
+    cells = (Path(folder) / "cells.spice").read_text()
+    if ".subckt txc_bbpd" not in cells:
+        raise InjPathError(f"no txc_bbpd in {folder}/cells.spice")
+    block = cells.split(".subckt txc_bbpd", 1)[1].split(".ends", 1)[0]
     return SAVED + ([REPLICA] if " rep " in block else [])
 
 
-def deck_text(mode, band, code, times, sent, maxstep=MAXSTEP):
+def deck_text(mode, band, code, times, sent, saved, maxstep=MAXSTEP):
     divsel, _ = MODES[mode]
     bits = []
     for name in BITS_F + BITS_B:
@@ -160,7 +166,7 @@ def deck_text(mode, band, code, times, sent, maxstep=MAXSTEP):
         t_hold=T_HOLD, t_hold_off=T_HOLD + 20e-12,
         ds1="{vdd}" if divsel & 2 else "0", ds0="{vdd}" if divsel & 1 else "0",
         bits="\n".join(bits), fbits=" ".join(BITS_F), bbits=" ".join(BITS_B),
-        saved=" ".join(f"v({v})" for v in saved_vectors()), t_stop=times[-1] + 1.0e-9,
+        saved=" ".join(f"v({v})" for v in saved), t_stop=times[-1] + 1.0e-9,
         maxstep=maxstep)
 
 
@@ -274,11 +280,11 @@ def fixed_point(rows, n_div, t_free, theta):
     return (theta * (1 - b) - c) / a
 
 
-def read_waves(path):
+def read_waves(path, saved):
     """The run's waveforms, each run of equal times cut to its last row."""
     clean = path.with_name("waves_unique.txt")
     clean.write_text(blocks.drop_repeated_times(path.read_text()))
-    return measure.read_waveforms(clean, saved_vectors())
+    return measure.read_waveforms(clean, saved)
 
 
 def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
@@ -288,14 +294,15 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     vdd = vdd or float(spicerun.corner_table()[corner]["vdd"])
     ui = T_REF / n_div
     folder = spicerun.prepare(Path(rundir), corner)
-    offsets = schedule(ladder, ui)
+    offsets = schedule(ladder, mode)
     times, sent = reference_edges(offsets)
     deck = folder / "injpath.sp"
-    deck.write_text(deck_text(mode, band, code, times, sent, maxstep))
+    saved = saved_vectors(folder)
+    deck.write_text(deck_text(mode, band, code, times, sent, saved, maxstep))
     before = os.times()
     spicerun.run(deck, folder, timeout=3600)
     after = os.times()
-    t, cols = read_waves(folder / "waves.txt")
+    t, cols = read_waves(folder / "waves.txt", saved)
     rows, free = analyse(t, cols, vdd, n_div, times, sent)
     for row, offset in zip(rows, offsets):
         row["ladder"] = offset is not MISSING and offset in ladder and row["cycle"] > SETTLE

@@ -6,6 +6,7 @@
            [--gap K] [--start-codes 3.5=600,4.5=420] [--processes 4]"""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -22,6 +23,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spicerun                                   # noqa: E402
+from injpath import injpath                       # noqa: E402
 from model import compare, measure                # noqa: E402
 from model.mismatch import joined                 # noqa: E402
 
@@ -737,6 +739,36 @@ def step_cycles(t, cols, vdd, n_div, t_start, cycles):
     return rows
 
 
+def path_run(ctx):
+    """The injection-path bench at the mode's band and preset: theta, delta,
+    the transfer and the time-out for the model, and the code at which the
+    loop will hold, N * T_free = T_ref + delta."""
+    name = f"path_{tag(ctx.mode)}"
+    with _slots:
+        if _failed.is_set():
+            raise Stopped(f"{name}: not started, another run failed")
+        try:
+            figures, points = injpath.measure_path(
+                ctx.rundir / name, ctx.corner, ctx.mode, ctx.band, ctx.preset,
+                maxstep=float(ctx.maxstep.rstrip("p")) * 1e-12, vdd=ctx.vdd)
+        except (injpath.InjPathError, spicerun.SpiceError, measure.MeasureError) as exc:
+            raise LoopError(f"{name}: {exc}") from None
+    delta = figures["delta_ps"] * 1e-12
+    f_lock = ctx.n_div / (1 / F_REF + delta)
+    code = int(round(ctx.preset + (f_lock - figures["f_free_ghz"] * 1e9) / ctx.gain))
+    ctx["path"] = compare.PathFigures(figures["theta_ps"] * 1e-12, delta, tuple(points),
+                                      figures["timeout_ui"])
+    ctx["lock_code"] = code
+    progress(f"run {name}: {len(injpath.schedule(injpath.LADDERS['narrow'], ctx.mode))} "
+             f"cycles, {figures['cpu_minutes']:.1f} CPU min")
+    mode = tag(ctx.mode)
+    keep = ("delta_ps", "theta_ps", "theta_res_ps", "injected_ps", "a_shift_ps", "rest_ps",
+            "out_less_rep_ps", "timeout_ui", "cpu_minutes")
+    result = {f"path_{name}_{mode}": figures[name] for name in keep if name in figures}
+    result[f"path_code_{mode}"] = code
+    return result
+
+
 def guarded(task, *args):
     """Run a task; a failure ends the other runs at their next pause."""
     try:
@@ -767,7 +799,8 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
 
     def follow(ctx):
         if ctx.mode != LOCK_MODE:
-            return [(("spur", ctx.mode), spur_run, ctx, start_codes.get(ctx.mode, ctx.preset))]
+            return [(("spur", ctx.mode), spur_run, ctx,
+                     start_codes.get(ctx.mode, ctx.lock_code))]
         runs = []
         if lock:
             runs.append((("lock", ctx.mode), lock_run, ctx, plot))
@@ -789,12 +822,19 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
                 except Exception as exc:
                     errors.append(exc)
                     continue
-                if key[0] != "calibration":
-                    results[key] = result
+                if key[0] == "calibration":
+                    # the 4.0 GHz lock and step runs need no prediction, so
+                    # they start beside the injection-path bench
+                    contexts[key[1]] = result
+                    pending[pool.submit(guarded, path_run, result)] = ("path", key[1])
+                    if key[1] == LOCK_MODE:
+                        for name, task, *args in follow(result):
+                            pending[pool.submit(guarded, task, *args)] = name
                     continue
-                contexts[key[1]] = result
-                for name, task, *args in follow(result):
-                    pending[pool.submit(guarded, task, *args)] = name
+                results[key] = result
+                if key[0] == "path" and key[1] != LOCK_MODE:
+                    for name, task, *args in follow(contexts[key[1]]):
+                        pending[pool.submit(guarded, task, *args)] = name
     if errors:
         raise next((exc for exc in errors if not isinstance(exc, Stopped)), errors[0])
 
@@ -802,6 +842,7 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
     merged = {}
     order = [("lock", LOCK_MODE)] + [("spur", mode) for mode in spur_modes]
     order += [("step", LOCK_MODE), ("gap", LOCK_MODE)]
+    order += [("path", mode) for mode in MODES]
     for key in order:
         merged.update(results.get(key, {}))
     figures = {}
@@ -813,6 +854,12 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
         figures["locked_cycles"] = min(held)
         figures["spur_dbc"] = max(spurs)
     figures.update(merged)
+
+    # the bench's delta against the locked run's, each mode
+    for mode in MODES:
+        bench, held = f"path_delta_ps_{tag(mode)}", f"delta_ps_{tag(mode)}"
+        if bench in figures and held in figures:
+            figures[f"path_delta_error_ps_{tag(mode)}"] = figures[bench] - figures[held]
 
     lock_ctx = contexts.get(LOCK_MODE)
     if lock_ctx and "lock_series" in lock_ctx and "step_series" in lock_ctx:
@@ -833,19 +880,24 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
 
 
 def compare_model(ctx, figures):
-    """step_agree_pct and fstep_agree_pct from the model run beside both runs."""
-    # the model counts delta positive for a ring that runs fast between
-    # injections, the periods positive for one that runs slow
-    loop = compare.LoopFigures(ctx.f_target, ctx.n_div, tuple(ctx.free_points),
-                               -figures[f"delta_ps_{tag(ctx.mode)}"] * 1e-12)
+    """step_agree_pct and fstep_agree_pct from the model built from the free
+    runs and the injection-path bench, run beside both runs."""
+    loop = compare.LoopFigures(ctx.f_target, ctx.n_div, tuple(ctx.free_points), ctx.path)
     try:
         result = compare.compare(loop, ctx.lock_series, ctx.step_series, ctx.step_code)
     except compare.CompareError as exc:
-        ctx.notes.append(f"no model comparison: {exc}")
-        return {}
+        raise LoopError(f"model comparison: {exc}") from None
     ctx.notes.append("step_agree_pct and fstep_agree_pct compare the model with the "
-                     "schematic; the model's ring from the free runs, g from the lock and "
-                     "step runs' own windows")
+                     "schematic; the model's ring from the free runs, theta, delta, g and the "
+                     "time-out from the injection-path bench, nothing from the compared runs "
+                     "but their first code and edge error")
+    record = {"f_target": ctx.f_target, "n_div": ctx.n_div, "free_points": ctx.free_points,
+              "theta_s": ctx.path.theta, "delta_s": ctx.path.delta,
+              "transfer": ctx.path.transfer, "timeout_ui": ctx.path.timeout,
+              "step_code": ctx.step_code,
+              "lock": [list(map(float, v)) for v in ctx.lock_series],
+              "step": [[float(x) for x in v] for v in ctx.step_series]}
+    (ctx.rundir / "comparison.json").write_text(json.dumps(record, indent=1))
     return {"step_agree_pct": result["step_agree_pct"],
             "fstep_agree_pct": result["fstep_agree_pct"],
             "model_theta_ps": result["model_theta_ps"]}
