@@ -113,12 +113,14 @@ class InjPathError(RuntimeError):
 
 # ── Deck ──────────────────────────────────────────────────────────────────
 
-def schedule(ladder, mode):
-    """Offsets in ps of every cycle after the first edge: settle, ladder, far,
-    missing."""
+def schedule(ladder, mode, far=True):
+    """Offsets in ps of every cycle after the first edge: settle, ladder, and
+    with far the far points and the missing edge."""
     ui = 1 / (MODES[mode][1] * F_REF)
-    far = [round(x * ui * 1e12, 2) for x in FAR_UI[mode]]
-    return [0.0] * SETTLE + list(ladder) + far + [MISSING]
+    if not far:
+        return [0.0] * SETTLE + list(ladder)
+    return ([0.0] * SETTLE + list(ladder) + [round(x * ui * 1e12, 2) for x in FAR_UI[mode]]
+            + [MISSING])
 
 
 def reference_edges(offsets):
@@ -288,13 +290,15 @@ def read_waves(path, saved):
 
 
 def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
-                 maxstep=MAXSTEP, vdd=None):
-    """One run of the whole core at band and code; its figures in a dict."""
+                 maxstep=MAXSTEP, vdd=None, far=True):
+    """One run of the whole core at band and code: its figures in a dict, and
+    the transfer points.  Without far, the run stops after the ladder, and
+    gives delta and theta but no transfer or time-out."""
     _, n_div = MODES[mode]
     vdd = vdd or float(spicerun.corner_table()[corner]["vdd"])
     ui = T_REF / n_div
     folder = spicerun.prepare(Path(rundir), corner)
-    offsets = schedule(ladder, mode)
+    offsets = schedule(ladder, mode, far)
     times, sent = reference_edges(offsets)
     deck = folder / "injpath.sp"
     saved = saved_vectors(folder)
@@ -342,9 +346,8 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
             left = nxt["error"] - (nxt["period"] - n_div * free["t_free"])
             points.append((row["error"] / ui, left / ui))
     missing = [r for r in rows if not r["sent"]]
-    if len(missing) != 1 or not missing[0]["noedge"]:
+    if far and (len(missing) != 1 or not missing[0]["noedge"]):
         raise InjPathError("the window without a reference edge did not time out")
-    timeout_ui = missing[0]["error"] / ui
 
     with open(folder / "cycles.csv", "w") as handle:
         handle.write("cycle,sent,period_offset_ps,error_ps,early,noedge,d_j_ps,d_rep_ps,"
@@ -358,10 +361,14 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
         "band": band, "code": code, "f_free_ghz": 1e-9 / free["t_free"],
         "delta_ps": delta * 1e12, "theta_ps": theta * 1e12, "theta_res_ps": e_res * 1e12,
         "injected_ps": injected * 1e12, "a_shift_ps": a_shift * 1e12, "rest_ps": rest * 1e12,
-        "timeout_ui": timeout_ui, "drift_ps": free["delta_ck"] * 1e12,
+        "drift_ps": free["delta_ck"] * 1e12,
         "cpu_minutes": ((after.children_user - before.children_user)
                         + (after.children_system - before.children_system)) / 60,
     }
+    if far:
+        figures["timeout_ui"] = missing[0]["error"] / ui
+    else:
+        points = []
     if not np.isnan(near[0]["out_less_rep"]):
         figures["out_less_rep_ps"] = float(np.mean([r["out_less_rep"] for r in near])) * 1e12
     return figures, points

@@ -750,16 +750,18 @@ def path_run(ctx):
         try:
             figures, points = injpath.measure_path(
                 ctx.rundir / name, ctx.corner, ctx.mode, ctx.band, ctx.preset,
-                maxstep=float(ctx.maxstep.rstrip("p")) * 1e-12, vdd=ctx.vdd)
+                maxstep=float(ctx.maxstep.rstrip("p")) * 1e-12, vdd=ctx.vdd,
+                far=ctx.mode == LOCK_MODE)
         except (injpath.InjPathError, spicerun.SpiceError, measure.MeasureError) as exc:
             raise LoopError(f"{name}: {exc}") from None
     delta = figures["delta_ps"] * 1e-12
     f_lock = ctx.n_div / (1 / F_REF + delta)
     code = int(round(ctx.preset + (f_lock - figures["f_free_ghz"] * 1e9) / ctx.gain))
     ctx["path"] = compare.PathFigures(figures["theta_ps"] * 1e-12, delta, tuple(points),
-                                      figures["timeout_ui"])
+                                      figures.get("timeout_ui", 0.5))
     ctx["lock_code"] = code
-    progress(f"run {name}: {len(injpath.schedule(injpath.LADDERS['narrow'], ctx.mode))} "
+    cycles = len(injpath.schedule(injpath.LADDERS["narrow"], ctx.mode, ctx.mode == LOCK_MODE))
+    progress(f"run {name}: {cycles} "
              f"cycles, {figures['cpu_minutes']:.1f} CPU min")
     mode = tag(ctx.mode)
     keep = ("delta_ps", "theta_ps", "theta_res_ps", "injected_ps", "a_shift_ps", "rest_ps",
