@@ -103,30 +103,32 @@ Nwo  w      ad      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 * times slower, as j rises while w is still high, which frees a ring that
 * stopped with w high. The load on tm is gate capacitance, since a designed
 * capacitor would add cscale to the rscale of the bias current and spread
-* the time-out in UI over the corners.
+* the time-out in UI over the corners. It is large against tm's own wire
+* and against the wire on m2 and m3, whose charge tm shares as a rises, so
+* that the wire load moves the time-out little.
 Nma  m1     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ recharge once closed
 Nmb  tm     w      m1     vdd  pmos_rvt l=20n nfin=1   $ as above
 Nmc  tm     ad      m2     vss  nmos_rvt l=20n nfin=1   $ a load, minimum
-Nmd  m2     op     m3     vss  nmos_rvt l=20n nfin=1   $ minimum
-Nme  m3     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ starved, sets the time-out
+Nmd  m2     op     m3     vss  nmos_rvt l=20n nfin=2   $ two fins, so that the switch does not limit the starved current at ss
+Nme  m3     vbn    vss    vss  nmos_rvt l=40n nfin=2 m=3   $ starved, a quarter of the bias diode, sets the time-out against Nmj
 Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
-Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=1   $ starved, two in series
-Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ as above
-Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4   $ gate load, not a designed capacitor, so the time-out follows the ring current and not cscale
+Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=2 m=3   $ starved, two in series, each as Nme
+Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=2 m=3   $ as above
+Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4 m=5   $ gate load of about 2 fF, not a designed capacitor, so the time-out follows the ring current and not cscale
 * Once the time-out starts to fire, late pulls tm down while the window is
 * open, so fire, timely and late switch within a few gates of each other
 * and a reference just before the time-out is not flagged as missing.
-Nmk  tm     late   m7     vss  nmos_rvt l=20n nfin=1   $ regenerative, minimum
-Nml  m7     op     vss    vss  nmos_rvt l=20n nfin=1   $ released as the window closes, so tm recharges
+Nmk  tm     late   m7     vss  nmos_rvt l=20n nfin=2   $ regenerative, two fins against the larger load on tm
+Nml  m7     op     vss    vss  nmos_rvt l=20n nfin=2   $ as Nmk, released as the window closes, so tm recharges
 
 * hold keeps j low until the reference edge
-Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nfb  fire   tm     f1     vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=4   $ in series with Nfb, as wide
+Nfb  fire   tm     f1     vdd  pmos_rvt l=20n nfin=4   $ wide, so that fire follows tm's slow fall closely and drives the wide timely inverter
 Nfc  fire   tm     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nfd  fire   hold   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Nga  timely fire   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nga  timely fire   vdd    vdd  pmos_rvt l=20n nfin=5   $ timely carries 1 fF of route for each unit of wire, which would otherwise set the time-out's wire dependence
+Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=5   $ as above
 
 * The time-out closes the window from late, so that timely is low for two
 * gate delays before j rises and the detector's noedge flop can take it.
@@ -158,6 +160,7 @@ Cwen    wen    vss  {wire*0.15f}
 Cwb     wb     vss  {wire*0.15f}
 Cw1     w1     vss  {wire*0.15f}
 Cw2     w2     vss  {wire*0.15f}
+Ctm     tm     vss  {wire*0.15f}
 Cm1     m1     vss  {wire*0.15f}
 Cm2     m2     vss  {wire*0.15f}
 Cm3     m3     vss  {wire*0.15f}
