@@ -38,6 +38,8 @@ MISSING  = None
 LADDERS = {
     "wide":   (-12, -9, -6, -4, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 4, 6, 9, 12),
     "narrow": (-6, -3, -1.5, -0.5, 0.5, 1.5, 3, 6),
+    # up and back down, for the decision's hysteresis (make injpath LADDER=updown)
+    "updown": (-6, -3, -1.5, -0.5, 0.5, 1.5, 3, 6, 3, 1.5, 0.5, -0.5, -1.5, -3, -6),
 }
 # The 4.0 GHz mode's late point is the -1 % step run's 0.16 UI late ring,
 # which the comparison model needs; in the other modes -0.1 UI stays inside
