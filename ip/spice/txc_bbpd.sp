@@ -119,14 +119,20 @@ Nm8   mr     mo     vdd   vdd  pmos_rvt l=20n nfin=2
 *  Output latch
 * ────────────────────────────────────────────────────────────────────────────
 * mr falls when rep fell first, a ring early against the reference: q high.
-* mo falls when the injected edge came first: q low. Between windows both
-* are high and the keepers hold q.
-Nps1  q      mr     vdd   vdd  pmos_rvt l=20n nfin=2       $ set, overrides the long keeper nmos
-Nps2  qb     mo     vdd   vdd  pmos_rvt l=20n nfin=2       $ reset, as the set device
+* mo falls when the injected edge came first: q low. Each side reaches the
+* latch through its own inverter, so the arbiter's nodes carry the same load
+* whatever q holds; set devices driven straight from mo and mr coupled q's
+* state back into the race and gave the decision about 2 ps of hysteresis.
+Nbo1  mob    mo     vdd   vdd  pmos_rvt l=20n nfin=1
+Nbo2  mob    mo     vss   vss  nmos_rvt l=20n nfin=1
+Nbr1  mrb    mr     vdd   vdd  pmos_rvt l=20n nfin=1
+Nbr2  mrb    mr     vss   vss  nmos_rvt l=20n nfin=1
+Nset  qb     mrb    vss   vss  nmos_rvt l=20n nfin=2       $ set, over the 1-fin keeper pmos
+Nclr  q      mob    vss   vss  nmos_rvt l=20n nfin=2       $ reset, as the set device
 Npk1  q      qb     vdd   vdd  pmos_rvt l=20n nfin=1       $ keeper
-Nk1   q      qb     vss   vss  nmos_rvt l=40n nfin=1       $ keeper, long so that the set device wins
+Nk1   q      qb     vss   vss  nmos_rvt l=20n nfin=1       $ keeper
 Npk2  qb     q      vdd   vdd  pmos_rvt l=20n nfin=1       $ keeper
-Nk2   qb     q      vss   vss  nmos_rvt l=40n nfin=1       $ keeper, as above
+Nk2   qb     q      vss   vss  nmos_rvt l=20n nfin=1       $ keeper
 Nrs   q      rst    vss   vss  nmos_rvt l=20n nfin=2       $ reset to a late decision, over the 1-fin keeper
 
 * ────────────────────────────────────────────────────────────────────────────
@@ -190,6 +196,8 @@ Cmr   mr     vss  {wire*0.15f}
 Cm1   m1     vss  {wire*0.15f}
 Cm2   m2     vss  {wire*0.15f}
 Cqb   qb     vss  {wire*0.15f}
+Cmob  mob    vss  {wire*0.15f}
+Cmrb  mrb    vss  {wire*0.15f}
 Cjb   jb     vss  {wire*0.15f}
 Cfl   fl     vss  {wire*0.15f}
 Cc2   c2     vss  {wire*0.15f}
