@@ -312,3 +312,6 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - At ss in the 4.5 GHz mode the window missed a reference 0.22 UI early and timed out, and every later window with it
      - The open, A's fall to J's fall, takes 53 to 56 ps there, so a reference that early comes before the window has armed its close.
      - The bench's late far point is −0.1 UI. The window's early capture edge stays listed.
+   * - The loop at tt held a limit cycle of ±3 LSB and ±1.5 ps about the lock point, with runs of 9 to 13 equal decisions, so few cycles kept the code within ±2 LSB of its mean (``benches/loop/loop.py --corner tt``)
+     - The decision had about 2 ps of hysteresis: it turned early at a J-to-A error of 3.8 to 4.4 ps and late at 1.6 to 2.1 ps. The output latch's set devices hung straight on the arbiter's nodes, so the state of q coupled back into the race. The bench's ladder, one-sided, read only one of the two thresholds.
+     - The arbiter reaches the latch through an inverter on each side. The bench's up-and-down ladder (``--ladder updown``) then turns at the same out-to-rep difference, within 0.2 ps, going up and coming down.
