@@ -335,7 +335,7 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     missing = [r for r in rows if not r["sent"]]
     if len(missing) != 1 or not missing[0]["noedge"]:
         raise InjPathError("the window without a reference edge did not time out")
-    timeout_ui = -missing[0]["error"] / ui
+    timeout_ui = missing[0]["error"] / ui
 
     with open(folder / "cycles.csv", "w") as handle:
         handle.write("cycle,sent,period_offset_ps,error_ps,early,noedge,d_j_ps,d_rep_ps,"

@@ -58,9 +58,17 @@ Nsb1  sb1    b1     vss   vss  nmos_rvt l=20n nfin=2
 Nsb0  sb0    b0     vss   vss  nmos_rvt l=20n nfin=1
 
 * the other loads of p0: the window's w gate and the route
-Nrwa  vss    rep    vss   vss  nmos_lvt l=20n nfin=3
+Nrwa  vdd    rep    vdd   vss  nmos_lvt l=20n nfin=3   $ drain and source high, as the window device that floats up behind it
 Crep  rep    vss    {wire*1f}
 Cs1   s1     vss    {wire*1f}
+
+* the loads of p1 on s1: stage 2's input, the output buffer's tap and the dummy inverter
+Nt2p  s2     s1     vdd   vdd  pmos_lvt l=20n nfin=4 m=8
+Nt2n  s2     s1     vss   vss  nmos_lvt l=20n nfin=4 m=8
+Ntbp  s3     s1     vdd   vdd  pmos_rvt l=20n nfin=4
+Ntbn  s3     s1     vss   vss  nmos_rvt l=20n nfin=4
+Cs2   s2     vss    {wire*1f}
+Cs3   s3     vss    {wire*0.15f}
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Enable, j delayed by about 0.3 UI
