@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -109,24 +110,60 @@ def prepare(rundir, corner=None):
     return rundir
 
 
+_usage = threading.local()
+
+
+def thread_cpu_seconds():
+    """CPU seconds of every process that run_process reaped in this thread."""
+    return getattr(_usage, "seconds", 0.0)
+
+
+def run_process(command, cwd, timeout=None):
+    """(output, exit code) of one command, its CPU charged to this thread.
+
+    The child is reaped with wait4, so that its own CPU and its waited-for
+    children's are known even while other threads run processes."""
+    proc = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    expired = threading.Event()
+
+    def kill():
+        expired.set()
+        proc.kill()
+
+    timer = threading.Timer(timeout, kill) if timeout else None
+    if timer:
+        timer.start()
+    try:
+        output = proc.stdout.read()
+    finally:
+        if timer:
+            timer.cancel()
+        proc.stdout.close()
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(command, timeout, output)
+    return output, proc.returncode
+
+
 def run(deck, rundir, timeout=3600):
     """Run one deck in rundir; return the log, raise on any failure."""
     rundir = Path(rundir)
     deck = Path(deck).resolve()
     log = rundir / (Path(deck).stem + ".log")
     try:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=timeout)
+        output, code = run_process(["ngspice", "-b", str(deck)], rundir, timeout)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{deck}: ngspice timed out after {timeout} s") from exc
-    log.write_text(proc.stdout)
-    if proc.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exit {proc.returncode}, see {log}")
-    bad = FATAL.search(proc.stdout)
+    log.write_text(output)
+    if code != 0:
+        raise SpiceError(f"{deck}: ngspice exit {code}, see {log}")
+    bad = FATAL.search(output)
     if bad:
         raise SpiceError(f"{deck}: '{bad.group(0).strip()}' in {log}")
-    return proc.stdout
+    return output
 
 
 def set_params(deck, **values):

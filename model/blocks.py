@@ -6,21 +6,33 @@
 The parameter table (params.json in the blocks run folder) is one JSON
 object, written by write_params and read back by read_params:
 
-    format        "txclock-params 1"
+    format        "txclock-params 2"
     corner        corner name
     f_ref_hz      reference frequency
     ring          list of {"band", "code", "f_hz"}, every point measured
     bands         bands measured at codes 0, 512 and 1023
     carry_band    band of the 4.0 GHz mode, with codes on both sides of
                   every major carry (127/128, 255/256, 511/512, 767/768)
-    detector      {"theta_s", "delta_s", "delta_sigma_s", "delta_each_s"}
+    detector      {"theta_s", "delta_s", "delta_sigma_s", "delta_each_s"},
+                  the detector part's seeds
     injection     {"g_table": [[offset_ui, edge_ui], ...], "g_slope",
-                   "capture_lo_ui", "capture_hi_ui", "timeout_ui"}
+                   "capture_lo_ui", "capture_hi_ui", "timeout_ui"}, the
+                  window sweep in the 4.0 GHz mode
+    path          {"3.5", "4.0", "4.5"}, the injection-path run of each
+                  mode: {"band", "code", "f_free_hz", "theta_s", "delta_s",
+                  "timeout_ui", "a_shift_s", "injected_s", "rest_s",
+                  "cpu_minutes", "transfer": [[x_ui, e_ui], ...]} and
+                  where measured "theta_res_s", "drift_s", "out_less_rep_s",
+                  or null for a mode that was not run
     dac_dnl_lsb   {"127", "255", "511", "767"}, signed worst over the seeds,
                   and "worst", the largest magnitude of the four
 
-A part that was not run is written as null; asking read_params for it, like
-a missing key or a value of the wrong type, raises ParamsError.
+delta_s of a path entry is N*T_free - T_ref at its lock point, and each
+transfer point is the error a window started from and the error it left,
+J less A in UI.  A part that was not run is written as null; asking
+read_params for it, like a missing key or a value of the wrong type,
+raises ParamsError.  A table of format 1, written before the path part
+existed, fails with a message that says so.
 """
 
 import json
@@ -31,7 +43,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-FORMAT  = "txclock-params 1"
+FORMAT  = "txclock-params 2"
+PATH_MODES = ("3.5", "4.0", "4.5")
 CARRIES = (127, 255, 511, 767)
 FULL    = 1023
 
@@ -281,6 +294,9 @@ SECTIONS = {
     "injection": {"g_table": list, "g_slope": float, "capture_lo_ui": float,
                   "capture_hi_ui": float, "timeout_ui": float},
 }
+PATH_FIELDS = ("band", "code", "f_free_hz", "theta_s", "delta_s", "timeout_ui", "a_shift_s",
+               "injected_s", "rest_s", "cpu_minutes", "transfer")
+PATH_EXTRAS = ("theta_res_s", "drift_s", "out_less_rep_s")
 
 
 def write_params(path, table):
@@ -288,8 +304,9 @@ def write_params(path, table):
     Path(path).write_text(json.dumps(table, indent=1) + "\n")
 
 
-def read_params(path, required=("ring", "detector", "injection", "dac_dnl_lsb")):
-    """The table at path, checked; every part in required must be present."""
+def read_params(path, required=("ring", "path", "injection", "dac_dnl_lsb")):
+    """The table at path, checked; every part in required must be present,
+    and for path every mode."""
     path = Path(path)
     try:
         table = json.loads(path.read_text())
@@ -310,10 +327,13 @@ def _number(value, where):
 def check_params(table, required=(), where="table"):
     if not isinstance(table, dict):
         raise ParamsError(f"{where}: not an object")
+    if table.get("format") == "txclock-params 1":
+        raise ParamsError(f"{where}: format 1 has no injection-path figures; the blocks "
+                          f"bench's path part writes {FORMAT!r}")
     if table.get("format") != FORMAT:
         raise ParamsError(f"{where}: format is {table.get('format')!r}, not {FORMAT!r}")
     for key in ("corner", "f_ref_hz", "ring", "bands", "carry_band", "detector",
-                "injection", "dac_dnl_lsb"):
+                "injection", "path", "dac_dnl_lsb"):
         if key not in table:
             raise ParamsError(f"{where}: no {key!r}")
     if not isinstance(table["corner"], str):
@@ -322,6 +342,7 @@ def check_params(table, required=(), where="table"):
     for key in required:
         if table[key] is None:
             raise ParamsError(f"{where}: {key!r} was not measured")
+    check_path(table["path"], "path" in required, where)
 
     if table["ring"] is not None:
         if not isinstance(table["ring"], list) or not table["ring"]:
@@ -367,3 +388,81 @@ def check_params(table, required=(), where="table"):
             if key not in dnl:
                 raise ParamsError(f"{where}: dac_dnl_lsb has no {key!r}")
             _number(dnl[key], f"{where}: dac_dnl_lsb.{key}")
+
+
+def check_path(path, every_mode, where="table"):
+    """The path part's entries; every_mode asks for all three modes measured."""
+    if path is None:
+        return
+    if not isinstance(path, dict) or set(path) != set(PATH_MODES):
+        raise ParamsError(f"{where}: path must hold exactly the modes {', '.join(PATH_MODES)}")
+    for mode in PATH_MODES:
+        if path[mode] is not None:
+            check_path_entry(path[mode], f"{where}: path {mode}")
+        elif every_mode:
+            raise ParamsError(f"{where}: path {mode} was not measured")
+
+
+def check_path_entry(entry, name):
+    if not isinstance(entry, dict):
+        raise ParamsError(f"{name} is not an object")
+    for key in PATH_FIELDS:
+        if key not in entry:
+            raise ParamsError(f"{name} has no {key!r}")
+        if key != "transfer":
+            _number(entry[key], f"{name} {key}")
+    for key in set(entry) - set(PATH_FIELDS):
+        if key not in PATH_EXTRAS:
+            raise ParamsError(f"{name} has an unknown field {key!r}")
+        _number(entry[key], f"{name} {key}")
+    if not (0 <= entry["band"] <= 127 and 0 <= entry["code"] <= FULL
+            and entry["f_free_hz"] > 0):
+        raise ParamsError(f"{name}: band, code or frequency out of range")
+    transfer = entry["transfer"]
+    if not isinstance(transfer, list) or len(transfer) < 2:
+        raise ParamsError(f"{name} transfer is not a list of two points or more")
+    for number, point in enumerate(transfer):
+        if not isinstance(point, list) or len(point) != 2:
+            raise ParamsError(f"{name} transfer point {number} is not [x_ui, e_ui]")
+        for value in point:
+            _number(value, f"{name} transfer point {number}")
+
+
+PICO = {"theta_s": "theta_ps", "delta_s": "delta_ps", "a_shift_s": "a_shift_ps",
+        "injected_s": "injected_ps", "rest_s": "rest_ps", "theta_res_s": "theta_res_ps",
+        "drift_s": "drift_ps", "out_less_rep_s": "out_less_rep_ps"}
+
+
+def path_entry(figures, points):
+    """A path entry from the injection-path bench's figures (ps, GHz) and
+    its transfer points (x_ui, e_ui)."""
+    try:
+        entry = {"band": int(figures["band"]), "code": int(figures["code"]),
+                 "f_free_hz": float(figures["f_free_ghz"]) * 1e9,
+                 "timeout_ui": float(figures["timeout_ui"]),
+                 "cpu_minutes": float(figures["cpu_minutes"]),
+                 "transfer": [[float(x), float(e)] for x, e in points]}
+        for key, name in PICO.items():
+            if key in PATH_FIELDS or name in figures:
+                entry[key] = float(figures[name]) * 1e-12
+    except KeyError as exc:
+        raise ParamsError(f"injection-path figures have no {exc.args[0]!r}") from None
+    except (TypeError, ValueError) as exc:
+        raise ParamsError(f"injection-path figures are garbled ({exc})") from None
+    check_path_entry(entry, "injection-path run")
+    return entry
+
+
+def code_for(points, f_target):
+    """The fine code, rounded, at which the line through two timed points
+    (code, frequency) meets f_target."""
+    (c0, f0), (c1, f1) = sorted(points)
+    if c1 == c0 or not all(math.isfinite(v) and v > 0 for v in (f0, f1)):
+        raise BlocksError(f"points {points} do not give a gain")
+    gain = (f1 - f0) / (c1 - c0)
+    if not gain > 0:
+        raise BlocksError(f"the frequency falls from code {c0} to {c1}")
+    code = int(round(c0 + (f_target - f0) / gain))
+    if not 0 <= code <= FULL:
+        raise BlocksError(f"code {code} for {f_target / 1e9:.5g} GHz lies outside the fine range")
+    return code

@@ -10,7 +10,6 @@ plant and logic, so runs share nothing.
 import copy
 
 import numpy as np
-from scipy import optimize
 
 from model import control, measure, zmodel
 
@@ -41,10 +40,10 @@ class Recorder:
         self.accesses.append(("w", index, value, self.chip.time))
 
 
-def chip_for(params, divsel, delta_s=None, f_ref=zmodel.F_REF, start_phase=0.37,
+def chip_for(params, divsel, drift_s=None, f_ref=zmodel.F_REF, start_phase=0.37,
              pclk_hz=100e6):
     n = zmodel.MODES[divsel]
-    injection = params.injection(n * zmodel.F_REF, delta_s)
+    injection = params.injection(n * zmodel.F_REF, drift_s)
     plant = zmodel.Plant(params.ring, injection, zmodel.Reference(f_ref),
                          start_phase=start_phase)
     return control.Chip(plant, pclk_hz=pclk_hz)
@@ -97,37 +96,46 @@ def step_response(chip, step_pct, cycles=STEP_CYCLES):
             "lol": lol}
 
 
-def corner_figures(params, driver, deltas, notes):
-    """settle_us, limit_cycle_lsb and lock_us, worst over modes and deltas."""
+def corner_figures(params, driver, notes):
+    """settle_us, limit_cycle_lsb and lock_us, worst over the modes, each mode
+    at the delta of its own injection-path run.  A mode without path figures
+    fails all three."""
     figures = {"settle_us": 0.0, "limit_cycle_lsb": None, "lock_us": 0.0,
                "model_step_slips": 0, "model_step_missed": 0}
     for divsel in MODES:
-        for delta in deltas:
-            chip = chip_for(params, divsel, delta)
-            run = bringup(chip, divsel, driver)
-            tag = f"mode {zmodel.MODES[divsel]}, delta {delta * 1e12:+.1f} ps"
-            if run["lock_s"] is None:
-                # no lock, so no step to settle either
-                notes.append(f"model {tag}: bring-up ended {run['outcome']}")
-                figures.update(lock_us=1e3, settle_us=1e3)
-                continue
-            figures["lock_us"] = max(figures["lock_us"], run["lock_s"] * 1e6)
-            for step in (+1.0, -1.0):
-                result = step_response(chip, step)
-                settle = result["settle_s"]
-                if settle is None:
-                    figures["settle_us"] = 1e3
-                    notes.append(f"model {tag}: the {step:+.0f} % step never settled "
-                                 f"({result['slips']} slips, {result['missed']} missed)")
-                else:
-                    # the limit cycle is the one held after settling
-                    figures["settle_us"] = max(figures["settle_us"], settle * 1e6)
-                    figures["limit_cycle_lsb"] = max(figures["limit_cycle_lsb"] or 0.0,
-                                                     result["limit_lsb"])
-                figures["model_step_slips"] += result["slips"]
-                figures["model_step_missed"] += result["missed"]
-                if result["lol"]:
-                    notes.append(f"model {tag}: lol set by the {step:+.0f} % step")
+        n = zmodel.MODES[divsel]
+        tag = f"mode {zmodel.mode_key(n)} GHz"
+        try:
+            delta = params.delta_s(n * zmodel.F_REF)
+            chip = chip_for(params, divsel)
+        except zmodel.ModelError as exc:
+            notes.append(f"model {tag}: {exc}, so it fails lock_us and settle_us")
+            figures.update(lock_us=1e3, settle_us=1e3)
+            continue
+        figures[f"model_delta_ps_{zmodel.mode_key(n).replace('.', 'p')}"] = delta * 1e12
+        run = bringup(chip, divsel, driver)
+        if run["lock_s"] is None:
+            # no lock, so no step to settle either
+            notes.append(f"model {tag}: bring-up ended {run['outcome']}")
+            figures.update(lock_us=1e3, settle_us=1e3)
+            continue
+        figures["lock_us"] = max(figures["lock_us"], run["lock_s"] * 1e6)
+        for step in (+1.0, -1.0):
+            result = step_response(chip, step)
+            settle = result["settle_s"]
+            if settle is None:
+                figures["settle_us"] = 1e3
+                notes.append(f"model {tag}: the {step:+.0f} % step never settled "
+                             f"({result['slips']} slips, {result['missed']} missed)")
+            else:
+                # the limit cycle is the one held after settling
+                figures["settle_us"] = max(figures["settle_us"], settle * 1e6)
+                figures["limit_cycle_lsb"] = max(figures["limit_cycle_lsb"] or 0.0,
+                                                 result["limit_lsb"])
+            figures["model_step_slips"] += result["slips"]
+            figures["model_step_missed"] += result["missed"]
+            if result["lol"]:
+                notes.append(f"model {tag}: lol set by the {step:+.0f} % step")
     if figures["limit_cycle_lsb"] is None:
         notes.append("model: no step settled, so no limit cycle was measured")
         figures["limit_cycle_lsb"] = 1e3
@@ -146,8 +154,7 @@ def phase_margin_deg(params, divsel, latency=2):
     """
     import control as ctl
 
-    n = zmodel.MODES[divsel]
-    f_out = n * zmodel.F_REF
+    f_out = zmodel.MODES[divsel] * zmodel.F_REF
     injection = params.injection(f_out)
     slope = (injection.g(injection.theta + 0.01) - injection.g(injection.theta - 0.01)) / 0.02
     gain = 4 / (np.pi * (latency + 1))
@@ -229,13 +236,8 @@ def gear_sweep(params, divsel=1, cycles=1200, last=200):
     start offset and KI."""
     ring = params.ring
     f_target = zmodel.MODES[divsel] * zmodel.F_REF
-    band = min(range(128), key=lambda b: abs(ring.frequency(b, 512) - f_target))
-    # the code at which the free-running ring meets N*f_ref
-    exact = optimize.brentq(lambda c: np.interp(c, [np.floor(c), np.floor(c) + 1],
-                                                [ring.frequency(band, np.floor(c)),
-                                                 ring.frequency(band, np.floor(c) + 1)])
-                            - f_target, 0, 1022.999)
-    lock = int(exact)
+    band = zmodel.nearest_band(ring, f_target)
+    lock = int(zmodel.lock_code(ring, band, f_target))
 
     def drift(code):
         return (1 - f_target / ring.frequency(band, code)) / zmodel.F_REF

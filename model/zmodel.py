@@ -16,6 +16,7 @@ itself.  The filter is the RTL's, bit for bit (Filter below).
 
 import math
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 import numpy as np
 
@@ -97,10 +98,11 @@ class Ring:
 class Injection:
     """Capture range, time-out and e = g(e_f), all in UI of the ring.
 
-    The window sweep gives the shape of the transfer, h(x) = x - edge(x),
-    over the captured offsets.  Its offset is not taken from the sweep: the
-    loop's own correction delta pins it, g(theta) = theta - delta, so that
-    the lock point lies where F_b(c) leaves the ring delta early each cycle.
+    rows (x, edge) give the shape of the transfer, h(x) = x - edge(x), over
+    the captured offsets; the injection-path bench's points (x, e) enter as
+    (x, x - e).  delta, the ring's drift a cycle at the lock point, pins its
+    offset, g(theta) = theta - delta, so that the lock point lies where
+    F_b(c) leaves the ring delta early each cycle.
     strength scales the share of the error that an injection removes (1 in
     the model, 0.5 or 2 in the tests that must see a wrong model fail).
     """
@@ -381,45 +383,107 @@ def track(ring, band, injection, divsel, x0, code0, cycles, ki=128, latency=2):
     return np.array(xs), np.array(codes, dtype=float), np.array(gears)
 
 
+# ── Lock point ────────────────────────────────────────────────────────────
+
+def nearest_band(ring, f_target, bands=range(128)):
+    """The band whose frequency at fine mid lies nearest f_target; the lower
+    band of a tie."""
+    return min(sorted(bands), key=lambda b: abs(ring.mid(b) - f_target))
+
+
+def lock_code(ring, band, f_target):
+    """The code, with its fraction, at which F_b(c) meets f_target, linear
+    between codes."""
+    f = np.array([ring.frequency(band, c) for c in range(1024)])
+    if not f[0] <= f_target <= f[-1]:
+        raise ModelError(f"band {band} runs {f[0] / 1e9:.5g} to {f[-1] / 1e9:.5g} GHz over its "
+                         f"fine codes, short of {f_target / 1e9:.5g} GHz")
+    rising = np.flatnonzero((f[:-1] <= f_target) & (f[1:] > f_target))
+    if not len(rising):
+        return 1023.0
+    k = int(rising[0])
+    return k + float((f_target - f[k]) / (f[k + 1] - f[k]))
+
+
+def lock_point(ring, f_target, bands=range(128)):
+    """(band, code): the band nearest f_target at fine mid and the code of
+    that band whose frequency lies nearest f_target."""
+    band = nearest_band(ring, f_target, bands)
+    exact = lock_code(ring, band, f_target)
+    code = int(exact)
+    return band, code + int(exact - code > 0.5)
+
+
 # ── Parameters ────────────────────────────────────────────────────────────
+
+class InjectionPath(NamedTuple):
+    band: int
+    code: int
+    theta_s: float           # detector threshold, J less A
+    delta_s: float           # N*T_free - T_ref at the lock point
+    timeout_ui: float
+    transfer: tuple          # (x_ui, e_ui), the error a window started from and the one it left
+
+
+def mode_key(n_div):
+    return f"{n_div * F_REF / 1e9:.1f}"
+
 
 @dataclass
 class LoopParams:
     corner: str
     ring: Ring
-    theta_s: float
-    delta_s: float
-    rows: list
+    paths: dict              # N to InjectionPath, the modes measured
     capture_lo: float
     capture_hi: float
-    timeout: float
     dnl_worst: float
     ki: int = 128
     latency: int = 2
 
-    def injection(self, f_out, delta_s=None, strength=1.0):
-        delta = self.delta_s if delta_s is None else delta_s
-        return Injection(self.rows, self.capture_lo, self.capture_hi, self.timeout,
-                         self.theta_s * f_out, delta * f_out, strength)
+    def path(self, f_out):
+        n = int(round(f_out / F_REF))
+        if n not in self.paths:
+            raise ModelError(f"no injection-path figures for the {mode_key(n)} GHz mode")
+        return self.paths[n]
+
+    def delta_s(self, f_out):
+        return self.path(f_out).delta_s
+
+    def injection(self, f_out, drift_s=None, strength=1.0):
+        """The mode's transfer, pinned where the ring drifts drift_s a cycle
+        (T_ref - N*T_free, the model's sign), by default the path's own."""
+        path = self.path(f_out)
+        drift = -path.delta_s if drift_s is None else drift_s
+        rows = [(x, x - e) for x, e in path.transfer]
+        return Injection(rows, self.capture_lo, self.capture_hi, path.timeout_ui,
+                         path.theta_s * f_out, drift * f_out, strength)
 
 
-def load_params(path, delta_s):
-    """The blocks bench's table at path, with delta from the closed loop.
+def load_params(path, every_mode=True):
+    """The blocks bench's table at path.
 
-    A missing or garbled table, or one without the ring, detector, injection
-    and DAC parts, fails with ParamsError.
+    theta, delta, the transfer and the time-out of each mode come from its
+    injection-path run, the capture range from the window sweep.  A missing
+    or garbled table, or one without the ring, path, injection and DAC
+    parts, fails with ParamsError; with every_mode False a mode whose path
+    run is null is left out, and asking for it fails with ModelError.
     """
-    table = blocks.read_params(path)
+    required = ("ring", "injection", "dac_dnl_lsb") + (("path",) if every_mode else ())
+    table = blocks.read_params(path, required)
+    if table["path"] is None:
+        raise blocks.ParamsError(f"{path}: 'path' was not measured")
     injection = table["injection"]
-    if "timeout_ui" not in injection:
-        raise blocks.ParamsError(f"{path}: injection has no 'timeout_ui'")
+    paths = {}
+    for n in MODES.values():
+        entry = table["path"][mode_key(n)]
+        if entry is not None:
+            paths[n] = InjectionPath(int(entry["band"]), int(entry["code"]), entry["theta_s"],
+                                     entry["delta_s"], entry["timeout_ui"],
+                                     tuple(tuple(p) for p in entry["transfer"]))
     return LoopParams(
         corner=table["corner"],
         ring=Ring(table["ring"], table["carry_band"]),
-        theta_s=table["detector"]["theta_s"],
-        delta_s=delta_s,
-        rows=injection["g_table"],
+        paths=paths,
         capture_lo=injection["capture_lo_ui"],
         capture_hi=injection["capture_hi_ui"],
-        timeout=injection["timeout_ui"],
         dnl_worst=table["dac_dnl_lsb"]["worst"])

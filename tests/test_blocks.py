@@ -226,16 +226,74 @@ def test_params_missing_file_fails(tmp_path):
         blocks.read_params(tmp_path / "params.json")
 
 
-@pytest.mark.parametrize("name", ["garbled.json", "missing_key.json", "bad_point.json",
-                                  "bad_g.json", "not_measured.json"])
-def test_params_garbled_fails(name):
-    with pytest.raises(ParamsError):
+@pytest.mark.parametrize("name, message", [
+    ("garbled.json", "not JSON"), ("missing_key.json", "carry_band"),
+    ("bad_point.json", "f_hz"), ("bad_g.json", "g_table row 1"),
+    ("not_measured.json", "'injection' was not measured"),
+    ("path_missing.json", "no 'path'"), ("path_mode_missing.json", "exactly the modes"),
+    ("path_not_measured.json", "path 3.5 was not measured"),
+    ("path_garbled.json", "4.0 transfer point 1"), ("path_no_delta.json", "no 'delta_s'"),
+    ("path_bad_number.json", "4.5 delta_s"), ("old_format.json", "format 1"),
+])
+def test_params_garbled_fails(name, message):
+    with pytest.raises(ParamsError, match=message):
         blocks.read_params(CASES / name)
 
 
 def test_params_part_not_run_reads_when_not_required():
     table = blocks.read_params(CASES / "not_measured.json", required=("ring",))
     assert table["injection"] is None
+    table = blocks.read_params(CASES / "path_not_measured.json", required=("ring",))
+    assert table["path"]["3.5"] is None and table["path"]["4.0"]["band"] == 24
+
+
+def test_params_path_read_back():
+    path = blocks.read_params(CASES / "params.json")["path"]
+    assert path["4.0"]["delta_s"] == -1.2e-12
+    assert path["4.5"]["transfer"][0] == [-0.17, 0.04]
+
+
+def test_params_path_unknown_field_fails(tmp_path):
+    table = json.loads((CASES / "params.json").read_text())
+    table["path"]["4.0"]["delta_ps"] = -1.2
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(ParamsError, match="unknown field 'delta_ps'"):
+        blocks.read_params(path)
+
+
+# ── Injection-path figures ────────────────────────────────────────────────
+
+PATH_FIGURES = {"band": 32, "code": 475, "f_free_ghz": 4.0, "delta_ps": -1.241,
+                "theta_ps": 3.822, "theta_res_ps": 0.5596, "injected_ps": 1.3,
+                "a_shift_ps": -0.8888, "rest_ps": -0.8301, "timeout_ui": 0.583,
+                "drift_ps": -0.8933, "cpu_minutes": 7.07}
+PATH_POINTS = [(0.0803, 0.0115), (-0.1542, 0.034), (0.2136, 0.023)]
+
+
+def test_path_entry_units_and_signs():
+    entry = blocks.path_entry(PATH_FIGURES, PATH_POINTS)
+    assert entry["delta_s"] == pytest.approx(-1.241e-12)
+    assert entry["theta_s"] == pytest.approx(3.822e-12)
+    assert entry["a_shift_s"] == pytest.approx(-0.8888e-12)
+    assert entry["f_free_hz"] == pytest.approx(4.0e9)
+    assert entry["timeout_ui"] == pytest.approx(0.583)
+    assert entry["transfer"] == [[0.0803, 0.0115], [-0.1542, 0.034], [0.2136, 0.023]]
+    assert (entry["band"], entry["code"]) == (32, 475)
+    assert "out_less_rep_s" not in entry
+
+
+def test_path_entry_missing_or_garbled_fails():
+    figures = dict(PATH_FIGURES)
+    del figures["delta_ps"]
+    with pytest.raises(ParamsError, match="delta_ps"):
+        blocks.path_entry(figures, PATH_POINTS)
+    with pytest.raises(ParamsError, match="not a finite number"):
+        blocks.path_entry({**PATH_FIGURES, "theta_ps": float("nan")}, PATH_POINTS)
+    with pytest.raises(ParamsError, match="two points"):
+        blocks.path_entry(PATH_FIGURES, PATH_POINTS[:1])
+    with pytest.raises(ParamsError):
+        blocks.path_entry(PATH_FIGURES, [(0.1,), (0.2, 0.3)])
 
 
 # ── Other benches' output ─────────────────────────────────────────────────
@@ -273,3 +331,25 @@ def test_repeated_times_keep_the_last_row():
 def test_distinct_times_unchanged():
     text = "time v(a)\n1e-9 0.1\n2e-9 0.2\n"
     assert blocks.drop_repeated_times(text) == text
+
+
+# ── Code from a free run ──────────────────────────────────────────────────
+
+@pytest.mark.parametrize("points", [[(481, 3.4872e9), (545, 3.5200e9)],
+                                    [(545, 3.5200e9), (481, 3.4872e9)]])
+def test_code_for_known_answer_in_either_order(points):
+    # 0.0328 GHz over 64 codes; 3.5 GHz lies 25 codes above 481
+    assert blocks.code_for(points, 3.5e9) == 506
+    assert blocks.code_for(points, 3.4872e9) == 481
+    assert blocks.code_for(points, 3.4800e9) == 467
+
+
+@pytest.mark.parametrize("points, target", [
+    ([(481, 3.52e9), (545, 3.48e9)], 3.5e9),
+    ([(481, 3.5e9), (481, 3.6e9)], 3.5e9),
+    ([(481, float("nan")), (545, 3.6e9)], 3.5e9),
+    ([(481, 3.4872e9), (545, 3.5200e9)], 4.5e9),
+])
+def test_code_for_bad_points_fail(points, target):
+    with pytest.raises(BlocksError):
+        blocks.code_for(points, target)

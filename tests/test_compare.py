@@ -19,10 +19,7 @@ CASES = ROOT / "tests" / "cases" / "compare"
 FIGURES = json.loads((CASES / "figures.json").read_text())
 
 
-def loop_of(corner):
-    f = FIGURES[corner]
-    return compare.LoopFigures(4e9, 16, tuple(map(tuple, f["free_points"])),
-                               f["delta_closed_ps"] * 1e-12)
+UI = 0.25e-9
 
 
 def runs_of(corner):
@@ -32,14 +29,40 @@ def runs_of(corner):
             FIGURES[corner]["step_code_moved"])
 
 
+def path_of(corner, held=40):
+    """Path figures from the recorded runs themselves.
+
+    The recorded runs predate the injection-path bench, so no path run
+    exists for them. theta is the mean error of the held cycles, delta the
+    closed loop's (its sign turned to N*T_free - T_ref), and the transfer
+    passes through the lock run's first window, the lock point and a line
+    through the step run's late windows; the time-out is 0.5 UI."""
+    f = FIGURES[corner]
+    free = compare.LoopFigures(4e9, 16, tuple(map(tuple, f["free_points"])), None)
+    (x_lock, c_lock), (x_step, c_step), _ = runs_of(corner)
+    left_lock = x_lock[1:] - np.array([compare.drift(free, c) for c in c_lock[:-1]])
+    left_step = x_step[1:] - np.array([compare.drift(free, c) for c in c_step[:-1]])
+    theta = float(np.mean(x_lock[-held:]))
+    delta = -f["delta_closed_ps"] * 1e-12
+    slope, offset = np.polyfit(x_step[1:-1], left_step[1:], 1)
+    ends = [x_step[1:-1].min(), x_step[1:-1].max()]
+    points = [(x, slope * x + offset) for x in ends] + [(theta, theta + delta),
+                                                       (x_lock[0], left_lock[0])]
+    return compare.PathFigures(theta, delta, tuple((x / UI, e / UI) for x, e in points), 0.5)
+
+
+def loop_of(corner):
+    f = FIGURES[corner]
+    return compare.LoopFigures(4e9, 16, tuple(map(tuple, f["free_points"])), path_of(corner))
+
+
 # ── Known answers ─────────────────────────────────────────────────────────
 
 def synthetic(corner="tt", **wrong):
     """Transistor runs made by the model itself, then compared."""
     loop = loop_of(corner)
     lock, step, code_step = runs_of(corner)
-    points, theta = compare.transfer_points(loop, lock, step)
-    inject = compare.injection(loop, points, theta)
+    inject = compare.injection(loop)
     made_lock = compare.run_model(loop, inject, lock[0][0], int(lock[1][0]), 40)
     made_step = compare.run_model(loop, inject, step[0][0], int(step[1][0]), len(step[0]))
     return compare.compare(loop, made_lock, made_step, code_step, **wrong)
@@ -137,7 +160,19 @@ def test_bad_runs_fail():
         compare.agreement_pct(good, good, 0.0, 1.0)
 
 
-def test_offsets_out_of_order_fail():
+def test_path_without_transfer_fails():
+    loop = loop_of("tt")
     lock, step, code_step = runs_of("tt")
-    with pytest.raises(CompareError):
-        compare.compare(loop_of("tt"), step, lock, code_step)
+    short = loop._replace(path=loop.path._replace(transfer=loop.path.transfer[:1]))
+    with pytest.raises(CompareError, match="fewer than two"):
+        compare.compare(short, lock, step, code_step)
+    late = loop._replace(path=loop.path._replace(timeout=1.2))
+    with pytest.raises(CompareError, match="time-out"):
+        compare.compare(late, lock, step, code_step)
+
+
+def test_path_delta_enters_with_the_drift_sign():
+    loop = loop_of("tt")
+    inject = compare.injection(loop)
+    theta = loop.path.theta / UI
+    assert inject.g(theta) == pytest.approx(theta + loop.path.delta / UI)

@@ -32,49 +32,104 @@ def ring_frequency(band, code):
 CARRY_CODES = (0, 127, 128, 255, 256, 511, 512, 767, 768, 1023)
 
 
+def path_entry(band, delta_s, theta_s=-2e-12, timeout_ui=0.5):
+    """A mode whose injection leaves 0.01 UI whatever error it started from."""
+    transfer = [[x, 0.01] for x in np.round(np.arange(-0.2, 0.31, 0.05), 3)]
+    return {"band": band, "code": 512, "f_free_hz": 4e9, "theta_s": theta_s,
+            "delta_s": delta_s, "timeout_ui": timeout_ui, "a_shift_s": 0.0,
+            "injected_s": 0.0, "rest_s": 0.0, "cpu_minutes": 1.0, "transfer": transfer}
+
+
 def synthetic_table(carry_step=0.0):
-    """carry_step in Hz is added to every code of the carry band from 512 up."""
+    """carry_step in Hz is added to every code of the carry band from 512 up.
+
+    The modes' deltas differ, so that a mode given another's figures shows."""
     points = [{"band": b, "code": c, "f_hz": ring_frequency(b, c)}
               for b in range(0, 128, 4) if b != 20 for c in (0, 512, 1023)]
     carry = [{"band": 20, "code": c,
               "f_hz": ring_frequency(20, c) + (carry_step if c >= 512 else 0.0)}
              for c in CARRY_CODES]
-    transfer = [[x, x + 0.05] for x in np.round(np.arange(-0.2, 0.31, 0.05), 3)]
+    g_table = [[x, x + 0.05] for x in np.round(np.arange(-0.2, 0.31, 0.05), 3)]
     return {"format": blocks.FORMAT, "corner": "tt", "f_ref_hz": F_REF,
             "ring": points + carry, "bands": list(range(0, 128, 4)), "carry_band": 20,
             "detector": {"theta_s": -2e-12, "delta_s": 0.0, "delta_sigma_s": 1e-13,
                          "delta_each_s": [0.0, 0.0]},
-            "injection": {"g_table": transfer, "g_slope": 1.0, "capture_lo_ui": -0.2,
+            "injection": {"g_table": g_table, "g_slope": 1.0, "capture_lo_ui": -0.2,
                           "capture_hi_ui": 0.3, "timeout_ui": 0.5},
+            "path": {"3.5": path_entry(28, 2e-12, timeout_ui=0.45),
+                     "4.0": path_entry(20, -1e-12),
+                     "4.5": path_entry(12, 3e-12, timeout_ui=0.6)},
             "dac_dnl_lsb": {"127": 0.1, "255": -0.2, "511": 0.3, "767": 0.1, "worst": 0.3}}
+
+
+def table_file(tmp_path, table):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(table))
+    return path
 
 
 @pytest.fixture
 def params(tmp_path):
-    path = tmp_path / "params.json"
-    path.write_text(json.dumps(synthetic_table()))
-    return zmodel.load_params(path, delta_s=1e-12)
+    return zmodel.load_params(table_file(tmp_path, synthetic_table()))
 
 
 # ── Parameters ────────────────────────────────────────────────────────────
 
 def test_params_missing_or_garbled_fail(tmp_path):
     with pytest.raises(ParamsError):
-        zmodel.load_params(tmp_path / "none.json", 0.0)
+        zmodel.load_params(tmp_path / "none.json")
     path = tmp_path / "garbled.json"
-    path.write_text('{"format": "txclock-params 1", "ring": [')
+    path.write_text('{"format": "txclock-params 2", "ring": [')
     with pytest.raises(ParamsError):
-        zmodel.load_params(path, 0.0)
+        zmodel.load_params(path)
     table = synthetic_table()
-    del table["injection"]["timeout_ui"]
-    path.write_text(json.dumps(table))
-    with pytest.raises(ParamsError):
-        zmodel.load_params(path, 0.0)
+    table["dac_dnl_lsb"] = None
+    with pytest.raises(ParamsError, match="dac_dnl_lsb"):
+        zmodel.load_params(table_file(tmp_path, table))
+
+
+def test_params_old_format_fails(tmp_path):
     table = synthetic_table()
-    table["detector"] = None
-    path.write_text(json.dumps(table))
-    with pytest.raises(ParamsError):
-        zmodel.load_params(path, 0.0)
+    table["format"] = "txclock-params 1"
+    del table["path"]
+    with pytest.raises(ParamsError, match="format 1"):
+        zmodel.load_params(table_file(tmp_path, table))
+
+
+@pytest.mark.parametrize("fault, message", [
+    (lambda t: t.pop("path"), "no 'path'"),
+    (lambda t: t.update(path=None), "'path' was not measured"),
+    (lambda t: t["path"].pop("4.5"), "exactly the modes"),
+    (lambda t: t["path"].update({"4.0": None}), "path 4.0 was not measured"),
+    (lambda t: t["path"]["3.5"].pop("theta_s"), "no 'theta_s'"),
+    (lambda t: t["path"]["3.5"].update(delta_s="-1e-12"), "not a finite number"),
+    (lambda t: t["path"]["4.5"].update(transfer=[[0.0, 0.01]]), "two points"),
+    (lambda t: t["path"]["4.5"]["transfer"].append([0.1]), "not \\[x_ui, e_ui\\]"),
+])
+def test_params_missing_or_garbled_path_fails(tmp_path, fault, message):
+    table = synthetic_table()
+    fault(table)
+    with pytest.raises(ParamsError, match=message):
+        zmodel.load_params(table_file(tmp_path, table))
+
+
+def test_params_each_mode_takes_its_own_path(params):
+    assert params.delta_s(3.5e9) == pytest.approx(2e-12)
+    assert params.delta_s(4.0e9) == pytest.approx(-1e-12)
+    assert params.delta_s(4.5e9) == pytest.approx(3e-12)
+    assert params.injection(3.5e9).timeout == pytest.approx(0.45)
+    assert params.injection(4.5e9).timeout == pytest.approx(0.6)
+    # the capture range stays the window sweep's
+    assert (params.injection(3.5e9).lo, params.injection(3.5e9).hi) == (-0.2, 0.3)
+
+
+def test_params_mode_not_measured(tmp_path):
+    table = synthetic_table()
+    table["path"]["4.5"] = None
+    params = zmodel.load_params(table_file(tmp_path, table), every_mode=False)
+    assert sorted(params.paths) == [14, 16]
+    with pytest.raises(zmodel.ModelError, match="4.5 GHz"):
+        params.injection(4.5e9)
 
 
 # ── Ring ──────────────────────────────────────────────────────────────────
@@ -92,10 +147,8 @@ def test_ring_interpolates_period_between_bands(params):
 
 
 def test_ring_carries_measured_step(tmp_path):
-    path = tmp_path / "params.json"
     extra = 14e6
-    path.write_text(json.dumps(synthetic_table(carry_step=extra)))
-    ring = zmodel.load_params(path, 0.0).ring
+    ring = zmodel.load_params(table_file(tmp_path, synthetic_table(carry_step=extra))).ring
     step = ring.frequency(20, 512) - ring.frequency(20, 511)
     assert step == pytest.approx(ring_frequency(20, 512) + extra - ring_frequency(20, 511),
                                  rel=1e-9)
@@ -115,13 +168,30 @@ def test_ring_gap_placed(params):
 # ── Injection ─────────────────────────────────────────────────────────────
 
 def test_injection_pinned_by_delta(params):
+    # the path's delta is N*T_free - T_ref; the ring drifts by its negative
     inject = params.injection(4e9)
     ui = 0.25e-9
+    assert inject.theta == pytest.approx(-2e-12 / ui)
     assert inject.g(inject.theta) == pytest.approx(inject.theta - 1e-12 / ui)
-    # the synthetic shape is flat, so every captured offset lands there
+    assert params.injection(4.5e9).g(-2e-12 * 4.5e9) == pytest.approx((-2e-12 + 3e-12) * 4.5e9)
+    # the transfer is flat, so every captured offset lands there
     assert inject.g(0.2) == pytest.approx(inject.g(-0.1))
     assert inject.captures(-0.2) and inject.captures(0.3)
     assert not inject.captures(-0.21) and not inject.captures(0.31)
+
+
+def test_injection_drift_given(params):
+    inject = params.injection(4e9, drift_s=2e-12)
+    assert inject.g(inject.theta) == pytest.approx(inject.theta - 2e-12 / 0.25e-9)
+
+
+def test_injection_shape_from_the_transfer(tmp_path):
+    table = synthetic_table()
+    # the error left rises by 0.1 UI for every UI the window started from
+    table["path"]["4.0"]["transfer"] = [[x, 0.1 * x] for x in (-0.2, 0.0, 0.2)]
+    inject = zmodel.load_params(table_file(tmp_path, table)).injection(4e9)
+    assert inject.g(0.2) - inject.g(-0.2) == pytest.approx(0.04)
+    assert inject.g(0.1) - inject.g(0.0) == pytest.approx(0.01)
 
 
 def test_injection_strength_scales_the_correction(params):
@@ -270,8 +340,78 @@ def test_runs_without_lock_measure_nothing(params):
         return "norm_fail", {}
 
     notes = []
-    figures = runs.corner_figures(params, no_lock, (0.0,), notes)
+    figures = runs.corner_figures(params, no_lock, notes)
     assert figures["lock_us"] >= 1e3
     assert figures["settle_us"] >= 1e3
     assert figures["limit_cycle_lsb"] >= 1e3
     assert any("norm_fail" in note for note in notes)
+    # the deltas the model ran at are printed, each mode's own
+    assert figures["model_delta_ps_3p5"] == pytest.approx(2.0)
+    assert figures["model_delta_ps_4p0"] == pytest.approx(-1.0)
+    assert figures["model_delta_ps_4p5"] == pytest.approx(3.0)
+
+
+def test_runs_mode_without_path_fails(tmp_path):
+    from model import runs
+
+    table = synthetic_table()
+    table["path"]["3.5"] = None
+    params = zmodel.load_params(table_file(tmp_path, table), every_mode=False)
+    def no_lock(bus, divsel):
+        bus.read(control.STATUS)
+        return "norm_fail", {}
+
+    notes = []
+    figures = runs.corner_figures(params, no_lock, notes)
+    assert figures["lock_us"] >= 1e3 and figures["settle_us"] >= 1e3
+    assert "model_delta_ps_3p5" not in figures
+    assert any("3.5 GHz" in note for note in notes)
+
+
+# ── Lock point ────────────────────────────────────────────────────────────
+
+def carry_ring(tmp_path, extra=14e6):
+    return zmodel.load_params(table_file(tmp_path, synthetic_table(carry_step=extra))).ring
+
+
+def test_lock_point_known_answer(tmp_path):
+    ring = carry_ring(tmp_path, extra=0.0)
+    timed = range(0, 128, 4)
+    assert ring.mid(20) == pytest.approx(4e9)
+    target = ring_frequency(20, 600)
+    assert zmodel.lock_point(ring, target, timed) == (20, 600)
+    assert zmodel.lock_code(ring, 20, target) == pytest.approx(600.0)
+    lower = ring_frequency(20, 300) + 0.3 * (ring_frequency(20, 301) - ring_frequency(20, 300))
+    assert zmodel.lock_code(ring, 20, lower) == pytest.approx(300.3)
+    assert zmodel.lock_point(ring, lower, timed) == (20, 300)
+    # among every band, band 19 lies nearer at mid
+    assert zmodel.lock_point(ring, target)[0] == 19
+
+
+@pytest.mark.parametrize("share, code", [(0.3, 511), (0.7, 512)])
+def test_lock_point_either_side_of_a_carry(tmp_path, share, code):
+    """The carry step of 14 MHz is about 30 codes of frequency wide, so a target
+    inside it falls on the nearer side of the carry."""
+    ring = carry_ring(tmp_path)
+    low, high = ring.frequency(20, 511), ring.frequency(20, 512)
+    assert high - low > 20 * ring.lsb_hz(20)
+    target = low + share * (high - low)
+    assert zmodel.lock_point(ring, target, range(0, 128, 4)) == (20, code)
+    assert zmodel.lock_code(ring, 20, target) == pytest.approx(511 + share)
+
+
+@pytest.mark.parametrize("bands", [[16, 20, 24], [24, 20, 16]])
+def test_lock_point_nearest_band_in_either_order(tmp_path, bands):
+    ring = carry_ring(tmp_path)
+    # between bands 20 (4.0 GHz) and 24 (3.75 GHz), nearer 24
+    assert zmodel.nearest_band(ring, 3.8e9, bands) == 24
+    assert zmodel.nearest_band(ring, 3.95e9, bands) == 20
+    assert zmodel.lock_point(ring, 3.8e9, bands)[0] == 24
+
+
+def test_lock_point_outside_the_fine_range_fails(tmp_path):
+    ring = carry_ring(tmp_path)
+    with pytest.raises(zmodel.ModelError, match="band 20"):
+        zmodel.lock_code(ring, 20, 1.07 * ring_frequency(20, 512))
+    with pytest.raises(zmodel.ModelError):
+        zmodel.lock_point(ring, 4e9, [60])

@@ -1,13 +1,15 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  blocks.py              block figures at one corner, and the model table
 # ════════════════════════════════════════════════════════════════════════════
-"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta,inject,model,div,window]
+"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta,inject,path,model,div,window]
 
 The parts inject, div and window call benches/window/window.py (a short
 sweep in the 4.0 GHz mode for inject) and benches/div/div.py in folders of
-the run folder; div and window are not run by default.  The model part runs
-the z-domain model and the C bring-up on the table that the other parts
-wrote, so it needs ring, dnl, delta and inject (or window).
+the run folder; div and window are not run by default.  The path part runs
+benches/injpath/injpath.py in each mode at the band and code that the ring
+part's table gives.  The model part runs the z-domain model and the C
+bring-up on the table that the other parts wrote, so it needs ring, dnl,
+path and inject (or window).
 
 Mismatch is a 10 mV threshold sigma per transistor (delvtrand), drawn per
 instance from seeds 1 to 16, 10 mV/sqrt(m) for an instance with m.
@@ -17,11 +19,11 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 import itertools
 import queue
 import threading
+import time
 from concurrent.futures import Future
 from pathlib import Path
 
@@ -30,19 +32,21 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "injpath"))
 
+import injpath                                    # noqa: E402
 import spicerun                                   # noqa: E402
 from model import blocks, measure, mismatch, runs, shim, zmodel   # noqa: E402
 
 # ── Settings ──────────────────────────────────────────────────────────────
 
-PARTS         = ("ring", "duty", "dnl", "delta", "inject", "model", "div", "window")
+PARTS         = ("ring", "duty", "dnl", "delta", "inject", "path", "model", "div", "window")
 # the divider and full window benches take over half the bench's CPU, so the
 # signoff run leaves them to their own make targets
-DEFAULT_PARTS = ("ring", "duty", "dnl", "delta", "inject", "model")
-# the spur row bounds delta to 3.9 ps at 4.5 GHz; the closed loop that sets
-# it is the loop bench's, so the model runs here span that bound
-MODEL_DELTAS  = (-3.9e-12, 0.0, 3.9e-12)
+DEFAULT_PARTS = ("ring", "duty", "dnl", "delta", "inject", "path", "model")
+PATH_LADDER   = injpath.LADDERS["narrow"]
+PATH_SPAN     = 64                # codes between the path part's two free-run points
+PATH_PERIODS  = 8
 F_REF         = 250e6
 F_MODE        = 4.0e9
 F_LOW         = 3.5e9
@@ -227,6 +231,8 @@ class Runner:
         self.lock = threading.Lock()
         self.runs = 0
         self.step = MAXSTEP
+        self.cpu = {}
+        self.spans = {}
 
     def folder(self, name):
         return spicerun.prepare(self.rundir / name, self.corner)
@@ -260,8 +266,20 @@ class Runner:
                 with self.lock:
                     self.runs += 1
 
-    def submit(self, rank, function, *args):
-        return self.pool.submit(rank, function, *args)
+    def submit(self, rank, part, function, *args):
+        return self.pool.submit(rank, self.charged, part, function, args)
+
+    def charged(self, part, function, args):
+        """One job, its processes' CPU and its time span added to part's."""
+        before, start = spicerun.thread_cpu_seconds(), time.monotonic()
+        try:
+            return function(*args)
+        finally:
+            spent, stop = spicerun.thread_cpu_seconds() - before, time.monotonic()
+            with self.lock:
+                self.cpu[part] = self.cpu.get(part, 0.0) + spent
+                first, last = self.spans.get(part, (start, stop))
+                self.spans[part] = (min(first, start), max(last, stop))
 
 
 def vdd_of(corner):
@@ -497,41 +515,54 @@ DETECTOR = """blocks: detector threshold and injection stage delays, one seed
 .include cells.spice
 .include mismatch.spice
 .options method=trap {shunt}
-.param cnode = 20f
-.param tda = 0.6n
-.param tdj = 0.6n
+.param tda = {t_edge:.4g}
+.param tdj = {t_edge:.4g}
 
-* supplies and the ring's own bias, each node loaded as a ring node at 4 GHz
+* supplies, and the ring's bias with the fine DAC at mid code
 vdd   vdd  0  {{vdd}}
 xbias vdd vbn vbp vdd 0 txc_bias
+xdac  hi lo lo lo lo lo lo lo lo lo vbp vdd 0 txc_finedac
+cvbn  vbn  0  {{wire*1f}}
+cvbp  vbp  0  {{wire*1f}}
 vhi   hi   0  {{vdd}}
 vlo   lo   0  0
 
-* A from a ring stage, j from a kit buffer
+* A from a ring stage, loaded as p4 is and by the free stage copy besides
 vas   as   0 pulse({{vdd}} 0 {{tda}} 15p 15p 2n 4n)
 xba   as   vdd 0 ad BUFx2_ASAP7_75t_R
 xsa   ad   a  vbn vbp vdd 0 txc_stage
-ca    a    0  {{cscale*cnode+wire*1f}}
+xka   a    {band} vdd 0 txc_capbank
+* the window's tap
+Nwtp  wt   a  vdd vdd pmos_rvt l=20n nfin=2
+Nwtn  wt   a  0   0   nmos_rvt l=20n nfin=2
+cwt   wt   0  {{wire*0.15f}}
+ca    a    0  {{wire*1f}}
+
+* J from a kit buffer
 vjs   js   0 pulse(0 {{vdd}} {{tdj}} 15p 15p 2n 4n)
 xbj   js   vdd 0 j BUFx2_ASAP7_75t_R
 cj    j    0  {{wire*1f}}
 
-* detector, and one injection stage copy for each input path
-vrst  rsts 0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.32n 0)
+* detector, reset to a late decision before the edges
+vrst  rsts 0 pwl(0 {{vdd}} {t_reset:.4g} {{vdd}} {t_released:.4g} 0)
 rrst  rsts rst 1k
 {pd}
 cq    q       0  {{wire*1f}}
 cne   noedge  0  {{wire*1f}}
 xlq   q      vdd 0 lq  BUFx2_ASAP7_75t_R
 xln   noedge vdd 0 lne BUFx2_ASAP7_75t_R
-{ia}
-xla   outa nla vbn vbp vdd 0 txc_stage
-cla   outa 0  {{cscale*cnode+wire*1f}}
-{ij}
-xlj   outj nlj vbn vbp vdd 0 txc_stage
-clj   outj 0  {{cscale*cnode+wire*1f}}
 
-.tran 0.5p 1.2n 0 1p
+* injection stage from j with w high, its out into the detector
+{ij}
+{loads_j}
+
+* the same stage free, w low and j high, with the detector's out gates as dummies
+{ia}
+{loads_a}
+Ndap  vdd  outa vdd vdd pmos_lvt l=20n nfin=2 m=2
+Ndan  0    outa 0   0   nmos_rvt l=20n nfin=2
+
+.tran 0.5p {t_stop:.4g} 0 1p
 
 .control
 * A passes one stage more than j, about 22 ps at tt, so the bracket of +-20 ps
@@ -539,7 +570,7 @@ clj   outj 0  {{cscale*cnode+wire*1f}}
 run
 meas tran ta0 when v(a)={half} rise=1
 meas tran tj0 when v(j)={half} rise=1
-let centre = 0.6n - (ta0 - tj0)
+let centre = {t_edge:.4g} - (ta0 - tj0)
 
 * bisection on the A drive delay, 8 halvings to 0.16 ps
 let lo_td = centre - 20p
@@ -550,7 +581,7 @@ foreach end $lo_td $hi_td
   alterparam tda = $end
   reset
   run
-  meas tran qend find v(q) at=1.15n
+  meas tran qend find v(q) at={t_read:.4g}
   echo end_q = $&qend
 end
 set skew_early = 0
@@ -563,7 +594,7 @@ repeat 8
   run
   meas tran tam when v(a)={half} rise=1
   meas tran tjm when v(j)={half} rise=1
-  meas tran qend find v(q) at=1.15n
+  meas tran qend find v(q) at={t_read:.4g}
   let skew = tjm - tam
   if qend > {half}
     set skew_early = "$&skew"
@@ -590,19 +621,60 @@ print da_ps dj_ps theta_ps
 .end
 """
 
+# the detector is reset until T_RESET, the edges come at T_EDGE and q is read
+# at T_READ, once the enable has closed the arbiter
+T_RESET = 0.1e-9
+T_EDGE  = 0.35e-9
+T_READ  = 0.6e-9
+T_STOP  = 0.65e-9
 
-def delta_seed(runner, seed):
+
+def p0_loads(node, tag, band):
+    """The loads of p0 on node: its bank, stage 1 with its bank and the loads
+    of p1, the window's w gate and the route."""
+    bits = " ".join(band_bits(band))
+    return "\n".join([
+        f"xk{tag}0  {node} {bits} vdd 0 txc_capbank",
+        f"xs{tag}1  {node} {tag}1 vbn vbp vdd 0 txc_stage",
+        f"xk{tag}1  {tag}1 {bits} vdd 0 txc_capbank",
+        f"xs{tag}2  {tag}1 {tag}2 vbn vbp vdd 0 txc_stage",
+        f"N{tag}tp  {tag}3 {tag}1 vdd vdd pmos_rvt l=20n nfin=4",
+        f"N{tag}tn  {tag}3 {tag}1 0   0   nmos_rvt l=20n nfin=4",
+        f"N{tag}w   vdd {node} vdd 0 nmos_lvt l=20n nfin=3",
+        f"c{tag}0   {node} 0 {{wire*1f}}",
+        f"c{tag}1   {tag}1 0 {{wire*1f}}",
+        f"c{tag}2   {tag}2 0 {{wire*1f}}",
+        f"c{tag}3   {tag}3 0 {{wire*0.15f}}"])
+
+
+def band_bits(band):
+    """b6 to b0 of band as the deck's hi and lo nodes."""
+    if not 0 <= band <= 127:
+        raise BenchError(f"band {band} is not a band code")
+    return ["hi" if (band >> k) & 1 else "lo" for k in range(6, -1, -1)]
+
+
+def delta_deck(pd, ia, ij, band, vdd):
+    return DETECTOR.format(
+        shunt=SHUNT, pd=pd, ia=ia, ij=ij, band=" ".join(band_bits(band)),
+        loads_j=p0_loads("outj", "j", band), loads_a=p0_loads("outa", "a", band),
+        half=f"{0.5 * vdd:.4g}", t_edge=T_EDGE, t_reset=T_RESET,
+        t_released=T_RESET + 20e-12, t_read=T_READ, t_stop=T_STOP)
+
+
+def delta_seed(runner, seed, band):
+    """theta, d_J and d_A of one seed with the banks at band."""
     folder = runner.folder(f"delta_s{seed:02d}")
     vdd = vdd_of(runner.corner)
-    lines = ["xpd a j hi rst q noedge vdd 0 txc_bbpd",
+    bits = " ".join(band_bits(band))
+    lines = [f"xpd a outj j hi rst {bits} q noedge vbn vbp vdd 0 txc_bbpd",
              "xia a lo hi outa vbn vbp vdd 0 txc_injstage"]
     copies, library = mismatch.uniquify(library_text(folder), lines)
-    # both paths are the same injection stage, so they share one draw
+    # both copies stand for the ring's one injection stage, so they share its draw
     shared = copies[1].split()[-1]
     ij = f"xij a hi j outj vbn vbp vdd 0 {shared}"
     (folder / "mismatch.spice").write_text(mismatch.apply(library, seed, subckts=PD_BLOCKS))
-    deck = DETECTOR.format(shunt=SHUNT, pd=copies[0], ia=copies[1], ij=ij, half=f"{0.5 * vdd:.4g}")
-    log = runner.spice(folder, "delta.sp", deck)
+    log = runner.spice(folder, "delta.sp", delta_deck(copies[0], copies[1], ij, band, vdd))
     ends = [float(v) > 0.5 * vdd for v in re.findall(r"(?m)^end_q = ([-+0-9.eE]+)", log)]
     if ends != [True, False]:
         raise BenchError(f"seed {seed}: the threshold is not inside +-20 ps (q high at the "
@@ -636,15 +708,14 @@ def bench_script(runner, part, names):
     if part == "window" and os.environ.get("BLOCKS_WINDOW_MODES"):
         command += ["--modes", os.environ["BLOCKS_WINDOW_MODES"]]
     # one ngspice at a time inside, so the script holds exactly one worker
-    proc = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    (folder / f"{part}.out").write_text(proc.stdout)
+    output, code = spicerun.run_process(command, ROOT)
+    (folder / f"{part}.out").write_text(output)
     with runner.lock:
         runner.runs += 1
-    if proc.returncode != 0:
-        raise BenchError(f"{part}: {SCRIPTS[part][0]} exit {proc.returncode}, "
+    if code != 0:
+        raise BenchError(f"{part}: {SCRIPTS[part][0]} exit {code}, "
                          f"see {folder / (part + '.out')}")
-    values = blocks.script_figures(proc.stdout)
+    values = blocks.script_figures(output)
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"{part}: {SCRIPTS[part][0]} printed no {', '.join(missing)}")
@@ -660,24 +731,91 @@ def g_table(folder):
     return path, blocks.read_transfer(path)
 
 
+# ── Injection path ────────────────────────────────────────────────────────
+
+def path_points(ring_points, carry_band, bands):
+    """(band, code) of each mode from the ring table, or the reason there is
+    none: the band nearest the mode at fine mid and its code nearest N*f_ref."""
+    ring = zmodel.Ring(ring_points, carry_band)
+    chosen = {}
+    for mode, (_, n_div) in injpath.MODES.items():
+        try:
+            chosen[mode] = zmodel.lock_point(ring, n_div * F_REF, bands)
+        except zmodel.ModelError as exc:
+            chosen[mode] = str(exc)
+    return chosen
+
+
+def path_run(runner, mode, band, code):
+    """The injection-path bench in one mode at band, from a free run that
+    refines the table's code; a time step too small retries with 10 %
+    smaller steps, as the ring decks do."""
+    _, n_div = injpath.MODES[mode]
+    f_target = n_div * F_REF
+    # the scan times each code two periods after a DAC step, whose tail left
+    # its points up to 1 % off at ss, against the ladder's 0.15 %
+    other = code + PATH_SPAN if code + PATH_SPAN <= 1023 else code - PATH_SPAN
+    steps = [(band, code, T_START)] + [(band, c, step_length(f_target, PATH_PERIODS))
+                                       for c in (code, other)]
+    timed = run_steps(runner, f"path_free_{mode}", steps, [2, PATH_PERIODS, PATH_PERIODS])
+    table_code = code
+    code = blocks.code_for([(c, timed[(band, c)]) for c in (code, other)], f_target)
+    note = (f"injection path, {mode} GHz mode: free run {timed[(band, table_code)] / 1e9:.5f} GHz "
+            f"at code {table_code} and {timed[(band, other)] / 1e9:.5f} GHz at {other}, "
+            f"so code {code}")
+
+    folder = runner.rundir / "path" / f"mode{mode}"
+    step = min(runner.step, injpath.MAXSTEP)
+    for attempt in range(4):
+        try:
+            figures, points = injpath.measure_path(folder, runner.corner, mode, band, code,
+                                                   PATH_LADDER, step, vdd_of(runner.corner))
+            return blocks.path_entry(figures, points), note
+        except spicerun.SpiceError:
+            log = folder / "injpath.log"
+            if attempt == 3 or not log.exists() or "too small" not in log.read_text():
+                raise
+            step *= 0.9
+        finally:
+            with runner.lock:
+                runner.runs += 1
+
+
+def mode_tag(mode):
+    return mode.replace(".", "p")
+
+
 # ── Model ─────────────────────────────────────────────────────────────────
 
 def model_part(path, folder, notes):
     """The model on the table just written: the C bring-up through the shim
-    in every mode, +-1 % steps after it, and the findings' runs."""
+    in every mode at that mode's delta, +-1 % steps after it, and the
+    findings' runs."""
     folder.mkdir(parents=True, exist_ok=True)
     driver = shim.driver(shim.build(folder))
-    params = zmodel.load_params(path, delta_s=0.0)
-    figures = runs.corner_figures(params, driver, MODEL_DELTAS, notes)
-    figures.update(runs.findings(params, driver, notes))
+    params = zmodel.load_params(path, every_mode=False)
+    figures = runs.corner_figures(params, driver, notes)
+    try:
+        figures.update(runs.findings(params, driver, notes))
+    except zmodel.ModelError as exc:
+        notes.append(f"no findings' runs: {exc}")
+        figures.update(model_gap_lsb=params.dnl_worst, model_gap_limit_lsb=1e3,
+                       model_phase_lock_us=1e3, model_phase_failures=runs.PHASES,
+                       model_out_of_range_misses=len(runs.OUT_OF_RANGE))
     try:
         figures.update(runs.gear_sweep(params))
     except ValueError as exc:
-        notes.append(f"no gear sweep: the 4.0 GHz band's fine range misses 4 GHz ({exc})")
+        notes.append(f"no gear sweep: {exc}")
         figures.update(model_gear_limit_lsb=1e3, model_gear_returns=1e3)
-    figures["model_phase_margin_deg"] = min(runs.phase_margin_deg(params, d) for d in runs.MODES)
+    margins = [runs.phase_margin_deg(params, d) for d in runs.MODES
+               if zmodel.MODES[d] in params.paths]
+    figures["model_phase_margin_deg"] = min(margins) if margins else 0.0
+    used = ", ".join(f"{zmodel.mode_key(n)} GHz {params.paths[n].delta_s * 1e12:+.2f} ps"
+                     for n in sorted(params.paths))
+    notes.append(f"the model ran each mode at its injection-path delta, N*T_free - T_ref: "
+                 f"{used or 'none measured'}")
     notes.append("settle_us, limit_cycle_lsb and lock_us are model figures, worst over the "
-                 "three modes and delta of -3.9, 0 and +3.9 ps")
+                 "three modes")
     return figures
 
 
@@ -694,24 +832,25 @@ def run(corner, rundir, parts):
 
 def measure_parts(runner, corner, rundir, parts):
     figures, notes = {}, []
+    started = time.monotonic()
     table = {"format": blocks.FORMAT, "corner": corner, "f_ref_hz": F_REF,
              "ring": None, "bands": [], "carry_band": -1, "detector": None,
-             "injection": None, "dac_dnl_lsb": None}
+             "injection": None, "path": None, "dac_dnl_lsb": None}
     jobs = {}
 
-    # independent of the ring: detector, DAC, divider, window
-    if "ring" in parts or "duty" in parts:
-        jobs["coarse"] = runner.submit(RING, ring_coarse, runner)
+    # independent of the ring: DAC, divider, window
+    if {"ring", "duty", "delta", "path"} & set(parts):
+        jobs["coarse"] = runner.submit(RING, "ring", ring_coarse, runner)
     if "dnl" in parts:
-        jobs["dnl"] = runner.submit(SEEDED, dnl_run, runner)
-    if "delta" in parts:
-        jobs["delta"] = [runner.submit(SEEDED, delta_seed, runner, s) for s in SEEDS]
+        jobs["dnl"] = runner.submit(SEEDED, "dnl", dnl_run, runner)
     if "div" in parts:
-        jobs["div"] = runner.submit(SEEDED, bench_script, runner, "div", DIV_NAMES)
+        jobs["div"] = runner.submit(SEEDED, "div", bench_script, runner, "div", DIV_NAMES)
     if "window" in parts:
-        jobs["window"] = runner.submit(SEEDED, bench_script, runner, "window", WINDOW_NAMES)
+        jobs["window"] = runner.submit(SEEDED, "window", bench_script, runner, "window",
+                                       WINDOW_NAMES)
     if "inject" in parts:
-        jobs["inject"] = runner.submit(SEEDED, bench_script, runner, "inject", INJECT_NAMES)
+        jobs["inject"] = runner.submit(SEEDED, "inject", bench_script, runner, "inject",
+                                       INJECT_NAMES)
 
     # ring: coarse pass, then the bands that may be in use, then the carries
     if "coarse" in jobs:
@@ -724,6 +863,11 @@ def measure_parts(runner, corner, rundir, parts):
         mode_band = min(range(128), key=lambda b: abs(guess.mid(b) - F_MODE))
         low_band = min(range(128), key=lambda b: abs(guess.mid(b) - F_LOW))
         high_band = min(range(128), key=lambda b: abs(guess.mid(b) - F_HIGH))
+        if "delta" in parts:
+            # the detector's banks at the 4.0 GHz band of the coarse pass
+            jobs["delta"] = [runner.submit(SEEDED, "delta", delta_seed, runner, s, mode_band)
+                             for s in SEEDS]
+            figures["delta_band"] = mode_band
         if mode_band in (high_band, low_band):
             # a slow corner's fastest band can be nearest both 4.5 and 4.0 GHz
             mode_band = (high_band + low_band) // 2
@@ -733,10 +877,13 @@ def measure_parts(runner, corner, rundir, parts):
         if "ring" in parts:
             scanned = scan_bands(guess)
             first, second = split_scan(guess, scanned)
-            jobs["scan"] = [runner.submit(RING, ring_scan, runner, guess, first, "ring_scan_a"),
-                            runner.submit(RING, ring_scan, runner, guess, second, "ring_scan_b")]
+            jobs["scan"] = [runner.submit(RING, "ring", ring_scan, runner, guess, first,
+                                          "ring_scan_a"),
+                            runner.submit(RING, "ring", ring_scan, runner, guess, second,
+                                          "ring_scan_b")]
         if "duty" in parts:
-            jobs["duty"] = [runner.submit(SEEDED, duty_seed, runner, s, duty_bands, guess) for s in SEEDS]
+            jobs["duty"] = [runner.submit(SEEDED, "duty", duty_seed, runner, s, duty_bands,
+                                          guess) for s in SEEDS]
         if "ring" in parts:
             for job in jobs["scan"]:
                 points.update(job.result())
@@ -745,12 +892,12 @@ def measure_parts(runner, corner, rundir, parts):
                 if not more:
                     break
                 notes.append(f"bands {more[0]} to {more[-1]} added to the scan")
-                points.update(runner.submit(RING, ring_scan, runner, guess, more,
+                points.update(runner.submit(RING, "ring", ring_scan, runner, guess, more,
                                             f"ring_scan_{number + 1}").result())
                 scanned = sorted(set(scanned) | set(more))
             used, overlap, span = ring_figures(points, scanned)
             carry_band = min(used, key=lambda b: abs(points[(b, 512)] - F_MODE))
-            points.update(runner.submit(RING, ring_carries, runner, guess,
+            points.update(runner.submit(RING, "ring", ring_carries, runner, guess,
                                         carry_band).result())
             figures["band_overlap_pct"] = overlap.value
             figures["band_overlap_band"] = overlap.key
@@ -773,13 +920,27 @@ def measure_parts(runner, corner, rundir, parts):
                 notes.append(f"no band reaches down to {F_LOW / 1e9:.2g} GHz (band 127 at fine 0 "
                              f"runs at {bottom / 1e9:.4g} GHz), so the overlap covers "
                              f"{bottom / 1e9:.4g} to {F_HIGH / 1e9:.2g} GHz only")
-        if "duty" in parts:
-            duties = [d for job in jobs["duty"] for d in job.result()]
-            stats = blocks.duty_stats(duties)
-            figures["duty_min_pct"] = stats.minimum
-            figures["duty_max_pct"] = stats.maximum
-            figures["duty_sigma_pct"] = stats.sigma
-            notes.append(f"duty at bands {duty_bands}, seeds {SEEDS[0]} to {SEEDS[-1]}")
+
+    # injection path of each mode at the band and code from the ring table
+    if "path" in parts:
+        jobs["path"] = {}
+        for mode, chosen in path_points(table["ring"], table["carry_band"],
+                                        table["bands"]).items():
+            if isinstance(chosen, str):
+                notes.append(f"no injection-path run in the {mode} GHz mode: {chosen}")
+                continue
+            band, code = chosen
+            notes.append(f"injection path, {mode} GHz mode: band {band}, code {code} from the "
+                         f"ring table")
+            jobs["path"][mode] = runner.submit(RING, "path", path_run, runner, mode, band, code)
+
+    if "duty" in parts:
+        duties = [d for job in jobs["duty"] for d in job.result()]
+        stats = blocks.duty_stats(duties)
+        figures["duty_min_pct"] = stats.minimum
+        figures["duty_max_pct"] = stats.maximum
+        figures["duty_sigma_pct"] = stats.sigma
+        notes.append(f"duty at bands {duty_bands}, seeds {SEEDS[0]} to {SEEDS[-1]}")
 
     if "dnl" in parts:
         dnl = jobs["dnl"].result()
@@ -800,36 +961,88 @@ def measure_parts(runner, corner, rundir, parts):
         stats = blocks.seed_stats(deltas)
         figures["delta_min_ps"] = stats.minimum * 1e12
         figures["delta_max_ps"] = stats.maximum * 1e12
+        figures["delta_mean_ps"] = stats.mean * 1e12
         figures["delta_sigma_ps"] = stats.sigma * 1e12
         theta = float(np.mean([r[0] for r in results]))
         figures["theta_mean_ps"] = theta * 1e12
         table["detector"] = {"theta_s": theta, "delta_s": stats.mean,
                              "delta_sigma_s": stats.sigma, "delta_each_s": deltas}
+        notes.append(f"detector part at band {figures['delta_band']}, the 4.0 GHz band of "
+                     f"the coarse pass; delta = theta + d_J - d_A per seed")
 
     if "div" in parts:
         _, values = jobs["div"].result()
         figures.update({f"div_{k}": v for k, v in values.items()})
 
-    # the full sweep, where it ran, gives the table its transfer
+    # the full sweep, where it ran, gives the table its capture range
     for part in ("inject", "window"):
         if part in parts:
             folder, values = jobs[part].result()
             figures.update({f"{part}_{k}": v for k, v in values.items()})
             path, rows = g_table(folder)
-            notes.append(f"injection transfer from {part}/{path.relative_to(folder)}")
+            notes.append(f"capture range from {part}/{path.relative_to(folder)}")
             table["injection"] = {"g_table": rows, "g_slope": values["g_slope"],
                                   "capture_lo_ui": values["capture_lo_ui"],
                                   "capture_hi_ui": values["capture_hi_ui"],
                                   "timeout_ui": values["timeout_ui"]}
 
+    if "path" in parts:
+        table["path"] = dict.fromkeys(blocks.PATH_MODES)
+        failed = 3 - len(jobs["path"])
+        for mode, job in jobs["path"].items():
+            try:
+                entry, note = job.result()
+                notes.append(note)
+            except (injpath.InjPathError, spicerun.SpiceError, measure.MeasureError,
+                    blocks.ParamsError, blocks.BlocksError, BenchError) as exc:
+                # the model fails this mode's rows, so the bench goes on to print them
+                notes.append(f"injection path, {mode} GHz mode: {type(exc).__name__}: {exc}")
+                failed += 1
+                continue
+            table["path"][mode] = entry
+            tag = mode_tag(mode)
+            figures.update({
+                f"path_band_{tag}": entry["band"],
+                f"path_code_{tag}": entry["code"],
+                f"path_f_free_ghz_{tag}": entry["f_free_hz"] / 1e9,
+                f"path_delta_ps_{tag}": entry["delta_s"] * 1e12,
+                f"path_theta_ps_{tag}": entry["theta_s"] * 1e12,
+                f"path_timeout_ui_{tag}": entry["timeout_ui"],
+                f"path_a_shift_ps_{tag}": entry["a_shift_s"] * 1e12,
+                f"path_injected_ps_{tag}": entry["injected_s"] * 1e12,
+                f"path_rest_ps_{tag}": entry["rest_s"] * 1e12,
+                f"path_cpu_minutes_{tag}": entry["cpu_minutes"]})
+        figures["path_failures"] = failed
+        notes.append("path figures come from benches/injpath/injpath.py on the whole core, "
+                     "delta = N*T_free - T_ref at the lock point")
+
     path = Path(rundir) / "params.json"
     blocks.write_params(path, table)
     if "model" in parts:
+        model_cpu = time.thread_time() + children_cpu_seconds()
+        model_start = time.monotonic()
         figures.update(model_part(path, Path(rundir) / "model", notes))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["model_cpu_minutes"] = (time.thread_time() + children_cpu_seconds()
+                                        - model_cpu) / 60
+        figures["model_wall_minutes"] = (time.monotonic() - model_start) / 60
+    for part in PARTS:
+        if part in runner.cpu:
+            first, last = runner.spans[part]
+            figures[f"{part}_cpu_minutes"] = runner.cpu[part] / 60
+            figures[f"{part}_wall_minutes"] = (last - first) / 60
+    own = resource.getrusage(resource.RUSAGE_SELF)
     figures["spice_runs"] = runner.runs
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
+    figures["cpu_minutes"] = (children_cpu_seconds() + own.ru_utime + own.ru_stime) / 60
+    figures["wall_minutes"] = (time.monotonic() - started) / 60
+    notes.append("cpu_minutes counts the bench's own process and every process it ran, a "
+                 "part's cpu_minutes its simulations, and a part's wall_minutes runs from "
+                 "its first simulation's start to its last one's end")
     return figures, notes
+
+
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -845,16 +1058,18 @@ def main():
     unknown = sorted(set(parts) - set(PARTS))
     if unknown:
         parser.error(f"unknown parts {unknown}, choose from {','.join(PARTS)}")
-    if "model" in parts and (not {"ring", "dnl", "delta"} <= set(parts)
+    if "path" in parts and "ring" not in parts:
+        parser.error("the path part needs ring")
+    if "model" in parts and (not {"ring", "dnl", "path"} <= set(parts)
                              or not {"inject", "window"} & set(parts)):
-        parser.error("the model part needs ring, dnl, delta and inject or window")
+        parser.error("the model part needs ring, dnl, path and inject or window")
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "blocks" / args.corner)
     try:
         figures, notes = run(args.corner, rundir, parts)
     except (BenchError, spicerun.SpiceError, measure.MeasureError, blocks.BlocksError,
             blocks.ParamsError, mismatch.MismatchError, zmodel.ModelError, runs.RunError,
-            shim.ShimError, KeyError) as exc:
+            shim.ShimError, injpath.InjPathError, KeyError) as exc:
         print(f"blocks: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     spicerun.print_figures(figures, notes)

@@ -290,9 +290,9 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     times, sent = reference_edges(offsets)
     deck = folder / "injpath.sp"
     deck.write_text(deck_text(mode, band, code, times, sent, maxstep))
-    before = os.times()
+    before = spicerun.thread_cpu_seconds()
     spicerun.run(deck, folder, timeout=3600)
-    after = os.times()
+    cpu_s = spicerun.thread_cpu_seconds() - before
     t, cols = read_waves(folder / "waves.txt")
     rows, free = analyse(t, cols, vdd, n_div, times, sent)
     for row, offset in zip(rows, offsets):
@@ -350,8 +350,7 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
         "delta_ps": delta * 1e12, "theta_ps": theta * 1e12, "theta_res_ps": e_res * 1e12,
         "injected_ps": injected * 1e12, "a_shift_ps": a_shift * 1e12, "rest_ps": rest * 1e12,
         "timeout_ui": timeout_ui, "drift_ps": free["delta_ck"] * 1e12,
-        "cpu_minutes": ((after.children_user - before.children_user)
-                        + (after.children_system - before.children_system)) / 60,
+        "cpu_minutes": cpu_s / 60,
     }
     if not np.isnan(near[0]["out_less_rep"]):
         figures["out_less_rep_ps"] = float(np.mean([r["out_less_rep"] for r in near])) * 1e12

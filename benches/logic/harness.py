@@ -13,7 +13,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from model import blocks, control, runs, shim, zmodel
+from model import control, runs, shim, zmodel
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -53,7 +53,7 @@ def corners():
 
 def params_for(corner):
     path = ROOT / "tests" / "cases" / "model" / f"params_{corner}.json"
-    return zmodel.load_params(path, blocks.read_params(path)["detector"]["delta_s"])
+    return zmodel.load_params(path)
 
 
 def fine_span(params):

@@ -45,7 +45,7 @@ def main():
     args = parser.parse_args()
     divsel = {n: d for d, n in zmodel.MODES.items()}[args.mode]
 
-    params = zmodel.load_params(args.params, delta_s=0.0)
+    params = zmodel.load_params(args.params)
     chip = runs.chip_for(params, divsel)
     run = runs.bringup(chip, divsel, shim.driver(shim.build(args.rundir)))
     if run["lock_s"] is None:
