@@ -305,9 +305,9 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     deck = folder / "injpath.sp"
     saved = saved_vectors(folder)
     deck.write_text(deck_text(mode, band, code, times, sent, saved, maxstep))
-    before = os.times()
+    before = spicerun.thread_cpu_seconds()
     spicerun.run(deck, folder, timeout=3600)
-    after = os.times()
+    cpu_s = spicerun.thread_cpu_seconds() - before
     t, cols = read_waves(folder / "waves.txt", saved)
     rows, free = analyse(t, cols, vdd, n_div, times, sent)
     for row, offset in zip(rows, offsets):
@@ -364,8 +364,7 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
         "delta_ps": delta * 1e12, "theta_ps": theta * 1e12, "theta_res_ps": e_res * 1e12,
         "injected_ps": injected * 1e12, "a_shift_ps": a_shift * 1e12, "rest_ps": rest * 1e12,
         "drift_ps": free["delta_ck"] * 1e12,
-        "cpu_minutes": ((after.children_user - before.children_user)
-                        + (after.children_system - before.children_system)) / 60,
+        "cpu_minutes": cpu_s / 60,
     }
     if far:
         figures["timeout_ui"] = missing[0]["error"] / ui
