@@ -322,7 +322,7 @@ tc rises 0.24 UI after ck at ss in the 4.5 GHz mode (0.18 at tt, 0.14 at ff) and
 
 The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop CORNER=c``) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine bits leave the logic through dac_bridges with 20 ps edges and reach the core through 1 kΩ, with 1 fF of wire on each pin, and the band bits, which never move during a run, come from static 1 kΩ sources. Each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
 
-Each mode is calibrated by its own free runs. The bench times the deck free-running at code 512, steps the band toward the mode's frequency (at most four runs), keeps the band nearest it and times code 640 there for the gain. In the 4.0 GHz mode a longer free run at the preset code places the reference, and the lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The lock run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. In the 3.5 and 4.5 GHz modes a spur run starts in lock, with the reference on A's free-running edge and the fine code at the mode's preset or at a code given with ``--start-codes``, and stops once 40 locked cycles are held, at most 50. The three calibrations run side by side and each mode's runs start when its calibration ends, with at most four ngspice processes at once. The z-domain model then runs beside the lock and step runs (section 11).
+Each mode is calibrated by its own free runs. The bench times the deck free-running at code 512, steps the band toward the mode's frequency (at most four runs), keeps the band nearest it and times code 640 there for the gain. In the 4.0 GHz mode a longer free run at the preset code places the reference, and the lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The lock run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. After its calibration every mode runs the injection-path bench below at its band and preset. In the 3.5 and 4.5 GHz modes a spur run then starts in lock, with the reference on A's free-running edge and the fine code where that bench places the lock point (or at a code given with ``--start-codes``), and stops once 40 locked cycles are held, at most 50. The three calibrations run side by side and each mode's runs start when its calibration ends, with at most four ngspice processes at once. The z-domain model then runs beside the lock and step runs (section 11).
 
 Every locked run is judged over its last 40 cycles in two ways, with the mode in the figure's name (spur_dbc_3p5 for 3.5 GHz). spur_dbc_m is the spur from an FFT of the ckp edges. delta_ps_m is N·T_free − T_ref, where T_free is the mean of the ckp periods that begin and end more than 1.5 output periods from every rising edge of J, and delta_dbc_m is the spur of that sawtooth, 20·log10(f_out·|delta|). A positive delta is a ring that runs slow between injections. spur_dbc is the highest spur of the three modes and locked_cycles the least count held, while lock_ns is the 4.0 GHz lock run's. Each run prints its cycles and CPU minutes as it ends. A run that stops on a time step too small is not repeated, and the bench fails with the run's name and its largest step, which is 2.5 ps at tt and ss and 2 ps at ff.
 
@@ -525,6 +525,70 @@ The model beside each run takes only the bench's own measurements: the ring's fr
 Two more runs at tt start from the same free runs (``make step-up`` and ``make refgap`` on this revision, run folders ``build/step-up/tt`` and ``build/refgap/tt``). With the fine code moved by +1 % (+71 codes) the ring is early every cycle, and the loop holds for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.8 ps, the code moving from 478 to 470 and 8.6 CPU minutes. With the reference's fourth edge left out of a locked run, the window times out in that cycle and flags noedge, but the ring does not come back: every later window also times out with noedge, the cycles count 15 and 16 edges in turn and J rises 130 ps after A. The time-out holds the ring for about half a UI, so the next reference comes about half a UI before A, before the window has opened, and is not taken; the same holds in every later cycle. The run is listed in ``signoff/pending``. The lock detector of section 9 sets lol on the second missed injection in a window, so the loss is reported, but the ring does not recover by itself.
 
 The time step was compared once on the first-cut deck at tt with ``loop.py --maxstep 1p`` against ``loop.py --maxstep 2.5p``: the spur moved by 0.2 dB (−37.97 against −37.78 dBc) and the lock time by two reference cycles, while CPU per 100 ns fell from 1157 to 499 s, so the bench keeps 2.5 ps. ``make stepcompare`` now runs the lock and spur runs in every mode at tt with a largest step of 2.5 ps and of 5 ps and prints delta for each mode at both. It has not been run on this revision. At ff ngspice stopped with a time step too small at 2.5 ps, where a breakpoint fell beside a d_cosim event, so the largest step there is 2 ps.
+
+Detector and injection path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector (``txc_bbpd``) decides from the injection stage's own timing. It holds a replica of the stage's A path: a copy of ``txc_injstage`` with w low and j high, driven by A, with a copy of p0's bank at the band's code, a copy of stage 1 with p1's loads on it, and the window's and the route's loads of p0. Its output, rep, falls where out would have fallen from A with no injection. In the armed cycle a NAND arbiter takes whichever of out and rep falls first, enabled from about 0.3 UI after J falls until about 0.3 UI after J rises by a chain starved from the ring's bias. rep first is a ring early against the reference (q high). The stage's delays from A and from J drop out of the decision, and the window reads a and p2 through inverter pairs, so that A and p2 carry the same load in armed and free cycles. A carries the replica's input, 104 fins, in every cycle.
+
+The correction per reference cycle is delta = N·T_free − T_ref at the lock point. Its spur is 20·log10(f_out·|delta|), so |delta| ≤ 3.9 ps meets −35 dBc at 4.5 GHz and ≤ 1.98 ps the −41 dBc stretch. The injection-path bench (``benches/injpath/injpath.py``, ``make injpath CORNER=c``) runs ``txc_core`` with every tap and output load, the fine code held at the mode's preset and the band bits from static 1 kΩ sources. The window holds the ring in its first window until a reference edge, and then each cycle's reference period is stepped by a ladder of offsets. The injection clears the ring's phase every cycle, so each window's decision follows its own period and the error its window began with. The bench reads the lock point as the J-to-A error at which the decision turns (theta, taken where out meets rep inside the decisions' bracket), finds by a plane through the ladder cycles the period that holds that error cycle after cycle, and gives delta from it and the free ring period. It splits delta into the injected edge against the free stage's edge from the armed A (theta + d_J − d_A), the shift of A's period into the armed cycle, and the rest, which the cycles after the window add: delta = −(theta + d_J − d_A) − shift + rest. In the 4.0 GHz mode two far offsets (−0.17 and +0.2 UI) give the injection transfer for the model and a missing edge gives the time-out. The loop bench runs it in every mode at its corner.
+
+The table below gives delta against the band for the detector of the earlier revision (A against 0.48·VDD) and for the present one, each from one bench run on that circuit (``benches/injpath/injpath.py --corner C --modes M --band B --code F``; the earlier detector's with ``--ladder wide``). The loop runs on the earlier detector (``benches/loop/loop.py --corner C`` on that revision, delta from the free periods of the locked runs) are the bench's check points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 16 18
+
+   * - Circuit, corner, mode
+     - Band
+     - Bench delta
+     - Loop delta
+     - Shift of A
+     - Injected edge; rest
+   * - earlier, tt, 4.0 GHz
+     - 34
+     - −0.86 ps
+     - −0.58 ps
+     - +3.9 ps
+     - −3.2; −0.2 ps
+   * - earlier, ss, 4.0 GHz
+     - 17
+     - −2.06 ps
+     - −0.91 ps
+     - +2.6 ps
+     - −1.2; −0.7 ps
+   * - earlier, ff, 4.0 GHz
+     - 71
+     - −3.71 ps
+     - −3.68 ps
+     - +7.0 ps
+     - −3.2; +0.1 ps
+   * - earlier, ff, 3.5 GHz
+     - 86
+     - −8.8 ps (bracket ±2.1)
+     - −7.35 ps
+     - +12.2 ps
+     - −4.4; −1.0 ps
+   * - present, tt, 4.0 GHz
+     - 32
+     - −0.87 ps
+     -
+     - −0.58 ps
+     - +0.81; −0.65 ps
+   * - present, ff, 3.5 GHz
+     - 81
+     - −1.79 ps
+     -
+     - +0.32 ps
+     - +0.99; −0.48 ps
+   * - present, ss, 4.5 GHz
+     - 10
+     - −0.49 ps
+     -
+     - −1.23 ps
+     - +1.18; −0.54 ps
+
+On the earlier detector the bench agrees with the locked runs within 0.3 ps at tt and ff in the 4.0 GHz mode and misses by 1.2 ps at ss and 1.4 ps at ff in the 3.5 GHz mode. There the sense amplifier sat on A and kicked it only in armed cycles, by an amount that followed its decision, which the bench's ladder of one-sided decisions does not repeat. The present detector's delta lies within −0.5 to −1.8 ps on the runs made, so the spur is about −45 dBc or lower in every mode. The injected edge still comes about 1 ps after the free stage's edge (the replica about 0.7 to 0.9 ps slow, the arbiter 0.1 to 0.4 ps), and the cycles after the window add −0.5 to −0.8 ps. The runs of every mode at every corner are the loop bench's (``path_delta_ps_m`` beside ``delta_ps_m``).
 
 7 Crossings
 -----------
