@@ -10,7 +10,7 @@ CORNER  ?= tt
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        injpath step-up refgap stepcompare tuning tuning-corners crossings blocks rtl build logic model-plot clean
+        injpath step-up refgap stepcompare bringup-check tuning tuning-corners crossings blocks rtl build logic model-plot clean
 
 all: build test
 
@@ -69,6 +69,13 @@ crossings: setup
 blocks: setup
 	$(PYTHON) benches/blocks/blocks.py --corner $(CORNER) --rundir $(BUILD)/blocks/$(CORNER) \
 	    $(if $(PARTS),--parts $(PARTS))
+
+# The C bring-up against the model that the blocks bench makes at tt from
+# its ring, DAC, window and injection-path parts; it fails when the
+# bring-up ends without lock in any mode.
+bringup-check:
+	BLOCKS_JOBS=4 $(PYTHON) benches/blocks/blocks.py --corner tt --parts ring,dnl,inject,path,model \
+	    --rundir $(BUILD)/bringup-check --require-lock
 
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \

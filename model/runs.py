@@ -101,7 +101,7 @@ def corner_figures(params, driver, notes):
     at the delta of its own injection-path run.  A mode without path figures
     fails all three."""
     figures = {"settle_us": 0.0, "limit_cycle_lsb": None, "lock_us": 0.0,
-               "model_step_slips": 0, "model_step_missed": 0}
+               "model_step_slips": 0, "model_step_missed": 0, "model_bringup_failures": 0}
     for divsel in MODES:
         n = zmodel.MODES[divsel]
         tag = f"mode {zmodel.mode_key(n)} GHz"
@@ -111,6 +111,7 @@ def corner_figures(params, driver, notes):
         except zmodel.ModelError as exc:
             notes.append(f"model {tag}: {exc}, so it fails lock_us and settle_us")
             figures.update(lock_us=1e3, settle_us=1e3)
+            figures["model_bringup_failures"] += 1
             continue
         figures[f"model_delta_ps_{zmodel.mode_key(n).replace('.', 'p')}"] = delta * 1e12
         run = bringup(chip, divsel, driver)
@@ -118,6 +119,7 @@ def corner_figures(params, driver, notes):
             # no lock, so no step to settle either
             notes.append(f"model {tag}: bring-up ended {run['outcome']}")
             figures.update(lock_us=1e3, settle_us=1e3)
+            figures["model_bringup_failures"] += 1
             continue
         figures["lock_us"] = max(figures["lock_us"], run["lock_s"] * 1e6)
         for step in (+1.0, -1.0):

@@ -43,7 +43,9 @@ from model import blocks, measure, mismatch, runs, shim, zmodel   # noqa: E402
 PARTS         = ("ring", "duty", "dnl", "delta", "inject", "path", "model", "div", "window")
 # the divider and full window benches take over half the bench's CPU, so the
 # signoff run leaves them to their own make targets
-DEFAULT_PARTS = ("ring", "duty", "dnl", "delta", "inject", "path", "model")
+# the detector's 16-seed mismatch part takes about a fifth of the bench's CPU,
+# and no row judges it, so it runs with make blocks PARTS=...,delta
+DEFAULT_PARTS = ("ring", "duty", "dnl", "inject", "path", "model")
 PATH_LADDER   = injpath.LADDERS["narrow"]
 PATH_SPAN     = 64                # codes between the path part's two free-run points
 PATH_PERIODS  = 8
@@ -52,7 +54,7 @@ F_MODE        = 4.0e9
 F_LOW         = 3.5e9
 F_HIGH        = 4.5e9
 SEEDS         = range(1, 17)
-JOBS          = 2
+JOBS          = int(os.environ.get("BLOCKS_JOBS", "2"))
 RING          = 0                 # ranks of the waiting runs, lowest first
 SEEDED        = 1
 # without it txc_bbpd has no operating point at -40 C; the DAC's nA steps
@@ -1053,6 +1055,9 @@ def main():
     # as in the crossings runs
     parser.add_argument("--parts", default=os.environ.get("BLOCKS_PARTS",
                                                           ",".join(DEFAULT_PARTS)))
+    parser.add_argument("--require-lock", action="store_true",
+                        help="exit 1 when the C bring-up against the model ends without "
+                             "lock in any mode")
     args = parser.parse_args()
     parts = [p for p in args.parts.split(",") if p]
     unknown = sorted(set(parts) - set(PARTS))
@@ -1073,6 +1078,14 @@ def main():
         print(f"blocks: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     spicerun.print_figures(figures, notes)
+    if args.require_lock:
+        if "model_bringup_failures" not in figures:
+            print("blocks: --require-lock needs the model part", file=sys.stderr)
+            return 1
+        if figures["model_bringup_failures"]:
+            print(f"blocks: the C bring-up did not lock in "
+                  f"{figures['model_bringup_failures']:g} modes", file=sys.stderr)
+            return 1
     return 0
 
 
