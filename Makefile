@@ -6,11 +6,12 @@ PYTHON  ?= .venv/bin/python
 SPICE   := $(PYTHON) benches/spicerun.py
 BUILD   := build
 CORNER  ?= tt
+space   := $() $()
 
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        step-up refgap stepcompare tuning tuning-corners crossings blocks rtl build logic model-plot clean
+        window-timeout step-up refgap stepcompare tuning tuning-corners crossings blocks rtl build logic model-plot clean
 
 all: build test
 
@@ -83,6 +84,13 @@ tuning-corners: setup
 
 window: setup
 	$(PYTHON) benches/window/window.py --corner $(CORNER) --rundir $(BUILD)/window/$(CORNER)
+
+# the time-out alone in the 3.5 and 4.5 GHz modes at wire = 1 and 2; AT
+# takes temp, vdd or corner parameters for a crossing (AT="temp=105 vdd=0.665")
+window-timeout: setup
+	$(PYTHON) benches/window/window.py --timeout --corner $(CORNER) \
+	    --rundir $(BUILD)/window-timeout/$(CORNER)$(subst =,,$(subst $(space),_,$(if $(AT),_$(AT)))) \
+	    $(foreach setting,$(AT),--at $(setting))
 
 injection: setup
 	$(PYTHON) benches/injection/run.py --corner $(CORNER) --rundir $(BUILD)/injection/$(CORNER)

@@ -2,7 +2,7 @@
 #  window.py              window capture sweep in two modes
 # ════════════════════════════════════════════════════════════════════════════
 """window.py [--corner tt] [--rundir DIR] [--modes 3.5,4.5] [--jobs 2] [--fine]
-          [--offsets full|short]"""
+          [--offsets full|short] [--timeout] [--wire 1,2] [--at NAME=VALUE]"""
 
 import argparse
 import os
@@ -38,6 +38,12 @@ SHORT = [0.0, 0.0] + [-0.05, -0.1, -0.14, -0.17, -0.2, -0.23, -0.26, -0.3, -0.33
     + [0.05, 0.1, 0.2, 0.3, 0.35, 0.45]
 # fine steps about the point where j rises with A, coded as 100 + step
 FINE = [round(100 - 0.02 + 0.005 * k, 3) for k in range(9)]
+# time-out run: one window with no reference, then one at zero, which lets
+# the run go on until the time-out's decision is read.  Never two absent
+# windows in a row, because the AC-coupled receiver drifts once refin
+# stands still and its output then rises inside the second window (seen at ff).
+TIMEOUT_OFFSETS = [ABSENT, 0.0]
+TIMEOUT_WINDOWS = 1
 
 
 def free_time(mode):
@@ -65,8 +71,45 @@ def sweep_deck(mode, band, offsets, free_only=False):
     return deck
 
 
-def simulate(deck, folder, corner):
+def header_settings(text, settings):
+    """The corner header with each setting in place of its own value: temp
+    as .temp, anything else as a .param.  A name not in the header fails."""
+    for name, value in settings.items():
+        if name == "temp":
+            pattern = r"(?im)^(\.temp\s+)(\S+)"
+        else:
+            pattern = rf"(?im)^(\.param\b.*?\b{re.escape(name)}\s*=\s*)([^\s,]+)"
+        text, count = re.subn(pattern, lambda m: m.group(1) + str(value), text)
+        if count != 1:
+            raise spicerun.SpiceError(f"{name} is not set once in the corner header")
+    return text
+
+
+def parse_settings(words):
+    """NAME=VALUE words, also joined by commas, as a dict of floats."""
+    settings = {}
+    for word in ",".join(words).split(","):
+        name, _, value = word.partition("=")
+        try:
+            settings[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"not NAME=VALUE: {word!r}") from None
+        if not re.fullmatch(r"[A-Za-z_]\w*", name.strip()):
+            raise ValueError(f"not NAME=VALUE: {word!r}")
+    return settings
+
+
+def corner_vdd(corner, settings):
+    if "vdd" in settings:
+        return settings["vdd"]
+    return float(os.environ.get("SIGNOFF_VDD") or spicerun.corner_table()[corner]["vdd"])
+
+
+def simulate(deck, folder, corner, settings=None):
     folder = spicerun.prepare(folder, corner)
+    if settings:
+        header = folder / "corner.spice"
+        header.write_text(header_settings(header.read_text(), settings))
     path = folder / "window.sp"
     path.write_text(deck)
     try:
@@ -87,7 +130,7 @@ def simulate(deck, folder, corner):
     return values, log
 
 
-def pick_band(mode, corner, rundir, notes):
+def pick_band(mode, corner, rundir, notes, settings=None):
     """Free runs toward the mode's frequency, at most four."""
     f_mode = MODES[mode][3]
     band = min(127, max(0, BAND_START[mode] + BAND_SHIFT.get(corner, 0)))
@@ -95,7 +138,7 @@ def pick_band(mode, corner, rundir, notes):
     for _ in range(4):
         try:
             values, _ = simulate(sweep_deck(mode, band, [], free_only=True),
-                                 rundir / f"band{band}", corner)
+                                 rundir / f"band{band}", corner, settings)
         except spicerun.SpiceError as exc:
             # a band far too slow for the deck's timing gives no tc edge to
             # time: move a third of the way toward band 0 and try again
@@ -116,19 +159,48 @@ def pick_band(mode, corner, rundir, notes):
     return min(timed, key=lambda b: abs(timed[b] / f_mode - 1))
 
 
-def sweep_mode(mode, corner, rundir, offsets):
+def sweep_mode(mode, corner, rundir, offsets, settings=None):
     notes = []
     folder = rundir / f"mode{mode}"
-    band = pick_band(mode, corner, folder, notes)
-    values, _ = simulate(sweep_deck(mode, band, offsets), folder / "sweep", corner)
-    figures, rows = evaluate(mode, corner, folder, values, notes)
+    band = pick_band(mode, corner, folder, notes, settings)
+    values, _ = simulate(sweep_deck(mode, band, offsets), folder / "sweep", corner, settings)
+    figures, rows = evaluate(mode, corner, folder, values, notes, corner_vdd(corner, settings or {}))
     figures["band"] = band
     return figures, rows, notes
 
 
-def evaluate(mode, corner, folder, values, notes):
+def timeout_mode(mode, wire, corner, rundir, settings):
+    """Time-out in UI from windows with no reference edge, at one wire load."""
+    notes = []
+    settings = dict(settings, wire=wire)
+    folder = rundir / f"mode{mode}_w{wire:g}"
+    band = pick_band(mode, corner, folder, notes, settings)
+    values, _ = simulate(sweep_deck(mode, band, TIMEOUT_OFFSETS), folder / "sweep", corner,
+                         settings)
+    waves = capture.load_waves(folder / "sweep" / "window_waves.txt")
+    rows = capture.window_rows(waves, corner_vdd(corner, settings), values["free_ui_ps"],
+                               values["a_to_out_free_ps"], values["enable_time"],
+                               values["divide_ratio"])
+    try:
+        timeout, _ = timeout_figures(rows)
+    except capture.CaptureError as exc:
+        raise capture.CaptureError(f"{mode} GHz mode, wire {wire:g}: {exc}") from None
+    figures = {"band": band, "free_ghz": values["free_ghz"], "timeout_ui": timeout}
+    return figures, notes
+
+
+def timeout_figures(rows, windows=TIMEOUT_WINDOWS):
+    """Shortest and longest time-out, once every window without a reference
+    edge has timed out and flagged noedge."""
+    timed = [r for r in rows if r["timed_out"]]
+    if len(timed) != windows or not all(r["noedge"] for r in timed):
+        raise capture.CaptureError(f"{len(timed)} windows timed out with noedge "
+                                   f"{[r['noedge'] for r in timed]}, against {windows} with 1")
+    return capture.timeout_ui(rows)
+
+
+def evaluate(mode, corner, folder, values, notes, vdd):
     """Figures and the transfer table from a finished sweep in folder."""
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spicerun.corner_table()[corner]["vdd"])
     ui = values["free_ui_ps"]
     t_enable = values["enable_time"]
     waves = capture.load_waves(folder / "sweep" / "window_waves.txt")
@@ -187,18 +259,45 @@ def main():
     parser.add_argument("--fine", action="store_true",
                         help="add 0.005 UI steps about zero for the balance point")
     parser.add_argument("--offsets", choices=("full", "short"), default="full")
+    parser.add_argument("--timeout", action="store_true",
+                        help="only the time-out, from windows with no reference edge")
+    parser.add_argument("--wire", default=None,
+                        help="wire multipliers in place of the corner's (1,2 with --timeout)")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="temp, vdd or a corner parameter in place of the corner's")
     args = parser.parse_args()
     rundir = Path(args.rundir)
     modes = args.modes.split(",")
     for mode in modes:
         if mode not in MODES:
             sys.exit(f"window.py: unknown mode {mode}")
+    try:
+        settings = parse_settings(args.at) if args.at else {}
+        if "wire" in settings:
+            if args.wire:
+                raise ValueError("wire is set twice")
+            args.wire = f"{settings.pop('wire'):g}"
+        wires = [float(w) for w in (args.wire or ("1,2" if args.timeout else "")).split(",") if w]
+    except ValueError as exc:
+        sys.exit(f"window.py: {exc}")
+    # signoff's header is the corner under test, so only the wire load,
+    # which is an estimate rather than a corner, may be set beside it
+    if settings and os.environ.get("SIGNOFF_HEADER"):
+        sys.exit("window.py: no --at setting under signoff")
+
+    if args.timeout:
+        return timeout_main(args, modes, wires, rundir, settings)
+    if len(wires) > 1:
+        sys.exit("window.py: the sweep takes one wire multiplier")
+    if wires:
+        settings["wire"] = wires[0]
 
     offsets = (OFFSETS if args.offsets == "full" else SHORT) + (FINE if args.fine else []) \
         + [ABSENT, 0.0]
     try:
         with ThreadPoolExecutor(args.jobs) as pool:
-            results = list(pool.map(lambda m: sweep_mode(m, args.corner, rundir, offsets), modes))
+            results = list(pool.map(lambda m: sweep_mode(m, args.corner, rundir, offsets, settings),
+                                    modes))
     except (spicerun.SpiceError, capture.CaptureError) as exc:
         sys.exit(f"window.py: {exc}")
 
@@ -229,6 +328,27 @@ def main():
     print(f"runts = {sum(f['runts'] for f in every)}")
     print(f"stalls = {sum(f['stalls'] for f in every)}")
     print(f"g_slope = {min(f['g_slope'] for f in every):.4g}")
+    return 0
+
+
+def timeout_main(args, modes, wires, rundir, settings):
+    cases = [(mode, wire) for mode in modes for wire in wires]
+    try:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(
+                lambda case: timeout_mode(*case, args.corner, rundir, settings), cases))
+    except (spicerun.SpiceError, capture.CaptureError) as exc:
+        sys.exit(f"window.py: {exc}")
+
+    for (mode, wire), (figures, notes) in zip(cases, results):
+        for note in notes:
+            print(f"wire {wire:g}, {note}")
+        tag = f"{mode.replace('.', 'p')}_w{wire:g}".replace(".", "p")
+        for name, value in figures.items():
+            print(f"{name}_{tag} = {value:.4g}")
+    every = [figures for figures, _ in results]
+    print(f"timeout_ui = {min(f['timeout_ui'] for f in every):.4g}")
+    print(f"timeout_max_ui = {max(f['timeout_ui'] for f in every):.4g}")
     return 0
 
 
