@@ -137,14 +137,14 @@ Each failure met while designing is kept here with its cause and its fix. All we
      - The close is armed only while the window is open and ref is low, so only a rising edge closes it; the −1 % step run holds at tt and ff.
    * - A comes 16 to 18 ps later in injected cycles than free-running (``benches/injection/run.py``)
      - On the rebuilt window the window sweep measures 1.6 to 2.2 ps in the armed cycle at every offset, from the window switching on out and A and from W cutting the a-and-w pull-up while j holds out.
-     - Open (DR-17): the closed-loop delta is −5.1, +2.4 and +6.4 ps at ss, tt and ff.
-   * - The loop settled with A 7.1 ps after J at ss and a closed-loop delta of +6.0 ps and a −32.2 dBc spur at ff (loop bench on the merged window, ``/work/runs/loop1-c``)
+     - Open (DR-17): the first loop runs at the corners gave a closed-loop delta of +2.4, −5.1 and +6.4 ps at tt, ss and ff. With the detector's threshold from resistors (next row) the signoff run of CI on commit 5ce2302 gives +0.72, −2.77 and +3.41 ps.
+   * - The loop settled with A 7.1 ps after J at ss and a closed-loop delta of +6.0 ps and a −32.2 dBc spur at ff (``make loop CORNER=c`` at tt, ss and ff on the merged window)
      - The detector compared A with the threshold of a 1-fin 40 nm device on vdd, a ratio of device strengths, so its threshold moved with the threshold voltages against vdd/2; the 0.33 fF trim held only near tt.
      - A sense amplifier comparing A with 0.48 of vdd from two ideal resistors, on a slvt pair of four 2-fin units, with no trim. The same runs gave delta −2.5, +1.4 and +4.5 ps with the divider at one half and −3.4 (ss) and +2.7 ps (ff) at 0.48; the final figures are in the datasheet's section 6.
-   * - With w set once p2 had risen, the −1 % step run slipped at ss from cycle 2 and then timed out in every window with 15 edges a cycle (loop bench, ``/work/runs/loop3-ss``)
+   * - With w set once p2 had risen, the −1 % step run slipped at ss from cycle 2 and then timed out in every window with 15 edges a cycle (``make loop CORNER=ss`` with w set from p2)
      - w rose only 0.1 UI before A at ss, so an early reference waited for w, the ring was corrected by less than its 1 % drift, and two cycles later the reference came 10 ps after the open, before the close was armed. The time-out then held the ring in each cycle at the same phase.
      - w is set at the open again (runts for references near −0.35 UI stay listed); w from p2 had removed every runt and stall in the window sweeps at tt, ss and ff.
-   * - At ss in the 3.5 GHz mode a reference at +0.30 UI was flagged noedge though it closed the window (window sweep, ``/work/runs/win4-ss``)
+   * - At ss in the 3.5 GHz mode a reference at +0.30 UI was flagged noedge though it closed the window (``make window CORNER=ss``)
      - timely fell slowly with the starved time-out node, 50 ps before the time-out's close reached j, so the noedge latch was set while the reference was still to come.
      - The close on the time-out is a 6-fin lvt device driven by a 2-fin late, and late pulls the time-out node down while the window is open, so j follows timely within a few gates.
    * - The window opened 51 ps after A fell and W rose 0.09 UI before A
