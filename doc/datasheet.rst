@@ -77,7 +77,7 @@ Each ring node carries its stage's input, its band bank and 1 fF of route. Dummy
 3 Tuning and coverage
 ---------------------
 
-The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make blocks CORNER=c``) measures the ring inside ``txc_core`` with every tap load, the band and code bits stepped through 1 kΩ sources during one transient. A coarse pass times bands 0, 16, 32, 48, 64, 96 and 127, then every band that may lie within 3.5 to 4.5 GHz is timed at codes 0, 512 and 1023, and the band nearest 4.0 GHz is timed on both sides of every major carry for the model's table. The table gives the figures of the locked rows at each corner from the signoff run of CI on this revision (``.ci/run`` on a clean clone of b31e875; ring, duty, DAC and detector parts).
+The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make blocks CORNER=c``) measures the ring inside ``txc_core`` with every tap load, the band and code bits stepped through 1 kΩ sources during one transient. A coarse pass times bands 0, 16, 32, 48, 64, 96 and 127, then every band that may lie within 3.5 to 4.5 GHz is timed at codes 0, 512 and 1023, and the band nearest 4.0 GHz is timed on both sides of every major carry for the model's table. The table gives the figures at each corner from two signoff runs of CI (``.ci/run`` on a clean clone). The rows that the README also gives (ring_fmin_ghz, ring_fmax_ghz, band_overlap_pct, fine_span_pct, duty_min_pct, duty_max_pct and dac_dnl_lsb) and the CPU row come from the run on commit 5ce2302. The bands in use, band 32 at fine 512, the duty sigma and the two rows of the detector part come from the run on commit b31e875. The circuits under ``ip/spice`` and the ring, duty, DAC and detector parts of the bench are the same in both commits.
 
 .. list-table::
    :header-rows: 1
@@ -143,13 +143,13 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
      - 1.25 ps
      - 0.55 ps
      - ≤ 0.8 ps
-   * - CPU of the bench, two workers (cpu_minutes); wall time in CI
-     - 29.4 min; 20.2 min
-     - 25.8 min; 18.2 min
-     - 38.5 min; 24.9 min
+   * - CPU of the bench with its short injection sweep and model parts, two workers (cpu_minutes); wall time in CI
+     - 31.5 min; 23.5 min
+     - 28.2 min; 21.6 min
+     - 43.7 min; 30.4 min
      - 15 min a corner wall time
 
-The detector part drives ``txc_bbpd`` and two copies of ``txc_injstage`` from one ring stage on the bias block's own currents, with 20 fF on each node, and bisects the delay between A and J for an even decision; delta is that threshold plus the two copies' J-to-out less A-to-out delays. Its delta does not reproduce the closed loop (section 6), where the ring's own nodes and the window's loads set the edges and delta is −2.8, +0.7 and +3.4 ps; its figures and the sigma at ss are listed in ``signoff/pending``.
+The detector part drives ``txc_bbpd`` and two copies of ``txc_injstage`` from one ring stage on the bias block's own currents, with 20 fF on each node, and bisects the delay between A and J for an even decision; delta is that threshold plus the two copies' J-to-out less A-to-out delays. Its delta does not reproduce the closed loop (section 6), where the ring's own nodes and the window's loads set the edges and delta is +0.7, −2.8 and +3.4 ps at tt, ss and ff; its figures and the sigma at ss are listed in ``signoff/pending``.
 
 Mismatch is a 10 mV threshold sigma on every transistor, delvtrand drawn per instance from seeds 1 to 16, and 10 mV/√m for an instance with m. The ring bench (``benches/ring/tuning.py``) gave the coverage at the crossings below on the ring of this revision before the injection stage's J and W devices were resized (``tuning.py --corner c --at ... --bands 0,127 --codes 0,512,1023``). The table gives band 0 at full code, band 127 at code 0 and the coarse range at code 512, in GHz.
 
@@ -197,7 +197,7 @@ Mismatch is a 10 mV threshold sigma on every transistor, delvtrand drawn per ins
      - 5.34
      - −8.9 / +8.4
 
-Band 0 at full code is at least 6.57 GHz at the slowest corner or crossing (4.72 GHz budgeted) and band 127 at code 0 at most 2.48 GHz at the fastest (3.33 GHz budgeted). The speed spread at a fixed code over the corners and crossings is 2.58 (2.7 budgeted). Bank steps are 0.84 to 1.20 times the mean, the largest 2.8 %. The fine span at tt is wider than the ±5 % planned, because the ladder is sized so that ss with fast passives still reaches 4 %. ``make tuning-corners`` runs the blocks bench's ring part at tt, ss and ff and draws ``doc/plots/tuning_corners.png`` with ``benches/ring/plot_corners.py``. The committed plot was drawn by the same script from the ``params.json`` tables that the CI run of the first table of this section wrote (its blocks bench at tt, ss and ff).
+Band 0 at full code is at least 6.57 GHz at the slowest corner or crossing (4.72 GHz budgeted) and band 127 at code 0 at most 2.48 GHz at the fastest (3.33 GHz budgeted). The speed spread at a fixed code over the corners and crossings is 2.58 (2.7 budgeted). Bank steps are 0.84 to 1.20 times the mean, the largest 2.8 %. The fine span at tt is wider than the ±5 % planned, because the ladder is sized so that ss with fast passives still reaches 4 %. ``make tuning-corners`` runs the blocks bench's ring part at tt, ss and ff and draws ``doc/plots/tuning_corners.png`` with ``benches/ring/plot_corners.py``. The committed plot was drawn from the ``params.json`` tables of the blocks bench at tt, ss and ff in the CI run on commit b31e875, by an earlier form of the script that labelled the frequency axis at 1 and 10 GHz only and gave the grey band (the 3.5 to 4.5 GHz output range) no legend entry. It has not been redrawn with the present script, which ``make tuning-corners`` runs.
 
 .. image:: plots/tuning_corners.png
 
@@ -574,7 +574,7 @@ The bring-up (``sw/txc_bringup.c``, built by ``make sw`` with ``-std=c99 -O2 -Wa
 
 ``sw/shim.c`` binds the bus to two function pointers, and ``model/shim.py`` points them at a Python object through ctypes. The blocks bench builds the library in its run folder with ``make sw`` and runs the same C against the model of the logic and the loop (section 11) at its corner. ``tests/test_bringup.py`` runs it against a scripted bus for each outcome and checks that every wait stops at its bound.
 
-The bring-up's steps take the same time at every corner and in every mode, since each is a fixed number of reference cycles, and only tracking to lock varies. The table below gives the model's times in the 4.0 GHz mode, from the release of the soft reset, with the C bring-up run through the shim (``benches/model/bringup_plot.py`` on the committed tables ``tests/cases/model/params_c.json``, which the blocks bench wrote on commit d78aefc). The slowest mode at any corner locked at 16.00 µs (ss, 3.5 GHz), against 20 µs.
+The bring-up's steps take the same time at every corner and in every mode, since each is a fixed number of reference cycles, and only tracking to lock varies. The table below gives the model's times in the 4.0 GHz mode with δ = 0, from the release of the soft reset, with the C bring-up run through the shim (``benches/model/bringup_plot.py`` on commit 45779a8, on the tables committed as ``tests/cases/model/params_c.json``). With δ = 0 the slowest mode at any corner locked at 16.00 µs (ss, 3.5 GHz mode). Over every mode and δ of −3.9, 0 and +3.9 ps the signoff run of CI on commit 5ce2302 locked at worst at 15.96, 16.02 and 15.94 µs at tt, ss and ff (lock_us, section 11), against 20 µs.
 
 .. list-table::
    :header-rows: 1
@@ -605,7 +605,7 @@ The bring-up's steps take the same time at every corner and in every mode, since
      - 1.16 µs
      - 1.16 µs
      - 1.2 µs
-   * - Lock from reset release
+   * - Lock from reset release, 4.0 GHz mode, δ = 0
      - 15.92 µs
      - 15.90 µs
      - 15.90 µs
@@ -672,11 +672,11 @@ The parameters that the blocks bench gives the model at each corner are listed b
      - 0.99
      - 0.88
 
-These are from ``benches/blocks/blocks.py --corner c --parts ring,dnl,delta,inject,model`` on commit d78aefc, one run a corner, whose tables are committed as ``tests/cases/model/params_c.json`` for the logic bench. The early capture edge is the last offset that sweep made (−0.3 UI asked), so the window may capture further; the short sweep now goes on to −0.4 UI.
+These come from the tables committed as ``tests/cases/model/params_c.json`` for the logic bench, which ``benches/blocks/blocks.py --corner c --parts ring,dnl,delta,inject,model`` wrote with the outward injection sweep, one run a corner (committed for tt and ss on commit fd5e596 and for ff on 5ce2302). The early capture edge is the last offset that sweep made (−0.3 UI asked), so the window may capture further; the short sweep now goes on to −0.4 UI.
 
 The blocks bench then builds the C bring-up and runs it against the model in every mode, with each δ, and steps the free-running frequency by +1 % and by −1 % once it has locked. settle_us is the time from a step until the fine code stays within ±2 LSB of the centre of its final limit cycle, limit_cycle_lsb the largest distance from that centre over the last 1000 cycles of a 2500-cycle run, and lock_us the time from the release of the soft reset to the status read that shows lock. All three are model figures, the worst over the modes and the δ values. The same run places the DAC's worst measured DNL under the lock point (DR-3), sweeps the ring's start phase over one period in eight steps, brings up with a 1 GHz reference, which no band reaches, sweeps the lock point's fraction of an LSB in 0.05 LSB steps with starts of ±4, ±12 and ±125 LSB and KI of 77, 128 and 169 (DR-10), and prints the phase margin of the loop linearized by the relay's describing function at the limit cycle's amplitude.
 
-The model's figures from the same runs are listed below.
+The model's figures are listed below. The rows of settle_us, limit_cycle_lsb and lock_us come from the signoff run of CI on commit 5ce2302, as in the README, and the other rows from the runs that wrote the tables above.
 
 .. list-table::
    :header-rows: 1
