@@ -28,7 +28,7 @@ The table below gives the figures measured so far at each corner, from the schem
 | Fine DAC DNL at the major carries, 16 seeds | 0.09 LSB | 0.11 LSB | 0.08 LSB | ≤ 1 LSB | blocks, dac, schematic |
 | Settling after ±1 % steps, worst mode | 0.44 µs | 0.44 µs | 0.44 µs | ≤ 2 µs | blocks, model |
 | Limit cycle after settling | 1.0 LSB | 1.5 LSB | 1.0 LSB | ≤ 2 LSB | blocks, model |
-| Lock from reset through the C bring-up, worst mode | 15.96 µs | 16.02 µs | 15.94 µs | ≤ 20 µs | blocks, model |
+| Lock from reset through the C bring-up, worst mode and delta | 15.96 µs | 16.02 µs | 15.94 µs | ≤ 20 µs | blocks, model |
 | Lock from tracking start, 0.2 UI phase error | 16 ns | 36 ns | 48 ns | ≤ 120 ns | loop, schematic |
 | Locked cycles held | 41 | 41 | 43 | ≥ 40 | loop, schematic |
 | Reference spur | −52.6 dBc | −48.5 dBc | −36.6 dBc | ≤ −35 dBc | loop, schematic |
@@ -49,17 +49,39 @@ The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG 
 
 ## Use
 
-On a fresh machine two commands do all the set-up and work:
+Every target is run from the root of the repository, and every target that runs Python first creates `.venv` with the packages of `requirements.txt` (`make setup`). A bench runs at tt unless `CORNER=ss` or `CORNER=ff` is given, and writes its run folder under `build/`, which `make clean` removes. The times below come from the signoff run of CI on commit 5ce2302 unless another run is named, and those of `make` and `make test` from one run of each on this revision. A target with no time given has none recorded.
 
-```
-make          # builds the control logic, the C bring-up and its shim, then runs the tests
-make loop     # the tt lock run of the whole transistor loop and its plot
-make blocks   # the blocks bench at tt, with the model and the C bring-up against it
-make logic    # the control logic's cocotb bench around the model
-make test     # the project's tests
-```
+The targets of daily work are listed below.
 
-They create `.venv` with the packages of `requirements.txt` first. `make signoff` runs the whole sign-off, and `make ring`, `make div`, `make window` and the other bench targets run one block bench at tt (`CORNER=ss` for another corner). `make crossings`, `make tuning-corners`, `make step-up` and `make refgap` are the longer runs kept out of CI. `.ci/run` is what CI runs.
+| Command | What it runs | Time | Results |
+|---|---|---|---|
+| `make` | `make build` (the control logic in Icarus, the C bring-up and its shim), then `make test` | about 11 s | `build/rtl/`, `build/sw/` |
+| `make test` | the pytest cases of `tests/`, with the logic's Icarus testbenches and the C bring-up against a scripted bus, and no circuit simulation | about 11 s | the terminal |
+| `make loop` | the loop bench: free runs, the lock run and the −1 % step run of the whole transistor core with the filter's RTL, the model beside them, and the lock transient plot | 25 to 34 CPU minutes a corner, 23 to 42 minutes wall in CI | `build/loop/CORNER/`; the plot goes to `doc/plots/lock_transient.png` at tt and to the run folder at ss and ff |
+| `make blocks` | the blocks bench's ring, duty, DAC, detector, short injection sweep and model parts, with the C bring-up against the model (`PARTS=...` chooses parts) | 22 to 30 minutes wall a corner on two workers, 28 to 44 CPU minutes | `build/blocks/CORNER/`, with the model's table `params.json` |
+| `make logic` | the control logic's cocotb bench, the RTL in Icarus around the model | 63 s on one core (on commit e4a085c) | `build/logic/` |
+| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic bench, and the three planted faults | most of the 74 min 21 s that `.ci/run` took on 8 cores, 32 minutes of it in the faults | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
+| `make pending` | prints `signoff/pending` | | the terminal |
+
+`.ci/run` is what CI runs on a clean clone. It checks the tools, makes `.venv` afresh, runs `make build` and `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with its own time.
+
+The runs kept out of CI are listed below. They are longer or serve one question.
+
+| Command | What it runs | Time | Results |
+|---|---|---|---|
+| `make window` | the full window sweep of the core in the 3.5 and 4.5 GHz modes | | `build/window/CORNER/` |
+| `make div` | the divider bench with a chirp and cut phases in the three modes (`TEMP=` and `VDD=` for a crossing) | | `build/bench/div/CORNER/` |
+| `make ring`, `bias`, `dac`, `bbpd`, `refrx`, `outbuf`, `duty` | one block deck through `benches/spicerun.py` (`make benches` runs them all with `div` and `window`) | | `build/bench/NAME/CORNER/` |
+| `make tuning` | the ring's coverage over band and fine code in the core, and its plot | | `build/tuning/CORNER/`, with `tuning.png` |
+| `make tuning-corners` | the blocks bench's ring part at tt, ss and ff, then `benches/ring/plot_corners.py` | | `build/tuning-corners/`, and `doc/plots/tuning_corners.png` |
+| `make crossings` | the blocks bench through `signoff sim` at the four crossings, each in its own copy of the tracked files | | `build/crossings/blocks/NAME/`, and `doc/crossings.rst` |
+| `make step-up` | the loop started in lock with the fine code moved by +1 % | 8.6 CPU minutes at tt (datasheet section 6) | `build/step-up/CORNER/` |
+| `make refgap` | the loop with one reference edge left out | | `build/refgap/CORNER/` |
+| `make stepcompare` | the tt lock run with a largest time step of 1 ps and of 2.5 ps | | `build/step1p/`, `build/step2p5/` |
+| `make injection` | the injection transfer over the reference's offset | | `build/injection/CORNER/` |
+| `make cosim` | the filter's RTL built for and run in ngspice's d_cosim | | `build/bench/cosim/` |
+| `make behavioural` | the closed loop on the behavioural models, with the filter's RTL | | `build/behavioural/` |
+| `make model-plot` | the model's bring-up from reset on `tests/cases/model/params_tt.json` (`MODEL_PARAMS=` for another table) | | `build/model_plot/`, and `doc/plots/model_bringup.png` |
 
 ## Layout of the repository
 
