@@ -14,9 +14,13 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt                   # noqa: E402
+from matplotlib import ticker                     # noqa: E402
 
 COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
 STYLES = {0: ":", 512: "-", 1023: "--"}
+TICKS_GHZ = (1, 2, 3, 4, 5, 6, 8, 10)
+AXIS_GHZ = (1.0, 12.0)
+OUTPUT_GHZ = (3.5, 4.5)
 
 
 def read(path):
@@ -36,6 +40,7 @@ def main(argv):
         raise SystemExit(__doc__)
     png, paths = argv[1], dict(zip(("tt", "ss", "ff"), argv[2:]))
     fig, axis = plt.subplots(figsize=(6, 4))
+    low, high = AXIS_GHZ
     for corner, path in paths.items():
         table = read(path)
         for code, style in STYLES.items():
@@ -44,8 +49,15 @@ def main(argv):
             bands, freqs = zip(*table[code])
             axis.plot(bands, freqs, style, marker="o", markersize=2, color=COLOURS[corner],
                       label=f"{corner}, fine {code}")
-    axis.axhspan(3.5, 4.5, color="0.9")
+            low, high = min(low, 0.95 * min(freqs)), max(high, 1.05 * max(freqs))
+    axis.axhspan(*OUTPUT_GHZ, color="0.9", label="output, 3.5 to 4.5 GHz")
+
+    # plain GHz labels on the log axis
     axis.set_yscale("log")
+    axis.set_ylim(low, high)
+    axis.yaxis.set_major_locator(ticker.FixedLocator(TICKS_GHZ))
+    axis.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(ticker.NullFormatter())
     axis.set_xlabel("band code")
     axis.set_ylabel("ring frequency (GHz)")
     axis.set_title("ring in the core at three corners (schematic, blocks bench)", fontsize=9)
