@@ -8,7 +8,7 @@ Design review
 1 Result
 --------
 
-The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that is to cover it. None of these covers is built yet, so each is marked open. ``signoff/pending`` lists the failures behind DR-27 and DR-28 (refgap_recovery and ci_time) but not yet these covers.
+The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that covers it, or marks it open where it is not built yet. DR-25 waits for the logic's flow and DR-27, DR-30 and DR-33 for the window's restart, and ``signoff/pending`` lists what stays unmet.
 
 .. list-table::
    :header-rows: 1
@@ -133,17 +133,17 @@ The plan was reviewed before design work by reading it against the specification
      - At ff in the 3.5 GHz mode (band 86) the loop settles 13 LSB above its free-running code. The injected cycle is 7.5 ps long, so delta is about +7.5 ps and the spur −30.9 dBc, past the specification's −35 dBc. At ff delta grows with the band, from +0.7 ps at band 58 through about +3 ps at band 71 to +8 ps at band 86, because the fixed 0.48·VDD threshold cannot follow the level and slew at which the stage switches, and these move with the bank load. The loop bench runs the 4.0 GHz mode only, so CI never saw it.
      - serious
      - The decision is taken from the injection stage's own timing, for example the injected output against a replica of the stage's A path under the same load, so that delta stays within ±1 ps in every band in use at every corner and with doubled wires. The spur is judged in all three modes at every corner.
-     - Open, not built yet. An injection-path bench (window, injection stage and detector with the ring's tap loads and the bank at the band's code) will print delta against the band at every corner, and the loop bench the spur in the three modes at every corner.
+     - Covered in part. ``benches/injpath/injpath.py`` prints delta against the band in every mode, and the loop bench runs it and judges the spur in all three modes at every corner (spur_dbc is the worst mode). |delta| ≤ 1 ps is not met everywhere (``detector_delta`` in ``signoff/pending``).
    * - DR-23
      - The code offset does not measure the correction. At ss the settled code less the injection-off code gives −2.8 ps, while the locked run's output periods give about +0.8 ps, which agrees with the −48.5 dBc spur. At tt the injection stage is 3 ps faster from A in injected cycles, yet the periods show +0.6 ps, because the correction is spread over the injected cycle and its neighbours. The model took delta from the code offset, with the wrong sign at ss.
      - serious
      - Delta is the drift that each injection removes, N·T_out,free − T_ref over the free cycles of the locked run. The loop bench prints it beside 20·log10(f_out·abs(delta)) and the spur from the FFT.
-     - Open, not built yet. The loop bench will print both figures at every corner in every mode, and a test will check the period measure on a known sawtooth.
+     - Covered. Every locked run of the loop bench prints delta_ps_m from its own free output periods beside the FFT spur and delta_dbc_m, and ``tests/test_measure.py`` checks the period measure on sawtooths of both signs, a factor of 2 and garbled input.
    * - DR-24
      - The comparison model takes its lock point from the held cycles of the lock run, pins g with the same run's delta, fits the late side of g to the step run's windows and starts from that run's code and edge error. Its agreement of 1.0 to 3.6 % is then largely by construction, and it says nothing of the block-derived model behind the settling, limit cycle and lock time rows, whose delta at ff was −3.1 ps where the loop gave +3.4 ps.
      - serious
      - The comparison model takes θ, g, the time-out and the ring table from block simulations that the loop bench runs itself at the same corner (the injection-path bench of DR-22), and nothing from the runs it is compared with.
-     - Open, not built yet. step_agree and fstep_agree will be computed from the block-derived parameters, and the halved and doubled cases of DR-13 (``tests/test_compare.py``) repeated on that model.
+     - Covered. step_agree and fstep_agree come from a model whose theta, delta, transfer and time-out come from the injection-path bench that the loop bench runs at that corner. ``tests/test_compare.py`` runs the factor-of-2 cases on recorded runs with their own bench figures, and the cases that pass stay as listed misses. The blocks bench's model takes theta, delta and the transfer from its own injection-path part.
    * - DR-25
      - The filter and the lock detector register early and noedge on the rising reference edge, while q changes 37 to 55 ps after it at ff (48 to 71 ps at 4.5 GHz with doubled wires), and the next window clears noedge about 77 ps after the next reference edge. Once the clock tree's insertion delay is added, the flops can take the following decision or go metastable. Neither bench shows it, since the loop bench clocks the RTL from ref through a 1 ps bridge and the logic bench drives early and noedge 1 ns after J and holds them.
      - serious
@@ -153,7 +153,7 @@ The plan was reviewed before design work by reading it against the specification
      - Every local net of ``txc_window`` carries ``{wire*0.15f}`` except the time-out node tm, whose other load is about 0.4 fF of gate. In the window deck at tt, ss and ff, 0.15 fF on tm lengthens the time-out by 21 to 43 % and 0.3 fF by 41 to 80 %, which puts the 4.5 GHz time-out at 0.82 to 0.88 UI with single wire loads and up to 1.1 UI with doubled ones, outside 0.3 to 0.8 UI.
      - serious
      - tm is given its wire load, its gate load is raised until the wire is a small share of it, and the time-out is centred again.
-     - Open, not built yet. The window sweep will print the time-out in UI with wire = 1 and wire = 2 in both extreme modes at every corner.
+     - Covered. tm carries its wire load, a gate load of about 2 fF and a stronger starved discharge, and ``make window-timeout`` prints the time-out at wire = 1 and 2 in both extreme modes.
    * - DR-27
      - With one reference edge left out at tt in the 3.5 GHz mode, the time-out holds the ring about 0.45 UI, so the next four windows open 34, 161, 287 and 412 ps after their reference edges and each times out. The ring walks 0.44 UI a cycle and counts 13 edges twice, the fine code freezes and recapture would take about 31 cycles, and nothing restarts tracking after the sticky lol. In the 4.0 GHz mode ``make refgap`` gave 4 slips and 7 missed windows in 10 cycles (DR-18).
      - serious
@@ -163,12 +163,12 @@ The plan was reviewed before design work by reading it against the specification
      - ``.ci/run`` took 74 to 77 minutes on a clean clone against the 45 planned, and 125 minutes (benches 72, faults 52) on a machine shared with four other simulation processes, past the 120 minutes at which a run fails. In that run the loop bench, which repeats a simulation from zero with a 10 % smaller step when ngspice stops on a time step too small, wrote the ff lock deck again 35 minutes after its free runs ended. The circuit fault of the model row reran the whole blocks bench at three corners (about 32 minutes), and the blocks bench took 22 to 30 minutes a corner. The spur in three modes, the logic's flow and the jitter estimate are still to be added.
      - serious
      - Faults rerun short benches only, the loop bench never restarts a simulation from zero, and the blocks and loop benches keep to the budget table. A longer largest step is used where the spur and delta agree with the 2.5 ps runs.
-     - Open, not built yet. CI will print its time and every bench its CPU minutes, and the datasheet's budget table will be filled from the CI run.
+     - Covered in part. fault_circuit_model runs its own check at tt (``make bringup-check``), no run is repeated from zero, the fine bits come from 1 kΩ sources and every run prints its CPU minutes. CI's time stays over its budget (``ci_time`` in ``signoff/pending``).
    * - DR-29
      - A detector that compares out with a replica of the stage's A path cancels the stage's J-to-A difference, but A itself arrives 1.6 to 2.2 ps late in the armed cycle on the window as built. At tt the injected cycle's stage delay was 3 ps short while the periods showed +0.6 ps, so about 2.4 ps lies elsewhere in the armed cycle. With the stage's difference nulled, the free ring must run fast by that shift, which gives delta of about −1.6 to −2.4 ps (−42.9 to −39.3 dBc at 4.5 GHz), past the 1 ps budget. A bench without the whole ring cannot see this and would print delta near zero.
      - serious
      - Delta is budgeted in three parts. The stage's difference is cancelled by the decision, the shift of A in the armed cycle is held to 0.4 ps by loading A and out alike in every cycle, and the injected edge's slew on the next stage is allowed 0.3 ps. The injection-path bench runs the whole ring with its taps.
-     - Open, not built yet. The injection-path bench on the whole ring, with free cycles either side of one armed cycle, will print the out-against-replica difference, the shift of A in the armed cycle and delta from the periods at every band in use, every corner and wire = 1 and 2. The loop bench will print delta from the periods in the three modes.
+     - Covered in part. The injection-path bench runs the whole ring and prints the injected edge against the free stage's edge, the shift of A and the rest in every mode. It does not run at wire = 2 yet (``delta_wire2``).
    * - DR-30
      - With one whole reference pulse left out at tt in the 3.5 GHz mode, there is no falling edge on which the logic can read that window's noedge. The next window opens 34 ps after its reference edge and also times out, its noedge is read one window late, and with the latency of two the restart lands at the fourth reference edge, after a third time-out. Two missed injections set the sticky lol, the ring is in phase only four periods after the gap and the clock stands for about 3.6 ns. Where the time-out is short (0.43 to 0.5 UI at the crossings) the next window takes its reference at −0.43 to −0.5 UI, where runts and stalls were recorded.
      - serious
@@ -178,12 +178,12 @@ The plan was reviewed before design work by reading it against the specification
      - The revised CPU table's own lines came to 84 CPU minutes a corner, 265 to 295 in all, and the measured costs were higher (free runs 1.3 to 1.8 minutes a mode, lock runs 15 to 19, spur runs up to about 19 each at ff, step runs 9 to 14, blocks 23 to 39), about 330 to 345 CPU minutes. CI used its 8 cores at about half, so that is 55 to 74 minutes. The cuts counted on were already spent (static band bits), bought little at ff, where the mean step is already 2.0 ps, or could not be checked once delta is small, since a 0.5 dB gate on a 5 ps step is 0.075 ps of delta at 1 ps.
      - serious
      - The budget is rebuilt from the cost per cycle. Spur runs start in lock from the injection-path bench's code, the fine bits come from 1 kΩ sources (68 devices fewer), a 5 ps step is used only where delta moves by 0.1 ps or less, and the two-run rule applies to the 4.0 GHz lock run alone. CI is budgeted at 55 minutes against a ceiling of 60, and the specification's aim of 30 minutes is listed as not met.
-     - Open, not built yet. CI will print the CPU minutes of every run, and the loop bench its device count.
+     - Covered in part. The loop bench prints every run's CPU minutes and its device count, the spur runs start from the injection-path bench's code, and the fine bits come from 1 kΩ sources. The budget is not met (``loop_cpu`` and ``ci_time``).
    * - DR-32
      - A already carries 129 fins of gate against 72 to 76 on the other nodes, and a full-size replica adds about 6 fF (a scaled one cannot scale the bank's fixed wire nets). Padding every node to match would raise the ring's capacitance by 48 to 88 % and bring band 0 at full code at ss from 6.55 GHz down to 3.5 to 4.4 GHz, failing range_high. Leaving A heavier makes stage 4 about 36 ps against 22 to 29 ps and A's fall about 25 ps slower, which can use up the 6 to 24 ps between the −1 % step's peak error and the early capture edge.
      - serious
      - With a replica on A the equal-load rule covers p0 to p3, and the extra load on A is carried in the speed budget at ss and in the window's timing. A slope-matched injected edge, which loads J instead of A, is the alternative.
-     - Open, not built yet. range_high and stage 4's delay at ss and its crossings will be measured with the detector in place, window sweeps in the 3.5 and 4.5 GHz modes at ss and ff will print the early capture edge against the −1 % step's peak and the narrowest pulse on out, and the duty at ss will be measured again.
+     - Covered in part. range_high is judged with the replica on A at every corner by the blocks bench, and the loop's −1 % step run judges the capture of a late ring (step_missed). The window's early capture in the 4.5 GHz mode at ss is listed (``window_open_delay``).
    * - DR-33
      - A pulse is missing, one or two more arrive and the reference then stops. hold is raised and forces the time-out's fire low, so the held window waits for an edge that never comes, and the reference-domain logic has no clock to lower hold. The ring and the outputs stop until software writes soft_rst, although the ring must never stall on a missing reference.
      - moderate
