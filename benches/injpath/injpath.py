@@ -42,9 +42,10 @@ LADDERS = {
     "updown": (-6, -3, -1.5, -0.5, 0.5, 1.5, 3, 6, 3, 1.5, 0.5, -0.5, -1.5, -3, -6),
 }
 # The 4.0 GHz mode's late point is the -1 % step run's 0.16 UI late ring,
-# which the comparison model needs; in the other modes -0.1 UI stays inside
-# the capture range at ss in the 4.5 GHz mode.
-FAR_UI   = {"3.5": (-0.1, 0, 0.2, 0), "4.0": (-0.17, 0, 0.2, 0), "4.5": (-0.1, 0, 0.2, 0)}
+# which the comparison model needs; in the other modes -0.1 UI. The late
+# point comes last: a window that misses it times out, and then serves as
+# the time-out in place of the missing edge's.
+FAR_UI   = {"3.5": (0.2, 0, -0.1), "4.0": (0.2, 0, -0.17), "4.5": (0.2, 0, -0.1)}
 CORE_PS  = 15              # ladder cycles whose error lies this near the lock point fit the fixed point
 
 BITS_F = [f"f{k}" for k in range(9, -1, -1)]
@@ -222,8 +223,15 @@ def analyse(t, cols, vdd, n_div, times, sent):
     previous = j_near(times[0], 0.5e-9)
     rows = []
     for k in range(1, len(times)):
-        # a missing edge's J comes at the time-out, up to a UI after A
-        t_j = j_near(times[k], 0.5e-9) if sent[k] else j_near(times[k] + 0.5 * ui, 1.2 * ui)
+        # a missing edge's J comes at the time-out, up to a UI after A; after
+        # a window that timed out already, the ring has walked and the run
+        # ends there
+        if sent[k]:
+            t_j = j_near(times[k], 0.5e-9)
+        elif rows and rows[-1]["noedge"]:
+            break
+        else:
+            t_j = j_near(times[k] + 0.5 * ui, 1.2 * ui)
         a_near = a_rise[np.argmin(np.abs(a_rise - t_j))]
         a_before = a_rise[a_rise < a_near - 1e-12]
         out_after = out_fall[out_fall > t_j - 5e-12]
@@ -313,8 +321,10 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     for row, offset in zip(rows, offsets):
         row["ladder"] = offset is not MISSING and offset in ladder and row["cycle"] > SETTLE
     ladder_rows = [r for r in rows if r["ladder"]][:len(ladder)]
-    if any(r["noedge"] for r in rows if r["sent"]):
+    late = next((r for r in rows if r["cycle"] == len(offsets) - 1), None) if far else None
+    if any(r["noedge"] for r in rows if r["sent"] and r is not late):
         raise InjPathError(f"mode {mode}: a window with its reference edge timed out")
+    late_missed = bool(late and late["noedge"])
 
     # lock point: the decision's turn in J less A, then the period that holds it
     errors = [r["error"] for r in ladder_rows]
@@ -344,10 +354,10 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     # transfer for the model: the error each window left, from the next one's
     points = []
     for row, nxt in zip(rows[:-1], rows[1:]):
-        if row["sent"] and nxt["sent"]:
+        if row["sent"] and nxt["sent"] and not nxt["noedge"]:
             left = nxt["error"] - (nxt["period"] - n_div * free["t_free"])
             points.append((row["error"] / ui, left / ui))
-    missing = [r for r in rows if not r["sent"]]
+    missing = [late] if late_missed else [r for r in rows if not r["sent"]]
     if far and (len(missing) != 1 or not missing[0]["noedge"]):
         raise InjPathError("the window without a reference edge did not time out")
 
@@ -368,6 +378,7 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     }
     if far:
         figures["timeout_ui"] = missing[0]["error"] / ui
+        figures["late_captured"] = 0 if late_missed else 1
     else:
         points = []
     if not np.isnan(near[0]["out_less_rep"]):

@@ -6,12 +6,13 @@
 * ────────────────────────────────────────────────────────────────────────────
 *  Tap buffers
 * ────────────────────────────────────────────────────────────────────────────
-* Every window device that reads a or p2 reads it through a buffer, so each
-* tap carries one inverter input in every cycle and the armed cycle does not
-* move the ring's edges.
+* The window's devices on a and p2 read them through buffers, so each tap
+* carries one inverter input in every cycle and the armed cycle moves the
+* ring's edges less. The open device alone stays on a, because the buffer's
+* delay let a ring 1 % slow arrive before the close had armed at ss.
 Nba  ab     a      vdd    vdd  pmos_lvt l=20n nfin=2   $ a tap, the only load of the window on a, lvt so the open follows a closely
 Nbb  ab     a      vss    vss  nmos_lvt l=20n nfin=2   $ as the pmos
-Nbc  ad     ab     vdd    vdd  pmos_lvt l=20n nfin=4   $ drives 17 fins of window gates in a few ps
+Nbc  ad     ab     vdd    vdd  pmos_lvt l=20n nfin=4   $ drives 11 fins of window gates in a few ps
 Nbd  ad     ab     vss    vss  nmos_lvt l=20n nfin=4   $ as the pmos
 Nbe  p2b    p2     vdd    vdd  pmos_rvt l=20n nfin=1   $ p2 tap, minimum
 Nbf  p2b    p2     vss    vss  nmos_rvt l=20n nfin=1   $ as the pmos
@@ -46,7 +47,7 @@ Nyb  armb   arm    vss    vss  nmos_rvt l=20n nfin=2   $ drives the two open sta
 * ────────────────────────────────────────────────────────────────────────────
 * armb is settled before a falls, so a alone times the open, one gate
 * ahead of j.
-Noa  o1     ad      vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that j falls soon after a, wide for the third device
+Noa  o1     a       vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that j falls soon after a, wide for the third device; straight from a, since the buffer delayed the open past the -1 % step's late ring at ss
 Nob  o2     armb   o1     vdd  pmos_lvt l=20n nfin=6   $ as above
 Noc  op     jx     o2     vdd  pmos_lvt l=20n nfin=6   $ lets go two gates after the open, so that an early reference does not fight it
 Nka  op     jo     vdd    vdd  pmos_rvt l=40n nfin=1   $ keeper, weaker than the open and the close
