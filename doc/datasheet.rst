@@ -529,7 +529,7 @@ The time step was compared once on the first-cut deck at tt with ``loop.py --max
 Detector and injection path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector (``txc_bbpd``) decides from the injection stage's own timing. It holds a replica of the stage's A path: a copy of ``txc_injstage`` with w low and j high, driven by A, with a copy of p0's bank at the band's code, a copy of stage 1 with p1's loads on it, and the window's and the route's loads of p0. Its output, rep, falls where out would have fallen from A with no injection. In the armed cycle a NAND arbiter takes whichever of out and rep falls first, enabled from about 0.3 UI after J falls until about 0.3 UI after J rises by a chain starved from the ring's bias. rep first is a ring early against the reference (q high). The stage's delays from A and from J drop out of the decision, and the window reads a and p2 through inverter pairs, so that A and p2 carry the same load in armed and free cycles. A carries the replica's input, 104 fins, in every cycle.
+The detector (``txc_bbpd``) decides from the injection stage's own timing. It holds a replica of the stage's A path: a copy of ``txc_injstage`` with w low and j high, driven by A, with a copy of p0's bank at the band's code, a copy of stage 1 with p1's loads on it, and the window's and the route's loads of p0. Its output, rep, falls where out would have fallen from A with no injection. In the armed cycle a NAND arbiter takes whichever of out and rep falls first, enabled from about 0.3 UI after J falls until about 0.3 UI after J rises by a chain starved from the ring's bias. rep first is a ring early against the reference (q high). The stage's delays from A and from J drop out of the decision. The window reads a and p2 through inverter pairs, so that A and p2 carry the same load in armed and free cycles, except at the open device, which reads a directly to keep the early capture edge. A carries the replica's input, 104 fins, in every cycle.
 
 The correction per reference cycle is delta = N·T_free − T_ref at the lock point. Its spur is 20·log10(f_out·|delta|), so |delta| ≤ 3.9 ps meets −35 dBc at 4.5 GHz and ≤ 1.98 ps the −41 dBc stretch. The injection-path bench (``benches/injpath/injpath.py``, ``make injpath CORNER=c``) runs ``txc_core`` with every tap and output load, the fine code held at the mode's preset and the band bits from static 1 kΩ sources. The window holds the ring in its first window until a reference edge, and then each cycle's reference period is stepped by a ladder of offsets. The injection clears the ring's phase every cycle, so each window's decision follows its own period and the error its window began with. The bench reads the lock point as the J-to-A error at which the decision turns (theta, taken where out meets rep inside the decisions' bracket), finds by a plane through the ladder cycles the period that holds that error cycle after cycle, and gives delta from it and the free ring period. It splits delta into the injected edge against the free stage's edge from the armed A (theta + d_J − d_A), the shift of A's period into the armed cycle, and the rest, which the cycles after the window add: delta = −(theta + d_J − d_A) − shift + rest. In the 4.0 GHz mode two far offsets (−0.17 and +0.2 UI) give the injection transfer for the model and a missing edge gives the time-out. The loop bench runs it in every mode at its corner.
 

@@ -315,3 +315,6 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - The loop at tt held a limit cycle of ±3 LSB and ±1.5 ps about the lock point, with runs of 9 to 13 equal decisions, so few cycles kept the code within ±2 LSB of its mean (``benches/loop/loop.py --corner tt``)
      - The decision had about 2 ps of hysteresis: it turned early at a J-to-A error of 3.8 to 4.4 ps and late at 1.6 to 2.1 ps. The output latch's set devices hung straight on the arbiter's nodes, so the state of q coupled back into the race. The bench's ladder, one-sided, read only one of the two thresholds.
      - The arbiter reaches the latch through an inverter on each side. The bench's up-and-down ladder (``--ladder updown``) then turns at the same out-to-rep difference, within 0.2 ps, going up and coming down.
+   * - With the window's open on the buffered a, a reference 0.24 UI before A at ss in the 4.0 GHz mode came 7 to 9 ps after J fell and timed out (``blocks.py --corner ss --parts ring,path``), inside the −1 % step's late ring of 0.16 UI
+     - The buffer's two gates delayed the open, and the close arms from op only after it, so the early capture edge moved from about −0.20 to −0.15 UI in J less A.
+     - The open device reads a directly again, and the injection-path bench takes its late far window last, so a miss there is read as the time-out instead of stopping the run.
