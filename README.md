@@ -16,7 +16,16 @@ This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from �
 
 ## Results
 
-The table below gives the figures measured so far at each corner, from the schematic (transistors), the model or the RTL as each row says. The blocks, loop and logic figures come from the signoff run of CI on commit 5ce2302 (`.ci/run` on a clean clone: `benches/blocks/blocks.py` with its ring, duty, DAC, detector, short injection sweep and model parts, `benches/loop/loop.py` and `benches/logic/logic.py`), and the full window figures from one `benches/window/window.py --corner c` run a corner on the window of this revision. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The detector of this revision compares the injected edge with a replica of the injection stage's A path, and the loop bench judges the spur in all three modes. Its figures below come from single bench runs on the way to this revision and are named with their commands; the signoff run of CI on this revision is not recorded here yet.
+
+| Figure, injection-path bench | tt, 4.0 GHz, band 32 | ff, 3.5 GHz, band 81 | ss, 4.5 GHz, band 10 | Design target | Run |
+|---|---|---|---|---|---|
+| delta = N·T_free − T_ref at the lock point | −0.98 ps | −1.79 ps | −0.49 ps | \|delta\| ≤ 1 ps | `benches/injpath/injpath.py --corner C --modes M --band B --code F`, schematic |
+| Spur of that sawtooth, 20·log10(f_out·\|delta\|) | −48.1 dBc | −44.1 dBc | −53.1 dBc | ≤ −35 dBc (spec), −41 (stretch) | as above |
+
+The ff and ss runs predate the detector's latch inverters and the window's last two changes (the time-out's wire load and the open device on a), and the tt run (`--ladder updown`) the last of them; `doc/datasheet.rst` section 6 gives the parts of delta and the earlier detector's figures beside the locked runs.
+
+The table below gives the figures of the earlier revision at each corner, from the schematic (transistors), the model or the RTL as each row says. The blocks, loop and logic figures come from the signoff run of CI on commit 5ce2302 (`.ci/run` on a clean clone: `benches/blocks/blocks.py` with its ring, duty, DAC, detector, short injection sweep and model parts, `benches/loop/loop.py` and `benches/logic/logic.py`), and the full window figures from one `benches/window/window.py --corner c` run a corner on the window of this revision. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
