@@ -3,11 +3,13 @@
 # ════════════════════════════════════════════════════════════════════════════
 """spicerun.py DECK RUNDIR [CORNER]"""
 
+import fcntl
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -113,6 +115,48 @@ def prepare(rundir, corner=None):
 _usage = threading.local()
 
 
+# Every bench of a signoff run starts its ngspice processes through one pool
+# of lock files, one a core, in the project's build folder: the corners'
+# benches run side by side, and beyond one process a core each process runs
+# slower in CPU time, not only in wall time (0.6 against 0.39 CPU minutes a
+# reference cycle of the loop deck with 18 processes on 8 cores).
+CORES = int(os.environ.get("TXC_CORES") or os.cpu_count() or 1)
+CORE_DIR = ROOT / "build" / "cores"
+
+
+class Core:
+    """One core of the pool, held from acquire() to release()."""
+
+    def __init__(self):
+        self.handle = None
+
+    def acquire(self):
+        CORE_DIR.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(CORES):
+                handle = open(CORE_DIR / f"core{index}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return self
+            time.sleep(0.5)
+
+    def release(self):
+        if self.handle is not None:
+            fcntl.flock(self.handle, fcntl.LOCK_UN)
+            self.handle.close()
+            self.handle = None
+
+    def __enter__(self):
+        return self.acquire()
+
+    def __exit__(self, *exc):
+        self.release()
+
+
 def thread_cpu_seconds():
     """CPU seconds of every process that run_process reaped in this thread."""
     return getattr(_usage, "seconds", 0.0)
@@ -154,7 +198,8 @@ def run(deck, rundir, timeout=3600):
     deck = Path(deck).resolve()
     log = rundir / (Path(deck).stem + ".log")
     try:
-        output, code = run_process(["ngspice", "-b", str(deck)], rundir, timeout)
+        with Core():
+            output, code = run_process(["ngspice", "-b", str(deck)], rundir, timeout)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{deck}: ngspice timed out after {timeout} s") from exc
     log.write_text(output)

@@ -49,6 +49,7 @@ DEFAULT_PARTS = ("ring", "duty", "dnl", "inject", "path", "model")
 PATH_LADDER   = injpath.LADDERS["narrow"]
 PATH_SPAN     = 64                # codes between the path part's two free-run points
 PATH_PERIODS  = 8
+PATH_SETTLE   = 10e-9             # at ss the bias brings the ring to 0.1 % by 7 ns and to 0.02 % by 10 ns
 F_REF         = 250e6
 F_MODE        = 4.0e9
 F_LOW         = 3.5e9
@@ -62,7 +63,7 @@ SEEDED        = 1
 SHUNT         = "rshunt=1e9"
 MAXSTEP       = 2.5e-12           # 4 ps aborted at tt with a time step too small
 T_START       = 7e-9              # bias start-up and first period settled to 0.1 %; at ss and -40 C the ring starts 3.9 ns in
-T_DUTY        = 2.5e-9            # period within 1 % of settled, enough for duty
+T_DUTY        = 4e-9              # at ss the ring starts about 3 ns in (seed 6 at 2.98 ns), and its period is then within 1 %
 DUTY_PERIODS  = 2
 CARRY_PERIODS = 4
 GUESS_ERROR   = 0.015             # coarse pass's tuning guess against the scan
@@ -757,7 +758,7 @@ def path_run(runner, mode, band, code):
     # the scan times each code two periods after a DAC step, whose tail left
     # its points up to 1 % off at ss, against the ladder's 0.15 %
     other = code + PATH_SPAN if code + PATH_SPAN <= 1023 else code - PATH_SPAN
-    steps = [(band, code, T_START)] + [(band, c, step_length(f_target, PATH_PERIODS))
+    steps = [(band, code, PATH_SETTLE)] + [(band, c, step_length(f_target, PATH_PERIODS))
                                        for c in (code, other)]
     timed = run_steps(runner, f"path_free_{mode}", steps, [2, PATH_PERIODS, PATH_PERIODS])
     table_code = code

@@ -39,8 +39,8 @@ KI         = 128           # 0.5 LSB per cycle, 8 fraction bits
 CODE_A     = 512
 CODE_B     = 640
 T_INJ      = 17e-9         # injection enabled, after the filter has loaded its preset
-T_SETTLE   = 6.5e-9        # bias and ring settled to 0.01 % in frequency
-T_FREE     = 12e-9         # free run: settle, then 20 ring periods
+T_SETTLE   = 10e-9         # bias and ring settled to 0.02 % in frequency at ss (0.15 % at 6.5 ns)
+T_FREE     = 14.5e-9       # free run: settle, then 16 to 20 ring periods
 REF_TO_J   = 45e-12        # reference source to J's rising edge, tt
 PHASE_UI   = 0.2           # reference edge after the ring's at the first window
 HOLD        = 40
@@ -240,6 +240,7 @@ class Spice:
     """One ngspice process driven line by line, so that a run can pause."""
 
     def __init__(self, deck_path, rundir, log):
+        self.core = spicerun.Core().acquire()
         self.log = open(log, "w")
         self.proc = subprocess.Popen(
             ["ngspice", "-p", deck_path.name], cwd=rundir, text=True, bufsize=1,
@@ -284,6 +285,7 @@ class Spice:
         self.proc.kill()
         self.proc.wait()
         self.log.close()
+        self.core.release()
 
     def close(self):
         try:
@@ -292,6 +294,7 @@ class Spice:
             self.proc.wait(timeout=60)
         finally:
             self.log.close()
+            self.core.release()
         if self.proc.returncode not in (0, None):
             raise LoopError(f"ngspice exit {self.proc.returncode}")
 
