@@ -769,11 +769,19 @@ def path_run(runner, mode, band, code):
 
     folder = runner.rundir / "path" / f"mode{mode}"
     step = min(runner.step, injpath.MAXSTEP)
+    ladder = PATH_LADDER
     for attempt in range(4):
         try:
             figures, points = injpath.measure_path(folder, runner.corner, mode, band, code,
-                                                   PATH_LADDER, step, vdd_of(runner.corner))
+                                                   ladder, step, vdd_of(runner.corner))
             return blocks.path_entry(figures, points), note
+        except injpath.InjPathError as exc:
+            # a code a few steps off puts the turn past the narrow ladder's
+            # +-6 ps; the wide one reaches +-12 ps
+            if ladder is not PATH_LADDER or "outside the ladder" not in str(exc):
+                raise
+            note += f"; {exc}, so again with the wide ladder"
+            ladder = injpath.LADDERS["wide"]
         except spicerun.SpiceError:
             log = folder / "injpath.log"
             if attempt == 3 or not log.exists() or "too small" not in log.read_text():

@@ -403,6 +403,10 @@ def main():
         if args.band is not None:
             band, code = args.band, args.code
         else:
+            # run as a script, this folder stands first on the path and hides
+            # the package of the same name that the loop bench imports
+            here = Path(__file__).resolve().parent
+            sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != here]
             sys.path.insert(0, str(ROOT / "benches" / "loop"))
             import loop
             ctx = loop.calibrate(args.corner, mode, rundir / f"cal{mode}", "2.5p")

@@ -750,11 +750,25 @@ def path_run(ctx):
     with _slots:
         if _failed.is_set():
             raise Stopped(f"{name}: not started, another run failed")
+        ladder = "narrow"
         try:
-            figures, points = injpath.measure_path(
-                ctx.rundir / name, ctx.corner, ctx.mode, ctx.band, ctx.preset,
-                maxstep=float(ctx.maxstep.rstrip("p")) * 1e-12, vdd=ctx.vdd,
-                far=ctx.mode == LOCK_MODE)
+            try:
+                figures, points = injpath.measure_path(
+                    ctx.rundir / name, ctx.corner, ctx.mode, ctx.band, ctx.preset,
+                    maxstep=float(ctx.maxstep.rstrip("p")) * 1e-12, vdd=ctx.vdd,
+                    far=ctx.mode == LOCK_MODE)
+            except injpath.InjPathError as exc:
+                # a preset a few codes off puts the turn past the narrow
+                # ladder's +-6 ps; the wide one reaches +-12 ps
+                if "outside the ladder" not in str(exc):
+                    raise
+                progress(f"run {name}: {exc}; again with the wide ladder")
+                ladder = "wide"
+                figures, points = injpath.measure_path(
+                    ctx.rundir / f"{name}_wide", ctx.corner, ctx.mode, ctx.band, ctx.preset,
+                    injpath.LADDERS[ladder],
+                    maxstep=float(ctx.maxstep.rstrip("p")) * 1e-12, vdd=ctx.vdd,
+                    far=ctx.mode == LOCK_MODE)
         except (injpath.InjPathError, spicerun.SpiceError, measure.MeasureError) as exc:
             raise LoopError(f"{name}: {exc}") from None
     delta = figures["delta_ps"] * 1e-12
@@ -763,7 +777,7 @@ def path_run(ctx):
     ctx["path"] = compare.PathFigures(figures["theta_ps"] * 1e-12, delta, tuple(points),
                                       figures.get("timeout_ui", 0.5))
     ctx["lock_code"] = code
-    cycles = len(injpath.schedule(injpath.LADDERS["narrow"], ctx.mode, ctx.mode == LOCK_MODE))
+    cycles = len(injpath.schedule(injpath.LADDERS[ladder], ctx.mode, ctx.mode == LOCK_MODE))
     progress(f"run {name}: {cycles} "
              f"cycles, {figures['cpu_minutes']:.1f} CPU min")
     mode = tag(ctx.mode)
