@@ -318,3 +318,29 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - With the window's open on the buffered a, a reference 0.24 UI before A at ss in the 4.0 GHz mode came 7 to 9 ps after J fell and timed out (``blocks.py --corner ss --parts ring,path``), inside the −1 % step's late ring of 0.16 UI
      - The buffer's two gates delayed the open, and the close arms from op only after it, so the early capture edge moved from about −0.20 to −0.15 UI in J less A.
      - The open device reads a directly again, and the injection-path bench takes its late far window last, so a miss there is read as the time-out instead of stopping the run.
+   * - At ss the loop bench's injection-path run in the 4.5 GHz mode found every decision early over its ladder, from +1.26 to +12.69 ps, and stopped the bench (``.ci/run`` on 84f8c60)
+     - The free runs that set the band and code were timed from 6.5 ns, where the ring at ss still ran 0.15 % slow as its bias settled (4.452 GHz at 6.8 ns, 4.468 GHz from 10 ns), so the code came out about 12 steps high (583) and the turn lay below the narrow ladder.
+     - The free runs are timed from 10 ns and run to 14.5 ns, and the blocks bench's path part settles for 10 ns before its first timed step: the same run gave code 571 and a turn inside the ladder, delta −0.65 ps (``injpath.py --corner ss --modes 4.5``). A turn past the narrow ladder is measured once more on the wide one.
+   * - At ss the blocks bench stopped at seed 6 of its duty part with 2 ckp edges in a step (``.ci/run`` on 84f8c60)
+     - The ring starts about 3 ns after power-up at ss (2.98 ns for seed 6); the first timed step began at 2.5 ns, so its fourth edge fell just past the step's end.
+     - The duty deck's first step lasts 4 ns.
+   * - In the 3.5 GHz mode the loop held no locked cycle at tt or ff in 50 cycles, though its spur was −49.9 and −42.7 dBc (``.ci/run`` on 84f8c60): J less A sat at +4.2 ps (tt) and +4.4 ps (ff) with a limit cycle of ±1.4 ps, past the ±5 ps of a locked cycle, and at +1.9 to +3.6 ps in the other modes
+     - The detector holds the stage's free edge on the injected one, so J less A at lock is the stage's delay from a less its delay from j. The rvt device on a switched late on a's slow, bank-loaded edge, against the sharp j.
+     - The a device of the stage and its replica in the detector are lvt: J less A at the lock point 0.11, 0.10 and −1.61 ps at tt in the 3.5, 4.0 and 4.5 GHz modes (``injpath.py --corner tt --modes M --ladder wide``, from 4.35, 2.75 and 2.17 ps). The ring runs about 1 % faster. The bench's delta moved to −2.29, −1.42 and −0.46 ps (from −1.44, −0.14 and −0.44 ps), and at ff in the 3.5 GHz mode J less A went from 4.4 to 1.5 ps and delta from −4.09 to −4.57 ps. The faster falling edge raised the ring's duty at ss by about 1.5 % (seed 2: 55.1 %, over its limit), which the output buffer's latch takes back at a 4:2 pmos:nmos ratio (53.7 %; seeds 1 and 3 at tt and ff within 0.3 % of their values before, ngspice on the blocks bench's duty decks with the two changes).
+
+8 Simulation time
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``.ci/run`` on 84f8c60 took 92 minutes, against 60, with the loop bench at 80 to 86 minutes wall and 133 to 162 CPU minutes a corner
+     - The corners' benches ran side by side with up to 18 ngspice processes on 8 cores, and each process then costs more CPU time: 0.6 CPU minutes a reference cycle of the loop deck, against 0.39 for the same deck with four processes on the machine.
+     - Every ngspice run of every bench takes one core from one pool of lock files in the build folder (``benches/spicerun.py``, ``Core``), as many as the machine has cores.
+   * - A largest step of 5 ps stopped the loop deck at 2.43 ns with a time step too small, and 4 ps at 4.34 ns; with chgtol = 3e-15 the loop deck ran at 4 ps but the injection-path deck stopped at refin at 7.8 ns (runs of the tt lock deck and of ``injpath.py --corner tt --modes 4.0 --maxstep 4e-12``)
+     - The stops fall beside the reference's edges, where refin has only the 200 Ω source and the receiver's coupling capacitor; a larger minbreak, other bridge delays, gear integration and a 30 fF pad capacitance did not move them, and a 100 fF pad capacitance stopped the deck at 27 ps.
+     - Not mended: the benches keep 2.5 ps (2 ps at ff). A tighter chgtol alone (1e-16) ran at 5 ps but shortened the mean step to 1.7 ps, slower than 2.5 ps.

@@ -28,6 +28,7 @@ T_FIRST  = 12.2e-9         # first reference edge, over a divider period later, 
 T_HOLD   = 12.8e-9         # hold released after the first edge, before the next window
 SETTLE   = 1               # reference cycles at the nominal period before the ladder
 MAXSTEP  = 2.5e-12
+MAXSTEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 2e-12}   # as the loop bench: ff stops on a time step too small at 2.5 ps
 EDGE     = 20e-12
 MISSING  = None
 # Reference period offsets in ps, one a cycle. The injection clears the
@@ -394,10 +395,11 @@ def main():
     parser.add_argument("--ladder", default="narrow", choices=sorted(LADDERS))
     parser.add_argument("--band", type=int, help="band and code for one mode, else calibrated")
     parser.add_argument("--code", type=int)
-    parser.add_argument("--maxstep", type=float, default=MAXSTEP)
+    parser.add_argument("--maxstep", type=float, help="largest time step in s, else the corner's")
     args = parser.parse_args()
     rundir = Path(args.rundir or ROOT / "build" / "injpath" / args.corner)
     modes = args.modes.split(",")
+    maxstep = args.maxstep or MAXSTEPS.get(args.corner, MAXSTEP)
 
     def one(mode):
         if args.band is not None:
@@ -409,11 +411,11 @@ def main():
             sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != here]
             sys.path.insert(0, str(ROOT / "benches" / "loop"))
             import loop
-            ctx = loop.calibrate(args.corner, mode, rundir / f"cal{mode}", "2.5p")
+            ctx = loop.calibrate(args.corner, mode, rundir / f"cal{mode}", f"{maxstep * 1e12:g}p")
             band, code = ctx.band, ctx.preset
         print(f"* mode {mode}: band {band}, code {code}", flush=True)
         return measure_path(rundir / f"mode{mode}", args.corner, mode, band, code,
-                            LADDERS[args.ladder], args.maxstep)
+                            LADDERS[args.ladder], maxstep)
 
     with ThreadPoolExecutor(len(modes)) as pool:
         results = dict(zip(modes, pool.map(one, modes)))

@@ -17,7 +17,7 @@ Nrns  rxn    vbn    vss   vss  nmos_rvt l=40n nfin=2 m=320
 Nrpa  rep    a      ry    vdd  pmos_lvt l=20n nfin=2 m=20
 Nrpw  ry     vss    rxp   vdd  pmos_rvt l=20n nfin=16
 Nrpj  rep    vdd    rxp   vdd  pmos_rvt l=20n nfin=4
-Nrna  rep    a      rx    vss  nmos_rvt l=20n nfin=2 m=32
+Nrna  rep    a      rx    vss  nmos_lvt l=20n nfin=2 m=32
 Nrnw  rep    vss    rx    vss  nmos_rvt l=20n nfin=20
 Nrnj  rx     vdd    rxn   vss  nmos_rvt l=20n nfin=16
 

@@ -13,7 +13,7 @@ Npw  y    w    xp   vdd  pmos_rvt l=20n nfin=16       $ wide so the series windo
 Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=4        $ strong enough that w rising on a rising out does not cut it to a runt
 
 * pull-down
-Nna  out  a    x    vss  nmos_rvt l=20n nfin=2 m=32   $ ring input, rvt in 2-fin units so the detector can copy one unit, 64 fins for the series device
+Nna  out  a    x    vss  nmos_lvt l=20n nfin=2 m=32   $ ring input; lvt, so that it switches on the slow edge of a as early as j does on its sharp one (J less A at lock 0.1 ps at tt in the 3.5 GHz mode, 4.4 ps with rvt); 64 fins for the series device
 Nnw  out  w    x    vss  nmos_rvt l=20n nfin=20       $ the early injected edge, near the a array behind the j device so that early and late references are injected alike
 Nnj  x    j    xn   vss  nmos_rvt l=20n nfin=16       $ wide so the series gate adds little to the delay from a
 

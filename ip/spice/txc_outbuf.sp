@@ -12,11 +12,13 @@ Nn3  na   tap_n vss  vss  nmos_rvt l=20n nfin=2   $ as Np1
 * skew latch
 * tap_n lags tap_p by one ring stage. The latch is made stronger than the tap
 * inverters so that it flips only once both taps have switched, which removes
-* the skew ahead of the drivers. Its 3:2 pmos:nmos ratio balances the fight on
-* the two edges, where 1:1 costs about 2 % of duty.
-Np7  na   pa    vdd  vdd  pmos_rvt l=20n nfin=3   $ 3:2 balances rise and fall against the 2-fin tap inverters
+* the skew ahead of the drivers. Its pmos:nmos ratio sets the fight on the two
+* edges and so the duty: 1:1 raises it by about 2 % against 3:2, and 4:2 lowers
+* it by about 1.5 %, which takes back the rise from the injection stage's lvt
+* a device (seed 2 at ss: 55.1 % at 3:2, 53.7 % at 4:2).
+Np7  na   pa    vdd  vdd  pmos_rvt l=20n nfin=4   $ 4:2 centres the duty at ss, the corner that spreads highest
 Nn7  na   pa    vss  vss  nmos_rvt l=20n nfin=2   $ see Np7
-Np8  pa   na    vdd  vdd  pmos_rvt l=20n nfin=3   $ as Np7
+Np8  pa   na    vdd  vdd  pmos_rvt l=20n nfin=4   $ as Np7
 Nn8  pa   na    vss  vss  nmos_rvt l=20n nfin=2   $ as Nn7
 
 * output drivers
