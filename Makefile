@@ -11,7 +11,7 @@ space   := $() $()
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        window-timeout injpath step-up refgap stepcompare bringup-check tuning tuning-corners crossings blocks rtl build logic model-plot clean
+        window-timeout injpath step-up refgap stepcompare wires bringup-check tuning tuning-corners crossings blocks rtl build logic model-plot clean
 
 all: build test
 
@@ -47,6 +47,11 @@ refgap: setup
 	    --corner $(CORNER) --rundir $(BUILD)/refgap/$(CORNER)
 
 # lock and spur runs in every mode at a largest step of 2.5 ps and of 5 ps
+# every row's figure at wire = 1 and 2 at every corner, into doc/wire_margins.rst;
+# it repeats the sign-off's benches twice, so it stays out of CI
+wires: setup
+	$(PYTHON) benches/wires/wires.py
+
 stepcompare: setup
 	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/stepcompare/2p5 --maxstep 2.5p
 	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/stepcompare/5p --maxstep 5p
