@@ -54,6 +54,20 @@ module track_top (
 
   assign band = band_code;
 
+  // ── Detector capture ───────────────────────────────────────────────────────
+
+  logic early_captured;
+  logic noedge_captured;
+
+  txc_capture capture (
+    .clk             (reference),
+    .rst_n           (rst_n),
+    .early           (early),
+    .noedge          (noedge),
+    .early_captured  (early_captured),
+    .noedge_captured (noedge_captured)
+  );
+
   // ── Filter ─────────────────────────────────────────────────────────────────
 
   logic       slewing;
@@ -69,8 +83,8 @@ module track_top (
     .load    (!track),
     .preset  (preset),
     .ki      (ki),
-    .early   (early),
-    .noedge  (noedge),
+    .early   (early_captured),
+    .noedge  (noedge_captured),
     .fine    (filter_fine),
     .slewing (slewing),
     .rail    (rail)

@@ -142,6 +142,17 @@ module txc_ctrl (
     .searching, .normalizing, .off
   );
 
+  // ── Detector capture ───────────────────────────────────────────────────────
+
+  logic early_captured;
+  logic noedge_captured;
+
+  txc_capture capture (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .early, .noedge,
+    .early_captured, .noedge_captured
+  );
+
   // ── Filter ─────────────────────────────────────────────────────────────────
 
   logic slewing;
@@ -150,7 +161,7 @@ module txc_ctrl (
   txc_filter filter (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .track, .load, .preset(preset_value), .ki(ki_value),
-    .early, .noedge,
+    .early(early_captured), .noedge(noedge_captured),
     .fine(filter_fine), .slewing, .rail
   );
 
@@ -160,7 +171,7 @@ module txc_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .enter(track_enter), .tracking(track),
     .clear(cmd_pulse && cmd_data[2]), .ref_lost(ref_lost_level),
-    .fine, .rail, .noedge, .count_fall,
+    .fine, .rail, .noedge(noedge_captured), .count_fall,
     .lock, .lol
   );
 

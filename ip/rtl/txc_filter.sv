@@ -44,8 +44,9 @@ module txc_filter #(
 
   // ── Decision capture ───────────────────────────────────────────────────────
 
-  // The detector settles just after edge n, so its decision is captured at
-  // edge n+1 and reaches acc and fine at edge n+2.
+  // early and noedge come from txc_capture, which took the decision of the
+  // window at edge n on the falling edge after it. It enters here at edge
+  // n+1 and reaches acc and fine at edge n+2.
   logic tracking;
   logic decision_valid;
   logic decision_early;
@@ -142,5 +143,33 @@ module txc_filter #(
       rail_count <= rail_count + 1'b1;
 
   assign rail = rail_count == RAIL_LAST;
+
+endmodule
+
+// ── Detector capture ───────────────────────────────────────────────────────
+
+// The detector launches early and noedge from J 37 to 71 ps after the rising
+// reference edge, and the next window clears noedge about 77 ps after the
+// following one. Both are taken on the falling edge, close to half a period
+// from either change, so that the insertion delay of the rising-edge clock
+// tree cannot move a decision into the wrong cycle. The module is kept in
+// this file because the loop bench compiles track_top.sv with it alone.
+module txc_capture (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic early,
+  input  logic noedge,
+  output logic early_captured,
+  output logic noedge_captured
+);
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      early_captured  <= 1'b0;
+      noedge_captured <= 1'b0;
+    end else begin
+      early_captured  <= early;
+      noedge_captured <= noedge;
+    end
 
 endmodule
