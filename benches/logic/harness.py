@@ -6,6 +6,7 @@
 import heapq
 import json
 import os
+from collections import deque
 from pathlib import Path
 
 import cocotb
@@ -18,7 +19,8 @@ from model import control, runs, shim, zmodel
 ROOT = Path(__file__).resolve().parents[2]
 
 FDIV_HIGH   = 0.5e-9       # fdiv pulse width, below the shortest fdiv period
-DECIDE      = 1e-9         # early and noedge follow J by this much
+LAUNCH      = 50e-12       # early and noedge follow J by this much
+OPEN        = 77e-12       # the next window clears noedge this long after its edge
 IDLE_STEP   = 4e-9         # plant advance while the reference is stopped
 APB_WAITS   = 16           # bus cycles an access may wait for pready
 STATUS_MASK = (control.BUSY | control.BAND_DONE | control.BAND_FAIL | control.NORM_DONE
@@ -107,14 +109,22 @@ class Loop:
     """Reference, fdiv, early and noedge, closed around the plant.
 
     on_edge(loop, controls), if given, is called at every reference edge and
-    may return (early, noedge) to drive DECIDE later in place of the plant's.
+    may return (early, noedge) to drive LAUNCH later in place of the plant's.
+    clock_delay holds ref_clk back against the reference edges, as the
+    logic's clock tree does, and needs on_edge without a plant.
     """
 
-    def __init__(self, dut, plant=None, reference=None, on_edge=None):
+    def __init__(self, dut, plant=None, reference=None, on_edge=None, clock_delay=0.0):
+        if clock_delay and plant is not None:
+            raise BenchError("a delayed logic clock runs with a scripted stream only")
         self.dut = dut
         self.plant = plant
         self.reference = plant.reference if plant else reference
         self.on_edge = on_edge
+        self.clock_delay = clock_delay
+        self.held_controls = None
+        self.samples = deque()
+        self.clears = {}
         self.heap = []
         self.order = 0
         self.edges = 0
@@ -132,7 +142,7 @@ class Loop:
     def controls(self):
         return {name: int(getattr(self.dut, name).value) for name in CONTROLS}
 
-    def advance(self, t_until):
+    def advance(self, t_until, edge=None):
         events = self.plant.advance(t_until, self.controls())
         self.last_advance = t_until
         for rise in events.fdiv:
@@ -140,8 +150,31 @@ class Loop:
             self.push(start * 1e-12, "fdiv", 1)
             self.push(max(rise + FDIV_HIGH, (start + 250) * 1e-12), "fdiv", 0)
         for window in events.windows:
-            self.push(window.t_j + DECIDE, "noedge", int(window.noedge))
-            self.push(window.t_j + DECIDE, "early", int(window.early and not window.noedge))
+            self.decide(window.t_j, window.early and not window.noedge, window.noedge,
+                        None if edge is None else self.window_edge(window.t_j, edge))
+
+    def window_edge(self, t_j, edge):
+        """The reference edge nearer J, edge or the one after it."""
+        after = self.reference.following(edge)
+        if after is not None and after - t_j < t_j - edge:
+            return after
+        return edge
+
+    def decide(self, t_j, early, noedge, edge):
+        """early launched from J; noedge raised from J and cleared when the
+        window after edge opens, unless a later time-out raises it first."""
+        launch = t_j + LAUNCH
+        self.push(launch, "early", int(early))
+        if not noedge:
+            return
+        for token, clear in list(self.clears.items()):
+            if to_ps(launch) <= to_ps(clear):
+                del self.clears[token]
+        self.push(launch, "noedge", 1)
+        following = self.reference.following(edge) if edge is not None else None
+        if following is not None:
+            self.clears[self.order] = following + OPEN
+            self.push(following + OPEN, "clear", self.order)
 
     async def run(self):
         dut = self.dut
@@ -157,37 +190,61 @@ class Loop:
                 return
             await wait_until(min(times))
             t = now_ps()
+            sample = False
             while self.heap and self.heap[0][0] <= t:
                 _, _, signal, value = heapq.heappop(self.heap)
+                if signal == "clear":
+                    if self.clears.pop(value, None) is not None:
+                        dut.noedge.value = 0
+                    continue
                 getattr(dut, signal).value = value
                 self.fdiv_rises += signal == "fdiv" and value == 1
+                sample |= signal == "ref_clk" and value == 1
+            if sample:
+                await ReadOnly()
+                self.sample(self.samples.popleft())
+                continue
             if upcoming is not None and to_ps(upcoming) <= t:
                 await self.reference_edge(upcoming)
                 upcoming = self.reference.following(upcoming)
             elif upcoming is None and self.plant is not None:
                 self.advance(self.last_advance + IDLE_STEP)
 
-    async def reference_edge(self, edge):
+    def sample(self, record=True):
+        """Outputs just after the logic's own clock edge."""
         dut = self.dut
-        dut.ref_clk.value = 1
-        period = self.reference.period_at(edge)
-        await ReadOnly()
         self.edges += 1
         lol = int(dut.lol.value)
         if lol and self.lol_fine is None:
             self.lol_fine = int(dut.fine.value)
         self.lol_edges += lol
         self.lock_edges += int(dut.lock.value)
-        if self.fine_trace is not None:
+        if record and self.fine_trace is not None:
             self.fine_trace.append(int(dut.fine.value))
+        if self.clock_delay and self.on_edge is not None:
+            self.held_controls = self.controls()
+
+    async def reference_edge(self, edge):
+        period = self.reference.period_at(edge)
+        if self.clock_delay:
+            # The decision of this edge is made before the logic's delayed
+            # edge, from the controls that the last one left. A trace begun
+            # by this decision starts at the next edge, as it does undelayed.
+            self.push(edge + self.clock_delay, "ref_clk", 1)
+            self.samples.append(self.fine_trace is not None)
+            controls = self.held_controls
+        else:
+            self.dut.ref_clk.value = 1
+            await ReadOnly()
+            self.sample()
+            controls = None
         if self.on_edge is not None:
-            decision = self.on_edge(self, self.controls())
+            decision = self.on_edge(self, controls or self.controls())
             if decision is not None:
-                self.push(edge + DECIDE, "early", int(decision[0]))
-                self.push(edge + DECIDE, "noedge", int(decision[1]))
+                self.decide(edge, bool(decision[0]), bool(decision[1]), edge)
         if self.plant is not None:
-            self.advance(edge + period)
-        self.push(edge + period / 2, "ref_clk", 0)
+            self.advance(edge + period, edge)
+        self.push(edge + period / 2 + self.clock_delay, "ref_clk", 0)
 
 
 async def cycles(count, period=1 / zmodel.F_REF):

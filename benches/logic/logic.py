@@ -44,7 +44,9 @@ def expected_cases():
     names += ["ref_stopped"]
     names += [f"ref_moved/factor={f}" for f in (0.5, 2.0)]
     names += [f"band_boundary/point={k}" for k in range(8)]
-    names += ["gear", "fdiv_phase"]
+    names += ["gear"]
+    names += [f"clock_delay/delay_ps={d}" for d in (60, 120)]
+    names += ["fdiv_phase"]
     return names
 
 

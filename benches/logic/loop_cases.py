@@ -259,6 +259,79 @@ async def gear(dut):
         raise BenchError("no 4*KI step at all, so the stream did not reach the gear")
 
 
+# ── Delayed logic clock (DR-25) ───────────────────────────────────────────
+
+# early (1) or late (0) runs alternating from early, after a lead-in of
+# missed windows; single and double misses are then set into the runs
+DELAY_LEAD   = 8
+DELAY_RUNS   = (30, 2, 1, 25, 5, 1, 1, 40, 3, 60, 7, 1, 20)
+DELAY_SINGLE = 13
+DELAY_DOUBLE = 61
+
+
+def delay_stream():
+    stream = [(False, True)] * DELAY_LEAD
+    for k, length in enumerate(DELAY_RUNS):
+        stream += [(k % 2 == 0, False)] * length
+    for index in range(DELAY_LEAD + 7, len(stream), DELAY_SINGLE):
+        stream[index] = (False, True)
+    for index in range(DELAY_LEAD + 50, len(stream) - 1, DELAY_DOUBLE):
+        stream[index:index + 2] = [(False, True)] * 2
+    return stream
+
+
+async def stream_codes(dut, stream, clock_delay):
+    """Fine codes a cycle while the stream is driven in tracking."""
+    state = {"index": None}
+
+    def decide(loop, controls):
+        if not controls["inj_en"] or controls["hold"]:
+            return (False, True)
+        if state["index"] is None:
+            state["index"] = 0
+            loop.fine_trace = []
+        index = state["index"]
+        state["index"] += 1
+        return stream[index] if index < len(stream) else (False, True)
+
+    apb = await start(dut)
+    loop = Loop(dut, reference=reference_from_now(), on_edge=decide, clock_delay=clock_delay)
+    launch(loop.run())
+    await apb.write(control.CTRL, control.EN)
+    await apb.poll(control.BUSY, control.BUSY, 20)
+    await apb.poll(control.BUSY, 0, 400)
+    await apb.write(control.CTRL, control.EN | control.INJ_EN | control.TRACK_EN)
+    await cycles(len(stream) + 40)
+    trace = list(loop.fine_trace or [])
+    if len(trace) < len(stream):
+        raise BenchError(f"{len(trace)} tracking cycles of {len(stream)} with the clock "
+                         f"{clock_delay * 1e12:.0f} ps late")
+    return trace[:len(stream)]
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(delay_ps=[60, 120])
+async def clock_delay(dut, delay_ps):
+    """The logic's clock delayed against early and noedge; the fine codes
+    must equal those of the undelayed run cycle by cycle."""
+    stream = delay_stream()
+    undelayed = await stream_codes(dut, stream, 0.0)
+    delayed = await stream_codes(dut, stream, delay_ps * 1e-12)
+
+    # KI 128 is half a code a decision and two in gear
+    steps = {abs(undelayed[k + 1] - undelayed[k]) for k in range(len(undelayed) - 1)}
+    if not {0, 1, 2} <= steps:
+        raise BenchError(f"steps of {sorted(steps)} codes only, so the stream did not "
+                         "reach the gear")
+    differ = [k for k in range(len(stream)) if delayed[k] != undelayed[k]]
+    dut._log.info("clock_delay: %d ps, %d of %d cycles differ", delay_ps, len(differ),
+                  len(stream))
+    if differ:
+        k = differ[0]
+        raise BenchError(f"{len(differ)} cycles differ with the clock {delay_ps} ps late, "
+                         f"first at cycle {k}: {delayed[k]} against {undelayed[k]}")
+
+
 # ── fdiv phase across the reference edge in lock (R2-1) ───────────────────
 
 # fdiv lags its armed edge by 3 to 5 ns, which is -1 to +1 ns about the
