@@ -11,7 +11,7 @@ space   := $() $()
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        window-timeout injpath step-up refgap stepcompare bringup-check tuning tuning-corners crossings blocks rtl build logic model-plot clean
+        window-timeout injpath step-up refgap stepcompare clockdelay bringup-check tuning tuning-corners crossings blocks rtl build logic model-plot clean
 
 all: build test
 
@@ -50,6 +50,16 @@ refgap: setup
 stepcompare: setup
 	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/stepcompare/2p5 --maxstep 2.5p
 	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/stepcompare/5p --maxstep 5p
+
+# lock runs at tt in the 4.0 GHz mode with the filter's clock 0, 60 and
+# 120 ps late; the fine codes must agree cycle by cycle
+CLOCK_DELAYS := 0p 60p 120p
+
+clockdelay: setup
+	for delay in $(CLOCK_DELAYS); do \
+	    $(PYTHON) benches/loop/loop.py --modes 4.0 --no-step --corner tt --clock-delay $$delay \
+	        --rundir $(BUILD)/clockdelay/$$delay || exit 1; done
+	$(PYTHON) benches/loop/clockdelay.py $(addprefix $(BUILD)/clockdelay/,$(CLOCK_DELAYS))
 
 # ── Block benches (tt unless CORNER is set) ───────────────────────────────
 

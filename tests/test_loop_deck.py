@@ -53,3 +53,40 @@ def test_mode_figures_are_named_in_word_characters():
     assert figures["delta_dbc_3p5"] == pytest.approx(20 * np.log10(3.5e9 * 1e-12))
     assert figures["locked_cycles_3p5"] == 40
     assert figures["cycles_run_3p5"] == 42
+
+
+# ── Logic clock delay ─────────────────────────────────────────────────────
+
+def bridges(deck):
+    lines = deck.splitlines()
+    return {line.split()[0]: line for line in lines if line.startswith("abr")}, lines
+
+
+@pytest.mark.parametrize("text, seconds", [("60p", 60e-12), ("120p", 120e-12),
+                                           ("6e-11", 60e-12), ("0", 0.0), ("0.12n", 120e-12)])
+def test_clock_delay_reads_seconds_and_spice_values(text, seconds):
+    assert loop.delay_argument(text) == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("text", ["-60p", "60x", "", "2n", "1"])
+def test_clock_delay_outside_half_a_period_or_garbled_fails(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        loop.delay_argument(text)
+
+
+def test_clock_delay_moves_the_logic_clock_alone():
+    plain = loop.deck_text("4.0", 34, 512, 1e-9, 20e-9)
+    late = loop.deck_text("4.0", 34, 512, 1e-9, 20e-9, clock_delay=120e-12)
+    found, lines = bridges(late)
+    assert found["abrref"].split()[1:3] == ["[ref]", "[refd]"]
+    assert "ref" not in found["abrin"].split("]")[0]
+    model = lines.index(next(line for line in lines if line.startswith(".model rbridge")))
+    assert "rise_delay=1.210000e-10" in lines[model]
+    assert lines[model + 1] == "+ fall_delay=1.210000e-10"
+
+    # every other line is the undelayed deck's
+    changed = [(a, b) for a, b in zip(plain.splitlines(), lines) if a != b]
+    assert len(plain.splitlines()) == len(lines)
+    assert all("delay=" in a and "delay=" in b for a, b in changed) and len(changed) == 2
+    assert "rise_delay=1.000000e-12" in plain
+

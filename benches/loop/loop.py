@@ -3,7 +3,8 @@
 # ════════════════════════════════════════════════════════════════════════════
 """loop.py [--corner tt] [--modes 3.5,4.0,4.5] [--rundir DIR] [--maxstep 2.5p]
            [--plot PNG] [--step -1] [--step-cycles 30] [--no-lock] [--no-step]
-           [--gap K] [--start-codes 3.5=600,4.5=420] [--processes 4]"""
+           [--gap K] [--start-codes 3.5=600,4.5=420] [--processes 4]
+           [--clock-delay 60p]"""
 
 import argparse
 import json
@@ -49,6 +50,7 @@ SPUR_CYCLES = 50
 CHUNK       = 2
 PROCESSES   = 4
 IVERILOG    = "/usr/local/bin/iverilog"
+REF_BRIDGE  = 1e-12       # adc_bridge delay of the logic's clock, before --clock-delay
 
 # ff stopped on a time step too small beside d_cosim events at 2.5 ps
 MAXSTEP = {"tt": "2.5p", "ss": "2.5p", "ff": "2p"}
@@ -102,7 +104,11 @@ vrstn  rstn_a  0 pwl(0 {{vdd}} 50p {{vdd}} 70p 0 {{trst}} 0 {{trst+20p}} {{vdd}}
 vtrack track_a 0 {track_pwl}
 
 * filter RTL through d_cosim
-abrin  [ref rstn_a track_a q noedge] [refd rstd trackd earlyd noedged] abridge
+* the logic's clock has its own bridge, so a clock delay moves ref alone
+abrref [ref] [refd] rbridge
+.model rbridge adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay={ref_delay}
++ fall_delay={ref_delay}
+abrin  [rstn_a track_a q noedge] [rstd trackd earlyd noedged] abridge
 .model abridge adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p
 adut   [refd rstd trackd earlyd noedged] [{fdig} {bdig}] track
 .model track d_cosim simulation="ivlng" delay=10p
@@ -149,7 +155,7 @@ def reference_source(t_del, gap=None, cycles=120):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None):
+def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None, clock_delay=0.0):
     divsel, _ = MODES[mode]
     fdig = " ".join(f"{b}d" for b in BITS_F)
     bdig = " ".join(f"{b}d" for b in BITS_B)
@@ -176,6 +182,7 @@ def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None):
         fbits=" ".join(BITS_F), bbits=" ".join(BITS_B),
         fdig=fdig, bdig=bdig, fana=fana,
         preset=preset, ki=KI, band=band, track_pwl=track_pwl,
+        ref_delay=f"{REF_BRIDGE + clock_delay:.6e}",
         fine="\n".join(fine), bands="\n".join(bands))
 
 
@@ -458,11 +465,12 @@ def workspace(ctx, name):
     return folder
 
 
-def calibrate(corner, mode, rundir, maxstep):
+def calibrate(corner, mode, rundir, maxstep, clock_delay=0.0):
     """Band and fine preset from free runs of the deck itself."""
     divsel, n_div = MODES[mode]
     ctx = Context(corner=corner, mode=mode, n_div=n_div, f_target=n_div * F_REF,
-                  maxstep=maxstep, rundir=Path(rundir), cpu=0.0, notes=[])
+                  maxstep=maxstep, rundir=Path(rundir), cpu=0.0, notes=[],
+                  clock_delay=clock_delay)
     ctx["folder"] = folder = workspace(ctx, f"calibration_{tag(mode)}")
     ctx["vdd"] = vdd = float(os.environ.get("SIGNOFF_VDD")
                              or spicerun.corner_table()[corner]["vdd"])
@@ -475,7 +483,8 @@ def calibrate(corner, mode, rundir, maxstep):
     timed = {}
     for attempt in range(4):
         waves, stats = simulate(folder, f"free_a{attempt}",
-                                deck_text(mode, band, CODE_A, 1e-9, None, inj=False),
+                                deck_text(mode, band, CODE_A, 1e-9, None, inj=False,
+                                          clock_delay=clock_delay),
                                 T_FREE, maxstep)
         ctx["cpu"] += stats["cpu"]
         runs += 1
@@ -497,7 +506,8 @@ def calibrate(corner, mode, rundir, maxstep):
     band = min(timed, key=lambda b: abs(timed[b] - f_target))
     f_a = timed[band]
     waves, stats = simulate(folder, "free_b",
-                            deck_text(mode, band, CODE_B, 1e-9, None, inj=False),
+                            deck_text(mode, band, CODE_B, 1e-9, None, inj=False,
+                                      clock_delay=clock_delay),
                             T_FREE, maxstep)
     ctx["cpu"] += stats["cpu"]
     runs += 1
@@ -524,7 +534,8 @@ def place(ctx, folder, name, code, phase_ui, refine=False):
     cpu = 0.0
     for attempt in range(2 if refine else 1):
         waves, stats = simulate(folder, f"{name}{attempt}",
-                                deck_text(ctx.mode, ctx.band, code, 1e-9, None, inj=False),
+                                deck_text(ctx.mode, ctx.band, code, 1e-9, None, inj=False,
+                                          clock_delay=ctx.clock_delay),
                                 T_INJ + 6e-9, ctx.maxstep)
         cpu += stats["cpu"]
         f_free = ring_frequency(waves, ctx.vdd, T_SETTLE)
@@ -599,7 +610,8 @@ def lock_run(ctx, plot=None):
     t_start, preset = start.t_start, start.code
 
     t_stop, until = until_held(ctx, t_start, MAX_CYCLES)
-    deck = deck_text(ctx.mode, ctx.band, preset, start.t_del, t_start + 1e-9, inj=True)
+    deck = deck_text(ctx.mode, ctx.band, preset, start.t_del, t_start + 1e-9, inj=True,
+                     clock_delay=ctx.clock_delay)
     waves, stats = simulate(folder, "lock", deck, t_stop, ctx.maxstep, until=until)
     table = folder / "cycles.csv"
     held = judge(ctx, waves, t_start, table)
@@ -643,7 +655,8 @@ def spur_run(ctx, code):
     t_start = start.t_start
 
     t_stop, until = until_held(ctx, t_start, SPUR_CYCLES)
-    deck = deck_text(ctx.mode, ctx.band, code, start.t_del, t_start + 1e-9, inj=True)
+    deck = deck_text(ctx.mode, ctx.band, code, start.t_del, t_start + 1e-9, inj=True,
+                     clock_delay=ctx.clock_delay)
     waves, stats = simulate(folder, name, deck, t_stop, ctx.maxstep, until=until)
     held = judge(ctx, waves, t_start, folder / f"{name}.csv")
     cpu = (start.cpu + stats["cpu"]) / 60
@@ -671,7 +684,7 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     if gap is not None:
         first = int((t_start - start.t_del) * F_REF + 0.5) + gap
     deck = deck_text(ctx.mode, ctx.band, moved, start.t_del, t_start + 1e-9,
-                     inj=True, gap=first)
+                     inj=True, gap=first, clock_delay=ctx.clock_delay)
     t_stop = t_start + cycles / F_REF + 0.6e-9
     waves, stats = simulate(folder, prefix, deck, t_stop, ctx.maxstep)
     t, cols = load(waves)
@@ -798,12 +811,13 @@ def guarded(task, *args):
 
 
 def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
-        step_cycles=30, lock=True, gap=None, start_codes=None, processes=PROCESSES):
+        step_cycles=30, lock=True, gap=None, start_codes=None, processes=PROCESSES,
+        clock_delay=0.0):
     """Free runs of every mode side by side; then the lock and step runs in
     the 4.0 GHz mode and a spur run in every other mode, each as soon as its
     mode is calibrated, with at most `processes` ngspice processes at once.
     start_codes ({mode: code}) sets a spur run's start code in place of its
-    mode's preset."""
+    mode's preset. clock_delay holds back the filter's reference clock alone."""
     global _slots
     _slots = threading.BoundedSemaphore(processes)
     _failed.clear()
@@ -830,7 +844,7 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
 
     contexts, results, errors = {}, {}, []
     with ThreadPoolExecutor(len(modes) + 3) as pool:
-        pending = {pool.submit(guarded, calibrate, corner, mode, rundir, maxstep):
+        pending = {pool.submit(guarded, calibrate, corner, mode, rundir, maxstep, clock_delay):
                    ("calibration", mode) for mode in MODES if mode in modes}
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
@@ -893,6 +907,8 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
                                  if "cpu_minutes" in name)
 
     notes = [f"largest time step {maxstep}, at most {processes} ngspice processes"]
+    if clock_delay:
+        notes.append(f"the filter's reference clock {clock_delay * 1e12:g} ps late")
     notes += [note for mode in MODES if mode in contexts for note in contexts[mode].notes]
     notes.append(f"bench wall time {(time.monotonic() - wall) / 60:.1f} min")
     return figures, notes
@@ -961,6 +977,20 @@ def codes_argument(text):
     return codes
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def delay_argument(text):
+    """A delay in seconds, or as a SPICE value (60p)."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([fpnum]?)s?\s*", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a delay")
+    value = float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    if value >= 1 / (2 * F_REF):
+        raise argparse.ArgumentTypeError(f"{text!r} is not below half a reference period")
+    return value
+
+
 def modes_argument(text):
     modes = tuple(filter(None, text.split(",")))
     unknown = [mode for mode in modes if mode not in MODES]
@@ -995,6 +1025,9 @@ def main():
                              "(default the mode's preset from its free runs)")
     parser.add_argument("--processes", type=int, default=PROCESSES,
                         help="ngspice processes at once")
+    parser.add_argument("--clock-delay", type=delay_argument, default=0.0,
+                        help="delay of the filter's reference clock against ref, in seconds "
+                             "or as a SPICE value (60p); every analog node is left as it is")
     args = parser.parse_args()
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "loop" / args.corner)
@@ -1003,7 +1036,8 @@ def main():
         figures, notes = run(args.corner, rundir, maxstep, args.modes, args.plot,
                              None if args.no_step else args.step, args.step_cycles,
                              lock=not args.no_lock, gap=args.gap,
-                             start_codes=args.start_codes, processes=args.processes)
+                             start_codes=args.start_codes, processes=args.processes,
+                             clock_delay=args.clock_delay)
     except (LoopError, spicerun.SpiceError, measure.MeasureError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
