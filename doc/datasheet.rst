@@ -720,7 +720,7 @@ CTRL bits cross into the reference domain through two-flop synchronizers. Writes
 
 The sequence in the reference domain is as follows. Setting en enables the bias and, 250 reference cycles (1 µs) later, releases the divider. A count waits 8 cycles after a code change and counts fdiv's rising edges over a fixed number of reference cycles. Band search sets the fine code to 512, runs a binary search over the seven band bits with 64-cycle counts (a bit is kept when the count exceeds 64, since a higher band is slower), then counts the result and its two neighbours over 256 cycles and keeps the one nearest 256. band_fail is set when the winner is more than 7 counts from 256 (2.7 %), which leaves less than 1.2 % of a 4 % fine span. Gain normalization counts 1024 cycles at fine codes 64 and 960. Their difference is GAIN, nominally 92. Outside 23 to 368 norm_fail is set. Otherwise KI = 11776/GAIN, clamped to 77 to 169 (0.30 to 0.66 LSB per cycle), so that KI times the gain stays constant, and the fine preset is the code at which the two counts place 1024, rounded. Tracking starts when track_en and inj_en are both set: hold is asserted for one cycle, so that the window holds J low from the next terminal count until the following rising reference edge, the detector is reset and the filter loads the preset.
 
-The filter (``ip/rtl/txc_filter.sv``) is unchanged. The detector's decision from the window at edge n is captured at edge n+1, and the accumulator and the fine code move at edge n+2. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step.
+The detector launches early and noedge from the rising J, 40 to 70 ps after the rising reference edge, and the next window clears noedge about 77 ps after the next one. The logic therefore takes both on the falling reference edge (``txc_capture`` in ``ip/rtl/txc_filter.sv``), which feeds the filter and the lock detector, so that a clock tree's insertion delay cannot make the rising-edge flops take the next decision. The decision from the window at edge n is captured at edge n+½, enters the filter at edge n+1, and the accumulator and the fine code move at edge n+2, as before. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step.
 
 Lock is set at the end of a 256-cycle window in which fdiv's falling-edge count rose by exactly 256, no injection was missed and the fine code stayed within ±4 LSB of its value at the window's start. Before lock a window restarts at once on a missed injection or a code outside that range. After lock, a window whose count is not 256, two missed injections in one window, the filter's rail detect (32 cycles at code 0 or 1023) or ref_lost set lol, which is sticky until clear_lol and clears lock. Slewing follows the filter's run of more than 16 equal decisions and is not sticky.
 
