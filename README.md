@@ -87,6 +87,8 @@ The runs kept out of CI are listed below. They are longer or serve one question.
 | `make step-up` | the loop started in lock with the fine code moved by +1 % | 8.6 CPU minutes at tt (datasheet section 6) | `build/step-up/CORNER/` |
 | `make refgap` | the loop with one reference edge left out | | `build/refgap/CORNER/` |
 | `make stepcompare` | the loop bench at tt with a largest time step of 2.5 ps and of 5 ps | | `build/stepcompare/2p5/`, `build/stepcompare/5p/` |
+| `make wires` | the blocks, loop and dac benches through `signoff sim` at every corner at wire = 1 and 2, and every row's worst figure and margin | about twice a sign-off's CPU; not run on this revision | `build/wires/`, and `doc/wire_margins.rst` |
+| `make clockdelay` | the loop bench at tt with the logic's reference clock 0, 60 and 120 ps late, and the lock runs' fine codes compared cycle by cycle | not run on this revision | `build/clockdelay/` |
 | `make injpath` | the injection-path bench in every mode, bands and presets from its own free runs (`MODES=`, `LADDER=wide` or `updown`) | about 7 CPU minutes a mode at tt alone | `build/injpath/CORNER/` |
 | `make window-timeout` | the window's time-out in the 3.5 and 4.5 GHz modes at wire = 1 and 2 (`AT=` for a crossing) | | `build/window-timeout/CORNER/` |
 | `make bringup-check` | the blocks bench's ring, DAC, window, injection-path and model parts at tt, failing when the C bring-up does not lock; fault_circuit_model runs it | | `build/bringup-check/` |
