@@ -1,7 +1,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  flow.py                ORFS flow of the control logic and its figures
 # ════════════════════════════════════════════════════════════════════════════
-"""flow.py [--no-run] [--threads 2] [--timeout 570]"""
+"""flow.py [--no-flow] [--threads 2] [--timeout 840]"""
 
 import argparse
 import os
@@ -114,20 +114,21 @@ def figures():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--no-run", action="store_true", help="read the last run's reports")
+    parser.add_argument("--no-flow", action="store_true",
+                        help="time and read the last flow run without running it again")
     parser.add_argument("--threads", type=int, default=2)
-    parser.add_argument("--timeout", type=float, default=570, help="seconds for the whole bench")
+    parser.add_argument("--timeout", type=float, default=840, help="seconds for the whole bench")
     args = parser.parse_args()
 
     start = time.monotonic()
     try:
-        if not args.no_run:
+        if not args.no_flow:
             run_flow(args.threads, args.timeout)
-            for corner in CORNERS:
-                left = args.timeout - (time.monotonic() - start)
-                if left <= 0:
-                    raise FlowError(f"no time left to time the {corner} corner")
-                time_corner(corner, args.threads, left)
+        for corner in CORNERS:
+            left = args.timeout - (time.monotonic() - start)
+            if left <= 0:
+                raise FlowError(f"no time left to time the {corner} corner")
+            time_corner(corner, args.threads, left)
         values = figures()
     except (FlowError, reports.ReportError, OSError, subprocess.SubprocessError) as error:
         print(f"flow: {error}", file=sys.stderr)
