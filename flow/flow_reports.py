@@ -84,6 +84,7 @@ def route_violations(report_text, log_text):
 
 AREA_LINE  = re.compile(r"^Design area\s+(\S+)\s+um\^2\s+(\S+)% utilization\.\s*$")
 CELLS_LINE = re.compile(r"^\s*Total\s+(\d+)\s+(\S+)\s*$")
+FILL_LINE  = re.compile(r"^\s*Fill cell\s+(\d+)\s+(\S+)\s*$")
 
 
 def design_area(text):
@@ -95,12 +96,15 @@ def design_area(text):
 
 
 def cell_count(text):
-    """Instance count of the last cell type report."""
+    """Instances of the last cell type report, fill cells left out."""
     lines = text.splitlines()
     starts = [index for index, line in enumerate(lines) if line.startswith("Cell type report:")]
     if not starts:
         raise ReportError("final report: no cell type report")
+    fill = 0
     for line in lines[starts[-1]:]:
-        if match := CELLS_LINE.match(line):
-            return int(match.group(1))
+        if match := FILL_LINE.match(line):
+            fill = int(match.group(1))
+        elif match := CELLS_LINE.match(line):
+            return int(match.group(1)) - fill
     raise ReportError("final report: cell type report has no total")

@@ -24,14 +24,16 @@ set channel [open $report w]
 puts $channel "corner $::env(TXC_CORNER)"
 close $channel
 
-report_units >> $report
-report_worst_slack -max -digits 2 >> $report
-report_worst_slack -min -digits 2 >> $report
+sta::redirect_file_append_begin $report
+report_units
+report_worst_slack -max -digits 2
+report_worst_slack -min -digits 2
 
 # ── Paths ─────────────────────────────────────────────────────────────────
 
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded \
-  -fields {slew cap fanout} -digits 2 >> $report
+  -fields {slew cap fanout} -digits 2
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded \
-  -fields {slew cap fanout} -digits 2 >> $report
-report_check_types -max_slew -max_capacitance -violators >> $report
+  -fields {slew cap fanout} -digits 2
+report_check_types -max_slew -max_capacitance -violators
+sta::redirect_file_end
