@@ -1,7 +1,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  flow.py                ORFS flow of the control logic and its figures
 # ════════════════════════════════════════════════════════════════════════════
-"""flow.py [--no-flow] [--threads 2] [--timeout 840]"""
+"""flow.py [--no-flow] [--threads 2] [--timeout SECONDS]"""
 
 import argparse
 import os
@@ -117,7 +117,7 @@ def main():
     parser.add_argument("--no-flow", action="store_true",
                         help="time and read the last flow run without running it again")
     parser.add_argument("--threads", type=int, default=2)
-    parser.add_argument("--timeout", type=float, default=840, help="seconds for the whole bench")
+    parser.add_argument("--timeout", type=float, help="seconds for the whole bench, else none")
     args = parser.parse_args()
 
     start = time.monotonic()
@@ -125,9 +125,11 @@ def main():
         if not args.no_flow:
             run_flow(args.threads, args.timeout)
         for corner in CORNERS:
-            left = args.timeout - (time.monotonic() - start)
-            if left <= 0:
-                raise FlowError(f"no time left to time the {corner} corner")
+            left = None
+            if args.timeout is not None:
+                left = args.timeout - (time.monotonic() - start)
+                if left <= 0:
+                    raise FlowError(f"no time left to time the {corner} corner")
             time_corner(corner, args.threads, left)
         values = figures()
     except (FlowError, reports.ReportError, OSError, subprocess.SubprocessError) as error:
