@@ -60,10 +60,12 @@ stepcompare: setup
 # 120 ps late; the fine codes must agree cycle by cycle
 CLOCK_DELAYS := 0p 60p 120p
 
+# the three runs go side by side, their ngspice processes drawn from one pool
 clockdelay: setup
 	for delay in $(CLOCK_DELAYS); do \
 	    $(PYTHON) benches/loop/loop.py --modes 4.0 --no-step --corner tt --clock-delay $$delay \
-	        --rundir $(BUILD)/clockdelay/$$delay || exit 1; done
+	        --rundir $(BUILD)/clockdelay/$$delay > $(BUILD)/clockdelay-$$delay.out 2>&1 & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; exit $$status
 	$(PYTHON) benches/loop/clockdelay.py $(addprefix $(BUILD)/clockdelay/,$(CLOCK_DELAYS))
 
 # ── Block benches (tt unless CORNER is set) ───────────────────────────────
