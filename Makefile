@@ -65,7 +65,8 @@ clockdelay: setup
 	for delay in $(CLOCK_DELAYS); do \
 	    $(PYTHON) benches/loop/loop.py --modes 4.0 --no-step --corner tt --clock-delay $$delay \
 	        --rundir $(BUILD)/clockdelay/$$delay > $(BUILD)/clockdelay-$$delay.out 2>&1 & \
-	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; exit $$status
+	    pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	$(PYTHON) benches/loop/clockdelay.py $(addprefix $(BUILD)/clockdelay/,$(CLOCK_DELAYS))
 
 # ── Block benches (tt unless CORNER is set) ───────────────────────────────
