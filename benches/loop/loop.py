@@ -497,8 +497,11 @@ def calibrate(corner, mode, rundir, maxstep, clock_delay=0.0):
             (b0, f0), (b1, f1) = list(timed.items())[-2:]
             if b1 != b0 and f1 != f0:
                 slope = (1 / f1 - 1 / f0) / (b1 - b0)
+        # a neighbour is timed too: at ss the first band left the preset 229
+        # codes below mid, where the line through 512 and 640 put the ring
+        # 0.3 % off the turn of the injection-path bench's ladder
         wanted = min(127, max(0, round(band + (1 / f_target - 1 / timed[band]) / slope)))
-        if abs(wanted - band) <= 1 or wanted in timed:
+        if wanted in timed:
             break
         band = wanted
 
