@@ -587,8 +587,28 @@ The table below gives delta against the band for the detector of the earlier rev
      -
      - −1.23 ps
      - +1.18; −0.54 ps
+   * - lvt a device, tt, 3.5 GHz
+     - 44
+     - −2.59 ps
+     - −1.74 ps
+     -
+     -
+   * - lvt a device, tt, 4.0 GHz
+     - 34
+     - −0.34 ps
+     - −0.07 ps
+     -
+     -
+   * - lvt a device, tt, 4.5 GHz
+     - 25
+     - −0.59 ps
+     - +0.24 ps
+     -
+     -
 
 On the earlier detector the bench agrees with the locked runs within 0.3 ps at tt and ff in the 4.0 GHz mode and misses by 1.2 ps at ss and 1.4 ps at ff in the 3.5 GHz mode. There the sense amplifier sat on A and kicked it only in armed cycles, by an amount that followed its decision, which the bench's ladder of one-sided decisions does not repeat. The present detector's delta lies within −0.5 to −1.8 ps on the runs made, so the spur is about −45 dBc or lower in every mode. The injected edge still comes about 1 ps after the free stage's edge (the replica about 0.7 to 0.9 ps slow, the arbiter 0.1 to 0.4 ps), and the cycles after the window add −0.5 to −0.8 ps. The runs of every mode at every corner are the loop bench's (``path_delta_ps_m`` beside ``delta_ps_m``).
+
+The injection stage's a device and its replica are lvt, so that J less A at the lock point, the stage's delay from a less its delay from j, lies near zero: at tt the bench's turn fell at +0.45, −1.25 and −1.54 ps in the three modes, against +4.35, +2.75 and +2.17 ps with rvt, where the 3.5 GHz mode's locked runs sat at +4.2 ps (tt) and +4.4 ps (ff) with a ±1.4 ps limit cycle against the ±5 ps of a locked cycle. The lvt rows above come from the loop bench's injection-path and spur runs in ``.ci/run`` on 03f6afd, whose spur at tt was −44.4, −68.0 and −59.6 dBc in the 3.5, 4.0 and 4.5 GHz modes. In that run the 3.5 and 4.5 GHz spur runs still held no locked cycle, because the fine code cycles in a triangle of ±2 to ±2.5 LSB over 14 to 18 reference cycles, past the ±2 LSB of a locked cycle, while J less A stays within ±2 ps (``signoff/pending``).
 
 7 Crossings
 -----------

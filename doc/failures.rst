@@ -327,6 +327,12 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - In the 3.5 GHz mode the loop held no locked cycle at tt or ff in 50 cycles, though its spur was −49.9 and −42.7 dBc (``.ci/run`` on 84f8c60): J less A sat at +4.2 ps (tt) and +4.4 ps (ff) with a limit cycle of ±1.4 ps, past the ±5 ps of a locked cycle, and at +1.9 to +3.6 ps in the other modes
      - The detector holds the stage's free edge on the injected one, so J less A at lock is the stage's delay from a less its delay from j. The rvt device on a switched late on a's slow, bank-loaded edge, against the sharp j.
      - The a device of the stage and its replica in the detector are lvt: J less A at the lock point 0.11, 0.10 and −1.61 ps at tt in the 3.5, 4.0 and 4.5 GHz modes (``injpath.py --corner tt --modes M --ladder wide``, from 4.35, 2.75 and 2.17 ps). The ring runs about 1 % faster. The bench's delta moved to −2.29, −1.42 and −0.46 ps (from −1.44, −0.14 and −0.44 ps), and at ff in the 3.5 GHz mode J less A went from 4.4 to 1.5 ps and delta from −4.09 to −4.57 ps. The faster falling edge raised the ring's duty at ss by about 1.5 % (seed 2: 55.1 %, over its limit), which the output buffer's latch takes back at a 4:2 pmos:nmos ratio (53.7 %; seeds 1 and 3 at tt and ff within 0.3 % of their values before, ngspice on the blocks bench's duty decks with the two changes).
+   * - At ss the −1 % step run timed out in every window but two, at 152 ps late, and the model comparison stopped on its empty edge errors (``.ci/run`` on 03f6afd)
+     - With the lvt a device the ring runs about 1.5 % faster, so the calibration's first band at ss (14) ran at 4.117 GHz at code 512 and the next band, one step away, was not timed: the preset came out at code 283 and the step at 205, where the DAC's gain is lower than the line through codes 512 and 640, so the ring was more than 1 % slow and beyond the window's late capture.
+     - The calibration times the band that the secant asks for whenever it has not been timed, so the preset lies near the timed codes.
+   * - In the 3.5 and 4.5 GHz modes at tt the spur runs held no locked cycle in 50 (``.ci/run`` on 03f6afd), with J less A within −1.4 to +1.8 ps and −3.5 to −0.3 ps
+     - The fine code cycles in a triangle of ±2.5 LSB over 18 cycles (621 to 626) and ±2 LSB over 14 cycles (475 to 479): the decision keeps its sign for 7 to 9 cycles, so the code overshoots the ±2 LSB about its mean that a locked cycle allows, against the ±1.5 LSB limit cycle budgeted.
+     - Not mended. The bench runs KI at 0.5 LSB, where the bring-up's normalization would set about 0.35 LSB at the measured 142 ppm per code.
 
 8 Simulation time
 -----------------
@@ -341,6 +347,9 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - ``.ci/run`` on 84f8c60 took 92 minutes, against 60, with the loop bench at 80 to 86 minutes wall and 133 to 162 CPU minutes a corner
      - The corners' benches ran side by side with up to 18 ngspice processes on 8 cores, and each process then costs more CPU time: 0.6 CPU minutes a reference cycle of the loop deck, against 0.39 for the same deck with four processes on the machine.
      - Every ngspice run of every bench takes one core from one pool of lock files in the build folder (``benches/spicerun.py``, ``Core``), as many as the machine has cores.
+   * - In ``.ci/run`` on 03f6afd the dac bench at ff did not finish in its 10 minutes, and the loop bench at ff not in its 110, with the flow and the logic bench of other work running beside it
+     - The dac bench's one ngspice run waited for a core of the pool behind the loop and blocks benches, and every loop run waits too.
+     - The dac bench has 30 minutes. The loop bench's time stays listed (``ci_time``).
    * - A largest step of 5 ps stopped the loop deck at 2.43 ns with a time step too small, and 4 ps at 4.34 ns; with chgtol = 3e-15 the loop deck ran at 4 ps but the injection-path deck stopped at refin at 7.8 ns (runs of the tt lock deck and of ``injpath.py --corner tt --modes 4.0 --maxstep 4e-12``)
      - The stops fall beside the reference's edges, where refin has only the 200 Ω source and the receiver's coupling capacitor; a larger minbreak, other bridge delays, gear integration and a 30 fF pad capacitance did not move them, and a 100 fF pad capacitance stopped the deck at 27 ps.
      - Not mended: the benches keep 2.5 ps (2 ps at ff). A tighter chgtol alone (1e-16) ran at 5 ps but shortened the mean step to 1.7 ps, slower than 2.5 ps.
