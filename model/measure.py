@@ -102,11 +102,16 @@ def read_waveforms(path, names):
                     raise error(f"line {number}: {word!r} is not a finite number")
         raise error("data rows cannot be read")
 
+    # ngspice prints time to numdgt digits, so the tiny steps it takes at a
+    # hard corner of a run can print one time on several rows; the last of
+    # each such run is kept
+    numbers = np.array([number for number, line in enumerate(body, first + 2) if line.strip()])
+    repeated = np.append(np.diff(data[:, 0]) == 0, False)
+    data, numbers = data[~repeated], numbers[~repeated]
     time = data[:, 0]
     step = np.diff(time)
     if np.any(step <= 0):
         bad = int(np.argmax(step <= 0)) + 1
-        numbers = [number for number, line in enumerate(body, first + 2) if line.strip()]
         raise error(f"time does not increase at line {numbers[bad]} "
                     f"({time[bad - 1]:.6g} then {time[bad]:.6g})")
     return time, {name: data[:, index] for name, index in columns.items()}

@@ -310,8 +310,23 @@ def test_read_missing_column():
 
 def test_read_time_must_increase(tmp_path):
     path = tmp_path / "back.txt"
-    path.write_text(" time v(p4)\n 0 0\n 1e-12 0.1\n 1e-12 0.2\n")
+    path.write_text(" time v(p4)\n 0 0\n 2e-12 0.1\n 1e-12 0.2\n")
     with pytest.raises(MeasureError, match="time does not increase at line 4"):
+        read_waveforms(path, ["p4"])
+
+
+def test_read_keeps_the_last_of_rows_printed_at_one_time(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text(" time v(p4)\n 0 0\n 1e-12 0.1\n 1e-12 0.15\n 1e-12 0.2\n 2e-12 0.3\n")
+    t, cols = read_waveforms(path, ["p4"])
+    assert list(t) == [0, 1e-12, 2e-12]
+    assert list(cols["p4"]) == [0, 0.2, 0.3]
+
+
+def test_read_repeated_time_then_going_back_fails(tmp_path):
+    path = tmp_path / "repeat_back.txt"
+    path.write_text(" time v(p4)\n 0 0\n 2e-12 0.1\n 2e-12 0.15\n 1e-12 0.2\n")
+    with pytest.raises(MeasureError, match="time does not increase at line 5"):
         read_waveforms(path, ["p4"])
 
 
