@@ -66,7 +66,7 @@ The targets of daily work are listed below.
 |---|---|---|---|
 | `make` | `make build` (the control logic in Icarus, the C bring-up and its shim), then `make test` | about 11 s | `build/rtl/`, `build/sw/` |
 | `make test` | the pytest cases of `tests/`, with the logic's Icarus testbenches and the C bring-up against a scripted bus, and no circuit simulation | about 11 s | the terminal |
-| `make loop` | the loop bench: free runs and the injection-path bench in each mode, the 4.0 GHz lock run and −1 % step run and a spur run in the 3.5 and 4.5 GHz modes, of the whole transistor core with the filter's RTL, the model beside them, and the lock transient plot | about 150 CPU minutes at tt on a loaded machine (`benches/loop/loop.py --corner tt`), four ngspice processes | `build/loop/CORNER/`; the plot goes to `doc/plots/lock_transient.png` at tt and to the run folder at ss and ff |
+| `make loop` | the loop bench: free runs and the injection-path bench in each mode, the 4.0 GHz lock run and −1 % step run and a spur run in the 3.5 and 4.5 GHz modes, of the whole transistor core with the filter's RTL, the model beside them, and the lock transient plot | about 100 CPU minutes and 37 minutes wall at tt (`signoff sim signoff/txclock.toml loop` with the three corners side by side), four ngspice processes from one pool of the machine's cores | `build/loop/CORNER/`; the plot goes to `doc/plots/lock_transient.png` at tt and to the run folder at ss and ff |
 | `make blocks` | the blocks bench's ring, duty, DAC, short injection sweep, injection-path and model parts, with the C bring-up against the model (`PARTS=...` chooses parts, `delta` adds the detector's 16 mismatch seeds) | 50 minutes wall and 97 CPU minutes at tt with the detector part (`blocks.py --corner tt`, loaded machine) | `build/blocks/CORNER/`, with the model's table `params.json` |
 | `make logic` | the control logic's cocotb bench, the RTL in Icarus around the model | 63 s on one core (on commit e4a085c) | `build/logic/` |
 | `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic bench, and the three planted faults | most of the 74 min 21 s that `.ci/run` took on 8 cores, 32 minutes of it in the faults | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
