@@ -43,7 +43,7 @@ def test_start_code_without_a_spur_run_fails(tmp_path):
 
 
 def test_mode_figures_are_named_in_word_characters():
-    ctx = loop.Context(mode="3.5", f_target=3.5e9, band=44)
+    ctx = loop.Context(mode="3.5", f_target=3.5e9, band=44, ki=90)
     lock = measure.Lock(np.ones(42, bool), 2, 8e-9, 40, 1e-12)
     held = loop.Context(spur=measure.Spur(-50.0, -50.0, -51.0, -50.0), delta=-1e-12,
                         lock=lock, codes=np.full(42, 600.0))
@@ -53,6 +53,31 @@ def test_mode_figures_are_named_in_word_characters():
     assert figures["delta_dbc_3p5"] == pytest.approx(20 * np.log10(3.5e9 * 1e-12))
     assert figures["locked_cycles_3p5"] == 40
     assert figures["cycles_run_3p5"] == 42
+    assert figures["ki_3p5"] == 90
+
+
+# ── Gain normalization ────────────────────────────────────────────────────
+
+def test_nominal_gain_gives_half_an_lsb():
+    counts, ki = loop.normalized_ki(4e9 * 92 / (1024 * 896), 4e9)
+    assert (counts, ki) == (92, 128)
+
+
+def test_steeper_ring_gets_smaller_ki():
+    counts, ki = loop.normalized_ki(4e9 * 143e-6, 4e9)
+    assert counts == 131
+    assert ki == 11776 // 131
+    assert loop.normalized_ki(4e9 * 110e-6, 4e9)[1] == 11776 // 101
+
+
+def test_ki_is_clamped_both_ways():
+    assert loop.normalized_ki(4e9 * 400e-6, 4e9)[1] == 77
+    assert loop.normalized_ki(4e9 * 40e-6, 4e9)[1] == 169
+
+
+def test_no_gain_fails():
+    with pytest.raises(loop.LoopError):
+        loop.normalized_ki(0.0, 4e9)
 
 
 # ── Logic clock delay ─────────────────────────────────────────────────────

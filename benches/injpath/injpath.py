@@ -43,10 +43,11 @@ LADDERS = {
     "updown": (-6, -3, -1.5, -0.5, 0.5, 1.5, 3, 6, 3, 1.5, 0.5, -0.5, -1.5, -3, -6),
 }
 # The 4.0 GHz mode's late point is the -1 % step run's 0.16 UI late ring,
-# which the comparison model needs; in the other modes -0.1 UI. The late
-# point comes last: a window that misses it times out, and then serves as
-# the time-out in place of the missing edge's.
-FAR_UI   = {"3.5": (0.2, 0, -0.1), "4.0": (0.2, 0, -0.17), "4.5": (0.2, 0, -0.1)}
+# which the comparison model needs, so a nominal cycle follows it to give
+# its transfer. In the other modes the late point, -0.1 UI, comes last: a
+# window that misses it times out, and then serves as the time-out in place
+# of the missing edge's.
+FAR_UI   = {"3.5": (0.2, 0, -0.1), "4.0": (0.2, 0, -0.16, 0), "4.5": (0.2, 0, -0.1)}
 CORE_PS  = 15              # ladder cycles whose error lies this near the lock point fit the fixed point
 
 BITS_F = [f"f{k}" for k in range(9, -1, -1)]
@@ -125,6 +126,12 @@ def schedule(ladder, mode, far=True):
         return [0.0] * SETTLE + list(ladder)
     return ([0.0] * SETTLE + list(ladder) + [round(x * ui * 1e12, 2) for x in FAR_UI[mode]]
             + [MISSING])
+
+
+def late_cycle(ladder, mode):
+    """Cycle of the late far point, counted from the first edge."""
+    offsets = schedule(ladder, mode)
+    return len(offsets) - len(FAR_UI[mode]) + FAR_UI[mode].index(min(FAR_UI[mode]))
 
 
 def reference_edges(offsets):
@@ -322,7 +329,7 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     for row, offset in zip(rows, offsets):
         row["ladder"] = offset is not MISSING and offset in ladder and row["cycle"] > SETTLE
     ladder_rows = [r for r in rows if r["ladder"]][:len(ladder)]
-    late = next((r for r in rows if r["cycle"] == len(offsets) - 1), None) if far else None
+    late = next((r for r in rows if r["cycle"] == late_cycle(ladder, mode)), None) if far else None
     if any(r["noedge"] for r in rows if r["sent"] and r is not late):
         raise InjPathError(f"mode {mode}: a window with its reference edge timed out")
     late_missed = bool(late and late["noedge"])

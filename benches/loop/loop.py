@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spicerun                                   # noqa: E402
 from injpath import injpath                       # noqa: E402
-from model import compare, measure                # noqa: E402
+from model import compare, control, measure       # noqa: E402
 from model.mismatch import joined                 # noqa: E402
 
 # ── Settings ──────────────────────────────────────────────────────────────
@@ -33,10 +33,13 @@ from model.mismatch import joined                 # noqa: E402
 F_REF      = 250e6
 MODES      = {"3.5": (0, 14), "4.0": (1, 16), "4.5": (2, 18)}
 LOCK_MODE  = "4.0"         # lock and step runs; every other mode gets a spur run
-BAND_START = {"3.5": 44, "4.0": 34, "4.5": 27}
-BAND_SHIFT = {"tt": 0, "ss": -20, "ff": 37}   # from the ring bench at each corner
+# first band timed: the bands the loop bench settled on at each corner, so
+# that one free run and its secant step usually agree
+BAND_START = {"tt": {"3.5": 43, "4.0": 33, "4.5": 25},
+              "ss": {"3.5": 22, "4.0": 15, "4.5": 10},
+              "ff": {"3.5": 84, "4.0": 67, "4.5": 54}}
 BAND_C0    = 33.5          # fixed ring load in band steps, tt ring bench
-KI         = 128           # 0.5 LSB per cycle, 8 fraction bits
+KI         = 128           # 0.5 LSB per cycle, 8 fraction bits, free runs only
 CODE_A     = 512
 CODE_B     = 640
 T_INJ      = 17e-9         # injection enabled, after the filter has loaded its preset
@@ -155,7 +158,8 @@ def reference_source(t_del, gap=None, cycles=120):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None, clock_delay=0.0):
+def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None, clock_delay=0.0,
+              ki=KI):
     divsel, _ = MODES[mode]
     fdig = " ".join(f"{b}d" for b in BITS_F)
     bdig = " ".join(f"{b}d" for b in BITS_B)
@@ -181,7 +185,7 @@ def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None, clock_dela
         ds1="{vdd}" if divsel & 2 else "0", ds0="{vdd}" if divsel & 1 else "0",
         fbits=" ".join(BITS_F), bbits=" ".join(BITS_B),
         fdig=fdig, bdig=bdig, fana=fana,
-        preset=preset, ki=KI, band=band, track_pwl=track_pwl,
+        preset=preset, ki=ki, band=band, track_pwl=track_pwl,
         ref_delay=f"{REF_BRIDGE + clock_delay:.6e}",
         fine="\n".join(fine), bands="\n".join(bands))
 
@@ -479,7 +483,7 @@ def calibrate(corner, mode, rundir, maxstep, clock_delay=0.0):
 
     # the period is close to linear in the band code: the first step uses the
     # tt load model, later steps the secant through the bands already timed
-    band = min(127, max(0, BAND_START[mode] + BAND_SHIFT.get(corner, 0)))
+    band = BAND_START.get(corner, BAND_START["tt"])[mode]
     timed = {}
     for attempt in range(4):
         waves, stats = simulate(folder, f"free_a{attempt}",
@@ -523,17 +527,34 @@ def calibrate(corner, mode, rundir, maxstep, clock_delay=0.0):
         raise LoopError(f"{mode} GHz mode: preset {preset} outside the fine range at band "
                         f"{band}: {f_a / 1e9:.4f} GHz at code {CODE_A}, "
                         f"{gain / f_target * 1e6:.1f} ppm per code")
-    ctx.update(band=band, gain=gain, preset=preset,
+
+    counts, ki = normalized_ki(gain, f_target)
+    ctx.notes.append(f"{mode} GHz mode: normalization would count {counts}, KI {ki} "
+                     f"({ki / 256:.2f} LSB per cycle)")
+    ctx.update(band=band, gain=gain, preset=preset, ki=ki,
                free_points=[(CODE_A, f_a), (CODE_B, f_b)])
     progress(f"run calibration_{tag(mode)}: {runs} free runs, {ctx.cpu / 60:.1f} CPU min")
     return ctx
 
 
+def normalized_ki(gain, f_target):
+    """fdiv's count difference over 1024 reference cycles between fine codes
+    64 and 960, taken from the line through the free runs, and the KI that
+    the logic's gain normalization sets from it."""
+    counts = int(round(control.NORM_COUNT * (control.NORM_CODES[1] - control.NORM_CODES[0])
+                       * gain / f_target))
+    if counts < 1:
+        raise LoopError(f"fine gain {gain:.3g} Hz per code gives no count")
+    return counts, control.ki_for(counts)
+
+
 def place(ctx, folder, name, code, phase_ui, refine=False):
     """Free run at the code, injection off; the reference edge that puts J
-    phase_ui after A's free-running edge in the first window.  With refine,
-    the code is first corrected by the frequency of this longer run.  Also
-    returns the fractional code at which the free run meets the target."""
+    phase_ui after A's free-running edge in the first window, or with
+    phase_ui None one cycle's drift of the free ring away from it, as after a
+    step from lock.  With refine, the code is first corrected by the frequency
+    of this longer run.  Also returns the fractional code at which the free run
+    meets the target."""
     cpu = 0.0
     for attempt in range(2 if refine else 1):
         waves, stats = simulate(folder, f"{name}{attempt}",
@@ -550,11 +571,13 @@ def place(ctx, folder, name, code, phase_ui, refine=False):
         ctx.notes.append(f"{ctx.mode} GHz mode, preset {code} refined to {better}: "
                          f"{f_free / 1e9:.5f} GHz")
         code = better
+    if phase_ui is None:
+        phase_ui = -ctx.n_div * (1 - f_free / ctx.f_target)
     t_a = first_window_edge(waves, ctx.vdd, T_INJ + 0.1e-9)
     t_start = t_a + phase_ui / ctx.f_target
     t_del = (t_start - REF_TO_J - 0.3e-9) % (1 / F_REF) + 0.3e-9
     return Context(f_free=f_free, t_start=t_start, t_del=t_del, code=code,
-                   exact=exact, cpu=cpu)
+                   exact=exact, cpu=cpu, phase_ui=phase_ui)
 
 
 def until_held(ctx, t_start, cycles):
@@ -602,6 +625,7 @@ def held_figures(ctx, held):
         f"band_{mode}":          ctx.band,
         f"locked_cycles_{mode}": held.lock.locked_cycles,
         f"cycles_run_{mode}":    len(held.codes),
+        f"ki_{mode}":            ctx.ki,
     }
 
 
@@ -614,7 +638,7 @@ def lock_run(ctx, plot=None):
 
     t_stop, until = until_held(ctx, t_start, MAX_CYCLES)
     deck = deck_text(ctx.mode, ctx.band, preset, start.t_del, t_start + 1e-9, inj=True,
-                     clock_delay=ctx.clock_delay)
+                     clock_delay=ctx.clock_delay, ki=ctx.ki)
     waves, stats = simulate(folder, "lock", deck, t_stop, ctx.maxstep, until=until)
     table = folder / "cycles.csv"
     held = judge(ctx, waves, t_start, table)
@@ -659,7 +683,7 @@ def spur_run(ctx, code):
 
     t_stop, until = until_held(ctx, t_start, SPUR_CYCLES)
     deck = deck_text(ctx.mode, ctx.band, code, start.t_del, t_start + 1e-9, inj=True,
-                     clock_delay=ctx.clock_delay)
+                     clock_delay=ctx.clock_delay, ki=ctx.ki)
     waves, stats = simulate(folder, name, deck, t_stop, ctx.maxstep, until=until)
     held = judge(ctx, waves, t_start, folder / f"{name}.csv")
     cpu = (start.cpu + stats["cpu"]) / 60
@@ -676,18 +700,18 @@ def spur_run(ctx, code):
 
 
 def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
-    """Started in lock, the reference on the free-running edge, with the fine
-    code moved by step_pct of frequency; with gap, reference pulse `gap`
-    after the start is left out."""
+    """Started in lock with the fine code moved by step_pct of frequency, so
+    that the first window meets the ring one cycle's drift off the reference;
+    with gap, reference pulse `gap` after the start is left out."""
     folder = workspace(ctx, prefix)
     moved = int(round(ctx.preset + step_pct / 100 * ctx.f_target / ctx.gain))
-    start = place(ctx, folder, "free", moved, 0.0)
+    start = place(ctx, folder, "free", moved, None)
     t_start, vdd, n_div = start.t_start, ctx.vdd, ctx.n_div
     first = None
     if gap is not None:
         first = int((t_start - start.t_del) * F_REF + 0.5) + gap
     deck = deck_text(ctx.mode, ctx.band, moved, start.t_del, t_start + 1e-9,
-                     inj=True, gap=first, clock_delay=ctx.clock_delay)
+                     inj=True, gap=first, clock_delay=ctx.clock_delay, ki=ctx.ki)
     t_stop = t_start + cycles / F_REF + 0.6e-9
     waves, stats = simulate(folder, prefix, deck, t_stop, ctx.maxstep)
     t, cols = load(waves)
@@ -720,6 +744,7 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
         f"{prefix}_peak_error_ps": (float(np.max(np.abs(windowed))) * 1e12
                                     if windowed else 1e6),
         f"{prefix}_code_first":    int(codes[0]),
+        f"{prefix}_start_ui":      start.phase_ui,
         f"{prefix}_code_last":     int(codes[-1]),
         f"{prefix}_cpu_minutes":   cpu,
     }
@@ -922,7 +947,8 @@ def compare_model(ctx, figures):
     runs and the injection-path bench, run beside both runs."""
     loop = compare.LoopFigures(ctx.f_target, ctx.n_div, tuple(ctx.free_points), ctx.path)
     try:
-        result = compare.compare(loop, ctx.lock_series, ctx.step_series, ctx.step_code)
+        result = compare.compare(loop, ctx.lock_series, ctx.step_series, ctx.step_code,
+                                 ki=ctx.ki)
     except compare.CompareError as exc:
         raise LoopError(f"model comparison: {exc}") from None
     ctx.notes.append("step_agree_pct and fstep_agree_pct compare the model with the "
