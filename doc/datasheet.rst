@@ -322,7 +322,7 @@ tc rises 0.24 UI after ck at ss in the 4.5 GHz mode (0.18 at tt, 0.14 at ff) and
 
 The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop CORNER=c``) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine bits leave the logic through dac_bridges with 20 ps edges and reach the core through 1 kΩ, with 1 fF of wire on each pin, and the band bits, which never move during a run, come from static 1 kΩ sources. Each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
 
-Each mode is calibrated by its own free runs. The bench times the deck free-running at code 512, steps the band toward the mode's frequency (at most four runs), keeps the band nearest it and times code 640 there for the gain. In the 4.0 GHz mode a longer free run at the preset code places the reference, and the lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The lock run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. After its calibration every mode runs the injection-path bench below at its band and preset. In the 3.5 and 4.5 GHz modes a spur run then starts in lock, with the reference on A's free-running edge and the fine code where that bench places the lock point (or at a code given with ``--start-codes``), and stops once 40 locked cycles are held, at most 50. The three calibrations run side by side and each mode's runs start when its calibration ends, with at most four ngspice processes at once. The z-domain model then runs beside the lock and step runs (section 11).
+Each mode is calibrated by its own free runs. The bench times the deck free-running at code 512, starting from the band that the bench settled on at that corner, steps the band toward the mode's frequency (at most four runs), keeps the band nearest it and times code 640 there for the gain. KI is then set as the logic's gain normalization would set it, from the count difference that the line through codes 512 and 640 gives between codes 64 and 960. In the 4.0 GHz mode a longer free run at the preset code places the reference, and the lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The lock run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. Its reference is placed one cycle's drift of the moved ring ahead of A's free-running edge, as the first window after a step from lock sees the ring. After its calibration every mode runs the injection-path bench below at its band and preset. In the 3.5 and 4.5 GHz modes a spur run then starts in lock, with the reference on A's free-running edge and the fine code where that bench places the lock point (or at a code given with ``--start-codes``), and stops once 40 locked cycles are held, at most 50. The three calibrations run side by side and each mode's runs start when its calibration ends, with at most four ngspice processes at once. The z-domain model then runs beside the lock and step runs (section 11).
 
 Every locked run is judged over its last 40 cycles in two ways, with the mode in the figure's name (spur_dbc_3p5 for 3.5 GHz). spur_dbc_m is the spur from an FFT of the ckp edges. delta_ps_m is N·T_free − T_ref, where T_free is the mean of the ckp periods that begin and end more than 1.5 output periods from every rising edge of J, and delta_dbc_m is the spur of that sawtooth, 20·log10(f_out·|delta|). A positive delta is a ring that runs slow between injections. spur_dbc is the highest spur of the three modes and locked_cycles the least count held, while lock_ns is the 4.0 GHz lock run's. Each run prints its cycles and CPU minutes as it ends. A run that stops on a time step too small is not repeated, and the bench fails with the run's name and its largest step, which is 2.5 ps at tt and ss and 2 ps at ff.
 
@@ -531,7 +531,7 @@ Detector and injection path
 
 The detector (``txc_bbpd``) decides from the injection stage's own timing. It holds a replica of the stage's A path: a copy of ``txc_injstage`` with w low and j high, driven by A, with a copy of p0's bank at the band's code, a copy of stage 1 with p1's loads on it, and the window's and the route's loads of p0. Its output, rep, falls where out would have fallen from A with no injection. In the armed cycle a NAND arbiter takes whichever of out and rep falls first, enabled from about 0.3 UI after J falls until about 0.3 UI after J rises by a chain starved from the ring's bias. rep first is a ring early against the reference (q high). The stage's delays from A and from J drop out of the decision. The window reads a and p2 through inverter pairs, so that A and p2 carry the same load in armed and free cycles, except at the open device, which reads a directly to keep the early capture edge. A carries the replica's input, 104 fins, in every cycle.
 
-The correction per reference cycle is delta = N·T_free − T_ref at the lock point. Its spur is 20·log10(f_out·|delta|), so |delta| ≤ 3.9 ps meets −35 dBc at 4.5 GHz and ≤ 1.98 ps the −41 dBc stretch. The injection-path bench (``benches/injpath/injpath.py``, ``make injpath CORNER=c``) runs ``txc_core`` with every tap and output load, the fine code held at the mode's preset and the band bits from static 1 kΩ sources. The window holds the ring in its first window until a reference edge, and then each cycle's reference period is stepped by a ladder of offsets. The injection clears the ring's phase every cycle, so each window's decision follows its own period and the error its window began with. The bench reads the lock point as the J-to-A error at which the decision turns (theta, taken where out meets rep inside the decisions' bracket), finds by a plane through the ladder cycles the period that holds that error cycle after cycle, and gives delta from it and the free ring period. It splits delta into the injected edge against the free stage's edge from the armed A (theta + d_J − d_A), the shift of A's period into the armed cycle, and the rest, which the cycles after the window add: delta = −(theta + d_J − d_A) − shift + rest. In the 4.0 GHz mode two far offsets (−0.17 and +0.2 UI) give the injection transfer for the model and a missing edge gives the time-out. The loop bench runs it in every mode at its corner.
+The correction per reference cycle is delta = N·T_free − T_ref at the lock point. Its spur is 20·log10(f_out·|delta|), so |delta| ≤ 3.9 ps meets −35 dBc at 4.5 GHz and ≤ 1.98 ps the −41 dBc stretch. The injection-path bench (``benches/injpath/injpath.py``, ``make injpath CORNER=c``) runs ``txc_core`` with every tap and output load, the fine code held at the mode's preset and the band bits from static 1 kΩ sources. The window holds the ring in its first window until a reference edge, and then each cycle's reference period is stepped by a ladder of offsets. The injection clears the ring's phase every cycle, so each window's decision follows its own period and the error its window began with. The bench reads the lock point as the J-to-A error at which the decision turns (theta, taken where out meets rep inside the decisions' bracket), finds by a plane through the ladder cycles the period that holds that error cycle after cycle, and gives delta from it and the free ring period. It splits delta into the injected edge against the free stage's edge from the armed A (theta + d_J − d_A), the shift of A's period into the armed cycle, and the rest, which the cycles after the window add: delta = −(theta + d_J − d_A) − shift + rest. In the 4.0 GHz mode two far offsets (+0.2 and −0.16 UI, the −1 % step run's late ring), each followed by a nominal cycle, give the injection transfer for the model, and a missing edge gives the time-out. The loop bench runs it in every mode at its corner.
 
 The table below gives delta against the band for the detector of the earlier revision (A against 0.48·VDD) and for the present one, each from one bench run on that circuit (``benches/injpath/injpath.py --corner C --modes M --band B --code F``; the earlier detector's with ``--ladder wide``). The loop runs on the earlier detector (``benches/loop/loop.py --corner C`` on that revision, delta from the free periods of the locked runs) are the bench's check points.
 
@@ -738,7 +738,7 @@ The register block is an APB3 slave with 16-bit data. Its registers are listed b
 
 CTRL bits cross into the reference domain through two-flop synchronizers. Writes of BAND, FINE and KI and the CMD pulses cross by toggle handshakes with a held data word, and the reference domain's status and values come back in one snapshot, so busy and the done and fail bits change together. Busy reads high from the CMD or enabling write until that step has finished.
 
-The sequence in the reference domain is as follows. Setting en enables the bias and, 250 reference cycles (1 µs) later, releases the divider. A count waits 8 cycles after a code change and counts fdiv's rising edges over a fixed number of reference cycles. Band search sets the fine code to 512, runs a binary search over the seven band bits with 64-cycle counts (a bit is kept when the count exceeds 64, since a higher band is slower), then counts the result and its two neighbours over 256 cycles and keeps the one nearest 256. band_fail is set when the winner is more than 7 counts from 256 (2.7 %), which leaves less than 1.2 % of a 4 % fine span. Gain normalization counts 1024 cycles at fine codes 64 and 960. Their difference is GAIN, nominally 92. Outside 23 to 368 norm_fail is set. Otherwise KI = 11776/GAIN, clamped to 77 to 169 (0.30 to 0.66 LSB per cycle), so that KI times the gain stays constant, and the fine preset is the code at which the two counts place 1024, rounded. Tracking starts when track_en and inj_en are both set: hold is asserted for one cycle, so that the window holds J low from the next terminal count until the following rising reference edge, the detector is reset and the filter loads the preset.
+The sequence in the reference domain is as follows. Setting en enables the bias and, 250 reference cycles (1 µs) later, releases the divider. A count waits 8 cycles after a code change and counts fdiv's rising edges over a fixed number of reference cycles. Band search sets the fine code to 512, runs a binary search over the seven band bits with 64-cycle counts (a bit is kept when the count exceeds 64, since a higher band is slower), then counts the result and its two neighbours over 256 cycles and keeps the one nearest 256. band_fail is set when the winner is more than 7 counts from 256 (2.7 %), which leaves less than 1.2 % of a 4 % fine span. Gain normalization counts 1024 cycles at fine codes 64 and 960. Their difference is GAIN, nominally 92. Outside 23 to 368 norm_fail is set. Otherwise KI = 8832/GAIN, clamped to 77 to 169 (0.30 to 0.66 LSB per cycle), so that KI times the gain stays constant (0.375 LSB per cycle at the nominal gain), and the fine preset is the code at which the two counts place 1024, rounded. Tracking starts when track_en and inj_en are both set: hold is asserted for one cycle, so that the window holds J low from the next terminal count until the following rising reference edge, the detector is reset and the filter loads the preset.
 
 The detector launches early and noedge from the rising J, 40 to 70 ps after the rising reference edge, and the next window clears noedge about 77 ps after the next one. The logic therefore takes both on the falling reference edge (``txc_capture`` in ``ip/rtl/txc_filter.sv``), which feeds the filter and the lock detector, so that a clock tree's insertion delay cannot make the rising-edge flops take the next decision. The decision from the window at edge n is captured at edge n+½, enters the filter at edge n+1, and the accumulator and the fine code move at edge n+2, as before. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step.
 

@@ -58,16 +58,16 @@ def test_mode_figures_are_named_in_word_characters():
 
 # ── Gain normalization ────────────────────────────────────────────────────
 
-def test_nominal_gain_gives_half_an_lsb():
+def test_nominal_gain_gives_the_nominal_ki():
     counts, ki = loop.normalized_ki(4e9 * 92 / (1024 * 896), 4e9)
-    assert (counts, ki) == (92, 128)
+    assert (counts, ki) == (92, 96)
 
 
 def test_steeper_ring_gets_smaller_ki():
-    counts, ki = loop.normalized_ki(4e9 * 143e-6, 4e9)
-    assert counts == 131
-    assert ki == 11776 // 131
-    assert loop.normalized_ki(4e9 * 110e-6, 4e9)[1] == 11776 // 101
+    counts, ki = loop.normalized_ki(4e9 * 110e-6, 4e9)
+    assert counts == 101
+    assert ki == 8832 // 101
+    assert loop.normalized_ki(4e9 * 90e-6, 4e9)[1] == 8832 // 83
 
 
 def test_ki_is_clamped_both_ways():

@@ -322,7 +322,7 @@ def test_plant_late_reference_times_out(params):
 # ── Logic model ───────────────────────────────────────────────────────────
 
 def test_ki_and_preset_formulas():
-    assert control.ki_for(92) == 128
+    assert control.ki_for(92) == 96
     assert control.ki_for(184) == 77 and control.ki_for(46) == 169
     assert control.preset_for(1024 - 46, 92) == 64 + 448
     assert control.preset_for(1024 + 5, 92) == 64 - 49

@@ -54,7 +54,7 @@ module txc_cal (
   localparam logic [9:0]  HIGH_CODE    = 10'd960;
   localparam logic [11:0] BAND_TARGET  = 12'd256;
   localparam logic [11:0] BAND_LIMIT   = 12'd7;
-  localparam logic [23:0] KI_PRODUCT   = 24'd11776;
+  localparam logic [23:0] KI_PRODUCT   = 24'd8832;
   localparam logic [9:0]  KI_MIN       = 10'd77;
   localparam logic [9:0]  KI_MAX       = 10'd169;
 

@@ -236,7 +236,7 @@ module tb_ctrl;
     count_low   = count_high - gain;
     num         = (1024 - count_low) * 896;
     quotient    = (2 * (num < 0 ? -num : num) + gain) / (2 * gain);
-    ki_want     = 11776 / gain;
+    ki_want     = 8832 / gain;
     ki_want     = ki_want < 77 ? 77 : ki_want > 169 ? 169 : ki_want;
     preset_want = num < 0 ? 64 - quotient : 64 + quotient;
     preset_want = preset_want < 0 ? 0 : preset_want > 1023 ? 1023 : preset_want;
@@ -407,7 +407,7 @@ module tb_ctrl;
     normalize("nominal", count_high, gain, ki, preset);
     expect_value("nominal GAIN", gain, 92);
     expect_value("nominal COUNT", count_high, 1070);
-    expect_value("nominal KI", ki, 128);
+    expect_value("nominal KI", ki, 96);
     expect_value("nominal FINE", preset, 512);
     expect_value("fine output after normalization", fine, 512);
 
