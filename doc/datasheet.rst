@@ -751,7 +751,7 @@ The watchdog keeps a count of reference cycles divided by 16 in Gray code, which
 Logic flow
 ~~~~~~~~~~
 
-The control logic is taken through the kit's stock OpenROAD-flow-scripts flow on asap7 by ``flow/flow.py`` (``make flow``), with ``flow/config.mk`` and the constraints in ``flow/constraint.sdc``, in ps and fF. Synthesis reads the SystemVerilog through slang at the slow corner, the flow repairs at the slow and fast corners, and each routed corner is then timed alone in OpenSTA with a 5 % derate. The results of one run on this revision are given below. That run took 18 minutes with 2 threads beside a CI run, so the flow bench is not yet in the signoff run and its rows stay in ``signoff/pending``.
+The control logic is taken through the kit's stock OpenROAD-flow-scripts flow on asap7 by ``flow/flow.py`` (``make flow``), with ``flow/config.mk`` and the constraints in ``flow/constraint.sdc``, in ps and fF. Synthesis reads the SystemVerilog through slang at the slow corner, the flow repairs at the slow and fast corners, and each routed corner is then timed alone in OpenSTA with a 5 % derate. The flow bench of the signoff run (``flow``) runs the same script with four router threads, and a fault (``fault_layout``) runs it again on a copy whose SDC gives the band-search clock's period in ns (1.25), where the same script gave −772 ps at the slow corner and −398 ps at the fast one. The results below are from ``flow/flow.py --threads 3``, which took 13.2 minutes beside a second flow run and a loop run, against the 10 minutes aimed at.
 
 .. list-table::
    :header-rows: 1
@@ -761,20 +761,20 @@ The control logic is taken through the kit's stock OpenROAD-flow-scripts flow on
      - Value
      - Binding path
    * - Worst slack, slow cell corner
-     - 14.8 ps
-     - hold, penable into regs.pslverr (worst setup 242 ps)
+     - 9.9 ps
+     - reset removal, presetn into regs.snapshot[7] (worst setup 200 ps)
    * - Worst slack, fast cell corner
-     - 7.8 ps
-     - hold, fcount.binary[1] into fcount.gray[0] (worst setup 320 ps)
+     - 6.7 ps
+     - hold, fcount.sync.meta[2] into fcount.sync.q[2] (worst setup 278 ps)
    * - Routing violations
      - 0
-     - after four router iterations
+     - from the router's last iteration
    * - Cell area
-     - 639 µm²
-     - 46 % of a 1439 µm² core at 40 % target utilisation
+     - 642 µm²
+     - 46 % of the core at 40 % target utilisation
    * - Cells
-     - 5341
-     - fill cells not counted, 708 of them tie cells on the flops' unused set and reset pins
+     - 5349
+     - fill cells not counted, 710 of them tie cells on the flops' unused set and reset pins
 
 The reference and PCLK are constrained at 4000 ps (PCLK at 250 MHz, the fastest bus clock the logic has been run at) and fdiv at 4000 ps with ±500 ps of source latency for its phase in lock. A second clock on the fdiv pin, 1250 ps, covers band search, where the ring divided by 14 in band 0 at ff reaches 754 MHz. early and noedge arrive from the detector against the falling reference edge. The exceptions are listed below.
 

@@ -128,7 +128,7 @@ The plan was reviewed before design work by reading it against the specification
      - In lock, fdiv's counting edge has a fixed phase to the reference, so the synchronizer of the exact 256-count can sit on its sampling edge and read 255 or 257 with no slip.
      - serious
      - The lock detector samples the count on the reference edge half a period away from fdiv's locked counting edge, and that path is constrained at both timing corners.
-     - ``ip/rtl/txc_fcount.sv`` samples the count on the falling reference edge. The logic bench sweeps fdiv's phase from −1 to +1 ns about the reference edge in lock, 300 cycles a step, with no false lol; a synchronized count in its place fails the case at 0 ns. ``flow/constraint.sdc`` times that path at both cell corners against fdiv with ±500 ps of source latency, and one run of ``make flow`` met it at both; the flow runs outside the signoff run (``signoff/pending``).
+     - ``ip/rtl/txc_fcount.sv`` samples the count on the falling reference edge. The logic bench sweeps fdiv's phase from −1 to +1 ns about the reference edge in lock, 300 cycles a step, with no false lol; a synchronized count in its place fails the case at 0 ns. ``flow/constraint.sdc`` times that path at both cell corners against fdiv with ±500 ps of source latency, and the signoff run's flow bench reports its slack at both (rows slack_slow and slack_fast).
    * - DR-22
      - At ff in the 3.5 GHz mode (band 86) the loop settles 13 LSB above its free-running code. The injected cycle is 7.5 ps long, so delta is about +7.5 ps and the spur −30.9 dBc, past the specification's −35 dBc. At ff delta grows with the band, from +0.7 ps at band 58 through about +3 ps at band 71 to +8 ps at band 86, because the fixed 0.48·VDD threshold cannot follow the level and slew at which the stage switches, and these move with the bank load. The loop bench runs the 4.0 GHz mode only, so CI never saw it.
      - serious

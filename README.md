@@ -12,7 +12,7 @@ spurguard-txclock is the 4 GHz transmit clock multiplier of an 8 Gb/s half-rate 
                      └─► ctrl (SystemVerilog: registers, calibrations, filter, lock) ◄── APB
 ```
 
-This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt, ss and ff. The control logic runs the start-up, a band search and a gain normalization by frequency counts, starts tracking with a synchronous restart, and detects lock and its loss, behind an APB3 register block with a watchdog on the bus clock. C bring-up code reaches it through the registers alone. A z-domain model of the loop, with a cycle model of the logic, takes its parameters from the block benches at each corner, runs the C bring-up through a shim and is compared with the transistor loop. The jitter estimate, the logic's layout flow and the doubled wire loads follow.
+This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt, ss and ff. The control logic runs the start-up, a band search and a gain normalization by frequency counts, starts tracking with a synchronous restart, and detects lock and its loss, behind an APB3 register block with a watchdog on the bus clock. C bring-up code reaches it through the registers alone. A z-domain model of the loop, with a cycle model of the logic, takes its parameters from the block benches at each corner, runs the C bring-up through a shim and is compared with the transistor loop. The control logic goes through the kit's stock OpenROAD flow in the signoff run. The jitter estimate and the doubled wire loads follow.
 
 ## Results
 
@@ -54,7 +54,7 @@ In the 4.0 GHz mode the whole transistor loop locks, holds 40 cycles and meets t
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 at `/usr/local/bin/iverilog` (ngspice's d_cosim and cocotb both use it), gcc and make, Python 3.11 and `signoff`. `make flow` also needs OpenROAD-flow-scripts under `$FLOW_HOME`, with its Yosys (slang built in) and OpenROAD, and `make flow-plot` the klayout module of `$PYTHON_EXE`. The Python packages, cocotb among them, come from `requirements.txt`. `signoff` is the project's sign-off command: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 at `/usr/local/bin/iverilog` (ngspice's d_cosim and cocotb both use it), gcc and make, Python 3.11 and `signoff`. The flow bench and `make flow` also need OpenROAD-flow-scripts under `$FLOW_HOME`, with its Yosys (slang built in) and OpenROAD, and `make flow-plot` the klayout module of `$PYTHON_EXE`. The Python packages, cocotb among them, come from `requirements.txt`. `signoff` is the project's sign-off command: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
@@ -87,7 +87,7 @@ The runs kept out of CI are listed below. They are longer or serve one question.
 | `make step-up` | the loop started in lock with the fine code moved by +1 % | 8.6 CPU minutes at tt (datasheet section 6) | `build/step-up/CORNER/` |
 | `make refgap` | the loop with one reference edge left out | | `build/refgap/CORNER/` |
 | `make stepcompare` | the loop bench at tt with a largest time step of 2.5 ps and of 5 ps | | `build/stepcompare/2p5/`, `build/stepcompare/5p/` |
-| `make flow` | the control logic through the stock OpenROAD-flow-scripts flow on asap7 (`$FLOW_HOME`), each routed corner timed alone with a 5 % derate | 18 minutes with 2 threads beside a CI run | `build/flow/`, the figures on the terminal |
+| `make flow` | the control logic through the stock OpenROAD-flow-scripts flow on asap7 (`$FLOW_HOME`), each routed corner timed alone with a 5 % derate; the signoff run's bench `flow` runs it with four threads | 13 minutes with 3 threads beside other runs (`flow/flow.py --threads 3`) | `build/flow/`, the figures on the terminal |
 | `make flow-plot` | `flow/plot_layout.py` through `$PYTHON_EXE` (klayout) on the last flow run's GDS | | `doc/plots/flow_layout.png` |
 | `make wires` | the blocks, loop and dac benches through `signoff sim` at every corner at wire = 1 and 2, and every row's worst figure and margin | about twice a sign-off's CPU; not run on this revision | `build/wires/`, and `doc/wire_margins.rst` |
 | `make clockdelay` | the loop bench at tt with the logic's reference clock 0, 60 and 120 ps late, and the lock runs' fine codes compared cycle by cycle | not run on this revision | `build/clockdelay/` |
