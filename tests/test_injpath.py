@@ -39,3 +39,50 @@ def test_other_modes_late_point_comes_last(mode):
     late = injpath.late_cycle(ladder, mode)
     assert offsets[late - 1] == pytest.approx(-0.1 * UI_PS[mode], abs=0.01)
     assert late == len(offsets) - 1
+
+
+# ── Narrow ladder, then wide ──────────────────────────────────────────────
+
+class Recorder:
+    def __init__(self, *failures):
+        self.failures = list(failures)
+        self.calls = []
+
+    def __call__(self, rundir, corner, mode, band, code, ladder, maxstep, vdd, far):
+        self.calls.append((Path(rundir), ladder))
+        if self.failures:
+            raise self.failures.pop(0)
+        return {"delta_ps": -0.5}, [(0.0, 0.0)]
+
+
+def test_narrow_ladder_alone_when_the_turn_is_inside(tmp_path):
+    record = Recorder()
+    figures, points, ladder, _, first = injpath.measure_ladders(
+        tmp_path, "tt", "4.0", 33, 514, measure=record)
+    assert ladder == "narrow" and first is None
+    assert record.calls == [(tmp_path, injpath.LADDERS["narrow"])]
+
+
+def test_turn_past_the_narrow_ladder_runs_the_wide_one(tmp_path):
+    record = Recorder(injpath.InjPathError("the turn lies outside the ladder"))
+    figures, points, ladder, _, first = injpath.measure_ladders(
+        tmp_path, "tt", "4.0", 33, 514, measure=record)
+    assert ladder == "wide" and "outside the ladder" in str(first)
+    assert record.calls == [(tmp_path, injpath.LADDERS["narrow"]),
+                            (tmp_path / "wide", injpath.LADDERS["wide"])]
+    assert figures == {"delta_ps": -0.5}
+
+
+def test_other_errors_are_not_retried(tmp_path):
+    record = Recorder(injpath.InjPathError("a window with its reference edge timed out"))
+    with pytest.raises(injpath.InjPathError, match="timed out"):
+        injpath.measure_ladders(tmp_path, "tt", "4.0", 33, 514, measure=record)
+    assert len(record.calls) == 1
+
+
+def test_wide_ladder_failure_is_raised(tmp_path):
+    record = Recorder(injpath.InjPathError("outside the ladder"),
+                      injpath.InjPathError("outside the ladder"))
+    with pytest.raises(injpath.InjPathError):
+        injpath.measure_ladders(tmp_path, "tt", "4.0", 33, 514, measure=record)
+    assert len(record.calls) == 2

@@ -46,7 +46,6 @@ PARTS         = ("ring", "duty", "dnl", "delta", "inject", "path", "model", "div
 # the detector's 16-seed mismatch part takes about a fifth of the bench's CPU,
 # and no row judges it, so it runs with make blocks PARTS=...,delta
 DEFAULT_PARTS = ("ring", "duty", "dnl", "inject", "path", "model")
-PATH_LADDER   = injpath.LADDERS["narrow"]
 PATH_SPAN     = 64                # codes between the path part's two free-run points
 PATH_PERIODS  = 8
 PATH_SETTLE   = 10e-9             # at ss the bias brings the ring to 0.1 % by 7 ns and to 0.02 % by 10 ns
@@ -769,22 +768,18 @@ def path_run(runner, mode, band, code):
 
     folder = runner.rundir / "path" / f"mode{mode}"
     step = min(runner.step, injpath.MAXSTEP)
-    ladder = PATH_LADDER
     for attempt in range(4):
         try:
-            figures, points = injpath.measure_path(folder, runner.corner, mode, band, code,
-                                                   ladder, step, vdd_of(runner.corner))
+            figures, points, _, cpu_s, first = injpath.measure_ladders(
+                folder, runner.corner, mode, band, code, step, vdd_of(runner.corner))
+            figures["cpu_minutes"] = cpu_s / 60
+            if first is not None:
+                note += f"; {first}, so again with the wide ladder"
             return blocks.path_entry(figures, points), note
-        except injpath.InjPathError as exc:
-            # a code a few steps off puts the turn past the narrow ladder's
-            # +-6 ps; the wide one reaches +-12 ps
-            if ladder is not PATH_LADDER or "outside the ladder" not in str(exc):
-                raise
-            note += f"; {exc}, so again with the wide ladder"
-            ladder = injpath.LADDERS["wide"]
         except spicerun.SpiceError:
-            log = folder / "injpath.log"
-            if attempt == 3 or not log.exists() or "too small" not in log.read_text():
+            logs = [folder / "injpath.log", folder / "wide" / "injpath.log"]
+            if attempt == 3 or not any(log.exists() and "too small" in log.read_text()
+                                       for log in logs):
                 raise
             step *= 0.9
         finally:

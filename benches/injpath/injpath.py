@@ -307,6 +307,28 @@ def read_waves(path, saved):
     return measure.read_waveforms(clean, saved)
 
 
+def measure_ladders(rundir, corner, mode, band, code, maxstep=MAXSTEP, vdd=None, far=True,
+                    measure=None):
+    """measure_path on the narrow ladder, and once more on the wide one in
+    rundir/wide when the turn lies past it; also the ladder's name, the CPU
+    seconds of both runs and the first run's error, if any."""
+    measure = measure or measure_path
+    before = spicerun.thread_cpu_seconds()
+    try:
+        figures, points = measure(rundir, corner, mode, band, code, LADDERS["narrow"],
+                                  maxstep, vdd, far)
+        return figures, points, "narrow", spicerun.thread_cpu_seconds() - before, None
+    except InjPathError as exc:
+        # a code a few steps off puts the turn past the narrow ladder's
+        # +-6 ps; the wide one reaches +-12 ps
+        if "outside the ladder" not in str(exc):
+            raise
+        first = exc
+    figures, points = measure(Path(rundir) / "wide", corner, mode, band, code, LADDERS["wide"],
+                              maxstep, vdd, far)
+    return figures, points, "wide", spicerun.thread_cpu_seconds() - before, first
+
+
 def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
                  maxstep=MAXSTEP, vdd=None, far=True):
     """One run of the whole core at band and code: its figures in a dict, and

@@ -791,27 +791,16 @@ def path_run(ctx):
     with _slots:
         if _failed.is_set():
             raise Stopped(f"{name}: not started, another run failed")
-        ladder = "narrow"
         try:
-            try:
-                figures, points = injpath.measure_path(
-                    ctx.rundir / name, ctx.corner, ctx.mode, ctx.band, ctx.preset,
-                    maxstep=float(ctx.maxstep.rstrip("p")) * 1e-12, vdd=ctx.vdd,
-                    far=ctx.mode == LOCK_MODE)
-            except injpath.InjPathError as exc:
-                # a preset a few codes off puts the turn past the narrow
-                # ladder's +-6 ps; the wide one reaches +-12 ps
-                if "outside the ladder" not in str(exc):
-                    raise
-                progress(f"run {name}: {exc}; again with the wide ladder")
-                ladder = "wide"
-                figures, points = injpath.measure_path(
-                    ctx.rundir / f"{name}_wide", ctx.corner, ctx.mode, ctx.band, ctx.preset,
-                    injpath.LADDERS[ladder],
-                    maxstep=float(ctx.maxstep.rstrip("p")) * 1e-12, vdd=ctx.vdd,
-                    far=ctx.mode == LOCK_MODE)
+            figures, points, ladder, cpu_s, first = injpath.measure_ladders(
+                ctx.rundir / name, ctx.corner, ctx.mode, ctx.band, ctx.preset,
+                maxstep=float(ctx.maxstep.rstrip("p")) * 1e-12, vdd=ctx.vdd,
+                far=ctx.mode == LOCK_MODE)
         except (injpath.InjPathError, spicerun.SpiceError, measure.MeasureError) as exc:
             raise LoopError(f"{name}: {exc}") from None
+    if first is not None:
+        ctx.notes.append(f"{name}: {first}; again with the wide ladder")
+    figures["cpu_minutes"] = cpu_s / 60
     delta = figures["delta_ps"] * 1e-12
     f_lock = ctx.n_div / (1 / F_REF + delta)
     code = int(round(ctx.preset + (f_lock - figures["f_free_ghz"] * 1e9) / ctx.gain))
