@@ -209,6 +209,37 @@ async def band_boundary(dut, point):
     await step(apb, loop, -1.0, name)
 
 
+# ── Scripted decision streams ─────────────────────────────────────────────
+
+async def stream_codes(dut, stream, clock_delay):
+    """Fine codes a cycle while the stream is driven in tracking."""
+    state = {"index": None}
+
+    def decide(loop, controls):
+        if not controls["inj_en"] or controls["hold"]:
+            return (False, True)
+        if state["index"] is None:
+            state["index"] = 0
+            loop.fine_trace = []
+        index = state["index"]
+        state["index"] += 1
+        return stream[index] if index < len(stream) else (False, True)
+
+    apb = await start(dut)
+    loop = Loop(dut, reference=reference_from_now(), on_edge=decide, clock_delay=clock_delay)
+    launch(loop.run())
+    await apb.write(control.CTRL, control.EN)
+    await apb.poll(control.BUSY, control.BUSY, 20)
+    await apb.poll(control.BUSY, 0, 400)
+    await apb.write(control.CTRL, control.EN | control.INJ_EN | control.TRACK_EN)
+    await cycles(len(stream) + 40)
+    trace = list(loop.fine_trace or [])
+    if len(trace) < len(stream):
+        raise BenchError(f"{len(trace)} tracking cycles of {len(stream)} with the clock "
+                         f"{clock_delay * 1e12:.0f} ps late")
+    return trace[:len(stream)]
+
+
 # ── Gear after a reversal (DR-10) ─────────────────────────────────────────
 
 # early (1) or late (0), run lengths alternating from early
@@ -221,33 +252,11 @@ async def gear(dut):
     GEAR_QUIET cycles of a reversal, and must appear after long runs."""
     stream = []
     for k, length in enumerate(GEAR_RUNS):
-        stream += [k % 2 == 0] * length
-    state = {"index": None}
+        stream += [(k % 2 == 0, False)] * length
+    trace = await stream_codes(dut, stream, 0.0)
 
-    def decide(loop, controls):
-        if not controls["inj_en"] or controls["hold"]:
-            return (False, True)
-        if state["index"] is None:
-            state["index"] = 0
-            loop.fine_trace = []
-        index = state["index"]
-        state["index"] += 1
-        return (stream[index] if index < len(stream) else False, index >= len(stream))
-
-    apb = await start(dut)
-    loop = Loop(dut, reference=reference_from_now(), on_edge=decide)
-    launch(loop.run())
-    await apb.write(control.CTRL, control.EN)
-    await apb.poll(control.BUSY, control.BUSY, 20)
-    await apb.poll(control.BUSY, 0, 400)
-    await apb.write(control.CTRL, control.EN | control.INJ_EN | control.TRACK_EN)
-    await cycles(len(stream) + 40)
-
-    trace = loop.fine_trace or []
-    if len(trace) < len(stream):
-        raise BenchError(f"{len(trace)} tracking cycles of {len(stream)}")
     steps = [trace[k + 1] - trace[k] for k in range(len(trace) - 1)]
-    reversals = [k for k in range(1, len(stream)) if stream[k] != stream[k - 1]]
+    reversals = [k for k in range(1, len(stream)) if stream[k][0] != stream[k - 1][0]]
     gear_steps = [k for k, s in enumerate(steps) if abs(s) >= 2]
     # a decision reaches fine three edges after it is driven
     early = [k for k in gear_steps for r in reversals if 3 < k - r <= GEAR_QUIET]
@@ -280,35 +289,6 @@ def delay_stream():
     return stream
 
 
-async def stream_codes(dut, stream, clock_delay):
-    """Fine codes a cycle while the stream is driven in tracking."""
-    state = {"index": None}
-
-    def decide(loop, controls):
-        if not controls["inj_en"] or controls["hold"]:
-            return (False, True)
-        if state["index"] is None:
-            state["index"] = 0
-            loop.fine_trace = []
-        index = state["index"]
-        state["index"] += 1
-        return stream[index] if index < len(stream) else (False, True)
-
-    apb = await start(dut)
-    loop = Loop(dut, reference=reference_from_now(), on_edge=decide, clock_delay=clock_delay)
-    launch(loop.run())
-    await apb.write(control.CTRL, control.EN)
-    await apb.poll(control.BUSY, control.BUSY, 20)
-    await apb.poll(control.BUSY, 0, 400)
-    await apb.write(control.CTRL, control.EN | control.INJ_EN | control.TRACK_EN)
-    await cycles(len(stream) + 40)
-    trace = list(loop.fine_trace or [])
-    if len(trace) < len(stream):
-        raise BenchError(f"{len(trace)} tracking cycles of {len(stream)} with the clock "
-                         f"{clock_delay * 1e12:.0f} ps late")
-    return trace[:len(stream)]
-
-
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 @cocotb.parametrize(delay_ps=[60, 120])
 async def clock_delay(dut, delay_ps):
@@ -318,7 +298,7 @@ async def clock_delay(dut, delay_ps):
     undelayed = await stream_codes(dut, stream, 0.0)
     delayed = await stream_codes(dut, stream, delay_ps * 1e-12)
 
-    # KI 128 is half a code a decision and two in gear
+    # KI below half a code moves fine by 0 or 1 code a decision, 1 or 2 in gear
     steps = {abs(undelayed[k + 1] - undelayed[k]) for k in range(len(undelayed) - 1)}
     if not {0, 1, 2} <= steps:
         raise BenchError(f"steps of {sorted(steps)} codes only, so the stream did not "
