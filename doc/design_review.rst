@@ -8,7 +8,7 @@ Design review
 1 Result
 --------
 
-The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that covers it, or marks it open where it is not built yet. DR-25 waits in part for the logic's flow and DR-27, DR-30 and DR-33 for the window's restart, and ``signoff/pending`` lists what stays unmet.
+The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that covers it, or marks it open where it is not built yet. DR-27, DR-30 and DR-33 wait for the window's restart, and ``signoff/pending`` lists what stays unmet.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ The plan was reviewed before design work by reading it against the specification
      - The filter and the lock detector register early and noedge on the rising reference edge, while q changes 37 to 55 ps after it at ff (48 to 71 ps at 4.5 GHz with doubled wires), and the next window clears noedge about 77 ps after the next reference edge. Once the clock tree's insertion delay is added, the flops can take the following decision or go metastable. Neither bench shows it, since the loop bench clocks the RTL from ref through a 1 ps bridge and the logic bench drives early and noedge 1 ns after J and holds them.
      - serious
      - early and noedge are captured on the falling reference edge and then enter the rising-edge pipeline, so the latency stays two cycles. The logic's SDC constrains both inputs against the falling edge.
-     - Covered in part. The logic bench launches early and noedge 50 ps after J and clears noedge 77 ps after the next reference edge, and its cases ``clock_delay/delay_ps=60`` and ``=120`` run a 204-cycle decision stream with the logic's clock held back and require the undelayed codes in every cycle (on the earlier RTL 181 and 94 cycles differ). ``make clockdelay`` runs the transistor loop at tt with the logic's clock 0, 60 and 120 ps late and compares the lock runs' codes; it has not been run. The flow's timing report of both paths is still open (``signoff/pending``).
+     - Covered. The logic bench launches early and noedge 50 ps after J and clears noedge 77 ps after the next reference edge, and its cases ``clock_delay/delay_ps=60`` and ``=120`` run a 204-cycle decision stream with the logic's clock held back and require the undelayed codes in every cycle (on the earlier RTL 181 and 94 cycles differ). ``make clockdelay`` runs the transistor loop at tt with the logic's clock 0, 60 and 120 ps late: the three lock runs hold the same fine code in each of their 42 cycles. The flow bench of the signoff run times both inputs against the falling reference edge at both cell corners (rows slack_slow and slack_fast).
    * - DR-26
      - Every local net of ``txc_window`` carries ``{wire*0.15f}`` except the time-out node tm, whose other load is about 0.4 fF of gate. In the window deck at tt, ss and ff, 0.15 fF on tm lengthens the time-out by 21 to 43 % and 0.3 fF by 41 to 80 %, which puts the 4.5 GHz time-out at 0.82 to 0.88 UI with single wire loads and up to 1.1 UI with doubled ones, outside 0.3 to 0.8 UI.
      - serious

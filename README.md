@@ -64,12 +64,12 @@ The targets of daily work are listed below.
 
 | Command | What it runs | Time | Results |
 |---|---|---|---|
-| `make` | `make build` (the control logic in Icarus, the C bring-up and its shim), then `make test` | about 11 s | `build/rtl/`, `build/sw/` |
-| `make test` | the pytest cases of `tests/`, with the logic's Icarus testbenches and the C bring-up against a scripted bus, and no circuit simulation | about 11 s | the terminal |
+| `make` | `make build` (the control logic in Icarus, the C bring-up and its shim), then `make test` | about as long as `make test` | `build/rtl/`, `build/sw/` |
+| `make test` | the pytest cases of `tests/`, with the logic's Icarus testbenches and the C bring-up against a scripted bus, and no circuit simulation | 103 s beside loop benches on all cores | the terminal |
 | `make loop` | the loop bench: free runs and the injection-path bench in each mode, the 4.0 GHz lock run and −1 % step run and a spur run in the 3.5 and 4.5 GHz modes, of the whole transistor core with the filter's RTL, the model beside them, and the lock transient plot | about 100 CPU minutes and 37 minutes wall at tt (`signoff sim signoff/txclock.toml loop` with the three corners side by side), four ngspice processes from one pool of the machine's cores | `build/loop/CORNER/`; the plot goes to `doc/plots/lock_transient.png` at tt and to the run folder at ss and ff |
 | `make blocks` | the blocks bench's ring, duty, DAC, short injection sweep, injection-path and model parts, with the C bring-up against the model (`PARTS=...` chooses parts, `delta` adds the detector's 16 mismatch seeds) | 50 minutes wall and 97 CPU minutes at tt with the detector part (`blocks.py --corner tt`, loaded machine) | `build/blocks/CORNER/`, with the model's table `params.json` |
 | `make logic` | the control logic's cocotb bench, the RTL in Icarus around the model | 63 s on one core (on commit e4a085c) | `build/logic/` |
-| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic bench, and the three planted faults | most of the 74 min 21 s that `.ci/run` took on 8 cores, 32 minutes of it in the faults | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
+| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the four planted faults of the signoff run | most of the 70 minutes that `.ci/run` took on 8 cores on commit 4214fca, before the flow bench and its fault were added | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
 | `make pending` | prints `signoff/pending` | | the terminal |
 
 `.ci/run` is what CI runs on a clean clone. It checks the tools, makes `.venv` afresh, runs `make build` and `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with its own time.
@@ -90,7 +90,7 @@ The runs kept out of CI are listed below. They are longer or serve one question.
 | `make flow` | the control logic through the stock OpenROAD-flow-scripts flow on asap7 (`$FLOW_HOME`), each routed corner timed alone with a 5 % derate; the signoff run's bench `flow` runs it with four threads | 13 minutes with 3 threads beside other runs (`flow/flow.py --threads 3`) | `build/flow/`, the figures on the terminal |
 | `make flow-plot` | `flow/plot_layout.py` through `$PYTHON_EXE` (klayout) on the last flow run's GDS | | `doc/plots/flow_layout.png` |
 | `make wires` | the blocks, loop and dac benches through `signoff sim` at every corner at wire = 1 and 2, and every row's worst figure and margin | about twice a sign-off's CPU; not run on this revision | `build/wires/`, and `doc/wire_margins.rst` |
-| `make clockdelay` | the loop bench at tt with the logic's reference clock 0, 60 and 120 ps late, and the lock runs' fine codes compared cycle by cycle | not run on this revision | `build/clockdelay/` |
+| `make clockdelay` | the loop bench at tt with the logic's reference clock 0, 60 and 120 ps late, and the lock runs' fine codes compared cycle by cycle | about 27 CPU minutes a delay; the three runs side by side took about 45 minutes beside the three corners' loop benches, with equal codes in all 42 cycles | `build/clockdelay/` |
 | `make injpath` | the injection-path bench in every mode, bands and presets from its own free runs (`MODES=`, `LADDER=wide` or `updown`) | about 7 CPU minutes a mode at tt alone | `build/injpath/CORNER/` |
 | `make window-timeout` | the window's time-out in the 3.5 and 4.5 GHz modes at wire = 1 and 2 (`AT=` for a crossing) | | `build/window-timeout/CORNER/` |
 | `make bringup-check` | the blocks bench's ring, DAC, window, injection-path and model parts at tt, failing when the C bring-up does not lock; fault_circuit_model runs it | | `build/bringup-check/` |
