@@ -326,7 +326,7 @@ Each mode is calibrated by its own free runs. The bench times the deck free-runn
 
 Every locked run is judged over its last 40 cycles in two ways, with the mode in the figure's name (spur_dbc_3p5 for 3.5 GHz). spur_dbc_m is the spur from an FFT of the ckp edges. delta_ps_m is N·T_free − T_ref, where T_free is the mean of the ckp periods that begin and end more than 1.5 output periods from every rising edge of J, and delta_dbc_m is the spur of that sawtooth, 20·log10(f_out·|delta|). A positive delta is a ring that runs slow between injections. spur_dbc is the highest spur of the three modes and locked_cycles the least count held, while lock_ns is the 4.0 GHz lock run's. Each run prints its cycles and CPU minutes as it ends. A run that stops on a time step too small is not repeated, and the bench fails with the run's name and its largest step, which is 2.5 ps at tt and ss and 2 ps at ff.
 
-The table below gives the 4.0 GHz mode at each corner from the signoff run of CI on commit 5ce2302 (``.ci/run`` on a clean clone). The bench then ran that mode alone, drove the fine bits through kit buffers and took delta from the settled code's offset (delta_closed_ps, whose sign is the opposite of the periods' delta).
+The table below gives the 4.0 GHz lock and step runs at each corner from one run of the bench at each corner on this revision (``signoff sim signoff/txclock.toml loop``, the three corners side by side).
 
 .. list-table::
    :header-rows: 1
@@ -338,94 +338,77 @@ The table below gives the 4.0 GHz mode at each corner from the signoff run of CI
      - ff
      - Limit
    * - Band; fine preset; free-running frequency at the preset
-     - 34; 409; 3.99988 GHz
-     - 17; 596; 3.99983 GHz
-     - 71; 535; 4.00002 GHz
+     - 33; 514; 4.00016 GHz
+     - 15; 465; 3.99928 GHz
+     - 67; 506; 3.99989 GHz
      -
-   * - Fine gain
-     - 140.1 ppm per code
-     - 118.4 ppm per code
-     - 154.1 ppm per code
+   * - Fine gain; KI from the normalization
+     - 143.4 ppm per code; 77
+     - 125.1 ppm per code; 77
+     - 158.1 ppm per code; 77
      -
    * - Lock time from tracking start (lock_ns)
-     - 16 ns
-     - 36 ns
-     - 48 ns
+     - 4.0 ns
+     - 16.0 ns
+     - 16.0 ns
      - ≤ 120 ns
-   * - Locked cycles held (locked_cycles)
-     - 41
-     - 41
-     - 43
+   * - Locked cycles held, worst mode (locked_cycles)
+     - 40
+     - 40
+     - 40
      - ≥ 40
-   * - Cycles run
-     - 45
-     - 50
-     - 55
-     - ≤ 80
-   * - Largest J-to-A error in the held cycles
-     - −4.86 ps
-     - −2.90 ps
-     - −4.22 ps
+   * - Largest J-to-A error in the held cycles of the lock run
+     - +2.48 ps
+     - −4.85 ps
+     - −1.44 ps
      - ±5 ps
-   * - Reference spur from ckp (spur_dbc)
-     - −52.6 dBc
-     - −48.5 dBc
-     - −36.6 dBc
+   * - Reference spur, worst mode (spur_dbc)
+     - −43.9 dBc
+     - −52.2 dBc
+     - −37.0 dBc
      - ≤ −35 dBc (stretch −41)
-   * - Closed-loop delta, settled code less the injection-off code, times gain and T_ref (delta_closed_ps)
-     - +0.72 ps
-     - −2.77 ps
-     - +3.41 ps
-     - abs ≤ 3.9 ps for −35 dBc at 4.5 GHz
-   * - Preset error, start code less final mean
-     - −1.5 LSB
-     - +5.5 LSB
-     - −5.5 LSB
-     -
    * - Power of the core, held window
-     - 0.47 mW
-     - 0.35 mW
-     - 0.67 mW
+     - 0.58 mW
+     - 0.43 mW
+     - 0.81 mW
      - ≤ 10 mW at tt (4 mW budget)
    * - −1 % step: slips, missed injections (step_slips, step_missed)
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
-   * - −1 % step: peak J-to-A error; code first and last
-     - 46.2 ps; 336 to 368
-     - 40.0 ps; 512 to 525
-     - 44.2 ps; 470 to 502
+   * - −1 % step: start offset; peak J-to-A error; code first and last
+     - −0.164 UI; 40.9 ps; 444 to 463
+     - −0.170 UI; 43.7 ps; 385 to 404
+     - −0.162 UI; 47.3 ps; 443 to 462
      -
    * - Model against the lock run, a 0.2 UI phase step (step_agree_pct)
-     - 1.7 %
-     - 1.0 %
+     - 3.4 %
      - 3.2 %
+     - 4.6 %
      - ≤ 20 %
    * - Model against the step run, a −1 % code step (fstep_agree_pct)
-     - 2.3 %
-     - 3.6 %
-     - 3.2 %
+     - 9.8 %
+     - 7.4 %
+     - 13.9 %
      - ≤ 20 %
-   * - Transistors in the deck (m-arrays once)
-     - 361
-     - 361
-     - 361
+   * - Devices in the deck
+     - 383
+     - 383
+     - 383
      - 250 planned
-   * - Mean time step, largest 2.5 ps
-     - 2.48 ps
-     - 2.48 ps
-     - 2.01 ps
+   * - Mean time step; largest
+     - 2.48; 2.5 ps
+     - 2.48; 2.5 ps
+     - 1.99; 2 ps
      -
-   * - CPU: calibration, lock run, step run, whole bench
-     - 1.3, 15.1, 9.0, 25.4 min
-     - 1.8, 14.6, 8.7, 25.2 min
-     - 1.5, 18.6, 13.8, 33.9 min
-     - 30 min a corner on two processes
+   * - CPU: calibrations, injection-path runs, lock, step, whole bench
+     - 6.5, 12.7, 20.3, 16.9, 97.1 min
+     - 7.2, 14.0, 21.3, 15.5, 99.8 min
+     - 8.7, 15.9, 25.3, 19.6, 123.0 min
+     - 53 min a corner
 
-The loop locks and holds 40 cycles or more at every corner, and the −1 % step run holds with no slip and no missed injection. The detector compares A with 0.48·VDD from two ideal resistors, so its threshold no longer follows the threshold voltages: the loop settles with A 1.9 to 2.7 ps after J on average at every corner, and the closed-loop delta is −2.8 to +3.4 ps. At ff the delta of +3.4 ps leaves the spur 1.6 dB inside −35 dBc; it misses the −41 dBc stretch there. The runs made on the way are in ``doc/failures.rst``: with the former threshold (a 1-fin 40 nm device on vdd and a 0.33 fF trim) the loop on this window settled with A 7.1 ps after J at ss, where no cycle counted as locked, and gave +6.0 ps and −32.2 dBc at ff; with the resistor divider at one half and a pair of two units it gave −2.5, +1.4 and +4.5 ps and −47.7, −44.8 and −35.2 dBc. At ff the CPU time is 34 minutes, over the 30 planned, since the time step falls to 2.0 ps.
-
-The table below gives every mode from one run of the bench on this revision at each corner (``loop.py --corner c --rundir build/loop/c``). The 4.0 GHz rows are the lock run, which starts 0.2 UI off at its refined preset, and the other rows are the spur runs, which start in lock at the mode's preset.
+The table below gives every mode from the same runs. The 4.0 GHz rows are the lock run, which starts 0.2 UI off at its refined preset, and the other rows are the spur runs, which start in lock at the code that the injection-path bench predicts.
 
 .. list-table::
    :header-rows: 1
@@ -440,85 +423,83 @@ The table below gives every mode from one run of the bench on this revision at e
      - Sawtooth spur of that delta, delta_dbc_m (dBc)
      - CPU minutes, calibration and run
    * - tt, 3.5
-     - 44; 443
-     - 50; 24
-     - −9.6
-     - −35.8
-     - −4.61
-     - −35.8
-     - 1.7, 19.2
-   * - tt, 4.0
-     - 34; 409
-     - 44; 40
-     - −1.5
-     - −52.8
-     - −0.58
-     - −52.7
-     - 1.8, 18.6
-   * - tt, 4.5
-     - 27; 463
+     - 43; 537
      - 40; 40
-     - −0.7
-     - −56.4
-     - +0.32
-     - −57.0
-     - 1.9, 16.6
-   * - ss, 3.5
-     - 24; 728
-     - 46; 40
-     - −3.5
-     - −37.8
-     - −3.66
-     - −37.8
-     - 1.5, 16.5
-   * - ss, 4.0
-     - 17; 596
-     - 50; 41
-     - +5.5
-     - −48.5
-     - −0.91
-     - −48.8
-     - 2.8, 18.7
-   * - ss, 4.5
-     - 12; 575
-     - 50; 26
-     - +7.8
-     - −64.5
-     - −0.10
-     - −66.7
-     - 2.9, 19.1
-   * - ff, 3.5
-     - 86; 462
-     - 50; 0
-     - −12.7
-     - −31.7
-     - −7.35
-     - −31.8
-     - 3.8, 24.9
-   * - ff, 4.0
-     - 71; 535
-     - 52; 40
-     - −5.5
-     - −36.5
-     - −3.68
-     - −36.7
-     - 2.6, 26.6
-   * - ff, 4.5
-     - 58; 535
+     - +1.1
+     - −43.9
+     - −1.80
+     - −44.0
+     - 2.1, 19.9
+   * - tt, 4.0
+     - 33; 514
      - 42; 41
-     - −1.5
-     - −50.7
-     - −0.59
-     - −51.5
-     - 3.8, 22.2
+     - −0.2
+     - −69.6
+     - −0.05
+     - −74.8
+     - 2.1, 20.3
+   * - tt, 4.5
+     - 25; 478
+     - 40; 40
+     - +1.0
+     - −60.4
+     - +0.24
+     - −59.2
+     - 2.3, 20.8
+   * - ss, 3.5
+     - 22; 594
+     - 42; 41
+     - +0.2
+     - −52.2
+     - −0.72
+     - −52.0
+     - 3.0, 18.8
+   * - ss, 4.0
+     - 15; 465
+     - 44; 40
+     - −1.8
+     - −63.0
+     - +0.18
+     - −62.6
+     - 2.1, 21.3
+   * - ss, 4.5
+     - 10; 463
+     - 48; 40
+     - +0.4
+     - −63.0
+     - −0.05
+     - −72.4
+     - 2.1, 23.0
+   * - ff, 3.5
+     - 84; 536
+     - 44; 40
+     - +1.4
+     - −37.0
+     - −4.02
+     - −37.0
+     - 2.6, 25.9
+   * - ff, 4.0
+     - 67; 506
+     - 44; 40
+     - −1.2
+     - −52.4
+     - −0.61
+     - −52.3
+     - 3.3, 25.3
+   * - ff, 4.5
+     - 54; 501
+     - 42; 41
+     - +0.5
+     - −57.5
+     - +0.32
+     - −56.7
+     - 2.8, 27.5
 
-The same runs give lock_ns of 16.0, 36.0 and 48.0 ns at tt, ss and ff, and the −1 % step holds with no slip and no missed injection at every corner (12.9, 12.2 and 17.2 CPU minutes). The FFT and the sawtooth of the periods' delta agree within 0.3 dB wherever the spur is above −50 dBc. Below that the sawtooth is no longer the only term, and they differ by up to 2.2 dB (ss, 4.5 GHz, where delta is −0.1 ps). The free cycles run fast in every run but one, and at each corner they run faster the higher the band, from −0.6 ps at band 58 to −7.4 ps at band 86 at ff. The spur in the 3.5 GHz mode at ff is −31.7 dBc, which misses the specification's −35 dBc. At tt and ss the worst mode is also 3.5 GHz, at −35.8 and −37.8 dBc.
+Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip and no missed injection. The FFT and the sawtooth of the periods' delta agree within 0.2 dB wherever the spur is above −55 dBc. The spur in the 3.5 GHz mode at ff, −37.0 dBc, meets the specification's −35 dBc and misses the −41 dBc stretch, since the free cycles there run 4.0 ps fast in every reference cycle. At ss the lock point lies at J less A of −3.0 ps in the 4.0 GHz mode and −4.0 ps in the 4.5 GHz mode, so the limit cycle of the lock run reaches −4.85 ps, 0.15 ps inside the ±5 ps of a locked cycle.
 
-Three spur runs start too far from the code at which the loop settles to hold 40 cycles in 50: the 3.5 GHz mode at tt (9.6 LSB) and ff (12.7 LSB), where the preset leaves out delta, and the 4.5 GHz mode at ss (7.8 LSB), where delta is −0.1 ps and the preset's straight line between codes 512 and 640 is off. They spend most of their cycles slewing, so locked_cycles reads 24 at tt, 26 at ss and 0 at ff. At ff the final cycle's code lies just over 2 LSB from the mean of the last 40 cycles, which still holds part of the slew. A start code that includes delta is meant to come from an injection-path bench and can be given with ``--start-codes``. The spur row at ff and the hold rows at every corner are listed in ``signoff/pending``.
+The bench took 97, 100 and 123 CPU minutes at tt, ss and ff (57, 53 and 66 minutes wall), with the three corners, ``make clockdelay`` and a flow run sharing the 8 cores, against 53 CPU minutes budgeted a corner. Under that load ngspice took 20 to 40 % more CPU per simulated nanosecond than with the loop benches alone. Every run went through with a largest step of 2.5 ps at tt and ss and 2 ps at ff.
 
-The bench took 72.6, 73.7 and 101.1 CPU minutes at tt, ss and ff (22.3, 26.5 and 31.9 minutes wall), with other simulations sharing the 8 cores, against 53 CPU minutes budgeted a corner. ngspice took 35 to 36 µs per device and time step at tt and ss and 40 µs at ff on the 321 transistors of the deck, against 25 to 34 µs measured before on 361, so the 40 devices of the kit buffers that the 1 kΩ sources replaced do not show as a saving in these runs. Every run went through with a largest step of 2.5 ps at tt and ss and 2 ps at ff.
-
-The model beside each run takes only the bench's own measurements: the ring's frequency at the codes of its free runs, delta from the lock run's periods (with its sign turned, since the model counts a ring that runs fast as positive), and the injection transfer at the offsets its windows visit, the first window of the lock run, the lock point (the mean edge error over the held cycles) and a line through the step run's late windows. It starts from each run's first code and edge error. The agreement figures compare the per-cycle edge error and fine code, the phase step's as a share of the first edge error with a code difference counted as the edge drift it makes in a cycle, and the code step's as a share of the code step with an edge difference counted against the drift of that step. Every code of the model equals the transistors' in both runs at every corner, since the filter is the RTL's. A model whose injection removes half or twice the error fails both figures at every corner, and 2·KI or KI/2 fails fstep_agree on the 30-cycle step run at tt (45 and 23 %, ``tests/test_compare.py``). A latency of 1 or 4 cycles stays within 6 % and is listed in ``signoff/pending``. At ss the step run holds 29 late decisions and one early one, so its gear never engages. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
+The model beside each run takes only the bench's own measurements: the ring's frequency at the codes of its free runs, delta from the lock run's periods (with its sign turned, since the model counts a ring that runs fast as positive), and the injection transfer at the offsets its windows visit, the first window of the lock run, the lock point (the mean edge error over the held cycles) and a line through the step run's late windows. It starts from each run's first code and edge error. The agreement figures compare the per-cycle edge error and fine code, the phase step's as a share of the first edge error with a code difference counted as the edge drift it makes in a cycle, and the code step's as a share of the code step with an edge difference counted against the drift of that step. Every code of the model equals the transistors' in both runs at every corner, since the filter is the RTL's. A model whose injection removes half or twice the error fails both figures at every corner, and 2·KI or KI/2 fails fstep_agree on the 30-cycle step run at tt (45 and 23 %, ``tests/test_compare.py``). A latency of 1 or 4 cycles stays within 6 % and is listed in ``signoff/pending``. The step run, started one cycle's drift late, takes late decisions from its first window at every corner, so its gear engages after 16 of them. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
 
 .. image:: plots/lock_transient.png
 
@@ -643,7 +624,7 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
      - 43.7; 30.4
      - 15 min wall on 2 workers
 
-The blocks bench takes 22 to 30 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. With the spur in all three modes the loop bench took 72.6, 73.7 and 101.1 CPU minutes at tt, ss and ff in single runs on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 5ce2302 with an empty HOME took 74 min 21 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_circuit_model caught. The faults took 32 minutes of it, nearly all in fault_circuit_model, which reruns the blocks bench at the three corners; CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
+The blocks bench takes 22 to 30 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. With the spur in all three modes and the injection-path bench the loop bench took 97, 100 and 123 CPU minutes at tt, ss and ff in one run a corner on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 4214fca with an empty HOME took 70 minutes on 8 cores and ended SIGNOFF OPEN, before the flow bench and fault_layout, which add two flow runs of about 15 minutes wall each, were part of it. fault_circuit_model, which reruns the blocks bench's model parts, runs only with ``--release``. CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
 
 9 Control logic
 ---------------

@@ -16,41 +16,25 @@ This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from �
 
 ## Results
 
-The detector of this revision compares the injected edge with a replica of the injection stage's A path, and the loop bench judges the spur in all three modes. Its figures below come from single bench runs on the way to this revision and are named with their commands; the signoff run of CI on this revision is not recorded here yet.
-
-| Figure, injection-path bench | tt, 4.0 GHz, band 32 | ff, 3.5 GHz, band 81 | ss, 4.5 GHz, band 10 | Design target | Run |
-|---|---|---|---|---|---|
-| delta = N·T_free − T_ref at the lock point | −0.98 ps | −1.79 ps | −0.49 ps | \|delta\| ≤ 1 ps | `benches/injpath/injpath.py --corner C --modes M --band B --code F`, schematic |
-| Spur of that sawtooth, 20·log10(f_out·\|delta\|) | −48.1 dBc | −44.1 dBc | −53.1 dBc | ≤ −35 dBc (spec), −41 (stretch) | as above |
-
-The ff and ss runs predate the detector's latch inverters and the window's last two changes (the time-out's wire load and the open device on a), and the tt run (`--ladder updown`) the last of them; `doc/datasheet.rst` section 6 gives the parts of delta and the earlier detector's figures beside the locked runs.
-
-The table below gives the figures of the earlier revision at each corner, from the schematic (transistors), the model or the RTL as each row says. The blocks, loop and logic figures come from the signoff run of CI on commit 5ce2302 (`.ci/run` on a clean clone: `benches/blocks/blocks.py` with its ring, duty, DAC, detector, short injection sweep and model parts, `benches/loop/loop.py` and `benches/logic/logic.py`), and the full window figures from one `benches/window/window.py --corner c` run a corner on the window of this revision. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The loop figures below come from one run of the loop bench at each corner on this revision (`signoff sim signoff/txclock.toml loop`, schematic, the three corners side by side), the flow figures from `signoff sim signoff/txclock.toml flow`, and the logic figures from `benches/logic/logic.py` on this revision. The block figures come from the signoff run of CI on commit 03f6afd (`.ci/run` on a clean clone), whose circuits and block benches are those of this revision; the model rows there were computed with KI = 11776/GAIN, and the blocks bench's model part on the same tables with this revision's 8832/GAIN gives a settle time of at most 0.53 µs and a limit cycle of at most 1.0 LSB. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Slowest band, fine 0 | 1.56 GHz | 1.02 GHz | 2.46 GHz | ≤ 3.5 GHz | blocks, schematic |
-| Band 0, full fine code | 8.36 GHz | 6.55 GHz | 10.55 GHz | ≥ 4.5 GHz | blocks, schematic |
-| Least adjacent band overlap, 3.5 to 4.5 GHz | 86.9 % | 76.3 % | 92.9 % | ≥ 25 % | blocks, schematic |
-| Smaller fine span about mid | 6.5 % | 5.4 % | 7.4 % | ≥ 3 % | blocks, schematic |
-| Duty over 16 seeds at three bands | 49.2 to 52.5 % | 49.7 to 54.2 % | 48.7 to 51.2 % | 45 to 55 % | blocks, schematic |
-| Fine DAC DNL at the major carries, 16 seeds | 0.09 LSB | 0.11 LSB | 0.08 LSB | ≤ 1 LSB | blocks, dac, schematic |
-| Settling after ±1 % steps, worst mode | 0.44 µs | 0.44 µs | 0.44 µs | ≤ 2 µs | blocks, model |
-| Limit cycle after settling | 1.0 LSB | 1.5 LSB | 1.0 LSB | ≤ 2 LSB | blocks, model |
-| Lock from reset through the C bring-up, worst mode and delta | 15.96 µs | 16.02 µs | 15.94 µs | ≤ 20 µs | blocks, model |
-| Lock from tracking start, 0.2 UI phase error | 16 ns | 36 ns | 48 ns | ≤ 120 ns | loop, schematic |
-| Locked cycles held | 41 | 41 | 43 | ≥ 40 | loop, schematic |
-| Reference spur | −52.6 dBc | −48.5 dBc | −36.6 dBc | ≤ −35 dBc | loop, schematic |
-| Closed-loop delta | +0.72 ps | −2.77 ps | +3.41 ps | | loop, schematic |
+| Lock from tracking start, 0.2 UI phase error | 4.0 ns | 16.0 ns | 16.0 ns | ≤ 120 ns | loop, schematic |
+| Locked cycles held, worst of the three modes | 40 | 40 | 40 | ≥ 40 | loop, schematic |
+| Reference spur, worst mode (3.5 GHz at every corner) | −43.9 dBc | −52.2 dBc | −37.0 dBc | ≤ −35 dBc (stretch −41) | loop, schematic |
+| Delta from the free periods, 3.5 / 4.0 / 4.5 GHz | −1.80 / −0.05 / +0.24 ps | −0.72 / +0.18 / −0.05 ps | −4.02 / −0.61 / +0.32 ps | \|delta\| ≤ 1 ps (design) | loop, schematic |
 | −1 % step: slips, missed injections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, schematic |
-| Model against transistors: phase step, code step | 1.7 %, 2.3 % | 1.0 %, 3.6 % | 3.2 %, 3.2 % | ≤ 20 % | loop, model and schematic |
-| Supply power of the core | 0.47 mW | 0.35 mW | 0.67 mW | ≤ 10 mW at tt | loop, schematic |
+| Model against transistors: phase step, code step | 3.4 %, 9.8 % | 3.2 %, 7.4 % | 4.6 %, 13.9 % | ≤ 20 % | loop, model and schematic |
+| Supply power of the core | 0.58 mW | 0.43 mW | 0.81 mW | ≤ 10 mW at tt | loop, schematic |
+| Slowest band, fine 0 | 1.54 GHz | 1.02 GHz | 2.41 GHz | ≤ 3.5 GHz | blocks, schematic |
+| Duty over 16 seeds at three bands | 48.9 to 52.4 % | 49.3 to 54.0 % | 48.5 to 51.2 % | 45 to 55 % | blocks, schematic |
+| Lock from reset through the C bring-up, worst mode and delta | 16.00 µs | 16.04 µs | 15.90 µs | ≤ 20 µs | blocks, model |
 | Logic bench: failures, listed misses; unknown outputs after reset | 0, 2; 0 | | | 0; 0 | logic, RTL |
-| Window capture range, 4.0 GHz mode, short sweep | −0.28 to +0.35 UI | −0.30 to +0.35 UI | −0.28 to +0.35 UI | −0.35 to +0.30 UI | blocks, schematic |
-| Window time-out after A, both modes | 0.45 to 0.59 UI | 0.46 to 0.61 UI | 0.47 to 0.60 UI | 0.3 to 0.8 UI | window, schematic |
-| CPU minutes, loop and blocks benches | 25.4, 31.5 | 25.2, 28.2 | 33.9, 43.7 | | loop, blocks |
+| Routed logic: worst slack at the slow and fast cell corners; routing violations | 10.2 ps, 5.8 ps; 0 | | | ≥ 0 ps; 0 | flow |
+| CPU minutes of the loop bench | 97 | 100 | 123 | | loop |
 
-In the 4.0 GHz mode the whole transistor loop locks, holds 40 cycles and meets the spur at every corner, and holds a −1 % frequency step with no slip; the detector compares A with 0.48·VDD from ideal resistors, so its threshold follows no threshold voltage. The loop bench now judges the spur in all three modes. At ff the 3.5 GHz mode gives −31.7 dBc, since the ring there runs 7.4 ps fast in every reference cycle, and three spur runs started from the free-running preset do not hold 40 cycles in 50 (3.5 GHz at tt and ff, 4.5 GHz at ss). Both are in datasheet section 6 and listed in `signoff/pending`. The C bring-up locks the model from reset in 16 µs at every corner, and the model settles ±1 % steps in 0.44 µs and agrees with the transistor runs within 4 %. The window captures late references to +0.35 UI and early ones to about −0.3 UI in the 4.0 GHz mode, short of −0.35 UI, and earlier references can cut the ring's pulse or stall it until the time-out (listed in `signoff/pending`). `doc/datasheet.rst` has the block, window, divider, crossing and loop figures, and `doc/plots/` the tuning curves at three corners and the lock transient.
+Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip. The worst spur is the 3.5 GHz mode at ff, where the free cycles run 4.0 ps fast, so it meets −35 dBc and misses the −41 dBc stretch. The model built from the block benches agrees with the transistor loop within 14 %. `doc/datasheet.rst` has the block, window, divider, crossing, loop and flow figures, and `doc/plots/` the tuning curves at three corners, the lock transient and the routed logic.
 
 ## Tools
 
