@@ -332,10 +332,10 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - The calibration times the band that the secant asks for whenever it has not been timed, so the preset lies near the timed codes.
    * - In the 3.5 and 4.5 GHz modes at tt the spur runs held no locked cycle in 50 (``.ci/run`` on 03f6afd), with J less A within −1.4 to +1.8 ps and −3.5 to −0.3 ps
      - The fine code cycles in a triangle of ±2.5 LSB over 18 cycles (621 to 626) and ±2 LSB over 14 cycles (475 to 479): the decision keeps its sign for 7 to 9 cycles, so the code overshoots the ±2 LSB about its mean that a locked cycle allows, against the ±1.5 LSB limit cycle budgeted.
-     - The loop bench sets KI as the logic's normalization does, from its own free runs, instead of 0.5 LSB: 89 at tt (0.35 LSB), where every mode then held 40 cycles (``signoff sim signoff/txclock.toml loop``). At ss that gave 102 to 104 and 7 to 9 locked cycles, with the code still spanning 465 to 469 over 16 cycles, since the decision follows a code change about four cycles late (the capture's half cycle, the filter's two and the injection's phase memory) against the three planned. The normalization's product is 8832 in place of 11776 (0.375 LSB per cycle at the nominal gain, so that KI·(L + 2) ≤ 1.5 LSB), which gives KI 77 at tt, ss and ff: at ss the 4.0 and 4.5 GHz modes then held 40 cycles, lock in 16.0 ns, spur −63.0 dBc (``loop.py --corner ss --modes 4.0,4.5 --no-step`` with that product). On the block tables of the CI run of 03f6afd the blocks bench's model part then gives a settle time of 0.53 µs at ss (0.48 µs before) and a limit cycle of 1.0 LSB.
+     - The loop bench sets KI as the logic's normalization does, from its own free runs, instead of 0.5 LSB: 89 at tt (0.35 LSB), where every mode then held 40 cycles (``signoff sim signoff/txclock.toml loop``). At ss that gave 102 to 104 and 7 to 9 locked cycles, with the code still spanning 465 to 469 over 16 cycles, since the decision follows a code change about four cycles late (the capture's half cycle, the filter's two and the injection's phase memory) against the three planned. The normalization's product is 8832 in place of 11776 (0.375 LSB per cycle at the nominal gain, so that KI·(L + 2) ≤ 1.5 LSB), which gives KI 77 at tt, ss and ff: at ss the 4.0 and 4.5 GHz modes then held 40 cycles, lock in 16.0 ns, spur −63.0 dBc (``loop.py --corner ss --modes 4.0,4.5 --no-step`` with that product), and every mode at every corner held 40 or 41 (``signoff sim signoff/txclock.toml loop``). On the block tables of the CI run of 03f6afd the blocks bench's model part then gives a settle time of 0.53 µs at ss (0.48 µs before) and a limit cycle of 1.0 LSB.
    * - fstep_agree read 24.7 % at tt and 24.4 % at ff (``signoff sim signoff/txclock.toml loop`` on 4214fca), and 20.2, 17.0 and 36.3 % at tt, ss and ff once the gear engaged
      - The step run placed the reference on A's free-running edge, 1.3 ps early of the lock point, so its first decision was early, the late ones after it counted as a reversal and the gear stayed off for 64 cycles. With the gear engaged, the model held the late ring at −45 ps where the transistors held −37 ps, because the injection-path bench's transfer had no point past −0.03 UI: its late far point was followed by the missing edge, so nothing measured what that window left.
-     - The step run's reference is placed one cycle's drift of the moved ring ahead of A's edge, as after a step from lock, and in the 4.0 GHz mode a nominal cycle follows the late far point (now −0.16 UI). The comparison records of those runs, with the transfer of ``injpath.py --corner c --modes 4.0 --band b --code p`` at each run's band and preset, give 10.9, 8.4 and 13.7 % at tt, ss and ff.
+     - The step run's reference is placed one cycle's drift of the moved ring ahead of A's edge, as after a step from lock, and in the 4.0 GHz mode a nominal cycle follows the late far point (now −0.16 UI). The comparison records of those runs, with the transfer of ``injpath.py --corner c --modes 4.0 --band b --code p`` at each run's band and preset, give 10.9, 8.4 and 13.7 % at tt, ss and ff, and the loop bench with both changes and KI 77 gave 9.8, 7.4 and 13.9 % (``signoff sim signoff/txclock.toml loop``).
 
 8 Simulation time
 -----------------
