@@ -353,6 +353,9 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - In ``.ci/run`` on 03f6afd the dac bench at ff did not finish in its 10 minutes, and the loop bench at ff not in its 110, with the flow and the logic bench of other work running beside it
      - The dac bench's one ngspice run waited for a core of the pool behind the loop and blocks benches, and every loop run waits too.
      - The dac bench has 30 minutes. The loop bench's time stays listed (``ci_time``).
+   * - In ``.ci/run`` on 0f260da the dac bench at ss ended after 29.97 minutes, 2 seconds inside its 30
+     - Its run of about one CPU minute waited for a core of the pool while the loop, blocks and flow benches held all of them; the pool serves no waiter before another.
+     - The dac bench has 100 minutes, as the blocks bench. A pool that serves waiters in order is not built.
    * - A largest step of 5 ps stopped the loop deck at 2.43 ns with a time step too small, and 4 ps at 4.34 ns; with chgtol = 3e-15 the loop deck ran at 4 ps but the injection-path deck stopped at refin at 7.8 ns (runs of the tt lock deck and of ``injpath.py --corner tt --modes 4.0 --maxstep 4e-12``)
      - The stops fall beside the reference's edges, where refin has only the 200 Ω source and the receiver's coupling capacitor; a larger minbreak, other bridge delays, gear integration and a 30 fF pad capacitance did not move them, and a 100 fF pad capacitance stopped the deck at 27 ps.
      - Not mended: the benches keep 2.5 ps (2 ps at ff). A tighter chgtol alone (1e-16) ran at 5 ps but shortened the mean step to 1.7 ps, slower than 2.5 ps.
