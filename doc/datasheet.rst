@@ -732,7 +732,7 @@ The watchdog keeps a count of reference cycles divided by 16 in Gray code, which
 Logic flow
 ~~~~~~~~~~
 
-The control logic is taken through the kit's stock OpenROAD-flow-scripts flow on asap7 by ``flow/flow.py`` (``make flow``), with ``flow/config.mk`` and the constraints in ``flow/constraint.sdc``, in ps and fF. Synthesis reads the SystemVerilog through slang at the slow corner, the flow repairs at the slow and fast corners, and each routed corner is then timed alone in OpenSTA with a 5 % derate. The flow bench of the signoff run (``flow``) runs the same script with four router threads, and a fault (``fault_layout``) runs it again on a copy whose SDC gives the band-search clock's period in ns (1.25), where the same script gave −772 ps at the slow corner and −398 ps at the fast one. The results below are from ``flow/flow.py --threads 3``, which took 13.2 minutes beside a second flow run and a loop run, against the 10 minutes aimed at.
+The control logic is taken through the kit's stock OpenROAD-flow-scripts flow on asap7 by ``flow/flow.py`` (``make flow``), with ``flow/config.mk`` and the constraints in ``flow/constraint.sdc``, in ps and fF. Synthesis reads the SystemVerilog through slang at the slow corner, the flow repairs at the slow and fast corners, and each routed corner is then timed alone in OpenSTA with a 5 % derate. The flow bench of the signoff run (``flow``) runs the same script with four router threads, and a fault (``fault_layout``, with ``--release`` only, for CI's time) runs it again on a copy whose SDC gives the band-search clock's period in ns (1.25), where the same script gave −772 ps at the slow corner and −398 ps at the fast one. The results below are from ``flow/flow.py --threads 3``, which took 13.2 minutes beside a second flow run and a loop run, against the 10 minutes aimed at.
 
 .. list-table::
    :header-rows: 1
