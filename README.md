@@ -16,7 +16,7 @@ This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from �
 
 ## Results
 
-The loop figures below come from one run of the loop bench at each corner on this revision (`signoff sim signoff/txclock.toml loop`, schematic, the three corners side by side), the flow figures from `signoff sim signoff/txclock.toml flow`, and the logic figures from `benches/logic/logic.py` on this revision. The block figures come from the signoff run of CI on commit 03f6afd (`.ci/run` on a clean clone), whose circuits and block benches are those of this revision; the model rows there were computed with KI = 11776/GAIN, and the blocks bench's model part on the same tables with this revision's 8832/GAIN gives a settle time of at most 0.53 µs and a limit cycle of at most 1.0 LSB. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The loop figures below come from one run of the loop bench at each corner on this revision (`signoff sim signoff/txclock.toml loop`, schematic, the three corners side by side), the flow figures from `signoff sim signoff/txclock.toml flow`, and the logic figures from `benches/logic/logic.py` on this revision. The block figures come from the signoff run of CI on commit 0f260da (`.ci/run` on a clean clone), whose circuits, benches and logic are those of this revision, and whose loop figures at tt and ss equal the ones below. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -29,7 +29,8 @@ The loop figures below come from one run of the loop bench at each corner on thi
 | Supply power of the core | 0.58 mW | 0.43 mW | 0.81 mW | ≤ 10 mW at tt | loop, schematic |
 | Slowest band, fine 0 | 1.54 GHz | 1.02 GHz | 2.41 GHz | ≤ 3.5 GHz | blocks, schematic |
 | Duty over 16 seeds at three bands | 48.9 to 52.4 % | 49.3 to 54.0 % | 48.5 to 51.2 % | 45 to 55 % | blocks, schematic |
-| Lock from reset through the C bring-up, worst mode and delta | 16.00 µs | 16.04 µs | 15.90 µs | ≤ 20 µs | blocks, model |
+| Settling after ±1 % steps; limit cycle after settling, worst mode | 0.46 µs; 0.5 LSB | 0.54 µs; 1.0 LSB | 0.48 µs; 0.5 LSB | ≤ 2 µs; ≤ 2 LSB | blocks, model |
+| Lock from reset through the C bring-up, worst mode and delta | 15.94 µs | 16.04 µs | 15.90 µs | ≤ 20 µs | blocks, model |
 | Logic bench: failures, listed misses; unknown outputs after reset | 0, 2; 0 | | | 0; 0 | logic, RTL |
 | Routed logic: worst slack at the slow and fast cell corners; routing violations | 10.2 ps, 5.8 ps; 0 | | | ≥ 0 ps; 0 | flow |
 | CPU minutes of the loop bench | 97 | 100 | 123 | | loop |
