@@ -624,7 +624,7 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
      - 43.7; 30.4
      - 15 min wall on 2 workers
 
-The blocks bench takes 22 to 30 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. With the spur in all three modes and the injection-path bench the loop bench took 97, 100 and 123 CPU minutes at tt, ss and ff in one run a corner on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 4214fca with an empty HOME took 70 minutes on 8 cores and ended SIGNOFF OPEN, before the flow bench and fault_layout, which add two flow runs of about 15 minutes wall each, were part of it. fault_circuit_model, which reruns the blocks bench's model parts, runs only with ``--release``. CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
+The blocks bench takes 22 to 30 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. With the spur in all three modes and the injection-path bench the loop bench took 97, 100 and 123 CPU minutes at tt, ss and ff in one run a corner on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 0f260da with an empty HOME took 95 min 29 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_layout caught (slack_slow −767.89 ps on the patched copy). Its benches took 84 minutes, the last being the loop bench at ff, and the faults 10. fault_layout has since been moved to ``--release``. fault_circuit_model, which reruns the blocks bench's model parts, runs only with ``--release``. CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
 
 9 Control logic
 ---------------
