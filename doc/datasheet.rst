@@ -624,7 +624,7 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
      - 43.7; 30.4
      - 15 min wall on 2 workers
 
-The blocks bench takes 22 to 30 minutes wall a corner in CI, over its 15 minutes, and the loop at ff 34 CPU minutes, over its 30; both are listed in ``signoff/pending``. With the spur in all three modes and the injection-path bench the loop bench took 97, 100 and 123 CPU minutes at tt, ss and ff in one run a corner on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 0f260da with an empty HOME took 95 min 29 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_layout caught (slack_slow −767.89 ps on the patched copy). Its benches took 84 minutes, the last being the loop bench at ff, and the faults 10. fault_layout has since been moved to ``--release``. fault_circuit_model, which reruns the blocks bench's model parts, runs only with ``--release``. CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
+In ``.ci/run`` on 0f260da the blocks bench took 68 to 70 minutes wall and 65 to 92 CPU minutes a corner, over its 15 minutes wall, which is listed in ``signoff/pending``. With the spur in all three modes and the injection-path bench the loop bench took 97, 100 and 123 CPU minutes at tt, ss and ff in one run a corner on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 0f260da with an empty HOME took 95 min 29 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_layout caught (slack_slow −767.89 ps on the patched copy). Its benches took 84 minutes, the last being the loop bench at ff, and the faults 10. fault_layout has since been moved to ``--release``. fault_circuit_model, which reruns the blocks bench's model parts, runs only with ``--release``. CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
 
 9 Control logic
 ---------------
@@ -719,7 +719,7 @@ The register block is an APB3 slave with 16-bit data. Its registers are listed b
 
 CTRL bits cross into the reference domain through two-flop synchronizers. Writes of BAND, FINE and KI and the CMD pulses cross by toggle handshakes with a held data word, and the reference domain's status and values come back in one snapshot, so busy and the done and fail bits change together. Busy reads high from the CMD or enabling write until that step has finished.
 
-The sequence in the reference domain is as follows. Setting en enables the bias and, 250 reference cycles (1 µs) later, releases the divider. A count waits 8 cycles after a code change and counts fdiv's rising edges over a fixed number of reference cycles. Band search sets the fine code to 512, runs a binary search over the seven band bits with 64-cycle counts (a bit is kept when the count exceeds 64, since a higher band is slower), then counts the result and its two neighbours over 256 cycles and keeps the one nearest 256. band_fail is set when the winner is more than 7 counts from 256 (2.7 %), which leaves less than 1.2 % of a 4 % fine span. Gain normalization counts 1024 cycles at fine codes 64 and 960. Their difference is GAIN, nominally 92. Outside 23 to 368 norm_fail is set. Otherwise KI = 8832/GAIN, clamped to 77 to 169 (0.30 to 0.66 LSB per cycle), so that KI times the gain stays constant (0.375 LSB per cycle at the nominal gain), and the fine preset is the code at which the two counts place 1024, rounded. Tracking starts when track_en and inj_en are both set: hold is asserted for one cycle, so that the window holds J low from the next terminal count until the following rising reference edge, the detector is reset and the filter loads the preset.
+The sequence in the reference domain is as follows. Setting en enables the bias and, 250 reference cycles (1 µs) later, releases the divider. A count waits 8 cycles after a code change and counts fdiv's rising edges over a fixed number of reference cycles. Band search sets the fine code to 512, runs a binary search over the seven band bits with 64-cycle counts (a bit is kept when the count exceeds 64, since a higher band is slower), then counts the result and its two neighbours over 256 cycles and keeps the one nearest 256. band_fail is set when the winner is more than 7 counts from 256 (2.7 %), which leaves less than 1.2 % of a 4 % fine span. Gain normalization counts 1024 cycles at fine codes 64 and 960. Their difference is GAIN, nominally 92. Outside 23 to 368 norm_fail is set. Otherwise KI = 8832/GAIN, clamped to 77 to 169 (0.30 to 0.66 LSB per cycle), so that KI times the gain stays constant (0.375 LSB per cycle at the nominal gain). The rings of this revision count 115 to 145 (the loop bench's notes in signoff sim signoff/txclock.toml loop), above the nominal 92, so KI sits at its floor of 77 at every corner. The fine preset is the code at which the two counts place 1024, rounded. Tracking starts when track_en and inj_en are both set: hold is asserted for one cycle, so that the window holds J low from the next terminal count until the following rising reference edge, the detector is reset and the filter loads the preset.
 
 The detector launches early and noedge from the rising J, 40 to 70 ps after the rising reference edge, and the next window clears noedge about 77 ps after the next one. The logic therefore takes both on the falling reference edge (``txc_capture`` in ``ip/rtl/txc_filter.sv``), which feeds the filter and the lock detector, so that a clock tree's insertion delay cannot make the rising-edge flops take the next decision. The decision from the window at edge n is captured at edge n+½, enters the filter at edge n+1, and the accumulator and the fine code move at edge n+2, as before. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step.
 
