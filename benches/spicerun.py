@@ -113,6 +113,7 @@ def prepare(rundir, corner=None):
 
 
 _usage = threading.local()
+_rank = threading.local()
 
 
 # Every bench of a signoff run starts its ngspice processes through one pool
@@ -120,29 +121,101 @@ _usage = threading.local()
 # benches run side by side, and beyond one process a core each process runs
 # slower in CPU time, not only in wall time (0.6 against 0.39 CPU minutes a
 # reference cycle of the loop deck with 18 processes on 8 cores).
+#
+# A run waiting for a core holds a ticket, its rank and the time it came; a
+# free core goes to the live ticket of lowest rank, the earliest first.  The
+# runs that the longest chains wait on (the loop's free runs and injection
+# path, the ring's scans) rank first and the short seeded runs last, so that
+# the seeded runs fill the cores at the end instead of holding up a chain.
 CORES = int(os.environ.get("TXC_CORES") or os.cpu_count() or 1)
 CORE_DIR = ROOT / "build" / "cores"
+RANKS = range(4)
+DEFAULT_RANK = 2
+
+
+def set_rank(rank):
+    """The rank of the runs that this thread starts from now on."""
+    if rank not in RANKS:
+        raise SpiceError(f"rank {rank} is not one of {list(RANKS)}")
+    _rank.value = rank
+
+
+def current_rank():
+    """This thread's rank, else TXC_RANK of the environment, else the default."""
+    rank = getattr(_rank, "value", None)
+    if rank is None:
+        text = os.environ.get("TXC_RANK", str(DEFAULT_RANK))
+        if not text.isdigit() or int(text) not in RANKS:
+            raise SpiceError(f"TXC_RANK={text!r} is not one of {list(RANKS)}")
+        rank = int(text)
+    return rank
 
 
 class Core:
     """One core of the pool, held from acquire() to release()."""
 
-    def __init__(self):
+    def __init__(self, rank=None):
         self.handle = None
+        self.rank = current_rank() if rank is None else rank
+        if self.rank not in RANKS:
+            raise SpiceError(f"rank {self.rank} is not one of {list(RANKS)}")
+
+    def _ticket(self):
+        queue = CORE_DIR / "queue"
+        queue.mkdir(parents=True, exist_ok=True)
+        name = f"{self.rank}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+        # locked under a hidden name first, so that no other waiter takes it
+        # for the ticket of an ended run before its lock is held
+        handle = open(queue / f".{name}", "w")
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        (queue / f".{name}").rename(queue / name)
+        return queue / name, handle
+
+    @staticmethod
+    def _first_live(queue):
+        """Name of the live ticket that goes first; a ticket whose holder has
+        ended (its lock can be taken) is removed."""
+        for path in sorted(queue.iterdir(), key=lambda p: p.name):
+            if path.name.startswith("."):
+                continue
+            try:
+                probe = open(path, "a")
+            except FileNotFoundError:
+                continue
+            try:
+                fcntl.flock(probe, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return path.name
+            finally:
+                probe.close()
+            path.unlink(missing_ok=True)
+        return None
+
+    def _free_core(self):
+        for index in range(CORES):
+            handle = open(CORE_DIR / f"core{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle
+        return None
 
     def acquire(self):
         CORE_DIR.mkdir(parents=True, exist_ok=True)
-        while True:
-            for index in range(CORES):
-                handle = open(CORE_DIR / f"core{index}", "a")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                self.handle = handle
-                return self
-            time.sleep(0.5)
+        path, ticket = self._ticket()
+        try:
+            while True:
+                if self._first_live(path.parent) == path.name:
+                    handle = self._free_core()
+                    if handle is not None:
+                        self.handle = handle
+                        return self
+                time.sleep(0.2)
+        finally:
+            path.unlink(missing_ok=True)
+            ticket.close()
 
     def release(self):
         if self.handle is not None:
@@ -162,13 +235,13 @@ def thread_cpu_seconds():
     return getattr(_usage, "seconds", 0.0)
 
 
-def run_process(command, cwd, timeout=None):
+def run_process(command, cwd, timeout=None, env=None):
     """(output, exit code) of one command, its CPU charged to this thread.
 
     The child is reaped with wait4, so that its own CPU and its waited-for
     children's are known even while other threads run processes."""
     proc = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+                            stderr=subprocess.STDOUT, text=True, env=env)
     expired = threading.Event()
 
     def kill():

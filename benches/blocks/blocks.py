@@ -54,9 +54,16 @@ F_MODE        = 4.0e9
 F_LOW         = 3.5e9
 F_HIGH        = 4.5e9
 SEEDS         = range(1, 17)
-JOBS          = int(os.environ.get("BLOCKS_JOBS", "2"))
+JOBS          = int(os.environ.get("BLOCKS_JOBS", "4"))
 RING          = 0                 # ranks of the waiting runs, lowest first
 SEEDED        = 1
+# ranks in the pool of cores shared with the other benches (spicerun.Core):
+# the ring's chain and the injection path, which the model waits on, first
+# after the loop's; the DAC's short runs, which are the dac bench itself,
+# with the loop's; the one long injection sweep beside the loop's long runs;
+# the seeded duty runs last, to fill the cores at the end
+POOL_RANKS    = {"ring": 1, "path": 1, "dnl": 0, "inject": 2, "duty": 3, "delta": 3,
+                 "div": 3, "window": 3}
 # without it txc_bbpd has no operating point at -40 C; the DAC's nA steps
 # must not see it (0.12 to 0.17 LSB at ss)
 SHUNT         = "rshunt=1e9"
@@ -273,6 +280,7 @@ class Runner:
 
     def charged(self, part, function, args):
         """One job, its processes' CPU and its time span added to part's."""
+        spicerun.set_rank(POOL_RANKS[part])
         before, start = spicerun.thread_cpu_seconds(), time.monotonic()
         try:
             return function(*args)
@@ -710,7 +718,8 @@ def bench_script(runner, part, names):
     if part == "window" and os.environ.get("BLOCKS_WINDOW_MODES"):
         command += ["--modes", os.environ["BLOCKS_WINDOW_MODES"]]
     # one ngspice at a time inside, so the script holds exactly one worker
-    output, code = spicerun.run_process(command, ROOT)
+    env = dict(os.environ, TXC_RANK=str(spicerun.current_rank()))
+    output, code = spicerun.run_process(command, ROOT, env=env)
     (folder / f"{part}.out").write_text(output)
     with runner.lock:
         runner.runs += 1

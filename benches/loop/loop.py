@@ -819,7 +819,11 @@ def path_run(ctx):
 
 
 def guarded(task, *args):
-    """Run a task; a failure ends the other runs at their next pause."""
+    """Run a task; a failure ends the other runs at their next pause.
+
+    The free runs and the injection-path bench go first in the pool of
+    cores, since every long run of their mode waits on them."""
+    spicerun.set_rank(0 if task in (calibrate, path_run) else 2)
     try:
         return task(*args)
     except BaseException:
