@@ -83,3 +83,19 @@ def test_a_garbled_line_fails(tmp_path, bad):
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(wires.WiresError, match="no "):
         wires.figures(tmp_path / "values.csv")
+
+
+def test_a_plain_sign_off_run_stands_for_wire_1_only_when_named():
+    with pytest.raises(wires.WiresError, match="names no wire load"):
+        wires.figures(CASES / "values_single.csv")
+    single = wires.figures(CASES / "values_single.csv", plain_wire=1.0)
+    assert set(single["spur"]) == {1.0}
+    doubled = {row: {2.0: each[2.0]} for row, each in
+               wires.figures(CASES / "values.csv").items()}
+    for row, each in single.items():
+        doubled[row].update(each)
+    entries = dict((row.name, each) for row, each in wires.table(limits(), doubled))
+    # the worst of each run, whichever order its corners come in
+    assert entries["spur"][1.0] == ("ff", -41.2, pytest.approx(6.2))
+    assert entries["duty_low"][1.0] == ("ss", 48.2, pytest.approx(3.2))
+    assert entries["spur"][2.0] == ("ff", -36.0, pytest.approx(1.0))
