@@ -28,7 +28,7 @@ def test_rows_keep_bound_side_and_bench_and_skip_stretch_rows():
 
 
 def test_worst_corner_and_margin_at_each_wire():
-    entries = dict((row.name, each) for row, each in
+    entries = dict((row.name, each) for row, each, _ in
                    wires.table(limits(), wires.figures(CASES / "values.csv")))
     assert entries["spur"][1.0] == ("ff", -42.7, pytest.approx(7.7))
     assert entries["spur"][2.0] == ("ff", -36.0, pytest.approx(1.0))
@@ -94,8 +94,21 @@ def test_a_plain_sign_off_run_stands_for_wire_1_only_when_named():
                wires.figures(CASES / "values.csv").items()}
     for row, each in single.items():
         doubled[row].update(each)
-    entries = dict((row.name, each) for row, each in wires.table(limits(), doubled))
+    entries = dict((row.name, each) for row, each, _ in wires.table(limits(), doubled))
     # the worst of each run, whichever order its corners come in
     assert entries["spur"][1.0] == ("ff", -41.2, pytest.approx(6.2))
     assert entries["duty_low"][1.0] == ("ss", 48.2, pytest.approx(3.2))
     assert entries["spur"][2.0] == ("ff", -36.0, pytest.approx(1.0))
+
+
+def test_a_corner_whose_doubled_run_failed_is_named_and_never_passes(tmp_path):
+    text = (CASES / "values.csv").read_text().splitlines()
+    (tmp_path / "values.csv").write_text(
+        "\n".join(line for line in text if "duty_low,ss wire=2.0" not in line) + "\n")
+    entries = {row.name: (each, absent) for row, each, absent in
+               wires.table(limits(), wires.figures(tmp_path / "values.csv"))}
+    assert entries["duty_low"][1][2.0] == ["ss"]
+    assert entries["spur"][1][2.0] == []
+    text = wires.document(wires.table(limits(), wires.figures(tmp_path / "values.csv")), "run")
+    duty = text.split("* - duty_low")[1].split("* -")[0]
+    assert duty.strip().endswith("no figure at ss")

@@ -114,18 +114,22 @@ def thin(row, spare):
 
 def table(limits, found, benches=BENCHES, wires=WIRES):
     """One entry for each row of the benches: worst corner, figure and margin
-    at each wire load.  A row without a figure at either load fails."""
+    at each wire load, and the corners with a figure at wire = 1 that have
+    none at a load (a bench that failed there).  A row without a figure at a
+    load fails."""
     entries = []
     for name in sorted(limits):
         row = limits[name]
         if row.bench not in benches:
             continue
-        each = {}
+        each, absent = {}, {}
+        corners = {corner for corner, _ in found.get(name, {}).get(wires[0], [])}
         for wire in wires:
             if wire not in found.get(name, {}):
                 raise WiresError(f"row {name}: no figure at wire = {wire:g}")
             each[wire] = worst(row, found[name][wire])
-        entries.append((row, each))
+            absent[wire] = sorted(corners - {corner for corner, _ in found[name][wire]})
+        entries.append((row, each, absent))
     if not entries:
         raise WiresError("no row of the specification among the figures")
     return entries
@@ -169,9 +173,11 @@ def document(entries, command, single=None):
         "     - Margin",
         "     - At wire = 2",
     ]
-    for row, each in entries:
+    for row, each, absent in entries:
         (c1, v1, m1), (c2, v2, m2) = each[WIRES[0]], each[WIRES[1]]
         state = "missed" if m2 < 0 else ("thin" if thin(row, m2) else "holds")
+        if absent[WIRES[1]]:
+            state = f"no figure at {', '.join(absent[WIRES[1]])}"
         lines += [
             f"   * - {row.name}",
             f"     - {'at most' if row.upper else 'at least'} {number(row.bound)} {row.unit}",
@@ -211,8 +217,10 @@ def main():
             found.setdefault(name, {}).update(each)
     entries = table(rows(), found)
     Path(args.out).write_text(document(entries, command, args.single_name))
-    for row, each in entries:
+    for row, each, absent in entries:
         print(f"{row.name}_margin_w2 = {each[WIRES[1]][2]:.6g}")
+        for corner in absent[WIRES[1]]:
+            print(f"* {row.name}: no figure at {corner} with wire = {WIRES[1]:g}")
     return 0
 
 
