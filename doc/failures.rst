@@ -359,3 +359,6 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - A largest step of 5 ps stopped the loop deck at 2.43 ns with a time step too small, and 4 ps at 4.34 ns; with chgtol = 3e-15 the loop deck ran at 4 ps but the injection-path deck stopped at refin at 7.8 ns (runs of the tt lock deck and of ``injpath.py --corner tt --modes 4.0 --maxstep 4e-12``)
      - The stops fall beside the reference's edges, where refin has only the 200 Ω source and the receiver's coupling capacitor; a larger minbreak, other bridge delays, gear integration and a 30 fF pad capacitance did not move them, and a 100 fF pad capacitance stopped the deck at 27 ps.
      - Not mended: the benches keep 2.5 ps (2 ps at ff). A tighter chgtol alone (1e-16) ran at 5 ps but shortened the mean step to 1.7 ps, slower than 2.5 ps.
+   * - The flow bench took 13.8 minutes against its 10 at three router threads on a loaded machine, and one tie cell for every set pin (SKIP_REPAIR_TIE_FANOUT = 1 in ``flow/config.mk``, ``flow/flow.py --threads 3``) made the router's first pass slower, 13.3 CPU minutes with 1281 violations
+     - The detailed router makes two full passes over the die of 8 to 11 CPU minutes each, and the tie cells take little of them. With all of them deleted from the routed tree the first pass took as long (8.0 against 8.2 CPU minutes). The shared tie net of about 710 loads drew the flops together in placement. A smaller core (CORE_UTILIZATION 50, PLACE_DENSITY 0.70) left the passes as long and 69 violations after the third.
+     - Not mended. The tie cells stay one a set pin and the floorplan is unchanged. The stage metrics are skipped, which saves about 1.5 minutes, and the router still takes about 9 of the bench's minutes at three threads.

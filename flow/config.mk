@@ -56,3 +56,9 @@ export HOLD_SLACK_MARGIN      = 5
 # The grid's drop is not a figure of this flow.
 export PWR_NETS_VOLTAGES      =
 export GND_NETS_VOLTAGES      =
+
+# ── Stage reports ─────────────────────────────────────────────────────────
+
+# The bench reads none of the stage metrics, which cost about a minute of
+# timing updates over the stages.
+export SKIP_REPORT_METRICS    = 1

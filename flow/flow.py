@@ -106,9 +106,9 @@ def figures():
     values["route_violations"] = reports.route_violations(
         reports.read_text(reports_dir / "5_route_drc.rpt"),
         reports.read_text(logs_dir / "5_2_route.log"))
-    final = reports.read_text(logs_dir / "6_report.log")
-    values["area_um2"] = reports.design_area(final)
-    values["cell_count"] = reports.cell_count(final)
+    # The final stage reports no area once the stage metrics are skipped.
+    values["area_um2"] = reports.design_area(reports.read_text(logs_dir / "5_2_route.log"))
+    values["cell_count"] = reports.cell_count(reports.read_text(logs_dir / "6_report.log"))
     return values
 
 
