@@ -112,3 +112,24 @@ def test_a_corner_whose_doubled_run_failed_is_named_and_never_passes(tmp_path):
     text = wires.document(wires.table(limits(), wires.figures(tmp_path / "values.csv")), "run")
     duty = text.split("* - duty_low")[1].split("* -")[0]
     assert duty.strip().endswith("no figure at ss")
+
+
+def test_a_later_run_replaces_a_corner_and_keeps_the_others(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "spur,ff wire=2.0,-40.5,dBc,schematic\n")
+    joined = wires.merged([wires.figures(CASES / "values.csv"),
+                           wires.figures(tmp_path / "values.csv")])
+    assert dict(joined["spur"][2.0]) == {"tt": -44.0, "ff": -40.5}
+    assert dict(joined["spur"][1.0]) == {"tt": -49.9, "ff": -42.7}
+
+
+def test_an_unbuilt_row_is_listed_without_figures_and_only_when_it_has_none(tmp_path):
+    text = (CASES / "values.csv").read_text().splitlines()
+    (tmp_path / "values.csv").write_text(
+        "\n".join(line for line in text if not line.startswith("duty_low")) + "\n")
+    found = wires.figures(tmp_path / "values.csv")
+    entries = wires.table(limits(), found, unbuilt=["duty_low"])
+    assert [e[1] for e in entries if e[0].name == "duty_low"] == [None]
+    assert "not built yet" in wires.document(entries, "run").split("* - duty_low")[1]
+    with pytest.raises(wires.WiresError, match="named unbuilt"):
+        wires.table(limits(), wires.figures(CASES / "values.csv"), unbuilt=["duty_low"])

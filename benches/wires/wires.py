@@ -1,7 +1,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  wires.py               every row's margin at single and doubled wires
 # ════════════════════════════════════════════════════════════════════════════
-"""wires.py [--read DIR] [--single DIR --single-name TEXT] [--out FILE]"""
+"""wires.py [--read DIR[,DIR...]] [--single DIR --single-name TEXT] [--out FILE]"""
 
 import argparse
 import csv
@@ -97,6 +97,19 @@ def figures(values_csv, plain_wire=None):
     return table
 
 
+def merged(tables):
+    """Figure tables joined; a later table's figure at a corner and wire load
+    replaces an earlier one's."""
+    joined = {}
+    for found in tables:
+        for name, each in found.items():
+            for wire, points in each.items():
+                by_corner = dict(joined.get(name, {}).get(wire, []))
+                by_corner.update(points)
+                joined.setdefault(name, {})[wire] = sorted(by_corner.items())
+    return joined
+
+
 def margin(row, value):
     """Distance to the limit, positive when met."""
     return row.bound - value if row.upper else value - row.bound
@@ -112,7 +125,7 @@ def thin(row, spare):
     return spare < SPARE * abs(row.bound)
 
 
-def table(limits, found, benches=BENCHES, wires=WIRES):
+def table(limits, found, benches=BENCHES, wires=WIRES, unbuilt=()):
     """One entry for each row of the benches: worst corner, figure and margin
     at each wire load, and the corners with a figure at wire = 1 that have
     none at a load (a bench that failed there).  A row without a figure at a
@@ -121,6 +134,11 @@ def table(limits, found, benches=BENCHES, wires=WIRES):
     for name in sorted(limits):
         row = limits[name]
         if row.bench not in benches:
+            continue
+        if name in unbuilt:
+            if name in found:
+                raise WiresError(f"row {name} is named unbuilt but has figures")
+            entries.append((row, None, None))
             continue
         each, absent = {}, {}
         corners = {corner for corner, _ in found.get(name, {}).get(wires[0], [])}
@@ -174,6 +192,11 @@ def document(entries, command, single=None):
         "     - At wire = 2",
     ]
     for row, each, absent in entries:
+        if each is None:
+            lines += [f"   * - {row.name}",
+                      f"     - {'at most' if row.upper else 'at least'} {number(row.bound)} {row.unit}",
+                      "     - none", "     -", "     - none", "     -", "     - not built yet"]
+            continue
         (c1, v1, m1), (c2, v2, m2) = each[WIRES[0]], each[WIRES[1]]
         state = "missed" if m2 < 0 else ("thin" if thin(row, m2) else "holds")
         if absent[WIRES[1]]:
@@ -192,32 +215,45 @@ def document(entries, command, single=None):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--read", help="a finished run's folder, instead of running")
+    parser.add_argument("--read", help="finished runs' folders, comma-separated, instead of "
+                                       "running; a later folder's figure at a corner and load "
+                                       "replaces an earlier one's")
     parser.add_argument("--single", help="a sign-off run's folder whose figures stand for "
                                          "wire = 1; only wire = 2 is then run")
     parser.add_argument("--single-name", help="the command that made the --single run")
+    parser.add_argument("--command", help="the commands that made the --read runs, for the "
+                                          "document")
+    parser.add_argument("--unbuilt", default="", help="rows not built yet, comma-separated, "
+                                                       "listed without figures")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args()
     if bool(args.single) != bool(args.single_name):
         parser.error("--single and --single-name go together")
+    if args.command and not args.read:
+        parser.error("--command names the runs of --read")
     loads = WIRES[1:] if args.single else WIRES
     command = (f"signoff sim {CONFIG} {' '.join(BENCHES)} "
                f"--at wire={','.join(f'{w:g}' for w in loads)} --out {RUNDIR}")
-    folder = Path(args.read) if args.read else ROOT / RUNDIR
+    folders = [Path(f) for f in args.read.split(",")] if args.read else [ROOT / RUNDIR]
+    if args.command:
+        command = args.command
     if not args.read:
         # a row that misses still leaves its figure; a bench that fails leaves
-        # none, which the table refuses
+        # none, and the table names its corner
         done = subprocess.run(command.split(), cwd=ROOT)
         if done.returncode != 0:
             print(f"* {command}: exit {done.returncode}", flush=True)
-    found = figures(folder / "spec" / "values.csv")
+    found = merged([figures(folder / "spec" / "values.csv") for folder in folders])
     if args.single:
         single = figures(Path(args.single) / "spec" / "values.csv", plain_wire=WIRES[0])
         for name, each in single.items():
             found.setdefault(name, {}).update(each)
-    entries = table(rows(), found)
+    entries = table(rows(), found, unbuilt=[n for n in args.unbuilt.split(",") if n])
     Path(args.out).write_text(document(entries, command, args.single_name))
     for row, each, absent in entries:
+        if each is None:
+            print(f"* {row.name}: not built yet")
+            continue
         print(f"{row.name}_margin_w2 = {each[WIRES[1]][2]:.6g}")
         for corner in absent[WIRES[1]]:
             print(f"* {row.name}: no figure at {corner} with wire = {WIRES[1]:g}")
