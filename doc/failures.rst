@@ -168,6 +168,9 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - The window sweep read a divide ratio of 16 in the 3.5 GHz mode and its receiver drifted 240 ps
      - The free period was taken from a time span, and the AC-coupled receiver was held low through the free run.
      - The sweep counts eight A edges and measures the divide ratio, and refin is a square wave from time zero whose phase alone is moved.
+   * - With every wire load doubled, the loop bench at ss stopped in its injection-path bench in the 4.5 GHz mode: no J edge within 500 ps of an armed cycle of its ladder (``signoff sim signoff/txclock.toml blocks loop dac --at wire=2``)
+     - The window opened late against A: J fell 38 ps before the reference's edge in the last injected cycle and 16 ps before it in the next, where the close was not yet armed and the window timed out. The time-out left the ring about half a UI late, and every later window then opened after its reference and timed out too. The window reads a through an inverter pair so that A carries the same load in every cycle, which delays the open, and the doubled wires delay it further at the slow corner.
+     - Not mended. The loop bench gives no figure at ss with doubled wires, which ``doc/wire_margins.rst`` names, and the open delay stays listed (``window_open_delay``).
 
 4 Receiver, output buffer and benches
 -------------------------------------
@@ -355,7 +358,7 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - The dac bench has 30 minutes. The loop bench's time stays listed (``ci_time``).
    * - In ``.ci/run`` on 0f260da the dac bench at ss ended after 29.97 minutes, 2 seconds inside its 30
      - Its run of about one CPU minute waited for a core of the pool while the loop, blocks and flow benches held all of them; the pool serves no waiter before another.
-     - The dac bench has 100 minutes, as the blocks bench. A pool that serves waiters in order is not built.
+     - The dac bench has 100 minutes. A freed core now goes to the waiting run of lowest rank, the earliest first (``Core`` in ``benches/spicerun.py``), and the DAC's runs rank with the loop's free runs and injection path.
    * - A largest step of 5 ps stopped the loop deck at 2.43 ns with a time step too small, and 4 ps at 4.34 ns; with chgtol = 3e-15 the loop deck ran at 4 ps but the injection-path deck stopped at refin at 7.8 ns (runs of the tt lock deck and of ``injpath.py --corner tt --modes 4.0 --maxstep 4e-12``)
      - The stops fall beside the reference's edges, where refin has only the 200 Ω source and the receiver's coupling capacitor; a larger minbreak, other bridge delays, gear integration and a 30 fF pad capacitance did not move them, and a 100 fF pad capacitance stopped the deck at 27 ps.
      - Not mended: the benches keep 2.5 ps (2 ps at ff). A tighter chgtol alone (1e-16) ran at 5 ps but shortened the mean step to 1.7 ps, slower than 2.5 ps.
