@@ -11,7 +11,7 @@ space   := $() $()
 BENCHES := ring bias dac bbpd refrx outbuf duty
 
 .PHONY: all setup test loop signoff pending benches $(BENCHES) div window injection cosim behavioural \
-        window-timeout injpath step-up refgap stepcompare clockdelay wires bringup-check tuning tuning-corners crossings blocks rtl build logic model-plot clean
+        window-timeout injpath noise noise-plot step-up refgap stepcompare clockdelay wires bringup-check tuning tuning-corners crossings blocks rtl build logic model-plot clean
 
 all: build test
 
@@ -88,6 +88,16 @@ crossings: setup
 blocks: setup
 	$(PYTHON) benches/blocks/blocks.py --corner $(CORNER) --rundir $(BUILD)/blocks/$(CORNER) \
 	    $(if $(PARTS),--parts $(PARTS))
+
+# the jitter estimate alone, on the table and injection-path runs of the
+# blocks bench at the same corner (make blocks CORNER=...)
+noise: setup
+	$(PYTHON) benches/noise/noise.py --corner $(CORNER) --blocks $(BUILD)/blocks/$(CORNER) \
+	    --rundir $(BUILD)/noise/$(CORNER) --plot $(BUILD)/noise/$(CORNER)/phase_noise.png
+
+# phase noise by source in the worst mode, from the last make noise
+noise-plot: setup
+	$(PYTHON) benches/noise/plot.py $(BUILD)/noise/$(CORNER)/noise.json doc/plots/phase_noise.png
 
 # The C bring-up against the model that the blocks bench makes at tt from
 # its ring, DAC, window and injection-path parts; it fails when the

@@ -253,7 +253,16 @@ def test_kick_plan_walks_each_node_through_the_cycle():
         assert len(own) == bench.KICKS
         for node in bench.KICK_NODES:
             times = np.array([k[0] for k in own if k[1] == node])
-            phases = ((times - times[0]) / period) % 1.0
+            phases = ((times - times[0]) / period + 1e-9) % 1.0
             assert np.allclose(np.sort(phases), np.arange(bench.KICKS // 2) / (bench.KICKS // 2))
         assert all(start < k[0] < stop for k in kicks if k[4] == mode)
     assert sum(k[3] for k in kicks) == bench.DOUBLED
+
+
+def test_part_fails_without_every_mode_measured():
+    table = {"ring": [{"band": 30, "code": 0, "f_hz": 4e9}],
+             "path": {"3.5": None, "4.0": {"band": 30}, "4.5": None}}
+    with pytest.raises(bench.NoiseBenchError, match="3.5, 4.5"):
+        bench.run_noise(None, None, table, CASES, 0.7)
+    with pytest.raises(bench.NoiseBenchError):
+        bench.run_noise(None, None, {"ring": None, "path": None}, CASES, 0.7)
