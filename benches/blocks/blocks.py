@@ -1,7 +1,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  blocks.py              block figures at one corner, and the model table
 # ════════════════════════════════════════════════════════════════════════════
-"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta,inject,path,model,div,window]
+"""blocks.py [--corner tt] [--rundir DIR] [--parts ring,duty,dnl,delta,inject,path,noise,model,div,window]
 
 The parts inject, div and window call benches/window/window.py (a short
 sweep in the 4.0 GHz mode for inject) and benches/div/div.py in folders of
@@ -9,7 +9,9 @@ the run folder; div and window are not run by default.  The path part runs
 benches/injpath/injpath.py in each mode at the band and code that the ring
 part's table gives.  The model part runs the z-domain model and the C
 bring-up on the table that the other parts wrote, so it needs ring, dnl,
-path and inject (or window).
+path and inject (or window).  The noise part (benches/noise/noise.py)
+estimates the integrated jitter at each mode's path band and code, with
+the injection share of the path part's transfer, so it needs ring and path.
 
 Mismatch is a 10 mV threshold sigma per transistor (delvtrand), drawn per
 instance from seeds 1 to 16, 10 mV/sqrt(m) for an instance with m.
@@ -33,19 +35,22 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "injpath"))
+sys.path.insert(0, str(ROOT / "benches" / "noise"))
 
 import injpath                                    # noqa: E402
+import noise                                      # noqa: E402
 import spicerun                                   # noqa: E402
-from model import blocks, measure, mismatch, runs, shim, zmodel   # noqa: E402
+from model import blocks, measure, mismatch, phasenoise, runs, shim, zmodel   # noqa: E402
 
 # ── Settings ──────────────────────────────────────────────────────────────
 
-PARTS         = ("ring", "duty", "dnl", "delta", "inject", "path", "model", "div", "window")
+PARTS         = ("ring", "duty", "dnl", "delta", "inject", "path", "noise", "model", "div",
+                 "window")
 # the divider and full window benches take over half the bench's CPU, so the
 # signoff run leaves them to their own make targets
 # the detector's 16-seed mismatch part takes about a fifth of the bench's CPU,
 # and no row judges it, so it runs with make blocks PARTS=...,delta
-DEFAULT_PARTS = ("ring", "duty", "dnl", "inject", "path", "model")
+DEFAULT_PARTS = ("ring", "duty", "dnl", "inject", "path", "noise", "model")
 PATH_SPAN     = 64                # codes between the path part's two free-run points
 PATH_PERIODS  = 8
 PATH_SETTLE   = 10e-9             # at ss the bias brings the ring to 0.1 % by 7 ns and to 0.02 % by 10 ns
@@ -62,7 +67,7 @@ SEEDED        = 1
 # after the loop's; the DAC's short runs, which are the dac bench itself,
 # with the loop's; the one long injection sweep beside the loop's long runs;
 # the seeded duty runs last, to fill the cores at the end
-POOL_RANKS    = {"ring": 1, "path": 1, "dnl": 0, "inject": 2, "duty": 3, "delta": 3,
+POOL_RANKS    = {"ring": 1, "path": 1, "noise": 1, "dnl": 0, "inject": 2, "duty": 3, "delta": 3,
                  "div": 3, "window": 3}
 # without it txc_bbpd has no operating point at -40 C; the DAC's nA steps
 # must not see it (0.12 to 0.17 LSB at ss)
@@ -1033,6 +1038,10 @@ def measure_parts(runner, corner, rundir, parts):
 
     path = Path(rundir) / "params.json"
     blocks.write_params(path, table)
+    if "noise" in parts:
+        jobs["noise"] = runner.submit(RING, "noise", noise.run_noise, runner,
+                                      sys.modules[__name__], table, runner.rundir / "path",
+                                      vdd_of(corner))
     if "model" in parts:
         model_cpu = time.thread_time() + children_cpu_seconds()
         model_start = time.monotonic()
@@ -1040,6 +1049,17 @@ def measure_parts(runner, corner, rundir, parts):
         figures["model_cpu_minutes"] = (time.thread_time() + children_cpu_seconds()
                                         - model_cpu) / 60
         figures["model_wall_minutes"] = (time.monotonic() - model_start) / 60
+    if "noise" in parts:
+        try:
+            values, more = jobs["noise"].result()
+            figures.update(values)
+            notes += more
+        except (noise.NoiseBenchError, phasenoise.NoiseError, spicerun.SpiceError,
+                measure.MeasureError) as exc:
+            # a failed estimate fails the jitter rows; the other parts' figures stand
+            notes.append(f"no jitter estimate: {type(exc).__name__}: {exc}")
+            figures["jitter_ps"] = 1e3
+            figures["noise_failures"] = 1
     for part in PARTS:
         if part in runner.cpu:
             first, last = runner.spans[part]
@@ -1078,6 +1098,8 @@ def main():
         parser.error(f"unknown parts {unknown}, choose from {','.join(PARTS)}")
     if "path" in parts and "ring" not in parts:
         parser.error("the path part needs ring")
+    if "noise" in parts and not {"ring", "path"} <= set(parts):
+        parser.error("the noise part needs ring and path")
     if "model" in parts and (not {"ring", "dnl", "path"} <= set(parts)
                              or not {"inject", "window"} & set(parts)):
         parser.error("the model part needs ring, dnl, path and inject or window")
