@@ -642,6 +642,10 @@ def run_noise(runner, bench, table, path_dir, vdd):
                  f"{figures['noise_isf_linearity_pct']:.2g} %")
     notes.append("not in jitter_ps: the tracking loop's dither, the ring's drift between "
                  "injections within a reference period, and supply noise")
+    notes.append("p1, p3 and p4 take p2's ISF moved by their own phase; the receiver and "
+                 "the injected edge take their noise at a static switching point over the "
+                 "edge's slope, as independent edges; the bias and DAC noise is read at vbp "
+                 "and vbn without the ring's gate load")
     with open(Path(runner.rundir) / "noise.json", "w") as handle:
         json.dump({"corner": runner.corner, "worst_mode": worst, "modes": spectra,
                    "figures": figures}, handle)
