@@ -266,3 +266,40 @@ def test_part_fails_without_every_mode_measured():
         bench.run_noise(None, None, table, CASES, 0.7)
     with pytest.raises(bench.NoiseBenchError):
         bench.run_noise(None, None, {"ring": None, "path": None}, CASES, 0.7)
+
+
+def test_kick_source_carries_its_charge_into_the_node():
+    kicks = [(1e-9, "p0", 100e-18, False, "4.0"), (2e-9, "p2", 200e-18, True, "4.0")]
+    lines = bench.kick_sources(kicks)
+    charge = {}
+    for line in lines:
+        name, plus, minus, text = line.split(None, 3)
+        # current from ground into the node
+        assert plus == "0" and minus.startswith("xcore.")
+        values = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
+        charge[minus] = np.trapezoid(values[:, 1], values[:, 0])
+    assert charge == pytest.approx({"xcore.p0": 100e-18, "xcore.p2": 200e-18}, rel=1e-9)
+
+
+def write_path_waves(folder, vdd=0.7):
+    """J rising at 1, 5, 9, 13 and 17 ns; p0 falling 10 ps after each in
+    20 ps and rising in 5 ps between them."""
+    t = np.arange(0, 20e-9, 1e-12)
+    j = np.zeros_like(t)
+    p0 = np.full_like(t, vdd)
+    for k, start in enumerate(np.arange(1e-9, 20e-9, 4e-9)):
+        j += vdd * np.clip((t - start) / 10e-12, 0, 1) - vdd * np.clip((t - start - 2e-9) / 10e-12, 0, 1)
+        fall = start + 10e-12
+        p0 -= vdd * np.clip((t - fall) / 20e-12, 0, 1)
+        p0 += vdd * np.clip((t - fall - 1e-9) / 5e-12, 0, 1)
+    folder.mkdir(parents=True)
+    rows = "\n".join(f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, j, p0))
+    (folder / "waves.txt").write_text("time v(xcore.j) v(xcore.p0)\n" + rows + "\n")
+
+
+def test_injected_slope_is_the_falling_p0_edge_after_j(tmp_path):
+    write_path_waves(tmp_path / "mode4.0")
+    slope = bench.injected_slope(tmp_path / "mode4.0", 0.7)
+    assert slope == pytest.approx(0.7 / 20e-12, rel=1e-6)
+    with pytest.raises(bench.NoiseBenchError):
+        bench.injected_slope(tmp_path / "mode3.5", 0.7)
