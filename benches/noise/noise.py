@@ -47,6 +47,7 @@ DOUBLED       = 4                          # kicks of twice the charge, first mo
 # by about 5 % of its peak from 0.8 to 1.3 periods left out).
 SETTLE        = 1.0
 MODE_SETTLE   = 0.8e-9                     # after a band and code change
+LINEAR_PCT    = 25                         # doubled kicks against twice the single ones
 LEAD          = 3.5                        # unkicked periods ahead of the kicks
 TAIL          = 1.5
 POINTS        = 16                         # cycle points of the .noise runs
@@ -530,7 +531,10 @@ def run_noise(runner, bench, table, path_dir, vdd):
 
     # kick transient of the free-running core, the three modes in turn
     folder = runner.folder("noise_kicks")
-    steps, kicks, segments = kick_plan(points, bench.T_START)
+    # At ss the ring's period still crept by 0.1 % a cycle 7 ns in, which
+    # the read-out took for a common shift of every kick in the first mode,
+    # so the kicks start after the injection path's 10 ns of settling.
+    steps, kicks, segments = kick_plan(points, bench.PATH_SETTLE)
     loads = bench.LOAD_LINES + kick_sources(kicks)
     deck = bench.core_deck(steps, SAVED, loads=loads)
     runner.spice(folder, "kicks.sp", deck)
@@ -550,6 +554,10 @@ def run_noise(runner, bench, table, path_dir, vdd):
     if not linearity:
         raise NoiseBenchError("no doubled kick landed where the ISF is large")
     figures["noise_isf_linearity_pct"] = 100 * max(abs(x) for x in linearity)
+    if figures["noise_isf_linearity_pct"] > LINEAR_PCT:
+        raise NoiseBenchError(f"kicks of twice the charge moved the edges "
+                              f"{figures['noise_isf_linearity_pct']:.0f} % away from twice "
+                              f"the single kicks' shift, so the ISF read-out is not linear")
 
     # cycle points, bias and DAC, receiver and injection path
     cycle_folders = {mode: cycle_run(runner, mode, points[mode][0], states[mode], devices)
