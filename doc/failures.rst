@@ -365,3 +365,17 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - The flow bench took 13.8 minutes against its 10 at three router threads on a loaded machine, and one tie cell for every set pin (SKIP_REPAIR_TIE_FANOUT = 1 in ``flow/config.mk``, ``flow/flow.py --threads 3``) made the router's first pass slower, 13.3 CPU minutes with 1281 violations
      - The detailed router makes two full passes over the die of 8 to 11 CPU minutes each, and the tie cells take little of them. With all of them deleted from the routed tree the first pass took as long (8.0 against 8.2 CPU minutes). The shared tie net of about 710 loads drew the flops together in placement. A smaller core (CORE_UTILIZATION 50, PLACE_DENSITY 0.70) left the passes as long and 69 violations after the third.
      - Not mended. The tie cells stay one a set pin and the floorplan is unchanged. The stage metrics are skipped, which saves about 1.5 minutes, and the router still takes about 9 of the bench's minutes at three threads.
+
+9 Jitter estimate
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The jitter estimate read 7.19 ps at ff in the 3.5 GHz mode, where the free ring gave 2020 ps against 46 to 52 ps in the other modes (``benches/noise/noise.py --corner ff`` on the blocks tables of the CI run of 0f260da)
+     - One point of the cycle, p0 held at −0.7 mV, gave 300 times the noise of the others, nearly all from the injection stage's J pull-up. The .noise deck held w and j at their means over the cycle, so that device was held part on against the held node, a state the ring never has.
+     - w and j are held at the same cycle point as the ring's nodes. The same run then gave 0.63 ps in the 3.5 GHz mode and 1.06 ps worst (4.0 GHz mode).

@@ -123,13 +123,15 @@ def test_a_later_run_replaces_a_corner_and_keeps_the_others(tmp_path):
     assert dict(joined["spur"][1.0]) == {"tt": -49.9, "ff": -42.7}
 
 
-def test_an_unbuilt_row_is_listed_without_figures_and_only_when_it_has_none(tmp_path):
+def test_a_row_not_run_at_doubled_wires_is_named_and_only_when_it_has_no_such_figure(tmp_path):
     text = (CASES / "values.csv").read_text().splitlines()
     (tmp_path / "values.csv").write_text(
-        "\n".join(line for line in text if not line.startswith("duty_low")) + "\n")
+        "\n".join(line for line in text if "duty_low" not in line or "wire=1.0" in line) + "\n")
     found = wires.figures(tmp_path / "values.csv")
-    entries = wires.table(limits(), found, unbuilt=["duty_low"])
-    assert [e[1] for e in entries if e[0].name == "duty_low"] == [None]
-    assert "not built yet" in wires.document(entries, "run").split("* - duty_low")[1]
-    with pytest.raises(wires.WiresError, match="named unbuilt"):
-        wires.table(limits(), wires.figures(CASES / "values.csv"), unbuilt=["duty_low"])
+    entries = wires.table(limits(), found, not_run=["duty_low"])
+    duty = [e for e in entries if e[0].name == "duty_low"][0]
+    assert duty[1] == {1.0: ("ss", 48.8, pytest.approx(3.8))} and duty[2] is None
+    text = wires.document(entries, "run").split("* - duty_low")[1].split("* -")[0]
+    assert "48.8 (ss)" in text and text.strip().endswith("not run at wire = 2")
+    with pytest.raises(wires.WiresError, match="named not run"):
+        wires.table(limits(), wires.figures(CASES / "values.csv"), not_run=["duty_low"])

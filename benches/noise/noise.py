@@ -262,6 +262,10 @@ def cycle_deck(mode, band, state, devices):
     for m in range(POINTS):
         for n in NODES:
             runs.append(f"alter vh{n} dc = {state[f'xcore.{n}'][m]:.6f}")
+        # w and j at the same point as the ring, since a J device held part on
+        # against a held node gave 300 times the noise at one point at ff
+        for k in ("w", "j"):
+            runs.append(f"alter v{k} dc = {state[f'xcore.{k}'][m]:.6f}")
         for n in NODES:
             vectors = " ".join(["onoise_spectrum"] + [f"onoise_n.{d}" for d in devices[n]])
             runs += [f"noise v(hp{n}) vh{n} {SWEEP} 1", "setplot noise1",

@@ -125,7 +125,7 @@ def thin(row, spare):
     return spare < SPARE * abs(row.bound)
 
 
-def table(limits, found, benches=BENCHES, wires=WIRES, unbuilt=()):
+def table(limits, found, benches=BENCHES, wires=WIRES, not_run=()):
     """One entry for each row of the benches: worst corner, figure and margin
     at each wire load, and the corners with a figure at wire = 1 that have
     none at a load (a bench that failed there).  A row without a figure at a
@@ -135,10 +135,12 @@ def table(limits, found, benches=BENCHES, wires=WIRES, unbuilt=()):
         row = limits[name]
         if row.bench not in benches:
             continue
-        if name in unbuilt:
-            if name in found:
-                raise WiresError(f"row {name} is named unbuilt but has figures")
-            entries.append((row, None, None))
+        if name in not_run:
+            if wires[1] in found.get(name, {}):
+                raise WiresError(f"row {name} is named not run but has figures at "
+                                 f"wire = {wires[1]:g}")
+            single = found.get(name, {}).get(wires[0])
+            entries.append((row, {wires[0]: worst(row, single)} if single else None, None))
             continue
         each, absent = {}, {}
         corners = {corner for corner, _ in found.get(name, {}).get(wires[0], [])}
@@ -192,10 +194,12 @@ def document(entries, command, single=None):
         "     - At wire = 2",
     ]
     for row, each, absent in entries:
-        if each is None:
+        if absent is None:
+            first = ([f"     - {number(each[WIRES[0]][1])} ({each[WIRES[0]][0]})",
+                      f"     - {number(each[WIRES[0]][2])}"] if each else ["     - none", "     -"])
             lines += [f"   * - {row.name}",
                       f"     - {'at most' if row.upper else 'at least'} {number(row.bound)} {row.unit}",
-                      "     - none", "     -", "     - none", "     -", "     - not built yet"]
+                      *first, "     - none", "     -", f"     - not run at wire = {WIRES[1]:g}"]
             continue
         (c1, v1, m1), (c2, v2, m2) = each[WIRES[0]], each[WIRES[1]]
         state = "missed" if m2 < 0 else ("thin" if thin(row, m2) else "holds")
@@ -223,8 +227,8 @@ def main():
     parser.add_argument("--single-name", help="the command that made the --single run")
     parser.add_argument("--command", help="the commands that made the --read runs, for the "
                                           "document")
-    parser.add_argument("--unbuilt", default="", help="rows not built yet, comma-separated, "
-                                                       "listed without figures")
+    parser.add_argument("--not-run", default="", help="rows with no run at wire = 2, "
+                                                       "comma-separated, listed as such")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args()
     if bool(args.single) != bool(args.single_name):
@@ -248,11 +252,11 @@ def main():
         single = figures(Path(args.single) / "spec" / "values.csv", plain_wire=WIRES[0])
         for name, each in single.items():
             found.setdefault(name, {}).update(each)
-    entries = table(rows(), found, unbuilt=[n for n in args.unbuilt.split(",") if n])
+    entries = table(rows(), found, not_run=[n for n in args.not_run.split(",") if n])
     Path(args.out).write_text(document(entries, command, args.single_name))
     for row, each, absent in entries:
-        if each is None:
-            print(f"* {row.name}: not built yet")
+        if absent is None:
+            print(f"* {row.name}: not run at wire = {WIRES[1]:g}")
             continue
         print(f"{row.name}_margin_w2 = {each[WIRES[1]][2]:.6g}")
         for corner in absent[WIRES[1]]:
