@@ -135,3 +135,31 @@ def test_a_row_not_run_at_doubled_wires_is_named_and_only_when_it_has_no_such_fi
     assert "48.8 (ss)" in text and text.strip().endswith("not run at wire = 2")
     with pytest.raises(wires.WiresError, match="named not run"):
         wires.table(limits(), wires.figures(CASES / "values.csv"), not_run=["duty_low"])
+
+
+def _run_log(root, bench, folder, text):
+    path = root / "spec" / bench / folder / "command.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_figures_are_read_where_each_bench_printed_them(tmp_path):
+    limits = {"spur": wires.Row("spur", "", "dBc", -35, True, "loop", "spur_dbc"),
+              "lock_tt": wires.Row("lock_tt", "", "ns", 120, True, "loop", "lock_ns", ("tt",))}
+    _run_log(tmp_path, "loop", "tt_wire_2.0", "* note\nspur_dbc = -58.5\nlock_ns = 4.0\n")
+    _run_log(tmp_path, "loop", "ff_wire_2.0", "spur_dbc = -55.9\nlock_ns = 4.1\n")
+    _run_log(tmp_path, "loop", "ss_wire_2.0", "loop: path_4p5: 0 J edges\n")
+    found = wires.logged(tmp_path, limits)
+    assert dict(found["spur"][2.0]) == {"tt": -58.5, "ff": -55.9}
+    # a row judged at tt alone takes no other corner's figure
+    assert dict(found["lock_tt"][2.0]) == {"tt": 4.0}
+    plain = tmp_path / "plain"
+    _run_log(plain, "loop", "tt", "spur_dbc = -48.0\n")
+    with pytest.raises(wires.WiresError, match="names no wire load"):
+        wires.logged(plain, limits)
+    assert dict(wires.logged(plain, limits, plain_wire=1.0)["spur"][1.0]) == {"tt": -48.0}
+    _run_log(plain, "loop", "ff", "spur_dbc = low\n")
+    with pytest.raises(wires.WiresError):
+        wires.logged(plain, limits, plain_wire=1.0)
+    with pytest.raises(wires.WiresError, match="no "):
+        wires.logged(tmp_path / "none", limits)

@@ -35,6 +35,8 @@ class Row:
     bound: float
     upper: bool          # a max row
     bench: str
+    figure: str = ""     # the bench's printed name
+    corners: tuple = ()  # the corners that judge the row, every one when empty
 
 
 # ── Limits ────────────────────────────────────────────────────────────────
@@ -52,7 +54,8 @@ def rows(paths=LIMITS, root=ROOT):
             found[spec["name"]] = Row(spec["name"], spec.get("about", spec["name"]),
                                       spec.get("unit", ""),
                                       float(spec["max"] if upper else spec["min"]), upper,
-                                      spec["figure"].split(".")[0])
+                                      *spec["figure"].split(".", 1),
+                                      tuple(spec.get("corners", ())))
     return found
 
 
@@ -94,6 +97,55 @@ def figures(values_csv, plain_wire=None):
                 (where["corner"], value))
     if not table:
         raise WiresError(f"{path}: no figures")
+    return table
+
+
+RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)(?:_wire_(?P<wire>[0-9.]+))?$")
+PRINTED    = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
+
+
+def logged(folder, limits, plain_wire=None):
+    """{row: {wire: [(corner, value)]}} from the benches' own printed figures
+    in a signoff run's folder (spec/BENCH/CORNER[_wire_W]/command.log).
+
+    signoff's values.csv leaves out a row that missed a corner, so the
+    corners that did run are read where each bench printed them."""
+    spec = Path(folder) / "spec"
+    if not spec.is_dir():
+        raise WiresError(f"no {spec}")
+    wanted = {}
+    for row in limits.values():
+        wanted.setdefault((row.bench, row.figure), []).append(row.name)
+    table = {}
+    for bench in sorted({row.bench for row in limits.values()}):
+        for run in sorted((spec / bench).glob("*/command.log")):
+            where = RUN_FOLDER.match(run.parent.name)
+            if not where:
+                raise WiresError(f"{run.parent}: names no corner")
+            if where["wire"] is not None:
+                wire = float(where["wire"])
+            elif plain_wire is not None:
+                wire = plain_wire
+            else:
+                raise WiresError(f"{run.parent}: names no wire load")
+            for line in run.read_text().splitlines():
+                printed = PRINTED.match(line.strip())
+                if not printed or (bench, printed["name"]) not in wanted:
+                    continue
+                try:
+                    value = float(printed["value"])
+                except ValueError:
+                    raise WiresError(f"{run}: '{line.strip()}'") from None
+                if not math.isfinite(value):
+                    raise WiresError(f"{run}: '{line.strip()}'")
+                for name in wanted[(bench, printed["name"])]:
+                    if limits[name].corners and where["corner"] not in limits[name].corners:
+                        continue
+                    points = table.setdefault(name, {}).setdefault(wire, [])
+                    points[:] = [p for p in points if p[0] != where["corner"]]
+                    points.append((where["corner"], value))
+    if not table:
+        raise WiresError(f"{spec}: no figure of a row")
     return table
 
 
@@ -247,12 +299,13 @@ def main():
         done = subprocess.run(command.split(), cwd=ROOT)
         if done.returncode != 0:
             print(f"* {command}: exit {done.returncode}", flush=True)
-    found = merged([figures(folder / "spec" / "values.csv") for folder in folders])
+    limits = rows()
+    found = merged([logged(folder, limits) for folder in folders])
     if args.single:
-        single = figures(Path(args.single) / "spec" / "values.csv", plain_wire=WIRES[0])
+        single = logged(args.single, limits, plain_wire=WIRES[0])
         for name, each in single.items():
             found.setdefault(name, {}).update(each)
-    entries = table(rows(), found, not_run=[n for n in args.not_run.split(",") if n])
+    entries = table(limits, found, not_run=[n for n in args.not_run.split(",") if n])
     Path(args.out).write_text(document(entries, command, args.single_name))
     for row, each, absent in entries:
         if absent is None:
