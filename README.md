@@ -12,7 +12,7 @@ spurguard-txclock is the 4 GHz transmit clock multiplier of an 8 Gb/s half-rate 
                      └─► ctrl (SystemVerilog: registers, calibrations, filter, lock) ◄── APB
 ```
 
-This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt, ss and ff. The control logic runs the start-up, a band search and a gain normalization by frequency counts, starts tracking with a synchronous restart, and detects lock and its loss, behind an APB3 register block with a watchdog on the bus clock. C bring-up code reaches it through the registers alone. A z-domain model of the loop, with a cycle model of the logic, takes its parameters from the block benches at each corner, runs the C bring-up through a shim and is compared with the transistor loop. The control logic goes through the kit's stock OpenROAD flow in the signoff run. The jitter estimate and the doubled wire loads follow.
+This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt, ss and ff. The control logic runs the start-up, a band search and a gain normalization by frequency counts, starts tracking with a synchronous restart, and detects lock and its loss, behind an APB3 register block with a watchdog on the bus clock. C bring-up code reaches it through the registers alone. A z-domain model of the loop, with a cycle model of the logic, takes its parameters from the block benches at each corner, runs the C bring-up through a shim and is compared with the transistor loop. The control logic goes through the kit's stock OpenROAD flow in the signoff run. The blocks bench estimates the integrated jitter from simulated sensitivities and device noise, and `make wires` reports every row's margin with the estimated wire loads doubled.
 
 ## Results
 
@@ -52,7 +52,7 @@ The targets of daily work are listed below.
 | `make` | `make build` (the control logic in Icarus, the C bring-up and its shim), then `make test` | about as long as `make test` | `build/rtl/`, `build/sw/` |
 | `make test` | the pytest cases of `tests/`, with the logic's Icarus testbenches and the C bring-up against a scripted bus, and no circuit simulation | 103 s beside loop benches on all cores | the terminal |
 | `make loop` | the loop bench: free runs and the injection-path bench in each mode, the 4.0 GHz lock run and −1 % step run and a spur run in the 3.5 and 4.5 GHz modes, of the whole transistor core with the filter's RTL, the model beside them, and the lock transient plot | about 100 CPU minutes and 37 minutes wall at tt (`signoff sim signoff/txclock.toml loop` with the three corners side by side), four ngspice processes from one pool of the machine's cores | `build/loop/CORNER/`; the plot goes to `doc/plots/lock_transient.png` at tt and to the run folder at ss and ff |
-| `make blocks` | the blocks bench's ring, duty, DAC, short injection sweep, injection-path and model parts, with the C bring-up against the model (`PARTS=...` chooses parts, `delta` adds the detector's 16 mismatch seeds) | 50 minutes wall and 97 CPU minutes at tt with the detector part (`blocks.py --corner tt`, loaded machine) | `build/blocks/CORNER/`, with the model's table `params.json` |
+| `make blocks` | the blocks bench's ring, duty, DAC, short injection sweep, injection-path, noise and model parts, with the C bring-up against the model (`PARTS=...` chooses parts, `delta` adds the detector's 16 mismatch seeds) | 50 minutes wall and 97 CPU minutes at tt with the detector part (`blocks.py --corner tt`, loaded machine) | `build/blocks/CORNER/`, with the model's table `params.json` |
 | `make logic` | the control logic's cocotb bench, the RTL in Icarus around the model | 63 s on one core (on commit e4a085c) | `build/logic/` |
 | `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the planted faults fault_circuit and fault_logic (fault_circuit_model and fault_layout run with `--release`) | most of the 95 min 29 s that `.ci/run` took on 8 cores on commit 0f260da, where fault_layout still ran in CI | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
 | `make pending` | prints `signoff/pending` | | the terminal |
@@ -74,11 +74,13 @@ The runs kept out of CI are listed below. They are longer or serve one question.
 | `make stepcompare` | the loop bench at tt with a largest time step of 2.5 ps and of 5 ps | | `build/stepcompare/2p5/`, `build/stepcompare/5p/` |
 | `make flow` | the control logic through the stock OpenROAD-flow-scripts flow on asap7 (`$FLOW_HOME`), each routed corner timed alone with a 5 % derate; the signoff run's bench `flow` runs it with four threads | 13 minutes with 3 threads beside other runs (`flow/flow.py --threads 3`) | `build/flow/`, the figures on the terminal |
 | `make flow-plot` | `flow/plot_layout.py` through `$PYTHON_EXE` (klayout) on the last flow run's GDS | | `doc/plots/flow_layout.png` |
-| `make wires` | the blocks, loop and dac benches through `signoff sim` at every corner at wire = 1 and 2, and every row's worst figure and margin | about twice a sign-off's CPU; not run on this revision | `build/wires/`, and `doc/wire_margins.rst` |
+| `make wires` | the blocks, loop and dac benches through `signoff sim` at every corner at wire = 2, then every row's worst figure and margin at wire = 1 (from a sign-off run, `wires.py --single`) and at wire = 2 | 102 minutes wall on 8 cores shared with other work (`signoff sim signoff/txclock.toml blocks loop dac --at wire=2` on e2921f8), where the blocks benches at tt and ff reached their time-out and were rerun alone in 26 and 33 minutes | `build/wires/`, and `doc/wire_margins.rst` |
 | `make clockdelay` | the loop bench at tt with the logic's reference clock 0, 60 and 120 ps late, and the lock runs' fine codes compared cycle by cycle | about 27 CPU minutes a delay; the three runs side by side took about 45 minutes beside the three corners' loop benches, with equal codes in all 42 cycles | `build/clockdelay/` |
 | `make injpath` | the injection-path bench in every mode, bands and presets from its own free runs (`MODES=`, `LADDER=wide` or `updown`) | about 7 CPU minutes a mode at tt alone | `build/injpath/CORNER/` |
 | `make window-timeout` | the window's time-out in the 3.5 and 4.5 GHz modes at wire = 1 and 2 (`AT=` for a crossing) | | `build/window-timeout/CORNER/` |
 | `make bringup-check` | the blocks bench's ring, DAC, window, injection-path and model parts at tt, failing when the C bring-up does not lock; fault_circuit_model runs it | | `build/bringup-check/` |
+| `make noise` | the jitter estimate alone on a blocks bench's run folder (`build/blocks/CORNER/`): charge kicks for the impulse sensitivity, .noise of the ring at points of its cycle, the bias, DAC, receiver and injected edge, shaped by the injection share | about 5 CPU minutes a corner (`benches/noise/noise.py --corner ff`) | `build/noise/CORNER/`, with `noise.json` and `phase_noise.png` |
+| `make noise-plot` | `benches/noise/plot.py` on the last `make noise` at `CORNER` | | `doc/plots/phase_noise.png` |
 | `make injection` | the injection transfer over the reference's offset | | `build/injection/CORNER/` |
 | `make cosim` | the filter's RTL built for and run in ngspice's d_cosim | | `build/bench/cosim/` |
 | `make behavioural` | the closed loop on the behavioural models, with the filter's RTL | | `build/behavioural/` |
@@ -92,7 +94,7 @@ The runs kept out of CI are listed below. They are longer or serve one question.
 | `ip/rtl/` | the control logic: registers, sequencer, calibrations, integral filter, lock detector |
 | `sw/` | C bring-up through the registers, and the shim that runs it against the model |
 | `benches/` | ngspice decks of the blocks, the closed-loop bench, the logic's cocotb bench, behavioural models |
-| `model/` | the z-domain model and the logic's cycle model, the comparison with the loop runs, measurement code (edges, lock criterion, spur, duty, divider, capture, mismatch, the model's parameter table) |
+| `model/` | the z-domain model and the logic's cycle model, the phase-noise arithmetic, the comparison with the loop runs, measurement code (edges, lock criterion, spur, duty, divider, capture, mismatch, the model's parameter table) |
 | `tests/` | pytest cases, the logic's Icarus testbenches, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures, plots |
