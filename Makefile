@@ -48,9 +48,11 @@ refgap: setup
 
 # lock and spur runs in every mode at a largest step of 2.5 ps and of 5 ps
 # every row's figure at wire = 1 and 2 at every corner, into doc/wire_margins.rst;
-# it repeats the sign-off's benches twice, so it stays out of CI
+# it repeats the sign-off's benches, so it stays out of CI.  SINGLE= names a
+# sign-off run's folder whose figures stand for wire = 1, with SINGLE_NAME= the
+# command that made it, and then only wire = 2 is run
 wires: setup
-	$(PYTHON) benches/wires/wires.py
+	$(PYTHON) benches/wires/wires.py $(if $(SINGLE),--single $(SINGLE) --single-name "$(SINGLE_NAME)")
 
 stepcompare: setup
 	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/stepcompare/2p5 --maxstep 2.5p
