@@ -168,7 +168,7 @@ The plan was reviewed before design work by reading it against the specification
      - A detector that compares out with a replica of the stage's A path cancels the stage's J-to-A difference, but A itself arrives 1.6 to 2.2 ps late in the armed cycle on the window as built. At tt the injected cycle's stage delay was 3 ps short while the periods showed +0.6 ps, so about 2.4 ps lies elsewhere in the armed cycle. With the stage's difference nulled, the free ring must run fast by that shift, which gives delta of about −1.6 to −2.4 ps (−42.9 to −39.3 dBc at 4.5 GHz), past the 1 ps budget. A bench without the whole ring cannot see this and would print delta near zero.
      - serious
      - Delta is budgeted in three parts. The stage's difference is cancelled by the decision, the shift of A in the armed cycle is held to 0.4 ps by loading A and out alike in every cycle, and the injected edge's slew on the next stage is allowed 0.3 ps. The injection-path bench runs the whole ring with its taps.
-     - Covered in part. The injection-path bench runs the whole ring and prints the injected edge against the free stage's edge, the shift of A and the rest in every mode. It does not run at wire = 2 yet (``delta_wire2``).
+     - Covered in part. The injection-path bench runs the whole ring and prints the injected edge against the free stage's edge, the shift of A and the rest in every mode. With doubled wires (``make wires``) it and the loop ran at tt and ff, where delta from the locked runs' periods lies within ±0.34 ps in every mode, and at ss the bench's windows time out in the 4.0 and 4.5 GHz modes (``doubled_wire``, ``delta_wire2``).
    * - DR-30
      - With one whole reference pulse left out at tt in the 3.5 GHz mode, there is no falling edge on which the logic can read that window's noedge. The next window opens 34 ps after its reference edge and also times out, its noedge is read one window late, and with the latency of two the restart lands at the fourth reference edge, after a third time-out. Two missed injections set the sticky lol, the ring is in phase only four periods after the gap and the clock stands for about 3.6 ns. Where the time-out is short (0.43 to 0.5 UI at the crossings) the next window takes its reference at −0.43 to −0.5 UI, where runts and stalls were recorded.
      - serious
