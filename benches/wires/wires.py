@@ -4,7 +4,6 @@
 """wires.py [--read DIR[,DIR...]] [--single DIR --single-name TEXT] [--out FILE]"""
 
 import argparse
-import csv
 import math
 import re
 import subprocess
@@ -59,57 +58,27 @@ def rows(paths=LIMITS, root=ROOT):
     return found
 
 
+def corner_names(paths=LIMITS, root=ROOT):
+    names = [c["name"] for path in paths
+             for c in tomllib.loads((root / path).read_text()).get("corner", [])]
+    if not names:
+        raise WiresError("no corner in the limits")
+    return names
+
+
 # ── Figures ───────────────────────────────────────────────────────────────
-
-WHERE = re.compile(r"^(?P<corner>\w+)(?: wire=(?P<wire>[0-9.]+))?$")
-
-
-def figures(values_csv, plain_wire=None):
-    """{row: {wire: [(corner, value)]}} from a signoff run's values.csv.
-
-    A figure whose place names no wire load comes from a run at the corners'
-    own load, which only plain_wire may stand for."""
-    path = Path(values_csv)
-    if not path.exists():
-        raise WiresError(f"no {path}")
-    table = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise WiresError(f"{path}: no row, where and value columns")
-        for line in reader:
-            where = WHERE.match(line["where"] or "")
-            if not where:
-                raise WiresError(f"{path}: where '{line['where']}' names no corner and wire")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise WiresError(f"{path}: row {line['row']}: value '{line['value']}'") from None
-            if not math.isfinite(value):
-                raise WiresError(f"{path}: row {line['row']}: value {value}")
-            if where["wire"] is not None:
-                wire = float(where["wire"])
-            elif plain_wire is not None:
-                wire = plain_wire
-            else:
-                raise WiresError(f"{path}: where '{line['where']}' names no wire load")
-            table.setdefault(line["row"], {}).setdefault(wire, []).append(
-                (where["corner"], value))
-    if not table:
-        raise WiresError(f"{path}: no figures")
-    return table
-
 
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)(?:_wire_(?P<wire>[0-9.]+))?$")
 PRINTED    = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
 
 
-def logged(folder, limits, plain_wire=None):
+def logged(folder, limits, plain_wire=None, corners=None):
     """{row: {wire: [(corner, value)]}} from the benches' own printed figures
     in a signoff run's folder (spec/BENCH/CORNER[_wire_W]/command.log).
 
     signoff's values.csv leaves out a row that missed a corner, so the
     corners that did run are read where each bench printed them."""
+    corners = corners or corner_names()
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise WiresError(f"no {spec}")
@@ -120,7 +89,7 @@ def logged(folder, limits, plain_wire=None):
     for bench in sorted({row.bench for row in limits.values()}):
         for run in sorted((spec / bench).glob("*/command.log")):
             where = RUN_FOLDER.match(run.parent.name)
-            if not where:
+            if not where or where["corner"] not in corners:
                 raise WiresError(f"{run.parent}: names no corner")
             if where["wire"] is not None:
                 wire = float(where["wire"])
