@@ -600,8 +600,8 @@ At every crossing the bands cover 3.5 to 4.5 GHz (band 0 at full code 6.82 GHz o
 
 .. include:: crossings.rst
 
-7.1 Doubled wire loads
-~~~~~~~~~~~~~~~~~~~~~~
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
 
 No analog block is drawn, so every estimated wire load is doubled (wire = 2) to show how each margin moves. ``make wires`` runs the blocks, loop and dac benches at every corner at wire = 2 and writes ``doc/wire_margins.rst`` with ``benches/wires/wires.py``, taking the figures at wire = 1 from a sign-off run. It is not part of CI, since it repeats the sign-off. The committed table was written by ``wires.py --read build/wires,build/wires_tt,build/wires_ff --single ... --not-run jitter`` from ``signoff sim signoff/txclock.toml blocks loop dac --at wire=2`` on e2921f8, whose blocks benches at tt and ff reached their time-out on the shared machine and were rerun alone (``signoff sim signoff/txclock.toml blocks --corner tt --at wire=2``, and ff) on 183c6ae. Neither revision differs from the tables' circuits. The jitter estimate was built after those runs and has no figure at wire = 2.
 
