@@ -105,7 +105,7 @@ noise-plot: setup
 # its ring, DAC, window and injection-path parts; it fails when the
 # bring-up ends without lock in any mode.
 bringup-check:
-	BLOCKS_JOBS=4 $(PYTHON) benches/blocks/blocks.py --corner tt --parts ring,dnl,inject,path,model \
+	$(PYTHON) benches/blocks/blocks.py --corner tt --parts ring,dnl,inject,path,model \
 	    --rundir $(BUILD)/bringup-check --require-lock
 
 tuning: setup

@@ -365,6 +365,9 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - The flow bench took 13.8 minutes against its 10 at three router threads on a loaded machine, and one tie cell for every set pin (SKIP_REPAIR_TIE_FANOUT = 1 in ``flow/config.mk``, ``flow/flow.py --threads 3``) made the router's first pass slower, 13.3 CPU minutes with 1281 violations
      - The detailed router makes two full passes over the die of 8 to 11 CPU minutes each, and the tie cells take little of them. With all of them deleted from the routed tree the first pass took as long (8.0 against 8.2 CPU minutes). The shared tie net of about 710 loads drew the flops together in placement. A smaller core (CORE_UTILIZATION 50, PLACE_DENSITY 0.70) left the passes as long and 69 violations after the third.
      - Not mended. The tie cells stay one a set pin and the floorplan is unchanged. The stage metrics are skipped, which saves about 1.5 minutes, and the router still takes about 9 of the bench's minutes at three threads.
+   * - In ``.ci/run`` on 34892aa the blocks benches had run no simulation of the ring's chain for about 20 minutes, 41 minutes in, with their ring carries still to come
+     - The blocks bench ran four threads, and three of them held seeded duty runs that waited for a core at the lowest rank of the pool, behind the loop's long runs. The ring's next run, of the highest rank the bench has, then waited for a thread rather than for a core.
+     - The bench has a thread for every job it can have waiting (48), so that only the pool's ranks order the runs. CI was stopped and run again.
 
 9 Jitter estimate
 -----------------

@@ -59,7 +59,10 @@ F_MODE        = 4.0e9
 F_LOW         = 3.5e9
 F_HIGH        = 4.5e9
 SEEDS         = range(1, 17)
-JOBS          = int(os.environ.get("BLOCKS_JOBS", "4"))
+# a thread for every job the bench can have waiting, so that a seeded job
+# waiting for a core at its low rank never holds a thread that the ring's
+# chain needs (the pool of cores, not this count, bounds the simulations)
+JOBS          = int(os.environ.get("BLOCKS_JOBS", "48"))
 RING          = 0                 # ranks of the waiting runs, lowest first
 SEEDED        = 1
 # ranks in the pool of cores shared with the other benches (spicerun.Core):
