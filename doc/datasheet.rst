@@ -603,7 +603,7 @@ At every crossing the bands cover 3.5 to 4.5 GHz (band 0 at full code 6.82 GHz o
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
 
-No analog block is drawn, so every estimated wire load is doubled (wire = 2) to show how each margin moves. ``make wires`` runs the blocks, loop and dac benches at every corner at wire = 2 and writes ``doc/wire_margins.rst`` with ``benches/wires/wires.py``, taking the figures at wire = 1 from a sign-off run. It is not part of CI, since it repeats the sign-off. The committed table was written by ``wires.py --read build/wires,build/wires_tt,build/wires_ff --single ... --not-run jitter`` from ``signoff sim signoff/txclock.toml blocks loop dac --at wire=2`` on e2921f8, whose blocks benches at tt and ff reached their time-out on the shared machine and were rerun alone (``signoff sim signoff/txclock.toml blocks --corner tt --at wire=2``, and ff) on 183c6ae. Neither revision differs from the tables' circuits. The jitter estimate was built after those runs and has no figure at wire = 2.
+No analog block is drawn, so every estimated wire load is doubled (wire = 2) to show how each margin moves. ``make wires`` runs the blocks, loop and dac benches at every corner at wire = 2 and writes ``doc/wire_margins.rst`` with ``benches/wires/wires.py``, taking the figures at wire = 1 from a sign-off run. It is not part of CI, since it repeats the sign-off. The committed table was written by ``wires.py --read build/wires,build/wires_tt,build/wires_ff --single ... --not-run jitter`` from ``signoff sim signoff/txclock.toml blocks loop dac --at wire=2`` on e2921f8, whose blocks benches at tt and ff reached their time-out, since their seeded runs held the bench's threads while the ring's chain waited (``doc/failures.rst``, section 8), and were rerun alone (``signoff sim signoff/txclock.toml blocks --corner tt --at wire=2``, and ff) on 183c6ae. Neither revision differs from the tables' circuits. The jitter estimate was built after those runs and has no figure at wire = 2.
 
 Doubled wires slow the ring, so the bands in use move down: 11 to 39 at tt, 0 to 15 at ss and 36 to 87 at ff. At tt and ff every row holds. The loop locks in 4.0 ns and holds 40 or 41 cycles in every mode, δ from the periods lies within ±0.34 ps in every mode (the highest bands, which gave the largest δ at wire = 1, are no longer in use), the worst spur is −55.9 dBc (ff, 4.5 GHz mode), step_agree is 3.2 and 2.9 % and fstep_agree 9.6 and 8.3 %. In the 4.0 GHz mode the window captures from −0.29 UI to +0.35 UI at tt and from −0.29 to +0.30 UI at ff, with time-outs of 0.57 and 0.51 UI.
 

@@ -74,7 +74,7 @@ The runs kept out of CI are listed below. They are longer or serve one question.
 | `make stepcompare` | the loop bench at tt with a largest time step of 2.5 ps and of 5 ps | | `build/stepcompare/2p5/`, `build/stepcompare/5p/` |
 | `make flow` | the control logic through the stock OpenROAD-flow-scripts flow on asap7 (`$FLOW_HOME`), each routed corner timed alone with a 5 % derate; the signoff run's bench `flow` runs it with four threads | 13 minutes with 3 threads beside other runs (`flow/flow.py --threads 3`) | `build/flow/`, the figures on the terminal |
 | `make flow-plot` | `flow/plot_layout.py` through `$PYTHON_EXE` (klayout) on the last flow run's GDS | | `doc/plots/flow_layout.png` |
-| `make wires` | the blocks, loop and dac benches through `signoff sim` at every corner at wire = 1 and 2, or at wire = 2 alone with `SINGLE=` naming a sign-off run's folder for wire = 1, then every row's worst figure and margin at each load | 102 minutes wall on 8 cores shared with other work (`signoff sim signoff/txclock.toml blocks loop dac --at wire=2` on e2921f8), where the blocks benches at tt and ff reached their time-out and were rerun alone in 26 and 33 minutes | `build/wires/`, and `doc/wire_margins.rst` |
+| `make wires` | the blocks, loop and dac benches through `signoff sim` at every corner at wire = 1 and 2, or at wire = 2 alone with `SINGLE=` naming a sign-off run's folder for wire = 1, then every row's worst figure and margin at each load | 102 minutes wall on 8 cores shared with other work (`signoff sim signoff/txclock.toml blocks loop dac --at wire=2` on e2921f8), where the blocks benches at tt and ff reached their time-out (their seeded runs held the bench's threads) and were rerun alone in 26 and 33 minutes | `build/wires/`, and `doc/wire_margins.rst` |
 | `make clockdelay` | the loop bench at tt with the logic's reference clock 0, 60 and 120 ps late, and the lock runs' fine codes compared cycle by cycle | about 27 CPU minutes a delay; the three runs side by side took about 45 minutes beside the three corners' loop benches, with equal codes in all 42 cycles | `build/clockdelay/` |
 | `make injpath` | the injection-path bench in every mode, bands and presets from its own free runs (`MODES=`, `LADDER=wide` or `updown`) | about 7 CPU minutes a mode at tt alone | `build/injpath/CORNER/` |
 | `make window-timeout` | the window's time-out in the 3.5 and 4.5 GHz modes at wire = 1 and 2 (`AT=` for a crossing) | | `build/window-timeout/CORNER/` |
