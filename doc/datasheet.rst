@@ -591,6 +591,47 @@ On the earlier detector the bench agrees with the locked runs within 0.3 ps at t
 
 The injection stage's a device and its replica are lvt, so that J less A at the lock point, the stage's delay from a less its delay from j, lies near zero: at tt the bench's turn fell at +0.45, −1.25 and −1.54 ps in the three modes, against +4.35, +2.75 and +2.17 ps with rvt, where the 3.5 GHz mode's locked runs sat at +4.2 ps (tt) and +4.4 ps (ff) with a ±1.4 ps limit cycle against the ±5 ps of a locked cycle. The lvt rows above come from the loop bench's injection-path and spur runs in ``.ci/run`` on 03f6afd, whose spur at tt was −44.4, −68.0 and −59.6 dBc in the 3.5, 4.0 and 4.5 GHz modes. In that run the 3.5 and 4.5 GHz spur runs still held no locked cycle, because the fine code cycles in a triangle of ±2 to ±2.5 LSB over 14 to 18 reference cycles, past the ±2 LSB of a locked cycle, while J less A stays within ±2 ps (``signoff/pending``).
 
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its transients are noiseless, so the integrated jitter is an estimate from simulated sensitivities and device noise (``benches/noise/noise.py``, the blocks bench's noise part, ``make noise``). In each mode, at the band and code of the injection-path bench, 20 charge kicks of 100 aC on p0 and p2 in one free-running transient of the core give the ring's impulse sensitivity, and four kicks of twice the charge check that it is linear. ``.noise`` with the ring held at 16 points of its cycle gives each stage device's noise current, flicker included, and further ``.noise`` runs give the bias and DAC current noise at vbp and vbn, the receiver's output noise and the injected edge's noise over their slopes. The ring's phase noise is high-passed by the injection share g that the injection-path bench measures, the reference-referred sources (the reference floor of −150 dBc/Hz at 250 MHz raised by 20·log10(N), the receiver and the injected edge) are low-passed by it, and the sum is integrated from 10 kHz to 100 MHz.
+
+The table gives the jitter in the worst mode at each corner, with its largest parts. The tt figures come from the blocks bench's ring, path and noise parts at tt, the ss and ff figures from ``make noise`` on a blocks run at that corner (at ff on the block tables of the CI run of 0f260da, whose circuits are this revision's).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst mode
+     - Jitter
+     - Ring after injection
+     - Bias
+     - Reference floor
+     - Injection share g
+   * - tt
+     - 4.0 GHz
+     - 0.83 ps
+     - 0.15 ps
+     - 0.76 ps
+     - 0.25 ps
+     - 0.83
+   * - ss
+     - 4.0 GHz
+     - 1.07 ps
+     - 0.16 ps
+     - 1.01 ps
+     - 0.25 ps
+     - 0.79
+   * - ff
+     - 4.0 GHz
+     - 1.06 ps
+     - 0.14 ps
+     - 1.02 ps
+     - 0.24 ps
+     - 0.79
+
+Every corner meets the 3.5 ps row and the 2.5 ps stretch. The free-running ring alone integrates to 46 to 66 ps, so the injection, which removes about 80 % of the phase error every reference period, carries the result. The bias current's white noise, which moves the ring's frequency through vbp and vbn, is the largest part and exceeds the 0.6 ps budgeted for the ring and its bias; a filter on vbp and vbn is the first lever. With 0.58 mW at tt the figure of merit 10·log10((σ/1 s)²·(P/1 mW)) is −244 dB. The estimate leaves out the tracking loop's dither (0.5 ps budgeted), the ring's drift between injections and supply noise. It reads the bias and DAC noise without the ring's gate load on vbp and vbn and spreads the receiver's and the injected edge's noise as independent edges, both of which overstate the noise. ``doc/plots/phase_noise.png`` (``make noise-plot``) shows the phase noise by source at tt in the 4.0 GHz mode.
+
 7 Crossings
 -----------
 
