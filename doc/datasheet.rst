@@ -596,7 +596,7 @@ Jitter estimate
 
 ngspice has no periodic noise analysis and its transients are noiseless, so the integrated jitter is an estimate from simulated sensitivities and device noise (``benches/noise/noise.py``, the blocks bench's noise part, ``make noise``). In each mode, at the band and code of the injection-path bench, 20 charge kicks of 100 aC on p0 and p2 in one free-running transient of the core give the ring's impulse sensitivity, and four kicks of twice the charge check that it is linear. ``.noise`` with the ring held at 16 points of its cycle gives each stage device's noise current, flicker included, and further ``.noise`` runs give the bias and DAC current noise at vbp and vbn, the receiver's output noise and the injected edge's noise over their slopes. The ring's phase noise is high-passed by the injection share g that the injection-path bench measures, the reference-referred sources (the reference floor of −150 dBc/Hz at 250 MHz raised by 20·log10(N), the receiver and the injected edge) are low-passed by it, and the sum is integrated from 10 kHz to 100 MHz.
 
-The table gives the jitter in the worst mode at each corner, with its largest parts. The tt figures come from the blocks bench's ring, path and noise parts at tt, the ss and ff figures from ``make noise`` on a blocks run at that corner (at ff on the block tables of the CI run of 0f260da, whose circuits are this revision's).
+The table gives the jitter in the worst mode at each corner, with its largest parts. The tt figures come from the blocks bench's ring, path and noise parts at tt, the ss and ff figures from ``make noise`` on a blocks run at that corner (at ff on the block tables of the CI run of 0f260da, whose circuits are this revision's). The tt and ss runs came before w and j were held at each point of the cycle in the .noise deck (``doc/failures.rst``, section 9), a change that moved the ff figure only in its 3.5 GHz mode.
 
 .. list-table::
    :header-rows: 1
@@ -621,7 +621,7 @@ The table gives the jitter in the worst mode at each corner, with its largest pa
      - 0.16 ps
      - 1.01 ps
      - 0.25 ps
-     - 0.79
+     - 0.83
    * - ff
      - 4.0 GHz
      - 1.06 ps
@@ -630,7 +630,7 @@ The table gives the jitter in the worst mode at each corner, with its largest pa
      - 0.24 ps
      - 0.79
 
-Every corner meets the 3.5 ps row and the 2.5 ps stretch. The free-running ring alone integrates to 46 to 66 ps, so the injection, which removes about 80 % of the phase error every reference period, carries the result. The bias current's white noise, which moves the ring's frequency through vbp and vbn, is the largest part and exceeds the 0.6 ps budgeted for the ring and its bias; a filter on vbp and vbn is the first lever. With 0.58 mW at tt the figure of merit 10·log10((σ/1 s)²·(P/1 mW)) is −244 dB. The estimate leaves out the tracking loop's dither (0.5 ps budgeted), the ring's drift between injections and supply noise. It reads the bias and DAC noise without the ring's gate load on vbp and vbn and spreads the receiver's and the injected edge's noise as independent edges, both of which overstate the noise. ``doc/plots/phase_noise.png`` (``make noise-plot``) shows the phase noise by source at tt in the 4.0 GHz mode.
+Every corner meets the 3.5 ps row and the 2.5 ps stretch. The free-running ring alone integrates to 46 to 71 ps, so the injection, which removes about 80 % of the phase error every reference period, carries the result. The bias current's white noise, which moves the ring's frequency through vbp and vbn, is the largest part and exceeds the 0.6 ps budgeted for the ring and its bias; a filter on vbp and vbn is the first lever. With 0.58 mW at tt the figure of merit 10·log10((σ/1 s)²·(P/1 mW)) is −244 dB. The estimate leaves out the tracking loop's dither (0.5 ps budgeted), the ring's drift between injections and supply noise. It reads the bias and DAC noise without the ring's gate load on vbp and vbn and spreads the receiver's and the injected edge's noise as independent edges, both of which overstate the noise. ``doc/plots/phase_noise.png`` (``make noise-plot``) shows the phase noise by source at tt in the 4.0 GHz mode.
 
 7 Crossings
 -----------
