@@ -596,7 +596,7 @@ Jitter estimate
 
 ngspice has no periodic noise analysis and its transients are noiseless, so the integrated jitter is an estimate from simulated sensitivities and device noise (``benches/noise/noise.py``, the blocks bench's noise part, ``make noise``). In each mode, at the band and code of the injection-path bench, 20 charge kicks of 100 aC on p0 and p2 in one free-running transient of the core give the ring's impulse sensitivity, and four kicks of twice the charge check that it is linear. ``.noise`` with the ring held at 16 points of its cycle gives each stage device's noise current, flicker included, and further ``.noise`` runs give the bias and DAC current noise at vbp and vbn, the receiver's output noise and the injected edge's noise over their slopes. The ring's phase noise is high-passed by the injection share g that the injection-path bench measures, the reference-referred sources (the reference floor of −150 dBc/Hz at 250 MHz raised by 20·log10(N), the receiver and the injected edge) are low-passed by it, and the sum is integrated from 10 kHz to 100 MHz.
 
-The table gives the jitter in the worst mode at each corner, with its largest parts. The tt figures come from the blocks bench's ring, path and noise parts at tt, the ss and ff figures from ``make noise`` on a blocks run at that corner (at ff on the block tables of the CI run of 0f260da, whose circuits are this revision's). The tt and ss runs came before w and j were held at each point of the cycle in the .noise deck (``doc/failures.rst``, section 9), a change that moved the ff figure only in its 3.5 GHz mode.
+The table gives the jitter in the worst mode at each corner, with its largest parts, from the blocks bench's noise part in ``.ci/run`` on d64f7de. ``make noise`` at ff on the block tables of the CI run of 0f260da gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -676,7 +676,7 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
      - 43.7; 30.4
      - 15 min wall on 2 workers
 
-In ``.ci/run`` on 0f260da the blocks bench took 68 to 70 minutes wall and 65 to 92 CPU minutes a corner, over its 15 minutes wall, which is listed in ``signoff/pending``. With the spur in all three modes and the injection-path bench the loop bench took 97, 100 and 123 CPU minutes at tt, ss and ff in one run a corner on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 0f260da with an empty HOME took 95 min 29 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_layout caught (slack_slow −767.89 ps on the patched copy). Its benches took 84 minutes, the last being the loop bench at ff, and the faults 10. fault_layout has since been moved to ``--release``. fault_circuit_model, which reruns the blocks bench's model parts, runs only with ``--release``. CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
+``.ci/run`` on a clean clone of d64f7de with an empty HOME took 86 min 27 s on 8 cores and 632 CPU minutes and ended SIGNOFF PASS with fault_circuit and fault_logic caught. The loop benches took 70, 76 and 83 minutes wall and the blocks benches 78, 73 and 84 at tt, ss and ff, the blocks bench 81 CPU minutes at tt with its noise part, all in one pool of cores that serves waiting runs by rank. The CPU alone fills 79 minutes of the 8 cores, so CI stays over its 60 minutes (``ci_time`` in ``signoff/pending``). Earlier, In ``.ci/run`` on 0f260da the blocks bench took 68 to 70 minutes wall and 65 to 92 CPU minutes a corner, over its 15 minutes wall, which is listed in ``signoff/pending``. With the spur in all three modes and the injection-path bench the loop bench took 97, 100 and 123 CPU minutes at tt, ss and ff in one run a corner on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 0f260da with an empty HOME took 95 min 29 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_layout caught (slack_slow −767.89 ps on the patched copy). Its benches took 84 minutes, the last being the loop bench at ff, and the faults 10. fault_layout has since been moved to ``--release``. fault_circuit_model, which reruns the blocks bench's model parts, runs only with ``--release``. CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
 
 9 Control logic
 ---------------

@@ -31,6 +31,7 @@ The loop figures below come from one run of the loop bench at each corner on thi
 | Duty over 16 seeds at three bands | 48.9 to 52.4 % | 49.3 to 54.0 % | 48.5 to 51.2 % | 45 to 55 % | blocks, schematic |
 | Settling after ±1 % steps; limit cycle after settling, worst mode | 0.46 µs; 0.5 LSB | 0.54 µs; 1.0 LSB | 0.48 µs; 0.5 LSB | ≤ 2 µs; ≤ 2 LSB | blocks, model |
 | Lock from reset through the C bring-up, worst mode and delta | 15.94 µs | 16.04 µs | 15.90 µs | ≤ 20 µs | blocks, model |
+| Integrated jitter 10 kHz to 100 MHz, worst mode (4.0 GHz), estimate | 0.83 ps | 1.07 ps | 1.06 ps | ≤ 3.5 ps (stretch 2.5) | blocks, model from .noise and charge kicks, `.ci/run` on d64f7de |
 | Logic bench: failures, listed misses; unknown outputs after reset | 0, 2; 0 | | | 0; 0 | logic, RTL |
 | Routed logic: worst slack at the slow and fast cell corners; routing violations | 10.2 ps, 5.8 ps; 0 | | | ≥ 0 ps; 0 | flow |
 | CPU minutes of the loop bench | 97 | 100 | 123 | | loop |
@@ -54,7 +55,7 @@ The targets of daily work are listed below.
 | `make loop` | the loop bench: free runs and the injection-path bench in each mode, the 4.0 GHz lock run and −1 % step run and a spur run in the 3.5 and 4.5 GHz modes, of the whole transistor core with the filter's RTL, the model beside them, and the lock transient plot | about 100 CPU minutes and 37 minutes wall at tt (`signoff sim signoff/txclock.toml loop` with the three corners side by side), four ngspice processes from one pool of the machine's cores | `build/loop/CORNER/`; the plot goes to `doc/plots/lock_transient.png` at tt and to the run folder at ss and ff |
 | `make blocks` | the blocks bench's ring, duty, DAC, short injection sweep, injection-path, noise and model parts, with the C bring-up against the model (`PARTS=...` chooses parts, `delta` adds the detector's 16 mismatch seeds) | 50 minutes wall and 97 CPU minutes at tt with the detector part (`blocks.py --corner tt`, loaded machine) | `build/blocks/CORNER/`, with the model's table `params.json` |
 | `make logic` | the control logic's cocotb bench, the RTL in Icarus around the model | 63 s on one core (on commit e4a085c) | `build/logic/` |
-| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the planted faults fault_circuit and fault_logic (fault_circuit_model and fault_layout run with `--release`) | most of the 95 min 29 s that `.ci/run` took on 8 cores on commit 0f260da, where fault_layout still ran in CI | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
+| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the planted faults fault_circuit and fault_logic (fault_circuit_model and fault_layout run with `--release`) | most of the 86 min 27 s that `.ci/run` took on 8 cores on commit d64f7de, which ended SIGNOFF PASS | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
 | `make pending` | prints `signoff/pending` | | the terminal |
 
 `.ci/run` is what CI runs on a clean clone. It checks the tools, makes `.venv` afresh, runs `make build` and `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with its own time.
