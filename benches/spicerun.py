@@ -76,6 +76,30 @@ def leaf_sources():
     return paths
 
 
+def revision():
+    """The commit the bench runs on, and whether tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=12", "HEAD"],
+                              capture_output=True, text=True, timeout=60)
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain",
+                                  "--untracked-files=no"],
+                                 capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.SubprocessError) as exc:
+        return f"unknown ({exc})"
+    if head.returncode != 0:
+        return "unknown (not a git checkout)"
+    text = head.stdout.strip()
+    if changed.returncode != 0:
+        return f"{text}, its tracked files not compared"
+    if changed.stdout.strip():
+        return f"{text} with tracked files changed"
+    return text
+
+
+def print_revision():
+    print(f"* commit {revision()}", flush=True)
+
+
 def print_figures(figures, notes=()):
     """A bench's notes as '* ' lines, then one 'name = value' line for each
     figure, the form that signoff reads."""

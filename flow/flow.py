@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -13,8 +14,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import flow_reports as reports                     # noqa: E402
+import spicerun                                    # noqa: E402
 
 # ── Settings ──────────────────────────────────────────────────────────────
 
@@ -120,6 +123,7 @@ def main():
     parser.add_argument("--timeout", type=float, help="seconds for the whole bench, else none")
     args = parser.parse_args()
 
+    spicerun.print_revision()
     start = time.monotonic()
     try:
         if not args.no_flow:
@@ -139,6 +143,8 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"flow_minutes = {(time.monotonic() - start) / 60:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
     return 0
 
 

@@ -1108,6 +1108,7 @@ def main():
         parser.error("the model part needs ring, dnl, path and inject or window")
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "blocks" / args.corner)
+    spicerun.print_revision()
     try:
         figures, notes = run(args.corner, rundir, parts)
     except (BenchError, spicerun.SpiceError, measure.MeasureError, blocks.BlocksError,

@@ -267,6 +267,7 @@ def main():
     args = parser.parse_args()
     if args.corner not in FMAX_GOAL:
         sys.exit(f"div.py: unknown corner {args.corner!r}")
+    spicerun.print_revision()
     modes = args.modes.split(",")
     if any(mode not in MODES for mode in modes):
         sys.exit(f"div.py: modes are {', '.join(MODES)}")

@@ -429,6 +429,7 @@ def main():
     rundir = Path(args.rundir or ROOT / "build" / "injpath" / args.corner)
     modes = args.modes.split(",")
     maxstep = args.maxstep or MAXSTEPS.get(args.corner, MAXSTEP)
+    spicerun.print_revision()
 
     def one(mode):
         if args.band is not None:

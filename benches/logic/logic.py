@@ -12,6 +12,7 @@ unreadable results.xml, a missing case or a simulation past its time.
 import argparse
 import json
 import os
+import resource
 import signal
 import subprocess
 import sys
@@ -21,6 +22,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spicerun                                   # noqa: E402
 
 MODULES   = ("reset_cases", "loop_cases")
 TOPLEVEL  = "txc_ctrl"
@@ -159,6 +163,7 @@ def main():
         simulate_here(args.simulate.resolve())
         return 0
 
+    spicerun.print_revision()
     rundir = args.rundir.resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     for stale in ("results.xml", "reset.json"):
@@ -188,6 +193,8 @@ def main():
     print(f"listed_misses = {sum(1 for n, passed in results.items() if not passed and n in misses)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 
 

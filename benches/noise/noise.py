@@ -690,6 +690,7 @@ def main():
     sys.path.insert(0, str(ROOT / "benches" / "blocks"))
     import blocks as bench
 
+    spicerun.print_revision()
     started = time.monotonic()
     cpu_before = spicerun.thread_cpu_seconds()
     try:

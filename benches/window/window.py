@@ -271,6 +271,7 @@ def main():
     for mode in modes:
         if mode not in MODES:
             sys.exit(f"window.py: unknown mode {mode}")
+    spicerun.print_revision()
     try:
         settings = parse_settings(args.at) if args.at else {}
         if "wire" in settings:
