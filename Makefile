@@ -46,7 +46,6 @@ refgap: setup
 	$(PYTHON) benches/loop/loop.py --modes 4.0 --no-lock --step 0 --step-cycles 10 --gap 3 \
 	    --corner $(CORNER) --rundir $(BUILD)/refgap/$(CORNER)
 
-# lock and spur runs in every mode at a largest step of 2.5 ps and of 5 ps
 # every row's figure at wire = 1 and 2 at every corner, into doc/wire_margins.rst;
 # it repeats the sign-off's benches, so it stays out of CI.  SINGLE= names a
 # sign-off run's folder whose figures stand for wire = 1, with SINGLE_NAME= the
@@ -54,9 +53,11 @@ refgap: setup
 wires: setup
 	$(PYTHON) benches/wires/wires.py $(if $(SINGLE),--single $(SINGLE) --single-name "$(SINGLE_NAME)")
 
+# the loop bench at the corners' steps and at STEP: every mode at tt, the
+# 3.5 GHz mode at ss and ff, and the 3.5 GHz mode at tt at 1.25 ps
+STEP ?= 3.5p
 stepcompare: setup
-	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/stepcompare/2p5 --maxstep 2.5p
-	$(PYTHON) benches/loop/loop.py --no-step --corner tt --rundir $(BUILD)/stepcompare/5p --maxstep 5p
+	$(PYTHON) benches/loop/stepcompare.py --step $(STEP) --rundir $(BUILD)/stepcompare
 
 # lock runs at tt in the 4.0 GHz mode with the filter's clock 0, 60 and
 # 120 ps late; the fine codes must agree cycle by cycle

@@ -42,9 +42,13 @@ BAND_C0    = 33.5          # fixed ring load in band steps, tt ring bench
 KI         = 128           # 0.5 LSB per cycle, 8 fraction bits, free runs only
 CODE_A     = 512
 CODE_B     = 640
-T_INJ      = 17e-9         # injection enabled, after the filter has loaded its preset
+T_INJ      = 15e-9         # injection enabled, after the filter has loaded its preset
 T_SETTLE   = 10e-9         # bias and ring settled to 0.02 % in frequency at ss (0.15 % at 6.5 ns)
 T_FREE     = 14.5e-9       # free run: settle, then 16 to 20 ring periods
+T_PLACE    = 14.5e-9       # a locked run pauses here, times its own free ring and places the reference
+T_RST      = 1e-9          # filter reset released, three reference edges before the placement
+T_PARK     = 1e-6          # the tracking start until the placement sets it
+SETTLED    = 200e-6        # ring frequency drift allowed over the placement's timed span
 REF_TO_J   = 45e-12        # reference source to J's rising edge, tt
 PHASE_UI   = 0.2           # reference edge after the ring's at the first window
 HOLD        = 40
@@ -146,20 +150,45 @@ def reference_source(t_del, gap=None, cycles=120):
     """Pulse source, or a PWL of the same edges with pulse `gap` left out."""
     if gap is None:
         return "pulse(0 {vdd} {tdel} 20p 20p {tref/2-20p} {tref})"
+    rises = [t_del + k / F_REF for k in range(cycles) if k != gap]
+    return "pwl(" + " ".join(reference_points(rises, "{vdd}")) + ")"
+
+
+def reference_points(rises, high):
+    """PWL points of 20 ps reference pulses, half a period high, at `rises`."""
     t_ref, edge = 1 / F_REF, 20e-12
     points = ["0 0"]
-    for k in range(cycles):
-        if k == gap:
-            continue
-        rise = t_del + k * t_ref
+    for rise in rises:
         fall = rise + t_ref / 2
-        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}",
-                   f"{fall:.6e} {{vdd}}", f"{fall + edge:.6e} 0"]
-    return "pwl(" + " ".join(points) + ")"
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {high}",
+                   f"{fall:.6e} {high}", f"{fall + edge:.6e} 0"]
+    return points
+
+
+def parked_rises():
+    """Reference edges ahead of a locked run's placement, timed so that the
+    placement stop falls in a low half, a quarter period after a fall."""
+    t_ref = 1 / F_REF
+    first = (T_PLACE - 0.75 * t_ref) % t_ref
+    return [first + k * t_ref for k in range(int((T_PLACE - first) / t_ref) + 1)
+            if first + k * t_ref < T_PLACE]
+
+
+def placed_rises(t_first, cycles, gap=None):
+    """The parked edges, then edges every reference period from t_first,
+    which lies after the placement stop, with pulse `gap` after t_first left
+    out."""
+    if t_first <= T_PLACE + 0.1e-9:
+        raise LoopError(f"first placed reference edge at {t_first:.4g} s, not after the "
+                        f"placement stop at {T_PLACE:.4g} s")
+    placed = [t_first + k / F_REF for k in range(cycles) if k != gap]
+    return parked_rises() + placed
 
 
 def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None, clock_delay=0.0,
-              ki=KI):
+              ki=KI, placed=False):
+    """The loop deck.  With placed, the reference runs the parked edges and
+    tracking waits at T_PARK until the run's placement stop alters both."""
     divsel, _ = MODES[mode]
     fdig = " ".join(f"{b}d" for b in BITS_F)
     bdig = " ".join(f"{b}d" for b in BITS_B)
@@ -173,14 +202,20 @@ def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None, clock_dela
         high = (band >> int(bit[1:])) & 1
         bands.append(f"v{bit} {bit}s 0 {'{vdd}' if high else '0'}")
         bands.append(f"r{bit} {bit}s {bit} 1k")
+    if placed:
+        t_track, t_rst = T_PARK, T_RST
+        ref_source = "pwl(" + " ".join(reference_points(parked_rises(), "{vdd}")) + ")"
+    else:
+        t_rst = t_del + 1e-9
+        ref_source = reference_source(t_del, gap)
     if t_track is None:
         track_pwl = "0"
     else:
         track_pwl = f"pwl(0 0 {t_track:.6e} 0 {t_track + 20e-12:.6e} {{vdd}})"
     return DECK.format(
-        ref_source=reference_source(t_del, gap),
+        ref_source=ref_source,
         t_ref=f"{1 / F_REF:.6e}", t_del=f"{t_del:.6e}", t_inj=f"{T_INJ:.6e}",
-        t_track=f"{(t_track or 0):.6e}", t_rst=f"{t_del + 1e-9:.6e}",
+        t_track=f"{(t_track or 0):.6e}", t_rst=f"{t_rst:.6e}",
         inj_high="{vdd}" if inj else "0",
         ds1="{vdd}" if divsel & 2 else "0", ds0="{vdd}" if divsel & 1 else "0",
         fbits=" ".join(BITS_F), bbits=" ".join(BITS_B),
@@ -326,14 +361,25 @@ def progress(text):
         print(f"* {text}", flush=True)
 
 
-def simulate(rundir, name, deck, t_stop, maxstep, until=None):
+class Refine(LoopError):
+    """A placement stop found the code too far from the target to go on."""
+
+    def __init__(self, code, note):
+        super().__init__(note)
+        self.code = code
+
+
+def simulate(rundir, name, deck, t_stop, maxstep, until=None, place=None):
     """Run a deck to t_stop; with until = (stops, check), pause at each stop
-    and end once check(waves) is true.  A failed run is never repeated."""
+    and end once check(waves) is true.  With place, pause at T_PLACE and
+    call place(waves), which returns the ngspice alter lines, the true end
+    and the until of the rest of the run; t_stop is then only a bound.
+    A failed run is never repeated."""
     with _slots:
         if _failed.is_set():
             raise Stopped(f"{name}: not started, another run failed")
         try:
-            return simulate_once(rundir, name, deck, t_stop, maxstep, until)
+            return simulate_once(rundir, name, deck, t_stop, maxstep, until, place)
         except LoopError as exc:
             if "too small" in str(exc):
                 raise LoopError(f"{rundir.name}/{name}: {exc}, with the largest step at "
@@ -342,22 +388,37 @@ def simulate(rundir, name, deck, t_stop, maxstep, until=None):
             raise
 
 
-def simulate_once(rundir, name, deck, t_stop, maxstep, until):
+def simulate_once(rundir, name, deck, t_stop, maxstep, until, place=None):
     path = rundir / f"{name}.sp"
     path.write_text(deck)
     sim = Spice(path, rundir, rundir / f"{name}.log")
     vectors = " ".join(f"v({v})" for v in SAVED) + " vdd#branch"
+    placed = None
     try:
         sim.cmd("set wr_singlescale")
         sim.cmd("set wr_vecnames")
         sim.cmd("option numdgt=9")
         wall = time.monotonic()
         stops = list(until[0]) if until else []
-        if stops:
+        waves = rundir / f"{name}.txt"
+        if place:
+            sim.cmd(f"stop when time > {T_PLACE:.6e}")
+        elif stops:
             sim.cmd(f"stop when time > {stops[0]:.6e}")
         # uic: the TSPC divider has no DC operating point to find
         sim.cmd(f"tran 0.5p {t_stop:.6e} 0 {maxstep} uic")
-        waves = rundir / f"{name}.txt"
+
+        # placement: the run's own free ring sets the reference and tracking
+        if place:
+            sim.cmd(f"wrdata {waves.name} {vectors}")
+            placed = place(waves)
+            for line in placed.alters:
+                sim.cmd(line)
+            t_stop, until = placed.t_end, placed.until
+            stops = (list(until[0]) if until else []) + [t_stop]
+            sim.cmd("delete all")
+            sim.cmd(f"stop when time > {stops[0]:.6e}")
+            sim.cmd("resume")
         done = False
         for index in range(len(stops) + 1):
             end = sim.value("time[length(time)-1]")
@@ -377,11 +438,13 @@ def simulate_once(rundir, name, deck, t_stop, maxstep, until):
         end = sim.value("time[length(time)-1]")
         cpu = sim.cpu_seconds()
         sim.close()
-    except BaseException:
+    except BaseException as exc:
+        if isinstance(exc, Refine):
+            exc.cpu = sim.cpu_seconds()
         sim.kill()
         raise
     return waves, {"t_end": end, "points": points, "cpu": cpu,
-                   "wall": time.monotonic() - wall, "complete": done}
+                   "wall": time.monotonic() - wall, "complete": done, "placed": placed}
 
 
 # ── Figures ───────────────────────────────────────────────────────────────
@@ -404,6 +467,31 @@ def ring_frequency(waves, vdd, t_from, periods=20, least=8):
     if periods < least:
         raise LoopError(f"{waves.name}: {len(edges)} ring edges after {t_from:.3g} s")
     return periods / (edges[periods] - edges[0])
+
+
+def window_edges(waves, vdd):
+    """Rising edges of A in the windows of a run, each the first A edge
+    after p0 rises with tc high."""
+    t, cols = load(waves)
+    opens = measure.crossings(t, cols["xcore.p0"], level(vdd), "rise")
+    rises = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
+    edges = []
+    for t_open in opens:
+        if np.interp(t_open, t, cols["xcore.tc"]) > level(vdd):
+            later = rises[rises > t_open]
+            if len(later) and (not edges or later[0] > edges[-1]):
+                edges.append(later[0])
+    return np.array(edges)
+
+
+def next_window(edges, f_free, n_div, t_after):
+    """The free ring's first window edge after t_after, carried forward from
+    the last window edge seen by whole divider periods of n_div ring periods."""
+    if not len(edges):
+        raise LoopError("no window edge to carry forward")
+    period = n_div / f_free
+    last = edges[-1]
+    return last + max(0, np.ceil((t_after - last) / period)) * period
 
 
 def first_window_edge(waves, vdd, t_after):
@@ -548,44 +636,87 @@ def normalized_ki(gain, f_target):
     return counts, control.ki_for(counts)
 
 
-def place(ctx, folder, name, code, phase_ui, refine=False):
-    """Free run at the code, injection off; the reference edge that puts J
-    phase_ui after A's free-running edge in the first window, or with
-    phase_ui None one cycle's drift of the free ring away from it, as after a
-    step from lock.  With refine, the code is first corrected by the frequency
-    of this longer run.  Also returns the fractional code at which the free run
-    meets the target."""
-    cpu = 0.0
-    for attempt in range(2 if refine else 1):
-        waves, stats = simulate(folder, f"{name}{attempt}",
-                                deck_text(ctx.mode, ctx.band, code, 1e-9, None, inj=False,
-                                          clock_delay=ctx.clock_delay),
-                                T_INJ + 6e-9, ctx.maxstep)
-        cpu += stats["cpu"]
+def free_settle(waves, vdd):
+    """Relative change of the free ring's frequency between the two halves
+    of the span that the placement times, from T_SETTLE to T_PLACE."""
+    middle = 0.5 * (T_SETTLE + T_PLACE)
+    first = ring_frequency(waves, vdd, T_SETTLE, periods=6, least=4)
+    second = ring_frequency(waves, vdd, middle, periods=6, least=4)
+    return second / first - 1
+
+
+def placement(ctx, code, phase_ui, cycles, refine=False, gap=None, until=None):
+    """The placement stop of a locked run: the free ring's frequency and its
+    first window edge after T_INJ from the run itself, then the reference
+    edge that puts J phase_ui after A there, or with phase_ui None one
+    cycle's drift of the free ring away from it, as after a step from lock.
+    cycles reference periods run from that edge, with pulse `gap` after it
+    left out; until(t_start) gives the pauses of the rest of the run.  With
+    refine, a code more than one step off the target ends the run (Refine)."""
+    result = Context()
+
+    def place(waves):
         f_free = ring_frequency(waves, ctx.vdd, T_SETTLE)
-        ctx.free_points.append((code, f_free))
         exact = code + (ctx.f_target - f_free) / ctx.gain
         better = int(round(exact))
-        if not refine or abs(better - code) <= 1:
-            break
-        ctx.notes.append(f"{ctx.mode} GHz mode, preset {code} refined to {better}: "
-                         f"{f_free / 1e9:.5f} GHz")
-        code = better
-    if phase_ui is None:
-        phase_ui = -ctx.n_div * (1 - f_free / ctx.f_target)
-    t_a = first_window_edge(waves, ctx.vdd, T_INJ + 0.1e-9)
-    t_start = t_a + phase_ui / ctx.f_target
-    t_del = (t_start - REF_TO_J - 0.3e-9) % (1 / F_REF) + 0.3e-9
-    return Context(f_free=f_free, t_start=t_start, t_del=t_del, code=code,
-                   exact=exact, cpu=cpu, phase_ui=phase_ui)
+        ctx.free_points.append((code, f_free))
+        if refine and abs(better - code) > 1:
+            raise Refine(better, f"{ctx.mode} GHz mode, preset {code} refined to {better}: "
+                                 f"{f_free / 1e9:.5f} GHz")
+        settle = free_settle(waves, ctx.vdd)
+        if abs(settle) > SETTLED:
+            raise LoopError(f"{waves.name}: the free ring still moves by {settle * 1e6:.0f} ppm "
+                            f"between {T_SETTLE:.3g} and {T_PLACE:.3g} s")
+        offset = phase_ui
+        if offset is None:
+            offset = -ctx.n_div * (1 - f_free / ctx.f_target)
+        t_a = next_window(window_edges(waves, ctx.vdd), f_free, ctx.n_div, T_INJ + 0.1e-9)
+        t_start = t_a + offset / ctx.f_target
+        t_first = t_start - REF_TO_J
+        rises = placed_rises(t_first, cycles + 2, gap)
+        track = t_start + 1e-9
+        high = f"{ctx.vdd:.6g}"
+        alters = ["alter @vref[pwl] = [ " + " ".join(reference_points(rises, high)) + " ]",
+                  f"alter @vtrack[pwl] = [ 0 0 {track:.6e} 0 {track + 20e-12:.6e} {high} ]"]
+        t_end = t_start + cycles / F_REF + 0.6e-9
+        result.update(f_free=f_free, t_start=t_start, t_first=t_first, code=code,
+                      exact=exact, phase_ui=offset, settle=settle)
+        return Context(alters=alters, t_end=t_end,
+                       until=until(t_start) if until else None)
+
+    return place, result
 
 
-def until_held(ctx, t_start, cycles):
-    """Pauses every CHUNK cycles from HOLD on, the end after `cycles`, and
-    the check that ends the run once HOLD locked cycles are held."""
-    t_ref = 1 / F_REF
-    stops = [t_start + k * t_ref + 0.6e-9 for k in range(HOLD, cycles, CHUNK)]
-    return t_start + cycles * t_ref + 0.6e-9, (stops, enough(ctx.vdd, ctx.n_div, t_start))
+def placed_run(ctx, folder, name, code, phase_ui, cycles, refine=False, gap=None, until=None):
+    """A locked run from time zero, placed at its own stop; a refined code
+    starts the run again at that code, once."""
+    cpu = 0.0
+    for attempt in range(2 if refine else 1):
+        place, start = placement(ctx, code, phase_ui, cycles, refine and attempt == 0, gap,
+                                 until)
+        deck = deck_text(ctx.mode, ctx.band, code, 0.0, None, inj=True,
+                         clock_delay=ctx.clock_delay, ki=ctx.ki, placed=True)
+        bound = T_PLACE + (cycles + 2) / F_REF + 1e-9
+        try:
+            waves, stats = simulate(folder, name, deck, bound, ctx.maxstep, place=place)
+        except Refine as exc:
+            ctx.notes.append(str(exc))
+            cpu += exc.cpu
+            code = exc.code
+            continue
+        stats["cpu"] += cpu
+        return waves, stats, start
+    raise LoopError(f"{name}: no placement")
+
+
+def until_held(ctx, cycles):
+    """Pauses every CHUNK cycles from HOLD on, and the check that ends the
+    run once HOLD locked cycles are held, for a run tracking from t_start."""
+    def until(t_start):
+        t_ref = 1 / F_REF
+        stops = [t_start + k * t_ref + 0.6e-9 for k in range(HOLD, cycles, CHUNK)]
+        return stops, enough(ctx.vdd, ctx.n_div, t_start)
+    return until
 
 
 def judge(ctx, waves, t_start, table):
@@ -633,13 +764,9 @@ def lock_run(ctx, plot=None):
     """Preset from the free runs, reference PHASE_UI off, until HOLD locked
     cycles are seen or MAX_CYCLES have run."""
     folder = workspace(ctx, "lock")
-    start = place(ctx, folder, "free", ctx.preset, PHASE_UI, refine=True)
+    waves, stats, start = placed_run(ctx, folder, "lock", ctx.preset, PHASE_UI, MAX_CYCLES,
+                                     refine=True, until=until_held(ctx, MAX_CYCLES))
     t_start, preset = start.t_start, start.code
-
-    t_stop, until = until_held(ctx, t_start, MAX_CYCLES)
-    deck = deck_text(ctx.mode, ctx.band, preset, start.t_del, t_start + 1e-9, inj=True,
-                     clock_delay=ctx.clock_delay, ki=ctx.ki)
-    waves, stats = simulate(folder, "lock", deck, t_stop, ctx.maxstep, until=until)
     table = folder / "cycles.csv"
     held = judge(ctx, waves, t_start, table)
     t, cols, j_rise, codes, lock = held.t, held.cols, held.j_rise, held.codes, held.lock
@@ -647,7 +774,7 @@ def lock_run(ctx, plot=None):
     fdiv_rise = measure.crossings(t, cols["fdiv"], level(ctx.vdd), "rise")
     fdiv_counts = np.histogram(fdiv_rise, bins=j_rise)[0]
     final_mean = float(np.mean(codes[-HOLD:]))
-    cpu = (start.cpu + stats["cpu"]) / 60
+    cpu = stats["cpu"] / 60
     progress(f"run lock: {cycles} cycles, {cpu:.1f} CPU min")
 
     # a run that never locks reports a lock time beyond any limit
@@ -662,6 +789,7 @@ def lock_run(ctx, plot=None):
         "mean_step_ps":        sim_time / stats["points"] * 1e12,
         "cpu_s_per_100ns":     stats["cpu"] / (sim_time * 1e7),
         "free_run_ghz":        start.f_free / 1e9,
+        "free_settle_ppm":     start.settle * 1e6,
         "fine_gain_ppm":       ctx.gain / ctx.f_target * 1e6,
         "worst_held_error_ps": (lock.worst_error or 0.0) * 1e12,
         "fdiv_missing":        int(np.sum(fdiv_counts[-HOLD:] != 1)),
@@ -678,15 +806,11 @@ def spur_run(ctx, code):
     until HOLD locked cycles are held or SPUR_CYCLES have run."""
     name = f"spur_{tag(ctx.mode)}"
     folder = workspace(ctx, name)
-    start = place(ctx, folder, "free", code, 0.0)
+    waves, stats, start = placed_run(ctx, folder, name, code, 0.0, SPUR_CYCLES,
+                                     until=until_held(ctx, SPUR_CYCLES))
     t_start = start.t_start
-
-    t_stop, until = until_held(ctx, t_start, SPUR_CYCLES)
-    deck = deck_text(ctx.mode, ctx.band, code, start.t_del, t_start + 1e-9, inj=True,
-                     clock_delay=ctx.clock_delay, ki=ctx.ki)
-    waves, stats = simulate(folder, name, deck, t_stop, ctx.maxstep, until=until)
     held = judge(ctx, waves, t_start, folder / f"{name}.csv")
-    cpu = (start.cpu + stats["cpu"]) / 60
+    cpu = stats["cpu"] / 60
     progress(f"run {name}: {len(held.codes)} cycles, {cpu:.1f} CPU min")
 
     mode = tag(ctx.mode)
@@ -705,15 +829,8 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     with gap, reference pulse `gap` after the start is left out."""
     folder = workspace(ctx, prefix)
     moved = int(round(ctx.preset + step_pct / 100 * ctx.f_target / ctx.gain))
-    start = place(ctx, folder, "free", moved, None)
+    waves, stats, start = placed_run(ctx, folder, prefix, moved, None, cycles, gap=gap)
     t_start, vdd, n_div = start.t_start, ctx.vdd, ctx.n_div
-    first = None
-    if gap is not None:
-        first = int((t_start - start.t_del) * F_REF + 0.5) + gap
-    deck = deck_text(ctx.mode, ctx.band, moved, start.t_del, t_start + 1e-9,
-                     inj=True, gap=first, clock_delay=ctx.clock_delay, ki=ctx.ki)
-    t_stop = t_start + cycles / F_REF + 0.6e-9
-    waves, stats = simulate(folder, prefix, deck, t_stop, ctx.maxstep)
     t, cols = load(waves)
     rows = step_cycles(t, cols, vdd, n_div, t_start, cycles)
     table = folder / f"{prefix}.csv"
@@ -722,7 +839,7 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
         for k, row in enumerate(rows):
             handle.write(f"{k},{row['count']},{int(row['window'])},{int(row['noedge'])},"
                          f"{int(row['late'])},{row['error'] * 1e12:.3f},{row['fine']}\n")
-    cpu = (start.cpu + stats["cpu"]) / 60
+    cpu = stats["cpu"] / 60
     progress(f"run {prefix}: {len(rows)} cycles, {cpu:.1f} CPU min")
 
     if prefix == "step":
@@ -1054,6 +1171,7 @@ def main():
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "loop" / args.corner)
     maxstep = args.maxstep or MAXSTEP.get(args.corner, MAXSTEP["ff"])
+    spicerun.print_revision()
     try:
         figures, notes = run(args.corner, rundir, maxstep, args.modes, args.plot,
                              None if args.no_step else args.step, args.step_cycles,

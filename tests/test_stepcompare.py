@@ -1,0 +1,84 @@
+# ════════════════════════════════════════════════════════════════════════════
+#  test_stepcompare.py    time-step comparison of the loop figures
+# ════════════════════════════════════════════════════════════════════════════
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+
+import stepcompare                                # noqa: E402
+
+
+def held(rows):
+    return {row[0]: row[5] for row in rows}
+
+
+def test_delta_moves_at_most_a_tenth_of_a_ps():
+    rows = stepcompare.judge({"delta_ps_3p5": -1.80}, {"delta_ps_3p5": -1.72},
+                             ["delta_ps_3p5"])
+    assert held(rows)["delta_ps_3p5"] is True
+    for longer in (-1.95, -1.65):
+        rows = stepcompare.judge({"delta_ps_3p5": -1.80}, {"delta_ps_3p5": longer},
+                                 ["delta_ps_3p5"])
+        assert held(rows)["delta_ps_3p5"] is False
+
+
+def test_spur_may_move_a_tenth_of_its_margin_either_way():
+    # -45 dBc has 10 dB of margin to -35 dBc, so 1 dB may move
+    for longer, expected in ((-44.5, True), (-45.5, True), (-43.9, False), (-46.2, False)):
+        rows = stepcompare.judge({"spur_dbc_4p0": -45.0}, {"spur_dbc_4p0": longer},
+                                 ["spur_dbc_4p0"])
+        assert held(rows)["spur_dbc_4p0"] is expected, longer
+
+
+def test_margin_is_taken_from_the_base_run_in_both_orders():
+    a, b = {"spur_dbc_3p5": -37.0}, {"spur_dbc_3p5": -36.9}
+    assert held(stepcompare.judge(a, b, ["spur_dbc_3p5"]))["spur_dbc_3p5"] is True
+    # from -36.9 the margin is 1.9 dB and the change is the same 0.1 dB
+    assert held(stepcompare.judge(b, a, ["spur_dbc_3p5"]))["spur_dbc_3p5"] is True
+    c = {"spur_dbc_3p5": -36.5}
+    assert held(stepcompare.judge(a, c, ["spur_dbc_3p5"]))["spur_dbc_3p5"] is False
+    assert held(stepcompare.judge(c, a, ["spur_dbc_3p5"]))["spur_dbc_3p5"] is False
+
+
+def test_minimum_rows_use_their_own_sense():
+    rows = stepcompare.judge({"locked_cycles_3p5": 40}, {"locked_cycles_3p5": 40},
+                             ["locked_cycles_3p5"])
+    assert held(rows)["locked_cycles_3p5"] is True
+    rows = stepcompare.judge({"locked_cycles_3p5": 40}, {"locked_cycles_3p5": 39},
+                             ["locked_cycles_3p5"])
+    assert held(rows)["locked_cycles_3p5"] is False
+
+
+def test_a_count_at_its_limit_must_not_move():
+    rows = stepcompare.judge({"step_slips": 0}, {"step_slips": 1}, ["step_slips"])
+    assert held(rows)["step_slips"] is False
+
+
+def test_a_missing_figure_fails_its_row():
+    rows = stepcompare.judge({"lock_ns": 4.0}, {}, ["lock_ns"])
+    assert held(rows)["lock_ns"] is False
+    assert math.isnan(rows[0][2])
+
+
+def test_missing_or_garbled_output_fails(tmp_path):
+    with pytest.raises(stepcompare.CompareError, match="no output"):
+        stepcompare.read_figures(tmp_path / "loop.out")
+    (tmp_path / "loop.out").write_text("spur_dbc_3p5 = -40\nspur_dbc_3p5 = -41\n")
+    with pytest.raises(stepcompare.CompareError, match="twice"):
+        stepcompare.read_figures(tmp_path / "loop.out")
+    (tmp_path / "loop.out").write_text("lock_ns = nan\n")
+    with pytest.raises(stepcompare.CompareError):
+        stepcompare.read_figures(tmp_path / "loop.out")
+
+
+def test_every_corner_runs_the_worst_mode_at_both_steps():
+    plan = stepcompare.runs("3.5p")
+    for corner in ("tt", "ss", "ff"):
+        steps = {step for c, modes, step in plan if c == corner and "3.5" in modes}
+        assert {stepcompare.BASE[corner], "3.5p"} <= steps
+    assert ("tt", "3.5", "1.25p") in plan
