@@ -8,7 +8,7 @@ spurguard-txclock datasheet
 1 Design
 --------
 
-spurguard-txclock multiplies a 250 MHz reference by 14, 16 or 18 and gives complementary 3.5, 4.0 or 4.5 GHz clocks to a half-rate 8 Gb/s serializer. A five-stage current-starved ring is injection-locked by edge replacement. Once every reference period the window opens around the ring's edge at node A (p4), and the injection stage, out = NOT((A OR W) AND J), makes the next edge from the reference instead of from A. A is never forced, so the bang-bang detector still sees the ring's free-running edge and compares it with J's rising edge. The integral filter moves the 10-bit fine DAC until the free-running ring meets the reference, and a 7-bit capacitor bank sets the band.
+spurguard-txclock multiplies a 250 MHz reference by 14, 16 or 18 and gives complementary 3.5, 4.0 or 4.5 GHz clocks to a half-rate 8 Gb/s serializer. A five-stage current-starved ring is injection-locked by edge replacement. Once every reference period the window opens around the ring's edge at node A (p4), and the injection stage, out = NOT((A OR W) AND J), makes the next edge from the reference instead of from A. A is never forced, so the bang-bang detector's replica of the injection stage's A path, driven by A with the same loads, makes the edge that the free-running ring would have made, and the detector compares it with the injected edge at out. The integral filter moves the 10-bit fine DAC until the free-running ring meets the reference, and a 7-bit capacitor bank sets the band.
 
 The bias core forces 0.3·VDD across a resistor, so the ring current is proportional to VDD/R. The ring's fast end is current-limited: each stage has 32-fin lvt switches and starving arrays of 100 (pmos) and 80 (nmos) units against bias diodes of 12, so about 0.1 V falls across a switch and the starving current sets the edge at every corner. The bank's capacitance sets the slow bands, and the ring's speed follows 1/(R·C). The fine DAC is an R-2R ladder between the rails whose output sits on the bias's vbp diode, so its current also scales as VDD/R and the fine span is a fixed share of the ring current.
 
@@ -59,12 +59,12 @@ Every leaf block is one subcircuit under ``ip/spice``. ``txc_ring`` and ``txc_co
      - TSPC ÷2 prescaler with slvt q pull-down, ÷7/8/9 TSPC counter whose every state runs into its loop, tc from q and a settled decode
    * - txc_window
      - tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
-     - 66
+     - 74
      - arm before A falls, open on A, close on the rising reference edge or a starved, regenerative time-out, W from the open or out
    * - txc_bbpd
-     - a j timely rst q noedge vdd vss
-     - 28
-     - sense-amplifier flip-flop on J comparing A with 0.48·VDD from two ideal resistors (slvt pair of four 2-fin units), noedge latched from the time-out flag until the next open
+     - a out j timely rst b6..b0 q noedge vbn vbp vdd vss
+     - 84
+     - replica of the injection stage's A path with the band's bank and p0's loads, so that out is compared with the edge A alone would have made; J delayed about 0.3 UI by starved stages enables two matched gates into a cross-coupled arbiter and an output latch; noedge latched from the time-out flag until the next open
    * - txc_outbuf
      - tap_p tap_n ckp ckn vdd vss
      - 16
@@ -204,7 +204,7 @@ Band 0 at full code is at least 6.57 GHz at the slowest corner or crossing (4.72
 4 Window capture
 ----------------
 
-The window sweep (``benches/window/window.py``, ``make window CORNER=c``, also the blocks bench's window part) runs the whole core in the 3.5 and 4.5 GHz modes. It picks the band nearest the mode from free runs, enables injection, and places one reference edge in each window from −0.5 to +0.5 UI in 0.05 UI steps about A's predicted free-running rise, then a window with no reference edge. A window captures when J rises from the reference with the centre delay within 5 ps and out falls no later after J than at the centre. The table gives each mode at each corner, from one run a corner on this revision (``window.py --corner c --jobs 1``).
+The window sweep (``benches/window/window.py``, ``make window CORNER=c``, also the blocks bench's window part) runs the whole core in the 3.5 and 4.5 GHz modes. It picks the band nearest the mode from free runs, enables injection, and places one reference edge in each window from −0.5 to +0.5 UI in 0.05 UI steps about A's predicted free-running rise, then a window with no reference edge. A window captures when J rises from the reference with the centre delay within 5 ps and out falls no later after J than at the centre. The table gives each mode at each corner, from one run a corner (``window.py --corner c --jobs 1``) on the circuits of commit b31e875. Those runs came before the replica detector, the window's tap buffers and the lvt a device of the injection stage, so this section and its figures stand for that commit until the window's repair reruns them.
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +503,7 @@ The model beside each run takes only the bench's own measurements: the ring's fr
 
 .. image:: plots/lock_transient.png
 
-Two more runs at tt start from the same free runs (``make step-up`` and ``make refgap`` on this revision, run folders ``build/step-up/tt`` and ``build/refgap/tt``). With the fine code moved by +1 % (+71 codes) the ring is early every cycle, and the loop holds for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.8 ps, the code moving from 478 to 470 and 8.6 CPU minutes. With the reference's fourth edge left out of a locked run, the window times out in that cycle and flags noedge, but the ring does not come back: every later window also times out with noedge, the cycles count 15 and 16 edges in turn and J rises 130 ps after A. The time-out holds the ring for about half a UI, so the next reference comes about half a UI before A, before the window has opened, and is not taken; the same holds in every later cycle. The run is listed in ``signoff/pending``. The lock detector of section 9 sets lol on the second missed injection in a window, so the loss is reported, but the ring does not recover by itself.
+Two more runs at tt start from the same free runs (``make step-up`` and ``make refgap``, run folders ``build/step-up/tt`` and ``build/refgap/tt``). Both were run on the circuits of commit b31e875, before the replica detector, the window's tap buffers and the lvt a device, and have not been rerun since. With the fine code moved by +1 % (+71 codes) the ring is early every cycle, and the loop holds for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.8 ps, the code moving from 478 to 470 and 8.6 CPU minutes. With the reference's fourth edge left out of a locked run, the window times out in that cycle and flags noedge, but the ring does not come back: every later window also times out with noedge, the cycles count 15 and 16 edges in turn and J rises 130 ps after A. The time-out holds the ring for about half a UI, so the next reference comes about half a UI before A, before the window has opened, and is not taken; the same holds in every later cycle. The run is listed in ``signoff/pending``. The lock detector of section 9 sets lol on the second missed injection in a window, so the loss is reported, but the ring does not recover by itself.
 
 The time step was compared once on the first-cut deck at tt with ``loop.py --maxstep 1p`` against ``loop.py --maxstep 2.5p``: the spur moved by 0.2 dB (−37.97 against −37.78 dBc) and the lock time by two reference cycles, while CPU per 100 ns fell from 1157 to 499 s, so the bench keeps 2.5 ps. ``make stepcompare`` now runs the lock and spur runs in every mode at tt with a largest step of 2.5 ps and of 5 ps and prints delta for each mode at both. It has not been run on this revision. At ff ngspice stopped with a time step too small at 2.5 ps, where a breakpoint fell beside a d_cosim event, so the largest step there is 2 ps.
 
