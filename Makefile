@@ -102,12 +102,11 @@ noise: setup
 noise-plot: setup
 	$(PYTHON) benches/noise/plot.py $(BUILD)/noise/$(CORNER)/noise.json doc/plots/phase_noise.png
 
-# The C bring-up against the model that the blocks bench makes at tt from
-# its ring, DAC, window and injection-path parts; it fails when the
-# bring-up ends without lock in any mode.
+# The C bring-up against the model at tt, on a ring table and DAC simulated
+# in the run and the injection figures of tests/cases/model/params_tt.json;
+# it fails when the bring-up ends without lock in any mode.
 bringup-check:
-	$(PYTHON) benches/blocks/blocks.py --corner tt --parts ring,dnl,inject,path,model \
-	    --rundir $(BUILD)/bringup-check --require-lock
+	$(PYTHON) benches/blocks/bringup.py --corner tt --rundir $(BUILD)/bringup-check
 
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \
