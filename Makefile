@@ -102,11 +102,20 @@ noise: setup
 noise-plot: setup
 	$(PYTHON) benches/noise/plot.py $(BUILD)/noise/$(CORNER)/noise.json doc/plots/phase_noise.png
 
-# The C bring-up against the model at tt, on a ring table and DAC simulated
-# in the run and the injection figures of tests/cases/model/params_tt.json;
-# it fails when the bring-up ends without lock in any mode.
+# The C bring-up against the model in every mode, at each corner on a short
+# ring run and the injection figures of tests/cases/model/params_CORNER.json;
+# it fails when the bring-up ends without lock in any mode.  A fault's
+# command gets no corner from signoff, so all three run side by side.
+BRINGUP_CORNERS ?= $(or $(SIGNOFF_CORNER),tt ss ff)
+
 bringup-check:
-	$(PYTHON) benches/blocks/bringup.py --corner tt --rundir $(BUILD)/bringup-check
+	mkdir -p $(BUILD)/bringup-check
+	for corner in $(BRINGUP_CORNERS); do \
+	    $(PYTHON) benches/blocks/bringup.py --corner $$corner --rundir $(BUILD)/bringup-check/$$corner \
+	        > $(BUILD)/bringup-check/$$corner.out 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(BRINGUP_CORNERS); do cat $(BUILD)/bringup-check/$$corner.out; done; exit $$status
 
 tuning: setup
 	$(PYTHON) benches/ring/tuning.py --corner $(CORNER) --rundir $(BUILD)/tuning/$(CORNER) \

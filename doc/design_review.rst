@@ -163,7 +163,7 @@ The plan was reviewed before design work by reading it against the specification
      - ``.ci/run`` took 74 to 77 minutes on a clean clone against the 45 planned, and 125 minutes (benches 72, faults 52) on a machine shared with four other simulation processes, past the 120 minutes at which a run fails. In that run the loop bench, which repeats a simulation from zero with a 10 % smaller step when ngspice stops on a time step too small, wrote the ff lock deck again 35 minutes after its free runs ended. The circuit fault of the model row reran the whole blocks bench at three corners (about 32 minutes), and the blocks bench took 22 to 30 minutes a corner. The spur in three modes, the logic's flow and the jitter estimate are still to be added.
      - serious
      - Faults rerun short benches only, the loop bench never restarts a simulation from zero, and the blocks and loop benches keep to the budget table. A longer largest step is used where the spur and delta agree with the 2.5 ps runs.
-     - Covered in part. fault_circuit_model runs its own check at tt (``make bringup-check``), no run is repeated from zero, the fine bits come from 1 kΩ sources and every run prints its CPU minutes. CI's time stays over its budget (``ci_time`` in ``signoff/pending``).
+     - Covered in part. fault_circuit_model runs its own check at every corner on one short ring run a corner (``make bringup-check``), no run is repeated from zero, the fine bits come from 1 kΩ sources and every run prints its CPU minutes. CI's time stays over its budget (``ci_time`` in ``signoff/pending``).
    * - DR-29
      - A detector that compares out with a replica of the stage's A path cancels the stage's J-to-A difference, but A itself arrives 1.6 to 2.2 ps late in the armed cycle on the window as built. At tt the injected cycle's stage delay was 3 ps short while the periods showed +0.6 ps, so about 2.4 ps lies elsewhere in the armed cycle. With the stage's difference nulled, the free ring must run fast by that shift, which gives delta of about −1.6 to −2.4 ps (−42.9 to −39.3 dBc at 4.5 GHz), past the 1 ps budget. A bench without the whole ring cannot see this and would print delta near zero.
      - serious

@@ -1,7 +1,7 @@
 # ════════════════════════════════════════════════════════════════════════════
-#  bringup.py             C bring-up against the model of a short ring table
+#  bringup.py             C bring-up against the model of a short ring run
 # ════════════════════════════════════════════════════════════════════════════
-"""bringup.py [--corner tt] [--rundir DIR] [--injection TABLE]
+"""bringup.py [--corner tt] [--rundir DIR] [--table TABLE]
 
 Exits 1 when the C bring-up against the model does not lock in every mode.
 """
@@ -12,8 +12,6 @@ import resource
 import sys
 import time
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -27,139 +25,177 @@ from model import blocks, measure, mismatch, runs, shim, zmodel   # noqa: E402
 # ── Settings ──────────────────────────────────────────────────────────────
 
 # the injection path and the window sweep cost about 40 CPU minutes at tt,
-# so their figures come from this committed table of the blocks bench
-INJECTION = Path("tests/cases/model/params_tt.json")
-F_REF     = bench.F_REF
+# so their figures come from the committed table of the corner
+TABLE      = "tests/cases/model/params_{corner}.json"
+F_REF      = bench.F_REF
+CODES      = (0, 512, 1023)
+# The band search's trials reach every band, and the model holds the ring
+# flat beyond its outer bands at fine mid, so both end bands are timed at
+# code 512.  With the mode bands alone the committed ff table put the
+# 4.5 GHz mode in band 1, not 57.
+END_BANDS  = (0, 127)
+CARRY_MODE = 16
 
 
 class CheckError(RuntimeError):
     pass
 
 
-# ── Ring ──────────────────────────────────────────────────────────────────
+# ── Committed table ───────────────────────────────────────────────────────
 
-def mode_bands(coarse):
-    """The band nearest each mode at fine mid, the period taken as linear
-    between the coarse pass's bands."""
-    mids = sorted(b for (b, c) in coarse if c == 512)
-    periods = [1 / coarse[(b, 512)] for b in mids]
-    bands = set()
-    for n_div in zmodel.MODES.values():
-        bands.add(min(range(128), key=lambda b: abs(1 / np.interp(b, mids, periods)
-                                                     - n_div * F_REF)))
-    return sorted(bands)
-
-
-def ring_table(runner):
-    """The coarse pass, then codes 0, 512 and 1023 in each mode's band."""
-    coarse = runner.submit(bench.RING, "ring", bench.ring_coarse, runner).result()
-    guess = bench.TuningGuess(coarse)
-    bands = mode_bands(coarse)
-    points = dict(coarse)
-    points.update(runner.submit(bench.RING, "ring", bench.ring_scan, runner, guess, bands,
-                                "ring_modes").result())
-    return points, bands
-
-
-# ── Check ─────────────────────────────────────────────────────────────────
-
-def committed_injection(path, corner):
-    table = blocks.read_params(ROOT / path, ("injection", "path"))
+def committed_table(path, corner):
+    """The corner's committed table, which must name the run it came from."""
+    table = blocks.read_params(path, ("ring", "injection", "path", "dac_dnl_lsb"))
     if table["corner"] != corner:
         raise CheckError(f"{path} is of corner {table['corner']}, not {corner}")
+    source = table.get("source")
+    if not isinstance(source, str) or not source.strip():
+        raise CheckError(f"{path} names no source run")
     blocks.check_path(table["path"], every_mode=True, where=str(path))
     return table
 
 
-def measure_and_run(runner, corner, rundir, injection_path):
+def mode_bands(table):
+    """{N: band} nearest each mode at fine mid, by the committed ring."""
+    try:
+        ring = zmodel.Ring(table["ring"], table["carry_band"])
+    except zmodel.ModelError as exc:
+        raise CheckError(f"committed ring: {exc}") from None
+    bands = {n: zmodel.nearest_band(ring, n * F_REF, table["bands"])
+             for n in zmodel.MODES.values()}
+    if len(set(bands.values())) != len(bands):
+        raise CheckError(f"modes share a band: {bands}")
+    if set(bands.values()) & set(END_BANDS):
+        raise CheckError(f"a mode lies in an end band: {bands}")
+    return bands, ring
+
+
+# ── Ring run ──────────────────────────────────────────────────────────────
+
+def ring_steps(bands, guess):
+    """(band, code, length) of the one ring run.
+
+    Band 0 at fine mid, the mode bands at codes 0, 512 and 1023 in
+    alternate order, then band 127 at fine mid, so that no step moves the
+    DAC by more than half its range.  guess(band, code) sizes each step.
+    """
+    points = [(END_BANDS[0], 512)]
+    for number, band in enumerate(sorted(set(bands.values()))):
+        codes = CODES if number % 2 == 0 else CODES[::-1]
+        points += [(band, code) for code in codes]
+    points.append((END_BANDS[1], 512))
+    steps = [(points[0][0], points[0][1], bench.T_START)]
+    steps += [(b, c, bench.step_length(guess(b, c), 2)) for b, c in points]
+    return steps
+
+
+def run_table(points, bands, committed, corner, table_path):
+    """The model's table: this run's ring, the committed injection figures."""
+    return {"format": blocks.FORMAT, "corner": corner, "f_ref_hz": F_REF,
+            "ring": [{"band": b, "code": c, "f_hz": f} for (b, c), f in sorted(points.items())],
+            "bands": sorted(set(bands.values())), "carry_band": bands[CARRY_MODE],
+            "detector": committed["detector"], "injection": committed["injection"],
+            "path": committed["path"], "dac_dnl_lsb": committed["dac_dnl_lsb"],
+            "source": f"ring simulated at {corner} by benches/blocks/bringup.py; detector, "
+                      f"injection, path and dac_dnl_lsb entries copied from {table_path}"}
+
+
+# ── Check ─────────────────────────────────────────────────────────────────
+
+def bringup_modes(params, driver, figures, notes):
+    """The C bring-up in every mode; the count of modes left without lock."""
+    failures = 0
+    for divsel in runs.MODES:
+        n = zmodel.MODES[divsel]
+        tag = zmodel.mode_key(n).replace(".", "p")
+        try:
+            chip = runs.chip_for(params, divsel)
+        except zmodel.ModelError as exc:
+            raise CheckError(f"model of the {zmodel.mode_key(n)} GHz mode: {exc}") from None
+        run = runs.bringup(chip, divsel, driver)
+        report = run["report"]
+        figures[f"bringup_band_{tag}"] = report["band"]
+        figures[f"bringup_gain_{tag}"] = report["gain"]
+        if run["lock_s"] is None:
+            failures += 1
+            figures[f"bringup_lock_us_{tag}"] = 1e3
+            notes.append(f"{zmodel.mode_key(n)} GHz mode: bring-up ended {run['outcome']} in "
+                         f"step {report['step']}, band {report['band']}, gain {report['gain']}")
+        else:
+            figures[f"bringup_lock_us_{tag}"] = run["lock_s"] * 1e6
+    figures["bringup_failures"] = failures
+    return failures
+
+
+def measure_and_run(runner, corner, rundir, table_path):
     figures, notes = {}, []
     started = time.monotonic()
-    committed = committed_injection(injection_path, corner)
+    committed = committed_table(ROOT / table_path, corner)
+    bands, guess = mode_bands(committed)
 
-    dnl_job = runner.submit(bench.SEEDED, "dnl", bench.dnl_run, runner)
-    points, bands = ring_table(runner)
-    dnl = dnl_job.result()
-
-    # ring figures of each mode's band
-    for n_div in zmodel.MODES.values():
-        f_mode = n_div * F_REF
-        band = min(bands, key=lambda b: abs(points[(b, 512)] - f_mode))
-        low, mid, high = (points[(band, c)] for c in (0, 512, 1023))
-        tag = zmodel.mode_key(n_div).replace(".", "p")
+    # ring
+    steps = ring_steps(bands, guess.frequency)
+    points = runner.submit(bench.RING, "ring", bench.run_steps, runner, "ring", steps,
+                           [2] * len(steps)).result()
+    old = {(p["band"], p["code"]): p["f_hz"] for p in committed["ring"]}
+    for n, band in bands.items():
+        tag = zmodel.mode_key(n).replace(".", "p")
+        low, mid, high = (points[(band, c)] for c in CODES)
         figures[f"band_{tag}"] = band
-        figures[f"f_code0_ghz_{tag}"] = low / 1e9
         figures[f"f_code512_ghz_{tag}"] = mid / 1e9
-        figures[f"f_code1023_ghz_{tag}"] = high / 1e9
         figures[f"fine_span_pct_{tag}"] = 100 * (high - low) / mid
-    figures["ring_fmin_ghz"] = points[(127, 0)] / 1e9
-    figures["ring_fmax_ghz"] = points[(0, 1023)] / 1e9
-    carry_band = min(bands, key=lambda b: abs(points[(b, 512)] - bench.F_MODE))
+        if (band, 512) in old:
+            figures[f"f_code512_shift_pct_{tag}"] = 100 * (mid / old[(band, 512)] - 1)
+    notes.append(f"ring at {corner}: bands {', '.join(str(b) for b in sorted(bands.values()))} "
+                 f"at codes 0, 512 and 1023, bands {END_BANDS[0]} and {END_BANDS[1]} at 512, "
+                 f"one run of {sum(s[2] for s in steps) * 1e9:.1f} ns")
+    notes.append(f"from {table_path}: {committed['source']}")
+    notes.append("f_code512_shift_pct is this run's mode band at code 512 against the "
+                 "committed table's")
 
-    entry = {}
-    for code in blocks.CARRIES:
-        entry[str(code)] = blocks.worst_magnitude({s: dnl[s][code] for s in bench.SEEDS}).value
-    entry["worst"] = abs(blocks.worst_magnitude({c: entry[str(c)]
-                                                 for c in blocks.CARRIES}).value)
-    figures["dac_dnl_lsb"] = entry["worst"]
-
-    # The ring and DAC figures are this run's; the capture range and each
-    # mode's theta, delta, time-out and transfer are the committed table's,
-    # the same on a clean and a patched copy.
-    table = {"format": blocks.FORMAT, "corner": corner, "f_ref_hz": F_REF,
-             "ring": [{"band": b, "code": c, "f_hz": f} for (b, c), f in sorted(points.items())],
-             "bands": bands, "carry_band": carry_band, "detector": None,
-             "injection": committed["injection"], "path": committed["path"],
-             "dac_dnl_lsb": entry,
-             "source": f"ring and DAC parts simulated at {corner} by benches/blocks/bringup.py; "
-                       f"injection and path entries copied from {injection_path}"}
+    # model
+    model_start = time.thread_time() + bench.children_cpu_seconds()
     path = Path(rundir) / "params.json"
-    blocks.write_params(path, table)
-    notes.append(f"simulated in this run at {corner}: the ring in txc_core (the blocks bench's "
-                 f"coarse pass, and codes 0, 512 and 1023 in bands "
-                 f"{', '.join(map(str, bands))}) and the fine DAC's DNL over "
-                 f"{len(bench.SEEDS)} seeds")
-    notes.append(f"not simulated in this run: the capture range and each mode's theta, delta, "
-                 f"time-out and injection transfer come from the committed table "
-                 f"{injection_path} ({committed.get('source', 'no source given')})")
-    notes.append(f"the ring table holds no carry codes, so the model's fine code is linear "
-                 f"between codes 0, 512 and 1023 of band {carry_band}")
-
-    model_cpu = time.thread_time() + bench.children_cpu_seconds()
-    figures.update(bench.model_part(path, Path(rundir) / "model", notes))
+    blocks.write_params(path, run_table(points, bands, committed, corner, table_path))
+    driver = shim.driver(shim.build(Path(rundir) / "model"))
+    params = zmodel.load_params(path)
+    failures = bringup_modes(params, driver, figures, notes)
     figures["model_cpu_minutes"] = (time.thread_time() + bench.children_cpu_seconds()
-                                    - model_cpu) / 60
-    for part in ("ring", "dnl"):
-        figures[f"{part}_cpu_minutes"] = runner.cpu.get(part, 0.0) / 60
+                                    - model_start) / 60
+
+    # cost
     own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["ring_cpu_minutes"] = runner.cpu.get("ring", 0.0) / 60
     figures["spice_runs"] = runner.runs
     figures["cpu_minutes"] = (bench.children_cpu_seconds() + own.ru_utime + own.ru_stime) / 60
     figures["wall_minutes"] = (time.monotonic() - started) / 60
-    return figures, notes
+    return figures, notes, failures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--rundir")
-    parser.add_argument("--injection", default=str(INJECTION),
-                        help="parameter table, relative to the repository, whose injection "
-                             "and path entries the model takes")
+    parser.add_argument("--table", help="committed table, relative to the repository, of the "
+                                        "corner (default " + TABLE + ")")
     args = parser.parse_args()
-    rundir = Path(args.rundir or ROOT / "build" / "bringup-check")
+    rundir = Path(args.rundir or ROOT / "build" / "bringup-check" / args.corner)
+    table = args.table or TABLE.format(corner=args.corner)
+    spicerun.print_revision()
     runner = bench.Runner(rundir, args.corner)
     try:
-        figures, notes = measure_and_run(runner, args.corner, rundir, args.injection)
+        figures, notes, failures = measure_and_run(runner, args.corner, rundir, table)
     except (CheckError, bench.BenchError, spicerun.SpiceError, measure.MeasureError,
             blocks.BlocksError, blocks.ParamsError, mismatch.MismatchError, zmodel.ModelError,
             runs.RunError, shim.ShimError, KeyError) as exc:
-        print(f"bringup: {type(exc).__name__}: {exc}", file=sys.stderr)
+        print(f"bringup: {args.corner}: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     finally:
         runner.pool.shutdown()
     spicerun.print_figures(figures, notes)
-    if figures["model_bringup_failures"]:
-        print(f"bringup: the C bring-up did not lock in {figures['model_bringup_failures']:g} "
-              f"modes", file=sys.stderr)
+    if failures:
+        print(f"bringup: {args.corner}: the C bring-up did not lock in {failures} of "
+              f"{len(runs.MODES)} modes", file=sys.stderr)
         return 1
     return 0
 

@@ -54,8 +54,9 @@ The targets of daily work are listed below.
 | `make test` | the pytest cases of `tests/`, with the logic's Icarus testbenches and the C bring-up against a scripted bus, and no circuit simulation | 103 s beside loop benches on all cores | the terminal |
 | `make loop` | the loop bench: free runs and the injection-path bench in each mode, the 4.0 GHz lock run and −1 % step run and a spur run in the 3.5 and 4.5 GHz modes, of the whole transistor core with the filter's RTL, the model beside them, and the lock transient plot | about 100 CPU minutes and 37 minutes wall at tt (`signoff sim signoff/txclock.toml loop` with the three corners side by side), four ngspice processes from one pool of the machine's cores | `build/loop/CORNER/`; the plot goes to `doc/plots/lock_transient.png` at tt and to the run folder at ss and ff |
 | `make blocks` | the blocks bench's ring, duty, DAC, short injection sweep, injection-path, noise and model parts, with the C bring-up against the model (`PARTS=...` chooses parts, `delta` adds the detector's 16 mismatch seeds) | 50 minutes wall and 97 CPU minutes at tt with the detector part (`blocks.py --corner tt`, loaded machine) | `build/blocks/CORNER/`, with the model's table `params.json` |
+| `make bringup-check` | the C bring-up against the model in every mode at tt, ss and ff side by side, each corner on one ring run of the mode bands at codes 0, 512 and 1023 and bands 0 and 127 at 512, with the injection figures of `tests/cases/model/params_CORNER.json`; it fails when the bring-up does not lock, and fault_circuit_model runs it | 1.4 to 2.0 CPU minutes a corner, 3 minutes wall for the three corners on two cores (`make bringup-check` with `TXC_CORES=2`) | `build/bringup-check/CORNER/`, with the model's table `params.json` |
 | `make logic` | the control logic's cocotb bench, the RTL in Icarus around the model | 63 s on one core (on commit e4a085c) | `build/logic/` |
-| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the planted faults fault_circuit and fault_logic (fault_circuit_model and fault_layout run with `--release`) | most of the 86 min 27 s that `.ci/run` took on 8 cores on commit d64f7de, which ended SIGNOFF PASS | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
+| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the planted faults fault_circuit, fault_logic and fault_circuit_model (fault_layout runs with `--release`) | most of the 86 min 27 s that `.ci/run` took on 8 cores on commit d64f7de, which ended SIGNOFF PASS | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
 | `make pending` | prints `signoff/pending` | | the terminal |
 
 `.ci/run` is what CI runs on a clean clone. It checks the tools, makes `.venv` afresh, runs `make build` and `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with its own time.
@@ -79,7 +80,6 @@ The runs kept out of CI are listed below. They are longer or serve one question.
 | `make clockdelay` | the loop bench at tt with the logic's reference clock 0, 60 and 120 ps late, and the lock runs' fine codes compared cycle by cycle | about 27 CPU minutes a delay; the three runs side by side took about 45 minutes beside the three corners' loop benches, with equal codes in all 42 cycles | `build/clockdelay/` |
 | `make injpath` | the injection-path bench in every mode, bands and presets from its own free runs (`MODES=`, `LADDER=wide` or `updown`) | about 7 CPU minutes a mode at tt alone | `build/injpath/CORNER/` |
 | `make window-timeout` | the window's time-out in the 3.5 and 4.5 GHz modes at wire = 1 and 2 (`AT=` for a crossing) | | `build/window-timeout/CORNER/` |
-| `make bringup-check` | the blocks bench's ring, DAC, window, injection-path and model parts at tt, failing when the C bring-up does not lock; fault_circuit_model runs it | | `build/bringup-check/` |
 | `make noise` | the jitter estimate alone on a blocks bench's run folder (`build/blocks/CORNER/`): charge kicks for the impulse sensitivity, .noise of the ring at points of its cycle, the bias, DAC, receiver and injected edge, shaped by the injection share | about 5 CPU minutes a corner (`benches/noise/noise.py --corner ff`) | `build/noise/CORNER/`, with `noise.json` and `phase_noise.png` |
 | `make noise-plot` | `benches/noise/plot.py` on the last `make noise` at `CORNER` | | `doc/plots/phase_noise.png` |
 | `make injection` | the injection transfer over the reference's offset | | `build/injection/CORNER/` |
