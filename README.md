@@ -56,7 +56,7 @@ The targets of daily work are listed below.
 | `make blocks` | the blocks bench's ring, duty, DAC, short injection sweep, injection-path, noise and model parts, with the C bring-up against the model (`PARTS=...` chooses parts, `delta` adds the detector's 16 mismatch seeds) | 50 minutes wall and 97 CPU minutes at tt with the detector part (`blocks.py --corner tt`, loaded machine) | `build/blocks/CORNER/`, with the model's table `params.json` |
 | `make bringup-check` | the C bring-up against the model in every mode at tt, ss and ff side by side, each corner on one ring run of the mode bands at codes 0, 512 and 1023 and bands 0 and 127 at 512, with the injection figures of `tests/cases/model/params_CORNER.json`; it fails when the bring-up does not lock, and fault_circuit_model runs it | 1.4 to 2.0 CPU minutes a corner, 3 minutes wall for the three corners on two cores (`make bringup-check` with `TXC_CORES=2`) | `build/bringup-check/CORNER/`, with the model's table `params.json` |
 | `make logic` | the control logic's cocotb bench, the RTL in Icarus around the model | 63 s on one core (on commit e4a085c) | `build/logic/` |
-| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the planted faults fault_circuit, fault_logic and fault_circuit_model (fault_layout runs with `--release`) | most of the 86 min 27 s that `.ci/run` took on 8 cores on commit d64f7de, which ended SIGNOFF PASS | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
+| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the four planted faults fault_circuit, fault_logic, fault_circuit_model and fault_layout | most of the 86 min 27 s that `.ci/run` took on 8 cores on commit d64f7de, which ended SIGNOFF PASS | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
 | `make pending` | prints `signoff/pending` | | the terminal |
 
 `.ci/run` is what CI runs on a clean clone. It checks the tools, makes `.venv` afresh, runs `make build` and `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with its own time.
@@ -66,14 +66,14 @@ The runs kept out of CI are listed below. They are longer or serve one question.
 | Command | What it runs | Time | Results |
 |---|---|---|---|
 | `make window` | the full window sweep of the core in the 3.5 and 4.5 GHz modes | | `build/window/CORNER/` |
-| `make div` | the divider bench with a chirp and cut phases in the three modes (`TEMP=` and `VDD=` for a crossing) | | `build/bench/div/CORNER/` |
+| `make div` | the divider bench with a chirp and cut phases in the three modes (`TEMP=` and `VDD=` for a crossing) | 6.0 CPU minutes and 6.0 minutes wall at tt on this revision (`benches/div/div.py --corner tt`) | `build/bench/div/CORNER/` |
 | `make ring`, `bias`, `dac`, `bbpd`, `refrx`, `outbuf`, `duty` | one block deck through `benches/spicerun.py` (`make benches` runs them all with `div` and `window`) | | `build/bench/NAME/CORNER/` |
 | `make tuning` | the ring's coverage over band and fine code in the core, and its plot | | `build/tuning/CORNER/`, with `tuning.png` |
 | `make tuning-corners` | the blocks bench's ring part at tt, ss and ff, then `benches/ring/plot_corners.py` | | `build/tuning-corners/`, and `doc/plots/tuning_corners.png` |
 | `make crossings` | the blocks bench through `signoff sim` at the four crossings, each in its own copy of the tracked files | | `build/crossings/blocks/NAME/`, and `doc/crossings.rst` |
 | `make step-up` | the loop started in lock with the fine code moved by +1 % | 8.6 CPU minutes at tt (datasheet section 6) | `build/step-up/CORNER/` |
 | `make refgap` | the loop with one reference edge left out | | `build/refgap/CORNER/` |
-| `make stepcompare` | the loop bench at tt with a largest time step of 2.5 ps and of 5 ps | | `build/stepcompare/2p5/`, `build/stepcompare/5p/` |
+| `make stepcompare` | the loop bench with the largest time step in use and with `STEP=` (3.5 ps unless given): every mode at tt and the 3.5 GHz mode at ss and ff, and the 3.5 GHz mode at tt with 1.25 ps for reference; it prints delta, spur, lock and the step run's figures side by side and the rows that moved by a tenth of their margin or more | | `build/stepcompare/`, with `table.txt` |
 | `make flow` | the control logic through the stock OpenROAD-flow-scripts flow on asap7 (`$FLOW_HOME`), each routed corner timed alone with a 5 % derate; the signoff run's bench `flow` runs it with four threads | 13 minutes with 3 threads beside other runs (`flow/flow.py --threads 3`) | `build/flow/`, the figures on the terminal |
 | `make flow-plot` | `flow/plot_layout.py` through `$PYTHON_EXE` (klayout) on the last flow run's GDS | | `doc/plots/flow_layout.png` |
 | `make wires` | the blocks, loop and dac benches through `signoff sim` at every corner at wire = 1 and 2, or at wire = 2 alone with `SINGLE=` naming a sign-off run's folder for wire = 1, then every row's worst figure and margin at each load | 102 minutes wall on 8 cores shared with other work (`signoff sim signoff/txclock.toml blocks loop dac --at wire=2` on e2921f8), where the blocks benches at tt and ff reached their time-out (their seeded runs held the bench's threads) and were rerun alone in 26 and 33 minutes | `build/wires/`, and `doc/wire_margins.rst` |
