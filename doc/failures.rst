@@ -368,6 +368,9 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - In ``.ci/run`` on 34892aa the blocks benches had run no simulation of the ring's chain for about 20 minutes, 41 minutes in, with their ring carries still to come
      - The blocks bench ran four threads, and three of them held seeded duty runs that waited for a core at the lowest rank of the pool, behind the loop's long runs. The ring's next run, of the highest rank the bench has, then waited for a thread rather than for a core.
      - The bench has a thread for every job it can have waiting (48), so that only the pool's ranks order the runs. CI was stopped and run again.
+   * - A profile put the co-simulation at about 20 % of a loop deck's CPU (56 against 44 CPU seconds for 10 ns of the tt 4.0 GHz free run)
+     - The two runs were timed on a machine shared with other simulations, where the same work (equal time points and Newton iterations) took 25.5 s in one run and 36.4 s in another. Over 40 ns of the same deck with rusage all, the deck with the filter's RTL took 16157 points, 61078 iterations and 129.5 s, and a copy with the fine bits held by plain sources 16149 points, 61050 iterations and 129.0 s, about 13 CPU seconds a reference cycle each. Under callgrind the first 2 ns ran 24.85 G instructions against 24.56 G, of which the co-simulation's libraries took 7.5 M; the rest is the start, where d_cosim drives the fine bits to the preset. No bridged node toggles at the ring's rate (ref two edges a cycle, q, noedge and the fine bits a few in a whole lock run).
+     - None needed: the co-simulation costs about 1 %, so the deck keeps its form. Costs are compared by time points and iterations, which CPU seconds follow only on an unloaded machine.
 
 9 Jitter estimate
 -----------------
