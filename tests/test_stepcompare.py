@@ -82,3 +82,32 @@ def test_every_corner_runs_the_worst_mode_at_both_steps():
         steps = {step for c, modes, step in plan if c == corner and "3.5" in modes}
         assert {stepcompare.BASE[corner], "3.5p"} <= steps
     assert ("tt", "3.5", "1.25p") in plan
+
+
+def test_a_step_a_corner_and_garbled_steps():
+    plan = stepcompare.runs("tt=3.5p,ss=3.5p,ff=3p")
+    assert ("ff", "3.5", "3p") in plan and ("ff", "3.5", "2p") in plan
+    assert ("tt", "3.5,4.0,4.5", "3.5p") in plan
+    for text in ("tt=3.5p,ss=3.5p", "tt=3.5p,ss=3.5p,nokit=3p", "tt=,ss=3.5p,ff=3p"):
+        with pytest.raises(stepcompare.CompareError):
+            stepcompare.runs(text)
+
+
+def test_each_longer_run_is_compared_with_its_own_corner(tmp_path):
+    plan = stepcompare.runs("tt=3.5p,ss=3p,ff=2.5p")
+    for corner, modes, step in plan:
+        folder = tmp_path / stepcompare.folder_name(corner, modes, step)
+        folder.mkdir()
+        lines = [f"delta_ps_{m.replace('.', 'p')} = -1.0" for m in modes.split(",")]
+        lines += [f"spur_dbc_{m.replace('.', 'p')} = -40" for m in modes.split(",")]
+        lines += [f"locked_cycles_{m.replace('.', 'p')} = 41" for m in modes.split(",")]
+        if "4.0" in modes:
+            lines += ["lock_ns = 4", "power_mw = 0.6", "step_slips = 0", "step_missed = 0",
+                      "step_agree_pct = 5", "fstep_agree_pct = 10"]
+        if corner == "ss" and step == "3p":
+            lines[0] = "delta_ps_3p5 = -1.2"
+        (folder / "loop.out").write_text("\n".join(lines) + "\n")
+    lines, failed = stepcompare.compare(tmp_path, "tt=3.5p,ss=3p,ff=2.5p")
+    assert failed == 1
+    assert any(line.startswith("ss 3.5 3p") and "delta_ps_3p5" in line and line.endswith("no")
+               for line in lines)

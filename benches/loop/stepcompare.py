@@ -1,8 +1,8 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  stepcompare.py         loop figures at two largest time steps
 # ════════════════════════════════════════════════════════════════════════════
-"""stepcompare.py --step 3.5p [--rundir build/stepcompare] [--processes 3]
-                 [--table build/stepcompare/table.rst] [--read-only]"""
+"""stepcompare.py --step 3.5p|tt=3.5p,ss=3.5p,ff=3p [--rundir build/stepcompare]
+                 [--processes 3] [--read-only]"""
 
 import argparse
 import math
@@ -40,7 +40,7 @@ LIMITS = {
     "fstep_agree_pct": (20.0, +1),
 }
 SHOWN = ("path_delta_ps", "step_peak_error_ps", "step_code_last", "cpu_minutes",
-         "mean_step_ps")
+         "mean_step_ps", "free_run_ghz", "free_code", "fine_gain_ppm")
 
 
 class CompareError(RuntimeError):
@@ -49,13 +49,31 @@ class CompareError(RuntimeError):
 
 # ── Runs ──────────────────────────────────────────────────────────────────
 
+def corner_steps(text):
+    """{corner: step} from 3.5p (every corner) or tt=3.5p,ss=3.5p,ff=3p."""
+    if "=" not in text:
+        return {corner: text.strip() for corner in BASE}
+    steps = {}
+    for item in filter(None, text.split(",")):
+        corner, _, step = item.partition("=")
+        if corner not in BASE or not step.strip():
+            raise CompareError(f"{item!r} is not CORNER=STEP with a corner of "
+                               f"{', '.join(BASE)}")
+        steps[corner] = step.strip()
+    missing = sorted(set(BASE) - set(steps))
+    if missing:
+        raise CompareError(f"no step given for {', '.join(missing)}")
+    return steps
+
+
 def runs(step):
     """(corner, modes, step) of every run: all three modes at tt, the worst
-    mode at ss and ff, each at the base and the longer step, and the worst
-    mode at tt at the reference step."""
-    plan = [("tt", "3.5,4.0,4.5", BASE["tt"]), ("tt", "3.5,4.0,4.5", step)]
+    mode at ss and ff, each at the base and the corner's longer step, and the
+    worst mode at tt at the reference step."""
+    steps = corner_steps(step)
+    plan = [("tt", "3.5,4.0,4.5", BASE["tt"]), ("tt", "3.5,4.0,4.5", steps["tt"])]
     for corner in ("ss", "ff"):
-        plan += [(corner, WORST_MODE, BASE[corner]), (corner, WORST_MODE, step)]
+        plan += [(corner, WORST_MODE, BASE[corner]), (corner, WORST_MODE, steps[corner])]
     plan.append(("tt", WORST_MODE, REFERENCE))
     return plan
 
@@ -148,10 +166,11 @@ def compare(rundir, step):
     """Every run's rows against its base step, and the reference's against
     the base at tt; returns the lines and the count of rows not held."""
     sections, failed = [], 0
-    for corner, modes, _ in [r for r in runs(step) if r[2] == step]:
+    steps = corner_steps(step)
+    for corner, modes, longer_step in runs(step)[1:-1:2]:
         base = read_figures(rundir / folder_name(corner, modes, BASE[corner]) / "loop.out")
-        longer = read_figures(rundir / folder_name(corner, modes, step) / "loop.out")
-        title = f"{corner} {'all' if ',' in modes else modes} {step}"
+        longer = read_figures(rundir / folder_name(corner, modes, longer_step) / "loop.out")
+        title = f"{corner} {'all' if ',' in modes else modes} {longer_step}"
         rows = judge(base, longer, judged_names(base, modes.split(",")))
         rows += [(name, base.get(name, math.nan), longer.get(name, math.nan),
                   longer.get(name, math.nan) - base.get(name, math.nan), math.nan, None)
@@ -160,8 +179,8 @@ def compare(rundir, step):
         sections.append((title, rows))
     reference = read_figures(rundir / folder_name("tt", WORST_MODE, REFERENCE) / "loop.out")
     base = read_figures(rundir / folder_name("tt", "3.5,4.0,4.5", BASE["tt"]) / "loop.out")
-    longer = read_figures(rundir / folder_name("tt", "3.5,4.0,4.5", step) / "loop.out")
-    for compared, name in ((base, BASE["tt"]), (longer, step)):
+    longer = read_figures(rundir / folder_name("tt", "3.5,4.0,4.5", steps["tt"]) / "loop.out")
+    for compared, name in ((base, BASE["tt"]), (longer, steps["tt"])):
         rows = judge(reference, compared, judged_names(reference, [WORST_MODE]))
         failed += sum(1 for row in rows if row[5] is False)
         sections.append((f"tt 3.5 {name}/{REFERENCE}", rows))
@@ -170,7 +189,9 @@ def compare(rundir, step):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--step", required=True, help="the longer largest step, as 3.5p")
+    parser.add_argument("--step", required=True,
+                        help="the longer largest step, as 3.5p, or a step a corner, as "
+                             "tt=3.5p,ss=3.5p,ff=3p")
     parser.add_argument("--rundir", default=str(ROOT / "build" / "stepcompare"))
     parser.add_argument("--processes", type=int, default=3,
                         help="ngspice processes of each loop run")
@@ -180,8 +201,12 @@ def main():
     rundir = Path(args.rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     spicerun.print_revision()
-    if not args.read_only:
+    try:
         plan = runs(args.step)
+    except CompareError as exc:
+        print(f"stepcompare: {exc}", file=sys.stderr)
+        return 2
+    if not args.read_only:
         with ThreadPoolExecutor(len(plan)) as pool:
             codes = list(pool.map(lambda r: run_one(rundir, *r, args.processes), plan))
         for (corner, modes, step), code in zip(plan, codes):
