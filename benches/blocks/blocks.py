@@ -241,13 +241,13 @@ class Workers:
 class Runner:
     """ngspice runs in their own folders, at most JOBS at once."""
 
-    def __init__(self, rundir, corner):
+    def __init__(self, rundir, corner, step=MAXSTEP):
         self.rundir = Path(rundir)
         self.corner = corner
         self.pool = Workers(JOBS)
         self.lock = threading.Lock()
         self.runs = 0
-        self.step = MAXSTEP
+        self.step = step
         self.cpu = {}
         self.spans = {}
 
@@ -784,7 +784,7 @@ def path_run(runner, mode, band, code):
             f"so code {code}")
 
     folder = runner.rundir / "path" / f"mode{mode}"
-    step = min(runner.step, injpath.MAXSTEP)
+    step = runner.step
     for attempt in range(4):
         try:
             figures, points, _, cpu_s, first = injpath.measure_ladders(
@@ -844,10 +844,13 @@ def model_part(path, folder, notes):
 
 # ── Bench ─────────────────────────────────────────────────────────────────
 
-def run(corner, rundir, parts):
-    runner = Runner(rundir, corner)
+def run(corner, rundir, parts, step=MAXSTEP):
+    runner = Runner(rundir, corner, step)
     try:
-        return measure_parts(runner, corner, rundir, parts)
+        figures, notes = measure_parts(runner, corner, rundir, parts)
+        notes.append(f"largest time step {step * 1e12:g} ps, {runner.step * 1e12:.4g} ps "
+                     f"after any retries")
+        return figures, notes
     finally:
         # a failed part stops the runs not yet started
         runner.pool.shutdown()
@@ -1083,6 +1086,17 @@ def children_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def step_argument(text):
+    """A largest time step in seconds, or as a SPICE value (3.5p)."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(p?)s?\s*", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a time step")
+    value = float(match.group(1)) * (1e-12 if match.group(2) else 1.0)
+    if not 0.1e-12 <= value <= 10e-12:
+        raise argparse.ArgumentTypeError(f"{text!r} is not between 0.1 and 10 ps")
+    return value
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -1091,6 +1105,8 @@ def main():
     # as in the crossings runs
     parser.add_argument("--parts", default=os.environ.get("BLOCKS_PARTS",
                                                           ",".join(DEFAULT_PARTS)))
+    parser.add_argument("--maxstep", type=step_argument, default=MAXSTEP,
+                        help="largest time step, as 2.5p")
     parser.add_argument("--require-lock", action="store_true",
                         help="exit 1 when the C bring-up against the model ends without "
                              "lock in any mode")
@@ -1110,7 +1126,7 @@ def main():
                   or ROOT / "build" / "blocks" / args.corner)
     spicerun.print_revision()
     try:
-        figures, notes = run(args.corner, rundir, parts)
+        figures, notes = run(args.corner, rundir, parts, args.maxstep)
     except (BenchError, spicerun.SpiceError, measure.MeasureError, blocks.BlocksError,
             blocks.ParamsError, mismatch.MismatchError, zmodel.ModelError, runs.RunError,
             shim.ShimError, injpath.InjPathError, KeyError) as exc:
