@@ -109,6 +109,11 @@ def print_figures(figures, notes=()):
         print(f"{name} = {value:.6g}")
 
 
+# simulator options added to every deck that prepare() sets up, as
+# "vntol=1e-5 abstol=1e-10"; a bench sets it from its command line
+OPTIONS = ""
+
+
 def prepare(rundir, corner=None):
     """Write .spiceinit, corner.spice and cells.spice into rundir."""
     rundir = Path(rundir)
@@ -130,6 +135,9 @@ def prepare(rundir, corner=None):
         if extra:
             cells += [Path(p).read_text() for p in extra.split(",")]
         (rundir / "cells.spice").write_text("\n".join(cells))
+    if OPTIONS:
+        with open(rundir / "corner.spice", "a") as header:
+            header.write(f".options {OPTIONS}\n")
     levels = [ROOT / "ip" / "spice" / f"{name}.sp" for name in ("txc_ring", "txc_core")]
     (rundir / "levels.spice").write_text(
         "".join(f".include {p}\n" for p in levels if p.exists()))

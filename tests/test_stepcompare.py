@@ -111,3 +111,18 @@ def test_each_longer_run_is_compared_with_its_own_corner(tmp_path):
     assert failed == 1
     assert any(line.startswith("ss 3.5 3p") and "delta_ps_3p5" in line and line.endswith("no")
                for line in lines)
+
+
+def test_a_finished_run_is_kept_and_options_name_their_folder(tmp_path, monkeypatch):
+    assert (stepcompare.folder_name("tt", "3.5", "2.5p", "vntol=1e-5 abstol=1e-10")
+            == "tt_3p5_2.5p_vntol1e-5_abstol1e-10")
+    folder = tmp_path / stepcompare.folder_name("ss", "3.5", "2.5p")
+    folder.mkdir()
+    (folder / "loop.out").write_text("delta_ps_3p5 = -0.6\n")
+    started = []
+    monkeypatch.setattr(stepcompare.spicerun, "run_process",
+                        lambda command, root: started.append(command) or ("", 0))
+    assert stepcompare.run_one(tmp_path, "ss", "3.5", "2.5p", 3) == 0
+    assert started == []
+    stepcompare.run_one(tmp_path, "ss", "3.5", "2.5p", 3, "vntol=1e-5")
+    assert started and "--options" in started[0] and "vntol=1e-5" in started[0]

@@ -8,6 +8,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -1045,6 +1046,8 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
                                  if "cpu_minutes" in name)
 
     notes = [f"largest time step {maxstep}, at most {processes} ngspice processes"]
+    if spicerun.OPTIONS:
+        notes.append(f"simulator options {spicerun.OPTIONS}")
     if clock_delay:
         notes.append(f"the filter's reference clock {clock_delay * 1e12:g} ps late")
     notes += [note for mode in MODES if mode in contexts for note in contexts[mode].notes]
@@ -1130,6 +1133,24 @@ def delay_argument(text):
     return value
 
 
+OPTION_NAMES = ("reltol", "vntol", "abstol", "chgtol", "trtol")
+
+
+def options_argument(text):
+    """Tolerances as 'vntol=1e-5 abstol=1e-10', checked name by name."""
+    items = text.split()
+    for item in items:
+        name, _, value = item.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if name not in OPTION_NAMES or not number > 0:
+            raise argparse.ArgumentTypeError(f"{item!r} is not one of "
+                                             f"{', '.join(OPTION_NAMES)} with a positive value")
+    return " ".join(items)
+
+
 def modes_argument(text):
     modes = tuple(filter(None, text.split(",")))
     unknown = [mode for mode in modes if mode not in MODES]
@@ -1149,6 +1170,9 @@ def main():
                         help="largest time step (default by corner: "
                              + ", ".join(f"{c} {s}" for c, s in MAXSTEP.items())
                              + "); make stepcompare compares 5p with 2.5p")
+    parser.add_argument("--options", type=options_argument, default="",
+                        help="simulator tolerances added to every deck, as "
+                             "'vntol=1e-5 abstol=1e-10'")
     parser.add_argument("--plot")
     parser.add_argument("--step", type=float, default=-1.0,
                         help="fine step of the run beside the lock run, in %% of frequency")
@@ -1171,6 +1195,7 @@ def main():
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "loop" / args.corner)
     maxstep = args.maxstep or MAXSTEP.get(args.corner, MAXSTEP["ff"])
+    spicerun.OPTIONS = args.options
     spicerun.print_revision()
     try:
         figures, notes = run(args.corner, rundir, maxstep, args.modes, args.plot,

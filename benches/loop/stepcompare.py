@@ -1,8 +1,8 @@
 # ════════════════════════════════════════════════════════════════════════════
 #  stepcompare.py         loop figures at two largest time steps
 # ════════════════════════════════════════════════════════════════════════════
-"""stepcompare.py --step 3.5p|tt=3.5p,ss=3.5p,ff=3p [--rundir build/stepcompare]
-                 [--processes 3] [--read-only]"""
+"""stepcompare.py --step 3.5p|tt=3.5p,ss=3.5p,ff=3p [--options 'vntol=1e-5 abstol=1e-10']
+                 [--rundir build/stepcompare] [--processes 3] [--read-only]"""
 
 import argparse
 import math
@@ -78,15 +78,27 @@ def runs(step):
     return plan
 
 
-def folder_name(corner, modes, step):
-    return f"{corner}_{'all' if ',' in modes else modes.replace('.', 'p')}_{step}"
+def folder_name(corner, modes, step, options=""):
+    name = f"{corner}_{'all' if ',' in modes else modes.replace('.', 'p')}_{step}"
+    return name + "".join(f"_{item.replace('=', '')}" for item in options.split())
 
 
-def run_one(rundir, corner, modes, step, processes):
-    folder = rundir / folder_name(corner, modes, step)
+def run_one(rundir, corner, modes, step, processes, options=""):
+    """One loop run, or none where its folder already holds a finished one:
+    the circuit, bench and settings name the folder, so a run is never
+    repeated."""
+    folder = rundir / folder_name(corner, modes, step, options)
+    try:
+        read_figures(folder / "loop.out")
+        print(f"* {folder.name}: finished run kept")
+        return 0
+    except CompareError:
+        pass
     command = [sys.executable, str(ROOT / "benches/loop/loop.py"), "--corner", corner,
                "--modes", modes, "--maxstep", step, "--rundir", str(folder),
                "--processes", str(processes)]
+    if options:
+        command += ["--options", options]
     if "4.0" not in modes:
         command.append("--no-step")
     output, code = spicerun.run_process(command, ROOT)
@@ -162,14 +174,15 @@ def table_lines(sections):
     return lines
 
 
-def compare(rundir, step):
+def compare(rundir, step, options=""):
     """Every run's rows against its base step, and the reference's against
     the base at tt; returns the lines and the count of rows not held."""
     sections, failed = [], 0
     steps = corner_steps(step)
     for corner, modes, longer_step in runs(step)[1:-1:2]:
         base = read_figures(rundir / folder_name(corner, modes, BASE[corner]) / "loop.out")
-        longer = read_figures(rundir / folder_name(corner, modes, longer_step) / "loop.out")
+        longer = read_figures(rundir / folder_name(corner, modes, longer_step, options)
+                              / "loop.out")
         title = f"{corner} {'all' if ',' in modes else modes} {longer_step}"
         rows = judge(base, longer, judged_names(base, modes.split(",")))
         rows += [(name, base.get(name, math.nan), longer.get(name, math.nan),
@@ -179,7 +192,8 @@ def compare(rundir, step):
         sections.append((title, rows))
     reference = read_figures(rundir / folder_name("tt", WORST_MODE, REFERENCE) / "loop.out")
     base = read_figures(rundir / folder_name("tt", "3.5,4.0,4.5", BASE["tt"]) / "loop.out")
-    longer = read_figures(rundir / folder_name("tt", "3.5,4.0,4.5", steps["tt"]) / "loop.out")
+    longer = read_figures(rundir / folder_name("tt", "3.5,4.0,4.5", steps["tt"], options)
+                          / "loop.out")
     for compared, name in ((base, BASE["tt"]), (longer, steps["tt"])):
         rows = judge(reference, compared, judged_names(reference, [WORST_MODE]))
         failed += sum(1 for row in rows if row[5] is False)
@@ -192,6 +206,9 @@ def main():
     parser.add_argument("--step", required=True,
                         help="the longer largest step, as 3.5p, or a step a corner, as "
                              "tt=3.5p,ss=3.5p,ff=3p")
+    parser.add_argument("--options", default="",
+                        help="simulator tolerances of the longer runs, as "
+                             "'vntol=1e-5 abstol=1e-10'")
     parser.add_argument("--rundir", default=str(ROOT / "build" / "stepcompare"))
     parser.add_argument("--processes", type=int, default=3,
                         help="ngspice processes of each loop run")
@@ -206,14 +223,20 @@ def main():
     except CompareError as exc:
         print(f"stepcompare: {exc}", file=sys.stderr)
         return 2
+    if args.options:
+        print(f"* longer runs with the simulator options {args.options}")
+    # runs 1, 3 and 5 of the plan are the longer ones
+    options = ["" if index % 2 == 0 or index == len(plan) - 1 else args.options
+               for index in range(len(plan))]
     if not args.read_only:
         with ThreadPoolExecutor(len(plan)) as pool:
-            codes = list(pool.map(lambda r: run_one(rundir, *r, args.processes), plan))
+            codes = list(pool.map(lambda r, o: run_one(rundir, *r, args.processes, o),
+                                  plan, options))
         for (corner, modes, step), code in zip(plan, codes):
             if code:
                 print(f"* loop run {corner} {modes} at {step} ended with exit {code}")
     try:
-        lines, failed = compare(rundir, args.step)
+        lines, failed = compare(rundir, args.step, args.options)
     except CompareError as exc:
         print(f"stepcompare: {exc}", file=sys.stderr)
         return 1
