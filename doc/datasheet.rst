@@ -133,15 +133,15 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
      - 0.11 LSB
      - 0.08 LSB
      - ≤ 1 LSB
-   * - Detector part's delta over 16 seeds, least and most
-     - −5.68 to −2.46 ps
-     - −8.23 to −3.18 ps
-     - −3.91 to −1.69 ps
+   * - Detector part's delta over 16 seeds, least and most (outside CI, see below)
+     - −1.49 to +2.81 ps
+     - −1.38 to +4.50 ps
+     - −1.19 to +1.86 ps
      - abs ≤ 1 ps nominal
-   * - Detector part's delta sigma
+   * - Detector part's delta sigma (outside CI, see below)
+     - 1.09 ps
+     - 1.47 ps
      - 0.80 ps
-     - 1.25 ps
-     - 0.55 ps
      - ≤ 0.8 ps
    * - CPU of the bench with its short injection sweep and model parts, two workers (cpu_minutes); wall time in CI
      - 31.5 min; 23.5 min
@@ -149,7 +149,7 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
      - 43.7 min; 30.4 min
      - 15 min a corner wall time
 
-The detector part drives ``txc_bbpd`` and two copies of ``txc_injstage`` from one ring stage on the bias block's own currents, with 20 fF on each node, and bisects the delay between A and J for an even decision; delta is that threshold plus the two copies' J-to-out less A-to-out delays. Its delta does not reproduce the closed loop (section 6), where the ring's own nodes and the window's loads set the edges and delta is +0.7, −2.8 and +3.4 ps at tt, ss and ff; its figures and the sigma at ss are listed in ``signoff/pending``.
+The detector part drives ``txc_bbpd``, with its replica's banks at the 4.0 GHz mode's band, and two copies of ``txc_injstage`` from one ring stage on the bias block's own currents, with the wire loads on each node, and bisects the delay between A and J for an even decision; delta is that threshold plus the two copies' J-to-out less A-to-out delays. Its figures above come from ``blocks.py --corner c --parts delta`` on commits aec4828 (tt), 4405e07 (ss) and aa4d965 (ff), whose circuits are those of this revision, with a mean delta of +0.80, +1.58 and +0.52 ps and a mean θ of −2.58, −4.63 and −0.69 ps. The part costs 13 to 17 CPU minutes a corner and runs outside CI for its time (``detector_sigma`` in ``signoff/pending``). Its delta does not reproduce the closed loop (section 6), where the ring's own nodes and the window's loads set the edges; the sigma at tt and ss is listed in ``signoff/pending``.
 
 Mismatch is a 10 mV threshold sigma on every transistor, delvtrand drawn per instance from seeds 1 to 16, and 10 mV/√m for an instance with m. The ring bench (``benches/ring/tuning.py``) gave the coverage at the crossings below on the ring of this revision before the injection stage's J and W devices were resized (``tuning.py --corner c --at ... --bands 0,127 --codes 0,512,1023``). The table gives band 0 at full code, band 127 at code 0 and the coarse range at code 512, in GHz.
 
