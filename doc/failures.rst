@@ -365,7 +365,7 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - DR-39: a largest step of 4 ps stopped the tt free-run deck (``calibration_4p0/free_a0.sp`` of ``loop.py --corner tt --modes 4.0 --no-lock --no-step --maxstep 4p``) at 3.18 ns, and 5 ps at 2.74 ns, both with a time step of 5e-24 s and no cause recorded. Without the co-simulation (fine code 512 held) 4 ps stopped at 3.286 ns and 5 ps at 15.9 ps, both naming refin. Over 60 ns of the co-simulated deck 2.5 ps gave 24217 points, 92027 iterations and 225 CPU seconds, and 3.5 ps gave 17387 points, 72400 iterations and 181 CPU seconds.
      - Every stop ends a run of 14 failed retries, each cut by 8, and the retries fail within one or two iterations. With ``set ngdebug`` ngspice reports refin as NaN (4 ps at 3.286 ns, and 5 ps with Nmj removed) or a singular matrix at the window's Nmj (5 ps at 15.9 ps). refin is only the first node that the convergence test reads. Once one Newton attempt has produced a NaN, no shorter step recovers, so the fault lies in the solve and not at that node. The BSIM-CMG source in the PDK has no limiting (no ``$limit``), so nothing bounds an iterate. Trap ringing was seen on ckpl, the detector's s2 and the window's w2 before the stops.
      - Not mended. These did not move the stops: itl4 of 5 to 100, xmu = 0.4, trtol = 1, vntol = 1e-7, abstol = 1e-14, rshunt = 1e12, gmin = 1e-15, the serializer loads removed or given 1 fF, the control pins' 1 kΩ made 1 Ω, Nmj removed, the fifth terminal of every device tied to ground, and gear integration (5 ps stopped at 26.4 ns, 6182 points). reltol = 1e-4 ran 5 ns without co-simulation at 4 ps but stopped the co-simulated deck at 6.8 ns (4 ps) and 2.7 ns (5 ps). Removing the detector or the output buffer passed the start at 5 ps, which then stopped at 1.9 and 2.7 ns. cshunt = 1e-17 moved the stops to 13.8 ns (4 ps) and 4.5 ns (5 ps), and 1e-16 stopped 4 ps at 4.5 ns. 3.75 ps stopped at 17.9 ns, so 3.5 ps is the longest step that ran the 60 ns. The benches keep 2.5 ps (2 ps at ff). The smallest deck is ``tests/cases/step/start5p.sp``.
-   * - DR-39: with a largest step of 3.5 ps, ``make stepcompare STEP=3.5p`` moved the tt 4.0 GHz mode's delta from +0.13 to −0.10 ps, the lock from reset of the filter from 4.0 to 28.0 ns, the 4.5 GHz spur by 3.4 dB (2.3 allowed), step_agree by 1.7 points (1.5 allowed) and fstep_agree by 1.5 (1.0 allowed); at ff 3.5 and 3 ps stopped the free run with a time step too small
+   * - DR-39: with a largest step of 3.5 ps, ``make stepcompare STEP=3.5p`` moved the tt 4.0 GHz mode's delta from +0.13 to −0.10 ps, the lock run's lock_ns from 4.0 to 28.0 ns, the 4.5 GHz spur by 3.4 dB (2.3 allowed), step_agree by 1.7 points (1.5 allowed) and fstep_agree by 1.5 (1.0 allowed); at ff 3.5 and 3 ps stopped the free run with a time step too small
      - At 3.5 ps trap runs the ring about 700 ppm slower at a given code: the 4.0 GHz free run reaches 4 GHz at code 518.6 against 513.6 at 2.5 ps (143 ppm a code), so the lock run starts five codes from its lock point and every run follows another trajectory. The 3.5 GHz mode's delta agreed within 0.04 ps at tt and ss and with the 1.25 ps reference at tt, so delta alone would not have shown it. At ff the free run stopped at 29 ps (3.5 ps) and 1.95 ns (3 ps).
      - The loop keeps 2.5 ps at tt and ss and 2 ps at ff. The comparison's table is in the datasheet, section 8.
    * - The flow bench took 13.8 minutes against its 10 at three router threads on a loaded machine, and one tie cell for every set pin (SKIP_REPAIR_TIE_FANOUT = 1 in ``flow/config.mk``, ``flow/flow.py --threads 3``) made the router's first pass slower, 13.3 CPU minutes with 1281 violations
