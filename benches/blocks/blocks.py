@@ -76,6 +76,9 @@ POOL_RANKS    = {"ring": 1, "path": 1, "noise": 1, "dnl": 0, "inject": 2, "duty"
 # must not see it (0.12 to 0.17 LSB at ss)
 SHUNT         = "rshunt=1e9"
 MAXSTEP       = 2.5e-12           # 4 ps aborted at tt with a time step too small
+# at ff nearly every ring deck stopped at 2.5 ps and ran again at 2.25 ps, so
+# ff starts there rather than repeat a run from zero
+STEPS         = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 2.25e-12}
 T_START       = 7e-9              # bias start-up and first period settled to 0.1 %; at ss and -40 C the ring starts 3.9 ns in
 T_DUTY        = 4e-9              # at ss the ring starts about 3 ns in (seed 6 at 2.98 ns), and its period is then within 1 %
 DUTY_PERIODS  = 2
@@ -1105,8 +1108,8 @@ def main():
     # as in the crossings runs
     parser.add_argument("--parts", default=os.environ.get("BLOCKS_PARTS",
                                                           ",".join(DEFAULT_PARTS)))
-    parser.add_argument("--maxstep", type=step_argument, default=MAXSTEP,
-                        help="largest time step, as 2.5p")
+    parser.add_argument("--maxstep", type=step_argument, default=None,
+                        help="largest time step, as 2.5p; else the corner's")
     parser.add_argument("--require-lock", action="store_true",
                         help="exit 1 when the C bring-up against the model ends without "
                              "lock in any mode")
@@ -1126,7 +1129,8 @@ def main():
                   or ROOT / "build" / "blocks" / args.corner)
     spicerun.print_revision()
     try:
-        figures, notes = run(args.corner, rundir, parts, args.maxstep)
+        figures, notes = run(args.corner, rundir, parts,
+                             args.maxstep or STEPS.get(args.corner, min(STEPS.values())))
     except (BenchError, spicerun.SpiceError, measure.MeasureError, blocks.BlocksError,
             blocks.ParamsError, mismatch.MismatchError, zmodel.ModelError, runs.RunError,
             shim.ShimError, injpath.InjPathError, KeyError) as exc:
