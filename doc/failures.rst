@@ -368,6 +368,9 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - DR-39: with a largest step of 3.5 ps, ``make stepcompare STEP=3.5p`` moved the tt 4.0 GHz mode's delta from +0.13 to −0.10 ps, the lock run's lock_ns from 4.0 to 28.0 ns, the 4.5 GHz spur by 3.4 dB (2.3 allowed), step_agree by 1.7 points (1.5 allowed) and fstep_agree by 1.5 (1.0 allowed); at ff 3.5 and 3 ps stopped the free run with a time step too small
      - At 3.5 ps trap runs the ring about 700 ppm slower at a given code: the 4.0 GHz free run reaches 4 GHz at code 518.6 against 513.6 at 2.5 ps (143 ppm a code), so the lock run starts five codes from its lock point and every run follows another trajectory. The 3.5 GHz mode's delta agreed within 0.04 ps at tt and ss and with the 1.25 ps reference at tt, so delta alone would not have shown it. At ff the free run stopped at 29 ps (3.5 ps) and 1.95 ns (3 ps).
      - The loop keeps 2.5 ps at tt and ss and 2 ps at ff. The comparison's table is in the datasheet, section 8.
+   * - DR-39: looser tolerances (vntol = 10 µV, abstol = 0.1 nA) at the corners' steps cut the loop bench's CPU by 21 % at tt (51.3 against 64.9 minutes), but ``stepcompare.py --step tt=2.5p,ss=2.5p,ff=2p --options 'vntol=1e-5 abstol=1e-10'`` moved delta by +0.22 ps in the tt 3.5 GHz mode and −0.22 ps in the 4.5 GHz mode, the 4.5 GHz spur by 8.0 dB and the injection-path bench's delta at 4.0 GHz by 0.72 ps
+     - The looser tolerances end each Newton solve earlier on the nodes near the rails and at the small currents of the starved devices, which are the ring's slow tails; the bang-bang loop then follows another trajectory and the held periods give another delta. At ss and ff in the 3.5 GHz mode delta moved by 0.06 and 0.04 ps.
+     - The decks keep ngspice's default tolerances.
    * - The flow bench took 13.8 minutes against its 10 at three router threads on a loaded machine, and one tie cell for every set pin (SKIP_REPAIR_TIE_FANOUT = 1 in ``flow/config.mk``, ``flow/flow.py --threads 3``) made the router's first pass slower, 13.3 CPU minutes with 1281 violations
      - The detailed router makes two full passes over the die of 8 to 11 CPU minutes each, and the tie cells take little of them. With all of them deleted from the routed tree the first pass took as long (8.0 against 8.2 CPU minutes). The shared tie net of about 710 loads drew the flops together in placement. A smaller core (CORE_UTILIZATION 50, PLACE_DENSITY 0.70) left the passes as long and 69 violations after the third.
      - Not mended. The tie cells stay one a set pin and the floorplan is unchanged. The stage metrics are skipped, which saves about 1.5 minutes, and the router still takes about 9 of the bench's minutes at three threads.
