@@ -505,7 +505,7 @@ The model beside each run takes only the bench's own measurements: the ring's fr
 
 Two more runs at tt start from the same free runs (``make step-up`` and ``make refgap``, run folders ``build/step-up/tt`` and ``build/refgap/tt``). Both were run on the circuits of commit b31e875, before the replica detector, the window's tap buffers and the lvt a device, and have not been rerun since. With the fine code moved by +1 % (+71 codes) the ring is early every cycle, and the loop holds for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.8 ps, the code moving from 478 to 470 and 8.6 CPU minutes. With the reference's fourth edge left out of a locked run, the window times out in that cycle and flags noedge, but the ring does not come back: every later window also times out with noedge, the cycles count 15 and 16 edges in turn and J rises 130 ps after A. The time-out holds the ring for about half a UI, so the next reference comes about half a UI before A, before the window has opened, and is not taken; the same holds in every later cycle. The run is listed in ``signoff/pending``. The lock detector of section 9 sets lol on the second missed injection in a window, so the loss is reported, but the ring does not recover by itself.
 
-The time step was compared once on the first-cut deck at tt with ``loop.py --maxstep 1p`` against ``loop.py --maxstep 2.5p``: the spur moved by 0.2 dB (−37.97 against −37.78 dBc) and the lock time by two reference cycles, while CPU per 100 ns fell from 1157 to 499 s, so the bench keeps 2.5 ps. ``make stepcompare`` now runs the lock and spur runs in every mode at tt with a largest step of 2.5 ps and of 5 ps and prints delta for each mode at both. It has not been run on this revision. At ff ngspice stopped with a time step too small at 2.5 ps, where a breakpoint fell beside a d_cosim event, so the largest step there is 2 ps.
+The largest time step is 2.5 ps at tt and ss and 2 ps at ff, where ngspice stops on a time step too small at 2.5 ps and above. ``make stepcompare`` compares it with longer steps and looser tolerances (section 8); neither held the figures, so every run keeps these steps and ngspice's default tolerances.
 
 Detector and injection path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -654,6 +654,83 @@ The slow corner fails at wire = 2. Band 0 at full code reaches 4.76 GHz, a thin 
 
 8 CPU time
 ----------
+
+About 80 % of a loop deck's CPU is the BSIM-CMG model's evaluation, so a run costs instances × Newton iterations × time points. The loop deck has 383 transistors, and each time point takes 3.3 to 3.8 iterations. With trap integration the largest step sets the points (the mean step is 2.496 ps at a 2.5 ps limit), so a longer step or looser tolerances were the levers tried. ngspice 45 with the kit's OSDI BSIM-CMG stops the loop deck with a time step too small above 3.5 ps at tt and above 2 ps at ff (``step_limit`` in ``signoff/pending``, ``doc/failures.rst``). The co-simulation of the filter's RTL costs about 1 % (16157 points and 61078 iterations over 40 ns, against 16149 and 61050 with the fine bits held by sources).
+
+``make stepcompare`` runs the loop bench at each corner's step and at a longer step or with looser tolerances, in every mode at tt and in the 3.5 GHz mode, the one with the largest delta, at ss and ff, and the 3.5 GHz mode at tt with 1.25 ps for reference. A change is accepted only where delta moves by at most 0.1 ps and every other judged figure by less than a tenth of its margin. The table below gives the runs of ``stepcompare.py --step 3.5p`` on 97f1c0a and ``stepcompare.py --step tt=2.5p,ss=2.5p,ff=2p --options 'vntol=1e-5 abstol=1e-10'`` on bad6a64 (run folders ``build/stepcompare/``), both on this revision's circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figure
+     - Step in use
+     - 3.5 ps
+     - Tolerances
+     - Allowed change
+     - Held
+   * - tt, delta in the 3.5, 4.0 and 4.5 GHz modes (ps)
+     - −1.80, +0.13, +0.31
+     - −1.76, −0.10, +0.22
+     - −1.58, +0.07, +0.09
+     - 0.1
+     - neither
+   * - tt, spur in the 3.5, 4.0 and 4.5 GHz modes (dBc)
+     - −43.8, −65.6, −58.2
+     - −43.9, −68.0, −61.6
+     - −44.9, −69.6, −66.3
+     - 0.88, 3.06, 2.32
+     - neither
+   * - tt, lock_ns of the 4.0 GHz lock run
+     - 4.0
+     - 28.0
+     - 4.0
+     - 11.6
+     - tolerances only
+   * - tt, step_agree and fstep_agree (%)
+     - 5.0, 9.9
+     - 3.4, 11.4
+     - 4.4, 10.2
+     - 1.5, 1.0
+     - tolerances only
+   * - tt, locked cycles, power, step slips and missed windows
+     - 40 to 41, 0.578 mW, 0, 0
+     - 40 to 41, 0.579 mW, 0, 0
+     - 40 to 41, 0.577 mW, 0, 0
+     - none, 0.94 mW, none, none
+     - both
+   * - tt, code at which the free ring runs at 4.0 GHz
+     - 513.6
+     - 518.6
+     - 513.2
+     - shown only
+     -
+   * - ss, delta and spur in the 3.5 GHz mode
+     - −0.64 ps, −52.7 dBc
+     - −0.61 ps, −53.2 dBc
+     - −0.71 ps, −52.0 dBc
+     - 0.1 ps, 1.77 dB
+     - both
+   * - ff, delta and spur in the 3.5 GHz mode
+     - −3.91 ps, −37.1 dBc
+     - stopped at 29 ps
+     - −3.88 ps, −37.2 dBc
+     - 0.1 ps, 0.21 dB
+     - tolerances only
+   * - tt, 3.5 GHz mode against 1.25 ps (delta −1.77 ps, spur −43.9 dBc)
+     - +0.03 ps, +0.2 dB
+     - +0.01 ps, +0.05 dB
+     - +0.19 ps, −0.9 dB
+     - 0.1 ps, 0.89 dB
+     - 3.5 ps only
+   * - CPU minutes of the loop bench at tt; at ss and ff in the 3.5 GHz mode
+     - 64.9; 19.0, 23.1
+     - 51.4; 14.8, —
+     - 51.3; 15.2, 17.5
+     - 
+     -
+
+At 3.5 ps the ring runs about 700 ppm slower at a given code, five codes of 143 ppm, so the lock run starts five codes from its lock point and locks six cycles later, and the 4.0 GHz mode's delta moves by 0.23 ps. The looser tolerances move delta by 0.22 ps in the 3.5 and 4.5 GHz modes at tt. Neither is used: the loop keeps 2.5 ps at tt and ss and 2 ps at ff with ngspice's default tolerances, and the blocks bench 2.5 ps at tt and ss and 2.25 ps at ff. At ff 3 ps also stopped the free run (at 1.95 ns).
 
 The table gives the CPU minutes of the two corner benches, each on at most two ngspice processes of one thread, with their wall time, from the signoff run of CI on commit 5ce2302, where eight to twelve simulations ran at once.
 
