@@ -8,7 +8,7 @@ Design review
 1 Result
 --------
 
-The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that covers it, or marks it open where it is not built yet. DR-27, DR-30 and DR-33 wait for the window's restart, and ``signoff/pending`` lists what stays unmet.
+The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that covers it, or marks it open where it is not built yet. DR-27, DR-30 and DR-33 wait for the window's restart, and ``signoff/pending`` lists what stays unmet. DR-38 and DR-39 come from a review of the revision whose CI run ended SIGNOFF PASS on 4e6924d, on the age of the quoted figures and on the sign-off's CPU.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +189,8 @@ The plan was reviewed before design work by reading it against the specification
      - moderate
      - ref_lost clears hold and the restart latch asynchronously, and the restarted window keeps its time-out.
      - Open, not built yet. A cocotb case with that pulse pattern will require hold to fall within 64 PCLK cycles, and a window bench with hold high and no reference edge will require J to rise.
+   * - DR-38
+     - The datasheet's window section and refgap paragraph, and the rows window_runts_stalls, window_capture_early and refgap_recovery, rest on runs made before the replica detector, the window's tap buffers and the lvt a device. Sections 3 and 11 quoted θ over 16 seeds, settling, lock from reset and duty sigma from the CI run of 5ce2302, and section 2 described the detector as a comparison of A with 0.48·VDD.
+     - moderate
+     - Every bench prints the commit it ran on. A figure from an earlier circuit is run again or marked with its commit and the reason.
+     - Covered. Every bench prints ``* commit`` with its hash and whether tracked files differ (``benches/spicerun.py``, ``revision``), and the loop, logic and flow benches print their CPU minutes. Section 2 describes the replica detector. θ and delta over 16 seeds come from ``blocks.py --parts delta`` at tt, ss and ff on this revision's circuits (section 3). The window section, the refgap paragraph and the three rows name the commit they ran on (b31e875, and 5ce2302 for the short sweep) until the window's repair reruns them.
