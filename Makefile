@@ -54,10 +54,12 @@ wires: setup
 	$(PYTHON) benches/wires/wires.py $(if $(SINGLE),--single $(SINGLE) --single-name "$(SINGLE_NAME)")
 
 # the loop bench at the corners' steps and at STEP: every mode at tt, the
-# 3.5 GHz mode at ss and ff, and the 3.5 GHz mode at tt at 1.25 ps
+# 3.5 GHz mode at ss and ff, and the 3.5 GHz mode at tt at 1.25 ps;
+# CORNERS=tt runs tt alone, as after a change to a circuit of the loop
 STEP ?= 3.5p
+CORNERS ?= tt,ss,ff
 stepcompare: setup
-	$(PYTHON) benches/loop/stepcompare.py --step $(STEP) --rundir $(BUILD)/stepcompare
+	$(PYTHON) benches/loop/stepcompare.py --step $(STEP) --corners $(CORNERS) --rundir $(BUILD)/stepcompare
 
 # lock runs at tt in the 4.0 GHz mode with the filter's clock 0, 60 and
 # 120 ps late; the fine codes must agree cycle by cycle

@@ -322,7 +322,7 @@ tc rises 0.24 UI after ck at ss in the 4.5 GHz mode (0.18 at tt, 0.14 at ff) and
 
 The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop CORNER=c``) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine bits leave the logic through dac_bridges with 20 ps edges and reach the core through 1 kΩ, with 1 fF of wire on each pin, and the band bits, which never move during a run, come from static 1 kΩ sources. Each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
 
-Each mode is calibrated by its own free runs. The bench times the deck free-running at code 512, starting from the band that the bench settled on at that corner, steps the band toward the mode's frequency (at most four runs), keeps the band nearest it and times code 640 there for the gain. KI is then set as the logic's gain normalization would set it, from the count difference that the line through codes 512 and 640 gives between codes 64 and 960. In the 4.0 GHz mode a longer free run at the preset code places the reference, and the lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The lock run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. Its reference is placed one cycle's drift of the moved ring ahead of A's free-running edge, as the first window after a step from lock sees the ring. After its calibration every mode runs the injection-path bench below at its band and preset. In the 3.5 and 4.5 GHz modes a spur run then starts in lock, with the reference on A's free-running edge and the fine code where that bench places the lock point (or at a code given with ``--start-codes``), and stops once 40 locked cycles are held, at most 50. The three calibrations run side by side and each mode's runs start when its calibration ends, with at most four ngspice processes at once. The z-domain model then runs beside the lock and step runs (section 11).
+Each mode is calibrated by its own free runs. The bench times the deck free-running at code 512, starting from the band that the bench settled on at that corner, steps the band toward the mode's frequency (at most four runs), keeps the band nearest it and times code 640 there for the gain. KI is then set as the logic's gain normalization would set it, from the count difference that the line through codes 512 and 640 gives between codes 64 and 960. In the 4.0 GHz mode a longer free run at the preset code places the reference, and the lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The lock run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. Its reference is placed one cycle's drift of the moved ring ahead of A's free-running edge, as the first window after a step from lock sees the ring. After its calibration every mode runs the injection-path bench below at its band and preset. In the 3.5 and 4.5 GHz modes a spur run then starts in lock, with J placed that bench's θ from A's free-running edge, where the loop holds, and the fine code where that bench places the lock point (or at a code given with ``--start-codes``), and stops once 40 locked cycles are held, at most 50. The three calibrations run side by side and each mode's runs start when its calibration ends, with at most four ngspice processes at once. The z-domain model then runs beside the lock and step runs (section 11).
 
 Every locked run is judged over its last 40 cycles in two ways, with the mode in the figure's name (spur_dbc_3p5 for 3.5 GHz). spur_dbc_m is the spur from an FFT of the ckp edges. delta_ps_m is N·T_free − T_ref, where T_free is the mean of the ckp periods that begin and end more than 1.5 output periods from every rising edge of J, and delta_dbc_m is the spur of that sawtooth, 20·log10(f_out·|delta|). A positive delta is a ring that runs slow between injections. spur_dbc is the highest spur of the three modes and locked_cycles the least count held, while lock_ns is the 4.0 GHz lock run's. Each run prints its cycles and CPU minutes as it ends. A run that stops on a time step too small is not repeated, and the bench fails with the run's name and its largest step, which is 2.5 ps at tt and ss and 2 ps at ff.
 

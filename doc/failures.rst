@@ -359,6 +359,9 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - In ``.ci/run`` on 0f260da the dac bench at ss ended after 29.97 minutes, 2 seconds inside its 30
      - Its run of about one CPU minute waited for a core of the pool while the loop, blocks and flow benches held all of them; the pool serves no waiter before another.
      - The dac bench has 100 minutes. A freed core now goes to the waiting run of lowest rank, the earliest first (``Core`` in ``benches/spicerun.py``), and the DAC's runs rank with the loop's free runs and injection path.
+   * - DR-39: ``.ci/run`` on a clean clone of d64f7de took 86 minutes and 632 CPU minutes on 8 cores, against 60 minutes and 400 CPU minutes
+     - A profile of the tt 4.0 GHz free run of the loop deck (383 transistors) under ``perf record`` and ngspice's ``rusage all`` put 80 % of the CPU in the BSIM-CMG model's evaluation (its eval, Jacobian and rhs loads and libm's pow, log and exp) and under 5 % in the matrix's factor and solve. Each time point took 3.3 to 3.8 Newton iterations at about 15 µs an instance, and the largest step set the points: 24217 points and 92027 iterations over 60 ns at 2.5 ps, 20229 and 80661 at 3 ps, 17387 and 72400 at 3.5 ps. Each locked run also simulated a second free run of 23 ns to place its reference and the 17 ns before injection, about 20 % of its CPU.
+     - Each locked run places its reference from its own stop and resume, 15 ns before injection, with no second free run (``placement`` in ``benches/loop/loop.py``). The longer steps and looser tolerances were compared by ``make stepcompare`` (rows below). The cost is printed by bench in every CI run.
    * - A largest step of 5 ps stopped the loop deck at 2.43 ns with a time step too small, and 4 ps at 4.34 ns; with chgtol = 3e-15 the loop deck ran at 4 ps but the injection-path deck stopped at refin at 7.8 ns (runs of the tt lock deck and of ``injpath.py --corner tt --modes 4.0 --maxstep 4e-12``)
      - The stops fall beside the reference's edges, where refin has only the 200 Ω source and the receiver's coupling capacitor; a larger minbreak, other bridge delays, gear integration and a 30 fF pad capacitance did not move them, and a 100 fF pad capacitance stopped the deck at 27 ps.
      - Not mended: the benches keep 2.5 ps (2 ps at ff). A tighter chgtol alone (1e-16) ran at 5 ps but shortened the mean step to 1.7 ps, slower than 2.5 ps.
@@ -380,6 +383,12 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - A profile put the co-simulation at about 20 % of a loop deck's CPU (56 against 44 CPU seconds for 10 ns of the tt 4.0 GHz free run)
      - The two runs were timed on a machine shared with other simulations, where the same work (equal time points and Newton iterations) took 25.5 s in one run and 36.4 s in another. Over 40 ns of the same deck with rusage all, the deck with the filter's RTL took 16157 points, 61078 iterations and 129.5 s, and a copy with the fine bits held by plain sources 16149 points, 61050 iterations and 129.0 s, about 13 CPU seconds a reference cycle each. Under callgrind the first 2 ns ran 24.85 G instructions against 24.56 G, of which the co-simulation's libraries took 7.5 M; the rest is the start, where d_cosim drives the fine bits to the preset. No bridged node toggles at the ring's rate (ref two edges a cycle, q, noedge and the fine bits a few in a whole lock run).
      - None needed: the co-simulation costs about 1 %, so the deck keeps its form. Costs are compared by time points and iterations, which CPU seconds follow only on an unloaded machine.
+   * - ``.ci/run`` on e583e53 ended SIGNOFF FAIL with hold_corners at 38 cycles (ss, 4.5 GHz spur run) and fstep_agree at 27.1 % (ff), where the revision before had held both
+     - Each locked run now places its reference from its own free ring, with the reference-to-J delay taken as 45 ps at every corner. It is 42.7, 54.3 and 34.3 ps at tt, ss and ff (the first J of every locked run lay −2.3, +9.2 to +9.6 and −10.6 to −11.0 ps from its placed time). The ss spur run started 11 ps early instead of on the free-running edge, and its approach to a lock point at −4.3 ps overshot to −5.3 ps, past the ±5 ps of a locked cycle, for four cycles, so 38 of its 50 cycles were held; the next row shows that a start on time overshot as well. The ff step run's first window came at −0.20 UI instead of −0.16 UI, past the far point of the injection-path bench's transfer, so the model's first injected edge differed from the transistors' by 11 ps, 27 % of the step's drift a cycle. With the model's KI of 77 its codes equalled the transistors' in every cycle.
+     - The delay is set for each corner from those first windows (``REF_TO_J`` in ``benches/loop/loop.py``), which mends the ff step run; the ss spur run needed the fix of the next row.
+   * - With the delay set for each corner, the ss 4.5 GHz spur run held 26 cycles (``loop.py --corner ss --modes 4.5`` on 938fb03 with ``REF_TO_J``), and 38 when started with J at the injection-path bench's θ from A; the ff step run's fstep_agree came to 8.4 % and step_agree to 4.0 %
+     - The loop held J 4.0 ps before A at ss in the 4.5 GHz mode (θ), since the injection stage's falling edge from j, through its rvt series device, came 5.0 ps later than its edge from a through the lvt a device (2.6 ps at tt and 1.1 ps at ff). The bang-bang limit cycle swings about ±0.5 ps around that point, and a start off the limit cycle winds the code one LSB further, to −5.3 ps for five cycles, past the ±5 ps of a locked cycle. The pending row ``detector_delta`` had this margin at 0.15 ps.
+     - The j device of the injection stage, and its copy in the detector's replica, are lvt, as the a device. ``injpath.py --corner C --modes M`` then gave θ of −1.07 ps at ss in the 4.5 GHz mode (−4.04 before), +0.10 ps at tt in the 4.5 GHz mode (−1.54), +1.28 ps at tt and +1.89 ps at ff in the 3.5 GHz mode (+0.96 and +1.67). A spur run starts in lock, with J at θ from A, where the loop holds.
 
 9 Jitter estimate
 -----------------

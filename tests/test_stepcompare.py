@@ -126,3 +126,13 @@ def test_a_finished_run_is_kept_and_options_name_their_folder(tmp_path, monkeypa
     assert started == []
     stepcompare.run_one(tmp_path, "ss", "3.5", "2.5p", 3, "vntol=1e-5")
     assert started and "--options" in started[0] and "vntol=1e-5" in started[0]
+
+
+def test_corners_narrow_the_plan_and_tt_must_be_among_them():
+    assert {c for c, _, _ in stepcompare.runs("3.5p", ["tt"])} == {"tt"}
+    assert len(stepcompare.runs("3.5p", ["tt"])) == 3
+    assert len(stepcompare.runs("3.5p", ["tt", "ff"])) == 5
+    assert stepcompare.corner_list("tt, ff") == ["tt", "ff"]
+    for bad in ("ss,ff", "tt,xx", ""):
+        with pytest.raises(stepcompare.CompareError):
+            stepcompare.corner_list(bad)

@@ -50,7 +50,10 @@ T_PLACE    = 14.5e-9       # a locked run pauses here, times its own free ring a
 T_RST      = 1e-9          # filter reset released, three reference edges before the placement
 T_PARK     = 1e-6          # the tracking start until the placement sets it
 SETTLED    = 200e-6        # ring frequency drift allowed over the placement's timed span
-REF_TO_J   = 45e-12        # reference source to J's rising edge, tt
+# reference source to J's rising edge, the receiver and the window's close;
+# each corner's from the first windows of its locked runs in the CI run of
+# e583e53, where 45 ps at every corner put the first window 10 ps off at ss and ff
+REF_TO_J   = {"tt": 42.7e-12, "ss": 54.3e-12, "ff": 34.3e-12}
 PHASE_UI   = 0.2           # reference edge after the ring's at the first window
 HOLD        = 40
 MAX_CYCLES  = 80
@@ -673,7 +676,7 @@ def placement(ctx, code, phase_ui, cycles, refine=False, gap=None, until=None):
             offset = -ctx.n_div * (1 - f_free / ctx.f_target)
         t_a = next_window(window_edges(waves, ctx.vdd), f_free, ctx.n_div, T_INJ + 0.1e-9)
         t_start = t_a + offset / ctx.f_target
-        t_first = t_start - REF_TO_J
+        t_first = t_start - REF_TO_J.get(ctx.corner, REF_TO_J["tt"])
         rises = placed_rises(t_first, cycles + 2, gap)
         track = t_start + 1e-9
         high = f"{ctx.vdd:.6g}"
@@ -803,12 +806,13 @@ def lock_run(ctx, plot=None):
 
 
 def spur_run(ctx, code):
-    """Started in lock at the code, the reference on the free-running edge,
-    until HOLD locked cycles are held or SPUR_CYCLES have run."""
+    """Started in lock at the code, J placed the injection-path bench's theta
+    from the free ring's A, which is where the loop holds, until HOLD locked
+    cycles are held or SPUR_CYCLES have run."""
     name = f"spur_{tag(ctx.mode)}"
     folder = workspace(ctx, name)
-    waves, stats, start = placed_run(ctx, folder, name, code, 0.0, SPUR_CYCLES,
-                                     until=until_held(ctx, SPUR_CYCLES))
+    waves, stats, start = placed_run(ctx, folder, name, code, ctx.path.theta * ctx.f_target,
+                                     SPUR_CYCLES, until=until_held(ctx, SPUR_CYCLES))
     t_start = start.t_start
     held = judge(ctx, waves, t_start, folder / f"{name}.csv")
     cpu = stats["cpu"] / 60

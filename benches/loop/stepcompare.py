@@ -2,7 +2,8 @@
 #  stepcompare.py         loop figures at two largest time steps
 # ════════════════════════════════════════════════════════════════════════════
 """stepcompare.py --step 3.5p|tt=3.5p,ss=3.5p,ff=3p [--options 'vntol=1e-5 abstol=1e-10']
-                 [--rundir build/stepcompare] [--processes 3] [--read-only]"""
+                 [--corners tt,ss,ff] [--rundir build/stepcompare] [--processes 3]
+                 [--read-only]"""
 
 import argparse
 import math
@@ -66,13 +67,22 @@ def corner_steps(text):
     return steps
 
 
-def runs(step):
+def corner_list(text):
+    """The corners to run, tt always among them, since the reference runs there."""
+    corners = [item.strip() for item in text.split(",") if item.strip()]
+    unknown = [corner for corner in corners if corner not in BASE]
+    if unknown or "tt" not in corners:
+        raise CompareError(f"{text!r}: corners are {', '.join(BASE)}, with tt among them")
+    return corners
+
+
+def runs(step, corners=tuple(BASE)):
     """(corner, modes, step) of every run: all three modes at tt, the worst
-    mode at ss and ff, each at the base and the corner's longer step, and the
-    worst mode at tt at the reference step."""
+    mode at ss and ff where they are among the corners, each at the base and
+    the corner's longer step, and the worst mode at tt at the reference step."""
     steps = corner_steps(step)
     plan = [("tt", "3.5,4.0,4.5", BASE["tt"]), ("tt", "3.5,4.0,4.5", steps["tt"])]
-    for corner in ("ss", "ff"):
+    for corner in [c for c in ("ss", "ff") if c in corners]:
         plan += [(corner, WORST_MODE, BASE[corner]), (corner, WORST_MODE, steps[corner])]
     plan.append(("tt", WORST_MODE, REFERENCE))
     return plan
@@ -174,12 +184,12 @@ def table_lines(sections):
     return lines
 
 
-def compare(rundir, step, options=""):
+def compare(rundir, step, options="", corners=tuple(BASE)):
     """Every run's rows against its base step, and the reference's against
     the base at tt; returns the lines and the count of rows not held."""
     sections, failed = [], 0
     steps = corner_steps(step)
-    for corner, modes, longer_step in runs(step)[1:-1:2]:
+    for corner, modes, longer_step in runs(step, corners)[1:-1:2]:
         base = read_figures(rundir / folder_name(corner, modes, BASE[corner]) / "loop.out")
         longer = read_figures(rundir / folder_name(corner, modes, longer_step, options)
                               / "loop.out")
@@ -209,6 +219,9 @@ def main():
     parser.add_argument("--options", default="",
                         help="simulator tolerances of the longer runs, as "
                              "'vntol=1e-5 abstol=1e-10'")
+    parser.add_argument("--corners", default="tt,ss,ff",
+                        help="corners to run, tt among them, as tt after a change to a "
+                             "circuit of the loop")
     parser.add_argument("--rundir", default=str(ROOT / "build" / "stepcompare"))
     parser.add_argument("--processes", type=int, default=3,
                         help="ngspice processes of each loop run")
@@ -219,13 +232,14 @@ def main():
     rundir.mkdir(parents=True, exist_ok=True)
     spicerun.print_revision()
     try:
-        plan = runs(args.step)
+        corners = corner_list(args.corners)
+        plan = runs(args.step, corners)
     except CompareError as exc:
         print(f"stepcompare: {exc}", file=sys.stderr)
         return 2
     if args.options:
         print(f"* longer runs with the simulator options {args.options}")
-    # runs 1, 3 and 5 of the plan are the longer ones
+    # the odd runs of the plan, all but the reference, are the longer ones
     options = ["" if index % 2 == 0 or index == len(plan) - 1 else args.options
                for index in range(len(plan))]
     if not args.read_only:
@@ -236,7 +250,7 @@ def main():
             if code:
                 print(f"* loop run {corner} {modes} at {step} ended with exit {code}")
     try:
-        lines, failed = compare(rundir, args.step, args.options)
+        lines, failed = compare(rundir, args.step, args.options, corners)
     except CompareError as exc:
         print(f"stepcompare: {exc}", file=sys.stderr)
         return 1

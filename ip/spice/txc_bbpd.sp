@@ -19,7 +19,7 @@ Nrpw  ry     vss    rxp   vdd  pmos_rvt l=20n nfin=16
 Nrpj  rep    vdd    rxp   vdd  pmos_rvt l=20n nfin=4
 Nrna  rep    a      rx    vss  nmos_lvt l=20n nfin=2 m=32
 Nrnw  rep    vss    rx    vss  nmos_rvt l=20n nfin=20
-Nrnj  rx     vdd    rxn   vss  nmos_rvt l=20n nfin=16
+Nrnj  rx     vdd    rxn   vss  nmos_lvt l=20n nfin=16
 
 * bank of p0
 Crb6  rep    rb6    {cscale*8*2.599f}
