@@ -322,7 +322,7 @@ tc rises 0.24 UI after ck at ss in the 4.5 GHz mode (0.18 at tt, 0.14 at ff) and
 
 The loop bench (``benches/loop/loop.py``, signoff bench ``loop``, ``make loop CORNER=c``) runs the whole transistor deck of ``txc_core`` with the filter's RTL (``ip/rtl/txc_filter.sv`` inside ``benches/loop/track_top.sv``) in ngspice's d_cosim under Icarus. The fine bits leave the logic through dac_bridges with 20 ps edges and reach the core through 1 kΩ, with 1 fF of wire on each pin, and the band bits, which never move during a run, come from static 1 kΩ sources. Each output drives an INVx8_ASAP7_75t_R gate and 10 fF. The reference comes from a pulse source through 200 Ω with 20 ps edges.
 
-Each mode is calibrated by its own free runs. The bench times the deck free-running at code 512, starting from the band that the bench settled on at that corner, steps the band toward the mode's frequency (at most four runs), keeps the band nearest it and times code 640 there for the gain. KI is then set as the logic's gain normalization would set it, from the count difference that the line through codes 512 and 640 gives between codes 64 and 960. In the 4.0 GHz mode a longer free run at the preset code places the reference, and the lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The lock run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. Its reference is placed one cycle's drift of the moved ring ahead of A's free-running edge, as the first window after a step from lock sees the ring. After its calibration every mode runs the injection-path bench below at its band and preset. In the 3.5 and 4.5 GHz modes a spur run then starts in lock, with J placed that bench's θ from A's free-running edge, where the loop holds, and the fine code where that bench places the lock point (or at a code given with ``--start-codes``), and stops once 40 locked cycles are held, at most 50. The three calibrations run side by side and each mode's runs start when its calibration ends, with at most four ngspice processes at once. The z-domain model then runs beside the lock and step runs (section 11).
+Each mode is calibrated by its own free runs. The bench times the deck free-running at code 512, starting from the band that the bench settled on at that corner, steps the band toward the mode's frequency (at most four runs), keeps the band nearest it and times code 640 there for the gain. KI is then set as the logic's gain normalization would set it, from the count difference that the line through codes 512 and 640 gives between codes 64 and 960. Each locked run pauses at 14.5 ns, times its own free ring from 10 ns, places its reference edges from that, and enables injection while the divider's tc is low, just before the first placed window arms, so no free run is simulated twice. The lock run then starts tracking with J 0.2 UI after A's free-running edge. A cycle is locked when A's rising edge lies within ±5 ps of J's, the ring made N edges in the cycle, and the fine code lies within ±2 LSB of its mean over the final 40 cycles. The lock run stops once 40 locked cycles are seen, at most 80. Beside it the step run starts in lock with the fine code moved by −1 % of frequency and runs 30 cycles, long enough for the gear's 4·KI to show. Its reference is placed one cycle's drift of the moved ring ahead of A's free-running edge, as the first window after a step from lock sees the ring. After its calibration every mode runs the injection-path bench below at its band and preset. In the 3.5 and 4.5 GHz modes a spur run then starts in lock, with J placed that bench's θ from A's free-running edge, where the loop holds, and the fine code where that bench places the lock point (or at a code given with ``--start-codes``), and stops once 40 locked cycles are held, at most 50. The three calibrations run side by side and each mode's runs start when its calibration ends, with at most four ngspice processes at once. The z-domain model then runs beside the lock and step runs (section 11).
 
 Every locked run is judged over its last 40 cycles in two ways, with the mode in the figure's name (spur_dbc_3p5 for 3.5 GHz). spur_dbc_m is the spur from an FFT of the ckp edges. delta_ps_m is N·T_free − T_ref, where T_free is the mean of the ckp periods that begin and end more than 1.5 output periods from every rising edge of J, and delta_dbc_m is the spur of that sawtooth, 20·log10(f_out·|delta|). A positive delta is a ring that runs slow between injections. spur_dbc is the highest spur of the three modes and locked_cycles the least count held, while lock_ns is the 4.0 GHz lock run's. Each run prints its cycles and CPU minutes as it ends. A run that stops on a time step too small is not repeated, and the bench fails with the run's name and its largest step, which is 2.5 ps at tt and ss and 2 ps at ff.
 
@@ -657,7 +657,7 @@ The slow corner fails at wire = 2. Band 0 at full code reaches 4.76 GHz, a thin 
 
 About 80 % of a loop deck's CPU is the BSIM-CMG model's evaluation, so a run costs instances × Newton iterations × time points. The loop deck has 383 transistors, and each time point takes 3.3 to 3.8 iterations. With trap integration the largest step sets the points (the mean step is 2.496 ps at a 2.5 ps limit), so a longer step or looser tolerances were the levers tried. ngspice 45 with the kit's OSDI BSIM-CMG stops the loop deck with a time step too small above 3.5 ps at tt and above 2 ps at ff (``step_limit`` in ``signoff/pending``, ``doc/failures.rst``). The co-simulation of the filter's RTL costs about 1 % (16157 points and 61078 iterations over 40 ns, against 16149 and 61050 with the fine bits held by sources).
 
-``make stepcompare`` runs the loop bench at each corner's step and at a longer step or with looser tolerances, in every mode at tt and in the 3.5 GHz mode, the one with the largest delta, at ss and ff, and the 3.5 GHz mode at tt with 1.25 ps for reference. A change is accepted only where delta moves by at most 0.1 ps and every other judged figure by less than a tenth of its margin. The table below gives the runs of ``stepcompare.py --step 3.5p`` on 97f1c0a and ``stepcompare.py --step tt=2.5p,ss=2.5p,ff=2p --options 'vntol=1e-5 abstol=1e-10'`` on bad6a64 (run folders ``build/stepcompare/``), both on this revision's circuits.
+``make stepcompare`` runs the loop bench at each corner's step and at a longer step or with looser tolerances, in every mode at tt and in the 3.5 GHz mode, the one with the largest delta, at ss and ff, and the 3.5 GHz mode at tt with 1.25 ps for reference. A change is accepted only where delta moves by at most 0.1 ps and every other judged figure by less than a tenth of its margin. The table below gives the runs of ``stepcompare.py --step 3.5p`` on 97f1c0a and ``stepcompare.py --step tt=2.5p,ss=2.5p,ff=2p --options 'vntol=1e-5 abstol=1e-10'`` on bad6a64 (run folders ``build/stepcompare/``), both on the circuits before e9546a4, which made the injection stage's j device lvt.
 
 .. list-table::
    :header-rows: 1
@@ -731,6 +731,8 @@ About 80 % of a loop deck's CPU is the BSIM-CMG model's evaluation, so a run cos
      -
 
 At 3.5 ps the ring runs about 700 ppm slower at a given code, five codes of 143 ppm, so the lock run starts five codes from its lock point and locks six cycles later, and the 4.0 GHz mode's delta moves by 0.23 ps. The looser tolerances move delta by 0.22 ps in the 3.5 and 4.5 GHz modes at tt. Neither is used: the loop keeps 2.5 ps at tt and ss and 2 ps at ff with ngspice's default tolerances, and the blocks bench 2.5 ps at tt and ss and 2.25 ps at ff. At ff 3 ps also stopped the free run (at 1.95 ns).
+
+After the j device of the injection stage and its copy in the replica became lvt, ``make stepcompare CORNERS=tt`` ran on e9546a4 (``stepcompare.py --step 3.5p --corners tt``, run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.724 ps and a spur of −44.32 dBc against −1.702 ps and −44.27 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved delta by +0.27, +0.17 and −0.06 ps in the 3.5, 4.0 and 4.5 GHz modes, the 4.0 GHz spur by 6.3 dB (3.6 allowed) and fstep_agree by 1.8 points (0.9 allowed), and it cut the loop bench's CPU at tt from 83.8 to 66.5 minutes. ss and ff were not rerun on this circuit.
 
 The table gives the CPU minutes of the two corner benches, each on at most two ngspice processes of one thread, with their wall time, from the signoff run of CI on commit 5ce2302, where eight to twelve simulations ran at once.
 

@@ -389,6 +389,9 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - With the delay set for each corner, the ss 4.5 GHz spur run held 26 cycles (``loop.py --corner ss --modes 4.5`` on 938fb03 with ``REF_TO_J``), and 38 when started with J at the injection-path bench's θ from A; the ff step run's fstep_agree came to 8.4 % and step_agree to 4.0 %
      - The loop held J 4.0 ps before A at ss in the 4.5 GHz mode (θ), since the injection stage's falling edge from j, through its rvt series device, came 5.0 ps later than its edge from a through the lvt a device (2.6 ps at tt and 1.1 ps at ff). The bang-bang limit cycle swings about ±0.5 ps around that point, and a start off the limit cycle winds the code one LSB further, to −5.3 ps for five cycles, past the ±5 ps of a locked cycle. The pending row ``detector_delta`` had this margin at 0.15 ps.
      - The j device of the injection stage, and its copy in the detector's replica, are lvt, as the a device. ``injpath.py --corner C --modes M`` then gave θ of −1.07 ps at ss in the 4.5 GHz mode (−4.04 before), +0.10 ps at tt in the 4.5 GHz mode (−1.54), +1.28 ps at tt and +1.89 ps at ff in the 3.5 GHz mode (+0.96 and +1.67). A spur run starts in lock, with J at θ from A, where the loop holds.
+   * - With the lvt j device, the ss step run (``loop.py --corner ss`` on e9546a4) missed every window: the first came 120 ps after A's fall, after the placed reference, and timed out, and every later reference came before its window opened
+     - The window arms as tc rises with inj_en high. The placement took the first window whose A edge came 0.1 ns after injection was enabled, and in this run that window's tc rose 145 ps before inj_en, so the window armed only when inj_en rose and opened 115 ps late. The faster ring had moved the ring's phase at the enable; the placement had no margin for it at any corner.
+     - Taking the next window, whose tc rose after the enable, was not enough: the window armed by the enable still opened late, timed out with no reference and held the ring 145 ps, so the next reference came 114 ps before its window's A edge was due and missed it in the same way. A locked run now enables injection at its placement, 0.1 ns before the tc of its first placed window rises, while tc is low (``ARM_LEAD`` and ``t_enable`` in ``benches/loop/loop.py``).
 
 9 Jitter estimate
 -----------------

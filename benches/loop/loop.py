@@ -43,7 +43,7 @@ BAND_C0    = 33.5          # fixed ring load in band steps, tt ring bench
 KI         = 128           # 0.5 LSB per cycle, 8 fraction bits, free runs only
 CODE_A     = 512
 CODE_B     = 640
-T_INJ      = 15e-9         # injection enabled, after the filter has loaded its preset
+T_INJ      = 15e-9         # injection enabled, after the filter has loaded its preset; a locked run enables it at its placement
 T_SETTLE   = 10e-9         # bias and ring settled to 0.02 % in frequency at ss (0.15 % at 6.5 ns)
 T_FREE     = 14.5e-9       # free run: settle, then 16 to 20 ring periods
 T_PLACE    = 14.5e-9       # a locked run pauses here, times its own free ring and places the reference
@@ -54,6 +54,7 @@ SETTLED    = 200e-6        # ring frequency drift allowed over the placement's t
 # each corner's from the first windows of its locked runs in the CI run of
 # e583e53, where 45 ps at every corner put the first window 10 ps off at ss and ff
 REF_TO_J   = {"tt": 42.7e-12, "ss": 54.3e-12, "ff": 34.3e-12}
+ARM_LEAD   = 1.5           # ring periods from tc's rise to its window's A edge (about one), with margin
 PHASE_UI   = 0.2           # reference edge after the ring's at the first window
 HOLD        = 40
 MAX_CYCLES  = 80
@@ -674,14 +675,22 @@ def placement(ctx, code, phase_ui, cycles, refine=False, gap=None, until=None):
         offset = phase_ui
         if offset is None:
             offset = -ctx.n_div * (1 - f_free / ctx.f_target)
-        t_a = next_window(window_edges(waves, ctx.vdd), f_free, ctx.n_div, T_INJ + 0.1e-9)
+        # a window arms as tc rises with inj_en high, about a ring period
+        # before its A edge, and a window armed by the enable itself opens
+        # late and times out; so injection is enabled while tc is low, just
+        # before the tc of the first placed window rises
+        lead = ARM_LEAD / f_free
+        t_a = next_window(window_edges(waves, ctx.vdd), f_free, ctx.n_div,
+                          T_PLACE + 0.2e-9 + lead)
+        t_enable = t_a - lead - 0.1e-9
         t_start = t_a + offset / ctx.f_target
         t_first = t_start - REF_TO_J.get(ctx.corner, REF_TO_J["tt"])
         rises = placed_rises(t_first, cycles + 2, gap)
         track = t_start + 1e-9
         high = f"{ctx.vdd:.6g}"
         alters = ["alter @vref[pwl] = [ " + " ".join(reference_points(rises, high)) + " ]",
-                  f"alter @vtrack[pwl] = [ 0 0 {track:.6e} 0 {track + 20e-12:.6e} {high} ]"]
+                  f"alter @vtrack[pwl] = [ 0 0 {track:.6e} 0 {track + 20e-12:.6e} {high} ]",
+                  f"alter @vinj[pwl] = [ 0 0 {t_enable:.6e} 0 {t_enable + 20e-12:.6e} {high} ]"]
         t_end = t_start + cycles / F_REF + 0.6e-9
         result.update(f_free=f_free, t_start=t_start, t_first=t_first, code=code,
                       exact=exact, phase_ui=offset, settle=settle)
