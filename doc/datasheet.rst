@@ -326,7 +326,7 @@ Each mode is calibrated by its own free runs. The bench times the deck free-runn
 
 Every locked run is judged over its last 40 cycles in two ways, with the mode in the figure's name (spur_dbc_3p5 for 3.5 GHz). spur_dbc_m is the spur from an FFT of the ckp edges. delta_ps_m is N·T_free − T_ref, where T_free is the mean of the ckp periods that begin and end more than 1.5 output periods from every rising edge of J, and delta_dbc_m is the spur of that sawtooth, 20·log10(f_out·|delta|). A positive delta is a ring that runs slow between injections. spur_dbc is the highest spur of the three modes and locked_cycles the least count held, while lock_ns is the 4.0 GHz lock run's. Each run prints its cycles and CPU minutes as it ends. A run that stops on a time step too small is not repeated, and the bench fails with the run's name and its largest step, which is 2.5 ps at tt and ss and 2 ps at ff.
 
-The table below gives the 4.0 GHz lock and step runs at each corner from one run of the bench at each corner on this revision (``signoff sim signoff/txclock.toml loop``, the three corners side by side).
+The table below gives the 4.0 GHz lock and step runs at each corner from the signoff run of ``.ci/run`` on a clean clone of 939dc71.
 
 .. list-table::
    :header-rows: 1
@@ -338,19 +338,19 @@ The table below gives the 4.0 GHz lock and step runs at each corner from one run
      - ff
      - Limit
    * - Band; fine preset; free-running frequency at the preset
-     - 33; 514; 4.00016 GHz
-     - 15; 465; 3.99928 GHz
-     - 67; 506; 3.99989 GHz
+     - 33; 462; 3.99942 GHz
+     - 16; 559; 4.00068 GHz
+     - 68; 530; 4.00009 GHz
      -
    * - Fine gain; KI from the normalization
-     - 143.4 ppm per code; 77
-     - 125.1 ppm per code; 77
-     - 158.1 ppm per code; 77
+     - 146.2 ppm per code; 77
+     - 125.7 ppm per code; 77
+     - 158.8 ppm per code; 77
      -
    * - Lock time from tracking start (lock_ns)
+     - 24.0 ns
      - 4.0 ns
-     - 16.0 ns
-     - 16.0 ns
+     - 24.0 ns
      - ≤ 120 ns
    * - Locked cycles held, worst mode (locked_cycles)
      - 40
@@ -358,19 +358,19 @@ The table below gives the 4.0 GHz lock and step runs at each corner from one run
      - 40
      - ≥ 40
    * - Largest J-to-A error in the held cycles of the lock run
-     - +2.48 ps
-     - −4.85 ps
-     - −1.44 ps
+     - 1.91 ps
+     - 3.24 ps
+     - 2.22 ps
      - ±5 ps
    * - Reference spur, worst mode (spur_dbc)
-     - −43.9 dBc
-     - −52.2 dBc
-     - −37.0 dBc
+     - −44.3 dBc
+     - −55.2 dBc
+     - −37.1 dBc
      - ≤ −35 dBc (stretch −41)
    * - Power of the core, held window
      - 0.58 mW
      - 0.43 mW
-     - 0.81 mW
+     - 0.82 mW
      - ≤ 10 mW at tt (4 mW budget)
    * - −1 % step: slips, missed injections (step_slips, step_missed)
      - 0, 0
@@ -378,19 +378,19 @@ The table below gives the 4.0 GHz lock and step runs at each corner from one run
      - 0, 0
      - 0, 0
    * - −1 % step: start offset; peak J-to-A error; code first and last
-     - −0.164 UI; 40.9 ps; 444 to 463
-     - −0.170 UI; 43.7 ps; 385 to 404
-     - −0.162 UI; 47.3 ps; 443 to 462
+     - −0.167 UI; 41.6 ps; 394 to 413
+     - −0.162 UI; 38.9 ps; 479 to 498
+     - −0.162 UI; 41.1 ps; 467 to 486
      -
    * - Model against the lock run, a 0.2 UI phase step (step_agree_pct)
-     - 3.4 %
-     - 3.2 %
-     - 4.6 %
+     - 3.0 %
+     - 5.8 %
+     - 4.7 %
      - ≤ 20 %
    * - Model against the step run, a −1 % code step (fstep_agree_pct)
-     - 9.8 %
-     - 7.4 %
-     - 13.9 %
+     - 10.8 %
+     - 9.5 %
+     - 8.8 %
      - ≤ 20 %
    * - Devices in the deck
      - 383
@@ -398,14 +398,14 @@ The table below gives the 4.0 GHz lock and step runs at each corner from one run
      - 383
      - 250 planned
    * - Mean time step; largest
-     - 2.48; 2.5 ps
-     - 2.48; 2.5 ps
-     - 1.99; 2 ps
+     - 2.50; 2.5 ps
+     - 2.50; 2.5 ps
+     - 2.00; 2 ps
      -
    * - CPU: calibrations, injection-path runs, lock, step, whole bench
-     - 6.5, 12.7, 20.3, 16.9, 97.1 min
-     - 7.2, 14.0, 21.3, 15.5, 99.8 min
-     - 8.7, 15.9, 25.3, 19.6, 123.0 min
+     - 8.5, 14.4, 17.9, 12.1, 86.5 min
+     - 9.2, 13.5, 15.6, 10.7, 79.8 min
+     - 11.9, 17.8, 21.3, 14.3, 101.7 min
      - 53 min a corner
 
 The table below gives every mode from the same runs. The 4.0 GHz rows are the lock run, which starts 0.2 UI off at its refined preset, and the other rows are the spur runs, which start in lock at the code that the injection-path bench predicts.
@@ -423,81 +423,81 @@ The table below gives every mode from the same runs. The 4.0 GHz rows are the lo
      - Sawtooth spur of that delta, delta_dbc_m (dBc)
      - CPU minutes, calibration and run
    * - tt, 3.5
-     - 43; 537
+     - 43; 484
      - 40; 40
-     - +1.1
-     - −43.9
-     - −1.80
-     - −44.0
-     - 2.1, 19.9
+     - −0.1
+     - −44.3
+     - −1.72
+     - −44.4
+     - 2.3, 16.7
    * - tt, 4.0
-     - 33; 514
-     - 42; 41
-     - −0.2
-     - −69.6
-     - −0.05
-     - −74.8
-     - 2.1, 20.3
+     - 33; 462
+     - 46; 40
+     - −1.7
+     - −70.5
+     - −0.02
+     - −81.4
+     - 2.4, 17.9
    * - tt, 4.5
-     - 25; 478
+     - 26; 541
      - 40; 40
-     - +1.0
-     - −60.4
-     - +0.24
-     - −59.2
-     - 2.3, 20.8
+     - +0.7
+     - −56.2
+     - +0.36
+     - −55.8
+     - 3.8, 16.9
    * - ss, 3.5
-     - 22; 594
-     - 42; 41
-     - +0.2
-     - −52.2
-     - −0.72
-     - −52.0
-     - 3.0, 18.8
+     - 22; 512
+     - 40; 40
+     - +0.6
+     - −55.2
+     - −0.44
+     - −56.2
+     - 2.2, 15.2
    * - ss, 4.0
-     - 15; 465
-     - 44; 40
-     - −1.8
-     - −63.0
-     - +0.18
-     - −62.6
-     - 2.1, 21.3
-   * - ss, 4.5
-     - 10; 463
-     - 48; 40
-     - +0.4
-     - −63.0
-     - −0.05
-     - −72.4
-     - 2.1, 23.0
-   * - ff, 3.5
-     - 84; 536
-     - 44; 40
-     - +1.4
-     - −37.0
-     - −4.02
-     - −37.0
-     - 2.6, 25.9
-   * - ff, 4.0
-     - 67; 506
-     - 44; 40
-     - −1.2
-     - −52.4
-     - −0.61
-     - −52.3
-     - 3.3, 25.3
-   * - ff, 4.5
-     - 54; 501
+     - 16; 559
      - 42; 41
-     - +0.5
-     - −57.5
-     - +0.32
-     - −56.7
-     - 2.8, 27.5
+     - +0.8
+     - −62.3
+     - +0.23
+     - −60.8
+     - 3.5, 15.6
+   * - ss, 4.5
+     - 11; 579
+     - 40; 40
+     - +0.7
+     - −63.4
+     - +0.19
+     - −61.2
+     - 3.5, 15.6
+   * - ff, 3.5
+     - 84; 502
+     - 40; 40
+     - −0.1
+     - −37.1
+     - −3.95
+     - −37.2
+     - 2.9, 17.5
+   * - ff, 4.0
+     - 68; 530
+     - 46; 40
+     - −1.2
+     - −49.7
+     - −0.83
+     - −49.6
+     - 4.4, 21.3
+   * - ff, 4.5
+     - 55; 525
+     - 40; 40
+     - +0.6
+     - −59.1
+     - +0.31
+     - −57.2
+     - 4.5, 18.8
 
-Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip and no missed injection. The FFT and the sawtooth of the periods' delta agree within 0.2 dB wherever the spur is above −55 dBc. The spur in the 3.5 GHz mode at ff, −37.0 dBc, meets the specification's −35 dBc and misses the −41 dBc stretch, since the free cycles there run 4.0 ps fast in every reference cycle. At ss the lock point lies at J less A of −3.0 ps in the 4.0 GHz mode and −4.0 ps in the 4.5 GHz mode, so the limit cycle of the lock run reaches −4.85 ps, 0.15 ps inside the ±5 ps of a locked cycle.
+Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip and no missed injection. The FFT and the sawtooth of the periods' delta agree within 0.2 dB wherever the spur is above −55 dBc. The spur in the 3.5 GHz mode at ff, −37.1 dBc, meets the specification's −35 dBc and misses the −41 dBc stretch, since the free cycles there run 3.9 ps fast in every reference cycle. With the injection stage's j device lvt, the lock point (θ, J less A, from the injection-path bench) lies within −1.07 to +1.89 ps in every mode and corner, where the rvt device had put it at −4.0 ps at ss in the 4.5 GHz mode, 0.15 ps inside the ±5 ps of a locked cycle at the limit cycle's far end (``doc/failures.rst``, section 8).
 
-The bench took 97, 100 and 123 CPU minutes at tt, ss and ff (57, 53 and 66 minutes wall), with the three corners, ``make clockdelay`` and a flow run sharing the 8 cores, against 53 CPU minutes budgeted a corner. Under that load ngspice took 20 to 40 % more CPU per simulated nanosecond than with the loop benches alone. Every run went through with a largest step of 2.5 ps at tt and ss and 2 ps at ff.
+The bench took 86, 80 and 102 CPU minutes at tt, ss and ff (59, 56 and 61 minutes wall) beside the blocks, dac, logic and flow benches of the same CI run, against 53 CPU minutes budgeted a corner (``loop_cpu``). Every run went through with a largest step of 2.5 ps at tt and ss and 2 ps at ff.
 
 The model beside each run takes only the bench's own measurements: the ring's frequency at the codes of its free runs, delta from the lock run's periods (with its sign turned, since the model counts a ring that runs fast as positive), and the injection transfer at the offsets its windows visit, the first window of the lock run, the lock point (the mean edge error over the held cycles) and a line through the step run's late windows. It starts from each run's first code and edge error. The agreement figures compare the per-cycle edge error and fine code, the phase step's as a share of the first edge error with a code difference counted as the edge drift it makes in a cycle, and the code step's as a share of the code step with an edge difference counted against the drift of that step. Every code of the model equals the transistors' in both runs at every corner, since the filter is the RTL's. A model whose injection removes half or twice the error fails both figures at every corner, and 2·KI or KI/2 fails fstep_agree on the 30-cycle step run at tt (45 and 23 %, ``tests/test_compare.py``). A latency of 1 or 4 cycles stays within 6 % and is listed in ``signoff/pending``. The step run, started one cycle's drift late, takes late decisions from its first window at every corner, so its gear engages after 16 of them. ``doc/plots/lock_transient.png`` plots the tt lock run's per-cycle table (``cycles.csv`` in its run folder) with ``plot_lock`` of ``loop.py``.
 
@@ -596,7 +596,7 @@ Jitter estimate
 
 ngspice has no periodic noise analysis and its transients are noiseless, so the integrated jitter is an estimate from simulated sensitivities and device noise (``benches/noise/noise.py``, the blocks bench's noise part, ``make noise``). In each mode, at the band and code of the injection-path bench, 20 charge kicks of 100 aC on p0 and p2 in one free-running transient of the core give the ring's impulse sensitivity, and four kicks of twice the charge check that it is linear. ``.noise`` with the ring held at 16 points of its cycle gives each stage device's noise current, flicker included, and further ``.noise`` runs give the bias and DAC current noise at vbp and vbn, the receiver's output noise and the injected edge's noise over their slopes. The ring's phase noise is high-passed by the injection share g that the injection-path bench measures, the reference-referred sources (the reference floor of −150 dBc/Hz at 250 MHz raised by 20·log10(N), the receiver and the injected edge) are low-passed by it, and the sum is integrated from 10 kHz to 100 MHz.
 
-The table gives the jitter in the worst mode at each corner, with its largest parts, from the blocks bench's noise part in ``.ci/run`` on d64f7de. ``make noise`` at ff on the block tables of the CI run of 0f260da gave the same figures.
+The table gives the jitter in the worst mode at each corner, with its largest parts, from the blocks bench's noise part in the signoff run of ``.ci/run`` on 939dc71.
 
 .. list-table::
    :header-rows: 1
@@ -609,28 +609,28 @@ The table gives the jitter in the worst mode at each corner, with its largest pa
      - Reference floor
      - Injection share g
    * - tt
-     - 4.0 GHz
-     - 0.83 ps
-     - 0.15 ps
-     - 0.76 ps
-     - 0.25 ps
-     - 0.83
-   * - ss
-     - 4.0 GHz
-     - 1.07 ps
-     - 0.16 ps
-     - 1.01 ps
-     - 0.25 ps
-     - 0.83
-   * - ff
-     - 4.0 GHz
-     - 1.06 ps
-     - 0.14 ps
+     - 4.5 GHz
+     - 1.08 ps
+     - 0.22 ps
      - 1.02 ps
      - 0.24 ps
-     - 0.79
+     - 0.78
+   * - ss
+     - 3.5 GHz
+     - 0.91 ps
+     - 0.18 ps
+     - 0.83 ps
+     - 0.25 ps
+     - 0.85
+   * - ff
+     - 4.0 GHz
+     - 1.14 ps
+     - 0.17 ps
+     - 1.09 ps
+     - 0.23 ps
+     - 0.77
 
-Every corner meets the 3.5 ps row and the 2.5 ps stretch. The free-running ring alone integrates to 46 to 71 ps, so the injection, which removes about 80 % of the phase error every reference period, carries the result. The bias current's white noise, which moves the ring's frequency through vbp and vbn, is the largest part and exceeds the 0.6 ps budgeted for the ring and its bias; a filter on vbp and vbn is the first lever. With 0.58 mW at tt the figure of merit 10·log10((σ/1 s)²·(P/1 mW)) is −244 dB. The estimate leaves out the tracking loop's dither (0.5 ps budgeted), the ring's drift between injections and supply noise. It reads the bias and DAC noise without the ring's gate load on vbp and vbn and spreads the receiver's and the injected edge's noise as independent edges, both of which overstate the noise. ``doc/plots/phase_noise.png`` (``make noise-plot``) shows the phase noise by source at tt in the 4.0 GHz mode.
+Every corner meets the 3.5 ps row and the 2.5 ps stretch. The free-running ring alone integrates to 46 to 140 ps, so the injection, which removes about 80 % of the phase error every reference period, carries the result. The bias current's white noise, which moves the ring's frequency through vbp and vbn, is the largest part and exceeds the 0.6 ps budgeted for the ring and its bias; a filter on vbp and vbn is the first lever. With 0.58 mW at tt the figure of merit 10·log10((σ/1 s)²·(P/1 mW)) is −244 dB. The estimate leaves out the tracking loop's dither (0.5 ps budgeted), the ring's drift between injections and supply noise. It reads the bias and DAC noise without the ring's gate load on vbp and vbn and spreads the receiver's and the injected edge's noise as independent edges, both of which overstate the noise. ``doc/plots/phase_noise.png`` (``make noise-plot``) shows the phase noise by source at tt in the 4.0 GHz mode.
 
 7 Crossings
 -----------
@@ -734,7 +734,7 @@ At 3.5 ps the ring runs about 700 ppm slower at a given code, five codes of 143 
 
 After the j device of the injection stage and its copy in the replica became lvt, ``make stepcompare CORNERS=tt`` ran on e9546a4 (``stepcompare.py --step 3.5p --corners tt``, run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.724 ps and a spur of −44.32 dBc against −1.702 ps and −44.27 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved delta by +0.27, +0.17 and −0.06 ps in the 3.5, 4.0 and 4.5 GHz modes, the 4.0 GHz spur by 6.3 dB (3.6 allowed) and fstep_agree by 1.8 points (0.9 allowed), and it cut the loop bench's CPU at tt from 83.8 to 66.5 minutes. ss and ff were not rerun on this circuit.
 
-The table gives the CPU minutes of the two corner benches, each on at most two ngspice processes of one thread, with their wall time, from the signoff run of CI on commit 5ce2302, where eight to twelve simulations ran at once.
+The table gives each bench's CPU minutes and wall time in the signoff run of ``.ci/run`` on a clean clone of 939dc71, where every ngspice run of every bench took one core of one pool of eight.
 
 .. list-table::
    :header-rows: 1
@@ -744,18 +744,28 @@ The table gives the CPU minutes of the two corner benches, each on at most two n
      - ss
      - ff
      - Budget
-   * - loop (free runs, lock run and 30-cycle step run), CPU; wall
-     - 25.4; 22.9
-     - 25.2; 23.2
-     - 33.9; 41.8
-     - 30 min CPU a corner
-   * - blocks (ring, duty, DAC, detector, short injection sweep, model), CPU; wall
-     - 31.5; 23.5
-     - 28.2; 21.6
-     - 43.7; 30.4
-     - 15 min wall on 2 workers
+   * - loop (free runs, injection path, lock, step and two spur runs), CPU; wall
+     - 86.5; 59.4
+     - 79.8; 55.8
+     - 101.7; 60.7
+     - 53 CPU minutes a corner
+   * - blocks (ring, duty over 16 seeds, DAC, short injection sweep, injection path, noise, model), CPU; wall
+     - 72.2; 64.2
+     - 65.1; 67.9
+     - 88.7; 71.5
+     - 12 minutes wall
+   * - dac, CPU; wall
+     - 0.8; 1.4
+     - 0.7; 0.9
+     - 0.4; 0.8
+     -
+   * - logic 2.1 CPU minutes; flow 25.9 CPU minutes and 14.5 minutes wall
+     -
+     -
+     -
+     - flow 10 minutes
 
-``.ci/run`` on a clean clone of d64f7de with an empty HOME took 86 min 27 s on 8 cores and 632 CPU minutes and ended SIGNOFF PASS with fault_circuit and fault_logic caught. The loop benches took 70, 76 and 83 minutes wall and the blocks benches 78, 73 and 84 at tt, ss and ff, the blocks bench 81 CPU minutes at tt with its noise part, all in one pool of cores that serves waiting runs by rank. The CPU alone fills 79 minutes of the 8 cores, so CI stays over its 60 minutes (``ci_time`` in ``signoff/pending``). Earlier, In ``.ci/run`` on 0f260da the blocks bench took 68 to 70 minutes wall and 65 to 92 CPU minutes a corner, over its 15 minutes wall, which is listed in ``signoff/pending``. With the spur in all three modes and the injection-path bench the loop bench took 97, 100 and 123 CPU minutes at tt, ss and ff in one run a corner on this revision (section 6), against 53 budgeted, which is listed too. The model part takes about a minute of them, the short injection sweep about 5 CPU minutes. The signoff run of the blocks bench leaves the divider part and the full window sweep to ``make blocks PARTS=...``, ``make window`` and ``make div``. CI prints its own time on its last line. ``.ci/run`` on a clean clone of 0f260da with an empty HOME took 95 min 29 s on 8 cores and ended SIGNOFF OPEN with fault_circuit, fault_logic and fault_layout caught (slack_slow −767.89 ps on the patched copy). Its benches took 84 minutes, the last being the loop bench at ff, and the faults 10. fault_layout has since been moved to ``--release``. fault_circuit_model, which reruns the blocks bench's model parts, runs only with ``--release``. CI is listed in ``signoff/pending`` against the 45 minutes aimed at.
+``.ci/run`` on a clean clone of 939dc71 with an empty HOME took 80 min 40 s on 8 cores and 561.7 CPU minutes and ended SIGNOFF PASS with 26 of 26 rows and all four faults caught. Its spec group took 71.5 minutes, and the four faults then took 8.5 minutes: fault_circuit on the dac bench at three corners, fault_logic on the logic bench, fault_circuit_model on ``make bringup-check`` (2.7 CPU minutes for its three corners) and fault_layout on one more flow run. Both the 60 minutes and the 400 CPU minutes are missed (``ci_time``, ``loop_cpu``). The CI run of e583e53, with the same parts and faults, took 46 min 23 s and 323.8 CPU minutes, with the loop bench at 47, 47 and 59 and the blocks bench at 39, 35 and 51 CPU minutes; what made this run's benches cost more has not been measured. The divider part and the detector's 16 seeds stay outside CI as make targets (``blocks_parts_in_ci``, ``detector_sigma``).
 
 9 Control logic
 ---------------
@@ -1027,7 +1037,7 @@ These come from the tables committed as ``tests/cases/model/params_c.json`` for 
 
 The blocks bench then builds the C bring-up and runs it against the model in every mode, with each δ, and steps the free-running frequency by +1 % and by −1 % once it has locked. settle_us is the time from a step until the fine code stays within ±2 LSB of the centre of its final limit cycle, limit_cycle_lsb the largest distance from that centre over the last 1000 cycles of a 2500-cycle run, and lock_us the time from the release of the soft reset to the status read that shows lock. All three are model figures, the worst over the modes and the δ values. The same run places the DAC's worst measured DNL under the lock point (DR-3), sweeps the ring's start phase over one period in eight steps, brings up with a 1 GHz reference, which no band reaches, sweeps the lock point's fraction of an LSB in 0.05 LSB steps with starts of ±4, ±12 and ±125 LSB and KI of 77, 128 and 169 (DR-10), and prints the phase margin of the loop linearized by the relay's describing function at the limit cycle's amplitude.
 
-The model's figures are listed below. The rows of settle_us, limit_cycle_lsb and lock_us come from the signoff run of CI on commit 5ce2302, as in the README, and the other rows from the runs that wrote the tables above.
+The model's figures are listed below. The rows of settle_us, limit_cycle_lsb and lock_us come from the signoff run of ``.ci/run`` on 939dc71, as in the README, and the other rows from the runs that wrote the tables above.
 
 .. list-table::
    :header-rows: 1
@@ -1039,19 +1049,19 @@ The model's figures are listed below. The rows of settle_us, limit_cycle_lsb and
      - ff
      - Limit
    * - Settling after ±1 % steps, worst mode and delta (settle_us)
-     - 0.44 µs
-     - 0.44 µs
-     - 0.44 µs
+     - 0.47 µs
+     - 0.54 µs
+     - 0.47 µs
      - ≤ 2 µs
    * - Limit cycle after settling (limit_cycle_lsb)
      - 1.0 LSB
-     - 1.5 LSB
      - 1.0 LSB
+     - 0.5 LSB
      - ≤ 2 LSB
    * - Lock from reset release through the C bring-up (lock_us)
      - 15.96 µs
-     - 16.02 µs
-     - 15.94 µs
+     - 15.92 µs
+     - 15.90 µs
      - ≤ 20 µs
    * - Slips and missed injections in the ±1 % steps, every mode and delta
      - 0, 0

@@ -392,6 +392,9 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - With the lvt j device, the ss step run (``loop.py --corner ss`` on e9546a4) missed every window: the first came 120 ps after A's fall, after the placed reference, and timed out, and every later reference came before its window opened
      - The window arms as tc rises with inj_en high. The placement took the first window whose A edge came 0.1 ns after injection was enabled, and in this run that window's tc rose 145 ps before inj_en, so the window armed only when inj_en rose and opened 115 ps late. The faster ring had moved the ring's phase at the enable; the placement had no margin for it at any corner.
      - Taking the next window, whose tc rose after the enable, was not enough: the window armed by the enable still opened late, timed out with no reference and held the ring 145 ps, so the next reference came 114 ps before its window's A edge was due and missed it in the same way. A locked run now enables injection at its placement, 0.1 ns before the tc of its first placed window rises, while tc is low (``ARM_LEAD`` and ``t_enable`` in ``benches/loop/loop.py``).
+   * - ``.ci/run`` on 939dc71 took 80 min 40 s and 561.7 CPU minutes, against 60 minutes and 400 CPU minutes, where the run of e583e53 had taken 46 min 23 s and 323.8 CPU minutes with the same parts and faults
+     - Not found. The loop benches cost 86, 80 and 102 CPU minutes against 47, 47 and 59, and the blocks benches 72, 65 and 89 against 39, 35 and 51, with about as many simulated cycles (the lock runs took 46 cycles against 42). The time points and Newton iterations of the two runs were not compared, and the faults ran after the benches, 8.5 minutes.
+     - None yet; listed (``ci_time``, ``loop_cpu``).
 
 9 Jitter estimate
 -----------------

@@ -16,27 +16,27 @@ This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from �
 
 ## Results
 
-The loop figures below come from one run of the loop bench at each corner on this revision (`signoff sim signoff/txclock.toml loop`, schematic, the three corners side by side), the flow figures from `signoff sim signoff/txclock.toml flow`, and the logic figures from `benches/logic/logic.py` on this revision. The block figures come from the signoff run of CI on commit 0f260da (`.ci/run` on a clean clone), whose circuits, benches and logic are those of this revision, and whose loop figures at tt and ss equal the ones below. Rows of the specification that are not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The figures below come from the signoff run of `.ci/run` on a clean clone of 939dc71 (`signoff run signoff/txclock.toml`: the loop, blocks, logic and flow benches at their corners, schematic).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lock from tracking start, 0.2 UI phase error | 4.0 ns | 16.0 ns | 16.0 ns | ≤ 120 ns | loop, schematic |
+| Lock from tracking start, 0.2 UI phase error | 24.0 ns | 4.0 ns | 24.0 ns | ≤ 120 ns | loop, schematic |
 | Locked cycles held, worst of the three modes | 40 | 40 | 40 | ≥ 40 | loop, schematic |
-| Reference spur, worst mode (3.5 GHz at every corner) | −43.9 dBc | −52.2 dBc | −37.0 dBc | ≤ −35 dBc (stretch −41) | loop, schematic |
-| Delta from the free periods, 3.5 / 4.0 / 4.5 GHz | −1.80 / −0.05 / +0.24 ps | −0.72 / +0.18 / −0.05 ps | −4.02 / −0.61 / +0.32 ps | \|delta\| ≤ 1 ps (design) | loop, schematic |
+| Reference spur, worst mode (3.5 GHz at every corner) | −44.3 dBc | −55.2 dBc | −37.1 dBc | ≤ −35 dBc (stretch −41) | loop, schematic |
+| Delta from the free periods, 3.5 / 4.0 / 4.5 GHz | −1.72 / −0.02 / +0.36 ps | −0.44 / +0.23 / +0.19 ps | −3.95 / −0.83 / +0.31 ps | \|delta\| ≤ 1 ps (design) | loop, schematic |
 | −1 % step: slips, missed injections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, schematic |
-| Model against transistors: phase step, code step | 3.4 %, 9.8 % | 3.2 %, 7.4 % | 4.6 %, 13.9 % | ≤ 20 % | loop, model and schematic |
-| Supply power of the core | 0.58 mW | 0.43 mW | 0.81 mW | ≤ 10 mW at tt | loop, schematic |
-| Slowest band, fine 0 | 1.54 GHz | 1.02 GHz | 2.41 GHz | ≤ 3.5 GHz | blocks, schematic |
-| Duty over 16 seeds at three bands | 48.9 to 52.4 % | 49.3 to 54.0 % | 48.5 to 51.2 % | 45 to 55 % | blocks, schematic |
-| Settling after ±1 % steps; limit cycle after settling, worst mode | 0.46 µs; 0.5 LSB | 0.54 µs; 1.0 LSB | 0.48 µs; 0.5 LSB | ≤ 2 µs; ≤ 2 LSB | blocks, model |
-| Lock from reset through the C bring-up, worst mode and delta | 15.94 µs | 16.04 µs | 15.90 µs | ≤ 20 µs | blocks, model |
-| Integrated jitter 10 kHz to 100 MHz, worst mode (4.0 GHz), estimate | 0.83 ps | 1.07 ps | 1.06 ps | ≤ 3.5 ps (stretch 2.5) | blocks, model from .noise and charge kicks, `.ci/run` on d64f7de |
+| Model against transistors: phase step, code step | 3.0 %, 10.8 % | 5.8 %, 9.5 % | 4.7 %, 8.8 % | ≤ 20 % | loop, model and schematic |
+| Supply power of the core | 0.58 mW | 0.43 mW | 0.82 mW | ≤ 10 mW at tt | loop, schematic |
+| Slowest band, fine 0 | 1.55 GHz | 1.03 GHz | 2.42 GHz | ≤ 3.5 GHz | blocks, schematic |
+| Duty over 16 seeds at three bands | 49.3 to 52.8 % | 49.9 to 54.6 % | 48.8 to 51.4 % | 45 to 55 % | blocks, schematic |
+| Settling after ±1 % steps; limit cycle after settling, worst mode | 0.47 µs; 1.0 LSB | 0.54 µs; 1.0 LSB | 0.47 µs; 0.5 LSB | ≤ 2 µs; ≤ 2 LSB | blocks, model |
+| Lock from reset through the C bring-up, worst mode and delta | 15.96 µs | 15.92 µs | 15.90 µs | ≤ 20 µs | blocks, model |
+| Integrated jitter 10 kHz to 100 MHz, worst mode, estimate | 1.08 ps (4.5 GHz) | 0.91 ps (3.5 GHz) | 1.14 ps (4.0 GHz) | ≤ 3.5 ps (stretch 2.5) | blocks, model from .noise and charge kicks |
 | Logic bench: failures, listed misses; unknown outputs after reset | 0, 2; 0 | | | 0; 0 | logic, RTL |
 | Routed logic: worst slack at the slow and fast cell corners; routing violations | 10.2 ps, 5.8 ps; 0 | | | ≥ 0 ps; 0 | flow |
-| CPU minutes of the loop bench | 97 | 100 | 123 | | loop |
+| CPU minutes of the loop bench | 86 | 80 | 102 | | loop |
 
-Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip. The worst spur is the 3.5 GHz mode at ff, where the free cycles run 4.0 ps fast, so it meets −35 dBc and misses the −41 dBc stretch. The model built from the block benches agrees with the transistor loop within 14 %. `doc/datasheet.rst` has the block, window, divider, crossing, loop and flow figures, and `doc/plots/` the tuning curves at three corners, the lock transient and the routed logic.
+Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip. The worst spur is the 3.5 GHz mode at ff, where the free cycles run 3.9 ps fast, so it meets −35 dBc and misses the −41 dBc stretch. The model built from the block benches agrees with the transistor loop within 11 %. `doc/datasheet.rst` has the block, window, divider, crossing, loop and flow figures, and `doc/plots/` the tuning curves at three corners, the lock transient and the routed logic.
 
 ## Tools
 
@@ -56,7 +56,7 @@ The targets of daily work are listed below.
 | `make blocks` | the blocks bench's ring, duty, DAC, short injection sweep, injection-path, noise and model parts, with the C bring-up against the model (`PARTS=...` chooses parts, `delta` adds the detector's 16 mismatch seeds) | 50 minutes wall and 97 CPU minutes at tt with the detector part (`blocks.py --corner tt`, loaded machine) | `build/blocks/CORNER/`, with the model's table `params.json` |
 | `make bringup-check` | the C bring-up against the model in every mode at tt, ss and ff side by side, each corner on one ring run of the mode bands at codes 0, 512 and 1023 and bands 0 and 127 at 512, with the injection figures of `tests/cases/model/params_CORNER.json`; it fails when the bring-up does not lock, and fault_circuit_model runs it | 1.4 to 2.0 CPU minutes a corner, 3 minutes wall for the three corners on two cores (`make bringup-check` with `TXC_CORES=2`) | `build/bringup-check/CORNER/`, with the model's table `params.json` |
 | `make logic` | the control logic's cocotb bench, the RTL in Icarus around the model | 63 s on one core (on commit e4a085c) | `build/logic/` |
-| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the four planted faults fault_circuit, fault_logic, fault_circuit_model and fault_layout | most of the 86 min 27 s that `.ci/run` took on 8 cores on commit d64f7de, which ended SIGNOFF PASS | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
+| `make signoff` | `signoff run signoff/txclock.toml`: the loop, blocks and dac benches at tt, ss and ff, the logic and flow benches, and the four planted faults fault_circuit, fault_logic, fault_circuit_model and fault_layout | most of the 80 min 40 s and 561.7 CPU minutes that `.ci/run` took on 8 cores on commit 939dc71, which ended SIGNOFF PASS | `build/signoff/txclock/`, which holds `report.json` (verdict, figures, checks) and each tool's command line and log; the verdict is also the last line printed |
 | `make pending` | prints `signoff/pending` | | the terminal |
 
 `.ci/run` is what CI runs on a clean clone. It checks the tools, makes `.venv` afresh, runs `make build` and `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with its own time.
