@@ -77,7 +77,7 @@ Each ring node carries its stage's input, its band bank and 1 fF of route. Dummy
 3 Tuning and coverage
 ---------------------
 
-The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make blocks CORNER=c``) measures the ring inside ``txc_core`` with every tap load, the band and code bits stepped through 1 kΩ sources during one transient. A coarse pass times bands 0, 16, 32, 48, 64, 96 and 127, then every band that may lie within 3.5 to 4.5 GHz is timed at codes 0, 512 and 1023, and the band nearest 4.0 GHz is timed on both sides of every major carry for the model's table. The table gives the figures at each corner from two signoff runs of CI (``.ci/run`` on a clean clone). The rows that the README also gives (ring_fmin_ghz, ring_fmax_ghz, band_overlap_pct, fine_span_pct, duty_min_pct, duty_max_pct and dac_dnl_lsb) and the CPU row come from the run on commit 5ce2302. The bands in use, band 32 at fine 512, the duty sigma and the two rows of the detector part come from the run on commit b31e875. The circuits under ``ip/spice`` and the ring, duty, DAC and detector parts of the bench are the same in both commits.
+The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make blocks CORNER=c``) measures the ring inside ``txc_core`` with every tap load, the band and code bits stepped through 1 kΩ sources during one transient. A coarse pass times bands 0, 16, 32, 48, 64, 96 and 127, then every band that may lie within 3.5 to 4.5 GHz is timed at codes 0, 512 and 1023, and the band nearest 4.0 GHz is timed on both sides of every major carry for the model's table. The table gives the figures at each corner from the signoff run of ``.ci/run`` on a clean clone of 939dc71, except the rows that name another run.
 
 .. list-table::
    :header-rows: 1
@@ -89,64 +89,64 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
      - ff
      - Limit
    * - Slowest band, fine 0 (ring_fmin_ghz)
-     - 1.56 GHz
-     - 1.02 GHz
-     - 2.46 GHz
+     - 1.55 GHz
+     - 1.03 GHz
+     - 2.42 GHz
      - ≤ 3.5 GHz
    * - Band 0, fine 1023 (ring_fmax_ghz)
-     - 8.36 GHz
-     - 6.55 GHz
-     - 10.55 GHz
+     - 7.97 GHz
+     - 6.32 GHz
+     - 9.92 GHz
      - ≥ 4.5 GHz (4.72 designed)
    * - Bands in use, 3.5 to 4.5 GHz
-     - 23 to 49
-     - 10 to 25
-     - 50 to 96
+     - 21 to 48
+     - 9 to 25
+     - 47 to 94
      -
    * - Least overlap of adjacent bands in use (band_overlap_pct)
-     - 86.9 %
-     - 76.3 %
-     - 92.9 %
+     - 84.1 %
+     - 69.7 %
+     - 91.2 %
      - ≥ 25 % (50 % designed)
    * - Smaller fine span about mid, worst band in use (fine_span_pct)
-     - 6.5 %
-     - 5.4 %
-     - 7.4 %
+     - 6.1 %
+     - 4.5 %
+     - 7.2 %
      - ≥ 3 % (4 % designed)
-   * - Band 32 at fine 512
+   * - Band 32 at fine 512 (CI run of 5ce2302, not printed since)
      - 4.18 GHz
      - 2.94 GHz
      - 5.97 GHz
      -
    * - Lowest and highest duty over 16 seeds at three bands (duty_min_pct, duty_max_pct)
-     - 49.2 to 52.5 %
-     - 49.7 to 54.2 %
-     - 48.7 to 51.2 %
+     - 49.3 to 52.8 %
+     - 49.9 to 54.6 %
+     - 48.8 to 51.4 %
      - 45 to 55 %
    * - Duty sigma over the seeds
-     - 0.80 %
-     - 1.10 %
-     - 0.62 %
+     - 0.84 %
+     - 1.15 %
+     - 0.64 %
      - ≤ 0.8 %
    * - Largest fine DAC DNL at the four major carries over 16 seeds (dac_dnl_lsb)
      - 0.09 LSB
      - 0.11 LSB
      - 0.08 LSB
      - ≤ 1 LSB
-   * - Detector part's delta over 16 seeds, least and most (outside CI, see below)
+   * - Detector part's delta over 16 seeds, least and most (outside CI, run on 3f8862d, before the lvt j device)
      - −1.49 to +2.81 ps
      - −1.38 to +4.50 ps
      - −1.19 to +1.86 ps
      - abs ≤ 1 ps nominal
-   * - Detector part's delta sigma (outside CI, see below)
+   * - Detector part's delta sigma (outside CI, run on 3f8862d, before the lvt j device)
      - 1.09 ps
      - 1.47 ps
      - 0.80 ps
      - ≤ 0.8 ps
-   * - CPU of the bench with its short injection sweep and model parts, two workers (cpu_minutes); wall time in CI
-     - 31.5 min; 23.5 min
-     - 28.2 min; 21.6 min
-     - 43.7 min; 30.4 min
+   * - CPU of the bench with its ring, duty, DAC, short injection sweep, injection-path, noise and model parts (cpu_minutes); wall time in CI
+     - 72.2 min; 64.2 min
+     - 65.1 min; 67.9 min
+     - 88.7 min; 71.5 min
      - 15 min a corner wall time
 
 The detector part drives ``txc_bbpd``, with its replica's banks at the 4.0 GHz mode's band, and two copies of ``txc_injstage`` from one ring stage on the bias block's own currents, with the wire loads on each node, and bisects the delay between A and J for an even decision; delta is that threshold plus the two copies' J-to-out less A-to-out delays. Its figures above come from ``blocks.py --corner c --parts delta`` on commits aec4828 (tt), 4405e07 (ss) and aa4d965 (ff), whose circuits are those of this revision, with a mean delta of +0.80, +1.58 and +0.52 ps and a mean θ of −2.58, −4.63 and −0.69 ps. The part costs 13 to 17 CPU minutes a corner and runs outside CI for its time (``detector_sigma`` in ``signoff/pending``). Its delta does not reproduce the closed loop (section 6), where the ring's own nodes and the window's loads set the edges; the sigma at tt and ss is listed in ``signoff/pending``.
