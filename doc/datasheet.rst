@@ -149,9 +149,9 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
      - 88.7 min; 71.5 min
      - 15 min a corner wall time
 
-The detector part drives ``txc_bbpd``, with its replica's banks at the 4.0 GHz mode's band, and two copies of ``txc_injstage`` from one ring stage on the bias block's own currents, with the wire loads on each node, and bisects the delay between A and J for an even decision; delta is that threshold plus the two copies' J-to-out less A-to-out delays. Its figures above come from ``blocks.py --corner c --parts delta`` on commits aec4828 (tt), 4405e07 (ss) and aa4d965 (ff), whose circuits are those of this revision, with a mean delta of +0.80, +1.58 and +0.52 ps and a mean θ of −2.58, −4.63 and −0.69 ps. The part costs 13 to 17 CPU minutes a corner and runs outside CI for its time (``detector_sigma`` in ``signoff/pending``). Its delta does not reproduce the closed loop (section 6), where the ring's own nodes and the window's loads set the edges; the sigma at tt and ss is listed in ``signoff/pending``.
+The detector part drives ``txc_bbpd``, with its replica's banks at the 4.0 GHz mode's band, and two copies of ``txc_injstage`` from one ring stage on the bias block's own currents, with the wire loads on each node, and bisects the delay between A and J for an even decision; delta is that threshold plus the two copies' J-to-out less A-to-out delays. Its figures above come from ``blocks.py --corner c --parts delta`` on commits aec4828 (tt), 4405e07 (ss) and aa4d965 (ff), whose circuits are those before e9546a4 made the injection stage's j device and its replica copy lvt (not rerun since), with a mean delta of +0.80, +1.58 and +0.52 ps and a mean θ of −2.58, −4.63 and −0.69 ps. The part costs 13 to 17 CPU minutes a corner and runs outside CI for its time (``detector_sigma`` in ``signoff/pending``). Its delta does not reproduce the closed loop (section 6), where the ring's own nodes and the window's loads set the edges; the sigma at tt and ss is listed in ``signoff/pending``.
 
-Mismatch is a 10 mV threshold sigma on every transistor, delvtrand drawn per instance from seeds 1 to 16, and 10 mV/√m for an instance with m. The ring bench (``benches/ring/tuning.py``) gave the coverage at the crossings below on the ring of this revision before the injection stage's J and W devices were resized (``tuning.py --corner c --at ... --bands 0,127 --codes 0,512,1023``). The table gives band 0 at full code, band 127 at code 0 and the coarse range at code 512, in GHz.
+Mismatch is a 10 mV threshold sigma on every transistor, delvtrand drawn per instance from seeds 1 to 16, and 10 mV/√m for an instance with m. The ring bench (``benches/ring/tuning.py``) gave the coverage at the crossings below on the ring before the injection stage's J and W devices were resized (``tuning.py --corner c --at ... --bands 0,127 --codes 0,512,1023``). The table gives band 0 at full code, band 127 at code 0 and the coarse range at code 512, in GHz.
 
 .. list-table::
    :header-rows: 1
@@ -635,7 +635,7 @@ Every corner meets the 3.5 ps row and the 2.5 ps stretch. The free-running ring 
 7 Crossings
 -----------
 
-``make crossings`` runs the blocks bench's ring, DAC, divider and window parts through ``signoff sim`` at ss and −40 °C, at ff, 105 °C and 0.665 V, at ss with rscale = cscale = 0.8 and at ff with rscale = cscale = 1.2, each in its own copy of the tracked files, and writes ``doc/crossings.rst`` with ``benches/crossings/crossings.py``. The window part sweeps one mode at each crossing, the one whose time-out lies nearest a bound. It is not part of CI. The table in ``doc/crossings.rst`` comes from this revision's circuits: ff_hot_low and ss_fast_rc from the first call, which ran every part; ss_cold and ff_slow_rc from a second call each (``crossings.py --only NAME --parts ...``, then ``crossings.py --keep`` to write the table), because in the first call the DAC part found no operating point at ss and −40 °C (its deck has no shunt, which would hide the DAC's nA steps) and the window sweep at ff with rscale = cscale = 1.2 stopped with a bench error in the 4.5 GHz mode (a window's A edge was not found after an early reference). ss_cold was rerun with the ring, divider and window parts, ff_slow_rc with the ring, DAC and divider parts.
+``make crossings`` runs the blocks bench's ring, DAC, divider and window parts through ``signoff sim`` at ss and −40 °C, at ff, 105 °C and 0.665 V, at ss with rscale = cscale = 0.8 and at ff with rscale = cscale = 1.2, each in its own copy of the tracked files, and writes ``doc/crossings.rst`` with ``benches/crossings/crossings.py``. The window part sweeps one mode at each crossing, the one whose time-out lies nearest a bound. It is not part of CI. The table in ``doc/crossings.rst`` comes from the circuits before e9546a4 (the lvt j device), not rerun since: ff_hot_low and ss_fast_rc from the first call, which ran every part; ss_cold and ff_slow_rc from a second call each (``crossings.py --only NAME --parts ...``, then ``crossings.py --keep`` to write the table), because in the first call the DAC part found no operating point at ss and −40 °C (its deck has no shunt, which would hide the DAC's nA steps) and the window sweep at ff with rscale = cscale = 1.2 stopped with a bench error in the 4.5 GHz mode (a window's A edge was not found after an early reference). ss_cold was rerun with the ring, divider and window parts, ff_slow_rc with the ring, DAC and divider parts.
 
 At every crossing the bands cover 3.5 to 4.5 GHz (band 0 at full code 6.82 GHz or more, the slowest band 2.23 GHz or less), adjacent bands overlap by 79.5 % or more, the fine span is 4.1 % or more, the DAC's DNL is 0.16 LSB or less and the divider counts a phase cut to 0.09 UI or less. The window's time-out lies between 0.43 and 0.67 UI and its late side reaches +0.30 UI, except at ss with rscale = cscale = 0.8 in the 3.5 GHz mode, where it stops at +0.25 UI. Its early side stops at −0.21 to −0.27 UI, as at the corners. Both window cases and the two parts that did not run are listed in ``signoff/pending``.
 
@@ -860,7 +860,7 @@ The register block is an APB3 slave with 16-bit data. Its registers are listed b
 
 CTRL bits cross into the reference domain through two-flop synchronizers. Writes of BAND, FINE and KI and the CMD pulses cross by toggle handshakes with a held data word, and the reference domain's status and values come back in one snapshot, so busy and the done and fail bits change together. Busy reads high from the CMD or enabling write until that step has finished.
 
-The sequence in the reference domain is as follows. Setting en enables the bias and, 250 reference cycles (1 µs) later, releases the divider. A count waits 8 cycles after a code change and counts fdiv's rising edges over a fixed number of reference cycles. Band search sets the fine code to 512, runs a binary search over the seven band bits with 64-cycle counts (a bit is kept when the count exceeds 64, since a higher band is slower), then counts the result and its two neighbours over 256 cycles and keeps the one nearest 256. band_fail is set when the winner is more than 7 counts from 256 (2.7 %), which leaves less than 1.2 % of a 4 % fine span. Gain normalization counts 1024 cycles at fine codes 64 and 960. Their difference is GAIN, nominally 92. Outside 23 to 368 norm_fail is set. Otherwise KI = 8832/GAIN, clamped to 77 to 169 (0.30 to 0.66 LSB per cycle), so that KI times the gain stays constant (0.375 LSB per cycle at the nominal gain). The rings of this revision count 115 to 145 (the loop bench's notes in signoff sim signoff/txclock.toml loop), above the nominal 92, so KI sits at its floor of 77 at every corner. The fine preset is the code at which the two counts place 1024, rounded. Tracking starts when track_en and inj_en are both set: hold is asserted for one cycle, so that the window holds J low from the next terminal count until the following rising reference edge, the detector is reset and the filter loads the preset.
+The sequence in the reference domain is as follows. Setting en enables the bias and, 250 reference cycles (1 µs) later, releases the divider. A count waits 8 cycles after a code change and counts fdiv's rising edges over a fixed number of reference cycles. Band search sets the fine code to 512, runs a binary search over the seven band bits with 64-cycle counts (a bit is kept when the count exceeds 64, since a higher band is slower), then counts the result and its two neighbours over 256 cycles and keeps the one nearest 256. band_fail is set when the winner is more than 7 counts from 256 (2.7 %), which leaves less than 1.2 % of a 4 % fine span. Gain normalization counts 1024 cycles at fine codes 64 and 960. Their difference is GAIN, nominally 92. Outside 23 to 368 norm_fail is set. Otherwise KI = 8832/GAIN, clamped to 77 to 169 (0.30 to 0.66 LSB per cycle), so that KI times the gain stays constant (0.375 LSB per cycle at the nominal gain). The rings before e9546a4 counted 115 to 145 (the loop bench's notes in signoff sim signoff/txclock.toml loop), above the nominal 92, so KI sits at its floor of 77 at every corner. The fine preset is the code at which the two counts place 1024, rounded. Tracking starts when track_en and inj_en are both set: hold is asserted for one cycle, so that the window holds J low from the next terminal count until the following rising reference edge, the detector is reset and the filter loads the preset.
 
 The detector launches early and noedge from the rising J, 40 to 70 ps after the rising reference edge, and the next window clears noedge about 77 ps after the next one. The logic therefore takes both on the falling reference edge (``txc_capture`` in ``ip/rtl/txc_filter.sv``), which feeds the filter and the lock detector, so that a clock tree's insertion delay cannot make the rising-edge flops take the next decision. The decision from the window at edge n is captured at edge n+½, enters the filter at edge n+1, and the accumulator and the fine code move at edge n+2, as before. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step.
 
