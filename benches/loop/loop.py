@@ -652,7 +652,8 @@ def free_settle(waves, vdd):
 
 def placement(ctx, code, phase_ui, cycles, refine=False, gap=None, until=None):
     """The placement stop of a locked run: the free ring's frequency and its
-    first window edge after T_INJ from the run itself, then the reference
+    first window edge whose tc rises after the stop, from the run itself, the
+    enable of injection just before that tc, then the reference
     edge that puts J phase_ui after A there, or with phase_ui None one
     cycle's drift of the free ring away from it, as after a step from lock.
     cycles reference periods run from that edge, with pulse `gap` after it
@@ -684,7 +685,7 @@ def placement(ctx, code, phase_ui, cycles, refine=False, gap=None, until=None):
                           T_PLACE + 0.2e-9 + lead)
         t_enable = t_a - lead - 0.1e-9
         t_start = t_a + offset / ctx.f_target
-        t_first = t_start - REF_TO_J.get(ctx.corner, REF_TO_J["tt"])
+        t_first = t_start - REF_TO_J[ctx.corner]
         rises = placed_rises(t_first, cycles + 2, gap)
         track = t_start + 1e-9
         high = f"{ctx.vdd:.6g}"
