@@ -267,6 +267,50 @@ def thread_cpu_seconds():
     return getattr(_usage, "seconds", 0.0)
 
 
+# Newton iterations by run
+# A run's CPU seconds grow by up to 1.8 times when the other cores are busy,
+# while its iteration count is fixed by the deck, so the benches print both.
+ITERATIONS = re.compile(r"(?m)^\s*Total iterations\s*=\s*(\d+)\s*$")
+
+
+def with_iteration_count(deck):
+    """The deck text with ngspice's total Newton iterations printed at its end."""
+    if re.search(r"(?im)^\s*rusage\s+totiter\s*$|^\.options\s+acct\s*$", deck):
+        return deck
+    ends = list(re.finditer(r"(?im)^\.endc\s*$", deck))
+    if ends:
+        at = ends[-1].start()
+        return deck[:at] + "rusage totiter\n" + deck[at:]
+    end = re.search(r"(?im)^\.end\s*$", deck)
+    if not end:
+        raise SpiceError("a deck with no .end line")
+    return deck[:end.start()] + ".options acct\n" + deck[end.start():]
+
+
+def iterations_of(log):
+    """Total Newton iterations that a log prints last; none printed is an error."""
+    found = ITERATIONS.findall(log)
+    if not found:
+        raise SpiceError("the log prints no 'Total iterations'")
+    return int(found[-1])
+
+
+def thread_iterations():
+    """(Newton iterations, runs that printed none) of this thread's ngspice runs."""
+    return getattr(_usage, "iterations", 0), getattr(_usage, "uncounted", 0)
+
+
+def add_iterations(log):
+    """Charge a finished run's iterations to this thread, or count it as uncounted."""
+    try:
+        count = iterations_of(log)
+    except SpiceError:
+        _usage.uncounted = getattr(_usage, "uncounted", 0) + 1
+        return None
+    _usage.iterations = getattr(_usage, "iterations", 0) + count
+    return count
+
+
 def run_process(command, cwd, timeout=None, env=None):
     """(output, exit code) of one command, its CPU charged to this thread.
 
@@ -313,6 +357,7 @@ def run(deck, rundir, timeout=3600):
     bad = FATAL.search(output)
     if bad:
         raise SpiceError(f"{deck}: '{bad.group(0).strip()}' in {log}")
+    add_iterations(output)
     return output
 
 

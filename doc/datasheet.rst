@@ -734,38 +734,91 @@ At 3.5 ps the ring runs about 700 ppm slower at a given code, five codes of 143 
 
 After the j device of the injection stage and its copy in the replica became lvt, ``make stepcompare CORNERS=tt`` ran on e9546a4 (``stepcompare.py --step 3.5p --corners tt``, run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.724 ps and a spur of −44.32 dBc against −1.702 ps and −44.27 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved delta by +0.27, +0.17 and −0.06 ps in the 3.5, 4.0 and 4.5 GHz modes, the 4.0 GHz spur by 6.3 dB (3.6 allowed) and fstep_agree by 1.8 points (0.9 allowed), and it cut the loop bench's CPU at tt from 83.8 to 66.5 minutes. ss and ff were not rerun on this circuit.
 
-The table gives each bench's CPU minutes and wall time in the signoff run of ``.ci/run`` on a clean clone of 939dc71, where every ngspice run of every bench took one core of one pool of eight.
+The budget of the plan is built per part. The table sets each part against it, with the CPU minutes of the signoff run of ``.ci/run`` on a clean clone of 939dc71, where every ngspice run of every bench took one core of one pool of eight.
 
 .. list-table::
    :header-rows: 1
+   :widths: 36 14 14 14 22
 
-   * - Bench
+   * - Part
      - tt
      - ss
      - ff
      - Budget
-   * - loop (free runs, injection path, lock, step and two spur runs), CPU; wall
-     - 86.5; 59.4
-     - 79.8; 55.8
-     - 101.7; 60.7
-     - 53 CPU minutes a corner
-   * - blocks (ring, duty over 16 seeds, DAC, short injection sweep, injection path, noise, model), CPU; wall
-     - 72.2; 64.2
-     - 65.1; 67.9
-     - 88.7; 71.5
-     - 12 minutes wall
-   * - dac, CPU; wall
-     - 0.8; 1.4
-     - 0.7; 0.9
-     - 0.4; 0.8
+   * - loop, free runs of the three modes
+     - 8.5
+     - 9.2
+     - 11.8
+     - 10 CPU minutes with the injection path
+   * - loop, injection path in the three modes
+     - 14.4
+     - 13.5
+     - 17.7
+     - (above)
+   * - loop, 4.0 GHz lock run
+     - 17.9
+     - 15.6
+     - 21.3
+     - 13
+   * - loop, −1 % step run
+     - 12.1
+     - 10.7
+     - 14.3
+     - 8
+   * - loop, 3.5 and 4.5 GHz spur runs
+     - 16.7, 16.9
+     - 15.2, 15.6
+     - 17.5, 18.8
+     - 11 each
+   * - loop, whole bench (wall minutes)
+     - 86.5 (59.4)
+     - 79.8 (55.8)
+     - 101.7 (60.7)
+     - 53
+   * - blocks, ring bands and fine codes
+     - 19.1
+     - 14.5
+     - 28.8
      -
-   * - logic 2.1 CPU minutes; flow 25.9 CPU minutes and 14.5 minutes wall
+   * - blocks, duty at three bands over 16 seeds
+     - 12.7
+     - 10.9
+     - 13.5
+     -
+   * - blocks, short injection sweep
+     - 12.6
+     - 13.1
+     - 18.0
+     -
+   * - blocks, injection path in the three modes
+     - 20.1
+     - 20.5
+     - 22.1
+     -
+   * - blocks, DAC, noise and model
+     - 6.0
+     - 4.5
+     - 4.7
+     -
+   * - blocks, whole bench (wall minutes)
+     - 72.2 (64.2)
+     - 65.1 (67.9)
+     - 88.7 (71.5)
+     - 12 minutes wall on 2 processes
+   * - dac (wall minutes)
+     - 0.8 (1.4)
+     - 0.7 (0.9)
+     - 0.4 (0.8)
+     -
+   * - logic; flow (wall minutes); the four faults (wall minutes)
+     - 2.1; 25.9 (14.5); (8.5)
      -
      -
-     -
-     - flow 10 minutes
+     - 3 minutes; 10 minutes; 15 minutes
 
-``.ci/run`` on a clean clone of 939dc71 with an empty HOME took 80 min 40 s on 8 cores and 561.7 CPU minutes and ended SIGNOFF PASS with 26 of 26 rows and all four faults caught. Its spec group took 71.5 minutes, and the four faults then took 8.5 minutes: fault_circuit on the dac bench at three corners, fault_logic on the logic bench, fault_circuit_model on ``make bringup-check`` (2.7 CPU minutes for its three corners) and fault_layout on one more flow run. Both the 60 minutes and the 400 CPU minutes are missed (``ci_time``, ``loop_cpu``). The CI run of e583e53, with the same parts and faults, took 46 min 23 s and 323.8 CPU minutes, with the loop bench at 47, 47 and 59 and the blocks bench at 39, 35 and 51 CPU minutes; what made this run's benches cost more has not been measured. The divider part and the detector's 16 seeds stay outside CI as make targets (``blocks_parts_in_ci``, ``detector_sigma``).
+``.ci/run`` on a clean clone of 939dc71 with an empty HOME took 80 min 40 s on 8 cores and 561.7 CPU minutes and ended SIGNOFF PASS with 26 of 26 rows and all four faults caught. Its spec group took 71.5 minutes, and the four faults then took 8.5 minutes: fault_circuit on the dac bench at three corners, fault_logic on the logic bench, fault_circuit_model on ``make bringup-check`` (2.7 CPU minutes for its three corners) and fault_layout on one more flow run. Both the 60 minutes and the 400 CPU minutes are missed (``ci_time``, ``loop_cpu``). Every loop part is over its budget by 20 to 195 %, and the two injection-path benches, which the plan counts once, cost 34 to 40 CPU minutes a corner together.
+
+CPU minutes are a poor measure of work on this machine. The CI run of e583e53, with the same parts and faults, took 46 min 23 s and 323.8 CPU minutes, with the loop bench at 47, 47 and 59 and the blocks bench at 39, 35 and 51 CPU minutes. One 14.5 ns free run of the loop deck took 21657 Newton iterations every time it ran, and 49 to 56 CPU seconds alone, 67 to 80 four at once and 71 to 92 eight at once (``doc/failures.rst``, section 8). How much of the 1.7 times between the two CI runs is load and how much is work was not recorded. Every ngspice run of the loop, blocks and dac benches now prints its Newton iterations, and the benches print them in millions by run and by part (``iterations_m``), which the load does not change. The divider part and the detector's 16 seeds stay outside CI as make targets (``blocks_parts_in_ci``, ``detector_sigma``).
 
 9 Control logic
 ---------------

@@ -393,8 +393,8 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - The window arms as tc rises with inj_en high. The placement took the first window whose A edge came 0.1 ns after injection was enabled, and in this run that window's tc rose 145 ps before inj_en, so the window armed only when inj_en rose and opened 115 ps late. The faster ring had moved the ring's phase at the enable; the placement had no margin for it at any corner.
      - Taking the next window, whose tc rose after the enable, was not enough: the window armed by the enable still opened late, timed out with no reference and held the ring 145 ps, so the next reference came 114 ps before its window's A edge was due and missed it in the same way. A locked run now enables injection at its placement, 0.1 ns before the tc of its first placed window rises, while tc is low (``ARM_LEAD`` and ``t_enable`` in ``benches/loop/loop.py``).
    * - ``.ci/run`` on 939dc71 took 80 min 40 s and 561.7 CPU minutes, against 60 minutes and 400 CPU minutes, where the run of e583e53 had taken 46 min 23 s and 323.8 CPU minutes with the same parts and faults
-     - Not found. The loop benches cost 86, 80 and 102 CPU minutes against 47, 47 and 59, and the blocks benches 72, 65 and 89 against 39, 35 and 51, with about as many simulated cycles (the lock runs took 46 cycles against 42). The time points and Newton iterations of the two runs were not compared, and the faults ran after the benches, 8.5 minutes.
-     - None yet; listed (``ci_time``, ``loop_cpu``).
+     - The loop benches cost 86, 80 and 102 CPU minutes against 47, 47 and 59, and the blocks benches 72, 65 and 89 against 39, 35 and 51, with about as many simulated cycles (the lock runs took 46 cycles against 42). The CPU time of one run depends on what the other cores do. The tt 4.0 GHz free run of 939dc71's CI (``calibration_4p0/free_a0.sp``, 14.5 ns, 383 transistors) was run again by itself with ``rusage all``. It always took 21657 Newton iterations and 5879 time points, and its user time was 49 to 56 s alone or two at once, 67 to 80 s four at once and 71 to 92 s eight at once, against about 72 s in the CI run. That is 6.0 to 11.1 µs an iteration and a transistor, where the profile of d64f7de read about 15 µs. The machine's 8 cores are not 8 independent cores under a full load, and the load of the host outside it is not seen. The two runs' iteration counts were not recorded, so how much of the 1.7 times is load and how much is work is not known.
+     - Every ngspice run of the loop, blocks and dac benches now prints ngspice's Newton iteration count, and the benches print it in millions by run and by part (``iterations_m``). The count is fixed by the deck and the load does not change it, so later runs can be compared by it. The CPU and wall budgets stay listed (``ci_time``, ``loop_cpu``).
 
 9 Jitter estimate
 -----------------

@@ -252,6 +252,8 @@ class Runner:
         self.runs = 0
         self.step = step
         self.cpu = {}
+        self.iterations = {}
+        self.uncounted = {}
         self.spans = {}
 
     def folder(self, name):
@@ -263,7 +265,8 @@ class Runner:
         The step that last worked is kept for the decks that follow, since at
         ff nearly every ring deck needed the retry."""
         path = folder / deck_name
-        text = deck.replace(f"0 {MAXSTEP:.4g} uic", f"0 {self.step:.4g} uic")
+        text = spicerun.with_iteration_count(
+            deck.replace(f"0 {MAXSTEP:.4g} uic", f"0 {self.step:.4g} uic"))
         for attempt in range(retries + 1):
             path.write_text(text)
             try:
@@ -293,12 +296,18 @@ class Runner:
         """One job, its processes' CPU and its time span added to part's."""
         spicerun.set_rank(POOL_RANKS[part])
         before, start = spicerun.thread_cpu_seconds(), time.monotonic()
+        counted_before, uncounted_before = spicerun.thread_iterations()
         try:
             return function(*args)
         finally:
             spent, stop = spicerun.thread_cpu_seconds() - before, time.monotonic()
+            counted, uncounted = spicerun.thread_iterations()
             with self.lock:
                 self.cpu[part] = self.cpu.get(part, 0.0) + spent
+                self.iterations[part] = (self.iterations.get(part, 0)
+                                         + counted - counted_before)
+                self.uncounted[part] = (self.uncounted.get(part, 0)
+                                        + uncounted - uncounted_before)
                 first, last = self.spans.get(part, (start, stop))
                 self.spans[part] = (min(first, start), max(last, stop))
 
@@ -1074,6 +1083,11 @@ def measure_parts(runner, corner, rundir, parts):
             first, last = runner.spans[part]
             figures[f"{part}_cpu_minutes"] = runner.cpu[part] / 60
             figures[f"{part}_wall_minutes"] = (last - first) / 60
+            if runner.uncounted[part]:
+                notes.append(f"{part}: {runner.uncounted[part]} ngspice runs printed no "
+                             f"iteration count, so no {part}_iterations_m is given")
+            else:
+                figures[f"{part}_iterations_m"] = runner.iterations[part] / 1e6
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures["spice_runs"] = runner.runs
     figures["cpu_minutes"] = (children_cpu_seconds() + own.ru_utime + own.ru_stime) / 60
@@ -1081,6 +1095,8 @@ def measure_parts(runner, corner, rundir, parts):
     notes.append("cpu_minutes counts the bench's own process and every process it ran, a "
                  "part's cpu_minutes its simulations, and a part's wall_minutes runs from "
                  "its first simulation's start to its last one's end")
+    notes.append("a part's iterations_m is the Newton iterations of its ngspice runs in "
+                 "millions, which the load on the other cores does not change")
     return figures, notes
 
 

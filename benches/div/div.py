@@ -176,7 +176,7 @@ def simulate(rundir, corner, temp, vdd_override, title, mode, periods, highs):
                        t_release=t_release, t_released=t_release + 20e-12,
                        max_step=MAX_STEP, t_stop=t_end)
     path = Path(rundir) / "div.sp"
-    path.write_text(deck)
+    path.write_text(spicerun.with_iteration_count(deck))
     spicerun.run(path, rundir)
     t, waves = read_waveforms(Path(rundir) / "wave.txt", ["ck", "tc", "fdiv", "hold", "i(vdd)"])
     return vdd, t, waves

@@ -342,7 +342,8 @@ def measure_path(rundir, corner, mode, band, code, ladder=LADDERS["narrow"],
     times, sent = reference_edges(offsets)
     deck = folder / "injpath.sp"
     saved = saved_vectors(folder)
-    deck.write_text(deck_text(mode, band, code, times, sent, saved, maxstep))
+    deck.write_text(spicerun.with_iteration_count(
+        deck_text(mode, band, code, times, sent, saved, maxstep)))
     before = spicerun.thread_cpu_seconds()
     spicerun.run(deck, folder, timeout=3600)
     cpu_s = spicerun.thread_cpu_seconds() - before

@@ -332,6 +332,11 @@ class Spice:
         fields = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
         return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
+    def count_iterations(self):
+        """Charge this process's Newton iterations so far to the thread."""
+        if spicerun.add_iterations(self.cmd("rusage totiter")) is None:
+            raise LoopError("ngspice printed no iteration count")
+
     def kill(self):
         self.proc.kill()
         self.proc.wait()
@@ -442,10 +447,12 @@ def simulate_once(rundir, name, deck, t_stop, maxstep, until, place=None):
         points = sim.value("length(time)")
         end = sim.value("time[length(time)-1]")
         cpu = sim.cpu_seconds()
+        sim.count_iterations()
         sim.close()
     except BaseException as exc:
         if isinstance(exc, Refine):
             exc.cpu = sim.cpu_seconds()
+            sim.count_iterations()
         sim.kill()
         raise
     return waves, {"t_end": end, "points": points, "cpu": cpu,
@@ -950,17 +957,41 @@ def path_run(ctx):
     return result
 
 
-def guarded(task, *args):
+_counts = {}
+_counts_lock = threading.Lock()
+
+
+def iteration_figures(counts):
+    """Newton iterations in millions by run and for the bench; a run with an
+    uncounted ngspice process fails the bench's total."""
+    figures = {}
+    for (kind, mode), (count, missed) in sorted(counts.items()):
+        if missed:
+            raise LoopError(f"{kind} run of the {mode} GHz mode: {missed} ngspice runs "
+                            f"printed no iteration count")
+        name = kind if kind in ("lock", "step", "gap") else f"{kind}_{tag(mode)}"
+        figures[f"{name}_iterations_m"] = count / 1e6
+    figures["iterations_m"] = sum(figures.values())
+    return figures
+
+
+def guarded(key, task, *args):
     """Run a task; a failure ends the other runs at their next pause.
 
     The free runs and the injection-path bench go first in the pool of
-    cores, since every long run of their mode waits on them."""
+    cores, since every long run of their mode waits on them. The task's
+    Newton iterations are kept under its key."""
     spicerun.set_rank(0 if task in (calibrate, path_run) else 2)
+    counted, uncounted = spicerun.thread_iterations()
     try:
         return task(*args)
     except BaseException:
         _failed.set()
         raise
+    finally:
+        after, missed = spicerun.thread_iterations()
+        with _counts_lock:
+            _counts[key] = (after - counted, missed - uncounted)
 
 
 def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
@@ -996,8 +1027,10 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
         return runs
 
     contexts, results, errors = {}, {}, []
+    _counts.clear()
     with ThreadPoolExecutor(len(modes) + 3) as pool:
-        pending = {pool.submit(guarded, calibrate, corner, mode, rundir, maxstep, clock_delay):
+        pending = {pool.submit(guarded, ("calibration", mode), calibrate, corner, mode, rundir,
+                               maxstep, clock_delay):
                    ("calibration", mode) for mode in MODES if mode in modes}
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
@@ -1012,15 +1045,16 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
                     # the 4.0 GHz lock and step runs need no prediction, so
                     # they start beside the injection-path bench
                     contexts[key[1]] = result
-                    pending[pool.submit(guarded, path_run, result)] = ("path", key[1])
+                    pending[pool.submit(guarded, ("path", key[1]), path_run,
+                                        result)] = ("path", key[1])
                     if key[1] == LOCK_MODE:
                         for name, task, *args in follow(result):
-                            pending[pool.submit(guarded, task, *args)] = name
+                            pending[pool.submit(guarded, name, task, *args)] = name
                     continue
                 results[key] = result
                 if key[0] == "path" and key[1] != LOCK_MODE:
                     for name, task, *args in follow(contexts[key[1]]):
-                        pending[pool.submit(guarded, task, *args)] = name
+                        pending[pool.submit(guarded, name, task, *args)] = name
     if errors:
         raise next((exc for exc in errors if not isinstance(exc, Stopped)), errors[0])
 
@@ -1058,6 +1092,7 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
             figures[f"calibration_cpu_minutes_{tag(mode)}"] = contexts[mode].cpu / 60
     figures["cpu_minutes"] = sum(value for name, value in figures.items()
                                  if "cpu_minutes" in name)
+    figures.update(iteration_figures(_counts))
 
     notes = [f"largest time step {maxstep}, at most {processes} ngspice processes"]
     if spicerun.OPTIONS:

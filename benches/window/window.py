@@ -111,6 +111,7 @@ def simulate(deck, folder, corner, settings=None):
         header = folder / "corner.spice"
         header.write_text(header_settings(header.read_text(), settings))
     path = folder / "window.sp"
+    deck = spicerun.with_iteration_count(deck)
     path.write_text(deck)
     try:
         log = spicerun.run(path, folder)
