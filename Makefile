@@ -42,9 +42,11 @@ step-up: setup
 	$(PYTHON) benches/loop/loop.py --modes 4.0 --no-lock --step 1 --corner $(CORNER) \
 	    --rundir $(BUILD)/step-up/$(CORNER)
 
+# reference pulses left out of a locked run in every mode (MODES= narrows):
+# one pulse, three in a row, and one followed by a stopped reference
 refgap: setup
-	$(PYTHON) benches/loop/loop.py --modes 4.0 --no-lock --step 0 --step-cycles 10 --gap 3 \
-	    --corner $(CORNER) --rundir $(BUILD)/refgap/$(CORNER)
+	$(PYTHON) benches/loop/loop.py --step 0 --step-cycles 12 --gap 3 --gap 3,4,5 --gap 3,5- \
+	    --corner $(CORNER) --rundir $(BUILD)/refgap/$(CORNER) $(if $(MODES),--modes $(MODES))
 
 # every row's figure at wire = 1 and 2 at every corner, into doc/wire_margins.rst;
 # it repeats the sign-off's benches, so it stays out of CI.  SINGLE= names a

@@ -237,6 +237,41 @@ def lock_figures(err, counts, fine, n_div, tol=5e-12, code_tol=2, hold=40,
     return Lock(locked, index, time, cycles - index, worst)
 
 
+def shortest_half_period(t, v, level, start=None):
+    """The shortest time between adjacent rising and falling crossings."""
+    edges = np.sort(np.concatenate([crossings(t, v, level, "rise"),
+                                    crossings(t, v, level, "fall")]))
+    if start is not None:
+        edges = edges[edges >= start]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} edges, too few for a half-period")
+    return float(np.min(np.diff(edges)))
+
+
+def gap_recovery(errors, counts, windows, noedges, n_div, last_gap, tol=5e-12):
+    """Cycles whose window timed out, and the reference periods after the
+    last pulse left out at which the final run of in-phase cycles begins.
+
+    A cycle is in phase when J rose in it with no noedge, its J less A error
+    is within tol and it counted n_div ring edges. The periods are None when
+    the last cycle is not in phase, and count from the gap's own cycle."""
+    errors = np.asarray(errors, dtype=float)
+    counts = np.asarray(counts)
+    windows = np.asarray(windows, dtype=bool)
+    noedges = np.asarray(noedges, dtype=bool)
+    cycles = len(errors)
+    if not cycles or any(len(x) != cycles for x in (counts, windows, noedges)):
+        raise MeasureError("errors, counts, windows and noedges need one value per cycle")
+    if not 0 <= last_gap < cycles:
+        raise MeasureError(f"the gap's cycle {last_gap} lies outside the {cycles} cycles")
+    timed_out = [int(k) for k in np.flatnonzero(windows & noedges)]
+    in_phase = windows & ~noedges & (np.abs(errors) <= tol) & (counts == n_div)
+    index = _final_run(in_phase)
+    if index is None:
+        return timed_out, None
+    return timed_out, max(index - last_gap, 0)
+
+
 def settle(t, x, tol, final=None, start=None):
     """Time from start (t[0] unless given) to the sample after which x stays
     within tol of final (the last sample unless given); None if it never does."""

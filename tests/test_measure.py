@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasureError, crossings, cycle_errors, duty_pct,  # noqa: E402
-                           free_periods, limit_cycle, lock_figures, read_waveforms,
-                           sawtooth_dbc, settle, spur_dbc)
+                           free_periods, gap_recovery, limit_cycle, lock_figures,
+                           read_waveforms, sawtooth_dbc, settle, shortest_half_period,
+                           spur_dbc)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 F_REF = 250e6
@@ -408,3 +409,102 @@ def test_sawtooth_dbc_agrees_with_the_fft_spur():
     delta = 1.5e-12
     spur = spur_dbc(sawtooth_edges(delta), F_REF, F_OUT)
     assert sawtooth_dbc(delta, F_OUT) == pytest.approx(spur.dbc, abs=0.3)
+
+
+# ── Recovery after reference pulses left out ────────────────────────────────
+
+def clock(edges, dt=0.2e-12):
+    """A 0 to 1 V wave that toggles at each edge time, starting low."""
+    t = np.arange(0, edges[-1] + 50e-12, dt)
+    v = (np.searchsorted(edges, t, side="right") % 2).astype(float)
+    return t, v
+
+
+def test_half_period_of_a_clean_clock_is_half_its_period():
+    edges = 10e-12 + np.arange(40) * UI / 2
+    t, v = clock(edges)
+    assert shortest_half_period(t, v, 0.5) == pytest.approx(UI / 2, rel=2e-3)
+
+
+@pytest.mark.parametrize("at", [9, 10])
+def test_the_shortest_half_is_found_whichever_phase_it_is(at):
+    half = UI / 2
+    steps = [half] * 20
+    # the wave is low after edge 9 and high after edge 10; cut that phase to
+    # a quarter period and lengthen the next
+    steps[at] = half / 2
+    steps[at + 1] = half * 1.5
+    edges = 10e-12 + np.cumsum([0] + steps)
+    t, v = clock(edges)
+    assert shortest_half_period(t, v, 0.5) == pytest.approx(half / 2, rel=5e-3)
+
+
+def test_half_periods_before_start_are_not_counted():
+    half = UI / 2
+    steps = [half / 2, half * 1.5] + [half] * 20
+    edges = 10e-12 + np.cumsum([0] + steps)
+    t, v = clock(edges)
+    assert shortest_half_period(t, v, 0.5) == pytest.approx(half / 2, rel=5e-3)
+    assert shortest_half_period(t, v, 0.5, start=edges[3]) == pytest.approx(half, rel=5e-3)
+
+
+def test_too_few_edges_for_a_half_period_fail():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasureError):
+        shortest_half_period(t, np.zeros_like(t), 0.5)
+    with pytest.raises(MeasureError):
+        shortest_half_period(t, np.zeros(10), 0.5)
+
+
+def recovery_case(cycles=10, bad=(), timed_out=(), off=(), miscount=()):
+    errors = np.full(cycles, 1e-12)
+    counts = np.full(cycles, N_DIV)
+    windows = np.ones(cycles, dtype=bool)
+    noedges = np.zeros(cycles, dtype=bool)
+    for k in bad:
+        windows[k] = False
+    for k in timed_out:
+        noedges[k] = True
+    for k in off:
+        errors[k] = 8e-12
+    for k in miscount:
+        counts[k] = N_DIV - 1
+    return errors, counts, windows, noedges
+
+
+def test_back_in_phase_two_periods_after_one_gap():
+    errors, counts, windows, noedges = recovery_case(timed_out=(3,), off=(4,))
+    timed, back = gap_recovery(errors, counts, windows, noedges, N_DIV, 3)
+    assert timed == [3]
+    assert back == 2
+
+
+def test_every_fault_of_a_cycle_keeps_it_out_of_phase():
+    for case in ({"bad": (6,)}, {"timed_out": (6,)}, {"off": (6,)}, {"miscount": (6,)}):
+        errors, counts, windows, noedges = recovery_case(**case)
+        _, back = gap_recovery(errors, counts, windows, noedges, N_DIV, 3)
+        assert back == 4, case
+
+
+def test_an_early_ring_off_by_more_than_tol_is_out_of_phase():
+    errors, counts, windows, noedges = recovery_case()
+    errors[7] = -6e-12
+    _, back = gap_recovery(errors, counts, windows, noedges, N_DIV, 3)
+    assert back == 5
+
+
+def test_a_ring_never_back_gives_none():
+    errors, counts, windows, noedges = recovery_case(timed_out=(3, 5, 7, 9))
+    timed, back = gap_recovery(errors, counts, windows, noedges, N_DIV, 3)
+    assert timed == [3, 5, 7, 9]
+    assert back is None
+
+
+def test_recovery_inputs_of_unequal_length_or_a_gap_outside_fail():
+    errors, counts, windows, noedges = recovery_case()
+    with pytest.raises(MeasureError):
+        gap_recovery(errors[:-1], counts, windows, noedges, N_DIV, 3)
+    with pytest.raises(MeasureError):
+        gap_recovery(errors, counts, windows, noedges, N_DIV, 10)
+    with pytest.raises(MeasureError):
+        gap_recovery([], [], [], [], N_DIV, 0)

@@ -107,3 +107,52 @@ def test_missing_column_fails():
     del cols["xcore.j"]
     with pytest.raises(KeyError):
         loop.step_cycles(t, cols, VDD, N, 1e-9, 3)
+
+
+def test_three_edges_left_out_keep_their_cycles():
+    t, cols = waves(cycles=8)
+    ref_rises = [1e-9 + k * T_REF for k in range(10) if k not in (3, 4, 5)]
+    cols["ref"] = square(t, ref_rises, T_REF / 2)
+    rows = loop.step_cycles(t, cols, VDD, N, 1e-9, 7)
+    assert len(rows) == 7
+    assert [r["count"] for r in rows] == [N] * 7
+
+
+def test_a_stopped_reference_runs_on_its_grid_only_when_told():
+    t, cols = waves(cycles=8)
+    cols["ref"] = square(t, [1e-9 + k * T_REF for k in range(4)], T_REF / 2)
+    with pytest.raises(loop.LoopError):
+        loop.step_cycles(t, cols, VDD, N, 1e-9, 7)
+    rows = loop.step_cycles(t, cols, VDD, N, 1e-9, 7, stop=4)
+    assert [r["count"] for r in rows] == [N] * 7
+
+
+@pytest.mark.parametrize("text, missing, stop", [("3", (3,), None), ("3,4,5", (3, 4, 5), None),
+                                                 ("3,5-", (3,), 5), ("6-", (), 6)])
+def test_gaps_parse(text, missing, stop):
+    gap = loop.Gap.parse(text)
+    assert (gap.missing, gap.stop) == (missing, stop)
+    assert str(gap) == text
+    assert not gap.keeps(missing[0] if missing else stop)
+    assert gap.keeps(1) or 1 in missing
+
+
+@pytest.mark.parametrize("text", ["", "0", "x", "3,-", "5-,6", "4-,5-", "3,5-,7"])
+def test_bad_gaps_fail(text):
+    with pytest.raises(loop.LoopError):
+        loop.Gap.parse(text)
+
+
+def test_placed_edges_leave_out_the_gap():
+    rises = loop.placed_rises(loop.T_PLACE + 1e-9, 8, loop.Gap.parse("2,5-"))
+    placed = [r for r in rises if r > loop.T_PLACE]
+    assert len(placed) == 4
+    assert placed[2] - placed[1] == pytest.approx(2 * T_REF)
+
+
+def test_an_edge_after_the_stop_is_left_off_the_grid():
+    t, cols = waves(cycles=8)
+    cols["ref"] = square(t, [1e-9 + k * T_REF for k in range(4)] + [1e-9 + 5.6 * T_REF],
+                         T_REF / 4)
+    rows = loop.step_cycles(t, cols, VDD, N, 1e-9, 7, stop=4)
+    assert [r["count"] for r in rows] == [N] * 7

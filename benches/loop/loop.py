@@ -3,7 +3,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 """loop.py [--corner tt] [--modes 3.5,4.0,4.5] [--rundir DIR] [--maxstep 2.5p]
            [--plot PNG] [--step -1] [--step-cycles 30] [--no-lock] [--no-step]
-           [--gap K] [--start-codes 3.5=600,4.5=420] [--processes 4]
+           [--gap 3[,4,5][,6-]]... [--start-codes 3.5=600,4.5=420] [--processes 4]
            [--clock-delay 60p]"""
 
 import argparse
@@ -151,11 +151,54 @@ class Stopped(LoopError):
 
 # ── Deck ──────────────────────────────────────────────────────────────────
 
+class Gap:
+    """Reference pulses left out of a run, counted from its first placed
+    edge: the pulses in `missing`, and every pulse from `stop` on."""
+
+    def __init__(self, missing=(), stop=None):
+        self.missing = tuple(sorted(set(missing)))
+        self.stop = stop
+        if any(k < 1 for k in self.missing) or (stop is not None and stop < 1):
+            raise LoopError(f"gap {self}: pulse 0 starts the run and is never left out")
+        if stop is not None and any(k >= stop for k in self.missing):
+            raise LoopError(f"gap {self}: a pulse left out after the stop")
+
+    @classmethod
+    def parse(cls, text):
+        """'3' one pulse, '3,4,5' three in a row, '3,5-' pulse 3 and every
+        pulse from 5 on."""
+        missing, stop = [], None
+        for word in text.split(","):
+            word = word.strip()
+            if re.fullmatch(r"\d+-", word) and stop is None:
+                stop = int(word[:-1])
+            elif re.fullmatch(r"\d+", word):
+                missing.append(int(word))
+            else:
+                raise LoopError(f"gap {text!r}: not a list of pulses such as 3,4,5 or 3,5-")
+        if not missing and stop is None:
+            raise LoopError(f"gap {text!r}: no pulse left out")
+        return cls(missing, stop)
+
+    def keeps(self, k):
+        return k not in self.missing and (self.stop is None or k < self.stop)
+
+    def last(self):
+        """The last pulse left out, the stop's first for a stopped reference."""
+        return self.stop if self.stop is not None else self.missing[-1]
+
+    def __str__(self):
+        words = [str(k) for k in self.missing]
+        if self.stop is not None:
+            words.append(f"{self.stop}-")
+        return ",".join(words)
+
+
 def reference_source(t_del, gap=None, cycles=120):
-    """Pulse source, or a PWL of the same edges with pulse `gap` left out."""
+    """Pulse source, or a PWL of the same edges with the pulses of `gap` left out."""
     if gap is None:
         return "pulse(0 {vdd} {tdel} 20p 20p {tref/2-20p} {tref})"
-    rises = [t_del + k / F_REF for k in range(cycles) if k != gap]
+    rises = [t_del + k / F_REF for k in range(cycles) if gap.keeps(k)]
     return "pwl(" + " ".join(reference_points(rises, "{vdd}")) + ")"
 
 
@@ -181,12 +224,12 @@ def parked_rises():
 
 def placed_rises(t_first, cycles, gap=None):
     """The parked edges, then edges every reference period from t_first,
-    which lies after the placement stop, with pulse `gap` after t_first left
+    which lies after the placement stop, with the pulses of `gap` left
     out."""
     if t_first <= T_PLACE + 0.1e-9:
         raise LoopError(f"first placed reference edge at {t_first:.4g} s, not after the "
                         f"placement stop at {T_PLACE:.4g} s")
-    placed = [t_first + k / F_REF for k in range(cycles) if k != gap]
+    placed = [t_first + k / F_REF for k in range(cycles) if gap is None or gap.keeps(k)]
     return parked_rises() + placed
 
 
@@ -663,7 +706,7 @@ def placement(ctx, code, phase_ui, cycles, refine=False, gap=None, until=None):
     enable of injection just before that tc, then the reference
     edge that puts J phase_ui after A there, or with phase_ui None one
     cycle's drift of the free ring away from it, as after a step from lock.
-    cycles reference periods run from that edge, with pulse `gap` after it
+    cycles reference periods run from that edge, with the pulses of `gap`
     left out; until(t_start) gives the pauses of the rest of the run.  With
     refine, a code more than one step off the target ends the run (Refine)."""
     result = Context()
@@ -848,13 +891,14 @@ def spur_run(ctx, code):
 def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     """Started in lock with the fine code moved by step_pct of frequency, so
     that the first window meets the ring one cycle's drift off the reference;
-    with gap, reference pulse `gap` after the start is left out."""
+    with gap (a Gap), its reference pulses after the start are left out."""
     folder = workspace(ctx, prefix)
     moved = int(round(ctx.preset + step_pct / 100 * ctx.f_target / ctx.gain))
     waves, stats, start = placed_run(ctx, folder, prefix, moved, None, cycles, gap=gap)
     t_start, vdd, n_div = start.t_start, ctx.vdd, ctx.n_div
     t, cols = load(waves)
-    rows = step_cycles(t, cols, vdd, n_div, t_start, cycles)
+    rows = step_cycles(t, cols, vdd, n_div, t_start, cycles,
+                       stop=None if gap is None else gap.stop)
     table = folder / f"{prefix}.csv"
     with open(table, "w") as handle:
         handle.write("cycle,count,window,noedge,late,error_ps,fine\n")
@@ -873,7 +917,8 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     windowed = [row["error"] for row in rows if row["window"]]
     codes = [row["fine"] for row in rows]
     slips = np.flatnonzero(counts != n_div)
-    return {
+    figures = {} if gap is None else gap_figures(ctx, prefix, gap, rows, t, cols, t_start)
+    return figures | {
         f"{prefix}_cycles":        len(rows),
         f"{prefix}_code_moved":    moved - ctx.preset,
         f"{prefix}_slips":         len(slips),
@@ -889,18 +934,65 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     }
 
 
-def step_cycles(t, cols, vdd, n_div, t_start, cycles):
+def gap_figures(ctx, prefix, gap, rows, t, cols, t_start):
+    """The windows that timed out, the periods after the gap until the ring
+    is in phase for good, and the shortest ckp half-period against the
+    nominal period."""
+    timed_out, back = measure.gap_recovery(
+        [row["error"] for row in rows], [row["count"] for row in rows],
+        [row["window"] for row in rows], [row["noedge"] for row in rows],
+        ctx.n_div, min(gap.last(), len(rows) - 1))
+    half = measure.shortest_half_period(t, cols["ckp"], level(ctx.vdd),
+                                        t_start - 0.5 / F_REF)
+    no_window = [k for k, row in enumerate(rows) if not row["window"]]
+    ctx.notes.append(f"{prefix}: pulses {gap} left out; windows timed out in cycles "
+                     f"{timed_out or 'none'}, no window in {no_window or 'none'}, "
+                     + ("never back in phase" if back is None
+                        else f"in phase {back} periods after the gap"))
+    figures = {}
+    if gap.stop is not None:
+        # the receiver is AC-coupled and self-biased, so its output may still
+        # move once its input has drifted to the bias point
+        stopped_at = t_start + (gap.stop - 0.5) / F_REF
+        stray = measure.crossings(t, cols["ref"], level(ctx.vdd), "rise")
+        stray = stray[stray > stopped_at]
+        figures[f"{prefix}_stray_ref_edges"] = len(stray)
+        if len(stray):
+            ctx.notes.append(f"{prefix}: ref rose {len(stray)} times after the reference "
+                             f"stopped, first {(stray[0] - stopped_at) * 1e9:.2f} ns after "
+                             f"its last pulse was due")
+    return figures | {
+        f"{prefix}_timeouts":      len(timed_out),
+        f"{prefix}_no_window":     len(no_window),
+        f"{prefix}_back_periods":  -1 if back is None else back,
+        f"{prefix}_min_half_pct":  half * ctx.f_target * 100,
+    }
+
+
+def step_cycles(t, cols, vdd, n_div, t_start, cycles, stop=None):
     """Per reference cycle: ring edges counted, whether a window closed with J
     rising inside it, noedge and the decision after it, J less A, fine code.
 
     Cycles are bounded by the reference's own rising edges, so a cycle in
-    which J never rose still counts as a cycle with no window."""
+    which J never rose still counts as a cycle with no window. Edges left
+    out (the gap runs) are put back on the grid, so that each cycle is judged
+    on its own. With stop, the index of the first pulse of a stopped
+    reference, the grid runs on from there at the reference period, and any
+    edge that the receiver makes after the stop is left out of it."""
     ref_rise = measure.crossings(t, cols["ref"], level(vdd), "rise")
     ref_rise = ref_rise[ref_rise > t_start - 0.5 / F_REF]
-    # a reference edge left out (the gap run) is put back on the grid, so
-    # that its cycle is judged on its own
-    missing = np.flatnonzero(np.diff(ref_rise) > 1.5 / F_REF)
-    ref_rise = np.insert(ref_rise, missing + 1, ref_rise[missing] + 1 / F_REF)[:cycles + 1]
+    if not len(ref_rise):
+        raise LoopError(f"no reference edge for {cycles} cycles")
+    grid = [ref_rise[0]]
+    for edge in ref_rise[1:]:
+        while edge - grid[-1] > 1.5 / F_REF:
+            grid.append(grid[-1] + 1 / F_REF)
+        grid.append(edge)
+    if stop is not None:
+        grid = grid[:stop]
+        while len(grid) < cycles + 1:
+            grid.append(grid[-1] + 1 / F_REF)
+    ref_rise = np.array(grid[:cycles + 1])
     if len(ref_rise) < cycles + 1:
         raise LoopError(f"{len(ref_rise)} reference edges for {cycles} cycles")
     a_rise = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
@@ -969,7 +1061,7 @@ def iteration_figures(counts):
         if missed:
             raise LoopError(f"{kind} run of the {mode} GHz mode: {missed} ngspice runs "
                             f"printed no iteration count")
-        name = kind if kind in ("lock", "step", "gap") else f"{kind}_{tag(mode)}"
+        name = kind if kind in ("lock", "step") else f"{kind}_{tag(mode)}"
         figures[f"{name}_iterations_m"] = count / 1e6
     figures["iterations_m"] = sum(figures.values())
     return figures
@@ -995,7 +1087,7 @@ def guarded(key, task, *args):
 
 
 def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
-        step_cycles=30, lock=True, gap=None, start_codes=None, processes=PROCESSES,
+        step_cycles=30, lock=True, gaps=(), start_codes=None, processes=PROCESSES,
         clock_delay=0.0):
     """Free runs of every mode side by side; then the lock and step runs in
     the 4.0 GHz mode and a spur run in every other mode, each as soon as its
@@ -1015,6 +1107,11 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
             raise LoopError(f"start code {code} for the {mode} GHz mode is not a fine code")
 
     def follow(ctx):
+        if gaps:
+            return [((f"gap{case}", ctx.mode), step_run, ctx,
+                     0.0 if step_pct is None else step_pct, step_cycles, gap,
+                     f"gap{case}_{tag(ctx.mode)}")
+                    for case, gap in enumerate(gaps, 1)]
         if ctx.mode != LOCK_MODE:
             return [(("spur", ctx.mode), spur_run, ctx,
                      start_codes.get(ctx.mode, ctx.lock_code))]
@@ -1022,8 +1119,7 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
         if lock:
             runs.append((("lock", ctx.mode), lock_run, ctx, plot))
         if step_pct is not None:
-            prefix = "gap" if gap is not None else "step"
-            runs.append(((prefix, ctx.mode), step_run, ctx, step_pct, step_cycles, gap, prefix))
+            runs.append((("step", ctx.mode), step_run, ctx, step_pct, step_cycles))
         return runs
 
     contexts, results, errors = {}, {}, []
@@ -1061,7 +1157,8 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
     # worst over the modes first, then each run's own figures
     merged = {}
     order = [("lock", LOCK_MODE)] + [("spur", mode) for mode in spur_modes]
-    order += [("step", LOCK_MODE), ("gap", LOCK_MODE)]
+    order += [("step", LOCK_MODE)]
+    order += [(f"gap{case}", mode) for mode in MODES for case in range(1, len(gaps) + 1)]
     order += [("path", mode) for mode in MODES]
     for key in order:
         merged.update(results.get(key, {}))
@@ -1168,6 +1265,13 @@ def codes_argument(text):
     return codes
 
 
+def gap_argument(text):
+    try:
+        return Gap.parse(text)
+    except LoopError as exc:
+        raise argparse.ArgumentTypeError(str(exc)) from None
+
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -1229,9 +1333,12 @@ def main():
     parser.add_argument("--step-cycles", type=int, default=30)
     parser.add_argument("--no-lock", action="store_true", help="no lock run")
     parser.add_argument("--no-step", action="store_true", help="no step run")
-    parser.add_argument("--gap", type=int,
-                        help="leave out the reference pulse this many cycles after the start "
-                             "of the step run")
+    parser.add_argument("--gap", type=gap_argument, action="append", default=[],
+                        help="in place of the lock, step and spur runs, a run in every mode "
+                             "from lock with these reference pulses left out, counted from its "
+                             "first placed edge: 3 (one), 3,4,5 (three in a row), 3,5- "
+                             "(pulse 3, then the reference stops from pulse 5); given again, "
+                             "one more run a mode")
     parser.add_argument("--start-codes", type=codes_argument, default={},
                         help="fine code at which each spur run starts, as 3.5=600,4.5=420 "
                              "(default the mode's preset from its free runs)")
@@ -1249,7 +1356,7 @@ def main():
     try:
         figures, notes = run(args.corner, rundir, maxstep, args.modes, args.plot,
                              None if args.no_step else args.step, args.step_cycles,
-                             lock=not args.no_lock, gap=args.gap,
+                             lock=not args.no_lock, gaps=args.gap,
                              start_codes=args.start_codes, processes=args.processes,
                              clock_delay=args.clock_delay)
     except (LoopError, spicerun.SpiceError, measure.MeasureError) as exc:
