@@ -503,7 +503,9 @@ The model beside each run takes only the bench's own measurements: the ring's fr
 
 .. image:: plots/lock_transient.png
 
-Two more runs at tt start from the same free runs (``make step-up`` and ``make refgap``, run folders ``build/step-up/tt`` and ``build/refgap/tt``). Both were run on the circuits of commit b31e875, before the replica detector, the window's tap buffers and the lvt a device, and have not been rerun since. With the fine code moved by +1 % (+71 codes) the ring is early every cycle, and the loop holds for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.8 ps, the code moving from 478 to 470 and 8.6 CPU minutes. With the reference's fourth edge left out of a locked run, the window times out in that cycle and flags noedge, but the ring does not come back: every later window also times out with noedge, the cycles count 15 and 16 edges in turn and J rises 130 ps after A. The time-out holds the ring for about half a UI, so the next reference comes about half a UI before A, before the window has opened, and is not taken; the same holds in every later cycle. The run is listed in ``signoff/pending``. The lock detector of section 9 sets lol on the second missed injection in a window, so the loss is reported, but the ring does not recover by itself.
+With the fine code moved by +1 % (+71 codes, ``make step-up``, run folder ``build/step-up/tt``) the ring is early every cycle. On the circuits of commit b31e875, before the replica detector, the window's tap buffers and the lvt a device, and not rerun since, the loop held for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.8 ps, the code moving from 478 to 470 and 8.6 CPU minutes.
+
+``make refgap`` leaves reference pulses out of a locked run in every mode, counted from the run's first placed edge: pulse 3 alone, pulses 3 to 5, and pulse 3 followed by a reference that stops from pulse 5. Each run prints the windows that time out, the reference periods after the gap until every later cycle is in phase (J within ±5 ps of A, no noedge, N edges), and the shortest ckp half-period against the nominal period. The co-simulation holds only the filter, so the lock detector's count and lol are not in these runs. On the circuits of b450c6d at tt in the 4.0 GHz mode (``loop.py --corner tt --modes 4.0 --step 0 --step-cycles 12 --gap 3 --gap 3,5-``) the ring does not come back. From the cycle of the missing pulse on, every window times out with noedge, J rises 131.6 ps (0.53 UI) after A, the cycles count 15 and 16 edges in turn, and the shortest ckp half-period is 48 % of the period. The time-out holds the ring about half a UI, so each next reference comes before its window opens and is not taken. With the reference stopped, the receiver's output rose once more, 12.5 ns after the last pulse was due, as its AC-coupled input drifted to its bias point. Both runs are listed in ``signoff/pending`` (``refgap_recovery``). The lock detector of section 9 sets lol on the second missed injection in a window, so the loss is reported, but the ring does not recover by itself.
 
 The largest time step is 2.5 ps at tt and ss and 2 ps at ff, where ngspice stops on a time step too small at 2.5 ps and above. ``make stepcompare`` compares it with longer steps and looser tolerances (section 8); neither held the figures, so every run keeps these steps and ngspice's default tolerances.
 

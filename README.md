@@ -72,7 +72,7 @@ The runs kept out of CI are listed below. They are longer or serve one question.
 | `make tuning-corners` | the blocks bench's ring part at tt, ss and ff, then `benches/ring/plot_corners.py` | | `build/tuning-corners/`, and `doc/plots/tuning_corners.png` |
 | `make crossings` | the blocks bench through `signoff sim` at the four crossings, each in its own copy of the tracked files | | `build/crossings/blocks/NAME/`, and `doc/crossings.rst` |
 | `make step-up` | the loop started in lock with the fine code moved by +1 % | 8.6 CPU minutes at tt (datasheet section 6) | `build/step-up/CORNER/` |
-| `make refgap` | the loop with one reference edge left out | | `build/refgap/CORNER/` |
+| `make refgap` | the loop with reference pulses left out in every mode: one, three in a row, one then a stopped reference | | `build/refgap/CORNER/` |
 | `make stepcompare` | the loop bench with the largest time step in use and with `STEP=` (3.5 ps unless given): every mode at tt and the 3.5 GHz mode at ss and ff (`CORNERS=tt` runs tt alone, as after a change to a circuit of the loop), and the 3.5 GHz mode at tt with 1.25 ps for reference; it prints delta, spur, lock and the step run's figures side by side and the rows that moved by a tenth of their margin or more | | `build/stepcompare/`, with `table.txt` |
 | `make flow` | the control logic through the stock OpenROAD-flow-scripts flow on asap7 (`$FLOW_HOME`), each routed corner timed alone with a 5 % derate; the signoff run's bench `flow` runs it with four threads | 13 minutes with 3 threads beside other runs (`flow/flow.py --threads 3`) | `build/flow/`, the figures on the terminal |
 | `make flow-plot` | `flow/plot_layout.py` through `$PYTHON_EXE` (klayout) on the last flow run's GDS | | `doc/plots/flow_layout.png` |
