@@ -193,9 +193,9 @@ The plan was reviewed before design work by reading it against the specification
      - The datasheet's window section and refgap paragraph, and the rows window_runts_stalls, window_capture_early and refgap_recovery, rest on runs made before the replica detector, the window's tap buffers and the lvt a device. Sections 3 and 11 quoted θ over 16 seeds, settling, lock from reset and duty sigma from the CI run of 5ce2302, and section 2 described the detector as a comparison of A with 0.48·VDD.
      - moderate
      - Every bench prints the commit it ran on. A figure from an earlier circuit is run again or marked with its commit and the reason.
-     - Covered. Every bench prints ``* commit`` with its hash and whether tracked files differ (``benches/spicerun.py``, ``revision``), and the loop, logic and flow benches print their CPU minutes. Section 2 describes the replica detector. θ and delta over 16 seeds come from ``blocks.py --parts delta`` at tt, ss and ff on the circuits of 3f8862d, before e9546a4 made the j device lvt (section 3). The window section, the refgap paragraph and the three rows name the commit they ran on (b31e875, and 5ce2302 for the short sweep) until the window's repair reruns them.
+     - Covered. Every bench prints ``* commit`` with its hash and whether tracked files differ (``benches/spicerun.py``, ``revision``), and the loop, logic and flow benches print their CPU minutes. Section 2 describes the replica detector. θ and delta over 16 seeds come from ``blocks.py --parts delta`` at tt, ss and ff on the circuits of 3f8862d, before e9546a4 made the j device lvt (section 3). The gap runs of the refgap paragraph and its row were run again on b450c6d. The window section and the rows window_runts_stalls and window_capture_early name the commit they ran on (b31e875, and 5ce2302 for the short sweep) until the window's repair reruns them.
    * - DR-39
      - ``.ci/run`` on a clean clone of d64f7de took 86 minutes and 632 CPU minutes on 8 cores, against a ceiling of 60 minutes and 400 CPU minutes, and fault_circuit_model and fault_layout ran only with ``--release``. A profile of the tt 4.0 GHz free run of the loop deck (383 transistors) put 80 % of the CPU in the BSIM-CMG model's evaluation, 3.3 to 3.8 Newton iterations a time point and the largest step setting the points, and ngspice stopped the deck above a 3.5 ps step. Each locked run also simulated a second free run of 23 ns to place its reference.
      - serious
      - The stops above 3.5 ps lie in the simulator, where one Newton attempt ends on a NaN that no retry clears; they are listed as ``step_limit`` with the smallest deck, ``tests/cases/step/start5p.sp``. ``make stepcompare`` judged 3.5 ps and looser tolerances against the step in use and 1.25 ps and rejected both, since delta moved by 0.2 to 0.27 ps against 0.1. Each locked run places its reference from its own stop and resume, with no second free run, and enables injection there. The co-simulation was measured at about 1 % of a deck's work and keeps its form. All four faults run in every CI run: fault_circuit_model on ``make bringup-check``, one short ring run a corner, and fault_layout on one more flow run.
-     - Covered in part. ``make stepcompare`` prints its table (datasheet, section 8), and after the injection stage's j device became lvt it ran again at tt, where 2.5 ps held against 1.25 ps. ``.ci/run`` prints its time and CPU minutes, and each bench its own CPU minutes. ``.ci/run`` on a clean clone of 939dc71 ran all four faults and ended SIGNOFF PASS with 26 of 26 rows, in 80 min 40 s and 561.7 CPU minutes, over both budgets (``ci_time``, ``loop_cpu``, ``step_limit``).
+     - Covered in part. ``make stepcompare`` prints its table (datasheet, section 8), and after the injection stage's j device became lvt it ran again at tt, where 2.5 ps held against 1.25 ps. ``.ci/run`` prints its time and CPU minutes, and each bench its own CPU minutes and Newton iterations by part, since a run's CPU time grew by up to 1.8 times with the load on the other cores at a fixed iteration count. ``.ci/run`` on a clean clone of 939dc71 ran all four faults and ended SIGNOFF PASS with 26 of 26 rows, in 80 min 40 s and 561.7 CPU minutes, over both budgets (``ci_time``, ``loop_cpu``, ``step_limit``).
