@@ -65,12 +65,14 @@ Njb  j      op     vss    vss  nmos_lvt l=20n nfin=6   $ as above, lvt so that j
 * ────────────────────────────────────────────────────────────────────────────
 * ra is charged from op itself while ref is low, so it arms as the window
 * opens. A reference that is already high at the open, or a falling edge,
-* never closes the window.
-Nrb  ra     ref    op     vdd  pmos_rvt l=20n nfin=2   $ arms within a few ps of the open
+* never closes the window. The series device Nrh, off while defer is high,
+* adds no gate delay to the arming, which a late ring at ss needs.
+Nrh  rh     defer  op     vdd  pmos_rvt l=20n nfin=3   $ wider than Nrb, so the arming slows little
+Nrb  ra     ref    rh     vdd  pmos_rvt l=20n nfin=2   $ arms within a few ps of the open
 Nrc  ra     jo     vss    vss  nmos_rvt l=20n nfin=1   $ disarm once closed
 Nrd  op     ref    c1     vss  nmos_lvt l=20n nfin=4   $ close, lvt to follow the reference closely
 Nre  c1     ra     vss    vss  nmos_lvt l=20n nfin=4   $ as above
-Nrf  op     late   vss    vss  nmos_lvt l=20n nfin=6   $ close on the time-out, two gates after timely falls, lvt and wide against the twelve j-driver fins on op, so that j follows the flag within a few gates
+Nrf  op     late   vss    vss  nmos_lvt l=20n nfin=6   $ close on the time-out, two gates after fire rises, lvt and wide against the twelve j-driver fins on op, so that j follows the flag within a few gates
 
 * ────────────────────────────────────────────────────────────────────────────
 *  W, set as the window opens, cleared as a rises
@@ -83,6 +85,7 @@ Nea  e1     ad      vdd    vdd  pmos_rvt l=20n nfin=2   $ a load, as the open
 Neb  wen    armb   e1     vdd  pmos_rvt l=20n nfin=2   $ as above
 Nec  wen    ad      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 Ned  wen    fire   vss    vss  nmos_rvt l=20n nfin=1   $ the time-out ends w for this window, so a stopped ring restarts
+Neg  wen    restart vss   vss  nmos_rvt l=20n nfin=2   $ holds w off in a restarted window, over the two-fin pull-up while armed
 Nwa  wb     out    w1     vss  nmos_lvt l=20n nfin=3   $ out load, lvt so that w follows out closely
 Nwb  w1     wen    vss    vss  nmos_lvt l=20n nfin=3   $ as above
 Nwf  wb     op     w1     vss  nmos_lvt l=20n nfin=3   $ sets w as the window opens, while j low holds out rising
@@ -110,7 +113,7 @@ Nwo  w      ad      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 Nma  m1     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ recharge once closed
 Nmb  tm     w      m1     vdd  pmos_rvt l=20n nfin=1   $ as above
 Nmc  tm     ad      m2     vss  nmos_rvt l=20n nfin=1   $ a load, minimum
-Nmd  m2     op     m3     vss  nmos_rvt l=20n nfin=2   $ two fins, so that the switch does not limit the starved current at ss
+Nmd  m2     opn    m3     vss  nmos_rvt l=20n nfin=2   $ two fins, so that the switch does not limit the starved current at ss
 Nme  m3     vbn    vss    vss  nmos_rvt l=40n nfin=2 m=3   $ starved, a quarter of the bias diode, sets the time-out against Nmj
 Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
@@ -125,16 +128,78 @@ Nml  m7     op     vss    vss  nmos_rvt l=20n nfin=2   $ as Nmk, released as the
 
 * hold keeps j low until the reference edge
 Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=4   $ in series with Nfb, as wide
-Nfb  fire   tm     f1     vdd  pmos_rvt l=20n nfin=4   $ wide, so that fire follows tm's slow fall closely and drives the wide timely inverter
+Nfb  fire   tm     f1     vdd  pmos_rvt l=20n nfin=4   $ wide, so that fire follows tm's slow fall closely and drives the wide timely gate
 Nfc  fire   tm     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nfd  fire   hold   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Nga  timely fire   vdd    vdd  pmos_rvt l=20n nfin=5   $ timely carries 1 fF of route for each unit of wire, which would otherwise set the time-out's wire dependence
-Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=5   $ as above
+Nga  g1     fire   vdd    vdd  pmos_rvt l=20n nfin=5   $ timely carries 1 fF of route for each unit of wire
+Ngc  timely restart g1    vdd  pmos_rvt l=20n nfin=5   $ as Nga; timely is low through a restarted window
+Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=5   $ as Nga
+Ngd  timely restart vss   vss  nmos_rvt l=20n nfin=1   $ minimum, timely is already low when restart rises
 
-* The time-out closes the window from late, so that timely is low for two
-* gate delays before j rises and the detector's noedge flop can take it.
-Nha  late   timely vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the close and the regenerative device
-Nhb  late   timely vss    vss  nmos_rvt l=20n nfin=2   $ as above
+* The time-out closes the window from late, one gate after timely falls, so
+* that timely is low for two gate delays before j rises and the detector's
+* noedge flop can take it. late comes from fire and not from timely, which
+* stays low while a restarted window waits.
+Ngf  lateb  fire   vdd    vdd  pmos_rvt l=20n nfin=2   $ sized so that the time-out is as it was through timely's route
+Ngg  lateb  fire   vss    vss  nmos_rvt l=20n nfin=2   $ as above
+Nha  late   lateb  vdd    vdd  pmos_rvt l=20n nfin=3   $ drives the close and the regenerative device, three fins against op's arming device, so the time-out stays as it was
+Nhb  late   lateb  vss    vss  nmos_rvt l=20n nfin=2   $ as above
+
+* ────────────────────────────────────────────────────────────────────────────
+*  Restart after a time-out
+* ────────────────────────────────────────────────────────────────────────────
+* A time-out leaves the ring its length late, so the next reference edge
+* comes before or near the next open and cannot be taken. The time-out sets
+* restart, and the next window then opens with w held low and its close
+* deferred until a has risen, so j waits with the ring standing for the
+* first rising reference edge after a, one reference period later. That
+* close clears restart. inj_en low clears it at any time.
+Nsa  rs     rsb    vdd    vdd  pmos_rvt l=40n nfin=1   $ keeper, long so that set and clear win
+Nsb  rs     rsb    vss    vss  nmos_rvt l=40n nfin=1   $ as above
+Nsc  rsb    rs     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum, regenerates within the clear
+Nsd  rsb    rs     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nse  rs     lateb  vdd    vdd  pmos_rvt l=20n nfin=1   $ set as the time-out fires
+Nsf  rs     ref    s1     vss  nmos_lvt l=20n nfin=2   $ clear while the reference closes the window, lvt and two fins for the 30 ps overlap of ref and ra
+Nsg  s1     ra     vss    vss  nmos_lvt l=20n nfin=2   $ as above, ra is armed only in a window the reference can close
+Nsh  rsb    inj_en vdd    vdd  pmos_rvt l=20n nfin=3   $ inj_en low clears, over Nsd
+Nsi  restart rsb   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nsj  restart rsb   vss    vss  nmos_rvt l=40n nfin=1   $ slow fall into about 12 fins, so timely stays low until j has risen
+
+* defer holds the close off while restart is set, from the arm (p2 low)
+* until a and p2 are both high, when the ring stands in the restarted window
+Nda  defer  rsb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Ndb  defer  ad     d1     vss  nmos_rvt l=20n nfin=1   $ a load, minimum
+Ndc  d1     p2d    vss    vss  nmos_rvt l=20n nfin=1   $ tap load, minimum
+Ndd  d2     rsb    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nde  defer  ad     d2     vdd  pmos_rvt l=20n nfin=1   $ a load, minimum
+Ndf  defer  p2d    d2     vdd  pmos_rvt l=20n nfin=1   $ tap load, minimum
+
+* The restarted window must outwait a reference period less the time-out
+* before its own time-out starts. ts charges from a's rise by a sixteenth of
+* one bias unit, 1/96 of the time-out's current, into a load like tm's, and
+* tsb then lets opn start the usual time-out, 6.2 ns after a's rise at tt.
+Nva  vd     vd     vdd    vdd  pmos_rvt l=40n nfin=2 m=8   $ mirror input, sixteen units
+Nvb  vd     restart v1    vss  nmos_rvt l=20n nfin=1   $ runs only while restart is set
+Nvc  v1     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ one bias unit, a sixth of Nme
+Nve  v2     vd     vdd    vdd  pmos_rvt l=40n nfin=1   $ one unit of sixteen
+Nvf  ts     defer  v2     vdd  pmos_rvt l=20n nfin=1   $ from a's rise in the restarted window
+Nvg  ts     defer  vss    vss  nmos_rvt l=20n nfin=2   $ reset until a has risen, over the feedback device
+Nvh  vdd    ts     vdd    vdd  pmos_rvt l=40n nfin=4 m=5   $ gate load as Nmj, pmos since ts rises from ground
+Nvi  tsb    ts     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nvj  tsb    ts     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nvk  ts     tsb    vdd    vdd  pmos_rvt l=40n nfin=1   $ pulls ts up once tsb falls, so the slow ramp switches cleanly
+
+* opn is op, held low while a restarted window waits on ts
+Nna  waitb  restart vdd   vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nnb  waitb  tsb    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nnc  waitb  restart n1    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nnd  n1     tsb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nne  opx    op     vdd    vdd  pmos_rvt l=20n nfin=1   $ two fins on op, as the time-out switch had
+Nnf  opx    waitb  vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nng  opx    op     n2     vss  nmos_rvt l=20n nfin=1   $ as Nne
+Nnh  n2     waitb  vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nni  opn    opx    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nnj  opn    opx    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 
 * local wiring
 Cab     ab     vss  {wire*0.15f}
@@ -155,6 +220,7 @@ Cjx     jx     vss  {wire*0.15f}
 Cop     op     vss  {wire*0.15f}
 Cjo     jo     vss  {wire*0.15f}
 Cra     ra     vss  {wire*0.15f}
+Crh     rh     vss  {wire*0.15f}
 Cc1     c1     vss  {wire*0.15f}
 Ce1     e1     vss  {wire*0.15f}
 Cwen    wen    vss  {wire*0.15f}
@@ -172,4 +238,23 @@ Cm7     m7     vss  {wire*0.15f}
 Cf1     f1     vss  {wire*0.15f}
 Cfire   fire   vss  {wire*0.15f}
 Clate   late   vss  {wire*0.15f}
+Cg1     g1     vss  {wire*0.15f}
+Clateb  lateb  vss  {wire*0.15f}
+Crs     rs     vss  {wire*0.15f}
+Crsb    rsb    vss  {wire*0.15f}
+Cs1     s1     vss  {wire*0.15f}
+Crst    restart vss {wire*0.15f}
+Cdefer  defer  vss  {wire*0.15f}
+Cd1     d1     vss  {wire*0.15f}
+Cd2     d2     vss  {wire*0.15f}
+Cwaitb  waitb  vss  {wire*0.15f}
+Copx    opx    vss  {wire*0.15f}
+Cvd     vd     vss  {wire*0.15f}
+Cv1     v1     vss  {wire*0.15f}
+Cv2     v2     vss  {wire*0.15f}
+Cts     ts     vss  {wire*0.15f}
+Ctsb    tsb    vss  {wire*0.15f}
+Copn    opn    vss  {wire*0.15f}
+Cn1     n1     vss  {wire*0.15f}
+Cn2     n2     vss  {wire*0.15f}
 .ends txc_window
