@@ -74,6 +74,7 @@ class RefDomain:
         self.track = self.load = False
         self.lock_fine = None
         self.lock_missed = 0
+        self.noedge_run = 0
         self.status &= 0
 
     def controls(self):
@@ -186,6 +187,7 @@ class RefDomain:
         self.filter.clock(self.track, self.load, self.preset, self.ki, early, noedge)
         if self.state == "track":
             self.detect(fdiv_at_fall, noedge)
+        self.noedge_run = min(self.noedge_run + 1, 2) if noedge else 0
         self.status = (self.status & ~SLEWING) | (SLEWING if self.filter.slewing else 0)
 
     def detect(self, fdiv_at_fall, noedge):
@@ -200,13 +202,23 @@ class RefDomain:
             self.lock_missed = 0
             return
         self.lock_cycles += 1
-        if noedge:
-            self.lock_missed += 1
+        # a time-out restarts the next window, which reports noedge as well,
+        # so a run of windows with noedge is one missed injection; a restart
+        # shows at most two in a row
+        missed = noedge and self.noedge_run == 0
         if not locked and (abs(fine - self.lock_fine) > LOCK_FINE or noedge):
             self.lock_fine = None
             return
-        if locked and self.lock_missed >= 2:
+        if locked and ((missed and self.lock_missed >= 1) or (noedge and self.noedge_run == 2)):
             self.lol()
+            return
+        if locked and noedge:
+            # edges were left out in the restart, so the count starts again
+            if self.lock_cycles == LOCK_WINDOW:
+                self.lock_fine, self.lock_missed = fine, int(missed)
+            else:
+                self.lock_missed += int(missed)
+            self.lock_cycles, self.lock_from = 0, fdiv_at_fall
             return
         if self.lock_cycles == LOCK_WINDOW:
             right = (fdiv_at_fall - self.lock_from) % 4096 == LOCK_WINDOW
@@ -275,7 +287,10 @@ class Chip:
         at_fall = self.fdiv_total + sum(1 for f in self.fdiv_times if f <= half)
         self.fdiv_total += total
         self.fdiv_times = [f for f in self.fdiv_times if f > edge]
-        while self.window_queue and self.window_queue[0].t_j <= edge - 0.25 * period:
+        # the logic takes the detector's outputs on the falling edge after
+        # the last reference edge that came, so a pulse left out takes none
+        previous = edge - period if self.last_edge is None else self.last_edge
+        while self.window_queue and self.window_queue[0].t_j <= previous + 0.75 * period:
             self.window = self.window_queue.pop(0)
 
         ref = self.ref

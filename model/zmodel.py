@@ -211,6 +211,21 @@ class Reference:
         self.start = start
         self.made = []
         self.next = start
+        self.left_out = set()
+
+    def leave_out(self, t, count):
+        """The next count edges after t are left out; returns their times."""
+        edge = self.next
+        while edge is not None and edge <= t:
+            edge = self.following(edge)
+        times = []
+        while edge is not None and len(times) < count:
+            times.append(edge)
+            edge = self.following(edge)
+        if len(times) < count:
+            raise ModelError(f"only {len(times)} reference edges after {t:.4g} s to leave out")
+        self.left_out.update(times)
+        return times
 
     def change(self, t, period):
         """From time t on, edges every period seconds (None stops them)."""
@@ -218,7 +233,8 @@ class Reference:
 
     def edges_until(self, t):
         while self.next is not None and self.next <= t:
-            self.made.append(self.next)
+            if self.next not in self.left_out:
+                self.made.append(self.next)
             self.next = self.following(self.next)
         return self.made
 
@@ -267,6 +283,7 @@ class Window:
     x: float | None            # e_f, reference less A's free edge
     early: bool
     noedge: bool
+    restarts: bool = False     # timed out, so the next window restarts
 
 
 @dataclass
@@ -293,6 +310,7 @@ class Plant:
         self.scale = 1.0
         self.armed = None
         self.restart = False
+        self.rerun = False
         self.time = 0.0
 
     def period(self, controls):
@@ -319,7 +337,8 @@ class Plant:
             if controls["inj_en"] or self.restart:
                 # a window needs the reference up to its close, a restart
                 # up to the next reference edge
-                wait = 1.5 / F_REF if self.restart else self.injection.timeout * ui
+                waits = self.restart or self.rerun
+                wait = 1.5 / F_REF if waits else self.injection.timeout * ui
                 if edge + wait > t_until:
                     break
                 out, window = self.inject(edge, ui, t_until)
@@ -336,22 +355,27 @@ class Plant:
     def inject(self, edge, ui, t_known):
         """Output edge and window for the armed edge at time edge."""
         injection, reference = self.injection, self.reference
-        if self.restart:
-            # J held low from this tc until the following reference edge
+        if self.restart or self.rerun:
+            # J held low from this tc (hold) or from A (after a time-out)
+            # until the following reference edge; a window restarted after a
+            # time-out reports noedge, since its decision follows the wait
             ref = reference.first_after(edge, t_known)
             if ref is None:
                 late = edge + injection.timeout * ui
-                return late, Window(late, None, False, True)
-            self.restart = False
+                return late, Window(late, None, False, True, restarts=self.rerun)
+            noedge = self.rerun
+            self.restart = self.rerun = False
             out = ref - injection.g(injection.theta) * ui
-            return out, Window(ref, None, False, False)
+            return out, Window(ref, None, False, noedge)
         ref = reference.nearest(edge, t_known)
         x = None if ref is None else (ref - edge) / ui
         if x is not None and injection.captures(x):
             out = ref - injection.g(x) * ui
             return out, Window(ref, x * ui, x > injection.theta, False)
+        # the window answers its own time-out by restarting the next one
+        self.rerun = True
         late = edge + injection.timeout * ui
-        return late, Window(late, None if x is None else x * ui, False, True)
+        return late, Window(late, None if x is None else x * ui, False, True, restarts=True)
 
 
 # ── Tracking alone ────────────────────────────────────────────────────────

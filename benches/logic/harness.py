@@ -151,7 +151,8 @@ class Loop:
             self.push(max(rise + FDIV_HIGH, (start + 250) * 1e-12), "fdiv", 0)
         for window in events.windows:
             self.decide(window.t_j, window.early and not window.noedge, window.noedge,
-                        None if edge is None else self.window_edge(window.t_j, edge))
+                        None if edge is None else self.window_edge(window.t_j, edge),
+                        held=window.restarts)
 
     def window_edge(self, t_j, edge):
         """The reference edge nearer J, edge or the one after it."""
@@ -160,9 +161,11 @@ class Loop:
             return after
         return edge
 
-    def decide(self, t_j, early, noedge, edge):
+    def decide(self, t_j, early, noedge, edge, held=False):
         """early launched from J; noedge raised from J and cleared when the
-        window after edge opens, unless a later time-out raises it first."""
+        window after edge opens, unless a later time-out raises it first.
+        held, a time-out that restarts the next window, keeps noedge up
+        through that window, which raises it again."""
         launch = t_j + LAUNCH
         self.push(launch, "early", int(early))
         if not noedge:
@@ -171,6 +174,8 @@ class Loop:
             if to_ps(launch) <= to_ps(clear):
                 del self.clears[token]
         self.push(launch, "noedge", 1)
+        if held:
+            return
         following = self.reference.following(edge) if edge is not None else None
         if following is not None:
             self.clears[self.order] = following + OPEN
@@ -226,6 +231,10 @@ class Loop:
 
     async def reference_edge(self, edge):
         period = self.reference.period_at(edge)
+        if edge in self.reference.left_out:
+            if self.plant is not None:
+                self.advance(edge + period, edge)
+            return
         if self.clock_delay:
             # The decision of this edge is made before the logic's delayed
             # edge, from the controls that the last one left. A trace begun

@@ -3,10 +3,11 @@
 # ════════════════════════════════════════════════════════════════════════════
 
 import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from harness import (STATUS_MASK, BenchError, Loop, absent_reference, compare_reads,
-                     corners, cycles, fine_span, launch, params_for, plant_for, record,
-                     reference_from_now, replay, start)
+                     corners, cycles, fine_span, launch, now_ps, params_for, plant_for,
+                     record, reference_from_now, replay, start)
 from model import control, zmodel
 
 MODE_NAMES    = {0: "3.5G", 1: "4.0G", 2: "4.5G"}
@@ -17,13 +18,17 @@ LOST_READS    = 60         # 64 pclk of watchdog and 16 reference cycles, as rea
 LOL_READS     = 400        # two lock windows at half the reference, as reads
 STARTUP_READS = 200        # the C's own bound on the start-up wait
 GEAR_QUIET    = 64
+GAP_HOLD      = 600        # reference cycles after a gap, over two lock windows
+HOLD_PCLK     = 64         # the watchdog's bound on hold after a stopped reference
 TIMEOUT_US    = 400
 
 # ── Shared steps ──────────────────────────────────────────────────────────
 
 async def bring_up(dut, corner, divsel, name, f_ref=zmodel.F_REF, pclk_ns=10.0,
-                   absent=False, fdiv_delay=0.0, mask=STATUS_MASK, with_polls=False):
-    """The C bring-up recorded on the model and replayed on the RTL."""
+                   absent=False, fdiv_delay=0.0, mask=STATUS_MASK, with_polls=False,
+                   started=None):
+    """The C bring-up recorded on the model and replayed on the RTL; started,
+    if given, is called with the RTL's loop once it runs."""
     params = params_for(corner)
     run = record(params, divsel, name, f_ref=f_ref, pclk_hz=1e9 / pclk_ns,
                  reference=absent_reference() if absent else None, fdiv_delay=fdiv_delay)
@@ -31,6 +36,8 @@ async def bring_up(dut, corner, divsel, name, f_ref=zmodel.F_REF, pclk_ns=10.0,
     reference = absent_reference() if absent else reference_from_now(f_ref)
     loop = Loop(dut, plant_for(params, divsel, reference, fdiv_delay))
     launch(loop.run())
+    if started is not None:
+        started(loop)
     reads, status, polls = await replay(apb, run["accesses"], mask=mask)
     dut._log.info("%s: model %s, RTL status %#x, polls (model, RTL) %s",
                   name, run["outcome"], status, polls)
@@ -157,6 +164,73 @@ async def ref_stopped(dut):
     status = await apb.read(control.STATUS)
     if not status & control.LOL or status & control.LOCK:
         raise BenchError(f"clear_lol with the reference still stopped left {status:#x}")
+
+
+# ── Reference pulses left out (DR-27, DR-30, DR-33) ───────────────────────
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(pulses=[1, 3])
+async def pulses_left_out(dut, pulses):
+    """Pulses left out in lock: the window restarts itself, its windows with
+    noedge are one missed injection, and lock holds with lol clear."""
+    apb, loop = await after_lock(dut, f"pulses_left_out_{pulses}")
+    reference = loop.reference
+    gone = reference.leave_out(now_ps() * 1e-12, pulses)
+    lol_edges = loop.lol_edges
+    await cycles(GAP_HOLD)
+    status = await apb.read(control.STATUS)
+    dut._log.info("pulses_left_out_%d: edges at %s ns left out, status %#x after %d cycles",
+                  pulses, ", ".join(f"{t * 1e9:.1f}" for t in gone), status, GAP_HOLD)
+    if loop.lol_edges != lol_edges or status & control.LOL or not status & control.LOCK:
+        raise BenchError(f"{pulses} pulses left out: status {status:#x}, lol on "
+                         f"{loop.lol_edges - lol_edges} edges, where lock must hold")
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def pulse_then_stop(dut):
+    """A pulse left out in lock, one more pulse, then the reference stops:
+    ref_lost and lol are reported."""
+    apb, loop = await after_lock(dut, "pulse_then_stop", pclk_ns=8.0)
+    reference = loop.reference
+    gone = reference.leave_out(now_ps() * 1e-12, 1)
+    reference.change(gone[0] + 1.5 / zmodel.F_REF, None)
+    status, reads = await apb.poll(control.REF_LOST | control.LOL | control.LOCK,
+                                   control.REF_LOST | control.LOL, LOST_READS)
+    dut._log.info("pulse_then_stop: ref_lost and lol on read %d after the stop", reads)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def stop_in_hold(dut):
+    """The reference stops while hold is high at the start of tracking; the
+    window waits for a reference edge while hold is high, so ref_lost must
+    lower hold within the watchdog's 64 pclk cycles."""
+    pclk_ns = 10.0
+    seen = {}
+
+    def started(loop):
+        async def watch():
+            await RisingEdge(dut.hold)
+            seen["rise"] = now_ps()
+            loop.reference.change(now_ps() * 1e-12 + 1e-12, None)
+            await FallingEdge(dut.hold)
+            seen["fall"] = now_ps()
+        launch(watch())
+
+    try:
+        await bring_up(dut, "tt", 1, "stop_in_hold", pclk_ns=pclk_ns, started=started)
+    except BenchError as exc:
+        # the bring-up cannot lock once the reference has stopped
+        dut._log.info("stop_in_hold: bring-up ended with %s", exc)
+    if "rise" not in seen:
+        raise BenchError("hold never rose")
+    if "fall" not in seen:
+        await Timer(int(HOLD_PCLK * 4 * pclk_ns * 1000), unit="ps")
+    if "fall" not in seen:
+        raise BenchError(f"hold still high {4 * HOLD_PCLK} pclk cycles after the stop")
+    held = (seen["fall"] - seen["rise"]) / (pclk_ns * 1000)
+    dut._log.info("stop_in_hold: hold fell %.1f pclk cycles after it rose", held)
+    if held > HOLD_PCLK:
+        raise BenchError(f"hold fell {held:.1f} pclk cycles after the stop, past {HOLD_PCLK}")
 
 
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")

@@ -25,6 +25,9 @@ module txc_lockdet (
   logic [11:0] count_start;
   logic [9:0]  fine_start;
   logic [1:0]  misses;
+  logic [1:0]  noedge_run;
+  logic        missed;
+  logic        stuck;
 
   logic [11:0] window_count;
   logic        window_end;
@@ -35,7 +38,13 @@ module txc_lockdet (
   assign window_end   = timer == WINDOW_LAST;
   assign drifted      = {1'b0, fine} > {1'b0, fine_start} + FINE_SPAN
                      || {1'b0, fine} + FINE_SPAN < {1'b0, fine_start};
-  assign missed_twice = noedge && misses != 2'd0;
+  // A time-out restarts the next window, which reports noedge as well, so
+  // a run of windows with noedge is one missed injection. A restart shows
+  // at most two in a row, so a third is a reference that the ring no
+  // longer meets, as at half its frequency.
+  assign missed       = noedge && noedge_run == 2'd0;
+  assign stuck        = noedge && noedge_run == 2'd2;
+  assign missed_twice = missed && misses != 2'd0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -45,18 +54,28 @@ module txc_lockdet (
       count_start <= '0;
       fine_start  <= '0;
       misses      <= '0;
+      noedge_run  <= '0;
     end else begin
+      if (!noedge)
+        noedge_run <= '0;
+      else if (noedge_run != 2'd2)
+        noedge_run <= noedge_run + 1'b1;
 
       // new window
       if (clear || enter || (tracking && !lol && (window_end || (!lock && (noedge || drifted))))) begin
         timer       <= '0;
         count_start <= count_fall;
         fine_start  <= fine;
-        misses      <= '0;
+        misses      <= {1'b0, lock && missed};
+      end else if (tracking && !lol && noedge) begin
+        // the reference or the ring left out edges in a restart, so the
+        // count starts again once the ring is back, with the miss kept
+        timer       <= '0;
+        count_start <= count_fall;
+        if (missed)
+          misses <= misses + 1'b1;
       end else if (tracking && !lol) begin
         timer <= timer + 1'b1;
-        if (noedge)
-          misses <= misses + 1'b1;
       end
 
       // lock and loss of lock
@@ -73,7 +92,8 @@ module txc_lockdet (
       end else if (!lock) begin
         if (!noedge && !drifted && window_end && window_count == WINDOW_EDGES)
           lock <= 1'b1;
-      end else if (ref_lost || missed_twice || (window_end && window_count != WINDOW_EDGES)) begin
+      end else if (ref_lost || missed_twice || stuck
+                   || (window_end && !noedge && window_count != WINDOW_EDGES)) begin
         lock <= 1'b0;
         lol  <= 1'b1;
       end

@@ -169,6 +169,10 @@ module txc_regs #(
 
   txc_sync2 #(.WIDTH(4)) beat_port (.clk(pclk), .rst_n(presetn), .d(beat), .q(beat_sync));
 
+  // 62 cycles here and two in beat_port: ref_lost comes 64 pclk cycles after
+  // the count last moved, so hold, which ref_lost lowers, never waits longer
+  localparam logic [6:0] STALL_LAST = 7'd62;
+
   always_ff @(posedge pclk or negedge presetn)
     if (!presetn) begin
       beat_last <= '0;
@@ -176,10 +180,10 @@ module txc_regs #(
     end else if (beat_sync != beat_last) begin
       beat_last <= beat_sync;
       stall     <= '0;
-    end else if (!stall[6])
+    end else if (stall != STALL_LAST)
       stall <= stall + 1'b1;
 
-  assign ref_lost = stall[6];
+  assign ref_lost = stall == STALL_LAST;
 
   // ── Supervisor ─────────────────────────────────────────────────────────────
 

@@ -467,14 +467,25 @@ module tb_ctrl;
     #3000000;
     expect_value("lock after clear_lol", lock, 1);
 
-    // Two missed injections in one window set lol
+    // Two windows with noedge in a row are one missed injection, as a
+    // time-out and its restarted window are; two of them in one window set
+    // lol, and so do three windows with noedge in a row
     misses_wanted = 1;
     #200000;
     expect_value("lol after one missed injection", lol, 0);
     #1100000;
     misses_wanted = 2;
     #100000;
-    expect_value("lol after two missed injections", lol, 1);
+    expect_value("lol after two windows with noedge in a row", lol, 0);
+    misses_wanted = 1;
+    #100000;
+    expect_value("lol after a second missed injection", lol, 1);
+    apb_write(CMD, 16'h0004);
+    #3000000;
+    expect_value("lock after clear_lol", lock, 1);
+    misses_wanted = 3;
+    #100000;
+    expect_value("lol after three windows with noedge in a row", lol, 1);
     apb_write(CMD, 16'h0004);
 
     // Reference stops in lock
