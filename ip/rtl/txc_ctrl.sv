@@ -127,11 +127,15 @@ module txc_ctrl (
   logic        normalizing;
   logic        off;
 
-  // hold waits for a reference edge, so a reference that stops while it is
-  // high would stop the ring; ref_lost from the pclk domain lowers it
+  // hold and a restarted window wait for a reference edge, so a reference
+  // that stops would leave the ring standing in them; ref_lost, from the
+  // pclk domain, lowers hold and inj_en, and inj_en low clears the window's
+  // restart latch
   logic hold_ref;
+  logic inj_ref;
 
-  assign hold = hold_ref && !ref_lost;
+  assign hold   = hold_ref && !ref_lost;
+  assign inj_en = inj_ref && !ref_lost;
 
   txc_cal cal (
     .clk(ref_clk), .rst_n(ref_rst_n),
@@ -141,7 +145,7 @@ module txc_ctrl (
     .fine_write, .fine_wdata(fine_data),
     .ki_write, .ki_wdata(ki_data),
     .count_now(count_sync), .filter_fine,
-    .en, .divhold, .inj_en, .hold(hold_ref), .pdrst, .band, .fine,
+    .en, .divhold, .inj_en(inj_ref), .hold(hold_ref), .pdrst, .band, .fine,
     .track, .load, .track_enter,
     .band_value, .preset_value, .ki_value, .count_value, .gain_value,
     .busy, .band_done, .band_fail, .norm_done, .norm_fail,
