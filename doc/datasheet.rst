@@ -919,9 +919,9 @@ The sequence in the reference domain is as follows. Setting en enables the bias 
 
 The detector launches early and noedge from the rising J, 40 to 70 ps after the rising reference edge, and the next window clears noedge about 77 ps after the next one. The logic therefore takes both on the falling reference edge (``txc_capture`` in ``ip/rtl/txc_filter.sv``), which feeds the filter and the lock detector, so that a clock tree's insertion delay cannot make the rising-edge flops take the next decision. The decision from the window at edge n is captured at edge n+½, enters the filter at edge n+1, and the accumulator and the fine code move at edge n+2, as before. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step.
 
-Lock is set at the end of a 256-cycle window in which fdiv's falling-edge count rose by exactly 256, no injection was missed and the fine code stayed within ±4 LSB of its value at the window's start. Before lock a window restarts at once on a missed injection or a code outside that range. After lock, a window whose count is not 256, two missed injections in one window, the filter's rail detect (32 cycles at code 0 or 1023) or ref_lost set lol, which is sticky until clear_lol and clears lock. Slewing follows the filter's run of more than 16 equal decisions and is not sticky.
+Lock is set at the end of a 256-cycle window in which fdiv's falling-edge count rose by exactly 256, no injection was missed and the fine code stayed within ±4 LSB of its value at the window's start. Before lock a window restarts at once on a missed injection or a code outside that range. After lock, a window whose count is not 256, two missed injections in one window, three windows in a row with noedge, the filter's rail detect (32 cycles at code 0 or 1023) or ref_lost set lol, which is sticky until clear_lol and clears lock. A time-out restarts the next window, whose decision follows the ring's wait and not its frequency, and the window keeps noedge set through both (section 1). The filter therefore takes no decision from either, and the lock detector counts a run of windows with noedge as one missed injection. A restart shows at most two such windows in a row, so a third means a reference that the ring no longer meets, as at half its frequency. A restart leaves out reference edges or ring cycles, so after lock the count window starts again at each window with noedge, and the miss is kept. Slewing follows the filter's run of more than 16 equal decisions and is not sticky.
 
-The watchdog keeps a count of reference cycles divided by 16 in Gray code, which crosses to PCLK through two flops. When it has not moved for 64 PCLK cycles, ref_lost is set, lol is set on the bus side, busy reads low and the running step's fail bit is set, so a missing reference is reported and never stalls the bus. Any PCLK above f_ref/8 sees the count move.
+The watchdog keeps a count of reference cycles divided by 16 in Gray code, which crosses to PCLK through two flops. When it has not moved for 64 PCLK cycles (62 after the two flops), ref_lost is set, lol is set on the bus side, busy reads low and the running step's fail bit is set, so a missing reference is reported and never stalls the bus. Any PCLK above f_ref/8 sees the count move. hold and a restarted window wait for a reference edge, so ref_lost also lowers hold and inj_en at once, and inj_en low clears the window's restart latch. A reference that stops while hold is high, or during a restart, therefore leaves the ring running free.
 
 ``tests/rtl/tb_ctrl.sv`` checks the registers, reset values, start-up, band search, normalization with its clamps, tracking start, lock, each loss-of-lock rule and the reference stopped, at three bus clocks (``make test``). Yosys maps the logic with read_slang to 3235 generic cells, 704 of them flip-flops (``yosys -p "read_slang ip/rtl/*.sv --top txc_ctrl; synth -top txc_ctrl; stat"``).
 
@@ -1177,6 +1177,12 @@ The logic's testbench (``benches/logic/logic.py``, signoff bench ``logic``, ``ma
      - the reference held low from reset at a PCLK of 100 and 125 MHz; ref_lost within the C's bound and every access completes (DR-5)
    * - ref_stopped, ref_moved
      - the reference stopped after lock at a PCLK of 125 MHz (f_ref/2), or moved to half and to twice its frequency; ref_lost or lol in bounded time (DR-5)
+   * - pulses_left_out
+     - one pulse, and then three in a row, left out of the reference in lock, with the plant's window restarting after its own time-out; lock held and lol clear over the next 600 cycles (DR-27, DR-30, DR-34)
+   * - pulse_then_stop
+     - one pulse left out in lock, one more pulse, then the reference stopped; ref_lost and lol in bounded time (DR-33)
+   * - stop_in_hold
+     - the reference stopped on the edge that raises hold at the start of tracking; hold must fall within 64 PCLK cycles of its rise at 100 MHz (DR-33)
    * - band_boundary
      - the reference swept in 0.1 % steps across two band boundaries with the table of the smallest fine span, eight points, each with +1 % and −1 % steps and lol clear (DR-6)
    * - gear
