@@ -59,6 +59,7 @@ PHASE_UI   = 0.2           # reference edge after the ring's at the first window
 HOLD        = 40
 MAX_CYCLES  = 80
 SPUR_CYCLES = 50
+GAP_CYCLES  = 8             # the lock mode's gap run: the gap's cycle, two to come back, and five held
 CHUNK       = 2
 PROCESSES   = 4
 IVERILOG    = "/usr/local/bin/iverilog"
@@ -964,7 +965,8 @@ def gap_figures(ctx, prefix, gap, rows, t, cols, t_start):
     return figures | {
         f"{prefix}_timeouts":      len(timed_out),
         f"{prefix}_no_window":     len(no_window),
-        f"{prefix}_back_periods":  -1 if back is None else back,
+        # a ring never back in phase reads as the whole run, past any bound
+        f"{prefix}_back_periods":  len(rows) if back is None else back,
         f"{prefix}_min_half_pct":  half * ctx.f_target * 100,
     }
 
@@ -1061,7 +1063,7 @@ def iteration_figures(counts):
         if missed:
             raise LoopError(f"{kind} run of the {mode} GHz mode: {missed} ngspice runs "
                             f"printed no iteration count")
-        name = kind if kind in ("lock", "step") else f"{kind}_{tag(mode)}"
+        name = kind if kind in ("lock", "step", "gap") else f"{kind}_{tag(mode)}"
         figures[f"{name}_iterations_m"] = count / 1e6
     figures["iterations_m"] = sum(figures.values())
     return figures
@@ -1087,7 +1089,8 @@ def guarded(key, task, *args):
 
 
 def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
-        step_cycles=30, lock=True, gaps=(), start_codes=None, processes=PROCESSES,
+        step_cycles=30, lock=True, gaps=(), lock_gap=None, start_codes=None,
+        processes=PROCESSES,
         clock_delay=0.0):
     """Free runs of every mode side by side; then the lock and step runs in
     the 4.0 GHz mode and a spur run in every other mode, each as soon as its
@@ -1120,6 +1123,8 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
             runs.append((("lock", ctx.mode), lock_run, ctx, plot))
         if step_pct is not None:
             runs.append((("step", ctx.mode), step_run, ctx, step_pct, step_cycles))
+        if lock_gap is not None:
+            runs.append((("gap", ctx.mode), step_run, ctx, 0.0, GAP_CYCLES, lock_gap, "gap"))
         return runs
 
     contexts, results, errors = {}, {}, []
@@ -1157,7 +1162,7 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
     # worst over the modes first, then each run's own figures
     merged = {}
     order = [("lock", LOCK_MODE)] + [("spur", mode) for mode in spur_modes]
-    order += [("step", LOCK_MODE)]
+    order += [("step", LOCK_MODE), ("gap", LOCK_MODE)]
     order += [(f"gap{case}", mode) for mode in MODES for case in range(1, len(gaps) + 1)]
     order += [("path", mode) for mode in MODES]
     for key in order:
@@ -1339,6 +1344,9 @@ def main():
                              "first placed edge: 3 (one), 3,4,5 (three in a row), 3,5- "
                              "(pulse 3, then the reference stops from pulse 5); given again, "
                              "one more run a mode")
+    parser.add_argument("--lock-gap", type=gap_argument,
+                        help=f"beside the lock and step runs, a run of {GAP_CYCLES} cycles in the "
+                             f"{LOCK_MODE} GHz mode from lock with these pulses left out, as 2")
     parser.add_argument("--start-codes", type=codes_argument, default={},
                         help="fine code at which each spur run starts, as 3.5=600,4.5=420 "
                              "(default the mode's preset from its free runs)")
@@ -1356,7 +1364,7 @@ def main():
     try:
         figures, notes = run(args.corner, rundir, maxstep, args.modes, args.plot,
                              None if args.no_step else args.step, args.step_cycles,
-                             lock=not args.no_lock, gaps=args.gap,
+                             lock=not args.no_lock, gaps=args.gap, lock_gap=args.lock_gap,
                              start_codes=args.start_codes, processes=args.processes,
                              clock_delay=args.clock_delay)
     except (LoopError, spicerun.SpiceError, measure.MeasureError) as exc:
