@@ -14,6 +14,8 @@ The bias core forces 0.3·VDD across a resistor, so the ring current is proporti
 
 The window is armed before A falls, once for each rising tc. J falls with A's fall, W rises with the open or once out has risen, W falls with A's rise, and J rises on the rising reference edge or at a time-out starved from the ring's bias. A falling reference edge, or one already high at the open, does nothing.
 
+A time-out leaves the ring late by its own length, so the next reference edge comes before or near the next open and cannot be taken. The time-out therefore sets a restart latch in the window. The next window keeps W low and arms its close only once A has risen, so J waits with the ring standing for the first rising reference edge after A, two reference periods after the missing edge. The restarted window's own time-out comes about 6.3 ns after A's rise at tt, later than a reference period, so a reference that stays away holds the ring but never stops it. The close by the reference clears the latch, and inj_en low clears it at any time.
+
 Every figure below names its run and comes from the schematic (transistors). Figures at tt, ss and ff are from the benches that sign-off runs (``signoff run signoff/txclock.toml``), run here one corner at a time with the command given. Every row of the specification that is not met yet stands in ``signoff/pending``.
 
 2 Blocks and ports
@@ -59,8 +61,8 @@ Every leaf block is one subcircuit under ``ip/spice``. ``txc_ring`` and ``txc_co
      - TSPC ÷2 prescaler with slvt q pull-down, ÷7/8/9 TSPC counter whose every state runs into its loop, tc from q and a settled decode
    * - txc_window
      - tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
-     - 74
-     - arm before A falls, open on A, close on the rising reference edge or a starved, regenerative time-out, W from the open or out
+     - 116
+     - arm before A falls, open on A, close on the rising reference edge or a starved, regenerative time-out, W from the open or out, restart latch set by the time-out
    * - txc_bbpd
      - a out j timely rst b6..b0 q noedge vbn vbp vdd vss
      - 84
@@ -70,7 +72,7 @@ Every leaf block is one subcircuit under ``ip/spice``. ``txc_ring`` and ``txc_co
      - 16
      - inverters from p1 and p2, latch, drivers, cross-coupled pair
 
-The ports differ from the plan in four places. The fine DAC has no vbn port, because its weights come from the ladder between the rails. The window has vbn and vbp, since its time-out is starved from the ring's bias, and it reads out (p0) and p2 besides A, to set W once out has risen and to arm before A falls. It gives ``timely``, low once its time-out has fired, which sets the detector's noedge latch in place of W. The core brings the divider's hold out as its own pin, divhold, because the start-up sequencer releases the divider once at power-up while the window's hold serves the tracking restart.
+The ports differ from the plan in four places. The fine DAC has no vbn port, because its weights come from the ladder between the rails. The window has vbn and vbp, since its time-out is starved from the ring's bias, and it reads out (p0) and p2 besides A, to set W once out has risen and to arm before A falls. It gives ``timely``, low once its time-out has fired, which sets the detector's noedge latch in place of W. timely stays low until the restarted window after a time-out has closed, so noedge is set through the decisions of both windows. The core brings the divider's hold out as its own pin, divhold, because the start-up sequencer releases the divider once at power-up while the window's hold serves the tracking restart.
 
 Each ring node carries its stage's input, its band bank and 1 fF of route. Dummy inverters in ``txc_core`` bring p0, p1 and p3 close to the loads of p2 (divider and buffer) and p4 (window, detector and the injection stage's a input).
 

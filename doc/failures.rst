@@ -171,6 +171,18 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - With every wire load doubled, the loop bench at ss stopped in its injection-path bench in the 4.5 GHz mode: no J edge within 500 ps of an armed cycle of its ladder (``signoff sim signoff/txclock.toml blocks loop dac --at wire=2``)
      - The window opened late against A: J fell 38 ps before the reference's edge in the last injected cycle and 16 ps before it in the next, where the close was not yet armed and the window timed out. The time-out left the ring about half a UI late, and every later window then opened after its reference and timed out too. The window reads a through an inverter pair so that A carries the same load in every cycle, which delays the open, and the doubled wires delay it further at the slow corner.
      - Not mended. The loop bench gives no figure at ss with doubled wires, which ``doc/wire_margins.rst`` names, and the open delay stays listed (``window_open_delay``).
+   * - With the reference's fourth pulse left out of a locked run, every later window timed out, with J 131.7 ps after A and 15 and 16 ring edges a cycle in turn (``loop.py --corner tt --modes 4.0 --step 0 --step-cycles 12 --gap 3`` on b450c6d)
+     - The time-out holds the ring its own length, about half a UI, so the next reference comes before the next window opens, and a window only closes on a rising edge that comes after it opened.
+     - A restart latch, set by the time-out, holds W low in the next window and arms its close only once A has risen, so J waits with the ring standing for the first rising reference edge after A. The restarted window's own time-out waits about 6.3 ns at tt, longer than a reference period. timely stays low until the restarted window has closed, so the detector's noedge covers both decisions.
+   * - The first restart latch was never cleared by the reference's close, so every later window restarted
+     - The clear through the reference and ra was too weak against the latch's keeper.
+     - A two-fin lvt clear in series with ra, a long keeper, and a minimum inverter that regenerates within the clear.
+   * - Arming the restarted window's close through logic gates moved θ by +0.29 ps at tt, and at ss the injection-path bench's late window, about 30 ps after the open, timed out and stopped the bench
+     - The gates delayed the arming of the close (opr) in every window, not only in a restarted one.
+     - opr follows op through one inverter pair, and while the latch is set a series pair on a and p2 holds it low until both are high; θ moved by −0.06 ps and the late window is taken again.
+   * - The restart's devices on op lengthened the time-out by 1.4 ps
+     - They added load to op, which the time-out's close must pull down.
+     - late is driven from fire through its own inverter, with a three-fin pmos; the time-out moved by +0.18 ps against the window without the latch.
 
 4 Receiver, output buffer and benches
 -------------------------------------
