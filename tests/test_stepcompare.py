@@ -119,6 +119,7 @@ def test_a_finished_run_is_kept_and_options_name_their_folder(tmp_path, monkeypa
     folder = tmp_path / stepcompare.folder_name("ss", "3.5", "2.5p")
     folder.mkdir()
     (folder / "loop.out").write_text("delta_ps_3p5 = -0.6\n")
+    (folder / "sources.sha256").write_text(stepcompare.sources_key() + "\n")
     started = []
     monkeypatch.setattr(stepcompare.spicerun, "run_process",
                         lambda command, root: started.append(command) or ("", 0))
@@ -136,3 +137,28 @@ def test_corners_narrow_the_plan_and_tt_must_be_among_them():
     for bad in ("ss,ff", "tt,xx", ""):
         with pytest.raises(stepcompare.CompareError):
             stepcompare.corner_list(bad)
+
+
+def test_a_finished_run_of_other_sources_is_run_again(tmp_path, monkeypatch):
+    folder = tmp_path / stepcompare.folder_name("tt", "3.5", "2.5p")
+    folder.mkdir()
+    (folder / "loop.out").write_text("delta_ps_3p5 = -0.6\n")
+    started = []
+    monkeypatch.setattr(stepcompare.spicerun, "run_process",
+                        lambda command, root: started.append(command) or ("", 0))
+    stepcompare.run_one(tmp_path, "tt", "3.5", "2.5p", 3)
+    assert len(started) == 1
+    (folder / "sources.sha256").write_text("0" * 64 + "\n")
+    stepcompare.run_one(tmp_path, "tt", "3.5", "2.5p", 3)
+    assert len(started) == 2
+    stepcompare.run_one(tmp_path, "tt", "3.5", "2.5p", 3)
+    assert len(started) == 2
+
+
+def test_the_sources_key_follows_a_circuit(tmp_path):
+    (tmp_path / "ip" / "spice").mkdir(parents=True)
+    deck = tmp_path / "ip" / "spice" / "txc_stage.sp"
+    deck.write_text("* a\n")
+    first = stepcompare.sources_key(tmp_path)
+    deck.write_text("* b\n")
+    assert stepcompare.sources_key(tmp_path) != first

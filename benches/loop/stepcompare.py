@@ -6,6 +6,7 @@
                  [--read-only]"""
 
 import argparse
+import hashlib
 import math
 import os
 import subprocess
@@ -93,15 +94,35 @@ def folder_name(corner, modes, step, options=""):
     return name + "".join(f"_{item.replace('=', '')}" for item in options.split())
 
 
+# every file whose change moves a loop run's figures
+SOURCES = ("ip/spice/*.sp", "ip/rtl/*.sv", "benches/loop/*.py", "benches/loop/*.sv",
+           "benches/injpath/*.py", "benches/spicerun.py", "model/*.py")
+
+
+def sources_key(root=ROOT):
+    """A digest of the circuits, the logic and the benches that a run uses."""
+    digest = hashlib.sha256()
+    for pattern in SOURCES:
+        for path in sorted(Path(root).glob(pattern)):
+            digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
 def run_one(rundir, corner, modes, step, processes, options=""):
-    """One loop run, or none where its folder already holds a finished one:
-    the circuit, bench and settings name the folder, so a run is never
-    repeated."""
+    """One loop run, or none where its folder already holds a finished one
+    made from the same sources: the settings name the folder and the
+    sources' digest is kept beside its output, so a run is never repeated
+    and a run of another circuit is never kept."""
     folder = rundir / folder_name(corner, modes, step, options)
+    key = sources_key()
     try:
         read_figures(folder / "loop.out")
-        print(f"* {folder.name}: finished run kept")
-        return 0
+        kept = (folder / "sources.sha256").read_text().strip() if (
+            folder / "sources.sha256").exists() else None
+        if kept == key:
+            print(f"* {folder.name}: finished run kept")
+            return 0
+        print(f"* {folder.name}: finished run of other sources, run again")
     except CompareError:
         pass
     command = [sys.executable, str(ROOT / "benches/loop/loop.py"), "--corner", corner,
@@ -114,6 +135,7 @@ def run_one(rundir, corner, modes, step, processes, options=""):
     output, code = spicerun.run_process(command, ROOT)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop.out").write_text(output)
+    (folder / "sources.sha256").write_text(key + "\n")
     return code
 
 
