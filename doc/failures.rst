@@ -407,6 +407,9 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
    * - ``.ci/run`` on 939dc71 took 80 min 40 s and 561.7 CPU minutes, against 60 minutes and 400 CPU minutes, where the run of e583e53 had taken 46 min 23 s and 323.8 CPU minutes with the same parts and faults
      - The loop benches cost 86, 80 and 102 CPU minutes against 47, 47 and 59, and the blocks benches 72, 65 and 89 against 39, 35 and 51, with about as many simulated cycles (the lock runs took 46 cycles against 42). The CPU time of one run depends on what the other cores do. The tt 4.0 GHz free run of 939dc71's CI (``calibration_4p0/free_a0.sp``, 14.5 ns, 383 transistors) was run again by itself with ``rusage all``. It always took 21657 Newton iterations and 5879 time points, and its user time was 49 to 56 s alone or two at once, 67 to 80 s four at once and 71 to 92 s eight at once, against about 72 s in the CI run. That is 6.0 to 11.1 µs an iteration and a transistor, where the profile of d64f7de read about 15 µs. The machine's 8 cores are not 8 independent cores under a full load, and the load of the host outside it is not seen. The two runs' iteration counts were not recorded, so how much of the 1.7 times is load and how much is work is not known.
      - Every ngspice run of the loop, blocks and dac benches now prints ngspice's Newton iteration count, and the benches print it in millions by run and by part (``iterations_m``). The count is fixed by the deck and the load does not change it, so later runs can be compared by it. The CPU and wall budgets stay listed (``ci_time``, ``loop_cpu``).
+   * - ``make stepcompare CORNERS=tt`` on d94f675, after the window's restart latch, printed the runs of e9546a4 as its own
+     - A finished run was kept by its folder, which the corner, modes, step and options name, so a run of an earlier circuit in the same folder was taken as done.
+     - Each run keeps a digest of the circuits, the logic, the loop bench and the model beside its output, and a finished run is kept only when the digest matches (``sources_key`` in ``benches/loop/stepcompare.py``).
 
 9 Jitter estimate
 -----------------
