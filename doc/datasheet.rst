@@ -507,7 +507,48 @@ The model beside each run takes only the bench's own measurements: the ring's fr
 
 With the fine code moved by +1 % (+71 codes, ``make step-up``, run folder ``build/step-up/tt``) the ring is early every cycle. On the circuits of commit b31e875, before the replica detector, the window's tap buffers and the lvt a device, and not rerun since, the loop held for 20 cycles with no slip and no missed injection, a peak J-to-A error of 41.8 ps, the code moving from 478 to 470 and 8.6 CPU minutes.
 
-``make refgap`` leaves reference pulses out of a locked run in every mode, counted from the run's first placed edge: pulse 3 alone, pulses 3 to 5, and pulse 3 followed by a reference that stops from pulse 5. Each run prints the windows that time out, the reference periods after the gap until every later cycle is in phase (J within ±5 ps of A, no noedge, N edges), and the shortest ckp half-period against the nominal period. The co-simulation holds only the filter, so the lock detector's count and lol are not in these runs. On the circuits of b450c6d at tt in the 4.0 GHz mode (``loop.py --corner tt --modes 4.0 --step 0 --step-cycles 12 --gap 3 --gap 3,5-``) the ring does not come back. From the cycle of the missing pulse on, every window times out with noedge, J rises 131.6 ps (0.53 UI) after A, the cycles count 15 and 16 edges in turn, and the shortest ckp half-period is 48 % of the period. The time-out holds the ring about half a UI, so each next reference comes before its window opens and is not taken. With the reference stopped, the receiver's output rose once more, 12.5 ns after the last pulse was due, as its AC-coupled input drifted to its bias point. Both runs are listed in ``signoff/pending`` (``refgap_recovery``). The lock detector of section 9 sets lol on the second missed injection in a window, so the loss is reported, but the ring does not recover by itself.
+``make refgap`` leaves reference pulses out of a locked run in every mode, counted from the run's first placed edge: pulse 3 alone, pulses 3 to 5, and pulse 3 followed by a reference that stops from pulse 5. Each run prints the windows that time out, the reference periods after the gap until every later cycle is in phase (J within ±5 ps of A, no noedge, N edges), and the shortest ckp half-period against the nominal period. The co-simulation holds only the filter, so the lock detector's count and lol are not in these runs; the logic bench's cases of section 9 give them.
+
+Before the window's restart latch, on b450c6d at tt in the 4.0 GHz mode (``loop.py --corner tt --modes 4.0 --step 0 --step-cycles 12 --gap 3 --gap 3,5-``), the ring did not come back. From the cycle of the missing pulse on, every window timed out with noedge, J rose 131.6 ps (0.53 UI) after A and the cycles counted 15 and 16 edges in turn, because each next reference came before its window opened. With the latch the window without its edge still times out, the next one waits with the ring standing and closes on the reference two periods after the gap, and noedge covers both. The table gives the runs on d94f675 (``loop.py --corner C --modes M --step 0 --step-cycles 12 --gap 3 --gap 3,4,5 [--gap 3,5-]``, run folders under ``build/val/``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner, mode, pulses left out
+     - Windows timed out; cycles with no J
+     - Periods until in phase (J less A in the cycle after the restart)
+     - Shortest ckp half-period
+   * - tt, 3.5 GHz, pulse 3
+     - 3, 5; 4
+     - 4 (+19.8 ps)
+     - 47.4 %
+   * - tt, 3.5 GHz, pulses 3 to 5
+     - 3, 5, 7; 4, 6
+     - 4 (+19.7 ps)
+     - 47.4 %
+   * - tt, 4.5 GHz, pulse 3
+     - 3, 5; 4
+     - 4 (+20.1 ps)
+     - 47.1 %
+   * - tt, 4.5 GHz, pulses 3 to 5
+     - 3, 5, 7; 4, 6
+     - 4
+     - 47.1 %
+   * - ff, 4.0 GHz, pulse 3
+     - 3, 5; 4
+     - 4 (+20.1 ps)
+     - 48.2 %
+   * - ff, 4.0 GHz, pulses 3 to 5
+     - 3, 5, 6, 8; 4, 7
+     - 5
+     - 48.2 %
+   * - ff, 4.0 GHz, pulse 3, stopped from pulse 5
+     - 3, 5, 8, 10; 4, 6, 7, 9, 11
+     - never, no reference
+     - 48.2 %
+
+No case cuts a half-period below 47 % of the period, and no case stalls the ring for good. The cycle after the restart runs 18 to 21 ps off, since the ring has stood still for most of a reference period before it, and the next injection takes out most of it, so every later cycle is within ±5 ps only from the fourth period after the gap, against the two asked (``txclock:spec:gap_recovery`` in ``signoff/pending``). With the reference stopped, each restarted window waits about 6 ns before its own time-out, so the ring runs on in bursts until ref_lost lowers inj_en, and the receiver's output rose once more, 7.4 ns after the last pulse was due, as its AC-coupled input drifted to its bias point. The loop bench's gap run in CI leaves pulse 2 out in the 4.0 GHz mode and runs 9 cycles (rows gap_recovery and gap_half_period). The lock detector of section 9 counts a time-out and its restarted window as one missed injection.
 
 The largest time step is 2.5 ps at tt and ss and 2 ps at ff, where ngspice stops on a time step too small at 2.5 ps and above. ``make stepcompare`` compares it with longer steps and looser tolerances (section 8); neither held the figures, so every run keeps these steps and ngspice's default tolerances.
 

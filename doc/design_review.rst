@@ -158,7 +158,7 @@ The plan was reviewed before design work by reading it against the specification
      - With one reference edge left out at tt in the 3.5 GHz mode, the time-out holds the ring about 0.45 UI, so the next four windows open 34, 161, 287 and 412 ps after their reference edges and each times out. The ring walks 0.44 UI a cycle and counts 13 edges twice, the fine code freezes and recapture would take about 31 cycles, and nothing restarts tracking after the sticky lol. In the 4.0 GHz mode ``make refgap`` gave 4 slips and 7 missed windows in 10 cycles (DR-18).
      - serious
      - The window answers its own time-out by restarting the next window, in which J waits for the first rising reference edge after A, so the ring is back in phase two reference periods after the gap. DR-30 gives the reason the logic cannot do this in time.
-     - Open, not built yet. A run on transistors with one whole reference pulse left out in the three modes at tt and ff must be in phase again two periods after the gap, beside a cocotb case with one missing edge and the model's missing-edge cases with the measured time-out.
+     - Covered in part. The window's restart latch is built (section 1 of the datasheet). ``make refgap`` leaves one pulse, three in a row, and one before a stopped reference out of a locked run in every mode. On d94f675 at tt in the 3.5 and 4.5 GHz modes and at ff in the 4.0 GHz mode, with one and with three pulses left out, J closes on the reference two periods after the gap, with no ckp half-period under 47 % of the period. The next cycle's J lies 18 to 21 ps from A, so every later cycle is within ±5 ps of A only from 4 periods after the gap (5 at ff with three pulses), against the 2 asked. The logic bench's pulses_left_out case and the model's restart after its time-out are built. ss and the 3.5 and 4.5 GHz modes at ff are not run (``txclock:spec:gap_recovery`` in ``signoff/pending``).
    * - DR-28
      - ``.ci/run`` took 74 to 77 minutes on a clean clone against the 45 planned, and 125 minutes (benches 72, faults 52) on a machine shared with four other simulation processes, past the 120 minutes at which a run fails. In that run the loop bench, which repeats a simulation from zero with a 10 % smaller step when ngspice stops on a time step too small, wrote the ff lock deck again 35 minutes after its free runs ended. The circuit fault of the model row reran the whole blocks bench at three corners (about 32 minutes), and the blocks bench took 22 to 30 minutes a corner. The spur in three modes, the logic's flow and the jitter estimate are still to be added.
      - serious
@@ -173,7 +173,7 @@ The plan was reviewed before design work by reading it against the specification
      - With one whole reference pulse left out at tt in the 3.5 GHz mode, there is no falling edge on which the logic can read that window's noedge. The next window opens 34 ps after its reference edge and also times out, its noedge is read one window late, and with the latency of two the restart lands at the fourth reference edge, after a third time-out. Two missed injections set the sticky lol, the ring is in phase only four periods after the gap and the clock stands for about 3.6 ns. Where the time-out is short (0.43 to 0.5 UI at the crossings) the next window takes its reference at −0.43 to −0.5 UI, where runts and stalls were recorded.
      - serious
      - A restart latch in the window answers its own time-out. In the next window W stays low and the close is armed only after A has risen, so J waits with the ring standing for the first rising reference edge after A, and the ring is in phase two periods after the gap. The logic ignores the decisions of the timed-out and the restarted windows, and the lock detector counts a restart as one missed injection.
-     - Open, not built yet. The loop bench with whole pulses removed in the three modes at tt and ff, with the restart and the lock detector in the co-simulation, will print the windows that time out, the first cycle in phase, the misses counted and lol. Cocotb and model cases will remove reference edges themselves.
+     - Covered in part. The restart latch is in the window, and timely stays low until the restarted window closes, so noedge covers both decisions. The filter takes no decision from either, and the lock detector counts a run of windows with noedge as one miss and sets lol on a third in a row (``ip/rtl/txc_lockdet.sv``). The loop bench prints the windows that time out, the first cycle in phase and the shortest half-period (datasheet, section 6). The co-simulation holds only the filter, so the lock detector's count and lol come from the logic bench's pulses_left_out case (one and three pulses, lock kept and lol clear over 600 cycles), not from transistors.
    * - DR-31
      - The revised CPU table's own lines came to 84 CPU minutes a corner, 265 to 295 in all, and the measured costs were higher (free runs 1.3 to 1.8 minutes a mode, lock runs 15 to 19, spur runs up to about 19 each at ff, step runs 9 to 14, blocks 23 to 39), about 330 to 345 CPU minutes. CI used its 8 cores at about half, so that is 55 to 74 minutes. The cuts counted on were already spent (static band bits), bought little at ff, where the mean step is already 2.0 ps, or could not be checked once delta is small, since a 0.5 dB gate on a 5 ps step is 0.075 ps of delta at 1 ps.
      - serious
@@ -188,7 +188,12 @@ The plan was reviewed before design work by reading it against the specification
      - A pulse is missing, one or two more arrive and the reference then stops. hold is raised and forces the time-out's fire low, so the held window waits for an edge that never comes, and the reference-domain logic has no clock to lower hold. The ring and the outputs stop until software writes soft_rst, although the ring must never stall on a missing reference.
      - moderate
      - ref_lost clears hold and the restart latch asynchronously, and the restarted window keeps its time-out.
-     - Open, not built yet. A cocotb case with that pulse pattern will require hold to fall within 64 PCLK cycles, and a window bench with hold high and no reference edge will require J to rise.
+     - Covered in part. ref_lost lowers hold and inj_en at once (``ip/rtl/txc_ctrl.sv``), inj_en low clears the restart latch, and ref_lost comes 64 PCLK cycles after the reference count last moved. The logic bench's stop_in_hold case stops the reference on the edge that raises hold and reads hold falling 62.9 PCLK cycles after its rise, and pulse_then_stop reads ref_lost and lol. On transistors at ff with one pulse left out and then a stopped reference (``make refgap``), the restarted windows wait about 6 ns, time out, and the ring runs on with no half-period under 48 %; the receiver's output rose once, 7.4 ns after the last pulse was due, as its AC-coupled input drifted. A window bench with hold high and no reference edge is not built.
+   * - DR-34
+     - At tt in the 4.0 GHz mode (band 33, code 514) one reference edge left out in lock made that window time out with J 0.522 UI after A, and every later window timed out with noedge set. J came 178 to 803 ps after its reference, the ring made 15 and 16 edges in turn, and lol, which is sticky, left only a full bring-up of about 16 µs to restore the clock.
+     - critical
+     - The restart latch of DR-27, the logic's part of DR-30 and ref_lost's of DR-33.
+     - Covered in part, as DR-27, DR-30 and DR-33. The loop bench's gap run (pulse 2 left out in the 4.0 GHz mode, 9 cycles) runs in CI at every corner and is judged by the rows gap_recovery (at most 2 periods) and gap_half_period (at least 25 %).
    * - DR-38
      - The datasheet's window section and refgap paragraph, and the rows window_runts_stalls, window_capture_early and refgap_recovery, rest on runs made before the replica detector, the window's tap buffers and the lvt a device. Sections 3 and 11 quoted θ over 16 seeds, settling, lock from reset and duty sigma from the CI run of 5ce2302, and section 2 described the detector as a comparison of A with 0.48·VDD.
      - moderate
