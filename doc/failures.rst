@@ -299,6 +299,15 @@ The failures below were met while building the control logic, its benches, the C
    * - cocotb's Icarus runner raised AttributeError when its test step ran in a second process
      - cocotb 2.1 needs the language of the top level in that step.
      - The test step names hdl_toplevel_lang = "verilog".
+   * - The stop_in_hold case read hold falling 64.9 PCLK cycles after it rose, against 64 (logic bench with ref_lost lowering hold)
+     - The watchdog set ref_lost 64 PCLK cycles after the beat's synchronizer showed its last move, two cycles after the move itself.
+     - The watchdog counts 62 cycles, so ref_lost comes 64 PCLK cycles after the count last moved (``STALL_LAST`` in ``ip/rtl/txc_regs.sv``); hold then fell 62.9 cycles after it rose.
+   * - The reference at half its frequency in lock never set lol once the lock detector counted a run of windows with noedge as one miss (ref_moved, factor 0.5)
+     - Every second window timed out and the next one restarted, so every window read noedge, one endless run with one miss, and the count window started again at each of them.
+     - A third window with noedge in a row sets lol; a restart shows at most two.
+   * - With three pulses left out, the logic bench read noedge in three windows in a row and set lol, where the window keeps it set through two
+     - The model gives a restarted window only after its wait, up to 1.6 reference periods after its J, and the harness cleared noedge from the reference edge after the one it was processing, one period late.
+     - The harness takes the reference edge nearest J, earlier ones included (``window_edge`` in ``benches/logic/harness.py``).
 
 7 Injection path and reference spur
 -----------------------------------

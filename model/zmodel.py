@@ -201,6 +201,11 @@ class Filter:
         return self.fine
 
 
+# A window restarted after its own time-out waits this long after A for a
+# reference edge before its time-out starts (txc_window at tt, 4.0 GHz mode).
+RESTART_WAIT = 6.3e-9
+
+
 # ── Reference ─────────────────────────────────────────────────────────────
 
 class Reference:
@@ -337,8 +342,12 @@ class Plant:
             if controls["inj_en"] or self.restart:
                 # a window needs the reference up to its close, a restart
                 # up to the next reference edge
-                waits = self.restart or self.rerun
-                wait = 1.5 / F_REF if waits else self.injection.timeout * ui
+                if self.rerun:
+                    wait = max(1.5 / F_REF, RESTART_WAIT + self.injection.timeout * ui)
+                elif self.restart:
+                    wait = 1.5 / F_REF
+                else:
+                    wait = self.injection.timeout * ui
                 if edge + wait > t_until:
                     break
                 out, window = self.inject(edge, ui, t_until)
@@ -360,8 +369,12 @@ class Plant:
             # until the following reference edge; a window restarted after a
             # time-out reports noedge, since its decision follows the wait
             ref = reference.first_after(edge, t_known)
+            if self.rerun and ref is not None and ref > edge + RESTART_WAIT:
+                ref = None
             if ref is None:
-                late = edge + injection.timeout * ui
+                # a restarted window times out after its own wait and
+                # restarts the next one in turn
+                late = edge + (RESTART_WAIT if self.rerun else 0.0) + injection.timeout * ui
                 return late, Window(late, None, False, True, restarts=self.rerun)
             noedge = self.rerun
             self.restart = self.rerun = False

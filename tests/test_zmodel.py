@@ -319,6 +319,35 @@ def test_plant_late_reference_times_out(params):
     assert events.fdiv[0] == pytest.approx(T_REF - 0.35 * 0.25e-9 + 0.5 * 0.25e-9)
 
 
+@pytest.mark.parametrize("pulses", [1, 3])
+def test_plant_restarts_after_its_time_out(params, pulses):
+    """Pulses left out in lock: the window times out, the next one waits for
+    the first reference edge after A and reports noedge, and the windows
+    after it are taken normally at the reference's edges."""
+    reference = zmodel.Reference(start=0.0)
+    plant = zmodel.Plant(params.ring, params.injection(4e9), reference)
+    code = min(range(1024), key=lambda c: abs(params.ring.frequency(20, c) - 4e9))
+    gone = None
+    windows = []
+    for k in range(1, 41):
+        if k == 20:
+            gone = reference.leave_out(k * T_REF, pulses)
+        windows += plant.advance(k * T_REF, controls(inj_en=True, fine=code, hold=k == 1)).windows
+    after = [w for w in windows if w.t_j > gone[0] - 0.5 * T_REF]
+    timed_out = [w for w in after if w.noedge and w.restarts]
+    restarted = [w for w in after if w.noedge and not w.restarts]
+    # one pulse: the time-out, then the restart on the pulse after next;
+    # three: the restarted window's own wait runs out once more, and the
+    # next restart closes on the fourth pulse after the first left out
+    assert len(timed_out) == (1 if pulses == 1 else 2) and len(restarted) == 1
+    closes = gone[0] + (2 if pulses == 1 else 4) * T_REF
+    assert restarted[0].t_j == pytest.approx(closes)
+    assert timed_out[0].t_j == pytest.approx(gone[0], abs=0.1 * T_REF)
+    normal = [w for w in after if w.t_j > restarted[0].t_j]
+    assert normal and not any(w.noedge for w in normal)
+    assert [w.t_j for w in normal[:3]] == pytest.approx([closes + k * T_REF for k in (1, 2, 3)])
+
+
 # ── Logic model ───────────────────────────────────────────────────────────
 
 def test_ki_and_preset_formulas():

@@ -155,11 +155,17 @@ class Loop:
                         held=window.restarts)
 
     def window_edge(self, t_j, edge):
-        """The reference edge nearer J, edge or the one after it."""
+        """The reference edge nearest J: edge, the one after it, or, for a
+        restarted window that the plant gives only after its wait, an
+        earlier one."""
+        candidates = [edge]
         after = self.reference.following(edge)
-        if after is not None and after - t_j < t_j - edge:
-            return after
-        return edge
+        if after is not None:
+            candidates.append(after)
+        before = self.reference.nearest(t_j, min(t_j, edge) + 1e-12)
+        if before is not None:
+            candidates.append(before)
+        return min(candidates, key=lambda e: abs(e - t_j))
 
     def decide(self, t_j, early, noedge, edge, held=False):
         """early launched from J; noedge raised from J and cleared when the
