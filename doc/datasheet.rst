@@ -777,7 +777,7 @@ About 80 % of a loop deck's CPU is the BSIM-CMG model's evaluation, so a run cos
 
 At 3.5 ps the ring runs about 700 ppm slower at a given code, five codes of 143 ppm, so the lock run starts five codes from its lock point and locks six cycles later, and the 4.0 GHz mode's delta moves by 0.23 ps. The looser tolerances move delta by 0.22 ps in the 3.5 and 4.5 GHz modes at tt. Neither is used: the loop keeps 2.5 ps at tt and ss and 2 ps at ff with ngspice's default tolerances, and the blocks bench 2.5 ps at tt and ss and 2.25 ps at ff. At ff 3 ps also stopped the free run (at 1.95 ns).
 
-After the j device of the injection stage and its copy in the replica became lvt, ``make stepcompare CORNERS=tt`` ran on e9546a4 (``stepcompare.py --step 3.5p --corners tt``, run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.724 ps and a spur of −44.32 dBc against −1.702 ps and −44.27 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved delta by +0.27, +0.17 and −0.06 ps in the 3.5, 4.0 and 4.5 GHz modes, the 4.0 GHz spur by 6.3 dB (3.6 allowed) and fstep_agree by 1.8 points (0.9 allowed), and it cut the loop bench's CPU at tt from 83.8 to 66.5 minutes. ss and ff were not rerun on this circuit.
+After the j device of the injection stage and its copy in the replica became lvt, ``make stepcompare CORNERS=tt`` ran on e9546a4 (``stepcompare.py --step 3.5p --corners tt``, run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.724 ps and a spur of −44.32 dBc against −1.702 ps and −44.27 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved delta by +0.27, +0.17 and −0.06 ps in the 3.5, 4.0 and 4.5 GHz modes, the 4.0 GHz spur by 6.3 dB (3.6 allowed) and fstep_agree by 1.8 points (0.9 allowed), and it cut the loop bench's CPU at tt from 83.8 to 66.5 minutes. ss and ff were not rerun on this circuit. After the window's restart latch, ``make stepcompare CORNERS=tt`` ran again on 4768568, whose circuits are those of d94f675 (run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.441 ps and a spur of −45.81 dBc against −1.516 ps and −45.24 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved the 4.0 GHz mode's delta by +0.18 ps and its spur by 6.5 dB (3.5 allowed), lock_ns from 32 to 16 ns and step_agree by 1.8 points (1.5 allowed). The bench took 95.3 CPU minutes at 2.5 ps and 73.9 at 3.5 ps beside the other runs.
 
 The budget of the plan is built per part. The table sets each part against it, with the CPU minutes of the signoff run of ``.ci/run`` on a clean clone of 939dc71, where every ngspice run of every bench took one core of one pool of eight.
 
