@@ -25,6 +25,7 @@ The figures below come from the signoff run of `.ci/run` on a clean clone of 939
 | Reference spur, worst mode (3.5 GHz at every corner) | −44.3 dBc | −55.2 dBc | −37.1 dBc | ≤ −35 dBc (stretch −41) | loop, schematic |
 | Delta from the free periods, 3.5 / 4.0 / 4.5 GHz | −1.72 / −0.02 / +0.36 ps | −0.44 / +0.23 / +0.19 ps | −3.95 / −0.83 / +0.31 ps | \|delta\| ≤ 1 ps (design) | loop, schematic |
 | −1 % step: slips, missed injections | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, schematic |
+| One reference pulse left out in lock: periods until every cycle is within 5 ps of A; shortest ckp half-period | 4; 47.2 % (CI run of bf482ea) | 4 (the same run's gap cycles; the bench timed out) | 4; 48.2 % (`loop.py --corner ff --lock-gap 2` on d94f675) | ≤ 2; ≥ 25 % | loop, schematic |
 | Model against transistors: phase step, code step | 3.0 %, 10.8 % | 5.8 %, 9.5 % | 4.7 %, 8.8 % | ≤ 20 % | loop, model and schematic |
 | Supply power of the core | 0.58 mW | 0.43 mW | 0.82 mW | ≤ 10 mW at tt | loop, schematic |
 | Slowest band, fine 0 | 1.55 GHz | 1.03 GHz | 2.42 GHz | ≤ 3.5 GHz | blocks, schematic |
