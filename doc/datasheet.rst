@@ -1235,7 +1235,7 @@ The logic's testbench (``benches/logic/logic.py``, signoff bench ``logic``, ``ma
 
 A failing case stays in the bench. Where its cause lies outside the logic it is named, with the reason, in ``benches/logic/misses.txt``, printed as a listed miss, counted apart from the failures and listed in ``signoff/pending``.
 
-On commit f555d63 (``logic.py --rundir build/val/logic``) the bench ran its 42 cases in 2.4 CPU minutes on one core beside other simulations: 40 passed, and the bring-up at ff in the 3.5 GHz mode and the step case that starts with it failed their replay check as listed misses. In stop_in_hold, hold fell 62.9 PCLK cycles after it rose. Before ref_lost lowered hold and the lock detector counted a run of windows with noedge as one miss, pulses_left_out (both cases) and stop_in_hold failed on the same bench. There the RTL's band search keeps band 86 where the model of the logic keeps 87, since their recounts differ by one count at a band boundary (258 and 256 against 256), so GAIN reads 145 against 142; both end locked. No output was unknown after reset (reset_unknowns = 0). A band search that keeps a bit on the wrong side of its count (``tests/faults/band_search_side.patch``, fault_logic) failed 25 cases when it was applied to a copy of the bench's first revision; sign-off plants it again in every run.
+In the signoff run of ``.ci/run`` on bf482ea the bench ran its 42 cases in 2.7 CPU minutes on one core: 40 passed, and the bring-up at ff in the 3.5 GHz mode and the step case that starts with it failed their replay check as listed misses. In stop_in_hold, hold fell 62.9 PCLK cycles after it rose. Before ref_lost lowered hold and the lock detector counted a run of windows with noedge as one miss, pulses_left_out (both cases) and stop_in_hold failed on the same bench. There the RTL's band search keeps band 86 where the model of the logic keeps 87, since their recounts differ by one count at a band boundary (258 and 256 against 256), so GAIN reads 145 against 142; both end locked. No output was unknown after reset (reset_unknowns = 0). A band search that keeps a bit on the wrong side of its count (``tests/faults/band_search_side.patch``, fault_logic) failed 25 cases when it was applied to a copy of the bench's first revision; sign-off plants it again in every run.
 
 12 Open items
 -------------

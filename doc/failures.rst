@@ -420,7 +420,7 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - A finished run was kept by its folder, which the corner, modes, step and options name, so a run of an earlier circuit in the same folder was taken as done.
      - Each run keeps a digest of the circuits, the logic, the loop bench and the model beside its output, and a finished run is kept only when the digest matches (``sources_key`` in ``benches/loop/stepcompare.py``).
    * - ``.ci/run`` on a clean clone of bf482ea ended with the spec group in error: the blocks benches and the loop benches at ss and ff had not finished in their 110 minutes, and only the loop bench at tt finished, in 109.7 minutes wall and 164.2 CPU minutes
-     - The loop bench at tt took 1.571 million Newton iterations, 6.3 ms an iteration, or 14.8 µs an iteration and a transistor of the 425-transistor deck, against 6.0 to 11.1 µs measured in section 8 for the same kind of deck, so each run cost about twice the CPU of the CI run of 939dc71 (step runs 24 to 28 CPU minutes against 11 to 14). The window's restart latch adds 42 transistors (11 %) and the gap run about 5 CPU minutes a corner. make stepcompare's last minutes ran beside the run's start.
+     - The loop bench at tt took 1.571 million Newton iterations, 6.3 ms an iteration, or 14.8 µs an iteration and a transistor of the 425-transistor deck, against 6.0 to 11.1 µs measured in section 8 for the same kind of deck, so each run cost about twice the CPU of the CI run of 939dc71 (step runs 24 to 28 CPU minutes against 11 to 14). The window's restart latch adds 42 transistors (11 %) and the gap run about 5 CPU minutes a corner. make stepcompare ran beside the first 30 minutes of the run.
      - None yet. CI stays over its budget (``ci_time``); the sign-off of this revision is not green.
 
 9 Jitter estimate
