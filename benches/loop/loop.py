@@ -138,6 +138,9 @@ abrout [{fdig}] [{fana}] dbridge
 
 .ic v(xcore.p0)=0 v(xcore.p1)={{vdd}} v(xcore.p2)=0 v(xcore.p3)={{vdd}}
 .options method=trap
+* only the vectors that the bench reads: with every node kept, a 48-cycle
+* run held 1 GB and each iteration cost 20 % more CPU alone (same iterations)
+.save {saved}
 .end
 """
 
@@ -271,7 +274,7 @@ def deck_text(mode, band, preset, t_del, t_track, inj=True, gap=None, clock_dela
         fdig=fdig, bdig=bdig, fana=fana,
         preset=preset, ki=ki, band=band, track_pwl=track_pwl,
         ref_delay=f"{REF_BRIDGE + clock_delay:.6e}",
-        fine="\n".join(fine), bands="\n".join(bands))
+        fine="\n".join(fine), bands="\n".join(bands), saved=saved_vectors())
 
 
 def compile_rtl(rundir):
@@ -403,6 +406,12 @@ SAVED = ["ref", "ckp", "fdiv", "q", "noedge", "xcore.p0", "xcore.p4", "xcore.j",
          "xcore.w", "xcore.tc"] + BITS_F
 
 
+def saved_vectors():
+    """The vectors that a loop run keeps and writes: SAVED and the supply's
+    current."""
+    return " ".join(f"v({v})" for v in SAVED) + " vdd#branch"
+
+
 # ngspice processes of the whole bench, and a flag that ends the other runs
 # once one has failed
 _slots = threading.BoundedSemaphore(PROCESSES)
@@ -446,7 +455,7 @@ def simulate_once(rundir, name, deck, t_stop, maxstep, until, place=None):
     path = rundir / f"{name}.sp"
     path.write_text(deck)
     sim = Spice(path, rundir, rundir / f"{name}.log")
-    vectors = " ".join(f"v({v})" for v in SAVED) + " vdd#branch"
+    vectors = saved_vectors()
     placed = None
     try:
         sim.cmd("set wr_singlescale")
