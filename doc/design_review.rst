@@ -8,7 +8,7 @@ Design review
 1 Result
 --------
 
-The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that covers it, or marks it open where it is not built yet. DR-27, DR-30 and DR-33 wait for the window's restart, and ``signoff/pending`` lists what stays unmet. DR-38 and DR-39 come from a review of the revision whose CI run ended SIGNOFF PASS on 4e6924d, on the age of the quoted figures and on the sign-off's CPU.
+The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that covers it, or marks it open where it is not built yet. DR-27, DR-30 and DR-33 wait for the window's restart, and ``signoff/pending`` lists what stays unmet. DR-34 to DR-41 come from a review of the revision with the replica detector, with short decks of the whole core and a profile of one loop deck: DR-38 and DR-39 on the age of the quoted figures and on the sign-off's CPU, the others on a missed edge, the supply, early references, the jitter estimate, doubled wires and a hot low-supply crossing.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +194,21 @@ The plan was reviewed before design work by reading it against the specification
      - critical
      - The restart latch of DR-27, the logic's part of DR-30 and ref_lost's of DR-33.
      - Covered in part, as DR-27, DR-30 and DR-33. The loop bench's gap run (pulse 2 left out in the 4.0 GHz mode, 9 cycles) runs in CI at every corner and is judged by the rows gap_recovery (at most 2 periods) and gap_half_period (at least 25 %).
+   * - DR-35
+     - At tt (band 33, code 514, injection off) the ring ran at 3.7545, 3.9528, 4.0002 and 4.2249 GHz at 0.665, 0.693, 0.700 and 0.735 V, so its frequency follows VDD^1.18 (0.17 % per mV). A 12 mV droop held in lock in the 4.0 GHz mode brings the next reference about 0.34 UI early, before the window opens, and the loop is lost as in DR-34; the loop survives about 6 to 7 mV. A slow drift of 16 to 22 mV after calibration uses up the fine span left after the band search, so the code rails and lol is set.
+     - serious
+     - The ring's supply sensitivity is budgeted at 0.35 % per % of VDD at every corner, by a compensating bias or a local regulator with at most 30 mV of dropout; slow drift is taken back in lock by a band step that re-centres the fine code; a 35 mV step recovers through the window's restarts.
+     - Open. No supply step or drift run is built: the ring part prints no supply sensitivity, and the loop bench has no 10 mV or 35 mV step in lock (``supply_sensitivity`` in ``signoff/pending``).
+   * - DR-36
+     - At ff in the 3.5 GHz mode (band 84, code 536) references 0.234 and 0.237 UI before A are taken before out has risen: out's high pulse of about 65 ps dies in the ring, W then holds out low until the time-out, and ckp stays high for 424 and 338 ps (periods of 564 and 480 ps against 286), which loses a clock cycle. A reference about 0.3 UI early leads into DR-34.
+     - serious
+     - W rises 0.25 UI before A, and a reference earlier than that waits for W and is injected at W's rise, for every reference from −0.35 to +0.30 UI with no ckp or ckn half-period under 25 % of the nominal period and no stall; the window sweeps run outward from A in both extreme modes.
+     - Open. The window's open is unchanged, so early references still cut out to a runt or stall it (``window_runts_stalls``, ``window_capture_early`` in ``signoff/pending``, on the runs those rows name). The restart latch (DR-34) now brings a window that timed out back on the next reference.
+   * - DR-37
+     - The jitter estimate (``benches/noise/noise.py``, ``model/phasenoise.py``) shapes each frequency-modulating source by the error just after each injection, e[n] = (1 − g)(e[n−1] + u[n]). Between injections a frequency error y moves the k-th edge by y·k·T_ring, so over a period the mean error is yT[(1 − g)/g + ½] against yT(1 − g)/g: a sampled run with white frequency noise (N = 16, g = 0.83) gave 0.53 over every edge from 10 kHz to 100 MHz against the estimate's 0.16, and the bias part becomes about 2.5, 3.3 and 2.8 ps at tt, ss and ff.
+     - serious
+     - The estimate is taken over every output edge, and the bias noise is filtered ahead of the DAC's summing node to its budget of 2.8 ps (2.5 ps as the goal), with any capacitor on vbp returned to vdd.
+     - Open. The estimate still counts the edge after each injection only (``jitter_every_edge`` in ``signoff/pending``), so the jitter rows judge a figure that the review shows to read low.
    * - DR-38
      - The datasheet's window section and refgap paragraph, and the rows window_runts_stalls, window_capture_early and refgap_recovery, rest on runs made before the replica detector, the window's tap buffers and the lvt a device. Sections 3 and 11 quoted θ over 16 seeds, settling, lock from reset and duty sigma from the CI run of 5ce2302, and section 2 described the detector as a comparison of A with 0.48·VDD.
      - moderate
@@ -204,3 +219,13 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - The stops above 3.5 ps lie in the simulator, where one Newton attempt ends on a NaN that no retry clears; they are listed as ``step_limit`` with the smallest deck, ``tests/cases/step/start5p.sp``. ``make stepcompare`` judged 3.5 ps and looser tolerances against the step in use and 1.25 ps and rejected both, since delta moved by 0.2 to 0.27 ps against 0.1. Each locked run places its reference from its own stop and resume, with no second free run, and enables injection there. The co-simulation was measured at about 1 % of a deck's work and keeps its form. All four faults run in every CI run: fault_circuit_model on ``make bringup-check``, one short ring run a corner, and fault_layout on one more flow run.
      - Covered in part. ``make stepcompare`` prints its table (datasheet, section 8), and after the injection stage's j device became lvt, and again after the window's restart latch (4768568), it ran at tt, where 2.5 ps held against 1.25 ps. ``.ci/run`` prints its time and CPU minutes, and each bench its own CPU minutes and Newton iterations by part, since a run's CPU time grew by up to 1.8 times with the load on the other cores at a fixed iteration count. ``.ci/run`` on a clean clone of 939dc71 ran all four faults and ended SIGNOFF PASS with 26 of 26 rows, in 80 min 40 s and 561.7 CPU minutes, over both budgets (``ci_time``, ``loop_cpu``, ``step_limit``).
+   * - DR-40
+     - With every wire load doubled (``make wires``) at ss the window's early capture stops at −0.20 UI in the 4.0 GHz mode, the injection-path bench's windows time out in the 4.0 and 4.5 GHz modes, and the loop bench gives no figure; band 0 at full code reaches 4.76 GHz. No analog block is drawn on this kit, so wire = 2 stands for the layout's margin, and ss has none.
+     - serious
+     - The window's open and close are retimed so that the capture range holds at wire = 2 at every corner.
+     - Open. The window's timing is unchanged (``doubled_wire``, ``delta_wire2`` in ``signoff/pending``); ``make wires`` runs the cases.
+   * - DR-41
+     - At ff with 105 °C and 0.665 V (rscale = cscale = 0.8), a crossing inside the specification's range, the loop bench's 3.5 GHz spur (band 70) was −35.1 dBc against −35 dBc, with δ −4.96 ps from the periods. The injection-path bench put nearly all of it in the shift of A in the armed cycle: 4.14 ps at that crossing and 3.24 ps at ff in the 3.5 GHz mode, against the 0.4 ps of DR-29, where out less the replica is 0.57 ps.
+     - serious
+     - The window loads A and out alike in armed and free cycles, so that the shift of A stays within 0.4 ps in every band in use at every corner and crossing, and |δ| ≤ 1 ps follows.
+     - Open. The window's load on A is unchanged; the loop bench prints the injection-path bench's shift of A in every mode at its corner (``path_a_shift_ps_3p5``, ``_4p0`` and ``_4p5``), and the crossing is not rerun on this revision (``detector_delta``, ``spur_crossing_hot_low`` in ``signoff/pending``).
