@@ -115,3 +115,19 @@ def test_clock_delay_moves_the_logic_clock_alone():
     assert all("delay=" in a and "delay=" in b for a, b in changed) and len(changed) == 2
     assert "rise_delay=1.000000e-12" in plain
 
+
+
+def test_a_step_run_with_a_cycle_without_window_reads_past_the_agree_limits():
+    ctx = loop.Context(f_target=4.0e9, n_div=16, free_points=[(512, 4.0e9), (640, 4.05e9)],
+                       path=None, step_series=([-3.5e-11, np.nan, -2.0e-11], [479, 479, 480]),
+                       notes=[])
+    figures = loop.compare_model(ctx, {})
+    assert figures == {"step_agree_pct": 1e3, "fstep_agree_pct": 1e3}
+    assert "cycles [1]" in ctx.notes[0]
+
+
+def test_the_deck_keeps_only_the_vectors_that_the_bench_reads():
+    deck = loop.deck_text("4.0", 33, 512, 1e-9, None)
+    saves = [line for line in deck.splitlines() if line.startswith(".save")]
+    assert saves == [".save " + loop.saved_vectors()]
+    assert "vdd#branch" in saves[0] and "v(xcore.j)" in saves[0]

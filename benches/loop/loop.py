@@ -1219,6 +1219,13 @@ def compare_model(ctx, figures):
     """step_agree_pct and fstep_agree_pct from the model built from the free
     runs and the injection-path bench, run beside both runs."""
     loop = compare.LoopFigures(ctx.f_target, ctx.n_div, tuple(ctx.free_points), ctx.path)
+    missed = [k for k, error in enumerate(ctx.step_series[0]) if not np.isfinite(error)]
+    if missed:
+        # the model has no cycle without a window to compare, so the rows
+        # read past any limit and the step rows give the reason
+        ctx.notes.append(f"no model comparison: the step run had no window in cycles {missed}, "
+                         f"so step_agree_pct and fstep_agree_pct read 1000")
+        return {"step_agree_pct": 1e3, "fstep_agree_pct": 1e3}
     try:
         result = compare.compare(loop, ctx.lock_series, ctx.step_series, ctx.step_code,
                                  ki=ctx.ki)
