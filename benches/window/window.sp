@@ -217,6 +217,22 @@ foreach off 0 0 -0.05 -0.5 0.05 0.5 9
   let tof = -1
   meas tran tjf when v(xcore.j)=$vmid fall=LAST
   meas tran ta when v(xcore.p4)=$vmid rise=1 from=$&tjf
+  let tpl = -1
+  meas tran tpl when v(xcore.p0)=$vmid fall=LAST
+  if tpl < tjf
+    * a window after a time-out is a restarted one: it takes only a
+    * reference edge after A, so an earlier edge leaves the ring standing
+    * until the next one, a reference period later
+    let tstp = tstp + per
+    delete all
+    stop when time > $&tstp
+    resume
+    let tjf = -1
+    let ta = -1
+    meas tran tjf when v(xcore.j)=$vmid fall=LAST
+    meas tran ta when v(xcore.p4)=$vmid rise=1 from=$&tjf
+    echo "held_$&k = 1"
+  end
   meas tran tof when v(xcore.p0)=$vmid fall=1 from=$&tjf
   if tof < tjf
     echo "bench_error = 2"
