@@ -116,7 +116,6 @@ def test_clock_delay_moves_the_logic_clock_alone():
     assert "rise_delay=1.000000e-12" in plain
 
 
-
 def test_a_step_run_with_a_cycle_without_window_reads_past_the_agree_limits():
     ctx = loop.Context(f_target=4.0e9, n_div=16, free_points=[(512, 4.0e9), (640, 4.05e9)],
                        path=None, step_series=([-3.5e-11, np.nan, -2.0e-11], [479, 479, 480]),

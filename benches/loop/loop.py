@@ -138,8 +138,9 @@ abrout [{fdig}] [{fana}] dbridge
 
 .ic v(xcore.p0)=0 v(xcore.p1)={{vdd}} v(xcore.p2)=0 v(xcore.p3)={{vdd}}
 .options method=trap
-* only the vectors that the bench reads: with every node kept, a 48-cycle
-* run held 1 GB and each iteration cost 20 % more CPU alone (same iterations)
+* only the vectors that the bench reads: with every node kept, an 80 ns
+* lock run held 326 MB against 26 MB and took 20 % more CPU alone, at the
+* same Newton iterations
 .save {saved}
 .end
 """
@@ -1218,7 +1219,6 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
 def compare_model(ctx, figures):
     """step_agree_pct and fstep_agree_pct from the model built from the free
     runs and the injection-path bench, run beside both runs."""
-    loop = compare.LoopFigures(ctx.f_target, ctx.n_div, tuple(ctx.free_points), ctx.path)
     missed = [k for k, error in enumerate(ctx.step_series[0]) if not np.isfinite(error)]
     if missed:
         # the model has no cycle without a window to compare, so the rows
@@ -1226,6 +1226,7 @@ def compare_model(ctx, figures):
         ctx.notes.append(f"no model comparison: the step run had no window in cycles {missed}, "
                          f"so step_agree_pct and fstep_agree_pct read 1000")
         return {"step_agree_pct": 1e3, "fstep_agree_pct": 1e3}
+    loop = compare.LoopFigures(ctx.f_target, ctx.n_div, tuple(ctx.free_points), ctx.path)
     try:
         result = compare.compare(loop, ctx.lock_series, ctx.step_series, ctx.step_code,
                                  ki=ctx.ki)
