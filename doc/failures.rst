@@ -424,10 +424,10 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - The loop deck had no ``.save``, so ngspice kept every node at every time point: an 80 ns lock deck held 326 MB and took 457 s alone, against 26 MB and 380 s with only the vectors that the bench reads, at the same 122471 iterations. The deck now keeps those alone (``saved_vectors`` in ``benches/loop/loop.py``). ``loop.py --corner tt --lock-gap 2`` on 67cd432 then gave the same 105 figures and 1.571 million iterations in 92.1 CPU minutes alone, and in ``.ci/run`` on a clean clone of 67cd432 the loop bench took 90.6 CPU minutes at tt and 113.5 at ff, and the whole run 77 min 33 s and 560.1 CPU minutes. That run ended SIGNOFF FAIL for the two rows below; the budgets stay listed (``ci_time``, ``loop_cpu``).
    * - In ``.ci/run`` on 67cd432 the blocks bench stopped at every corner in its short injection sweep (``benches/window/window.sp``, bench_error 2 at the window after the one at −0.36 UI)
      - A window that times out now sets the window's restart latch, so the next window takes only a reference edge after A and the ring stands until the next reference edge, a reference period later. The deck waited 1.6 ring periods after the predicted A for the ring to run on.
-     - A window in which the ring has not run on by then is followed for one more reference period and printed as held (``held_K``). A first form of the fix measured out's first fall after J before the wait, which ngspice logged as an error and the bench read as one; with the last fall of p0 as the test, ``window.py --corner tt --modes 4.0 --offsets short`` on 8203005 went through window 12 (held one period) but stopped at window 21 (+0.45 UI, held and still standing after the extra period), so the sweep still stops and the blocks bench has not run on it.
+     - A window in which the ring has not run on by then is followed for one more reference period and printed as held (``held_K``). A first form of the fix measured out's first fall after J before the wait, which ngspice logged as an error and the bench read as one; with the last fall of p0 as the test, ``window.py --corner tt --modes 4.0 --offsets short`` on 8203005 went through window 12 (held one period) but stopped at window 21, the window with no reference edge after the time-out at +0.45 UI. A restarted window with no reference waits for its own time-out, which starts 6.2 ns after A at tt, longer than the one period the deck followed. The deck now follows a standing ring a period at a time, four periods at most, from the same J fall. The same sweep then ran all 23 windows (window 21 held two periods, 26.4 UI), and its time-out read 15.7 UI: the bench took the restarted window, which waits a reference period by design, for a time-out. The sweep now saves the window's restart latch, each row says whether its window opened restarted, and the time-out leaves restarted windows out and reads 0.440 to 0.521 UI (``restart_wait_ui`` prints the longest restarted wait). A window in which the reference came after the open but was not taken, and the time-out fired, is counted as timed out from noedge.
    * - In ``.ci/run`` on 67cd432 the −1 % step run at ss lost a window every five cycles and the loop bench stopped in its model comparison (``txclock:spec:step_slips``)
-     - J came 35.6, 36.3 and 22.8 ps before A in the first three cycles, where the run of 3855a08, before the restart latch, held 38.5 ps in every cycle. The restart's series device Nrh lies in the path that arms the close, but a copy with Nrb armed straight from op lost the same windows (``loop.py --corner ss --modes 4.0 --no-lock --step-cycles 12``: 6 slips and 6 missed windows in 12 cycles), so the cause lies elsewhere in the latch and is not found.
-     - Not mended. The bench now prints step_agree and fstep_agree as 1000, with the cycles that had no window, instead of stopping, so the other rows at ss are judged.
+     - J came 35.6, 36.3 and 22.8 ps before A in the first three cycles, where the run of 3855a08, before the restart latch, held 38.5 ps in every cycle. The restart's series device Nrh lies in the path that arms the close, but a copy with Nrb armed straight from op lost the same windows (``loop.py --corner ss --modes 4.0 --no-lock --step-cycles 12``: 6 slips and 6 missed windows in 12 cycles). The waveforms of the two runs show the cause: the reference came 30 ps after the open in both, and J rose 25 ps after the reference on 3855a08 and 30 ps after it with the latch. ra, which arms the close, now charges through Nrh and drives the latch's clear device Nsg (two fins) beside Nre (four). So the close is slower and the next open 5 ps later against the reference, which leaves ra less time, until the reference came at the open (23 ps of arming gave 50 ps, then 0 ps). Neither Nrh nor Nsg alone was enough; on that copy with Nrb straight from op Nsg was still two fins.
+     - Nsf and Nsg are one fin, and Nrh four fins and Nrb three, so ra arms through Nrh as fast as it did through two fins straight from op. A 12-cycle step run at ss on the circuit held J 36.3 to 38.8 ps before A in every cycle with no slip and no missed window, as did 6-cycle runs with Nsf and Nsg one fin and Nrb straight from op (36.4 to 38.5 ps), while one fin alone with Nrh of three fins slipped in cycle 5. The short sweep at tt then cleared the latch at the reference that closed its restarted window. The bench prints step_agree and fstep_agree as 1000, with the cycles that had no window, should a step run lose a window again.
 
 9 Jitter estimate
 -----------------

@@ -42,7 +42,8 @@ def pulse_train(t, rises, falls, start=0):
 # A window model with a known answer: the window opens 0.49 UI and W is up
 # 0.37 UI before A rises, the time-out fires 0.32 UI after A, J follows the
 # reference by REF_TO_J, the stage adds DELAY from J, and q turns over at
-# THETA. A rises where the free ring puts it.
+# THETA. A rises where the free ring puts it. A time-out sets restart, and
+# the next window's close clears it.
 
 W_UP = -0.37
 OPEN = -0.49
@@ -60,6 +61,7 @@ def window_model(offsets):
     out_fall, out_rise = [], []
     j_fall, j_rise, ref_rise, ref_fall = [], [], [], []
     tc_rise, tc_fall, q_up, q_down, ne_up, ne_down = [], [], [], [], [], []
+    rst_up, rst_down = [], []
     a_rise = list(np.arange(T_ENABLE - 2 * UI, t[-1] - UI, UI))
     a_fall = [x - 0.5 * UI for x in a_rise]
     for t_a, x in zip(starts, offsets):
@@ -75,6 +77,10 @@ def window_model(offsets):
             # an early reference closes the window at once and waits for W
             close = t_a + x * UI + REF_TO_J
             edge = t_a + max(x, W_UP) * UI + REF_TO_J + DELAY
+        if len(rst_up) > len(rst_down):
+            rst_down.append(close)
+        if x is None or x > TIME_OUT or x < OPEN:
+            rst_up.append(close + 0.1 * UI)
         if x is not None:
             ref_rise.append(t_a + x * UI)
             ref_fall.append(t_a + x * UI + 6 * UI)
@@ -95,6 +101,7 @@ def window_model(offsets):
         "ref": pulse_train(t, ref_rise, ref_fall),
         "q": pulse_train(t, q_up, q_down),
         "noedge": pulse_train(t, ne_up, ne_down),
+        "restart": pulse_train(t, rst_up, rst_down),
     }
 
 
@@ -122,6 +129,17 @@ def test_capture_range_known(sweep_rows):
     low, high = capture.capture_range(rows)
     assert low == pytest.approx(-0.35, abs=1e-3)
     assert high == pytest.approx(0.30, abs=1e-3)
+
+
+def test_capture_range_passes_over_a_restarted_window(sweep_rows):
+    _, rows = sweep_rows
+    # a restarted window at -0.05 UI waits a reference period, uncaptured
+    held = [dict(r, captured=0, noedge=1, restarted=1)
+            if r["x_ui"] is not None and abs(r["x_ui"] + 0.05) < 1e-3 else r for r in rows]
+    assert capture.capture_range(held) == pytest.approx((-0.35, 0.30), abs=1e-3)
+    # the same window not restarted ends the range there
+    cut = [dict(r, restarted=0) for r in held]
+    assert capture.capture_range(cut) == pytest.approx((0.0, 0.30), abs=1e-3)
 
 
 def test_delay_from_reference(sweep_rows):
@@ -162,6 +180,26 @@ def test_timeout_picks_both_ends():
             {"timed_out": 1, "close_ui": -1.3, "open_to_a_ui": 1.45}]
     assert capture.timeout_ui(rows) == (0.3, 0.6)
     assert capture.timeout_ui(rows[::-1]) == (0.3, 0.6)
+
+
+def test_timeout_leaves_out_restarted_windows():
+    rows = [{"timed_out": 1, "close_ui": 0.6}, {"timed_out": 1, "close_ui": 26.4, "restarted": 1},
+            {"timed_out": 0, "close_ui": 15.7, "restarted": 1}, {"timed_out": 1, "close_ui": 0.3}]
+    assert capture.timeout_ui(rows) == (0.3, 0.6)
+    assert capture.timeout_ui(rows[::-1]) == (0.3, 0.6)
+    assert capture.restart_wait_ui(rows) == 26.4
+    assert capture.restart_wait_ui(rows[::-1]) == 26.4
+    assert capture.restart_wait_ui(rows[:1] + rows[3:]) is None
+    with pytest.raises(CaptureError):
+        capture.timeout_ui(rows[1:3])
+
+
+def test_window_after_time_out_is_restarted(sweep_rows):
+    _, rows = sweep_rows
+    assert any(r["timed_out"] for r in rows[:-1])
+    assert rows[0]["restarted"] == 0
+    for before, row in zip(rows[:-1], rows[1:]):
+        assert row["restarted"] == before["timed_out"]
 
 
 def test_g_slope_inside_capture(sweep_rows):

@@ -56,9 +56,9 @@ def test_garbled_setting_fails(words):
 
 # ── Time-out figures ──────────────────────────────────────────────────────
 
-def row(close, timed_out=1, noedge=1, open_to_a=0.5):
+def row(close, timed_out=1, noedge=1, open_to_a=0.5, restarted=0):
     return {"timed_out": timed_out, "noedge": noedge, "close_ui": close,
-            "open_to_a_ui": open_to_a}
+            "open_to_a_ui": open_to_a, "restarted": restarted}
 
 
 def test_timeout_of_the_absent_window():
@@ -71,6 +71,14 @@ def test_timeout_shortest_and_longest_in_either_order():
     captured = row(0.02, timed_out=0, noedge=0)
     assert window.timeout_figures([row(0.61), row(0.47), captured], windows=2) == (0.47, 0.61)
     assert window.timeout_figures([row(0.47), row(0.61), captured], windows=2) == (0.47, 0.61)
+
+
+def test_timeout_leaves_out_the_restarted_window():
+    waited = row(16.0, restarted=1)
+    assert window.timeout_figures([row(0.47), waited]) == (0.47, 0.47)
+    assert window.timeout_figures([waited, row(0.47)]) == (0.47, 0.47)
+    with pytest.raises(capture.CaptureError):
+        window.timeout_figures([waited])
 
 
 def test_timeout_without_noedge_fails():

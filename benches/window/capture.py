@@ -15,7 +15,7 @@ STALL_UI = 0.75
 # offsets about zero over which the slope of g is fitted
 SLOPE_SPAN_UI = 0.1
 
-SIGNALS = ("out", "a", "tc", "j", "w", "timely", "ref", "q", "noedge")
+SIGNALS = ("out", "a", "tc", "j", "w", "timely", "ref", "q", "noedge", "restart")
 
 
 class CaptureError(RuntimeError):
@@ -110,8 +110,13 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, n_div):
             "ref_to_j_ps": (t_close - t_ref) * 1e12 if t_ref is not None else None,
             "j_to_out_ps": (t_out - t_close) * 1e12,
             "open_to_a_ui": (t_a - t_open) / ui,
-            "timed_out": int(t_ref is None or not t_open < t_ref < t_close),
+            # noedge is the window's own time-out flag: a reference that
+            # came inside the window but was not taken still times it out
+            "timed_out": int(t_ref is None or not t_open < t_ref < t_close
+                             or value_at(waves, "noedge", t_read) > mid),
             "j_low_ui": (t_close - t_open) / ui,
+            # the window's restart latch, set by the last time-out, as it opens
+            "restarted": int(value_at(waves, "restart", t_open) > mid),
             "close_ui": (t_close - t_a) / ui,
             "q": int(value_at(waves, "q", t_read) > mid),
             "noedge": int(value_at(waves, "noedge", t_read) > mid),
@@ -150,8 +155,11 @@ def stalls(rows, limit=STALL_UI):
 
 
 def capture_range(rows):
-    """Extreme offsets of the captured run of offsets that holds zero."""
-    present = sorted((r for r in rows if r["x_ui"] is not None), key=lambda r: r["x_ui"])
+    """Extreme offsets of the captured run of offsets that holds zero.  A
+    restarted window takes only a reference edge after A by design, so it
+    is no point of the capture transfer and is left out."""
+    present = sorted((r for r in rows if r["x_ui"] is not None and not r.get("restarted", 0)),
+                     key=lambda r: r["x_ui"])
     if not present:
         raise CaptureError("no window with a reference edge")
     if "captured" not in present[0]:
@@ -170,12 +178,21 @@ def capture_range(rows):
 def timeout_ui(rows):
     """Shortest and longest J rise after A's rise among the windows that
     no reference edge closed, leaving out those in which the ring stood
-    still."""
+    still and the restarted windows, which wait longer by design."""
     closed = [r["close_ui"] for r in rows
-              if r["timed_out"] and r.get("open_to_a_ui", 0.0) <= STALL_UI]
+              if r["timed_out"] and not r.get("restarted", 0)
+              and r.get("open_to_a_ui", 0.0) <= STALL_UI]
     if not closed:
         raise CaptureError("no window closed on the time-out")
     return float(min(closed)), float(max(closed))
+
+
+def restart_wait_ui(rows):
+    """Longest J rise after A's rise among the restarted windows, which
+    close on the first reference edge after A or on their own time-out;
+    None where no window was restarted."""
+    waits = [r["close_ui"] for r in rows if r.get("restarted", 0)]
+    return float(max(waits)) if waits else None
 
 
 def balance(rows, key):

@@ -57,8 +57,9 @@ def sweep_deck(mode, band, offsets, free_only=False):
     ds1, ds0, n_div, f_mode = MODES[mode]
     deck = (ROOT / "benches" / "window" / "window.sp").read_text()
     cycles = 0 if free_only else len(offsets)
-    # generous, since the deck ends with its last window whatever the ratio
-    t_stop = free_time(mode) + (cycles + 3) * 1.3 * n_div / f_mode
+    # generous, since the deck ends with its last window whatever the ratio,
+    # and a restarted window may hold the ring for up to four more periods
+    t_stop = free_time(mode) + (2 * cycles + 3) * 1.3 * n_div / f_mode
     deck = spicerun.set_params(deck, band=band, code=CODE, ds1=ds1, ds0=ds0, nmode=n_div,
                       ftarget=f"{f_mode:.4g}", tfree=f"{free_time(mode):.4e}",
                       tstop=f"{t_stop:.4e}")
@@ -193,7 +194,7 @@ def timeout_mode(mode, wire, corner, rundir, settings):
 def timeout_figures(rows, windows=TIMEOUT_WINDOWS):
     """Shortest and longest time-out, once every window without a reference
     edge has timed out and flagged noedge."""
-    timed = [r for r in rows if r["timed_out"]]
+    timed = [r for r in rows if r["timed_out"] and not r["restarted"]]
     if len(timed) != windows or not all(r["noedge"] for r in timed):
         raise capture.CaptureError(f"{len(timed)} windows timed out with noedge "
                                    f"{[r['noedge'] for r in timed]}, against {windows} with 1")
@@ -218,6 +219,7 @@ def evaluate(mode, corner, folder, values, notes, vdd):
         "capture_hi_ui": high,
         "timeout_ui": shortest,
         "timeout_max_ui": longest,
+        "restarted_windows": sum(r["restarted"] for r in rows),
         "windows_per_ref": capture.windows_per_period(waves, vdd, t_enable),
         "min_pulse_ps": width * 1e12,
         "runts": capture.runts(waves["t"], waves["out"], vdd, t_enable),
@@ -307,17 +309,20 @@ def main():
         for note in notes:
             print(note)
         print(f"{'x':>7} {'edge':>7} {'step':>7} {'delay':>7} {'close':>6} {'capt':>4}"
-              f" {'q':>2} {'noedge':>6}")
+              f" {'q':>2} {'noedge':>6} {'rst':>3}")
         print(f"{'(UI)':>7} {'(UI)':>7} {'(ps)':>7} {'(ps)':>7} {'(UI)':>6}")
         for row in sorted(rows, key=lambda r: (r["x_ui"] is None, r["x_ui"] or 0)):
             x = "   none" if row["x_ui"] is None else f"{row['x_ui']:+7.3f}"
             d = "      -" if row["delay_ps"] is None else f"{row['delay_ps']:7.2f}"
             e = "      -" if row["step_ps"] is None else f"{row['step_ps']:+7.2f}"
             print(f"{x} {row['edge_ui']:+7.3f} {e} {d} {row['close_ui']:6.3f} {row['captured']:4d}"
-                  f" {row['q']:2d} {row['noedge']:6d}")
+                  f" {row['q']:2d} {row['noedge']:6d} {row['restarted']:3d}")
         tag = mode.replace(".", "p")
         for name, value in figures.items():
             print(f"{name}_{tag} = {value:.4g}")
+        wait = capture.restart_wait_ui(rows)
+        if wait is not None:
+            print(f"restart_wait_ui_{tag} = {wait:.4g}")
 
     # worst of the modes
     every = [figures for figures, _, _ in results]

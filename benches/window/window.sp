@@ -107,7 +107,7 @@ Xlf    fdiv   vdd 0 fdivl BUFx2_ASAP7_75t_R
 * offset is placed from that prediction while the run is paused, and the
 * offset actually met is measured afterwards from the waveforms.
 .control
-save vdd xcore.p0 xcore.p4 xcore.tc xcore.j xcore.w xcore.timely ref q noedge
+save vdd xcore.p0 xcore.p4 xcore.tc xcore.j xcore.w xcore.timely ref q noedge xcore.xwin.restart
 
 * uic because the TSPC divider has no DC operating point
 stop when time = $&tfree
@@ -219,19 +219,27 @@ foreach off 0 0 -0.05 -0.5 0.05 0.5 9
   meas tran ta when v(xcore.p4)=$vmid rise=1 from=$&tjf
   let tpl = -1
   meas tran tpl when v(xcore.p0)=$vmid fall=LAST
-  if tpl < tjf
-    * a window after a time-out is a restarted one: it takes only a
-    * reference edge after A, so an earlier edge leaves the ring standing
-    * until the next one, a reference period later
-    let tstp = tstp + per
-    delete all
-    stop when time > $&tstp
-    resume
-    let tjf = -1
+  * a window after a time-out is a restarted one: it takes only a
+  * reference edge after A, so an earlier edge leaves the ring standing
+  * until the next one, a reference period later, and a window with no
+  * reference edge until its own time-out, which outwaits about one and a
+  * half reference periods; the run follows it a period at a time, four at
+  * most, from the same j fall
+  let nheld = 0
+  repeat 4
+    if tpl < tjf
+      let tstp = tstp + per
+      delete all
+      stop when time > $&tstp
+      resume
+      meas tran tpl when v(xcore.p0)=$vmid fall=LAST
+      let nheld = nheld + 1
+    end
+  end
+  if nheld > 0
     let ta = -1
-    meas tran tjf when v(xcore.j)=$vmid fall=LAST
     meas tran ta when v(xcore.p4)=$vmid rise=1 from=$&tjf
-    echo "held_$&k = 1"
+    echo "held_$&k = $&nheld"
   end
   meas tran tof when v(xcore.p0)=$vmid fall=1 from=$&tjf
   if tof < tjf
@@ -275,7 +283,7 @@ foreach off 0 0 -0.05 -0.5 0.05 0.5 9
   let k = k + 1
 end
 
-wrdata window_waves.txt v(xcore.p0) v(xcore.p4) v(xcore.tc) v(xcore.j) v(xcore.w) v(xcore.timely) v(ref) v(q) v(noedge)
+wrdata window_waves.txt v(xcore.p0) v(xcore.p4) v(xcore.tc) v(xcore.j) v(xcore.w) v(xcore.timely) v(ref) v(q) v(noedge) v(xcore.xwin.restart)
 echo "cycles_run = $&k"
 .endc
 .end

@@ -67,8 +67,8 @@ Njb  j      op     vss    vss  nmos_lvt l=20n nfin=6   $ as above, lvt so that j
 * opens. A reference that is already high at the open, or a falling edge,
 * never closes the window. The series device Nrh, off while defer is high,
 * adds no gate delay to the arming, which a late ring at ss needs.
-Nrh  rh     defer  op     vdd  pmos_rvt l=20n nfin=3   $ wider than Nrb, so the arming slows little
-Nrb  ra     ref    rh     vdd  pmos_rvt l=20n nfin=2   $ arms within a few ps of the open
+Nrh  rh     defer  op     vdd  pmos_rvt l=20n nfin=4   $ wider than Nrb, so the arming slows little
+Nrb  ra     ref    rh     vdd  pmos_rvt l=20n nfin=3   $ three fins through Nrh arm ra as fast as two straight from op did, which the -1 % step at ss needs
 Nrc  ra     jo     vss    vss  nmos_rvt l=20n nfin=1   $ disarm once closed
 Nrd  op     ref    c1     vss  nmos_lvt l=20n nfin=4   $ close, lvt to follow the reference closely
 Nre  c1     ra     vss    vss  nmos_lvt l=20n nfin=4   $ as above
@@ -159,8 +159,8 @@ Nsb  rs     rsb    vss    vss  nmos_rvt l=40n nfin=1   $ as above
 Nsc  rsb    rs     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum, regenerates within the clear
 Nsd  rsb    rs     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nse  rs     lateb  vdd    vdd  pmos_rvt l=20n nfin=1   $ set as the time-out fires
-Nsf  rs     ref    s1     vss  nmos_lvt l=20n nfin=2   $ clear while the reference closes the window, lvt and two fins for the 30 ps overlap of ref and ra
-Nsg  s1     ra     vss    vss  nmos_lvt l=20n nfin=2   $ as above, ra is armed only in a window the reference can close
+Nsf  rs     ref    s1     vss  nmos_lvt l=20n nfin=1   $ clear while the reference closes the window, lvt for the 30 ps overlap of ref and ra
+Nsg  s1     ra     vss    vss  nmos_lvt l=20n nfin=1   $ as above, ra is armed only in a window the reference can close; one fin, since ra's load sets how fast the close arms
 Nsh  rsb    inj_en vdd    vdd  pmos_rvt l=20n nfin=3   $ inj_en low clears, over Nsd
 Nsi  restart rsb   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nsj  restart rsb   vss    vss  nmos_rvt l=40n nfin=1   $ slow fall into about 12 fins, so timely stays low until j has risen
