@@ -427,7 +427,7 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - A window in which the ring has not run on by then is followed for one more reference period and printed as held (``held_K``). A first form of the fix measured out's first fall after J before the wait, which ngspice logged as an error and the bench read as one; with the last fall of p0 as the test, ``window.py --corner tt --modes 4.0 --offsets short`` on 8203005 went through window 12 (held one period) but stopped at window 21, the window with no reference edge after the time-out at +0.45 UI. A restarted window with no reference waits for its own time-out, which starts 6.2 ns after A at tt, longer than the one period the deck followed. The deck now follows a standing ring a period at a time, four periods at most, from the same J fall. The same sweep then ran all 23 windows (window 21 held two periods, 26.4 UI), and its time-out read 15.7 UI: the bench took the restarted window, which waits a reference period by design, for a time-out. The sweep now saves the window's restart latch, each row says whether its window opened restarted, and the time-out leaves restarted windows out and reads 0.440 to 0.521 UI (``restart_wait_ui`` prints the longest restarted wait). A window in which the reference came after the open but was not taken, and the time-out fired, is counted as timed out from noedge.
    * - In ``.ci/run`` on 67cd432 the −1 % step run at ss lost a window every five cycles and the loop bench stopped in its model comparison (``txclock:spec:step_slips``)
      - J came 35.6, 36.3 and 22.8 ps before A in the first three cycles, where the run of 3855a08, before the restart latch, held 38.5 ps in every cycle. The restart's series device Nrh lies in the path that arms the close, but a copy with Nrb armed straight from op lost the same windows (``loop.py --corner ss --modes 4.0 --no-lock --step-cycles 12``: 6 slips and 6 missed windows in 12 cycles). The waveforms of the two runs show the cause: the reference came 30 ps after the open in both, and J rose 25 ps after the reference on 3855a08 and 30 ps after it with the latch. ra, which arms the close, now charges through Nrh and drives the latch's clear device Nsg (two fins) beside Nre (four). So the close is slower and the next open 5 ps later against the reference, which leaves ra less time, until the reference came at the open (23 ps of arming gave 50 ps, then 0 ps). Neither Nrh nor Nsg alone was enough; on that copy with Nrb straight from op Nsg was still two fins.
-     - Nsf and Nsg are one fin, and Nrh four fins and Nrb three, so ra arms through Nrh as fast as it did through two fins straight from op. The bench's step run alone (``step_run`` of ``benches/loop/loop.py`` after the bench's calibration, 12 cycles of the −1 % step) on this circuit held J 36.3 to 38.8 ps before A at ss, 36.3 to 39.9 ps at tt and 33.5 to 39.5 ps at ff, with 16 edges and no missed window in every cycle, as did 6-cycle runs with Nsf and Nsg one fin and Nrb straight from op (36.4 to 38.5 ps), while one fin alone with Nrh of three fins slipped in cycle 5. The short sweep at tt then cleared the latch at the reference that closed its restarted window. The bench prints step_agree and fstep_agree as 1000, with the cycles that had no window, should a step run lose a window again.
+     - Nsg is one fin, and Nrh four fins and Nrb three, so ra arms through Nrh as fast as it did through two fins straight from op. With Nsf one fin as well, the bench's step run alone (``step_run`` of ``benches/loop/loop.py`` after the bench's calibration, 12 cycles of the −1 % step) held J 36.3 to 38.8 ps before A at ss, 36.3 to 39.9 ps at tt and 33.5 to 39.5 ps at ff, with 16 edges and no missed window in every cycle, as did 6-cycle runs at ss with Nrb straight from op (36.4 to 38.5 ps), while Nsf and Nsg of one fin with Nrh of three fins slipped in cycle 5, and Nsf and Nsg of two fins with Nrh of four slipped in cycle 4. But with Nsf of one fin the latch did not clear at ff: in ``window.py --corner ff --modes 4.0 --offsets short`` every window after the time-out at −0.36 UI opened restarted, and a deck of the same sweep with offsets 0, none, 0, 0, −0.1 and 0.1 UI kept the latch set after the reference that closed the restarted window. Nsf is therefore two fins, on ref, where it does not load ra: the same deck at ff then cleared the latch at that reference, and a 6-cycle step run at ss held J 36.0 to 38.7 ps before A. The short sweep at tt cleared the latch with Nsf of one fin. The bench prints step_agree and fstep_agree as 1000, with the cycles that had no window, should a step run lose a window again.
 
 9 Jitter estimate
 -----------------

@@ -159,7 +159,7 @@ Nsb  rs     rsb    vss    vss  nmos_rvt l=40n nfin=1   $ as above
 Nsc  rsb    rs     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum, regenerates within the clear
 Nsd  rsb    rs     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nse  rs     lateb  vdd    vdd  pmos_rvt l=20n nfin=1   $ set as the time-out fires
-Nsf  rs     ref    s1     vss  nmos_lvt l=20n nfin=1   $ clear while the reference closes the window, lvt for the 30 ps overlap of ref and ra
+Nsf  rs     ref    s1     vss  nmos_lvt l=20n nfin=2   $ clear while the reference closes the window, lvt and two fins for the short overlap of ref and ra, which at ff one fin here did not clear
 Nsg  s1     ra     vss    vss  nmos_lvt l=20n nfin=1   $ as above, ra is armed only in a window the reference can close; one fin, since ra's load sets how fast the close arms
 Nsh  rsb    inj_en vdd    vdd  pmos_rvt l=20n nfin=3   $ inj_en low clears, over Nsd
 Nsi  restart rsb   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
