@@ -430,7 +430,7 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - Nsg is one fin, and Nrh four fins and Nrb three, so ra arms through Nrh as fast as it did through two fins straight from op. With Nsf one fin as well, the bench's step run alone (``step_run`` of ``benches/loop/loop.py`` after the bench's calibration, 12 cycles of the −1 % step) held J 36.3 to 38.8 ps before A at ss, 36.3 to 39.9 ps at tt and 33.5 to 39.5 ps at ff, with 16 edges and no missed window in every cycle, as did 6-cycle runs at ss with Nrb straight from op (36.4 to 38.5 ps), while Nsf and Nsg of one fin with Nrh of three fins slipped in cycle 5, and Nsf and Nsg of two fins with Nrh of four slipped in cycle 4. But with Nsf of one fin the latch did not clear at ff: in ``window.py --corner ff --modes 4.0 --offsets short`` every window after the time-out at −0.36 UI opened restarted, and a deck of the same sweep with offsets 0, none, 0, 0, −0.1 and 0.1 UI kept the latch set after the reference that closed the restarted window. Nsf is therefore two fins, on ref, where it does not load ra: the same deck at ff then cleared the latch at that reference, and a 6-cycle step run at ss held J 36.0 to 38.7 ps before A. The short sweep at tt cleared the latch with Nsf of one fin. The bench prints step_agree and fstep_agree as 1000, with the cycles that had no window, should a step run lose a window again.
    * - ``.ci/run`` on a clean clone of a89d636, with the sweep deck and the window's arming mended, ended SIGNOFF FAIL on the jitter row alone, with gap_recovery listed; it took 86 min 47 s and 628.5 CPU minutes
      - Every blocks row had its figure again, and the −1 % step held at every corner with no slip (J 33.2 to 38.7 ps before A at ss over 30 cycles). The jitter estimate read 6.97 ps at tt in the 4.5 GHz mode, from one held point of the cycle (section 9). The loop benches took 97.4, 92.9 and 116.8 CPU minutes at tt, ss and ff at 1.558, 1.498 and 1.925 million Newton iterations, and the blocks benches 80.9, 69.6 and 96.9.
-     - The jitter row is listed (``txclock:spec:jitter``), and the budgets stay listed (``ci_time``, ``loop_cpu``, ``blocks_bench_time``).
+     - The noise part now reads each held point three times and keeps the median (section 9), and the budgets stay listed (``ci_time``, ``loop_cpu``, ``blocks_bench_time``).
 
 9 Jitter estimate
 -----------------
@@ -447,4 +447,4 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - w and j are held at the same cycle point as the ring's nodes. The same run then gave 0.63 ps in the 3.5 GHz mode and 1.06 ps worst (4.0 GHz mode).
    * - The jitter estimate read 6.97 ps at tt in the 4.5 GHz mode in ``.ci/run`` on a clean clone of a89d636, against 1.08 ps on 939dc71, with the free ring's part at 1148 ps against 58 to 65 ps in the other modes
      - One of the 16 held points of the cycle (``noise_cycle_4p5/cyc_13_p0.txt``), with p0 held at −17 mV, j at 0.6995 V and w at −1.2 mV, gave 4.06e-9 A per root Hz at 1 MHz at p0, about 3e5 times the node's other points, nearly all from the injection stage's J pull-up Npj, which is off there. The cycle points come from the core's kick run, whose p0 undershoots ground at that point; the same point in the 4.0 GHz mode read as the others.
-     - The point's deck, run again with p0 stepped, gave 4.06e-9 A per root Hz at −17.437 mV every time, 6.29e-12 at −17.45 and −17.40 mV and 6.2 to 6.5e-12 from −30 to −10 mV: the kit's OSDI BSIM-CMG noise has an isolated singular bias there, and the state itself is not unusual. Not mended in this revision: the row is listed with this record (``txclock:spec:jitter``). The mend to build is to read each held point at its bias and 50 µV either side and keep the median, with a test of a planted spike.
+     - The point's deck, run again with p0 stepped, gave 4.06e-9 A per root Hz at −17.437 mV every time, 6.29e-12 at −17.45 and −17.40 mV and 6.2 to 6.5e-12 from −30 to −10 mV: the kit's OSDI BSIM-CMG noise has an isolated singular bias there, and the state itself is not unusual. The noise part now reads each held point at its bias and with every held node 50 µV to either side, and keeps the median of the three reads, column by column (``median_table`` in ``benches/noise/noise.py``, with tests of a planted spike in each of the three places). ``noise.py --corner tt --blocks`` on that CI run's blocks folder then gave 1.114 ps in the 4.5 GHz mode (the free ring's part 64.5 ps), and 0.817 and 1.103 ps in the 4.0 and 3.5 GHz modes as before, in 6.9 CPU minutes against 4.3. ss and ff were not run again with it, and no CI run has used it.

@@ -303,3 +303,47 @@ def test_injected_slope_is_the_falling_p0_edge_after_j(tmp_path):
     assert slope == pytest.approx(0.7 / 20e-12, rel=1e-6)
     with pytest.raises(bench.NoiseBenchError):
         bench.injected_slope(tmp_path / "mode3.5", 0.7)
+
+
+# ── Held points read three times ──────────────────────────────────────────
+
+def write_read(path, white, spike=1.0):
+    f = np.array([1e3, 1e6, 1e9])
+    with open(path, "w") as handle:
+        handle.write("frequency onoise_spectrum onoise_n.xring.xinj.npj\n")
+        for x in f:
+            handle.write(f"{x:.6e} {white * spike:.6e} {0.5 * white * spike:.6e}\n")
+    return path
+
+
+@pytest.mark.parametrize("spiked", [0, 1, 2])
+def test_median_leaves_out_a_singular_read(tmp_path, spiked):
+    # two reads beside each other and one at a singular bias, 650 times larger
+    whites = [6.29e-12, 6.30e-12, 6.28e-12]
+    paths = [write_read(tmp_path / f"r{k}.txt", w, 650.0 if k == spiked else 1.0)
+             for k, w in enumerate(whites)]
+    table = bench.median_table(paths)
+    sane = sorted(w for k, w in enumerate(whites) if k != spiked)
+    # the median of one spike and two sane reads is the larger sane read
+    assert table["onoise_spectrum"][1] == pytest.approx(sane[1], rel=1e-6)
+    assert table["onoise_n.xring.xinj.npj"][1] == pytest.approx(0.5 * table["onoise_spectrum"][1])
+
+
+def test_median_of_equal_reads_is_the_read(tmp_path):
+    paths = [write_read(tmp_path / f"r{k}.txt", 6.3e-12) for k in range(3)]
+    assert bench.median_table(paths)["onoise_spectrum"] == pytest.approx([6.3e-12] * 3)
+
+
+def test_median_needs_three_reads(tmp_path):
+    paths = [write_read(tmp_path / f"r{k}.txt", 6.3e-12) for k in range(2)]
+    with pytest.raises(bench.NoiseBenchError):
+        bench.median_table(paths)
+    with pytest.raises(bench.NoiseBenchError):
+        bench.median_table(paths + [tmp_path / "missing.txt"])
+
+
+def test_median_needs_matching_columns(tmp_path):
+    paths = [write_read(tmp_path / f"r{k}.txt", 6.3e-12) for k in range(3)]
+    paths[2].write_text("frequency onoise_spectrum\n1e3 1e-12\n1e6 1e-12\n1e9 1e-12\n")
+    with pytest.raises(bench.NoiseBenchError):
+        bench.median_table(paths)

@@ -55,6 +55,12 @@ SWEEP         = "dec 4 1k 100g"
 F_LO, F_HI    = 10e3, 100e6
 REF_FLOOR_DBC = -150.0                     # at 250 MHz
 NODES         = ("p0", "p1", "p2", "p3", "p4")
+# each held point is read at its bias and with every held node this far to
+# either side, and the median kept: the kit's BSIM-CMG noise has isolated
+# singular biases (4.06e-9 A per root Hz at p0 = -17.437 mV at tt in the
+# 4.5 GHz mode, 6.29e-12 at -17.45 and -17.40 mV)
+NUDGE_V       = 50e-6
+NUDGES        = (0.0, +NUDGE_V, -NUDGE_V)
 SOURCES       = ("ring", "bias", "dac", "receiver", "injpath", "reference")
 SAVED         = [f"xcore.{n}" for n in NODES] + ["xcore.vbn", "xcore.vbp", "xcore.w",
                                                  "xcore.j"]
@@ -260,16 +266,17 @@ def cycle_deck(mode, band, state, devices):
                       for n in NODES)
     runs = []
     for m in range(POINTS):
-        for n in NODES:
-            runs.append(f"alter vh{n} dc = {state[f'xcore.{n}'][m]:.6f}")
-        # w and j at the same point as the ring, since a J device held part on
-        # against a held node gave 300 times the noise at one point at ff
-        for k in ("w", "j"):
-            runs.append(f"alter v{k} dc = {state[f'xcore.{k}'][m]:.6f}")
-        for n in NODES:
-            vectors = " ".join(["onoise_spectrum"] + [f"onoise_n.{d}" for d in devices[n]])
-            runs += [f"noise v(hp{n}) vh{n} {SWEEP} 1", "setplot noise1",
-                     f"wrdata cyc_{m:02d}_{n}.txt {vectors}", "destroy all"]
+        for r, nudge in enumerate(NUDGES):
+            for n in NODES:
+                runs.append(f"alter vh{n} dc = {state[f'xcore.{n}'][m] + nudge:.6f}")
+            # w and j at the same point as the ring, since a J device held part
+            # on against a held node gave 300 times the noise at one point at ff
+            for k in ("w", "j"):
+                runs.append(f"alter v{k} dc = {state[f'xcore.{k}'][m]:.6f}")
+            for n in NODES:
+                vectors = " ".join(["onoise_spectrum"] + [f"onoise_n.{d}" for d in devices[n]])
+                runs += [f"noise v(hp{n}) vh{n} {SWEEP} 1", "setplot noise1",
+                         f"wrdata cyc_{m:02d}_{n}_r{r}.txt {vectors}", "destroy all"]
     mean = {k: float(np.mean(state[f"xcore.{k}"])) for k in ("vbn", "vbp", "w", "j")}
     return CYCLE.format(points=POINTS, mode=mode, bits=band_sources(band),
                         holds=holds, runs="\n".join(runs), **mean)
@@ -293,6 +300,22 @@ def read_table(path):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
+def median_table(paths):
+    """Column by column median of the reads of one held point, which leaves
+    out a read at a singular bias of the noise model."""
+    tables = [read_table(path) for path in paths]
+    if len(tables) != len(NUDGES):
+        raise NoiseBenchError(f"{len(tables)} reads of a held point, against {len(NUDGES)}")
+    names = list(tables[0])
+    for path, table in zip(paths, tables):
+        if list(table) != names or len(table[names[0]]) != len(tables[0][names[0]]):
+            raise NoiseBenchError(f"{path}: columns differ from {paths[0]}")
+    if not np.allclose(tables[0]["frequency"], tables[1]["frequency"]) \
+            or not np.allclose(tables[0]["frequency"], tables[2]["frequency"]):
+        raise NoiseBenchError(f"{paths[0]}: the reads have other frequencies")
+    return {name: np.median(np.stack([t[name] for t in tables]), axis=0) for name in names}
+
+
 def ring_sources(folder, devices, f_out, f_wide):
     """White PSD of each node at each cycle point, and each device's PSD
     above its own white level on f_wide, per node."""
@@ -301,7 +324,8 @@ def ring_sources(folder, devices, f_out, f_wide):
     per_device = {}
     for m in range(POINTS):
         for n in NODES:
-            table = read_table(folder / f"cyc_{m:02d}_{n}.txt")
+            table = median_table([folder / f"cyc_{m:02d}_{n}_r{r}.txt"
+                                  for r in range(len(NUDGES))])
             f = table["frequency"]
             total = table["onoise_spectrum"] ** 2
             white[n][m] = float(pn.loglog_interp([f_out], f, total)[0])
