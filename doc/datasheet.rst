@@ -863,7 +863,7 @@ The budget of the plan is built per part. The table sets each part against it, w
 
 ``.ci/run`` on a clean clone of 939dc71 with an empty HOME took 80 min 40 s on 8 cores and 561.7 CPU minutes and ended SIGNOFF PASS with 26 of 26 rows and all four faults caught. Its spec group took 71.5 minutes, and the four faults then took 8.5 minutes: fault_circuit on the dac bench at three corners, fault_logic on the logic bench, fault_circuit_model on ``make bringup-check`` (2.7 CPU minutes for its three corners) and fault_layout on one more flow run. Both the 60 minutes and the 400 CPU minutes are missed (``ci_time``, ``loop_cpu``). Every loop part is over its budget by 20 to 195 %, and the two injection-path benches, which the plan counts once, cost 34 to 40 CPU minutes a corner together.
 
-The loop deck kept every node at every time point until 67cd432, so that an 80 ns lock run held 326 MB against 26 MB and took 20 % more CPU alone at the same iterations. With ``.save`` of the vectors the bench reads, ``.ci/run`` on a clean clone of 67cd432 took 77 min 33 s and 560.1 CPU minutes: the loop bench 90.6 CPU minutes at tt (60.5 minutes wall) and 113.5 at ff (69.0), at the same 1.571 million Newton iterations at tt as the run of bf482ea, which took 164.2. That run ended SIGNOFF FAIL: the blocks benches stopped in their short injection sweep, and the −1 % step at ss lost windows (``doc/failures.rst``, section 8, and ``signoff/pending``), so the table above still holds the figures of 939dc71. With the sweep deck and the window's arming mended, ``.ci/run`` on a clean clone of a89d636 took 86 min 47 s and 628.5 CPU minutes and ended SIGNOFF FAIL on the jitter row alone, whose estimate read 6.97 ps at tt from one held cycle point at a singular bias of the noise model, with gap_recovery listed. The noise part now keeps the median of three reads of each point, which gave 1.11 ps at tt from that run's blocks folder (``doc/failures.rst``, section 9); no CI run has used it yet. Its spec group took 76.1 minutes and the four faults 9.9. The loop benches took 97.4, 92.9 and 116.8 CPU minutes at tt, ss and ff (1.558, 1.498 and 1.925 million Newton iterations) and the blocks benches 80.9, 69.6 and 96.9. The short injection sweep captured from −0.30, −0.26 and −0.28 UI to +0.30 UI, with time-outs of 0.44, 0.47 and 0.42 UI. CPU minutes are a poor measure of work on this machine. The CI run of e583e53, with the same parts and faults, took 46 min 23 s and 323.8 CPU minutes, with the loop bench at 47, 47 and 59 and the blocks bench at 39, 35 and 51 CPU minutes. One 14.5 ns free run of the loop deck took 21657 Newton iterations every time it ran, and 49 to 56 CPU seconds alone, 67 to 80 four at once and 71 to 92 eight at once (``doc/failures.rst``, section 8). How much of the 1.7 times between the two CI runs is load and how much is work was not recorded. Every ngspice run of the loop, blocks and dac benches now prints its Newton iterations, and the benches print them in millions by run and by part (``iterations_m``), which the load does not change. The divider part and the detector's 16 seeds stay outside CI as make targets (``blocks_parts_in_ci``, ``detector_sigma``).
+The loop deck kept every node at every time point until 67cd432, so that an 80 ns lock run held 326 MB against 26 MB and took 20 % more CPU alone at the same iterations. With ``.save`` of the vectors the bench reads, ``.ci/run`` on a clean clone of 67cd432 took 77 min 33 s and 560.1 CPU minutes: the loop bench 90.6 CPU minutes at tt (60.5 minutes wall) and 113.5 at ff (69.0), at the same 1.571 million Newton iterations at tt as the run of bf482ea, which took 164.2. That run ended SIGNOFF FAIL: the blocks benches stopped in their short injection sweep, and the −1 % step at ss lost windows (``doc/failures.rst``, section 8, and ``signoff/pending``), so the table above still holds the figures of 939dc71. With the sweep deck and the window's arming mended, ``.ci/run`` on a clean clone of a89d636 took 86 min 47 s and 628.5 CPU minutes and ended SIGNOFF FAIL on the jitter row alone, whose estimate read 6.97 ps at tt from one held cycle point at a singular bias of the noise model, with gap_recovery listed. The noise part now keeps the median of three reads of each point, which gave 1.11 ps at tt and the CI run's 0.98 and 1.15 ps at ss and ff from that run's blocks folders (``doc/failures.rst``, section 9); no CI run has used it yet. Its spec group took 76.1 minutes and the four faults 9.9. The loop benches took 97.4, 92.9 and 116.8 CPU minutes at tt, ss and ff (1.558, 1.498 and 1.925 million Newton iterations) and the blocks benches 80.9, 69.6 and 96.9. The short injection sweep captured from −0.30, −0.26 and −0.28 UI to +0.30 UI, with time-outs of 0.44, 0.47 and 0.42 UI. CPU minutes are a poor measure of work on this machine. The CI run of e583e53, with the same parts and faults, took 46 min 23 s and 323.8 CPU minutes, with the loop bench at 47, 47 and 59 and the blocks bench at 39, 35 and 51 CPU minutes. One 14.5 ns free run of the loop deck took 21657 Newton iterations every time it ran, and 49 to 56 CPU seconds alone, 67 to 80 four at once and 71 to 92 eight at once (``doc/failures.rst``, section 8). How much of the 1.7 times between the two CI runs is load and how much is work was not recorded. Every ngspice run of the loop, blocks and dac benches now prints its Newton iterations, and the benches print them in millions by run and by part (``iterations_m``), which the load does not change. The divider part and the detector's 16 seeds stay outside CI as make targets (``blocks_parts_in_ci``, ``detector_sigma``).
 
 9 Control logic
 ---------------

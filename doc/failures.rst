@@ -447,4 +447,4 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - w and j are held at the same cycle point as the ring's nodes. The same run then gave 0.63 ps in the 3.5 GHz mode and 1.06 ps worst (4.0 GHz mode).
    * - The jitter estimate read 6.97 ps at tt in the 4.5 GHz mode in ``.ci/run`` on a clean clone of a89d636, against 1.08 ps on 939dc71, with the free ring's part at 1148 ps against 58 to 65 ps in the other modes
      - One of the 16 held points of the cycle (``noise_cycle_4p5/cyc_13_p0.txt``), with p0 held at −17 mV, j at 0.6995 V and w at −1.2 mV, gave 4.06e-9 A per root Hz at 1 MHz at p0, about 3e5 times the node's other points, nearly all from the injection stage's J pull-up Npj, which is off there. The cycle points come from the core's kick run, whose p0 undershoots ground at that point; the same point in the 4.0 GHz mode read as the others.
-     - The point's deck, run again with p0 stepped, gave 4.06e-9 A per root Hz at −17.437 mV every time, 6.29e-12 at −17.45 and −17.40 mV and 6.2 to 6.5e-12 from −30 to −10 mV: the kit's OSDI BSIM-CMG noise has an isolated singular bias there, and the state itself is not unusual. The noise part now reads each held point at its bias and with every held node 50 µV to either side, and keeps the median of the three reads, column by column (``median_table`` in ``benches/noise/noise.py``, with tests of a planted spike in each of the three places). ``noise.py --corner tt --blocks`` on that CI run's blocks folder then gave 1.114 ps in the 4.5 GHz mode (the free ring's part 64.5 ps), and 0.817 and 1.103 ps in the 4.0 and 3.5 GHz modes as before, in 6.9 CPU minutes against 4.3. ss and ff were not run again with it, and no CI run has used it.
+     - The point's deck, run again with p0 stepped, gave 4.06e-9 A per root Hz at −17.437 mV every time, 6.29e-12 at −17.45 and −17.40 mV and 6.2 to 6.5e-12 from −30 to −10 mV: the kit's OSDI BSIM-CMG noise has an isolated singular bias there, and the state itself is not unusual. The noise part now reads each held point at its bias and with every held node 50 µV to either side, and keeps the median of the three reads, column by column (``median_table`` in ``benches/noise/noise.py``, with tests of a planted spike in each of the three places). ``noise.py --corner tt --blocks`` on that CI run's blocks folder then gave 1.114 ps in the 4.5 GHz mode (the free ring's part 64.5 ps), and 0.817 and 1.103 ps in the 4.0 and 3.5 GHz modes as before, in 6.9 CPU minutes against 4.3; at ss and ff the same command on that run's folders gave the CI run's figures unchanged (0.981 and 1.153 ps worst, 5.7 and 7.5 CPU minutes). No CI run has used it.
