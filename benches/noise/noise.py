@@ -310,8 +310,7 @@ def median_table(paths):
     for path, table in zip(paths, tables):
         if list(table) != names or len(table[names[0]]) != len(tables[0][names[0]]):
             raise NoiseBenchError(f"{path}: columns differ from {paths[0]}")
-    if not np.allclose(tables[0]["frequency"], tables[1]["frequency"]) \
-            or not np.allclose(tables[0]["frequency"], tables[2]["frequency"]):
+    if any(not np.allclose(tables[0]["frequency"], t["frequency"]) for t in tables[1:]):
         raise NoiseBenchError(f"{paths[0]}: the reads have other frequencies")
     return {name: np.median(np.stack([t[name] for t in tables]), axis=0) for name in names}
 

@@ -101,6 +101,7 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, n_div):
                 if abs(t_out - last_out - free_period) < 0.5 * ui:
                     step = (t_out - last_out - free_period) * 1e12
         last_out = t_out
+        noedge = int(value_at(waves, "noedge", t_read) > mid)
         rows.append({
             "t_a": t_a,
             "x_ui": (t_ref - t_a) / ui if t_ref is not None else None,
@@ -112,14 +113,13 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, n_div):
             "open_to_a_ui": (t_a - t_open) / ui,
             # noedge is the window's own time-out flag: a reference that
             # came inside the window but was not taken still times it out
-            "timed_out": int(t_ref is None or not t_open < t_ref < t_close
-                             or value_at(waves, "noedge", t_read) > mid),
+            "timed_out": int(t_ref is None or not t_open < t_ref < t_close or noedge),
             "j_low_ui": (t_close - t_open) / ui,
             # the window's restart latch, set by the last time-out, as it opens
             "restarted": int(value_at(waves, "restart", t_open) > mid),
             "close_ui": (t_close - t_a) / ui,
             "q": int(value_at(waves, "q", t_read) > mid),
-            "noedge": int(value_at(waves, "noedge", t_read) > mid),
+            "noedge": noedge,
         })
     if not rows:
         raise CaptureError("no complete window in the run")
