@@ -447,4 +447,95 @@ The figures below come from the injection-path bench, ``benches/injpath/injpath.
      - w and j are held at the same cycle point as the ring's nodes. The same run then gave 0.63 ps in the 3.5 GHz mode and 1.06 ps worst (4.0 GHz mode).
    * - The jitter estimate read 6.97 ps at tt in the 4.5 GHz mode in ``.ci/run`` on a clean clone of a89d636, against 1.08 ps on 939dc71, with the free ring's part at 1148 ps against 58 to 65 ps in the other modes
      - One of the 16 held points of the cycle (``noise_cycle_4p5/cyc_13_p0.txt``), with p0 held at −17 mV, j at 0.6995 V and w at −1.2 mV, gave 4.06e-9 A per root Hz at 1 MHz at p0, about 3e5 times the node's other points, nearly all from the injection stage's J pull-up Npj, which is off there. The cycle points come from the core's kick run, whose p0 undershoots ground at that point; the same point in the 4.0 GHz mode read as the others.
-     - The point's deck, run again with p0 stepped, gave 4.06e-9 A per root Hz at −17.437 mV every time, 6.29e-12 at −17.45 and −17.40 mV and 6.2 to 6.5e-12 from −30 to −10 mV: the kit's OSDI BSIM-CMG noise has an isolated singular bias there, and the state itself is not unusual. The noise part now reads each held point at its bias and with every held node 50 µV to either side, and keeps the median of the three reads, column by column (``median_table`` in ``benches/noise/noise.py``, with tests of a planted spike in each of the three places). ``noise.py --corner tt --blocks`` on that CI run's blocks folder then gave 1.114 ps in the 4.5 GHz mode (the free ring's part 64.5 ps), and 0.817 and 1.103 ps in the 4.0 and 3.5 GHz modes as before, in 6.9 CPU minutes against 4.3; at ss and ff the same command on that run's folders gave the CI run's figures unchanged (0.981 and 1.153 ps worst, 5.7 and 7.5 CPU minutes). No CI run has used it.
+     - The point's deck, run again with p0 stepped, gave 4.06e-9 A per root Hz at −17.437 mV every time, 6.29e-12 at −17.45 and −17.40 mV and 6.2 to 6.5e-12 from −30 to −10 mV: the kit's OSDI BSIM-CMG noise has an isolated singular bias there, and the state itself is not unusual. The noise part now reads each held point at its bias and with every held node 50 µV to either side, and keeps the median of the three reads, column by column (``median_table`` in ``benches/noise/noise.py``, with tests of a planted spike in each of the three places). ``noise.py --corner tt --blocks`` on that CI run's blocks folder then gave 1.114 ps in the 4.5 GHz mode (the free ring's part 64.5 ps), and 0.817 and 1.103 ps in the 4.0 and 3.5 GHz modes as before, in 6.9 CPU minutes against 4.3; at ss and ff the same command on that run's folders gave the CI run's figures unchanged (0.981 and 1.153 ps worst, 5.7 and 7.5 CPU minutes). ``.ci/run`` on a clean clone of 0b94e26, with the median in use, gave 1.11, 0.98 and 1.15 ps at tt, ss and ff.
+
+10 Open items: earlier runs
+---------------------------
+
+Each row of ``signoff/pending`` gives its item's figure from the last run that made it. The table below keeps the earlier runs of those items, by row, with the commit each ran on. The trials behind ``step_limit`` and ``flow_time`` are in section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Row
+     - Run
+     - Figures
+   * - ``compare_latency``
+     - ``tests/test_compare.py``, figures as listed on 84f8c60
+     - On the runs recorded on the earlier detector, fstep reads 28 % at tt and 25 % at ff, because that detector's transfer reaches only −0.12 UI against the step run's late ring of 0.16 UI. At ss every code sits 11 LSB off, where the bench's delta is 1.2 ps from the lock run's. The wrong KI and latency cases read over 20 % at tt and ff, but beside a right model that fails there too. No comparison on the present detector is recorded.
+   * - ``window_capture_early``
+     - ``.ci/run`` on a clean clone of a89d636
+     - A restarted window waits a reference period for a reference just after A (+0.012 UI at ff).
+   * - ``window_capture_early``
+     - CI on 5ce2302, before the replica detector, the window's tap buffers and the lvt a device
+     - The short sweep, run outward in the 4.0 GHz mode, captured to −0.28, −0.30 and −0.28 UI at tt, ss and ff. At ss the reference at −0.33 UI timed out, and at tt the references beyond −0.3 UI cut the ring's pulse (4 runts, 1 stall).
+   * - ``window_capture_early``
+     - ``make window`` on b31e875, the same circuits
+     - The full sweeps in the 3.5 and 4.5 GHz modes gave −0.21, −0.17 and −0.16 UI at tt, ss and ff. They sweep from −0.5 UI upward, and a window that times out holds the ring half a UI, so the offsets of the next windows land elsewhere. The full sweep has not yet been run outward in either extreme mode.
+   * - ``window_runts_stalls``
+     - ``window.py --corner tt --modes 4.0 --offsets short``, on the circuit before the close's arming was mended
+     - The two runts at tt lay at the windows with references 0.30 and 0.33 UI early.
+   * - ``window_runts_stalls``
+     - ``make window`` on b31e875
+     - The sweeps counted 3 runts and 1 stall at tt, 3 runts at ss and 3 runts and 3 stalls at ff (narrowest pulse 20 ps, 3.5 GHz mode), all where references came before −0.2 UI. w rose at the open, at ff before out had fully risen, and a high phase of two stage delays died in the ring. Each stall ended at the time-out.
+   * - ``txclock:spec:gap_recovery``
+     - ``make refgap`` on d94f675, at tt in the 3.5 and 4.5 GHz modes and at ff in the 4.0 GHz mode
+     - Every later cycle was in phase from 4 periods after the gap, and from 5 at ff with three pulses left out. The window's restart closed on the reference two periods after the gap, but the cycle after it ran 18 to 21 ps off, and the next injection took out most of it. ss, and the 3.5 and 4.5 GHz modes at ff, are not run in ``make refgap``.
+   * - ``detector_delta``
+     - ``.ci/run`` on 939dc71
+     - The locked runs' delta from their periods was −1.72, −0.02 and +0.36 ps at tt, −0.44, +0.23 and +0.19 ps at ss and −3.95, −0.83 and +0.31 ps at ff in the 3.5, 4.0 and 4.5 GHz modes, with a 3.5 GHz spur of −37.1 dBc at ff. The injection-path bench gave −1.77, −0.68 and −0.40 ps at tt, −1.42, −0.93 and −0.96 ps at ss and −4.36, −1.49 and −0.57 ps at ff. The loop bench prints both in every mode (``delta_ps_m``, ``path_delta_ps_m``).
+   * - ``supply_sensitivity``
+     - A short deck of the whole core at tt (design review, DR-35)
+     - The ring ran at 3.7545 to 4.2249 GHz from 0.665 to 0.735 V at band 33 and code 514 with injection off. The ring part prints no supply sensitivity, and the loop bench has no supply step in lock (10 mV and 35 mV).
+   * - ``jitter_every_edge``
+     - A sampled run of the error after each injection (design review, DR-37)
+     - With white frequency noise, N = 16 and g = 0.83, the error over every edge read 3.3 times the estimate of ``benches/noise/noise.py`` and ``model/phasenoise.py``. Neither the estimate over every edge nor the filter on the bias noise is built, so ``blocks.jitter_ps`` reads low.
+   * - ``spur_crossing_hot_low``
+     - The loop and injection-path benches at the crossing, on the circuits before the window's restart latch
+     - The spur came at band 70 with a delta of −4.96 ps, and the injection-path bench put 4.14 ps of it in the shift of A in the armed cycle.
+   * - ``doubled_wire``
+     - ``make wires`` on e2921f8 and 183c6ae
+     - At ss band 0 at full code reached 4.76 GHz, the blocks bench's model failed settle and lock_time, and duty_high (54.4 %) and range_high were thin. The jitter estimate has no run at wire = 2.
+   * - ``window_open_delay``
+     - ``injpath.py --corner ss --modes 4.5 --band 10 --code 548`` with a −40 ps far point
+     - The capture edge against the −1 % step's peak is still to be swept in that mode.
+   * - ``deck_devices``
+     - The loop deck before the detector's replica and the window's later changes
+     - The deck had 321 transistors once the fine bits' kit buffers (40 transistors) gave way to 1 kΩ sources, and 383 on 939dc71.
+   * - ``blocks_bench_time``
+     - ``.ci/run`` on 939dc71
+     - The bench took 64, 68 and 71 minutes wall and 72, 65 and 89 CPU minutes at tt, ss and ff, without its detector and divider parts.
+   * - ``loop_cpu``
+     - ``.ci/run`` on a clean clone of a89d636
+     - The bench took 97.4, 92.9 and 116.8 CPU minutes and 64.7, 67.3 and 73.8 minutes wall at tt, ss and ff, at 1.558, 1.498 and 1.925 million Newton iterations.
+   * - ``loop_cpu``
+     - ``.ci/run`` on a clean clone of 67cd432
+     - 90.6 CPU minutes at tt, at the same 1.571 million Newton iterations as the run of bf482ea (164.2 CPU minutes), and 113.5 at ff.
+   * - ``loop_cpu``
+     - ``.ci/run`` on 939dc71
+     - 86, 80 and 102 CPU minutes at tt, ss and ff (59, 56 and 61 minutes wall). The calibration took 7 to 9, the injection path 14 to 18, the step run 11 to 14, the lock run 15 to 21 and each spur run of 40 cycles 15 to 17 CPU minutes.
+   * - ``loop_cpu``
+     - ``.ci/run`` on e583e53
+     - 47, 47 and 59 CPU minutes. The same free-run deck takes 49 to 56 CPU seconds alone and 71 to 92 with eight at once at a fixed 21657 iterations, so the bench now prints its Newton iterations by run (``iterations_m``).
+   * - ``ci_time``
+     - ``.ci/run`` on a clean clone of a89d636, with the sweep deck and the window's arming mended
+     - SIGNOFF FAIL on the jitter row alone in 86 min 47 s and 628.5 CPU minutes, with gap_recovery open. The estimate read 6.97 ps at tt from one held cycle point at a singular bias of the noise model (section 9). The spec group took 76.1 minutes and the four faults 9.9.
+   * - ``ci_time``
+     - ``.ci/run`` on a clean clone of 67cd432, whose loop deck keeps only the vectors its bench reads
+     - SIGNOFF FAIL in 77 min 33 s and 560.1 CPU minutes. The blocks benches stopped in their short injection sweep at every corner, and the ss loop bench in its model comparison (``txclock:spec:step_slips``).
+   * - ``ci_time``
+     - ``.ci/run`` on a clean clone of bf482ea, with the window's restart latch and the gap run
+     - SIGNOFF FAIL in 123 min 44 s and 788.7 CPU minutes. The benches ran out of their 110 minutes, and only the loop bench at tt finished (109.7 minutes wall, 164.2 CPU minutes, 1.571 million Newton iterations), at about twice the CPU an iteration of the run of 939dc71. The four faults were caught, but that revision has no green sign-off.
+   * - ``ci_time``
+     - ``.ci/run`` on a clean clone of 939dc71
+     - SIGNOFF PASS in 80 min 40 s and 561.7 CPU minutes on 8 cores. The spec group took 71.5 minutes, with the loop benches at 56 to 61 minutes wall and the blocks benches at 64 to 71, and the four faults 8.5 minutes after it, fault_layout on one more flow run.
+   * - ``ci_time``
+     - ``.ci/run`` on e583e53
+     - 46 min 23 s and 323.8 CPU minutes with the same parts. A run's CPU time grows by up to 1.8 times with the load on the other cores, and the share of work in that difference was not recorded.
+   * - ``bringup_tables``
+     - ``tests/cases/model/params_CORNER.json`` from d78aefc
+     - The tables' ring and window figures are older than seven commits to ``ip/spice``.
+   * - ``flow_time``
+     - ``.ci/run`` on 0f260da
+     - The flow bench took 18.3 minutes with four router threads, and ``flow/flow.py --threads 3`` took 13.8 minutes on a loaded machine with the stage metrics skipped.
