@@ -12,9 +12,9 @@ spurguard-txclock multiplies a 250 MHz reference by 14, 16 or 18 and gives compl
 
 The bias core forces 0.3·VDD across a resistor, so the ring current is proportional to VDD/R. The ring's fast end is current-limited: each stage has 32-fin lvt switches and starving arrays of 100 (pmos) and 80 (nmos) units against bias diodes of 12, so about 0.1 V falls across a switch and the starving current sets the edge at every corner. The bank's capacitance sets the slow bands, and the ring's speed follows 1/(R·C). The fine DAC is an R-2R ladder between the rails whose output sits on the bias's vbp diode, so its current also scales as VDD/R and the fine span is a fixed share of the ring current.
 
-The window is armed before A falls, once for each rising tc. J falls with A's fall, W rises with the open or once out has risen, W falls with A's rise, and J rises on the rising reference edge or at a time-out starved from the ring's bias. A falling reference edge, or one already high at the open, does nothing.
+The window is armed once for each rising tc, about one UI before A rises. J falls with A's fall, W rises a gate after p1 falls, about 0.2 UI before A, once out has risen, W falls with A's rise, and J rises on the rising reference edge or at a time-out starved from the ring's bias. The close is armed from tc's rise, so a rising reference edge that comes before the open is kept and closes the window two gates after it opens. A reference that comes before W's rise waits for W and is injected at W's rise, so one injection shortens a cycle by at most about 0.2 UI and no half-period of out falls below a quarter of the period. A falling reference edge, or one already high at tc's rise, does nothing.
 
-A time-out leaves the ring late by its own length, so the next reference edge comes before or near the next open and cannot be taken. The time-out therefore sets a restart latch in the window. The next window keeps W low and arms its close only once A has risen, so J waits with the ring standing for the first rising reference edge after A, two reference periods after the missing edge. The restarted window's own time-out comes about 6.3 ns after A's rise at tt, later than a reference period, so a reference that stays away holds the ring but never stops it. The close by the reference clears the latch, and inj_en low clears it at any time.
+A time-out leaves the ring late by its own length, about 0.4 UI after A, which stretches that cycle's half-period to about 0.9 of the period. The next reference then comes early and inside the capture range, and one or two injections at W's rise bring the ring back into phase. The ring is never held standing. The time-out's current follows the mode's N through two switched legs, so its length is about the same share of a UI in every mode. Each time-out also toggles tmo, so the logic counts time-outs once each, however long noedge stays set.
 
 Every figure below names its run and comes from the schematic (transistors). Figures at tt, ss and ff are from the benches that sign-off runs (``signoff run signoff/txclock.toml``), run here one corner at a time with the command given. Every row of the specification that is not met yet stands in ``signoff/pending``.
 

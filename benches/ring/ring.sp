@@ -51,7 +51,7 @@ Xg0    b0     vdd 0  bitdrv val={bit(band,0)}
 *  Core and output loads
 * ────────────────────────────────────────────────────────────────────────────
 Xcore  refin en divh inj_en hold pdrst f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
-+      b6 b5 b4 b3 b2 b1 b0 ds1 ds0 ckp ckn ref q noedge fdiv vdd 0  txc_core
++      b6 b5 b4 b3 b2 b1 b0 ds1 ds0 ckp ckn ref q noedge tmo fdiv vdd 0  txc_core
 Xlp    ckp    vdd 0  lp   INVx8_ASAP7_75t_R
 Xln    ckn    vdd 0  ln   INVx8_ASAP7_75t_R
 Cwp    ckp    0  {wire*10f}

@@ -2,7 +2,7 @@
 *  txc_core.sp            transmit clock multiplier, analog core
 * ════════════════════════════════════════════════════════════════════════════
 .subckt txc_core refin en divhold inj_en hold pdrst f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
-+ b6 b5 b4 b3 b2 b1 b0 divsel1 divsel0 ckp ckn ref q noedge fdiv vdd vss
++ b6 b5 b4 b3 b2 b1 b0 divsel1 divsel0 ckp ckn ref q noedge tmo fdiv vdd vss
 
 * reference and bias
 Xrx    refin ref vdd vss                                   txc_refrx
@@ -14,7 +14,7 @@ Xring  p0 p1 p2 p3 p4 w j b6 b5 b4 b3 b2 b1 b0 vbn vbp vdd vss  txc_ring
 
 * divider, window and detector
 Xdiv   p2 divsel1 divsel0 divhold tc fdiv vdd vss          txc_div
-Xwin   tc p0 p4 p2 ref inj_en hold w j timely vbn vbp vdd vss  txc_window
+Xwin   tc p0 p4 p1 p2 ref inj_en hold divsel1 divsel0 w j timely tmo vbn vbp vdd vss  txc_window
 Xpd    p4 p0 j timely pdrst b6 b5 b4 b3 b2 b1 b0 q noedge vbn vbp vdd vss  txc_bbpd
 
 * output
@@ -22,11 +22,8 @@ Xob    p1 p2 ckp ckn vdd vss                               txc_outbuf
 
 * dummy inverters, so that every ring node carries about eight fins beyond its stage;
 * p0 has the window's three and the detector's six
-Ndn1   x1     p1  vss vss nmos_rvt l=20n nfin=2                 $ p1 has the buffer's four
-Ndp1   x1     p1  vdd vdd pmos_rvt l=20n nfin=2
 Ndn3   x3     p3  vss vss nmos_rvt l=20n nfin=4                 $ nothing reads p3
 Ndp3   x3     p3  vdd vdd pmos_rvt l=20n nfin=4
-Cx1    x1     vss {wire*0.15f}
 Cx3    x3     vss {wire*0.15f}
 
 * routing between blocks
@@ -40,4 +37,5 @@ Cj     j      vss {wire*1f}
 Ctly   timely vss {wire*1f}
 Cq     q      vss {wire*1f}
 Cne    noedge vss {wire*1f}
+Ctmo   tmo    vss {wire*1f}
 .ends txc_core

@@ -1,7 +1,7 @@
 * ════════════════════════════════════════════════════════════════════════════
 *  txc_window.sp          injection window and reference gate
 * ════════════════════════════════════════════════════════════════════════════
-.subckt txc_window tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
+.subckt txc_window tc out a p1 p2 ref inj_en hold ds1 ds0 w j timely tmo vbn vbp vdd vss
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Tap buffers
@@ -19,6 +19,10 @@ Nbf  p2b    p2     vss    vss  nmos_rvt l=20n nfin=1   $ as the pmos
 Nbg  p2d    p2b    vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the arm stack's 4 fins
 Nbh  p2d    p2b    vss    vss  nmos_rvt l=20n nfin=2   $ as the pmos
 
+* p1 tap, the load of one inverter, as on every ring node
+Nbi  p1b    p1     vdd    vdd  pmos_rvt l=20n nfin=2   $ four fins on p1, as the dummy had; rvt, since w at ff came early enough to cut out's high phase to a quarter
+Nbj  p1b    p1     vss    vss  nmos_rvt l=20n nfin=2   $ as above
+
 * ────────────────────────────────────────────────────────────────────────────
 *  Arm, once for each rising tc
 * ────────────────────────────────────────────────────────────────────────────
@@ -28,8 +32,8 @@ Ntc  tcb    tc     t1     vss  nmos_rvt l=20n nfin=2   $ minimum for two in seri
 Ntd  t1     inj_en vss    vss  nmos_rvt l=20n nfin=2   $ as above
 
 * used is set by the open and cleared while tc is low
-Nua  u1     tcb    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nub  used   jo     u1     vdd  pmos_rvt l=20n nfin=1   $ next to used, so that arming shares no charge into it
+Nua  u1     tcb    vdd    vdd  pmos_rvt l=20n nfin=2   $ two fins, since used enables the close within the open's short j pulse
+Nub  used   jo     u1     vdd  pmos_rvt l=20n nfin=2   $ next to used, so that arming shares no charge into it
 Nuc  used   tcb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 
 * armed while p2 is low ahead of the window's a fall
@@ -40,15 +44,27 @@ Nxd  arm    tcb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nxe  arm    used   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nxf  arm    p2d     vss    vss  nmos_rvt l=20n nfin=1   $ minimum, tap load
 Nya  armb   arm    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nyb  armb   arm    vss    vss  nmos_rvt l=20n nfin=2   $ drives the two open stacks
+Nyb  armb   arm    vss    vss  nmos_rvt l=20n nfin=2   $ drives w's enable
+
+* A reference edge taken before the open needs no open at all, since w
+* injects it. armo leaves the open out then, so j stays high and no short
+* j pulse has to end before w rises, which the slow open at ss could not do.
+Npc1 pcb    ref    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Npc2 pcb    ra     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Npc3 pcb    ref    z1     vss  nmos_rvt l=20n nfin=2   $ two in series
+Npc4 z1     ra     vss    vss  nmos_rvt l=20n nfin=2   $ as above
+Nao1 armo   arm    vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the open stack's 6 fins
+Nao2 armo   pcb    vdd    vdd  pmos_rvt l=20n nfin=2   $ as above
+Nao3 armo   arm    z2     vss  nmos_rvt l=20n nfin=3   $ two in series
+Nao4 z2     pcb    vss    vss  nmos_rvt l=20n nfin=3   $ as above
 
 * ────────────────────────────────────────────────────────────────────────────
 *  Open as a falls
 * ────────────────────────────────────────────────────────────────────────────
-* armb is settled before a falls, so a alone times the open, one gate
+* armo is settled before a falls, so a alone times the open, one gate
 * ahead of j.
 Noa  o1     a       vdd    vdd  pmos_lvt l=20n nfin=6   $ a load, lvt so that j falls soon after a, wide for the third device; straight from a, since the buffer delayed the open past the -1 % step's late ring at ss
-Nob  o2     armb   o1     vdd  pmos_lvt l=20n nfin=6   $ as above
+Nob  o2     armo   o1     vdd  pmos_lvt l=20n nfin=6   $ as above
 Noc  op     jx     o2     vdd  pmos_lvt l=20n nfin=6   $ lets go two gates after the open, so that an early reference does not fight it
 Nka  op     jo     vdd    vdd  pmos_rvt l=40n nfin=1   $ keeper, weaker than the open and the close
 Nkb  op     jo     vss    vss  nmos_rvt l=40n nfin=1   $ as above
@@ -63,32 +79,39 @@ Njb  j      op     vss    vss  nmos_lvt l=20n nfin=6   $ as above, lvt so that j
 * ────────────────────────────────────────────────────────────────────────────
 *  Close on the rising reference edge
 * ────────────────────────────────────────────────────────────────────────────
-* ra is charged from op itself while ref is low, so it arms as the window
-* opens. A reference that is already high at the open, or a falling edge,
-* never closes the window. The series device Nrh, off while defer is high,
-* adds no gate delay to the arming, which a late ring at ss needs.
-Nrh  rh     defer  op     vdd  pmos_rvt l=20n nfin=4   $ wider than Nrb, so the arming slows little
-Nrb  ra     ref    rh     vdd  pmos_rvt l=20n nfin=3   $ three fins through Nrh arm ra as fast as two straight from op did, which the -1 % step at ss needs
-Nrc  ra     jo     vss    vss  nmos_rvt l=20n nfin=1   $ disarm once closed
-Nrd  op     ref    c1     vss  nmos_lvt l=20n nfin=4   $ close, lvt to follow the reference closely
-Nre  c1     ra     vss    vss  nmos_lvt l=20n nfin=4   $ as above
+* ra is armed while ref is low from tc's rise, about a UI before A, until
+* the window closes, so a rising reference edge that comes before the open
+* is kept and closes the window as soon as it has opened. The close waits
+* for jx, two gates after the open, as the open lets go at jx, so the two
+* never fight and used is set before the window closes; W then injects that
+* edge at its own rise. A reference that is already
+* high at tc's rise, or a falling edge, never closes the window.
+Nri  r2     used   vdd    vdd  pmos_rvt l=20n nfin=2   $ armed before the open
+Nrh  rp     tcb    r2     vdd  pmos_rvt l=20n nfin=2   $ as above
+Nrg  rp     jo     vdd    vdd  pmos_rvt l=20n nfin=3   $ armed while open
+Nrb  ra     ref    rp     vdd  pmos_rvt l=20n nfin=3   $ three fins, so ra arms fast enough for the -1 % step's late ring at ss
+Nrc  ra     jo     r3     vss  nmos_rvt l=20n nfin=1   $ disarm once closed
+Nrj  r3     used   vss    vss  nmos_rvt l=20n nfin=1   $ as above, not before the open
+Nrl  r3     tcb    vss    vss  nmos_rvt l=20n nfin=1   $ as above, and once tc has fallen
+Nrd  op     ref    c1     vss  nmos_lvt l=20n nfin=5   $ close, lvt to follow the reference closely, five fins for three in series
+Nre  c1     ra     c2     vss  nmos_lvt l=20n nfin=5   $ as above
+Nrk  c2     jx     vss    vss  nmos_lvt l=20n nfin=5   $ as above
 Nrf  op     late   vss    vss  nmos_lvt l=20n nfin=6   $ close on the time-out, two gates after fire rises, lvt and wide against the twelve j-driver fins on op, so that j follows the flag within a few gates
 
 * ────────────────────────────────────────────────────────────────────────────
 *  W, set as the window opens, cleared as a rises
 * ────────────────────────────────────────────────────────────────────────────
-* w is set from the open while j is low, or from out once it has risen if
-* the reference closed the window first. wen is set beside op and floats
-* high until a rises, so that a reference taken before out has risen is
-* still injected as w rises.
+* w is set a gate after p1 falls, about 0.25 UI before A, once out has
+* risen. A reference taken before that waits for w and is injected as it
+* rises, so no injection cuts out's high phase below a quarter of the
+* period. wen is set beside op and floats high until a rises.
 Nea  e1     ad      vdd    vdd  pmos_rvt l=20n nfin=2   $ a load, as the open
 Neb  wen    armb   e1     vdd  pmos_rvt l=20n nfin=2   $ as above
 Nec  wen    ad      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 Ned  wen    fire   vss    vss  nmos_rvt l=20n nfin=1   $ the time-out ends w for this window, so a stopped ring restarts
-Neg  wen    restart vss   vss  nmos_rvt l=20n nfin=2   $ holds w off in a restarted window, over the two-fin pull-up while armed
-Nwa  wb     out    w1     vss  nmos_lvt l=20n nfin=3   $ out load, lvt so that w follows out closely
+Nwa  wb     p1b    w1     vss  nmos_lvt l=20n nfin=3   $ lvt so that w follows p1 closely
 Nwb  w1     wen    vss    vss  nmos_lvt l=20n nfin=3   $ as above
-Nwf  wb     op     w1     vss  nmos_lvt l=20n nfin=3   $ sets w as the window opens, while j low holds out rising
+Nwf  vss    out    vss    vss  nmos_lvt l=20n nfin=3   $ gate load only, so that out keeps the load of the other ring nodes
 Nwc  wb     wen    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nwd  wb     timely vdd    vdd  pmos_rvt l=20n nfin=1   $ closes w when a never rises
 Nwe  wb     inj_en vdd    vdd  pmos_rvt l=20n nfin=1   $ inj_en low clears w
@@ -110,98 +133,88 @@ Nwo  w      ad      vss    vss  nmos_rvt l=20n nfin=1   $ a load, minimum
 * the time-out in UI over the corners. It is large against tm's own wire
 * and against the wire on m2 and m3, whose charge tm shares as a rises, so
 * that the wire load moves the time-out little.
-Nma  m1     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ recharge once closed
-Nmb  tm     w      m1     vdd  pmos_rvt l=20n nfin=1   $ as above
-Nmc  tm     ad      m2     vss  nmos_rvt l=20n nfin=1   $ a load, minimum
-Nmd  m2     opn    m3     vss  nmos_rvt l=20n nfin=2   $ two fins, so that the switch does not limit the starved current at ss
-Nme  m3     vbn    vss    vss  nmos_rvt l=40n nfin=2 m=3   $ starved, a quarter of the bias diode, sets the time-out against Nmj
+Nma  m1     op     vdd    vdd  pmos_rvt l=20n nfin=2   $ recharge once closed
+Nmb  tm     w      m1     vdd  pmos_rvt l=20n nfin=2   $ as above
+Nmc  tm     a       m2     vss  nmos_rvt l=20n nfin=2   $ a load, straight from a, since the tap buffer's two gates added a fixed delay that does not follow the UI; two fins, so that the switch does not limit the starved current at ss
+Nmd  m2     op     m3     vss  nmos_rvt l=20n nfin=4   $ as Nmc
+Nme  m3     vbn    vss    vss  nmos_rvt l=40n nfin=1 m=14  $ starved, fourteen units in the 3.5 GHz mode, sets the time-out against Nmj; an array, so its mismatch spreads the time-out little
+* the current rises faster than N, 14, 17 and 21 units, so that the time-out,
+* which holds a fixed gate delay besides its ramp, is the same share of a UI
+* in every mode
+Nmm  m3     ds0    m8     vss  nmos_rvt l=20n nfin=2   $ 4.0 GHz mode, two fins so the switch does not limit the leg
+Nmn  m8     vbn    vss    vss  nmos_rvt l=40n nfin=1 m=3   $ three units more, 17 of 14
+Nmo  m3     ds1    m9     vss  nmos_rvt l=20n nfin=2   $ 4.5 GHz mode, as Nmm
+Nmp  m9     vbn    vss    vss  nmos_rvt l=40n nfin=1 m=7   $ seven units more, 21 of 14
 Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
-Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=2 m=3   $ starved, two in series, each as Nme
-Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=2 m=3   $ as above
-Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4 m=5   $ gate load of about 2 fF, not a designed capacitor, so the time-out follows the ring current and not cscale
+Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=2 m=6   $ starved, two in series, about a third of Nme's current
+Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=2 m=6   $ as above
+Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4 m=12  $ gate load of about 5 fF, not a designed capacitor, so the time-out follows the ring current and not cscale
 * Once the time-out starts to fire, late pulls tm down while the window is
 * open, so fire, timely and late switch within a few gates of each other
 * and a reference just before the time-out is not flagged as missing.
-Nmk  tm     late   m7     vss  nmos_rvt l=20n nfin=2   $ regenerative, two fins against the larger load on tm
-Nml  m7     op     vss    vss  nmos_rvt l=20n nfin=2   $ as Nmk, released as the window closes, so tm recharges
+Nmk  tm     late   m7     vss  nmos_rvt l=20n nfin=3   $ regenerative, three fins against the larger load on tm
+Nml  m7     op     vss    vss  nmos_rvt l=20n nfin=3   $ as Nmk, released as the window closes, so tm recharges
 
 * hold keeps j low until the reference edge
 Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=4   $ in series with Nfb, as wide
 Nfb  fire   tm     f1     vdd  pmos_rvt l=20n nfin=4   $ wide, so that fire follows tm's slow fall closely and drives the wide timely gate
 Nfc  fire   tm     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nfd  fire   hold   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Nga  g1     fire   vdd    vdd  pmos_rvt l=20n nfin=5   $ timely carries 1 fF of route for each unit of wire
-Ngc  timely restart g1    vdd  pmos_rvt l=20n nfin=5   $ as Nga; timely is low through a restarted window
+Nga  timely fire   vdd    vdd  pmos_rvt l=20n nfin=5   $ timely carries 1 fF of route for each unit of wire
 Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=5   $ as Nga
-Ngd  timely restart vss   vss  nmos_rvt l=20n nfin=1   $ minimum, timely is already low when restart rises
 
 * The time-out closes the window from late, one gate after timely falls, so
 * that timely is low for two gate delays before j rises and the detector's
-* noedge flop can take it. late comes from fire and not from timely, which
-* stays low while a restarted window waits.
+* noedge flop can take it.
 Ngf  lateb  fire   vdd    vdd  pmos_rvt l=20n nfin=2   $ sized so that the time-out is as it was through timely's route
 Ngg  lateb  fire   vss    vss  nmos_rvt l=20n nfin=2   $ as above
 Nha  late   lateb  vdd    vdd  pmos_rvt l=20n nfin=3   $ drives the close and the regenerative device, three fins against op's arming device, so the time-out stays as it was
 Nhb  late   lateb  vss    vss  nmos_rvt l=20n nfin=2   $ as above
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Restart after a time-out
+*  Time-out toggle
 * ────────────────────────────────────────────────────────────────────────────
-* A time-out leaves the ring its length late, so the next reference edge
-* comes before or near the next open and cannot be taken. The time-out sets
-* restart, and the next window then opens with w held low and its close
-* deferred until a has risen, so j waits with the ring standing for the
-* first rising reference edge after a, one reference period later. That
-* close clears restart. inj_en low clears it at any time.
-Nsa  rs     rsb    vdd    vdd  pmos_rvt l=40n nfin=1   $ keeper, long so that set and clear win
-Nsb  rs     rsb    vss    vss  nmos_rvt l=40n nfin=1   $ as above
-Nsc  rsb    rs     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum, regenerates within the clear
-Nsd  rsb    rs     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Nse  rs     lateb  vdd    vdd  pmos_rvt l=20n nfin=1   $ set as the time-out fires
-Nsf  rs     ref    s1     vss  nmos_lvt l=20n nfin=2   $ clear while the reference closes the window, lvt and two fins for the short overlap of ref and ra, which at ff one fin here did not clear
-Nsg  s1     ra     vss    vss  nmos_lvt l=20n nfin=1   $ as above, ra is armed only in a window the reference can close; one fin, since ra's load sets how fast the close arms
-Nsh  rsb    inj_en vdd    vdd  pmos_rvt l=20n nfin=3   $ inj_en low clears, over Nsd
-Nsi  restart rsb   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nsj  restart rsb   vss    vss  nmos_rvt l=40n nfin=1   $ slow fall into about 12 fins, so timely stays low until j has risen
-
-* defer holds the close off while restart is set, from the arm (p2 low)
-* until a and p2 are both high, when the ring stands in the restarted window
-Nda  defer  rsb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Ndb  defer  ad     d1     vss  nmos_rvt l=20n nfin=1   $ a load, minimum
-Ndc  d1     p2d    vss    vss  nmos_rvt l=20n nfin=1   $ tap load, minimum
-Ndd  d2     rsb    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nde  defer  ad     d2     vdd  pmos_rvt l=20n nfin=1   $ a load, minimum
-Ndf  defer  p2d    d2     vdd  pmos_rvt l=20n nfin=1   $ tap load, minimum
-
-* The restarted window must outwait a reference period less the time-out
-* before its own time-out starts. ts charges from a's rise by a sixteenth of
-* one bias unit, 1/96 of the time-out's current, into a load like tm's, and
-* tsb then lets opn start the usual time-out, 6.2 ns after a's rise at tt.
-Nva  vd     vd     vdd    vdd  pmos_rvt l=40n nfin=2 m=8   $ mirror input, sixteen units
-Nvb  vd     restart v1    vss  nmos_rvt l=20n nfin=1   $ runs only while restart is set
-Nvc  v1     vbn    vss    vss  nmos_rvt l=40n nfin=1   $ one bias unit, a sixth of Nme
-Nve  v2     vd     vdd    vdd  pmos_rvt l=40n nfin=1   $ one unit of sixteen
-Nvf  ts     defer  v2     vdd  pmos_rvt l=20n nfin=1   $ from a's rise in the restarted window
-Nvg  ts     defer  vss    vss  nmos_rvt l=20n nfin=2   $ reset until a has risen, over the feedback device
-Nvh  vdd    ts     vdd    vdd  pmos_rvt l=40n nfin=4 m=5   $ gate load as Nmj, pmos since ts rises from ground
-Nvi  tsb    ts     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nvj  tsb    ts     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Nvk  ts     tsb    vdd    vdd  pmos_rvt l=40n nfin=1   $ pulls ts up once tsb falls, so the slow ramp switches cleanly
-
-* opn is op, held low while a restarted window waits on ts
-Nna  waitb  restart vdd   vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nnb  waitb  tsb    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nnc  waitb  restart n1    vss  nmos_rvt l=20n nfin=1   $ minimum
-Nnd  n1     tsb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Nne  opx    op     vdd    vdd  pmos_rvt l=20n nfin=1   $ two fins on op, as the time-out switch had
-Nnf  opx    waitb  vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nng  opx    op     n2     vss  nmos_rvt l=20n nfin=1   $ as Nne
-Nnh  n2     waitb  vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Nni  opn    opx    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nnj  opn    opx    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+* tmo changes once for every time-out, so the logic counts time-outs by
+* reference cycle, however long noedge stays set. A true single-phase flop
+* clocked by fire, with its output fed back as data, and a keeper on the
+* output node, since fire can stay low for many reference periods.
+Nta1 t2     tq     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nta2 ta     fire   t2     vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nta3 ta     tq     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Ntb1 tb     fire   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Ntb2 tb     ta     t3     vss  nmos_rvt l=20n nfin=1   $ minimum
+Ntb3 t3     fire   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Ntc1 tq     tb     vdd    vdd  pmos_rvt l=20n nfin=2   $ two fins, to override the keeper
+Ntc2 tq     fire   t4     vss  nmos_rvt l=20n nfin=2   $ as above
+Ntc3 t4     tb     vss    vss  nmos_rvt l=20n nfin=2   $ as above
+Ntd1 tmo    tq     vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the route to the logic
+Ntd2 tmo    tq     vss    vss  nmos_rvt l=20n nfin=2   $ as above
+Nte1 t5     tmo    vdd    vdd  pmos_rvt l=40n nfin=1   $ keeper, two long devices in series so the flop's stage overrides it
+Nte2 tq     tmo    t5     vdd  pmos_rvt l=40n nfin=1   $ as above
+Nte3 tq     tmo    t6     vss  nmos_rvt l=40n nfin=1   $ as above
+Nte4 t6     tmo    vss    vss  nmos_rvt l=40n nfin=1   $ as above
 
 * local wiring
+Cp1b    p1b    vss  {wire*0.15f}
+Cpcb    pcb    vss  {wire*0.15f}
+Carmo   armo   vss  {wire*0.15f}
+Cz1     z1     vss  {wire*0.15f}
+Cz2     z2     vss  {wire*0.15f}
+Cr2     r2     vss  {wire*0.15f}
+Crp     rp     vss  {wire*0.15f}
+Cr3     r3     vss  {wire*0.15f}
+Cc2     c2     vss  {wire*0.15f}
+Cm8     m8     vss  {wire*0.15f}
+Cm9     m9     vss  {wire*0.15f}
+Ct2     t2     vss  {wire*0.15f}
+Cta     ta     vss  {wire*0.15f}
+Ctb     tb     vss  {wire*0.15f}
+Ct3     t3     vss  {wire*0.15f}
+Ctq     tq     vss  {wire*0.15f}
+Ct4     t4     vss  {wire*0.15f}
+Ct5     t5     vss  {wire*0.15f}
+Ct6     t6     vss  {wire*0.15f}
 Cab     ab     vss  {wire*0.15f}
 Cad     ad     vss  {wire*0.15f}
 Cp2b    p2b    vss  {wire*0.15f}
@@ -220,7 +233,6 @@ Cjx     jx     vss  {wire*0.15f}
 Cop     op     vss  {wire*0.15f}
 Cjo     jo     vss  {wire*0.15f}
 Cra     ra     vss  {wire*0.15f}
-Crh     rh     vss  {wire*0.15f}
 Cc1     c1     vss  {wire*0.15f}
 Ce1     e1     vss  {wire*0.15f}
 Cwen    wen    vss  {wire*0.15f}
@@ -238,23 +250,5 @@ Cm7     m7     vss  {wire*0.15f}
 Cf1     f1     vss  {wire*0.15f}
 Cfire   fire   vss  {wire*0.15f}
 Clate   late   vss  {wire*0.15f}
-Cg1     g1     vss  {wire*0.15f}
 Clateb  lateb  vss  {wire*0.15f}
-Crs     rs     vss  {wire*0.15f}
-Crsb    rsb    vss  {wire*0.15f}
-Cs1     s1     vss  {wire*0.15f}
-Crst    restart vss {wire*0.15f}
-Cdefer  defer  vss  {wire*0.15f}
-Cd1     d1     vss  {wire*0.15f}
-Cd2     d2     vss  {wire*0.15f}
-Cwaitb  waitb  vss  {wire*0.15f}
-Copx    opx    vss  {wire*0.15f}
-Cvd     vd     vss  {wire*0.15f}
-Cv1     v1     vss  {wire*0.15f}
-Cv2     v2     vss  {wire*0.15f}
-Cts     ts     vss  {wire*0.15f}
-Ctsb    tsb    vss  {wire*0.15f}
-Copn    opn    vss  {wire*0.15f}
-Cn1     n1     vss  {wire*0.15f}
-Cn2     n2     vss  {wire*0.15f}
 .ends txc_window

@@ -30,7 +30,7 @@ rds0   ds0s   divsel0 1k
 
 * core
 Xcore refin en divhold inj_en hold pdrst f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 b6 b5 b4 b3 b2 b1 b0 divsel1 divsel0
-+     ckp ckn ref q noedge fdiv vdd 0 txc_core
++     ckp ckn ref q noedge tmo fdiv vdd 0 txc_core
 
 * serializer clock inputs
 Xlp    ckp vdl 0 ckpl INVx8_ASAP7_75t_R
