@@ -45,7 +45,7 @@ set_timing_derate -late  1.05
 set apb_inputs  [get_ports {presetn psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr}]
 set core_outputs [get_ports {en divhold inj_en hold pdrst divsel[*] band[*] fine[*] lock lol}]
-set detector_inputs [get_ports {early noedge}]
+set detector_inputs [get_ports {early noedge tmo}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R [all_inputs -no_clocks]
 set_load 2.0 [all_outputs]
@@ -58,7 +58,8 @@ set_output_delay -clock pclk -min 0 $apb_outputs
 set_output_delay -clock ref -max 1000 $core_outputs
 set_output_delay -clock ref -min 0 $core_outputs
 
-# The detector's decisions change after the falling reference edge.
+# The detector's decisions and the window's time-out toggle change after
+# the falling reference edge.
 set_input_delay -clock ref -clock_fall -max 1000 $detector_inputs
 set_input_delay -clock ref -clock_fall -min 200  $detector_inputs
 

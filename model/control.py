@@ -32,6 +32,7 @@ KI_PRODUCT  = 96 * GAIN_NOMINAL       # 0.375 LSB a cycle at the nominal gain
 KI_RANGE    = (77, 169)    # 0.30 to 0.66 LSB a cycle
 LOCK_WINDOW = 256
 LOCK_FINE   = 4
+TIMEOUT_RUN = 4            # time-outs in consecutive cycles that set lol
 SYNC        = 2            # two-flop synchronisers
 WATCHDOG    = 64           # bus cycles without the reference count moving
 
@@ -72,9 +73,11 @@ class RefDomain:
         self.fine_out = 512
         self.hold = self.pdrst = False
         self.track = self.load = False
-        self.lock_fine = None
+        self.lock_timer = None
+        self.lock_fine = self.lock_from = 0
         self.lock_missed = 0
-        self.noedge_run = 0
+        self.timeout_run = 0
+        self.tmo_sample = None
         self.status &= 0
 
     def controls(self):
@@ -130,13 +133,17 @@ class RefDomain:
             self.status |= NORM_DONE | NORM_FAIL
         self.fine_out = self.preset
 
-    # one reference edge
-    def clock(self, fdiv_total, fdiv_at_fall, early, noedge, commands):
+    # one reference edge, with early, noedge and tmo as the falling edge before it took them
+    def clock(self, fdiv_total, fdiv_at_fall, early, noedge, tmo, commands):
         self.fdiv_total = fdiv_total
         enabled = bool(self.ctrl & EN)
         tracking = bool(self.ctrl & TRACK_EN) and bool(self.ctrl & INJ_EN)
+        timeout = self.tmo_sample is not None and tmo != self.tmo_sample
+        self.tmo_sample = tmo
+        fine, rail = self.filter.fine, self.filter.rail
         if CLEAR_LOL in commands:
             self.status &= ~(LOL | LOCK)
+            self.lock_timer = None
 
         if not enabled:
             if self.state != "off":
@@ -177,7 +184,7 @@ class RefDomain:
                 self.timer += 1
                 if self.timer == 4:
                     self.state, self.load, self.track = "track", False, True
-                    self.lock_fine, self.lock_missed = None, 0
+                    self.lock_timer = None
         elif self.state == "track":
             if not tracking:
                 self.state, self.track = "idle", False
@@ -186,53 +193,51 @@ class RefDomain:
 
         self.filter.clock(self.track, self.load, self.preset, self.ki, early, noedge)
         if self.state == "track":
-            self.detect(fdiv_at_fall, noedge)
-        self.noedge_run = min(self.noedge_run + 1, 2) if noedge else 0
+            self.detect(fdiv_at_fall, fine, rail, noedge, timeout)
+        self.timeout_run = min(self.timeout_run + 1, TIMEOUT_RUN - 1) if timeout else 0
         self.status = (self.status & ~SLEWING) | (SLEWING if self.filter.slewing else 0)
 
-    def detect(self, fdiv_at_fall, noedge):
-        """Lock and loss of lock, one call a tracking cycle."""
-        fine = self.filter.fine
-        locked = bool(self.status & LOCK)
-        if self.filter.rail:
-            self.lol()
+    def detect(self, fdiv_at_fall, fine, rail, noedge, timeout):
+        """txc_lockdet, one call a tracking cycle, from its inputs before the edge."""
+        locked, lost = bool(self.status & LOCK), bool(self.status & LOL)
+        if self.lock_timer is None:
+            self.new_window(fdiv_at_fall, fine, 0)
             return
-        if self.lock_fine is None:
-            self.lock_fine, self.lock_cycles, self.lock_from = fine, 0, fdiv_at_fall
-            self.lock_missed = 0
-            return
-        self.lock_cycles += 1
-        # a time-out restarts the next window, which reports noedge as well,
-        # so a run of windows with noedge is one missed injection; a restart
-        # shows at most two in a row
-        missed = noedge and self.noedge_run == 0
-        if not locked and (abs(fine - self.lock_fine) > LOCK_FINE or noedge):
-            self.lock_fine = None
-            return
-        if locked and ((missed and self.lock_missed >= 1) or (noedge and self.noedge_run == 2)):
-            self.lol()
-            return
-        if locked and noedge:
-            # edges were left out in the restart, so the count starts again
-            if self.lock_cycles == LOCK_WINDOW:
-                self.lock_fine, self.lock_missed = fine, int(missed)
-            else:
-                self.lock_missed += int(missed)
-            self.lock_cycles, self.lock_from = 0, fdiv_at_fall
-            return
-        if self.lock_cycles == LOCK_WINDOW:
-            right = (fdiv_at_fall - self.lock_from) % 4096 == LOCK_WINDOW
-            if locked and not right:
-                self.lol()
-                return
-            if not locked and right and not self.status & LOL:
-                self.status |= LOCK
-            self.lock_fine, self.lock_cycles, self.lock_from = fine, 0, fdiv_at_fall
-            self.lock_missed = 0
 
-    def lol(self):
-        self.status = (self.status | LOL) & ~LOCK
-        self.lock_fine = None
+        # a run of cycles with a time-out is one miss, and noedge alone none
+        missed = timeout and self.timeout_run == 0
+        stuck = timeout and self.timeout_run == TIMEOUT_RUN - 1
+        window_end = self.lock_timer == LOCK_WINDOW - 1
+        right = (fdiv_at_fall - self.lock_from) % 4096 == LOCK_WINDOW
+        drifted = abs(fine - self.lock_fine) > LOCK_FINE
+
+        # lock and loss of lock
+        if rail:
+            self.status = (self.status | LOL) & ~LOCK
+        elif lost:
+            pass
+        elif not locked:
+            if not noedge and not timeout and not drifted and window_end and right:
+                self.status |= LOCK
+        elif (missed and self.lock_missed) or stuck or (window_end and not timeout and not right):
+            self.status = (self.status | LOL) & ~LOCK
+
+        # count window
+        if lost:
+            return
+        if window_end or (not locked and (noedge or timeout or drifted)):
+            self.new_window(fdiv_at_fall, fine, int(locked and missed))
+        elif timeout:
+            # reference edges may be left out around a time-out, so the
+            # count starts again and the miss is kept
+            self.lock_timer, self.lock_from = 0, fdiv_at_fall
+            self.lock_missed += int(missed)
+        else:
+            self.lock_timer += 1
+
+    def new_window(self, fdiv_at_fall, fine, missed):
+        self.lock_timer, self.lock_from, self.lock_fine = 0, fdiv_at_fall, fine
+        self.lock_missed = missed
 
 
 # ── Chip: bus, reference domain and plant ─────────────────────────────────
@@ -253,6 +258,7 @@ class Chip:
         self.fdiv_times = []
         self.window = zmodel.Window(0.0, None, False, False)
         self.window_queue = []
+        self.tmo = False
         self.last_edge = None
         self.last_move = 0.0
         self.lol_bus = False
@@ -287,15 +293,18 @@ class Chip:
         at_fall = self.fdiv_total + sum(1 for f in self.fdiv_times if f <= half)
         self.fdiv_total += total
         self.fdiv_times = [f for f in self.fdiv_times if f > edge]
-        # the logic takes the detector's outputs on the falling edge after
-        # the last reference edge that came, so a pulse left out takes none
+        # the logic takes the detector's outputs and tmo on the falling edge
+        # after the last reference edge that came, so a pulse left out takes
+        # none, and two time-outs before one falling edge cancel in tmo
         previous = edge - period if self.last_edge is None else self.last_edge
-        while self.window_queue and self.window_queue[0].t_j <= previous + 0.75 * period:
+        while self.window_queue and self.window_queue[0].t_j <= previous + 0.5 * period:
             self.window = self.window_queue.pop(0)
+            self.tmo ^= self.window.timeout
 
         ref = self.ref
         applied = bool(commands - {CLEAR_LOL}) or any(i == CTRL for _, i, _ in due)
-        ref.clock(self.fdiv_total, at_fall, self.window.early, self.window.noedge, commands)
+        ref.clock(self.fdiv_total, at_fall, self.window.early, self.window.noedge, self.tmo,
+                  commands)
         if self.pending:
             if ref.state in ("busy", "start"):
                 self.acked = True

@@ -6,12 +6,15 @@ ring.  The loop advances one armed ring edge at a time:
 
     e_f[n] = e[n-1] + T_ref*(1 - N*f_ref/F_b(c[n]))    free-running edge
     d[n]   = sign(e_f[n] - theta)   inside the window, none outside
-    e[n]   = g(e_f[n])                                   injection
+    e[n]   = g(e_f[n])              x_lo <= e_f[n] <= x_hi, injection
+    e[n]   = e_f[n] - t_o           otherwise, time-out
     acc[n+1] = acc[n] - K[n]*d[n-L],  c[n] = floor(acc[n])
 
 The first line is carried as the time of each armed edge, so that the wrap
 at T_ref, slips and cycles without a reference edge come out of the timing
-itself.  The filter is the RTL's, bit for bit (Filter below).
+itself.  A time-out leaves the ring t_o late, and the next reference then
+comes about t_o early, where g holds the window's bounded early injection.
+The filter is the RTL's, bit for bit (Filter below).
 """
 
 import math
@@ -100,9 +103,12 @@ class Injection:
 
     rows (x, edge) give the shape of the transfer, h(x) = x - edge(x), over
     the captured offsets; the injection-path bench's points (x, e) enter as
-    (x, x - e).  delta, the ring's drift a cycle at the lock point, pins its
-    offset, g(theta) = theta - delta, so that the lock point lies where
-    F_b(c) leaves the ring delta early each cycle.
+    (x, x - e).  Their early side holds the bounded early injection, where a
+    reference before W's rise (about -0.25 UI) is injected at W's rise, and
+    a reference before capture_lo is not taken at all.  delta, the ring's
+    drift a cycle at the lock point, pins its offset, g(theta) = theta -
+    delta, so that the lock point lies where F_b(c) leaves the ring delta
+    early each cycle.
     strength scales the share of the error that an injection removes (1 in
     the model, 0.5 or 2 in the tests that must see a wrong model fail).
     """
@@ -201,11 +207,6 @@ class Filter:
         return self.fine
 
 
-# A window restarted after its own time-out waits this long after A for a
-# reference edge before its time-out starts (txc_window at tt, 4.0 GHz mode).
-RESTART_WAIT = 6.3e-9
-
-
 # ── Reference ─────────────────────────────────────────────────────────────
 
 class Reference:
@@ -288,7 +289,7 @@ class Window:
     x: float | None            # e_f, reference less A's free edge
     early: bool
     noedge: bool
-    restarts: bool = False     # timed out, so the next window restarts
+    timeout: bool = False      # J raised by the time-out, so tmo changes
 
 
 @dataclass
@@ -314,8 +315,7 @@ class Plant:
         self.start_phase = start_phase
         self.scale = 1.0
         self.armed = None
-        self.restart = False
-        self.rerun = False
+        self.holding = False
         self.time = 0.0
 
     def period(self, controls):
@@ -331,7 +331,7 @@ class Plant:
             self.armed, self.time = None, t_until
             return events
         if controls["hold"]:
-            self.restart = True
+            self.holding = True
         if self.armed is None:
             span, _ = self.period(controls)
             self.armed = self.time + self.start_phase * span
@@ -339,15 +339,10 @@ class Plant:
             span, n = self.period(controls)
             ui = span / n
             edge = self.armed
-            if controls["inj_en"] or self.restart:
-                # a window needs the reference up to its close, a restart
-                # up to the next reference edge
-                if self.rerun:
-                    wait = max(1.5 / F_REF, RESTART_WAIT + self.injection.timeout * ui)
-                elif self.restart:
-                    wait = 1.5 / F_REF
-                else:
-                    wait = self.injection.timeout * ui
+            if controls["inj_en"] or self.holding:
+                # a window needs the reference up to its time-out, a window
+                # under hold up to the next reference edge
+                wait = 1.5 / F_REF if self.holding else self.injection.timeout * ui
                 if edge + wait > t_until:
                     break
                 out, window = self.inject(edge, ui, t_until)
@@ -364,31 +359,27 @@ class Plant:
     def inject(self, edge, ui, t_known):
         """Output edge and window for the armed edge at time edge."""
         injection, reference = self.injection, self.reference
-        if self.restart or self.rerun:
-            # J held low from this tc (hold) or from A (after a time-out)
-            # until the following reference edge; a window restarted after a
-            # time-out reports noedge, since its decision follows the wait
+        if self.holding:
+            # hold keeps J low from this tc until the following reference edge
             ref = reference.first_after(edge, t_known)
-            if self.rerun and ref is not None and ref > edge + RESTART_WAIT:
-                ref = None
             if ref is None:
-                # a restarted window times out after its own wait and
-                # restarts the next one in turn
-                late = edge + (RESTART_WAIT if self.rerun else 0.0) + injection.timeout * ui
-                return late, Window(late, None, False, True, restarts=self.rerun)
-            noedge = self.rerun
-            self.restart = self.rerun = False
+                # the ring would stand until ref_lost lowers hold; the model
+                # lets it go after a time-out's length, with tmo still
+                late = edge + injection.timeout * ui
+                return late, Window(late, None, False, True)
+            self.holding = False
             out = ref - injection.g(injection.theta) * ui
-            return out, Window(ref, None, False, noedge)
+            return out, Window(ref, None, False, False)
+
         ref = reference.nearest(edge, t_known)
         x = None if ref is None else (ref - edge) / ui
         if x is not None and injection.captures(x):
             out = ref - injection.g(x) * ui
             return out, Window(ref, x * ui, x > injection.theta, False)
-        # the window answers its own time-out by restarting the next one
-        self.rerun = True
+
+        # no reference edge in the capture range: J rises at the time-out
         late = edge + injection.timeout * ui
-        return late, Window(late, None if x is None else x * ui, False, True, restarts=True)
+        return late, Window(late, None if x is None else x * ui, False, True, timeout=True)
 
 
 # ── Tracking alone ────────────────────────────────────────────────────────

@@ -309,46 +309,136 @@ def test_plant_locks_one_edge_a_cycle(params):
 
 
 def test_plant_late_reference_times_out(params):
-    """A reference beyond the capture range is not injected: noedge, and the
-    ring is held to the time-out."""
+    """A reference beyond the capture range is not injected: noedge, a
+    time-out, and the ring is held to the time-out."""
     plant = zmodel.Plant(params.ring, params.injection(4e9), zmodel.Reference(start=0.0))
     plant.armed = T_REF - 0.35 * 0.25e-9        # reference 0.35 UI after A
     events = plant.advance(2 * T_REF, controls(inj_en=True))
     first = events.windows[0]
-    assert first.noedge and not first.early
+    assert first.noedge and first.timeout and not first.early
     assert events.fdiv[0] == pytest.approx(T_REF - 0.35 * 0.25e-9 + 0.5 * 0.25e-9)
 
 
-@pytest.mark.parametrize("pulses", [1, 3])
-def test_plant_restarts_after_its_time_out(params, pulses):
-    """Pulses left out in lock: the window times out, the next one waits for
-    the first reference edge after A and reports noedge, and the windows
-    after it are taken normally at the reference's edges."""
+UI = 0.25e-9
+EARLY_W = -0.25                # W's rise about A, in UI
+
+
+def bounded_injection(capture_lo=-0.6, timeout=0.4):
+    """A window that leaves no error from W's rise on, and injects an
+    earlier reference at W's rise."""
+    rows = [(x, x - min(x - EARLY_W, 0.0)) for x in np.round(np.arange(-0.8, 0.31, 0.05), 3)]
+    return zmodel.Injection(rows, capture_lo, 0.3, timeout, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("x, out_ui, timed_out", [(-0.5, EARLY_W, False), (-0.7, 0.4, True),
+                                                   (-0.2, -0.2, False)])
+def test_plant_early_reference(params, x, out_ui, timed_out):
+    """A reference before W's rise is injected there, one before the early
+    capture edge is not taken and the ring is held to the time-out."""
+    plant = zmodel.Plant(params.ring, bounded_injection(), zmodel.Reference(start=0.0))
+    plant.armed = T_REF - x * UI
+    events = plant.advance(2 * T_REF, controls(inj_en=True))
+    window = events.windows[0]
+    assert (window.noedge, window.timeout) == (timed_out, timed_out)
+    assert events.fdiv[0] == pytest.approx(T_REF + (out_ui - x) * UI, abs=1e-15)
+
+
+def locked_run(params, injection, pulses, cycles=40, gap_at=20):
     reference = zmodel.Reference(start=0.0)
-    plant = zmodel.Plant(params.ring, params.injection(4e9), reference)
+    plant = zmodel.Plant(params.ring, injection, reference)
     code = min(range(1024), key=lambda c: abs(params.ring.frequency(20, c) - 4e9))
-    gone = None
-    windows = []
-    for k in range(1, 41):
-        if k == 20:
+    windows, gone = [], None
+    for k in range(1, cycles + 1):
+        if k == gap_at:
             gone = reference.leave_out(k * T_REF, pulses)
         windows += plant.advance(k * T_REF, controls(inj_en=True, fine=code, hold=k == 1)).windows
-    after = [w for w in windows if w.t_j > gone[0] - 0.5 * T_REF]
-    timed_out = [w for w in after if w.noedge and w.restarts]
-    restarted = [w for w in after if w.noedge and not w.restarts]
-    # one pulse: the time-out, then the restart on the pulse after next;
-    # three: the restarted window's own wait runs out once more, and the
-    # next restart closes on the fourth pulse after the first left out
-    assert len(timed_out) == (1 if pulses == 1 else 2) and len(restarted) == 1
-    closes = gone[0] + (2 if pulses == 1 else 4) * T_REF
-    assert restarted[0].t_j == pytest.approx(closes)
-    assert timed_out[0].t_j == pytest.approx(gone[0], abs=0.1 * T_REF)
-    normal = [w for w in after if w.t_j > restarted[0].t_j]
-    assert normal and not any(w.noedge for w in normal)
-    assert [w.t_j for w in normal[:3]] == pytest.approx([closes + k * T_REF for k in (1, 2, 3)])
+    return [w for w in windows if w.t_j > gone[0] - 0.5 * T_REF], gone
+
+
+def test_plant_one_pulse_left_out(params):
+    """The window without a reference times out and leaves the ring 0.4 UI
+    late, the next reference is injected at W's rise, and the one after is
+    a plain capture."""
+    after, gone = locked_run(params, bounded_injection(), 1)
+    assert [w.timeout for w in after[:4]] == [True, False, False, False]
+    assert after[0].t_j == pytest.approx(gone[0] + 0.4 * UI, abs=0.05 * UI)
+    assert after[1].x / UI == pytest.approx(-0.4, abs=0.03)
+    assert after[2].x / UI == pytest.approx(-0.4 - EARLY_W, abs=0.03)
+    assert not any(w.noedge for w in after[1:])
+    assert all(abs(w.x) < 0.02 * UI for w in after[3:])
+
+
+@pytest.mark.parametrize("capture_lo, recaptured", [(-0.85, True), (-0.6, False)])
+def test_plant_two_pulses_left_out(params, capture_lo, recaptured):
+    """Two time-outs leave the ring 0.8 UI late, which only a window that
+    closes from -0.85 UI takes."""
+    after, gone = locked_run(params, bounded_injection(capture_lo), 2)
+    assert after[0].timeout and after[1].timeout
+    assert after[2].x / UI == pytest.approx(-0.8, abs=0.03)
+    assert after[2].timeout != recaptured
+    assert all(w.timeout for w in after[3:]) != recaptured
 
 
 # ── Logic model ───────────────────────────────────────────────────────────
+
+def tracking_domain():
+    ref = control.RefDomain()
+    ref.ctrl = control.EN | control.INJ_EN | control.TRACK_EN
+    ref.state, ref.track = "track", True
+    return ref
+
+
+def run_domain(ref, stream, start=0):
+    """(noedge, tmo) a cycle, the fdiv count right and early alternating."""
+    for count, (noedge, tmo) in enumerate(stream, start + 1):
+        ref.clock(count, count, count % 2 == 0, noedge, tmo, set())
+    return start + len(stream)
+
+
+def locked_domain():
+    ref = tracking_domain()
+    count = run_domain(ref, [(False, False)] * 300)
+    assert ref.status & control.LOCK and not ref.status & control.LOL
+    return ref, count
+
+
+def toggles(changes, tail=20):
+    """noedge and tmo with a time-out in each cycle where changes is 1."""
+    stream, level = [], False
+    for change in changes + [0] * tail:
+        level ^= bool(change)
+        stream.append((bool(change), level))
+    return stream
+
+
+@pytest.mark.parametrize("changes, lol", [
+    ([1, 1, 1], False),
+    ([1, 1, 1, 1], True),
+    ([1] + [0] * 49 + [1], True),
+    ([1] + [0] * 299 + [1], False),
+])
+def test_logic_model_time_outs(changes, lol):
+    ref, count = locked_domain()
+    run_domain(ref, toggles(changes), count)
+    assert bool(ref.status & control.LOL) == lol
+    assert bool(ref.status & control.LOCK) != lol
+
+
+def test_logic_model_noedge_held_is_one_miss():
+    ref, count = locked_domain()
+    count = run_domain(ref, [(True, True), (True, True), (True, True), (False, True)], count)
+    assert ref.lock_missed == 1 and ref.status & control.LOCK
+    count = run_domain(ref, [(True, True)] * 10, count)
+    assert ref.lock_missed == 1 and not ref.status & control.LOL
+
+
+def test_logic_model_first_sample_makes_no_time_out():
+    ref = tracking_domain()
+    run_domain(ref, [(False, True)])
+    assert ref.timeout_run == 0
+    run_domain(ref, [(False, False)], 1)
+    assert ref.timeout_run == 1
+
 
 def test_ki_and_preset_formulas():
     assert control.ki_for(92) == 96

@@ -19,8 +19,7 @@ from model import control, runs, shim, zmodel
 ROOT = Path(__file__).resolve().parents[2]
 
 FDIV_HIGH   = 0.5e-9       # fdiv pulse width, below the shortest fdiv period
-LAUNCH      = 50e-12       # early and noedge follow J by this much
-OPEN        = 77e-12       # the next window clears noedge this long after its edge
+LAUNCH      = 50e-12       # early, noedge and tmo follow J by this much
 IDLE_STEP   = 4e-9         # plant advance while the reference is stopped
 APB_WAITS   = 16           # bus cycles an access may wait for pready
 STATUS_MASK = (control.BUSY | control.BAND_DONE | control.BAND_FAIL | control.NORM_DONE
@@ -106,12 +105,15 @@ def run_folder():
 # ── Plant loop ────────────────────────────────────────────────────────────
 
 class Loop:
-    """Reference, fdiv, early and noedge, closed around the plant.
+    """Reference, fdiv, early, noedge and tmo, closed around the plant.
 
     on_edge(loop, controls), if given, is called at every reference edge and
-    may return (early, noedge) to drive LAUNCH later in place of the plant's.
-    clock_delay holds ref_clk back against the reference edges, as the
-    logic's clock tree does, and needs on_edge without a plant.
+    may return (early, noedge) or (early, noedge, timeout) to drive LAUNCH
+    later in place of the plant's; a window with noedge is a time-out unless
+    timeout says otherwise.  clock_delay holds ref_clk back against the
+    reference edges, as the logic's clock tree does, and needs on_edge
+    without a plant.  script holds (noedge, timeout) for the windows of the
+    next reference edges, in place of the plant's.
     """
 
     def __init__(self, dut, plant=None, reference=None, on_edge=None, clock_delay=0.0):
@@ -124,7 +126,8 @@ class Loop:
         self.clock_delay = clock_delay
         self.held_controls = None
         self.samples = deque()
-        self.clears = {}
+        self.script = deque()
+        self.tmo = False
         self.heap = []
         self.order = 0
         self.edges = 0
@@ -142,7 +145,7 @@ class Loop:
     def controls(self):
         return {name: int(getattr(self.dut, name).value) for name in CONTROLS}
 
-    def advance(self, t_until, edge=None):
+    def advance(self, t_until, forced=None):
         events = self.plant.advance(t_until, self.controls())
         self.last_advance = t_until
         for rise in events.fdiv:
@@ -150,42 +153,18 @@ class Loop:
             self.push(start * 1e-12, "fdiv", 1)
             self.push(max(rise + FDIV_HIGH, (start + 250) * 1e-12), "fdiv", 0)
         for window in events.windows:
-            self.decide(window.t_j, window.early and not window.noedge, window.noedge,
-                        None if edge is None else self.window_edge(window.t_j, edge),
-                        held=window.restarts)
+            noedge, timeout = forced or (window.noedge, window.timeout)
+            self.decide(window.t_j, window.early and not noedge, noedge, timeout)
 
-    def window_edge(self, t_j, edge):
-        """The reference edge nearest J: edge, the one after it, or, for a
-        restarted window that the plant gives only after its wait, an
-        earlier one."""
-        candidates = [edge]
-        after = self.reference.following(edge)
-        if after is not None:
-            candidates.append(after)
-        before = self.reference.nearest(t_j, min(t_j, edge) + 1e-12)
-        if before is not None:
-            candidates.append(before)
-        return min(candidates, key=lambda e: abs(e - t_j))
-
-    def decide(self, t_j, early, noedge, edge, held=False):
-        """early launched from J; noedge raised from J and cleared when the
-        window after edge opens, unless a later time-out raises it first.
-        held, a time-out that restarts the next window, keeps noedge up
-        through that window, which raises it again."""
+    def decide(self, t_j, early, noedge, timeout):
+        """early and noedge launched from J, as every window launches them
+        again, and tmo changed by a time-out."""
         launch = t_j + LAUNCH
         self.push(launch, "early", int(early))
-        if not noedge:
-            return
-        for token, clear in list(self.clears.items()):
-            if to_ps(launch) <= to_ps(clear):
-                del self.clears[token]
-        self.push(launch, "noedge", 1)
-        if held:
-            return
-        following = self.reference.following(edge) if edge is not None else None
-        if following is not None:
-            self.clears[self.order] = following + OPEN
-            self.push(following + OPEN, "clear", self.order)
+        self.push(launch, "noedge", int(noedge))
+        if timeout:
+            self.tmo = not self.tmo
+            self.push(launch, "tmo", int(self.tmo))
 
     async def run(self):
         dut = self.dut
@@ -204,10 +183,6 @@ class Loop:
             sample = False
             while self.heap and self.heap[0][0] <= t:
                 _, _, signal, value = heapq.heappop(self.heap)
-                if signal == "clear":
-                    if self.clears.pop(value, None) is not None:
-                        dut.noedge.value = 0
-                    continue
                 getattr(dut, signal).value = value
                 self.fdiv_rises += signal == "fdiv" and value == 1
                 sample |= signal == "ref_clk" and value == 1
@@ -239,7 +214,7 @@ class Loop:
         period = self.reference.period_at(edge)
         if edge in self.reference.left_out:
             if self.plant is not None:
-                self.advance(edge + period, edge)
+                self.advance(edge + period)
             return
         if self.clock_delay:
             # The decision of this edge is made before the logic's delayed
@@ -256,9 +231,12 @@ class Loop:
         if self.on_edge is not None:
             decision = self.on_edge(self, controls or self.controls())
             if decision is not None:
-                self.decide(edge, bool(decision[0]), bool(decision[1]), edge)
+                early, noedge, *timeout = decision
+                self.decide(edge, bool(early), bool(noedge),
+                            bool(timeout[0] if timeout else noedge))
         if self.plant is not None:
-            self.advance(edge + period, edge)
+            forced = self.script.popleft() if self.script else None
+            self.advance(edge + period, forced)
         self.push(edge + period / 2 + self.clock_delay, "ref_clk", 0)
 
 
@@ -334,7 +312,7 @@ async def start(dut, pclk_ns=10.0):
     while _running:
         _running.pop().cancel()
     for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "ref_clk", "fdiv",
-                 "early", "noedge"):
+                 "early", "noedge", "tmo"):
         getattr(dut, name).value = 0
     dut.presetn.value = 0
     clock = Clock(dut.pclk, pclk_ns, unit="ns")

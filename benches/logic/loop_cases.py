@@ -171,8 +171,8 @@ async def ref_stopped(dut):
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 @cocotb.parametrize(pulses=[1, 3])
 async def pulses_left_out(dut, pulses):
-    """Pulses left out in lock: the window restarts itself, its windows with
-    noedge are one missed injection, and lock holds with lol clear."""
+    """Pulses left out in lock: each window without a reference times out,
+    the time-outs are one missed injection, and lock holds with lol clear."""
     apb, loop = await after_lock(dut, f"pulses_left_out_{pulses}")
     reference = loop.reference
     gone = reference.leave_out(now_ps() * 1e-12, pulses)
@@ -184,6 +184,53 @@ async def pulses_left_out(dut, pulses):
     if loop.lol_edges != lol_edges or status & control.LOL or not status & control.LOCK:
         raise BenchError(f"{pulses} pulses left out: status {status:#x}, lol on "
                          f"{loop.lol_edges - lol_edges} edges, where lock must hold")
+
+
+# ── Time-outs in lock with the reference present (DR-42) ──────────────────
+
+TIMEOUT_SETTLE = 10         # reference cycles before the miss count is read
+
+
+async def forced_time_outs(dut, name, script):
+    """script, (noedge, tmo change) for the windows of consecutive edges,
+    over a locked plant; the misses counted, status and new lol edges."""
+    apb, loop = await after_lock(dut, name)
+    lol_edges = loop.lol_edges
+    loop.script.extend(script)
+    await cycles(len(script) + TIMEOUT_SETTLE)
+    misses = int(dut.lockdet.misses.value)
+    await cycles(GAP_HOLD)
+    status = await apb.read(control.STATUS)
+    dut._log.info("%s: %d misses counted, status %#x, lol on %d edges", name, misses, status,
+                  loop.lol_edges - lol_edges)
+    return misses, status, loop.lol_edges - lol_edges
+
+
+def check_one_miss(name, misses, status, lol_edges):
+    if misses != 1 or lol_edges or status & control.LOL or not status & control.LOCK:
+        raise BenchError(f"{name}: {misses} misses counted, status {status:#x}, lol on "
+                         f"{lol_edges} edges, where one miss must leave lock held")
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def time_out_noedge_held(dut):
+    """One time-out with the reference present and noedge high over three
+    falling edges is one miss and leaves lol clear."""
+    script = [(True, True), (True, False), (True, False)]
+    check_one_miss("time_out_noedge_held",
+                   *await forced_time_outs(dut, "time_out_noedge_held", script))
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+@cocotb.parametrize(run=[3, 4])
+async def time_outs_in_a_row(dut, run):
+    """Time-outs in consecutive cycles: three are one miss, four set lol."""
+    name = f"time_outs_in_a_row_{run}"
+    misses, status, lol_edges = await forced_time_outs(dut, name, [(True, True)] * run)
+    if run < 4:
+        check_one_miss(name, misses, status, lol_edges)
+    elif not status & control.LOL or status & control.LOCK:
+        raise BenchError(f"{name}: status {status:#x}, where lol must be set")
 
 
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
@@ -289,15 +336,16 @@ async def stream_codes(dut, stream, clock_delay):
     """Fine codes a cycle while the stream is driven in tracking."""
     state = {"index": None}
 
+    # no window opens without inj_en or under hold, so tmo stays
     def decide(loop, controls):
         if not controls["inj_en"] or controls["hold"]:
-            return (False, True)
+            return (False, True, False)
         if state["index"] is None:
             state["index"] = 0
             loop.fine_trace = []
         index = state["index"]
         state["index"] += 1
-        return stream[index] if index < len(stream) else (False, True)
+        return stream[index] if index < len(stream) else (False, True, False)
 
     apb = await start(dut)
     loop = Loop(dut, reference=reference_from_now(), on_edge=decide, clock_delay=clock_delay)

@@ -23,7 +23,7 @@ def unknown_bits(dut):
 async def reset(dut):
     """presetn low with every clock idle, then with pclk running."""
     for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "ref_clk", "fdiv",
-                 "early", "noedge", "pclk"):
+                 "early", "noedge", "tmo", "pclk"):
         getattr(dut, name).value = 0
     dut.presetn.value = 0
     await Timer(5, unit="ns")

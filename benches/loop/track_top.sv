@@ -56,16 +56,21 @@ module track_top (
 
   // ── Detector capture ───────────────────────────────────────────────────────
 
+  // The filter takes no time-out count, so tmo is held still here and the
+  // d_cosim decks keep their port lists.
   logic early_captured;
   logic noedge_captured;
+  logic timeout_captured;
 
   txc_capture capture (
-    .clk             (reference),
-    .rst_n           (rst_n),
-    .early           (early),
-    .noedge          (noedge),
-    .early_captured  (early_captured),
-    .noedge_captured (noedge_captured)
+    .clk              (reference),
+    .rst_n            (rst_n),
+    .early            (early),
+    .noedge           (noedge),
+    .tmo              (1'b0),
+    .early_captured   (early_captured),
+    .noedge_captured  (noedge_captured),
+    .timeout_captured (timeout_captured)
   );
 
   // ── Filter ─────────────────────────────────────────────────────────────────

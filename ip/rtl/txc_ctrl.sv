@@ -18,6 +18,7 @@ module txc_ctrl (
   input  logic        fdiv,
   input  logic        early,
   input  logic        noedge,
+  input  logic        tmo,
 
   output logic        en,
   output logic        divhold,
@@ -127,10 +128,9 @@ module txc_ctrl (
   logic        normalizing;
   logic        off;
 
-  // hold and a restarted window wait for a reference edge, so a reference
-  // that stops would leave the ring standing in them; ref_lost, from the
-  // pclk domain, lowers hold and inj_en, and inj_en low clears the window's
-  // restart latch
+  // A window under hold waits for a reference edge, so a reference that
+  // stops would leave the ring standing in it. ref_lost, from the pclk
+  // domain, lowers hold and inj_en, and the ring then runs free.
   logic hold_ref;
   logic inj_ref;
 
@@ -156,11 +156,12 @@ module txc_ctrl (
 
   logic early_captured;
   logic noedge_captured;
+  logic timeout_captured;
 
   txc_capture capture (
     .clk(ref_clk), .rst_n(ref_rst_n),
-    .early, .noedge,
-    .early_captured, .noedge_captured
+    .early, .noedge, .tmo,
+    .early_captured, .noedge_captured, .timeout_captured
   );
 
   // ── Filter ─────────────────────────────────────────────────────────────────
@@ -181,7 +182,7 @@ module txc_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .enter(track_enter), .tracking(track),
     .clear(cmd_pulse && cmd_data[2]), .ref_lost(ref_lost_level),
-    .fine, .rail, .noedge(noedge_captured), .count_fall,
+    .fine, .rail, .noedge(noedge_captured), .timeout(timeout_captured), .count_fall,
     .lock, .lol
   );
 

@@ -149,27 +149,45 @@ endmodule
 // ── Detector capture ───────────────────────────────────────────────────────
 
 // The detector launches early and noedge from J 37 to 71 ps after the rising
-// reference edge, and the next window clears noedge about 77 ps after the
-// following one. Both are taken on the falling edge, close to half a period
-// from either change, so that the insertion delay of the rising-edge clock
-// tree cannot move a decision into the wrong cycle. The module is kept in
-// this file because the loop bench compiles track_top.sv with it alone.
+// reference edge, every window launching noedge again from its own J, and
+// the window toggles tmo as a time-out raises J. All three are taken on the
+// falling edge, close to half a period from any change, so that the
+// insertion delay of the rising-edge clock tree cannot move a decision into
+// the wrong cycle. The module is kept in this file because the loop bench
+// compiles track_top.sv with it alone.
 module txc_capture (
   input  logic clk,
   input  logic rst_n,
   input  logic early,
   input  logic noedge,
+  input  logic tmo,
   output logic early_captured,
-  output logic noedge_captured
+  output logic noedge_captured,
+  output logic timeout_captured
 );
 
+  logic       tmo_sample;
+  logic       tmo_previous;
+  logic [1:0] primed;
+
+  // tmo is read by one flop only, so a toggle caught as it changes is
+  // counted at this edge or the next, never twice. The first sample after
+  // reset only loads the comparison, since tmo can rest at either level.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       early_captured  <= 1'b0;
       noedge_captured <= 1'b0;
+      tmo_sample      <= 1'b0;
+      tmo_previous    <= 1'b0;
+      primed          <= '0;
     end else begin
       early_captured  <= early;
       noedge_captured <= noedge;
+      tmo_sample      <= tmo;
+      tmo_previous    <= tmo_sample;
+      primed          <= {primed[0], 1'b1};
     end
+
+  assign timeout_captured = primed[1] && tmo_sample != tmo_previous;
 
 endmodule

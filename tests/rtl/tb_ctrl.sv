@@ -47,6 +47,7 @@ module tb_ctrl;
   logic        fdiv    = 1'b0;
   logic        early   = 1'b0;
   logic        noedge  = 1'b0;
+  logic        tmo     = 1'b1;
   logic        en;
   logic        divhold;
   logic        inj_en;
@@ -128,18 +129,38 @@ module tb_ctrl;
 
   // ── Detector stand-in ──────────────────────────────────────────────────────
 
-  // A bang-bang plant around code target, driven 1 ns after each reference edge
+  // A bang-bang plant around code target, driven 1 ns after each reference
+  // edge; tmo rests high from time zero, so a first sample that made an
+  // event would show in the count below
   bit follow;
   int target;
-  int misses_wanted;
+  int noedge_wanted;
+  int timeouts_wanted;
+  int timeouts_driven;
+  int timeouts_seen;
 
   always @(posedge ref_clk) begin
     #1000;
     early  = follow && int'(fine) > target;
-    noedge = misses_wanted > 0;
-    if (misses_wanted > 0)
-      misses_wanted--;
+    noedge = noedge_wanted > 0;
+    if (noedge_wanted > 0)
+      noedge_wanted--;
+    if (timeouts_wanted > 0) begin
+      tmo = !tmo;
+      timeouts_wanted--;
+      timeouts_driven++;
+    end
   end
+
+  always @(posedge ref_clk)
+    if (presetn && dut.capture.timeout_captured === 1'b1)
+      timeouts_seen++;
+
+  // tmo changes on the next edges, noedge high over noedge_edges
+  task automatic time_out(input int edges, input int noedge_edges);
+    noedge_wanted   = noedge_edges;
+    timeouts_wanted = edges;
+  endtask
 
   // ── APB ────────────────────────────────────────────────────────────────────
 
@@ -467,25 +488,40 @@ module tb_ctrl;
     #3000000;
     expect_value("lock after clear_lol", lock, 1);
 
-    // Two windows with noedge in a row are one missed injection, as a
-    // time-out and its restarted window are; two of them in one window set
-    // lol, and so do three windows with noedge in a row
-    misses_wanted = 1;
+    // Time-outs in lock. noedge held without a tmo change counts nothing,
+    // one tmo change is one miss however long noedge stays high, and a
+    // second miss within 256 cycles sets lol.
+    time_out(0, 10);
+    #100000;
+    expect_value("misses after noedge alone", int'(dut.lockdet.misses), 0);
+    expect_value("lol after noedge alone", lol, 0);
+    time_out(1, 3);
     #200000;
-    expect_value("lol after one missed injection", lol, 0);
+    expect_value("misses after one time-out with noedge over three edges",
+                 int'(dut.lockdet.misses), 1);
+    expect_value("lol after one time-out with noedge over three edges", lol, 0);
+    expect_value("lock after one time-out with noedge over three edges", lock, 1);
     #1100000;
-    misses_wanted = 2;
+    expect_value("misses a window after the time-out", int'(dut.lockdet.misses), 0);
+    time_out(1, 1);
+    #200000;
+    expect_value("lol after one time-out", lol, 0);
+    time_out(1, 1);
     #100000;
-    expect_value("lol after two windows with noedge in a row", lol, 0);
-    misses_wanted = 1;
-    #100000;
-    expect_value("lol after a second missed injection", lol, 1);
+    expect_value("lol after a second time-out 50 cycles later", lol, 1);
     apb_write(CMD, 16'h0004);
     #3000000;
     expect_value("lock after clear_lol", lock, 1);
-    misses_wanted = 3;
+
+    // Time-outs in consecutive cycles are one miss; a fourth in a row sets lol
+    time_out(3, 3);
     #100000;
-    expect_value("lol after three windows with noedge in a row", lol, 1);
+    expect_value("misses after three time-outs in a row", int'(dut.lockdet.misses), 1);
+    expect_value("lol after three time-outs in a row", lol, 0);
+    #1100000;
+    time_out(4, 4);
+    #100000;
+    expect_value("lol after four time-outs in a row", lol, 1);
     apb_write(CMD, 16'h0004);
 
     // Reference stops in lock
@@ -560,6 +596,8 @@ module tb_ctrl;
     expect_value("band_done after soft reset", int'(status[BAND_DONE]), 0);
     expect_register(FINE, 512);
     expect_register(COUNT, 0);
+
+    expect_value("time-out events against tmo changes", timeouts_seen, timeouts_driven);
 
     $display("tb_ctrl checks = %0d", checks);
     $display("tb_ctrl failures = %0d", failures);
