@@ -43,10 +43,14 @@ step-up: setup
 	    --rundir $(BUILD)/step-up/$(CORNER)
 
 # reference pulses left out of a locked run in every mode (MODES= narrows):
-# one pulse, three in a row, and one followed by a stopped reference
+# one pulse, three in a row, and one followed by a stopped reference; then
+# vdd stepped down by 12 mV and held in lock, at tt in the 4.0 GHz mode,
+# whose figures are printed and judged nowhere
 refgap: setup
 	$(PYTHON) benches/loop/loop.py --step 0 --step-cycles 12 --gap 3 --gap 3,4,5 --gap 3,5- \
 	    --corner $(CORNER) --rundir $(BUILD)/refgap/$(CORNER) $(if $(MODES),--modes $(MODES))
+	$(PYTHON) benches/loop/loop.py --modes 4.0 --no-lock --no-step --droop 12m --corner tt \
+	    --rundir $(BUILD)/refgap/droop_tt
 
 # every row's figure at wire = 1 and 2 at every corner, into doc/wire_margins.rst;
 # it repeats the sign-off's benches, so it stays out of CI.  SINGLE= names a

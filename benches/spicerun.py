@@ -25,8 +25,30 @@ FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|doAnalyses: TRAN|timestep too smal
                    r"simulation\(s\) aborted|cannot open|not found")
 
 
+# A refused alter, stop or resume is reported and ngspice goes on without it,
+# as with "alter: too many args." for a long PWL, which left a run with no
+# reference, so any of these lines fails the run.
+REFUSED = re.compile(
+    r"(?im)^\s*error\b.*$"
+    r"|^\s*[\w@.\[\]]+\s*: too (?:many|few) args.*$"
+    r"|^.*no such (?:device|parameter|node|breakpoint).*$"
+    r"|^.*(?:cannot alter|no assignment found|usage: alter|"
+    r"cannot evaluate new parameter).*$"
+    r"|^.*(?:could not find model|could not open file .*altermod|altermod ignored).*$"
+    r"|^.*command '(?:alter\w*|stop|resume|delete)'.*(?:ignored|skipped).*$"
+    r"|^.*(?:parsing breakpoint|breakpoint in the past|stopping is not possible).*$"
+    r"|^.*(?:no run in progress|simulation not started|no job \().*$"
+    r"|^.*non-increasing pwl.*$")
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def refused(log):
+    """The first line of a log where ngspice refused a command, else None."""
+    match = REFUSED.search(log)
+    return match.group(0).strip() if match else None
 
 
 def corner_table():
@@ -357,6 +379,9 @@ def run(deck, rundir, timeout=3600):
     bad = FATAL.search(output)
     if bad:
         raise SpiceError(f"{deck}: '{bad.group(0).strip()}' in {log}")
+    line = refused(output)
+    if line:
+        raise SpiceError(f"{deck}: a command was not carried out, '{line}' in {log}")
     add_iterations(output)
     return output
 

@@ -74,6 +74,14 @@ def test_loop_figures_name_each_run_and_sum_them():
                        "spur_4p5_iterations_m": 3.0, "iterations_m": 10.0}
 
 
+def test_the_gap_and_droop_runs_are_named_without_their_mode():
+    figures = loop.iteration_figures({("gap", "4.0"): (90_429, 0), ("droop", "4.0"): (1, 0),
+                                      ("gap1", "3.5"): (2, 0)})
+    assert set(figures) == {"gap_iterations_m", "droop_iterations_m", "gap1_3p5_iterations_m",
+                            "iterations_m"}
+    assert figures["gap_iterations_m"] == pytest.approx(0.090429)
+
+
 def test_a_loop_run_with_an_uncounted_process_fails():
     with pytest.raises(loop.LoopError):
         loop.iteration_figures({("lock", "4.0"): (5_000_000, 0), ("path", "3.5"): (1, 1)})

@@ -130,3 +130,6 @@ def test_the_deck_keeps_only_the_vectors_that_the_bench_reads():
     saves = [line for line in deck.splitlines() if line.startswith(".save")]
     assert saves == [".save " + loop.saved_vectors()]
     assert "vdd#branch" in saves[0] and "v(xcore.j)" in saves[0]
+    for name in ("tmo", "ckn", "noedge"):
+        assert f"v({name})" in saves[0].split()
+    assert "+     ckp ckn ref q noedge tmo fdiv vdd 0 txc_core" in deck.splitlines()

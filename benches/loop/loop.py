@@ -3,8 +3,8 @@
 # ════════════════════════════════════════════════════════════════════════════
 """loop.py [--corner tt] [--modes 3.5,4.0,4.5] [--rundir DIR] [--maxstep 2.5p]
            [--plot PNG] [--step -1] [--step-cycles 30] [--no-lock] [--no-step]
-           [--gap 3[,4,5][,6-]]... [--start-codes 3.5=600,4.5=420] [--processes 4]
-           [--clock-delay 60p]"""
+           [--gap 3[,4,5][,6-]]... [--lock-gap 2] [--droop 12m]
+           [--start-codes 3.5=600,4.5=420] [--processes 4] [--clock-delay 60p]"""
 
 import argparse
 import json
@@ -59,7 +59,20 @@ PHASE_UI   = 0.2           # reference edge after the ring's at the first window
 HOLD        = 40
 MAX_CYCLES  = 80
 SPUR_CYCLES = 50
-GAP_CYCLES  = 9             # the lock mode's gap run, pulse 2 left out: the restart, then five cycles
+GAP_CYCLES  = 9             # a lock-mode gap run that ends in a stopped reference
+# The lock mode's gap run goes on into a phase hit: every reference edge from
+# HIT_AFTER pulses after the gap on comes HIT_UI output periods early. The
+# gap is judged on the cycles before the hit and the hit on the HIT_CYCLES
+# from it. A ring never back in phase after the hit reads HIT_CYCLES, so it
+# must stay above the hit's bound of 4 periods.
+HIT_AFTER   = 3
+HIT_UI      = -0.6
+HIT_CYCLES  = 5
+# supply droop of make refgap: vdd alone steps down, the serializer's loads
+# stay on vdl
+DROOP_AT     = 3            # the step's edge starts half a period before this pulse
+DROOP_EDGE   = 1e-9
+DROOP_CYCLES = 30
 CHUNK       = 2
 PROCESSES   = 4
 IVERILOG    = "/usr/local/bin/iverilog"
@@ -103,7 +116,7 @@ rds0   ds0s   divsel0 1k
 
 * core
 Xcore refin en divhold inj_en hold pdrst {fbits} {bbits} divsel1 divsel0
-+     ckp ckn ref q noedge fdiv vdd 0 txc_core
++     ckp ckn ref q noedge tmo fdiv vdd 0 txc_core
 
 * serializer clock inputs
 Xlp    ckp vdl 0 ckpl INVx8_ASAP7_75t_R
@@ -227,14 +240,19 @@ def parked_rises():
             if first + k * t_ref < T_PLACE]
 
 
-def placed_rises(t_first, cycles, gap=None):
+def placed_rises(t_first, cycles, gap=None, hit=None):
     """The parked edges, then edges every reference period from t_first,
     which lies after the placement stop, with the pulses of `gap` left
-    out."""
+    out. With hit = (pulse, seconds), every edge from that pulse on is
+    moved by seconds, negative for early."""
     if t_first <= T_PLACE + 0.1e-9:
         raise LoopError(f"first placed reference edge at {t_first:.4g} s, not after the "
                         f"placement stop at {T_PLACE:.4g} s")
-    placed = [t_first + k / F_REF for k in range(cycles) if gap is None or gap.keeps(k)]
+    if hit is not None and (hit[0] < 1 or abs(hit[1]) >= 0.5 / F_REF):
+        raise LoopError(f"phase hit {hit}: not from pulse 1 on by less than half a "
+                        f"reference period")
+    placed = [t_first + k / F_REF + (hit[1] if hit and k >= hit[0] else 0.0)
+              for k in range(cycles) if gap is None or gap.keeps(k)]
     return parked_rises() + placed
 
 
@@ -366,6 +384,9 @@ class Spice:
         bad = FATAL.search(out)
         if bad:
             raise LoopError(f"ngspice: '{bad.group(0).strip()}' during '{line}'")
+        refused = spicerun.refused(out)
+        if refused:
+            raise LoopError(f"ngspice did not carry out '{line[:60]}': '{refused}'")
         return out
 
     def value(self, expr):
@@ -403,8 +424,8 @@ class Spice:
             raise LoopError(f"ngspice exit {self.proc.returncode}")
 
 
-SAVED = ["ref", "ckp", "fdiv", "q", "noedge", "xcore.p0", "xcore.p4", "xcore.j",
-         "xcore.w", "xcore.tc"] + BITS_F
+SAVED = ["ref", "ckp", "ckn", "fdiv", "q", "noedge", "tmo", "xcore.p0", "xcore.p4",
+         "xcore.j", "xcore.w", "xcore.tc"] + BITS_F
 
 
 def saved_vectors():
@@ -711,15 +732,19 @@ def free_settle(waves, vdd):
     return second / first - 1
 
 
-def placement(ctx, code, phase_ui, cycles, refine=False, gap=None, until=None):
+def placement(ctx, code, phase_ui, cycles, refine=False, gap=None, until=None, hit=None,
+              droop=None):
     """The placement stop of a locked run: the free ring's frequency and its
     first window edge whose tc rises after the stop, from the run itself, the
     enable of injection just before that tc, then the reference
     edge that puts J phase_ui after A there, or with phase_ui None one
     cycle's drift of the free ring away from it, as after a step from lock.
     cycles reference periods run from that edge, with the pulses of `gap`
-    left out; until(t_start) gives the pauses of the rest of the run.  With
-    refine, a code more than one step off the target ends the run (Refine)."""
+    left out and every edge from pulse hit[0] on moved by hit[1] seconds;
+    until(t_start) gives the pauses of the rest of the run.  With droop
+    (volts), vdd steps down by that much over DROOP_EDGE from half a period
+    before pulse DROOP_AT.  With refine, a code more than one step off the
+    target ends the run (Refine)."""
     result = Context()
 
     def place(waves):
@@ -747,28 +772,40 @@ def placement(ctx, code, phase_ui, cycles, refine=False, gap=None, until=None):
         t_enable = t_a - lead - 0.1e-9
         t_start = t_a + offset / ctx.f_target
         t_first = t_start - REF_TO_J[ctx.corner]
-        rises = placed_rises(t_first, cycles + 2, gap)
+        rises = placed_rises(t_first, cycles + 2, gap, hit)
         track = t_start + 1e-9
         high = f"{ctx.vdd:.6g}"
         alters = ["alter @vref[pwl] = [ " + " ".join(reference_points(rises, high)) + " ]",
                   f"alter @vtrack[pwl] = [ 0 0 {track:.6e} 0 {track + 20e-12:.6e} {high} ]",
                   f"alter @vinj[pwl] = [ 0 0 {t_enable:.6e} 0 {t_enable + 20e-12:.6e} {high} ]"]
+        t_droop = None
+        if droop:
+            t_droop = t_start + (DROOP_AT - 0.5) / F_REF
+            alters.append(supply_step(ctx.vdd, droop, t_droop))
         t_end = t_start + cycles / F_REF + 0.6e-9
         result.update(f_free=f_free, t_start=t_start, t_first=t_first, code=code,
-                      exact=exact, phase_ui=offset, settle=settle)
+                      exact=exact, phase_ui=offset, settle=settle, t_droop=t_droop)
         return Context(alters=alters, t_end=t_end,
                        until=until(t_start) if until else None)
 
     return place, result
 
 
-def placed_run(ctx, folder, name, code, phase_ui, cycles, refine=False, gap=None, until=None):
+def supply_step(vdd, droop, t_from):
+    """The alter that steps vdd down by droop over DROOP_EDGE from t_from;
+    vdd's DC source takes the PWL as it stands."""
+    return (f"alter @vdd[pwl] = [ 0 {vdd:.6g} {t_from:.6e} {vdd:.6g} "
+            f"{t_from + DROOP_EDGE:.6e} {vdd - droop:.6g} ]")
+
+
+def placed_run(ctx, folder, name, code, phase_ui, cycles, refine=False, gap=None, until=None,
+               hit=None, droop=None):
     """A locked run from time zero, placed at its own stop; a refined code
     starts the run again at that code, once."""
     cpu = 0.0
     for attempt in range(2 if refine else 1):
         place, start = placement(ctx, code, phase_ui, cycles, refine and attempt == 0, gap,
-                                 until)
+                                 until, hit, droop)
         deck = deck_text(ctx.mode, ctx.band, code, 0.0, None, inj=True,
                          clock_delay=ctx.clock_delay, ki=ctx.ki, placed=True)
         bound = T_PLACE + (cycles + 2) / F_REF + 1e-9
@@ -899,17 +936,21 @@ def spur_run(ctx, code):
     return figures
 
 
-def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
+def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step", hit=None, droop=None):
     """Started in lock with the fine code moved by step_pct of frequency, so
     that the first window meets the ring one cycle's drift off the reference;
-    with gap (a Gap), its reference pulses after the start are left out."""
+    with gap (a Gap), its reference pulses after the start are left out; with
+    hit = (pulse, output periods), every reference edge from that pulse on
+    is moved; with droop (volts), vdd steps down DROOP_AT cycles in."""
     folder = workspace(ctx, prefix)
     moved = int(round(ctx.preset + step_pct / 100 * ctx.f_target / ctx.gain))
-    waves, stats, start = placed_run(ctx, folder, prefix, moved, None, cycles, gap=gap)
+    shift = None if hit is None else (hit[0], hit[1] / ctx.f_target)
+    waves, stats, start = placed_run(ctx, folder, prefix, moved, None, cycles, gap=gap,
+                                     hit=shift, droop=droop)
     t_start, vdd, n_div = start.t_start, ctx.vdd, ctx.n_div
     t, cols = load(waves)
     rows = step_cycles(t, cols, vdd, n_div, t_start, cycles,
-                       stop=None if gap is None else gap.stop)
+                       stop=None if gap is None else gap.stop, hit=shift)
     table = folder / f"{prefix}.csv"
     with open(table, "w") as handle:
         handle.write("cycle,count,window,noedge,late,error_ps,fine\n")
@@ -928,7 +969,24 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     windowed = [row["error"] for row in rows if row["window"]]
     codes = [row["fine"] for row in rows]
     slips = np.flatnonzero(counts != n_div)
-    figures = {} if gap is None else gap_figures(ctx, prefix, gap, rows, t, cols, t_start)
+
+    # the gap is judged on the cycles before the hit, the hit on its own
+    figures = {}
+    if gap is not None:
+        before = rows if hit is None else rows[:hit[0]]
+        figures |= gap_figures(ctx, prefix, gap, before, t, cols, t_start,
+                               None if hit is None else rows[hit[0]]["ref"])
+    if hit is not None:
+        figures |= hit_figures(ctx, folder, hit, rows, t, cols)
+    if droop:
+        shortest, longest = half_periods(t, cols, ("ckp",), level(vdd),
+                                         t_start - 0.5 / F_REF)
+        ctx.notes.append(f"{prefix}: vdd {droop * 1e3:g} mV down over "
+                         f"{DROOP_EDGE * 1e9:g} ns from {(start.t_droop - t_start) * 1e9:.2f} ns "
+                         f"after tracking starts, the serializer's loads on vdl held")
+        figures |= {f"{prefix}_mv":           droop * 1e3,
+                    f"{prefix}_max_half_pct": longest * ctx.f_target * 100,
+                    f"{prefix}_min_half_pct": shortest * ctx.f_target * 100}
     return figures | {
         f"{prefix}_cycles":        len(rows),
         f"{prefix}_code_moved":    moved - ctx.preset,
@@ -945,21 +1003,22 @@ def step_run(ctx, step_pct=-1.0, cycles=30, gap=None, prefix="step"):
     }
 
 
-def gap_figures(ctx, prefix, gap, rows, t, cols, t_start):
+def gap_figures(ctx, prefix, gap, rows, t, cols, t_start, t_end=None):
     """The windows that timed out, the periods after the gap until the ring
-    is in phase for good, and the shortest ckp half-period against the
-    nominal period."""
+    is in phase for good, and the shortest and longest ckp and ckn
+    half-periods against the nominal period, up to t_end."""
     timed_out, back = measure.gap_recovery(
         [row["error"] for row in rows], [row["count"] for row in rows],
         [row["window"] for row in rows], [row["noedge"] for row in rows],
         ctx.n_div, min(gap.last(), len(rows) - 1))
-    half = measure.shortest_half_period(t, cols["ckp"], level(ctx.vdd),
-                                        t_start - 0.5 / F_REF)
+    shortest, longest = half_periods(t, cols, ("ckp", "ckn"), level(ctx.vdd),
+                                     t_start - 0.5 / F_REF, t_end)
     no_window = [k for k, row in enumerate(rows) if not row["window"]]
     ctx.notes.append(f"{prefix}: pulses {gap} left out; windows timed out in cycles "
                      f"{timed_out or 'none'}, no window in {no_window or 'none'}, "
                      + ("never back in phase" if back is None
-                        else f"in phase {back} periods after the gap"))
+                        else f"in phase {back} periods after the gap")
+                     + f" (cycles 0 to {len(rows) - 1})")
     figures = {}
     if gap.stop is not None:
         # the receiver is AC-coupled and self-biased, so its output may still
@@ -977,20 +1036,133 @@ def gap_figures(ctx, prefix, gap, rows, t, cols, t_start):
         f"{prefix}_no_window":     len(no_window),
         # a ring never back in phase reads as the whole run, past any bound
         f"{prefix}_back_periods":  len(rows) if back is None else back,
-        f"{prefix}_min_half_pct":  half * ctx.f_target * 100,
+        f"{prefix}_min_half_pct":  shortest * ctx.f_target * 100,
+        f"{prefix}_max_half_pct":  longest * ctx.f_target * 100,
     }
 
 
-def step_cycles(t, cols, vdd, n_div, t_start, cycles, stop=None):
+def hit_figures(ctx, folder, hit, rows, t, cols):
+    """A phase hit with the reference present: lol from the lock detector's
+    RTL fed with the run's own noedge and tmo from the cycle before the hit,
+    the periods from the hit until every later cycle is in phase, and the
+    shortest and longest ckp and ckn half-periods from the hit's edge on."""
+    pulse, shift_ui = hit
+    after = rows[pulse:]
+    timed_out, back = measure.gap_recovery(
+        [row["error"] for row in after], [row["count"] for row in after],
+        [row["window"] for row in after], [row["noedge"] for row in after], ctx.n_div, 0)
+    shortest, longest = half_periods(t, cols, ("ckp", "ckn"), level(ctx.vdd),
+                                     rows[pulse]["ref"])
+
+    read = falling_levels(t, cols, level(ctx.vdd), ("noedge", "tmo"), rows[pulse - 1]["ref"],
+                          rows[-1]["ref"] + 1 / F_REF)
+    lol, misses, events = replay_lol(read["noedge"], read["tmo"], folder / "lolreplay")
+    ctx.notes.append(f"phase hit: every reference from pulse {pulse} on {shift_ui:+g} UI; "
+                     f"windows timed out in cycles "
+                     f"{[pulse + k for k in timed_out] or 'none'}, "
+                     + ("never back in phase" if back is None
+                        else f"in phase {back} periods after the hit")
+                     + f"; the lock detector fed noedge {bits(read['noedge'])} and tmo "
+                       f"{bits(read['tmo'])} from cycle {pulse - 1}: lol {lol}, "
+                       f"misses {misses}, events {events}")
+    return {
+        "hit_ui":            shift_ui,
+        "hit_lol":           lol,
+        "hit_misses":        misses,
+        "hit_timeouts":      len(timed_out),
+        # never back in phase reads as the cycles run from the hit, past its bound
+        "hit_back_periods":  len(after) if back is None else back,
+        "hit_min_half_pct":  shortest * ctx.f_target * 100,
+        "hit_max_half_pct":  longest * ctx.f_target * 100,
+    }
+
+
+def bits(flags):
+    return "".join("1" if flag else "0" for flag in flags)
+
+
+def replay_lol(noedge, tmo, rundir):
+    """(lol, misses, events) of the lock detector's RTL, brought to lock and
+    then fed noedge and tmo, one value a reference cycle."""
+    try:
+        from lolreplay import replay
+    except ImportError as exc:
+        raise LoopError(f"no lock detector replay: {exc}") from None
+    Path(rundir).mkdir(parents=True, exist_ok=True)
+    try:
+        result = replay(list(noedge), list(tmo), rundir)
+    except Exception as exc:
+        raise LoopError(f"lock detector replay: {exc}") from exc
+    if not isinstance(result, dict) or not {"lol", "misses"} <= set(result):
+        raise LoopError(f"lock detector replay gave {result!r}, not lol and misses")
+    lol, misses = result["lol"], result["misses"]
+    if not isinstance(lol, (bool, np.bool_, int)) or lol not in (0, 1):
+        raise LoopError(f"lock detector replay gave lol {lol!r}")
+    if not isinstance(misses, (int, np.integer)) or isinstance(misses, bool) or misses < 0:
+        raise LoopError(f"lock detector replay gave misses {misses!r}")
+    return int(lol), int(misses), result.get("events")
+
+
+def half_periods(t, cols, names, level, start=None, end=None):
+    """The shortest and longest time between adjacent crossings of any of
+    the waves in names, from start to end. The spans from start to a wave's
+    first crossing and from its last to end count toward the longest, so
+    that a clock standing still at either end is not missed; they are never
+    longer than the half-period that holds them."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or len(t) < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise LoopError("half-periods: time is not a rising sequence")
+    start = t[0] if start is None else start
+    end = t[-1] if end is None else end
+    if not t[0] <= start < end <= t[-1]:
+        raise LoopError(f"half-periods: span {start:.4g} to {end:.4g} s outside the "
+                        f"waveform's {t[0]:.4g} to {t[-1]:.4g} s")
+    if not names:
+        raise LoopError("half-periods: no wave named")
+    shortest, longest = math.inf, 0.0
+    for name in names:
+        if name not in cols:
+            raise LoopError(f"half-periods: no wave {name}")
+        wave = np.asarray(cols[name], dtype=float)
+        if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+            raise LoopError(f"half-periods: {name} is not a finite wave of the time's length")
+        edges = np.sort(np.concatenate([measure.crossings(t, wave, level, "rise"),
+                                        measure.crossings(t, wave, level, "fall")]))
+        edges = edges[(edges >= start) & (edges <= end)]
+        if len(edges) < 3:
+            raise LoopError(f"half-periods: {name} crosses {level:.3g} V {len(edges)} times "
+                            f"from {start:.4g} to {end:.4g} s, too few")
+        halves = np.diff(edges)
+        shortest = min(shortest, float(halves.min()))
+        longest = max(longest, float(halves.max()), edges[0] - start, end - edges[-1])
+    return shortest, float(longest)
+
+
+def falling_levels(t, cols, level, names, start, end=None):
+    """Each wave of names, high or low, at every falling edge of ref from
+    start to end."""
+    falls = measure.crossings(t, cols["ref"], level, "fall")
+    falls = falls[(falls >= start) & (falls <= (t[-1] if end is None else end))]
+    if not len(falls):
+        raise LoopError(f"no falling reference edge after {start:.4g} s")
+    return {name: [bool(np.interp(fall, t, cols[name]) > level) for fall in falls]
+            for name in names}
+
+
+def step_cycles(t, cols, vdd, n_div, t_start, cycles, stop=None, hit=None):
     """Per reference cycle: ring edges counted, whether a window closed with J
-    rising inside it, noedge and the decision after it, J less A, fine code.
+    rising inside it, noedge and the decision after it, J less A, fine code,
+    and the reference edge that starts it.
 
     Cycles are bounded by the reference's own rising edges, so a cycle in
     which J never rose still counts as a cycle with no window. Edges left
     out (the gap runs) are put back on the grid, so that each cycle is judged
     on its own. With stop, the index of the first pulse of a stopped
     reference, the grid runs on from there at the reference period, and any
-    edge that the receiver makes after the stop is left out of it."""
+    edge that the receiver makes after the stop is left out of it. With hit
+    = (pulse, seconds), the reference edges from that pulse on came that much
+    off the grid, and the ring's edges are counted up to where that pulse was
+    due, so that the move itself is not read as a slip."""
     ref_rise = measure.crossings(t, cols["ref"], level(vdd), "rise")
     ref_rise = ref_rise[ref_rise > t_start - 0.5 / F_REF]
     if not len(ref_rise):
@@ -1007,15 +1179,18 @@ def step_cycles(t, cols, vdd, n_div, t_start, cycles, stop=None):
     ref_rise = np.array(grid[:cycles + 1])
     if len(ref_rise) < cycles + 1:
         raise LoopError(f"{len(ref_rise)} reference edges for {cycles} cycles")
+    due = ref_rise.copy()
+    if hit is not None and hit[0] <= cycles:
+        due[hit[0]] -= hit[1]
     a_rise = measure.crossings(t, cols["xcore.p4"], level(vdd), "rise")
     j_rise = measure.crossings(t, cols["xcore.j"], level(vdd), "rise")
-    counts = measure.cycle_errors(a_rise, ref_rise, n_div).counts
+    counts = measure.cycle_errors(a_rise, due, n_div).counts
     codes = fine_codes(t, cols, ref_rise[:-1] + 0.5 / F_REF, vdd)
     rows = []
     for k in range(cycles):
         inside = j_rise[(j_rise >= ref_rise[k]) & (j_rise < ref_rise[k + 1])]
         row = {"count": int(counts[k]), "window": len(inside) > 0, "noedge": False,
-               "late": False, "error": 0.0, "fine": int(codes[k])}
+               "late": False, "error": 0.0, "fine": int(codes[k]), "ref": float(ref_rise[k])}
         if len(inside):
             t_j = inside[0]
             after = t_j + 1e-9
@@ -1073,7 +1248,7 @@ def iteration_figures(counts):
         if missed:
             raise LoopError(f"{kind} run of the {mode} GHz mode: {missed} ngspice runs "
                             f"printed no iteration count")
-        name = kind if kind in ("lock", "step", "gap") else f"{kind}_{tag(mode)}"
+        name = kind if kind in ("lock", "step", "gap", "droop") else f"{kind}_{tag(mode)}"
         figures[f"{name}_iterations_m"] = count / 1e6
     figures["iterations_m"] = sum(figures.values())
     return figures
@@ -1101,12 +1276,14 @@ def guarded(key, task, *args):
 def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
         step_cycles=30, lock=True, gaps=(), lock_gap=None, start_codes=None,
         processes=PROCESSES,
-        clock_delay=0.0):
+        clock_delay=0.0, droop=None):
     """Free runs of every mode side by side; then the lock and step runs in
     the 4.0 GHz mode and a spur run in every other mode, each as soon as its
     mode is calibrated, with at most `processes` ngspice processes at once.
     start_codes ({mode: code}) sets a spur run's start code in place of its
-    mode's preset. clock_delay holds back the filter's reference clock alone."""
+    mode's preset. clock_delay holds back the filter's reference clock alone.
+    droop (volts) adds a run in the 4.0 GHz mode from lock with vdd stepped
+    down."""
     global _slots
     _slots = threading.BoundedSemaphore(processes)
     _failed.clear()
@@ -1120,21 +1297,25 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
             raise LoopError(f"start code {code} for the {mode} GHz mode is not a fine code")
 
     def follow(ctx):
+        runs = []
+        if droop and ctx.mode == LOCK_MODE:
+            runs.append((("droop", ctx.mode), step_run, ctx, 0.0, DROOP_CYCLES, None, "droop",
+                         None, droop))
         if gaps:
-            return [((f"gap{case}", ctx.mode), step_run, ctx,
-                     0.0 if step_pct is None else step_pct, step_cycles, gap,
-                     f"gap{case}_{tag(ctx.mode)}")
-                    for case, gap in enumerate(gaps, 1)]
+            return runs + [((f"gap{case}", ctx.mode), step_run, ctx,
+                             0.0 if step_pct is None else step_pct, step_cycles, gap,
+                             f"gap{case}_{tag(ctx.mode)}")
+                           for case, gap in enumerate(gaps, 1)]
         if ctx.mode != LOCK_MODE:
             return [(("spur", ctx.mode), spur_run, ctx,
                      start_codes.get(ctx.mode, ctx.lock_code))]
-        runs = []
         if lock:
             runs.append((("lock", ctx.mode), lock_run, ctx, plot))
         if step_pct is not None:
             runs.append((("step", ctx.mode), step_run, ctx, step_pct, step_cycles))
         if lock_gap is not None:
-            runs.append((("gap", ctx.mode), step_run, ctx, 0.0, GAP_CYCLES, lock_gap, "gap"))
+            cycles, hit = lock_gap_plan(lock_gap)
+            runs.append((("gap", ctx.mode), step_run, ctx, 0.0, cycles, lock_gap, "gap", hit))
         return runs
 
     contexts, results, errors = {}, {}, []
@@ -1172,7 +1353,7 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
     # worst over the modes first, then each run's own figures
     merged = {}
     order = [("lock", LOCK_MODE)] + [("spur", mode) for mode in spur_modes]
-    order += [("step", LOCK_MODE), ("gap", LOCK_MODE)]
+    order += [("step", LOCK_MODE), ("gap", LOCK_MODE), ("droop", LOCK_MODE)]
     order += [(f"gap{case}", mode) for mode in MODES for case in range(1, len(gaps) + 1)]
     order += [("path", mode) for mode in MODES]
     for key in order:
@@ -1214,6 +1395,15 @@ def run(corner, rundir, maxstep, modes=tuple(MODES), plot=None, step_pct=-1.0,
     notes += [note for mode in MODES if mode in contexts for note in contexts[mode].notes]
     notes.append(f"bench wall time {(time.monotonic() - wall) / 60:.1f} min")
     return figures, notes
+
+
+def lock_gap_plan(gap):
+    """Cycles of the lock mode's gap run and its phase hit as (pulse, output
+    periods), or no hit after a stopped reference."""
+    if gap.stop is not None:
+        return GAP_CYCLES, None
+    pulse = gap.last() + HIT_AFTER
+    return pulse + HIT_CYCLES, (pulse, HIT_UI)
 
 
 def compare_model(ctx, figures):
@@ -1308,6 +1498,17 @@ def delay_argument(text):
     return value
 
 
+def droop_argument(text):
+    """A supply droop in volts, or as a SPICE value (12m)."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([mu]?)[vV]?\s*", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a voltage")
+    value = float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    if not 0 < value <= 0.1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a droop above 0 and up to 100 mV")
+    return value
+
+
 OPTION_NAMES = ("reltol", "vntol", "abstol", "chgtol", "trtol")
 
 
@@ -1362,8 +1563,15 @@ def main():
                              "(pulse 3, then the reference stops from pulse 5); given again, "
                              "one more run a mode")
     parser.add_argument("--lock-gap", type=gap_argument,
-                        help=f"beside the lock and step runs, a run of {GAP_CYCLES} cycles in the "
-                             f"{LOCK_MODE} GHz mode from lock with these pulses left out, as 2")
+                        help=f"beside the lock and step runs, a run in the {LOCK_MODE} GHz mode "
+                             f"from lock with these pulses left out, as 2, then every reference "
+                             f"from {HIT_AFTER} pulses later on {-HIT_UI:g} UI early for "
+                             f"{HIT_CYCLES} cycles ({GAP_CYCLES} cycles and no hit with a "
+                             f"stopped reference)")
+    parser.add_argument("--droop", type=droop_argument,
+                        help=f"a run of {DROOP_CYCLES} cycles in the {LOCK_MODE} GHz mode from "
+                             f"lock with vdd stepped down by this much over "
+                             f"{DROOP_EDGE * 1e9:g} ns, in volts or as 12m")
     parser.add_argument("--start-codes", type=codes_argument, default={},
                         help="fine code at which each spur run starts, as 3.5=600,4.5=420 "
                              "(default the mode's preset from its free runs)")
@@ -1383,7 +1591,7 @@ def main():
                              None if args.no_step else args.step, args.step_cycles,
                              lock=not args.no_lock, gaps=args.gap, lock_gap=args.lock_gap,
                              start_codes=args.start_codes, processes=args.processes,
-                             clock_delay=args.clock_delay)
+                             clock_delay=args.clock_delay, droop=args.droop)
     except (LoopError, spicerun.SpiceError, measure.MeasureError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
