@@ -103,12 +103,26 @@ def test_transistor_runs_catch_wrong_gain(wrong):
 # The recorded ss and ff step runs are 20 cycles long, so the gear shows for
 # 3 and 2*KI moves the last codes by 8 to 12 of a 65 to 84 LSB step.  A
 # latency of 1 or 4 cycles moves the codes by 1 to 2 LSB in any of these
-# runs.  These cases stay in as listed misses.
-@pytest.mark.xfail(reason="listed miss: the comparison does not show the latency, nor KI on "
-                          "a 20-cycle step run, at 20 %", strict=False)
-@pytest.mark.parametrize("corner, wrong", [("ss", {"ki": 256}), ("ff", {"ki": 256}),
-                                           ("ss", {"ki": 64}), ("ff", {"ki": 64})]
-                         + [(c, {"latency": n}) for c in ("tt", "ss", "ff") for n in (1, 4)])
+# runs.  These cases stay in as listed misses.  At tt and ff they pass only
+# by chance: the right filter already reads fstep_agree 28 and 25 %, the
+# listed misses of test_transistor_runs_agree, and the wrong filter leaves
+# that figure as it is or brings it closer (26 % at tt and 24 % at ff with a
+# latency of 1), so nothing shows the wrong filter.
+FILTER_MISS = ("listed miss: the comparison does not show the latency, nor KI on a 20-cycle "
+               "step run, at 20 %")
+FILTER_CHANCE = ("listed miss, passes only by chance: the right filter's own fstep_agree "
+                 "is above 20 % at tt and ff, and the wrong one does not raise it")
+
+
+def filter_case(corner, wrong):
+    reason = FILTER_MISS if corner == "ss" else FILTER_CHANCE
+    return pytest.param(corner, wrong, marks=pytest.mark.xfail(reason=reason, strict=False))
+
+
+@pytest.mark.parametrize("corner, wrong", [
+    filter_case(c, w) for c, w in [("ss", {"ki": 256}), ("ff", {"ki": 256}),
+                                   ("ss", {"ki": 64}), ("ff", {"ki": 64})]
+    + [(c, {"latency": n}) for c in ("tt", "ss", "ff") for n in (1, 4)]])
 def test_transistor_runs_catch_wrong_filter(corner, wrong):
     lock, step, code_step = runs_of(corner)
     result = compare.compare(loop_of(corner), lock, step, code_step, **wrong)

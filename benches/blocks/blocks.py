@@ -14,7 +14,9 @@ estimates the integrated jitter at each mode's path band and code, with
 the injection share of the path part's transfer, so it needs ring and path.
 
 Mismatch is a 10 mV threshold sigma per transistor (delvtrand), drawn per
-instance from seeds 1 to 16, 10 mV/sqrt(m) for an instance with m.
+instance from seeds 1 to 16, 10 mV/sqrt(m) for an instance with m.  Each
+seeded duty run ends with one window with no reference, whose time-out is
+read against its bounds over the seeds.
 """
 
 import argparse
@@ -89,14 +91,20 @@ COARSE        = (0, 16, 32, 48, 64, 96, 127)
 FIXED         = (32, 512)
 CARRY_CODES   = (0, 127, 128, 255, 256, 511, 512, 767, 768, 1023)
 DUTY_BLOCKS   = {"txc_stage", "txc_injstage", "txc_capbank", "txc_outbuf"}
+WINDOW_BLOCKS = {"txc_window"}
+WINDOW_SEED   = 100               # the window's draws come from seed + 100, so that the duty draws stay as they were
+TIMEOUT_FLOOR = 0.3               # UI, the late capture edge
+TIMEOUT_LIMIT = 0.5               # UI, where the time-out's half-period reaches the whole period
 DNL_BLOCKS    = {"txc_bias", "txc_finedac"}
 PD_BLOCKS     = {"txc_bbpd", "txc_injstage"}
 G_TABLE       = "injection_transfer.csv"
 
 DIV_NAMES     = ("fmax_ghz", "min_phase_ui", "margin_ui")
-WINDOW_NAMES  = ("capture_lo_ui", "capture_hi_ui", "timeout_ui", "windows_per_ref",
-                 "min_pulse_ps", "g_slope")
-INJECT_NAMES  = ("capture_lo_ui", "capture_hi_ui", "timeout_ui", "g_slope")
+WINDOW_NAMES  = ("capture_lo_ui", "capture_hi_ui", "timeout_ui", "timeout_max_ui",
+                 "windows_per_ref", "min_pulse_ps", "g_slope", "w_rise_ui", "min_half_pct",
+                 "max_half_pct", "back_periods", "not_back")
+INJECT_NAMES  = ("capture_lo_ui", "capture_hi_ui", "timeout_ui", "g_slope", "w_rise_ui",
+                 "min_half_pct", "max_half_pct", "back_periods", "not_back")
 
 BITS_F = [f"f{k}" for k in range(9, -1, -1)]
 BITS_B = [f"b{k}" for k in range(6, -1, -1)]
@@ -122,12 +130,12 @@ Crefin refin  0  {{wire*1f}}
 
 * control pins through 1 kohm, injection off
 ven    ens    0  {{vdd}}
-vinj   injs   0  0
+{inj}
 vhold  holds  0  0
 vdivh  divhs  0  pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
 vpdrst pdrs   0  pwl(0 {{vdd}} 2n {{vdd}} 2.02n 0)
 vds1   ds1s   0  0
-vds0   ds0s   0  {{vdd}}
+{ds0}
 ren    ens    en      1k
 rinj   injs   inj_en  1k
 rhold  holds  hold    1k
@@ -153,14 +161,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 * uic: the TSPC divider has no DC operating point to find
-tran 0.5p {t_stop:.6e} 0 {maxstep:.4g} uic
+{run}
 wrdata waves.txt {saved}
 .endc
 .end
 """
 
 CORE_LINE = ("Xcore refin en divhold inj_en hold pdrst " + " ".join(BITS_F) + " "
-             + " ".join(BITS_B) + " divsel1 divsel0 ckp ckn ref q noedge fdiv vdd 0 txc_core")
+             + " ".join(BITS_B) + " divsel1 divsel0 ckp ckn ref q noedge tmo fdiv vdd 0 txc_core")
 LOAD_LINES = ["Xlp ckp vdd 0 ckpl INVx8_ASAP7_75t_R",
               "Xln ckn vdd 0 cknl INVx8_ASAP7_75t_R"]
 
@@ -184,12 +192,50 @@ def bit_sources(steps):
     return "\n".join(lines)
 
 
+INJ_OFF = "vinj   injs   0  0"
+DS0_HIGH = "vds0   ds0s   0  {vdd}"
+RUN = "tran 0.5p {t_stop:.6e} 0 {maxstep:.4g} uic"
+
+# One window with no reference after the last step, in the 3.5 GHz mode: the
+# divider changes its ratio as the step ends, injection is enabled while tc
+# is low, and the run stops 2.5 periods after J falls. The divider's count
+# is not known ahead, so the deck finds tc while paused.
+TIMEOUT_RUN = """stop when time = {t_end:.6e}
+tran 0.5p {t_stop:.6e} 0 {maxstep:.4g} uic
+meas tran tcr when v(xcore.tc)={half:.4g} rise=LAST
+meas tran tcf when v(xcore.tc)={half:.4g} fall=LAST
+let ten = {t_end:.6e} + 20p
+if tcr > tcf
+  let ten = tcr + {wait:.4e}
+end
+alter @vinj[pulse] = [ 0 {vdd:.4g} $&ten 20p 20p 1u 2u ]
+delete all
+stop when v(xcore.j) < {half:.4g}
+resume
+let tend = time[length(time)-1] + {after:.4e}
+delete all
+stop when time > $&tend
+resume"""
+TIMEOUT_SAVED = ["xcore.p4", "xcore.j", "xcore.tc", "ref", "noedge"]
+TIMEOUT_SPAN  = 40               # periods after the steps at most, should no window come
+
+
 def core_deck(steps, saved, library="", core=CORE_LINE, loads=LOAD_LINES,
-              maxstep=MAXSTEP):
+              maxstep=MAXSTEP, timeout=None):
+    """The core deck over the steps; timeout, (vdd, period), adds the
+    window with no reference after them."""
     t_stop = sum(step[2] for step in steps)
+    inj, ds0, run = INJ_OFF, DS0_HIGH, RUN.format(t_stop=t_stop, maxstep=maxstep)
+    if timeout is not None:
+        vdd, period = timeout
+        inj = "vinj   injs   0  pulse(0 {vdd} 1u 20p 20p 1u 2u)"
+        ds0 = f"vds0   ds0s   0  pwl(0 {{vdd}} {t_stop:.6e} {{vdd}} {t_stop + 20e-12:.6e} 0)"
+        run = TIMEOUT_RUN.format(t_end=t_stop, t_stop=t_stop + TIMEOUT_SPAN * period,
+                                 maxstep=maxstep, half=0.5 * vdd, vdd=vdd, wait=3 * period,
+                                 after=2.5 * period)
     return CORE.format(library=library, bits=bit_sources(steps), core=core,
                        loads="\n".join(loads), saved=" ".join(f"v({s})" for s in saved),
-                       t_stop=t_stop, maxstep=maxstep)
+                       inj=inj, ds0=ds0, run=run)
 
 
 def step_times(steps):
@@ -451,19 +497,24 @@ def ring_figures(points, scanned):
 # ── Duty ──────────────────────────────────────────────────────────────────
 
 def duty_seed(runner, seed, duty_bands, guess):
+    """Duty at each of duty_bands, and the time-out of one window with no
+    reference after them (in UI, the last band being the 3.5 GHz one)."""
     folder = runner.folder(f"duty_s{seed:02d}")
     vdd = vdd_of(runner.corner)
     core, library = mismatch.uniquify(library_text(folder), [CORE_LINE] + LOAD_LINES)
     library = mismatch.apply(library, seed, subckts=DUTY_BLOCKS)
+    library = mismatch.apply(library, seed + WINDOW_SEED, subckts=WINDOW_BLOCKS)
     (folder / "mismatch.spice").write_text(library)
     steps = [(duty_bands[0], 512, T_DUTY)]
     # the linear guess ran 22 % fast at band 12 at ss, so the steps get more room
     steps += [(b, 512, step_length(guess.at(b, 512), DUTY_PERIODS, margin=1.6))
               for b in duty_bands]
-    deck = core_deck(steps, ["ckp"], library=".include mismatch.spice",
-                     core=core[0], loads=core[1:])
+    saved = ["ckp"] + TIMEOUT_SAVED
+    deck = core_deck(steps, saved, library=".include mismatch.spice",
+                     core=core[0], loads=core[1:],
+                     timeout=(vdd, 1 / guess.at(duty_bands[-1], 512)))
     runner.spice(folder, "duty.sp", deck)
-    t, cols = read_waves(folder, ["ckp"])
+    t, cols = read_waves(folder, saved)
     duties = []
     for start, stop in step_times(steps)[1:]:
         rises = measure.crossings(t, cols["ckp"], 0.5 * vdd, "rise")
@@ -478,7 +529,56 @@ def duty_seed(runner, seed, duty_bands, guess):
             raise BenchError(f"seed {seed}: {len(duty.each)} ckp periods timed, "
                              f"{DUTY_PERIODS} expected")
         duties.append(duty.mean)
-    return duties
+    try:
+        timeout = seed_timeout(t, cols, vdd, step_times(steps)[-1][1])
+    except BenchError as exc:
+        raise BenchError(f"seed {seed}: {exc}") from None
+    return duties, timeout
+
+
+def seed_timeout(t, cols, vdd, t_from):
+    """Time-out in UI of the one window after t_from: J's rise after A's
+    rise, over A's period before the window.  The window must have no
+    reference edge, and noedge must be clear at the open and set after."""
+    half = 0.5 * vdd
+    j_fall = measure.crossings(t, cols["xcore.j"], half, "fall")
+    j_fall = j_fall[j_fall > t_from]
+    if len(j_fall) != 1:
+        raise BenchError(f"{len(j_fall)} windows opened after the duty steps, 1 expected")
+    opened = j_fall[0]
+    j_rise = measure.crossings(t, cols["xcore.j"], half, "rise")
+    j_rise = j_rise[j_rise > opened]
+    if not len(j_rise):
+        raise BenchError("J never rose, so the window did not time out")
+    closed = j_rise[0]
+    a_rise = measure.crossings(t, cols["xcore.p4"], half, "rise")
+    before, after = a_rise[a_rise < opened][-5:], a_rise[a_rise > opened]
+    if len(before) < 5 or not len(after):
+        raise BenchError("too few A edges about the window")
+    # four periods, since the prescaler loads alternate edges
+    period = (before[-1] - before[0]) / 4
+    if not after[0] < closed:
+        raise BenchError("J rose before A, so the window closed without a time-out")
+    ref_rise = measure.crossings(t, cols["ref"], half, "rise")
+    if np.any((ref_rise > opened - period) & (ref_rise <= closed)):
+        raise BenchError("the reference rose inside the window")
+    read = min(closed + 0.8 * period, t[-1])
+    if np.interp(opened, t, cols["noedge"]) > half or np.interp(read, t, cols["noedge"]) < half:
+        raise BenchError("noedge did not go from clear at the open to set after the time-out")
+    return float((closed - after[0]) / period)
+
+
+def timeout_spread(timeouts, early=None):
+    """Shortest and longest seeded time-out against its bounds: longer than
+    the late capture edge, shorter than TIMEOUT_LIMIT and than the early
+    capture edge where an injection sweep gave it."""
+    if not timeouts:
+        raise BenchError("no seeded time-out")
+    ceiling = TIMEOUT_LIMIT if early is None else min(TIMEOUT_LIMIT, -early)
+    return {"seed_timeout_min_ui": min(timeouts), "seed_timeout_max_ui": max(timeouts),
+            "seed_timeout_floor_ui": TIMEOUT_FLOOR, "seed_timeout_ceiling_ui": ceiling,
+            "seed_timeout_outside": sum(1 for x in timeouts
+                                        if not TIMEOUT_FLOOR < x < ceiling)}
 
 
 # ── DAC ───────────────────────────────────────────────────────────────────
@@ -747,10 +847,28 @@ def bench_script(runner, part, names):
         raise BenchError(f"{part}: {SCRIPTS[part][0]} exit {code}, "
                          f"see {folder / (part + '.out')}")
     values = blocks.script_figures(output)
+    # the script's ngspice runs are its own process's, so their iterations
+    # reach this thread only through its output
+    counted, uncounted = script_iterations(values)
+    with runner.lock:
+        runner.iterations[part] = runner.iterations.get(part, 0) + counted
+        runner.uncounted[part] = runner.uncounted.get(part, 0) + uncounted
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"{part}: {SCRIPTS[part][0]} printed no {', '.join(missing)}")
     return folder, {name: values[name] for name in names}
+
+
+def script_iterations(values):
+    """(Newton iterations, uncounted runs) that a bench script printed; a
+    script that prints no count is one uncounted run."""
+    if "newton_iterations" not in values:
+        return 0, 1
+    counted, uncounted = values["newton_iterations"], values.get("uncounted_runs", 0)
+    if any(v < 0 or v != int(v) for v in (counted, uncounted)):
+        raise BenchError(f"newton_iterations = {counted:g} and uncounted_runs = "
+                         f"{uncounted:g} are not counts")
+    return int(counted), int(uncounted)
 
 
 def g_table(folder):
@@ -973,7 +1091,9 @@ def measure_parts(runner, corner, rundir, parts):
             jobs["path"][mode] = runner.submit(RING, "path", path_run, runner, mode, band, code)
 
     if "duty" in parts:
-        duties = [d for job in jobs["duty"] for d in job.result()]
+        seeded = [job.result() for job in jobs["duty"]]
+        duties = [d for each, _ in seeded for d in each]
+        timeouts = [timeout for _, timeout in seeded]
         stats = blocks.duty_stats(duties)
         figures["duty_min_pct"] = stats.minimum
         figures["duty_max_pct"] = stats.maximum
@@ -1023,6 +1143,15 @@ def measure_parts(runner, corner, rundir, parts):
                                   "capture_lo_ui": values["capture_lo_ui"],
                                   "capture_hi_ui": values["capture_hi_ui"],
                                   "timeout_ui": values["timeout_ui"]}
+
+    if "duty" in parts:
+        early = table["injection"]["capture_lo_ui"] if table["injection"] else None
+        figures.update(timeout_spread(timeouts, early))
+        notes.append(f"seeded time-out: one window with no reference after each duty run, in "
+                     f"the 3.5 GHz mode at band {duty_bands[-1]}, the window's draws from seeds "
+                     f"{SEEDS[0] + WINDOW_SEED} to {SEEDS[-1] + WINDOW_SEED}; its ceiling is "
+                     + ("0.5 UI, since no injection sweep ran" if early is None else
+                        "the lesser of 0.5 UI and the injection sweep's early capture edge"))
 
     if "path" in parts:
         table["path"] = dict.fromkeys(blocks.PATH_MODES)
@@ -1084,8 +1213,8 @@ def measure_parts(runner, corner, rundir, parts):
             figures[f"{part}_cpu_minutes"] = runner.cpu[part] / 60
             figures[f"{part}_wall_minutes"] = (last - first) / 60
             if runner.uncounted[part]:
-                notes.append(f"{part}: {runner.uncounted[part]} ngspice runs printed no "
-                             f"iteration count, so no {part}_iterations_m is given")
+                notes.append(f"{part}: {runner.uncounted[part]} ngspice runs or bench scripts "
+                             f"printed no iteration count, so no {part}_iterations_m is given")
             else:
                 figures[f"{part}_iterations_m"] = runner.iterations[part] / 1e6
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -19,9 +19,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/txclock.toml"
 
-# name, corner, --at settings, window sweep mode: the time-out in UI is
-# longest in the 4.5 GHz mode with a slow bias current and shortest in the
-# 3.5 GHz mode with a fast one
+# name, corner, --at settings, window sweep mode: the 4.5 GHz mode where the
+# bias current is slow and the 3.5 GHz mode where it is fast, the extreme
+# modes of the window sweep, one at each crossing
 CROSSINGS = [
     ("ss_cold",        "ss", ["temp=-40"],                  "4.5"),
     ("ff_hot_low",     "ff", ["temp=105", "vdd=0.665"],     "3.5"),
@@ -42,10 +42,14 @@ FIGURES = [
     ("delta_max_ps",      "ps",  ""),
     ("div_fmax_ghz",      "GHz", ""),
     ("div_margin_ui",     "UI",  "min 0"),
-    ("window_capture_lo_ui", "UI", "max -0.35"),
+    ("window_capture_lo_ui", "UI", "max -0.5"),
     ("window_capture_hi_ui", "UI", "min 0.3"),
     ("window_timeout_ui",     "UI", "min 0.3"),
-    ("window_timeout_max_ui", "UI", "max 0.8"),
+    ("window_timeout_max_ui", "UI", "max 0.5"),
+    ("window_w_rise_ui",      "UI", ""),
+    ("window_min_half_pct",   "%",  "min 25"),
+    ("window_max_half_pct",   "%",  "max 100"),
+    ("window_back_periods",   "",   ""),
 ]
 
 LINE = re.compile(r"(?m)^([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf)\s*$")
@@ -132,8 +136,7 @@ def table(results, runs, parts):
         "",
         "The table gives the blocks bench's figures at the four crossings, "
         f"each from one `signoff sim` run named below with the parts {parts} "
-        "(schematic). The window part sweeps one mode at each crossing, the one whose "
-        "time-out lies nearest its bound: "
+        "(schematic). The window part sweeps one of its two extreme modes at each crossing: "
         + ", ".join(f"{name} {mode} GHz" for name, _, _, mode in CROSSINGS)
         + ". A figure of a part not run reads not run.",
         "",

@@ -8,6 +8,7 @@ import argparse
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,24 +26,25 @@ BAND_C0 = 33.5               # fixed ring load in band steps, core at tt
 FREQ_TOL = 0.03              # band accepted within this share of the mode
 CODE = 512
 
-# two windows at zero to settle the prediction, the sweep, then no reference
-# and one more window to read the one after it
-OFFSETS = [0.0, 0.0] + [round(-0.5 + 0.05 * k, 2) for k in range(21)]
+# Each offset is one event, and the deck follows it with windows at the
+# nominal place until the ring is back in phase. The first offset is zero,
+# whose window gives the nominal place. The full sweep runs outward from A
+# on each side, then leaves one reference out.
 ABSENT = 9
-# the model's transfer in the blocks bench: both capture edges and the
-# time-out, in fewer windows.  The early side runs outward, because a window
-# that times out shifts the ring by half a UI and the offsets of the next
-# two windows land elsewhere; two windows at zero then settle the prediction.
-SHORT = [0.0, 0.0] + [-0.05, -0.1, -0.14, -0.17, -0.2, -0.23, -0.26, -0.3, -0.33, -0.36, -0.4] \
-    + [0.0, 0.0] \
-    + [0.05, 0.1, 0.2, 0.3, 0.35, 0.45]
+OFFSETS = [0.0] + [round(-0.05 * k, 2) for k in range(1, 13)] \
+    + [round(0.05 * k, 2) for k in range(1, 11)] + [ABSENT]
+# The blocks bench's inject part: the model's transfer, both capture edges
+# and the time-out in fewer windows than the full sweep. The windows that
+# follow each event add offsets of their own, early after a late event and
+# late after an early one.
+SHORT = [0.0, 0.08, 0.2, 0.3, -0.3, -0.6, ABSENT]
 # fine steps about the point where j rises with A, coded as 100 + step
 FINE = [round(100 - 0.02 + 0.005 * k, 3) for k in range(9)]
-# time-out run: one window with no reference, then one at zero, which lets
-# the run go on until the time-out's decision is read.  Never two absent
-# windows in a row, because the AC-coupled receiver drifts once refin
-# stands still and its output then rises inside the second window (seen at ff).
-TIMEOUT_OFFSETS = [ABSENT, 0.0]
+# time-out run: one window with no reference after the first. Never two
+# absent windows in a row, because the AC-coupled receiver drifts once
+# refin stands still and its output then rises inside the second window
+# (seen at ff).
+TIMEOUT_OFFSETS = [0.0, ABSENT]
 TIMEOUT_WINDOWS = 1
 
 
@@ -56,10 +58,15 @@ def free_time(mode):
 def sweep_deck(mode, band, offsets, free_only=False):
     ds1, ds0, n_div, f_mode = MODES[mode]
     deck = (ROOT / "benches" / "window" / "window.sp").read_text()
-    cycles = 0 if free_only else len(offsets)
-    # generous, since the deck ends with its last window whatever the ratio,
-    # and a restarted window may hold the ring for up to four more periods
-    t_stop = free_time(mode) + (2 * cycles + 3) * 1.3 * n_div / f_mode
+    if not free_only and (not offsets or offsets[0] != 0.0):
+        raise spicerun.SpiceError("the first offset of a sweep must be 0")
+    windows = re.search(r"(?m)^\s*repeat (\d+)\s*$", deck)
+    if not windows:
+        raise spicerun.SpiceError("no repeat line in the deck")
+    # generous, since the deck ends with its last window whatever the ratio
+    # and however few windows each event took
+    cycles = 0 if free_only else len(offsets) * int(windows.group(1))
+    t_stop = free_time(mode) + (cycles + 3) * 1.3 * n_div / f_mode
     deck = spicerun.set_params(deck, band=band, code=CODE, ds1=ds1, ds0=ds0, nmode=n_div,
                       ftarget=f"{f_mode:.4g}", tfree=f"{free_time(mode):.4e}",
                       tstop=f"{t_stop:.4e}")
@@ -68,7 +75,7 @@ def sweep_deck(mode, band, offsets, free_only=False):
     if count != 1:
         raise spicerun.SpiceError("no foreach line in the deck")
     if free_only:
-        deck = deck.replace("\nforeach off", "\nquit\nforeach off", 1)
+        deck = deck.replace("\nforeach off", "\nrusage totiter\nquit\nforeach off", 1)
     return deck
 
 
@@ -106,6 +113,31 @@ def corner_vdd(corner, settings):
     return float(os.environ.get("SIGNOFF_VDD") or spicerun.corner_table()[corner]["vdd"])
 
 
+class Tally:
+    """Newton iterations of the sweep's ngspice runs, from every thread."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.counted = 0
+        self.uncounted = 0
+
+    def add(self, log):
+        try:
+            count = spicerun.iterations_of(log)
+        except spicerun.SpiceError:
+            with self.lock:
+                self.uncounted += 1
+            return
+        with self.lock:
+            self.counted += count
+
+    def lines(self):
+        return [f"newton_iterations = {self.counted}", f"uncounted_runs = {self.uncounted}"]
+
+
+TALLY = Tally()
+
+
 def simulate(deck, folder, corner, settings=None):
     folder = spicerun.prepare(folder, corner)
     if settings:
@@ -120,8 +152,11 @@ def simulate(deck, folder, corner, settings=None):
         # a stalled time step is retried once with a shorter largest step
         if "TRAN" not in str(exc):
             raise
+        stalled = folder / "window.log"
+        TALLY.add(stalled.read_text() if stalled.exists() else "")
         path.write_text(spicerun.set_params(deck, maxstep="1.3p"))
         log = spicerun.run(path, folder)
+    TALLY.add(log)
     values = {}
     for match in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log):
         values[match.group(1)] = float(match.group(2))
@@ -165,14 +200,15 @@ def sweep_mode(mode, corner, rundir, offsets, settings=None):
     notes = []
     folder = rundir / f"mode{mode}"
     band = pick_band(mode, corner, folder, notes, settings)
-    values, _ = simulate(sweep_deck(mode, band, offsets), folder / "sweep", corner, settings)
-    figures, rows = evaluate(mode, corner, folder, values, notes, corner_vdd(corner, settings or {}))
+    values, log = simulate(sweep_deck(mode, band, offsets), folder / "sweep", corner, settings)
+    figures, rows, found = evaluate(mode, folder, values, log, notes,
+                                    corner_vdd(corner, settings or {}))
     figures["band"] = band
-    return figures, rows, notes
+    return figures, found, notes
 
 
 def timeout_mode(mode, wire, corner, rundir, settings):
-    """Time-out in UI from windows with no reference edge, at one wire load."""
+    """Time-out in UI from a window with no reference edge, at one wire load."""
     notes = []
     settings = dict(settings, wire=wire)
     folder = rundir / f"mode{mode}_w{wire:g}"
@@ -194,23 +230,27 @@ def timeout_mode(mode, wire, corner, rundir, settings):
 def timeout_figures(rows, windows=TIMEOUT_WINDOWS):
     """Shortest and longest time-out, once every window without a reference
     edge has timed out and flagged noedge."""
-    timed = [r for r in rows if r["timed_out"] and not r["restarted"]]
+    timed = [r for r in rows if r["timed_out"]]
     if len(timed) != windows or not all(r["noedge"] for r in timed):
         raise capture.CaptureError(f"{len(timed)} windows timed out with noedge "
                                    f"{[r['noedge'] for r in timed]}, against {windows} with 1")
     return capture.timeout_ui(rows)
 
 
-def evaluate(mode, corner, folder, values, notes, vdd):
-    """Figures and the transfer table from a finished sweep in folder."""
+def evaluate(mode, folder, values, log, notes, vdd):
+    """Figures, rows and events from a finished sweep in folder, and the
+    transfer table beside it."""
     ui = values["free_ui_ps"]
     t_enable = values["enable_time"]
     waves = capture.load_waves(folder / "sweep" / "window_waves.txt")
     rows = capture.window_rows(waves, vdd, ui, values["a_to_out_free_ps"], t_enable,
                                values["divide_ratio"])
-    delay = capture.mark_captured(rows)
+    capture.mark_events(rows, capture.deck_cycles(log), ui)
+    delay = capture.classify(rows)
     low, high = capture.capture_range(rows)
     shortest, longest = capture.timeout_ui(rows)
+    w_early, w_late = capture.w_rise(rows)
+    found = capture.events(rows, waves, vdd, ui)
     width, _ = capture.narrowest_pulse(waves["t"], waves["out"], vdd, t_enable)
     figures = {
         "free_ghz": values["free_ghz"],
@@ -219,7 +259,13 @@ def evaluate(mode, corner, folder, values, notes, vdd):
         "capture_hi_ui": high,
         "timeout_ui": shortest,
         "timeout_max_ui": longest,
-        "restarted_windows": sum(r["restarted"] for r in rows),
+        "w_rise_ui": w_early,
+        "w_rise_late_ui": w_late,
+        **capture.event_figures(found),
+        "windows": len(rows),
+        "bounded_windows": sum(r["kind"] == "bounded" for r in rows),
+        "missed_windows": sum(r["kind"] == "missed" for r in rows),
+        "tmo_errors": capture.tmo_errors(rows),
         "windows_per_ref": capture.windows_per_period(waves, vdd, t_enable),
         "min_pulse_ps": width * 1e12,
         "runts": capture.runts(waves["t"], waves["out"], vdd, t_enable),
@@ -239,10 +285,14 @@ def evaluate(mode, corner, folder, values, notes, vdd):
 
     table = folder / "injection_transfer.csv"
     with open(table, "w") as handle:
-        handle.write("x_ui,edge_ui,step_ps,delay_ps,close_ui,captured,q,noedge\n")
+        handle.write(",".join(CSV_COLUMNS) + "\n")
         for row in sorted(rows, key=lambda r: (r["x_ui"] is None, r["x_ui"] or 0)):
             handle.write(",".join(csv_cells(row)) + "\n")
-    return figures, rows
+    return figures, rows, found
+
+
+CSV_COLUMNS = ("x_ui", "edge_ui", "step_ps", "delay_ps", "close_ui", "captured", "q", "noedge",
+               "kind", "w_ui", "event")
 
 
 def csv_cells(row):
@@ -250,7 +300,22 @@ def csv_cells(row):
         return "" if value is None else format(value, form)
     return [cell(row["x_ui"], ".4f"), cell(row["edge_ui"], ".4f"), cell(row["step_ps"], ".2f"),
             cell(row["delay_ps"], ".2f"), cell(row["close_ui"], ".4f"),
-            str(row["captured"]), str(row["q"]), str(row["noedge"])]
+            str(row["captured"]), str(row["q"]), str(row["noedge"]), row["kind"],
+            cell(row["w_ui"], ".4f"), str(row["event"])]
+
+
+def event_table(found):
+    """The printed lines of the events, one a swept offset."""
+    lines = [f"{'offset':>7} {'kind':>9} {'ckp min':>7} {'ckp max':>7} {'ckn min':>7}"
+             f" {'ckn max':>7} {'back':>4}",
+             f"{'(UI)':>7} {'':>9} {'(%)':>7} {'(%)':>7} {'(%)':>7} {'(%)':>7} {'':>4}"]
+    for entry in found:
+        x = "   none" if entry["x_ui"] is None else f"{entry['x_ui']:+7.3f}"
+        back = "  no" if entry["back_periods"] is None else f"{entry['back_periods']:4d}"
+        lines.append(f"{x} {entry['kind']:>9} {entry['ckp_min_pct']:7.1f}"
+                     f" {entry['ckp_max_pct']:7.1f} {entry['ckn_min_pct']:7.1f}"
+                     f" {entry['ckn_max_pct']:7.1f} {back}")
+    return lines
 
 
 def main():
@@ -296,8 +361,7 @@ def main():
     if wires:
         settings["wire"] = wires[0]
 
-    offsets = (OFFSETS if args.offsets == "full" else SHORT) + (FINE if args.fine else []) \
-        + [ABSENT, 0.0]
+    offsets = (OFFSETS if args.offsets == "full" else SHORT) + (FINE if args.fine else [])
     try:
         with ThreadPoolExecutor(args.jobs) as pool:
             results = list(pool.map(lambda m: sweep_mode(m, args.corner, rundir, offsets, settings),
@@ -305,24 +369,15 @@ def main():
     except (spicerun.SpiceError, capture.CaptureError) as exc:
         sys.exit(f"window.py: {exc}")
 
-    for mode, (figures, rows, notes) in zip(modes, results):
+    for mode, (figures, found, notes) in zip(modes, results):
         for note in notes:
             print(note)
-        print(f"{'x':>7} {'edge':>7} {'step':>7} {'delay':>7} {'close':>6} {'capt':>4}"
-              f" {'q':>2} {'noedge':>6} {'rst':>3}")
-        print(f"{'(UI)':>7} {'(UI)':>7} {'(ps)':>7} {'(ps)':>7} {'(UI)':>6}")
-        for row in sorted(rows, key=lambda r: (r["x_ui"] is None, r["x_ui"] or 0)):
-            x = "   none" if row["x_ui"] is None else f"{row['x_ui']:+7.3f}"
-            d = "      -" if row["delay_ps"] is None else f"{row['delay_ps']:7.2f}"
-            e = "      -" if row["step_ps"] is None else f"{row['step_ps']:+7.2f}"
-            print(f"{x} {row['edge_ui']:+7.3f} {e} {d} {row['close_ui']:6.3f} {row['captured']:4d}"
-                  f" {row['q']:2d} {row['noedge']:6d} {row['restarted']:3d}")
+        print(f"{mode} GHz mode")
+        for line in event_table(found):
+            print(line)
         tag = mode.replace(".", "p")
         for name, value in figures.items():
             print(f"{name}_{tag} = {value:.4g}")
-        wait = capture.restart_wait_ui(rows)
-        if wait is not None:
-            print(f"restart_wait_ui_{tag} = {wait:.4g}")
 
     # worst of the modes
     every = [figures for figures, _, _ in results]
@@ -330,11 +385,22 @@ def main():
     print(f"capture_hi_ui = {min(f['capture_hi_ui'] for f in every):.4g}")
     print(f"timeout_ui = {min(f['timeout_ui'] for f in every):.4g}")
     print(f"timeout_max_ui = {max(f['timeout_max_ui'] for f in every):.4g}")
+    print(f"w_rise_ui = {min(f['w_rise_ui'] for f in every):.4g}")
+    print(f"w_rise_late_ui = {max(f['w_rise_late_ui'] for f in every):.4g}")
+    print(f"min_half_pct = {min(f['min_half_pct'] for f in every):.4g}")
+    print(f"max_half_pct = {max(f['max_half_pct'] for f in every):.4g}")
+    print(f"back_periods = {max(f['back_periods'] for f in every):.4g}")
+    print(f"not_back = {sum(f['not_back'] for f in every)}")
+    print(f"missed_windows = {sum(f['missed_windows'] for f in every)}")
+    print(f"tmo_errors = {sum(f['tmo_errors'] for f in every)}")
+    print(f"windows = {sum(f['windows'] for f in every)}")
     print(f"windows_per_ref = {capture.worst_count([f['windows_per_ref'] for f in every])}")
     print(f"min_pulse_ps = {min(f['min_pulse_ps'] for f in every):.4g}")
     print(f"runts = {sum(f['runts'] for f in every)}")
     print(f"stalls = {sum(f['stalls'] for f in every)}")
     print(f"g_slope = {min(f['g_slope'] for f in every):.4g}")
+    for line in TALLY.lines():
+        print(line)
     return 0
 
 
@@ -356,6 +422,8 @@ def timeout_main(args, modes, wires, rundir, settings):
     every = [figures for figures, _ in results]
     print(f"timeout_ui = {min(f['timeout_ui'] for f in every):.4g}")
     print(f"timeout_max_ui = {max(f['timeout_ui'] for f in every):.4g}")
+    for line in TALLY.lines():
+        print(line)
     return 0
 
 

@@ -86,7 +86,7 @@ Xb0    b0  vdd 0  bitdrv val={bit(band,0)}
 *  Core and its loads
 * ────────────────────────────────────────────────────────────────────────────
 Xcore  refin en divhold inj_en hold pdrst f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
-+      b6 b5 b4 b3 b2 b1 b0 divsel1 divsel0 ckp ckn ref q noedge fdiv vdd 0 txc_core
++      b6 b5 b4 b3 b2 b1 b0 divsel1 divsel0 ckp ckn ref q noedge tmo fdiv vdd 0 txc_core
 
 Xlp    ckp    vdd 0 ckpl  INVx8_ASAP7_75t_R
 Xln    ckn    vdd 0 cknl  INVx8_ASAP7_75t_R
@@ -100,14 +100,16 @@ Xlf    fdiv   vdd 0 fdivl BUFx2_ASAP7_75t_R
 .ic v(xcore.p0)=0 v(xcore.p1)={vdd} v(xcore.p2)=0 v(xcore.p3)={vdd}
 
 * ────────────────────────────────────────────────────────────────────────────
-*  Free run, then one window per reference period
+*  Free run, then the events, each followed until the ring is back in phase
 * ────────────────────────────────────────────────────────────────────────────
 * Each injection sets the ring's phase, so the next window's A edge lies one
-* measured period P after the injected edge on out. The reference for each
-* offset is placed from that prediction while the run is paused, and the
-* offset actually met is measured afterwards from the waveforms.
+* measured period after the injected edge on out. An event's reference is
+* placed from that prediction while the run is paused, and the offset
+* actually met is measured afterwards from the waveforms. The windows after
+* an event take the reference at its nominal place, on a grid where J rises
+* with A, until J rises within 5 ps of A with noedge clear, six at most.
 .control
-save vdd xcore.p0 xcore.p4 xcore.tc xcore.j xcore.w xcore.timely ref q noedge xcore.xwin.restart
+save vdd xcore.p0 xcore.p4 xcore.tc xcore.j xcore.w xcore.timely ref q noedge tmo ckp ckn
 
 * uic because the TSPC divider has no DC operating point
 stop when time = $&tfree
@@ -168,122 +170,136 @@ alter @vinj[pulse] = [ 0 $&vd $&ten 20p 20p 10u 20u ]
 echo "enable_time = $&ten"
 let pred = tnext + phi
 let period = ndiv*t0 - dfree
-let per = ndiv*t0
-let pw = 0.5*per - 20p
+let tg = ndiv*t0
+let grid = 0
 let rxd = 20p
 let tout = 0
-let lastjf = 0
-let k = 0
+let tr = -1
 let xc = 0
+let k = 0
+let failed = 0
 
-* An offset above 50 is a fine step about xc, the offset at which j rises
-* with A (measured in the first window), near where q turns over. 9 marks
-* a window with no reference edge.
-foreach off 0 0 -0.05 -0.5 0.05 0.5 9
-  let offv = $off
-  let absent = 0
-  if offv > 50
-    let offv = xc + offv - 100
-  else
-    if offv > 5
-      let absent = 1
-    end
-  end
-
-  * one period back, so that ref keeps its square wave and its phase
-  if absent = 1
-    let td = 1u
-  else
-    let td = pred + offv*t0 - rxd
-  end
-  let tdp = td - per
-  alter @vref[pulse] = [ 0 $&vd $&tdp 20p 20p $&pw $&per ]
-  let tstp = pred + 1.6*t0
-  let tnow = time[length(time)-1]
-  if tstp < tnow + 10p
-    echo "bench_error = 3"
+* The first offset must be 0: its window gives xc, the offset at which J
+* rises with A, and the next one, at xc, the grid's period. An offset above
+* 50 is a fine step about xc, coded as 100 + step, and 9 marks a window
+* with no reference edge.
+foreach off 0 0.08 0.2 0.3 -0.3 -0.6 9
+  if failed = 1
     break
   end
-  * a stop on equal time can be stepped over after the alter, so the old
-  * stop is deleted and the new one waits for the first step past tstp
-  delete all
-  stop when time > $&tstp
-  resume
-
-  * the window just run; a missed window leaves the last j fall unchanged,
-  * and an error stops the sweep but still writes the waveforms
-  let tjf = -1
-  let ta = -1
-  let tof = -1
-  meas tran tjf when v(xcore.j)=$vmid fall=LAST
-  meas tran ta when v(xcore.p4)=$vmid rise=1 from=$&tjf
-  let tpl = -1
-  meas tran tpl when v(xcore.p0)=$vmid fall=LAST
-  * a window after a time-out is a restarted one: it takes only a
-  * reference edge after A, so an earlier edge leaves the ring standing
-  * until the next one, a reference period later, and a window with no
-  * reference edge until its own time-out, which outwaits about one and a
-  * half reference periods; the run follows it a period at a time, four at
-  * most, from the same j fall
-  let nheld = 0
-  repeat 4
-    if tpl < tjf
-      let tstp = tstp + per
-      delete all
-      stop when time > $&tstp
-      resume
-      meas tran tpl when v(xcore.p0)=$vmid fall=LAST
-      let nheld = nheld + 1
+  let nominal = 0
+  repeat 7
+    let absent = 0
+    if nominal = 0
+      let offv = $off
+      if offv > 50
+        let offv = xc + offv - 100
+      else
+        if offv > 5
+          let absent = 1
+        end
+      end
+      let td = pred + offv*t0 - rxd
+      if absent = 1
+        let td = 1u
+      end
+    else
+      let td = grid
+      if k = 1
+        let td = pred + xc*t0 - rxd
+      end
     end
-  end
-  if nheld > 0
-    let ta = -1
-    meas tran ta when v(xcore.p4)=$vmid rise=1 from=$&tjf
-    echo "held_$&k = $&nheld"
-  end
-  meas tran tof when v(xcore.p0)=$vmid fall=1 from=$&tjf
-  if tof < tjf
-    echo "bench_error = 2"
-    break
-  end
-  if absent = 0
-    let tr = -1
-    let tfrom = td - 1p
-    meas tran tr when v(ref)=$vmid rise=1 from=$&tfrom
-    if tr > 0
+
+    * one period back, so that ref keeps its square wave and its phase
+    let tdp = td - tg
+    let pw = 0.5*tg - 20p
+    alter @vref[pulse] = [ 0 $&vd $&tdp 20p 20p $&pw $&tg ]
+    let tstp = pred + 1.6*t0
+    let tnow = time[length(time)-1]
+    if tstp < tnow + 10p
+      echo "bench_error = 3"
+      let failed = 1
+      break
+    end
+    * a stop on equal time can be stepped over after the alter, so the old
+    * stop is deleted and the new one waits for the first step past tstp
+    delete all
+    stop when time > $&tstp
+    resume
+
+    * the window just run, from A's predicted rise; a failed measure would
+    * fail the run, so every edge is looked for where it must lie
+    let tto = pred + 0.5*t0
+    meas tran ta when v(xcore.p4)=$vmid rise=LAST to=$&tto
+    if ta < pred - 0.5*t0
+      echo "bench_error = 2"
+      let failed = 1
+      break
+    end
+    let tfrom = ta - 0.75*t0
+    meas tran tof when v(xcore.p0)=$vmid fall=1 from=$&tfrom
+    meas tran tjf when v(xcore.j)=$vmid fall=LAST
+    meas tran tjr when v(xcore.j)=$vmid rise=LAST
+    let opened = 0
+    if tjf > ta - t0
+      if tjr > tjf
+        let opened = 1
+      end
+    end
+    if absent = 0
+      let tfrom = td - 1p
+      meas tran tr when v(ref)=$vmid rise=1 from=$&tfrom
       let rxd = tr - td
     end
-  end
-  if k = 0
-    let tjr = -1
-    meas tran tjr when v(xcore.j)=$vmid rise=1 from=$&tjf
-    if tjr > tr
-      let xc = (tr - tjr)/t0
+    if k = 0
+      if opened = 1
+        if tjr > tr
+          let xc = (tr - tjr)/t0
+        end
+      end
     end
-  end
-  let missed = 0
-  if tjf < 0
-    let missed = 1
-  end
-  if tjf = lastjf
-    let missed = 1
-  end
-  if missed = 1
-    echo "missed_$&k = 1"
-    let tout = tout + ndiv*t0
-  else
-    if k > 0
+
+    * back in phase
+    let back = 0
+    if opened = 1
+      if abs(tjr - ta) <= 5p
+        let tne = tjr + 0.8*t0
+        let tnow = time[length(time)-1]
+        if tne > tnow
+          let tne = tnow
+        end
+        meas tran vne find v(noedge) at=$&tne
+        if vne < vmid
+          let back = 1
+        end
+      end
+    end
+
+    * the grid from the window at xc: the ring's period from out to A, and
+    * the reference to out delay there
+    if k = 1
       let period = ta - tout
+      let grid = tof + period + xc*t0 - rxd
+      let tg = grid - td
     end
+    if k > 1
+      let grid = grid + tg
+    end
+
+    echo "cycle_$&k = $&nominal $off $&opened $&tjf $&tjr $&ta $&tof $&td $&rxd $&back"
     let tout = tof
+    let pred = tout + period
+    let k = k + 1
+    if nominal = 1
+      if back = 1
+        break
+      end
+    end
+    let nominal = 1
   end
-  let lastjf = tjf
-  let pred = tout + period
-  echo "cycle_$&k = $off $&tjf $&ta $&tof $&td $&rxd $&period"
-  let k = k + 1
 end
 
-wrdata window_waves.txt v(xcore.p0) v(xcore.p4) v(xcore.tc) v(xcore.j) v(xcore.w) v(xcore.timely) v(ref) v(q) v(noedge) v(xcore.xwin.restart)
+wrdata window_waves.txt v(xcore.p0) v(xcore.p4) v(xcore.tc) v(xcore.j) v(xcore.w) v(xcore.timely) v(ref) v(q) v(noedge) v(tmo) v(ckp) v(ckn)
 echo "cycles_run = $&k"
 .endc
 .end
