@@ -87,7 +87,7 @@ rds0   ds0s   divsel0 1k
 {bits}
 
 Xcore refin en divhold inj_en hold pdrst {fbits} {bbits} divsel1 divsel0
-+     ckp ckn ref q noedge fdiv vdd 0 txc_core
++     ckp ckn ref q noedge tmo fdiv vdd 0 txc_core
 
 * serializer clock inputs
 Xlp    ckp vdd 0 ckpl INVx8_ASAP7_75t_R
