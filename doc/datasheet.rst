@@ -62,7 +62,7 @@ Every leaf block is one subcircuit under ``ip/spice``. ``txc_ring`` and ``txc_co
    * - txc_window
      - tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
      - 116
-     - arm before A falls, open on A, close on the rising reference edge or a starved, regenerative time-out, W from the open or out, restart latch set by the time-out
+     - arm from tc, open on A unless the reference came first, close on the rising reference edge or a starved, regenerative time-out switched with the mode, W a gate after p1 falls, tmo toggled by every time-out
    * - txc_bbpd
      - a out j timely rst b6..b0 q noedge vbn vbp vdd vss
      - 84
@@ -72,7 +72,7 @@ Every leaf block is one subcircuit under ``ip/spice``. ``txc_ring`` and ``txc_co
      - 16
      - inverters from p1 and p2, latch, drivers, cross-coupled pair
 
-The ports differ from the plan in four places. The fine DAC has no vbn port, because its weights come from the ladder between the rails. The window has vbn and vbp, since its time-out is starved from the ring's bias, and it reads out (p0) and p2 besides A, to set W once out has risen and to arm before A falls. It gives ``timely``, low once its time-out has fired, which sets the detector's noedge latch in place of W. timely stays low until the restarted window after a time-out has closed, so noedge is set through the decisions of both windows. The core brings the divider's hold out as its own pin, divhold, because the start-up sequencer releases the divider once at power-up while the window's hold serves the tracking restart.
+The ports differ from the plan in four places. The fine DAC has no vbn port, because its weights come from the ladder between the rails. The window has vbn and vbp, since its time-out is starved from the ring's bias, and it reads out (p0), p1 and p2 besides A, to keep out's load, to set W once out has risen and to arm before A falls, and divsel, to switch its time-out's current with the mode. It gives ``timely``, low once its time-out has fired, which sets the detector's noedge latch in place of W, and ``tmo``, which toggles at every time-out so that the logic counts time-outs once each. The core brings the divider's hold out as its own pin, divhold, because the start-up sequencer releases the divider once at power-up while the window's hold serves the tracking restart.
 
 Each ring node carries its stage's input, its band bank and 1 fF of route. Dummy inverters in ``txc_core`` bring p0, p1 and p3 close to the loads of p2 (divider and buffer) and p4 (window, detector and the injection stage's a input).
 
@@ -509,7 +509,7 @@ With the fine code moved by +1 % (+71 codes, ``make step-up``, run folder ``buil
 
 ``make refgap`` leaves reference pulses out of a locked run in every mode, counted from the run's first placed edge: pulse 3 alone, pulses 3 to 5, and pulse 3 followed by a reference that stops from pulse 5. Each run prints the windows that time out, the reference periods after the gap until every later cycle is in phase (J within ±5 ps of A, no noedge, N edges), and the shortest ckp half-period against the nominal period. The co-simulation holds only the filter, so the lock detector's count and lol are not in these runs; the logic bench's cases of section 9 give them.
 
-Before the window's restart latch, on b450c6d at tt in the 4.0 GHz mode (``loop.py --corner tt --modes 4.0 --step 0 --step-cycles 12 --gap 3 --gap 3,5-``), the ring did not come back. From the cycle of the missing pulse on, every window timed out with noedge, J rose 131.6 ps (0.53 UI) after A and the cycles counted 15 and 16 edges in turn, because each next reference came before its window opened. With the latch the window without its edge still times out, the next one waits with the ring standing and closes on the reference two periods after the gap, and noedge covers both. The table gives the runs on d94f675 (``loop.py --corner C --modes M --step 0 --step-cycles 12 --gap 3 --gap 3,4,5 [--gap 3,5-]``, run folders under ``build/val/``).
+On the circuits of d94f675, with the window's restart latch since removed (DR-44), and not rerun on them since, the runs below were made. Before the window's restart latch, on b450c6d at tt in the 4.0 GHz mode (``loop.py --corner tt --modes 4.0 --step 0 --step-cycles 12 --gap 3 --gap 3,5-``), the ring did not come back. From the cycle of the missing pulse on, every window timed out with noedge, J rose 131.6 ps (0.53 UI) after A and the cycles counted 15 and 16 edges in turn, because each next reference came before its window opened. With the latch the window without its edge still times out, the next one waits with the ring standing and closes on the reference two periods after the gap, and noedge covers both. The table gives the runs on d94f675 (``loop.py --corner C --modes M --step 0 --step-cycles 12 --gap 3 --gap 3,4,5 [--gap 3,5-]``, run folders under ``build/val/``).
 
 .. list-table::
    :header-rows: 1
@@ -962,9 +962,9 @@ The sequence in the reference domain is as follows. Setting en enables the bias 
 
 The detector launches early and noedge from the rising J, 40 to 70 ps after the rising reference edge, and the next window clears noedge about 77 ps after the next one. The logic therefore takes both on the falling reference edge (``txc_capture`` in ``ip/rtl/txc_filter.sv``), which feeds the filter and the lock detector, so that a clock tree's insertion delay cannot make the rising-edge flops take the next decision. The decision from the window at edge n is captured at edge n+½, enters the filter at edge n+1, and the accumulator and the fine code move at edge n+2, as before. The accumulator holds 10 integer and 8 fraction bits and saturates at both ends. After 16 equal decisions the step is 4·KI until the next reversal, and after a reversal it stays KI for at least 64 cycles. A cycle with noedge gives no step.
 
-Lock is set at the end of a 256-cycle window in which fdiv's falling-edge count rose by exactly 256, no injection was missed and the fine code stayed within ±4 LSB of its value at the window's start. Before lock a window restarts at once on a missed injection or a code outside that range. After lock, a window whose count is not 256, two missed injections in one window, three windows in a row with noedge, the filter's rail detect (32 cycles at code 0 or 1023) or ref_lost set lol, which is sticky until clear_lol and clears lock. A time-out restarts the next window, whose decision follows the ring's wait and not its frequency, and the window keeps noedge set through both (section 1). The filter therefore takes no decision from either, and the lock detector counts a run of windows with noedge as one missed injection. A restart shows at most two such windows in a row, so a third means a reference that the ring no longer meets, as at half its frequency. A restart leaves out reference edges or ring cycles, so after lock the count window starts again at each window with noedge, and the miss is kept. Slewing follows the filter's run of more than 16 equal decisions and is not sticky.
+Lock is set at the end of a 256-cycle window in which fdiv's falling-edge count rose by exactly 256, no injection was missed and the fine code stayed within ±4 LSB of its value at the window's start. Before lock a window restarts at once on a missed injection or a code outside that range. After lock, a window whose count is not 256, two missed injections in one window, time-outs in four reference cycles in a row, the filter's rail detect (32 cycles at code 0 or 1023) or ref_lost set lol, which is sticky until clear_lol and clears lock. Every window launches noedge afresh from its own rising J, and the window's tmo toggles at every time-out. txc_capture takes tmo on the falling reference edge beside noedge, and a cycle whose tmo differs from the last one holds a time-out. The filter takes no decision from a window with noedge. The lock detector counts a run of cycles with a time-out as one missed injection, however long noedge stays set, and time-outs in four cycles in a row mean a reference that the ring no longer meets, as at half its frequency. Three pulses left out in a row leave the ring about 1.2 UI late, past the earliest close, so the window walks on and the fourth time-out sets lol. A time-out moves the ring against the count, so after lock the count window starts again at each time-out, and the miss is kept. Slewing follows the filter's run of more than 16 equal decisions and is not sticky.
 
-The watchdog keeps a count of reference cycles divided by 16 in Gray code, which crosses to PCLK through two flops. When it has not moved for 64 PCLK cycles (62 after the two flops), ref_lost is set, lol is set on the bus side, busy reads low and the running step's fail bit is set, so a missing reference is reported and never stalls the bus. Any PCLK above f_ref/8 sees the count move. hold and a restarted window wait for a reference edge, so ref_lost also lowers hold and inj_en at once, and inj_en low clears the window's restart latch. A reference that stops while hold is high, or during a restart, therefore leaves the ring running free.
+The watchdog keeps a count of reference cycles divided by 16 in Gray code, which crosses to PCLK through two flops. When it has not moved for 64 PCLK cycles (62 after the two flops), ref_lost is set, lol is set on the bus side, busy reads low and the running step's fail bit is set, so a missing reference is reported and never stalls the bus. Any PCLK above f_ref/8 sees the count move. hold waits for a reference edge, so ref_lost also lowers hold and inj_en at once. A reference that stops while hold is high therefore leaves the ring running free, and one that stops in tracking costs one time-out a reference period until inj_en falls.
 
 ``tests/rtl/tb_ctrl.sv`` checks the registers, reset values, start-up, band search, normalization with its clamps, tracking start, lock, each loss-of-lock rule and the reference stopped, at three bus clocks (``make test``). Yosys maps the logic with read_slang to 3235 generic cells, 704 of them flip-flops (``yosys -p "read_slang ip/rtl/*.sv --top txc_ctrl; synth -top txc_ctrl; stat"``).
 
@@ -1221,7 +1221,9 @@ The logic's testbench (``benches/logic/logic.py``, signoff bench ``logic``, ``ma
    * - ref_stopped, ref_moved
      - the reference stopped after lock at a PCLK of 125 MHz (f_ref/2), or moved to half and to twice its frequency; ref_lost or lol in bounded time (DR-5)
    * - pulses_left_out
-     - one pulse, and then three in a row, left out of the reference in lock, with the plant's window restarting after its own time-out; lock held and lol clear over the next 600 cycles (DR-27, DR-30, DR-34)
+     - one pulse, and then three in a row, left out of the reference in lock, with the plant's window timing out; lock held and lol clear over the next 600 cycles (DR-27, DR-30, DR-34); both are listed misses, since the model's tables in ``tests/cases/model`` still hold the old window's capture range, and three in a row walk the ring past the earliest close
+   * - time_out_noedge_held, time_outs_in_a_row
+     - one time-out with noedge held over three falling reference edges, one miss and lol clear; time-outs in three and in four cycles in a row, lol clear and set (DR-42)
    * - pulse_then_stop
      - one pulse left out in lock, one more pulse, then the reference stopped; ref_lost and lol in bounded time (DR-33)
    * - stop_in_hold

@@ -8,7 +8,7 @@ Design review
 1 Result
 --------
 
-The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that covers it, or marks it open where it is not built yet. DR-27, DR-30 and DR-33 wait for the window's restart, and ``signoff/pending`` lists what stays unmet. DR-34 to DR-41 come from a review of the revision with the replica detector, with short decks of the whole core and a profile of one loop deck: DR-38 and DR-39 on the age of the quoted figures and on the sign-off's CPU, the others on a missed edge, the supply, early references, the jitter estimate, doubled wires and a hot low-supply crossing.
+The plan was reviewed before design work by reading it against the specification and working small cycle models of its equations. The table below keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. A finding whose cover is not built yet says so, with the reason, and its cover stands in ``signoff/pending``. DR-15 to DR-17 come from the runs of the first transistor loop and DR-18 to DR-21 from a second reading of the revised plan against those runs. DR-22 to DR-28 come from a review of the design as built, with short loop decks at ff in the 3.5 and 4.5 GHz modes, with doubled wire loads and with one reference edge left out, and DR-29 to DR-33 from a reading of the plan as revised after them. For DR-22 to DR-33 the fix column gives the fix decided and the cover column the test or run that covers it, or marks it open where it is not built yet. DR-27, DR-30 and DR-33 wait for the window's restart, and ``signoff/pending`` lists what stays unmet. DR-34 to DR-41 come from a review of the revision with the replica detector, with short decks of the whole core and a profile of one loop deck: DR-38 and DR-39 on the age of the quoted figures and on the sign-off's CPU, the others on a missed edge, the supply, early references, the jitter estimate, doubled wires and a hot low-supply crossing. DR-42 to DR-45 come from a review of the revision with the window's restart latch, with short decks of the whole core and an Icarus bench of the lock detector. They replaced the restart: the window now brings a late ring back by bounded early injection and never holds it standing, so the covers of DR-27, DR-30 and DR-34 that rested on the restart were rewritten.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ The plan was reviewed before design work by reading it against the specification
      - With one reference edge left out at tt in the 3.5 GHz mode, the time-out holds the ring about 0.45 UI, so the next four windows open 34, 161, 287 and 412 ps after their reference edges and each times out. The ring walks 0.44 UI a cycle and counts 13 edges twice, the fine code freezes and recapture would take about 31 cycles, and nothing restarts tracking after the sticky lol. In the 4.0 GHz mode ``make refgap`` gave 4 slips and 7 missed windows in 10 cycles (DR-18).
      - serious
      - The window answers its own time-out by restarting the next window, in which J waits for the first rising reference edge after A, so the ring is back in phase two reference periods after the gap. DR-30 gives the reason the logic cannot do this in time.
-     - Covered in part. The window's restart latch is built (section 1 of the datasheet). ``make refgap`` leaves one pulse, three in a row, and one before a stopped reference out of a locked run in every mode. On d94f675 at tt in the 3.5 and 4.5 GHz modes and at ff in the 4.0 GHz mode, with one and with three pulses left out, J closes on the reference two periods after the gap, with no ckp half-period under 47 % of the period. The next cycle's J lies 18 to 21 ps from A, so every later cycle is within ±5 ps of A only from 4 periods after the gap (5 at ff with three pulses), against the 2 asked. The logic bench's pulses_left_out case and the model's restart after its time-out are built. ss and the 3.5 and 4.5 GHz modes at ff are not run (``txclock:spec:gap_recovery`` in ``signoff/pending``).
+     - Covered in part. The restart latch was built, and then removed under DR-44: a time-out now leaves the ring late by about 0.4 UI, the next reference comes inside the capture range, and one or two injections at W's rise bring it back without holding the ring. The loop bench's gap run in CI leaves one pulse out in the 4.0 GHz mode at every corner (rows gap_recovery, gap_half_period and gap_long_half_period), and the window sweep (``benches/window/window.py``) leaves one out in every swept mode. Every later cycle is in phase only from the third or fourth period after the gap, against the 2 asked (``txclock:spec:gap_recovery`` in ``signoff/pending``), since one injection shortens a cycle by at most about 0.2 UI. Three pulses in a row leave the ring about 1.2 UI late, past the earliest close, so the window walks and the lock detector sets lol on the fourth time-out in a row (section 9 of the datasheet).
    * - DR-28
      - ``.ci/run`` took 74 to 77 minutes on a clean clone against the 45 planned, and 125 minutes (benches 72, faults 52) on a machine shared with four other simulation processes, past the 120 minutes at which a run fails. In that run the loop bench, which repeats a simulation from zero with a 10 % smaller step when ngspice stops on a time step too small, wrote the ff lock deck again 35 minutes after its free runs ended. The circuit fault of the model row reran the whole blocks bench at three corners (about 32 minutes), and the blocks bench took 22 to 30 minutes a corner. The spur in three modes, the logic's flow and the jitter estimate are still to be added.
      - serious
@@ -173,7 +173,7 @@ The plan was reviewed before design work by reading it against the specification
      - With one whole reference pulse left out at tt in the 3.5 GHz mode, there is no falling edge on which the logic can read that window's noedge. The next window opens 34 ps after its reference edge and also times out, its noedge is read one window late, and with the latency of two the restart lands at the fourth reference edge, after a third time-out. Two missed injections set the sticky lol, the ring is in phase only four periods after the gap and the clock stands for about 3.6 ns. Where the time-out is short (0.43 to 0.5 UI at the crossings) the next window takes its reference at −0.43 to −0.5 UI, where runts and stalls were recorded.
      - serious
      - A restart latch in the window answers its own time-out. In the next window W stays low and the close is armed only after A has risen, so J waits with the ring standing for the first rising reference edge after A, and the ring is in phase two periods after the gap. The logic ignores the decisions of the timed-out and the restarted windows, and the lock detector counts a restart as one missed injection.
-     - Covered in part. The restart latch is in the window, and timely stays low until the restarted window closes, so noedge covers both decisions. The filter takes no decision from either, and the lock detector counts a run of windows with noedge as one miss and sets lol on a third in a row (``ip/rtl/txc_lockdet.sv``). The loop bench prints the windows that time out, the first cycle in phase and the shortest half-period (datasheet, section 6). The co-simulation holds only the filter, so the lock detector's count and lol come from the logic bench's pulses_left_out case (one and three pulses, lock kept and lol clear over 600 cycles), not from transistors.
+     - Covered. The window answers its own time-out, now by ending it before the early capture edge rather than by a restart, so the next reference is taken by the window without the logic. Each window launches noedge afresh from its own rising J, and tmo toggles once at every time-out. The filter takes no decision from a window with noedge, and the lock detector counts a run of time-outs, read from tmo, as one missed injection and sets lol on the fourth in a row (``ip/rtl/txc_lockdet.sv``, the logic bench's time_out_noedge_held and time_outs_in_a_row cases). The loop bench's gap run feeds its own noedge and tmo to the lock detector's RTL (``benches/loop/lolreplay.py``).
    * - DR-31
      - The revised CPU table's own lines came to 84 CPU minutes a corner, 265 to 295 in all, and the measured costs were higher (free runs 1.3 to 1.8 minutes a mode, lock runs 15 to 19, spur runs up to about 19 each at ff, step runs 9 to 14, blocks 23 to 39), about 330 to 345 CPU minutes. CI used its 8 cores at about half, so that is 55 to 74 minutes. The cuts counted on were already spent (static band bits), bought little at ff, where the mean step is already 2.0 ps, or could not be checked once delta is small, since a 0.5 dB gate on a 5 ps step is 0.075 ps of delta at 1 ps.
      - serious
@@ -193,17 +193,17 @@ The plan was reviewed before design work by reading it against the specification
      - At tt in the 4.0 GHz mode (band 33, code 514) one reference edge left out in lock made that window time out with J 0.522 UI after A, and every later window timed out with noedge set. J came 178 to 803 ps after its reference, the ring made 15 and 16 edges in turn, and lol, which is sticky, left only a full bring-up of about 16 µs to restore the clock.
      - critical
      - The restart latch of DR-27, the logic's part of DR-30 and ref_lost's of DR-33.
-     - Covered in part, as DR-27, DR-30 and DR-33. The loop bench's gap run (pulse 2 left out in the 4.0 GHz mode, 9 cycles) runs in CI at every corner and is judged by the rows gap_recovery (at most 2 periods) and gap_half_period (at least 25 %).
+     - Covered in part, as DR-27, DR-30 and DR-44. The loop bench's gap run (one pulse left out in the 4.0 GHz mode, then a 0.6 UI early phase hit) runs in CI at every corner and is judged by the rows gap_recovery (at most 2 periods), gap_half_period (at least 25 %), gap_long_half_period (at most 100 %), hit_lol and hit_recovery.
    * - DR-35
      - At tt (band 33, code 514, injection off) the ring ran at 3.7545, 3.9528, 4.0002 and 4.2249 GHz at 0.665, 0.693, 0.700 and 0.735 V, so its frequency follows VDD^1.18 (0.17 % per mV). A 12 mV droop held in lock in the 4.0 GHz mode brings the next reference about 0.34 UI early, before the window opens, and the loop is lost as in DR-34; the loop survives about 6 to 7 mV. A slow drift of 16 to 22 mV after calibration uses up the fine span left after the band search, so the code rails and lol is set.
      - serious
-     - The ring's supply sensitivity is budgeted at 0.35 % per % of VDD at every corner, by a compensating bias or a local regulator with at most 30 mV of dropout; slow drift is taken back in lock by a band step that re-centres the fine code; a 35 mV step recovers through the window's restarts.
+     - The ring's supply sensitivity is budgeted at 0.35 % per % of VDD at every corner, by a compensating bias or a local regulator with at most 30 mV of dropout; slow drift is taken back in lock by a band step that re-centres the fine code; a 35 mV step is brought back by bounded early injections, and a window that the reference missed gives the filter a decision of the right sign (DR-45).
      - Open. No supply step or drift run is built: the ring part prints no supply sensitivity, and the loop bench has no 10 mV or 35 mV step in lock (``supply_sensitivity`` in ``signoff/pending``).
    * - DR-36
      - At ff in the 3.5 GHz mode (band 84, code 536) references 0.234 and 0.237 UI before A are taken before out has risen: out's high pulse of about 65 ps dies in the ring, W then holds out low until the time-out, and ckp stays high for 424 and 338 ps (periods of 564 and 480 ps against 286), which loses a clock cycle. A reference about 0.3 UI early leads into DR-34.
      - serious
      - W rises 0.25 UI before A, and a reference earlier than that waits for W and is injected at W's rise, for every reference from −0.35 to +0.30 UI with no ckp or ckn half-period under 25 % of the nominal period and no stall; the window sweeps run outward from A in both extreme modes.
-     - Open. The window's open is unchanged, so early references still cut out to a runt or stall it (``window_runts_stalls``, ``window_capture_early`` in ``signoff/pending``, on the runs those rows name). The restart latch (DR-34) now brings a window that timed out back on the next reference.
+     - Covered in part. W rises a gate after p1 falls, no longer at the open, and a reference taken before W waits for it. The close is armed from tc's rise, so a reference before the open is kept, the open is left out and W injects it. The window sweep (``benches/window/window.py``, the blocks bench's short sweep in CI in the 4.0 GHz mode and ``window.py --modes 3.5,4.5 --offsets short`` at each corner) classes every event as captured, bounded or time-out and prints the shortest and longest ckp and ckn half-periods until the ring is back in phase (datasheet, section 5). W rises later than the 0.25 UI asked where the window's gates are slow against the UI, at ss in the 4.0 and 4.5 GHz modes, so a late ring of about 0.16 UI there is injected at W a few ps after its reference (``window_w_rise`` in ``signoff/pending``).
    * - DR-37
      - The jitter estimate (``benches/noise/noise.py``, ``model/phasenoise.py``) shapes each frequency-modulating source by the error just after each injection, e[n] = (1 − g)(e[n−1] + u[n]). Between injections a frequency error y moves the k-th edge by y·k·T_ring, so over a period the mean error is yT[(1 − g)/g + ½] against yT(1 − g)/g: a sampled run with white frequency noise (N = 16, g = 0.83) gave 0.53 over every edge from 10 kHz to 100 MHz against the estimate's 0.16, and the bias part becomes about 2.5, 3.3 and 2.8 ps at tt, ss and ff.
      - serious
@@ -229,3 +229,18 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - The window loads A and out alike in armed and free cycles, so that the shift of A stays within 0.4 ps in every band in use at every corner and crossing, and |δ| ≤ 1 ps follows.
      - Open. The window's load on A is unchanged; the loop bench prints the injection-path bench's shift of A in every mode at its corner (``path_a_shift_ps_3p5``, ``_4p0`` and ``_4p5``), and the crossing is not rerun on this revision (``detector_delta``, ``spur_crossing_hot_low`` in ``signoff/pending``).
+   * - DR-42
+     - At tt in the 4.0 GHz mode (band 33, code 462), in lock with the filter's RTL in the loop, every reference edge from pulse 2 on came 150 ps (0.6 UI) early. The window timed out, the restart latch set, and the restarted window closed on the reference at 34.207 ns, after which every cycle was in phase. noedge stayed high from 26.53 to 38.155 ns, so the falling reference edges at 28.21, 32.21 and 36.21 ns all captured it, and txc_lockdet set lol on the third noedge in a row. Any reference that comes before the window can take it, a 12 mV droop among them, costs a full bring-up of about 16 µs.
+     - critical
+     - The lock detector counts one event as one missed injection, whatever the reference does in between, and judges a reference that the ring no longer meets from repeated time-outs, not from captures of one noedge interval. The window brings its time-outs out as their own port.
+     - Covered. The window's tmo toggles at every time-out. txc_capture reads it on the falling reference edge beside noedge, and txc_lockdet counts a run of cycles with a time-out as one missed injection and four in a row as a reference that the ring no longer meets. The logic bench's time_out_noedge_held case holds noedge over three falling edges with one toggle and reads one miss with lol clear, and time_outs_in_a_row reads lol clear after three and set after four. With the close armed from tc's rise, a 0.6 UI early reference is now taken by the window, so the loop bench's gap run ends in that phase hit at every corner, and the lock detector's RTL, fed with the run's own noedge and tmo (``benches/loop/lolreplay.py``), must leave lol clear (row hit_lol) with the ring back in phase within four periods (row hit_recovery).
+   * - DR-43
+     - The restarted window's wait charged ts from one pmos fin (l = 40 nm) at about 0.16 µA in weak inversion. delvtrand of ±20 mV on that device moved its current by ×1.75 and ×0.54 at tt, about 33 % sigma against a wait of 6.3 ns that had to outlast 3.87 ns. With +20 mV on it and pulse 2 left out, the restarted window timed out 55 ps before its reference, a second restart followed and lol set.
+     - serious
+     - Any timed wait left in the window outlasts what it must by 3 σ of its mismatch at every corner and mode, built from arrays at a larger unit current, and the blocks bench's 16-seed mismatch run times it.
+     - Covered in part. The restart's wait is gone with the restart (DR-44). The one wait left is the time-out, starved from fourteen single-fin units (seventeen and twenty-one in the 4.0 and 4.5 GHz modes) into about 5 fF of gate load. The blocks bench's seeded duty runs end with one window without a reference in the 3.5 GHz mode, so the 16 seeds time it at every corner, and it prints the shortest and longest time-out against 0.3 UI and the lesser of 0.5 UI and the early capture edge (seed_timeout_min_ui, seed_timeout_max_ui). The 4.0 and 4.5 GHz modes are not seeded.
+   * - DR-44
+     - In CI's own gap runs (one pulse left out in the 4.0 GHz mode) ckp held one level for 3.99, 3.97 and 4.00 ns at tt, ss and ff, 1589 to 1602 % of the period, after a half-period of 95 to 105 % at the time-out: about 16 output edges were lost while the restarted window held the ring standing until the reference edge after A. gap_half_period judged only the shortest half-period. At ff in the 3.5 GHz mode a single reference 0.30 UI early did the same (1357 %), and one 0.234 UI early was injected as a runt that cost an output edge.
+     - critical
+     - A late ring is brought back by injection and never by standing: the time-out ends before the early capture edge, so the next reference falls inside the capture range, and every single event keeps every ckp and ckn half-period between 25 % and 100 % of the period, with no stall.
+     - Covered in part. The restart is removed. The time-out ends about 0.4 UI after A, its current switched with the mode, and the close is armed from tc's rise, so the early capture edge lies beyond 0.5 UI and the next reference is injected at W's rise. The loop bench's gap run judges ckp's and ckn's shortest and longest half-periods at every corner (gap_half_period, gap_long_half_period), and the window sweep prints them for every event in the swept modes (datasheet, section 5). At ss in the 4.5 GHz mode the time-out reaches about half a UI, where its half-period comes near 100 % (``window_timeout_ss`` in ``signoff/pending``), and three pulses left out in a row still walk the ring (DR-27).

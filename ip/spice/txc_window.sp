@@ -149,7 +149,7 @@ Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=2 m=6   $ starved, two in series, about a third of Nme's current
 Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=2 m=6   $ as above
-Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4 m=12  $ gate load of about 5 fF, not a designed capacitor, so the time-out follows the ring current and not cscale
+Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4 m=10  $ gate load of about 5 fF, not a designed capacitor, so the time-out follows the ring current and not cscale
 * Once the time-out starts to fire, late pulls tm down while the window is
 * open, so fire, timely and late switch within a few gates of each other
 * and a reference just before the time-out is not flagged as missing.

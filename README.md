@@ -12,7 +12,7 @@ spurguard-txclock is the 4 GHz transmit clock multiplier of an 8 Gb/s half-rate 
                      └─► ctrl (SystemVerilog: registers, calibrations, filter, lock) ◄── APB
 ```
 
-This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt, ss and ff. A window that times out for want of a reference edge restarts the next one, which holds the ring until the next reference edge, so a missing pulse costs a few periods and no runt. The control logic runs the start-up, a band search and a gain normalization by frequency counts, starts tracking with a synchronous restart, and detects lock and its loss, behind an APB3 register block with a watchdog on the bus clock. C bring-up code reaches it through the registers alone. A z-domain model of the loop, with a cycle model of the logic, takes its parameters from the block benches at each corner, runs the C bring-up through a shim and is compared with the transistor loop. The control logic goes through the kit's stock OpenROAD flow in the signoff run. The blocks bench estimates the integrated jitter from simulated sensitivities and device noise, and `make wires` reports every row's margin with the estimated wire loads doubled.
+This is a pre-layout design on the ASAP7 predictive models at 0.7 V ±5 % from −40 to 105 °C. Every analog block is a transistor subcircuit. The ring's fast end is current-limited, so its bands cover 3.5 to 4.5 GHz at every corner, and the whole transistor loop locks and holds at tt, ss and ff. A window that times out for want of a reference edge leaves the ring about 0.4 UI late, and the next reference, which then comes early, is injected at W's rise about 0.2 UI before A, so a missing pulse stretches one half-period and shortens one or two, and no output edge is lost; the ring is never held standing. The control logic runs the start-up, a band search and a gain normalization by frequency counts, starts tracking with a synchronous restart, and detects lock and its loss, behind an APB3 register block with a watchdog on the bus clock. C bring-up code reaches it through the registers alone. A z-domain model of the loop, with a cycle model of the logic, takes its parameters from the block benches at each corner, runs the C bring-up through a shim and is compared with the transistor loop. The control logic goes through the kit's stock OpenROAD flow in the signoff run. The blocks bench estimates the integrated jitter from simulated sensitivities and device noise, and `make wires` reports every row's margin with the estimated wire loads doubled.
 
 ## Results
 
