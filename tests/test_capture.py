@@ -208,6 +208,46 @@ def test_bounded_needs_out_after_w():
     assert [r["kind"] for r in rows] == ["captured"] * 3 + ["bounded", "missed", "missed"]
 
 
+def test_j_after_w_allows_the_slower_w_path():
+    base = {"timed_out": 0, "noedge": 0, "x_ui": 0.0, "t_ref": 0.0, "t_w": None, "t_close": 0.1,
+            "w_to_out_ps": None, "ref_to_j_ps": 22.0, "j_to_out_ps": 18.0, "delay_ps": 40.0}
+    rows = [dict(base, x_ui=x) for x in (-0.05, 0.0, 0.05)]
+    # J after W: out 7 ps slower through W's device is a capture, 12 ps is not;
+    # the same 7 ps with W after J is not either
+    rows.append(dict(base, x_ui=-0.27, t_ref=-0.27, t_w=-0.19, t_close=-0.17,
+                     w_to_out_ps=28.0, j_to_out_ps=25.0))
+    rows.append(dict(base, x_ui=-0.22, t_ref=-0.22, t_w=-0.19, t_close=-0.12,
+                     w_to_out_ps=40.0, j_to_out_ps=30.0))
+    rows.append(dict(base, x_ui=-0.15, t_ref=-0.15, t_w=-0.02, t_close=-0.05,
+                     w_to_out_ps=40.0, j_to_out_ps=25.0))
+    capture.classify(rows)
+    assert [r["kind"] for r in rows] == ["captured"] * 4 + ["missed", "missed"]
+
+
+def test_reference_at_the_open_may_close_late():
+    base = {"timed_out": 0, "noedge": 0, "x_ui": 0.0, "t_ref": 0.0, "t_w": None, "t_close": 0.1,
+            "t_open": -0.37, "t_a": 0.0, "w_to_out_ps": None, "ref_to_j_ps": 26.0,
+            "j_to_out_ps": 22.0, "delay_ps": 48.0}
+    rows = [dict(base, x_ui=x, t_ref=x) for x in (-0.05, 0.0, 0.05)]
+    # 0.07 UI after the open, J 11 ps late: captured; 40 ps late: not; the
+    # same 11 ps with the reference 0.2 UI after the open: not
+    rows.append(dict(base, x_ui=-0.30, t_ref=-0.30, t_close=-0.15, ref_to_j_ps=37.0))
+    rows.append(dict(base, x_ui=-0.30, t_ref=-0.30, t_close=-0.15, ref_to_j_ps=66.0))
+    rows.append(dict(base, x_ui=-0.17, t_ref=-0.17, t_close=-0.02, ref_to_j_ps=37.0))
+    capture.classify(rows)
+    assert [r["kind"] for r in rows] == ["captured"] * 4 + ["missed", "missed"]
+
+
+def test_unopened_window_is_not_a_time_out():
+    """A window left unopened by an early reference keeps the last window's
+    noedge, which must not mark it timed out."""
+    assert capture.timed_out(None, True, 1, False, None, None) == 0
+    assert capture.timed_out(1.0, True, 1, False, None, None) == 1
+    assert capture.timed_out(1.0, False, 0, False, None, None) == 1
+    assert capture.timed_out(1.0, True, 0, True, 2.0, 1.5) == 1
+    assert capture.timed_out(1.0, True, 0, True, 1.2, 1.5) == 0
+
+
 def test_delay_from_reference(sweep_rows):
     _, rows = sweep_rows
     assert capture.centre_delay(rows) == pytest.approx((REF_TO_J + DELAY) * 1e12, abs=0.2)

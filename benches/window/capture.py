@@ -17,6 +17,10 @@ CAPTURE_TOL_PS = 5.0
 # a reference before W's rise is injected at W's rise: out then falls the
 # centre J to out delay after W, within this, whatever the reference did
 BOUNDED_TOL_PS = 10.0
+# a reference that comes as the window opens waits for the open to let go
+# before it can close the window, by up to this much at ss
+OPEN_WAIT_UI = 0.15
+OPEN_WAIT_PS = 30.0
 # A rising later than this after the open means the ring stood still
 STALL_UI = 0.75
 # offsets about zero over which the slope of g is fitted
@@ -160,8 +164,10 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, n_div):
             "w_to_out_ps": (t_out - t_w) * 1e12 if t_w is not None else None,
             "open_to_a_ui": (t_a - t_open) / ui if t_open is not None else None,
             # noedge is the window's own time-out flag: a reference that
-            # came inside the window but was not taken still times it out
-            "timed_out": int(not known or bool(noedge) or (closed and t_ref > t_close)),
+            # came inside the window but was not taken still times it out.
+            # A window left unopened by an early reference launches no
+            # decision, so its noedge is the last window's, not its own.
+            "timed_out": timed_out(t_open, known, noedge, closed, t_ref, t_close),
             "j_low_ui": (t_close - t_open) / ui if closed else None,
             "close_ui": (t_close - t_a) / ui if closed else None,
             "q": int(value_at(waves, "q", t_read) > mid),
@@ -171,6 +177,12 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, n_div):
     if not rows:
         raise CaptureError("no complete window in the run")
     return rows
+
+
+def timed_out(t_open, known, noedge, closed, t_ref, t_close):
+    """1 for an opened window with no reference, with noedge, or closed
+    before its reference came."""
+    return int(t_open is not None and (not known or bool(noedge) or (closed and t_ref > t_close)))
 
 
 # ── Kinds ─────────────────────────────────────────────────────────────────
@@ -189,15 +201,23 @@ def classify(rows, tol_ps=CAPTURE_TOL_PS, bounded_tol_ps=BOUNDED_TOL_PS):
 
     A late reference is injected a little sooner after J, since A has been
     high for longer, so only a longer J to out delay counts against a
-    capture.  A reference before W's rise that is not a capture is a bounded
-    injection when out falls the centre J to out delay after W."""
+    capture.  A reference that comes as the window opens may close it up to
+    OPEN_WAIT_PS later than the centre delay, since the close waits for the
+    open to let go.  A J that rises with W already high pulls out down through the
+    stage's W device, which is slower than its A device, so there the J to
+    out delay may be longer by up to bounded_tol_ps.  A reference before
+    W's rise that is not a capture is a bounded injection when out falls
+    the centre J to out delay after W."""
     to_j = centre_delay(rows, "ref_to_j_ps")
     to_out = centre_delay(rows, "j_to_out_ps")
     for row in rows:
         if row["timed_out"]:
             kind = "time-out"
-        elif (row["ref_to_j_ps"] is not None and abs(row["ref_to_j_ps"] - to_j) <= tol_ps
-              and row["j_to_out_ps"] - to_out <= tol_ps):
+        elif (row["ref_to_j_ps"] is not None
+              and (abs(row["ref_to_j_ps"] - to_j) <= tol_ps
+                   or (near_open(row) and 0 <= row["ref_to_j_ps"] - to_j <= OPEN_WAIT_PS))
+              and row["j_to_out_ps"] - to_out
+              <= (bounded_tol_ps if w_before(row) else tol_ps)):
             kind = "captured"
         elif (row["t_w"] is not None and row["t_ref"] < row["t_w"]
               and abs(row["w_to_out_ps"] - to_out) <= bounded_tol_ps):
@@ -207,6 +227,22 @@ def classify(rows, tol_ps=CAPTURE_TOL_PS, bounded_tol_ps=BOUNDED_TOL_PS):
         row["kind"] = kind
         row["captured"] = int(kind == "captured")
     return centre_delay(rows)
+
+
+def near_open(row, ui=None):
+    """The reference came within OPEN_WAIT_UI of J's fall, in the row's own
+    UI (from its offset and A)."""
+    t_open, t_ref, t_a, x = (row.get(k) for k in ("t_open", "t_ref", "t_a", "x_ui"))
+    if t_open is None or t_ref is None or t_a is None or not x:
+        return False
+    ui = (t_ref - t_a) / x
+    return 0 <= (t_ref - t_open) / ui <= OPEN_WAIT_UI
+
+
+def w_before(row):
+    """W rose in this window before J did."""
+    t_w, t_close = row.get("t_w"), row.get("t_close")
+    return t_w is not None and t_close is not None and t_w < t_close
 
 
 def stalls(rows, limit=STALL_UI):
