@@ -183,6 +183,24 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - The restart's devices on op lengthened the time-out by 1.4 ps
      - They added load to op, which the time-out's close must pull down.
      - late is driven from fire through its own inverter, with a three-fin pmos; the time-out moved by +0.18 ps against the window without the latch.
+   * - The first window without the restart lost every late reference: in the window sweep's first windows at tt in the 4.0 GHz mode references at +0.04 and +0.02 UI timed out
+     - Its close was enabled by used, so that the open always completed before a reference taken ahead of it closed the window, and used clears as tc falls, about as A rises.
+     - The close waits for jx instead, two gates after the open, as the open lets go at jx.
+   * - At ss in the 4.5 GHz mode a reference taken before the open left J low until about −0.07 UI, after W had risen, so the injection came at J and the ring was brought back by only 0.07 UI a period, and the next references walked out of the window
+     - The open is slow against the 222 ps UI at ss (J falls about 0.34 UI before A), and the close of a reference kept from before the open waited for the open and then for jx, so J's pulse outlasted W's rise.
+     - A reference taken before the open leaves the open out (armo, from the arm and the reference's kept edge), so J stays high and W injects it; once armo has shut the open stack the close no longer waits for jx (Nrm).
+   * - tmo never toggled: its output stayed at 0.21 V through the time-outs of the first runs
+     - The keeper on the flop's output node was as strong as the flop's two-high pull-down stage.
+     - Two long devices in series in each side of the keeper, and the flop's last stage at two fins.
+   * - With the time-out's current switched as N (14, 16 and 18 units) the time-out read 0.39 UI at tt in the 3.5 GHz mode and 0.53 UI at ss in the 4.5 GHz mode, where its half-period reached 99.6 % of the period
+     - The time-out holds about 50 ps of gate delays besides its ramp, which is a larger share of the UI in the faster modes and at ss.
+     - The ramp starts from a itself, not from its tap buffer, its legs give 14, 17 and 23 units, and tm carries about 5 fF: 0.43 to 0.45 UI at tt, 0.50 and 0.53 UI at ss in the 4.0 and 4.5 GHz modes.
+   * - References at +0.30 UI set noedge and toggled tmo at tt in every mode, although J closed from the reference
+     - fire starts to rise on tm's slow ramp, about 0.08 UI before its mid-rail crossing and 0.1 UI before J rises from the time-out, so timely dipped and set the detector's latch before the reference's close had stopped the ramp; the tmo flop was clocked by fire.
+     - timely's pull-down passes through op, so a window that the reference has closed never lowers it, and the tmo flop is clocked from timely.
+   * - With timely gated by op alone, a window that timed out left noedge clear and tmo unchanged at tt
+     - op falls two gates after fire at a time-out, so timely was low for only about two gates, too short for the detector's latch and the flop.
+     - timely's pull-up passes through jx, two gates behind op, so timely stays low for about five gates at a time-out.
 
 4 Receiver, output buffer and benches
 -------------------------------------

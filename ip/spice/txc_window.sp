@@ -71,8 +71,8 @@ Nkb  op     jo     vss    vss  nmos_rvt l=40n nfin=1   $ as above
 Nqa  jo     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nqb  jo     op     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nqc  jo     inj_en vdd    vdd  pmos_rvt l=20n nfin=2   $ inj_en low closes the window, also at power-up
-Nza  jx     jo     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nzb  jx     jo     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Nza  jx     jo     vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the open stack, the close and timely's gate
+Nzb  jx     jo     vss    vss  nmos_rvt l=20n nfin=2   $ as above
 Nja  j      op     vdd    vdd  pmos_rvt l=20n nfin=6   $ the injected edge, about 26 fins on j
 Njb  j      op     vss    vss  nmos_lvt l=20n nfin=6   $ as above, lvt so that j falls before w rises
 
@@ -96,6 +96,7 @@ Nrl  r3     tcb    vss    vss  nmos_rvt l=20n nfin=1   $ as above, and once tc h
 Nrd  op     ref    c1     vss  nmos_lvt l=20n nfin=5   $ close, lvt to follow the reference closely, five fins for three in series
 Nre  c1     ra     c2     vss  nmos_lvt l=20n nfin=5   $ as above
 Nrk  c2     jx     vss    vss  nmos_lvt l=20n nfin=5   $ as above
+Nrm  c2     armo   vss    vss  nmos_lvt l=20n nfin=5   $ beside Nrk: once armo has shut the open stack, the close need not wait for jx, so a reference just after the open still lands before w rises at ss
 Nrf  op     late   vss    vss  nmos_lvt l=20n nfin=6   $ close on the time-out, two gates after fire rises, lvt and wide against the twelve j-driver fins on op, so that j follows the flag within a few gates
 
 * ────────────────────────────────────────────────────────────────────────────
@@ -138,18 +139,18 @@ Nmb  tm     w      m1     vdd  pmos_rvt l=20n nfin=2   $ as above
 Nmc  tm     a       m2     vss  nmos_rvt l=20n nfin=2   $ a load, straight from a, since the tap buffer's two gates added a fixed delay that does not follow the UI; two fins, so that the switch does not limit the starved current at ss
 Nmd  m2     op     m3     vss  nmos_rvt l=20n nfin=4   $ as Nmc
 Nme  m3     vbn    vss    vss  nmos_rvt l=40n nfin=1 m=14  $ starved, fourteen units in the 3.5 GHz mode, sets the time-out against Nmj; an array, so its mismatch spreads the time-out little
-* the current rises faster than N, 14, 17 and 21 units, so that the time-out,
+* the current rises faster than N, 14, 17 and 23 units, so that the time-out,
 * which holds a fixed gate delay besides its ramp, is the same share of a UI
 * in every mode
 Nmm  m3     ds0    m8     vss  nmos_rvt l=20n nfin=2   $ 4.0 GHz mode, two fins so the switch does not limit the leg
 Nmn  m8     vbn    vss    vss  nmos_rvt l=40n nfin=1 m=3   $ three units more, 17 of 14
 Nmo  m3     ds1    m9     vss  nmos_rvt l=20n nfin=2   $ 4.5 GHz mode, as Nmm
-Nmp  m9     vbn    vss    vss  nmos_rvt l=40n nfin=1 m=7   $ seven units more, 21 of 14
+Nmp  m9     vbn    vss    vss  nmos_rvt l=40n nfin=1 m=9   $ nine units more, 23 of 14
 Nmf  tm     w      m4     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmg  m4     j      m5     vss  nmos_rvt l=20n nfin=1   $ minimum
 Nmh  m5     vbn    m6     vss  nmos_rvt l=40n nfin=2 m=6   $ starved, two in series, about a third of Nme's current
 Nmi  m6     vbn    vss    vss  nmos_rvt l=40n nfin=2 m=6   $ as above
-Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4 m=10  $ gate load of about 5 fF, not a designed capacitor, so the time-out follows the ring current and not cscale
+Nmj  vss    tm     vss    vss  nmos_rvt l=40n nfin=4 m=11  $ gate load of about 5 fF, not a designed capacitor, so the time-out follows the ring current and not cscale
 * Once the time-out starts to fire, late pulls tm down while the window is
 * open, so fire, timely and late switch within a few gates of each other
 * and a reference just before the time-out is not flagged as missing.
@@ -161,8 +162,17 @@ Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=4   $ in series with Nfb, as 
 Nfb  fire   tm     f1     vdd  pmos_rvt l=20n nfin=4   $ wide, so that fire follows tm's slow fall closely and drives the wide timely gate
 Nfc  fire   tm     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nfd  fire   hold   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+* timely falls only while the window is still open. fire starts to rise
+* well before the time-out closes, on tm's slow ramp, so a late reference
+* that closes the window first would otherwise still dip timely and set
+* noedge. op in the pull-down lets the reference win up to its own close,
+* and jx, two gates behind op, in the pull-up holds timely low for about
+* five gates at a time-out, which the detector's noedge latch and the tmo
+* flop need.
 Nga  timely fire   vdd    vdd  pmos_rvt l=20n nfin=5   $ timely carries 1 fF of route for each unit of wire
-Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=5   $ as Nga
+Ngc  timely jx     vdd    vdd  pmos_rvt l=20n nfin=2   $ releases timely once the window has closed
+Ngb  timely fire   g2     vss  nmos_rvt l=20n nfin=6   $ six fins for two in series
+Ngd  g2     op     vss    vss  nmos_rvt l=20n nfin=6   $ as above
 
 * The time-out closes the window from late, one gate after timely falls, so
 * that timely is low for two gate delays before j rises and the detector's
@@ -177,16 +187,20 @@ Nhb  late   lateb  vss    vss  nmos_rvt l=20n nfin=2   $ as above
 * ────────────────────────────────────────────────────────────────────────────
 * tmo changes once for every time-out, so the logic counts time-outs by
 * reference cycle, however long noedge stays set. A true single-phase flop
-* clocked by fire, with its output fed back as data, and a keeper on the
-* output node, since fire can stay low for many reference periods.
+* clocked from timely's fall, which is what sets noedge, with its output fed
+* back as data, and a keeper on the output node, since the clock can stay
+* low for many reference periods. fire alone would also toggle it for a
+* late reference that closed the window first.
+Ntf1 tck    timely vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Ntf2 tck    timely vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nta1 t2     tq     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
-Nta2 ta     fire   t2     vdd  pmos_rvt l=20n nfin=1   $ minimum
+Nta2 ta     tck    t2     vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nta3 ta     tq     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-Ntb1 tb     fire   vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
+Ntb1 tb     tck    vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Ntb2 tb     ta     t3     vss  nmos_rvt l=20n nfin=1   $ minimum
-Ntb3 t3     fire   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
+Ntb3 t3     tck    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Ntc1 tq     tb     vdd    vdd  pmos_rvt l=20n nfin=2   $ two fins, to override the keeper
-Ntc2 tq     fire   t4     vss  nmos_rvt l=20n nfin=2   $ as above
+Ntc2 tq     tck    t4     vss  nmos_rvt l=20n nfin=2   $ as above
 Ntc3 t4     tb     vss    vss  nmos_rvt l=20n nfin=2   $ as above
 Ntd1 tmo    tq     vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the route to the logic
 Ntd2 tmo    tq     vss    vss  nmos_rvt l=20n nfin=2   $ as above
@@ -207,7 +221,9 @@ Cr3     r3     vss  {wire*0.15f}
 Cc2     c2     vss  {wire*0.15f}
 Cm8     m8     vss  {wire*0.15f}
 Cm9     m9     vss  {wire*0.15f}
+Cg2     g2     vss  {wire*0.15f}
 Ct2     t2     vss  {wire*0.15f}
+Ctck    tck    vss  {wire*0.15f}
 Cta     ta     vss  {wire*0.15f}
 Ctb     tb     vss  {wire*0.15f}
 Ct3     t3     vss  {wire*0.15f}
