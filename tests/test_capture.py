@@ -243,6 +243,8 @@ def test_unopened_window_is_not_a_time_out():
     noedge, which must not mark it timed out."""
     assert capture.timed_out(None, True, 1, False, None, None) == 0
     assert capture.timed_out(1.0, True, 1, False, None, None) == 1
+    # noedge kept from the last window, with no tmo toggle: a capture
+    assert capture.timed_out(1.0, True, 1, True, 1.2, 1.5, tmo_changes=0) == 0
     assert capture.timed_out(1.0, False, 0, False, None, None) == 1
     assert capture.timed_out(1.0, True, 0, True, 2.0, 1.5) == 1
     assert capture.timed_out(1.0, True, 0, True, 1.2, 1.5) == 0

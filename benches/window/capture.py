@@ -144,6 +144,7 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, n_div):
         last_out = t_out
 
         noedge = int(value_at(waves, "noedge", t_read) > mid)
+        changes = int(np.sum((tmo_edges > t_tc) & (tmo_edges <= t_read)))
         closed = t_close is not None
         known = t_ref is not None
         rows.append({
@@ -167,22 +168,26 @@ def window_rows(waves, vdd, ui, free_delay, t_enable, n_div):
             # came inside the window but was not taken still times it out.
             # A window left unopened by an early reference launches no
             # decision, so its noedge is the last window's, not its own.
-            "timed_out": timed_out(t_open, known, noedge, closed, t_ref, t_close),
+            "timed_out": timed_out(t_open, known, noedge, closed, t_ref, t_close, changes),
             "j_low_ui": (t_close - t_open) / ui if closed else None,
             "close_ui": (t_close - t_a) / ui if closed else None,
             "q": int(value_at(waves, "q", t_read) > mid),
             "noedge": noedge,
-            "tmo_changes": int(np.sum((tmo_edges > t_tc) & (tmo_edges <= t_read))),
+            "tmo_changes": changes,
         })
     if not rows:
         raise CaptureError("no complete window in the run")
     return rows
 
 
-def timed_out(t_open, known, noedge, closed, t_ref, t_close):
-    """1 for an opened window with no reference, with noedge, or closed
-    before its reference came."""
-    return int(t_open is not None and (not known or bool(noedge) or (closed and t_ref > t_close)))
+def timed_out(t_open, known, noedge, closed, t_ref, t_close, tmo_changes=1):
+    """1 for an opened window with no reference, closed before its
+    reference came, or with noedge set and tmo toggled.  A window whose J
+    pulse was too short for the detector to clear its latch keeps the last
+    window's noedge, but tmo toggles only at a time-out, so noedge alone
+    does not mark it."""
+    return int(t_open is not None
+               and (not known or (closed and t_ref > t_close) or (bool(noedge) and tmo_changes > 0)))
 
 
 # ── Kinds ─────────────────────────────────────────────────────────────────
