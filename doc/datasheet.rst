@@ -60,8 +60,8 @@ Every leaf block is one subcircuit under ``ip/spice``. ``txc_ring`` and ``txc_co
      - 93
      - TSPC ÷2 prescaler with slvt q pull-down, ÷7/8/9 TSPC counter whose every state runs into its loop, tc from q and a settled decode
    * - txc_window
-     - tc out a p2 ref inj_en hold w j timely vbn vbp vdd vss
-     - 116
+     - tc out a p1 p2 ref inj_en hold ds1 ds0 w j timely tmo vbn vbp vdd vss
+     - 114
      - arm from tc, open on A unless the reference came first, close on the rising reference edge or a starved, regenerative time-out switched with the mode, W a gate after p1 falls, tmo toggled by every time-out
    * - txc_bbpd
      - a out j timely rst b6..b0 q noedge vbn vbp vdd vss

@@ -201,6 +201,15 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - With timely gated by op alone, a window that timed out left noedge clear and tmo unchanged at tt
      - op falls two gates after fire at a time-out, so timely was low for only about two gates, too short for the detector's latch and the flop.
      - timely's pull-up passes through jx, two gates behind op, so timely stays low for about five gates at a time-out.
+   * - In ``.ci/run`` on a clean clone of 5c4ba02 the −1 % step run at ss slipped once and lost every window from cycle 5 on (step_slips 1, step_missed 25, step_agree and fstep_agree unread), where the window with the restart had held J 33 to 39 ps before A
+     - W rises 0.17 UI before A at ss, so the late ring of about 0.16 UI a cycle met W's rise. A reference taken with W already high was injected through the stage's W device, slower than its A array, and a bounded injection moved the ring by less than the drift, so the ring fell behind until every reference came before the open and no window opened.
+     - The injection stage's W device is lvt and as wide as half the A array (32 fins), so an edge through W is as fast as one through A.
+   * - In the same run the gap run's phase hit at ss timed out in every window and set lol (hit_lol 1)
+     - The hit came three periods after the gap, while the ring was still about 0.2 UI late from the time-out, so the reference came 0.8 UI early, before the close armed from tc.
+     - The gap is pulse 1 and the hit comes five periods after it, pulse 6, once the ring is back; 11 cycles in all.
+   * - In the same run the blocks bench stopped at tt and ss: in the seeded duty runs' window without a reference (seed 5 at tt, seed 1 at ss) J rose at the time-out but noedge stayed clear
+     - timely was gated by op and jx so that a reference just before the time-out would not set noedge, and its pulse at a time-out was then too short under mismatch for the detector's latch.
+     - timely follows fire alone again; a reference within about 0.05 UI before the time-out sets noedge (``window_late_capture`` in ``signoff/pending``).
 
 4 Receiver, output buffer and benches
 -------------------------------------

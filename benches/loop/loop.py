@@ -3,7 +3,7 @@
 # ════════════════════════════════════════════════════════════════════════════
 """loop.py [--corner tt] [--modes 3.5,4.0,4.5] [--rundir DIR] [--maxstep 2.5p]
            [--plot PNG] [--step -1] [--step-cycles 30] [--no-lock] [--no-step]
-           [--gap 3[,4,5][,6-]]... [--lock-gap 2] [--droop 12m]
+           [--gap 3[,4,5][,6-]]... [--lock-gap 1] [--droop 12m]
            [--start-codes 3.5=600,4.5=420] [--processes 4] [--clock-delay 60p]"""
 
 import argparse
@@ -64,8 +64,10 @@ GAP_CYCLES  = 9             # a lock-mode gap run that ends in a stopped referen
 # HIT_AFTER pulses after the gap on comes HIT_UI output periods early. The
 # gap is judged on the cycles before the hit and the hit on the HIT_CYCLES
 # from it. A ring never back in phase after the hit reads HIT_CYCLES, so it
-# must stay above the hit's bound of 4 periods.
-HIT_AFTER   = 3
+# must stay above the hit's bound of 4 periods. The hit waits five periods
+# for the gap, since at ss bounded early injections take four to bring the
+# ring back, and a hit on a ring still late adds to its lateness.
+HIT_AFTER   = 5
 HIT_UI      = -0.6
 HIT_CYCLES  = 5
 # supply droop of make refgap: vdd alone steps down, the serializer's loads

@@ -14,7 +14,7 @@ Npj  out  j    xp   vdd  pmos_rvt l=20n nfin=4        $ strong enough that w ris
 
 * pull-down
 Nna  out  a    x    vss  nmos_lvt l=20n nfin=2 m=32   $ ring input; lvt, so that it switches on the slow edge of a as early as j does on its sharp one (J less A at lock 0.1 ps at tt in the 3.5 GHz mode, 4.4 ps with rvt); 64 fins for the series device
-Nnw  out  w    x    vss  nmos_rvt l=20n nfin=20       $ the early injected edge, near the a array behind the j device so that early and late references are injected alike
+Nnw  out  w    x    vss  nmos_lvt l=20n nfin=24       $ the early injected edge, near the a array behind the j device; lvt and 24 fins, so that a late ring held at w's rise at ss is brought back faster than a 1 % step drifts it, while at ff an injection at w still leaves out a quarter of the period
 Nnj  x    j    xn   vss  nmos_lvt l=20n nfin=16       $ wide so the series gate adds little to the delay from a; lvt as the a device, so the edge from j follows the edge from a over corners (J less A at lock -4.0 ps at ss in the 4.5 GHz mode with rvt, -1.1 ps with lvt)
 
 * local wiring

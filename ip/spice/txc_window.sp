@@ -162,17 +162,12 @@ Nfa  f1     hold   vdd    vdd  pmos_rvt l=20n nfin=4   $ in series with Nfb, as 
 Nfb  fire   tm     f1     vdd  pmos_rvt l=20n nfin=4   $ wide, so that fire follows tm's slow fall closely and drives the wide timely gate
 Nfc  fire   tm     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nfd  fire   hold   vss    vss  nmos_rvt l=20n nfin=1   $ minimum
-* timely falls only while the window is still open. fire starts to rise
-* well before the time-out closes, on tm's slow ramp, so a late reference
-* that closes the window first would otherwise still dip timely and set
-* noedge. op in the pull-down lets the reference win up to its own close,
-* and jx, two gates behind op, in the pull-up holds timely low for about
-* five gates at a time-out, which the detector's noedge latch and the tmo
-* flop need.
+* timely follows fire alone, so it stays low until tm has recharged after
+* the close and the detector's latch and the tmo flop are set at every
+* seed. Gating it with op, so that a reference just before the time-out
+* would not set noedge, left too short a pulse under mismatch.
 Nga  timely fire   vdd    vdd  pmos_rvt l=20n nfin=5   $ timely carries 1 fF of route for each unit of wire
-Ngc  timely jx     vdd    vdd  pmos_rvt l=20n nfin=2   $ releases timely once the window has closed
-Ngb  timely fire   g2     vss  nmos_rvt l=20n nfin=6   $ six fins for two in series
-Ngd  g2     op     vss    vss  nmos_rvt l=20n nfin=6   $ as above
+Ngb  timely fire   vss    vss  nmos_rvt l=20n nfin=5   $ as Nga
 
 * The time-out closes the window from late, one gate after timely falls, so
 * that timely is low for two gate delays before j rises and the detector's
@@ -221,7 +216,6 @@ Cr3     r3     vss  {wire*0.15f}
 Cc2     c2     vss  {wire*0.15f}
 Cm8     m8     vss  {wire*0.15f}
 Cm9     m9     vss  {wire*0.15f}
-Cg2     g2     vss  {wire*0.15f}
 Ct2     t2     vss  {wire*0.15f}
 Ctck    tck    vss  {wire*0.15f}
 Cta     ta     vss  {wire*0.15f}
