@@ -206,86 +206,34 @@ Band 0 at full code is at least 6.57 GHz at the slowest corner or crossing (4.72
 4 Window capture
 ----------------
 
-The window sweep (``benches/window/window.py``, ``make window CORNER=c``, also the blocks bench's window part) runs the whole core in the 3.5 and 4.5 GHz modes. It picks the band nearest the mode from free runs, enables injection, and places one reference edge in each window from −0.5 to +0.5 UI in 0.05 UI steps about A's predicted free-running rise, then a window with no reference edge. A window captures when J rises from the reference with the centre delay within 5 ps and out falls no later after J than at the centre. The table gives each mode at each corner, from one run a corner (``window.py --corner c --jobs 1``) on the circuits of commit b31e875. Those runs came before the replica detector, the window's tap buffers and the lvt a device of the injection stage, so this section and its figures stand for that commit until the window's repair reruns them.
+The window sweep (``benches/window/window.py``, ``make window CORNER=c``, and the blocks bench's window part in the 4.0 GHz mode) runs the whole core with the fine code at 512 and the band nearest the mode. After two windows that set a fixed reference grid, each swept offset is one event: one reference edge moved early or late, or left out, with the reference back on its grid until the ring is back in phase. Every window is classed as a capture (J closes from the reference and out follows J), a bounded injection (the reference came before W and out follows W's rise), a time-out (noedge set and tmo toggled) or neither, and each event prints ckp's and ckn's shortest and longest half-periods against the free period until the ring is back in phase. The short sweep moves one edge by +0.08, +0.2 and +0.3 UI and by −0.3 and −0.6 UI, and leaves one out. The fixed code leaves the ring up to 3 % off its mode, so the periods until J is back within 5 ps of A are read on a ring that drifts and are longer than in the loop.
+
+The table below gives the short sweep at ff on e44dba3 (``window.py --corner ff --modes 3.5 --offsets short``, and ``--modes 4.0``). The sweeps at tt and ss in both extreme modes ran on 1de82cf, whose W device was rvt with 20 fins and whose timely was gated by the open, and are not repeated on this revision (``window_full_sweep`` in ``signoff/pending``). The blocks bench's short sweep in the 4.0 GHz mode runs at every corner in CI.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 12 12 12 10
+   :widths: 34 33 33
 
    * - Figure
-     - tt 3.5
-     - tt 4.5
-     - ss 3.5
-     - ss 4.5
-     - ff 3.5
-     - ff 4.5
-     - Budget
-   * - Band; free-running frequency (GHz)
-     - 44; 3.534
-     - 27; 4.532
-     - 24; 3.411
-     - 12; 4.466
-     - 86; 3.527
-     - 58; 4.484
-     -
-   * - Capture range (UI)
-     - −0.21 to +0.30
-     - −0.30 to +0.40
-     - −0.17 to +0.30
-     - −0.26 to +0.40
-     - −0.16 to +0.35
-     - −0.20 to +0.45
-     - −0.35 to +0.30
-   * - Time-out after A (timeout_ui, UI)
-     - 0.449
-     - 0.588
-     - 0.457
-     - 0.612
-     - 0.468
-     - 0.597
-     - 0.3 to 0.8
-   * - Windows per reference period
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - Narrowest pulse on out (ps)
-     - 48.3
-     - 54.1
-     - 75.3
-     - 79.8
-     - 20.1
-     - 37.3
-     - no runt
-   * - Runts; stalls
-     - 1; 1
-     - 2; 0
-     - 2; 0
-     - 1; 0
-     - 2; 2
-     - 1; 1
-     - none
-   * - Slope of the injected edge against the offset (g_slope)
-     - 0.93
-     - 0.94
-     - 0.96
-     - 0.98
-     - 0.88
-     - 0.92
-     -
-   * - Reference to injected edge at the centre (ps)
-     - 45.7
-     - 41.8
-     - 55.9
-     - 51.7
-     - 40.7
-     - 35.2
-     -
+     - ff, 3.5 GHz (band 81, 3.586 GHz)
+     - ff, 4.0 GHz (band 71, 3.889 GHz)
+   * - References taken (UI)
+     - −0.60 to +0.23
+     - −0.60 to +0.21
+   * - W's rise before A (UI)
+     - 0.230
+     - 0.226
+   * - Time-out after A (UI)
+     - 0.355
+     - 0.358
+   * - Shortest and longest ckp half-period, every event (%)
+     - 24.0 to 86.9
+     - 24.9 to 85.8
+   * - Runts; stalls; windows whose tmo disagrees with noedge
+     - 0; 0; 0
+     - 0; 0; 0
 
-The late side and the time-out meet their budgets in both modes at every corner: references to +0.30 UI or later close the window and read noedge = 0, every window closed by the time-out reads noedge = 1, and the time-out lies between 0.45 and 0.61 UI. The early side misses −0.35 UI. A reference about 0.3 UI early leaves out high for 0.15 UI and about 14 ps, near two stage delays, and a starved stage needs about two stage delays to swing, so that pulse dies in the ring; the ring then stands until the time-out (a stall). At ff in the 3.5 GHz mode w, set at the open, also cuts a rising out to a 20 ps runt. Setting w once p2 has risen removed every runt and stall in sweeps at tt, ss and ff, but w then rose only 0.1 UI before A at ss, capture started at −0.04 UI, and the loop's −1 % step run slipped at ss (``doc/failures.rst``), so w is set at the open. Both are listed in ``signoff/pending``; the analysis and the three attempts made are in its row window_capture_early. The signoff run of the blocks bench leaves the window and divider parts out for time (``make blocks PARTS=ring,duty,dnl,delta,div,window`` runs them).
+Every event keeps every ckp and ckn half-period under 100 % of the period, and no pulse dies in the ring. A reference up to 0.6 UI early is taken, by the close armed from tc and an injection at W's rise. Three limits remain. At ff an injection at W's rise leaves the shortest half-period at 24.0 and 24.9 %, against 25 %, since W rises 0.23 UI before A there, and the W device was made lvt and 24 fins wide so that a late ring at ss, where W rises only 0.17 UI before A, is brought back faster than a −1 % step drifts it (``window_half_period_ff``, ``window_w_rise``). A reference within about 0.05 UI before the time-out sets noedge although it closes the window, so +0.3 UI reads as a time-out at ff and tt (``window_late_capture``). At ss on 1de82cf the time-out read 0.50 and 0.53 UI in the 4.0 and 4.5 GHz modes, with a longest half-period of 96.2 and 99.2 % (``window_timeout_ss``).
 
 5 Divider
 ---------

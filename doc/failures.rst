@@ -210,6 +210,9 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - In the same run the blocks bench stopped at tt and ss: in the seeded duty runs' window without a reference (seed 5 at tt, seed 1 at ss) J rose at the time-out but noedge stayed clear
      - timely was gated by op and jx so that a reference just before the time-out would not set noedge, and its pulse at a time-out was then too short under mismatch for the detector's latch.
      - timely follows fire alone again; a reference within about 0.05 UI before the time-out sets noedge (``window_late_capture`` in ``signoff/pending``).
+   * - gap_recovery, three attempts: the restart latch (``.ci/run`` on a clean clone of 0b94e26) brought every later cycle in phase from the 4th period at every corner; bounded injection with a 0.41 UI time-out at tt (a window deck on a fixed reference grid on 49da3d6, not committed) from the 3rd; this revision from the 4th, 4th and 3rd at tt, ss and ff (``.ci/run`` on a clean clone of e44dba3), against 2
+     - The time-out must outlast the late capture edge of +0.3 UI and the close's delay, about 0.4 UI, and one injection at W's rise, which must leave out a quarter of the period, removes at most about 0.25 UI, so a second injection and a settling capture follow.
+     - Not mended; listed as out of reach in ``signoff/pending``.
 
 4 Receiver, output buffer and benches
 -------------------------------------

@@ -37,7 +37,7 @@ The figures below come from the signoff run of `.ci/run` on a clean clone of 939
 | Routed logic: worst slack at the slow and fast cell corners; routing violations | 10.2 ps, 5.8 ps; 0 | | | ≥ 0 ps; 0 | flow |
 | CPU minutes of the loop bench | 86 | 80 | 102 | | loop |
 
-Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip. The worst spur is the 3.5 GHz mode at ff, where the free cycles run 3.9 ps fast, so it meets −35 dBc and misses the −41 dBc stretch. The model built from the block benches agrees with the transistor loop within 11 %. `doc/datasheet.rst` has the block, window, divider, crossing, loop and flow figures, and `doc/plots/` the tuning curves at three corners, the lock transient and the routed logic.
+In `.ci/run` on a clean clone of e44dba3, the window without its restart, the loop bench's gap run at tt, ss and ff kept every ckp and ckn half-period between 27.1 and 90.5 %, 29.1 and 96.1 %, and 25.4 and 87.0 % of the period through one missing pulse, and after a 0.6 UI early phase hit the lock detector's RTL, fed with the run's own noedge and tmo, left lol clear with the ring back in phase within 3, 4 and 3 periods; the −1 % step held with no slip or missed window, step_agree read 4.1, 6.3 and 4.1 % and fstep_agree 8.5, 4.5 and 7.7 %, and the worst spur was −43.0, −44.8 and −41.0 dBc. The table above is the older run's. Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip. The worst spur is the 3.5 GHz mode at ff, where the free cycles run 3.9 ps fast, so it meets −35 dBc and misses the −41 dBc stretch. The model built from the block benches agrees with the transistor loop within 11 %. `doc/datasheet.rst` has the block, window, divider, crossing, loop and flow figures, and `doc/plots/` the tuning curves at three corners, the lock transient and the routed logic.
 
 ## Tools
 
