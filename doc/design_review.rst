@@ -238,9 +238,9 @@ The plan was reviewed before design work by reading it against the specification
      - The restarted window's wait charged ts from one pmos fin (l = 40 nm) at about 0.16 µA in weak inversion. delvtrand of ±20 mV on that device moved its current by ×1.75 and ×0.54 at tt, about 33 % sigma against a wait of 6.3 ns that had to outlast 3.87 ns. With +20 mV on it and pulse 2 left out, the restarted window timed out 55 ps before its reference, a second restart followed and lol set.
      - serious
      - Any timed wait left in the window outlasts what it must by 3 σ of its mismatch at every corner and mode, built from arrays at a larger unit current, and the blocks bench's 16-seed mismatch run times it.
-     - Covered in part. The restart's wait is gone with the restart (DR-44). The one wait left is the time-out, starved from fourteen single-fin units (seventeen and twenty-one in the 4.0 and 4.5 GHz modes) into about 5 fF of gate load. The blocks bench's seeded duty runs end with one window without a reference in the 3.5 GHz mode, so the 16 seeds time it at every corner, and it prints the shortest and longest time-out against 0.3 UI and the lesser of 0.5 UI and the early capture edge (seed_timeout_min_ui, seed_timeout_max_ui). The 4.0 and 4.5 GHz modes are not seeded.
+     - Covered in part. The restart's wait is gone with the restart (DR-44). The one wait left is the time-out, starved from fourteen single-fin units (seventeen and twenty-three in the 4.0 and 4.5 GHz modes) into about 5 fF of gate load. The blocks bench's seeded duty runs end with one window without a reference in the 3.5 GHz mode, so the 16 seeds time it at every corner, and it prints the shortest and longest time-out against 0.3 UI and the lesser of 0.5 UI and the early capture edge (seed_timeout_min_ui, seed_timeout_max_ui). The 4.0 and 4.5 GHz modes are not seeded.
    * - DR-44
      - In CI's own gap runs (one pulse left out in the 4.0 GHz mode) ckp held one level for 3.99, 3.97 and 4.00 ns at tt, ss and ff, 1589 to 1602 % of the period, after a half-period of 95 to 105 % at the time-out: about 16 output edges were lost while the restarted window held the ring standing until the reference edge after A. gap_half_period judged only the shortest half-period. At ff in the 3.5 GHz mode a single reference 0.30 UI early did the same (1357 %), and one 0.234 UI early was injected as a runt that cost an output edge.
      - critical
      - A late ring is brought back by injection and never by standing: the time-out ends before the early capture edge, so the next reference falls inside the capture range, and every single event keeps every ckp and ckn half-period between 25 % and 100 % of the period, with no stall.
-     - Covered in part. The restart is removed. The time-out ends about 0.4 UI after A, its current switched with the mode, and the close is armed from tc's rise, so the early capture edge lies beyond 0.5 UI and the next reference is injected at W's rise. The loop bench's gap run judges ckp's and ckn's shortest and longest half-periods at every corner (gap_half_period, gap_long_half_period), and the window sweep prints them for every event in the swept modes (datasheet, section 5). At ss in the 4.5 GHz mode the time-out reaches about half a UI, where its half-period comes near 100 % (``window_timeout_ss`` in ``signoff/pending``), and three pulses left out in a row still walk the ring (DR-27).
+     - Covered in part. The restart is removed. The time-out ends 0.36 to 0.53 UI after A (window sweeps at ff on e44dba3 and at ss on 1de82cf), its current switched with the mode, and the close is armed from tc's rise, so the early capture edge lies beyond 0.5 UI and the next reference is injected at W's rise. The loop bench's gap run judges ckp's and ckn's shortest and longest half-periods at every corner (gap_half_period, gap_long_half_period), and the window sweep prints them for every event in the swept modes (datasheet, section 5). At ss in the 4.5 GHz mode the time-out reaches about half a UI, where its half-period comes near 100 % (``window_timeout_ss`` in ``signoff/pending``), and three pulses left out in a row still walk the ring (DR-27).

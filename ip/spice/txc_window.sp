@@ -32,7 +32,7 @@ Ntc  tcb    tc     t1     vss  nmos_rvt l=20n nfin=2   $ minimum for two in seri
 Ntd  t1     inj_en vss    vss  nmos_rvt l=20n nfin=2   $ as above
 
 * used is set by the open and cleared while tc is low
-Nua  u1     tcb    vdd    vdd  pmos_rvt l=20n nfin=2   $ two fins, since used enables the close within the open's short j pulse
+Nua  u1     tcb    vdd    vdd  pmos_rvt l=20n nfin=2   $ two fins, so that used is set within the open's short j pulse and the window cannot open twice
 Nub  used   jo     u1     vdd  pmos_rvt l=20n nfin=2   $ next to used, so that arming shares no charge into it
 Nuc  used   tcb    vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 
@@ -71,7 +71,7 @@ Nkb  op     jo     vss    vss  nmos_rvt l=40n nfin=1   $ as above
 Nqa  jo     op     vdd    vdd  pmos_rvt l=20n nfin=1   $ minimum
 Nqb  jo     op     vss    vss  nmos_rvt l=20n nfin=1   $ minimum
 Nqc  jo     inj_en vdd    vdd  pmos_rvt l=20n nfin=2   $ inj_en low closes the window, also at power-up
-Nza  jx     jo     vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the open stack, the close and timely's gate
+Nza  jx     jo     vdd    vdd  pmos_rvt l=20n nfin=2   $ drives the open stack and the close
 Nzb  jx     jo     vss    vss  nmos_rvt l=20n nfin=2   $ as above
 Nja  j      op     vdd    vdd  pmos_rvt l=20n nfin=6   $ the injected edge, about 26 fins on j
 Njb  j      op     vss    vss  nmos_lvt l=20n nfin=6   $ as above, lvt so that j falls before w rises
