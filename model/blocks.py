@@ -209,6 +209,20 @@ def duty_stats(duties, least=2):
     return seed_stats(data, least)
 
 
+def duty_extremes(duties):
+    """Lowest and highest duty, each with its key, from {key: duty}; the
+    keys are (output, band, seed) in the blocks bench."""
+    if not duties:
+        raise BlocksError("no duty values")
+    for key, value in duties.items():
+        value = float(value)
+        if not math.isfinite(value) or not 0 < value < 100:
+            raise BlocksError(f"duty {key} lies outside 0 to 100 %")
+    low = min(duties.items(), key=lambda item: float(item[1]))
+    high = max(duties.items(), key=lambda item: float(item[1]))
+    return Worst(float(low[1]), low[0]), Worst(float(high[1]), high[0])
+
+
 def delta_s(theta, d_j, d_a):
     """Per-cycle correction at lock, delta = theta + d_J - d_A."""
     return float(theta) + float(d_j) - float(d_a)

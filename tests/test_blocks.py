@@ -206,6 +206,28 @@ def test_duty_outside_range_fails():
         blocks.duty_stats([50.0, float("nan")])
 
 
+def test_duty_extremes_take_either_output():
+    ckn_low = {("ckp", 11, 1): 52.9, ("ckn", 11, 1): 44.2, ("ckp", 40, 2): 54.1,
+               ("ckn", 40, 2): 46.0}
+    low, high = blocks.duty_extremes(ckn_low)
+    assert low == (44.2, ("ckn", 11, 1)) and high == (54.1, ("ckp", 40, 2))
+    ckp_low = {("ckp", 11, 1): 44.2, ("ckn", 11, 1): 52.9, ("ckp", 40, 2): 46.0,
+               ("ckn", 40, 2): 54.1}
+    low, high = blocks.duty_extremes(ckp_low)
+    assert low == (44.2, ("ckp", 11, 1)) and high == (54.1, ("ckn", 40, 2))
+
+
+def test_duty_extremes_refuse_bad_values():
+    with pytest.raises(BlocksError):
+        blocks.duty_extremes({})
+    with pytest.raises(BlocksError):
+        blocks.duty_extremes({("ckp", 11, 1): 50.0, ("ckn", 11, 1): float("nan")})
+    with pytest.raises(BlocksError):
+        blocks.duty_extremes({("ckp", 11, 1): 50.0, ("ckn", 11, 1): 100.0})
+    with pytest.raises(ValueError):
+        blocks.duty_extremes({("ckp", 11, 1): "garbled"})
+
+
 def test_delta_sign():
     # theta 1 ps, J path 3 ps slower than A: delta = +4 ps
     assert blocks.delta_s(1e-12, 20e-12, 17e-12) == pytest.approx(4e-12)

@@ -202,3 +202,34 @@ def test_garbled_counts_fail(values):
 def test_counts_read():
     assert bench.script_iterations({"newton_iterations": 2e6, "uncounted_runs": 1.0}) \
         == (2_000_000, 1)
+
+
+# ── Duty of one output in a step ──────────────────────────────────────────
+
+def clock(t, period, high, delay=0.0):
+    changes = []
+    for k in range(int(t[-1] / period) + 2):
+        start = delay + k * period
+        changes += [(start, 1), (start + high * period, 0)]
+    return trace(t, [c for c in changes if c[0] > 0])
+
+
+def test_step_duty_reads_each_output():
+    t = np.arange(0.0, 3e-9, STEP)
+    period = 1 / 4.5e9
+    ckp = clock(t, period, 0.53, delay=0.05e-9)
+    ckn = clock(t, period, 0.46, delay=0.05e-9 + 0.53 * period)
+    assert bench.step_duty(t, ckp, VDD, 0.0, 3e-9) == pytest.approx(53.0, abs=0.3)
+    assert bench.step_duty(t, ckn, VDD, 0.0, 3e-9) == pytest.approx(46.0, abs=0.3)
+    # an inverted output reads its complement
+    assert bench.step_duty(t, VDD - ckp, VDD, 0.0, 3e-9) == pytest.approx(47.0, abs=0.3)
+
+
+def test_step_duty_needs_its_periods():
+    t = np.arange(0.0, 3e-9, STEP)
+    period = 1 / 4.5e9
+    ckp = clock(t, period, 0.53, delay=0.05e-9)
+    with pytest.raises(bench.BenchError):
+        bench.step_duty(t, ckp, VDD, 0.0, 0.8e-9)
+    with pytest.raises(bench.BenchError):
+        bench.step_duty(t, np.zeros_like(t), VDD, 0.0, 3e-9)

@@ -84,6 +84,7 @@ STEPS         = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 2.25e-12}
 T_START       = 7e-9              # bias start-up and first period settled to 0.1 %; at ss and -40 C the ring starts 3.9 ns in
 T_DUTY        = 4e-9              # at ss the ring starts about 3 ns in (seed 6 at 2.98 ns), and its period is then within 1 %
 DUTY_PERIODS  = 2
+OUTPUTS       = ("ckp", "ckn")
 CARRY_PERIODS = 4
 GUESS_ERROR   = 0.015             # coarse pass's tuning guess against the scan
 EXTEND        = 3                 # bands added where the scan fell short
@@ -497,8 +498,9 @@ def ring_figures(points, scanned):
 # ── Duty ──────────────────────────────────────────────────────────────────
 
 def duty_seed(runner, seed, duty_bands, guess):
-    """Duty at each of duty_bands, and the time-out of one window with no
-    reference after them (in UI, the last band being the 3.5 GHz one)."""
+    """Duty of each output at each of duty_bands, and the time-out of one
+    window with no reference after them (in UI, the last band being the
+    3.5 GHz one)."""
     folder = runner.folder(f"duty_s{seed:02d}")
     vdd = vdd_of(runner.corner)
     core, library = mismatch.uniquify(library_text(folder), [CORE_LINE] + LOAD_LINES)
@@ -509,31 +511,40 @@ def duty_seed(runner, seed, duty_bands, guess):
     # the linear guess ran 22 % fast at band 12 at ss, so the steps get more room
     steps += [(b, 512, step_length(guess.at(b, 512), DUTY_PERIODS, margin=1.6))
               for b in duty_bands]
-    saved = ["ckp"] + TIMEOUT_SAVED
+    saved = list(OUTPUTS) + TIMEOUT_SAVED
     deck = core_deck(steps, saved, library=".include mismatch.spice",
                      core=core[0], loads=core[1:],
                      timeout=(vdd, 1 / guess.at(duty_bands[-1], 512)))
     runner.spice(folder, "duty.sp", deck)
     t, cols = read_waves(folder, saved)
-    duties = []
+    duties = {output: [] for output in OUTPUTS}
     for start, stop in step_times(steps)[1:]:
-        rises = measure.crossings(t, cols["ckp"], 0.5 * vdd, "rise")
-        rises = rises[(rises > start) & (rises <= stop)][2:]
-        if len(rises) < DUTY_PERIODS + 1:
-            raise BenchError(f"seed {seed}: {len(rises)} ckp edges in a duty step")
-        # a quarter period either side keeps the end crossings inside the slice
-        quarter = 0.25 * (rises[-1] - rises[-2])
-        inside = (t >= rises[-DUTY_PERIODS - 1] - quarter) & (t <= rises[-1] + quarter)
-        duty = measure.duty_pct(t[inside], cols["ckp"][inside], 0.5 * vdd)
-        if len(duty.each) != DUTY_PERIODS:
-            raise BenchError(f"seed {seed}: {len(duty.each)} ckp periods timed, "
-                             f"{DUTY_PERIODS} expected")
-        duties.append(duty.mean)
+        for output in OUTPUTS:
+            try:
+                duties[output].append(step_duty(t, cols[output], vdd, start, stop))
+            except BenchError as exc:
+                raise BenchError(f"seed {seed}, {output}: {exc}") from None
     try:
         timeout = seed_timeout(t, cols, vdd, step_times(steps)[-1][1])
     except BenchError as exc:
         raise BenchError(f"seed {seed}: {exc}") from None
     return duties, timeout
+
+
+def step_duty(t, v, vdd, start, stop):
+    """Mean duty of one output over the last DUTY_PERIODS periods of a step,
+    each period from one of its own rising crossings to the next."""
+    rises = measure.crossings(t, v, 0.5 * vdd, "rise")
+    rises = rises[(rises > start) & (rises <= stop)][2:]
+    if len(rises) < DUTY_PERIODS + 1:
+        raise BenchError(f"{len(rises)} edges in a duty step")
+    # a quarter period either side keeps the end crossings inside the slice
+    quarter = 0.25 * (rises[-1] - rises[-2])
+    inside = (t >= rises[-DUTY_PERIODS - 1] - quarter) & (t <= rises[-1] + quarter)
+    duty = measure.duty_pct(t[inside], v[inside], 0.5 * vdd)
+    if len(duty.each) != DUTY_PERIODS:
+        raise BenchError(f"{len(duty.each)} periods timed, {DUTY_PERIODS} expected")
+    return duty.mean
 
 
 def seed_timeout(t, cols, vdd, t_from):
@@ -1092,13 +1103,25 @@ def measure_parts(runner, corner, rundir, parts):
 
     if "duty" in parts:
         seeded = [job.result() for job in jobs["duty"]]
-        duties = [d for each, _ in seeded for d in each]
         timeouts = [timeout for _, timeout in seeded]
-        stats = blocks.duty_stats(duties)
-        figures["duty_min_pct"] = stats.minimum
-        figures["duty_max_pct"] = stats.maximum
-        figures["duty_sigma_pct"] = stats.sigma
-        notes.append(f"duty at bands {duty_bands}, seeds {SEEDS[0]} to {SEEDS[-1]}")
+        duties = {(output, band, seed): each[output][k]
+                  for seed, (each, _) in zip(SEEDS, seeded)
+                  for output in OUTPUTS for k, band in enumerate(duty_bands)}
+        low, high = blocks.duty_extremes(duties)
+        figures["duty_min_pct"] = low.value
+        figures["duty_max_pct"] = high.value
+        sigmas = []
+        for output in OUTPUTS:
+            stats = blocks.duty_stats([d for key, d in duties.items() if key[0] == output])
+            figures[f"duty_{output}_min_pct"] = stats.minimum
+            figures[f"duty_{output}_max_pct"] = stats.maximum
+            figures[f"duty_{output}_sigma_pct"] = stats.sigma
+            sigmas.append(stats.sigma)
+        figures["duty_sigma_pct"] = max(sigmas)
+        notes.append(f"duty of ckp and ckn at bands {duty_bands}, seeds {SEEDS[0]} to "
+                     f"{SEEDS[-1]}; lowest {low.key[0]} at band {low.key[1]}, seed "
+                     f"{low.key[2]}, highest {high.key[0]} at band {high.key[1]}, seed "
+                     f"{high.key[2]}; duty_sigma_pct is the larger output's")
 
     if "dnl" in parts:
         dnl = jobs["dnl"].result()
