@@ -50,6 +50,12 @@ def test_one_time_out(tmp_path):
     assert lolreplay.replay(noedge, tmo, tmp_path) == {"lol": False, "misses": 1, "events": 1}
 
 
+def test_relative_run_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    noedge, tmo = single_time_outs(30, {5})
+    assert lolreplay.replay(noedge, tmo, "replay") == {"lol": False, "misses": 1, "events": 1}
+
+
 def test_noedge_over_three_cycles_is_one_miss(tmp_path):
     noedge = [F, T, T, T, F, F]
     tmo = [F, T, T, T, T, T]

@@ -73,7 +73,8 @@ def read_figures(text, entries):
 def replay(noedge, tmo, rundir):
     """dict(lol, misses, events) after the replay and 20 clean cycles."""
     pairs = levels(noedge, tmo)
-    rundir = Path(rundir)
+    # Icarus runs in rundir, so its paths must not be relative to ours
+    rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     image = rundir / "lolreplay.vvp"
     image.unlink(missing_ok=True)
