@@ -70,7 +70,7 @@ Every leaf block is one subcircuit under ``ip/spice``. ``txc_ring`` and ``txc_co
    * - txc_outbuf
      - tap_p tap_n ckp ckn vdd vss
      - 16
-     - inverters from p1 and p2, latch, drivers, cross-coupled pair
+     - inverters from p1 and p2, latch with twice the pull-up on pa as on na, drivers of two-fin units, cross-coupled pair
 
 The ports differ from the plan in four places. The fine DAC has no vbn port, because its weights come from the ladder between the rails. The window has vbn and vbp, since its time-out is starved from the ring's bias, and it reads out (p0), p1 and p2 besides A, to keep out's load, to set W once out has risen and to arm before A falls, and divsel, to switch its time-out's current with the mode. It gives ``timely``, low once its time-out has fired, which sets the detector's noedge latch in place of W, and ``tmo``, which toggles at every time-out so that the logic counts time-outs once each. The core brings the divider's hold out as its own pin, divhold, because the start-up sequencer releases the divider once at power-up while the window's hold serves the tracking restart.
 
@@ -120,15 +120,20 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
      - 2.94 GHz
      - 5.97 GHz
      -
-   * - Lowest and highest duty over 16 seeds at three bands (duty_min_pct, duty_max_pct)
-     - 49.3 to 52.8 %
-     - 49.9 to 54.6 %
-     - 48.8 to 51.4 %
+   * - Lowest and highest duty of ckp and ckn over 16 seeds at three bands (duty_min_pct, duty_max_pct; ``make blocks CORNER=c PARTS=duty`` on a004fd4 with the buffer of 932d214)
+     - 48.4 to 51.2 %
+     - 48.0 to 52.1 %
+     - 48.3 to 51.6 %
      - 45 to 55 %
-   * - Duty sigma over the seeds
-     - 0.84 %
-     - 1.15 %
-     - 0.64 %
+   * - ckp alone; ckn alone (the same runs)
+     - 48.4 to 51.1 %; 49.0 to 51.2 %
+     - 48.5 to 52.1 %; 48.0 to 50.9 %
+     - 48.3 to 50.5 %; 49.7 to 51.6 %
+     -
+   * - Duty sigma over the seeds, the larger output's (the same runs)
+     - 0.66 %
+     - 0.86 %
+     - 0.52 %
      - ≤ 0.8 %
    * - Largest fine DAC DNL at the four major carries over 16 seeds (dac_dnl_lsb)
      - 0.09 LSB
@@ -208,7 +213,7 @@ Band 0 at full code is at least 6.57 GHz at the slowest corner or crossing (4.72
 
 The window sweep (``benches/window/window.py``, ``make window CORNER=c``, and the blocks bench's window part in the 4.0 GHz mode) runs the whole core with the fine code at 512 and the band nearest the mode. After two windows that set a fixed reference grid, each swept offset is one event: one reference edge moved early or late, or left out, with the reference back on its grid until the ring is back in phase. Every window is classed as a capture (J closes from the reference and out follows J), a bounded injection (the reference came before W and out follows W's rise), a time-out (noedge set and tmo toggled) or neither, and each event prints ckp's and ckn's shortest and longest half-periods against the free period until the ring is back in phase. The short sweep moves one edge by +0.08, +0.2 and +0.3 UI and by −0.3 and −0.6 UI, and leaves one out. The fixed code leaves the ring up to 3 % off its mode, so the periods until J is back within 5 ps of A are read on a ring that drifts and are longer than in the loop.
 
-The table below gives the short sweep at ff on e44dba3 (``window.py --corner ff --modes 3.5 --offsets short``, and ``--modes 4.0``). The sweeps at tt and ss in both extreme modes ran on 1de82cf, whose W device was rvt with 20 fins and whose timely was gated by the open, and are not repeated on this revision (``window_full_sweep`` in ``signoff/pending``). The blocks bench's short sweep in the 4.0 GHz mode runs at every corner in CI.
+The table below gives the short sweep at ff on e44dba3 (``window.py --corner ff --modes 3.5 --offsets short``, and ``--modes 4.0``), except the half-periods, which come from the same sweep in both modes on a004fd4 with the output buffer of 932d214 (``window.py --corner ff --modes 3.5,4.0 --offsets short``), whose other figures agree with the table's. The sweeps at tt and ss in both extreme modes ran on 1de82cf, whose W device was rvt with 20 fins and whose timely was gated by the open, and are not repeated on this revision (``window_full_sweep`` in ``signoff/pending``). The blocks bench's short sweep in the 4.0 GHz mode runs at every corner in CI.
 
 .. list-table::
    :header-rows: 1
@@ -226,14 +231,14 @@ The table below gives the short sweep at ff on e44dba3 (``window.py --corner ff 
    * - Time-out after A (UI)
      - 0.355
      - 0.358
-   * - Shortest and longest ckp half-period, every event (%)
-     - 24.0 to 86.9
-     - 24.9 to 85.8
+   * - Shortest and longest ckp or ckn half-period, every event (%)
+     - 25.1 to 87.9
+     - 25.9 to 86.9
    * - Runts; stalls; windows whose tmo disagrees with noedge
      - 0; 0; 0
      - 0; 0; 0
 
-Every event keeps every ckp and ckn half-period under 100 % of the period, and no pulse dies in the ring. A reference up to 0.6 UI early is taken, by the close armed from tc and an injection at W's rise. Three limits remain. At ff an injection at W's rise leaves the shortest half-period at 24.0 and 24.9 %, against 25 %, since W rises 0.23 UI before A there, and the W device was made lvt and 24 fins wide so that a late ring at ss, where W rises only 0.17 UI before A, is brought back faster than a −1 % step drifts it (``window_half_period_ff``, ``window_w_rise``). A reference within about 0.05 UI before the time-out sets noedge although it closes the window, so +0.3 UI reads as a time-out at ff and tt (``window_late_capture``). At ss on 1de82cf the time-out read 0.50 and 0.53 UI in the 4.0 and 4.5 GHz modes, with a longest half-period of 96.2 and 99.2 % (``window_timeout_ss``).
+Every event keeps every ckp and ckn half-period under 100 % of the period, and no pulse dies in the ring. A reference up to 0.6 UI early is taken, by the close armed from tc and an injection at W's rise. At ff an injection at W's rise leaves the shortest half-period at 25.1 and 25.9 %, close to 25 %, since W rises 0.23 UI before A there, and the W device was made lvt and 24 fins wide so that a late ring at ss, where W rises only 0.17 UI before A, is brought back faster than a −1 % step drifts it (``window_w_rise``). Two limits remain. A reference within about 0.05 UI before the time-out sets noedge although it closes the window, so +0.3 UI reads as a time-out at ff and tt (``window_late_capture``). At ss on 1de82cf the time-out read 0.50 and 0.53 UI in the 4.0 and 4.5 GHz modes, with a longest half-period of 96.2 and 99.2 % (``window_timeout_ss``).
 
 5 Divider
 ---------

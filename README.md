@@ -29,7 +29,7 @@ The figures below come from the signoff run of `.ci/run` on a clean clone of 939
 | Model against transistors: phase step, code step | 3.0 %, 10.8 % | 5.8 %, 9.5 % | 4.7 %, 8.8 % | ≤ 20 % | loop, model and schematic |
 | Supply power of the core | 0.58 mW | 0.43 mW | 0.82 mW | ≤ 10 mW at tt | loop, schematic |
 | Slowest band, fine 0 | 1.55 GHz | 1.03 GHz | 2.42 GHz | ≤ 3.5 GHz | blocks, schematic |
-| Duty over 16 seeds at three bands | 49.3 to 52.8 % | 49.9 to 54.6 % | 48.8 to 51.4 % | 45 to 55 % | blocks, schematic |
+| Duty of ckp and ckn over 16 seeds at three bands | 48.4 to 51.2 % | 48.0 to 52.1 % | 48.3 to 51.6 % | 45 to 55 % | blocks, schematic (`make blocks CORNER=c PARTS=duty` on a004fd4 with the buffer of 932d214) |
 | Settling after ±1 % steps; limit cycle after settling, worst mode | 0.47 µs; 1.0 LSB | 0.54 µs; 1.0 LSB | 0.47 µs; 0.5 LSB | ≤ 2 µs; ≤ 2 LSB | blocks, model |
 | Lock from reset through the C bring-up, worst mode and delta | 15.96 µs | 15.92 µs | 15.90 µs | ≤ 20 µs | blocks, model |
 | Integrated jitter 10 kHz to 100 MHz, worst mode, estimate | 1.08 ps (4.5 GHz) | 0.91 ps (3.5 GHz) | 1.14 ps (4.0 GHz) | ≤ 3.5 ps (stretch 2.5) | blocks, model from .noise and charge kicks |
