@@ -628,7 +628,7 @@ The table gives the jitter in the worst mode at each corner, with its largest pa
      - 0.23 ps
      - 0.77
 
-Every corner meets the 3.5 ps row and the 2.5 ps stretch. The free-running ring alone integrates to 46 to 140 ps, so the injection, which removes about 80 % of the phase error every reference period, carries the result. The bias current's white noise, which moves the ring's frequency through vbp and vbn, is the largest part and exceeds the 0.6 ps budgeted for the ring and its bias; a filter on vbp and vbn is the first lever. With 0.58 mW at tt the figure of merit 10·log10((σ/1 s)²·(P/1 mW)) is −244 dB. The estimate leaves out the tracking loop's dither (0.5 ps budgeted), the ring's drift between injections and supply noise. It reads the bias and DAC noise without the ring's gate load on vbp and vbn and spreads the receiver's and the injected edge's noise as independent edges, both of which overstate the noise. ``doc/plots/phase_noise.png`` (``make noise-plot``) shows the phase noise by source at tt in the 4.0 GHz mode.
+These figures count only the edge after each injection and read low, since a sampled run with white frequency noise read 3.3 times as much over every edge. The estimate over every edge is not built, and the ss run in ``.ci/run`` on a clean clone of e44dba3 gave none, so the 3.5 ps row is unmet and the 2.5 ps stretch is not shown to be met (``txclock:spec:jitter`` and ``jitter_every_edge`` in ``signoff/pending``). The free-running ring alone integrates to 46 to 140 ps, so the injection, which removes about 80 % of the phase error every reference period, carries the result. The bias current's white noise, which moves the ring's frequency through vbp and vbn, is the largest part and exceeds the 0.6 ps budgeted for the ring and its bias; a filter on vbp and vbn is the first lever. With 0.58 mW at tt the tt figure above gives a figure of merit 10·log10((σ/1 s)²·(P/1 mW)) of −244 dB, which is optimistic for the same reason. The estimate leaves out the tracking loop's dither (0.5 ps budgeted), the ring's drift between injections and supply noise. It reads the bias and DAC noise without the ring's gate load on vbp and vbn and spreads the receiver's and the injected edge's noise as independent edges, both of which overstate the noise. ``doc/plots/phase_noise.png`` (``make noise-plot``) shows the phase noise by source at tt in the 4.0 GHz mode.
 
 7 Crossings
 -----------

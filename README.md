@@ -32,7 +32,7 @@ The figures below come from the signoff run of `.ci/run` on a clean clone of 939
 | Duty of ckp and ckn over 16 seeds at three bands | 48.4 to 51.2 % | 48.0 to 52.1 % | 48.3 to 51.6 % | 45 to 55 % | blocks, schematic (`make blocks CORNER=c PARTS=duty` on a004fd4 with the buffer of 932d214) |
 | Settling after ±1 % steps; limit cycle after settling, worst mode | 0.47 µs; 1.0 LSB | 0.54 µs; 1.0 LSB | 0.47 µs; 0.5 LSB | ≤ 2 µs; ≤ 2 LSB | blocks, model |
 | Lock from reset through the C bring-up, worst mode and delta | 15.96 µs | 15.92 µs | 15.90 µs | ≤ 20 µs | blocks, model |
-| Integrated jitter 10 kHz to 100 MHz, worst mode, estimate | 1.08 ps (4.5 GHz) | 0.91 ps (3.5 GHz) | 1.14 ps (4.0 GHz) | ≤ 3.5 ps (stretch 2.5) | blocks, model from .noise and charge kicks |
+| Integrated jitter 10 kHz to 100 MHz, worst mode, estimate (edge after each injection only, reads low; row unmet) | 1.08 ps (4.5 GHz) | 0.91 ps (3.5 GHz) | 1.14 ps (4.0 GHz) | ≤ 3.5 ps (stretch 2.5) | blocks, model from .noise and charge kicks |
 | Logic bench: failures, listed misses; unknown outputs after reset | 0, 2; 0 | | | 0; 0 | logic, RTL |
 | Routed logic: worst slack at the slow and fast cell corners; routing violations | 10.2 ps, 5.8 ps; 0 | | | ≥ 0 ps; 0 | flow |
 | CPU minutes of the loop bench | 86 | 80 | 102 | | loop |
