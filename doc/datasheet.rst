@@ -646,7 +646,7 @@ No analog block is drawn, so every estimated wire load is doubled (wire = 2) to 
 
 Doubled wires slow the ring, so the bands in use move down: 11 to 39 at tt, 0 to 15 at ss and 36 to 87 at ff. At tt and ff every row holds. The loop locks in 4.0 ns and holds 40 or 41 cycles in every mode, δ from the periods lies within ±0.34 ps in every mode (the highest bands, which gave the largest δ at wire = 1, are no longer in use), the worst spur is −55.9 dBc (ff, 4.5 GHz mode), step_agree is 3.2 and 2.9 % and fstep_agree 9.6 and 8.3 %. In the 4.0 GHz mode the window captures from −0.29 UI to +0.35 UI at tt and from −0.29 to +0.30 UI at ff, with time-outs of 0.57 and 0.51 UI.
 
-The slow corner fails at wire = 2. Band 0 at full code reaches 4.76 GHz, a thin 0.26 GHz above 4.5 GHz, so the 4.5 GHz mode runs at band 1. The window then opens too late against A: the early capture stops at −0.20 UI in the 4.0 GHz mode (time-out 0.65 UI), and in the 4.0 and 4.5 GHz modes the injection-path bench's windows timed out, after which every later window opened after its reference. The loop bench at ss therefore stopped in its injection-path part and gave no figure, and the blocks bench's model failed settle and lock_time in those two modes. The cause and the case are in ``doc/failures.rst`` and ``signoff/pending`` (doubled_wire, window_open_delay). The duty cycle at ss reaches 54.4 % against 55 %, inside the margin of a tenth of the limit, and is named thin in the table.
+The slow corner fails at wire = 2. Band 0 at full code reaches 4.76 GHz, a thin 0.26 GHz above 4.5 GHz, so the 4.5 GHz mode runs at band 1. The window then opens too late against A: the early capture stops at −0.20 UI in the 4.0 GHz mode (time-out 0.65 UI), and in the 4.0 and 4.5 GHz modes the injection-path bench's windows timed out, after which every later window opened after its reference. The loop bench at ss therefore stopped in its injection-path part and gave no figure, and the blocks bench's model failed settle and lock_time in those two modes. The cause and the case are in ``doc/failures.rst`` and ``signoff/pending`` (doubled_wire, window_open_delay). The table's duty rows are ckp's alone on the output buffer before 932d214. With both outputs on the present buffer the duty part at wire = 2 reads 48.1 to 51.3 % at tt, 47.3 to 51.9 % at ss and 48.2 to 51.8 % at ff over 16 seeds at three bands (``blocks.py --corner c --parts duty`` with the corner's header at wire = 2 in SIGNOFF_HEADER, on a004fd4 with the buffer of 932d214), so both duty rows hold at wire = 2, with margins of 2.3 and 3.1 %, inside a tenth of the limit.
 
 .. include:: wire_margins.rst
 
@@ -730,7 +730,7 @@ About 80 % of a loop deck's CPU is the BSIM-CMG model's evaluation, so a run cos
 
 At 3.5 ps the ring runs about 700 ppm slower at a given code, five codes of 143 ppm, so the lock run starts five codes from its lock point and locks six cycles later, and the 4.0 GHz mode's delta moves by 0.23 ps. The looser tolerances move delta by 0.22 ps in the 3.5 and 4.5 GHz modes at tt. Neither is used: the loop keeps 2.5 ps at tt and ss and 2 ps at ff with ngspice's default tolerances, and the blocks bench 2.5 ps at tt and ss and 2.25 ps at ff. At ff 3 ps also stopped the free run (at 1.95 ns).
 
-After the j device of the injection stage and its copy in the replica became lvt, ``make stepcompare CORNERS=tt`` ran on e9546a4 (``stepcompare.py --step 3.5p --corners tt``, run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.724 ps and a spur of −44.32 dBc against −1.702 ps and −44.27 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved delta by +0.27, +0.17 and −0.06 ps in the 3.5, 4.0 and 4.5 GHz modes, the 4.0 GHz spur by 6.3 dB (3.6 allowed) and fstep_agree by 1.8 points (0.9 allowed), and it cut the loop bench's CPU at tt from 83.8 to 66.5 minutes. ss and ff were not rerun on this circuit. After the window's restart latch, ``make stepcompare CORNERS=tt`` ran again on 4768568, whose circuits are those of d94f675 (run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.441 ps and a spur of −45.81 dBc against −1.516 ps and −45.24 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved the 4.0 GHz mode's delta by +0.18 ps and its spur by 6.5 dB (3.5 allowed), lock_ns from 32 to 16 ns and step_agree by 1.8 points (1.5 allowed). The bench took 95.3 CPU minutes at 2.5 ps and 73.9 at 3.5 ps beside the other runs.
+After the j device of the injection stage and its copy in the replica became lvt, ``make stepcompare CORNERS=tt`` ran on e9546a4 (``stepcompare.py --step 3.5p --corners tt``, run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.724 ps and a spur of −44.32 dBc against −1.702 ps and −44.27 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved delta by +0.27, +0.17 and −0.06 ps in the 3.5, 4.0 and 4.5 GHz modes, the 4.0 GHz spur by 6.3 dB (3.6 allowed) and fstep_agree by 1.8 points (0.9 allowed), and it cut the loop bench's CPU at tt from 83.8 to 66.5 minutes. ss and ff were not rerun on this circuit. After the window's restart latch, ``make stepcompare CORNERS=tt`` ran again on 4768568, whose circuits are those of d94f675 (run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta −1.441 ps and a spur of −45.81 dBc against −1.516 ps and −45.24 dBc at 1.25 ps, within 0.1 ps and a tenth of the margin, so the step in use holds. 3.5 ps still fails: it moved the 4.0 GHz mode's delta by +0.18 ps and its spur by 6.5 dB (3.5 allowed), lock_ns from 32 to 16 ns and step_agree by 1.8 points (1.5 allowed). The bench took 95.3 CPU minutes at 2.5 ps and 73.9 at 3.5 ps beside the other runs. After the window lost its restart and the output buffer was centred, ``make stepcompare CORNERS=tt`` ran on 932d214 (run folder ``build/stepcompare/``). In the 3.5 GHz mode 2.5 ps gave delta +2.04 ps and a spur of −42.83 dBc against +1.99 ps and −43.16 dBc at 1.25 ps, so the step in use holds. This time 3.5 ps held every judged figure as well, the closest being fstep_agree, which moved by 1.09 points against 1.17 allowed, and it cut the bench's CPU at tt from 54.1 to 43.0 minutes. ss and ff were not rerun, so the step in use stays.
 
 The budget of the plan is built per part. The table sets each part against it, with the CPU minutes of the signoff run of ``.ci/run`` on a clean clone of 939dc71, where every ngspice run of every bench took one core of one pool of eight.
 

@@ -218,7 +218,7 @@ The plan was reviewed before design work by reading it against the specification
      - ``.ci/run`` on a clean clone of d64f7de took 86 minutes and 632 CPU minutes on 8 cores, against a ceiling of 60 minutes and 400 CPU minutes, and fault_circuit_model and fault_layout ran only with ``--release``. A profile of the tt 4.0 GHz free run of the loop deck (383 transistors) put 80 % of the CPU in the BSIM-CMG model's evaluation, 3.3 to 3.8 Newton iterations a time point and the largest step setting the points, and ngspice stopped the deck above a 3.5 ps step. Each locked run also simulated a second free run of 23 ns to place its reference.
      - serious
      - The stops above 3.5 ps lie in the simulator, where one Newton attempt ends on a NaN that no retry clears; they are listed as ``step_limit`` with the smallest deck, ``tests/cases/step/start5p.sp``. ``make stepcompare`` judged 3.5 ps and looser tolerances against the step in use and 1.25 ps and rejected both, since delta moved by 0.2 to 0.27 ps against 0.1. Each locked run places its reference from its own stop and resume, with no second free run, and enables injection there. The co-simulation was measured at about 1 % of a deck's work and keeps its form. All four faults run in every CI run: fault_circuit_model on ``make bringup-check``, one short ring run a corner, and fault_layout on one more flow run.
-     - Covered in part. ``make stepcompare`` prints its table (datasheet, section 8), and after the injection stage's j device became lvt, and again after the window's restart latch (4768568), it ran at tt, where 2.5 ps held against 1.25 ps. ``.ci/run`` prints its time and CPU minutes, and each bench its own CPU minutes and Newton iterations by part, since a run's CPU time grew by up to 1.8 times with the load on the other cores at a fixed iteration count. ``.ci/run`` on a clean clone of 939dc71 ran all four faults and ended SIGNOFF PASS with 26 of 26 rows, in 80 min 40 s and 561.7 CPU minutes, over both budgets (``ci_time``, ``loop_cpu``, ``step_limit``).
+     - Covered in part. ``make stepcompare`` prints its table (datasheet, section 8), and after the injection stage's j device became lvt, again after the window's restart latch (4768568), and after the output buffer was centred (932d214), it ran at tt, where 2.5 ps held against 1.25 ps. ``.ci/run`` prints its time and CPU minutes, and each bench its own CPU minutes and Newton iterations by part, since a run's CPU time grew by up to 1.8 times with the load on the other cores at a fixed iteration count. ``.ci/run`` on a clean clone of 939dc71 ran all four faults and ended SIGNOFF PASS with 26 of 26 rows, in 80 min 40 s and 561.7 CPU minutes, over both budgets (``ci_time``, ``loop_cpu``, ``step_limit``).
    * - DR-40
      - With every wire load doubled (``make wires``) at ss the window's early capture stops at −0.20 UI in the 4.0 GHz mode, the injection-path bench's windows time out in the 4.0 and 4.5 GHz modes, and the loop bench gives no figure; band 0 at full code reaches 4.76 GHz. No analog block is drawn on this kit, so wire = 2 stands for the layout's margin, and ss has none.
      - serious
