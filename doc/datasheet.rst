@@ -120,7 +120,7 @@ The blocks bench (``benches/blocks/blocks.py``, signoff bench ``blocks``, ``make
      - 2.94 GHz
      - 5.97 GHz
      -
-   * - Lowest and highest duty of ckp and ckn over 16 seeds at three bands (duty_min_pct, duty_max_pct; ``make blocks CORNER=c PARTS=duty`` on a004fd4 with the buffer of 932d214)
+   * - Lowest and highest duty of ckp and ckn over 16 seeds at three bands (duty_min_pct, duty_max_pct; signoff run of ``.ci/run`` on a clean clone of ecb1622)
      - 48.4 to 51.2 %
      - 48.0 to 52.1 %
      - 48.3 to 51.6 %
@@ -628,7 +628,7 @@ The table gives the jitter in the worst mode at each corner, with its largest pa
      - 0.23 ps
      - 0.77
 
-These figures count only the edge after each injection and read low, since a sampled run with white frequency noise read 3.3 times as much over every edge. The estimate over every edge is not built, and the ss run in ``.ci/run`` on a clean clone of e44dba3 gave none, so the 3.5 ps row is unmet and the 2.5 ps stretch is not shown to be met (``txclock:spec:jitter`` and ``jitter_every_edge`` in ``signoff/pending``). The free-running ring alone integrates to 46 to 140 ps, so the injection, which removes about 80 % of the phase error every reference period, carries the result. The bias current's white noise, which moves the ring's frequency through vbp and vbn, is the largest part and exceeds the 0.6 ps budgeted for the ring and its bias; a filter on vbp and vbn is the first lever. With 0.58 mW at tt the tt figure above gives a figure of merit 10·log10((σ/1 s)²·(P/1 mW)) of −244 dB, which is optimistic for the same reason. The estimate leaves out the tracking loop's dither (0.5 ps budgeted), the ring's drift between injections and supply noise. It reads the bias and DAC noise without the ring's gate load on vbp and vbn and spreads the receiver's and the injected edge's noise as independent edges, both of which overstate the noise. ``doc/plots/phase_noise.png`` (``make noise-plot``) shows the phase noise by source at tt in the 4.0 GHz mode.
+These figures count only the edge after each injection and read low, since a sampled run with white frequency noise read 3.3 times as much over every edge. The estimate over every edge is not built, and the ss run in ``.ci/run`` on clean clones of e44dba3 and ecb1622 gave none, so the 3.5 ps row is unmet and the 2.5 ps stretch is not shown to be met (``txclock:spec:jitter`` and ``jitter_every_edge`` in ``signoff/pending``). The free-running ring alone integrates to 46 to 140 ps, so the injection, which removes about 80 % of the phase error every reference period, carries the result. The bias current's white noise, which moves the ring's frequency through vbp and vbn, is the largest part and exceeds the 0.6 ps budgeted for the ring and its bias; a filter on vbp and vbn is the first lever. With 0.58 mW at tt the tt figure above gives a figure of merit 10·log10((σ/1 s)²·(P/1 mW)) of −244 dB, which is optimistic for the same reason. The estimate leaves out the tracking loop's dither (0.5 ps budgeted), the ring's drift between injections and supply noise. It reads the bias and DAC noise without the ring's gate load on vbp and vbn and spreads the receiver's and the injected edge's noise as independent edges, both of which overstate the noise. ``doc/plots/phase_noise.png`` (``make noise-plot``) shows the phase noise by source at tt in the 4.0 GHz mode.
 
 7 Crossings
 -----------

@@ -14,11 +14,11 @@ Nn3  na   tap_n vss  vss  nmos_rvt l=20n nfin=2        $ as Np1
 
 * skew latch
 * tap_n lags tap_p by one ring stage, and the injection stage's fast fall
-* leaves the taps at about 54 and 46 % duty. The latch flips only once
-* both taps have switched, and its pull-up on pa is twice that on na, so
-* pa is held high longer than na: ckp's rise waits for the lagging tap and
-* ckn's comes earlier. That centres both outputs (nominal at ss: 50.8 and
-* 49.3 %, with 52.9 and 46.3 % at equal pull-ups of 4 fins).
+* leaves the taps at about 54 and 46 % duty. The latch's pull-up on pa is
+* twice that on na, so pa is held high longer than na: ckp's rise waits
+* for the lagging tap and ckn's comes earlier. That centres both outputs
+* (nominal at ss: 50.8 and 49.3 %, with 52.9 and 46.3 % at equal pull-ups
+* of 4 fins).
 Np7  na   pa    vdd  vdd  pmos_rvt l=20n nfin=2        $ half of Np8, sets the pair's centre
 Nn7  na   pa    vss  vss  nmos_rvt l=20n nfin=2        $ as the tap inverters
 Np8  pa   na    vdd  vdd  pmos_rvt l=20n nfin=2 m=2    $ twice Np7, see above

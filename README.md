@@ -29,7 +29,7 @@ The figures below come from the signoff run of `.ci/run` on a clean clone of 939
 | Model against transistors: phase step, code step | 3.0 %, 10.8 % | 5.8 %, 9.5 % | 4.7 %, 8.8 % | ≤ 20 % | loop, model and schematic |
 | Supply power of the core | 0.58 mW | 0.43 mW | 0.82 mW | ≤ 10 mW at tt | loop, schematic |
 | Slowest band, fine 0 | 1.55 GHz | 1.03 GHz | 2.42 GHz | ≤ 3.5 GHz | blocks, schematic |
-| Duty of ckp and ckn over 16 seeds at three bands | 48.4 to 51.2 % | 48.0 to 52.1 % | 48.3 to 51.6 % | 45 to 55 % | blocks, schematic (`make blocks CORNER=c PARTS=duty` on a004fd4 with the buffer of 932d214) |
+| Duty of ckp and ckn over 16 seeds at three bands | 48.4 to 51.2 % | 48.0 to 52.1 % | 48.3 to 51.6 % | 45 to 55 % | blocks, schematic (`.ci/run` on a clean clone of ecb1622) |
 | Settling after ±1 % steps; limit cycle after settling, worst mode | 0.47 µs; 1.0 LSB | 0.54 µs; 1.0 LSB | 0.47 µs; 0.5 LSB | ≤ 2 µs; ≤ 2 LSB | blocks, model |
 | Lock from reset through the C bring-up, worst mode and delta | 15.96 µs | 15.92 µs | 15.90 µs | ≤ 20 µs | blocks, model |
 | Integrated jitter 10 kHz to 100 MHz, worst mode, estimate (edge after each injection only, reads low; row unmet) | 1.08 ps (4.5 GHz) | 0.91 ps (3.5 GHz) | 1.14 ps (4.0 GHz) | ≤ 3.5 ps (stretch 2.5) | blocks, model from .noise and charge kicks |
@@ -37,7 +37,7 @@ The figures below come from the signoff run of `.ci/run` on a clean clone of 939
 | Routed logic: worst slack at the slow and fast cell corners; routing violations | 10.2 ps, 5.8 ps; 0 | | | ≥ 0 ps; 0 | flow |
 | CPU minutes of the loop bench | 86 | 80 | 102 | | loop |
 
-In `.ci/run` on a clean clone of e44dba3, the window without its restart, the loop bench's gap run at tt, ss and ff kept every ckp and ckn half-period between 27.1 and 90.5 %, 29.1 and 96.1 %, and 25.4 and 87.0 % of the period through one missing pulse, and after a 0.6 UI early phase hit the lock detector's RTL, fed with the run's own noedge and tmo, left lol clear with the ring back in phase within 3, 4 and 3 periods; the −1 % step held with no slip or missed window, step_agree read 4.1, 6.3 and 4.1 % and fstep_agree 8.5, 4.5 and 7.7 %, and the worst spur was −43.0, −44.8 and −41.0 dBc. The table above is the older run's. Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip. The worst spur is the 3.5 GHz mode at ff, where the free cycles run 3.9 ps fast, so it meets −35 dBc and misses the −41 dBc stretch. The model built from the block benches agrees with the transistor loop within 11 %. `doc/datasheet.rst` has the block, window, divider, crossing, loop and flow figures, and `doc/plots/` the tuning curves at three corners, the lock transient and the routed logic.
+In `.ci/run` on a clean clone of ecb1622, with the output buffer centred on both outputs, the loop bench's gap run at tt, ss and ff kept every ckp and ckn half-period between 28.8 and 91.9 %, 32.3 and 98.1 %, and 26.4 and 88.1 % of the period through one missing pulse, and after a 0.6 UI early phase hit the lock detector's RTL, fed with the run's own noedge and tmo, left lol clear with the ring back in phase within 3, 4 and 3 periods; the −1 % step held with no slip or missed window, step_agree read 4.1, 5.8 and 4.1 % and fstep_agree 8.3, 3.9 and 7.7 %, and the worst spur was −42.8, −44.7 and −41.2 dBc. The table above is the older run's, but for its duty row, which comes from that run. Every mode locks and holds 40 cycles at every corner, and the −1 % step holds with no slip. The worst spur is the 3.5 GHz mode at ff in both runs: −37.1 dBc in the older one, where the free cycles ran 3.9 ps fast, and −41.2 dBc in that of ecb1622, so it meets −35 dBc and only just the −41 dBc stretch. The model built from the block benches agrees with the transistor loop within 11 %. `doc/datasheet.rst` has the block, window, divider, crossing, loop and flow figures, and `doc/plots/` the tuning curves at three corners, the lock transient and the routed logic.
 
 ## Tools
 
