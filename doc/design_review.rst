@@ -245,7 +245,7 @@ The plan was reviewed before design work by reading it against the specification
      - A late ring is brought back by injection and never by standing: the time-out ends before the early capture edge, so the next reference falls inside the capture range, and every single event keeps every ckp and ckn half-period between 25 % and 100 % of the period, with no stall.
      - Covered in part. The restart is removed. The time-out ends 0.36 to 0.53 UI after A (window sweeps at ff on e44dba3 and at ss on 1de82cf), its current switched with the mode, and the close is armed from tc's rise, so the early capture edge lies beyond 0.5 UI and the next reference is injected at W's rise. The loop bench's gap run judges ckp's and ckn's shortest and longest half-periods at every corner (gap_half_period, gap_long_half_period), and the window sweep prints them for every event in the swept modes (datasheet, section 5). At ss in the 4.5 GHz mode the time-out reaches about half a UI, where its half-period comes near 100 % (``window_timeout_ss`` in ``signoff/pending``), and three pulses left out in a row still walk the ring (DR-27).
    * - DR-46
-     - At ss ckn's duty fell to 44.2 % over 16 seeds, unseen since the bench timed ckp alone.
+     - At ss ckn's duty read 44.98 % over 16 seeds (make blocks CORNER=ss PARTS=duty, a004fd4); the bench had timed ckp alone.
      - serious
-     - Latch pull-ups of 2:1 on pa and na, arrayed two-fin units.
+     - Latch pull-ups 2:1 on pa and na, two-fin unit arrays.
      - The blocks bench's duty rows take both outputs.

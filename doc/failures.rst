@@ -227,9 +227,9 @@ Each failure met while designing is kept here with its cause and its fix. All we
    * - The output pair left 20 to 25 ps of skew and pulled ckp's duty down
      - Adjacent taps are one stage apart and the weak pair could not pull them together.
      - A latch on the internal nodes, stronger than the tap inverters, with pmos to nmos of 3:2.
-   * - At ss ckn's duty fell to 44.2 % under mismatch (band 11, code 615, 16 seeds), against 45 %, while the blocks bench read ckp alone and passed
-     - The injection stage's fast fall leaves the taps at about 54 and 46 % duty. The latch's equal 4:2 pull-ups held ckp under 55 % and left ckn, its complement, about 3.8 % short (ss, no mismatch: 52.9 and 46.3 %). The buffer's own two-fin devices, each with a full 10 mV offset, gave most of the spread (sigma 1.3 % from the buffer alone).
-     - The bench times ckn beside ckp. The latch's pull-up on pa is twice that on na, which centres both outputs (ss, no mismatch: 50.8 and 49.3 %), and devices above two fins are arrays of two-fin units. Both outputs now lie within 48.0 to 52.1 % at ss (``make blocks CORNER=ss PARTS=duty``).
+   * - At ss ckn's duty read 44.98 % over 16 seeds at three bands, against 45 %, once the blocks bench timed it beside ckp (``make blocks CORNER=ss PARTS=duty`` on a004fd4); the bench had read ckp alone and passed
+     - The injection stage's fast fall leaves the taps at about 54 and 46 % duty. The latch's equal 4:2 pull-ups held ckp under 55 % and left ckn, its complement, about 3.8 % short. The buffer's own two-fin devices, each with a full 10 mV offset, gave most of the spread. These shares come from 7 ns decks of the whole core at band 11, code 615 and injection off, built like the bench's duty deck and not committed (no mismatch: ckp 52.9 %, ckn 46.3 %; mismatch on the buffer alone: sigma 1.3 % over 16 seeds).
+     - The bench times ckn beside ckp. The latch's pull-up on pa is twice that on na, which centres both outputs (the same deck, no mismatch: 50.8 and 49.3 %), and devices above two fins are arrays of two-fin units. Both outputs now lie within 48.0 to 52.1 % at ss (signoff run of ``.ci/run`` on a clean clone of ecb1622).
    * - Receiver added 1.7 ps rms on a sine input
      - A 2-fin first stage had little gain at its trip point.
      - 48 fins at l = 40 nm: 0.44 ps.
